@@ -1,0 +1,65 @@
+"""chimed command line.  `chimed --help` lists the commands."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from . import spec as spec_mod
+
+
+def _cmd_check(args) -> int:
+    for c in args.config:
+        s = spec_mod.load(c)
+        print(f"{s.file}: ok ({len(s.rows)} rows, {len(s.all_corners)} corners, "
+              f"{len(s.ci_corners)} in CI)")
+    return 0
+
+
+def _cmd_hand(args) -> int:
+    from .hand import report
+    t0 = time.monotonic()
+    ok = True
+    for c in args.config:
+        s = spec_mod.load(c)
+        path, passed = report.generate(s, full=args.full)
+        print(f"wrote {path} ({'all budgets met' if passed else 'SOME FIGURES FAIL'})")
+        ok &= passed
+    print(f"hand analysis: {time.monotonic() - t0:.1f} s wall")
+    return 0 if ok else 1
+
+
+def _cmd_kit(args) -> int:
+    from . import kit
+    t0 = time.monotonic()
+    data = kit.characterize(full=args.full)
+    path = kit.write_report(data)
+    print(f"wrote {path}; {time.monotonic() - t0:.1f} s wall")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="chimed", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("check", help="load and validate spec files")
+    p.add_argument("--config", action="append", default=None)
+    p.set_defaults(func=_cmd_check)
+    p = sub.add_parser("hand", help="kit data + hand analysis and its report per config")
+    p.add_argument("--config", action="append", default=None)
+    p.add_argument("--full", action="store_true", help="all corners for the kit data")
+    p.set_defaults(func=_cmd_hand)
+    p = sub.add_parser("kit", help="characterise the sky130 devices with ngspice")
+    p.add_argument("--full", action="store_true")
+    p.set_defaults(func=_cmd_kit)
+    args = ap.parse_args(argv)
+    if getattr(args, "config", "x") is None:
+        args.config = spec_mod.configs()
+    try:
+        return args.func(args)
+    except spec_mod.SpecError as e:
+        print(f"chimed: spec error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
