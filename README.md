@@ -1,0 +1,40 @@
+# chimed
+
+A Python generator and sign-off flow for a low-idle-power, filterless, bridge-tied (BTL) class-D
+audio driver on SKY130 1.8 V devices. One YAML spec per configuration (`specs/earpiece.yaml`, the
+baseline; `specs/loud.yaml`, more output power for more idle power) drives hand analysis on kit
+data measured with ngspice, transistor-level cells rendered from Jinja2 templates, their benches
+over corners and Monte Carlo, and (as the issues land) layout, DRC/LVS/extraction and hand-over views.
+
+## Two commands on a fresh machine
+
+```sh
+make run     # the main job: (today) kit characterisation + hand analysis reports for both configs
+make test    # the test suite (what CI runs: .ci/run calls it)
+```
+
+Both create `.venv/` with Python 3.11 and install chimed and its dependencies from `pyproject.toml`
+on first use. The EDA tools (ngspice, Magic, netgen, KLayout, Yosys, Icarus, Verilator, OpenVAF,
+xschem) and the sky130A kit at `$PDK_ROOT` are those of the `chip` machine.
+
+Other targets: `make hand CONFIG=loud`, `make kit` (full-corner kit characterisation),
+`make -C rtl all` (controller: RTL sim, synthesis, gate-level compare, Verilator build).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `specs/*.yaml` | one spec per configuration: supply, carrier, load, trim, corners, Monte Carlo, budgets, the specification table (limit, brief figure, status, reason, bench) |
+| `chimed/spec.py` | loads and validates a spec; every error names file, field and allowed range |
+| `chimed/kit/` | ngspice characterisation of the sky130 devices the analysis uses |
+| `chimed/hand/` | milestone-1 hand analysis (bridge sizing, tapered driver, BD modulation, OTA spec, PSRR, feed-forward contour, budgets) |
+| `chimed/cells/`, `chimed/templates/spice/` | transistor-level cells (parameters → netlist) |
+| `chimed/benches/` | cell and system benches (ngspice control scripts from templates) |
+| `rtl/` | the controller (Verilog), its testbench, synthesis and the Verilator build for d_cosim |
+| `reports/` | committed short reports, each with a JSON twin (name, config, corner, value, unit, limit, margin, pass) |
+| `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
+| `build/` | everything generated (decks, logs, waveforms, GDS, binaries): never committed |
+
+Simulations run in parallel, one ngspice thread each, over all cores (`CHIMED_JOBS=N` overrides).
+All simulations use the kit's combined model library (`libs.tech/combined/sky130.lib.spice`),
+which loads ~3.5× faster than `libs.tech/ngspice`; currents differ by a few per cent between them.
