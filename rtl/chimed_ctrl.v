@@ -32,6 +32,12 @@ module chimed_ctrl #(
     localparam integer SW = (RAMP_STEP_CYCLES > 1) ? $clog2(RAMP_STEP_CYCLES) : 1;
     localparam integer QW = (OC_QUAL > 1) ? $clog2(OC_QUAL) : 1;
     localparam integer RW = (RETRY_CYCLES > 1) ? $clog2(RETRY_CYCLES) : 1;
+    localparam integer S_LASTI = RAMP_STEP_CYCLES - 1;
+    localparam integer Q_LASTI = OC_QUAL - 1;
+    localparam integer R_LASTI = RETRY_CYCLES - 1;
+    localparam [SW-1:0] S_LAST = S_LASTI[SW-1:0];  // last count of each counter
+    localparam [QW-1:0] Q_LAST = Q_LASTI[QW-1:0];
+    localparam [RW-1:0] R_LAST = R_LASTI[RW-1:0];
 
     localparam [1:0] S_IDLE = 2'd0, S_RAMP = 2'd1, S_RUN = 2'd2, S_FAULT = 2'd3;
 
@@ -93,7 +99,7 @@ module chimed_ctrl #(
     reg [RW-1:0] rcnt;   // retry interval counter
 
     wire bridge_on = (state == S_RAMP) || (state == S_RUN);
-    wire trip      = bridge_on && oc_s && (qcnt == OC_QUAL - 1);
+    wire trip      = bridge_on && oc_s && (qcnt == Q_LAST);
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -120,7 +126,7 @@ module chimed_ctrl #(
                     fault <= 1'b1; rcnt <= {RW{1'b0}};
                     if (fault_count != 4'hf) fault_count <= fault_count + 4'd1;
                 end else if (state == S_RAMP) begin
-                    if (scnt == RAMP_STEP_CYCLES - 1) begin
+                    if (scnt == S_LAST) begin
                         scnt <= {SW{1'b0}};
                         ramp <= ramp + 4'd1;
                         if (ramp == 4'd14) begin
@@ -135,7 +141,7 @@ module chimed_ctrl #(
                 if (!en_s) begin
                     state <= S_IDLE; fault <= 1'b0;
                 end else if (RETRY_EN != 0) begin
-                    if (rcnt == RETRY_CYCLES - 1) begin
+                    if (rcnt == R_LAST) begin
                         state <= S_RAMP; bridge_en <= 1'b1; fault <= 1'b0;
                         ramp <= 4'd0; scnt <= {SW{1'b0}};
                     end else begin
