@@ -1,0 +1,429 @@
+"""H-bridge sizing for the filterless BTL three-level (BD) output stage.
+
+Loss model (Colli-Menchi eq. 3.1–3.5, 000_585f3b6e88a0e666.txt:728–768), stated once here and
+used by analyze(), the trade curve and the tests:
+
+* conduction  P_CL  = I_rms² · (R_n + R_p),  R_x = ron_w,x / W_x  (eq. 3.3).  In BD the load
+  current flows through the pfet of one leg and the nfet of the other in the active states and
+  through two nfets or two pfets in the zero states, so on average it sees R_n + R_p
+  (= 2·R_on when both are equal).  I_rms = sqrt(P_o / R_L): the speaker's inductance carries the
+  audio current; for a purely resistive load the ratio P_CL / P_o = (R_n + R_p)/R_L is the same.
+* gate charge P_G = 2 legs · f · V_DD · (qg_n·W_n + qg_p·W_p) · (V_DD/1.8 V) · k_drv, where
+  qg_w is the kit's 0→1.8 V gate charge (Miller included), scaled linearly to V_DD, and k_drv
+  = 1 + C_chain/C_L is the tapered driver's own switched capacitance (taper.py).
+* junction    P_J  = 2 legs · f · V_DD² · (cj_n·W_n + cj_p·W_p)   (eq. 3.4, V_CP = V_DD).
+* quiescent   P_Q  = V_DD · (idle budget of every other block, spec.budget_current).
+* body diode  (eq. 3.5) is left out: with a few ns of dead time at 250 kHz it is
+  V_SD·f·I_pk·t_dt ≈ 0.7 V·250 kHz·0.2 A·5 ns ≈ 0.2 mW; it is stated, not optimised.
+
+With W_p = k·W_n the switch loss is A/W_n + B·W_n, A = I²(ron_n + ron_p/k),
+B = 2 f V_DD (b_n + k b_p), b_x = qg_x (V_DD/1.8) k_drv + cj_x V_DD.  Its minimum is at
+W_n* = sqrt(A/B) and the ratio that minimises the product A·B is k* = sqrt(ron_p b_n / (ron_n b_p))
+(the geometric mean of the equal-R_on ratio and the equal-capacitance ratio).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..paths import REPORTS
+from ..results import Figure
+from ..spec import Corner, Spec
+from . import Section
+
+REF = "000_585f3b6e88a0e666.txt"
+NFET, PFET = "nfet_01v8", "pfet_01v8"
+QG_VREF = 1.8  # the kit's qg_w is the charge for a 0 -> 1.8 V gate swing
+FINGER_UM = 5.0  # finger width of the bridge switches
+P_EFF_W = 50e-3  # efficiency is specified at 50 mW
+THD_LIMIT = 0.10
+
+
+# --- kit access ---------------------------------------------------------------------------
+@dataclass
+class PerUm:
+    """Per-µm-of-width device data of one corner (SI units per µm)."""
+    ron_n: float
+    ron_p: float
+    qg_n: float
+    qg_p: float
+    cj_n: float
+    cj_p: float
+    cgg_n: float
+    cgg_p: float
+
+
+def per_um(kit, corner: Corner, l_um: float) -> PerUm:
+    p, t, v = corner.process, corner.temperature, corner.supply
+    return PerUm(
+        ron_n=kit.ron_w(NFET, l_um, p, t, v), ron_p=kit.ron_w(PFET, l_um, p, t, v),
+        qg_n=kit.qg_w(NFET, l_um, p, t), qg_p=kit.qg_w(PFET, l_um, p, t),
+        cj_n=kit.cj_w(NFET, p, t), cj_p=kit.cj_w(PFET, p, t),
+        cgg_n=kit.cgg_w(NFET, l_um, p, t), cgg_p=kit.cgg_w(PFET, l_um, p, t))
+
+
+def worst_corner(spec: Spec) -> Corner:
+    """Worst corner for efficiency and output power: slow devices, low supply, hot."""
+    proc = "ss" if "ss" in spec.process else spec.process[0]
+    return Corner(proc, spec.supply_min, max(spec.temperatures))
+
+
+def nominal_corner(spec: Spec) -> Corner:
+    return Corner("tt", spec.supply_nom, 27.0)
+
+
+# --- the loss model -------------------------------------------------------------------------
+def charge_per_cycle(d: PerUm, wn: float, wp: float, vdd: float, k_drv: float) -> float:
+    """Charge drawn from V_DD per carrier cycle by BOTH legs (gates incl. driver, junctions)."""
+    qg = (d.qg_n * wn + d.qg_p * wp) * (vdd / QG_VREF) * k_drv
+    qj = (d.cj_n * wn + d.cj_p * wp) * vdd
+    return 2.0 * (qg + qj)
+
+
+def losses(d: PerUm, wn: float, wp: float, vdd: float, f: float, p_out: float, r_load: float,
+           k_drv: float, i_rest: float) -> dict:
+    i2 = p_out / r_load
+    p_cl = i2 * (d.ron_n / wn + d.ron_p / wp)
+    p_g = 2 * f * vdd * (d.qg_n * wn + d.qg_p * wp) * (vdd / QG_VREF) * k_drv
+    p_j = 2 * f * vdd ** 2 * (d.cj_n * wn + d.cj_p * wp)
+    p_q = vdd * i_rest
+    tot = p_cl + p_g + p_j + p_q
+    eta = p_out / (p_out + tot) if p_out > 0 else 0.0
+    return {"p_cl": p_cl, "p_gate": p_g, "p_junc": p_j, "p_q": p_q, "p_loss": tot, "eta": eta}
+
+
+def ab_coeffs(d: PerUm, k: float, vdd: float, f: float, p_out: float, r_load: float,
+              k_drv: float) -> tuple[float, float]:
+    """Switch loss = A/W_n + B·W_n for W_p = k·W_n."""
+    a = p_out / r_load * (d.ron_n + d.ron_p / k)
+    bn = d.qg_n * (vdd / QG_VREF) * k_drv + d.cj_n * vdd
+    bp = d.qg_p * (vdd / QG_VREF) * k_drv + d.cj_p * vdd
+    b = 2 * f * vdd * (bn + k * bp)
+    return a, b
+
+
+def optimum_ratio(d: PerUm, vdd: float, k_drv: float) -> float:
+    bn = d.qg_n * (vdd / QG_VREF) * k_drv + d.cj_n * vdd
+    bp = d.qg_p * (vdd / QG_VREF) * k_drv + d.cj_p * vdd
+    return math.sqrt(d.ron_p * bn / (d.ron_n * bp))
+
+
+def optimum_wn(d: PerUm, k: float, vdd: float, f: float, p_out: float, r_load: float,
+               k_drv: float) -> float:
+    a, b = ab_coeffs(d, k, vdd, f, p_out, r_load, k_drv)
+    return math.sqrt(a / b)
+
+
+# --- clipping and 10 % THD+N ------------------------------------------------------------------
+def clipped_sine_thd(amp: float, n: int = 4096) -> tuple[float, float]:
+    """(THD, total power relative to a unit-amplitude sine) of sin clipped at ±1."""
+    th = 2 * np.pi * np.arange(n) / n
+    x = np.clip(amp * np.sin(th), -1.0, 1.0)
+    spec = np.fft.rfft(x) / (n / 2)
+    fund = abs(spec[1])
+    total_rms2 = float(np.mean(x ** 2))
+    harm_rms2 = max(total_rms2 - fund ** 2 / 2, 0.0)
+    return math.sqrt(harm_rms2) / (fund / math.sqrt(2)), total_rms2 / 0.5
+
+
+def thd_power_factor(thd: float = THD_LIMIT) -> dict:
+    """Drive level where a hard-clipped sine reaches `thd`, and its power / P_clip."""
+    from scipy.optimize import brentq
+    a = brentq(lambda x: clipped_sine_thd(x)[0] - thd, 1.0 + 1e-9, 5.0, xtol=1e-9)
+    t, ptot = clipped_sine_thd(a)
+    th = 2 * np.pi * np.arange(4096) / 4096
+    x = np.clip(a * np.sin(th), -1, 1)
+    fund = abs(np.fft.rfft(x)[1]) / 2048
+    return {"amplitude": a, "factor_total": ptot, "factor_fund": fund ** 2, "thd": t}
+
+
+def p_clip(vdd: float, r_load: float, r_sum: float) -> float:
+    """Largest unclipped sine power of the BTL bridge: peak V_DD·R_L/(R_L + R_n + R_p)."""
+    return (vdd * r_load / (r_load + r_sum)) ** 2 / (2 * r_load)
+
+
+# --- sizing -----------------------------------------------------------------------------
+@dataclass
+class Sizing:
+    wn: float
+    wp: float
+    k: float
+    k_drv: float
+    feasible: bool
+    window: tuple[float, float]
+    limits: dict
+
+
+def _k_drv(kit, spec, d_nom: PerUm, wn: float, wp: float) -> float:
+    from . import taper
+    c_l = (d_nom.qg_n * wn + d_nom.qg_p * wp) / QG_VREF
+    return taper.design(kit, spec, c_l)["overhead"]
+
+
+def context(spec: Spec, kit) -> dict:
+    l_um = float(spec.design.get("bridge_l_um", 0.15))
+    wc, nc = worst_corner(spec), nominal_corner(spec)
+    i_rest = sum(v for k, v in spec.budget_current.items() if k != "drivers_bridge")
+    p_target = spec.row("output_power").limit_si
+    eta_target = spec.row("efficiency").limit_si
+    return {"l_um": l_um, "wc": wc, "nc": nc, "dw": per_um(kit, wc, l_um),
+            "dn": per_um(kit, nc, l_um), "i_rest": i_rest, "p_target": p_target,
+            "eta_target": eta_target, "i_budget": spec.budget_current.get("drivers_bridge", 0.0),
+            "f": spec.carrier_hz, "rl": spec.load_ohm, "thd": thd_power_factor()}
+
+
+def evaluate(ctx: dict, wn: float, wp: float, k_drv: float) -> dict:
+    """All figures of one bridge size."""
+    dw, dn, wc, nc = ctx["dw"], ctx["dn"], ctx["wc"], ctx["nc"]
+    f, rl = ctx["f"], ctx["rl"]
+    lw = losses(dw, wn, wp, wc.supply, f, P_EFF_W, rl, k_drv, ctx["i_rest"])
+    r_sum = dw.ron_n / wn + dw.ron_p / wp
+    pc = p_clip(wc.supply, rl, r_sum)
+    i_idle = charge_per_cycle(dn, wn, wp, nc.supply, k_drv) * f
+    return {"eta50": lw["eta"], "losses50": lw, "r_sum_worst": r_sum, "p_clip": pc,
+            "p10": ctx["thd"]["factor_total"] * pc, "i_idle": i_idle}
+
+
+def size(spec: Spec, kit, ctx: dict | None = None) -> tuple[Sizing, dict]:
+    """Choose k = W_p/W_n (minimum loss) and W_n inside the window the limits allow."""
+    ctx = ctx or context(spec, kit)
+    dw, dn, wc, nc = ctx["dw"], ctx["dn"], ctx["wc"], ctx["nc"]
+    f, rl = ctx["f"], ctx["rl"]
+    k_drv = 1.2  # first guess; replaced by taper.design() on the chosen size
+    for _ in range(6):
+        k = optimum_ratio(dw, wc.supply, k_drv)
+        w_opt = optimum_wn(dw, k, wc.supply, f, P_EFF_W, rl, k_drv)
+        # window: P10 at the worst corner (lower bound on W), idle current (upper bound),
+        # efficiency at 50 mW (a band around w_opt)
+        kt = ctx["thd"]["factor_total"]
+        # p10 = kt * (V R/(R + r))^2/(2R)  >= P  ->  r <= V R / sqrt(2 R P / kt) - R
+        r_max = wc.supply * rl / math.sqrt(2 * rl * ctx["p_target"] / kt) - rl
+        w_lo_p = (dw.ron_n + dw.ron_p / k) / r_max if r_max > 0 else math.inf
+        q_per_wn = charge_per_cycle(dn, 1.0, k, nc.supply, k_drv)
+        w_hi_i = ctx["i_budget"] / (q_per_wn * f) if q_per_wn > 0 else math.inf
+        a, b = ab_coeffs(dw, k, wc.supply, f, P_EFF_W, rl, k_drv)
+        budget = P_EFF_W * (1 / ctx["eta_target"] - 1) - wc.supply * ctx["i_rest"]
+        disc = budget ** 2 - 4 * a * b
+        if budget > 0 and disc >= 0:
+            w_lo_e = (budget - math.sqrt(disc)) / (2 * b)
+            w_hi_e = (budget + math.sqrt(disc)) / (2 * b)
+        else:
+            w_lo_e, w_hi_e = math.inf, -math.inf
+        lo, hi = max(w_lo_p, w_lo_e), min(w_hi_e, w_hi_i)
+        feasible = lo <= hi
+
+        def worst_margin(w, k=k, k_drv=k_drv):
+            e = evaluate(ctx, w, k * w, k_drv)
+            return min(e["eta50"] / ctx["eta_target"] - 1, e["p10"] / ctx["p_target"] - 1,
+                       (ctx["i_budget"] - e["i_idle"]) / max(ctx["i_budget"], 1e-12))
+        # Inside the window (or, if there is none, anywhere) take the size with the largest
+        # smallest relative margin: idle current, P10 and efficiency all keep headroom.
+        grid = np.geomspace(lo, hi, 400) if feasible else np.geomspace(50, 50000, 800)
+        wn = float(grid[int(np.argmax([worst_margin(w) for w in grid]))])
+        # round to whole fingers
+        wn = max(1, round(wn / FINGER_UM)) * FINGER_UM
+        wp = max(1, round(k * wn / FINGER_UM)) * FINGER_UM
+        new = _k_drv(kit, spec, dn, wn, wp)
+        if abs(new - k_drv) < 1e-4:
+            k_drv = new
+            break
+        k_drv = new
+    lim = {"w_opt_um": w_opt, "w_min_p10_um": w_lo_p, "w_max_idle_um": w_hi_i,
+           "w_eta_band_um": (w_lo_e, w_hi_e), "r_sum_max_p10": r_max,
+           "min_relative_margin": worst_margin(wn)}
+    return Sizing(wn, wp, k, k_drv, feasible, (lo, hi), lim), ctx
+
+
+def tradeoff(ctx: dict, k: float, k_drv: float, n: int = 40) -> list[dict]:
+    """Idle current vs P10 (worst corner) vs efficiency at 50 mW, W_p = k·W_n."""
+    out = []
+    for wn in np.geomspace(200, 20000, n):
+        e = evaluate(ctx, wn, k * wn, k_drv)
+        out.append({"wn_um": float(wn), "wp_um": float(k * wn), "i_idle_uA": e["i_idle"] * 1e6,
+                    "p10_mW": e["p10"] * 1e3, "eta50_pct": e["eta50"] * 100,
+                    "r_sum_worst_ohm": e["r_sum_worst"]})
+    return out
+
+
+def point_for_p10(ctx: dict, k: float, k_drv: float, p10: float) -> dict | None:
+    """The trade-curve point (W_n solved) where P10 at the worst corner equals p10."""
+    from scipy.optimize import brentq
+    g = lambda lw: evaluate(ctx, math.exp(lw), k * math.exp(lw), k_drv)["p10"] - p10
+    lo, hi = math.log(1.0), math.log(1e7)
+    if g(hi) < 0:
+        return None
+    wn = math.exp(brentq(g, lo, hi, xtol=1e-9))
+    e = evaluate(ctx, wn, k * wn, k_drv)
+    return {"wn_um": wn, "wp_um": k * wn, "i_idle_uA": e["i_idle"] * 1e6,
+            "p10_mW": e["p10"] * 1e3, "eta50_pct": e["eta50"] * 100,
+            "r_sum_worst_ohm": e["r_sum_worst"]}
+
+
+# --- plots -----------------------------------------------------------------------------
+def _plots(spec, ctx, sz: Sizing, curve: list[dict], outdir: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    outdir.mkdir(parents=True, exist_ok=True)
+    dw, wc = ctx["dw"], ctx["wc"]
+    paths = []
+    ws = np.geomspace(200, 20000, 200)
+    comp = [losses(dw, w, sz.k * w, wc.supply, ctx["f"], P_EFF_W, ctx["rl"], sz.k_drv,
+                   ctx["i_rest"]) for w in ws]
+    fig, ax = plt.subplots(figsize=(7.5, 5), dpi=80)
+    for key, lab in (("p_cl", "conduction I²(Rn+Rp)"), ("p_gate", "gate charge (incl. driver)"),
+                     ("p_junc", "junction charge"), ("p_q", "rest of chip (idle budget)"),
+                     ("p_loss", "total")):
+        ax.loglog(ws, [c[key] * 1e3 for c in comp], label=lab, lw=2 if key == "p_loss" else 1)
+    ax.axvline(sz.wn, color="k", ls="--", lw=0.8, label=f"chosen W_n = {sz.wn:.0f} µm")
+    ax.set_xlabel(f"W_n [µm] (W_p = {sz.k:.2f}·W_n)")
+    ax.set_ylabel("loss [mW]")
+    ax.set_title(f"{spec.config}: bridge loss at 50 mW, {wc}")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    p = outdir / "bridge_loss_vs_w.png"
+    fig.tight_layout(); fig.savefig(p); plt.close(fig); paths.append(p)
+
+    fig, ax = plt.subplots(figsize=(7.5, 5), dpi=80)
+    po = np.geomspace(1e-4, 0.3, 200)
+    for corner, d in ((wc, dw), (ctx["nc"], ctx["dn"])):
+        pmax = ctx["thd"]["factor_total"] * p_clip(corner.supply, ctx["rl"],
+                                                   d.ron_n / sz.wn + d.ron_p / sz.wp)
+        pp = po[po <= pmax]
+        eta = [losses(d, sz.wn, sz.wp, corner.supply, ctx["f"], x, ctx["rl"], sz.k_drv,
+                      ctx["i_rest"])["eta"] * 100 for x in pp]
+        ax.semilogx(pp * 1e3, eta, label=str(corner))
+    ax.axhline(ctx["eta_target"] * 100, color="r", ls=":", label="limit at 50 mW")
+    ax.axvline(50, color="r", ls=":")
+    ax.set_xlabel("output power [mW]"); ax.set_ylabel("efficiency [%]")
+    ax.set_ylim(0, 100); ax.grid(True, which="both", alpha=0.3); ax.legend(fontsize=8)
+    ax.set_title(f"{spec.config}: efficiency (whole chip idle included), up to P(10 % THD+N)")
+    p = outdir / "bridge_efficiency.png"
+    fig.tight_layout(); fig.savefig(p); plt.close(fig); paths.append(p)
+
+    fig, ax = plt.subplots(figsize=(7.5, 5), dpi=80)
+    sc = ax.scatter([c["p10_mW"] for c in curve], [c["i_idle_uA"] for c in curve],
+                    c=[c["eta50_pct"] for c in curve], cmap="viridis", s=18)
+    fig.colorbar(sc, label="efficiency at 50 mW, worst corner [%]")
+    ax.set_xlabel("P_out at 10 % THD+N, worst corner [mW]")
+    ax.set_ylabel("bridge + driver idle current, nominal [µA]")
+    ax.plot([sz_p10(ctx, sz)], [ctx_idle(ctx, sz)], "rx", ms=10, label="chosen")
+    ax.grid(True, alpha=0.3); ax.legend(fontsize=8)
+    ax.set_title(f"{spec.config}: idle current vs output power (W_n 200 µm…20 mm)")
+    p = outdir / "bridge_tradeoff.png"
+    fig.tight_layout(); fig.savefig(p); plt.close(fig); paths.append(p)
+    return paths
+
+
+def sz_p10(ctx, sz):
+    return evaluate(ctx, sz.wn, sz.wp, sz.k_drv)["p10"] * 1e3
+
+
+def ctx_idle(ctx, sz):
+    return evaluate(ctx, sz.wn, sz.wp, sz.k_drv)["i_idle"] * 1e6
+
+
+# --- the section -----------------------------------------------------------------------
+def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
+    outdir = Path(outdir) if outdir else REPORTS / "hand" / spec.config
+    sz, ctx = size(spec, kit)
+    ev = evaluate(ctx, sz.wn, sz.wp, sz.k_drv)
+    wc, nc, cfg = ctx["wc"], ctx["nc"], spec.config
+    corners = list(dict.fromkeys([*spec.ci_corners, wc, nc]))
+    ron = {}
+    for c in corners:
+        d = per_um(kit, c, ctx["l_um"])
+        ron[c.name] = {"ron_n": d.ron_n / sz.wn, "ron_p": d.ron_p / sz.wp}
+    # idle current at every CI corner (charge scales with V_DD, so highest supply is worst)
+    idle = {}
+    for c in corners:
+        d = per_um(kit, c, ctx["l_um"])
+        idle[c.name] = charge_per_cycle(d, sz.wn, sz.wp, c.supply, sz.k_drv) * ctx["f"]
+    worst_idle = max(idle, key=idle.get)
+    c_gate_leg = (ctx["dn"].qg_n * sz.wn + ctx["dn"].qg_p * sz.wp) / QG_VREF
+    curve = tradeoff(ctx, sz.k, sz.k_drv)
+    thd = ctx["thd"]
+    lw = ev["losses50"]
+    nf_n = round(sz.wn / FINGER_UM)
+    nf_p = round(sz.wp / FINGER_UM)
+    figs = [
+        Figure("bridge W_n", cfg, "—", sz.wn, "um", note=f"{nf_n} fingers × {FINGER_UM:g} µm"),
+        Figure("bridge W_p", cfg, "—", sz.wp, "um", note=f"{nf_p} fingers × {FINGER_UM:g} µm"),
+        Figure("bridge R_n + R_p", cfg, wc.name, ev["r_sum_worst"], "ohm"),
+        Figure("efficiency at 50 mW (hand)", cfg, wc.name, ev["eta50"] * 100, "%",
+               ctx["eta_target"] * 100, "min", "whole-chip idle budget included"),
+        Figure("P_out at 10 % THD+N (hand)", cfg, wc.name, ev["p10"] * 1e3, "mW",
+               ctx["p_target"] * 1e3, "min",
+               f"{thd['factor_total']:.3f} × P_clip, P_clip = {ev['p_clip'] * 1e3:.1f} mW"),
+        Figure("bridge+driver idle current", cfg, nc.name, ev["i_idle"] * 1e6, "uA",
+               ctx["i_budget"] * 1e6, "max", "budget_current.drivers_bridge"),
+        Figure("bridge+driver idle current, worst corner", cfg, worst_idle,
+               idle[worst_idle] * 1e6, "uA", note="charge ∝ V_DD; budget checked at nominal"),
+    ]
+    p10_at = {t: point_for_p10(ctx, sz.k, sz.k_drv, t * 1e-3) for t in (100, 150, 200)}
+    p10_at = {t: c for t, c in p10_at.items() if c is not None}
+    p10_inf = ctx["thd"]["factor_total"] * p_clip(wc.supply, ctx["rl"], 0.0)
+    trade_lines = "; ".join(f"P10 ≥ {t} mW needs W_n ≈ {c['wn_um']:.0f} µm, "
+                            f"I_idle ≈ {c['i_idle_uA']:.1f} µA, η50 ≈ {c['eta50_pct']:.1f} %"
+                            for t, c in p10_at.items())
+    trade_lines += (f"; the ceiling (R_on → 0) is {p10_inf * 1e3:.0f} mW at "
+                    f"{wc.supply:g} V")
+    feas = ("All three limits can be met together: the window of W_n is "
+            f"{sz.window[0]:.0f}…{sz.window[1]:.0f} µm (P10, idle and η bounds); the chosen size "
+            "maximises the smallest relative margin of the three "
+            f"({sz.limits['min_relative_margin'] * 100:.1f} %) rather than sitting on the idle "
+            "budget's edge." if sz.feasible else
+            "**The three limits cannot be met together** with this loss model: "
+            f"P10 ≥ {ctx['p_target'] * 1e3:.0f} mW needs W_n ≥ {sz.limits['w_min_p10_um']:.0f} µm, "
+            f"the idle budget allows W_n ≤ {sz.limits['w_max_idle_um']:.0f} µm, and η ≥ "
+            f"{ctx['eta_target'] * 100:.0f} % needs W_n in {sz.limits['w_eta_band_um'][0]:.0f}…"
+            f"{sz.limits['w_eta_band_um'][1]:.0f} µm; the chosen size maximises the smallest "
+            "relative margin.")
+    text = f"""
+Filterless BTL bridge with BD (three-level) modulation into {spec.load_ohm:g} Ω at
+{spec.carrier_hz / 1e3:g} kHz, switches at L = {ctx['l_um']:g} µm. Losses follow Colli-Menchi
+eq. 3.1–3.5 ({REF}:728–768): conduction I_rms²·(R_n + R_p) (in BD the load current sees one
+pfet and one nfet, or two of a kind in the zero states), gate charge Q_g·V_DD·f per leg from the
+kit's qg_w (0→1.8 V, Miller included, scaled ∝ V_DD) times the tapered driver's overhead
+k_drv = {sz.k_drv:.3f} (taper.py), junction charge C_j·V_DD²·f per leg, and the idle current of
+every other block ({ctx['i_rest'] * 1e6:.1f} µA from the budget) as P_Q. Body-diode loss (eq. 3.5) is
+≈ 0.2 mW at 5 ns dead time and is not optimised. R_on is taken at the worst corner for
+efficiency and output power, {wc}; idle current at {nc}.
+
+With W_p = k·W_n the switch loss is A/W_n + B·W_n; the ratio minimising it is
+k = √(ron_p·b_n / (ron_n·b_p)) = {sz.k:.2f} (b = charge per µm), between equal R_on
+({ctx['dw'].ron_p / ctx['dw'].ron_n:.2f}) and equal capacitance; the loss optimum at 50 mW is
+W_n* = √(A/B) = {sz.limits['w_opt_um']:.0f} µm. {feas}
+Chosen: W_n = {sz.wn:.0f} µm ({nf_n} × {FINGER_UM:g} µm fingers), W_p = {sz.wp:.0f} µm
+({nf_p} × {FINGER_UM:g} µm); at {wc} R_n + R_p = {ev['r_sum_worst']:.3f} Ω, losses at 50 mW:
+conduction {lw['p_cl'] * 1e3:.2f} mW, gate {lw['p_gate'] * 1e3:.3f} mW, junction
+{lw['p_junc'] * 1e3:.3f} mW, rest of chip {lw['p_q'] * 1e3:.3f} mW → η = {ev['eta50'] * 100:.1f} %.
+Idle current of bridge + drivers (both legs switch in phase at 50 % duty, no load current):
+{ev['i_idle'] * 1e6:.1f} µA at {nc} ({idle[worst_idle] * 1e6:.1f} µA at {worst_idle.replace('_', ' ')}).
+
+Maximum output power: the bridge clips at a peak of V_DD·R_L/(R_L + R_n + R_p), P_clip =
+{ev['p_clip'] * 1e3:.1f} mW at {wc}. A hard-clipped sine reaches 10 % THD at a drive of
+{thd['amplitude']:.3f}× the clip level (numeric FFT in `thd_power_factor`), where its total power is
+{thd['factor_total']:.3f}× P_clip (fundamental alone {thd['factor_fund']:.3f}×) — the usual 1.25
+rule; so P(10 % THD+N) ≈ {ev['p10'] * 1e3:.1f} mW. Dead-time and minimum-pulse effects of the
+modulator near full scale are not in this estimate.
+
+Trade curve for choosing `loud`'s targets (worst corner for P10 and η, nominal for idle, same k):
+{trade_lines}. The full curve is in `derived['tradeoff']`.
+"""
+    derived = {
+        "w_nfet_um": sz.wn, "w_pfet_um": sz.wp, "l_um": ctx["l_um"], "ratio_p_n": sz.k,
+        "finger_w_um": FINGER_UM, "nf_nfet": nf_n, "nf_pfet": nf_p,
+        "ron": ron, "ron_n_worst": ron[wc.name]["ron_n"], "ron_p_worst": ron[wc.name]["ron_p"],
+        "c_gate_total": c_gate_leg, "k_drv": sz.k_drv, "i_bridge_idle": ev["i_idle"],
+        "i_bridge_idle_corners": idle, "eta_50mW": ev["eta50"], "p_clip_w": ev["p_clip"],
+        "p10_w": ev["p10"], "thd_factor": thd["factor_total"], "feasible": sz.feasible,
+        "window_um": list(sz.window), "limits": {k: (list(v) if isinstance(v, tuple) else v)
+                                                 for k, v in sz.limits.items()},
+        "worst_corner": wc.name, "tradeoff": curve,
+    }
+    plots = _plots(spec, ctx, sz, curve, outdir)
+    return Section("bridge", "Output bridge sizing", text, figs, plots, derived)

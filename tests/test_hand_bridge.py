@@ -1,0 +1,157 @@
+"""bridge.py against independent calculations on a fake kit with known per-µm numbers."""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from chimed import spec as spec_mod
+from chimed.hand import bridge
+
+CASE = Path(__file__).parent / "cases" / "hand_fake_kit.json"
+
+
+class FakeKit:
+    """ron = table[process]·1.62/vgs (so the worst corner ss/1.62 V gives the table value)."""
+
+    def __init__(self, d, ron_scale=1.0):
+        self.d, self.s = d, ron_scale
+        self.cap_density = d["cap_density"]
+
+    def ron_w(self, dev, l, process, temp, vgs):
+        return self.s * self.d["ron"][dev][process] * 1.62 / vgs
+
+    def qg_w(self, dev, l, process, temp):
+        return self.d["qg"][dev]
+
+    def cgg_w(self, dev, l, process, temp):
+        return self.d["cgg"][dev]
+
+    def cj_w(self, dev, process, temp):
+        return self.d["cj"][dev]
+
+
+@pytest.fixture(scope="module")
+def data():
+    return json.loads(CASE.read_text())
+
+
+@pytest.fixture(scope="module")
+def kit(data):
+    return FakeKit(data)
+
+
+@pytest.fixture(scope="module")
+def ear():
+    return spec_mod.load("earpiece")
+
+
+def loss_indep(w, k, d, vdd, f, p, rl, kdrv):
+    """Written separately: switch loss of both legs at output power p (ron_w worst = table)."""
+    rn, rp = d["ron"]["nfet_01v8"]["ss"], d["ron"]["pfet_01v8"]["ss"]
+    qn, qp = d["qg"]["nfet_01v8"], d["qg"]["pfet_01v8"]
+    cn, cp = d["cj"]["nfet_01v8"], d["cj"]["pfet_01v8"]
+    i2 = p / rl
+    cond = i2 * (rn / w + rp / (k * w))
+    gate = 2 * f * vdd * (vdd / 1.8) * kdrv * (qn * w + qp * k * w)
+    junc = 2 * f * vdd * vdd * (cn * w + cp * k * w)
+    return cond + gate + junc
+
+
+def test_worst_corner_ron_is_table(kit, ear):
+    d = bridge.per_um(kit, bridge.worst_corner(ear), 0.15)
+    assert d.ron_n == pytest.approx(1000.0)
+    assert bridge.worst_corner(ear).name == "ss_1.62V_125C"
+
+
+def test_optimum_w_is_stationary(kit, data, ear):
+    wc = bridge.worst_corner(ear)
+    d = bridge.per_um(kit, wc, 0.15)
+    for k, kdrv in ((1.0, 1.0), (2.5, 1.3), (1.6, 1.1)):
+        w = bridge.optimum_wn(d, k, wc.supply, 250e3, 0.05, 8.0, kdrv)
+        h = w * 1e-4
+        dp = (loss_indep(w + h, k, data, 1.62, 250e3, 0.05, 8.0, kdrv)
+              - loss_indep(w - h, k, data, 1.62, 250e3, 0.05, 8.0, kdrv)) / (2 * h)
+        scale = loss_indep(w, k, data, 1.62, 250e3, 0.05, 8.0, kdrv) / w
+        assert abs(dp) < 1e-6 * scale
+        # closed form of the stated model: W* = sqrt(I²(rn + rp/k) / (2 f V (b_n + k b_p)))
+        i2 = 0.05 / 8
+        bn = 4.5e-15 * 0.9 * kdrv + 0.8e-15 * 1.62
+        bp = 4.0e-15 * 0.9 * kdrv + 1.0e-15 * 1.62
+        assert w == pytest.approx(math.sqrt(i2 * (1000 + 2500 / k) / (2 * 250e3 * 1.62 * (bn + k * bp))),
+                                  rel=1e-9)
+
+
+def test_optimum_ratio_by_brute_force(kit, data, ear):
+    wc = bridge.worst_corner(ear)
+    d = bridge.per_um(kit, wc, 0.15)
+    k_code = bridge.optimum_ratio(d, 1.62, 1.2)
+    ks = np.linspace(0.5, 5, 901)
+    ws = np.geomspace(1e3, 1e6, 3000)
+    best = [min(loss_indep(ws, k, data, 1.62, 250e3, 0.05, 8.0, 1.2)) for k in ks]
+    assert k_code == pytest.approx(ks[int(np.argmin(best))], abs=0.02)
+
+
+def _clipped_analytic(a):
+    """Describing function of a unit clip and the mean square of the clipped sine (quadrature)."""
+    b1 = a * (2 / math.pi) * (math.asin(1 / a) + (1 / a) * math.sqrt(1 - 1 / a ** 2))
+    ms = quad(lambda t: min(abs(a * math.sin(t)), 1.0) ** 2, 0, math.pi / 2, limit=200)[0] / (math.pi / 2)
+    return b1, ms
+
+
+def test_thd_factor_against_describing_function():
+    r = bridge.thd_power_factor(0.10)
+    b1, ms = _clipped_analytic(r["amplitude"])
+    thd = math.sqrt(ms - b1 ** 2 / 2) / (b1 / math.sqrt(2))
+    assert thd == pytest.approx(0.10, rel=1e-3)
+    assert r["factor_total"] == pytest.approx(ms / 0.5, rel=1e-3)
+    assert 1.2 < r["factor_total"] < 1.35  # the usual "1.25" rule
+
+
+def test_p_clip_closed_form():
+    assert bridge.p_clip(1.62, 8.0, 1.0) == pytest.approx((1.62 * 8 / 9) ** 2 / 16)
+
+
+def test_chosen_size_meets_limits_independently(kit, data, ear, tmp_path):
+    sec = bridge.analyze(ear, kit, outdir=tmp_path)
+    dv = sec.derived
+    wn, wp, kdrv = dv["w_nfet_um"], dv["w_pfet_um"], dv["k_drv"]
+    assert dv["feasible"]
+    # efficiency at 50 mW, worst corner, rest of chip from the budget
+    i_rest = sum(v for k, v in ear.budget_current.items() if k != "drivers_bridge")
+    loss = loss_indep(wn, wp / wn, data, 1.62, 250e3, 0.05, 8.0, kdrv) + 1.62 * i_rest
+    eta = 0.05 / (0.05 + loss)
+    assert eta == pytest.approx(dv["eta_50mW"], rel=1e-9)
+    assert eta >= 0.80
+    r = 1000 / wn + 2500 / wp
+    assert dv["ron_n_worst"] + dv["ron_p_worst"] == pytest.approx(r)
+    p10 = dv["thd_factor"] * (1.62 * 8 / (8 + r)) ** 2 / 16
+    assert p10 >= 0.100 and p10 == pytest.approx(dv["p10_w"])
+    # idle current at tt/1.8 V: ron irrelevant, charge per cycle of both legs
+    q = 2 * ((4.5e-15 * wn + 4.0e-15 * wp) * kdrv + (0.8e-15 * wn + 1.0e-15 * wp) * 1.8)
+    assert q * 250e3 == pytest.approx(dv["i_bridge_idle"], rel=1e-9)
+    assert dv["i_bridge_idle"] <= ear.budget_current["drivers_bridge"]
+    assert dv["c_gate_total"] == pytest.approx((4.5e-15 * wn + 4.0e-15 * wp) / 1.8)
+    assert dv["nf_nfet"] * dv["finger_w_um"] == pytest.approx(wn)
+    # figures carry the limits
+    f = {x.name: x for x in sec.figures}
+    assert f["efficiency at 50 mW (hand)"].passed and f["P_out at 10 % THD+N (hand)"].passed
+    # plots: small PNGs
+    from matplotlib.image import imread
+    for p in sec.plots:
+        h, w = imread(p).shape[:2]
+        assert (w, h) == (600, 400)
+    # trade curve: more width, more idle current, more P10
+    tr = dv["tradeoff"]
+    assert all(b["i_idle_uA"] > a["i_idle_uA"] and b["p10_mW"] > a["p10_mW"]
+               for a, b in zip(tr, tr[1:]))
+
+
+def test_infeasible_is_reported(data, ear, tmp_path):
+    kit = FakeKit(data, ron_scale=6.0)  # six times the on-resistance: 100 mW needs too much W
+    sec = bridge.analyze(ear, kit, outdir=tmp_path)
+    assert not sec.derived["feasible"]
+    assert "cannot be met" in sec.text
+    assert any(f.passed is False for f in sec.figures)
