@@ -88,6 +88,12 @@ def sheet_resistance(name: str = "res_high_po", path: Path = RES_PARAMS) -> floa
     return float(m.group(1))
 
 
+def kit_sheet(kit) -> float:
+    """res_high_po sheet resistance: measured by the kit when it offers it, else the PDK's."""
+    f = getattr(kit, "res_sheet", None)
+    return float(f()) if callable(f) else sheet_resistance("res_high_po")
+
+
 def cap_density(kit) -> float:
     """MIM capacitance density in F/µm² from the kit (accepts F/m², fF/µm² or F/µm²)."""
     v = kit.cap_density
@@ -216,7 +222,7 @@ def block_areas(spec: Spec, kit, br: dict, tp: dict, ota: dict, p: dict = PARAMS
     um2 = 1e-12
     area, how = {}, {}
     dens = cap_density(kit)  # F/µm²
-    rs_hi = sheet_resistance("res_high_po")
+    rs_hi = kit_sheet(kit)
     rs_xhi = sheet_resistance("res_xhigh_po")
     w_res = 1.41
 
@@ -243,7 +249,7 @@ def block_areas(spec: Spec, kit, br: dict, tp: dict, ota: dict, p: dict = PARAMS
     area["integrator"] = (a_ci + a_r + a_cc + p["n_ota"] * p["ota_area_um2"]) * um2
     how["integrator"] = (f"2 × C_int {ota['c_int'] * 1e12:.1f} pF at {dens * 1e15:.2f} fF/µm² "
                          f"({a_ci:.0f} µm²) + R_in {ota['r_in'] / 1e3:.0f} kΩ and R_fb "
-                         f"{r_fb / 1e3:.0f} kΩ ×2 of res_high_po ({rs_hi:g} Ω/□, {a_r:.0f} µm²) + "
+                         f"{r_fb / 1e3:.0f} kΩ ×2 of res_high_po ({rs_hi:.0f} Ω/□, {a_r:.0f} µm²) + "
                          f"C_c ({a_cc:.0f} µm²) + OTA {p['ota_area_um2']:g} µm²")
     a_osc = (p["osc_c"] / dens * p["cap_overhead"] + 2 * p["cmp_area_um2"]
              + res_area(p["osc_ladder_ohm"], rs_xhi))
@@ -274,7 +280,7 @@ def block_areas(spec: Spec, kit, br: dict, tp: dict, ota: dict, p: dict = PARAMS
 
 def integrator_area_optimum(spec: Spec, kit, p: dict = PARAMS) -> tuple[float, float]:
     """R_in minimising 2·(R_in + R_fb) resistor + 2·C_int capacitor area; (R_in Ω, area m²)."""
-    rs = sheet_resistance("res_high_po")
+    rs = kit_sheet(kit)
     a_r = 2 * (1 + spec.gain) * 1.41 ** 2 * p["res_pitch_factor"] / rs  # µm² per Ω of R_in
     a_c = 2 * p["cap_overhead"] / (2 * math.pi * p["ugf_ratio"] * spec.carrier_hz
                                    * cap_density(kit))  # µm²·Ω
