@@ -1,0 +1,91 @@
+"""Kit data, measured: sky130 device figures obtained with ngspice sweeps (combined models).
+
+    from chimed import kit
+    data = kit.characterize()          # short form: tt/ss/ff x -40/27/125 degC (+ ll/hh for R, C)
+    data.ron_w("nfet", 0.15, "tt", 27, 1.8)       # ohm*um
+    kit.write_report(data)             # reports/kit/kit.md + kit.json + PNGs
+
+Results are cached in build/kit/cache/<hash>.json, the hash taken over every rendered deck (and
+the extraction code's version), so a second call in the same tree is instant and any change of a
+deck, template, size or model path re-simulates.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import time
+from pathlib import Path
+
+from .. import ngspice
+from ..paths import build_dir
+from . import decks
+from .data import KitData, norm_dev
+from .decks import fet_geometry
+
+__all__ = ["KitData", "characterize", "write_report", "fet_geometry", "norm_dev", "cache_key"]
+
+# bump when extract.py changes how numbers are derived from the same deck output
+EXTRACT_VERSION = "1"
+SUBDIR = "kit"
+
+
+def cache_key(deck_list: list[tuple[str, str, dict]]) -> str:
+    h = hashlib.sha256(EXTRACT_VERSION.encode())
+    for name, text, info in deck_list:
+        h.update(name.encode())
+        h.update(text.encode())
+        h.update(json.dumps(info, sort_keys=True).encode())
+    return h.hexdigest()[:20]
+
+
+def _cache_path(key: str) -> Path:
+    return build_dir(SUBDIR, "cache") / f"{key}.json"
+
+
+def characterize(full: bool = False) -> KitData:
+    """Run (or load from cache) the kit characterisation; see the module docstring."""
+    from . import extract
+
+    deck_list = decks.build(full)
+    key = cache_key(deck_list)
+    cp = _cache_path(key)
+    if cp.exists():
+        try:
+            kd = KitData.from_dict(json.loads(cp.read_text()))
+            kd.meta["cached"] = True
+            return kd
+        except (ValueError, KeyError):
+            pass  # a corrupt cache file is simply recomputed
+    t0, c0 = time.monotonic(), os.times()
+    results = ngspice.run_many([(n, d) for n, d, _ in deck_list], subdir=SUBDIR)
+    wall, c1 = time.monotonic() - t0, os.times()
+    # CPU of all ngspice children together (Result.cpu of a job run in a thread pool also
+    # counts the other jobs that finished meanwhile, so it is not summed)
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    by_name = {r.name: r for r in results}
+    kd = KitData()
+    vgs = decks.plan(full)["vgs"]
+    # FET and resistor/capacitor decks first (the MC fit uses the tt/27 sheet resistance)
+    for name, _, info in deck_list:
+        if info["kind"] == "corner":
+            extract.corner(by_name[name], info, kd, vgs)
+    extract.mc([(by_name[n], info) for n, _, info in deck_list if info["kind"] == "mc"], kd)
+    kd.meta = {
+        "full": full, "key": key, "decks": len(deck_list),
+        "wall_s": round(wall, 2),
+        "cpu_s": round(cpu, 2),
+        "deck_wall_s": {r.name: round(r.wall, 2) for r in results},
+        "jobs": ngspice.jobs(),
+        "models": ngspice.lib_line("<section>"),
+        "cached": False,
+    }
+    tmp = cp.with_suffix(f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(kd.to_dict(), indent=0))
+    tmp.replace(cp)
+    return kd
+
+
+def write_report(data: KitData) -> Path:
+    from .report import write
+    return write(data)
