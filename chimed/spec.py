@@ -37,6 +37,7 @@ UNITS: dict[str, dict[str, float]] = {
     "time": {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9},
     "energy": {"J": 1.0, "nJ": 1e-9, "pJ": 1e-12},
     "gain": {"V/V": 1.0},
+    "inductance": {"H": 1.0, "mH": 1e-3, "uH": 1e-6},
 }
 
 # The brief's table: every row must be present in every config (rows may be added, never removed).
@@ -129,6 +130,7 @@ class Spec:
     carrier_hz: float
     carrier_tol: float
     load_ohm: float
+    load_henry: float
     trim_bits: int
     trim_range: tuple[float, float]
     trim_step: float
@@ -253,8 +255,12 @@ def parse(raw: Any, file: Path) -> Spec:
     tol = r.number(cm.get("tolerance"), "carrier.tolerance", 0.001, 0.5)
 
     ld, lm = r.quantity(top["load"], "load", "resistance", 2.0, 64.0, ("resistance",),
-                        {"topology"})
+                        {"topology", "inductance"})
     r.text(lm.get("topology"), "load.topology", ("btl",))
+    # The speaker's voice-coil inductance: filterless operation relies on it to keep the
+    # carrier-frequency ripple current (and so the idle current) small; benches of the
+    # filterless driver put it in series with the load resistance.
+    lind, _ = r.quantity(lm.get("inductance"), "load.inductance", "inductance", 0.0, 1e-3)
 
     tr = r.mapping(top["trim"], "trim", {"bits", "range", "step"})
     bits = int(r.number(tr["bits"], "trim.bits", 1, 6, integer=True))
@@ -321,7 +327,8 @@ def parse(raw: Any, file: Path) -> Spec:
     rows = _rows(r, top["table"])
     spec = Spec(file=Path(file), config=config, description=desc, supply_nom=sup["nominal"],
                 supply_min=sup["min"], supply_max=sup["max"], carrier_hz=car["frequency"],
-                carrier_tol=tol, load_ohm=ld["resistance"], trim_bits=bits, trim_range=(lo, hi),
+                carrier_tol=tol, load_ohm=ld["resistance"],
+                load_henry=lind["value"], trim_bits=bits, trim_range=(lo, hi),
                 trim_step=step, gain=gain, full_scale_v=fs, process=list(procs),
                 supplies=supplies, temperatures=temps, ci_corners=ci, mc_seed=seed,
                 mc_ci_samples=n_ci, mc_full_samples=n_full, budget_current=bcur,

@@ -8,7 +8,7 @@ description: >
 
 supply: {nominal: 1.8, min: 1.62, max: 1.98, unit: V}
 carrier: {frequency: 250, tolerance: 0.05, unit: kHz}
-load: {resistance: 8, topology: btl, unit: ohm}
+load: {resistance: 8, topology: btl, unit: ohm, inductance: {value: 33, unit: uH}}
 # 3-bit trim of the oscillator charging current: 8 codes from -28 % to +28 % in 8 % steps.
 # Half a step (4 %) is inside the 5 % tolerance, leaving 1 % for the code's own error.
 trim: {bits: 3, range: [-0.28, 0.28], step: 0.08}
