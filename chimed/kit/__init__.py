@@ -26,7 +26,7 @@ from .decks import fet_geometry
 __all__ = ["KitData", "characterize", "write_report", "fet_geometry", "norm_dev", "cache_key"]
 
 # bump when extract.py changes how numbers are derived from the same deck output
-EXTRACT_VERSION = "1"
+EXTRACT_VERSION = "2"
 SUBDIR = "kit"
 
 
@@ -77,6 +77,7 @@ def characterize(full: bool = False) -> KitData:
         "cpu_s": round(cpu, 2),
         "deck_wall_s": {r.name: round(r.wall, 2) for r in results},
         "jobs": ngspice.jobs(),
+        **{k: decks.plan(full)[k] for k in ("mc_decks", "mc_samples", "mc_copies")},
         "models": ngspice.lib_line("<section>"),
         "cached": False,
     }

@@ -71,6 +71,7 @@ class KitData:
     cgg: dict = field(default_factory=dict)     # (dev, l, process, temp) -> F/um, Q/1.8 V at Vds=0
     cj: dict = field(default_factory=dict)      # (dev, process, temp) -> F/um drain junction
     cdoff: dict = field(default_factory=dict)   # (dev, process, temp) -> F/um total drain, off
+    cj_nogeo: dict = field(default_factory=dict)  # as cj, ad/as/pd/ps left at the model default
     vth_t: dict = field(default_factory=dict)   # (dev, l, process, temp) -> V (extrapolated)
     vth_cc: dict = field(default_factory=dict)  # (dev, l, process, temp) -> V (constant current)
     kp_t: dict = field(default_factory=dict)    # (dev, l, process, temp) -> A/V^2
@@ -195,7 +196,7 @@ class KitData:
                       key=lambda c: (["tt", "ss", "ff", "sf", "fs"].index(c[0])
                                      if c[0] in ("tt", "ss", "ff", "sf", "fs") else 9, c[1]))
 
-    _TABLES = ("ron", "qg", "cgg", "cj", "cdoff", "vth_t", "vth_cc", "kp_t", "rsh", "rend",
+    _TABLES = ("ron", "qg", "cgg", "cj", "cdoff", "cj_nogeo", "vth_t", "vth_cc", "kp_t", "rsh", "rend",
                "rfit_err", "cden", "cper")
     _SCALARS = ("res_A", "res_A_body", "res_A_head", "cap_A")
 

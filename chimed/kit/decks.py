@@ -83,10 +83,11 @@ class Dev:
     l: float
     w: float
     nf: int
+    layout_geo: bool = True  # False: leave ad/as/pd/ps at the model's defaults (zero)
 
     @property
     def geo(self) -> str:
-        return geo_str(self.w, self.nf)
+        return geo_str(self.w, self.nf) if self.layout_geo else ""
 
 
 def switch_devices() -> list[Dev]:
@@ -98,7 +99,8 @@ def vt_devices() -> list[Dev]:
 
 
 def cj_devices() -> list[Dev]:
-    return [Dev(d, SW_L[0], SW_W, SW_NF) for d in DEVS]
+    """Layout AD/PD first (the kit figure), then the same devices with the model defaults."""
+    return [Dev(d, SW_L[0], SW_W, SW_NF, g) for g in (True, False) for d in DEVS]
 
 
 def tname(t: float) -> str:

@@ -57,8 +57,11 @@ def corner(r: Result, info: dict, kd: KitData, vgs: tuple[float, ...]) -> None:
             kd.qg[(d.dev, d.l, proc, t)] = abs(_m(r, f"qa_{n}")) / d.w
             kd.cgg[(d.dev, d.l, proc, t)] = abs(_m(r, f"qb_{n}")) / d.w / VSW
         for n, d in enumerate(D.cj_devices()):
-            kd.cj[(d.dev, proc, t)] = abs(_m(r, f"qjb_{n}")) / d.w / VSW
-            kd.cdoff[(d.dev, proc, t)] = abs(_m(r, f"qjd_{n}")) / d.w / VSW
+            if d.layout_geo:
+                kd.cj[(d.dev, proc, t)] = abs(_m(r, f"qjb_{n}")) / d.w / VSW
+                kd.cdoff[(d.dev, proc, t)] = abs(_m(r, f"qjd_{n}")) / d.w / VSW
+            else:
+                kd.cj_nogeo[(d.dev, proc, t)] = abs(_m(r, f"qjb_{n}")) / d.w / VSW
         f = r.workdir / "vt.txt"
         if not f.exists():
             raise SimulationError(f"kit: {r.name} wrote no vt.txt", r.log)
