@@ -101,3 +101,16 @@ def test_integrator_area_optimum():
         return res + cap
     assert area(r) * 1e-12 == pytest.approx(a)
     assert area(r) < area(r * 1.05) and area(r) < area(r * 0.95)
+
+
+def test_ota_values_from_prior_section():
+    s = spec_mod.load("earpiece")
+    kit = FakeKit(json.loads(CASE.read_text()))
+    prior = {"ota": {"gbw_hz": 5e6, "dc_gain_db": 70, "r_in": 200e3, "r_fb": 800e3, "c_int": 12e-12}}
+    o = budget.ota_values(s, kit, budget.PARAMS, prior)
+    assert o["source"] == "ota.py" and o["gbw"] == 5e6 and o["r_fb"] == 800e3
+    assert o["cc"] == pytest.approx(0.22 * 12e-12)  # Miller cap rule, above the 2 pF floor
+    cur, _ = budget.block_currents(s, kit, 20e-6, budget.PARAMS, o)
+    gm = 2 * math.pi * 5e6 * 0.22 * 12e-12
+    assert cur["integrator"] == pytest.approx(2 * gm / 20 * 3.25)
+    assert cur["drivers_bridge"] == 20e-6

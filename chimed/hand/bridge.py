@@ -363,7 +363,7 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
         Figure("bridge+driver idle current, worst corner", cfg, worst_idle,
                idle[worst_idle] * 1e6, "uA", note="charge ∝ V_DD; budget checked at nominal"),
     ]
-    p10_at = {t: point_for_p10(ctx, sz.k, sz.k_drv, t * 1e-3) for t in (100, 150, 200)}
+    p10_at = {t: point_for_p10(ctx, sz.k, sz.k_drv, t * 1e-3) for t in (100, 150, 175, 200)}
     p10_at = {t: c for t, c in p10_at.items() if c is not None}
     p10_inf = ctx["thd"]["factor_total"] * p_clip(wc.supply, ctx["rl"], 0.0)
     trade_lines = "; ".join(f"P10 ≥ {t} mW needs W_n ≈ {c['wn_um']:.0f} µm, "

@@ -34,7 +34,7 @@ PARAMS = {
     "oc_delay": 200e-9, "oc_ref_current": 0.5e-6,
     # integrator OTA (eq. 3.29–3.36): Miller cap, gm/Id of the input pair in moderate inversion,
     # second stage current / tail current (Colli-Menchi 38 µW vs 18 µW), CMFB share
-    "ota_cc": 2e-12, "gm_id": 20.0, "ota_second_stage": 2.0, "ota_cmfb": 0.25, "n_ota": 1,
+    "ota_cc": 2e-12, "cc_ratio": 0.22, "gm_id": 20.0, "ota_second_stage": 2.0, "ota_cmfb": 0.25, "n_ota": 1,
     "ota_vmax": 0.9, "ota_vdsat": 0.1,
     # loop passives when ota.py does not provide them: R_in for noise as in 000:1278,
     # integrator UGF = F_SW/10 (000:1232)
@@ -111,30 +111,35 @@ def comparator_current(c_l: float, vdd: float, t_d: float, branches: float) -> f
     return branches * c_l * (vdd / 2) / t_d
 
 
-def ota_values(spec: Spec, kit, p: dict) -> dict:
-    """GBW (and loop passives) from ota.py when it exists, else eq. 3.36 and stated values."""
+def ota_values(spec: Spec, kit, p: dict, prior: dict | None = None) -> dict:
+    """GBW and loop passives from ota.py (its derived values, from `prior` when the report has
+    already run it, else by running it), or eq. 3.36 and stated values when it is missing."""
     out = {"source": "stated"}
-    try:
-        import importlib
-        ota = importlib.import_module("chimed.hand.ota")
-        d = ota.analyze(spec, kit).derived
+    d = (prior or {}).get("ota")
+    if d is None:
+        try:
+            import importlib
+            d = importlib.import_module("chimed.hand.ota").analyze(spec, kit).derived
+        except ImportError:
+            d = None
+    if d is not None and "gbw_hz" in d:
         out.update(source="ota.py", gbw=float(d["gbw_hz"]), dc_gain_db=d.get("dc_gain_db"))
-        for k in ("cc_f", "c_c", "c_comp"):
-            if k in d:
-                out["cc"] = float(d[k])
-        for k in ("c_int_f", "c_int", "c1_f"):
-            if k in d:
-                out["c_int"] = float(d[k])
-        for k in ("r_in_ohm", "r_in", "r1_ohm"):
-            if k in d:
-                out["r_in"] = float(d[k])
-    except (ImportError, KeyError, AttributeError):
+        for key, names in (("c_int", ("c_int", "c_int_f")), ("r_in", ("r_in", "r_in_ohm")),
+                           ("r_fb", ("r_fb", "r_fb_ohm")), ("cc", ("cc_f", "c_c"))):
+            for n in names:
+                if n in d:
+                    out[key] = float(d[n])
+                    break
+    else:
         out["source"] = "stated (ota.py not available)"
     if "gbw" not in out:
         out["gbw"] = spec.carrier_hz * p["ota_vmax"] / p["ota_vdsat"]  # eq. 3.36
-    out.setdefault("cc", p["ota_cc"])
     out.setdefault("r_in", p["r_in_ohm"])
     out.setdefault("c_int", 1 / (2 * math.pi * p["ugf_ratio"] * spec.carrier_hz * out["r_in"]))
+    out.setdefault("r_fb", spec.gain * out["r_in"])
+    # Miller capacitor for 60° phase margin: C_c > 0.22·C_1 (000:1273); the reference's 2 pF
+    # for its 8 pF integrator is the floor
+    out.setdefault("cc", max(p["ota_cc"], p["cc_ratio"] * out["c_int"]))
     return out
 
 
@@ -243,7 +248,7 @@ def block_areas(spec: Spec, kit, br: dict, tp: dict, ota: dict, p: dict = PARAMS
     area["drivers"] = 2 * drv * 2.0 * um2  # two chains, ×2 for wells and taps
     how["drivers"] = f"2 chains of {tp['n_stages']} stages, finger area ×2 for wells/taps"
     a_ci = 2 * ota["c_int"] / dens * p["cap_overhead"]
-    r_fb = spec.gain * ota["r_in"]
+    r_fb = ota.get("r_fb", spec.gain * ota["r_in"])
     a_r = 2 * (res_area(ota["r_in"], rs_hi) + res_area(r_fb, rs_hi))
     a_cc = p["n_ota"] * 2 * ota["cc"] / dens * p["cap_overhead"]
     area["integrator"] = (a_ci + a_r + a_cc + p["n_ota"] * p["ota_area_um2"]) * um2
@@ -278,12 +283,15 @@ def block_areas(spec: Spec, kit, br: dict, tp: dict, ota: dict, p: dict = PARAMS
     return area, how
 
 
-def integrator_area_optimum(spec: Spec, kit, p: dict = PARAMS) -> tuple[float, float]:
-    """R_in minimising 2·(R_in + R_fb) resistor + 2·C_int capacitor area; (R_in Ω, area m²)."""
+def integrator_area_optimum(spec: Spec, kit, p: dict = PARAMS, ugf: float | None = None,
+                            gain: float | None = None) -> tuple[float, float]:
+    """R_in minimising 2·(R_in + R_fb) resistor + 2·C_int capacitor area at a fixed integrator
+    unity-gain frequency (C_int = 1/(2π·UGF·R_in)); returns (R_in Ω, area m²)."""
+    ugf = ugf or p["ugf_ratio"] * spec.carrier_hz
+    gain = gain or spec.gain
     rs = kit_sheet(kit)
-    a_r = 2 * (1 + spec.gain) * 1.41 ** 2 * p["res_pitch_factor"] / rs  # µm² per Ω of R_in
-    a_c = 2 * p["cap_overhead"] / (2 * math.pi * p["ugf_ratio"] * spec.carrier_hz
-                                   * cap_density(kit))  # µm²·Ω
+    a_r = 2 * (1 + gain) * 1.41 ** 2 * p["res_pitch_factor"] / rs  # µm² per Ω of R_in
+    a_c = 2 * p["cap_overhead"] / (2 * math.pi * ugf * cap_density(kit))  # µm²·Ω
     r = math.sqrt(a_c / a_r)
     return r, 2 * math.sqrt(a_r * a_c) * 1e-12
 
@@ -317,7 +325,7 @@ def _plot(spec, cur, area, outdir: Path) -> Path:
 
 
 def analyze(spec: Spec, kit, outdir: Path | None = None, params: dict | None = None,
-            ota: dict | None = None) -> Section:
+            ota: dict | None = None, prior: dict | None = None) -> Section:
     from . import bridge, taper
     outdir = Path(outdir) if outdir else REPORTS / "hand" / spec.config
     p = dict(PARAMS, **(params or {}))
@@ -328,7 +336,7 @@ def analyze(spec: Spec, kit, outdir: Path | None = None, params: dict | None = N
     br = {"w_nfet_um": sz.wn, "w_pfet_um": sz.wp, "finger_w_um": bridge.FINGER_UM,
           "l_um": ctx["l_um"], "nf_nfet": round(sz.wn / bridge.FINGER_UM),
           "nf_pfet": round(sz.wp / bridge.FINGER_UM)}
-    ota = ota or ota_values(spec, kit, p)
+    ota = ota or ota_values(spec, kit, p, prior)
     cur, how_i = block_currents(spec, kit, ev["i_idle"], p, ota)
     area, how_a = block_areas(spec, kit, br, tp, ota, p)
     cfg, nc = spec.config, bridge.nominal_corner(spec).name
@@ -348,7 +356,16 @@ def analyze(spec: Spec, kit, outdir: Path | None = None, params: dict | None = N
     lim_a = spec.row("core_area").limit_si
     figs.append(Figure("area: total (hand)", cfg, "—", tot_a * 1e6, "mm2", lim_a * 1e6, "max"))
     fails = [f.name for f in figs if f.passed is False]
-    r_opt, a_opt = integrator_area_optimum(spec, kit, p)
+    ugf_int = 1 / (2 * math.pi * ota["r_in"] * ota["c_int"])
+    r_opt, a_opt = integrator_area_optimum(spec, kit, p, ugf_int,
+                                           ota.get("r_fb", spec.gain * ota["r_in"]) / ota["r_in"])
+    k_int = 2 * (1 + p["ota_second_stage"] + p["ota_cmfb"]) * p["n_ota"] / p["gm_id"]
+    gbw_cc_max = spec.budget_current["integrator"] / (k_int * 2 * math.pi)
+    int_note = (f"Integrator: I = {k_int:.3f}·2π·GBW·C_c; the {spec.budget_current['integrator'] * 1e6:g} µA "
+                f"budget allows GBW·C_c ≤ {gbw_cc_max * 1e6:.2f} MHz·pF, i.e. C_c ≤ "
+                f"{gbw_cc_max / ota['gbw'] * 1e12:.2f} pF at GBW {ota['gbw'] / 1e6:.2f} MHz "
+                f"(here C_c = {ota['cc'] * 1e12:.2f} pF = max(2 pF, 0.22·C_int), {REF}:1273), "
+                f"or GBW ≤ {gbw_cc_max / ota['cc'] / 1e6:.2f} MHz at this C_c.")
     rows_i = "\n".join(f"| {k} | {cur[k] * 1e6:.2f} | "
                        f"{spec.budget_current.get(k, float('nan')) * 1e6:.2f} | "
                        f"{'pass' if cur[k] <= spec.budget_current.get(k, 0) * (1 + 1e-9) else '**over**'}"
@@ -369,16 +386,19 @@ included, no signal) from first-order design equations with the parameters state
 {rows_i}
 
 Area per block: total **{tot_a * 1e6:.4f} mm²** against {lim_a * 1e6:g} mm² (budget entries sum to
-{sum(spec.budget_area.values()) * 1e6:.4f} mm²). MIM density {cap_density(kit) * 1e15:.2f} fF/µm² from
-the kit, sheet resistances from `{RES_PARAMS.relative_to(PDK)}`, cell areas and leakage from
+{sum(spec.budget_area.values()) * 1e6:.4f} mm²). MIM density {cap_density(kit) * 1e15:.2f} fF/µm² and res_high_po sheet
+{kit_sheet(kit):.0f} Ω/□ from the kit (PDK model parameters `{RES_PARAMS.relative_to(PDK)}` for
+res_xhigh_po, and for res_high_po if the kit lacks it), cell areas and leakage from
 `{LIB.name}`.
 
 | block | derived mm² | budget mm² | | how |
 |---|---|---|---|---|
 {rows_a}
 
-Integrator passives: with R_fb = gain·R_in and C_int = 1/(2π·UGF·R_in) the area
-a_R·R_in + a_C/R_in is smallest at R_in = {r_opt / 1e3:.0f} kΩ ({a_opt * 1e6:.4f} mm² of R and C);
+{int_note}
+
+Integrator passives: at the same 1/(2π·R_in·C_int) = {ugf_int / 1e3:.1f} kHz and R_fb/R_in, the
+area a_R·R_in + a_C/R_in is smallest at R_in = {r_opt / 1e3:.0f} kΩ ({a_opt * 1e6:.4f} mm² of R and C);
 MIM capacitors (metal 3–4) may also be stacked over other circuits, which this sum does not credit.
 
 {'Over budget: ' + ', '.join(fails) + '.' if fails else 'Every block is within its budget.'}

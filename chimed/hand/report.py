@@ -7,6 +7,7 @@ with the fixed specification table: every row of the brief, its figure, the limi
 from __future__ import annotations
 
 import importlib
+import inspect
 import time
 from pathlib import Path
 
@@ -28,7 +29,10 @@ def run_all(spec: Spec, kit) -> list[Section]:
     for key in ANALYSES:
         mod = importlib.import_module(f"chimed.hand.{key}")
         t0 = time.monotonic()
-        sec = mod.analyze(spec, kit)
+        # an analysis that takes `prior` reads earlier sections' derived values (no re-run)
+        kw = {"prior": {s.key: s.derived for s in sections}} \
+            if "prior" in inspect.signature(mod.analyze).parameters else {}
+        sec = mod.analyze(spec, kit, **kw)
         sec.derived.setdefault("_seconds", round(time.monotonic() - t0, 2))
         sections.append(sec)
     return sections
