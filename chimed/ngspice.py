@@ -13,6 +13,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -69,22 +70,27 @@ def run(deck: str, name: str, subdir: str = "sim", expect: tuple[str, ...] = (),
     cir.write_text(deck)
     log = wd / "ngspice.log"
     t0 = time.monotonic()
-    r0 = os.times()
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=wd, capture_output=True,
-                           text=True, timeout=timeout,
-                           env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired as e:
-        log.write_text((e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes)
-                       else (e.stdout or ""))
-        raise SimulationError(f"ngspice timed out after {timeout:.0f} s on {name}", log)
-    r1 = os.times()
+    out_path, err_path = wd / "stdout.txt", wd / "stderr.txt"
+    with open(out_path, "w") as fo, open(err_path, "w") as fe:
+        p = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=wd, stdout=fo, stderr=fe,
+                             env={**os.environ, "OMP_NUM_THREADS": "1"})
+        # wait4 gives this child's own CPU time, even while other jobs run in parallel
+        timer = threading.Timer(timeout, p.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - t0
-    cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
-    text = p.stdout + "\n--- stderr ---\n" + p.stderr
+    cpu = usage.ru_utime + usage.ru_stime
+    stdout = out_path.read_text(errors="replace")
+    text = stdout + "\n--- stderr ---\n" + err_path.read_text(errors="replace")
     log.write_text(text)
+    if wall >= timeout:
+        raise SimulationError(f"ngspice timed out after {timeout:.0f} s on {name}", log)
     meas: dict[str, float] = {}
-    for k, v in _MEAS.findall(p.stdout):
+    for k, v in _MEAS.findall(stdout):
         try:
             meas[k] = float(v)
         except ValueError:
