@@ -52,9 +52,17 @@ def test_prob_mc_passes_matches_binomial():
 # --- the model -----------------------------------------------------------------------------
 def test_psrr_hand_values():
     # k1 = 4.004, k2 = 4: (1 + 4.002)/(0.5·0.004) = 2501 -> 67.962 dB
-    assert float(psrr.psrr_db(4.004, 4.0)) == pytest.approx(20 * math.log10(2501), abs=1e-9)
+    assert float(psrr.psrr_db(4.004, 4.0, "fd")) == pytest.approx(20 * math.log10(2501),
+                                                                  abs=1e-9)
     # gain 4, 60 dB: |ε| <= 5/(0.5·4·1000) = 2.5e-3
-    assert psrr.eps_max(4.0, 60.0) == pytest.approx(2.5e-3)
+    assert psrr.eps_max(4.0, 60.0, "fd") == pytest.approx(2.5e-3)
+    # se_half_vdd: v_od = (v_n/2)(k1 - k2) -> 1/(0.5·0.004) = 500 -> 53.98 dB; ε_max = 2/(4·1000)
+    assert float(psrr.psrr_db(4.004, 4.0, "se_half_vdd")) == pytest.approx(
+        20 * math.log10(500), abs=1e-9)
+    assert psrr.eps_max(4.0, 60.0, "se_half_vdd") == pytest.approx(5e-4)
+    assert math.isinf(psrr.eps_max(4.0, 60.0, "se_tracking"))
+    with pytest.raises(ValueError):
+        psrr.psrr_db(4.0, 4.1, "nonsense")
 
 
 def test_fan_formula_limit():
@@ -62,7 +70,7 @@ def test_fan_formula_limit():
     A, d = 4.0, 1e-4
     rin1, rin2, rfb = 1.0, 1.0 + d, A
     fan = (1 / d) * (2 * A + 2) / A
-    got = 10 ** (float(psrr.psrr_db(rfb / rin1, rfb / rin2)) / 20)
+    got = 10 ** (float(psrr.psrr_db(rfb / rin1, rfb / rin2, "fd")) / 20)
     assert got == pytest.approx(fan, rel=2e-4)
 
 
@@ -88,8 +96,32 @@ def test_nodal_solve_agrees():
         b[5] = D * vn
         x = np.linalg.solve(M, b)
         psrr_nodal = 20 * math.log10(vn / abs(x[4] - x[5]))
-        assert float(psrr.psrr_db(rfb[0] / rin[0], rfb[1] / rin[1], D)) == pytest.approx(
+        assert float(psrr.psrr_db(rfb[0] / rin[0], rfb[1] / rin[1], "fd", D)) == pytest.approx(
             psrr_nodal, abs=20 * math.log10(1 + tol) + 1e-9)
+
+
+@pytest.mark.parametrize("topology,vref,vin", [("se_half_vdd", 0.5, 0.0),
+                                               ("se_tracking", 0.5, 0.5)])
+def test_nodal_solve_single_ended(topology, vref, vin):
+    """Two single-ended integrators: OTA + input at VCM (ripple vref·v_n), R_in to an input at
+    vin·v_n, modulator v_o = D·v_n + G·v_int (leg output averages D·VDD).  Solve at DC."""
+    rin = np.array([100e3, 100.3e3])
+    rfb = np.array([400.1e3, 399.8e3])
+    vn, D, G, a0 = 1.0, 0.5, 3.0, 1e9
+    vo = []
+    for i in (0, 1):
+        # unknowns x, vint, vo: KCL at x; vint = -A0 (x - vref); vo = D vn + G vint
+        M = np.array([[-1 / rin[i] - 1 / rfb[i], 0, 1 / rfb[i]],
+                      [a0, 1, 0],
+                      [0, -G, 1]])
+        b = np.array([-vin * vn / rin[i], a0 * vref * vn, D * vn])
+        vo.append(np.linalg.solve(M, b)[2])
+    vod = abs(vo[0] - vo[1])
+    got = float(psrr.psrr_db(rfb[0] / rin[0], rfb[1] / rin[1], topology))
+    if topology == "se_tracking":
+        assert math.isinf(got) and vod < 1e-6  # only the 1/(A0·G) residue is left
+    else:
+        assert got == pytest.approx(20 * math.log10(vn / vod), abs=1e-4)
 
 
 def test_network_topology_and_sigma():
@@ -107,17 +139,18 @@ def test_network_topology_and_sigma():
         assert net.area_um2 == pytest.approx(2 * 5 * n * n * 1e5 / 320 * 1.41 ** 2, rel=1e-9)
 
 
-def test_mc_yield_matches_erf_within_ci():
+@pytest.mark.parametrize("topology,n_par", [("fd", 1), ("se_half_vdd", 5)])
+def test_mc_yield_matches_erf_within_ci(topology, n_par):
     kit = FakeKit()
-    net = psrr.network(kit, 1, 100e3, 4.0)
-    emax = psrr.eps_max(4.0, 60.0)
+    net = psrr.network(kit, n_par, 100e3, 4.0)
+    emax = psrr.eps_max(4.0, 60.0, topology)
     # closed form written here: σ_ε² = 2(σ_in² + σ_fb²), yield = erf(ε_max/(σ_ε√2))
-    s_in = 2.06e-2 / math.sqrt(1.41 * net.l_um * net.s_in)
-    s_fb = 2.06e-2 / math.sqrt(1.41 * net.l_um * net.s_fb)
+    s_in = 2.06e-2 / math.sqrt(1.41 * net.l_um * net.s_in * n_par)
+    s_fb = 2.06e-2 / math.sqrt(1.41 * net.l_um * net.s_fb * n_par)
     y = math.erf(emax / (math.sqrt(2 * (s_in ** 2 + s_fb ** 2)) * math.sqrt(2)))
     assert 0.7 < y < 0.99  # a point where the test can fail
     n = 40000
-    ps = psrr.mc_psrr(net, n, 12345)
+    ps = psrr.mc_psrr(net, n, 12345, topology)
     k = int((ps >= 60.0).sum())
     lo, hi = psrr.yield_ci(k, n, 0.999)
     assert lo <= y <= hi
@@ -125,18 +158,19 @@ def test_mc_yield_matches_erf_within_ci():
 
 def test_yield_monotonic_in_units():
     kit = FakeKit()
-    emax = psrr.eps_max(4.0, 60.0)
+    emax = psrr.eps_max(4.0, 60.0, "fd")
     nets = [psrr.network(kit, n, 100e3, 4.0) for n in range(1, 6)]
     ys = [psrr.yield_erf(t.sigma_eps, emax) for t in nets]
     assert all(b > a for a, b in zip(ys, ys[1:]))
     assert all(b.area_um2 > a.area_um2 for a, b in zip(nets, nets[1:]))
     # a larger gain needs a smaller mismatch
-    assert psrr.eps_max(8.0, 60.0) < psrr.eps_max(4.0, 60.0)
+    for t in ("fd", "se_half_vdd"):
+        assert psrr.eps_max(8.0, 60.0, t) < psrr.eps_max(4.0, 60.0, t)
 
 
 def test_analyze_section():
     sp = spec_mod.load("earpiece")
-    sec = psrr.analyze(sp, FakeKit(), samples=20000)
+    sec = psrr.analyze(sp, FakeKit(), samples=20000, topology="fd")
     d = sec.derived
     for key in ("input_units", "unit_length_um", "resistor_area_um2", "sigma_ratio"):
         assert key in d

@@ -1,22 +1,11 @@
-"""BTL PSRR at 20 Hz set by feedback-network mismatch; size the resistor units for the MC yield.
+"""BTL PSRR at 20 Hz set by feedback-network ratio mismatch; size the resistor units for the MC yield.
 
-Model (derived in the section text, compared with the references):
-
-Fully differential integrator (one OTA, output common mode of the bridge NOT regulated by the
-differential loop: it is the duty-cycle average D·VDD of each leg).  Per leg i, R_in,i from the
-(AC-grounded) input to the summing node x_i, R_fb,i from the switching output to x_i, C_int from
-x_i to the integrator output.  At 20 Hz the loop gain is large, so x_1 = x_2 = x and no current
-flows in C_int; the charge balance of each summing node then reads
-
-    (0 - x)/R_in,i + (v_o,i - x)/R_fb,i = 0   ->   v_o,i = x·(1 + k_i),   k_i = R_fb,i/R_in,i.
-
-With the output common mode v_cm = D·v_n (supply ripple v_n, D = 0.5 at idle):
-x = v_cm/(1 + k̄), k̄ = (k_1 + k_2)/2, and v_od = x·(k_1 - k_2).  Hence
-
-    PSRR = v_n/v_od = (1 + k̄) / (D · |k_1 - k_2|) = (1 + k)/(D·k·|ε|),   ε = (k_1 - k_2)/k
-
-which for D = 1/2 is Fan's PSRR_ΔRin = (R_in/ΔR_in)·(2A+2)/A (001:702) with ε = ΔR_in/R_in —
-but ε here is the mismatch of the two legs' R_fb/R_in ratios, so R_fb counts as much as R_in.
+At high loop gain each summing node balances (v_in,i - x_i)/R_in,i + (v_o,i - x_i)/R_fb,i = 0,
+so v_o,i = x_i(1 + k_i) - k_i·v_in,i with k_i = R_fb,i/R_in,i.  How the supply ripple reaches x_i
+and v_in,i depends on the integrator and bias topology (TOPOLOGIES below); in each case the
+differential output is proportional to k_1 - k_2, i.e. to the ratio mismatch ε = Δk/k of the two
+legs.  "fd" reproduces Fan's PSRR_ΔRin = (R_in/ΔR_in)(2A+2)/A (001:702).  Derivations and the
+comparison with the references are in the section text.
 """
 from __future__ import annotations
 
@@ -74,20 +63,47 @@ def prob_mc_passes(p: float, n: int, yield_min: float) -> float:
 
 
 # --- model -----------------------------------------------------------------------------------
-def psrr_db(k1, k2, duty: float = 0.5):
-    """Exact PSRR (dB) of the fully-differential integrator bridge for ratios k1, k2 (arrays)."""
+# How the supply ripple v_n reaches the two legs (see the section text for the derivations):
+#   fd          one fully differential integrator; the bridge's output common mode is not
+#               regulated by the differential loop and carries D·v_n (Fan's architecture, 001:702)
+#   se_half_vdd two single-ended integrators (ota.py), references at VCM = VDD/2 from a divider,
+#               inputs AC-grounded to a ripple-free node: c = 1/2
+#   se_tracking two single-ended integrators whose inputs are biased from the same VCM node as
+#               their references (or a ripple-free VCM): c = 0, no ratio-mismatch conversion
+TOPOLOGIES = ("fd", "se_half_vdd", "se_tracking")
+TOPOLOGY = "se_half_vdd"  # conservative until the bias block fixes how VCM and the inputs are made
+SE_C = {"se_half_vdd": 0.5, "se_tracking": 0.0}
+
+
+def conversion(k1, k2, topology: str = TOPOLOGY, duty: float = 0.5):
+    """v_od/v_n from the two legs' ratios k_i = R_fb,i/R_in,i at high loop gain (exact)."""
     k1, k2 = np.asarray(k1, float), np.asarray(k2, float)
-    kbar = 0.5 * (k1 + k2)
-    return 20 * np.log10((1 + kbar) / (duty * np.abs(k1 - k2)))
+    if topology == "fd":
+        return duty * (k1 - k2) / (1 + 0.5 * (k1 + k2))
+    if topology in SE_C:
+        return SE_C[topology] * (k1 - k2)
+    raise ValueError(f"topology must be one of {TOPOLOGIES}, got {topology!r}")
 
 
-def eps_max(gain: float, psrr_min_db: float, duty: float = 0.5) -> float:
+def psrr_db(k1, k2, topology: str = TOPOLOGY, duty: float = 0.5):
+    """PSRR (dB) = 20·log(v_n/v_od) for ratios k1, k2 (arrays); inf for a perfect match."""
+    with np.errstate(divide="ignore"):
+        return -20 * np.log10(np.abs(conversion(k1, k2, topology, duty)))
+
+
+def eps_max(gain: float, psrr_min_db: float, topology: str = TOPOLOGY,
+            duty: float = 0.5) -> float:
     """Largest ratio mismatch |ε| = |k1-k2|/k that still gives psrr_min_db (first order)."""
-    return (1 + gain) / (duty * gain * 10 ** (psrr_min_db / 20))
+    c = duty / (1 + gain) if topology == "fd" else SE_C[topology]
+    if c == 0:
+        return math.inf
+    return 1 / (c * gain * 10 ** (psrr_min_db / 20))
 
 
 def yield_erf(sigma_eps: float, emax: float) -> float:
     """P(|ε| <= emax) for ε ~ N(0, σ²)."""
+    if math.isinf(emax):
+        return 1.0
     return float(special.erf(emax / (sigma_eps * math.sqrt(2))))
 
 
@@ -164,8 +180,8 @@ def network(kit, n_par: int, r_in: float, gain: float, l_max_um: float = 100.0) 
     return Network(n_par, s_in, s_fb, l_um, r_seg, sig_seg, sig_in, sig_fb)
 
 
-def mc_psrr(net: Network, samples: int, seed: int, duty: float = 0.5,
-            chunk: int = 20000) -> np.ndarray:
+def mc_psrr(net: Network, samples: int, seed: int, topology: str = TOPOLOGY,
+            duty: float = 0.5, chunk: int = 20000) -> np.ndarray:
     """Monte Carlo of the PSRR: every segment of the four resistors drawn independently with the
     kit's per-segment σ, the series/parallel network evaluated exactly, then psrr_db()."""
     rng = np.random.default_rng(seed)
@@ -180,49 +196,49 @@ def mc_psrr(net: Network, samples: int, seed: int, duty: float = 0.5,
         nc = min(chunk, samples - i)
         k1 = res(nc, net.s_fb) / res(nc, net.s_in)
         k2 = res(nc, net.s_fb) / res(nc, net.s_in)
-        out[i:i + nc] = psrr_db(k1, k2, duty)
+        out[i:i + nc] = psrr_db(k1, k2, topology, duty)
     return out
 
 
 # --- the section -----------------------------------------------------------------------------
-def _r_in_choice(spec, kit, r_in):
-    if r_in is not None:
-        return float(r_in), "argument"
-    try:  # the project-wide design values, once chimed.hand provides them
-        from . import design_values  # type: ignore
-        dv = design_values(spec)
-        if "r_in" in dv:
-            return float(dv["r_in"]), "chimed.hand.design_values"
-    except Exception:  # noqa: BLE001  not there yet
-        pass
-    try:  # another engineer's OTA analysis fixes R_in
+def _ota_design(spec):
+    """R_in and the loop's unity-gain frequency from chimed/hand/ota.py (closed form, no sim)."""
+    try:
         from . import ota  # type: ignore
-        dv = ota.analyze(spec, kit).derived
-        if "r_in" in dv:
-            return float(dv["r_in"]), "chimed/hand/ota.py derived['r_in']"
-    except Exception:  # noqa: BLE001  ota.py not written yet, or it failed: say so in the text
-        pass
-    return 100e3, "default: chimed/hand/ota.py does not provide r_in yet"
+        d = ota.loop_design(spec)
+        return float(d["r_in"]), float(d["ugf_hz"]), "chimed/hand/ota.py loop_design()"
+    except Exception:  # noqa: BLE001  ota.py absent or changed: say so in the text
+        return 100e3, 0.2 * spec.carrier_hz, "default (chimed/hand/ota.py gave no r_in)"
 
 
-def analyze(spec, kit, r_in: float | None = None, target_yield: float = 0.95,
-            duty: float = 0.5, samples: int = 200_000, n_max: int = 10,
-            loop_gain_20hz_db: float = 60.0, path_delta: float = 0.10) -> Section:
-    row = spec.rows["psrr_20hz"]
-    psrr_min = row.limit  # dB
-    ymin = row.yield_min
-    gain = spec.gain
-    r_in, r_src = _r_in_choice(spec, kit, r_in)
-    emax = eps_max(gain, psrr_min, duty)
-
+def size(kit, gain, r_in, emax, target, n_max):
     sweep = []
     for n in range(1, n_max + 1):
         net = network(kit, n, r_in, gain)
         sweep.append((n, net, yield_erf(net.sigma_eps, emax)))
-    chosen = next((s for s in sweep if s[2] >= target_yield), sweep[-1])
-    n_sel, net, y_an = chosen
+    chosen = next((t for t in sweep if t[2] >= target), sweep[-1])
+    return sweep, chosen
 
-    ps = mc_psrr(net, samples, spec.mc_seed, duty)
+
+def analyze(spec, kit, r_in: float | None = None, topology: str = TOPOLOGY,
+            target_yield: float = 0.95, duty: float = 0.5, samples: int = 200_000,
+            n_max: int = 10, a0_db: float = 60.0, path_delta: float = 0.10) -> Section:
+    row = spec.rows["psrr_20hz"]
+    psrr_min, ymin, gain = row.limit, row.yield_min, spec.gain
+    r_ota, ugf, r_src = _ota_design(spec)
+    if r_in is None:
+        r_in = r_ota
+    else:
+        r_src = "argument"
+    emax = eps_max(gain, psrr_min, topology, duty)
+    sweep, (n_sel, net, y_an) = size(kit, gain, r_in, emax, target_yield, n_max)
+
+    # loop-gain-limited term of eq. 4.6 (000:1603): LG(20 Hz) = min(UGF/20 Hz, OTA A0)
+    lg20_db = min(20 * math.log10(ugf / 20.0), a0_db)
+    psrr_loop = -20 * math.log10(duty) + lg20_db - 20 * math.log10(path_delta)
+    ps = mc_psrr(net, samples, spec.mc_seed, topology, duty)
+    if topology == "se_tracking":  # no ratio conversion: the eq. 4.6 term is what is left
+        ps = np.minimum(ps, psrr_loop)
     k_mc = int((ps >= psrr_min).sum())
     y_mc = k_mc / samples
     ci_mc = yield_ci(k_mc, samples)
@@ -230,49 +246,48 @@ def analyze(spec, kit, r_in: float | None = None, target_yield: float = 0.95,
     ci40 = yield_ci(round(y_an * n_ci), n_ci)
     p40 = prob_mc_passes(y_an, n_ci, ymin)
     p_full = prob_mc_passes(y_an, spec.mc_full_samples, ymin)
-    if n_sel > 1:
-        n_lo, net_lo, y_lo = sweep[n_sel - 2]
-        below = (f"One unit fewer (N = {n_lo}, {fmt(net_lo.area_um2, 4)} µm²) gives "
-                 f"{fmt(y_lo * 100, 4)} %, and a {n_ci}-sample MC would show ≥ {ymin:.0%} with "
-                 f"probability {fmt(prob_mc_passes(y_lo, n_ci, ymin) * 100, 3)} %.  The area "
-                 f"steps as N² at fixed R_in; intermediate points scale R_in (area ∝ N²·R_in).")
+    # all topologies side by side
+    topo_rows = []
+    for t in TOPOLOGIES:
+        em = eps_max(gain, psrr_min, t, duty)
+        sw, (nt, nett, yt) = size(kit, gain, r_in, em, target_yield, n_max)
+        topo_rows.append((t, em, nt, nett, yt, sw))
+    budget_int = spec.budget_area.get("integrator", math.inf) * 1e12  # um^2
+    # continuous minimum body area for the target at any R_in (σ² ∝ 1/area, body term only)
+    if math.isinf(emax):
+        a_min = 0.0
     else:
-        below = ""
-    # Fan's design point: 8 units (001:704) in our network
-    net8 = network(kit, 8, r_in, gain) if n_max < 8 else next(s[1] for s in sweep if s[0] == 8)
-    # the SE alternative: two single-ended integrators referenced to a VDD/2 divider
-    emax_se = 1 / (duty * gain * 10 ** (psrr_min / 20))
-    y_se = yield_erf(net.sigma_eps, emax_se)
-    # loop-gain-limited term of eq. 4.6 (000:1603) for a path mismatch δ
-    psrr_loop = -20 * math.log10(duty) + loop_gain_20hz_db - 20 * math.log10(path_delta)
+        s_need = emax / (math.sqrt(2) * float(special.erfinv(target_yield)))
+        a_min = sweep[0][1].area_um2 * (sweep[0][1].sigma_eps / s_need) ** 2
 
-    # plots
     out = REPORTS / "hand" / spec.config
     out.mkdir(parents=True, exist_ok=True)
-    plots = _plots(out, sweep, ps, psrr_min, ymin, target_yield, n_sel)
+    plots = _plots(out, sweep, ps, psrr_min, ymin, target_yield, n_sel, topology)
 
     area_sel = net.area_um2
+    c = spec.config
     figs = [
-        Figure("psrr_eps_max", spec.config, "mismatch", emax * 100, "%",
+        Figure("psrr_eps_max", c, topology, emax * 100, "%",
                note="largest |ε| = |Δk|/k that gives the PSRR limit"),
-        Figure("psrr_input_units", spec.config, "mismatch", n_sel, "units"),
-        Figure("psrr_unit_length", spec.config, "mismatch", net.l_um, "um"),
-        Figure("psrr_resistor_area", spec.config, "mismatch", area_sel * 1e-6, "mm2",
-               limit=spec.budget_area.get("integrator", math.inf) * 1e6, sense="max",
-               note="R_in+R_fb of both legs, drawn body; vs the whole integrator area budget"),
-        Figure("psrr_sigma_ratio", spec.config, "mismatch", net.sigma_eps * 100, "%"),
-        Figure("psrr_yield_erf", spec.config, "mismatch", y_an * 100, "%",
-               limit=target_yield * 100, sense="min"),
-        Figure("psrr_yield_mc", spec.config, f"mismatch MC {samples}", y_mc * 100, "%",
+        Figure("psrr_input_units", c, topology, n_sel, "units"),
+        Figure("psrr_unit_length", c, topology, net.l_um, "um"),
+        Figure("psrr_resistor_area", c, topology, area_sel * 1e-6, "mm2",
+               limit=budget_int * 1e-6, sense="max",
+               note="R_in+R_fb of both legs (drawn body) vs the whole integrator area budget"),
+        Figure("psrr_sigma_ratio", c, topology, net.sigma_eps * 100, "%"),
+        Figure("psrr_yield_erf", c, topology, y_an * 100, "%", limit=target_yield * 100,
+               sense="min"),
+        Figure("psrr_yield_mc", c, f"{topology} MC {samples}", y_mc * 100, "%",
                limit=ymin * 100, sense="min"),
-        Figure("psrr_median_mc", spec.config, f"mismatch MC {samples}",
-               float(np.median(ps)), "dB", limit=psrr_min, sense="min"),
-        Figure("psrr_p_ci_mc_passes", spec.config, f"{n_ci}-sample MC", p40 * 100, "%",
+        Figure("psrr_median_mc", c, f"{topology} MC {samples}", float(np.median(ps)), "dB",
+               limit=psrr_min, sense="min"),
+        Figure("psrr_p_ci_mc_passes", c, f"{n_ci}-sample MC", p40 * 100, "%",
                note=f"P(>= {ymin:.0%} of {n_ci} samples pass) at the predicted yield"),
-        Figure("psrr_loop_term", spec.config, "eq. 4.6", psrr_loop, "dB", limit=psrr_min + 20,
-               sense="min", note=f"LG(20 Hz) = {loop_gain_20hz_db:g} dB, δ = {path_delta:g}"),
+        Figure("psrr_loop_term", c, "eq. 4.6", psrr_loop, "dB", limit=psrr_min + 20, sense="min",
+               note=f"LG(20 Hz) = {lg20_db:.1f} dB, δ = {path_delta:g}"),
     ]
     derived = {
+        "topology": topology,
         "input_units": n_sel,
         "unit_length_um": net.l_um,
         "unit_series_segments": net.s_in,
@@ -284,73 +299,103 @@ def analyze(spec, kit, r_in: float | None = None, target_yield: float = 0.95,
         "sigma_ratio_leg": net.sigma_ratio_leg,
         "psrr_eps_max": emax,
         "psrr_yield": y_an,
+        "psrr_yield_mc": y_mc,
     }
-
     rows = "\n".join(
-        f"| {n} | {s.s_in}×{fmt(s.l_um, 3)} µm / {s.s_fb}×{fmt(s.l_um, 3)} µm | "
-        f"{fmt(s.sigma_in * 100, 3)} / {fmt(s.sigma_fb * 100, 3)} | {fmt(s.sigma_eps * 100, 3)} | "
-        f"{fmt(s.area_um2, 4)} | {fmt(y * 100, 4)} |" for n, s, y in sweep)
+        f"| {n} | {t.s_in}×{fmt(t.l_um, 3)} µm / {t.s_fb}×{fmt(t.l_um, 3)} µm | "
+        f"{fmt(t.sigma_in * 100, 3)} / {fmt(t.sigma_fb * 100, 3)} | {fmt(t.sigma_eps * 100, 3)} | "
+        f"{fmt(t.area_um2, 4)} | {fmt(y * 100, 4)} |" for n, t, y in sweep)
+    trows = "\n".join(
+        f"| {t} | {fmt(em * 100, 3)} % | {nt} | {fmt(nett.area_um2, 4)} µm² | {fmt(yt * 100, 4)} % | "
+        f"{'%.4g' % (next(y for n, _, y in sw if n == 1) * 100)} % |"
+        for t, em, nt, nett, yt, sw in topo_rows)
+    if n_sel > 1:
+        n_lo, net_lo, y_lo = sweep[n_sel - 2]
+        below = (f"One unit fewer (N = {n_lo}, {fmt(net_lo.area_um2, 4)} µm²) gives "
+                 f"{fmt(y_lo * 100, 4)} %, and a {n_ci}-sample MC would show ≥ {ymin:.0%} with "
+                 f"probability {fmt(prob_mc_passes(y_lo, n_ci, ymin) * 100, 3)} %.  At fixed R_in "
+                 f"the area steps as N²; at any R_in the body area this target needs is "
+                 f"≈ {fmt(a_min, 3)} µm² (σ² ∝ 1/area).")
+    else:
+        below = ""
+    verdict = ""
+    if area_sel > budget_int:
+        verdict = (f"\n**This does not fit**: {fmt(area_sel, 4)} µm² of resistor body against the "
+                   f"{fmt(budget_int, 4)} µm² integrator budget (≥ {fmt(a_min, 3)} µm² at any R_in). "
+                   "With per-leg integrators the bias block must make the input common mode and "
+                   "the integrator references carry the same ripple (inputs biased from the VCM "
+                   "node, topology se_tracking) or keep VCM ripple-free; the fully differential "
+                   "integrator (fd) needs "
+                   f"{next(r[2] for r in topo_rows if r[0] == 'fd')} unit(s).\n")
     text = f"""\
 **Where the ripple goes.** In the single-ended model a supply ripple v_n reaches the output as
-D·v_n/(1 + LG) (eq. 4.1, {REF0}:1568); in the BTL model it is cancelled except for the
-difference of the two loops, D·δ/LG (eq. 4.4–4.6, {REF0}:1591–1603), and the dissertation notes
-that δ is set by the matching of the two feedback networks ({REF0}:1612).  Eq. 4.6 alone would
-give a very high PSRR at 20 Hz: with LG(20 Hz) ≥ {loop_gain_20hz_db:g} dB (an integrator's loop
-gain rises as 1/f and is capped by the OTA DC gain) and even δ = {path_delta:g},
-−20·log D + 20·log LG − 20·log δ = {fmt(psrr_loop, 3)} dB.  That is not what limits our bridge.
-With one fully differential integrator the differential loop does not regulate the bridge's
-output common mode: each leg averages D·VDD, so v_cm = D·v_n sits on both outputs *outside* the
-loop's control and is fed back through R_fb,i into the summing nodes like an input signal.  With
-the loop gain high at 20 Hz the summing nodes are equal (x₁ = x₂ = x) and C_int carries no
-current, so each node balances (0 − x)/R_in,i + (v_o,i − x)/R_fb,i = 0, i.e. v_o,i = x·(1 + k_i)
-with k_i = R_fb,i/R_in,i.  The common mode fixes x = v_cm/(1 + k̄) and the difference is
-v_od = x·(k₁ − k₂):
+D·v_n/(1 + LG) (eq. 4.1, {REF0}:1568); in the BTL model it cancels except for the difference of
+the two loops, D·δ/LG (eq. 4.4–4.6, {REF0}:1591–1603), δ being set by the matching of the two
+feedback networks ({REF0}:1612).  At 20 Hz that term is small: the integrator's loop gain is
+UGF/f = {fmt(ugf / 1e3, 3)} kHz/20 Hz, capped by the OTA DC gain (taken {a0_db:g} dB), so
+LG(20 Hz) ≈ {fmt(lg20_db, 3)} dB and even δ = {path_delta:g} leaves −20·log D + 20·log LG −
+20·log δ = {fmt(psrr_loop, 3)} dB.  What limits a bridge at 20 Hz is ripple that enters *at the
+loop's input*, where the loop cannot tell it from signal: the loop makes each output follow its
+feedback network faithfully, mismatch included, and only errors injected inside the loop (the
+eq. 4.6 term, comparator and C_int mismatch, all divided by LG) are suppressed.  At high loop
+gain C_int carries no 20 Hz current and each summing node x_i balances
+(v_in,i − x_i)/R_in,i + (v_o,i − x_i)/R_fb,i = 0, i.e. v_o,i = x_i(1 + k_i) − k_i·v_in,i with
+k_i = R_fb,i/R_in,i and ε = (k₁ − k₂)/k:
 
-PSRR = (1 + k)/(D·k·|ε|),  ε = (k₁ − k₂)/k  (exact form (1 + k̄)/(D·|k₁ − k₂|) used in the MC).
+* **fd** — one fully differential integrator (Fan's): the differential loop does not regulate the
+  output common mode, each leg averages D·VDD, so v_cm = D·v_n; x₁ = x₂ = v_cm/(1 + k̄) and
+  v_od = x(k₁ − k₂): PSRR = (1 + k)/(D·k·|ε|).  For D = ½ and ε = ΔR_in/R_in this is
+  PSRR_ΔRin = (R_in/ΔR_in)·(2A + 2)/A ({REF1}:702).
+* **se_half_vdd** — two single-ended integrators (as chimed/hand/ota.py models them), each
+  referenced to VCM = VDD/2 from a divider (x_i = v_n/2) with the inputs AC-grounded to a
+  ripple-free node (v_in,i = 0): v_o,i = (v_n/2)(1 + k_i), PSRR = 2/(k·|ε|), (1 + k) = {fmt(20 * math.log10(1 + gain), 3)} dB
+  worse than fd.  The ripple sits on both outputs in common mode, amplified, and converts by ε.
+* **se_tracking** — the same, with the inputs biased from the same VCM node (or VCM
+  ripple-free): v_o,i = VCM-ripple only, no conversion; PSRR set by the eq. 4.6 term.
 
-For D = ½ and ε = ΔR_in/R_in this is Fan's PSRR_ΔRin = (R_in/ΔR_in)·(2A + 2)/A
-({REF1}:702, A the closed-loop gain).  Two differences: ε is the mismatch of the *ratios*, so the
-two R_fb matter exactly as much as the two R_in (σ_ε² = 2(σ_Rin² + σ_Rfb²)); and A is not "much
-larger than 1" here (k = {gain:g}), so the (1 + A)/A factor is worth {fmt(20 * math.log10((1 + gain) / gain), 3)} dB.
-Loop gain does not help because this conversion happens at the loop's own input: the loop makes
-the outputs follow the feedback network faithfully, mismatch included; it only suppresses
-errors injected *inside* the loop (eq. 4.6 term above, and the C_int mismatch, which at 20 Hz is
-divided by LG too).  Had the two legs been single-ended integrators referenced to a VDD/2
-divider, the reference ripple v_n/2 would be amplified by (1 + k_i) in each leg and
-PSRR = 1/(D·k·|ε|), {fmt(20 * math.log10(1 + gain), 3)} dB worse: with the network below that
-architecture would yield only {fmt(y_se * 100, 3)} %.
+In all cases ε is the mismatch of the *ratios*: both legs' R_fb count as much as their R_in,
+σ_ε² = 2(σ_Rin² + σ_Rfb²), where Fan's formula names only R_in; and A = k = {gain:g} is not "much
+larger than 1" ({REF1}:704), so fd's (1 + A)/A is worth {fmt(20 * math.log10((1 + gain) / gain), 3)} dB.
+Sized here for **{topology}** (module constant TOPOLOGY, conservative until the bias block fixes
+how VCM and the input bias are made).
 
-**Sizing.** Gain {gain:g}, PSRR ≥ {psrr_min:g} dB ⇔ |ε| ≤ ε_max = (1 + k)/(D·k·10^(PSRR/20)) =
-{fmt(emax * 100, 4)} %.  With ε Gaussian of σ_ε, yield = erf(ε_max/(σ_ε√2)).  R_in = {fmt(r_in / 1e3, 4)} kΩ
-({r_src}).  Topology: R_in = N parallel strings, each string N·R_in made of s_in series segments
-of res_high_po_1p41 (W = 1.41 µm, L = l ≤ 100 µm); R_fb = the same segment, N parallel strings of
-s_fb = k·s_in in series (unit elements, so the ratio is set by counts, not by lengths).  σ per
-resistor = kit.res_sigma(l, mult = N)/√s.  Area is drawn body W·l of all segments of both legs'
-R_in and R_fb (spacing and heads extra); it grows as N² while σ falls as 1/N.
+**Sizing.** Gain {gain:g}, PSRR ≥ {psrr_min:g} dB ⇔ |ε| ≤ ε_max = {fmt(emax * 100, 4)} %; ε Gaussian
+of σ_ε ⇒ yield = erf(ε_max/(σ_ε√2)).  R_in = {fmt(r_in / 1e3, 4)} kΩ ({r_src}).  Topology of the
+resistors: R_in = N parallel strings, each string N·R_in made of s_in series segments of
+res_high_po_1p41 (W = 1.41 µm, L = l ≤ 100 µm, R_seg = sheet·l/W + end, kit.res_sheet/res_end); R_fb = N parallel
+strings of s_fb = k·s_in of the same segment (identical unit elements: the ratio is set by counts).
+σ per resistor = kit.res_sigma(l, mult = N)/√s (two-term Pelgrom fit of the ngspice MC, single-term
+res_A = {fmt(getattr(kit, 'res_A', math.nan) * 100, 3)} %·µm).  Area = drawn body W·l of every
+segment of both legs' R_in and R_fb (spacing, heads, dummies extra); it grows as N² while σ falls
+as 1/N.
 
 | N | R_in / R_fb strings | σ_Rin / σ_Rfb (%) | σ_ε (%) | area (µm²) | yield (erf, %) |
 |---|---|---|---|---|---|
 {rows}
 
-Chosen: the smallest N with yield ≥ {target_yield:.0%} (the limit is {ymin:.0%}, the margin covers
-the {n_ci}-sample CI): **N = {n_sel}**, segment l = {fmt(net.l_um, 4)} µm, R_in =
-{net.s_in}×seg/{n_sel}, R_fb = {net.s_fb}×seg/{n_sel} ({fmt(net.r_fb / 1e3, 4)} kΩ), σ_ε =
-{fmt(net.sigma_eps * 100, 3)} %, area {fmt(area_sel, 5)} µm².  Yield: erf {fmt(y_an * 100, 4)} %;
-Monte Carlo ({samples} samples, seed {spec.mc_seed}, every segment drawn, network evaluated
-exactly) {fmt(y_mc * 100, 4)} % (95 % CI {fmt(ci_mc[0] * 100, 4)}–{fmt(ci_mc[1] * 100, 4)} %), median
-PSRR {fmt(float(np.median(ps)), 3)} dB.  A {n_ci}-sample MC (what CI runs) at this yield would see
-about {round(y_an * n_ci)}/{n_ci}, whose 95 % Clopper–Pearson interval is
-{fmt(ci40[0] * 100, 3)}–{fmt(ci40[1] * 100, 3)} %; the probability that it shows ≥ {ymin:.0%} is
-{fmt(p40 * 100, 3)} % ({fmt(p_full * 100, 3)} % for the {spec.mc_full_samples}-sample full MC).
-{below}
-Fan's 8 parallel units ({REF1}:704) would give here σ_ε = {fmt(net8.sigma_eps * 100, 3)} % and
-{fmt(net8.area_um2, 4)} µm²; spec.design.input_units = {spec.design.get('input_units')}.
+Chosen: the smallest N with yield ≥ {target_yield:.0%} (limit {ymin:.0%}; the margin covers the
+{n_ci}-sample CI): **N = {n_sel}**, segment l = {fmt(net.l_um, 4)} µm, R_in = {net.s_in} segments in
+series / {n_sel} in parallel, R_fb = {net.s_fb}/{n_sel} ({fmt(net.r_fb / 1e3, 4)} kΩ), σ_ε =
+{fmt(net.sigma_eps * 100, 3)} %, area {fmt(area_sel, 5)} µm².  Yield: erf {fmt(y_an * 100, 4)} %; Monte Carlo
+({samples} samples, seed {spec.mc_seed}, every segment drawn with the kit's σ and the network
+evaluated exactly) {fmt(y_mc * 100, 4)} % (95 % CI {fmt(ci_mc[0] * 100, 4)}–{fmt(ci_mc[1] * 100, 4)} %),
+median PSRR {fmt(float(np.median(ps)), 3)} dB.  A {n_ci}-sample MC (what CI runs) at this yield sees
+about {round(y_an * n_ci)}/{n_ci}, 95 % Clopper–Pearson interval {fmt(ci40[0] * 100, 3)}–{fmt(ci40[1] * 100, 3)} %;
+it shows ≥ {ymin:.0%} with probability {fmt(p40 * 100, 3)} % ({fmt(p_full * 100, 3)} % for the
+{spec.mc_full_samples}-sample full MC).  {below}
+{verdict}
+| topology | ε_max | N for {target_yield:.0%} | area | yield | yield at N = 1 |
+|---|---|---|---|---|---|
+{trows}
+
+Fan's 8 parallel units ({REF1}:704) would give here σ_ε = {fmt(network(kit, 8, r_in, gain).sigma_eps * 100, 3)} %;
+spec.design.input_units = {spec.design.get('input_units')}.
 """
     return Section(key="psrr", title="PSRR at 20 Hz: feedback-network mismatch", text=text,
                    figures=figs, plots=plots, derived=derived)
 
 
-def _plots(out: Path, sweep, ps, psrr_min, ymin, target, n_sel) -> list[Path]:
+def _plots(out: Path, sweep, ps, psrr_min, ymin, target, n_sel, topology) -> list[Path]:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -363,6 +408,7 @@ def _plots(out: Path, sweep, ps, psrr_min, ymin, target, n_sel) -> list[Path]:
     ax.axhline(target * 100, color="g", ls=":", label=f"target {target:.0%}")
     ax.axvline(n_sel, color="k", lw=0.8)
     ax.set_xlabel("parallel units N")
+    ax.set_title(topology, fontsize=9)
     ax.set_ylabel(f"P(PSRR ≥ {psrr_min:g} dB) (%)")
     ax2 = ax.secondary_xaxis("top", functions=(lambda n: n, lambda n: n))
     ax2.set_xticks(ns)
@@ -380,7 +426,7 @@ def _plots(out: Path, sweep, ps, psrr_min, ymin, target, n_sel) -> list[Path]:
     ax.axvline(psrr_min, color="r", ls="--", label=f"{psrr_min:g} dB")
     ax.set_xlabel("PSRR at 20 Hz (dB, clipped at 120)")
     ax.set_ylabel("samples")
-    ax.set_title(f"N = {n_sel}: {np.mean(ps >= psrr_min):.1%} ≥ {psrr_min:g} dB", fontsize=9)
+    ax.set_title(f"{topology}, N = {n_sel}: {np.mean(ps >= psrr_min):.1%} ≥ {psrr_min:g} dB", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(p2, dpi=80)
