@@ -115,8 +115,8 @@ class Bridge(Cell):
         return [
             CellLimit("ron_total", "max", ron_limit_total(s), "ohm",
                       "Rp+Rn: conduction loss ≤ 12 % of the output at 50 mW (efficiency row's "
-                      "reason; P_CL/P_o = (Rn+Rp)/R_L as in chimed/hand/bridge.py, R_L = %g Ω)"
-                      % s.load_ohm),
+                      "reason; P_CL/P_o = (Rn+Rp)/R_L as in chimed/hand/bridge.py, "
+                      f"R_L = {s.load_ohm:g} Ω)"),
             CellLimit("idle_current", "max", budget, "A",
                       "budget.idle_current.drivers_bridge (both legs switching in phase at the "
                       "carrier, 50 % duty, drivers and power devices)"),

@@ -30,12 +30,11 @@ class DeadTime(Cell):
     pins = ("in", "en", "dt1", "dt0", "gp", "gn", "vdd", "vss")
 
     def default_params(self, spec: Spec) -> dict:
-        from .bridge import hand_defaults
-        h = hand_defaults(spec)
+        from .driver import STAGES
         return {"wn": 0.42, "wp": 0.84, "l": 0.15, "w_tg": 0.84,
                 # delay unit (two inverters); L sets the unit delay
                 "wn_d": 0.42, "wp_d": 0.84, "l_d": 2.0,
-                "taps": [1, 2, 4], "invert": int(h["n_stages"]) % 2 == 1}
+                "taps": [1, 2, 4], "invert": STAGES % 2 == 1}
 
     def netlist(self) -> str:
         p = dict(self.params)
@@ -46,6 +45,7 @@ class DeadTime(Cell):
         return text
 
     def limits(self) -> list[CellLimit]:
+        from .bridge import shoot_limit
         s = self.spec
         return [
             CellLimit("idle_current", "max", s.budget_current["deadtime"] / 2, "A",
@@ -57,5 +57,7 @@ class DeadTime(Cell):
             CellLimit("deadtime_max", "max", 0.02 / s.carrier_hz, "s",
                       "codes 1–3: dead time ≤ 2 % of the period (80 ns): the leg floats during "
                       "it and the distortion it adds grows with it"),
-            CellLimit("shoot_charge", "max", None or 0.0, "C", "set by bridge.shoot_limit"),
+            CellLimit("shoot_charge", "max", shoot_limit(s), "C",
+                      "codes 1–3: shoot-through charge per power edge ≤ 10 % of the drivers_bridge "
+                      "budget over the 4 power edges per period (bridge.shoot_limit)"),
         ]

@@ -68,6 +68,15 @@ def stage_widths(w_load: float, n_stages: int, taper: float, beta: float) -> lis
     return out
 
 
+STAGES = 3
+W_FIRST_UM = 0.42  # first-stage nfet: minimum width (pfet beta times wider)
+
+
+def taper_for(w_load: float, n_stages: int, beta: float, w_first: float = W_FIRST_UM) -> float:
+    """Taper that takes a minimum first stage to the load in n_stages (u^N = C_L/C_in)."""
+    return (w_load / ((1 + beta) * w_first)) ** (1.0 / n_stages)
+
+
 class Driver(Cell):
     """Tapered chain for one power gate; kind 'p' drives the pfet gate, 'n' the nfet gate."""
     template = "spice/driver.spice.j2"
@@ -84,14 +93,17 @@ class Driver(Cell):
         from .bridge import hand_defaults
         h = hand_defaults(spec)
         w_load = h["w_nfet_um"] if self.kind == "n" else h["w_pfet_um"]
-        if self.kind == "p":
-            # the pfet's gate capacitance per µm is about the nfet's (same L, same tox): the load
-            # in nfet-equivalent width is its width.
-            pass
-        wn = h.get(f"stage_wn_{self.kind}") or stage_widths(w_load, h["n_stages"], h["taper"],
-                                                            h["beta"])
-        return {"wn": [float(x) for x in wn], "beta": float(h["beta"]), "l": 0.15,
-                "w_load": float(w_load), "taper": float(h["taper"])}
+        beta = float(h["beta"])
+        # Stage count: the hand analysis's minimum-PDP chain (N = 5, u ≈ 5.4, chimed/hand/taper.py)
+        # neglects short-circuit current and measured 25.2 µA for drivers + bridge at tt (budget
+        # 24 µA, see reports/cells/<config>/driver.md); N = STAGES with the minimum first stage
+        # measured 21.6 µA with gate edges still far inside the dead time.  Same parity as the
+        # hand's N, so the dead-time cell's output polarity is unchanged.
+        n = STAGES
+        u = taper_for(w_load, n, beta)
+        return {"wn": stage_widths(w_load, n, u, beta), "beta": beta, "l": 0.15,
+                "w_load": float(w_load), "taper": u, "hand_n_stages": int(h["n_stages"]),
+                "hand_taper": float(h["taper"])}
 
     @property
     def n_stages(self) -> int:
