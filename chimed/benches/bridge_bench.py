@@ -58,13 +58,17 @@ def cross(t: np.ndarray, y: np.ndarray, level: float, rising: bool, after: float
 
 
 def edge_time(t, y, lo, hi, rising, after, what="signal") -> float:
-    """10–90 % (of lo…hi) transition time of the first edge after `after`."""
+    """10–90 % (of lo…hi) transition time of the first complete edge after `after`: the far
+    threshold's first crossing, back to the last crossing of the near threshold before it (a
+    coupling glitch that crosses only the near threshold is not taken for an edge)."""
     a, b = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
-    if rising:
-        t1 = cross(t, y, a, True, after, what)
-        return cross(t, y, b, True, t1, what) - t1
-    t1 = cross(t, y, b, False, after, what)
-    return cross(t, y, a, False, t1, what) - t1
+    near, far = (a, b) if rising else (b, a)
+    t_far = cross(t, y, far, rising, after, what)
+    c = crossings(t, y, near, rising)
+    c = c[c <= t_far]
+    if c.size == 0:
+        raise SimulationError(f"{what}: no {near:.3g} crossing before the edge at {t_far:.6g} s")
+    return t_far - float(c[-1])
 
 
 def integrate(t, y, t0, t1) -> float:
@@ -160,6 +164,7 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False, cod
     cfg = spec.config
     period = 1.0 / spec.carrier_hz
     t0 = 0.25 * period
+    nominal = Corner("tt", spec.supply_nom, 27.0)
     for c in corners:
         ron = by[f"{tag}ron_{c.name}"]
         tr = by[f"{tag}tran_c{code}_{c.name}"]
@@ -196,7 +201,10 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False, cod
             Figure("I power devices (2 legs)", cfg, c.name, tr["i_pwr"], "A",
                    note="output-node and junction charge"),
             Figure("I drivers + bridge (2 legs)", cfg, c.name, i_db, "A",
-                   lim["idle_current"].limit, "max", lim["idle_current"].reason),
+                   *((lim["idle_current"].limit, "max", lim["idle_current"].reason
+                      + " — at the nominal corner, where the budget is set "
+                      "(chimed/hand/bridge.py)") if c == nominal else
+                     (None, "info", "other corners: information (supply and leakage)"))),
             Figure("I dead-time cells (2 legs)", cfg, c.name, tr["i_dt"], "A",
                    spec.budget_current["deadtime"], "max", "budget.idle_current.deadtime"),
         ]
