@@ -92,3 +92,18 @@ def test_loop_closed_loop_gain_equals_resistor_ratio():
     a1 = 2 / n * abs(np.sum(x * np.exp(-1j * ph)))
     assert a1 / p["vin_amp"] == pytest.approx(d["r_fb"] / d["r_in"], rel=0.02)
     assert m["thd"] < s.row("thd").limit_si
+    # the speaker is in the load: the voltage across R_L is the bridge output times
+    # R/(R + j w L) at the fundamental (magnitude and the 1.5 degree phase lag)
+    assert p["lload"] == s.load_henry > 0
+    c_vr = np.sum(x * np.exp(-1j * ph))
+    c_vd = np.sum(m["x_vd"] * np.exp(-1j * ph))
+    want = s.load_ohm / (s.load_ohm + 2j * math.pi * p["fin"] * s.load_henry)
+    assert abs(c_vr / c_vd) == pytest.approx(abs(want), rel=1e-3)
+    assert math.degrees(np.angle(c_vr / c_vd)) == pytest.approx(math.degrees(np.angle(want)),
+                                                                abs=0.03)
+
+
+def test_order2_params_closed_form():
+    o = ota.order2_params(ratio=0.5, fz=20e3, r2=400e3)
+    assert o["order2"] and o["r2z"] == pytest.approx(200e3)
+    assert 1 / (2 * math.pi * o["r2z"] * o["c2"]) == pytest.approx(20e3)

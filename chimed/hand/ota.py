@@ -4,7 +4,8 @@ The loop (template spice/hand_loop_bd.spice.j2): per leg an inverting integrator
 C_int around an "ideal OTA" (DC gain A0 and one pole, Fan Fig. 3.3 described at 001:481), a
 comparator against the one triangle and an ideal bridge leg; the filterless switching output
 itself is fed back through R_fb.  Legs get -vin/2 and +vin/2, so they compare opposite signals
-with the same triangle: three-level (BD) modulation.
+with the same triangle: three-level (BD) modulation.  The load is the speaker, R_L in series with
+its voice-coil inductance (spec.load_henry); THD is taken on the voltage across R_L.
 
 THD is measured by a coherent FFT: the record holds an integer number of signal (and carrier)
 periods; the simulator's non-uniform record is resampled onto 2^N equal cells by the exact cell
@@ -13,7 +14,8 @@ sidebands from aliasing into the audio band; droop at 20 kHz is < 1e-6), no wind
 2..n up to 20 kHz (a brick-wall 20 kHz measurement bandwidth).
 
 Starting from A0 = 120 dB, GBW = 1 GHz, A0 and GBW are lowered one at a time over a grid until
-the THD degrades by 1 dB; the knee plus margin is the spec.
+the THD degrades by 1 dB; the knee plus margin is the THD requirement.  The DC gain spec is the
+larger of that and the gain that keeps a comparator offset inside the idle budget (bd.py).
 """
 from __future__ import annotations
 
@@ -42,11 +44,13 @@ K_CMP = 300.0                     # comparator tanh gain [1/V]: edges ~10 ns, fi
 SETTLE = 1e-3
 RECORD = 2e-3
 NFFT = 2 ** 16
-R_ON = 0.1
+R_ON = 0.5                         # per switch: the efficiency row allows 2 R_on ~ 12 % of 8 ohm
 A0_GRID_DB = (100, 80, 70, 60, 55, 50, 45, 40, 35, 30, 25)
 GBW_GRID = (300e6, 100e6, 30e6, 20e6, 10e6, 7e6, 5e6, 4e6, 3e6, 2e6, 1e6)
 A0_REF_DB, GBW_REF = 120.0, 1e9
 MARGIN_A0_DB, MARGIN_GBW = 6.0, 2.0
+MARGIN_OFFSET_DB = 6.0            # the comparator offset may use half the allowed output offset
+ORDER2_RATIO, ORDER2_FZ, ORDER2_R2 = 1.0, 10e3, 400e3   # second-order option evaluated
 KT = 1.380649e-23 * 300.15
 
 
@@ -92,7 +96,8 @@ def loop_params(spec, design: dict, **over) -> dict:
              vtri_hi=vcm + design["v_tri_pp"] / 2, fc=spec.carrier_hz, comp_os_b=0.0,
              delay_b=0.0, vin_amp=0.85 * spec.full_scale_v, fin=1e3, rin=design["r_in"],
              rfb=design["r_fb"], cint=design["c_int"], a0=10 ** (A0_REF_DB / 20), gbw=GBW_REF,
-             kcmp=K_CMP, ron=R_ON, rload=spec.load_ohm, tstep=TMAX, tmax=TMAX,
+             kcmp=K_CMP, ron=R_ON, rload=spec.load_ohm, lload=spec.load_henry, ota_os_b=0.0,
+             order2=False, r2=0.0, r2z=0.0, c2=0.0, tstep=TMAX, tmax=TMAX,
              tstart=SETTLE, tstop=SETTLE + RECORD)
     p.update(over)
     return p
@@ -135,15 +140,26 @@ def thd_coherent(x, cycles: int, record_s: float, fmax: float = FMAX) -> dict:
                 f0=f0, spectrum=np.abs(spec), df=1 / record_s)
 
 
-def measure(res, p: dict) -> dict:
-    """THD and gain of one finished loop simulation."""
+COLS = dict(vd=1, vr=2, il=3, vsw=4)   # columns of vd.txt after the time
+
+
+def read_record(res) -> dict:
+    """Time and the saved vectors (vd, vr, il, vsw) of one finished loop simulation."""
     f = res.workdir / "vd.txt"
     if not f.exists():
         raise SimulationError(f"{res.name}: no vd.txt written", res.log)
     d = np.loadtxt(f)
-    if d.ndim != 2 or len(d) < 1000 or not np.all(np.isfinite(d)):
+    if d.ndim != 2 or d.shape[1] != 1 + len(COLS) or len(d) < 1000 or not np.all(np.isfinite(d)):
         raise SimulationError(f"{res.name}: bad or short record in {f}", res.log)
-    t, v = d[:, 0], d[:, 1]
+    return dict(t=d[:, 0], **{k: d[:, c] for k, c in COLS.items()})
+
+
+def measure(res, p: dict, col: str = "vr") -> dict:
+    """THD and gain of one finished loop simulation, on the voltage across the load's R
+    (col='vr': R times the speaker current, what the speaker turns into sound) or the bridge
+    output voltage (col='vd')."""
+    r = read_record(res)
+    t, v = r["t"], r[col]
     t1 = p["tstop"]
     rec = p["tstop"] - p["tstart"]
     cycles = int(round(rec * p["fin"]))
@@ -153,6 +169,7 @@ def measure(res, p: dict) -> dict:
     m = thd_coherent(x, cycles, rec)
     m["gain"] = m["fund"] / p["vin_amp"]
     m["x"] = x
+    m["x_vd"] = x if col == "vd" else resample_uniform(t, r["vd"], t1 - rec, t1, NFFT)
     m["wall"] = res.wall
     return m
 
@@ -187,24 +204,45 @@ def _knee(values, thd_db, ref_db):
     return knee
 
 
+def order2_params(ratio: float = ORDER2_RATIO, fz: float = ORDER2_FZ,
+                  r2: float = ORDER2_R2) -> dict:
+    """Template parameters of the second-order option: a second inverting integrator per leg,
+    R2 in, R2z + C2 in the feedback: (1 + s R2z C2)/(s R2 C2).  Above f_z = 1/(2 pi R2z C2) the
+    loop is the first-order one times R2z/R2 (ratio), below it 1/s^2."""
+    return dict(order2=True, r2=r2, r2z=ratio * r2, c2=1 / (2 * math.pi * fz * ratio * r2))
+
+
 # ------------------------------------------------------------------------------------------
 def analyze(spec, kit=None) -> Section:
-    from . import bd  # offset requirement on A0 (closed form)
+    from . import bd  # offset requirement on A0 (closed form, speaker load)
 
     cfg = spec.config
     outdir = REPORTS / "hand" / cfg
     outdir.mkdir(parents=True, exist_ok=True)
     des = loop_design(spec)
+    des_slow = loop_design(spec, ugf_fraction=UGF_FRACTION / 2)
     ref_over = dict(a0=10 ** (A0_REF_DB / 20), gbw=GBW_REF)
+    o2 = order2_params()
 
-    # batch 1: reference, convergence check, one-at-a-time grids
-    pts = [("ref", loop_params(spec, des))]
+    # batch 1: reference (speaker load), convergence check, one-at-a-time grids, and the
+    # comparisons: bare resistor (R_on 0.5 and the previous 0.1 ohm), second-order loop,
+    # first-order loop at half the UGF
+    pts = [("ref", loop_params(spec, des)),
+           ("ref_6k", loop_params(spec, des, fin=6e3))]
     for tm in (2.5e-9, 10e-9, 20e-9):
         pts.append((f"ref_tmax{tm * 1e9:g}ns", loop_params(spec, des, tmax=tm, tstep=tm)))
     for a in A0_GRID_DB:
         pts.append((_name_a0(a), loop_params(spec, des, a0=10 ** (a / 20))))
     for g in GBW_GRID:
         pts.append((_name_gbw(g), loop_params(spec, des, gbw=g)))
+    cmp_runs = [("R_1k", dict(lload=0.0)), ("R_6k", dict(lload=0.0, fin=6e3)),
+                ("R_ron0.1_6k", dict(lload=0.0, ron=0.1, fin=6e3)),
+                ("o2_1k", dict(o2)), ("o2_6k", dict(o2, fin=6e3))]
+    pts += [(n, loop_params(spec, des, **o)) for n, o in cmp_runs]
+    pts.append(("ref_6k_fs05", loop_params(spec, des, fin=6e3, vin_amp=0.5 * spec.full_scale_v)))
+    pts.append(("ref_6k_kcmp3000", loop_params(spec, des, fin=6e3, kcmp=3000.0)))
+    pts.append(("slow_1k", loop_params(spec, des_slow)))
+    pts.append(("slow_6k", loop_params(spec, des_slow, fin=6e3)))
     t0 = time.monotonic()
     m1 = simulate(spec, pts)
     wall1 = time.monotonic() - t0
@@ -218,18 +256,17 @@ def analyze(spec, kit=None) -> Section:
     a0_thd_spec_db = a0_knee + MARGIN_A0_DB
     gbw_spec = gbw_knee * MARGIN_GBW
     # DC gain needed so that the comparator offset, divided by A0 and multiplied by the noise
-    # gain, stays inside the idle-current budget (bd.py)
-    a0_offset_db = bd.required_a0_db(spec, bd.VOS_COMP_ASSUMED)
+    # gain, uses at most half the output offset the idle budget allows (bd.py, speaker load)
+    a0_offset_db = bd.required_a0_db(spec, bd.VOS_COMP_ASSUMED, margin_db=MARGIN_OFFSET_DB)
     a0_spec_db = max(a0_thd_spec_db, a0_offset_db)
+    a0_from = "THD" if a0_thd_spec_db >= a0_offset_db else "the comparator offset"
+    v_out_max = bd.max_output_offset(spec)
 
-    # batch 2: the spec point at 1 kHz and 6 kHz, the reference at 6 kHz, the joint knee
+    # batch 2: the spec point at 1 kHz and 6 kHz, the joint knee
     spec_over = dict(a0=10 ** (a0_spec_db / 20), gbw=gbw_spec)
-    thd_only_over = dict(a0=10 ** (a0_thd_spec_db / 20), gbw=gbw_spec)
     knee_over = dict(a0=10 ** (a0_knee / 20), gbw=gbw_knee)
     pts2 = [("spec_1k", loop_params(spec, des, **spec_over)),
             ("spec_6k", loop_params(spec, des, fin=6e3, **spec_over)),
-            ("thdspec_1k", loop_params(spec, des, **thd_only_over)),
-            ("ref_6k", loop_params(spec, des, fin=6e3, **ref_over)),
             ("knee_joint_1k", loop_params(spec, des, **knee_over))]
     t0 = time.monotonic()
     m2 = simulate(spec, pts2)
@@ -238,16 +275,24 @@ def analyze(spec, kit=None) -> Section:
     walls = [r["wall"] for r in m.values()]
     thd1k, thd6k = m["spec_1k"]["thd"], m["spec_6k"]["thd"]
     gain_err = m["ref"]["gain"] / spec.gain - 1
+    lh, rl = spec.load_henry, spec.load_ohm
+    att6k = rl / abs(rl + 2j * math.pi * 6e3 * lh)
 
     plots = _plots(outdir, a0s, a0_thd, gbws, gbw_thd, ref_db, a0_knee, gbw_knee, m["spec_1k"],
                    a0_spec_db, gbw_spec)
 
     thd_limit = spec.row("thd").limit_si
     figs = [
-        Figure("THD 1 kHz 0.85 FS, OTA at spec", cfg, "ideal-loop", thd1k * 100, "%",
-               thd_limit * 100, "max", f"{_db(thd1k):.1f} dB, harmonics to 20 kHz"),
-        Figure("THD 6 kHz 0.85 FS, OTA at spec", cfg, "ideal-loop", thd6k * 100, "%",
-               thd_limit * 100, "max", f"{_db(thd6k):.1f} dB"),
+        Figure("THD 1 kHz 0.85 FS, OTA at spec, speaker load", cfg, "ideal-loop", thd1k * 100,
+               "%", thd_limit * 100, "max", f"{_db(thd1k):.1f} dB, harmonics to 20 kHz"),
+        Figure("THD 6 kHz 0.85 FS, OTA at spec, speaker load (added check)", cfg, "ideal-loop",
+               thd6k * 100, "%", thd_limit * 100, "max", f"{_db(thd6k):.1f} dB"),
+        Figure("THD 6 kHz 0.85 FS, reference OTA, bare resistor", cfg, "ideal-loop",
+               m["R_6k"]["thd"] * 100, "%", None, "info",
+               f"R_on 0.1 ohm: {m['R_ron0.1_6k']['thd'] * 100:.4f} %"),
+        Figure("THD 6 kHz 0.85 FS, second-order loop option", cfg, "ideal-loop",
+               m["o2_6k"]["thd"] * 100, "%", None, "info",
+               f"closed-loop gain {m['o2_6k']['gain']:.3f}"),
         Figure("THD degradation at spec vs reference OTA", cfg, "ideal-loop",
                _db(thd1k) - ref_db, "dB", 1.0, "max"),
         Figure("closed-loop gain error vs R_fb/R_in", cfg, "ideal-loop", abs(gain_err) * 100,
@@ -278,6 +323,8 @@ def analyze(spec, kit=None) -> Section:
     conv = " · ".join(f"{k}: {_db(m1[n]['thd']):.2f} dB" for k, n in
                       (("2.5 ns", "ref_tmax2.5ns"), ("5 ns", "ref"), ("10 ns", "ref_tmax10ns"),
                        ("20 ns", "ref_tmax20ns")))
+    h3 = lambda k: _db(m[k]["harm"][1] / m[k]["fund"])  # noqa: E731
+    pct = lambda k: f"{m[k]['thd'] * 100:.4f} %"  # noqa: E731
     text = f"""\
 **Loop.** Per leg an inverting integrator: R_in = {des['r_in'] / 1e3:.0f} kΩ from the audio input
 (±vin/2 around VCM), R_fb = gain·R_in = {des['r_fb'] / 1e3:.0f} kΩ from the switched output leg
@@ -286,43 +333,67 @@ integrator output is compared with the one triangle of {des['v_tri_pp']:.2f} V p
 legs carry opposite signals the bridge switches in three levels (BD; {REF}000_585f3b6e88a0e666.txt:1400-1416).
 Per leg the loop gain is VDD/(V_tri,pp·s·R_fb·C_int), so the loop's unity-gain frequency is
 {des['ugf_hz'] / 1e3:.1f} kHz = fc/{spec.carrier_hz / des['ugf_hz']:.1f} (Colli-Menchi picks fc/10,
-000_585f3b6e88a0e666.txt:1198; fc/5 keeps {_db(des['ugf_hz'] / 1e3):.0f} dB of loop gain at 1 kHz and meets THD with a
-first-order loop, so a second-order loop is not needed). C_int is set by that UGF; the ripple check
-is the slope condition: the integrator's worst-case slope ({des['s_int_worst'] / 1e6:.3f} V/µs, a leg
-at the rail plus full-scale input current) is {des['slope_ratio_worst']:.2f} of the triangle's
-({des['s_tri'] / 1e6:.2f} V/µs), so each carrier edge gives exactly one crossing; the idle ripple is
-{des['ripple_pp_idle'] * 1e3:.0f} mV pp against the {des['v_tri_pp']:.2f} V triangle. R_in = {des['r_in'] / 1e3:.0f} kΩ
-(upper end of 50–200 kΩ): the resistors' noise at the output is {des['vn_out_rms'] * 1e6:.0f} µV rms in
-20 kHz (4kT·R_in·(1+R_in/R_fb) per leg, ×√2, ×gain: {_db(fs_out / des['vn_out_rms']):.0f} dB below the {fs_out:.2f} V rms full-scale output), the
-feedback resistors draw {des['i_rfb_idle'] * 1e6:.2f} µA from the supply at idle (falls as 1/R), and a
+000_585f3b6e88a0e666.txt:1198; fc/5 keeps {_db(des['ugf_hz'] / 1e3):.0f} dB of loop gain at 1 kHz).
+C_int is set by that UGF; the ripple check is the slope condition: the integrator's worst-case slope
+({des['s_int_worst'] / 1e6:.3f} V/µs, a leg at the rail plus full-scale input current) is
+{des['slope_ratio_worst']:.2f} of the triangle's ({des['s_tri'] / 1e6:.2f} V/µs), so each carrier edge
+gives exactly one crossing; the idle ripple is {des['ripple_pp_idle'] * 1e3:.0f} mV pp against the
+{des['v_tri_pp']:.2f} V triangle. R_in = {des['r_in'] / 1e3:.0f} kΩ (upper end of 50–200 kΩ): the
+resistors' noise at the output is {des['vn_out_rms'] * 1e6:.0f} µV rms in 20 kHz (4kT·R_in·(1+R_in/R_fb)
+per leg, ×√2, ×gain: {_db(fs_out / des['vn_out_rms']):.0f} dB below the {fs_out:.2f} V rms full-scale output),
+the feedback resistors draw {des['i_rfb_idle'] * 1e6:.2f} µA from the supply at idle (falls as 1/R), and a
 larger R would shrink C_int further below the OTA's own load; 000_585f3b6e88a0e666.txt:1257-1266
 (Table 3.5) is the procedure.{area}
 
 **Method** (Fan, 001_486895c77564297b.txt:477-496): the OTA is an "ideal OTA" with DC gain A0 and one
 pole (VCVS + RC + unity buffer clamped to the rails), the comparators are tanh B-sources
-(gain {K_CMP:g}/V), the bridge legs ideal sources with {R_ON:g} Ω. THD at 1 kHz, 0.85 FS
-({0.85 * spec.full_scale_v:.4g} V peak differential input), across the 8 Ω load: coherent FFT of a
+(gain {K_CMP:g}/V), the bridge legs ideal sources with R_on = {R_ON:g} Ω each. The load is the
+speaker, {rl:g} Ω in series with {lh * 1e6:g} µH (spec `load.inductance`); THD is taken on the voltage
+across its resistance (R_L × speaker current, what becomes sound). 1 kHz, 0.85 FS
+({0.85 * spec.full_scale_v:.4g} V peak differential input): coherent FFT of a
 {RECORD * 1e3:g} ms record after {SETTLE * 1e3:g} ms settling ({RECORD * 1e3:g} signal periods, {RECORD * spec.carrier_hz:.0f} carrier periods),
 resampled to {NFFT} equal cells by exact cell averaging, no window, harmonics 2..{int(FMAX / 1e3)} inside a brick-wall
-20 kHz band. Step size: `tran` with TMAX {TMAX * 1e9:g} ns, gear, reltol 1e-3; the brief's 20–40 ns
-is not converged for THD near -90 dB (reference THD vs TMAX: {conv}). Reference (A0 {A0_REF_DB:g} dB,
-GBW 1 GHz): THD {ref_db:.2f} dB, dominated by H3 ({_db(m1['ref']['harm'][1] / m1['ref']['fund']):.1f} dBc):
-the first-order loop's own distortion from the ripple fed back, far below the 0.1 % (-60 dB) row.
+20 kHz band. Step size: `tran` with TMAX {TMAX * 1e9:g} ns, gear, reltol 1e-3 (reference THD vs TMAX:
+{conv}). Reference (A0 {A0_REF_DB:g} dB, GBW 1 GHz): THD {ref_db:.2f} dB ({pct('ref')}), H3 {h3('ref'):.1f} dBc.
 
 **Grid.** THD (dB) vs A0 at GBW 1 GHz: {rows_a0}. THD (dB) vs GBW at A0 120 dB: {rows_gbw}.
 The 1 dB knee is A0 = {a0_knee:g} dB and GBW = {gbw_knee / 1e6:g} MHz; both at the knee together give
 {_db(m['knee_joint_1k']['thd']):.2f} dB. With margin (+{MARGIN_A0_DB:g} dB, ×{MARGIN_GBW:g}) the THD
-spec is A0 ≥ {a0_thd_spec_db:g} dB, GBW ≥ {gbw_spec / 1e6:g} MHz (THD {_db(m['thdspec_1k']['thd']):.2f} dB).
-The DC gain is raised to **{a0_spec_db:g} dB** by the idle-current budget, not by THD: in closed loop a
-comparator offset reaches the output divided by A0 and multiplied by the noise gain 1+R_fb/R_in, and
-with a resistive filterless load every volt of output offset draws V/8 Ω from the supply (section
-bd; {bd.VOS_COMP_ASSUMED * 1e3:g} mV assumed comparator offset). OTA spec: **A0 ≥ {a0_spec_db:g} dB,
-GBW ≥ {gbw_spec / 1e6:g} MHz**, unity-gain stable into C_int = {des['c_int'] * 1e12:.1f} pF; its slew need
-is small (the integrator swings {des['s_int_worst'] / 1e6:.3f} V/µs at worst). At the spec: THD
-{_db(thd1k):.2f} dB ({thd1k * 100:.5f} %) at 1 kHz and {_db(thd6k):.2f} dB ({thd6k * 100:.5f} %) at 6 kHz
-(reference OTA at 6 kHz: {_db(m['ref_6k']['thd']):.2f} dB; at 6 kHz only H2 and H3 fall inside 20 kHz).
-Closed-loop gain {m['ref']['gain']:.4f} against R_fb/R_in = {spec.gain:g}. The slew rate and output
-swing of a real OTA are not in this model (the buffer is only clamped to the rails).
+spec is A0 ≥ {a0_thd_spec_db:g} dB, GBW ≥ {gbw_spec / 1e6:g} MHz.
+**Offset.** In closed loop a comparator offset reaches the output divided by A0 and multiplied by the
+noise gain 1+R_fb/R_in; with the speaker load an output offset V_os costs ≈ V_os²·R_tot/R_L²/VDD of
+supply current (section bd), so the idle budget allows {v_out_max * 1e3:.2f} mV at the output. For the
+assumed {bd.VOS_COMP_ASSUMED * 1e3:g} mV comparator offset, using at most half of that (margin
+{MARGIN_OFFSET_DB:g} dB, the other half left to the OTA's own offset) needs A0 ≥ {a0_offset_db:g} dB
+(the bare-resistor analysis asked {bd.required_a0_resistive_db(spec, bd.VOS_COMP_ASSUMED):g} dB without margin). The DC gain is set by {a0_from}.
+OTA spec: **A0 ≥ {a0_spec_db:g} dB, GBW ≥ {gbw_spec / 1e6:g} MHz**, unity-gain stable into C_int =
+{des['c_int'] * 1e12:.1f} pF, leg-to-leg input offset ≤ {v_out_max / (1 + spec.gain) * 1e3:.2f} mV (section bd);
+its slew need is small (the integrator swings {des['s_int_worst'] / 1e6:.3f} V/µs at worst). At the spec:
+THD {_db(thd1k):.2f} dB ({thd1k * 100:.4f} %) at 1 kHz and {_db(thd6k):.2f} dB ({thd6k * 100:.4f} %) at 6 kHz.
+Closed-loop gain {m['ref']['gain']:.4f} against R_fb/R_in = {spec.gain:g} at 1 kHz (the speaker current
+rolls off as R/|R+jωL|: {att6k:.4f} at 6 kHz). The slew rate and output swing of a real OTA are not in
+this model (the buffer is only clamped to the rails).
+
+**Speaker load vs bare resistor, and the loop's own distortion.** Reference OTA, 0.85 FS: bare
+{rl:g} Ω {pct('R_1k')} at 1 kHz and {pct('R_6k')} at 6 kHz (R_on {R_ON:g} Ω; {pct('R_ron0.1_6k')} at the previous
+R_on = 0.1 Ω of the earlier analysis); speaker load {pct('ref')} at 1 kHz and {pct('ref_6k')} at
+6 kHz. The inductor smooths the load current, so R_on no longer carries VDD/R_L pulses; what is left
+is the first-order loop's own distortion, H3 ({h3('ref_6k'):.1f} dBc at 18 kHz). It grows as the
+amplitude squared (0.5 FS: {pct('ref_6k_fs05')}, {_db(m['ref_6k']['thd'] / m['ref_6k_fs05']['thd']):.1f} dB less for
+{_db(0.85 / 0.5):.1f} dB less signal), does not depend on the comparator's sharpness (gain 3000/V:
+{pct('ref_6k_kcmp3000')}) or the step (above), and hardly on the loop's UGF: at half the UGF (C_int ×2,
+half the ripple and half the loop gain) it is {pct('slow_1k')} at 1 kHz and {pct('slow_6k')} at 6 kHz. That
+is what the ripple fed back through R_fb does (the integrator turns it into a signal-dependent
+triangle at the comparator); the report does not prove the mechanism further. **Risk for the thd
+row:** none at 1 kHz ({_db(thd_limit / thd1k):.0f} dB below the 0.1 % limit at the OTA spec); at 6 kHz (an
+added check, not the row) the margin is only {_db(thd_limit / thd6k):.1f} dB. **Second-order option**
+evaluated (a second inverting integrator per leg with a zero, R2z/R2 = {ORDER2_RATIO:g},
+f_z = {ORDER2_FZ / 1e3:g} kHz, the same UGF): {pct('o2_1k')} at 1 kHz and {pct('o2_6k')} at 6 kHz — worse. The
+1/s² loop peaks in band (closed-loop gain {m['o2_6k']['gain']:.3f} at 6 kHz: {m['o2_6k']['gain'] * 0.85 * spec.full_scale_v:.2f} V
+peak asked of a bridge that gives about VDD·R_L/(R_L+2·R_on) = {spec.supply_nom * rl / (rl + 2 * R_ON):.2f} V), so
+the output clips at 0.85 FS, and the extra integrator carries the same ripple. As it stands a
+second-order loop does not help; if the 6 kHz margin matters, ripple compensation (or a higher
+carrier) is the lever, not more loop gain.
 
 **Wall time.** {len(pts)} simulations in {wall1:.1f} s and {len(pts2)} in {wall2:.1f} s, run_many in
 parallel, one thread each; single runs took {min(walls):.1f}–{max(walls):.1f} s
@@ -330,17 +401,26 @@ parallel, one thread each; single runs took {min(walls):.1f}–{max(walls):.1f} 
 """
     derived = dict(
         dc_gain_db=a0_spec_db, gbw_hz=gbw_spec, dc_gain_db_thd=a0_thd_spec_db,
-        dc_gain_db_offset=a0_offset_db, knee_dc_gain_db=a0_knee, knee_gbw_hz=gbw_knee,
+        dc_gain_db_offset=a0_offset_db, dc_gain_from=a0_from, knee_dc_gain_db=a0_knee,
+        knee_gbw_hz=gbw_knee, margin_a0_db=MARGIN_A0_DB, margin_gbw=MARGIN_GBW,
+        margin_offset_db=MARGIN_OFFSET_DB,
         r_in=des["r_in"], r_fb=des["r_fb"], c_int=des["c_int"], v_tri_pp=des["v_tri_pp"],
         loop_ugf_hz=des["ugf_hz"], slope_ratio_worst=des["slope_ratio_worst"],
+        load_henry=lh, r_on=R_ON,
         thd_ref_1k=m["ref"]["thd"], thd_1k=thd1k, thd_6k=thd6k, thd_ref_6k=m["ref_6k"]["thd"],
+        thd_resistive_1k=m["R_1k"]["thd"], thd_resistive_6k=m["R_6k"]["thd"],
+        thd_resistive_ron01_6k=m["R_ron0.1_6k"]["thd"],
+        thd_order2_1k=m["o2_1k"]["thd"], thd_order2_6k=m["o2_6k"]["thd"],
+        gain_order2_6k=m["o2_6k"]["gain"],
+        thd_half_ugf_1k=m["slow_1k"]["thd"], thd_half_ugf_6k=m["slow_6k"]["thd"],
         closed_loop_gain=m["ref"]["gain"],
         grid_a0=dict(zip([float(a) for a in a0s], a0_thd)),
         grid_gbw=dict(zip([float(g) for g in gbws], gbw_thd)),
         sim_wall_s=dict(batch1=round(wall1, 1), batch2=round(wall2, 1),
                         per_run_min=round(min(walls), 2), per_run_max=round(max(walls), 2)),
     )
-    return Section("ota", "Integrator OTA specification (loop model)", text, figs, plots, derived)
+    return Section("ota", "Integrator OTA specification (loop model, speaker load)", text, figs,
+                   plots, derived)
 
 
 def _plots(outdir, a0s, a0_thd, gbws, gbw_thd, ref_db, a0_knee, gbw_knee, mspec, a0_spec,
