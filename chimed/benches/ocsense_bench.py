@@ -1,0 +1,146 @@
+"""Over-current sense bench: trip current per corner and in Monte Carlo, flag delay, false
+flags while switching, supply current.
+
+The cell (cells.ocsense.OcSense) senses one leg's power nfet (cells.bridge.Bridge's bridge_leg),
+both gates at the supply (nfet on, pfet off) as the drivers hold them; an ideal current source
+pushes the load current into OUT; the bias current I_B is an ideal sink on ibn.
+
+* trip current: the load current ramped slowly (0 → 2 × the window's top in 100 µs; a DC sweep
+  needs source stepping at every point), the current where `oc` rises through V_DD/2;
+* Monte Carlo: tt_mm (device mismatch), ``setseed`` + ``mc_source`` per sample, spec.mc_seed,
+  spec.mc_ci_samples (mc_full_samples for the full form), split over parallel decks with
+  seeds mc_seed + deck index;
+* flag delay: load current stepped from 0 to 1.5 × the designed trip current in 10 ns;
+* switching: the gates switch as in BD idle (50 %, 5 ns dead time) with the largest normal
+  peak current flowing: `oc` must stay low; with no load current the cell's mean supply current.
+
+``python -m chimed.benches.ocsense_bench <config> [--full]``
+"""
+from __future__ import annotations
+
+import argparse
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.bridge import Bridge
+from ..cells.ocsense import OcSense, i_peak_max
+from ..ngspice import run_many
+from ..render import render
+from ..results import Figure
+from ..spec import Corner, Spec
+from . import corner_header
+
+SUBDIR = "cells/ocsense"
+MC_PER_DECK = 10
+
+
+def _deck(spec: Spec, c: Corner, cell: OcSense, mode: str, mismatch: bool = False, **kw) -> str:
+    period = 1.0 / spec.carrier_hz
+    lo, hi = cell.limits()[0].limit, cell.limits()[1].limit
+    args = dict(mode=mode, corner=c.name, header=corner_header(c, mismatch),
+                bridge=Bridge(spec).netlist(), ocsense=cell.netlist(), i_b=cell.params["i_b"],
+                vdd=c.supply, i_max=2.0 * hi, t_ramp=100e-6, period=period, t_e=0.5e-9,
+                dead=5e-9, t_on_n=0.25 * period, t_stop=0.25 * period + 2 * period,
+                i_load=0.0, t_step=1e-6, i_step=1.5 * cell.i_trip_design)
+    args.update(kw)
+    return render("spice/bench_oc.spice.j2", **args)
+
+
+def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
+        cell: OcSense | None = None, tag: str = "", mc: bool = True) -> list[Figure]:
+    corners = corners or (spec.all_corners if full else spec.ci_corners)
+    cell = cell or OcSense(spec)
+    lim = {l.name: l for l in cell.limits()}
+    decks = []
+    for c in corners:
+        decks += [(f"{tag}oc_dc_{c.name}", _deck(spec, c, cell, "dc")),
+                  (f"{tag}oc_delay_{c.name}", _deck(spec, c, cell, "delay")),
+                  (f"{tag}oc_sw_{c.name}", _deck(spec, c, cell, "sw", i_load=i_peak_max(spec))),
+                  (f"{tag}oc_idle_{c.name}", _deck(spec, c, cell, "sw", i_load=0.0))]
+    n_mc = spec.mc_full_samples if full else spec.mc_ci_samples
+    mc_corner = Corner("tt", spec.supply_nom, 27.0)
+    if mc:
+        for j, first in enumerate(range(0, n_mc, MC_PER_DECK)):
+            n = min(MC_PER_DECK, n_mc - first)
+            decks.append((f"{tag}oc_mc{j}", _deck(spec, mc_corner, cell, "mc", mismatch=True,
+                                                  seed=spec.mc_seed + j, n_samples=n,
+                                                  first=first)))
+    res = {r.name: r for r in run_many(decks, subdir=SUBDIR)}
+    figs, cfg = [], spec.config
+    for c in corners:
+        it = res[f"{tag}oc_dc_{c.name}"].meas.get("itrip", float("nan"))
+        figs += [Figure("trip current", cfg, c.name, it, "A", lim["trip_min"].limit, "min",
+                        lim["trip_min"].reason),
+                 Figure("trip current (max)", cfg, c.name, it, "A", lim["trip_max"].limit, "max",
+                        lim["trip_max"].reason),
+                 Figure("flag delay at 1.5 × design trip", cfg, c.name,
+                        res[f"{tag}oc_delay_{c.name}"].meas.get("delay", float("nan")), "s",
+                        lim["flag_delay"].limit, "max", lim["flag_delay"].reason),
+                 Figure("oc max while switching at the normal peak current", cfg, c.name,
+                        res[f"{tag}oc_sw_{c.name}"]["oc_max"] / c.supply, "V/VDD",
+                        lim["false_flag"].limit, "max", lim["false_flag"].reason),
+                 Figure("I ocsense (1 leg, BD idle)", cfg, c.name,
+                        res[f"{tag}oc_idle_{c.name}"]["i_avg"], "A", lim["idle_current"].limit,
+                        "max", lim["idle_current"].reason)]
+    if mc:
+        trips = []
+        for r in res.values():
+            if r.name.startswith(f"{tag}oc_mc"):
+                trips += [v for k, v in r.meas.items() if k.startswith("itrip_")]
+        trips = np.asarray(trips, dtype=float)
+        if trips.size != n_mc or not np.all(np.isfinite(trips)):
+            from ..ngspice import SimulationError
+            raise SimulationError(f"Monte Carlo gave {np.isfinite(trips).sum()} valid trip "
+                                  f"currents of {n_mc}")
+        mcn = f"{mc_corner.name} MC×{n_mc}"
+        figs += [Figure("MC trip current min", cfg, mcn, float(trips.min()), "A",
+                        lim["trip_min"].limit, "min", lim["trip_min"].reason),
+                 Figure("MC trip current max", cfg, mcn, float(trips.max()), "A",
+                        lim["trip_max"].limit, "max", lim["trip_max"].reason),
+                 Figure("MC trip current mean", cfg, mcn, float(trips.mean()), "A"),
+                 Figure("MC trip current sigma/mean", cfg, mcn,
+                        float(trips.std(ddof=1) / trips.mean()), "")]
+    return figs
+
+
+def report(spec: Spec, full: bool = False) -> Path:
+    from .cellreport import write_cell_report
+    corners = spec.all_corners if full else spec.ci_corners
+    t0 = time.monotonic()
+    figs = run(spec, corners, full)
+    wall = time.monotonic() - t0
+    cell = OcSense(spec)
+    p = cell.params
+    lo, hi = cell.limits()[0].limit, cell.limits()[1].limit
+    intro = f"""
+Over-current sense of a leg's power nfet (`ocsense`, pins and scheme in chimed/cells/ocsense.py).
+Sense FET per Colli-Menchi eq. 3.44 (000_585f3b6e88a0e666.txt:1499–1515), here a replica
+K = {p['m_stack']} × {p['w_power']:g}/{p['w_u']:g} = {cell.k_ratio:.3g} times weaker than the power nfet
+({p['m_stack']} nfets of {p['w_u']:g} µm in series at the power device's L = {p['l']:g} µm, gate on the
+power gate).  It carries I_ref = {p['n_ref']} × I_B = {p['n_ref'] * p['i_b'] * 1e6:.2g} µA; a pfet-input
+comparator flags V(OUT) > V(rep) ⇔ I > K·I_ref = {cell.i_trip_design:.3f} A (design).  Trip window
+{lo:.3f}–{hi:.3f} A: above 1.2 × the largest normal peak V_DD,max/R_L = {i_peak_max(spec):.3f} A (≥ the
+P10 % peak), below 3 × it (power nfet still in triode, output metal sized for it).  The trip
+spread of the bias current I_B (the bias block's) adds to the figures below, which use an ideal
+I_B = {p['i_b'] * 1e6:.2g} µA.  Only the low-side current is sensed; the two legs' flags are ORed at
+the top level.
+"""
+    return write_cell_report("ocsense", spec.config, intro, figs, [c.name for c in corners],
+                             timing={"ocsense bench (wall)": wall})
+
+
+def main(argv=None) -> int:
+    from .. import spec as spec_mod
+    ap = argparse.ArgumentParser()
+    ap.add_argument("config", nargs="*", default=["earpiece"])
+    ap.add_argument("--full", action="store_true")
+    a = ap.parse_args(argv)
+    for c in a.config:
+        print(f"wrote {report(spec_mod.load(c), a.full)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
