@@ -66,7 +66,7 @@ def tap_fractions(r_lad: float, r_load: float) -> list[float]:
 
 def segment_geometry(r: float, r_sheet: float, r_end: float, grid: float = 0.01
                      ) -> tuple[float, int]:
-    """(length µm, mult) of one res_high_po_1p41 segment of resistance r.
+    """(length µm, count in parallel) of one res_high_po_1p41 segment of resistance r.
 
     mult (parallel segments) keeps the body at least as large as the head resistance, so that
     every segment is body-dominated: the sheet and head resistances drift differently with
@@ -118,7 +118,7 @@ class Mute(Cell):
         rs, re = k.res_sheet(), k.res_end()
         return {"r_lad": r_lad, "r_load": r_load, "r_sheet": rs, "r_end": re,
                 "segments": design_ladder(r_lad, r_load, rs, re), "shorted": [],
-                "w_tg": 2.0, "w_tg_top": 20.0, "l": 0.15}
+                "w_tg": 4.0, "w_tg_top": 160.0, "l": 0.15}
 
     def netlist(self) -> str:
         p = dict(self.params)
@@ -135,7 +135,11 @@ class Mute(Cell):
                     nodes.append(nodes[-1])
                     continue
                 l, mult = p["segments"][k - 1]
-                segs.append((f"r{side}{k}", top, nodes[-1], l, mult))
+                # parallel segments as separate instances: the kit subcircuit's `mult`
+                # parameter does not divide the resistance in ngspice (measured: l = 1.56 µm
+                # gives 637 Ω with mult = 1 and with mult = 2)
+                for j in range(mult):
+                    segs.append((f"r{side}{k}_{j}", top, nodes[-1], l))
                 nodes.append(top)
             p[f"taps_{side}"] = nodes
         text = render(self.template, name=self.name, pins=self.pins, fet=fet,

@@ -9,15 +9,15 @@
 {{ fet('p' ~ n ~ 'b', n ~ '_m', b, 'vdd', 'vdd', 'p', 1.68, l) }}
 {% endmacro %}
 * {{ name }}: soft-start / mute attenuator, 3 dB per code (dB-linear), code 0 = cm (muted)
-*   ladder per side: res_high_po_1p41, R_lad = {{ r_lad|eng(3) }} ohm, segments (l um, mult) code 1..15:
+*   ladder per side: res_high_po_1p41, R_lad = {{ r_lad|eng(3) }} ohm, segments (l um / count in parallel) code 1..15:
 *   {{ segments|map('join', '/')|join(' ') }}
 {% if shorted %}
 *   SHORTED segments (fault): {{ shorted|join(' ') }}
 {% endif %}
 .subckt {{ name }} {{ pins|join(' ') }}
 * ladders
-{% for rn, a, b, lr, par in resistors %}
-X{{ rn }} {{ a }} {{ b }} vss sky130_fd_pr__res_high_po_1p41 l={{ '%.4g' % lr }} mult={{ par }}
+{% for rn, a, b, lr in resistors %}
+X{{ rn }} {{ a }} {{ b }} vss sky130_fd_pr__res_high_po_1p41 l={{ '%.4g' % lr }}
 {% endfor %}
 * code gating: g_i = ramp_i AND NOT mute; complements
 {% for i in range(4) %}
