@@ -1,0 +1,391 @@
+"""Oscillator bench: frequency at every trim code and corner, current, triangle quality, Monte Carlo.
+
+The oscillator is fed by the real bias cell (``ibn_osc``) on its own supply; the oscillator's supply
+is the one measured (its current includes I_b, which flows through its input diode).  Bench loads:
+20 fF on tri (the PWM comparators' gates), 10 fF on clk (the controller's input).  Every run
+starts from all-zero initial conditions with a 1 µs VDD ramp (``uic``): the start-up is part of
+every run; the first ``T_SETTLE`` is discarded and the last ``N_PER`` full clk periods are measured.
+
+Per run (one trim code): F = N / (last − first clk rising edge); supply current averaged over
+those periods; triangle p-p, min and max; linearity = max deviation of tri from a least-squares
+line over the middle 80 % (in time) of each ramp, in % of p-p; symmetry = mean ramp-up time /
+mean ramp-down time (clk low / clk high).  A cell that does not oscillate gives F = 0 (failing
+figures), not an exception; a simulator failure raises SimulationError.
+
+Decks: ``CODES_PER_DECK`` codes per deck, run one after another with ``alter`` of the trim
+sources (one model load for several runs); the grouping is fixed so that results do not depend
+on the machine's core count.  Monte Carlo: tt_mm (mismatch), ``MC_PER_DECK`` samples per deck,
+deck k seeded with spec.mc_seed + k, ``mc_source`` once per sample, one run per sample at
+``MC_CODE``; the frequency at code c is estimated as F(MC_CODE)·F_nom(c)/F_nom(MC_CODE) with the
+trim curve of the first (nominal) corner — the deviation of that shape over the corners, where
+every code is simulated, is reported.
+
+Short form: spec.ci_corners, spec.mc_ci_samples.  Full form: spec.all_corners,
+spec.mc_full_samples.  ``python -m chimed.benches.osc_bench <config> [--full]``.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.bias import Bias
+from ..cells.oscillator import Oscillator, trim_factor
+from ..ngspice import read_table, run_many
+from ..render import render
+from ..results import Figure
+from ..spec import Corner, Spec
+from . import corner_header
+
+SUBDIR = "cells/oscillator"
+T_RAMP = 1e-6
+T_SETTLE = 8e-6
+N_PER = 10
+C_TRI, C_CLK = 20e-15, 10e-15
+CODES_PER_DECK = 4
+MC_PER_DECK = 5
+MC_CODE = 4  # Monte Carlo: one run per sample at this code (the nominal +4 %)
+STEP, MAXSTEP = 2e-9, 20e-9
+
+
+# --- waveform analysis ------------------------------------------------------------------------
+def _crossings(t, y, level, rising):
+    s = y - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
+        np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
+
+
+def _ramp_linearity(t, y, ta, tb, pp):
+    """Max |deviation| from a least-squares line over the middle 80 % of [ta, tb], % of pp."""
+    a, b = ta + 0.1 * (tb - ta), tb - 0.1 * (tb - ta)
+    tg = np.linspace(a, b, 200)
+    yg = np.interp(tg, t, y)
+    k = np.polyfit(tg, yg, 1)
+    return 100 * float(np.max(np.abs(yg - np.polyval(k, tg)))) / pp
+
+
+def analyze(d: dict[str, np.ndarray], vdd: float, n_per: int = N_PER,
+            t_settle: float = T_SETTLE) -> dict[str, float]:
+    """Frequency, current and triangle figures of one run (see the module docstring)."""
+    t, tri, clk = d["time"], d["v(tri)"], d["v(clk)"]
+    idd = -d["i(vddo)"]
+    r = _crossings(t, clk, vdd / 2, True)
+    f_ = _crossings(t, clk, vdd / 2, False)
+    r = r[r >= t_settle]
+    nan = float("nan")
+    if r.size < 4:
+        return {"f": 0.0, "idd": float(np.mean(idd[t >= t_settle])), "pp": nan, "vmin": nan,
+                "vmax": nan, "lin": nan, "sym": nan, "n": float(max(r.size - 1, 0))}
+    r = r[-(min(n_per, r.size - 1) + 1):]
+    t0, t1 = r[0], r[-1]
+    n = r.size - 1
+    m = (t >= t0) & (t <= t1)
+    i_avg = float(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0]))
+    vmax, vmin = float(np.max(tri[m])), float(np.min(tri[m]))
+    pp = vmax - vmin
+    ups, downs, lins = [], [], []
+    for k in range(n):
+        fa = f_[(f_ > r[k]) & (f_ < r[k + 1])]
+        if fa.size != 1:
+            continue
+        tf = fa[0]
+        downs.append(tf - r[k])          # clk high: ramp down
+        ups.append(r[k + 1] - tf)        # clk low: ramp up
+        lins.append(_ramp_linearity(t, tri, r[k], tf, pp))
+        lins.append(_ramp_linearity(t, tri, tf, r[k + 1], pp))
+    sym = float(np.mean(ups) / np.mean(downs)) if ups else nan
+    return {"f": n / (t1 - t0), "idd": i_avg, "pp": pp, "vmin": vmin, "vmax": vmax,
+            "lin": float(max(lins)) if lins else nan, "sym": sym, "n": float(n)}
+
+
+def _load(res, name):
+    return {k.lower(): np.asarray(v) for k, v in read_table(res.workdir / name).items()}
+
+
+# --- decks ------------------------------------------------------------------------------------
+def _run_entry(osc: Oscillator, code: int, vdd: float, file: str, draw: bool = False) -> dict:
+    f_est = 0.7 * osc.f_design(code)  # pessimistic: delays and a slow corner only lengthen it
+    return {"code": code, "v": [vdd * ((code >> k) & 1) for k in range(3)], "file": file,
+            "tstop": T_SETTLE + (N_PER + 2) / f_est, "draw": draw}
+
+
+def _deck(c: Corner, bias: Bias, osc: Oscillator, runs: list[dict], title: str,
+          mc: bool = False, seed: int = 0) -> str:
+    return render("spice/bench_osc.spice.j2", title=title,
+                  header=corner_header(c, mismatch=mc), bias=bias.netlist(), osc=osc.netlist(),
+                  t_ramp=T_RAMP, c_tri=C_TRI, c_clk=C_CLK, runs=runs, mc=mc, seed=seed,
+                  step=STEP, maxstep=MAXSTEP)
+
+
+def mc_corner(spec: Spec) -> Corner:
+    return Corner("tt", spec.supply_nom, 27.0)
+
+
+def build(spec: Spec, corners: list[Corner], osc: Oscillator, bias: Bias, n_mc: int,
+          codes_per_deck: int = CODES_PER_DECK, tag: str = "") -> list[tuple[str, str]]:
+    codes = list(range(2 ** spec.trim_bits))
+    decks = []
+    for c in corners:
+        for g in range(0, len(codes), codes_per_deck):
+            grp = codes[g:g + codes_per_deck]
+            runs = [_run_entry(osc, k, c.supply, f"c{k}.txt") for k in grp]
+            decks.append((f"{tag}osc_{c.name}_g{g // codes_per_deck}",
+                          _deck(c, bias, osc, runs, f"corner {c.name}, codes {grp}")))
+    mcc = mc_corner(spec)
+    for k in range(math.ceil(n_mc / MC_PER_DECK)):
+        n = min(MC_PER_DECK, n_mc - k * MC_PER_DECK)
+        runs = [_run_entry(osc, MC_CODE, mcc.supply, f"s{s}.txt", draw=True) for s in range(n)]
+        decks.append((f"{tag}osc_mc{k}", _deck(mcc, bias, osc, runs,
+                                               f"Monte Carlo (mismatch) deck {k}", mc=True,
+                                               seed=spec.mc_seed + k)))
+    return decks
+
+
+# --- the bench --------------------------------------------------------------------------------
+def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
+        osc: Oscillator | None = None, bias: Bias | None = None, tag: str = "",
+        n_mc: int | None = None, codes_per_deck: int = CODES_PER_DECK,
+        details: dict | None = None) -> list[Figure]:
+    """Figures of the oscillator over corners, every trim code, and Monte Carlo.
+
+    ``details`` (a dict, optional) receives the per-run tables for the report and plots.
+    """
+    corners = corners or (spec.all_corners if full else spec.ci_corners)
+    osc = osc or Oscillator(spec)
+    bias = bias or Bias(spec)
+    n_mc = (spec.mc_full_samples if full else spec.mc_ci_samples) if n_mc is None else n_mc
+    decks = build(spec, corners, osc, bias, n_mc, codes_per_deck, tag)
+    t0, c0 = time.monotonic(), os.times()
+    res = {r.name: r for r in run_many(decks, subdir=SUBDIR)}
+    wall, c1 = time.monotonic() - t0, os.times()
+    # CPU of all ngspice children together (independent of other users' load)
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    cfg = spec.config
+    f0 = spec.carrier_hz
+    tol = spec.carrier_tol
+    f_lo, f_hi = spec.rows["carrier"].limit_si
+    i_max = spec.rows["osc_current"].limit_si
+    lim = {l.name: l for l in osc.limits()}
+    codes = list(range(2 ** spec.trim_bits))
+    figs: list[Figure] = []
+    table: dict[str, dict[int, dict]] = {}
+    for c in corners:
+        per: dict[int, dict] = {}
+        for g in range(0, len(codes), codes_per_deck):
+            r = res[f"{tag}osc_{c.name}_g{g // codes_per_deck}"]
+            for k in codes[g:g + codes_per_deck]:
+                per[k] = analyze(_load(r, f"c{k}.txt"), c.supply)
+                per[k]["deck"] = r.name
+        table[c.name] = per
+        fs = np.array([per[k]["f"] for k in codes])
+        for k in codes:
+            figs.append(Figure(f"F code {k}", cfg, c.name, per[k]["f"], "Hz"))
+        best = int(np.argmin(np.abs(fs / f0 - 1)))
+        f_mid = float(np.mean(fs[[len(codes) // 2 - 1, len(codes) // 2]]))
+        figs += [
+            Figure("F untrimmed (mean of the two middle codes)", cfg, c.name, f_mid, "Hz",
+                   note=f"{100 * (f_mid / f0 - 1):+.1f} % from {f0 / 1e3:g} kHz"),
+            Figure("best trim code", cfg, c.name, best, ""),
+            Figure("F at best code ≥", cfg, c.name, fs[best], "Hz", f_lo, "min",
+                   lim["f_best_code"].reason),
+            Figure("F at best code ≤", cfg, c.name, fs[best], "Hz", f_hi, "max",
+                   lim["f_best_code"].reason),
+        ]
+        if np.all(fs > 0):
+            steps = (fs[1:] - fs[:-1]) / f0
+            figs += [Figure("trim step (F(c+1) − F(c))/F0 min", cfg, c.name,
+                            100 * float(steps.min()), "%", 0.0, "min",
+                            "the trim must be monotonic"),
+                     Figure("trim step (F(c+1) − F(c))/F0 max", cfg, c.name,
+                            100 * float(steps.max()), "%", 100 * 2 * tol, "max",
+                            "a step wider than the ±tolerance window could jump over it")]
+        else:
+            figs.append(Figure("trim step (F(c+1) − F(c))/F0 min", cfg, c.name, -100.0, "%",
+                               0.0, "min", "does not oscillate at every code"))
+        ii = max(per[k]["idd"] for k in codes)
+        pps = [per[k]["pp"] for k in codes]
+        lins = [per[k]["lin"] for k in codes]
+        syms = [per[k]["sym"] for k in codes]
+        vmins = [per[k]["vmin"] for k in codes]
+        vmaxs = [per[k]["vmax"] for k in codes]
+        nanmin = lambda x: float(np.min(x)) if np.all(np.isfinite(x)) else float("nan")
+        nanmax = lambda x: float(np.max(x)) if np.all(np.isfinite(x)) else float("nan")
+        figs += [
+            Figure("oscillator supply current (max over codes)", cfg, c.name, ii, "A", i_max,
+                   "max", lim["osc_current"].reason),
+            Figure("oscillator supply current, code 4", cfg, c.name, per[4]["idd"], "A"),
+            Figure("triangle p-p (min over codes)", cfg, c.name, nanmin(pps), "V",
+                   lim["amplitude_min"].limit, "min", lim["amplitude_min"].reason),
+            Figure("triangle p-p (max over codes)", cfg, c.name, nanmax(pps), "V",
+                   lim["amplitude_max"].limit, "max", lim["amplitude_max"].reason),
+            Figure("triangle minimum", cfg, c.name, nanmin(vmins), "V", 0.2, "min",
+                   "discharge sink + switch stay saturated"),
+            Figure("triangle maximum", cfg, c.name, nanmax(vmaxs), "V", c.supply - 0.3, "max",
+                   "charge source stays saturated (vdd − 0.3 V)"),
+            Figure("linearity (max over codes and ramps)", cfg, c.name, nanmax(lins), "%",
+                   lim["linearity"].limit, "max", lim["linearity"].reason),
+            Figure("symmetry rise/fall (min over codes)", cfg, c.name, nanmin(syms), "",
+                   lim["symmetry"].limit[0], "min", lim["symmetry"].reason),
+            Figure("symmetry rise/fall (max over codes)", cfg, c.name, nanmax(syms), "",
+                   lim["symmetry"].limit[1], "max", lim["symmetry"].reason),
+        ]
+    # --- trim-curve shape: F(c)/F(MC_CODE) at every corner vs the first (nominal) corner
+    ref = table[corners[0].name]
+    shape_ref = np.array([ref[k]["f"] / ref[MC_CODE]["f"] if ref[MC_CODE]["f"] > 0
+                          else (trim_factor(k, spec) / trim_factor(MC_CODE, spec))
+                          for k in codes])
+    shape_err = 0.0
+    for cn, per in table.items():
+        if per[MC_CODE]["f"] > 0:
+            sh = np.array([per[k]["f"] / per[MC_CODE]["f"] for k in codes])
+            shape_err = max(shape_err, float(np.max(np.abs(sh / shape_ref - 1))))
+    figs.append(Figure(f"trim-curve shape F(c)/F({MC_CODE}) deviation from {corners[0].name}",
+                       cfg, "all", 100 * shape_err, "%",
+                       note="justifies the Monte Carlo's one-code-per-sample scaling"))
+    # --- Monte Carlo: F(MC_CODE) per sample; code c estimated as F(MC_CODE)·shape_ref(c)
+    mc_rows = []
+    if n_mc:
+        mcc = mc_corner(spec)
+        for k in range(math.ceil(n_mc / MC_PER_DECK)):
+            r = res[f"{tag}osc_mc{k}"]
+            for s in range(min(MC_PER_DECK, n_mc - k * MC_PER_DECK)):
+                mc_rows.append(analyze(_load(r, f"s{s}.txt"), mcc.supply))
+        f_un = np.array([a["f"] for a in mc_rows])
+        covered = sum(bool(f > 0 and np.min(np.abs(f * shape_ref / f0 - 1)) <= tol)
+                      for f in f_un)
+        name = f"mc_{mcc.name}"
+        mean = float(np.mean(f_un))
+        sig = float(np.std(f_un, ddof=1)) if len(f_un) > 1 else float("nan")
+        figs += [
+            Figure(f"MC F untrimmed (code {MC_CODE}) mean", cfg, name, mean, "Hz",
+                   note=f"{len(f_un)} samples, seed {spec.mc_seed}+deck"),
+            Figure(f"MC F untrimmed (code {MC_CODE}) sigma/mean", cfg, name, 100 * sig / mean, "%"),
+            Figure(f"MC F untrimmed (code {MC_CODE}) min", cfg, name, float(np.min(f_un)), "Hz"),
+            Figure(f"MC F untrimmed (code {MC_CODE}) max", cfg, name, float(np.max(f_un)), "Hz"),
+            Figure("MC trim coverage (fraction of samples with a code in the window)", cfg, name,
+                   covered / len(f_un), "", lim["mc_coverage"].limit, "min",
+                   lim["mc_coverage"].reason),
+            Figure("MC oscillator current max", cfg, name,
+                   float(max(a["idd"] for a in mc_rows)), "A", i_max, "max",
+                   lim["osc_current"].reason),
+            Figure("MC linearity max", cfg, name, float(max(a["lin"] for a in mc_rows)), "%",
+                   lim["linearity"].limit, "max", lim["linearity"].reason),
+            Figure("MC symmetry rise/fall min", cfg, name,
+                   float(min(a["sym"] for a in mc_rows)), "", lim["symmetry"].limit[0], "min",
+                   lim["symmetry"].reason),
+            Figure("MC symmetry rise/fall max", cfg, name,
+                   float(max(a["sym"] for a in mc_rows)), "", lim["symmetry"].limit[1], "max",
+                   lim["symmetry"].reason),
+        ]
+    if details is not None:
+        details.update({"table": table, "mc": mc_rows, "wall": wall, "cpu": cpu,
+                        "deck_wall": {n: r.wall for n, r in res.items()},
+                        "decks": len(decks), "res": res})
+    return figs
+
+
+# --- report -----------------------------------------------------------------------------------
+def _plots(spec: Spec, det: dict, out_dir: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    table = det["table"]
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
+    codes = sorted(next(iter(table.values())))
+    for cn, per in table.items():
+        ax[0].plot(codes, [per[k]["f"] / 1e3 for k in codes], "o-", label=cn, ms=3)
+    f0 = spec.carrier_hz / 1e3
+    ax[0].axhspan(f0 * (1 - spec.carrier_tol), f0 * (1 + spec.carrier_tol), color="g", alpha=0.15)
+    ax[0].set_xlabel("trim code")
+    ax[0].set_ylabel("F (kHz)")
+    ax[0].grid(alpha=0.3)
+    if len(table) <= 6:
+        ax[0].legend(fontsize=7)
+    nom = spec.ci_corners[0].name if spec.ci_corners[0].name in table else next(iter(table))
+    r = det["res"][table[nom][4]["deck"]]
+    d = _load(r, "c4.txt")
+    t = d["time"]
+    m = t > t[-1] - 3 / table[nom][4]["f"]
+    ax[1].plot((t[m] - t[m][0]) * 1e6, d["v(tri)"][m], label="tri")
+    ax[1].plot((t[m] - t[m][0]) * 1e6, d["v(clk)"][m], label="clk", alpha=0.6)
+    ax[1].set_xlabel("t (µs)")
+    ax[1].set_ylabel("V")
+    ax[1].set_title(f"{nom}, code 4", fontsize=9)
+    ax[1].legend(fontsize=7)
+    ax[1].grid(alpha=0.3)
+    fig.tight_layout()
+    p = out_dir / "oscillator.png"
+    fig.savefig(p, dpi=110)
+    plt.close(fig)
+    paths.append(p)
+    return paths
+
+
+def report(spec: Spec, full: bool = False) -> Path:
+    from ..paths import REPORTS
+    from .cellreport import write_cell_report
+    corners = spec.all_corners if full else spec.ci_corners
+    det: dict = {}
+    t0 = time.monotonic()
+    figs = run(spec, corners, full, details=det)
+    wall = time.monotonic() - t0
+    o = Oscillator(spec)
+    p = o.params
+    out_dir = REPORTS / "cells" / spec.config
+    plots = _plots(spec, det, out_dir)
+    codes = list(range(2 ** spec.trim_bits))
+    head = "| corner | " + " | ".join(f"c{k}" for k in codes) + " | I max (µA) | p-p (V) | lin (%) | rise/fall |"
+    rows = [head, "|" + "---|" * (len(codes) + 5)]
+    for cn, per in det["table"].items():
+        rows.append(f"| {cn} | " + " | ".join(f"{per[k]['f'] / 1e3:.1f}" for k in codes)
+                    + f" | {max(per[k]['idd'] for k in codes) * 1e6:.2f}"
+                    + f" | {per[4]['pp']:.3f} | {max(per[k]['lin'] for k in codes):.2f}"
+                    + f" | {per[4]['sym']:.3f} |")
+    hand = ", ".join(f"c{k} {o.f_design(k) / 1e3:.0f}" for k in (0, 4, 7))
+    mapping = ", ".join(f"{k}→{100 * (trim_factor(k, spec) - 1):+.0f} %" for k in codes)
+    extra = (f"### Frequency (kHz) per corner and trim code\n\n" + "\n".join(rows) +
+             f"\n\nHand values without comparator delays, F = (9 + code)/n_t/(2·R_t·C) from the "
+             f"drawn R_t and C: {hand} kHz.  Trim mapping (charging current): {mapping}.")
+    intro = f"""
+Relaxation oscillator (Colli-Menchi eq. 3.39, /work/shared/references/000_585f3b6e88a0e666.txt:1318-1336):
+a cap_mim_m3_2 of {p['cw']:g} × {p['cl']:g} µm is charged by a pfet DAC and discharged by a 2× nfet
+copy of a second DAC between VL (V_GS of an nfet diode carrying I_t) and VH = VL + I_t·R_t
+(res_high_po_1p41, {p['rt_n']} × {p['rt_l']:g} µm).  I_t and the DAC currents mirror the same bias input
+(I_t = {p['n_t']}/{p['n_ref']}·I_b, I_chg = (9 + code)/{p['n_ref']}·I_b), so F = (9 + code)/{p['n_t']}/(2·R_t·C):
+independent of the bias current, of VDD and of the fet corner; R_t's temperature coefficient, the
+comparator delays and mismatch are what the 3-bit trim absorbs.  Triangle amplitude I_t·R_t ≈ 0.5 V
+p-p at 27 °C (fixed, not supply-ratiometric: see chimed/cells/oscillator.py for why), from VL ≈ 0.4–0.55 V.
+Two continuous-time comparators (nfet pair at VH, pfet pair at VL, 0.25 µA tails) and a NOR latch;
+clk rises at the triangle's top.  Bias from the bias cell (ibn_osc); bench loads {C_TRI * 1e15:g} fF
+on tri, {C_CLK * 1e15:g} fF on clk.  Trim code c scales the charging current by 0.72 + 0.08·c.
+Monte Carlo: tt_mm at {spec.supply_nom:g} V/27 °C, codes 0 and 7 per sample.
+"""
+    timing = {"oscillator bench (wall)": wall,
+              "ngspice CPU (all decks)": det["cpu"],
+              "estimated wall on 8 cores": det["cpu"] / 8,
+              "estimated wall on 2 cores": det["cpu"] / 2}
+    return write_cell_report("oscillator", spec.config, intro, figs, [c.name for c in corners],
+                             plots=plots, extra_md=extra, timing=timing)
+
+
+def main(argv=None) -> int:
+    from .. import spec as spec_mod
+    ap = argparse.ArgumentParser()
+    ap.add_argument("config", nargs="*", default=["earpiece"])
+    ap.add_argument("--full", action="store_true")
+    a = ap.parse_args(argv)
+    for c in a.config:
+        p = report(spec_mod.load(c), a.full)
+        print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,148 @@
+"""Relaxation oscillator: triangle carrier and clock, with its comparators and 3-bit trim.
+
+    .subckt oscillator vdd vss ibias trim2 trim1 trim0 tri clk
+        vdd vss      supply (1.62–1.98 V)
+        ibias        bias input: a diode-connected pfet to vdd; connect the bias cell's unit
+                     sink ``ibn_osc`` (I_b = 0.5 µA nominal).  The frequency does not depend on
+                     I_b to first order (below); the cell's current scales with it.
+        trim2..0     trim code (digital 0 / vdd, from the controller), binary, trim2 = MSB
+        tri          triangle carrier (high impedance: gate loads only — the PWM comparators)
+        clk          square clock, full swing, 50 % duty: rises at the triangle's top (start of
+                     the falling ramp), falls at its bottom
+
+Operation (Colli-Menchi eq. 3.39, /work/shared/references/000_585f3b6e88a0e666.txt:1318-1336):
+a MIM capacitor C is charged by I_chg and discharged by I_chg between VL and VH, so
+F = I_chg / (2·C·ΔV).  Here the thresholds are made from the same reference as the charging
+current: a pfet mirror drives I_t = (n_t/n_ref)·I_b through a res_high_po resistor R_t into a
+diode-connected nfet; VL is the diode's V_GS and VH = VL + I_t·R_t.  With
+I_chg = ((dac_fixed + code)/n_ref)·I_b:
+
+    F = (dac_fixed + code) / n_t / (2 · R_t · C)
+
+independent of I_b, of VDD and of the fet process corner (the five corners tt/ss/ff/sf/fs keep
+the nominal res_high_po and MIM), leaving R_t's temperature coefficient, the comparator delays
+and mismatch for the trim.  Code c scales the current by (9 + c)/12.5 = 0.72 + 0.08·c: code 0 →
+−28 %, code 7 → +28 %, "code 3.5" = nominal, exactly spec.trim_range in spec.trim_step steps.
+
+Amplitude choice: ΔV = I_t·R_t is a fixed ~0.5 V p-p (PTAT with the bias, ±25 % over
+−40…125 °C), NOT supply-ratiometric, centred ≈ 0.75 V (VL ≈ V_GS).  A supply-ratiometric
+amplitude would cancel the modulator gain's dependence on VDD (feed-forward PSRR, Colli-Menchi
+ch. 4), but its thresholds need a divider across VDD: at ≤ 0.5 µA that is a 3.6 MΩ res_high_po
+(≈ 15 mm of resistor, over the area budget), and a ladder of diode-connected fets conducts
+pA–nA at VDD/3 per device (measured), far too slow to settle.  The loop's integrator gain at
+20 Hz gives the PSRR instead (hand analysis, psrr row); the amplitude's tolerance only moves the
+loop's unity-gain frequency.  Pick it up in the integrator/comparator design: triangle from
+≈ VL to VL + 0.5 V with VL 0.4–0.7 V over corners.
+
+The charge source is DAC 2 (always on, into tri); the discharge is a 2× copy of DAC 1 (through the
+nfet diode nd) switched by dn, so the net discharge is −I_chg.  Comparator H (nfet pair, VH side)
+and comparator L (pfet pair, VL side, its pfets in their own n-well) set/reset a NOR latch; dn
+is buffered to clk.  No ideal element inside.
+"""
+from __future__ import annotations
+
+from ..render import render
+from ..spec import Spec
+from . import Cell, CellLimit, check_no_ideal
+from .driver import fet
+
+# res_high_po_1p41 of the kit model (continuous/models_resistors.spice): body 325 ohm/sq on the
+# effective width 1.409 um with length l + 0.247 um, plus one head of 345.8 ohm·um/(w + 0.156 um).
+RSH, W_EFF, DL, RHEAD = 325.0, 1.409, 0.247, 345.8312 / (1.409 + 0.1558)
+# cap_mim_m3_2: 2 fF/um^2 on (w + 0.15) x (l + 0.15)
+CA, DW = 2e-15, 0.15
+
+
+def res_length(r_ohm: float) -> float:
+    """Drawn length (um) of one res_high_po_1p41 of resistance r_ohm at 30 °C (model tnom)."""
+    return (r_ohm - RHEAD) * W_EFF / RSH - DL
+
+
+def cap_side(c_f: float) -> float:
+    """Side (um) of a square cap_mim_m3_2 of capacitance c_f."""
+    return (c_f / CA) ** 0.5 - DW
+
+
+def trim_factor(code: int, spec: Spec) -> float:
+    """Relative charging current of a trim code: 1 + range[0] + step·code (0.72 … 1.28)."""
+    return 1 + spec.trim_range[0] + spec.trim_step * code
+
+
+class Oscillator(Cell):
+    name = "oscillator"
+    template = "spice/oscillator.spice.j2"
+    pins = ("vdd", "vss", "ibias", "trim2", "trim1", "trim0", "tri", "clk")
+
+    def default_params(self, spec: Spec) -> dict:
+        lo, step = spec.trim_range[0], spec.trim_step
+        dac_fixed = round((1 + lo) / step)  # 0.72/0.08 = 9 units
+        if abs(dac_fixed * step - (1 + lo)) > 1e-9:
+            raise ValueError("oscillator: trim range/step must give an integer fixed DAC part")
+        n_ref, n_t = 16, 32
+        dv = 0.5                     # design ΔV = I_t·R_t at 27 °C
+        i_b = 0.5e-6
+        i_t = i_b * n_t / n_ref
+        r_t = dv / i_t
+        rt_n = 4
+        i_nom = i_b * (dac_fixed + (2 ** spec.trim_bits - 1) / 2) / n_ref
+        # C from F = I/(2 C ΔV), less an allowance for the comparator delays (k_delay) and the
+        # parasitic capacitance on tri (c_par): both lower F
+        k_delay, c_par = 0.83, 0.05e-12
+        c = k_delay * i_nom / (2 * spec.carrier_hz * dv) - c_par
+        side = cap_side(c)
+        return {
+            "i_b": i_b, "dv": dv,
+            "wpu": 0.5, "lpu": 8.0, "n_ref": n_ref, "n_t": n_t, "dac_fixed": dac_fixed,
+            "rt_n": rt_n, "rt_l": round(res_length(r_t / rt_n), 2),
+            "wnl": 24.0, "lnl": 1.0, "nfnl": 8,
+            "wnu": 0.5, "lnu": 16.0, "n_nd": 2,
+            # discharge sink = sink_ratio × nd (net −(sink_ratio − 1)·I_chg): slightly below 2 to
+            # cancel the charge the switched sink's drain takes from tri at each turn-on
+            "sink_ratio": 1.9,
+            "cw": round(side, 2), "cl": round(side, 2),
+            # comparators: tail n_cmp_t units (0.25 µA), second stage n_cmp_2 units (0.125 µA);
+            # small devices at short L: the delay (≈ sqrt(C·ΔV/(g_m·slope))) sets F's spread
+            "n_cmp_t": 8, "n_cmp_2": 4,
+            "wcl": 4.0, "lcl": 1.0, "wcln": 1.0, "lcln": 1.0,
+            "wch": 2.0, "lch": 1.0, "wchp": 1.0, "lchp": 1.0,
+            "wn": 0.42, "wp": 0.84, "l": 0.15, "wn_out": 0.84, "wp_out": 1.68,
+            "wsw": 0.42, "lsw": 0.15,
+        }
+
+    def netlist(self) -> str:
+        text = render(self.template, name=self.name, pins=self.pins, fet=fet, **self.params)
+        check_no_ideal(text, self.name)
+        return text
+
+    def f_design(self, code: float) -> float:
+        """Hand value F = (dac_fixed + code)/n_t/(2 R_t C) from the drawn R and C (no delays)."""
+        p = self.params
+        r_t = p["rt_n"] * (RSH * (p["rt_l"] + DL) / W_EFF + RHEAD)
+        c = CA * (p["cw"] + DW) * (p["cl"] + DW)
+        return (p["dac_fixed"] + code) / p["n_t"] / (2 * r_t * c)
+
+    def limits(self) -> list[CellLimit]:
+        s = self.spec
+        row = s.rows["carrier"]
+        lo, hi = row.limit_si
+        return [
+            CellLimit("f_best_code", "range", (lo, hi), "Hz",
+                      f"table.carrier: {row.brief} — at every corner some trim code lands inside"),
+            CellLimit("osc_current", "max", s.rows["osc_current"].limit_si, "A",
+                      "table.osc_current (≤ 5 µA): all of the cell's supply current incl. the "
+                      "bias input I_b, comparators and threshold branch, at every code"),
+            CellLimit("amplitude_min", "min", 0.3, "V",
+                      "triangle p-p ≥ 0.3 V: PWM comparator offsets (few mV) stay < 2 % of it"),
+            CellLimit("amplitude_max", "max", 0.9, "V",
+                      "triangle p-p ≤ 0.9 V and inside 0.2 V … vdd − 0.3 V so that the current "
+                      "sources stay saturated (Colli-Menchi 000:1334: cropped peaks)"),
+            CellLimit("linearity", "max", 2.0, "%",
+                      "max deviation from straight lines over the middle 80 % of each ramp ≤ 2 % "
+                      "of p-p: the modulator's gain error along the ramp"),
+            CellLimit("symmetry", "range", (0.9, 1.1), "",
+                      "rise/fall time ratio 0.9–1.1: 50 ± 2.5 % duty of clk, symmetric carrier "
+                      "for the BD modulator's two legs"),
+            CellLimit("mc_coverage", "min", 1.0, "",
+                      "Monte Carlo (mismatch, tt): fraction of samples whose untrimmed frequency "
+                      "can be brought inside the carrier row by a code; all must be"),
+        ]
