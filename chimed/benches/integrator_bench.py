@@ -1,0 +1,274 @@
+"""Integrator bench: OTA gain/GBW/phase margin, swing, current, time constant, offset and
+resistor-ratio Monte Carlo, input-referred noise.
+
+Decks (all run at once through run_many, one ngspice thread each):
+
+* ``bench_int_loop`` per corner: one leg built from the cell's own sub-circuits
+  (integrator_ota / integrator_net / integrator_ref / integrator_bias), the loop broken at the
+  OTA's inverting input (a gate: large-L DC path, large-C AC injection).  OTA open-loop gain
+  A = -v(out)/v(gi) with the network as its load, the integrator's loop gain T = -v(vg)/v(gi)
+  (unity-gain frequency and phase margin), and the input-referred noise of a second,
+  unbroken copy (noise analysis, integrated 20 Hz–20 kHz).
+* ``bench_int_dc`` per corner: the complete cell (both legs) with fb tied to out: supply
+  current, offsets, R_fb/R_in per leg from KCL at the summing node, the output swing (DC sweep,
+  the range where the incremental gain stays ≥ 90 % of its mid value) and the time constant
+  R_fb·C_int from the -3 dB frequency of in → out.
+* ``bench_int_mc``: tt_mm, spec.mc_ci_samples (full: mc_full_samples) samples split over several
+  decks; sample i is drawn with ``setseed mc_seed+i`` + ``mc_source``, so the split does not change
+  the numbers.
+
+The bias current of the bench source follows the bias cell's PTAT law at the corner temperature
+(chimed.cells.bias.ptat_expected; the bias cell is checked to within ±15 % of it), as the real
+cell receives it.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.bias import ptat_expected
+from ..cells.integrator import Integrator, hand_values
+from ..ngspice import SimulationError, read_table, run_many
+from ..paths import REPORTS
+from ..render import render
+from ..results import Figure
+from ..spec import Corner, Spec
+from . import corner_header
+
+SUBDIR = "cells/integrator"
+C_LOAD = 20e-15            # comparator input (two gates of the PWM comparator's input pair + wire)
+F_LO, F_HI = 20.0, 20e3    # audio band of the noise integral
+DV_RATIO = 0.05            # input step for the ratio measurement [V]
+MC_PER_DECK = 5
+SWEEP = (-0.5, 0.5, 0.004)
+SWING_GAIN_FRACTION = 0.9
+
+
+def _common(spec: Spec, cell: Integrator, c: Corner) -> dict:
+    return dict(cell=cell.name, corner=str(c), netlist=cell.netlist(),
+                i_bias=ptat_expected(cell.params["i_unit"], c.temperature), c_load=C_LOAD,
+                ratio=cell.ratio, vdd=c.supply)
+
+
+def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: str = ""
+          ) -> list[tuple[str, str]]:
+    out = []
+    for c in corners:
+        base = _common(spec, cell, c)
+        out.append((f"{tag}loop_{c.name}", render(
+            "spice/bench_int_loop.spice.j2", header=corner_header(c), ppd=20,
+            f_lo=F_LO, f_hi=F_HI, **base)))
+        out.append((f"{tag}dc_{c.name}", render(
+            "spice/bench_int_dc.spice.j2", header=corner_header(c), dv=DV_RATIO,
+            sweep_lo=SWEEP[0], sweep_hi=SWEEP[1], sweep_step=SWEEP[2], **base)))
+    tt = Corner("tt", spec.supply_nom, 27.0)
+    base = _common(spec, cell, tt)
+    for first in range(0, n_mc, MC_PER_DECK):
+        cnt = min(MC_PER_DECK, n_mc - first)
+        out.append((f"{tag}mc_{first:04d}", render(
+            "spice/bench_int_mc.spice.j2", header=corner_header(tt, mismatch=True),
+            section="tt_mm", seed=spec.mc_seed, first=first, count=cnt, dv=DV_RATIO, **base)))
+    return out
+
+
+def swing(res, ratio: float) -> tuple[float, float, float]:
+    """Output swing: over the range of the differential input v_x where the differential gain
+    d(v_outa − v_outb)/d v_x stays ≥ 90 % of R_fb/R_in, the lowest and highest voltage either
+    output reaches, and the largest common-mode excursion |(v_outa + v_outb)/2 − v_cm(0)| there."""
+    d = read_table(res.workdir / "swing.txt")
+    x, ya, yb = np.asarray(d["c0"]), np.asarray(d["c1"]), np.asarray(d["c3"])
+    g = -np.gradient(ya - yb, x)
+    ok = g >= SWING_GAIN_FRACTION * ratio
+    i0 = int(np.argmin(np.abs(x)))
+    if not ok[i0]:
+        raise SimulationError("integrator swing: differential gain below 90 % at the mid point",
+                              res.log)
+    lo_i, hi_i = i0, i0
+    while lo_i > 0 and ok[lo_i - 1]:
+        lo_i -= 1
+    while hi_i < len(ok) - 1 and ok[hi_i + 1]:
+        hi_i += 1
+    if lo_i == 0 or hi_i == len(ok) - 1:
+        raise SimulationError("integrator swing: sweep too narrow to reach the gain drop", res.log)
+    sl = slice(lo_i, hi_i + 1)
+    cm = (ya + yb) / 2
+    both = np.r_[ya[sl], yb[sl]]
+    return float(both.min()), float(both.max()), float(np.max(np.abs(cm[sl] - cm[i0])))
+
+
+def phase_margin(phase_deg: float) -> float:
+    """180° + the loop gain's phase at its unity crossing, folded into (−180°, 180°]: the
+    continuous phase (cph) may carry a multiple of 360° from the unwrapping."""
+    return ((180.0 + phase_deg + 180.0) % 360.0) - 180.0
+
+
+def sigma(xs) -> float:
+    return float(np.std(np.asarray(xs, float), ddof=1))
+
+
+def _need(res, keys, what):
+    for k in keys:
+        if k not in res.meas or not math.isfinite(res.meas[k]):
+            raise SimulationError(f"integrator {what} bench: no valid {k}", res.log)
+
+
+def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
+        cell: Integrator | None = None, tag: str = "", n_mc: int | None = None,
+        timing: dict | None = None) -> list[Figure]:
+    corners = corners or (spec.all_corners if full else spec.ci_corners)
+    cell = cell or Integrator(spec)
+    if n_mc is None:
+        n_mc = spec.mc_full_samples if full else spec.mc_ci_samples
+    lim = {l.name: l for l in cell.limits()}
+    t0 = time.monotonic()
+    res = run_many(decks(spec, cell, corners, n_mc, tag), subdir=SUBDIR)
+    if timing is not None:
+        timing["integrator benches (wall)"] = time.monotonic() - t0
+    by = {r.name: r for r in res}
+    cfg = spec.config
+    k = cell.ratio
+    figs: list[Figure] = []
+
+    def F(name, corner, value, unit, key=None, note="", limit=None):
+        if key is None:
+            return Figure(name, cfg, corner, value, unit, note=note)
+        L = lim[key]
+        return Figure(name, cfg, corner, value, unit, L.limit if limit is None else limit,
+                      L.sense, L.reason + ("; " + note if note else ""))
+
+    for c in corners:
+        lp, dc = by[f"{tag}loop_{c.name}"], by[f"{tag}dc_{c.name}"]
+        _need(lp, ("a_dc_db", "gbw", "fc", "ph_c", "fc_cm", "ph_cm", "vn_in"), "loop")
+        _need(dc, ("idd", "vos", "cm_err", "vcm", "ratio_a", "ratio_b", "f3db"), "dc")
+        lo, hi, cm_exc = swing(dc, k)
+        s_lo, s_hi = cell.swing_limits(c.supply)
+        tau_in = 1.0 / (2 * math.pi * dc["f3db"]) / dc["ratio_a"]
+        figs += [
+            F("OTA DC gain (differential)", c.name, lp["a_dc_db"], "dB", "dc_gain"),
+            F("OTA GBW (integrator load)", c.name, lp["gbw"], "Hz", "gbw"),
+            F("loop-gain unity frequency", c.name, lp["fc"], "Hz"),
+            F("phase margin (differential loop)", c.name, phase_margin(lp["ph_c"]), "deg",
+              "phase_margin"),
+            F("CMFB loop unity frequency", c.name, lp["fc_cm"], "Hz"),
+            F("phase margin (CMFB loop)", c.name, phase_margin(lp["ph_cm"]), "deg",
+              "cm_phase_margin"),
+            F("supply current (whole cell)", c.name, dc["idd"], "A", "current"),
+            F("output swing low", c.name, lo, "V", "swing_low", limit=s_lo),
+            F("output swing high", c.name, hi, "V", "swing_high", limit=s_hi),
+            F("common-mode excursion over the swing", c.name, cm_exc, "V"),
+            F("R_in·C_int (upper)", c.name, tau_in, "s", "tau_max"),
+            F("R_in·C_int (lower)", c.name, tau_in, "s", "tau_min"),
+            F("R_fb/R_in leg a", c.name, dc["ratio_a"], "V/V"),
+            F("output common mode − vcm", c.name, dc["cm_err"], "V"),
+            F("offset (differential, input-referred)", c.name, dc["vos"], "V"),
+            F("input-referred noise 20 Hz–20 kHz (differential)", c.name, lp["vn_in"], "V",
+              "noise"),
+            F("|vcm/VDD − 1/2|", c.name, abs(dc["vcm"] / c.supply - 0.5), "V/V", "vcm_error"),
+        ]
+    if n_mc:
+        mcs = [r for n, r in by.items() if n.startswith(f"{tag}mc_")]
+        vals: dict[str, list[float]] = {}
+        for r in mcs:
+            for key, v in r.meas.items():
+                vals.setdefault(key.rsplit("_", 1)[0], []).append(v)
+        for key in ("vos", "idd", "vcmratio", "ratioa", "ratiob"):
+            got = vals.get(key, [])
+            if len(got) != n_mc or not all(map(math.isfinite, got)):
+                raise SimulationError(f"integrator MC: {key} has {len(got)} valid samples of "
+                                      f"{n_mc}", mcs[0].log if mcs else None)
+        vos = np.array(vals["vos"])
+        ra, rb = np.array(vals["ratioa"]), np.array(vals["ratiob"])
+        eps = (ra - rb) / k
+        mcname = f"tt_mm MC n={n_mc}"
+        figs += [
+            F("offset σ (differential, input-referred)", mcname, sigma(vos), "V",
+              "offset_sigma"),
+            F("offset mean", mcname, float(np.mean(vos)), "V"),
+            F("R_fb/R_in σ/k per leg", mcname, sigma(np.r_[ra, rb]) / k, ""),
+            F("|mean R_fb/R_in / k − 1|", mcname, abs(float(np.mean(np.r_[ra, rb])) / k - 1),
+              "", "ratio_mean"),
+            F("(k_a − k_b)/k σ between legs", mcname, sigma(eps), "", "ratio_diff_sigma"),
+            F("(k_a − k_b)/k max |.|", mcname, float(np.max(np.abs(eps))), ""),
+            F("vcm/VDD σ", mcname, sigma(vals["vcmratio"]), "V/V"),
+            F("supply current max", mcname, float(np.max(vals["idd"])), "A", "current"),
+        ]
+    return figs
+
+
+def bode_plot(spec: Spec, corners: list[Corner], tag: str = "") -> Path | None:
+    """Bode plot of A and T from the loop decks already run (build/…/loop_<corner>/bode.txt)."""
+    from ..paths import BUILD
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        return None
+    fig, ax = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for c in corners:
+        f = BUILD / SUBDIR / f"{tag}loop_{c.name}" / "bode.txt"
+        if not f.exists():
+            continue
+        d = read_table(f)
+        fr = np.asarray(d["c0"])
+        ax[0].semilogx(fr, d["c5"], label=f"T {c.name}")
+        ax[0].semilogx(fr, d["c9"], ":", label=f"T_cm {c.name}")
+        ax[1].semilogx(fr, d["c7"], label=f"T {c.name}")
+        ax[1].semilogx(fr, d["c11"], ":", label=f"T_cm {c.name}")
+    ax[0].set_ylabel("dB")
+    ax[0].axhline(0, c="k", lw=0.5)
+    ax[0].legend(fontsize=6)
+    ax[1].set_ylabel("phase (deg)")
+    ax[1].set_xlabel("Hz")
+    ax[1].axhline(-180, c="k", lw=0.5)
+    out = REPORTS / "cells" / spec.config / "integrator_bode.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return out
+
+
+def report(spec: Spec, full: bool = False) -> Path:
+    from .cellreport import write_cell_report
+    corners = spec.all_corners if full else spec.ci_corners
+    timing: dict = {}
+    cell = Integrator(spec)
+    figs = run(spec, corners, full, cell=cell, timing=timing)
+    plot = bode_plot(spec, corners)
+    h, src = hand_values(spec)
+    p = cell.params
+    intro = cell.describe() + f"""
+
+Loop values: R_in = {p['r_in'] / 1e3:g} kΩ ({src['r_in']}), C_int = {p['c_int'] * 1e12:g} pF
+({src['c_int']}), units = {p['n_in']} ({src['input_units']}); OTA limits: DC gain
+({src['dc_gain_db']}), GBW ({src['gbw_hz']}).
+
+Benches (chimed/benches/integrator_bench.py): loop broken at the OTA's inverting input (a gate)
+with a 1 GH / 1 F DC-bias pair, fb AC-grounded; A = OTA gain with the network as its load, T =
+loop gain of the integrator.  DC figures from the complete cell with fb tied to out.  Monte
+Carlo: tt_mm, `setseed {spec.mc_seed}+i` + `mc_source` per sample.  Bias current from an ideal
+source at the bias cell's PTAT value at each corner temperature; output load {C_LOAD * 1e15:g} fF.
+"""
+    return write_cell_report("integrator", spec.config, intro, figs, [c.name for c in corners],
+                             plots=[plot] if plot else [], timing=timing)
+
+
+def main(argv=None) -> int:
+    from .. import spec as spec_mod
+    ap = argparse.ArgumentParser()
+    ap.add_argument("config", nargs="*", default=["earpiece"])
+    ap.add_argument("--full", action="store_true")
+    a = ap.parse_args(argv)
+    for c in a.config:
+        path = report(spec_mod.load(c), a.full)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

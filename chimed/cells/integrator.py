@@ -1,0 +1,267 @@
+"""Loop integrator of the two bridge legs: one fully differential OTA with CMFB, the R_in/R_fb
+networks on res_high_po_1p41, C_int on cap_mim_m3_2, a VDD/2 common-mode reference.
+
+    .subckt integrator ina inb fba fbb outa outb vcm ibias vdd vss
+        ina, inb   audio inputs of leg a / leg b, each through its R_in to the summing node vga /
+                   vgb.  Common mode must be near VDD/2 (AC-coupled inputs self-bias through R_fb
+                   to the bridge's D·VDD; the OTA input range is ≈ 0.55 … VDD−0.6 V)
+        fba, fbb   switching outputs of leg a / leg b, each through its R_fb to vga / vgb
+        outa, outb integrator outputs to the PWM comparators (outa = −∫(ina/R_in + fba/R_fb)/C_int
+                   around the common mode vcm; outb likewise); common mode held at vcm by the CMFB
+        vcm        on-chip VDD/2 (output: two diode pfets; gate loads only, ~nA source)
+        ibias      unit bias current input: the bias cell SOURCES i_unit = 0.5 µA into this pin
+                   (bias.ibp_int); terminated in an nfet diode, the pin sits at one V_GS
+        vdd, vss   supply; vss is also the substrate of the resistors
+
+Architecture: one fully differential OTA (two-stage Miller, nfet input pair, pfet loads driven by a
+CMFB that averages the outputs through two res_high_po_1p41 and compares with vcm in one nfet
+pair, pfet common-source second stages, nulling Rz) — the lead's choice in
+chimed/hand/psrr.py (TOPOLOGY = "fd": the supply ripple enters as common mode, so the resistor
+network needs 0.012 mm² instead of 0.19 mm² for the PSRR yield).  Against two single-ended
+integrators it also saves one input stage of current, and its differential offset and noise are
+those of ONE input stage (two single-ended OTAs add theirs in quadrature); the price is the CMFB
+loop, whose loop gain and phase margin the bench measures like the differential loop's.
+The nfet input pair: pfet_01v8 needs |V_GS| ≈ 0.9–1.1 V at sub-µA for L ≥ 1 µm (measured), no
+headroom at a VDD/2 common mode on 1.62 V.  The pfet loads are current sources (not a mirror):
+long-L, strong inversion, so their mismatch adds little offset; the second stages need not match
+them because the CMFB absorbs any current imbalance.
+
+Resistors follow the PSRR analysis: R_in = n_par strings of s_in segments, R_fb = n_par strings of
+s_fb segments of the SAME segment, so R_fb/R_in = s_fb/s_in exactly (heads and sheet cancel); each
+segment is its own instance (`mult` does not divide R in ngspice — measured).
+"""
+from __future__ import annotations
+
+import math
+from functools import lru_cache
+
+from ..render import render
+from ..spec import Spec
+from . import Cell, CellLimit, check_no_ideal
+from .driver import fet
+
+RES_W = 1.41
+CAP_UNIT_MAX_UM = 30.0            # side of one C_int unit (an array of equal squares)
+SWING_MARGIN = 0.1                # V beyond the triangle's peaks the integrator must reach
+# Start values of the brief, replaced by chimed/hand when its analysis gives them
+FALLBACK = {"r_in": 100e3, "c_int": 10e-12, "dc_gain_db": 60.0, "gbw_hz": 5e6, "v_tri_pp": 0.6}
+K_B = 1.380649e-23
+
+
+@lru_cache(maxsize=8)
+def _hand(config: str, file: str) -> tuple:
+    from ..spec import load
+    spec = load(file)
+    out, src = dict(FALLBACK), {k: "brief start value" for k in FALLBACK}
+    try:
+        from ..hand import ota as hota
+        ld = hota.loop_design(spec)
+        for k in ("r_in", "c_int", "v_tri_pp"):
+            if k in ld:
+                out[k], src[k] = float(ld[k]), "chimed/hand/ota.py loop_design()"
+        acc = getattr(hota, "ota_spec", None)  # light accessor of the derived OTA spec, if any
+        if acc is not None:
+            d = acc(spec)
+            for k in ("dc_gain_db", "gbw_hz"):
+                if k in d:
+                    out[k], src[k] = float(d[k]), "chimed/hand/ota.py ota_spec()"
+    except (ImportError, AttributeError, KeyError, TypeError, ValueError):
+        pass
+    net = None
+    try:
+        from .. import kit
+        from ..hand import psrr
+        d = psrr.analyze(spec, kit.characterize(), r_in=out["r_in"]).derived
+        net = {"n_par": int(d["input_units"]), "s_in": int(d["unit_series_segments"]),
+               "s_fb": int(d["feedback_series_segments"]), "unit_l": float(d["unit_length_um"]),
+               "sigma_ratio": float(d["sigma_ratio"])}
+        src["network"] = "chimed/hand/psrr.py analyze()"
+    except (ImportError, AttributeError, KeyError, TypeError, ValueError):
+        src["network"] = "fallback: spec.design.input_units parallel strings of one segment"
+    if net is None:
+        n = int(spec.design.get("input_units", 8))
+        s_fb = round(spec.gain)
+        net = {"n_par": n, "s_in": 1, "s_fb": s_fb,
+               "unit_l": res_unit_length(n * out["r_in"]), "sigma_ratio": math.nan}
+    out.update(net)
+    return tuple(sorted(out.items())), tuple(sorted(src.items()))
+
+
+def hand_values(spec: Spec) -> tuple[dict, dict]:
+    vals, src = _hand(spec.config, str(spec.file))
+    return dict(vals), dict(src)
+
+
+def res_unit_length(r_unit: float) -> float:
+    """Length of one res_high_po_1p41 of value r_unit at tt/27 °C from the kit's fitted line
+    R = R_sheet·l/1.41 + R_end."""
+    from .. import kit
+    k = kit.characterize()
+    return (r_unit - k.res_end()) * RES_W / k.res_sheet()
+
+
+def cap_units(c: float) -> tuple[int, float]:
+    """(count, side) of equal square cap_mim_m3_2 units giving c (kit area + perimeter)."""
+    from .. import kit
+    k = kit.characterize()
+    ca, cp = k.cap_density(), k.cap_perimeter()
+    cmax = ca * CAP_UNIT_MAX_UM ** 2 + cp * 4 * CAP_UNIT_MAX_UM
+    n = max(1, math.ceil(c / cmax - 1e-9))
+    cu = c / n
+    s = (-4 * cp + math.sqrt(16 * cp * cp + 4 * ca * cu)) / (2 * ca)  # ca·s² + 4·cp·s = cu
+    return n, round(s, 3)
+
+
+def noise_limit(spec: Spec) -> float:
+    """Input-referred noise (rms, 20 Hz–20 kHz, differential) allowed: one tenth of the THD+N
+    budget at the THD row's 0.85 FS (THD limit × 0.85·FS/√2), i.e. 20 dB below it."""
+    thd = spec.rows["thd"].limit_si
+    return 0.1 * thd * 0.85 * spec.full_scale_v / math.sqrt(2)
+
+
+class Integrator(Cell):
+    name = "integrator"
+    template = "spice/integrator.spice.j2"
+    pins = ("ina", "inb", "fba", "fbb", "outa", "outb", "vcm", "ibias", "vdd", "vss")
+
+    def default_params(self, spec: Spec) -> dict:
+        h, _ = hand_values(spec)
+        n_c, c_w = cap_units(h["c_int"])
+        return {
+            # loop values (documentation + limits)
+            "r_in": h["r_in"], "c_int": h["c_int"], "i_unit": 0.5e-6,
+            # networks (chimed/hand/psrr.py)
+            "n_par": h["n_par"], "s_in": h["s_in"], "s_fb": h["s_fb"],
+            "unit_l": round(h["unit_l"], 3), "n_c": n_c, "c_w": c_w,
+            # nfet bias unit (2/4 µm): ibias diode m_b units carries i_unit; tail m_tail units,
+            # second-stage sinks m_sink units each, CMFB pair tails m_cm units each
+            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 5, "m_sink": 5, "m_cm": 1,
+            # input pair (weak inversion: gm/I high, large area for offset and 1/f noise)
+            "w_in": 48.0, "l_in": 4.0, "nf_in": 12,
+            # pfet loads M3/M4 (current sources from cmc, strong inversion, long): fingers of the
+            # CMFB diode mcd (w_cd, one finger), m_tail/m_cm of them, so that the loads carry
+            # exactly half the tail when the CMFB pair is balanced (netlist() derives them)
+            "l_ld": 4.0, "w_cd": 1.0,
+            # second stages
+            "w_p2": 20.0, "l_p2": 1.0, "nf_p2": 4,
+            # CMFB: averaging resistors (res_high_po_1p41, µm each), pair
+            "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 1.0, "l_cm": 8.0, "nf_cm": 1,
+            # Miller compensation (per side): MIM cc_w², nulling res_high_po_1p41 of rz_l µm
+            "cc_w": 16.0, "rz_l": 200.0,
+            # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss
+            "w_ref": 1.0, "l_ref": 8.0, "cref_w": 20.0,
+        }
+
+    # --- derived quantities ---------------------------------------------------------------
+    @property
+    def ratio(self) -> float:
+        return self.params["s_fb"] / self.params["s_in"]
+
+    @property
+    def currents(self) -> dict[str, float]:
+        """Design branch currents at the unit current (tt): tail, each second stage, CMFB."""
+        p = self.params
+        iu = p["i_unit"] / p["m_b"]
+        return {"tail": iu * p["m_tail"], "stage2": iu * p["m_sink"],
+                "cmfb": iu * p["m_cm"]}
+
+    def load_fingers(self) -> int:
+        """Fingers (each a copy of the CMFB diode) of each pfet load: I_load/I_diode =
+        (I_tail/2)/(I_cmfb/2) = m_tail/m_cm."""
+        p = self.params
+        q, r = divmod(p["m_tail"], p["m_cm"])
+        if r or q < 1:
+            raise ValueError(f"integrator: m_tail={p['m_tail']} must be a multiple of "
+                             f"m_cm={p['m_cm']} (the loads mirror the CMFB diode)")
+        return q
+
+    def netlist(self) -> str:
+        p = dict(self.params)
+        p["nf_ld"], p["w_ld"] = self.load_fingers(), self.load_fingers() * p["w_cd"]
+        text = render(self.template, name=self.name, pins=self.pins, fet=fet, **p)
+        check_no_ideal(text, self.name)
+        return text
+
+    def describe(self) -> str:
+        p = self.params
+        cur = self.currents
+        return (f"Fully differential two-stage Miller OTA with resistive-averaging CMFB; "
+                f"nfet pair {p['w_in']:g}/{p['l_in']:g} µm, pfet loads "
+                f"{self.load_fingers() * p['w_cd']:g}/{p['l_ld']:g} µm, "
+                f"second stages pfet {p['w_p2']:g}/{p['l_p2']:g} µm; currents at tt (unit "
+                f"{p['i_unit'] * 1e6:g} µA): tail {cur['tail'] * 1e6:g} µA, each second stage "
+                f"{cur['stage2'] * 1e6:g} µA, CMFB {cur['cmfb'] * 1e6:g} µA.  Cc = MIM "
+                f"{p['cc_w']:g}² µm², Rz = res_high_po_1p41 {p['rz_l']:g} µm.  Per leg R_in = "
+                f"{p['n_par']}×{p['s_in']} segments, R_fb = {p['n_par']}×{p['s_fb']} segments of "
+                f"{p['unit_l']:g} µm; C_int = {p['n_c']} MIM of {p['c_w']:g}² µm².  VDD/2: two "
+                f"diode pfets {p['w_ref']:g}/{p['l_ref']:g} µm in their own wells.")
+
+    def swing_limits(self, vdd: float) -> tuple[float, float]:
+        """(highest allowed low end, lowest allowed high end) of the output swing."""
+        h, _ = hand_values(self.spec)
+        half = h["v_tri_pp"] / 2 + SWING_MARGIN
+        return vdd / 2 - half, vdd / 2 + half
+
+    def limits(self) -> list[CellLimit]:
+        s = self.spec
+        h, src = hand_values(s)
+        p = self.params
+        tau = p["r_in"] * p["c_int"]
+        v_lo, v_hi = self.swing_limits(s.supply_nom)
+        return [
+            CellLimit("dc_gain", "min", h["dc_gain_db"], "dB",
+                      f"OTA DC gain spec ({src['dc_gain_db']})"),
+            CellLimit("gbw", "min", h["gbw_hz"], "Hz",
+                      f"OTA GBW spec with the integrator as load ({src['gbw_hz']})"),
+            CellLimit("phase_margin", "min", 50.0, "deg",
+                      "differential loop of the integrator (loop broken at the OTA inputs): "
+                      "45° plus 5° for layout parasitics, no ringing on the carrier's edges"),
+            CellLimit("cm_phase_margin", "min", 45.0, "deg",
+                      "CMFB loop (broken at the load gates): stable common mode"),
+            CellLimit("current", "max", s.budget_current["integrator"], "A",
+                      "budget.idle_current.integrator (whole cell: OTA, CMFB, reference), "
+                      "bias current at the bias cell's PTAT value of the corner"),
+            CellLimit("swing_low", "max", v_lo, "V",
+                      f"output must reach the triangle's valley VDD/2 − V_tri/2 minus "
+                      f"{SWING_MARGIN:g} V (ripple at full modulation), V_tri = "
+                      f"{h['v_tri_pp']:g} V p-p ({src['v_tri_pp']}); limit at the corner's VDD"),
+            CellLimit("swing_high", "min", v_hi, "V",
+                      "output must reach the triangle's peak VDD/2 + V_tri/2 plus "
+                      f"{SWING_MARGIN:g} V; limit at the corner's VDD"),
+            CellLimit("tau_max", "max", 1.2 * tau, "s",
+                      f"R_in·C_int within ±20 % of the hand design {tau * 1e6:.3g} µs "
+                      f"({src['r_in']}, {src['c_int']}): the loop's unity-gain frequency (carrier/5) "
+                      "and the THD/stability margins of chimed/hand/ota.py assume it"),
+            CellLimit("tau_min", "min", 0.8 * tau, "s", "as tau_max"),
+            CellLimit("noise", "max", noise_limit(s), "V",
+                      "differential input-referred noise 20 Hz–20 kHz ≤ 1/10 of the THD+N budget "
+                      "at 0.85 FS (THD row × 0.85·FS/√2): 20 dB below"),
+            CellLimit("vcm_error", "max", 0.02, "V/V",
+                      "|vcm/VDD − 1/2| ≤ 2 %: the idle duty is the output common mode over the "
+                      "triangle; 2 % of VDD costs 4 % of the modulation headroom of one side"),
+            CellLimit("offset_sigma", "max", offset_sigma_limit(s), "V",
+                      "σ of the differential input offset: with the speaker's inductance the "
+                      "bridge then delivers E[V_os²](1+k)²/(R_L·VDD) on average; ≤ 2.5 µA, the "
+                      "margin between the idle-current row and the block budgets"),
+            CellLimit("ratio_diff_sigma", "max", psrr_sigma_limit(s), "",
+                      "σ of (k_a − k_b)/k between the legs ≤ the PSRR analysis's σ_ε ×1.25 "
+                      "(chimed/hand/psrr.py sized the segments for the PSRR yield with it)"),
+            CellLimit("ratio_mean", "max", 0.002, "",
+                      "|mean R_fb/R_in / gain − 1| ≤ 0.2 %: the closed-loop gain"),
+        ]
+
+
+def offset_sigma_limit(spec: Spec) -> float:
+    """σ(V_os,diff) with E[(1+k)² V_os²]/(R_L·VDD) = idle margin (table − sum of budgets)."""
+    margin = spec.rows["idle_current"].limit_si - sum(spec.budget_current.values())
+    margin = max(margin, 0.5e-6)
+    k = spec.gain
+    return math.sqrt(margin * spec.load_ohm * spec.supply_nom) / (1 + k)
+
+
+def psrr_sigma_limit(spec: Spec) -> float:
+    """1.25 × the σ of (k_a − k_b)/k the PSRR analysis predicts for the chosen network (the
+    margin covers the 40-sample estimate's spread); 0.1 % if the analysis is absent."""
+    h, _ = hand_values(spec)
+    s = h.get("sigma_ratio", math.nan)
+    return 1.25 * s if math.isfinite(s) else 1e-3
