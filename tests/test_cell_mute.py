@@ -1,0 +1,66 @@
+"""Mute attenuator: the short form passes; the measured attenuation per code agrees with a
+separately written ladder calculation (kit sheet and head resistance, segment geometry, R_in
+load); a shorted ladder resistor fails the code-error limit."""
+import math
+
+import pytest
+
+from chimed import kit, spec
+from chimed.benches import mute_bench
+from chimed.cells import check_no_ideal
+from chimed.cells.mute import Mute
+
+
+@pytest.fixture(scope="module")
+def s():
+    return spec.load("earpiece")
+
+
+def ladder_atten_db(params, r_sheet, r_end):
+    """Independent: series ladder of segments (l, n parallel), tap k Thevenin into R_load."""
+    rs = [(r_sheet * l / 1.41 + r_end) / n for l, n in params["segments"]]
+    total = sum(rs)
+    out = {}
+    for k in range(1, 16):
+        below = sum(rs[:k])
+        v_open = below / total
+        r_th = below * (total - below) / total
+        out[k] = -20 * math.log10(v_open * params["r_load"] / (params["r_load"] + r_th))
+    return out
+
+
+def test_netlist(s):
+    m = Mute(s)
+    text = m.netlist()
+    check_no_ideal(text, "mute")
+    n_res = sum(n for _, n in m.params["segments"]) * 2
+    assert text.count("sky130_fd_pr__res_high_po_1p41") == n_res
+
+
+@pytest.fixture(scope="module")
+def short_form(s):
+    return mute_bench.run(s, tag="t_")
+
+
+def test_short_form_passes(short_form):
+    bad = [(f.name, f.corner, f.value, f.limit) for f in short_form if f.passed is False]
+    assert not bad, bad
+
+
+def test_attenuation_matches_ladder(short_form, s):
+    k = kit.characterize()
+    c = s.ci_corners[0]
+    want = ladder_atten_db(Mute(s).params, k.res_sheet(c.process, c.temperature),
+                           k.res_end(c.process, c.temperature))
+    for code in range(1, 16):
+        got = next(f for f in short_form if f.name == f"attenuation code {code}"
+                   and f.corner == c.name).value
+        assert got == pytest.approx(want[code], abs=0.3), code
+
+
+def test_shorted_resistor_fails(s):
+    cell = Mute(s, shorted=[2])
+    c = s.ci_corners[0]
+    figs = mute_bench.run(s, [c], cell=cell, tag="t_short_")
+    f = next(f for f in figs if f.name == "largest code error (codes 1–15)")
+    assert f.passed is False, f.value
