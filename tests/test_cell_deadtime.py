@@ -57,5 +57,5 @@ def test_short_delay_units_fail(s):
     leg = Leg(s, dt={"l_d": 0.15, "wp_d": 0.42})
     c = s.ci_corners[2]  # ff: fastest
     figs = deadtime_bench.run(s, [c], leg=leg, codes=(1,), tag="t_short_")
-    f = next(f for f in figs if f.name == "dead time code 1, rise edge")
+    f = next(f for f in figs if f.name == "dead time code 1, rise edge, margin over required")
     assert f.passed is False

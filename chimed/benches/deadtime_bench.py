@@ -59,8 +59,17 @@ def measure(spec: Spec, res, corner: Corner, code: int) -> dict:
     ng_r = bb.cross(t, d["v(nga)"], h, True, tm0 + period / 2, "NG")
     q_r, q_f, leak = bb.shoot_charges(d, vdd, "v(outa)", "idn", "idp", tm0, tm0 + period / 2,
                                       bb.SHOOT_WINDOW, period / 2)
+    e = {}
+    for g, vec in (("ng", "v(nga)"), ("pg", "v(pga)")):
+        e[g + "_f"] = bb.edge_time(t, d[vec], 0, vdd, False, tm0, g)
+        e[g + "_r"] = bb.edge_time(t, d[vec], 0, vdd, True, tm0 + period / 2, g)
+    # Required dead time at the V_DD/2 crossings: the turning-off gate must finish (its half
+    # edge below/above mid-rail) before the turning-on gate starts (its half edge above/below):
+    # t_req = (edge_off + edge_on)/2 with the 10–90 % edges scaled to the full swing (/0.8).
+    req_r = 0.5 * (e["ng_f"] + e["pg_f"]) / 0.8
+    req_f = 0.5 * (e["pg_r"] + e["ng_r"]) / 0.8
     return {"dt_rise": pg_f - ng_f, "dt_fall": ng_r - pg_r, "q_rise": q_r, "q_fall": q_f,
-            "i_dt": res["i_dt"], "leak": leak}
+            "i_dt": res["i_dt"], "leak": leak, "req_rise": req_r, "req_fall": req_f}
 
 
 def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
@@ -78,9 +87,13 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
             for edge in ("rise", "fall"):
                 v = m[f"dt_{edge}"]
                 figs.append(Figure(f"dead time code {code}, {edge} edge", cfg, c.name, v, "s",
-                                   lim["deadtime_min"].limit if op else None,
-                                   "min" if op else "info",
-                                   lim["deadtime_min"].reason if op else "code 0: no dead time"))
+                                   note="code 0: no dead time by design" if not op else ""))
+                if op:
+                    figs.append(Figure(f"dead time code {code}, {edge} edge, margin over "
+                                       "required", cfg, c.name, v - m[f"req_{edge}"], "s",
+                                       lim["deadtime_min"].limit, "min",
+                                       lim["deadtime_min"].reason + " (required "
+                                       f"{m[f'req_{edge}'] * 1e9:.2f} ns here)"))
                 if op:
                     figs.append(Figure(f"dead time code {code}, {edge} edge (max)", cfg, c.name,
                                        v, "s", lim["deadtime_max"].limit, "max",

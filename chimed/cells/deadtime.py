@@ -52,8 +52,9 @@ class DeadTime(Cell):
                       "budget.idle_current.deadtime shared by the two legs (one leg here), "
                       "switching at the carrier with 50 % duty"),
             CellLimit("deadtime_min", "min", 0.5e-9, "s",
-                      "codes 1–3: gate edges must not overlap at the power gates (dead time at "
-                      "the gates > 0 with margin 0.5 ns) at every corner"),
+                      "codes 1–3: dead time at the gates' V_DD/2 crossings minus the required "
+                      "(turning-off gate's half edge + turning-on gate's half edge, from the "
+                      "measured 10–90 % edges at this corner) ≥ 0.5 ns"),
             CellLimit("deadtime_max", "max", 0.02 / s.carrier_hz, "s",
                       "codes 1–3: dead time ≤ 2 % of the period (80 ns): the leg floats during "
                       "it and the distortion it adds grows with it"),
