@@ -92,7 +92,9 @@ class Oscillator(Cell):
         side = cap_side(c)
         return {
             "i_b": i_b, "dv": dv,
-            "wpu": 0.5, "lpu": 8.0, "n_ref": n_ref, "n_t": n_t, "dac_fixed": dac_fixed,
+            # pfet mirror unit (every pfet current: reference, I_t, DACs, comparator bias)
+            "wpu": 1.0, "lpu": 16.0, "n_ref": n_ref, "n_t": n_t, "dac_fixed": dac_fixed,
+            "dac_scale": 1,          # fingers per DAC unit (planted fault: 4 = mirrors 4x wider)
             "rt_n": rt_n, "rt_l": round(res_length(r_t / rt_n), 2),
             "wnl": 24.0, "lnl": 1.0, "nfnl": 8,
             "wnu": 0.5, "lnu": 16.0, "n_nd": 2,

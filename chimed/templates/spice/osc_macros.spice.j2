@@ -11,9 +11,9 @@
 {% endmacro %}
 {% macro dac(n, out) %}
 * DAC {{ n }}: {{ dac_fixed }} fixed units + binary-weighted 1/2/4 units switched by trim2..0
-{{ fet(n ~ 'f', out, 'ibias', 'vdd', 'vdd', 'p', wpu * dac_fixed, lpu, nf=dac_fixed) }}
+{{ fet(n ~ 'f', out, 'ibias', 'vdd', 'vdd', 'p', wpu * dac_scale * dac_fixed, lpu, nf=dac_scale * dac_fixed) }}
 {% for k in range(3) %}
-{{ fet(n ~ 'u' ~ k, n ~ '_m' ~ k, 'ibias', 'vdd', 'vdd', 'p', wpu * 2 ** k, lpu, nf=2 ** k) }}
+{{ fet(n ~ 'u' ~ k, n ~ '_m' ~ k, 'ibias', 'vdd', 'vdd', 'p', wpu * dac_scale * 2 ** k, lpu, nf=dac_scale * 2 ** k) }}
 {{ fet(n ~ 's' ~ k, out, 'trb' ~ k, n ~ '_m' ~ k, 'vdd', 'p', wsw, lsw) }}
 {% endfor %}
 {% endmacro %}
