@@ -17,12 +17,15 @@ def _cmd_check(args) -> int:
 
 
 def _cmd_hand(args) -> int:
+    from . import kit
     from .hand import report
     t0 = time.monotonic()
+    specs = [spec_mod.load(c) for c in args.config]  # all specs validated before any work
+    data = kit.characterize(full=args.full)
+    print(f"wrote {kit.write_report(data)}")
     ok = True
-    for c in args.config:
-        s = spec_mod.load(c)
-        path, passed = report.generate(s, full=args.full)
+    for s in specs:
+        path, passed = report.generate(s, full=args.full, kit=data)
         print(f"wrote {path} ({'all budgets met' if passed else 'SOME FIGURES FAIL'})")
         ok &= passed
     print(f"hand analysis: {time.monotonic() - t0:.1f} s wall")

@@ -1,4 +1,4 @@
-"""The specification table is frozen at milestone 1 (specs/milestone1.yaml).
+"""The specification table is frozen at milestone 1 (specs/record/milestone1.yaml).
 
 A limit may change after milestone 1 only with a written engineering reason: the row must carry
 a `revisions` entry whose limit equals the new limit and whose reason is a real sentence.  A row
@@ -11,7 +11,7 @@ import yaml
 
 from chimed import spec
 
-RECORD = Path(__file__).resolve().parent.parent / "specs" / "milestone1.yaml"
+RECORD = Path(__file__).resolve().parent.parent / "specs" / "record" / "milestone1.yaml"
 
 
 def _norm(x):

@@ -32,9 +32,13 @@ PARAMS = {
     # tail current, so a comparator draws 2× the slewing current
     "cmp_cl": 20e-15, "cmp_delay_spread": 0.5, "cmp_branches": 2, "period_spread": 0.01,
     "oc_delay": 200e-9, "oc_ref_current": 0.5e-6,
-    # integrator OTA (eq. 3.29–3.36): Miller cap, gm/Id of the input pair in moderate inversion,
-    # second stage current / tail current (Colli-Menchi 38 µW vs 18 µW), CMFB share
-    "ota_cc": 2e-12, "cc_ratio": 0.22, "gm_id": 20.0, "ota_second_stage": 2.0, "ota_cmfb": 0.25, "n_ota": 1,
+    # integrator OTA: one fully differential single-stage (telescopic-cascode) OTA. In the
+    # integrator C_int closes the loop around it (feedback factor ≈ 1 at the crossover), so its
+    # unity-gain frequency is gm/C_L,eff with C_L,eff the output node's own load: comparator
+    # input, MIM bottom-plate share (~5 % of C_int) and wiring, ≈ 1.2 pF. A two-stage Miller OTA
+    # (C_c > 0.22·C_L, 000:1273) would need a second stage burning ~2× the tail current.
+    # gm/I_D of the input pair in weak/moderate inversion (large pair, also for offset); CMFB share.
+    "ota_cc": 1.2e-12, "cc_ratio": 0.0, "gm_id": 22.0, "ota_second_stage": 0.0, "ota_cmfb": 0.25, "n_ota": 1,
     "ota_vmax": 0.9, "ota_vdsat": 0.1,
     # loop passives when ota.py does not provide them: R_in for noise as in 000:1278,
     # integrator UGF = F_SW/10 (000:1232)
@@ -137,8 +141,7 @@ def ota_values(spec: Spec, kit, p: dict, prior: dict | None = None) -> dict:
     out.setdefault("r_in", p["r_in_ohm"])
     out.setdefault("c_int", 1 / (2 * math.pi * p["ugf_ratio"] * spec.carrier_hz * out["r_in"]))
     out.setdefault("r_fb", spec.gain * out["r_in"])
-    # Miller capacitor for 60° phase margin: C_c > 0.22·C_1 (000:1273); the reference's 2 pF
-    # for its 8 pF integrator is the floor
+    # effective output load of the single-stage OTA (PARAMS["ota_cc"], see PARAMS)
     out.setdefault("cc", max(p["ota_cc"], p["cc_ratio"] * out["c_int"]))
     return out
 
@@ -169,7 +172,7 @@ def block_currents(spec: Spec, kit, bridge_i: float, p: dict = PARAMS, ota: dict
     gm = 2 * math.pi * ota["gbw"] * ota["cc"]
     i_tail = 2 * gm / p["gm_id"]
     cur["integrator"] = p["n_ota"] * i_tail * (1 + p["ota_second_stage"] + p["ota_cmfb"])
-    how["integrator"] = (f"GBW {ota['gbw'] / 1e6:.2f} MHz ({ota['source']}), gm = 2π·GBW·C_c "
+    how["integrator"] = (f"GBW {ota['gbw'] / 1e6:.2f} MHz ({ota['source']}), gm = 2π·GBW·C_L,eff "
                          f"({ota['cc'] * 1e12:g} pF) = {gm * 1e6:.1f} µS, gm/I_D = {p['gm_id']:g} → "
                          f"tail {i_tail * 1e6:.2f} µA; ×(1 + {p['ota_second_stage']:g} second stage + "
                          f"{p['ota_cmfb']:g} CMFB), {p['n_ota']} fully differential OTA")

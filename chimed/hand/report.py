@@ -21,7 +21,15 @@ from . import Section
 ANALYSES = ("bridge", "taper", "bd", "ota", "psrr", "ffcancel", "budget")
 
 # Which hand-analysis figure estimates which row of the table (section key, figure name).
-ROW_ESTIMATES: dict[str, tuple[str, str]] = {}
+ROW_ESTIMATES: dict[str, tuple[str, str]] = {
+    "osc_current": ("budget", "idle current: oscillator"),
+    "idle_current": ("budget", "idle current: total (hand)"),
+    "efficiency": ("bridge", "efficiency at 50 mW (hand)"),
+    "output_power": ("bridge", "P_out at 10 % THD+N (hand)"),
+    "thd": ("ota", "THD 1 kHz 0.85 FS, OTA at spec, speaker load"),
+    "psrr_20hz": ("psrr", "psrr_yield_mc"),
+    "core_area": ("budget", "area: total (hand)"),
+}
 
 
 def run_all(spec: Spec, kit) -> list[Section]:
@@ -46,13 +54,23 @@ def _lim(row, value) -> str:
     return {"min": "≥ ", "max": "≤ ", "equal": "= "}.get(row.sense, "") + fmt(value)
 
 
-def fixed_table(spec: Spec) -> str:
-    lines = ["| row | brief figure | brief limit | milestone-1 limit | unit | status | reason | bench |",
-             "|---|---|---|---|---|---|---|---|"]
+def _estimate(rid: str, sections: list[Section]) -> str:
+    key, name = ROW_ESTIMATES.get(rid, (None, None))
+    for s in sections:
+        if s.key == key:
+            for f in s.figures:
+                if f.name == name:
+                    return f"{fmt(f.value)} {f.unit} ({f.corner})"
+    return "—"
+
+
+def fixed_table(spec: Spec, sections: list[Section] = ()) -> str:
+    lines = ["| row | brief figure | brief limit | milestone-1 limit | unit | status | hand estimate "
+             "| reason | bench |", "|---|---|---|---|---|---|---|---|---|"]
     for r in spec.rows.values():
         lim = _lim(r, r.limit) + (f" (yield ≥ {r.yield_min:.0%})" if r.yield_min else "")
         lines.append(f"| {r.id} | {r.brief} | {_lim(r, r.brief_limit)} | {lim} | {r.unit} | "
-                     f"{r.status} | {r.reason} | {r.bench} |")
+                     f"{r.status} | {_estimate(r.id, sections)} | {r.reason} | {r.bench} |")
     return "\n".join(lines)
 
 
@@ -78,7 +96,7 @@ def generate(spec: Spec, full: bool = False, kit=None) -> tuple[Path, bool]:
         figs += s.figures
     md += ["## The fixed specification table", "",
            "Every row of the brief stays; a revised limit prints beside the brief's figure.", "",
-           fixed_table(spec), ""]
+           fixed_table(spec, sections), ""]
     t_all = time.monotonic() - t0
     md += [f"Kit characterisation {t_kit:.1f} s, analyses "
            + ", ".join(f"{s.key} {s.derived.get('_seconds', 0):.1f} s" for s in sections)
