@@ -355,8 +355,8 @@ def report(spec: Spec, full: bool = False) -> Path:
              f"drawn R_t and C: {hand} kHz.  Trim mapping (charging current): {mapping}.")
     intro = f"""
 Relaxation oscillator (Colli-Menchi eq. 3.39, /work/shared/references/000_585f3b6e88a0e666.txt:1318-1336):
-a cap_mim_m3_2 of {p['cw']:g} × {p['cl']:g} µm is charged by a pfet DAC and discharged by a 2× nfet
-copy of a second DAC between VL (V_GS of an nfet diode carrying I_t) and VH = VL + I_t·R_t
+a cap_mim_m3_2 of {p['cw']:g} × {p['cl']:g} µm is charged by a pfet DAC (always on) and discharged by a
+{p['sink_ratio']:g}× nfet copy of a second DAC (switched) between VL (V_GS of an nfet diode carrying I_t) and VH = VL + I_t·R_t
 (res_high_po_1p41, {p['rt_n']} × {p['rt_l']:g} µm).  I_t and the DAC currents mirror the same bias input
 (I_t = {p['n_t']}/{p['n_ref']}·I_b, I_chg = (9 + code)/{p['n_ref']}·I_b), so F = (9 + code)/{p['n_t']}/(2·R_t·C):
 independent of the bias current, of VDD and of the fet corner; R_t's temperature coefficient, the
@@ -365,7 +365,12 @@ p-p at 27 °C (fixed, not supply-ratiometric: see chimed/cells/oscillator.py for
 Two continuous-time comparators (nfet pair at VH, pfet pair at VL, 0.25 µA tails) and a NOR latch;
 clk rises at the triangle's top.  Bias from the bias cell (ibn_osc); bench loads {C_TRI * 1e15:g} fF
 on tri, {C_CLK * 1e15:g} fF on clk.  Trim code c scales the charging current by 0.72 + 0.08·c.
-Monte Carlo: tt_mm at {spec.supply_nom:g} V/27 °C, codes 0 and 7 per sample.
+Monte Carlo: tt_mm at {spec.supply_nom:g} V/27 °C, one run per sample at code {MC_CODE}; other codes scaled
+with the nominal corner's trim curve (its deviation over the corners is reported).  The comparator
+delays lengthen the period by 15–20 % against the delay-free hand value (below); the capacitor is
+sized for it.  At the triangle's top the switched sink's drain takes a ~40 mV step of charge from
+tri; the linearity figure (middle 80 % of each ramp) excludes it, the PWM comparators meet it only
+above ~95 % duty.
 """
     timing = {"oscillator bench (wall)": wall,
               "ngspice CPU (all decks)": det["cpu"],
