@@ -1,0 +1,73 @@
+"""Parasitic extraction with Magic into build/, for benches to simulate.
+
+``extract(gds, top, mode)``:
+
+* ``mode="c"``: the cell flattened, every parasitic capacitance kept (``ext2spice cthresh 0``),
+  to ground and coupling;
+* ``mode="rc"``: flattened, plus the resistance of the wiring by Magic's extresist flow
+  (``ext2sim labels on; ext2sim; extresist tolerance N; extresist all; ext2spice extresist on;
+  rthresh 0``): the power path's straps and vias become resistor networks.
+
+The netlist is a ``.subckt <top> <pins>`` with the kit's device subcircuits (X lines, W/L in
+µm for the combined library's scale=1u), written to build/layout/<top>/pex_<mode>/<top>.spice.
+
+Limits (stated): flattening is needed (extresist misbehaves on hierarchy — toolflow.md); on a
+large array extresist takes minutes and its resistor network can be large; Magic's coupling
+capacitances can come out negative in places (public reports; ``negative_caps`` reports how
+many); R of li/licon is extracted, but a via array is reduced by extresist to few resistors.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..render import render
+from .magic import MagicError, run_script
+
+
+@dataclass
+class PexResult:
+    netlist: Path
+    mode: str
+    wall: float
+    n_devices: int
+    n_caps: int
+    n_res: int
+    negative_caps: int
+    c_total_f: float
+
+
+def _stats(text: str) -> tuple[int, int, int, int, float]:
+    dev = len(re.findall(r"^\s*X\S*\s.*sky130_fd_pr__[np]fet", text, re.M | re.I))
+    caps = re.findall(r"^\s*C\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)([fpnu]?)", text, re.M)
+    mult = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    vals = [float(v) * mult[u.lower()] for v, u in caps]
+    res = len(re.findall(r"^\s*R\S*\s", text, re.M))
+    return dev, len(vals), res, sum(1 for v in vals if v < 0), sum(vals)
+
+
+def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | None = None,
+            rtol: float = 10, timeout: float = 3600) -> PexResult:
+    if mode not in ("c", "rc"):
+        raise ValueError("mode must be 'c' or 'rc'")
+    gds = Path(gds).resolve()
+    outdir = Path(outdir) if outdir else gds.parent / f"pex_{mode}"
+    outdir.mkdir(parents=True, exist_ok=True)
+    for f in list(outdir.glob("*.ext")) + list(outdir.glob("*.sim")) + list(outdir.glob("*.res*")):
+        f.unlink()
+    out = outdir / f"{top}.spice"
+    script = render("magic/extract.tcl.j2", top=top, gds=str(gds), mode=mode, out=out.name,
+                    rtol=rtol)
+    run = run_script(script, outdir, f"pex_{mode}", timeout=timeout)
+    if not out.exists() or out.stat().st_size == 0:
+        raise MagicError(f"parasitic extraction of {top}: no netlist written", run.log)
+    text = out.read_text()
+    # the flattened cell is called <top>_flat: name the subcircuit <top> for the benches
+    text = re.sub(rf"^(\.subckt\s+){top}_flat\b", rf"\g<1>{top}", text, flags=re.M | re.I)
+    text = re.sub(rf"^(\.ends\s+){top}_flat\b", rf"\g<1>{top}", text, flags=re.M | re.I)
+    out.write_text(text)
+    dev, nc, nr, neg, ctot = _stats(text)
+    if dev == 0:
+        raise MagicError(f"parasitic extraction of {top}: no devices in the netlist", run.log)
+    return PexResult(out, mode, run.wall, dev, nc, nr, neg, ctot)
