@@ -9,7 +9,8 @@ One deck per corner (``bench_bias.spice.j2``), everything in one ngspice run:
   output, |I(1.98) − I(1.62)| / I(mid);
 * start-up: two more copies of the cell powered by a fast (2 µs) and a slow (1 ms) ramp from
   0 V, transient from all-zero initial conditions (``uic``): the time from VDD crossing
-  min(1.62 V, final) until the oscillator output first reaches 90 % of its operating-point value.
+  min(1.62 V, final) until the oscillator output reaches — and stays above — 90 % of its
+  operating-point value (0 when it is there before VDD reaches 1.62 V).
 
 Each output is checked against the PTAT law I_unit·(T/300.15 K)·R(27 °C)/R(T) (an independent
 closed form, ``chimed.cells.bias.ptat_expected``) within the band of ``Bias.limits()``.
@@ -54,10 +55,21 @@ def startup_time(t: np.ndarray, vdd: np.ndarray, i: np.ndarray, v_on: float, i_f
     if k_on.size == 0:
         raise SimulationError(f"{what}: supply never reached {v_on} V", log)
     t_on = t[k_on[0]]
-    k90 = np.nonzero(np.abs(i) >= 0.9 * abs(i_final))[0]
-    if k90.size == 0:
+    k = t90_index(i, i_final)
+    if k is None:
         return float("inf")  # never starts: a failing figure, not an error
-    return max(0.0, float(t[k90[0]] - t_on))
+    return max(0.0, float(t[k] - t_on))
+
+
+def t90_index(i: np.ndarray, i_final: float) -> int | None:
+    """First sample from which |i| stays ≥ 90 % of i_final to the end (None: never settles).
+    'Stays' matters: with uic the first time points carry capacitive spikes."""
+    below = np.nonzero(np.abs(i) < 0.9 * abs(i_final))[0]
+    if below.size == 0:
+        return 0
+    if below[-1] == i.size - 1:
+        return None
+    return int(below[-1] + 1)
 
 
 def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
@@ -104,10 +116,10 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
             figs.append(Figure(f"start-up to 90 %, {kind} ramp ({ramp * 1e6:g} µs)", cfg,
                                c.name, ts, "s", lim["startup_time"].limit, "max",
                                lim["startup_time"].reason + "; 0 = on before VDD reached it"))
-            k90 = np.nonzero(np.abs(d[icol]) >= 0.9 * abs(i_fin))[0]
-            if k90.size:
+            k90 = t90_index(d[icol], i_fin)
+            if k90 is not None:
                 figs.append(Figure(f"VDD at 90 % output, {kind} ramp", cfg, c.name,
-                                   float(d[vcol][k90[0]]), "V"))
+                                   float(d[vcol][k90]), "V"))
     return figs
 
 

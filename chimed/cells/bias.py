@@ -52,7 +52,7 @@ class Bias(Cell):
             "wn": 16.0, "ln": 4.0, "nfn": 4, "k": 4,
             "wc": 8.0, "lc": 1.0, "nfc": 2,          # nfet cascodes (core M2, sink outputs)
             # degeneration resistor (res_high_po_1p41): n·V_T·ln k / I_unit
-            "rb_l": 435.0, "rb_mult": 1,
+            "rb_l": 410.0, "rb_mult": 1,
             # core pfet mirror M3/M4 (strong-ish inversion, long for supply rejection)
             "wp": 4.0, "lp": 8.0, "nfp": 1,
             # start-up leaker: lk_n pfets of lk_w/lk_l in series (gates at vss)
