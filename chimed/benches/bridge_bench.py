@@ -7,11 +7,12 @@ switch in phase at the carrier with 50 % duty — the BD modulator's idle patter
 * ``bench_br_ron``: DC operating point with leg a high and leg b low through the load:
   R_p = (V_DD − V_outa)/I, R_n = V_outb/I (the real load current, the real gate drive).
 * ``bench_br_tran``: two carrier periods; the second is measured.  Average current of the
-  driver supply and of the power supply (drivers + bridge: the drivers_bridge budget) and of the
-  dead-time supply; 10–90 % rise/fall of OUTA; shoot-through charge per edge of leg a, the
+  driver supply and of the power supply (drivers + bridge: the drivers_bridge budget, checked
+  at the nominal corner where the hand analysis sets it; other corners are information) and of
+  the dead-time supply; 10–90 % rise/fall of OUTA; shoot-through charge per edge of leg a, the
   charge both channels conduct *forward* at the same time (pfet V_DD→OUT while V_out < V_DD and
-  nfet OUT→0 while V_out > 0): ∫ min(I_d,n, I_d,p) dt over the edge, from the devices' channel
-  currents (@m…[id], capacitive currents excluded).
+  nfet OUT→0 while V_out > 0) with neither gate at its off rail: ∫ min(I_d,n, I_d,p) dt over
+  the edge, from the devices' channel currents (@m…[id], capacitive currents excluded).
 
 Short form: spec.ci_corners; full form: spec.all_corners.  Run with
 ``python -m chimed.benches.bridge_bench <config> [--full]``.
@@ -110,28 +111,33 @@ def tran_deck(spec: Spec, corner: Corner, leg: Leg, legs: tuple[str, ...], code:
                   averages=list(averages), datafile="data.txt")
 
 
-def shoot_charges(d: dict, vdd: float, out: str, idn: str, idp: str, t_rise: float,
-                  t_fall: float, window: float, half: float) -> tuple[float, float, float]:
-    """Forward-overlap charge at the rising and the falling output edge, and the static
-    through-current (off-device leakage) that is subtracted from both.
+GATE_ON_V = 0.25  # a gate within this of its off rail counts as off (leakage, not shoot-through)
 
-    The overlap current min(I_n, I_p) (each only while it flows forward) is integrated from 2 ns
-    before the input edge over `window`; its static part — the same product long after the edge,
-    averaged over the second half of each half period — is the leakage of the off device, not
-    shoot-through, and is removed.
+
+def shoot_charges(d: dict, vdd: float, out: str, idn: str, idp: str, t_rise: float,
+                  t_fall: float, window: float, half: float, ng: str = "v(nga)",
+                  pg: str = "v(pga)") -> tuple[float, float, float]:
+    """Shoot-through charge at the rising and the falling output edge, and the static
+    through-current (off-device leakage, for information).
+
+    Shoot-through current is min(I_n, I_p) while both channels conduct forward (pfet V_DD→OUT
+    with V_out < V_DD, nfet OUT→0 with V_out > 0) *and* neither gate sits at its off rail
+    (NG > GATE_ON_V, PG < V_DD − GATE_ON_V): with a gate at its rail the current is the off
+    device's leakage (large at hot fast corners), which is reported, not counted.  Integrated
+    from 2 ns before the input edge over `window`.
     """
     t, v = d["time"], d[out]
-    i_n = np.abs(d[idn]) * (v > 0.0)
-    i_p = np.abs(d[idp]) * (v < vdd)
-    st = np.minimum(i_n, i_p)
-    out_q, leak = [], []
+    fwd_n = np.abs(d[idn]) * (v > 0.0)
+    fwd_p = np.abs(d[idp]) * (v < vdd)
+    st_all = np.minimum(fwd_n, fwd_p)
+    st = st_all * (d[ng] > GATE_ON_V) * (d[pg] < vdd - GATE_ON_V)
+    q, leak = [], []
     for te in (t_rise, t_fall):
+        q.append(integrate(t, st, te - 2e-9, te + window))
         m = (t >= te + half / 2) & (t <= te + half - 5e-9)
-        base = float(np.trapezoid(st[m], t[m]) / (t[m][-1] - t[m][0])) if m.sum() > 2 else 0.0
-        q = integrate(t, st, te - 2e-9, te + window) - base * (window + 2e-9)
-        out_q.append(q)
-        leak.append(base)
-    return out_q[0], out_q[1], max(leak)
+        leak.append(float(np.trapezoid(st_all[m], t[m]) / (t[m][-1] - t[m][0]))
+                    if m.sum() > 2 else 0.0)
+    return q[0], q[1], max(leak)
 
 
 # --- the bench ------------------------------------------------------------------------------
@@ -196,7 +202,7 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False, cod
             Figure("shoot-through charge, falling edge", cfg, c.name, q_f, "C",
                    lim["shoot_charge"].limit, "max", lim["shoot_charge"].reason),
             Figure("static through-current (leakage), leg a", cfg, c.name, leak, "A",
-                   note="off-device leakage, subtracted from the shoot-through charge"),
+                   note="off-device leakage (gates at their rails), not counted as shoot-through"),
             Figure("I drivers (2 legs)", cfg, c.name, tr["i_drv"], "A", note="driver supply"),
             Figure("I power devices (2 legs)", cfg, c.name, tr["i_pwr"], "A",
                    note="output-node and junction charge"),
@@ -230,7 +236,9 @@ p {h.get('ron_p_worst') or float('nan'):.3f} Ω).  Bench: both legs complete (de
 {spec.carrier_hz / 1e3:g} kHz, 50 % duty (BD idle), ideal {spec.load_ohm:g} Ω between OUTA and
 OUTB, dead-time code {DEFAULT_CODE}.  R_on is the DC operating point with leg a high and leg b
 low through the load.  Shoot-through is the charge both channels of leg a conduct forward at
-once during an edge (channel currents, capacitive currents excluded).  Transient: gear,
+once during an edge while neither gate is at its off rail (channel currents, capacitive
+currents excluded; with a gate at its rail the current is leakage, reported separately — it
+reaches ~10 µA at ss/125 °C and is part of the idle current there).  Transient: gear,
 reltol 1e-3, max step 2 ns, only the needed vectors saved.
 """
     return write_cell_report("bridge", spec.config, intro, figs, [c.name for c in corners],

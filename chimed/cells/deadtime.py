@@ -31,7 +31,9 @@ class DeadTime(Cell):
 
     def default_params(self, spec: Spec) -> dict:
         from .driver import STAGES
-        return {"wn": 0.42, "wp": 0.84, "l": 0.15, "w_tg": 0.84,
+        # logic at L = 0.25 µm: at ff/1.98 V/125 °C the cell's leakage at L = 0.15 µm was
+        # 1.2 µA per leg (budget 1 µA), 0.13 µA at 0.25 µm; the speed is not needed here
+        return {"wn": 0.42, "wp": 0.84, "l": 0.25, "w_tg": 0.84,
                 # delay unit (two inverters); L sets the unit delay
                 "wn_d": 0.42, "wp_d": 0.84, "l_d": 2.0,
                 "taps": [1, 2, 4], "invert": STAGES % 2 == 1}
