@@ -17,7 +17,7 @@ sources (one model load for several runs); the grouping is fixed so that results
 on the machine's core count.  Monte Carlo: tt_mm (mismatch), ``MC_PER_DECK`` samples per deck,
 deck k seeded with spec.mc_seed + k, ``mc_source`` once per sample, one run per sample at
 ``MC_CODE``; the frequency at code c is estimated as F(MC_CODE)·F_nom(c)/F_nom(MC_CODE) with the
-trim curve of the first (nominal) corner — the deviation of that shape over the corners, where
+trim curve of the nominal corner (tt, nominal supply, 27 °C; else the first) — the deviation of that shape over the corners, where
 every code is simulated, is reported.
 
 Short form: spec.ci_corners, spec.mc_ci_samples.  Full form: spec.all_corners,
@@ -235,7 +235,9 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
                    lim["symmetry"].limit[1], "max", lim["symmetry"].reason),
         ]
     # --- trim-curve shape: F(c)/F(MC_CODE) at every corner vs the first (nominal) corner
-    ref = table[corners[0].name]
+    nominal = next((c for c in corners if c.process == "tt" and abs(c.supply - spec.supply_nom)
+                    < 1e-9 and c.temperature == 27.0), corners[0])
+    ref = table[nominal.name]
     shape_ref = np.array([ref[k]["f"] / ref[MC_CODE]["f"] if ref[MC_CODE]["f"] > 0
                           else (trim_factor(k, spec) / trim_factor(MC_CODE, spec))
                           for k in codes])
@@ -244,7 +246,7 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
         if per[MC_CODE]["f"] > 0:
             sh = np.array([per[k]["f"] / per[MC_CODE]["f"] for k in codes])
             shape_err = max(shape_err, float(np.max(np.abs(sh / shape_ref - 1))))
-    figs.append(Figure(f"trim-curve shape F(c)/F({MC_CODE}) deviation from {corners[0].name}",
+    figs.append(Figure(f"trim-curve shape F(c)/F({MC_CODE}) deviation from {nominal.name}",
                        cfg, "all", 100 * shape_err, "%",
                        note="justifies the Monte Carlo's one-code-per-sample scaling"))
     # --- Monte Carlo: F(MC_CODE) per sample; code c estimated as F(MC_CODE)·shape_ref(c)

@@ -100,15 +100,17 @@ class Oscillator(Cell):
             "wnu": 0.5, "lnu": 16.0, "n_nd": 2,
             # discharge sink = sink_ratio × nd (net −(sink_ratio − 1)·I_chg): slightly below 2 to
             # cancel the charge the switched sink's drain takes from tri at each turn-on
-            "sink_ratio": 1.9,
+            "sink_ratio": 1.88,
             "cw": round(side, 2), "cl": round(side, 2),
             # comparators: tail n_cmp_t units (0.25 µA), second stage n_cmp_2 units (0.125 µA);
             # small devices at short L: the delay (≈ sqrt(C·ΔV/(g_m·slope))) sets F's spread
             "n_cmp_t": 8, "n_cmp_2": 4,
             "wcl": 4.0, "lcl": 1.0, "wcln": 1.0, "lcln": 1.0,
             "wch": 2.0, "lch": 1.0, "wchp": 1.0, "lchp": 1.0,
-            "wn": 0.42, "wp": 0.84, "l": 0.15, "wn_out": 0.84, "wp_out": 1.68,
-            "wsw": 0.42, "lsw": 0.15,
+            # logic and switches at L = 0.5 µm: at ff/1.98 V/125 °C minimum-length gates leaked
+            # 1.6 µA (5.6 µA total, over the row); speed is no issue at 250 kHz
+            "wn": 0.42, "wp": 0.84, "l": 0.5, "wn_out": 0.84, "wp_out": 1.68,
+            "wsw": 0.42, "lsw": 0.5,
         }
 
     def netlist(self) -> str:
@@ -141,9 +143,11 @@ class Oscillator(Cell):
             CellLimit("linearity", "max", 2.0, "%",
                       "max deviation from straight lines over the middle 80 % of each ramp ≤ 2 % "
                       "of p-p: the modulator's gain error along the ramp"),
-            CellLimit("symmetry", "range", (0.9, 1.1), "",
-                      "rise/fall time ratio 0.9–1.1: 50 ± 2.5 % duty of clk, symmetric carrier "
-                      "for the BD modulator's two legs"),
+            CellLimit("symmetry", "range", (0.45 / 0.55, 0.55 / 0.45), "",
+                      "ramp-up/ramp-down time ratio within 45/55 … 55/45, i.e. clk duty 45–55 % "
+                      "(a clock spec for the controller).  The PWM itself stays linear with any "
+                      "ratio as long as the ramps are straight: both BD legs meet the same "
+                      "triangle, so an asymmetric carrier only shifts the pulses' centres"),
             CellLimit("mc_coverage", "min", 1.0, "",
                       "Monte Carlo (mismatch, tt): fraction of samples whose untrimmed frequency "
                       "can be brought inside the carrier row by a code; all must be"),
