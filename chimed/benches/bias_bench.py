@@ -20,6 +20,7 @@ Short form: spec.ci_corners; full form: spec.all_corners.
 from __future__ import annotations
 
 import argparse
+import os
 import time
 from pathlib import Path
 
@@ -126,15 +127,19 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
 def report(spec: Spec, full: bool = False) -> Path:
     from .cellreport import write_cell_report
     corners = spec.all_corners if full else spec.ci_corners
-    t0 = time.monotonic()
+    t0, c0 = time.monotonic(), os.times()
     figs = run(spec, corners, full)
-    wall = time.monotonic() - t0
+    wall, c1 = time.monotonic() - t0, os.times()
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
     b = Bias(spec)
     p = b.params
     intro = f"""
 Beta-multiplier current reference in weak inversion (PTAT, constant-gm) with a start-up leaker,
 from devices only: M1 nfet {p['wn']:g}/{p['ln']:g} µm, M2 = {p['k']}× M1 over
-res_high_po_1p41 l = {p['rb_l']:g} µm, pfet mirror {p['wp']:g}/{p['lp']:g} µm; start-up: {p['lk_n']}
+res_high_po_1p41 l = {p['rb_l']:g} µm, pfet mirror {p['wp']:g}/{p['lp']:g} µm; nfet cascodes
+{p['wc']:g}/{p['lc']:g} µm hold M2's drain at M1's (the core's ΔV_GS is only n·V_T·ln k ≈ 50 mV, so a
+1 mV DIBL difference moved the current 2 %: without them the supply rejection was 6–9 %) and cascode
+the sink outputs; start-up: {p['lk_n']}
 pfets {p['lk_w']:g}/{p['lk_l']:g} µm in series leak into the gate of a pull-down on the mirror
 gate until a copy of M1 turns it off.  Unit current I_unit = {p['i_unit'] * 1e6:g} µA at 27 °C on
 every output: sinks {', '.join('ibn_' + o for o in p['outs_n'])} (counted in the consuming
@@ -145,7 +150,9 @@ Bench: operating point with realistic terminations, VDD DC sweep {spec.supply_mi
 start-up from 0 V with {T_FAST * 1e6:g} µs and {T_SLOW * 1e3:g} ms ramps (uic).
 """
     return write_cell_report("bias", spec.config, intro, figs, [c.name for c in corners],
-                             timing={"bias bench (wall)": wall})
+                             timing={"bias bench (wall)": wall, "ngspice CPU (all decks)": cpu,
+                                     "estimated wall on 8 cores": max(cpu / 8, cpu / len(corners)),
+                                     "estimated wall on 2 cores": max(cpu / 2, cpu / len(corners))})
 
 
 def main(argv=None) -> int:
