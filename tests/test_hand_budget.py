@@ -62,8 +62,8 @@ def test_oscillator_and_integrator_equations(sec):
     osc = 2 * 2e-12 * 0.6 * 250e3 + 2 * (2 * 20e-15 * 0.9 / 40e-9) + 1.8 / 2e6
     assert sec.derived["idle_current"]["oscillator"] == pytest.approx(osc)
     gm = 2 * math.pi * 2e6 * 2e-12
-    assert sec.derived["idle_current"]["integrator"] == pytest.approx(
-        2 * gm / 20 * (1 + p["ota_second_stage"] + p["ota_cmfb"]))
+    # single-stage fully differential OTA: tail = 2·gm/(gm/Id = 22), plus 25 % for the CMFB
+    assert sec.derived["idle_current"]["integrator"] == pytest.approx(2 * gm / 22 * 1.25)
 
 
 def test_liberty_against_grep():
@@ -109,8 +109,8 @@ def test_ota_values_from_prior_section():
     prior = {"ota": {"gbw_hz": 5e6, "dc_gain_db": 70, "r_in": 200e3, "r_fb": 800e3, "c_int": 12e-12}}
     o = budget.ota_values(s, kit, budget.PARAMS, prior)
     assert o["source"] == "ota.py" and o["gbw"] == 5e6 and o["r_fb"] == 800e3
-    assert o["cc"] == pytest.approx(0.22 * 12e-12)  # Miller cap rule, above the 2 pF floor
+    assert o["cc"] == pytest.approx(1.2e-12)  # the single-stage OTA's own output load
     cur, _ = budget.block_currents(s, kit, 20e-6, budget.PARAMS, o)
-    gm = 2 * math.pi * 5e6 * 0.22 * 12e-12
-    assert cur["integrator"] == pytest.approx(2 * gm / 20 * 3.25)
+    gm = 2 * math.pi * 5e6 * 1.2e-12
+    assert cur["integrator"] == pytest.approx(2 * gm / 22 * 1.25)
     assert cur["drivers_bridge"] == 20e-6
