@@ -45,20 +45,26 @@ class LvsResult:
     details: list[str] = field(default_factory=list)
 
 
-def extract(gds: Path | str, top: str, outdir: Path | str | None = None) -> tuple[Path, float]:
-    """Magic LVS extraction of ``top`` from ``gds``: returns (netlist path, wall time)."""
+def extract(gds: Path | str, top: str, outdir: Path | str | None = None,
+            flat: bool = False) -> tuple[Path, float]:
+    """Magic LVS extraction of ``top`` from ``gds``: returns (netlist path, wall time).
+    ``flat``: extract a klayout-flattened copy of the GDS (one subcircuit)."""
     gds = Path(gds).resolve()
     outdir = Path(outdir) if outdir else gds.parent / "lvs"
     outdir.mkdir(parents=True, exist_ok=True)
     for f in outdir.glob("*.ext"):
         f.unlink()
     out = outdir / f"{top}.spice"
+    t0 = time.monotonic()
+    if flat:
+        from .pex import flatten_gds
+        gds = flatten_gds(gds, top, outdir / f"{top}_flat.gds")
     script = render("magic/extract.tcl.j2", top=top, gds=str(gds), mode="lvs", out=out.name,
                     rtol=10)
     run = run_script(script, outdir, "extract")
     if not out.exists() or out.stat().st_size == 0:
         raise MagicError(f"extraction of {top}: no netlist written", run.log)
-    return out, run.wall
+    return out, time.monotonic() - t0
 
 
 def _count_devices(spice_text: str) -> int:
@@ -128,16 +134,15 @@ def judge(text: str, top: str = "") -> tuple[bool, str, list[str]]:
 
 
 def run(gds: Path | str, top: str, schematic: str, sch_top: str | None = None,
-        outdir: Path | str | None = None) -> LvsResult:
+        outdir: Path | str | None = None, flat: bool = False) -> LvsResult:
     """Extract ``top`` from ``gds`` and compare it with ``schematic`` (SPICE text holding the
     subcircuit ``sch_top``, default ``top``)."""
     gds = Path(gds).resolve()
     outdir = Path(outdir) if outdir else gds.parent / "lvs"
     outdir.mkdir(parents=True, exist_ok=True)
-    lay, t_ext = extract(gds, top, outdir)
+    lay, t_ext = extract(gds, top, outdir, flat)
     sch = outdir / f"{sch_top or top}.sch.spice"
     sch.write_text(schematic if schematic.endswith("\n") else schematic + "\n")
     passed, reason, report, t_ng, details = compare(lay, top, sch, sch_top, outdir)
-    js = outdir / f"{top}.lvs.json"
     return LvsResult(passed, reason, report, lay, sch, t_ext, t_ng,
                      _count_devices(lay.read_text()), _count_devices(schematic), details)

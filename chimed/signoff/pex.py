@@ -11,7 +11,13 @@
 The netlist is a ``.subckt <top> <pins>`` with the kit's device subcircuits (X lines, W/L in
 µm for the combined library's scale=1u), written to build/layout/<top>/pex_<mode>/<top>.spice.
 
-Limits (stated): flattening is needed (extresist misbehaves on hierarchy — toolflow.md); on a
+The GDS is flattened with klayout first (extresist misbehaves on hierarchy — toolflow.md).
+Magic's extract options stay at their defaults: ``extract no all`` followed by ``extract do
+capacitance; extract do coupling`` gave coupling capacitances ~100x too large (measured on the
+small bridge: 0.64 pF gate-drain for 8 fingers against 0.94 fF with the defaults, and ~5 fF
+summed over the hierarchical netlist).
+
+Limits (stated): on a
 large array extresist takes minutes and its resistor network can be large; Magic's coupling
 capacitances can come out negative in places (public reports; ``negative_caps`` reports how
 many); R of li/licon is extracted, but a via array is reduced by extresist to few resistors.
@@ -47,6 +53,19 @@ def _stats(text: str) -> tuple[int, int, int, int, float]:
     return dev, len(vals), res, sum(1 for v in vals if v < 0), sum(vals)
 
 
+def flatten_gds(gds: Path, top: str, out: Path) -> Path:
+    """Write ``top`` flattened (all levels, other cells dropped) to ``out`` (klayout)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {top}")
+    cell.flatten(-1, True)
+    ly.write(str(out))
+    return out
+
+
 def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | None = None,
             rtol: float = 10, timeout: float = 3600) -> PexResult:
     if mode not in ("c", "rc"):
@@ -55,18 +74,15 @@ def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | Non
     outdir = Path(outdir) if outdir else gds.parent / f"pex_{mode}"
     outdir.mkdir(parents=True, exist_ok=True)
     for f in list(outdir.glob("*.ext")) + list(outdir.glob("*.sim")) + list(outdir.glob("*.res*")):
-        f.unlink()
+        f.unlink(missing_ok=True)
     out = outdir / f"{top}.spice"
-    script = render("magic/extract.tcl.j2", top=top, gds=str(gds), mode=mode, out=out.name,
+    flat = flatten_gds(gds, top, outdir / f"{top}_flat.gds")
+    script = render("magic/extract.tcl.j2", top=top, gds=str(flat), mode=mode, out=out.name,
                     rtol=rtol)
     run = run_script(script, outdir, f"pex_{mode}", timeout=timeout)
     if not out.exists() or out.stat().st_size == 0:
         raise MagicError(f"parasitic extraction of {top}: no netlist written", run.log)
     text = out.read_text()
-    # the flattened cell is called <top>_flat: name the subcircuit <top> for the benches
-    text = re.sub(rf"^(\.subckt\s+){top}_flat\b", rf"\g<1>{top}", text, flags=re.M | re.I)
-    text = re.sub(rf"^(\.ends\s+){top}_flat\b", rf"\g<1>{top}", text, flags=re.M | re.I)
-    out.write_text(text)
     dev, nc, nr, neg, ctot = _stats(text)
     if dev == 0:
         raise MagicError(f"parasitic extraction of {top}: no devices in the netlist", run.log)

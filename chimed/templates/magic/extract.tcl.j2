@@ -1,7 +1,7 @@
 # chimed: extraction of {{ top }} from its GDS (rendered from chimed/templates/magic/extract.tcl.j2)
 #   mode lvs: hierarchical netlist for netgen
-#   mode c:   flattened, parasitic C (cthresh 0)
-#   mode rc:  flattened, parasitic R (extresist) and C
+#   mode c:   parasitic C (cthresh 0), from a GDS flattened beforehand (klayout)
+#   mode rc:  parasitic R (extresist) and C, likewise
 {% include "magic/lib.tcl.j2" %}
 drc off
 if {[catch {
@@ -13,13 +13,8 @@ if {[catch {
     ext2spice lvs
     ext2spice -o {{ out }}
 {% else %}
-    flatten {{ top }}_flat
-    load {{ top }}_flat
-    select top cell
-    # ports of the flattened cell (flatten keeps the labels)
-    extract no all
-    extract do capacitance
-    extract do coupling
+    # Magic's default extract options (capacitance, coupling, adjust, ...) stay on:
+    # "extract no all" + "do capacitance/coupling" gave coupling capacitances ~100x too large
 {% if mode == "rc" %}
     extract do resistance
 {% endif %}
