@@ -6,9 +6,10 @@ nfet gate NG) and corner, from the second of two periods:
 
 * delay from the chain input (dead-time cell output) to the power gate at V_DD/2, both edges;
 * 10–90 % rise and fall at the power gate;
-* crowbar fraction: Σ_stages ∫ min(I_d,n, I_d,p) dt over the period divided by the charge the
-  chain's pfets deliver, Σ_stages ∫ I_d,p dt (channel currents; over a full period the
-  capacitive currents integrate to zero);
+* crowbar fraction: Σ_stages ∫ min(I_d,n, I_d,p) dt over the period, while the stage's input is
+  away from both rails (by GATE_ON_V; with the input at a rail the current is leakage, reported
+  apart), divided by the charge the chain's pfets deliver, Σ_stages ∫ I_d,p dt (channel
+  currents; over a full period the capacitive currents integrate to zero);
 * energy per carrier cycle and mean current of the driver supply of the leg (both chains:
   power-gate charge + the chains' own charge + crowbar).
 
@@ -47,6 +48,9 @@ def _deck(spec: Spec, c: Corner, leg: Leg, name: str):
     saves = ["v(xa.gpi)", "v(xa.gni)", "v(pga)", "v(nga)", "i(vdd)"]
     lets, data = [], ["v(xa.gpi)", "v(xa.gni)", "v(pga)", "v(nga)"]
     for chain, drv in (("p", leg.drv_p), ("n", leg.drv_n)):
+        for k in range(1, drv.n_stages):
+            saves.append(f"v(xa.xd{chain}.s{k})")
+            data.append(f"v(xa.xd{chain}.s{k})")
         for tag, vn, vp in _stage_vecs(chain, drv.n_stages):
             saves += [vn, vp]
             lets += [(f"i{tag}", vn), (f"i{tag.replace(chain + 'n', chain + 'p', 1)}", vp)]
@@ -76,12 +80,19 @@ def measure(spec: Spec, res, corner: Corner, leg: Leg) -> dict:
         out[f"{chain}_edge_rise"] = bb.edge_time(t, d[vout], 0, vdd, True, tm0, f"{chain} gate")
         out[f"{chain}_edge_fall"] = bb.edge_time(t, d[vout], 0, vdd, False, tm0, f"{chain} gate")
         m = (t >= tm0 - 0.1 * period) & (t <= tm0 + 0.9 * period)
-        q_cb = q_sup = 0.0
+        q_cb = q_sup = q_leak = 0.0
         for k in range(1, drv.n_stages + 1):
             i_n, i_p = np.abs(d[f"i{chain}n{k}"]), np.abs(d[f"i{chain}p{k}"])
-            q_cb += float(np.trapezoid(np.minimum(i_n, i_p)[m], t[m]))
+            v_g = d[vin] if k == 1 else d[f"v(xa.xd{chain}.s{k - 1})"]
+            # crowbar only while the stage's input is away from both rails; with the input at a
+            # rail the through-current is the off device's leakage (counted apart)
+            mid = (v_g > bb.GATE_ON_V) & (v_g < vdd - bb.GATE_ON_V)
+            both = np.minimum(i_n, i_p)
+            q_cb += float(np.trapezoid((both * mid)[m], t[m]))
+            q_leak += float(np.trapezoid((both * ~mid)[m], t[m]))
             q_sup += float(np.trapezoid(i_p[m], t[m]))
         out[f"{chain}_crowbar"] = q_cb / q_sup
+        out[f"{chain}_leak"] = q_leak / period
         out[f"{chain}_q_supply"] = q_sup
     return out
 
@@ -115,6 +126,8 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
             figs.append(Figure(f"{gate} chain crowbar fraction", cfg, c.name,
                                m[f"{chain}_crowbar"], "", lim["chain_shoot_fraction"].limit,
                                "max", lim["chain_shoot_fraction"].reason))
+            figs.append(Figure(f"{gate} chain static leakage", cfg, c.name, m[f"{chain}_leak"],
+                               "A", note="through-current with the stage inputs at a rail"))
         figs += [Figure("driver energy per cycle (1 leg)", cfg, c.name, m["e_cycle"], "J"),
                  Figure("driver supply current (1 leg)", cfg, c.name, m["i_drv"], "A",
                         note="power-gate charge + chains + crowbar; the drivers_bridge budget "
