@@ -49,7 +49,7 @@ C_TRI, C_CLK = 20e-15, 10e-15
 CODES_PER_DECK = 4
 MC_PER_DECK = 5
 MC_CODE = 4  # Monte Carlo: one run per sample at this code (the nominal +4 %)
-STEP, MAXSTEP = 2e-9, 20e-9
+STEP, MAXSTEP = 2e-9, 10e-9  # 20 ns let the latch's transitions be mis-resolved (runts)
 
 
 # --- waveform analysis ------------------------------------------------------------------------
@@ -58,6 +58,28 @@ def _crossings(t, y, level, rising):
     idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
         np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
+
+
+def _clean_edges(rise: np.ndarray, fall: np.ndarray, t_from: float,
+                 frac: float = 0.05) -> tuple[np.ndarray, np.ndarray, int]:
+    """Drop runt clk pulses (high or low shorter than frac of the median period).
+
+    Returns the cleaned rising and falling edges and the number of runts removed at or after
+    t_from (the measured window; start-up cycles before it may be irregular): a latch that
+    chatters (or a time step too coarse to resolve it) is counted, never measured as a period."""
+    ev = sorted([(x, 1) for x in rise] + [(x, 0) for x in fall])
+    if len(rise) < 3:
+        return rise, fall, 0
+    thr = frac * float(np.median(np.diff(rise)))
+    runts, i = 0, 0
+    while i < len(ev) - 1:
+        if ev[i + 1][0] - ev[i][0] < thr:
+            runts += ev[i][0] >= t_from
+            del ev[i:i + 2]
+            i = max(i - 1, 0)
+        else:
+            i += 1
+    return (np.array([x for x, k in ev if k == 1]), np.array([x for x, k in ev if k == 0]), runts)
 
 
 def _ramp_linearity(t, y, ta, tb, pp):
@@ -74,13 +96,16 @@ def analyze(d: dict[str, np.ndarray], vdd: float, n_per: int = N_PER,
     """Frequency, current and triangle figures of one run (see the module docstring)."""
     t, tri, clk = d["time"], d["v(tri)"], d["v(clk)"]
     idd = -d["i(vddo)"]
-    r = _crossings(t, clk, vdd / 2, True)
-    f_ = _crossings(t, clk, vdd / 2, False)
+    r_raw = _crossings(t, clk, vdd / 2, True)
+    t_win = t[-1] - (n_per + 1.5) * float(np.median(np.diff(r_raw))) if r_raw.size > 2 else 0.0
+    r, f_, runts = _clean_edges(r_raw, _crossings(t, clk, vdd / 2, False),
+                                max(t_settle, t_win))
     r = r[r >= t_settle]
     nan = float("nan")
     if r.size < 4:
         return {"f": 0.0, "idd": float(np.mean(idd[t >= t_settle])), "pp": nan, "vmin": nan,
-                "vmax": nan, "lin": nan, "sym": nan, "n": float(max(r.size - 1, 0))}
+                "vmax": nan, "lin": nan, "sym": nan, "n": float(max(r.size - 1, 0)),
+                "runts": float(runts)}
     r = r[-(min(n_per, r.size - 1) + 1):]
     t0, t1 = r[0], r[-1]
     n = r.size - 1
@@ -100,7 +125,8 @@ def analyze(d: dict[str, np.ndarray], vdd: float, n_per: int = N_PER,
         lins.append(_ramp_linearity(t, tri, tf, r[k + 1], pp))
     sym = float(np.mean(ups) / np.mean(downs)) if ups else nan
     return {"f": n / (t1 - t0), "idd": i_avg, "pp": pp, "vmin": vmin, "vmax": vmax,
-            "lin": float(max(lins)) if lins else nan, "sym": sym, "n": float(n)}
+            "lin": float(max(lins)) if lins else nan, "sym": sym, "n": float(n),
+            "runts": float(runts)}
 
 
 def _load(res, name):
@@ -216,6 +242,9 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
         nanmin = lambda x: float(np.min(x)) if np.all(np.isfinite(x)) else float("nan")
         nanmax = lambda x: float(np.max(x)) if np.all(np.isfinite(x)) else float("nan")
         figs += [
+            Figure("clk runt pulses (all codes)", cfg, c.name,
+                   float(sum(per[k]["runts"] for k in codes)), "", 0.0, "max",
+                   "a clean clock: no latch chatter at the turning points"),
             Figure("oscillator supply current (max over codes)", cfg, c.name, ii, "A", i_max,
                    "max", lim["osc_current"].reason),
             Figure("oscillator supply current, code 4", cfg, c.name, per[4]["idd"], "A"),
@@ -275,6 +304,9 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
             Figure("MC oscillator current max", cfg, name,
                    float(max(a["idd"] for a in mc_rows)), "A", i_max, "max",
                    lim["osc_current"].reason),
+            Figure("MC clk runt pulses (all samples)", cfg, name,
+                   float(sum(a["runts"] for a in mc_rows)), "", 0.0, "max",
+                   "a clean clock: no latch chatter at the turning points"),
             Figure("MC linearity max", cfg, name, float(max(a["lin"] for a in mc_rows)), "%",
                    lim["linearity"].limit, "max", lim["linearity"].reason),
             Figure("MC symmetry rise/fall min", cfg, name,

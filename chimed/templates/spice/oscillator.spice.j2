@@ -19,9 +19,9 @@ Xrt{{ i }} {{ 'vh' if i == 0 else 'rt' ~ i }} {{ 'vl' if i == rt_n - 1 else 'rt'
 {{ fet('nd', 'nd', 'nd', 'vss', 'vss', 'n', wnu * n_nd, lnu, nf=n_nd) }}
 * --- DAC 2 (charge): (dac_fixed + code) units straight into the capacitor, always on
 {{ m.dac('d2', 'tri') }}
-* --- discharge: sink_ratio x the DAC current, switched on while dn = 1: net -(sink_ratio-1)·I_chg
+* --- discharge: sink_ratio x the DAC current, switched on while dnd = 1: net -(sink_ratio-1)·I_chg
 {{ fet('ns', 'sx', 'nd', 'vss', 'vss', 'n', wnu * n_nd * sink_ratio, lnu, nf=n_nd * 2) }}
-{{ fet('sdn', 'tri', 'dn', 'sx', 'vss', 'n', wsw, lsw) }}
+{{ fet('sdn', 'tri', 'dnd', 'sx', 'vss', 'n', wsw, lsw) }}
 * --- timing capacitor
 Xc tri vss sky130_fd_pr__cap_mim_m3_2 w={{ cw }} l={{ cl }}
 * --- comparator L (pfet input): cl = 1 when tri < VL
@@ -49,4 +49,8 @@ Xc tri vss sky130_fd_pr__cap_mim_m3_2 w={{ cw }} l={{ cl }}
 * --- clock output: clk = dn buffered (rises at the triangle's top, falls at its bottom)
 {{ m.inv('k1', 'dn', 'clkb') }}
 {{ m.inv('k2', 'clkb', 'clk', wn_out, wp_out) }}
+* the discharge switch is driven two gate delays after the latch (dnd = dn delayed): the
+* charge its drain node takes from tri (a ~40 mV step) must not arrive before the latch has
+* regenerated, or the set pulse from comparator H is cut short and the latch chatters
+{{ m.inv('k3', 'clkb', 'dnd') }}
 .ends {{ name }}
