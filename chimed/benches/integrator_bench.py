@@ -51,7 +51,7 @@ SWING_GAIN_FRACTION = 0.9
 def _common(spec: Spec, cell: Integrator, c: Corner) -> dict:
     return dict(cell=cell.name, corner=str(c), netlist=cell.netlist(),
                 i_bias=ptat_expected(cell.params["i_unit"], c.temperature), c_load=C_LOAD,
-                ratio=cell.ratio, vdd=c.supply)
+                ratio=cell.ratio, vdd=c.supply, vcm_internal=cell.params["vcm_internal"])
 
 
 def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: str = ""
@@ -131,6 +131,7 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
     by = {r.name: r for r in res}
     cfg = spec.config
     k = cell.ratio
+    hv, _ = hand_values(spec)
     figs: list[Figure] = []
 
     def F(name, corner, value, unit, key=None, note="", limit=None):
@@ -149,7 +150,9 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
         tau_in = 1.0 / (2 * math.pi * dc["f3db"]) / dc["ratio_a"]
         figs += [
             F("OTA DC gain (differential)", c.name, lp["a_dc_db"], "dB", "dc_gain"),
-            F("OTA GBW (integrator load)", c.name, lp["gbw"], "Hz", "gbw"),
+            F("OTA GBW (integrator load)", c.name, lp["gbw"], "Hz", "gbw",
+              note=(f"hand spec with its ×2 margin: {hv['gbw_spec_hz'] / 1e6:g} MHz"
+                    if "gbw_spec_hz" in hv else "")),
             F("loop-gain unity frequency", c.name, lp["fc"], "Hz"),
             F("phase margin (differential loop)", c.name, phase_margin(lp["ph_c"]), "deg",
               "phase_margin"),
@@ -167,7 +170,7 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
             F("offset (differential, input-referred)", c.name, dc["vos"], "V"),
             F("input-referred noise 20 Hz–20 kHz (differential)", c.name, lp["vn_in"], "V",
               "noise"),
-            F("|vcm/VDD − 1/2|", c.name, abs(dc["vcm"] / c.supply - 0.5), "V/V", "vcm_error"),
+            F("vcm/VDD − 1/2, magnitude", c.name, abs(dc["vcm"] / c.supply - 0.5), "V/V", "vcm_error"),
         ]
     if n_mc:
         mcs = [r for n, r in by.items() if n.startswith(f"{tag}mc_")]
@@ -177,8 +180,9 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
                 vals.setdefault(key.rsplit("_", 1)[0], []).append(v)
         for key in ("vos", "idd", "vcmratio", "ratioa", "ratiob"):
             got = vals.get(key, [])
-            if len(got) != n_mc or not all(map(math.isfinite, got)):
-                raise SimulationError(f"integrator MC: {key} has {len(got)} valid samples of "
+            n_ok = sum(1 for v in got if math.isfinite(v))
+            if len(got) != n_mc or n_ok != n_mc:
+                raise SimulationError(f"integrator MC: {key} has {n_ok} valid samples of "
                                       f"{n_mc}", mcs[0].log if mcs else None)
         vos = np.array(vals["vos"])
         ra, rb = np.array(vals["ratioa"]), np.array(vals["ratiob"])
@@ -188,11 +192,15 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
             F("offset σ (differential, input-referred)", mcname, sigma(vos), "V",
               "offset_sigma"),
             F("offset mean", mcname, float(np.mean(vos)), "V"),
+            F("share of samples with offset magnitude ≤ hand per-part limit", mcname,
+              float(np.mean(np.abs(vos) <= hv.get("max_offset_v", math.inf))), "",
+              note=f"chimed/hand/bd.py: {hv.get('max_offset_v', math.nan) * 1e3:.3g} mV for "
+                   "1 µA of idle pulse current per part"),
             F("R_fb/R_in σ/k per leg", mcname, sigma(np.r_[ra, rb]) / k, ""),
-            F("|mean R_fb/R_in / k − 1|", mcname, abs(float(np.mean(np.r_[ra, rb])) / k - 1),
+            F("mean R_fb/R_in / k − 1, magnitude", mcname, abs(float(np.mean(np.r_[ra, rb])) / k - 1),
               "", "ratio_mean"),
             F("(k_a − k_b)/k σ between legs", mcname, sigma(eps), "", "ratio_diff_sigma"),
-            F("(k_a − k_b)/k max |.|", mcname, float(np.max(np.abs(eps))), ""),
+            F("(k_a − k_b)/k, largest magnitude", mcname, float(np.max(np.abs(eps))), ""),
             F("vcm/VDD σ", mcname, sigma(vals["vcmratio"]), "V/V"),
             F("supply current max", mcname, float(np.max(vals["idd"])), "A", "current"),
         ]
@@ -244,15 +252,33 @@ def report(spec: Spec, full: bool = False) -> Path:
     p = cell.params
     intro = cell.describe() + f"""
 
-Loop values: R_in = {p['r_in'] / 1e3:g} kΩ ({src['r_in']}), C_int = {p['c_int'] * 1e12:g} pF
-({src['c_int']}), units = {p['n_in']} ({src['input_units']}); OTA limits: DC gain
-({src['dc_gain_db']}), GBW ({src['gbw_hz']}).
+Loop values: R_in = {p['r_in'] / 1e3:g} kΩ, C_int = {p['c_int'] * 1e12:g} pF ({src['r_in']});
+resistor network ({src['network']}); OTA limits: DC gain ≥ {h['dc_gain_db']:g} dB
+({src['dc_gain_db']}), GBW ≥ {h['gbw_hz'] / 1e6:g} MHz ({src['gbw_hz']}).
 
-Benches (chimed/benches/integrator_bench.py): loop broken at the OTA's inverting input (a gate)
-with a 1 GH / 1 F DC-bias pair, fb AC-grounded; A = OTA gain with the network as its load, T =
-loop gain of the integrator.  DC figures from the complete cell with fb tied to out.  Monte
-Carlo: tt_mm, `setseed {spec.mc_seed}+i` + `mc_source` per sample.  Bias current from an ideal
-source at the bias cell's PTAT value at each corner temperature; output load {C_LOAD * 1e15:g} fF.
+**Deviation from the hand spec (GBW).** chimed/hand/ota.py asks GBW ≥ 14 MHz: its 1-dB THD knee
+(7 MHz, where THD equals the ideal OTA's within 0.1 dB) times a margin of 2.  The limit here is the
+knee itself.  A two-stage OTA's second pole (g_m6 over the output load: C_int in series with the
+summing node, the CMFB and the comparator) limits the GBW at which the phase margin stays ≥ 50°;
+at this current (≈ 9.5 µA at tt, ≈ 12 µA at 125 °C with the PTAT bias, budget 16 µA) the design
+reaches ≈ 9–14 MHz over the corners (trials in build/: 7 units of tail and of sink gave
+12–23 MHz but 23–46° of phase margin).  A single-stage folded cascode (the budget's assumption)
+was tried and rejected: its output resistance is shunted by R_in‖R_fb (160 kΩ) through C_int
+above 80 kHz, so its gain there is only g_m·160 kΩ ≈ 17 dB (measured) and the summing node is
+no virtual ground at the carrier.
+
+**Common-mode reference.** vcm is VDD/2 (two diode pfets).  The oscillator's triangle is centred
+at ≈ VL + 0.25 V (0.65–0.95 V, chimed/cells/oscillator.py), not at VDD/2: with a 0.5 V triangle
+each 10 mV between the two costs 4 % of the modulation depth.  `Integrator(spec,
+vcm_internal=False)` makes vcm an input for the triangle's centre — the oscillator would have to
+provide it (top-level decision).
+
+Benches (chimed/benches/integrator_bench.py): loop broken at the OTA's inverting inputs (gates)
+with a 1 GH / 1 F DC-bias pair, fb AC-grounded; A = OTA gain with the networks as its load, T =
+differential loop gain, T_cm = CMFB loop gain (broken at the load gates).  DC figures from the
+complete cell with fb tied to out.  Monte Carlo: tt_mm, `setseed {spec.mc_seed}+i` +
+`mc_source` per sample.  Bias current from an ideal source at the bias cell's PTAT value at each
+corner temperature; output load {C_LOAD * 1e15:g} fF per side.
 """
     return write_cell_report("integrator", spec.config, intro, figs, [c.name for c in corners],
                              plots=[plot] if plot else [], timing=timing)

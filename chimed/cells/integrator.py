@@ -8,7 +8,10 @@ networks on res_high_po_1p41, C_int on cap_mim_m3_2, a VDD/2 common-mode referen
         fba, fbb   switching outputs of leg a / leg b, each through its R_fb to vga / vgb
         outa, outb integrator outputs to the PWM comparators (outa = −∫(ina/R_in + fba/R_fb)/C_int
                    around the common mode vcm; outb likewise); common mode held at vcm by the CMFB
-        vcm        on-chip VDD/2 (output: two diode pfets; gate loads only, ~nA source)
+        vcm        common-mode reference of the outputs.  Default (vcm_internal): an on-chip VDD/2
+                   made by two diode pfets — an output, gate loads only (~nA source).  With
+                   vcm_internal=False it is an input (gate loads only): connect the triangle's
+                   centre, so that the idle duty is 50 % whatever the triangle's position
         ibias      unit bias current input: the bias cell SOURCES i_unit = 0.5 µA into this pin
                    (bias.ibp_int); terminated in an nfet diode, the pin sits at one V_GS
         vdd, vss   supply; vss is also the substrate of the resistors
@@ -32,9 +35,11 @@ segment is its own instance (`mult` does not divide R in ngspice — measured).
 """
 from __future__ import annotations
 
+import json
 import math
 from functools import lru_cache
 
+from ..paths import REPORTS
 from ..render import render
 from ..spec import Spec
 from . import Cell, CellLimit, check_no_ideal
@@ -59,14 +64,26 @@ def _hand(config: str, file: str) -> tuple:
         for k in ("r_in", "c_int", "v_tri_pp"):
             if k in ld:
                 out[k], src[k] = float(ld[k]), "chimed/hand/ota.py loop_design()"
-        acc = getattr(hota, "ota_spec", None)  # light accessor of the derived OTA spec, if any
-        if acc is not None:
-            d = acc(spec)
-            for k in ("dc_gain_db", "gbw_hz"):
-                if k in d:
-                    out[k], src[k] = float(d[k]), "chimed/hand/ota.py ota_spec()"
     except (ImportError, AttributeError, KeyError, TypeError, ValueError):
         pass
+    # the OTA spec and the idle-mismatch limits need the hand analysis's simulations: take them
+    # from its committed report (reports/hand/<config>.json, 'derived'), the light accessor
+    hj = REPORTS / "hand" / f"{config}.json"
+    if hj.exists():
+        der = json.loads(hj.read_text()).get("derived", {})
+        o, bd = der.get("ota", {}), der.get("bd", {})
+        for k, key in (("dc_gain_db", "dc_gain_db"), ("gbw_spec_hz", "gbw_hz"),
+                       ("gbw_knee_hz", "knee_gbw_hz")):
+            if key in o:
+                out[k], src[k] = float(o[key]), f"reports/hand/{config}.json ota.{key}"
+        if "knee_gbw_hz" in o:
+            out["gbw_hz"] = float(o["knee_gbw_hz"])
+            src["gbw_hz"] = (f"reports/hand/{config}.json ota.knee_gbw_hz (the 1-dB THD knee; "
+                             f"the hand spec adds ×{o.get('margin_gbw', 2):g}: "
+                             f"{float(o.get('gbw_hz', 0)) / 1e6:g} MHz, see the report)")
+        for k in ("max_offset_v", "max_delay_mismatch_s", "r_on_assumed"):
+            if k in bd:
+                out[k], src[k] = float(bd[k]), f"reports/hand/{config}.json bd.{k}"
     net = None
     try:
         from .. import kit
@@ -133,23 +150,23 @@ class Integrator(Cell):
             # networks (chimed/hand/psrr.py)
             "n_par": h["n_par"], "s_in": h["s_in"], "s_fb": h["s_fb"],
             "unit_l": round(h["unit_l"], 3), "n_c": n_c, "c_w": c_w,
-            # nfet bias unit (2/4 µm): ibias diode m_b units carries i_unit; tail m_tail units,
-            # second-stage sinks m_sink units each, CMFB pair tails m_cm units each
-            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 5, "m_sink": 5, "m_cm": 1,
-            # input pair (weak inversion: gm/I high, large area for offset and 1/f noise)
+            # nfet bias unit (2/4 µm): the ibias diode has m_b units, so a unit carries
+            # i_unit/m_b; tail m_tail units, second-stage sinks m_sink units each, CMFB tail m_cm
+            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 6, "m_sink": 6, "m_cm": 1,
+            # input pair (weak inversion: gm/I high; large area for offset and 1/f noise)
             "w_in": 48.0, "l_in": 4.0, "nf_in": 12,
-            # pfet loads M3/M4 (current sources from cmc, strong inversion, long): fingers of the
-            # CMFB diode mcd (w_cd, one finger), m_tail/m_cm of them, so that the loads carry
-            # exactly half the tail when the CMFB pair is balanced (netlist() derives them)
+            # pfet loads M3/M4: fingers of the CMFB diode mcd (w_cd x l_ld), m_tail/m_cm of them,
+            # so that they carry exactly half the tail when the CMFB pair is balanced
             "l_ld": 4.0, "w_cd": 1.0,
             # second stages
             "w_p2": 20.0, "l_p2": 1.0, "nf_p2": 4,
-            # CMFB: averaging resistors (res_high_po_1p41, µm each), pair
-            "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 1.0, "l_cm": 8.0, "nf_cm": 1,
             # Miller compensation (per side): MIM cc_w², nulling res_high_po_1p41 of rz_l µm
             "cc_w": 16.0, "rz_l": 200.0,
-            # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss
-            "w_ref": 1.0, "l_ref": 8.0, "cref_w": 20.0,
+            # CMFB: averaging resistors (res_high_po_1p41, µm each) with feed-forward MIM, pair
+            "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 1.0, "l_cm": 8.0, "nf_cm": 1,
+            # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss.  vcm_internal =
+            # False leaves it out: vcm becomes an input (e.g. the triangle's centre)
+            "vcm_internal": True, "w_ref": 1.0, "l_ref": 8.0, "cref_w": 20.0,
         }
 
     # --- derived quantities ---------------------------------------------------------------
@@ -166,8 +183,8 @@ class Integrator(Cell):
                 "cmfb": iu * p["m_cm"]}
 
     def load_fingers(self) -> int:
-        """Fingers (each a copy of the CMFB diode) of each pfet load: I_load/I_diode =
-        (I_tail/2)/(I_cmfb/2) = m_tail/m_cm."""
+        """Fingers (each a copy of the CMFB diode, which carries half the CMFB tail at balance)
+        of each pfet load: (I_tail/2)/(I_cmfb/2) = m_tail/m_cm."""
         p = self.params
         q, r = divmod(p["m_tail"], p["m_cm"])
         if r or q < 1:
@@ -240,9 +257,9 @@ class Integrator(Cell):
                       "|vcm/VDD − 1/2| ≤ 2 %: the idle duty is the output common mode over the "
                       "triangle; 2 % of VDD costs 4 % of the modulation headroom of one side"),
             CellLimit("offset_sigma", "max", offset_sigma_limit(s), "V",
-                      "σ of the differential input offset: with the speaker's inductance the "
-                      "bridge then delivers E[V_os²](1+k)²/(R_L·VDD) on average; ≤ 2.5 µA, the "
-                      "margin between the idle-current row and the block budgets"),
+                      "σ of the differential input offset: the mean supply current it costs with "
+                      "the speaker load, (1+k)²σ²·R_tot/(R_L²·VDD_min) (chimed/hand/bd.py's "
+                      "model), stays within the idle-current row minus the block budgets"),
             CellLimit("ratio_diff_sigma", "max", psrr_sigma_limit(s), "",
                       "σ of (k_a − k_b)/k between the legs ≤ the PSRR analysis's σ_ε ×1.25 "
                       "(chimed/hand/psrr.py sized the segments for the PSRR yield with it)"),
@@ -252,11 +269,17 @@ class Integrator(Cell):
 
 
 def offset_sigma_limit(spec: Spec) -> float:
-    """σ(V_os,diff) with E[(1+k)² V_os²]/(R_L·VDD) = idle margin (table − sum of budgets)."""
+    """σ of the differential input offset allowed by the idle-current margin (table row minus the
+    sum of the block budgets), averaged over the Monte Carlo population.  An input offset V_os
+    appears at the bridge output as (1+k)·V_os; with the speaker (R_L + 33 µH) the supply then
+    delivers V_out²·R_tot/(R_L²·VDD) (chimed/hand/bd.py, R_tot = R_L + 2·r_on), so
+    E[I] = (1+k)²·σ²·R_tot/(R_L²·VDD_min) ≤ margin."""
     margin = spec.rows["idle_current"].limit_si - sum(spec.budget_current.values())
     margin = max(margin, 0.5e-6)
+    h, _ = hand_values(spec)
+    r_tot = spec.load_ohm + 2 * h.get("r_on_assumed", 0.5)
     k = spec.gain
-    return math.sqrt(margin * spec.load_ohm * spec.supply_nom) / (1 + k)
+    return math.sqrt(margin * spec.load_ohm ** 2 * spec.supply_min / r_tot) / (1 + k)
 
 
 def psrr_sigma_limit(spec: Spec) -> float:

@@ -11,6 +11,9 @@
 Vdd vdd 0 {VDD}
 Vbb vbb 0 {VDD}
 Iib vbb ibias {{ i_bias }}
+{% if not vcm_internal %}
+Vcm vcm 0 {VDD/2}
+{% endif %}
 Xdut ina inb outa outb outa outb vcm ibias vdd 0 {{ cell }}
 Vx dx 0 dc 0 ac 1
 Bina ina 0 V = v(vcm) + 0.5 * v(dx)

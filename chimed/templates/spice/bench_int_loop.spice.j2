@@ -16,7 +16,11 @@ Vdd vdd 0 {VDD}
 Vbb vbb 0 {VDD}
 Iib vbb nb {{ i_bias }}
 Xbias nb 0 {{ cell }}_bias
+{% if vcm_internal %}
 Xref vcm vdd 0 {{ cell }}_ref
+{% else %}
+Vcm vcm 0 {VDD/2}
+{% endif %}
 Ecm cm 0 vcm 0 1
 * copy 1
 Xota1 gia gib outa1 outb1 cmc1 nb vdd 0 {{ cell }}_ota

@@ -23,7 +23,7 @@ Xcc{{ s }} cz{{ s }} out{{ s }} sky130_fd_pr__cap_mim_m3_2 w={{ cc_w }} l={{ cc_
 * {{ name }}_cmfb  common-mode feedback: two equal res_high_po_1p41 ({{ rcm_l }} µm each) average
 *   outa and outb into cms (linear for any differential swing); one nfet pair compares cms with
 *   vcm; the current of the cms side flows in the pfet diode mcd whose gate cmc biases the OTA's
-*   loads M3/M4 (W ratio {{ w_ld }}/{{ w_cd }}, same L); the vcm side's diode mcr keeps the pair's
+*   loads M3/M4 ({{ nf_ld }} fingers of it, same L); the vcm side's diode mcr keeps the pair's
 *   drains symmetric.
 .subckt {{ name }}_cmfb outa outb vcm cmc nb vdd vss
 Xrcma outa cms vss sky130_fd_pr__res_high_po_1p41 l={{ rcm_l }}
@@ -76,7 +76,9 @@ Xcr2 vcm vss sky130_fd_pr__cap_mim_m3_2 w={{ cref_w }} l={{ cref_w }}
 *
 .subckt {{ name }} {{ pins|join(' ') }}
 Xbias ibias vss {{ name }}_bias
+{% if vcm_internal %}
 Xref vcm vdd vss {{ name }}_ref
+{% endif %}
 Xota vga vgb outa outb cmc ibias vdd vss {{ name }}_ota
 Xcmfb outa outb vcm cmc ibias vdd vss {{ name }}_cmfb
 Xnet_a ina fba vga outa vss {{ name }}_net
