@@ -1,0 +1,76 @@
+"""Bias cell layout: DRC (KLayout full deck + Magic) and LVS clean; planted faults caught.
+
+Independent reference: the gate area of every FET type measured in the GDS (poly ∩ diff under
+the implant) against Σ W·L of the schematic's devices, and rb's drawn poly-resistor length
+against the schematic's l (the resistor-id layer's area / 1.41 µm)."""
+from __future__ import annotations
+
+import os
+import time
+
+import pytest
+
+from chimed import spec as spec_mod
+from chimed.cells import bias_layout as bl
+from chimed.cells.bias import Bias
+from chimed.paths import build_dir
+from chimed.signoff import rowlayout as rl
+
+SPEC = spec_mod.load("specs/earpiece.yaml")
+
+
+def _wd(tag):
+    return build_dir("layout", "bias_tests", f"{tag}_{os.environ.get('PYTEST_XDIST_WORKER', 'w')}")
+
+
+def gate_area_um2(gds, top, imp):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+
+    def reg(l, d):
+        return db.Region(c.begin_shapes_rec(ly.layer(l, d))).merged()
+    return (reg(66, 20) & reg(65, 20) & reg(*imp)).area() * ly.dbu ** 2
+
+
+def res_length_um(gds, top):
+    """Length of poly resistor drawn: area of the resistor-id layer (66/13, what Magic
+    extracts l from) / the 1.41 µm width."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    return db.Region(c.begin_shapes_rec(ly.layer(66, 13))).merged().area() * ly.dbu ** 2 / 1.41
+
+
+def test_bias_layout_clean():
+    t0 = time.monotonic()
+    res = bl.run(SPEC, workdir=_wd("clean"))
+    wall = time.monotonic() - t0
+    assert res.kdrc.total == 0, res.kdrc.by_rule
+    assert res.mdrc.total == 0, res.mdrc.by_rule
+    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
+    assert res.rings.passed, res.rings.failures
+    assert res.coverage == []
+    # independent: Σ W·L per type from the schematic text vs gate area in the GDS
+    sub = rl.parse_subckt(Bias(SPEC).netlist(), "bias")
+    for kind, imp in (("n", (93, 44)), ("p", (94, 20))):
+        want = sum(d.params["w"] * d.params["l"] for d in sub.devices.values() if d.kind == kind)
+        got = gate_area_um2(res.built.gds, "bias", imp)
+        assert got == pytest.approx(want, rel=2e-3), kind
+    rb = sub.devices["rb"].params["l"]
+    assert res_length_um(res.built.gds, "bias") == pytest.approx(rb, abs=0.01)
+    assert wall < 60
+
+
+def test_bias_fault_missize_fails_lvs():
+    res = bl.run(SPEC, workdir=_wd("missize"), steps=("lvs",), faults=("missize",))
+    assert not res.lvs.passed and "property errors" in res.lvs.reason
+    assert any(c.startswith("m2:") for c in res.coverage)
+
+
+def test_bias_fault_spacing_fails_both_drc():
+    res = bl.run(SPEC, workdir=_wd("spacing"), steps=("kdrc", "mdrc"), faults=("spacing",))
+    assert res.kdrc.by_rule.get("m1.2", 0) >= 1
+    assert res.mdrc.total >= 1
