@@ -62,6 +62,9 @@ COL_SP = 500      # spacing ring / gate column / supply column
 LEG_GAP = 3000    # between the two legs' outer rings
 PIN_LEN = 2000
 MARGIN = 1.1      # sizing margin on the current-density limits
+SUPPLY_COL = 2.0  # supply columns this many times the current-density width: the VDD/VSS
+                  # current of one leg runs the whole height of the other (measured with the
+                  # extracted R: the supply column was the largest single wiring resistance)
 
 
 def _g(v: float) -> int:
@@ -453,11 +456,12 @@ def plan(bridge: Bridge, i_pk: float | None = None, n_sub: int | None = None,
     out1 = out0 + w_col
     x_n = out1 + TAP // 2 + COL_SP + xr_n
     gate_p = (-RING_X - TAP // 2 - COL_SP - GATE_COL, -RING_X - TAP // 2 - COL_SP)
+    w_sup = _g(w_col * SUPPLY_COL)
     vdd1 = gate_p[0] - COL_SP
-    vdd0 = vdd1 - w_col
+    vdd0 = vdd1 - w_sup
     gate_n = (x_n + RING_X + TAP // 2 + COL_SP, x_n + RING_X + TAP // 2 + COL_SP + GATE_COL)
     vss0 = gate_n[1] + COL_SP
-    vss1 = vss0 + w_col
+    vss1 = vss0 + w_sup
     h = ap.height
     pa = array(lay, ap, "bridge_p", out1, vdd0, False, {"d": "OUT", "s": "vddp"}, i_pk, set())
     an_b = array(lay, an, "bridge_n", x_n - out0, x_n - vss1, True, {"d": "OUT", "s": "vssp"},
@@ -541,6 +545,7 @@ def plan(bridge: Bridge, i_pk: float | None = None, n_sub: int | None = None,
         xs = x_n - an.xend_max // 2
         top.r("m3", xs, y_a + d1 - 200, xs + 2000, y_a + ap.h_sub - s_half + 200)
     meta = {"n_sub": n_sub, "rows_p": ap.rows, "rows_n": an.rows, "w_col_um": w_col / 1000,
+            "w_supply_col_um": w_sup / 1000,
             "i_pk_a": i_pk, "h_sub_um": ap.h_sub / 1000, "finger_pitch_um": ap.pitch / 1000,
             "dbus_um": (d1 - d0) / 1000, "faults": sorted(faults),
             "w_finger_n_um": wn_f, "w_finger_p_um": wp_f}
@@ -731,7 +736,9 @@ def report(spec, res: SignoffResult, ron: dict | None = None, pexr: dict | None 
     t = res.times
     for k, v in t.items():
         figs.append(Figure(f"runtime {k}", cfg, "-", v, "s"))
-    png_path = png.render(b.gds, "bridge", out / "bridge.png", 640, 700)
+    png.render(b.gds, "bridge", out / "bridge.png", 640, 700)
+    png.render(b.gds, "bridge", out / "bridge_detail.png", 640, 560,
+               box_um=(-6.0, -1.5, 12.0, 13.5))
     w = res.current.worst
     cur_rows = "\n".join(f"| {x.what} | {x.net} | {x.current_a * 1e3:.4g} | {x.measured} | "
                          f"{x.utilisation:.3f} |" for x in w)
@@ -745,9 +752,14 @@ finger {m['w_finger_n_um']:g} µm). Each device array: {m['n_sub']} sub-arrays o
 {sorted(set(m['rows_n']))} fingers, pfet rows {sorted(set(m['rows_p']))}), each sub-array in its own closed tap ring
 (p-tap for the nfets, n-tap in the n-well for the pfets); drain bus m2+m3 ({m['dbus_um']:g} µm) between
 the rows of a sub-array into the OUT column, source straps m3 into the VDD/VSS columns, columns
-m4+m5 {m['w_col_um']:g} µm wide. Pins: {', '.join(Bridge.pins)} (the bridge subcircuit's).
+m4+m5: OUT {m['w_col_um']:g} µm, VDD/VSS {m['w_supply_col_um']:g} µm wide. Pins: {', '.join(Bridge.pins)} (the bridge subcircuit's).
 
 ![bridge](bridge.png)
+
+Detail (lower left of leg A: VDD column, pga gate column with the gate exits, n-tap ring ladder,
+the first pfet fingers with their source m2 bus and the m3 source straps):
+
+![detail](bridge_detail.png)
 
 {figure_table(figs)}
 
@@ -784,6 +796,15 @@ strap moved out of its corridor reads as missing (fails), not as passing.
 
 R_on from the extracted R+C netlist (Magic extresist, flattened) against the schematic, tt,
 27 °C, {spec.supply_nom:g} V, {spec.load_ohm:g} Ω load: the straps, vias and contacts add the difference.
+
+**Finding.** The layout adds {_fmt_extra(ron)} to the on-resistance: Rp + Rn extracted at tt already
+exceeds the bridge cell's limit Rp + Rn ≤ 12 % R_L = {0.12 * spec.load_ohm:.3g} Ω, which the schematic meets
+with a small margin at its worst corner (hand analysis: {_hand_worst(spec)}). Closed-form share of the
+licon contacts alone (Magic's sky130A.tech: 185 Ω per n+ licon, 585 Ω per p+ licon; 14 licons
+per 5 µm stripe, about nf/2 stripes on each of source and drain): {_licon_share(spec)}.
+The rest is the straps and columns (the supply column of one leg runs the height of the other).
+The hand sizing of the bridge (chimed/hand/bridge.py) does not include this wiring: the device
+widths, or the efficiency budget, need revisiting with it (not changed here).
 """
     write_report(out / "bridge.md", md, figs, ["layout"],
                  extra={"meta": m, "times_s": t, "ron": ron, "pex": pexr,
@@ -792,6 +813,32 @@ R_on from the extracted R+C netlist (Magic extresist, flattened) against the sch
                         "ring_failures": res.rings.failures,
                         "current_worst": [x.__dict__ for x in w]})
     return out / "bridge.md", figs
+
+
+def _fmt_extra(ron: dict) -> str:
+    s, l = ron["schematic"], ron["pex_rc"]
+    return (f"{l['ron_p'] - s['ron_p']:.3g} Ω to the pfet and {l['ron_n'] - s['ron_n']:.3g} Ω "
+            f"to the nfet ({(l['ron_p'] + l['ron_n']) / (s['ron_p'] + s['ron_n']):.2f}× the "
+            "schematic's Rp + Rn)")
+
+
+def _hand_worst(spec) -> str:
+    from .bridge import hand_defaults
+    h = hand_defaults(spec)
+    if h.get("ron_n_worst") is None:
+        return "not available"
+    return (f"Rn {h['ron_n_worst']:.3g} Ω + Rp {h['ron_p_worst']:.3g} Ω = "
+            f"{h['ron_n_worst'] + h['ron_p_worst']:.3g} Ω at {h.get('worst_corner')}")
+
+
+def _licon_share(spec) -> str:
+    p = Bridge(spec).params
+    n_cut = int((5.0 - 2 * 0.06 - 0.17) / 0.34) + 1
+    out = []
+    for kind, rc, nf in (("nfet", 185.0, p["nf_n"]), ("pfet", 585.0, p["nf_p"])):
+        stripes = nf / 2 + 0.5
+        out.append(f"{kind} ≈ 2 × {rc:g}/{n_cut}/{stripes:g} = {2 * rc / n_cut / stripes:.3g} Ω")
+    return "; ".join(out)
 
 
 def main(argv=None) -> int:

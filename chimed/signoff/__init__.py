@@ -42,6 +42,18 @@ Sign-off (each returns a result with its wall time)
     checks.peak_current(spec, p10)             # design current of the output path
     png.render(gds, top, png_path)             # small picture (klayout Python module)
 
+Measured here (pitfalls):
+    * Magic ``getcell`` places by the bounding box unless told ``child 0 0`` (the I proc does).
+    * LVS extraction of the hierarchical GDS of the full bridge took 110 s, of a klayout-flattened
+      copy 18 s (``lvs.run(..., flat=True)``); netgen still merges the fingers.
+    * netgen does not compare a cell without devices ("Not checked"): lvs.judge fails it.
+    * ``extract no all`` + ``extract do capacitance/coupling`` gave coupling C ~100x too large;
+      pex keeps Magic's default extract options.
+    * An ngspice op of the full R+C netlist (2.7e5 R) took 24 min without and 27 s with
+      ``.option klu``.
+    * Magic's contact resistance (sky130A.tech): 185 Ω per n+ licon, 585 Ω per p+ licon,
+      9.3 Ω per mcon: on 5 µm fingers the licon rows are a visible part of R_on.
+
 Tools: magic 8.3 (-dnull -noconsole, sky130A.magicrc), netgen 1.5, KLayout 0.30 (binary for
 DRC, Python module ``klayout`` for checks and pictures).  Facts and pitfalls:
 /work/shared/notes/toolflow.md.
