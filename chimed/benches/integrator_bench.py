@@ -123,12 +123,26 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
     cell = cell or Integrator(spec)
     if n_mc is None:
         n_mc = spec.mc_full_samples if full else spec.mc_ci_samples
-    lim = {l.name: l for l in cell.limits()}
+    return run_set(spec, [(tag, cell, corners, n_mc)], timing)[tag]
+
+
+def run_set(spec: Spec, jobs: list, timing: dict | None = None) -> dict[str, list[Figure]]:
+    """Several (tag, cell, corners, n_mc) bench sets in ONE run_many (all decks in parallel):
+    {tag: figures}.  Used by run() and by the tests' planted faults."""
     t0 = time.monotonic()
-    res = run_many(decks(spec, cell, corners, n_mc, tag), subdir=SUBDIR)
+    all_decks = []
+    for tag, cell, corners, n_mc in jobs:
+        all_decks += decks(spec, cell, corners, n_mc, tag)
+    res = run_many(all_decks, subdir=SUBDIR)
     if timing is not None:
         timing["integrator benches (wall)"] = time.monotonic() - t0
     by = {r.name: r for r in res}
+    return {tag: evaluate(spec, cell, corners, n_mc, by, tag) for tag, cell, corners, n_mc in jobs}
+
+
+def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by: dict,
+             tag: str = "") -> list[Figure]:
+    lim = {l.name: l for l in cell.limits()}
     cfg = spec.config
     k = cell.ratio
     hv, _ = hand_values(spec)

@@ -30,6 +30,14 @@ C_LOAD = 10e-15          # the dead-time cell's input (NAND gate of wn 0.42 / wp
 V_TRI_PP = 0.5           # triangle amplitude of chimed/cells/oscillator.py (ΔV ≈ 0.5 V p-p)
 
 
+def scaled_wl(w: float, l: float, scale: float) -> tuple[float, float]:
+    """(W, L) with W/L = scale·w/l: W scaled down to the 0.42 µm minimum, then L stretched."""
+    wt = w * scale
+    if wt >= 0.42 - 1e-9:
+        return wt, l
+    return 0.42, l * 0.42 / wt
+
+
 def delay_sigma_limit(spec: Spec) -> float:
     """max_delay_mismatch/(3·√2) from the hand report (bd), else 0.1 % of the period."""
     import json
@@ -56,6 +64,7 @@ class Comparator(Cell):
             "wu_n": 1.0, "l_bias": 4.0, "m_b": 4, "wu_p": 1.0, "l_pbias": 2.0,
             "m_pb": 1, "m_pbd": 1,          # pfet bias branch: one unit current
             "m_tn": 2, "m_tp": 2,           # tails: two units each
+            "tail_scale": 1.0,              # width factor of both tail devices (planted faults)
             # input pairs
             "w_n": 8.0, "nf_n": 2, "w_p": 8.0, "nf_p": 2, "l_in": 1.0,
             # diode loads / mirrors (short, small: node capacitance sets the delay)
@@ -65,7 +74,7 @@ class Comparator(Cell):
             "w_dp": 2.0, "l_dp": 0.5, "w_dn": 0.5, "l_dn": 2.0, "k_out": 4,
             # inverters: minimum size (the first one's gate is part of the node x capacitance)
             "w_i1n": 0.42, "w_i1p": 0.42, "l_i1": 0.15,
-            "w_i2n": 0.42, "w_i2p": 0.84, "w_i3n": 0.42, "w_i3p": 0.84,
+            "w_i2n": 0.42, "w_i2p": 0.84, "w_i3n": 0.42, "w_i3p": 0.84, "l_i3": 0.15,
         }
 
     @property
@@ -73,7 +82,12 @@ class Comparator(Cell):
         return self.params["i_unit"] / self.params["m_b"]
 
     def netlist(self) -> str:
-        text = render(self.template, name=self.name, pins=self.pins, fet=fet, **self.params)
+        p = dict(self.params)
+        p["w_tn"], p["l_tn"] = scaled_wl(p["wu_n"] * p["m_tn"], p["l_bias"], p["tail_scale"])
+        p["w_tp"], p["l_tp"] = scaled_wl(p["wu_p"] * p["m_tp"], p["l_pbias"], p["tail_scale"])
+        p["nf_tn"] = max(1, min(p["m_tn"], int(p["w_tn"] / 0.42)))
+        p["nf_tp"] = max(1, min(p["m_tp"], int(p["w_tp"] / 0.42)))
+        text = render(self.template, name=self.name, pins=self.pins, fet=fet, **p)
         check_no_ideal(text, self.name)
         return text
 

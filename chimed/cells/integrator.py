@@ -153,6 +153,8 @@ class Integrator(Cell):
             # nfet bias unit (2/4 µm): the ibias diode has m_b units, so a unit carries
             # i_unit/m_b; tail m_tail units, second-stage sinks m_sink units each, CMFB tail m_cm
             "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 6, "m_sink": 6, "m_cm": 1,
+            # width factor of the tail device alone (1; a planted fault mis-sizes it)
+            "tail_scale": 1.0,
             # input pair (weak inversion: gm/I high; large area for offset and 1/f noise)
             "w_in": 48.0, "l_in": 4.0, "nf_in": 12,
             # pfet loads M3/M4: fingers of the CMFB diode mcd (w_cd x l_ld), m_tail/m_cm of them,
@@ -195,6 +197,9 @@ class Integrator(Cell):
     def netlist(self) -> str:
         p = dict(self.params)
         p["nf_ld"], p["w_ld"] = self.load_fingers(), self.load_fingers() * p["w_cd"]
+        from .comparator import scaled_wl
+        p["w_tail"], p["l_tail"] = scaled_wl(p["wu_n"] * p["m_tail"], p["l_bias"], p["tail_scale"])
+        p["nf_tail"] = max(1, min(p["m_tail"], int(p["w_tail"] / p["wu_n"])))
         text = render(self.template, name=self.name, pins=self.pins, fet=fet, **p)
         check_no_ideal(text, self.name)
         return text

@@ -13,10 +13,10 @@
 {{ fet('mbp', 'pb', 'ibias', 'vss', 'vss', 'n', wu_n * m_pb, l_bias, nf=m_pb) }}
 {{ fet('mbpd', 'pb', 'pb', 'vdd', 'vdd', 'p', wu_p * m_pbd, l_pbias, nf=m_pbd) }}
 * input pairs
-{{ fet('m5', 'tn', 'ibias', 'vss', 'vss', 'n', wu_n * m_tn, l_bias, nf=m_tn) }}
+{{ fet('m5', 'tn', 'ibias', 'vss', 'vss', 'n', w_tn, l_tn, nf=nf_tn) }}
 {{ fet('m1', 'pa', 'inp', 'tn', 'vss', 'n', w_n, l_in, nf=nf_n) }}
 {{ fet('m2', 'pbn', 'inm', 'tn', 'vss', 'n', w_n, l_in, nf=nf_n) }}
-{{ fet('m6', 'tp', 'pb', 'vdd', 'vdd', 'p', wu_p * m_tp, l_pbias, nf=m_tp) }}
+{{ fet('m6', 'tp', 'pb', 'vdd', 'vdd', 'p', w_tp, l_tp, nf=nf_tp) }}
 {{ fet('m3', 'na', 'inp', 'tp', 'tp', 'p', w_p, l_in, nf=nf_p) }}
 {{ fet('m4', 'nbn', 'inm', 'tp', 'tp', 'p', w_p, l_in, nf=nf_p) }}
 * diode loads and the cross-injection mirrors
@@ -34,6 +34,6 @@
 {{ fet('mi1p', 'y1', 'x', 'vdd', 'vdd', 'p', w_i1p, l_i1, nf=1) }}
 {{ fet('mi2n', 'y2', 'y1', 'vss', 'vss', 'n', w_i2n, 0.15, nf=1) }}
 {{ fet('mi2p', 'y2', 'y1', 'vdd', 'vdd', 'p', w_i2p, 0.15, nf=1) }}
-{{ fet('mi3n', 'out', 'y2', 'vss', 'vss', 'n', w_i3n, 0.15, nf=1) }}
-{{ fet('mi3p', 'out', 'y2', 'vdd', 'vdd', 'p', w_i3p, 0.15, nf=1) }}
+{{ fet('mi3n', 'out', 'y2', 'vss', 'vss', 'n', w_i3n, l_i3, nf=1) }}
+{{ fet('mi3p', 'out', 'y2', 'vdd', 'vdd', 'p', w_i3p, l_i3, nf=1) }}
 .ends {{ name }}

@@ -7,7 +7,7 @@
 *   stages M6a/M6b, nfet sinks M7a/M7b, Miller Cc with nulling Rz on each side.
 *   outa falls when ga rises (leg a's inverting integrator), outb falls when gb rises.
 .subckt {{ name }}_ota ga gb outa outb cmc nb vdd vss
-{{ fet('m5', 'tl', 'nb', 'vss', 'vss', 'n', wu_n * m_tail, l_bias, nf=m_tail) }}
+{{ fet('m5', 'tl', 'nb', 'vss', 'vss', 'n', w_tail, l_tail, nf=nf_tail) }}
 {{ fet('m1', 'o1b', 'ga', 'tl', 'vss', 'n', w_in, l_in, nf=nf_in) }}
 {{ fet('m2', 'o1a', 'gb', 'tl', 'vss', 'n', w_in, l_in, nf=nf_in) }}
 {{ fet('m3', 'o1b', 'cmc', 'vdd', 'vdd', 'p', w_ld, l_ld, nf=nf_ld) }}
