@@ -23,9 +23,9 @@ Unit devices (all dimensions in nm on the 5 nm grid):
     Res(dev, a, b, segs)                 res_high_po_1p41 segments (extracted l of each, nm)
                                          in series (serpentine, m1 links): netgen adds series
                                          segments (l add) and parallel ones (w add).
-Deep-n-well isolated p-wells for nfets whose body is not vss: ``Island(kind="n", body=net,
-iso=True)``: the island's p-tap ring inside an n-well ring (tied to ``iso_nwell`` net) on a
-deep n-well.
+Deep-n-well isolated p-wells for nfets whose body is not vss: ``IsoGroup([Island("n", body,
+...), ...], nwell="vdd")``: each island's p-tap ring in its own hole of one n-well on one deep
+n-well, an n-tap ladder around the holes.
 
 ``Plan.build()`` returns a ``Placed`` (the magic.Layout plus per-device drawn W/L, for the
 cell's coverage check against its schematic: ``check_coverage``).
@@ -65,10 +65,6 @@ RHEAD = 2160        # xpolycontact length (Magic's)
 R_SP = 480          # resistor to resistor (and to tap) spacing
 R_DL = 160          # extracted l = drawn body + R_DL (Magic: l 5 drawn 4.84)
 R_Y0 = 800          # bottom head start above the ring centre
-# deep n-well isolation
-DNW_ENC = 400       # n-well beyond the deep n-well edge (outside)
-DNW_IN = 1030       # deep n-well beyond the isolated p-well (n-well hole)
-NWR = 1200          # n-well ring width around an isolated p-well (over the deep n-well)
 
 
 def g5(v: float) -> int:
@@ -233,6 +229,215 @@ def series_unit(devs: list[SDev], wf_um: float | None = None) -> Fet:
                [d.name for d in devs])
 
 
+@dataclass
+class Multi:
+    """One diffusion strip with k individually contacted gates (gate pitch = the stub column
+    pitch, each gate under its own column): stripes[i] is the diffusion net left of gate i
+    (None: an uncontacted internal node), stripes[k] the last one.  At most two contacted
+    stripe nets besides the island's body (a D bar and an S bar): NAND/NOR stacks, parallel
+    groups, transmission-gate pairs."""
+    kind: str
+    stripes: list
+    gates: list[str]
+    devs: list[str]
+    wf: int
+    l: int
+
+    @property
+    def pitch(self) -> int:
+        return max(COL, g5(self.l + SD))
+
+    @property
+    def xe(self) -> int:
+        return 2 * SD + (len(self.gates) - 1) * self.pitch + self.l
+
+    def bars(self, body: str) -> tuple[str | None, str | None]:
+        nets = []
+        for n in self.stripes:
+            if n is not None and n != body and n not in nets:
+                nets.append(n)
+        if len(nets) > 2 or (len(nets) == 2 and body in self.stripes):
+            raise ValueError(f"{self.devs}: more than two bar nets {nets} (body {body})")
+        d = nets[0] if nets else None
+        s = nets[1] if len(nets) > 1 else (body if body in self.stripes else None)
+        return d, s
+
+    def terms(self, body: str) -> list[tuple[str, str]]:
+        t = [("g", g) for g in self.gates]
+        d, s = self.bars(body)
+        if d is not None:
+            t.append(("d", d))
+        if s is not None and s != body:
+            t.append(("s", s))
+        return t
+
+
+def node_use(sub: "Subckt") -> dict[str, int]:
+    """How often each net is used as a FET source/drain (1 each); gate, body, resistor,
+    capacitor and pin uses count 9 (such a node must be contacted)."""
+    use: dict[str, int] = {}
+    for d in sub.devices.values():
+        if d.kind in "np":
+            for n in (d.nets[0], d.nets[2]):
+                use[n] = use.get(n, 0) + 1
+            for n in (d.nets[1], d.nets[3]):
+                use[n] = use.get(n, 0) + 9
+        else:
+            for n in d.nets:
+                use[n] = use.get(n, 0) + 9
+    for n in sub.pins:
+        use[n] = use.get(n, 0) + 9
+    return use
+
+
+def auto_units(devs: list[SDev], sub: "Subckt", wf_max: float = 5.0,
+               body: str | None = None) -> list:
+    """Logic-style grouping of FETs of one island (netlist order kept): series chains through
+    nodes only those two devices use (NAND/NOR stacks: one Multi, the inner node uncontacted),
+    parallel devices between the same two nets (one Multi with shared stripes), the rest one
+    Fet each (nf fingers of at most wf_max µm)."""
+    use = node_use(sub)
+    left = [d for d in devs]
+    key = lambda d: (d.kind, d.params["w"], d.params["l"])
+    units = []
+    done: set[str] = set()
+    by_name = {d.name: d for d in left}
+    for d in left:
+        if d.name in done:
+            continue
+        if d.params["w"] > wf_max + 1e-9:
+            units.append(fet_units(d, 1, wf_max=wf_max)[0])
+            done.add(d.name)
+            continue
+        # series chain through d's drain / source nodes used by exactly two devices
+        chain = [d]
+        for end in (0, 1):
+            while True:
+                cur = chain[-1] if end == 0 else chain[0]
+                nxt = None
+                for n in (cur.nets[0], cur.nets[2]):
+                    if use.get(n, 0) != 2 or n == body:
+                        continue
+                    for e in left:
+                        if (e.name not in done and e not in chain and key(e) == key(d)
+                                and n in (e.nets[0], e.nets[2])):
+                            nxt = e
+                    if nxt:
+                        break
+                if nxt is None:
+                    break
+                if end == 0:
+                    chain.append(nxt)
+                else:
+                    chain.insert(0, nxt)
+        if len(chain) > 1:
+            try:
+                m = multi_unit(chain, sub)
+                m.bars(body or "")
+                units.append(m)
+                done.update(c.name for c in chain)
+                continue
+            except ValueError:
+                pass
+        # parallel group: same two s/d nets
+        pair = {d.nets[0], d.nets[2]}
+        grp = [e for e in left if e.name not in done and key(e) == key(d)
+               and {e.nets[0], e.nets[2]} == pair and len(pair) == 2]
+        if len(grp) > 1:
+            units.append(multi_unit(grp, sub))
+            done.update(e.name for e in grp)
+            continue
+        units.append(multi_unit([d], sub))
+        done.add(d.name)
+    return units
+
+
+def unit_width(u, body: str) -> int:
+    """Slot width of a unit (nm), as the Plan places it."""
+    slots, xr = Plan._slots(Island("n", body, [u]), 0)
+    return slots[0][2]
+
+
+def pack(units: list, body: str, width: int) -> list[list]:
+    """Split units (in order) into consecutive groups whose slots fit ``width`` (nm)."""
+    out, cur, w = [], [], 2 * EDGE
+    for u in units:
+        uw = unit_width(u, body) + SLOT_GAP
+        if cur and w + uw > width:
+            out.append(cur)
+            cur, w = [], 2 * EDGE
+        cur.append(u)
+        w += uw
+    if cur:
+        out.append(cur)
+    return out
+
+
+def split_even(units: list, body: str, n: int) -> list[list]:
+    """Split units (in order) into n consecutive groups of about equal slot width."""
+    ws = [unit_width(u, body) + SLOT_GAP for u in units]
+    tot = sum(ws)
+    out, cur, acc = [], [], 0
+    for u, w in zip(units, ws):
+        if cur and acc + w / 2 > tot * (len(out) + 1) / n and len(out) < n - 1:
+            out.append(cur)
+            cur = []
+        cur.append(u)
+        acc += w
+    out.append(cur)
+    return out
+
+
+def logic_rows(plan: "Plan", sub: "Subckt", devs: list[SDev], n_rows: int,
+               nbody: str = "vss", pbody: str = "vdd", wf_max: float = 5.0) -> None:
+    """Add 2·n_rows rows to ``plan``: nfets (body nbody) and pfets (body pbody) of ``devs``
+    grouped by auto_units, in netlist order, split evenly: N row, P row, N row, P row ..."""
+    nd = [d for d in devs if d.kind == "n"]
+    pd = [d for d in devs if d.kind == "p"]
+    for d in nd:
+        if d.nets[3] != nbody:
+            raise ValueError(f"{d.name}: body {d.nets[3]} is not {nbody}")
+    for d in pd:
+        if d.nets[3] != pbody:
+            raise ValueError(f"{d.name}: body {d.nets[3]} is not {pbody}")
+    nu = split_even(auto_units(nd, sub, wf_max, nbody), nbody, n_rows) if nd else []
+    pu = split_even(auto_units(pd, sub, wf_max, pbody), pbody, n_rows) if pd else []
+    for i in range(n_rows):
+        if i < len(nu) and nu[i]:
+            plan.row(Island("n", nbody, nu[i]))
+        if i < len(pu) and pu[i]:
+            plan.row(Island("p", pbody, pu[i]))
+
+
+def multi_unit(devs: list[SDev], sub: "Subckt", wf_um: float | None = None) -> Multi:
+    """Devices (same type, W and L) abutted in the given order into one Multi: each device
+    shares a diffusion node with the next; a shared node used by no other device stays
+    uncontacted."""
+    use = node_use(sub)
+    if len({(d.kind, d.params["w"], d.params["l"]) for d in devs}) != 1:
+        raise ValueError(f"multi: devices differ {[d.name for d in devs]}")
+    ends = [(d.nets[0], d.nets[2]) for d in devs]
+    # orientation of the first device: its right node must be shared with the second
+    a, b = ends[0]
+    if len(devs) > 1 and b not in ends[1]:
+        a, b = b, a
+    stripes = [a, b]
+    for (x, y) in ends[1:]:
+        if stripes[-1] == x:
+            stripes.append(y)
+        elif stripes[-1] == y:
+            stripes.append(x)
+        else:
+            raise ValueError(f"multi: {[d.name for d in devs]} do not chain at {stripes[-1]}")
+    out = []
+    for i, n in enumerate(stripes):
+        inner = 0 < i < len(stripes) - 1
+        out.append(None if inner and use.get(n, 0) == 2 else n)
+    d0 = devs[0]
+    return Multi(d0.kind, out, [d.nets[1] for d in devs], [d.name for d in devs],
+                 g5((wf_um or d0.params["w"]) * 1000), g5(d0.params["l"] * 1000))
+
+
 def res_unit(d: SDev, n_seg: int = 1, a: str | None = None, b: str | None = None,
              orient: str = "v") -> Res:
     """Schematic resistor ``d`` (l in µm) as ``n_seg`` equal series segments.  Every extra
@@ -242,6 +447,51 @@ def res_unit(d: SDev, n_seg: int = 1, a: str | None = None, b: str | None = None
     segs = [g5(l / n_seg)] * n_seg
     segs[-1] = g5(l - sum(segs[:-1]))
     return Res(d.name, a or d.nets[0], b or d.nets[1], segs, orient)
+
+
+@dataclass
+class ResStack:
+    """Single-segment horizontal resistors stacked upwards: items (device, extracted l nm,
+    left net, right net), bottom first.  Heads of adjacent items on the same side and net are
+    joined by m1; every such run gets one stub column in a fan left (or right) of the heads.
+    Made for ladders: a parallel group's copies share their runs, and alternating the
+    orientation (serpentine) puts each tap node on one side."""
+    items: list[tuple[str, int, str, str]]
+
+    def runs(self) -> list[tuple[str, int, int, str]]:
+        """(side L|R, first item, last item, net) of every maximal run."""
+        out = []
+        for side, k in (("L", 2), ("R", 3)):
+            j = 0
+            while j < len(self.items):
+                n = self.items[j][k]
+                e = j
+                while e + 1 < len(self.items) and self.items[e + 1][k] == n:
+                    e += 1
+                out.append((side, j, e, n))
+                j = e + 1
+        return out
+
+    def geo(self, xs: int) -> dict:
+        runs = self.runs()
+        nl = sum(1 for r in runs if r[0] == "L")
+        nr = len(runs) - nl
+        xh = xs + nl * COL + 100                       # left heads start
+        bmax = max(l for _, l, _, _ in self.items) - R_DL
+        xfr = xh + 2 * RHEAD + bmax + 300              # right fan start
+        cols = {}
+        il = ir = 0
+        for r in runs:
+            if r[0] == "L":
+                cols[r] = xs + STUB // 2 + il * COL
+                il += 1
+            else:
+                cols[r] = xfr + STUB // 2 + ir * COL
+                ir += 1
+        return {"runs": runs, "cols": cols, "xh": xh, "w": xfr + nr * COL - xs}
+
+    def terms(self, body: str) -> list:
+        return []
 
 
 R_HEAD_OHM = 194.82     # Magic gencell's head resistance of res_high_po_1p41 ("term")
@@ -261,17 +511,24 @@ class Island:
     kind: str                  # n | p | r
     body: str
     units: list
-    iso: bool = False          # n island in an isolated p-well (deep n-well)
-    iso_nwell: str = "vdd"     # net of the n-well ring around an isolated p-well
     name: str = ""
 
 
 @dataclass
-class Term:
-    net: str
-    x: int            # column centre
-    y: int            # via2 bottom (row-relative): the stub starts here
-    row: int
+class IsoGroup:
+    """nfet islands in isolated p-wells: each island's p-tap ring (its own body net) sits in a
+    hole of one n-well on one deep n-well; an n-tap ladder (tied to ``nwell``) rings every hole.
+    Rules (sky130A.tech / the KLayout deck): n-well over the deep n-well edge 0.4 µm outside and
+    1.03 µm inside (nwell.5a/6), deep n-well spacing 6.3 µm, to other n-wells 4.5 µm."""
+    islands: list[Island]
+    nwell: str = "vdd"
+
+
+# isolated-well geometry, from an island's p-tap ring centre line outwards
+ISO_RING = 980      # n-tap ring / rung centre line beyond the p-tap ring centre line
+ISO_HOLE = 550      # n-well hole edge beyond the p-tap ring centre line (pwell margin 300)
+ISO_NW = 1050       # n-well outer edge beyond the n-tap ring centre line
+ISO_DNW = 620       # deep n-well edge beyond the n-tap ring centre line
 
 
 @dataclass
@@ -283,17 +540,74 @@ class Placed:
     bbox_um: tuple[float, float, float, float]
 
 
+def _ext(el) -> dict:
+    """Extents of a row element beyond its outer ring centre lines: tap, n-well, deep n-well."""
+    if isinstance(el, IsoGroup):
+        return {"nw": ISO_NW, "dnw": ISO_DNW}
+    if el.kind == "p":
+        return {"nw": TAP // 2 + NW_ENC, "dnw": None}
+    return {"nw": None, "dnw": None}
+
+
+def _gap(a: dict, b: dict) -> int:
+    """Centre-line distance between two ring sides facing each other (a's, then b's)."""
+    g = TAP + 700
+    for e in (a["nw"], b["nw"]):   # a p-tap facing an n-well: 0.13 µm (diff/tap.11) + margin
+        if e is not None:
+            g = max(g, e + 400 + TAP // 2)
+    if a["nw"] is not None and b["nw"] is not None:
+        g = max(g, a["nw"] + NW_SP + b["nw"])
+    if a["dnw"] is not None and b["nw"] is not None:
+        g = max(g, a["dnw"] + 4500 + b["nw"])
+    if a["nw"] is not None and b["dnw"] is not None:
+        g = max(g, a["nw"] + 4500 + b["dnw"])
+    if a["dnw"] is not None and b["dnw"] is not None:
+        g = max(g, a["dnw"] + 6300 + b["dnw"])
+    return g
+
+
 class Plan:
     """Rows of islands; ``build`` draws and routes them into one flat cell ``top``."""
 
     def __init__(self, top: str, pins: list[str] | tuple[str, ...]):
         self.top = top
         self.pins = list(pins)
-        self.rows: list[list[Island]] = []
-        self.extra_pin_side: dict[str, str] = {}
+        self.rows: list[list] = []
 
-    def row(self, *islands: Island) -> None:
-        self.rows.append(list(islands))
+    def row(self, *elements) -> None:
+        self.rows.append(list(elements))
+
+    @staticmethod
+    def _slots(isl: Island, xl: int) -> tuple[list, int]:
+        xs = xl + EDGE
+        slots = []
+        for u in isl.units:
+            if isinstance(u, Multi):
+                nb = len(u.terms(isl.body)) - len(u.gates)
+                wslot = max(u.xe + 200, 100 + SD + (len(u.gates) - 1) * u.pitch + u.l // 2
+                            + 265 + nb * COL)
+                slots.append((u, xs, wslot))
+                xs += wslot + SLOT_GAP
+            elif isinstance(u, Fet):
+                nt = len(u.terms(isl.body))
+                wslot = max(u.xe + 200, nt * COL)
+                slots.append((u, xs, wslot))
+                xs += wslot + SLOT_GAP
+            elif isinstance(u, ResStack):
+                wslot = u.geo(xs)["w"]
+                slots.append((u, xs, wslot))
+                xs += wslot + SLOT_GAP
+            elif u.orient == "h":
+                if len(isl.units) != 1:
+                    raise ValueError("a horizontal resistor island holds one unit")
+                wslot = 2 * RHEAD + max(u.segs) - R_DL
+                slots.append((u, xs, wslot))
+                xs += wslot + SLOT_GAP + R_SP
+            else:
+                wslot = len(u.segs) * (RW + R_SP) - R_SP
+                slots.append((u, xs, wslot))
+                xs += wslot + SLOT_GAP + R_SP
+        return slots, xs - SLOT_GAP + EDGE
 
     # ---------------------------------------------------------------------------------------
     def build(self) -> Placed:
@@ -302,69 +616,76 @@ class Plan:
         R = c.rect
         drawn: dict[str, dict] = {}
         rows_geo = []
-        # ---- x placement and columns per row (row-relative y) ----
-        for ri, islands in enumerate(self.rows):
+        # ---- x placement and terminal columns per row (row-relative y) ----
+        for ri, elements in enumerate(self.rows):
+            islands = [i for el in elements
+                       for i in (el.islands if isinstance(el, IsoGroup) else [el])]
+            iso = any(isinstance(el, IsoGroup) for el in elements)
+            geo = {"islands": [], "groups": [], "terms": [], "iso": iso,
+                   "p": any(isinstance(el, IsoGroup) or el.kind == "p" for el in elements)}
+            wmax = max((u.wf for isl in islands if isl.kind in "np" for u in isl.units
+                        if isinstance(u, (Fet, Multi))), default=420)
+            yD = Y_DIFF + wmax + 200              # D bar bottom
+            yS = yD + BUSH + 140                  # S bar bottom
+            yc_fet = yS + BUSH + RING_TOP_GAP     # ring top centre line
+            yc = yc_fet if any(isl.kind in "np" for isl in islands) else 0
+            for isl in islands:
+                for u in isl.units:
+                    if isinstance(u, ResStack):
+                        yc = max(yc, R_Y0 + len(u.items) * (RW + R_SP) - R_SP + 730)
+                    if isinstance(u, Res):
+                        if u.orient == "h":
+                            yc = max(yc, R_Y0 + len(u.segs) * (RW + R_SP) - R_SP + 730)
+                        else:
+                            yc = max(yc, R_Y0 + 2 * RHEAD + max(u.segs) - R_DL + 730)
+            geo.update(yc=yc, yD=yD, yS=yS, ytop=yc + (ISO_RING if iso else 0))
             x = 0
-            geo = {"islands": [], "terms": [], "h": 0, "kinds": set(), "draw": []}
-            wmax = max((u.wf for isl in islands if isl.kind in "np" for u in isl.units),
-                       default=420)
-            ytop_d = Y_DIFF + wmax + 200          # D bar bottom
-            ys = ytop_d + BUSH + 140              # S bar bottom
-            yc_fet = ys + BUSH + RING_TOP_GAP     # ring top centre line
-            rmax = max((max(u.segs) - R_DL for isl in islands if isl.kind == "r"
-                        for u in isl.units if u.orient == "v"), default=0)
-            yc_res = R_Y0 + 2 * RHEAD + rmax + 730 if rmax else 0
-            for isl in islands:
-                for u in isl.units:
-                    if isinstance(u, Res) and u.orient == "h":
-                        yc_res = max(yc_res, R_Y0 + len(u.segs) * (RW + R_SP) - R_SP + 730)
-            has_fet = any(isl.kind in "np" for isl in islands)
-            yc = max(yc_fet if has_fet else 0, yc_res)
-            geo["yc"] = yc
-            geo["yD"], geo["yS"] = ytop_d, ys
-            for isl in islands:
-                iso_pad = (DNW_IN + NWR + DNW_ENC) if isl.iso else 0
-                x += iso_pad
-                xl = x          # ring left centre line
-                xs = xl + EDGE
-                slots = []
-                for u in isl.units:
-                    if isinstance(u, Fet):
-                        nt = len(u.terms(isl.body))
-                        wslot = max(u.xe + 200, nt * COL)
-                        slots.append((u, xs, wslot))
-                        xs += wslot + SLOT_GAP
-                    elif u.orient == "h":
-                        if len(isl.units) != 1:
-                            raise ValueError("a horizontal resistor island holds one unit")
-                        wslot = 2 * RHEAD + max(u.segs) - R_DL
-                        slots.append((u, xs, wslot))
-                        xs += wslot + SLOT_GAP + R_SP
-                    else:
-                        n = len(u.segs)
-                        wslot = n * (RW + R_SP) - R_SP
-                        slots.append((u, xs, wslot))
-                        xs += wslot + SLOT_GAP + (R_SP if isl.kind == "r" else 0)
-                xr = xs - SLOT_GAP + EDGE
-                geo["islands"].append((isl, xl, xr, slots))
-                x = xr + (TAP + 2 * NW_ENC + NW_SP if isl.kind == "p" or isl.iso else 1200)
-                x += iso_pad
-                geo["kinds"].add("p" if (isl.kind == "p" or isl.iso) else isl.kind)
-            geo["w"] = x
+            prev = None
+            for el in elements:
+                ext = _ext(el)
+                if prev is not None:
+                    x += _gap(prev, ext)
+                if isinstance(el, IsoGroup):
+                    x0 = x
+                    xl = x0 + ISO_RING
+                    rungs = [x0]
+                    for isl in el.islands:
+                        slots, xr = self._slots(isl, xl)
+                        geo["islands"].append((isl, xl, xr, slots))
+                        rungs.append(xr + ISO_RING)
+                        xl = xr + 2 * ISO_RING
+                    x = rungs[-1]
+                    geo["groups"].append((el, rungs))
+                else:
+                    slots, xr = self._slots(el, x)
+                    geo["islands"].append((el, x, xr, slots))
+                    x = xr
+                prev = ext
+            geo["w"] = x + (prev["nw"] or TAP // 2 if prev else 0)
             rows_geo.append(geo)
-        # ---- terminals (row-relative) ----
         for ri, geo in enumerate(rows_geo):
             terms = geo["terms"]
             yc, yD, yS = geo["yc"], geo["yD"], geo["yS"]
+            for grp, rungs in geo["groups"]:
+                terms.append(("body", grp.nwell, rungs[0] + BODY_X, geo["ytop"] + 150, None, None))
             for isl, xl, xr, slots in geo["islands"]:
                 terms.append(("body", isl.body, xl + BODY_X, yc + 150, isl, None))
                 for u, xs, wslot in slots:
-                    if isinstance(u, Fet):
-                        tl = u.terms(isl.body)
-                        for k, (t, net) in enumerate(tl):
+                    if isinstance(u, Multi):
+                        for k, (t, net) in enumerate(u.terms(isl.body)):
+                            cx = _multi_col(u, xs, k)
+                            y = {"g": 1100, "d": yD + 320, "s": yS + 320}[t]
+                            terms.append((t, net, cx, y, isl, u))
+                    elif isinstance(u, Fet):
+                        for k, (t, net) in enumerate(u.terms(isl.body)):
                             cx = xs + STUB // 2 + k * COL
                             y = {"g": 1100, "d": yD + 320, "s": yS + 320}[t]
                             terms.append((t, net, cx, y, isl, u))
+                    elif isinstance(u, ResStack):
+                        g = u.geo(xs)
+                        for r in g["runs"]:
+                            terms.append(("r" + r[0], r[3], g["cols"][r],
+                                          R_Y0 + r[1] * (RW + R_SP) + 820, isl, u))
                     elif u.orient == "h":
                         n = len(u.segs)
                         terms.append(("ra", u.a, xs + 205, R_Y0 + 820, isl, u))
@@ -374,127 +695,112 @@ class Plan:
                         terms.append(("rb", u.b, xb, hy + 820, isl, u))
                     else:
                         n = len(u.segs)
-                        # a: bottom head of segment 0; b: free head of the last segment
                         cxa = xs + STUB // 2 + 40
-                        xb0 = xs + (n - 1) * (RW + R_SP)
-                        cxb = xb0 + RW - STUB // 2 - 40
-                        if n == 1:
-                            cxb = xs + RW - STUB // 2 - 40
-                        b_top = (n % 2 == 1)
+                        cxb = xs + (n - 1) * (RW + R_SP) + RW - STUB // 2 - 40
                         terms.append(("ra", u.a, cxa, R_Y0 + 500, isl, u))
-                        yb = (R_Y0 + RHEAD + u.segs[-1] - R_DL + 500) if b_top \
+                        yb = (R_Y0 + RHEAD + u.segs[-1] - R_DL + 500) if n % 2 == 1 \
                             else R_Y0 + 500
                         terms.append(("rb", u.b, cxb, yb, isl, u))
             xs_ = sorted(t[2] for t in terms)
-            for a, b in zip(xs_, xs_[1:]):
-                if b - a < COL:
-                    raise ValueError(f"row {ri}: stub columns {a} and {b} closer than {COL}")
-        # ---- nets: which channels, trunks ----
-        ch_nets: list[dict[str, list[int]]] = []
+            for a_, b_ in zip(xs_, xs_[1:]):
+                if b_ - a_ < STUB + 300:
+                    raise ValueError(f"row {ri}: stub columns {a_} and {b_} closer than {COL}")
+        # ---- nets: which channels, jumpers, trunks ----
+        route = self._route(rows_geo)
+        ch_tracks, jumpers, trunk_x, trunk_full = (route["tracks"], route["jumpers"],
+                                                   route["trunk_x"], route["trunk_full"])
+        trunk_nets = list(trunk_x)
+        # ---- y placement (n-well / deep n-well extents beyond the outer ring lines) ----
         for geo in rows_geo:
-            d: dict[str, list[int]] = {}
-            for t in geo["terms"]:
-                d.setdefault(t[1], []).append(t[2])
-            ch_nets.append(d)
-        count: dict[str, int] = {}
-        for d in ch_nets:
-            for n in d:
-                count[n] = count.get(n, 0) + 1
-        for p in self.pins:
-            if p not in count:
-                raise ValueError(f"pin {p} has no device terminal")
-        trunk_nets = sorted((n for n in count if count[n] > 1 or n in self.pins),
-                            key=lambda n: (n not in self.pins, self.pins.index(n)
-                                           if n in self.pins else 0, n))
-        xt0 = max(g["w"] for g in rows_geo) + 1000
-        trunk_x = {n: xt0 + STUB // 2 + k * COL for k, n in enumerate(trunk_nets)}
-        # ---- tracks: left-edge per channel ----
-        ch_tracks = []
-        for d in ch_nets:
-            iv = []
-            for n, xs in d.items():
-                a, b = min(xs), max(xs)
-                if n in trunk_x:
-                    b = max(b, trunk_x[n])
-                iv.append((a - 185, b + 185, n))
-            iv.sort()
-            ends: list[int] = []
-            assign = {}
-            for a, b, n in iv:
-                for k, e in enumerate(ends):
-                    if a >= e + 140:
-                        ends[k] = b
-                        assign[n] = (k, a, b)
-                        break
-                else:
-                    ends.append(b)
-                    assign[n] = (len(ends) - 1, a, b)
-            ch_tracks.append((assign, len(ends)))
-        # ---- y placement ----
-        # per row: how far n-well / deep n-well reach below the ring's bottom centre line and
-        # above its top one (0: none)
-        for geo in rows_geo:
-            iso = any(isl.iso for isl, *_ in geo["islands"])
-            nw = "p" in geo["kinds"]
-            e_nw = (TAP // 2 + DNW_IN + DNW_ENC) if iso else (TAP // 2 + NW_ENC if nw else None)
-            geo["e_nw"] = e_nw
-            geo["e_dnw"] = (TAP // 2 + DNW_IN) if iso else None
+            if geo["iso"]:
+                e = {"nw": ISO_RING + ISO_NW, "dnw": ISO_RING + ISO_DNW}
+            elif geo["p"]:
+                e = {"nw": TAP // 2 + NW_ENC, "dnw": None}
+            else:
+                e = {"nw": None, "dnw": None}
+            geo["ext"] = e
         ybase = []
         prev = None
         for ri, geo in enumerate(rows_geo):
             if prev is None:
-                y = 0
+                y = geo["ext"]["nw"] or 0
             else:
                 pg, ptop, pch_top = prev
                 y = max(pch_top + 300, ptop + CH_START + 600)
-                for a, b, sp in ((pg["e_nw"], geo["e_nw"], NW_SP),
-                                 (pg["e_dnw"], geo["e_dnw"], 6300),
-                                 (pg["e_nw"], geo["e_dnw"], 4500),
-                                 (pg["e_dnw"], geo["e_nw"], 4500)):
-                    if a is not None and b is not None:
-                        y = max(y, ptop + a + sp + b)
+                for e in (pg["ext"]["nw"], geo["ext"]["nw"]):
+                    if e is not None:
+                        y = max(y, ptop + e + 400 + TAP // 2)
+                for a_, b_, sp in ((pg["ext"]["nw"], geo["ext"]["nw"], NW_SP),
+                                   (pg["ext"]["dnw"], geo["ext"]["dnw"], 6300),
+                                   (pg["ext"]["nw"], geo["ext"]["dnw"], 4500),
+                                   (pg["ext"]["dnw"], geo["ext"]["nw"], 4500)):
+                    if a_ is not None and b_ is not None:
+                        y = max(y, ptop + a_ + sp + b_)
             y = g5(y)
             ybase.append(y)
             top = y + geo["yc"]
-            ntr = ch_tracks[ri][1]
-            geo["ch0"] = top + CH_START
-            prev = (geo, top, geo["ch0"] + ntr * TRK_P)
-        y_top = max(prev[2] + 1500, prev[1] + (prev[0]["e_nw"] or 0) + 1500)
+            geo["ch0"] = y + geo["ytop"] + CH_START
+            prev = (geo, top, geo["ch0"] + ch_tracks[ri][1] * TRK_P)
+        y_top = max(prev[2] + 1500, prev[1] + (prev[0]["ext"]["nw"] or 0) + 1500)
         # ---- draw rows ----
         for ri, geo in enumerate(rows_geo):
             yb = ybase[ri]
+            for grp, rungs in geo["groups"]:
+                self._iso(R, grp, rungs, geo, yb)
             for isl, xl, xr, slots in geo["islands"]:
                 self._ring(R, isl, xl, xr, yb, yb + geo["yc"])
                 for u, xs, wslot in slots:
-                    if isinstance(u, Fet):
+                    if isinstance(u, Multi):
+                        self._multi(R, u, isl, xs, wslot, yb, geo)
+                        for dn in u.devs:
+                            e = drawn.setdefault(dn, {"w": 0.0, "l": set(), "kind": u.kind})
+                            e["w"] += u.wf / 1000
+                            e["l"].add(u.l / 1000)
+                    elif isinstance(u, Fet):
                         self._fet(R, u, isl, xs, wslot, yb, geo)
                         for dn in (u.series or [u.dev]):
                             e = drawn.setdefault(dn, {"w": 0.0, "l": set(), "kind": u.kind})
                             e["w"] += u.wf * (1 if u.series else u.nf) / 1000
                             e["l"].add(u.l / 1000)
-                    elif u.orient == "h":
-                        self._resh(R, u, xs, yb)
-                        e = drawn.setdefault(u.dev, {"segs": [], "kind": "r", "par": 0})
-                        e["segs"].append([s / 1000 for s in u.segs])
+                    elif isinstance(u, ResStack):
+                        self._stack(R, u, xs, yb)
+                        for dn, l, _, _ in u.items:
+                            e = drawn.setdefault(dn, {"segs": [], "kind": "r"})
+                            e["segs"].append([l / 1000])
                     else:
-                        self._res(R, u, xs, yb)
-                        e = drawn.setdefault(u.dev, {"segs": [], "kind": "r", "par": 0})
-                        e["segs"].append([s / 1000 for s in u.segs])
-        # ---- stubs, tracks, trunks ----
+                        if u.orient == "h":
+                            self._resh(R, u, xs, yb)
+                        else:
+                            self._res(R, u, xs, yb)
+                        e = drawn.setdefault(u.dev, {"segs": [], "kind": "r"})
+                        e["segs"].append([s_ / 1000 for s_ in u.segs])
+        # ---- stubs, tracks, jumpers, trunks ----
         track_y: dict[tuple[int, str], int] = {}
+        own_top: set[tuple[int, int]] = set()
+        for (n, x, pc, oc) in jumpers:
+            own_top.add((oc, x))
         for ri, geo in enumerate(rows_geo):
             assign, _ = ch_tracks[ri]
-            for n, (k, a, b) in assign.items():
+            for n, (k, a_, b_) in assign.items():
                 ty = geo["ch0"] + k * TRK_P
                 track_y[(ri, n)] = ty
-                R("m2", a, ty, b, ty + TRK)
+                R("m2", a_, ty, b_, ty + TRK)
             for t, net, cx, y, isl, u in geo["terms"]:
                 ty = track_y[(ri, net)]
                 y0 = ybase[ri] + y
-                R("m3", cx - STUB // 2, y0 - 25, cx + STUB // 2, ty + TRK + 40)
+                top = ty + (380 if (ri, cx) in own_top else TRK + 40)
+                R("m3", cx - STUB // 2, y0 - 25, cx + STUB // 2, top)
                 R("via2", cx - 140, ty + 10, cx + 140, ty + 290)
+        for (n, x, pc, oc) in jumpers:
+            yp, yo = track_y[(pc, n)], track_y[(oc, n)]
+            R("m3", x - STUB // 2, yp - 40, x + STUB // 2, yp + 720)
+            R("via2", x - 140, yp + 10, x + 140, yp + 290)
+            for yy in (yp, yo):
+                R("via3", x - 160, yy + 10, x + 160, yy + 330)
+            R("m4", x - STUB // 2, min(yp, yo) - 40, x + STUB // 2, max(yp, yo) + 380)
         for n, x in trunk_x.items():
-            ys_ = [ty for (ri, nn), ty in track_y.items() if nn == n]
+            ys_ = [ty for (ri, nn), ty in track_y.items() if nn == n
+                   and (n in trunk_full or ri == route["top_ch"][n])]
             y0 = min(ys_) - 40
             y1 = y_top if n in self.pins else max(ys_) + TRK + 40
             R("m3", x - STUB // 2, y0, x + STUB // 2, y1)
@@ -504,7 +810,7 @@ class Plan:
             x = trunk_x[n]
             c.port(n, "m3", x - STUB // 2, y_top - 1000, x + STUB // 2, y_top)
         x0, y0, x1, y1 = lay.bbox()
-        meta = {"rows": len(self.rows), "trunks": len(trunk_nets),
+        meta = {"rows": len(self.rows), "trunks": len(trunk_nets), "jumpers": len(jumpers),
                 "tracks": [t[1] for t in ch_tracks],
                 "row_width_um": [g["w"] / 1000 for g in rows_geo]}
         for e in drawn.values():
@@ -512,6 +818,154 @@ class Plan:
                 e["l"] = sorted(e["l"])
         return Placed(lay, meta, drawn, (x1 - x0) * (y1 - y0) / 1e6,
                       (x0 / 1e3, y0 / 1e3, x1 / 1e3, y1 / 1e3))
+
+    def _route(self, rows_geo: list[dict]) -> dict:
+        """Channel assignment.  A net in several channels: each consecutive pair of its
+        channels joined by an m4 jumper at one of its own stub columns (via3 on that stub's
+        top in one channel, an m3 pad with via2 + via3 on its track in the other), chosen where
+        the pad meets no other net's stub, pad or jumper; a net with no such place gets a full
+        m3 trunk in the trunk zone at the right.  Pins: m3 trunk from the net's top channel to
+        the top edge.  Tracks: left-edge per channel."""
+        nrow = len(rows_geo)
+        cols = []
+        for geo in rows_geo:
+            d: dict[str, list[int]] = {}
+            for t in geo["terms"]:
+                d.setdefault(t[1], []).append(t[2])
+            cols.append(d)
+        rows_of: dict[str, list[int]] = {}
+        for ri, d in enumerate(cols):
+            for n in d:
+                rows_of.setdefault(n, []).append(ri)
+        for p_ in self.pins:
+            if p_ not in rows_of:
+                raise ValueError(f"pin {p_} has no device terminal")
+        keep = getattr(self, "m4_keepout", [])
+        banned: set = set()
+        fallback: set[str] = set()
+        xt0 = max(g["w"] for g in rows_geo) + 1000
+        for it in range(12):
+            # jumper choice
+            jumpers = []
+            for n, rs in rows_of.items():
+                if n in fallback:
+                    continue
+                for a_, b_ in zip(rs, rs[1:]):
+                    cand = [(x, a_, b_) for x in cols[b_][n]] + [(x, b_, a_) for x in cols[a_][n]]
+                    cand = [c_ for c_ in cand if (n,) + c_ not in banned
+                            and not any(k0 - 200 < c_[0] < k1 + 200 for k0, k1 in keep)]
+                    if not cand:
+                        fallback.add(n)
+                        break
+
+                    def ext(c_):
+                        xs = cols[c_[1]][n]
+                        return max(0, min(xs) - c_[0], c_[0] - max(xs))
+                    cand.sort(key=ext)
+                    jumpers.append((n,) + cand[0])
+            jumpers = [j for j in jumpers if j[0] not in fallback]
+            tnets = [n for n in self.pins] + sorted(fallback - set(self.pins))
+            trunk_x = {n: xt0 + STUB // 2 + k * COL for k, n in enumerate(tnets)}
+            top_ch = {n: max(rows_of[n]) for n in rows_of}
+            # tracks
+            tracks = []
+            for ri, d in enumerate(cols):
+                iv = []
+                for n, xs in d.items():
+                    xs = list(xs) + [j[1] for j in jumpers if j[0] == n and j[2] == ri]
+                    a_, b_ = min(xs), max(xs)
+                    if n in trunk_x and (n in fallback or ri == top_ch[n]):
+                        b_ = max(b_, trunk_x[n])
+                    iv.append((a_ - 185, b_ + 185, n))
+                iv.sort()
+                ends: list[int] = []
+                assign = {}
+                for a_, b_, n in iv:
+                    for k, e in enumerate(ends):
+                        if a_ >= e + 140:
+                            ends[k] = b_
+                            assign[n] = (k, a_, b_)
+                            break
+                    else:
+                        ends.append(b_)
+                        assign[n] = (len(ends) - 1, a_, b_)
+                tracks.append((assign, len(ends)))
+            # conflicts
+            bad = set()
+            tk = lambda ri, n: tracks[ri][0][n][0]
+            for j in jumpers:
+                n, x, pc, oc = j
+                t = tk(pc, n)
+                for tt in rows_geo[pc]["terms"]:
+                    if (abs(tt[2] - x) < 630 and tk(pc, tt[1]) >= t - 1
+                            and not (tt[2] == x and tt[1] == n)):
+                        bad.add(j)
+                        break
+            for i, j1 in enumerate(jumpers):
+                for j2 in jumpers[i + 1:]:
+                    if j1[0] == j2[0] or abs(j1[1] - j2[1]) >= 630:
+                        continue
+                    def span(j):  # linear (channel, track) range, the pad end +-2 tracks
+                        p_, o_ = j[2] * 10**4 + tk(j[2], j[0]), j[3] * 10**4 + tk(j[3], j[0])
+                        return min(p_ - 2, o_ - 1), max(p_ + 2, o_ + 1)
+                    r1, r2 = span(j1), span(j2)
+                    if r1[0] <= r2[1] and r2[0] <= r1[1]:
+                        bad.add(j2)
+            if not bad:
+                break
+            for j in bad:
+                banned.add(j)
+        else:
+            for j in bad:
+                fallback.add(j[0])
+            return self._route_fallback(rows_geo, fallback | {j[0] for j in bad})
+        return {"tracks": tracks, "jumpers": jumpers, "trunk_x": trunk_x,
+                "trunk_full": fallback, "top_ch": top_ch}
+
+    def _route_fallback(self, rows_geo, fallback):
+        """Last resort: every multi-channel net on a trunk."""
+        saved = getattr(self, "m4_keepout", [])
+        self.m4_keepout = [(-10**9, 10**9)]
+        try:
+            return self._route(rows_geo)
+        finally:
+            self.m4_keepout = saved
+
+    @staticmethod
+    def _iso(R, grp: IsoGroup, rungs: list[int], geo: dict, yb: int) -> None:
+        """n-tap ladder, n-well with one hole per island, deep n-well."""
+        yc = geo["yc"]
+        Y0, Y1 = yb - ISO_RING, yb + yc + ISO_RING
+        X0, X1 = rungs[0], rungs[-1]
+        h = TAP // 2
+        for yy in (Y0, Y1):
+            R("nsd", X0 - h, yy - h, X1 + h, yy + h)
+            R("li", X0 - 165, yy - 165, X1 + 165, yy + 165)
+            R("m1", X0 - 145, yy - 145, X1 + 145, yy + 145)
+        for xx in rungs:
+            R("nsd", xx - h, Y0 - h, xx + h, Y1 + h)
+            R("li", xx - 165, Y0 - 165, xx + 165, Y1 + 165)
+            R("m1", xx - 145, Y0 - 145, xx + 145, Y1 + 145)
+            R("nsc", xx - 85, Y0 + h + 300, xx + 85, Y1 - h - 300)
+            R("mcon", xx - 85, Y0 + h + 300, xx + 85, Y1 - h - 300)
+        for a_, b_ in zip(rungs, rungs[1:]):
+            for yy in (Y0, Y1):
+                R("nsc", a_ + h + 300, yy - 85, b_ - h - 300, yy + 85)
+                R("mcon", a_ + h + 300, yy - 85, b_ - h - 300, yy + 85)
+        # n-well: outer box minus the holes (painted as bands and strips)
+        ox0, oy0, ox1, oy1 = X0 - ISO_NW, Y0 - ISO_NW, X1 + ISO_NW, Y1 + ISO_NW
+        hy0, hy1 = yb - ISO_HOLE, yb + yc + ISO_HOLE
+        R("nwell", ox0, oy0, ox1, hy0)
+        R("nwell", ox0, hy1, ox1, oy1)
+        for k, xx in enumerate(rungs):
+            a_ = ox0 if k == 0 else xx - ISO_RING + ISO_HOLE
+            b_ = ox1 if k == len(rungs) - 1 else xx + ISO_RING - ISO_HOLE
+            R("nwell", a_, hy0, b_, hy1)
+        R("dnwell", X0 - ISO_DNW, Y0 - ISO_DNW, X1 + ISO_DNW, Y1 + ISO_DNW)
+        xb = X0 + BODY_X
+        R("via1", xb - 130, Y1 - 130, xb + 130, Y1 + 130)
+        R("m2", xb - 165, Y1 - 130, xb + 165, Y1 + 480)
+        R("via2", xb - 140, Y1 + 150, xb + 140, Y1 + 430)
 
     # ---------------------------------------------------------------------------------------
     @staticmethod
@@ -546,20 +1000,65 @@ class Plan:
         if isl.kind == "p":
             e = h + NW_ENC
             R("nwell", xl - e, y0 - e, xr + e, y1 + e)
-        if isl.iso:
-            # n-well ring (over the deep n-well edge) around the isolated p-well
-            a0, b0, a1, b1 = xl - h - DNW_IN, y0 - h - DNW_IN, xr + h + DNW_IN, y1 + h + DNW_IN
-            R("dnwell", a0, b0, a1, b1)
-            o = DNW_ENC
-            i = NWR - DNW_ENC
-            for (a, b, cc, d) in ((a0 - o, b0 - o, a1 + o, b0 + i), (a0 - o, b1 - i, a1 + o, b1 + o),
-                                  (a0 - o, b0 - o, a0 + i, b1 + o), (a1 - i, b0 - o, a1 + o, b1 + o)):
-                R("nwell", a, b, cc, d)
         # body stub: via1 on the top side at x = xl, via2 above it
         xb = xl + BODY_X
         R("via1", xb - 130, y1 - 130, xb + 130, y1 + 130)
         R("m2", xb - 165, y1 - 130, xb + 165, y1 + 480)
         R("via2", xb - 140, y1 + 150, xb + 140, y1 + 430)
+
+    @staticmethod
+    def _multi(R, u: Multi, isl: Island, xs: int, wslot: int, yb: int, geo: dict) -> None:
+        diff, dc = ("ndiff", "ndiffc") if u.kind == "n" else ("pdiff", "pdiffc")
+        dx0 = xs + 100
+        w = u.wf
+        yD, yS, yc = yb + geo["yD"], yb + geo["yS"], yb + geo["yc"]
+        yd0 = yb + Y_DIFF
+        R(diff, dx0, yd0, dx0 + u.xe, yd0 + w)
+        dbar, sbar = u.bars(isl.body)
+        k = len(u.gates)
+        for i in range(k):
+            gx = dx0 + SD + i * u.pitch
+            gc = gx + u.l // 2
+            R("poly", gx, yb + Y_BAR + 100, gx + u.l, yd0 + w + ENDCAP)
+            R("poly", gc - 135, yb + Y_BAR, gc + 135, yb + Y_BAR + BAR)
+            R("li", gc - 85, yb + Y_BAR + 10, gc + 85, yb + Y_BAR + BAR - 10)
+            R("m1", gc - 145, yb + Y_BAR - 50, gc + 145, yb + Y_BAR + 400)
+            R("polycont", gc - 85, yb + Y_BAR + 90, gc + 85, yb + Y_BAR + BAR - 90)
+            R("mcon", gc - 85, yb + Y_BAR + 90, gc + 85, yb + Y_BAR + BAR - 90)
+            R("via1", gc - 130, yb + Y_BAR + 45, gc + 130, yb + Y_BAR + 305)
+            R("m2", gc - 165, yb + Y_BAR + 30, gc + 165, yb + 1430)
+            R("via2", gc - 140, yb + 1100, gc + 140, yb + 1380)
+        for i, net in enumerate(u.stripes):
+            if net is None:
+                continue
+            if i == 0:
+                cx = dx0 + SD // 2
+            elif i == k:
+                cx = dx0 + u.xe - SD // 2
+            else:
+                cx = dx0 + SD + (i - 1) * u.pitch + u.l + (u.pitch - u.l) // 2
+            R(dc, cx - 85, yd0 + 60, cx + 85, yd0 + w - 60)
+            R("li", cx - 85, yd0 - 20, cx + 85, yd0 + w + 20)
+            R("mcon", cx - 85, yd0 + 80, cx + 85, yd0 + w - 80)
+            if net == dbar:
+                R("m1", cx - 140, yd0 + 20, cx + 140, yD + BUSH)
+                R("via1", cx - 130, yD + 20, cx + 130, yD + 280)
+            else:
+                R("m1", cx - 140, yd0 + 20, cx + 140, yS + BUSH)
+                R("via1", cx - 130, yS + 20, cx + 130, yS + 280)
+        if dbar is not None:
+            R("m2", xs, yD, xs + wslot, yD + BUSH)
+        if sbar is not None and sbar == isl.body:
+            R("m2", xs, yS, xs + wslot, yc + 130)
+            R("via1", xs + 100, yc - 130, xs + wslot - 100, yc + 130)
+        elif sbar is not None:
+            R("m2", xs, yS, xs + wslot, yS + BUSH)
+        for j, (t, net) in enumerate(u.terms(isl.body)):
+            cx = _multi_col(u, xs, j)
+            if t == "d":
+                R("via2", cx - 140, yD + 320, cx + 140, yD + 600)
+            elif t == "s":
+                R("via2", cx - 140, yS + 320, cx + 140, yS + 600)
 
     @staticmethod
     def _fet(R, u: Fet, isl: Island, xs: int, wslot: int, yb: int, geo: dict) -> None:
@@ -641,6 +1140,44 @@ class Plan:
 
 
     @staticmethod
+    def _stack(R, u: ResStack, xs: int, yb: int) -> None:
+        g = u.geo(xs)
+        xh = g["xh"]
+        P = RW + R_SP
+        heads = []
+        for j, (dn, l, a, b) in enumerate(u.items):
+            body = l - R_DL
+            y = yb + R_Y0 + j * P
+            x1 = xh + RHEAD + body
+            R("ppolyres", xh + RHEAD, y, x1, y + RW)
+            for hx in (xh, x1):
+                R("xpolycontact", hx, y, hx + RHEAD, y + RW)
+                R("viali", hx + 85, y + 80, hx + RHEAD - 85, y + RW - 80)
+                R("m1", hx + 25, y + 50, hx + RHEAD - 25, y + RW - 50)
+            heads.append((xh, x1, y))
+        for r in g["runs"]:
+            side, j0, j1, net = r
+            for j in range(j0, j1):   # links inside the run
+                (la, ra, ya), (lb, rb, yb2) = heads[j], heads[j + 1]
+                if side == "L":
+                    R("m1", la + 25, ya + RW - 50, la + RHEAD - 25, yb2 + 50)
+                    continue
+                lo, hi = min(ra, rb), max(ra, rb)
+                if hi - lo <= RHEAD - 450:       # overlapping heads: straight link
+                    R("m1", hi + 25, ya + RW - 50, lo + RHEAD - 25, yb2 + 50)
+                else:                            # L: up from the shorter head, across the
+                    ys_ = ya if ra == hi else yb2  # longer one's band to its head
+                    R("m1", lo + 25, ya + RW // 2 - 200, lo + 425, yb2 + RW // 2 + 200)
+                    R("m1", lo + 25, ys_ + RW // 2 - 200, hi + 100, ys_ + RW // 2 + 200)
+            c = g["cols"][r]
+            hl, hr, y = heads[j0]
+            if side == "L":
+                R("m1", c - 145, y + 50, hl + 100, y + RW - 50)
+            else:
+                R("m1", hr + RHEAD - 100, y + 50, c + 145, y + RW - 50)
+            _via_headh(R, c, y)
+
+    @staticmethod
     def _resh(R, u: Res, xs: int, yb: int) -> None:
         """Horizontal segments stacked upwards, linked alternately at the right and left."""
         n = len(u.segs)
@@ -663,6 +1200,15 @@ class Plan:
         hy = yb + R_Y0 + (n - 1) * (RW + R_SP)
         xb = (xs + 205 + COL) if n % 2 == 0 else (xs + 2 * RHEAD + u.segs[-1] - R_DL - 205)
         _via_headh(R, xb, hy)
+
+
+def _multi_col(u: Multi, xs: int, j: int) -> int:
+    """Column of a Multi's j-th terminal: gates under their own gate, then the bar nets."""
+    k = len(u.gates)
+    g0 = xs + 100 + SD + u.l // 2
+    if j < k:
+        return g0 + j * u.pitch
+    return g0 + (k - 1) * u.pitch + (j - k + 1) * COL
 
 
 def _via_headh(R, cx: int, hy: int) -> None:
