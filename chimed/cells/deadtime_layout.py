@@ -41,7 +41,7 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
     cell = DeadTime(spec, **overrides)
     placed = plan(cell, faults)
     return cellflow.run(placed, cell.netlist(), cell.name, workdir,
-                        **({"steps": steps} if steps else {}))
+                        **({"steps": steps} if steps is not None else {}))
 
 
 def report(spec, res) -> tuple:

@@ -40,7 +40,7 @@ def run(spec, kind: str = "n", workdir=None, steps=None, faults=(), **overrides)
     cell = Driver(spec, kind, **overrides)
     placed = plan(cell, faults)
     return cellflow.run(placed, cell.netlist(), cell.name, workdir,
-                        **({"steps": steps} if steps else {}))
+                        **({"steps": steps} if steps is not None else {}))
 
 
 def report(spec, res) -> tuple:

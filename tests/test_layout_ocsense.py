@@ -1,0 +1,71 @@
+"""Over-current sense cell layout: DRC (KLayout full deck + Magic) and LVS clean; planted faults caught.
+
+Independent reference: the gate area of each FET type measured in the GDS (poly ∩ diff under
+the implant) against Σ W·L of the schematic's devices (parsed from the rendered netlist text)."""
+from __future__ import annotations
+
+import os
+import time
+
+import pytest
+
+from chimed import spec as spec_mod
+from chimed.cells import ocsense_layout as dl
+from chimed.cells.ocsense import OcSense
+from chimed.paths import build_dir
+from chimed.signoff import rowlayout as rl
+
+SPEC = spec_mod.load("specs/earpiece.yaml")
+
+
+def _wd(tag):
+    return build_dir("layout", "ocsense_tests",
+                     f"{tag}_{os.environ.get('PYTEST_XDIST_WORKER', 'w')}")
+
+
+def gate_area_um2(gds, top, imp):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+
+    def reg(l, d):
+        return db.Region(c.begin_shapes_rec(ly.layer(l, d))).merged()
+    return (reg(66, 20) & reg(65, 20) & reg(*imp)).area() * ly.dbu ** 2
+
+
+def test_ocsense_layout_clean():
+    t0 = time.monotonic()
+    res = dl.run(SPEC, workdir=_wd("clean"))
+    wall = time.monotonic() - t0
+    assert res.kdrc.total == 0, res.kdrc.by_rule
+    assert res.mdrc.total == 0, res.mdrc.by_rule
+    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
+    assert res.rings.passed, res.rings.failures
+    assert res.coverage == []
+    sub = rl.parse_subckt(OcSense(SPEC).netlist(), "ocsense")
+    for kind, imp in (("n", (93, 44)), ("p", (94, 20))):
+        want = sum(d.params["w"] * d.params["l"] for d in sub.devices.values() if d.kind == kind)
+        assert gate_area_um2(res.built.gds, "ocsense", imp) == pytest.approx(want, rel=2e-3)
+    assert wall < 60
+
+
+def test_ocsense_replica_is_one_series_diffusion():
+    """The replica stack (every r<k> device) is drawn as one diffusion: the extracted layout
+    holds as many nfets of the power L under one merged diffusion polygon as the schematic."""
+    import klayout.db as db
+    res = dl.run(SPEC, workdir=_wd("stack"), steps=())
+    sub = rl.parse_subckt(OcSense(SPEC).netlist(), "ocsense")
+    n = sum(1 for k in sub.devices if k.startswith("r") and k[1:].isdigit())
+    ly = db.Layout()
+    ly.read(str(res.built.gds))
+    c = ly.cell("ocsense")
+    diff = db.Region(c.begin_shapes_rec(ly.layer(65, 20))).merged()
+    poly = db.Region(c.begin_shapes_rec(ly.layer(66, 20))).merged()
+    counts = [(poly & db.Region(p)).count() for p in diff.each()]
+    assert n in counts
+
+
+def test_ocsense_fault_missize_fails_lvs():
+    res = dl.run(SPEC, workdir=_wd("missize"), steps=("lvs",), faults=("missize",))
+    assert not res.lvs.passed and "property errors" in res.lvs.reason, res.lvs.reason
