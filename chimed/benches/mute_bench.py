@@ -120,8 +120,9 @@ Soft-start / mute attenuator (`mute`, pins and reasons in chimed/cells/mute.py) 
 input before the integrator's input resistors (R_in = {p['r_load'] / 1e3:g} kΩ per side,
 chimed/hand/ota.py).  The controller's ramp code is binary, 0 = muted … 15 = full gain
 (rtl/README.md); `mute` forces code 0.  Per side a res_high_po_1p41 ladder of
-{p['r_lad'] / 1e3:g} kΩ from the input to cm, 16 taps, one transmission gate per tap (160 µm at
-code 15, 4 µm elsewhere) from a 4→16 decoder.  **dB-linear steps of {STEP_DB:g} dB** (code 1 =
+{p['r_lad'] / 1e3:g} kΩ from the input to cm, 16 taps, one transmission gate per tap ({p['w_tg_top']:g} µm at
+code 15, {p['w_tg']:g} µm elsewhere; bodies switched to the tap side when on and to the rails when
+off: pfet in its own n-well, nfet in a deep-n-well p-well) from a 4→16 decoder.  **dB-linear steps of {STEP_DB:g} dB** (code 1 =
 −42 dB, code 0 = cm): loudness is perceived logarithmically, so equal-dB steps fade smoothly,
 where linear steps would end in a −23.5 dB jump to mute.  Taps placed for the loaded gain
 (Thevenin resistance into R_in); segments (l µm / count in parallel, code 1…15): {seg} — each body ≥ its head

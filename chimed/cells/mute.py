@@ -19,7 +19,16 @@ jump to mute at the bottom.  The taps are placed for the loaded gain (Thevenin r
 the tap into R_in), each segment is one resistor (mult in parallel where it is short) whose body is
 at least its head resistance, so that the ratios — hence the attenuation — move little with the
 sheet and head resistances' different temperature coefficients.  With the input at cm (no signal) no current flows: the cell's idle
-current is the decoder's leakage.
+current is the decoder's leakage (decoder logic at L = 0.25 µm for it).
+
+Transmission gates: the signal sits at cm = V_DD/2, the worst point for a CMOS switch at
+1.62 V and −40 °C (both devices near threshold, body effect adding ~0.2 V).  Each gate's bodies
+are therefore switched (``body_switched``): to its tap-side terminal while it is selected (no
+body effect), to the rails while it is off (no forward-biased junction from the signal, which
+at 125 °C leaked enough to shift the low codes by 0.7 dB when the bodies sat on the tap side).
+The pfet sits in its own n-well, the nfet in an isolated p-well (deep n-well): a layout
+requirement.  With rail-tied bodies the full-form bench measured 0.49 % THD and 3.2 dB code
+error at ss/1.62 V/−40 °C.  The code-15 gate is 400 µm wide (R_on ≪ R_in).
 """
 from __future__ import annotations
 
@@ -118,7 +127,8 @@ class Mute(Cell):
         rs, re = k.res_sheet(), k.res_end()
         return {"r_lad": r_lad, "r_load": r_load, "r_sheet": rs, "r_end": re,
                 "segments": design_ladder(r_lad, r_load, rs, re), "shorted": [],
-                "w_tg": 4.0, "w_tg_top": 160.0, "l": 0.15}
+                "w_tg": 4.0, "w_tg_top": 400.0, "l": 0.15, "l_logic": 0.25,
+                "body_switched": True}
 
     def netlist(self) -> str:
         p = dict(self.params)

@@ -30,7 +30,7 @@ from ..spec import Spec
 from . import Cell, CellLimit, check_no_ideal
 from .driver import fet
 
-I_B_NOM = 0.25e-6  # bias current the bias block sinks from ibn (A)
+I_B_NOM = 0.2e-6  # bias current the bias block sinks from ibn (A)
 
 
 def i_peak_max(spec: Spec) -> float:

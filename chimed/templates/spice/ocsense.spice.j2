@@ -1,4 +1,4 @@
-{% macro inv(n, a, y, wn=0.42, wp=0.84, ln=0.15) %}
+{% macro inv(n, a, y, wn=0.42, wp=0.84, ln=0.25) %}
 {{ fet('n' ~ n, y, a, 'vss', 'vss', 'n', wn, ln) }}
 {{ fet('p' ~ n, y, a, 'vdd', 'vdd', 'p', wp, ln) }}
 {% endmacro %}
@@ -30,9 +30,10 @@
 {{ fet('rs', 'cb', 'ngb', 'vss', 'vss', 'n', 0.42, 0.15) }}
 {{ inv('g', 'ng', 'ngb') }}
 {{ inv('o', 'cb', 'ob', 0.42, 0.42, 0.5) }}
+* logic at L = 0.25 um (leakage at hot fast corners)
 * oc = NOR(ob, ngb)
-{{ fet('na', 'oc', 'ob', 'vss', 'vss', 'n', 0.42, 0.15) }}
-{{ fet('nb', 'oc', 'ngb', 'vss', 'vss', 'n', 0.42, 0.15) }}
-{{ fet('pa', 'oc', 'ob', 'om', 'vdd', 'p', 0.84, 0.15) }}
-{{ fet('pc', 'om', 'ngb', 'vdd', 'vdd', 'p', 0.84, 0.15) }}
+{{ fet('na', 'oc', 'ob', 'vss', 'vss', 'n', 0.42, 0.25) }}
+{{ fet('nb', 'oc', 'ngb', 'vss', 'vss', 'n', 0.42, 0.25) }}
+{{ fet('pa', 'oc', 'ob', 'om', 'vdd', 'p', 0.84, 0.25) }}
+{{ fet('pc', 'om', 'ngb', 'vdd', 'vdd', 'p', 0.84, 0.25) }}
 .ends {{ name }}
