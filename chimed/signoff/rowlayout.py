@@ -33,6 +33,7 @@ cell's coverage check against its schematic: ``check_coverage``).
 from __future__ import annotations
 
 import math
+import os
 import re
 from dataclasses import dataclass, field
 
@@ -190,7 +191,9 @@ class Res:
     a: str              # first segment's bottom head
     b: str              # last segment's free head
     segs: list[int]     # extracted l of each series segment (nm); drawn body = l - R_DL
-    orient: str = "v"   # v: segments vertical side by side; h: horizontal, stacked (one unit
+    orient: str = "v"
+    seg_devs: list[str] | None = None   # the schematic device of each segment (a chain of
+                                        # series devices drawn as one serpentine)   # v: segments vertical side by side; h: horizontal, stacked (one unit
                         # per island)
 
     def terms(self, body: str) -> list[tuple[str, str]]:
@@ -494,6 +497,76 @@ class ResStack:
         return []
 
 
+@dataclass
+class Cap:
+    """sky130_fd_pr__cap_mim_m3_2 (capm2 between m4 and m5): top plate (m5) net c0, bottom
+    plate (m4) net c1; w x l µm as drawn (what Magic extracts).  Terminals: the bottom plate's
+    m4 tab and an m4 island under the top plate's m5 tab (via4), each with via3 to an m3 stub.
+    Jumpers (m4) are kept out of its row over its x range."""
+    dev: str
+    c0: str
+    c1: str
+    w: int
+    l: int
+
+    def geo(self, xs: int) -> dict:
+        x0, y0 = xs + 400, R_Y0
+        P = y0 + self.l + 400                  # top of the m4 plate
+        Q = y0 + self.l + 1400                 # m4 island: 1.34 µm from the cap (cap2m.11)
+        return {"x0": x0, "y0": y0, "P": P, "Q": Q, "cb": x0 + 600, "ct": x0 + self.w - 1000,
+                "w": self.w + 800, "h": Q + 1800}
+
+    def terms(self, body: str) -> list:
+        return []
+
+
+def res_chain(devs: list[SDev], seg_per_dev: int, orient: str = "h") -> Res:
+    """Series resistors (each one's second net the next one's first, inner nets used by
+    nothing else) as one serpentine of seg_per_dev segments per device."""
+    for a, b in zip(devs, devs[1:]):
+        if a.nets[1] != b.nets[0]:
+            raise ValueError(f"resistor chain broken between {a.name} and {b.name}")
+    segs, names = [], []
+    for d in devs:
+        u = res_unit(d, seg_per_dev)
+        segs += u.segs
+        names += [d.name] * len(u.segs)
+    return Res(devs[0].name, devs[0].nets[0], devs[-1].nets[1], segs, orient, names)
+
+
+def cc_grid(counts: dict[str, int], ncols: int, nrows: int,
+            odd_pairs: list[tuple[str, str]] = ()) -> list[list[str | None]]:
+    """A 2-D common-centroid arrangement: every device's units in point-symmetric pairs about
+    the array centre (so each centroid is the centre), the pairs spread evenly over the
+    array (largest-remainder order), empty cells at the edges.  A device with an odd count
+    leaves one unit over: ``odd_pairs`` puts two such leftovers at one symmetric pair (their
+    centroids mirror each other)."""
+    pos = [(r, c) for r in range(nrows) for c in range(ncols)]
+    half = [p for p in pos if p < (nrows - 1 - p[0], ncols - 1 - p[1])]
+    pairs = {k: v // 2 for k, v in counts.items()}
+    odd = [k for k, v in counts.items() if v % 2]
+    op = list(odd_pairs)
+    if sorted(x for pr in op for x in pr) != sorted(odd):
+        raise ValueError(f"odd counts {odd} not covered by odd_pairs {op}")
+    need = sum(pairs.values()) + len(op)
+    if need > len(half):
+        raise ValueError(f"{need} symmetric pairs do not fit a {nrows}x{ncols} array")
+    n = sum(pairs.values())
+    seq, got = [], {k: 0 for k in pairs}
+    for i in range(n):
+        k = max(pairs, key=lambda k: ((i + 1) * pairs[k] / n - got[k], pairs[k]))
+        got[k] += 1
+        seq.append((k, k))
+    order = [None] * (len(half) - need) + seq + op   # empties first (edges), odd last (centre)
+    grid: list[list[str | None]] = [[None] * ncols for _ in range(nrows)]
+    for (r, c), item in zip(half, order):
+        if item is None:
+            continue
+        grid[r][c] = item[0]
+        grid[nrows - 1 - r][ncols - 1 - c] = item[1]
+    return grid
+
+
 R_HEAD_OHM = 194.82     # Magic gencell's head resistance of res_high_po_1p41 ("term")
 R_SHEET = 319.8         # Magic's sheet resistance (Ω/sq) of xhrpoly
 
@@ -573,6 +646,7 @@ class Plan:
         self.top = top
         self.pins = list(pins)
         self.rows: list[list] = []
+        self.m4_keepout: list[tuple[int, int, int]] = []   # (x0, x1, row) no m4 jumper
 
     def row(self, *elements) -> None:
         self.rows.append(list(elements))
@@ -591,6 +665,10 @@ class Plan:
             elif isinstance(u, Fet):
                 nt = len(u.terms(isl.body))
                 wslot = max(u.xe + 200, nt * COL)
+                slots.append((u, xs, wslot))
+                xs += wslot + SLOT_GAP
+            elif isinstance(u, Cap):
+                wslot = u.geo(xs)["w"]
                 slots.append((u, xs, wslot))
                 xs += wslot + SLOT_GAP
             elif isinstance(u, ResStack):
@@ -633,6 +711,8 @@ class Plan:
                 for u in isl.units:
                     if isinstance(u, ResStack):
                         yc = max(yc, R_Y0 + len(u.items) * (RW + R_SP) - R_SP + 730)
+                    if isinstance(u, Cap):
+                        yc = max(yc, u.geo(0)["h"] + 730)
                     if isinstance(u, Res):
                         if u.orient == "h":
                             yc = max(yc, R_Y0 + len(u.segs) * (RW + R_SP) - R_SP + 730)
@@ -681,6 +761,11 @@ class Plan:
                             cx = xs + STUB // 2 + k * COL
                             y = {"g": 1100, "d": yD + 320, "s": yS + 320}[t]
                             terms.append((t, net, cx, y, isl, u))
+                    elif isinstance(u, Cap):
+                        g = u.geo(xs)
+                        terms.append(("c1", u.c1, g["cb"], g["P"] + 300, isl, u))
+                        terms.append(("c0", u.c0, g["ct"], g["Q"] + 1300, isl, u))
+                        self.m4_keepout.append((xs, xs + wslot, ri))
                     elif isinstance(u, ResStack):
                         g = u.geo(xs)
                         for r in g["runs"]:
@@ -705,6 +790,8 @@ class Plan:
             for a_, b_ in zip(xs_, xs_[1:]):
                 if b_ - a_ < STUB + 300:
                     raise ValueError(f"row {ri}: stub columns {a_} and {b_} closer than {COL}")
+        for geo in rows_geo:   # m4 lanes over the row for Z-shaped jumpers
+            geo["lanes"] = max(0, (geo["yc"] - 600) // 630)
         # ---- nets: which channels, jumpers, trunks ----
         route = self._route(rows_geo)
         ch_tracks, jumpers, trunk_x, trunk_full = (route["tracks"], route["jumpers"],
@@ -719,6 +806,10 @@ class Plan:
             else:
                 e = {"nw": None, "dnw": None}
             geo["ext"] = e
+            isl_ = [el for el in self.rows[rows_geo.index(geo)]]
+            bodies = {el.body for el in isl_ if isinstance(el, Island) and el.kind == "p"}
+            geo["pbody"] = (bodies.pop() if len(bodies) == 1 and all(
+                isinstance(el, Island) and el.kind == "p" for el in isl_) else None)
         ybase = []
         prev = None
         for ri, geo in enumerate(rows_geo):
@@ -727,6 +818,14 @@ class Plan:
             else:
                 pg, ptop, pch_top = prev
                 y = max(pch_top + 300, ptop + CH_START + 600)
+                if pg["pbody"] is not None and pg["pbody"] == geo["pbody"]:
+                    # same-net n-wells of two pfet-only rows: merged (bridge painted below)
+                    ybase.append(g5(y))
+                    top = ybase[-1] + geo["yc"]
+                    geo["ch0"] = ybase[-1] + geo["ytop"] + CH_START
+                    geo["nw_bridge"] = (ptop, ybase[-1])
+                    prev = (geo, top, geo["ch0"] + ch_tracks[ri][1] * TRK_P)
+                    continue
                 for e in (pg["ext"]["nw"], geo["ext"]["nw"]):
                     if e is not None:
                         y = max(y, ptop + e + 400 + TAP // 2)
@@ -745,6 +844,12 @@ class Plan:
         # ---- draw rows ----
         for ri, geo in enumerate(rows_geo):
             yb = ybase[ri]
+            if "nw_bridge" in geo:
+                ptop, yb_ = geo["nw_bridge"]
+                e = TAP // 2 + NW_ENC
+                xs_ = [x for g in (rows_geo[ri - 1], geo) for _, xl, xr, _ in g["islands"]
+                       for x in (xl - e, xr + e)]
+                R("nwell", min(xs_), ptop, max(xs_), yb_)
             for grp, rungs in geo["groups"]:
                 self._iso(R, grp, rungs, geo, yb)
             for isl, xl, xr, slots in geo["islands"]:
@@ -762,6 +867,9 @@ class Plan:
                             e = drawn.setdefault(dn, {"w": 0.0, "l": set(), "kind": u.kind})
                             e["w"] += u.wf * (1 if u.series else u.nf) / 1000
                             e["l"].add(u.l / 1000)
+                    elif isinstance(u, Cap):
+                        self._cap(R, u, xs, yb)
+                        drawn[u.dev] = {"w": u.w / 1000, "l": u.l / 1000, "kind": "c"}
                     elif isinstance(u, ResStack):
                         self._stack(R, u, xs, yb)
                         for dn, l, _, _ in u.items:
@@ -772,13 +880,21 @@ class Plan:
                             self._resh(R, u, xs, yb)
                         else:
                             self._res(R, u, xs, yb)
-                        e = drawn.setdefault(u.dev, {"segs": [], "kind": "r"})
-                        e["segs"].append([s_ / 1000 for s_ in u.segs])
+                        if u.seg_devs:
+                            per: dict[str, list] = {}
+                            for dn, s_ in zip(u.seg_devs, u.segs):
+                                per.setdefault(dn, []).append(s_ / 1000)
+                            for dn, v in per.items():
+                                drawn.setdefault(dn, {"segs": [], "kind": "r"})["segs"].append(v)
+                        else:
+                            e = drawn.setdefault(u.dev, {"segs": [], "kind": "r"})
+                            e["segs"].append([s_ / 1000 for s_ in u.segs])
         # ---- stubs, tracks, jumpers, trunks ----
         track_y: dict[tuple[int, str], int] = {}
         own_top: set[tuple[int, int]] = set()
-        for (n, x, pc, oc) in jumpers:
-            own_top.add((oc, x))
+        for (n, xa, xb, a_, b_, o) in jumpers:
+            own_top.add((a_, xa))
+            own_top.add((b_, xb))
         for ri, geo in enumerate(rows_geo):
             assign, _ = ch_tracks[ri]
             for n, (k, a_, b_) in assign.items():
@@ -791,13 +907,20 @@ class Plan:
                 top = ty + (380 if (ri, cx) in own_top else TRK + 40)
                 R("m3", cx - STUB // 2, y0 - 25, cx + STUB // 2, top)
                 R("via2", cx - 140, ty + 10, cx + 140, ty + 290)
-        for (n, x, pc, oc) in jumpers:
-            yp, yo = track_y[(pc, n)], track_y[(oc, n)]
-            R("m3", x - STUB // 2, yp - 40, x + STUB // 2, yp + 720)
-            R("via2", x - 140, yp + 10, x + 140, yp + 290)
-            for yy in (yp, yo):
-                R("via3", x - 160, yy + 10, x + 160, yy + 330)
-            R("m4", x - STUB // 2, min(yp, yo) - 40, x + STUB // 2, max(yp, yo) + 380)
+        for (n, xa, xb, a_, b_, o) in jumpers:
+            ya, yb2 = track_y[(a_, n)], track_y[(b_, n)]
+            R("via3", xa - 160, ya + 10, xa + 160, ya + 330)
+            R("via3", xb - 160, yb2 + 10, xb + 160, yb2 + 330)
+            if o not in ("A", "B"):
+                yl = ybase[b_] + 300 + 630 * o[1]
+                R("m4", xa - STUB // 2, ya - 40, xa + STUB // 2, yl + STUB)
+                R("m4", xb - STUB // 2, yl, xb + STUB // 2, yb2 + 380)
+                R("m4", min(xa, xb) - STUB // 2, yl, max(xa, xb) + STUB // 2, yl + STUB)
+                continue
+            xv, yh = (xb, ya) if o == "A" else (xa, yb2)
+            R("m4", xv - STUB // 2, ya - 40, xv + STUB // 2, yb2 + 380)
+            if xa != xb:
+                R("m4", min(xa, xb) - STUB // 2, yh - 40, max(xa, xb) + STUB // 2, yh + 380)
         for n, x in trunk_x.items():
             ys_ = [ty for (ri, nn), ty in track_y.items() if nn == n
                    and (n in trunk_full or ri == route["top_ch"][n])]
@@ -814,19 +937,18 @@ class Plan:
                 "tracks": [t[1] for t in ch_tracks],
                 "row_width_um": [g["w"] / 1000 for g in rows_geo]}
         for e in drawn.values():
-            if "l" in e:
+            if isinstance(e.get("l"), set):
                 e["l"] = sorted(e["l"])
         return Placed(lay, meta, drawn, (x1 - x0) * (y1 - y0) / 1e6,
                       (x0 / 1e3, y0 / 1e3, x1 / 1e3, y1 / 1e3))
 
     def _route(self, rows_geo: list[dict]) -> dict:
         """Channel assignment.  A net in several channels: each consecutive pair of its
-        channels joined by an m4 jumper at one of its own stub columns (via3 on that stub's
-        top in one channel, an m3 pad with via2 + via3 on its track in the other), chosen where
-        the pad meets no other net's stub, pad or jumper; a net with no such place gets a full
-        m3 trunk in the trunk zone at the right.  Pins: m3 trunk from the net's top channel to
-        the top edge.  Tracks: left-edge per channel."""
-        nrow = len(rows_geo)
+        channels joined by an m4 jumper between two of its own stubs (via3 on each stub's top):
+        an L — vertical at one stub's column, horizontal along the other stub's track — chosen
+        greedily where it meets no other net's m4; a net with no such path gets a full m3 trunk
+        in the trunk zone at the right.  Pins: m3 trunk from the net's top channel to the top
+        edge.  Tracks: left-edge per channel."""
         cols = []
         for geo in rows_geo:
             d: dict[str, list[int]] = {}
@@ -840,39 +962,17 @@ class Plan:
         for p_ in self.pins:
             if p_ not in rows_of:
                 raise ValueError(f"pin {p_} has no device terminal")
-        keep = getattr(self, "m4_keepout", [])
-        banned: set = set()
-        fallback: set[str] = set()
+        keep = self.m4_keepout
         xt0 = max(g["w"] for g in rows_geo) + 1000
-        for it in range(12):
-            # jumper choice
-            jumpers = []
-            for n, rs in rows_of.items():
-                if n in fallback:
-                    continue
-                for a_, b_ in zip(rs, rs[1:]):
-                    cand = [(x, a_, b_) for x in cols[b_][n]] + [(x, b_, a_) for x in cols[a_][n]]
-                    cand = [c_ for c_ in cand if (n,) + c_ not in banned
-                            and not any(k0 - 200 < c_[0] < k1 + 200 for k0, k1 in keep)]
-                    if not cand:
-                        fallback.add(n)
-                        break
-
-                    def ext(c_):
-                        xs = cols[c_[1]][n]
-                        return max(0, min(xs) - c_[0], c_[0] - max(xs))
-                    cand.sort(key=ext)
-                    jumpers.append((n,) + cand[0])
-            jumpers = [j for j in jumpers if j[0] not in fallback]
+        top_ch = {n: max(rows_of[n]) for n in rows_of}
+        fallback: set[str] = set()
+        for _round in range(50):
             tnets = [n for n in self.pins] + sorted(fallback - set(self.pins))
             trunk_x = {n: xt0 + STUB // 2 + k * COL for k, n in enumerate(tnets)}
-            top_ch = {n: max(rows_of[n]) for n in rows_of}
-            # tracks
             tracks = []
             for ri, d in enumerate(cols):
                 iv = []
                 for n, xs in d.items():
-                    xs = list(xs) + [j[1] for j in jumpers if j[0] == n and j[2] == ri]
                     a_, b_ = min(xs), max(xs)
                     if n in trunk_x and (n in fallback or ri == top_ch[n]):
                         b_ = max(b_, trunk_x[n])
@@ -890,46 +990,79 @@ class Plan:
                         ends.append(b_)
                         assign[n] = (len(ends) - 1, a_, b_)
                 tracks.append((assign, len(ends)))
-            # conflicts
-            bad = set()
-            tk = lambda ri, n: tracks[ri][0][n][0]
-            for j in jumpers:
-                n, x, pc, oc = j
-                t = tk(pc, n)
-                for tt in rows_geo[pc]["terms"]:
-                    if (abs(tt[2] - x) < 630 and tk(pc, tt[1]) >= t - 1
-                            and not (tt[2] == x and tt[1] == n)):
-                        bad.add(j)
-                        break
-            for i, j1 in enumerate(jumpers):
-                for j2 in jumpers[i + 1:]:
-                    if j1[0] == j2[0] or abs(j1[1] - j2[1]) >= 630:
+            Y = lambda ri, n: ri * 10**4 + tracks[ri][0][n][0]
+            shapes: list[tuple] = []     # (net, kind v|h, x0, x1, Y0, Y1)
+
+            def clash(net, sh):
+                for s2 in shapes:
+                    if s2[0] == net:
                         continue
-                    def span(j):  # linear (channel, track) range, the pad end +-2 tracks
-                        p_, o_ = j[2] * 10**4 + tk(j[2], j[0]), j[3] * 10**4 + tk(j[3], j[0])
-                        return min(p_ - 2, o_ - 1), max(p_ + 2, o_ + 1)
-                    r1, r2 = span(j1), span(j2)
-                    if r1[0] <= r2[1] and r2[0] <= r1[1]:
-                        bad.add(j2)
-            if not bad:
+                    # x: 630 between centre lines (330 wide, 300 apart); y: one track
+                    if (sh[2] - 630 < s2[3] and s2[2] - 630 < sh[3]
+                            and sh[4] - 1 <= s2[5] and s2[4] - 1 <= sh[5]):
+                        return True
+                return False
+
+            jumpers = []
+            new_fb = set(fallback)
+            order = sorted((n for n in rows_of if len(rows_of[n]) > 1 and n not in fallback),
+                           key=lambda n: (-len(rows_of[n]), n))
+            for n in order:
+                mine = []
+                ok = True
+                for a_, b_ in zip(rows_of[n], rows_of[n][1:]):
+                    ya, yb2 = Y(a_, n), Y(b_, n)
+                    kept = lambda xv: any(k0 - 200 < xv < k1 + 200 and a_ < kr <= b_
+                                          for k0, k1, kr in keep)
+                    pairs = sorted(((abs(xa - xb), xa, xb) for xa in cols[a_][n]
+                                    for xb in cols[b_][n]))[:16]
+                    cand = []
+                    for dx, xa, xb in pairs:
+                        for o in ("A", "B"):
+                            if not kept(xb if o == "A" else xa):
+                                cand.append((dx, o, xa, xb))
+                    for dx, xa, xb in pairs:
+                        if dx and not kept(xa) and not kept(xb):
+                            for k in range(rows_geo[b_]["lanes"]):
+                                cand.append((dx + 1, ("Z", k), xa, xb))
+                    cand.sort(key=lambda c_: c_[0])
+                    for _, o, xa, xb in cand:
+                        if o in ("A", "B"):
+                            xv = xb if o == "A" else xa
+                            yh = ya if o == "A" else yb2
+                            sh = [(n, "v", xv, xv, ya, yb2)]
+                            if xa != xb:
+                                sh.append((n, "h", min(xa, xb), max(xa, xb), yh, yh))
+                        else:
+                            yl = b_ * 10**4 - 9000 + 2 * o[1]
+                            sh = [(n, "v", xa, xa, ya, yl), (n, "v", xb, xb, yl, yb2),
+                                  (n, "h", min(xa, xb), max(xa, xb), yl, yl)]
+                        if any(clash(n, x_) for x_ in sh):
+                            if os.environ.get("ROWLAYOUT_DEBUG") == n:
+                                print("cand", o, xa, xb, sh, [s2 for s2 in shapes if s2[0] != n
+                                      and any(x_[2] - 630 < s2[3] and s2[2] - 630 < x_[3]
+                                              and x_[4] - 1 <= s2[5] and s2[4] - 1 <= x_[5]
+                                              for x_ in sh)][:3])
+                            continue
+                        shapes.extend(sh)
+                        mine.append((n, xa, xb, a_, b_, o))
+                        break
+                    else:
+                        ok = False
+                        break
+                if ok:
+                    jumpers.extend(mine)
+                else:
+                    if os.environ.get("ROWLAYOUT_DEBUG"):
+                        print("route: no jumper for", n, rows_of[n], "round", _round,
+                              "candidates", len(cand))
+                    shapes[:] = [s_ for s_ in shapes if s_[0] != n]
+                    new_fb.add(n)
+            if new_fb == fallback:
                 break
-            for j in bad:
-                banned.add(j)
-        else:
-            for j in bad:
-                fallback.add(j[0])
-            return self._route_fallback(rows_geo, fallback | {j[0] for j in bad})
+            fallback = new_fb
         return {"tracks": tracks, "jumpers": jumpers, "trunk_x": trunk_x,
                 "trunk_full": fallback, "top_ch": top_ch}
-
-    def _route_fallback(self, rows_geo, fallback):
-        """Last resort: every multi-channel net on a trunk."""
-        saved = getattr(self, "m4_keepout", [])
-        self.m4_keepout = [(-10**9, 10**9)]
-        try:
-            return self._route(rows_geo)
-        finally:
-            self.m4_keepout = saved
 
     @staticmethod
     def _iso(R, grp: IsoGroup, rungs: list[int], geo: dict, yb: int) -> None:
@@ -1138,6 +1271,23 @@ class Plan:
             hb = yb + R_Y0
         _via_head(R, cxb, hb)
 
+
+    @staticmethod
+    def _cap(R, u: Cap, xs: int, yb: int) -> None:
+        g = u.geo(xs)
+        x0, y0, P, cb, ct = g["x0"], yb + g["y0"], yb + g["P"], g["cb"], g["ct"]
+        w, l = u.w, u.l
+        Q = yb + g["Q"]
+        R("m4", x0 - 400, y0 - 400, x0 + w + 400, P)
+        R("m4", cb - 165, P - 100, cb + 165, P + 800)              # bottom-plate tab
+        R("via3", cb - 160, P + 350, cb + 160, P + 670)
+        R("mimcap2", x0, y0, x0 + w, y0 + l)
+        R("mimcap2contact", x0 + 200, y0 + 200, x0 + w - 200, y0 + l - 200)
+        R("m5", x0 + 80, y0 + 80, x0 + w - 80, y0 + l - 80)
+        R("m5", ct - 800, y0 + l - 900, ct + 800, Q + 1400)         # top-plate tab
+        R("m4", ct - 600, Q, ct + 600, Q + 1800)                    # m4 island under it
+        R("via4", ct - 590, Q + 10, ct + 590, Q + 1190)
+        R("via3", ct - 160, Q + 1350, ct + 160, Q + 1670)
 
     @staticmethod
     def _stack(R, u: ResStack, xs: int, yb: int) -> None:
