@@ -9,7 +9,7 @@ VPY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: run test hand kit setup clean rtl
+.PHONY: run test hand kit setup clean rtl signoff mc
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,3 +34,14 @@ test: $(STAMP)
 
 clean:
 	rm -rf build
+
+# Sign-off table of CONFIG (chimed/signoff/table.py): FORM=short (default: every bench, short
+# records, the spec's CI corners), FORM=ci (what the tests run), FULL=1 (every corner: long).
+FORM ?= short
+signoff: $(STAMP)
+	$(VPY) -m chimed.signoff.table --config $(CONFIG) $(if $(FULL),--full,--form $(FORM))
+
+# PSRR Monte Carlo of CONFIG with N samples (averaged model, fixed seed): yield and its CI.
+N ?= 400
+mc: $(STAMP)
+	$(VPY) -m chimed.signoff.table --config $(CONFIG) --mc $(N)

@@ -41,6 +41,16 @@ def _cmd_kit(args) -> int:
     return 0
 
 
+def _cmd_signoff(args) -> int:
+    from .signoff import table
+    rc = 0
+    for c in args.config:
+        argv = ["--config", c] + (["--full"] if args.full else ["--form", args.form])
+        argv += ["--reuse"] if args.reuse else []
+        rc |= table.main(argv)
+    return rc
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="chimed", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -54,6 +64,12 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("kit", help="characterise the sky130 devices with ngspice")
     p.add_argument("--full", action="store_true")
     p.set_defaults(func=_cmd_kit)
+    p = sub.add_parser("signoff", help="system benches and the sign-off table per config")
+    p.add_argument("--config", action="append", default=None)
+    p.add_argument("--full", action="store_true", help="every bench at every corner")
+    p.add_argument("--form", choices=("ci", "short", "full"), default="short")
+    p.add_argument("--reuse", action="store_true", help="re-evaluate the last results")
+    p.set_defaults(func=_cmd_signoff)
     args = ap.parse_args(argv)
     if getattr(args, "config", "x") is None:
         args.config = spec_mod.configs()

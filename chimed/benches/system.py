@@ -1,0 +1,693 @@
+"""System benches of the whole driver at transistor level (chimed.core): switching transients.
+
+Every deck is a Jinja2-rendered ngspice control script (templates bench_sys_*.spice.j2) around
+the core ``chimed_core_<config>``; decks run in parallel with chimed.ngspice.run_many (one ngspice
+thread each) and every run's wall and ngspice CPU time is printed and kept.
+
+Controller: in these benches the controller's outputs are held by ideal sources in the RUN state
+(bridge_en = 1, ramp = 15, mute = 0, trim = the corner's best code, dt = the default code 1),
+because co-simulation adds nothing to a steady-state figure and costs time; the start-up pop
+bench (chimed.benches.sys_pop) runs with the co-simulated controller (d_cosim, Verilator).
+
+Sequence per corner (three phases; each phase's decks all run at once):
+
+1. **trim** — the core's bias + oscillator, every trim code in turn (the controller's
+   production-test step: measure F, pick the code nearest the carrier).  Gives the
+   "oscillator frequency vs corner and trim" data.
+2. **idle** — the whole core enabled, no input, speaker load (R_L + L_spk): after ``T_SETTLE``
+   the supply currents are averaged over ``N_IDLE`` whole carrier periods between clk rising
+   edges (idle_current row; VDDO alone is the osc_current row; F between those edges is the
+   carrier row).  It also fixes the time origin t0 (the first clk rising edge after T_SETTLE)
+   and the period Tc that make the signal benches coherent with the carrier, and the triangle's
+   extremes and centre (the averaged model's modulator).
+3. **signal benches**, coherent with BOTH the signal and the carrier: a record is N carrier
+   periods long and holds k signal periods, f = k/(N·Tc) (so "1 kHz" is fc/250, within the
+   carrier's ±5 %).  A record is simulated as S segments of M = N/S carrier periods, each its
+   own run from power-up: segment j starts its record at t0 with the input's phase advanced by
+   2π·k·j/S.  The oscillator does not see the input (own supply pin, gate loads on tri), so all
+   segments share the carrier's time axis and the concatenation equals one continuous record in
+   steady state (the loop settles in ~20 µs; T_SETTLE is 40 µs).  The segments run in parallel.
+   Each segment is cut between its own clk rising edges nearest t0 and M periods later and
+   resampled (exact cell averages) to NFFT/S cells.
+
+Figures (what the rows read):
+* THD / THD+N at 0.85 FS, 1 kHz (N = 250, k = 1) and 6 kHz (N = 125, k = 3): on the voltage
+  across the speaker's resistance (R_L × the load current: what becomes sound), harmonics 2…n to
+  20 kHz, THD+N = everything in 0–20 kHz but DC and the fundamental (chimed.signoff.fft).
+* gain at 1 kHz: fundamental of V(OUTA) − V(OUTB) over the input's, against R_fb/R_in.
+* efficiency at 50 mW: P_load = R_L·mean(i²) over half a signal period (the first S/2 segments:
+  sin² repeats every half period and BTL is symmetric) over Σ VDD·I of all four supply pins.
+* output power at 10 % THD+N: amplitude sweep, log-log interpolation of THD+N vs P_load.
+* PSRR at 1 kHz (switching): ripple on all supply pins, inputs at CMI, the output tone over the
+  ripple; with a planted input-resistor mismatch it validates the averaged model (sys_avg).
+* overdrive: 1.2 FS, then 0.85 FS from a zero crossing; recovery = first time after which the
+  band-limited (20 kHz) load voltage stays within 1 % of full scale of its 0.85 FS steady state
+  (the 6 kHz THD record, same frequency and phase); the spectrum after recovery is searched for
+  tones that are not harmonics (sub-harmonic / idle tones).
+* filtered load (45 µH / 1.5 µF / 8 Ω, BTL arrangement in sys_avg.filter_response): multi-tone
+  response against the closed form.
+
+``python -m chimed.benches.system <config> [--form ci|short|full] [--bench NAME ...]``
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..core import BIAS_OUTS_N, BIAS_OUTS_P, Core
+from ..ngspice import Result, SimulationError, read_table, run_many
+from ..paths import build_dir
+from ..render import render
+from ..signoff import fft
+from ..spec import Corner, Spec
+from . import corner_header
+from .bridge_bench import DEFAULT_CODE
+
+# --- simulation settings ---------------------------------------------------------------------
+T_RAMP = 1e-6            # supply ramp from 0 (uic start)
+T_SETTLE = 40e-6         # the loop settles in ~20 µs (measured at tt); records start after this
+N_IDLE = 8               # carrier periods averaged by the idle bench
+TSTEP, TMAX = 1e-9, 50e-9
+RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
+TRIM_T = 8e-6            # trim search: start-up discarded per code
+TRIM_NPER = 6            # periods measured per code
+TRIM_TMAX = 5e-9         # 20 ns let the oscillator's latch runt in the cell bench (cosim.py)
+C_TRI, C_CLK = 20e-15, 10e-15
+DT_CODE = DEFAULT_CODE
+NFFT = fft.NFFT
+VSUPPLIES = ("vvdd", "vvddo", "vvddd", "vvddp")
+FS_THD = 0.85
+FS_OVER = 1.2
+P_EFF = 50e-3            # efficiency row: 50 mW
+
+
+def subdir(spec: Spec) -> str:
+    return f"signoff/{spec.config}"
+
+
+def results_dir(spec: Spec) -> Path:
+    return build_dir("signoff", spec.config, "results")
+
+
+# --- small helpers ------------------------------------------------------------------------------
+def crossings(t: np.ndarray, y: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    s = y - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
+        np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
+
+
+def clk_edges(t: np.ndarray, clk: np.ndarray, vdd: float, frac: float = 0.3) -> np.ndarray:
+    """Rising clk edges with runts removed (an edge closer than frac × median period to the
+    previous kept one is a runt: counted out, never taken for a period)."""
+    r = crossings(t, clk, vdd / 2, True)
+    if r.size < 3:
+        return r
+    per = float(np.median(np.diff(r)))
+    keep = [r[0]]
+    for x in r[1:]:
+        if x - keep[-1] >= frac * per:
+            keep.append(x)
+    return np.asarray(keep)
+
+
+def load(res: Result, name: str = "data.txt") -> dict[str, np.ndarray]:
+    f = res.workdir / name
+    if not f.exists():
+        raise SimulationError(f"{res.name}: no {name} written", res.log)
+    d = {k.lower(): np.asarray(v) for k, v in read_table(f).items()}
+    for k, v in d.items():
+        if not np.all(np.isfinite(v)):
+            raise SimulationError(f"{res.name}: non-finite values in {k}", res.log)
+    return d
+
+
+def avg(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Time average of the piecewise-linear y over [a, b] (exact for the saved points)."""
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+    qa, qb = np.interp([a, b], t, q)
+    return float((qb - qa) / (b - a))
+
+
+def timing_line(res: list[Result]) -> str:
+    return ", ".join(f"{r.name} {r.wall:.0f} s wall / {r.cpu:.0f} s CPU" for r in res)
+
+
+def print_timing(tag: str, res: list[Result], wall: float) -> None:
+    cpu = sum(r.cpu for r in res)
+    print(f"[{tag}] {len(res)} runs in {wall:.1f} s wall, {cpu:.1f} s ngspice CPU")
+    for r in res:
+        print(f"    {r.name}: {r.wall:.1f} s wall, {r.cpu:.1f} s CPU")
+
+
+# =============================================================================================
+# decks
+# =============================================================================================
+@dataclass
+class CornerState:
+    """What the later phases need from trim search and idle for one corner."""
+    corner: Corner
+    trim: int = 3
+    f_codes: list = field(default_factory=list)
+    i_codes: list = field(default_factory=list)
+    t0: float = T_SETTLE
+    tc: float = 4e-6
+    fc: float = 250e3
+    idle: dict = field(default_factory=dict)
+
+    def as_dict(self) -> dict:
+        d = asdict(self)
+        d["corner"] = self.corner.name
+        return d
+
+
+def trim_deck(spec: Spec, core: Core, c: Corner) -> str:
+    tper = 1.0 / (0.7 * spec.carrier_hz)
+    return render("spice/bench_sys_trim.spice.j2", corner=c.name, header=corner_header(c),
+                  core_name=core.name, bias=core.bias.netlist(), osc=core.osc.netlist(),
+                  bias_n=list(BIAS_OUTS_N), bias_p=list(BIAS_OUTS_P), t_ramp=T_RAMP,
+                  c_tri=C_TRI, c_clk=C_CLK, codes=list(range(2 ** spec.trim_bits)),
+                  vdd=c.supply, reltol=RELTOL, abstol=ABSTOL, vntol=VNTOL, tstep=TSTEP,
+                  tstop=TRIM_T + (TRIM_NPER + 1.5) * tper, tmax=TRIM_TMAX)
+
+
+def trim_analyze(spec: Spec, res: Result, st: CornerState) -> None:
+    fs, cur = [], []
+    for code in range(2 ** spec.trim_bits):
+        d = load(res, f"code{code}.txt")
+        t = d["time"]
+        r = clk_edges(t, d["v(clk)"], st.corner.supply)
+        r = r[r >= TRIM_T]
+        if r.size < 3:
+            fs.append(0.0)
+            cur.append(float("nan"))
+            continue
+        fs.append((r.size - 1) / (r[-1] - r[0]))
+        cur.append(-avg(t, d["i(vddo)"], r[0], r[-1]))
+    st.f_codes, st.i_codes = fs, cur
+    err = [abs(f / spec.carrier_hz - 1) for f in fs]
+    st.trim = int(np.argmin(err))
+
+
+def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
+              tstart: float = 0.0, sig: str = "0", sig_desc: str = "none",
+              amp_pwl=(0, 1), load: str = "speaker", ripple: tuple | None = None,
+              r_in_extra: float = 0.0, saves: list[str] | None = None,
+              extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
+              cmi_ramp=None) -> str:
+    c = st.corner
+    saves = list(saves or ["v(outa)", "v(outb)", "v(clk)", "i(vil)"] +
+                 [f"i({s})" for s in VSUPPLIES]) + list(extra_data)
+    ld = {"speaker": f"speaker R_L {spec.load_ohm:g} ohm + {spec.load_henry * 1e6:g} uH",
+          "filter": "BTL LC filter 45 uH + 1.5 uF per output, R_L between the filter nodes"}
+    return render(
+        "spice/bench_sys_tran.spice.j2", title=title, corner=c.name, header=corner_header(c),
+        core=core.netlist(), core_name=core.name, cosim=bool(cosim), trim=st.trim, dt=DT_CODE,
+        ripple_amp=ripple[0] if ripple else 0, ripple_f=ripple[1] if ripple else 0,
+        ripple_phase=ripple[2] if ripple else 0, vdd_ramp=vdd_ramp, cmi_ramp=cmi_ramp,
+        t_ramp=T_RAMP, sig=sig, sig_desc=sig_desc, amp_pwl=[f"{x:.9g}" for x in amp_pwl],
+        r_in_extra=r_in_extra, load=load, load_desc=ld[load], r_load=spec.load_ohm,
+        l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=RELTOL, abstol=ABSTOL,
+        vntol=VNTOL, saves=saves, tstep=TSTEP, tstop=tstop, tstart=tstart, tmax=TMAX, lets=[],
+        data=saves, vdd=c.supply, **(cosim or {}))
+
+
+def idle_deck(spec: Spec, core: Core, st: CornerState) -> str:
+    tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc
+    return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
+                     extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
+                                 "v(xcore.intb)"])
+
+
+def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
+    d = load(res)
+    t, vdd = d["time"], st.corner.supply
+    r = clk_edges(t, d["v(clk)"], vdd)
+    r = r[r >= T_SETTLE]
+    if r.size < N_IDLE + 1:
+        raise SimulationError(f"{res.name}: only {r.size} clk edges after {T_SETTLE} s "
+                              f"(oscillator not running?)", res.log)
+    a, b = r[0], r[N_IDLE]
+    cur = {s: -avg(t, d[f"i({s})"], a, b) for s in VSUPPLIES}
+    m = (t >= a) & (t <= b)
+    il = d["i(vil)"]
+    out = {"i_total": sum(cur.values()), **{f"i_{s[1:]}": v for s, v in cur.items()},
+           "fc": N_IDLE / (b - a), "tc": (b - a) / N_IDLE, "t0": float(a),
+           "tri_min": float(d["v(xcore.tri)"][m].min()),
+           "tri_max": float(d["v(xcore.tri)"][m].max()),
+           "tcm": avg(t, d["v(xcore.tcm)"], a, b),
+           "int_cm": 0.5 * (avg(t, d["v(xcore.inta)"], a, b) + avg(t, d["v(xcore.intb)"], a, b)),
+           "int_diff": avg(t, d["v(xcore.inta)"] - d["v(xcore.intb)"], a, b),
+           "i_load_rms": math.sqrt(max(avg(t, il * il, a, b), 0.0)),
+           "i_load_dc": avg(t, il, a, b), "wall": res.wall, "cpu": res.cpu}
+    st.t0, st.tc, st.fc, st.idle = out["t0"], out["tc"], out["fc"], out
+    return out
+
+
+# --- segmented coherent records ---------------------------------------------------------------
+@dataclass
+class Record:
+    """A coherent record: N carrier periods holding k signal periods of each tone, as S
+    segments (only `segs` of them simulated, e.g. half a period for power)."""
+    name: str
+    n: int
+    s: int
+    tones: list              # [(cycles k, peak differential amplitude V)]
+    load: str = "speaker"
+    segs: list | None = None
+    ripple: float = 0.0      # supply ripple amplitude (V) at the first tone's frequency, no input
+    r_in_extra: float = 0.0
+
+    @property
+    def m(self) -> int:
+        if self.n % self.s:
+            raise ValueError(f"{self.name}: N = {self.n} not divisible by S = {self.s}")
+        return self.n // self.s
+
+    def seg_list(self) -> list[int]:
+        return list(range(self.s)) if self.segs is None else list(self.segs)
+
+
+def sig_expr(tones, t0: float, n: int, tc: float, phase_cycles: float) -> tuple[str, str]:
+    """Sum of sines A·sin(2π k/(N Tc)·(t − t0) + 2π k·phase_cycles)."""
+    terms, desc = [], []
+    for k, a in tones:
+        f = k / (n * tc)
+        ph = 2 * math.pi * ((k * phase_cycles) % 1.0)
+        terms.append(f"{a:.9g} * sin({2 * math.pi * f:.12g} * (time - {t0:.12g}) + {ph:.12g})")
+        desc.append(f"{a:.4g} V at {f:.6g} Hz")
+    return " + ".join(terms) if terms else "0", " + ".join(desc) if desc else "0"
+
+
+def record_decks(spec: Spec, core: Core, st: CornerState, rec: Record) -> list[tuple[str, str]]:
+    out = []
+    for j in rec.seg_list():
+        frac = j / rec.s
+        if rec.ripple:
+            k = rec.tones[0][0]
+            f = k / (rec.n * st.tc)
+            # ripple sine phase-aligned like the signal: sin(2π f (t − t0) + 2π k j/S), as
+            # SIN(0 A f 0 0 phase°) in series with the supply's ramp
+            ph = (k * frac - f * st.t0) % 1.0 * 360.0
+            sig, desc = "0", "none (inputs at CMI)"
+            ripple = (rec.ripple, f, ph)
+        else:
+            sig, desc = sig_expr(rec.tones, st.t0, rec.n, st.tc, frac)
+            ripple = None
+        tstop = st.t0 + rec.m * st.tc * 1.03
+        extra = ["v(fa)", "v(fb)"] if rec.load == "filter" else []
+        name = f"{rec.name}_{st.corner.name}_s{j}"
+        out.append((name, tran_deck(spec, core, st, f"{rec.name} segment {j}/{rec.s}", tstop,
+                                    tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
+                                    sig_desc=desc, load=rec.load, ripple=ripple,
+                                    r_in_extra=rec.r_in_extra, extra_data=extra)))
+    return out
+
+
+def record_analyze(spec: Spec, st: CornerState, rec: Record, res: dict[str, Result]) -> dict:
+    """Concatenate the segments into equally spaced records (NFFT/S cells each)."""
+    n_seg = NFFT // rec.s
+    vdd = st.corner.supply
+    parts: dict[str, list] = {}
+    dur, cpu, wall, joints = 0.0, 0.0, 0.0, []
+    for j in rec.seg_list():
+        r = res[f"{rec.name}_{st.corner.name}_s{j}"]
+        cpu += r.cpu
+        wall = max(wall, r.wall)
+        d = load(r)
+        t = d["time"]
+        e = clk_edges(t, d["v(clk)"], vdd)
+        if e.size < rec.m + 1:
+            raise SimulationError(f"{r.name}: {e.size} clk edges, need {rec.m + 1}", r.log)
+        i0 = int(np.argmin(np.abs(e - st.t0)))
+        if i0 + rec.m >= e.size:
+            raise SimulationError(f"{r.name}: record runs past the simulated time", r.log)
+        a, b = e[i0], e[i0 + rec.m]
+        dur += b - a
+        vecs = {"vd": d["v(outa)"] - d["v(outb)"], "vr": spec.load_ohm * d["i(vil)"],
+                "il2": d["i(vil)"] ** 2}
+        for s in VSUPPLIES:
+            vecs[s] = -d[f"i({s})"]
+        if rec.load == "filter":
+            vecs["vf"] = d["v(fa)"] - d["v(fb)"]
+        for k, v in vecs.items():
+            parts.setdefault(k, []).append(fft.resample_uniform(t, v, a, b, n_seg))
+    out = {k: np.concatenate(v) for k, v in parts.items()}
+    out["record_s"] = dur
+    out["cpu"], out["wall"] = cpu, wall
+    # joint check: step of the 20 kHz band-limited load voltage across each joint, relative
+    # to the largest step between neighbouring cells (a settled concatenation has none)
+    if len(rec.seg_list()) == rec.s and rec.s > 1:
+        bl = fft.band_limited(out["vr"], dur / len(out["vr"]))
+        steps = np.abs(np.diff(np.concatenate([bl, bl[:1]])))
+        jidx = [(j + 1) * n_seg - 1 for j in range(rec.s)]
+        out["joint_ratio"] = float(max(steps[jidx]) / np.median(steps))
+    return out
+
+
+def thd_figures(spec: Spec, rec: Record, data: dict, vin: float) -> dict:
+    k = rec.tones[0][0]
+    m = fft.thdn_coherent(data["vr"], k, data["record_s"])
+    g = fft.thdn_coherent(data["vd"], k, data["record_s"])
+    p_sup = sum(float(np.mean(data[s])) for s in VSUPPLIES)
+    return {"thd": m["thd"], "thdn": m["thdn"], "fund_vr": m["fund"], "f0": m["f0"],
+            "thd_vd": g["thd"], "thdn_vd": g["thdn"], "gain": g["fund"] / vin,
+            "harm_vr": [float(x) for x in m["harm"]],
+            "p_fund": m["fund"] ** 2 / 2 / spec.load_ohm,
+            "p_load": spec.load_ohm * float(np.mean(data["il2"])),
+            "i_supply": p_sup, "joint_ratio": data.get("joint_ratio", float("nan")),
+            "spectrum": [float(x) for x in fft.spectrum(data["vr"])[:int(4 * fft.FMAX
+                                                                          * data["record_s"])]],
+            "df": 1 / data["record_s"], "cpu": data["cpu"], "wall": data["wall"]}
+
+
+# =============================================================================================
+# benches (definitions of the records per form)
+# =============================================================================================
+@dataclass
+class Form:
+    name: str
+    corners: dict            # bench -> list of Corner
+    s_1k: int                # segments of a 1 kHz record (N = 250: S divides it, 2 or 5)
+    p10_points: tuple        # amplitude sweep, × the clip amplitude
+    thd6k: tuple             # (N, k, S)
+
+
+def _tt(spec: Spec) -> list[Corner]:
+    return [c for c in spec.ci_corners if c.process == "tt"][:1]
+
+
+def _worst_power(spec: Spec) -> list[Corner]:
+    """Lowest supply, hottest, slow: the output-power and efficiency worst case."""
+    cs = sorted(spec.ci_corners, key=lambda c: (c.supply, -c.temperature))
+    return cs[:1]
+
+
+def make_form(spec: Spec, name: str) -> Form:
+    ci, tt = list(spec.ci_corners), _tt(spec)
+    if name == "ci":
+        return Form(name, {"trim": ci, "idle": ci, "thd1k": tt}, s_1k=2, p10_points=(),
+                    thd6k=(42, 1, 2))
+    if name == "short":
+        return Form(name, {"trim": ci, "idle": ci, "thd1k": ci, "thd6k": ci, "efficiency": ci,
+                           "output_power": _worst_power(spec), "psrr1k": tt, "overdrive": tt,
+                           "filter": tt}, s_1k=5, p10_points=(1.15, 1.4), thd6k=(125, 3, 5))
+    if name == "full":
+        allc = spec.all_corners
+        return Form(name, {"trim": allc, "idle": allc, "thd1k": allc, "thd6k": allc,
+                           "efficiency": allc, "output_power": allc, "psrr1k": tt,
+                           "overdrive": ci, "filter": ci}, s_1k=5,
+                    p10_points=(1.05, 1.15, 1.3, 1.45), thd6k=(125, 3, 5))
+    raise ValueError(f"form must be ci, short or full, got {name!r}")
+
+
+def clip_input(spec: Spec, c: Corner, r_on: float = 0.5) -> float:
+    """Differential input peak at which the bridge reaches its rails: VDD·R/(R + 2 R_on)/gain."""
+    return c.supply * spec.load_ohm / (spec.load_ohm + 2 * r_on) / spec.gain
+
+
+def eff_input(spec: Spec) -> float:
+    """Input peak for P_EFF into R_L: V_R = sqrt(2 P R), over the gain and the speaker's
+    R/|R + jωL| at 1 kHz."""
+    w = 2 * math.pi * 1e3
+    h = spec.load_ohm / abs(complex(spec.load_ohm, w * spec.load_henry))
+    return math.sqrt(2 * P_EFF * spec.load_ohm) / spec.gain / h
+
+
+def records(spec: Spec, form: Form, bench: str, c: Corner) -> list[tuple[Record, float]]:
+    """(Record, input peak used for the gain) of one bench at one corner."""
+    fs = spec.full_scale_v
+    s1 = form.s_1k
+    if bench == "thd1k":
+        return [(Record("thd1k", 250, s1, [(1, FS_THD * fs)]), FS_THD * fs)]
+    if bench == "thd6k":
+        n, k, s = form.thd6k
+        return [(Record("thd6k", n, s, [(k, FS_THD * fs)]), FS_THD * fs)]
+    if bench == "efficiency":
+        v = eff_input(spec)
+        # half a signal period: segment 0 of a 2-segment record (125 carrier periods)
+        return [(Record("eff", 250, 2, [(1, v)], segs=[0]), v)]
+    if bench == "output_power":
+        vc = clip_input(spec, c)
+        return [(Record(f"p10_{x:g}".replace(".", "p"), 250, s1, [(1, x * vc)]), x * vc)
+                for x in form.p10_points]
+    if bench == "psrr1k":
+        return [(Record("psrr1k", 250, s1, [(1, 0.0)], ripple=0.1), 0.0),
+                (Record("psrr1k_dr", 250, s1, [(1, 0.0)], ripple=0.1,
+                        r_in_extra=PSRR_DR), 0.0)]
+    if bench == "filter":
+        return [(Record("filter", 250, s1, [(k, 0.05 * fs) for k in FILTER_TONES],
+                        load="filter"), 0.05 * fs)]
+    raise KeyError(bench)
+
+
+PSRR_DR = 2e3                     # planted mismatch: 2 kΩ in series with INP (≈ 1 % of R_in)
+FILTER_TONES = (1, 3, 6, 10, 14, 17, 19, 22, 27)   # kHz at N = 250 (fc/250 each)
+OVERDRIVE_PERIODS = 2             # 6 kHz periods at 1.2 FS
+
+
+# --- overdrive ------------------------------------------------------------------------------
+def overdrive_deck(spec: Spec, core: Core, st: CornerState, form: Form) -> tuple[str, dict]:
+    """One continuous run: 1.2 FS for OVERDRIVE_PERIODS periods of the 6 kHz tone, then 0.85 FS
+    (amplitude switched at a zero crossing of the sine) for one record of the THD-6k length."""
+    n, k, _ = form.thd6k
+    f = k / (n * st.tc)
+    t_sw = st.t0 + OVERDRIVE_PERIODS / f
+    rec_len = n * st.tc
+    tstop = t_sw + rec_len + 2 * st.tc
+    fs = spec.full_scale_v
+    amp = (0, FS_OVER * fs, t_sw, FS_OVER * fs, t_sw + 1e-9, FS_THD * fs)
+    sig = f"v(amp) * sin({2 * math.pi * f:.12g} * (time - {st.t0:.12g}))"
+    deck = tran_deck(spec, core, st, "overdrive 1.2 FS -> 0.85 FS", tstop,
+                     tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
+                     sig_desc=f"v(amp) x sin at {f:.6g} Hz", amp_pwl=amp)
+    return deck, {"f": f, "t_sw": t_sw, "n": n, "k": k}
+
+
+def overdrive_analyze(spec: Spec, st: CornerState, res: Result, info: dict,
+                      ref: dict | None) -> dict:
+    """Recovery time against the 0.85 FS steady state (the THD-6k record of the same corner,
+    same frequency and phase), and the spectrum of the last N carrier periods after it."""
+    d = load(res)
+    t = d["time"]
+    f, t_sw, n, k = info["f"], info["t_sw"], info["n"], info["k"]
+    vr = spec.load_ohm * d["i(vil)"]
+    e = clk_edges(t, d["v(clk)"], st.corner.supply)
+    # the record after the switch: the last N carrier periods
+    e_after = e[e >= t_sw]
+    if e_after.size < n + 1:
+        raise SimulationError(f"{res.name}: too few clk edges after the switch", res.log)
+    a_rec, b_rec = e_after[-(n + 1)], e_after[-1]
+    x = fft.resample_uniform(t, vr, a_rec, b_rec, NFFT)
+    m = fft.thdn_coherent(x, k, b_rec - a_rec)
+    s = m["spectrum"]
+    df = 1 / (b_rec - a_rec)
+    top = int(fft.FMAX / df)
+    harm = {k * i for i in range(1, top // k + 1)}
+    spur_bins = [b for b in range(1, top + 1) if b not in harm]
+    spur = max(s[spur_bins]) / m["fund"] if spur_bins else 0.0
+    spur_f = spur_bins[int(np.argmax(s[spur_bins]))] * df if spur_bins else 0.0
+    out = {"thd_after": m["thd"], "thdn_after": m["thdn"], "spur_dbc": 20 * math.log10(
+        max(spur, 1e-12)), "spur_f": spur_f, "f": f, "cpu": res.cpu, "wall": res.wall}
+    # recovery: band-limited load voltage vs the 0.85 FS steady state (periodic reference)
+    dt = 1.0 / (2e6)
+    tg = np.arange(t_sw - 1 / f, b_rec, dt)
+    y = fft.band_limited(np.interp(tg, t, vr), dt)
+    fsv = spec.gain * spec.full_scale_v
+    if ref is not None and "vr" in ref:
+        # reference: the steady 0.85 FS record (same tone, phase from t0), periodic in 1/f
+        rr = np.asarray(ref["vr"])
+        rec_s = ref["record_s"]
+        tr = st.t0 + (np.arange(len(rr)) + 0.5) * rec_s / len(rr)
+        yref = np.interp(((tg - st.t0) % rec_s) + st.t0, tr, rr, period=rec_s)
+        yref = fft.band_limited(yref, dt)
+        err = np.abs(y - yref)
+        bad = np.nonzero((err > 0.01 * fsv) & (tg >= t_sw))[0]
+        t_rec = (tg[bad[-1]] - t_sw) if bad.size else 0.0
+        out["recovery"] = float(max(t_rec, 0.0))
+        out["recovery_ref"] = "0.85 FS steady state from the THD-6k record"
+    else:
+        # no reference: recovery = after the switch, the band-limited waveform's per-period
+        # peak settles within 1 % FS of its final period's
+        per = 1 / f
+        pk = []
+        tt_ = t_sw
+        while tt_ + per <= tg[-1]:
+            mm = (tg >= tt_) & (tg < tt_ + per)
+            pk.append((tt_, float(np.max(np.abs(y[mm])))))
+            tt_ += per
+        final = pk[-1][1]
+        bad = [p for p in pk if abs(p[1] - final) > 0.01 * fsv]
+        out["recovery"] = float(bad[-1][0] + per - t_sw) if bad else 0.0
+        out["recovery_ref"] = "per-period peak vs the last period's (no THD-6k reference)"
+    out["t_after"] = [float(x) for x in (tg[::20] - t_sw)]
+    out["y_after"] = [float(x) for x in y[::20]]
+    return out
+
+
+# =============================================================================================
+# the runner
+# =============================================================================================
+ALL_BENCHES = ("trim", "idle", "thd1k", "thd6k", "efficiency", "output_power", "psrr1k",
+               "overdrive", "filter")
+
+
+def _run(decks: list[tuple[str, str]], spec: Spec, tag: str) -> dict[str, Result]:
+    if not decks:
+        return {}
+    t0 = time.monotonic()
+    res = run_many(decks, subdir=subdir(spec), expect=() if tag == "trim" else ("npts",),
+                   timeout=6 * 3600)
+    print_timing(tag, res, time.monotonic() - t0)
+    return {r.name: r for r in res}
+
+
+def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
+        core: Core | None = None, only: list[str] | None = None) -> dict:
+    """Run the transient system benches of one form; returns and writes the results
+    (build/signoff/<config>/results/system_<form>.json)."""
+    f = make_form(spec, form)
+    core = core or Core(spec)
+    benches = [b for b in (benches or ALL_BENCHES) if b in f.corners]
+    used: dict[str, Corner] = {}
+    for b in benches:
+        for c in f.corners[b]:
+            if only is None or c.name in only:
+                used.setdefault(c.name, c)
+    # trim search and idle run at every corner a bench uses (they give t0, Tc and the trim)
+    states = {n: CornerState(c) for n, c in used.items()}
+    timing: dict[str, dict] = {}
+    t_all = time.monotonic()
+
+    r1 = _run([(f"trim_{n}", trim_deck(spec, core, st.corner)) for n, st in states.items()],
+              spec, "trim")
+    for n, st in states.items():
+        trim_analyze(spec, r1[f"trim_{n}"], st)
+    timing["trim"] = {n: (r.wall, r.cpu) for n, r in r1.items()}
+
+    r2 = _run([(f"idle_{n}", idle_deck(spec, core, st)) for n, st in states.items()],
+              spec, "idle")
+    for n, st in states.items():
+        idle_analyze(spec, r2[f"idle_{n}"], st)
+    timing["idle"] = {n: (r.wall, r.cpu) for n, r in r2.items()}
+
+    decks, plan, od = [], [], {}
+    for b in benches:
+        if b in ("trim", "idle"):
+            continue
+        for c in f.corners.get(b, []):
+            if c.name not in states:
+                continue
+            st = states[c.name]
+            if b == "overdrive":
+                deck, info = overdrive_deck(spec, core, st, f)
+                name = f"overdrive_{c.name}"
+                decks.append((name, deck))
+                od[c.name] = (name, info)
+                continue
+            for rec, vin in records(spec, f, b, c):
+                decks += record_decks(spec, core, st, rec)
+                plan.append((b, c.name, rec, vin))
+    r3 = _run(decks, spec, "signal")
+    timing["signal"] = {n: (r.wall, r.cpu) for n, r in r3.items()}
+
+    out: dict = {"config": spec.config, "form": form, "core": core.describe(),
+                 "corners": {n: st.as_dict() for n, st in states.items()}, "benches": {}}
+    thd6k_data = {}
+    for b, cn, rec, vin in plan:
+        st = states[cn]
+        data = record_analyze(spec, st, rec, r3)
+        bo = out["benches"].setdefault(b, {}).setdefault(cn, {})
+        if b in ("thd1k", "thd6k", "filter", "output_power"):
+            fig = thd_figures(spec, rec, data, vin)
+            fig["vin"] = vin
+            if b == "thd6k":
+                thd6k_data[cn] = data
+            if b == "output_power":
+                bo.setdefault("sweep", []).append(fig)
+            elif b == "filter":
+                bo.update(filter_tones(spec, rec, data, st))
+            else:
+                bo.update(fig)
+        elif b == "efficiency":
+            p_load = spec.load_ohm * float(np.mean(data["il2"]))
+            p_sup = st.corner.supply * sum(float(np.mean(data[s])) for s in VSUPPLIES)
+            bo.update({"p_load": p_load, "p_supply": p_sup, "efficiency": p_load / p_sup,
+                       "vin": vin, "cpu": data["cpu"], "wall": data["wall"]})
+        elif b == "psrr1k":
+            k = rec.tones[0][0]
+            a = abs(fft.tone(data["vr"], k))
+            ad = abs(fft.tone(data["vd"], k))
+            key = "planted" if rec.r_in_extra else "nominal"
+            bo[key] = {"ripple": rec.ripple, "out_vr": a, "out_vd": ad,
+                       "psrr_db": 20 * math.log10(rec.ripple / max(ad, 1e-15)),
+                       "r_in_extra": rec.r_in_extra, "cpu": data["cpu"], "wall": data["wall"],
+                       "f": k / data["record_s"]}
+    for b, cn, rec, vin in plan:
+        if b == "output_power":
+            bo = out["benches"][b][cn]
+            bo["sweep"].sort(key=lambda x: x["vin"])
+            bo.update(p10_interp(bo["sweep"]))
+    for cn, (name, info) in od.items():
+        ref = None
+        if cn in thd6k_data:
+            ref = thd6k_data[cn]
+        out["benches"].setdefault("overdrive", {})[cn] = overdrive_analyze(
+            spec, states[cn], r3[name], info, ref)
+    out["timing"] = timing
+    out["wall_total"] = time.monotonic() - t_all
+    out["cpu_total"] = sum(c for ph in timing.values() for _, c in ph.values())
+    path = results_dir(spec) / f"system_{form}.json"
+    path.write_text(json.dumps(out, indent=1, default=float))
+    print(f"wrote {path}; {out['wall_total']:.0f} s wall, {out['cpu_total']:.0f} s ngspice CPU")
+    return out
+
+
+def p10_interp(sweep: list[dict], target: float = 0.10) -> dict:
+    """P_load at THD+N = 10 % by log-log interpolation between the sweep points around it;
+    NaN (with the reason) when the sweep does not bracket 10 %."""
+    pts = [(s["p_fund"], s["thdn"], s["p_load"]) for s in sweep]
+    for (p1, t1, q1), (p2, t2, q2) in zip(pts, pts[1:]):
+        if t1 <= target <= t2 and t2 > t1:
+            u = (math.log(target) - math.log(t1)) / (math.log(t2) - math.log(t1))
+            return {"p10": math.exp(math.log(q1) + u * (math.log(q2) - math.log(q1))),
+                    "p10_note": "log-log interpolation of THD+N vs P_load"}
+    if pts and pts[-1][1] < target:
+        return {"p10": float("nan"),
+                "p10_note": f"THD+N stays below 10 % up to {pts[-1][2] * 1e3:.1f} mW "
+                            f"(sweep does not reach it)"}
+    return {"p10": float("nan"), "p10_note": "THD+N above 10 % at every sweep point"}
+
+
+def filter_tones(spec: Spec, rec: Record, data: dict, st: CornerState) -> dict:
+    """Response of the filtered load per tone: V(fa) − V(fb) over the input tone, normalised
+    by R_fb/R_in, against the closed form (sys_avg.filter_h)."""
+    from .sys_avg import filter_h
+    out = []
+    rs = data["record_s"]
+    for k, a in rec.tones:
+        v = abs(fft.tone(data["vf"], k))
+        f = k / rs
+        out.append({"f": f, "h": v / a / spec.gain, "h_calc": abs(filter_h(f, spec))})
+    return {"tones": out, "cpu": data["cpu"], "wall": data["wall"]}
+
+
+def main(argv=None) -> int:
+    from ..spec import load as load_spec
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("config")
+    ap.add_argument("--form", default="ci", choices=("ci", "short", "full"))
+    ap.add_argument("--bench", action="append", default=None, choices=ALL_BENCHES)
+    a = ap.parse_args(argv)
+    run(load_spec(a.config), a.form, tuple(a.bench) if a.bench else None)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

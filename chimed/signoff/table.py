@@ -1,0 +1,676 @@
+"""Sign-off table: every measured figure of the whole driver held against the spec's table.
+
+    python -m chimed.signoff.table --config earpiece [--full | --form ci|short|full] [--reuse]
+    chimed signoff --config earpiece [--full]
+
+Runs the system benches (chimed.benches.system: switching transients; sys_avg: averaged model
+in AC — loop gain, PSRR, Monte Carlo; sys_pop: start-up pop with the co-simulated controller) at
+the form's corners, then prints per row of specs/<config>.yaml: limit, the brief's figure, the
+measured value at each corner, the worst value, its margin and pass/fail.  The Monte Carlo row
+(psrr_20hz) prints the yield with its 95 % Clopper–Pearson interval.  Rows no bench of this form
+measured print NOT MEASURED and count as not signed off.  Exit status: 0 only when every row
+passes; 1 when a row fails or is not measured.
+
+Forms: ``ci`` (what CI runs: trim, idle, THD 1 kHz at tt, averaged model, pop at tt), ``short``
+(every bench, short records, the spec's CI corners; the default of ``make signoff``), ``full``
+(``--full``: every bench at every corner — long).  Reports: reports/signoff/<config>.md with its
+JSON twin and the plots in reports/signoff/<config>/.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..paths import REPORTS, build_dir
+from ..results import Figure, fmt, write_report
+from ..spec import Corner, Row, Spec
+
+RESULTS = "signoff"
+
+
+# =============================================================================================
+# evaluation (pure: from a results dict, testable without simulation)
+# =============================================================================================
+@dataclass
+class RowResult:
+    row: Row
+    values: dict                     # corner name -> value in SI (NaN = failed measurement)
+    worst: float | None = None
+    margin: float | None = None
+    passed: bool | None = None       # None = not measured
+    note: str = ""
+    yield_: float | None = None
+    yield_ci: tuple | None = None
+    samples: int = 0
+    extra: dict = field(default_factory=dict)
+
+
+def _get(d: dict, *keys, default=None):
+    for k in keys:
+        if not isinstance(d, dict) or k not in d:
+            return default
+        d = d[k]
+    return d
+
+
+def row_values(spec: Spec, rid: str, res: dict) -> tuple[dict, str]:
+    """Measured SI value per corner of one row, and a note on where it comes from."""
+    corners = res.get("corners", {})
+    b = res.get("benches", {})
+    if rid == "supply":
+        return ({cn: float(c["corner_supply"]) for cn, c in corners.items()},
+                "supply of every corner the benches ran at")
+    if rid == "load":
+        return ({cn: spec.load_ohm for cn in corners}, "the load of every system bench (R_L in "
+                f"series with {spec.load_henry * 1e6:g} µH, or behind the 45 µH/1.5 µF filter)")
+    if rid == "carrier":
+        return ({cn: c["idle"]["fc"] for cn, c in corners.items() if c.get("idle")},
+                "idle bench: F between clk rising edges, trim = best code of the trim search")
+    if rid == "osc_current":
+        return ({cn: c["idle"]["i_vddo"] for cn, c in corners.items() if c.get("idle")},
+                "idle bench: VDDO current averaged over whole carrier periods")
+    if rid == "idle_current":
+        return ({cn: c["idle"]["i_total"] for cn, c in corners.items() if c.get("idle")},
+                "idle bench: all four supply pins, whole carrier periods after 40 µs")
+    if rid == "efficiency":
+        return ({cn: v["efficiency"] for cn, v in b.get("efficiency", {}).items()},
+                "P_load/P_supply (all supply pins) over half a 1 kHz period at ~50 mW")
+    if rid == "output_power":
+        return ({cn: v["p10"] for cn, v in b.get("output_power", {}).items()},
+                "amplitude sweep at 1 kHz, THD+N (to 20 kHz) vs P_load, log-log interpolation")
+    if rid == "thd":
+        return ({cn: v["thd"] for cn, v in b.get("thd1k", {}).items()},
+                "coherent FFT at 1 kHz, 0.85 FS, harmonics 2..20 (to 20 kHz), across R_L")
+    if rid == "overdrive":
+        vals = {}
+        for cn, v in b.get("overdrive", {}).items():
+            ok_tone = v["spur_dbc"] <= -60.0
+            vals[cn] = v["recovery"] if ok_tone else float("nan")
+        return vals, ("1.2 FS → 0.85 FS at 6 kHz: recovery within 1 % FS of the steady state "
+                      "(20 kHz band); NaN when a non-harmonic tone after it exceeds −60 dBc")
+    if rid in ("pop_peak", "pop_energy"):
+        return ({cn: v[rid] for cn, v in res.get("pop", {}).items()},
+                "start-up with the co-simulated controller, A-weighted 20 Hz–20 kHz across R_L")
+    if rid == "psrr_20hz":
+        return ({cn: v["psrr_20"] for cn, v in _get(res, "avg", "psrr", default={}).items()},
+                "averaged model (transistor-level bias, mute, integrator), nominal devices; "
+                "the row is the Monte Carlo yield")
+    if rid == "core_area":
+        return {}, ("layout bench: the whole core is not drawn yet (reports/layout holds "
+                    "single blocks); not measured by the system benches")
+    return {}, f"no system bench measures bench '{spec.rows[rid].bench}'"
+
+
+def evaluate(spec: Spec, res: dict) -> list[RowResult]:
+    out = []
+    for rid, row in spec.rows.items():
+        vals, note = row_values(spec, rid, res)
+        rr = RowResult(row, vals, note=note)
+        if rid == "psrr_20hz":
+            mc = _get(res, "avg", "mc", default={})
+            s = mc.get("psrr_20") or []
+            if s:
+                from ..hand.psrr import yield_ci
+                k = sum(1 for x in s if x >= row.limit)
+                rr.samples = len(s)
+                rr.yield_ = k / len(s)
+                rr.yield_ci = yield_ci(k, len(s))
+                rr.worst = float(min(s))
+                rr.margin = rr.yield_ - (row.yield_min or 1.0)
+                rr.passed = rr.yield_ >= (row.yield_min or 1.0)
+                rr.extra = {"median": float(np.median(s)), "corner": mc.get("corner"),
+                            "seed": mc.get("seed")}
+            out.append(rr)
+            continue
+        if not vals:
+            out.append(rr)
+            continue
+        checks = {cn: row.check(v) for cn, v in vals.items()}
+        worst_cn = min(checks, key=lambda cn: (checks[cn][1] if math.isfinite(checks[cn][1])
+                                               else -math.inf))
+        rr.worst = vals[worst_cn]
+        rr.margin = checks[worst_cn][1]
+        rr.passed = all(ok for ok, _ in checks.values())
+        rr.extra = {"worst_corner": worst_cn}
+        out.append(rr)
+    return out
+
+
+def unit_value(row: Row, v: float | None) -> str:
+    if v is None:
+        return "—"
+    if not math.isfinite(v):
+        return "FAILED"
+    return fmt(v / row.scale, 4)
+
+
+def limit_text(row: Row, lim) -> str:
+    if lim is None:
+        return "—"
+    if row.sense == "range":
+        return f"{fmt(lim[0])} … {fmt(lim[1])}"
+    return {"min": "≥ ", "max": "≤ ", "equal": "= "}[row.sense] + fmt(lim)
+
+
+def status(rr: RowResult) -> str:
+    return {True: "pass", False: "**FAIL**", None: "NOT MEASURED"}[rr.passed]
+
+
+def table_lines(spec: Spec, rows: list[RowResult], corners: list[str], md: bool) -> list[str]:
+    head = ["row", "unit", "limit", "brief", *corners, "worst", "margin", "result"]
+    lines = []
+    if md:
+        lines.append("| " + " | ".join(head) + " |")
+        lines.append("|" + "---|" * len(head))
+    for rr in rows:
+        r = rr.row
+        lim = limit_text(r, r.limit)
+        if r.yield_min is not None:
+            lim += f" (yield ≥ {r.yield_min * 100:g} %)"
+        cells = [r.id, r.unit, lim, limit_text(r, r.brief_limit) + f" [{r.status}]"]
+        if rr.yield_ is not None:
+            lo, hi = rr.yield_ci
+            cells += [(f"MC {rr.samples}: yield {rr.yield_ * 100:.1f} % "
+                       f"(95 % CI {lo * 100:.1f}–{hi * 100:.1f} %)") if cn == rr.extra.get(
+                "corner") else (unit_value(r, rr.values[cn]) + " nom." if cn in rr.values
+                                else "—") for cn in corners]
+            cells += [f"{fmt(rr.worst)} dB (min sample)",
+                      f"{rr.margin * 100:+.1f} % yield", status(rr)]
+        else:
+            cells += [unit_value(r, rr.values.get(cn)) for cn in corners]
+            cells += [unit_value(r, rr.worst),
+                      "—" if rr.margin is None else fmt(rr.margin, 3), status(rr)]
+        if md:
+            lines.append("| " + " | ".join(cells) + " |")
+        else:
+            lines.append("  ".join(f"{c:<14}" if i < 4 else f"{c:>12}" for i, c in
+                                   enumerate(cells)))
+    if not md:
+        lines.insert(0, "  ".join(f"{c:<14}" if i < 4 else f"{c:>12}" for i, c in
+                                  enumerate(head)))
+    return lines
+
+
+# =============================================================================================
+# bench figures that are not rows (each with its own limit and reason)
+# =============================================================================================
+def bench_figures(spec: Spec, res: dict) -> list[Figure]:
+    cfg = spec.config
+    figs: list[Figure] = []
+    b = res.get("benches", {})
+    design_gain = res.get("design_gain", spec.gain)
+    for cn, v in b.get("thd1k", {}).items():
+        figs.append(Figure("THD+N 1 kHz 0.85 FS (20 kHz band)", cfg, cn, v["thdn"] * 100, "%"))
+        figs.append(Figure("gain at 1 kHz (bridge output / input)", cfg, cn, v["gain"], "V/V"))
+        err = abs(v["gain"] / design_gain - 1) * 100
+        figs.append(Figure("gain error vs R_fb/R_in", cfg, cn, err, "%", 2.0, "max",
+                           "closed-loop gain within 2 % of R_fb/R_in (the resistors' ratio; "
+                           "the loop gain at 1 kHz is ~34 dB)"))
+        if math.isfinite(v.get("joint_ratio", float("nan"))):
+            figs.append(Figure("segment joints: step / median step", cfg, cn, v["joint_ratio"],
+                               "", 20.0, "max", "a joint of two segments must not stand out "
+                               "of the band-limited waveform (settled concatenation)"))
+    for cn, v in b.get("thd6k", {}).items():
+        figs.append(Figure("THD 6 kHz 0.85 FS", cfg, cn, v["thd"] * 100, "%", 0.1, "max",
+                           "added check at 6 kHz against the thd row's 0.1 % (hand analysis "
+                           "predicted 1 dB of margin)"))
+        figs.append(Figure("THD+N 6 kHz 0.85 FS", cfg, cn, v["thdn"] * 100, "%"))
+    for cn, v in b.get("efficiency", {}).items():
+        figs.append(Figure("P_load of the efficiency point", cfg, cn, v["p_load"] * 1e3, "mW"))
+    for cn, v in b.get("psrr1k", {}).items():
+        if "nominal" in v:
+            figs.append(Figure("PSRR 1 kHz, switching transient, nominal", cfg, cn,
+                               v["nominal"]["psrr_db"], "dB"))
+        if "planted" in v:
+            avgv = _get(res, "avg", "psrr", cn, "psrr_planted_1000")
+            figs.append(Figure("PSRR 1 kHz, switching, planted ΔR_in", cfg, cn,
+                               v["planted"]["psrr_db"], "dB"))
+            if avgv is not None:
+                d = abs(avgv - v["planted"]["psrr_db"])
+                figs.append(Figure("averaged vs switching PSRR (planted ΔR_in), |Δ|", cfg, cn,
+                                   d, "dB", 3.0, "max",
+                                   "the averaged model stands in for the 20 Hz switching "
+                                   "transient only if it agrees within 3 dB at tt"))
+    for cn, v in _get(res, "avg", "loop", default={}).items():
+        figs.append(Figure("loop UGF (averaged model, Middlebrook)", cfg, cn, v["ugf"] / 1e3,
+                           "kHz"))
+        figs.append(Figure("loop UGF closed form VDD/(2π V_tri R_fb C_int)", cfg, cn,
+                           v["ugf_calc"] / 1e3, "kHz"))
+        figs.append(Figure("loop phase margin", cfg, cn, v["pm"], "deg", 45.0, "min",
+                           "differential loop of the averaged model: ≥ 45°"))
+    for cn, v in _get(res, "avg", "psrr", default={}).items():
+        figs.append(Figure("PSRR 1 kHz (averaged, nominal)", cfg, cn, v["psrr_1000"], "dB"))
+    for cn, v in b.get("overdrive", {}).items():
+        figs.append(Figure("overdrive: largest non-harmonic tone after recovery", cfg, cn,
+                           v["spur_dbc"], "dBc", -60.0, "max",
+                           "overdrive row: no idle or sub-harmonic tone above −60 dBc"))
+    for cn, v in b.get("filter", {}).items():
+        for t in v["tones"]:
+            d = 20 * math.log10(t["h"] / t["h_calc"])
+            figs.append(Figure(f"filtered load |H| at {t['f'] / 1e3:.1f} kHz − closed form",
+                               cfg, cn, d, "dB", 1.0, "max" if d >= 0 else "min",
+                               "within ±1 dB of the closed form (R_on and loop not in it)")
+                        if False else Figure(f"filtered load |H| at {t['f'] / 1e3:.1f} kHz "
+                                             f"− closed form", cfg, cn, abs(d), "dB", 1.0, "max",
+                                             "|measured − closed form| ≤ 1 dB"))
+    for cn, v in res.get("pop", {}).items():
+        figs.append(Figure("pop: unweighted 20 kHz-band peak", cfg, cn, v["peak_20k"] * 1e3,
+                           "mV"))
+        figs.append(Figure("pop bench: controller reached RUN (un-muted)", cfg, cn,
+                           1.0 if v["unmuted"] else 0.0, "", 1.0, "min",
+                           "the co-simulated controller must un-mute"))
+        if v.get("fc"):
+            figs.append(Figure("carrier with the controller's trim (pop bench)", cfg, cn,
+                               v["fc"] / 1e3, "kHz", spec.rows["carrier"].limit[0], "min",
+                               "carrier row, cross-check with the trim applied by the "
+                               "co-simulated controller"))
+    return figs
+
+
+# =============================================================================================
+# plots
+# =============================================================================================
+def plots(spec: Spec, res: dict, outdir: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    outdir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    b = res.get("benches", {})
+
+    def save(fig, name):
+        p = outdir / f"{name}.png"
+        fig.tight_layout()
+        fig.savefig(p, dpi=90)
+        plt.close(fig)
+        paths.append(p)
+
+    th = b.get("thd1k", {})
+    if th:
+        fig, ax = plt.subplots(figsize=(8, 4))
+        for cn, v in th.items():
+            s = np.asarray(v["spectrum"])
+            f = np.arange(len(s)) * v["df"]
+            ax.semilogx(f[1:], 20 * np.log10(np.maximum(s[1:], 1e-9) / v["fund_vr"]),
+                        lw=0.8, label=cn)
+        ax.axvline(20e3, color="k", ls=":", lw=0.8)
+        ax.set(xlabel="Hz", ylabel="dBc", title="output spectrum, 1 kHz 0.85 FS (across R_L)",
+               ylim=(-140, 5))
+        ax.legend(fontsize=7)
+        save(fig, "spectrum_1k")
+    po = b.get("output_power", {})
+    if po:
+        fig, (a1, a2) = plt.subplots(1, 2, figsize=(10, 4))
+        for cn, v in po.items():
+            pts = sorted(v["sweep"], key=lambda x: x["p_load"])
+            extra = [x for x in (b.get("thd1k", {}).get(cn),) if x]
+            pts = sorted(pts + extra, key=lambda x: x["p_load"])
+            p = [x["p_load"] * 1e3 for x in pts]
+            a1.loglog(p, [x["thdn"] * 100 for x in pts], "o-", label=cn)
+            eff = [x["p_load"] / (res["corners"][cn]["corner_supply"] * x["i_supply"]) * 100
+                   for x in pts]
+            e = b.get("efficiency", {}).get(cn)
+            if e:
+                p.append(e["p_load"] * 1e3)
+                eff.append(e["efficiency"] * 100)
+                order = np.argsort(p)
+                p, eff = list(np.asarray(p)[order]), list(np.asarray(eff)[order])
+            a2.plot(p, eff, "o-", label=cn)
+        a1.axhline(10, color="r", ls=":")
+        a1.set(xlabel="P_load (mW)", ylabel="THD+N (%)", title="THD+N vs output power, 1 kHz")
+        a2.set(xlabel="P_load (mW)", ylabel="efficiency (%)", title="efficiency vs output power")
+        a1.legend(fontsize=7)
+        a2.legend(fontsize=7)
+        save(fig, "thdn_eff_vs_power")
+    mc = _get(res, "avg", "mc", default={})
+    if mc.get("psrr_20"):
+        fig, ax = plt.subplots(figsize=(6, 4))
+        ax.hist(mc["psrr_20"], bins=15)
+        ax.axvline(spec.rows["psrr_20hz"].limit, color="r", ls=":")
+        ax.set(xlabel="PSRR at 20 Hz (dB)", ylabel="samples",
+               title=f"PSRR Monte Carlo ({len(mc['psrr_20'])} samples, seed {mc['seed']})")
+        save(fig, "psrr_histogram")
+    cs = res.get("corners", {})
+    if any(c.get("f_codes") for c in cs.values()):
+        fig, ax = plt.subplots(figsize=(7, 4))
+        for cn, c in cs.items():
+            if c.get("f_codes"):
+                ax.plot(range(len(c["f_codes"])), np.asarray(c["f_codes"]) / 1e3, "o-", ms=3,
+                        label=cn)
+                ax.plot([c["trim"]], [c["idle"]["fc"] / 1e3] if c.get("idle") else [],
+                        "k*", ms=10)
+        lo, hi = spec.rows["carrier"].limit
+        ax.axhspan(lo, hi, color="g", alpha=0.15)
+        ax.set(xlabel="trim code", ylabel="F (kHz)",
+               title="oscillator frequency vs corner and trim (★ system, chosen code)")
+        ax.legend(fontsize=7)
+        save(fig, "osc_trim")
+    lo_ = _get(res, "avg", "loop", default={})
+    if lo_:
+        fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+        for cn, v in lo_.items():
+            a1.semilogx(v["f"], v["t_db"], label=cn)
+            a2.semilogx(v["f"], v["t_ph"], label=cn)
+        a1.axhline(0, color="k", lw=0.5)
+        a1.set(ylabel="|T| (dB)", title="loop gain (averaged model, Middlebrook)")
+        a2.set(xlabel="Hz", ylabel="∠T (deg)")
+        a1.legend(fontsize=7)
+        save(fig, "loop_gain")
+        fig, ax = plt.subplots(figsize=(7, 4))
+        from ..benches.sys_avg import filter_h
+        for cn, v in lo_.items():
+            ax.semilogx(v["f"], 20 * np.log10(v["filter_mag"]), label=f"averaged {cn}")
+        f = np.logspace(2, 5.5, 200)
+        ax.semilogx(f, [20 * math.log10(abs(filter_h(x, spec))) for x in f], "k:",
+                    label="closed form")
+        for cn, v in b.get("filter", {}).items():
+            ax.semilogx([t["f"] for t in v["tones"]],
+                        [20 * math.log10(t["h"]) for t in v["tones"]], "o",
+                        label=f"switching {cn}")
+        ax.set(xlabel="Hz", ylabel="dB re R_fb/R_in", ylim=(-40, 6),
+               title="filtered load 45 µH / 1.5 µF / 8 Ω (BTL)")
+        ax.legend(fontsize=7)
+        save(fig, "filter_response")
+    pop = res.get("pop", {})
+    if pop:
+        fig, ax = plt.subplots(figsize=(8, 4))
+        for cn, v in pop.items():
+            ax.plot(np.asarray(v["t"]) * 1e6, np.asarray(v["vr"]) * 1e3, lw=0.5,
+                    label=f"{cn} across R_L")
+            ax.plot(np.asarray(v["va_t"]) * 1e6, np.asarray(v["va"]) * 1e3, lw=1,
+                    label=f"{cn} A-weighted")
+        ax.set(xlabel="µs", ylabel="mV", title="start-up pop (co-simulated controller)")
+        ax.legend(fontsize=7)
+        save(fig, "pop")
+    od = b.get("overdrive", {})
+    if od:
+        fig, ax = plt.subplots(figsize=(8, 4))
+        for cn, v in od.items():
+            ax.plot(np.asarray(v["t_after"]) * 1e6, v["y_after"], lw=0.7, label=cn)
+        ax.axvline(0, color="k", ls=":")
+        ax.set(xlabel="µs after the switch to 0.85 FS", ylabel="V across R_L (20 kHz band)",
+               title="overdrive 1.2 FS → 0.85 FS")
+        ax.legend(fontsize=7)
+        save(fig, "overdrive")
+    return paths
+
+
+# =============================================================================================
+# running the benches and writing the report
+# =============================================================================================
+def results_path(spec: Spec, form: str) -> Path:
+    return build_dir(RESULTS, spec.config, "results") / f"signoff_{form}.json"
+
+
+AVG_FORMS = {"ci": ("ci", "tt"), "short": ("ci", "ci"), "full": ("all", "ci")}
+POP_FORMS = {"ci": "tt", "short": "tt", "full": "ci"}
+
+
+def _stage(spec: Spec, form: str, name: str, reuse: bool, fn):
+    """One stage's results, simulated or (reuse) read back from its result file."""
+    p = build_dir(RESULTS, spec.config, "results") / f"{name}_{form}.json"
+    if reuse and p.exists():
+        print(f"[{name}] reusing {p}")
+        return json.loads(p.read_text())
+    out = fn()
+    p.write_text(json.dumps(out, indent=1, default=float))
+    return out
+
+
+def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
+    """Run (or with reuse, read back) the three stages: system transients, averaged model,
+    pop with the co-simulated controller; each stage's results go to its own result file
+    build/signoff/<config>/results/<stage>_<form>.json."""
+    from ..benches import sys_avg, sys_pop, system
+    from ..core import Core
+    t0 = time.monotonic()
+    core = Core(spec)
+    res = _stage(spec, form, "system", reuse, lambda: system.run(spec, form, core=core))
+    f = system.make_form(spec, form)
+    states = {}
+    by_name = {x.name: x for x in spec.all_corners + list(spec.ci_corners)}
+    for cn, c in res["corners"].items():
+        st = system.CornerState(by_name[cn])
+        st.trim, st.t0, st.tc, st.fc, st.idle = c["trim"], c["t0"], c["tc"], c["fc"], c["idle"]
+        states[cn] = st
+        c["corner_supply"] = st.corner.supply
+    ci = [c for c in spec.ci_corners if c.name in states]
+    tt = [c for c in ci if c.process == "tt"][:1]
+    loop_c = ci if AVG_FORMS[form][0] in ("ci", "all") else tt
+    psrr_c = ci if AVG_FORMS[form][1] == "ci" else tt
+    n_mc = spec.mc_ci_samples if form != "full" else spec.mc_full_samples
+    res["avg"] = _stage(spec, form, "avg", reuse, lambda: sys_avg.run(
+        spec, states, core, loop_c, psrr_c, n_mc, system.PSRR_DR, tt[0] if tt else None))
+    pop_c = tt if POP_FORMS[form] == "tt" else ci
+    res["pop"] = _stage(spec, form, "pop", reuse, lambda: sys_pop.run(spec, core, states, pop_c))
+    res["design_gain"] = core.integ.ratio
+    res["wall_all"] = time.monotonic() - t0
+    res["cpu_all"] = (res["cpu_total"] + sum(c for _, c in res["avg"]["timing"].values())
+                      + sum(v["cpu"] for v in res["pop"].values()))
+    res["form_corners"] = {b: [c.name for c in cs] for b, cs in f.corners.items()}
+    results_path(spec, form).write_text(json.dumps(res, indent=1, default=float))
+    return res
+
+
+def timing_md(res: dict) -> str:
+    rows = ["| phase | run | wall (s) | ngspice CPU (s) |", "|---|---|---|---|"]
+    for ph, runs in res.get("timing", {}).items():
+        for n, (w, c) in runs.items():
+            rows.append(f"| {ph} | {n} | {w:.0f} | {c:.0f} |")
+    for n, (w, c) in _get(res, "avg", "timing", default={}).items():
+        rows.append(f"| averaged | {n} | {w:.0f} | {c:.0f} |")
+    for cn, v in res.get("pop", {}).items():
+        rows.append(f"| pop (cosim) | pop_{cn} | {v['wall']:.0f} | {v['cpu']:.0f} |")
+    rows.append(f"| **total** | | {res.get('wall_all', float('nan')):.0f} | "
+                f"{res.get('cpu_all', float('nan')):.0f} |")
+    return "\n".join(rows)
+
+
+def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
+           plot_paths: list[Path], form: str) -> Path:
+    corners = list(res.get("corners", {}))
+    path = REPORTS / "signoff" / f"{spec.config}.md"
+    failed = [r for r in rows if r.passed is False]
+    unmeas = [r for r in rows if r.passed is None]
+    bfail = [f for f in figs if f.passed is False]
+    md = [f"# Sign-off — `{spec.config}` ({form} form)", "",
+          f"Core: {res.get('core', '')}.", "",
+          "Benches (chimed/benches/system.py, sys_avg.py, sys_pop.py): switching transients of "
+          "the whole core at transistor level with the controller's outputs held by ideal "
+          "sources in RUN (bridge_en = 1, ramp = 15, mute = 0, trim = the corner's best code, "
+          "dt = 1); the start-up pop bench runs with the co-simulated controller (d_cosim, "
+          "Verilator build of rtl/chimed_ctrl_fast.v).  THD/THD+N: coherent FFT (integer "
+          "signal AND carrier periods, 2^16 equal cells by exact cell averaging, no window), "
+          "harmonics 2…n ≤ 20 kHz, THD+N over 0–20 kHz (brick wall): **measurement bandwidth "
+          "20 kHz**, on the voltage across the speaker's 8 Ω (R_L × load current).  PSRR at "
+          "20 Hz and the loop gain: averaged model (modulator + bridge averaged, bias, mute and "
+          "integrator at transistor level) in AC; it is validated against the switching "
+          "transient at 1 kHz with a planted 2 kΩ input-resistor mismatch (figure below).",
+          "",
+          f"**Result: {'PASS' if not failed and not unmeas and not bfail else 'NOT SIGNED OFF'}**"
+          f" — {len(failed)} row(s) fail, {len(unmeas)} not measured by this form, "
+          f"{len(bfail)} bench figure(s) fail.", "",
+          "## Table", "", *table_lines(spec, rows, corners, md=True), ""]
+    md.append("Where each row comes from:")
+    md.append("")
+    for r in rows:
+        md.append(f"* `{r.row.id}` ({status(r)}): {r.note}")
+    if failed or unmeas:
+        md += ["", "## What fails and why", ""]
+        md += [f"* `{r.row.id}`: {why(spec, r, res)}" for r in failed]
+        md += [f"* `{r.row.id}`: not measured — {r.note}" for r in unmeas]
+        md += [f"* bench figure `{f.name}` at {f.corner}: {fmt(f.value)} {f.unit} against "
+               f"{fmt(f.limit)} ({f.note})" for f in bfail]
+    md += ["", "## Bench figures", "", figure_table_short(figs), ""]
+    md += ["## Details", "", details_md(spec, res), ""]
+    md += ["## Plots", ""]
+    for p in plot_paths:
+        md.append(f"![{p.stem}]({p.relative_to(path.parent)})")
+    md += ["", "## Timing (this run; ngspice CPU per run from wait4)", "", timing_md(res)]
+    row_figs = []
+    for r in rows:
+        for cn, v in r.values.items():
+            lim = r.row.limit_si if not isinstance(r.row.limit_si, tuple) else None
+            sense = r.row.sense if r.row.sense in ("min", "max") else "info"
+            row_figs.append(Figure(f"row {r.row.id}", spec.config, cn, v, "SI", lim, sense,
+                                   r.note))
+    extra = {"rows": [{"id": r.row.id, "values": r.values, "worst": r.worst,
+                       "margin": r.margin, "pass": r.passed, "yield": r.yield_,
+                       "yield_ci": r.yield_ci, "samples": r.samples, "note": r.note}
+                      for r in rows],
+             "form": form, "timing": {"wall": res.get("wall_all"), "cpu": res.get("cpu_all")}}
+    write_report(path, "\n".join(md), row_figs + figs, corners, extra)
+    return path
+
+
+def figure_table_short(figs: list[Figure]) -> str:
+    from ..results import figure_table
+    return figure_table(figs)
+
+
+def why(spec: Spec, r: RowResult, res: dict) -> str:
+    vals = ", ".join(f"{cn}: {unit_value(r.row, v)}" for cn, v in r.values.items())
+    base = (f"limit {limit_text(r.row, r.row.limit)} {r.row.unit}; measured {vals}"
+            if r.yield_ is None else
+            f"yield {r.yield_ * 100:.1f} % < {r.row.yield_min * 100:g} %")
+    hints = {
+        "thd": "distortion of the loop at transistor level (see the spectrum); levers: more loop "
+               "gain at 1 kHz (a larger modulator gain VDD/V_tri or a smaller C_int), lower "
+               "comparator/driver delay spread, or a second-order loop",
+        "idle_current": "sum of the block currents (idle bench per supply pin in Details)",
+        "efficiency": "conduction and switching losses of the bridge at this corner",
+        "output_power": "bridge on-resistance and the modulator's clipping behaviour",
+        "carrier": "the trim code nearest 250 kHz misses ±5 % at this corner",
+        "osc_current": "oscillator supply current at the chosen code",
+        "overdrive": "recovery slower than the limit or a non-harmonic tone after it",
+        "pop_peak": "the bridge's start or the un-mute step reaches the speaker",
+        "pop_energy": "the bridge's start or the un-mute step reaches the speaker",
+    }
+    return base + ("; " + hints[r.row.id] if r.row.id in hints else "")
+
+
+def details_md(spec: Spec, res: dict) -> str:
+    out = []
+    for cn, c in res.get("corners", {}).items():
+        i = c.get("idle", {})
+        if not i:
+            continue
+        out.append(f"* {cn}: trim code {c['trim']} (codes: "
+                   + ", ".join(f"{f / 1e3:.1f}" for f in c.get("f_codes", [])) + " kHz); idle "
+                   f"F = {i['fc'] / 1e3:.2f} kHz, currents VDD {i['i_vdd'] * 1e6:.2f} / VDDO "
+                   f"{i['i_vddo'] * 1e6:.2f} / VDDD {i['i_vddd'] * 1e6:.2f} / VDDP "
+                   f"{i['i_vddp'] * 1e6:.2f} µA (total {i['i_total'] * 1e6:.2f} µA); triangle "
+                   f"{i['tri_min']:.3f}…{i['tri_max']:.3f} V, centre tap {i['tcm']:.3f} V, "
+                   f"integrator CM {i['int_cm']:.3f} V; idle load current rms "
+                   f"{i['i_load_rms'] * 1e6:.3g} µA")
+    b = res.get("benches", {})
+    for cn, v in b.get("thd1k", {}).items():
+        h = ", ".join(f"H{k + 2} {20 * math.log10(max(x, 1e-12) / v['fund_vr']):.1f}"
+                      for k, x in enumerate(v["harm_vr"][:5]))
+        out.append(f"* THD 1 kHz {cn}: f = {v['f0']:.1f} Hz, fundamental {v['fund_vr']:.4f} V "
+                   f"peak across R_L, THD {v['thd'] * 100:.4f} %, THD+N {v['thdn'] * 100:.4f} %"
+                   f" ({h} dBc); on the bridge voltage THD {v['thd_vd'] * 100:.4f} %; gain "
+                   f"{v['gain']:.4f} (design {res.get('design_gain', spec.gain):g})")
+    from ..benches.sys_avg import filter_calc
+    fc = filter_calc(spec)
+    out.append(f"* Filtered load, BTL arrangement: one 45 µH in series with each output, one "
+               f"1.5 µF from each filter node to ground, 8 Ω between the filter nodes.  The "
+               f"differential half circuit is 45 µH / 1.5 µF / 4 Ω: f0 = "
+               f"{fc['f0'] / 1e3:.2f} kHz, Q = (R_L/2)·√(C/L) = {fc['q']:.3f} (the single-ended "
+               f"45 µH / 1.5 µF across 8 Ω would give Q = {fc['q_single_ended']:.2f}); peaking "
+               f"{fc['peak_db']:.3f} dB, −3 dB at {fc['f3db'] / 1e3:.2f} kHz.")
+    for cn, v in _get(res, "avg", "loop", default={}).items():
+        out.append(f"* Loop {cn}: UGF {v['ugf'] / 1e3:.1f} kHz (closed form "
+                   f"{v['ugf_calc'] / 1e3:.1f} kHz with the measured V_tri "
+                   f"{v['v_tri_pp']:.3f} V), PM {v['pm']:.1f}°, |T| at 20 Hz "
+                   f"{v['t20_db']:.1f} dB, averaged gain at 1 kHz {v['gain_1k_avg']:.4f}")
+    for cn, v in b.get("overdrive", {}).items():
+        out.append(f"* Overdrive {cn}: recovery {v['recovery'] * 1e6:.1f} µs "
+                   f"({v['recovery_ref']}); after it THD {v['thd_after'] * 100:.3f} %, largest "
+                   f"non-harmonic tone {v['spur_dbc']:.1f} dBc at {v['spur_f'] / 1e3:.2f} kHz")
+    for cn, v in res.get("pop", {}).items():
+        out.append(f"* Pop {cn}: bridge_en at {v['t_bridge_en'] * 1e6:.1f} µs, un-mute at "
+                   f"{v['t_unmute'] * 1e6:.1f} µs; A-weighted peak {v['pop_peak'] * 1e3:.4g} mV"
+                   f", energy {v['pop_energy'] * 1e12:.4g} pJ; trim applied by the controller "
+                   f"{v['trim_applied']}, F {v.get('fc', 0) / 1e3:.2f} kHz, oscillator "
+                   f"{v.get('i_osc', float('nan')) * 1e6:.2f} µA")
+    mc = _get(res, "avg", "mc", default={})
+    if mc.get("psrr_20"):
+        s = np.asarray(mc["psrr_20"])
+        out.append(f"* PSRR Monte Carlo ({mc['corner']}, seed {mc['seed']}, {len(s)} samples): "
+                   f"median {np.median(s):.1f} dB, min {s.min():.1f} dB (20 Hz); 1 kHz median "
+                   f"{np.median(mc['psrr_1000']):.1f} dB")
+    return "\n".join(out)
+
+
+def mc_main(spec: Spec, n: int) -> int:
+    """PSRR at 20 Hz in Monte Carlo with n fixed-seed samples (averaged model at tt; trim search
+    and idle at tt first for the triangle): prints the yield and its 95 % CI."""
+    from ..benches import sys_avg, system
+    from ..core import Core
+    from ..hand.psrr import yield_ci
+    core = Core(spec)
+    tt = [c for c in spec.ci_corners if c.process == "tt"][:1]
+    res = system.run(spec, "ci", benches=("trim", "idle"), core=core, only=[tt[0].name])
+    st = system.CornerState(tt[0])
+    c = res["corners"][tt[0].name]
+    st.trim, st.t0, st.tc, st.fc, st.idle = c["trim"], c["t0"], c["tc"], c["fc"], c["idle"]
+    out = sys_avg.run(spec, {tt[0].name: st}, core, [], [], n, 0.0, tt[0])
+    s = out["mc"]["psrr_20"]
+    row = spec.rows["psrr_20hz"]
+    k = sum(1 for x in s if x >= row.limit)
+    lo, hi = yield_ci(k, len(s))
+    p = build_dir(RESULTS, spec.config, "results") / f"mc_{n}.json"
+    p.write_text(json.dumps(out, indent=1, default=float))
+    print(f"PSRR 20 Hz Monte Carlo, {spec.config}, {len(s)} samples (seed {spec.mc_seed}): "
+          f"{k}/{len(s)} ≥ {row.limit:g} dB, yield {100 * k / len(s):.1f} % "
+          f"(95 % CI {100 * lo:.1f}–{100 * hi:.1f} %), median {np.median(s):.1f} dB; "
+          f"limit yield ≥ {100 * row.yield_min:g} %: "
+          f"{'PASS' if k / len(s) >= row.yield_min else 'FAIL'}; wrote {p}")
+    return 0 if k / len(s) >= row.yield_min else 1
+
+
+def main(argv=None) -> int:
+    from ..spec import load
+    ap = argparse.ArgumentParser(prog="chimed.signoff.table", description=__doc__.split("\n")[0])
+    ap.add_argument("--config", required=True)
+    ap.add_argument("--full", action="store_true", help="every bench at every corner")
+    ap.add_argument("--form", choices=("ci", "short", "full"), default=None)
+    ap.add_argument("--reuse", action="store_true",
+                    help="re-evaluate the last results of this form without simulating")
+    ap.add_argument("--mc", type=int, default=None, metavar="N",
+                    help="only the PSRR Monte Carlo with N samples (make mc N=...)")
+    a = ap.parse_args(argv)
+    if a.mc:
+        return mc_main(load(a.config), a.mc)
+    form = "full" if a.full else (a.form or "short")
+    spec = load(a.config)
+    t0 = time.monotonic()
+    res = collect(spec, form, a.reuse)
+    rows = evaluate(spec, res)
+    figs = bench_figures(spec, res)
+    pl = plots(spec, res, REPORTS / "signoff" / spec.config)
+    path = report(spec, res, rows, figs, pl, form)
+    corners = list(res.get("corners", {}))
+    print(f"\nSign-off table — {spec.config} ({form} form)")
+    for line in table_lines(spec, rows, corners, md=False):
+        print(line)
+    bad = [r.row.id for r in rows if r.passed is not True]
+    bfail = [f"{f.name}@{f.corner}" for f in figs if f.passed is False]
+    print(f"\nwrote {path}; {time.monotonic() - t0:.0f} s wall, "
+          f"{res.get('cpu_all', float('nan')):.0f} s ngspice CPU")
+    if bad or bfail:
+        print("NOT SIGNED OFF: " + ", ".join(bad + bfail))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

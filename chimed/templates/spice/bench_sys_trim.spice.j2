@@ -1,0 +1,39 @@
+* system bench: trim search (the controller's production-test step) — corner {{ corner }}
+* The core's bias cell and oscillator (the same subcircuits as in {{ core_name }}), every trim code
+* run in turn (alter of the trim pins); loads as in the core: two PWM-comparator inputs on tri
+* (bench capacitor {{ c_tri }} F), the controller's input on clk ({{ c_clk }} F).
+{{ header }}
+{{ bias }}
+{{ osc }}
+Vdd vdd 0 PWL(0 0 {{ t_ramp }} {VDD})
+Vddo vddo 0 PWL(0 0 {{ t_ramp }} {VDD})
+Xb vdd 0 {% for o in bias_n %}{{ 'ib' if o == 'osc' else 'xn_' ~ o }} {% endfor %}{% for o in bias_p %}xp_{{ o }} {% endfor %}bias
+{% for o in bias_n if o != 'osc' %}
+Vxn_{{ o }} xn_{{ o }} 0 0.9
+{% endfor %}
+{% for o in bias_p %}
+Vxp_{{ o }} xp_{{ o }} 0 0.55
+{% endfor %}
+Xo vddo 0 ib t2 t1 t0 tri clk tcm core_oscillator
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Ctri tri 0 {{ c_tri }}
+Cclk clk 0 {{ c_clk }}
+.option method=gear
+.control
+option reltol={{ reltol }} abstol={{ abstol }} vntol={{ vntol }}
+set wr_singlescale
+set wr_vecnames
+save v(tri) v(clk) v(tcm) i(Vddo)
+{% for code in codes %}
+alter vt2 dc = {{ vdd if code // 4 % 2 else 0 }}
+alter vt1 dc = {{ vdd if code // 2 % 2 else 0 }}
+alter vt0 dc = {{ vdd if code % 2 else 0 }}
+tran {{ tstep }} {{ tstop }} 0 {{ tmax }} uic
+wrdata code{{ code }}.txt v(tri) v(clk) v(tcm) i(Vddo)
+destroy all
+{% endfor %}
+echo "MEAS done = 1"
+.endc
+.end

@@ -1,0 +1,154 @@
+"""Sign-off table and its helpers, checked against independent calculations (no simulation).
+
+* coherent THD / THD+N of synthetic records with known harmonics and noise (closed form)
+* A-weighting at the IEC 61672 table values
+* the BTL filter's f0 / Q / peaking / −3 dB against a dense numerical sweep of the transfer
+  function written out separately here
+* Middlebrook's double-injection formula against a loop with known source/load impedances
+* segment phases: the concatenation of the generated segment inputs is one continuous sine
+* P at 10 % THD+N interpolation on a synthetic power law
+* the table: worst corner, margin, pass/fail, Monte Carlo yield and its Clopper–Pearson
+  interval (scipy.stats.beta, an independent route), and a failing row making main() exit 1
+"""
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from chimed import spec as spec_mod
+from chimed.benches import sys_avg, system
+from chimed.signoff import fft, table
+
+
+def test_thd_coherent_known_harmonics():
+    n, cyc, rec = 4096, 3, 3e-3
+    t = (np.arange(n) + 0.5) / n * rec
+    f0 = cyc / rec
+    x = 1.0 * np.sin(2 * np.pi * f0 * t) + 0.01 * np.sin(2 * np.pi * 2 * f0 * t) \
+        + 0.003 * np.cos(2 * np.pi * 5 * f0 * t) + 0.002 * np.sin(2 * np.pi * 8 * f0 * t)
+    m = fft.thdn_coherent(x, cyc, rec, fmax=7.5 * f0)   # H8 outside the band
+    # cell-centred samples of a sine: amplitude × sinc(k/n) — negligible at k ≪ n
+    assert m["thd"] == pytest.approx(math.hypot(0.01, 0.003), rel=1e-3)
+    # THD+N: an in-band non-harmonic tone adds to THD+N only
+    y = x + 0.004 * np.sin(2 * np.pi * (f0 * 4 / 3) * t)   # bin 4, not a harmonic of bin 3
+    m2 = fft.thdn_coherent(y, cyc, rec, fmax=7.5 * f0)
+    assert m2["thd"] == pytest.approx(m["thd"], rel=1e-6)
+    assert m2["thdn"] == pytest.approx(math.sqrt(0.01 ** 2 + 0.003 ** 2 + 0.004 ** 2), rel=1e-3)
+
+
+# IEC 61672-1 table: nominal frequencies are the exact base-10 ones rounded (20 Hz = 10^1.3)
+@pytest.mark.parametrize("f,db", [(10 ** 2, -19.1), (10 ** 3, 0.0), (10 ** 4, -2.5),
+                                  (10 ** 1.3, -50.5), (10 ** 3.6, 1.0)])
+def test_a_weighting_iec_table(f, db):
+    assert 20 * math.log10(fft.a_weight(np.array([f]))[0]) == pytest.approx(db, abs=0.1)
+
+
+def test_filter_closed_form_against_sweep():
+    s = spec_mod.load("earpiece")
+    c = sys_avg.filter_calc(s)
+    L, C, R = 45e-6, 1.5e-6, s.load_ohm
+    # independent: node equations of the differential half circuit written out here
+    f = np.linspace(100, 60e3, 600001)
+    w = 2 * np.pi * f
+    zc = 1 / (1j * w * C)
+    zload = zc * (R / 2) / (zc + R / 2)
+    h = np.abs(zload / (zload + 1j * w * L))
+    assert c["f0"] == pytest.approx(1 / (2 * np.pi * np.sqrt(L * C)), rel=1e-9)
+    assert c["f0"] == pytest.approx(19.37e3, rel=2e-3)
+    assert c["q_single_ended"] == pytest.approx(1.46, abs=0.01)     # the issue's ≈ 1.5
+    assert c["peak"] == pytest.approx(h.max(), rel=1e-5)
+    i3 = np.nonzero(h < 1 / np.sqrt(2))[0][0]
+    assert c["f3db"] == pytest.approx(f[i3], rel=1e-3)
+
+
+def test_middlebrook_against_known_loop():
+    # return side: controlled source −G·v(node) behind Z_s; forward side: Z_l.  True loop gain
+    # at the injection point G·Z_l/(Z_s + Z_l); injection ratios derived in the docstring
+    for g, zs, zl in [(10.0, 0.5, 8e5), (3.0 - 2j, 50.0, 100.0), (0.7j, 10.0, 1.0)]:
+        tv = g + zs / zl
+        ti = (1 + g) * zl / zs
+        t = sys_avg.middlebrook(tv, ti)
+        assert complex(t) == pytest.approx(g * zl / (zs + zl), rel=1e-9)
+
+
+def test_segments_concatenate_to_one_sine():
+    n, s, k, tc, t0 = 250, 5, 3, 4e-6, 40e-6
+    m = n // s
+    parts = []
+    for j in range(s):
+        expr, _ = system.sig_expr([(k, 0.7)], t0, n, tc, j / s)
+        tt = t0 + np.linspace(0, m * tc, 1000, endpoint=False)
+        parts.append(eval(expr, {"sin": np.sin, "time": tt}))
+    x = np.concatenate(parts)
+    tau = np.linspace(0, n * tc, 1000 * s, endpoint=False)
+    assert np.allclose(x, 0.7 * np.sin(2 * np.pi * k / (n * tc) * tau), atol=1e-9)
+
+
+def test_p10_interpolation_power_law():
+    # THD+N = a·P^3 (steep clipping law): exact in log-log
+    a = 0.1 / 0.12 ** 3
+    sweep = [{"p_fund": p, "p_load": p, "thdn": a * p ** 3} for p in (0.08, 0.11, 0.15)]
+    r = system.p10_interp(sweep)
+    assert r["p10"] == pytest.approx(0.12, rel=1e-9)
+    assert math.isnan(system.p10_interp(sweep[:1])["p10"])
+
+
+def _fake_results(s, idle_tt=42e-6, thd=(0.0005, 0.0008), psrr=None):
+    cs = {"tt_1.80V_27C": 1.8, "ss_1.62V_125C": 1.62}
+    res = {"corners": {}, "benches": {"thd1k": {}}, "avg": {"psrr": {}, "mc": {}},
+           "pop": {}}
+    for (cn, v), th in zip(cs.items(), thd):
+        res["corners"][cn] = {"corner_supply": v, "trim": 4, "f_codes": [],
+                              "idle": {"fc": 251e3, "i_vddo": 3e-6, "i_vdd": 20e-6,
+                                       "i_vddd": 10e-6, "i_vddp": 10e-6, "tri_min": 0.45,
+                                       "tri_max": 1.0, "tcm": 0.75, "int_cm": 0.76,
+                                       "i_load_rms": 0.0,
+                                       "i_total": idle_tt if cn.startswith("tt") else 50e-6}}
+        res["benches"]["thd1k"][cn] = {"thd": th, "thdn": th * 1.1, "gain": 4.0, "f0": 1e3,
+                                       "fund_vr": 1.5, "harm_vr": [1e-4] * 19, "thd_vd": th,
+                                       "spectrum": [1e-6] * 100, "df": 1e3,
+                                       "joint_ratio": 1.0}
+    if psrr is not None:
+        res["avg"]["mc"] = {"corner": "tt_1.80V_27C", "seed": 1, "psrr_20": psrr,
+                            "psrr_1000": psrr}
+    return res
+
+
+def test_table_worst_margin_and_yield():
+    s = spec_mod.load("earpiece")
+    psrr = [70.0] * 35 + [55.0] * 5
+    rows = {r.row.id: r for r in table.evaluate(s, _fake_results(s, psrr=psrr))}
+    thd = rows["thd"]
+    assert thd.worst == pytest.approx(0.0008)
+    assert thd.margin == pytest.approx(0.1 - 0.08)        # % units
+    assert thd.passed is True
+    assert rows["idle_current"].worst == pytest.approx(50e-6)
+    assert rows["idle_current"].margin == pytest.approx(10.0)
+    p = rows["psrr_20hz"]
+    assert p.yield_ == pytest.approx(35 / 40)
+    lo = stats.beta.ppf(0.025, 35, 6)
+    hi = stats.beta.ppf(0.975, 36, 5)
+    assert p.yield_ci[0] == pytest.approx(lo, rel=1e-6)
+    assert p.yield_ci[1] == pytest.approx(hi, rel=1e-6)
+    assert p.passed is True                                # 87.5 % ≥ 85 %
+    assert rows["core_area"].passed is None                # not measured by these benches
+    rows = {r.row.id: r for r in table.evaluate(s, _fake_results(
+        s, idle_tt=61e-6, thd=(0.0005, 0.0012), psrr=[70.0] * 33 + [55.0] * 7))}
+    assert rows["thd"].passed is False and rows["thd"].extra["worst_corner"] == "ss_1.62V_125C"
+    assert rows["idle_current"].passed is False
+    assert rows["psrr_20hz"].passed is False               # 82.5 % < 85 %
+
+
+def test_main_exits_nonzero_on_failure(monkeypatch, tmp_path):
+    s = spec_mod.load("earpiece")
+    res = _fake_results(s, thd=(0.0005, 0.002), psrr=[70.0] * 40)
+    monkeypatch.setattr(table, "collect", lambda spec, form, reuse=False: res)
+    monkeypatch.setattr(table, "REPORTS", tmp_path)
+    assert table.main(["--config", "earpiece", "--form", "ci"]) == 1
+    j = json.loads((tmp_path / "signoff" / "earpiece.json").read_text())
+    thd = next(r for r in j["rows"] if r["id"] == "thd")
+    assert thd["pass"] is False
+    md = (tmp_path / "signoff" / "earpiece.md").read_text()
+    assert "What fails and why" in md and "`thd`" in md
