@@ -103,7 +103,10 @@ def judge(text: str, top: str = "") -> tuple[bool, str, list[str]]:
     final = re.findall(r"^Final result:\s*(.*)$", text, re.M)
     uniquely = re.search(r"Netlists match uniquely|Circuits match uniquely", text)
     no_match = re.search(r"Netlists do not match|Circuits do not match|not match", text)
-    prop = "Property errors were found" in text
+    # netgen words it several ways ("Property errors were found.", "Netlists match uniquely
+    # with property errors.", "The following cells had property errors:")
+    prop = ("Property errors were found" in text or "with property errors" in text
+            or "had property errors" in text)
     pin_bad = re.search(r"(?i)pin(s)? (list|matching).*(fail|do not|mismatch)|"
                         r"Cell pin lists for .* altered to match|"
                         r"Pin mismatch|not equivalent", text)

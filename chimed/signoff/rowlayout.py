@@ -212,7 +212,9 @@ def fet_units(d: SDev, n_units: int = 1, nf: int | None = None, wf_max: float = 
     wf = g5(wu / nf * 1000)
     if wf < 420:
         raise ValueError(f"{d.name}: finger {wf} nm below 420 nm")
-    dd, gg, ss, _b = d.nets
+    dd, gg, ss, bb = d.nets
+    if dd == bb and ss != bb:   # drain on the body net: draw it as the source (tied to the ring)
+        dd, ss = ss, dd
     return [Fet(d.name, d.kind, dd, gg, ss, wf, g5(l * 1000), nf) for _ in range(n_units)]
 
 
@@ -392,7 +394,8 @@ def split_even(units: list, body: str, n: int) -> list[list]:
 
 
 def logic_rows(plan: "Plan", sub: "Subckt", devs: list[SDev], n_rows: int,
-               nbody: str = "vss", pbody: str = "vdd", wf_max: float = 5.0) -> None:
+               nbody: str = "vss", pbody: str = "vdd", wf_max: float = 5.0,
+               gap: int = 0) -> None:
     """Add 2·n_rows rows to ``plan``: nfets (body nbody) and pfets (body pbody) of ``devs``
     grouped by auto_units, in netlist order, split evenly: N row, P row, N row, P row ..."""
     nd = [d for d in devs if d.kind == "n"]
@@ -407,9 +410,9 @@ def logic_rows(plan: "Plan", sub: "Subckt", devs: list[SDev], n_rows: int,
     pu = split_even(auto_units(pd, sub, wf_max, pbody), pbody, n_rows) if pd else []
     for i in range(n_rows):
         if i < len(nu) and nu[i]:
-            plan.row(Island("n", nbody, nu[i]))
+            plan.row(Island("n", nbody, nu[i], gap=gap))
         if i < len(pu) and pu[i]:
-            plan.row(Island("p", pbody, pu[i]))
+            plan.row(Island("p", pbody, pu[i], gap=gap))
 
 
 def multi_unit(devs: list[SDev], sub: "Subckt", wf_um: float | None = None) -> Multi:
@@ -585,6 +588,7 @@ class Island:
     body: str
     units: list
     name: str = ""
+    gap: int = 0               # extra space between slots (640: a free column for jumpers)
 
 
 @dataclass
@@ -595,6 +599,7 @@ class IsoGroup:
     1.03 µm inside (nwell.5a/6), deep n-well spacing 6.3 µm, to other n-wells 4.5 µm."""
     islands: list[Island]
     nwell: str = "vdd"
+    hole_gap: int = 0       # extra space between holes (to align with another row's islands)
 
 
 # isolated-well geometry, from an island's p-tap ring centre line outwards
@@ -647,9 +652,12 @@ class Plan:
         self.pins = list(pins)
         self.rows: list[list] = []
         self.m4_keepout: list[tuple[int, int, int]] = []   # (x0, x1, row) no m4 jumper
+        self.row_x0: dict[int, int] = {}
 
-    def row(self, *elements) -> None:
+    def row(self, *elements, x0: int = 0) -> None:
+        """A row of islands / isolated groups, left to right, starting at x0."""
         self.rows.append(list(elements))
+        self.row_x0[len(self.rows) - 1] = x0
 
     @staticmethod
     def _slots(isl: Island, xl: int) -> tuple[list, int]:
@@ -661,31 +669,31 @@ class Plan:
                 wslot = max(u.xe + 200, 100 + SD + (len(u.gates) - 1) * u.pitch + u.l // 2
                             + 265 + nb * COL)
                 slots.append((u, xs, wslot))
-                xs += wslot + SLOT_GAP
+                xs += wslot + SLOT_GAP + isl.gap
             elif isinstance(u, Fet):
                 nt = len(u.terms(isl.body))
                 wslot = max(u.xe + 200, nt * COL)
                 slots.append((u, xs, wslot))
-                xs += wslot + SLOT_GAP
+                xs += wslot + SLOT_GAP + isl.gap
             elif isinstance(u, Cap):
                 wslot = u.geo(xs)["w"]
                 slots.append((u, xs, wslot))
-                xs += wslot + SLOT_GAP
+                xs += wslot + SLOT_GAP + isl.gap
             elif isinstance(u, ResStack):
                 wslot = u.geo(xs)["w"]
                 slots.append((u, xs, wslot))
-                xs += wslot + SLOT_GAP
+                xs += wslot + SLOT_GAP + isl.gap
             elif u.orient == "h":
                 if len(isl.units) != 1:
                     raise ValueError("a horizontal resistor island holds one unit")
                 wslot = 2 * RHEAD + max(u.segs) - R_DL
                 slots.append((u, xs, wslot))
-                xs += wslot + SLOT_GAP + R_SP
+                xs += wslot + SLOT_GAP + isl.gap + R_SP
             else:
                 wslot = len(u.segs) * (RW + R_SP) - R_SP
                 slots.append((u, xs, wslot))
-                xs += wslot + SLOT_GAP + R_SP
-        return slots, xs - SLOT_GAP + EDGE
+                xs += wslot + SLOT_GAP + isl.gap + R_SP
+        return slots, xs - SLOT_GAP - isl.gap + EDGE
 
     # ---------------------------------------------------------------------------------------
     def build(self) -> Placed:
@@ -719,7 +727,7 @@ class Plan:
                         else:
                             yc = max(yc, R_Y0 + 2 * RHEAD + max(u.segs) - R_DL + 730)
             geo.update(yc=yc, yD=yD, yS=yS, ytop=yc + (ISO_RING if iso else 0))
-            x = 0
+            x = self.row_x0.get(ri, 0)
             prev = None
             for el in elements:
                 ext = _ext(el)
@@ -732,8 +740,8 @@ class Plan:
                     for isl in el.islands:
                         slots, xr = self._slots(isl, xl)
                         geo["islands"].append((isl, xl, xr, slots))
-                        rungs.append(xr + ISO_RING)
-                        xl = xr + 2 * ISO_RING
+                        rungs.append(xr + ISO_RING + el.hole_gap // 2)
+                        xl = xr + 2 * ISO_RING + el.hole_gap
                     x = rungs[-1]
                     geo["groups"].append((el, rungs))
                 else:
@@ -892,9 +900,11 @@ class Plan:
         # ---- stubs, tracks, jumpers, trunks ----
         track_y: dict[tuple[int, str], int] = {}
         own_top: set[tuple[int, int]] = set()
-        for (n, xa, xb, a_, b_, o) in jumpers:
-            own_top.add((a_, xa))
-            own_top.add((b_, xb))
+        rcols = route["cols"]
+        for (n, x, a_, b_) in jumpers:
+            for ch in (a_, b_):
+                if x in rcols[ch][n]:
+                    own_top.add((ch, x))
         for ri, geo in enumerate(rows_geo):
             assign, _ = ch_tracks[ri]
             for n, (k, a_, b_) in assign.items():
@@ -907,23 +917,21 @@ class Plan:
                 top = ty + (380 if (ri, cx) in own_top else TRK + 40)
                 R("m3", cx - STUB // 2, y0 - 25, cx + STUB // 2, top)
                 R("via2", cx - 140, ty + 10, cx + 140, ty + 290)
-        for (n, xa, xb, a_, b_, o) in jumpers:
-            ya, yb2 = track_y[(a_, n)], track_y[(b_, n)]
-            R("via3", xa - 160, ya + 10, xa + 160, ya + 330)
-            R("via3", xb - 160, yb2 + 10, xb + 160, yb2 + 330)
-            if o not in ("A", "B"):
-                yl = ybase[b_] + 300 + 630 * o[1]
-                R("m4", xa - STUB // 2, ya - 40, xa + STUB // 2, yl + STUB)
-                R("m4", xb - STUB // 2, yl, xb + STUB // 2, yb2 + 380)
-                R("m4", min(xa, xb) - STUB // 2, yl, max(xa, xb) + STUB // 2, yl + STUB)
-                continue
-            xv, yh = (xb, ya) if o == "A" else (xa, yb2)
-            R("m4", xv - STUB // 2, ya - 40, xv + STUB // 2, yb2 + 380)
-            if xa != xb:
-                R("m4", min(xa, xb) - STUB // 2, yh - 40, max(xa, xb) + STUB // 2, yh + 380)
+        for (n, x, a_, b_) in jumpers:
+            ys_ = []
+            for ch in (a_, b_):
+                y = track_y[(ch, n)]
+                ys_.append(y)
+                if x not in rcols[ch][n]:
+                    R("m3", x - STUB // 2, y - 40, x + STUB // 2, y + 720)
+                    R("via2", x - 140, y + 10, x + 140, y + 290)
+                R("via3", x - 160, y + 10, x + 160, y + 330)
+            R("m4", x - STUB // 2, min(ys_) - 40, x + STUB // 2, max(ys_) + 380)
+        tspan = route["tspan"]
         for n, x in trunk_x.items():
             ys_ = [ty for (ri, nn), ty in track_y.items() if nn == n
-                   and (n in trunk_full or ri == route["top_ch"][n])]
+                   and ((n in tspan and ri in tspan[n]) or
+                        (n in self.pins and ri == route["top_ch"][n]))]
             y0 = min(ys_) - 40
             y1 = y_top if n in self.pins else max(ys_) + TRK + 40
             R("m3", x - STUB // 2, y0, x + STUB // 2, y1)
@@ -943,12 +951,16 @@ class Plan:
                       (x0 / 1e3, y0 / 1e3, x1 / 1e3, y1 / 1e3))
 
     def _route(self, rows_geo: list[dict]) -> dict:
-        """Channel assignment.  A net in several channels: each consecutive pair of its
-        channels joined by an m4 jumper between two of its own stubs (via3 on each stub's top):
-        an L — vertical at one stub's column, horizontal along the other stub's track — chosen
-        greedily where it meets no other net's m4; a net with no such path gets a full m3 trunk
-        in the trunk zone at the right.  Pins: m3 trunk from the net's top channel to the top
-        edge.  Tracks: left-edge per channel."""
+        """Channel assignment.  A net in several channels: each consecutive pair (a, b) of its
+        channels joined by a straight m4 jumper at a column x that is, in each of the two
+        channels, either one of the net's own stubs (via3 on the stub's top) or free (no stub
+        of that row within one column pitch: an m3 pad with via2 + via3 on the net's track,
+        the track extended to it); no other net's m4 or pad within a column pitch over the
+        channels it spans.  Columns tried nearest to the net's terminals first; a net with no
+        jumper place gets an m3 trunk in the trunk zone at the right (trunk columns shared by
+        nets whose channel spans do not overlap).  Pins: m3 trunk from the net's top channel
+        to the top edge.  Tracks: left-edge per channel."""
+        import bisect
         cols = []
         for geo in rows_geo:
             d: dict[str, list[int]] = {}
@@ -963,106 +975,118 @@ class Plan:
             if p_ not in rows_of:
                 raise ValueError(f"pin {p_} has no device terminal")
         keep = self.m4_keepout
-        xt0 = max(g["w"] for g in rows_geo) + 1000
+        wmax = max(g["w"] for g in rows_geo)
+        xt0 = wmax + 1000
         top_ch = {n: max(rows_of[n]) for n in rows_of}
-        fallback: set[str] = set()
-        for _round in range(50):
-            tnets = [n for n in self.pins] + sorted(fallback - set(self.pins))
-            trunk_x = {n: xt0 + STUB // 2 + k * COL for k, n in enumerate(tnets)}
-            tracks = []
-            for ri, d in enumerate(cols):
-                iv = []
-                for n, xs in d.items():
-                    a_, b_ = min(xs), max(xs)
-                    if n in trunk_x and (n in fallback or ri == top_ch[n]):
-                        b_ = max(b_, trunk_x[n])
-                    iv.append((a_ - 185, b_ + 185, n))
-                iv.sort()
-                ends: list[int] = []
-                assign = {}
-                for a_, b_, n in iv:
-                    for k, e in enumerate(ends):
-                        if a_ >= e + 140:
-                            ends[k] = b_
-                            assign[n] = (k, a_, b_)
-                            break
-                    else:
-                        ends.append(b_)
-                        assign[n] = (len(ends) - 1, a_, b_)
-                tracks.append((assign, len(ends)))
-            Y = lambda ri, n: ri * 10**4 + tracks[ri][0][n][0]
-            shapes: list[tuple] = []     # (net, kind v|h, x0, x1, Y0, Y1)
+        stubs = [sorted(t[2] for t in g["terms"]) for g in rows_geo]
 
-            def clash(net, sh):
-                for s2 in shapes:
-                    if s2[0] == net:
-                        continue
-                    # x: 630 between centre lines (330 wide, 300 apart); y: one track
-                    if (sh[2] - 630 < s2[3] and s2[2] - 630 < sh[3]
-                            and sh[4] - 1 <= s2[5] and s2[4] - 1 <= sh[5]):
-                        return True
+        def free(ri, x):
+            a_ = stubs[ri]
+            i = bisect.bisect_left(a_, x - COL + 10)
+            return not (i < len(a_) and a_[i] < x + COL - 10)
+        # candidate columns per row: in the gaps between stubs and right of the row
+        grid = {}
+        for ri, a_ in enumerate(stubs):
+            xs = set()
+            pts = [-10**9] + a_ + [wmax + 2 * COL]
+            for l_, r_ in zip(pts, pts[1:]):
+                x = max(l_ + COL, 400)
+                while x <= r_ - COL:
+                    xs.add(x)
+                    x += COL
+            grid[ri] = xs
+        pads: dict[int, list[tuple[int, str]]] = {ri: [] for ri in range(len(rows_geo))}
+        verts: list[tuple[int, int, int, str]] = []   # (x, a, b, net)
+
+        def ok(n, x, a_, b_):
+            if any(k0 - 200 < x < k1 + 200 and a_ < kr <= b_ for k0, k1, kr in keep):
                 return False
+            for vx, va, vb, vn in verts:
+                if vn != n and abs(vx - x) < COL and va <= b_ and a_ <= vb:
+                    return False
+            for ch in (a_, b_):
+                if x in cols[ch][n]:
+                    continue
+                if not free(ch, x):
+                    return False
+                for px, pn in pads[ch]:
+                    if pn != n and abs(px - x) < COL:
+                        return False
+            return True
 
-            jumpers = []
-            new_fb = set(fallback)
-            order = sorted((n for n in rows_of if len(rows_of[n]) > 1 and n not in fallback),
-                           key=lambda n: (-len(rows_of[n]), n))
-            for n in order:
-                mine = []
-                ok = True
-                for a_, b_ in zip(rows_of[n], rows_of[n][1:]):
-                    ya, yb2 = Y(a_, n), Y(b_, n)
-                    kept = lambda xv: any(k0 - 200 < xv < k1 + 200 and a_ < kr <= b_
-                                          for k0, k1, kr in keep)
-                    pairs = sorted(((abs(xa - xb), xa, xb) for xa in cols[a_][n]
-                                    for xb in cols[b_][n]))[:16]
-                    cand = []
-                    for dx, xa, xb in pairs:
-                        for o in ("A", "B"):
-                            if not kept(xb if o == "A" else xa):
-                                cand.append((dx, o, xa, xb))
-                    for dx, xa, xb in pairs:
-                        if dx and not kept(xa) and not kept(xb):
-                            for k in range(rows_geo[b_]["lanes"]):
-                                cand.append((dx + 1, ("Z", k), xa, xb))
-                    cand.sort(key=lambda c_: c_[0])
-                    for _, o, xa, xb in cand:
-                        if o in ("A", "B"):
-                            xv = xb if o == "A" else xa
-                            yh = ya if o == "A" else yb2
-                            sh = [(n, "v", xv, xv, ya, yb2)]
-                            if xa != xb:
-                                sh.append((n, "h", min(xa, xb), max(xa, xb), yh, yh))
-                        else:
-                            yl = b_ * 10**4 - 9000 + 2 * o[1]
-                            sh = [(n, "v", xa, xa, ya, yl), (n, "v", xb, xb, yl, yb2),
-                                  (n, "h", min(xa, xb), max(xa, xb), yl, yl)]
-                        if any(clash(n, x_) for x_ in sh):
-                            if os.environ.get("ROWLAYOUT_DEBUG") == n:
-                                print("cand", o, xa, xb, sh, [s2 for s2 in shapes if s2[0] != n
-                                      and any(x_[2] - 630 < s2[3] and s2[2] - 630 < x_[3]
-                                              and x_[4] - 1 <= s2[5] and s2[4] - 1 <= x_[5]
-                                              for x_ in sh)][:3])
-                            continue
-                        shapes.extend(sh)
-                        mine.append((n, xa, xb, a_, b_, o))
+        jumpers = []
+        fallback: set[str] = set()
+        tspan: dict[str, list[int]] = {}     # channels a net's trunk must reach
+        order = sorted((n for n in rows_of if len(rows_of[n]) > 1),
+                       key=lambda n: (-len(rows_of[n]), n))
+        for n in order:
+            for a_, b_ in zip(rows_of[n], rows_of[n][1:]):
+                ca, cb = cols[a_][n], cols[b_][n]
+                lo, hi = min(ca + cb), max(ca + cb)
+                cand = set(ca) | set(cb) | grid[a_] & grid[b_] | (set(ca) & grid[b_]) \
+                    | (set(cb) & grid[a_])
+                cand = [x for x in cand if (x in ca or x in grid[a_])
+                        and (x in cb or x in grid[b_])]
+
+                def cost(x):
+                    e = max(0, min(ca) - x, x - max(ca)) + max(0, min(cb) - x, x - max(cb))
+                    return (e, abs(x - (lo + hi) / 2))
+                for x in sorted(cand, key=cost):
+                    if ok(n, x, a_, b_):
+                        verts.append((x, a_, b_, n))
+                        for ch in (a_, b_):
+                            if x not in cols[ch][n]:
+                                pads[ch].append((x, n))
+                        jumpers.append((n, x, a_, b_))
                         break
-                    else:
-                        ok = False
-                        break
-                if ok:
-                    jumpers.extend(mine)
                 else:
+                    fallback.add(n)
+                    tspan.setdefault(n, []).extend([a_, b_])
                     if os.environ.get("ROWLAYOUT_DEBUG"):
-                        print("route: no jumper for", n, rows_of[n], "round", _round,
-                              "candidates", len(cand))
-                    shapes[:] = [s_ for s_ in shapes if s_[0] != n]
-                    new_fb.add(n)
-            if new_fb == fallback:
-                break
-            fallback = new_fb
+                        print("route: no jumper for", n, a_, b_)
+        # trunk columns: pins (from their top channel up) and the pairs without a jumper
+        spans = {n: (top_ch[n], 10**6) for n in self.pins}
+        for n in fallback:
+            lo_ = min(tspan[n])
+            spans[n] = (lo_, 10**6 if n in self.pins else max(tspan[n]))
+        trunk_x: dict[str, int] = {}
+        used: list[list[tuple[int, int]]] = []
+        for n in list(self.pins) + sorted(fallback - set(self.pins)):
+            a_, b_ = spans[n]
+            for k, col in enumerate(used):
+                if all(b_ < c0 or c1 < a_ for c0, c1 in col):
+                    col.append((a_, b_))
+                    trunk_x[n] = xt0 + STUB // 2 + k * COL
+                    break
+            else:
+                used.append([(a_, b_)])
+                trunk_x[n] = xt0 + STUB // 2 + (len(used) - 1) * COL
+        # tracks
+        tracks = []
+        for ri, d in enumerate(cols):
+            iv = []
+            for n, xs in d.items():
+                xs = list(xs) + [px for px, pn in pads[ri] if pn == n]
+                a_, b_ = min(xs), max(xs)
+                if n in trunk_x and ((n in tspan and ri in tspan[n]) or
+                                     (n in self.pins and ri == top_ch[n])):
+                    b_ = max(b_, trunk_x[n])
+                iv.append((a_ - 185, b_ + 185, n))
+            iv.sort()
+            ends: list[int] = []
+            assign = {}
+            for a_, b_, n in iv:
+                for k, e in enumerate(ends):
+                    if a_ >= e + 140:
+                        ends[k] = b_
+                        assign[n] = (k, a_, b_)
+                        break
+                else:
+                    ends.append(b_)
+                    assign[n] = (len(ends) - 1, a_, b_)
+            tracks.append((assign, len(ends)))
         return {"tracks": tracks, "jumpers": jumpers, "trunk_x": trunk_x,
-                "trunk_full": fallback, "top_ch": top_ch}
+                "trunk_full": fallback, "tspan": tspan, "top_ch": top_ch, "cols": cols}
 
     @staticmethod
     def _iso(R, grp: IsoGroup, rungs: list[int], geo: dict, yb: int) -> None:
