@@ -9,6 +9,7 @@ a failed simulation is never turned into a number.
 """
 from __future__ import annotations
 
+import fcntl
 import math
 import os
 import re
@@ -65,6 +66,14 @@ def run(deck: str, name: str, subdir: str = "sim", expect: tuple[str, ...] = (),
         timeout: float = 1800.0) -> Result:
     """Write `deck` to build/<subdir>/<name>/deck.cir, run ngspice -b, parse MEAS lines."""
     wd = build_dir(subdir, name)
+    # Two processes (pytest-xdist workers) may run a deck of the same name at once: the folder
+    # lock makes them take turns instead of overwriting each other's deck and log.
+    with open(wd / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_locked(wd, deck, name, expect, timeout)
+
+
+def _run_locked(wd: Path, deck: str, name: str, expect: tuple[str, ...], timeout: float) -> Result:
     (wd / ".spiceinit").write_text(SPICEINIT)
     cir = wd / "deck.cir"
     cir.write_text(deck)

@@ -12,6 +12,7 @@ deck, template, size or model path re-simulates.
 from __future__ import annotations
 
 import hashlib
+import fcntl
 import json
 import os
 import time
@@ -50,6 +51,15 @@ def characterize(full: bool = False) -> KitData:
     deck_list = decks.build(full)
     key = cache_key(deck_list)
     cp = _cache_path(key)
+    # one characterisation at a time per build tree (parallel test workers share the cache)
+    with open(cp.parent / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _characterize_locked(full, deck_list, key, cp)
+
+
+def _characterize_locked(full, deck_list, key, cp) -> KitData:
+    from . import extract
+
     if cp.exists():
         try:
             kd = KitData.from_dict(json.loads(cp.read_text()))
