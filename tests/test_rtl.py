@@ -11,12 +11,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
+# one make in rtl/ at a time: parallel test workers would race on the Verilator build
+RTL_LOCK = ROOT / "build" / ".rtl.lock"
+RTL_LOCK.parent.mkdir(parents=True, exist_ok=True)
 BUILD = ROOT / "build" / "rtl"
 RESULT_RE = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
 def make(*args, timeout=600):
-    p = subprocess.run(["make", "-C", str(RTL), *args], cwd=ROOT, capture_output=True,
+    p = subprocess.run(["flock", str(RTL_LOCK), "make", "-C", str(RTL), *args], cwd=ROOT, capture_output=True,
                        text=True, timeout=timeout)
     return p.returncode, p.stdout + p.stderr
 

@@ -49,6 +49,9 @@ from .bridge_bench import DEFAULT_CODE, crossings, idn_vec
 
 SUBDIR = "cosim"
 RTL = ROOT / "rtl"
+# one make in rtl/ at a time: parallel test workers would race on the Verilator build
+RTL_LOCK = ROOT / "build" / ".rtl.lock"
+RTL_LOCK.parent.mkdir(parents=True, exist_ok=True)
 
 # controller build parameters (rtl/chimed_ctrl_fast.v); the bench's checks are derived from them
 RAMP_STEP_CYCLES, OC_QUAL, RETRY_CYCLES = 4, 3, 20
@@ -62,7 +65,7 @@ def so_path(retry: bool = True) -> Path:
 def ensure_so(retry: bool = True) -> Path:
     """The controller's shared object, built through rtl/Makefile when missing or stale."""
     so = so_path(retry)
-    p = subprocess.run(["make", "-C", str(RTL), f"B={so.parent.parent}", str(so)],
+    p = subprocess.run(["flock", str(RTL_LOCK), "make", "-C", str(RTL), f"B={so.parent.parent}", str(so)],
                        capture_output=True, text=True)
     if p.returncode != 0 or not so.exists():
         raise SimulationError(f"make -C rtl {so} failed:\n{(p.stdout + p.stderr)[-3000:]}")
