@@ -21,6 +21,7 @@ from .mute import N_CODES, Mute
 
 CHUNKS = ((1, 3), (4, 8), (9, 12), (13, 15))   # ladder segments per resistor stack
 WF_MAX = 5.0
+SWITCH_ROWS = True    # rail-side body switches in rows of their own, aligned with their wells
 FAULTS = ("missize", "short")
 
 
@@ -77,26 +78,50 @@ def plan(cell: Mute, faults: tuple[str, ...] = ()) -> rl.Placed:
     def body(units):
         return units[0].g and [x for x in d.values() if x.name == units[0].dev][0].nets[3]
 
+    # island pitch of the switch rows: the pfet wells' (n-well spacing); the isolated holes
+    # use the same pitch, so hole k sits under pfet island k (out and tap stubs line up: their
+    # jumpers are straight)
+    w_isl = rl.Plan._slots(rl.Island("p", "x", tg[("p", 1)][1]), 0)[1]
+    pitch = w_isl + 2 * (rl.TAP // 2 + rl.NW_ENC) + rl.NW_SP
+    hole_gap = pitch - w_isl - 2 * rl.ISO_RING
+
     def iso_row(side):
         isl = [rl.Island("n", body(tg[(side, k)][0]), tg[(side, k)][0]) for k in range(N_CODES)]
-        extra = [rl.Island("n", "vss", sw[side][0])] if sw[side][0] else []
-        # hole pitch = the pfet islands' pitch (n-well spacing): hole k sits under pfet island
-        # k, the out and tap stubs line up and their jumpers are straight
-        gap = 2 * (rl.TAP // 2 + rl.NW_ENC) + rl.NW_SP - 2 * rl.ISO_RING
-        pl.row(rl.IsoGroup(isl, nwell="vdd", hole_gap=gap), *extra)
+        pl.row(rl.IsoGroup(isl, nwell="vdd", hole_gap=hole_gap))
 
     def ptg_row(side):
-        extra = [rl.Island("p", "vdd", sw[side][1])] if sw[side][1] else []
         pl.row(*[rl.Island("p", body(tg[(side, k)][1]), tg[(side, k)][1])
-                 for k in range(N_CODES)], *extra, x0=rl.ISO_RING)
+                 for k in range(N_CODES)], x0=rl.ISO_RING)
+
+    def switch_row(side, kind):
+        """The rail-side body switches (bnb: nfet, bpb: pfet), one per code, each under /
+        over its gate's island: its drain (the body net) in the island's body-stub column."""
+        units = sw[side][0 if kind == "n" else 1]
+        u_w = rl.unit_width(units[0], "vss")
+        # body stub of island k at ISO_RING + BODY_X + k·pitch; a unit's drain column is its
+        # second column: slot start + STUB/2 + COL
+        x_slot0 = rl.ISO_RING + rl.BODY_X - rl.STUB // 2 - rl.COL
+        pl.row(rl.Island(kind, "vss" if kind == "n" else "vdd", units,
+                         gap=pitch - u_w - rl.SLOT_GAP), x0=x_slot0 - rl.EDGE)
 
     lad_p, lad_n = _ladder(sub, "p"), _ladder(sub, "n")
     pl.row(*[rl.Island("r", "vss", [s]) for s in lad_p])
+    if SWITCH_ROWS:
+        switch_row("p", "n")
     iso_row("p")
     ptg_row("p")
+    if SWITCH_ROWS:
+        switch_row("p", "p")
+    else:
+        logic += [x for side in ("p", "n") for u in sw[side][0] + sw[side][1]
+                  for x in [d[u.dev]]]
     rl.logic_rows(pl, sub, logic, 1, gap=rl.COL)
+    if SWITCH_ROWS:
+        switch_row("n", "p")
     ptg_row("n")
     iso_row("n")
+    if SWITCH_ROWS:
+        switch_row("n", "n")
     pl.row(*[rl.Island("r", "vss", [s]) for s in lad_n])
     placed = pl.build()
     if "short" in faults:   # an m3 bar across the first two pins' trunks at the top edge

@@ -50,12 +50,13 @@ TRK_P = 440         # m2 track pitch
 SLOT_GAP = 300      # between two device slots of an island
 EDGE = 800          # ring centre line to the first slot (tap edge 250 + 550; body stub at 300)
 BODY_X = 300        # body stub column, right of the ring's left centre line
-Y_BAR = 650         # gate poly bar bottom (ring centre at 0; tap edge at 250)
+Y_BAR = 450         # gate poly bar bottom (ring centre at 0; tap edge at 250)
 BAR = 350
-Y_DIFF = 1250       # diffusion bottom
+Y_DIFF = 1050       # diffusion bottom
 ENDCAP = 130
 POLY_SP = 210       # gate to gate in a series chain (no contact between)
-BUSH = 620          # D and S m2 bar height (via1 row in the lower half, via2 in the upper)
+BUSH = 330          # D and S m2 bar height (via1 and via2 stacked)
+G_V2 = 450          # gate via2 bottom above the poly bar bottom
 RING_TOP_GAP = 300  # S bar top to the ring's centre line
 CH_START = 620      # ring top centre to the first track's bottom
 NW_ENC = 180        # n-well beyond the n-tap
@@ -762,12 +763,12 @@ class Plan:
                     if isinstance(u, Multi):
                         for k, (t, net) in enumerate(u.terms(isl.body)):
                             cx = _multi_col(u, xs, k)
-                            y = {"g": 1100, "d": yD + 320, "s": yS + 320}[t]
+                            y = {"g": Y_BAR + G_V2, "d": yD + 25, "s": yS + 25}[t]
                             terms.append((t, net, cx, y, isl, u))
                     elif isinstance(u, Fet):
                         for k, (t, net) in enumerate(u.terms(isl.body)):
                             cx = xs + STUB // 2 + k * COL
-                            y = {"g": 1100, "d": yD + 320, "s": yS + 320}[t]
+                            y = {"g": Y_BAR + G_V2, "d": yD + 25, "s": yS + 25}[t]
                             terms.append((t, net, cx, y, isl, u))
                     elif isinstance(u, Cap):
                         g = u.geo(xs)
@@ -825,7 +826,7 @@ class Plan:
                 y = geo["ext"]["nw"] or 0
             else:
                 pg, ptop, pch_top = prev
-                y = max(pch_top + 300, ptop + CH_START + 600)
+                y = max(pch_top - 250, ptop + CH_START + 400)
                 if pg["pbody"] is not None and pg["pbody"] == geo["pbody"]:
                     # same-net n-wells of two pfet-only rows: merged (bridge painted below)
                     ybase.append(g5(y))
@@ -995,10 +996,38 @@ class Plan:
                     xs.add(x)
                     x += COL
             grid[ri] = xs
+        stub_net = [{t[2]: t[1] for t in g["terms"]} for g in rows_geo]
+        banned: set = set()
+        for _it in range(400):
+            res_ = self._route_round(rows_geo, cols, rows_of, stubs, stub_net, grid, free,
+                                     keep, banned, top_ch, xt0)
+            jumpers, tracks = res_["jumpers"], res_["tracks"]
+            tk = lambda ch, n: tracks[ch][0][n][0]
+            bad = set()
+            for (n, x, a_, b_) in jumpers:
+                for ch in (a_, b_):
+                    if x in cols[ch][n]:
+                        continue
+                    t = tk(ch, n)
+                    for sx, sn in stub_net[ch].items():
+                        if abs(sx - x) < COL and tk(ch, sn) >= t - 1:
+                            bad.add((n, x, a_, b_))
+            if not bad:
+                break
+            banned |= bad
+        fallback, tspan, trunk_x = res_["fallback"], res_["tspan"], res_["trunk_x"]
+        return {"tracks": tracks, "jumpers": jumpers, "trunk_x": trunk_x,
+                "trunk_full": fallback, "tspan": tspan, "top_ch": top_ch, "cols": cols}
+
+    def _route_round(self, rows_geo, cols, rows_of, stubs, stub_net, grid, free, keep,
+                     banned, top_ch, xt0) -> dict:
+        """One greedy choice of jumpers (banned candidates excluded), trunks and tracks."""
         pads: dict[int, list[tuple[int, str]]] = {ri: [] for ri in range(len(rows_geo))}
         verts: list[tuple[int, int, int, str]] = []   # (x, a, b, net)
 
         def ok(n, x, a_, b_):
+            if (n, x, a_, b_) in banned:
+                return False
             if any(k0 - 200 < x < k1 + 200 and a_ < kr <= b_ for k0, k1, kr in keep):
                 return False
             for vx, va, vb, vn in verts:
@@ -1007,8 +1036,6 @@ class Plan:
             for ch in (a_, b_):
                 if x in cols[ch][n]:
                     continue
-                if not free(ch, x):
-                    return False
                 for px, pn in pads[ch]:
                     if pn != n and abs(px - x) < COL:
                         return False
@@ -1023,14 +1050,15 @@ class Plan:
             for a_, b_ in zip(rows_of[n], rows_of[n][1:]):
                 ca, cb = cols[a_][n], cols[b_][n]
                 lo, hi = min(ca + cb), max(ca + cb)
-                cand = set(ca) | set(cb) | grid[a_] & grid[b_] | (set(ca) & grid[b_]) \
-                    | (set(cb) & grid[a_])
-                cand = [x for x in cand if (x in ca or x in grid[a_])
-                        and (x in cb or x in grid[b_])]
+                place = lambda ch, c_: set(c_) | grid[ch] | set(stub_net[ch])
+                cand = place(a_, ca) & place(b_, cb)
 
                 def cost(x):
                     e = max(0, min(ca) - x, x - max(ca)) + max(0, min(cb) - x, x - max(cb))
-                    return (e, abs(x - (lo + hi) / 2))
+                    # a pad on another net's stub column only works above that stub's track
+                    risky = sum(1 for ch, c_ in ((a_, ca), (b_, cb))
+                                if x not in c_ and x not in grid[ch])
+                    return (risky, e, abs(x - (lo + hi) / 2))
                 for x in sorted(cand, key=cost):
                     if ok(n, x, a_, b_):
                         verts.append((x, a_, b_, n))
@@ -1042,8 +1070,6 @@ class Plan:
                 else:
                     fallback.add(n)
                     tspan.setdefault(n, []).extend([a_, b_])
-                    if os.environ.get("ROWLAYOUT_DEBUG"):
-                        print("route: no jumper for", n, a_, b_)
         # trunk columns: pins (from their top channel up) and the pairs without a jumper
         spans = {n: (top_ch[n], 10**6) for n in self.pins}
         for n in fallback:
@@ -1085,8 +1111,8 @@ class Plan:
                     ends.append(b_)
                     assign[n] = (len(ends) - 1, a_, b_)
             tracks.append((assign, len(ends)))
-        return {"tracks": tracks, "jumpers": jumpers, "trunk_x": trunk_x,
-                "trunk_full": fallback, "tspan": tspan, "top_ch": top_ch, "cols": cols}
+        return {"jumpers": jumpers, "tracks": tracks, "fallback": fallback, "tspan": tspan,
+                "trunk_x": trunk_x}
 
     @staticmethod
     def _iso(R, grp: IsoGroup, rungs: list[int], geo: dict, yb: int) -> None:
@@ -1183,8 +1209,8 @@ class Plan:
             R("polycont", gc - 85, yb + Y_BAR + 90, gc + 85, yb + Y_BAR + BAR - 90)
             R("mcon", gc - 85, yb + Y_BAR + 90, gc + 85, yb + Y_BAR + BAR - 90)
             R("via1", gc - 130, yb + Y_BAR + 45, gc + 130, yb + Y_BAR + 305)
-            R("m2", gc - 165, yb + Y_BAR + 30, gc + 165, yb + 1430)
-            R("via2", gc - 140, yb + 1100, gc + 140, yb + 1380)
+            R("m2", gc - 165, yb + Y_BAR + 30, gc + 165, yb + Y_BAR + G_V2 + 330)
+            R("via2", gc - 140, yb + Y_BAR + G_V2, gc + 140, yb + Y_BAR + G_V2 + 280)
         for i, net in enumerate(u.stripes):
             if net is None:
                 continue
@@ -1199,10 +1225,10 @@ class Plan:
             R("mcon", cx - 85, yd0 + 80, cx + 85, yd0 + w - 80)
             if net == dbar:
                 R("m1", cx - 140, yd0 + 20, cx + 140, yD + BUSH)
-                R("via1", cx - 130, yD + 20, cx + 130, yD + 280)
+                R("via1", cx - 130, yD + 35, cx + 130, yD + 295)
             else:
                 R("m1", cx - 140, yd0 + 20, cx + 140, yS + BUSH)
-                R("via1", cx - 130, yS + 20, cx + 130, yS + 280)
+                R("via1", cx - 130, yS + 35, cx + 130, yS + 295)
         if dbar is not None:
             R("m2", xs, yD, xs + wslot, yD + BUSH)
         if sbar is not None and sbar == isl.body:
@@ -1213,9 +1239,9 @@ class Plan:
         for j, (t, net) in enumerate(u.terms(isl.body)):
             cx = _multi_col(u, xs, j)
             if t == "d":
-                R("via2", cx - 140, yD + 320, cx + 140, yD + 600)
+                R("via2", cx - 140, yD + 25, cx + 140, yD + 305)
             elif t == "s":
-                R("via2", cx - 140, yS + 320, cx + 140, yS + 600)
+                R("via2", cx - 140, yS + 25, cx + 140, yS + 305)
 
     @staticmethod
     def _fet(R, u: Fet, isl: Island, xs: int, wslot: int, yb: int, geo: dict) -> None:
@@ -1242,10 +1268,10 @@ class Plan:
             R("mcon", cx - 85, yd0 + 80, cx + 85, yd0 + w - 80)
             if drain:
                 R("m1", cx - 140, yd0 + 20, cx + 140, yD + BUSH)
-                R("via1", cx - 130, yD + 20, cx + 130, yD + 280)
+                R("via1", cx - 130, yD + 35, cx + 130, yD + 295)
             else:
                 R("m1", cx - 140, yd0 + 20, cx + 140, yS + BUSH)
-                R("via1", cx - 130, yS + 20, cx + 130, yS + 280)
+                R("via1", cx - 130, yS + 35, cx + 130, yS + 295)
         R("m2", xs, yD, xs + wslot, yD + BUSH)
         if s_body:  # the S bar up to the ring (m2, via1 row on the ring's top side): the m1
             # ring stays a closed loop apart from the stripes
@@ -1258,12 +1284,12 @@ class Plan:
             cx = xs + STUB // 2 + k * COL
             if t == "g":
                 R("via1", cx - 130, yb + Y_BAR + 45, cx + 130, yb + Y_BAR + BAR - 45)
-                R("m2", cx - 165, yb + Y_BAR + 30, cx + 165, yb + 1430)
-                R("via2", cx - 140, yb + 1100, cx + 140, yb + 1380)
+                R("m2", cx - 165, yb + Y_BAR + 30, cx + 165, yb + Y_BAR + G_V2 + 330)
+                R("via2", cx - 140, yb + Y_BAR + G_V2, cx + 140, yb + Y_BAR + G_V2 + 280)
             elif t == "d":
-                R("via2", cx - 140, yD + 320, cx + 140, yD + 600)
+                R("via2", cx - 140, yD + 25, cx + 140, yD + 305)
             else:
-                R("via2", cx - 140, yS + 320, cx + 140, yS + 600)
+                R("via2", cx - 140, yS + 25, cx + 140, yS + 305)
 
     @staticmethod
     def _res(R, u: Res, xs: int, yb: int) -> None:
