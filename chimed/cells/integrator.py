@@ -163,7 +163,7 @@ class Integrator(Cell):
             # second stages
             "w_p2": 20.0, "l_p2": 1.0, "nf_p2": 4,
             # Miller compensation (per side): MIM cc_w², nulling res_high_po_1p41 of rz_l µm
-            "cc_w": 16.0, "rz_l": 200.0,
+            "cc_w": 18.0, "rz_l": 200.0,
             # CMFB: averaging resistors (res_high_po_1p41, µm each) with feed-forward MIM, pair
             "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 1.0, "l_cm": 8.0, "nf_cm": 1,
             # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss.  vcm_internal =
