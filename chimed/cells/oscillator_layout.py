@@ -117,7 +117,7 @@ def plan(cell: Oscillator, faults: tuple[str, ...] = ()) -> rl.Placed:
                    rl.Island("p", "vdd", prows_[i]))
     placed = pl.build()
     placed.meta.update({"grid": grid, "rt_segments": len(rt.segs),
-                        "rt_head_error": rl.head_error(rt)})
+                        "rt_head_error": rl.head_error(rt, len(chain))})
     return placed
 
 

@@ -575,12 +575,13 @@ R_HEAD_OHM = 194.82     # Magic gencell's head resistance of res_high_po_1p41 ("
 R_SHEET = 319.8         # Magic's sheet resistance (Ω/sq) of xhrpoly
 
 
-def head_error(u: Res) -> float:
+def head_error(u: Res, n_sch: int = 1) -> float:
     """Relative resistance the extra heads of a split resistor add (Magic's sheet and head
-    values): 2 (n - 1) R_head / (R_sheet l / w + 2 R_head)."""
+    values) when the schematic draws the same length as n_sch resistors:
+    2 (n - n_sch) R_head / (R_sheet l / w + 2 n_sch R_head)."""
     n = len(u.segs)
-    r = R_SHEET * sum(u.segs) / RW + 2 * R_HEAD_OHM
-    return 2 * (n - 1) * R_HEAD_OHM / r
+    r = R_SHEET * sum(u.segs) / RW + 2 * n_sch * R_HEAD_OHM
+    return 2 * (n - n_sch) * R_HEAD_OHM / r
 
 
 @dataclass
