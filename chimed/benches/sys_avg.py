@@ -182,45 +182,50 @@ def ugf_closed_form(spec: Spec, core: Core, vdd: float, v_tri_pp: float) -> floa
     return vdd / (2 * math.pi * v_tri_pp * r_fb * p["c_int"])
 
 
-def run(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
-        corners_psrr: list[Corner], mc_samples: int, r_extra: float,
-        mc_corner: Corner | None = None) -> dict:
-    """states: corner name -> CornerState (idle done).  Returns the averaged-model results."""
-    decks, meta = [], {}
+def decks(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
+          corners_psrr: list[Corner], mc_samples: int, r_extra: float,
+          mc_corner: Corner | None = None) -> tuple[list, dict]:
+    """(name, deck) list and the plan for ``analyze``; states: corner name -> CornerState."""
+    out, plan = [], {"loop": [c.name for c in corners_loop],
+                     "psrr": [c.name for c in corners_psrr], "mc": {}, "r_extra": r_extra,
+                     "mc_corner": mc_corner.name if mc_corner is not None else None,
+                     "mc_samples": mc_samples}
     for c in corners_loop:
-        decks.append((f"avg_loop_{c.name}", loop_deck(spec, core, c, states[c.name].idle)))
+        out.append((f"avg_loop_{c.name}", loop_deck(spec, core, c, states[c.name].idle)))
     for c in corners_psrr:
-        decks.append((f"avg_psrr_{c.name}", psrr_deck(spec, core, c, states[c.name].idle,
-                                                       r_extra)))
+        out.append((f"avg_psrr_{c.name}", psrr_deck(spec, core, c, states[c.name].idle,
+                                                     r_extra)))
     if mc_samples and mc_corner is not None:
         idle = states[mc_corner.name].idle
         for first in range(0, mc_samples, MC_PER_DECK):
             n = min(MC_PER_DECK, mc_samples - first)
-            decks.append((f"avg_mc_{mc_corner.name}_{first}",
-                          psrr_mc_deck(spec, core, mc_corner, idle, first, n)))
-            meta[f"avg_mc_{mc_corner.name}_{first}"] = (first, n)
-    t0 = time.monotonic()
-    res = run_many(decks, subdir=f"signoff/{spec.config}", expect=("done",), timeout=3600)
-    from .system import print_timing
-    print_timing("averaged", res, time.monotonic() - t0)
-    by = {r.name: r for r in res}
-    out: dict = {"loop": {}, "psrr": {}, "mc": {}, "timing": {r.name: (r.wall, r.cpu)
-                                                               for r in res}}
-    for c in corners_loop:
-        r = by[f"avg_loop_{c.name}"]
-        lo = loop_analyze(spec, r, states[c.name].idle)
+            out.append((f"avg_mc_{mc_corner.name}_{first}",
+                        psrr_mc_deck(spec, core, mc_corner, idle, first, n)))
+            plan["mc"][f"avg_mc_{mc_corner.name}_{first}"] = (first, n)
+    return out, plan
+
+
+def analyze(spec: Spec, states: dict, core: Core, plan: dict, by: dict) -> dict:
+    """Figures from the finished runs (by: run name -> Result)."""
+    names = [f"avg_loop_{c}" for c in plan["loop"]] + [f"avg_psrr_{c}" for c in plan["psrr"]] \
+        + list(plan["mc"])
+    out: dict = {"loop": {}, "psrr": {}, "mc": {},
+                 "timing": {n: (by[n].wall, by[n].cpu) for n in names}}
+    for cn in plan["loop"]:
+        c = states[cn].corner
+        lo = loop_analyze(spec, by[f"avg_loop_{cn}"], states[cn].idle)
         lo["ugf_calc"] = ugf_closed_form(spec, core, c.supply, lo["v_tri_pp"])
-        out["loop"][c.name] = lo
-    for c in corners_psrr:
-        r = by[f"avg_psrr_{c.name}"]
+        out["loop"][cn] = lo
+    for cn in plan["psrr"]:
+        r = by[f"avg_psrr_{cn}"]
         e = {f"psrr_{f}": r.meas[f"psrr_n_{f}_0"] for f in PSRR_SPOT}
-        if r_extra:
+        if plan["r_extra"]:
             e.update({f"psrr_planted_{f}": r.meas[f"psrr_d_{f}_0"] for f in PSRR_SPOT})
-        e["r_in_extra"] = r_extra
-        out["psrr"][c.name] = e
-    if meta:
+        e["r_in_extra"] = plan["r_extra"]
+        out["psrr"][cn] = e
+    if plan["mc"]:
         vals = {f: [] for f in PSRR_SPOT}
-        for name, (first, n) in sorted(meta.items(), key=lambda x: x[1][0]):
+        for name, (first, n) in sorted(plan["mc"].items(), key=lambda x: x[1][0]):
             r = by[name]
             for i in range(n):
                 for f in PSRR_SPOT:
@@ -228,10 +233,24 @@ def run(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
                     if key not in r.meas:
                         raise SimulationError(f"{name}: no {key}", r.log)
                     vals[f].append(r.meas[key])
-        out["mc"] = {"corner": mc_corner.name, "seed": spec.mc_seed, "samples": mc_samples,
+        out["mc"] = {"corner": plan["mc_corner"], "seed": spec.mc_seed,
+                     "samples": plan["mc_samples"],
                      **{f"psrr_{f}": v for f, v in vals.items()}}
     return out
 
 
-__all__ = ["filter_h", "filter_calc", "run", "loop_deck", "psrr_deck", "psrr_mc_deck",
-           "cmath"]
+def run(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
+        corners_psrr: list[Corner], mc_samples: int, r_extra: float,
+        mc_corner: Corner | None = None) -> dict:
+    """Build, run (in parallel) and analyse the averaged-model decks."""
+    d, plan = decks(spec, states, core, corners_loop, corners_psrr, mc_samples, r_extra,
+                    mc_corner)
+    t0 = time.monotonic()
+    res = run_many(d, subdir=f"signoff/{spec.config}", expect=("done",), timeout=3600)
+    from .system import print_timing
+    print_timing("averaged", res, time.monotonic() - t0)
+    return analyze(spec, states, core, plan, {r.name: r for r in res})
+
+
+__all__ = ["filter_h", "filter_calc", "run", "decks", "analyze", "loop_deck", "psrr_deck",
+           "psrr_mc_deck", "middlebrook", "cmath"]

@@ -98,19 +98,22 @@ def pop_analyze(spec: Spec, st: CornerState, res) -> dict:
     return out
 
 
-def run(spec: Spec, core, states: dict, corners) -> dict:
+def decks(spec: Spec, core, states: dict, corners) -> list[tuple[str, str]]:
     from .cosim import ensure_so
     so = ensure_so(True)
-    decks, tstops = [], {}
-    for c in corners:
-        deck, ts = pop_deck(spec, core, states[c.name], so)
-        decks.append((f"pop_{c.name}", deck))
-        tstops[c.name] = ts
-    t0 = time.monotonic()
-    res = run_many(decks, subdir=subdir(spec), expect=("npts",), timeout=6 * 3600)
-    print_timing("pop (cosim)", res, time.monotonic() - t0)
-    by = {r.name: r for r in res}
+    return [(f"pop_{c.name}", pop_deck(spec, core, states[c.name], so)[0]) for c in corners]
+
+
+def analyze(spec: Spec, states: dict, corners, by: dict) -> dict:
     return {c.name: pop_analyze(spec, states[c.name], by[f"pop_{c.name}"]) for c in corners}
 
 
-__all__ = ["run", "pop_deck", "pop_analyze", "DT_CODE", "math"]
+def run(spec: Spec, core, states: dict, corners) -> dict:
+    d = decks(spec, core, states, corners)
+    t0 = time.monotonic()
+    res = run_many(d, subdir=subdir(spec), expect=("npts",), timeout=6 * 3600)
+    print_timing("pop (cosim)", res, time.monotonic() - t0)
+    return analyze(spec, states, corners, {r.name: r for r in res})
+
+
+__all__ = ["run", "decks", "analyze", "pop_deck", "pop_analyze", "DT_CODE", "math"]

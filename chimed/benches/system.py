@@ -15,7 +15,7 @@ Sequence per corner (three phases; each phase's decks all run at once):
    production-test step: measure F, pick the code nearest the carrier).  Gives the
    "oscillator frequency vs corner and trim" data.
 2. **idle** — the whole core enabled, no input, speaker load (R_L + L_spk): after ``T_SETTLE``
-   the supply currents are averaged over ``N_IDLE`` whole carrier periods between clk rising
+   the supply currents are averaged over ``N_IDLE`` (6) whole carrier periods between clk rising
    edges (idle_current row; VDDO alone is the osc_current row; F between those edges is the
    carrier row).  It also fixes the time origin t0 (the first clk rising edge after T_SETTLE)
    and the period Tc that make the signal benches coherent with the carrier, and the triangle's
@@ -26,7 +26,7 @@ Sequence per corner (three phases; each phase's decks all run at once):
    own run from power-up: segment j starts its record at t0 with the input's phase advanced by
    2π·k·j/S.  The oscillator does not see the input (own supply pin, gate loads on tri), so all
    segments share the carrier's time axis and the concatenation equals one continuous record in
-   steady state (the loop settles in ~20 µs; T_SETTLE is 40 µs).  The segments run in parallel.
+   steady state (the loop settles in ~20 µs; T_SETTLE is 30 µs).  The segments run in parallel.
    Each segment is cut between its own clk rising edges nearest t0 and M periods later and
    resampled (exact cell averages) to NFFT/S cells.
 
@@ -71,8 +71,8 @@ from .bridge_bench import DEFAULT_CODE
 
 # --- simulation settings ---------------------------------------------------------------------
 T_RAMP = 1e-6            # supply ramp from 0 (uic start)
-T_SETTLE = 40e-6         # the loop settles in ~20 µs (measured at tt); records start after this
-N_IDLE = 8               # carrier periods averaged by the idle bench
+T_SETTLE = 30e-6         # the loop settles in ~20 µs (measured at tt); records start after this
+N_IDLE = 6               # carrier periods averaged by the idle bench
 TSTEP, TMAX = 1e-9, 50e-9
 RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
 TRIM_T = 8e-6            # trim search: start-up discarded per code
@@ -87,8 +87,11 @@ FS_OVER = 1.2
 P_EFF = 50e-3            # efficiency row: 50 mW
 
 
+_FORM = {"name": "ci"}    # the form being run: each form simulates in its own build folder
+
+
 def subdir(spec: Spec) -> str:
-    return f"signoff/{spec.config}"
+    return f"signoff/{spec.config}/{_FORM['name']}"
 
 
 def results_dir(spec: Spec) -> Path:
@@ -377,6 +380,9 @@ class Form:
     s_1k: int                # segments of a 1 kHz record (N = 250: S divides it, 2 or 5)
     p10_points: tuple        # amplitude sweep, × the clip amplitude
     thd6k: tuple             # (N, k, S)
+    n_1k: int = 250          # carrier periods of a "1 kHz" record (k = 1)
+    filter_tones: tuple = (1, 3, 6, 10, 14, 17, 19, 22, 27)
+    od_periods: int = 2      # overdrive: periods of the 6 kHz tone at 1.2 FS
 
 
 def _tt(spec: Spec) -> list[Corner]:
@@ -404,6 +410,11 @@ def make_form(spec: Spec, name: str) -> Form:
                            "efficiency": allc, "output_power": allc, "psrr1k": tt,
                            "overdrive": ci, "filter": ci}, s_1k=5,
                     p10_points=(1.05, 1.15, 1.3, 1.45), thd6k=(125, 3, 5))
+    if name == "smoke":   # code-path check only: tiny records at tt (not a measurement)
+        return Form(name, {b: tt for b in ("trim", "idle", "thd1k", "thd6k", "efficiency",
+                                            "output_power", "psrr1k", "overdrive", "filter")},
+                    s_1k=5, p10_points=(1.15, 1.4), thd6k=(30, 1, 5), n_1k=30,
+                    filter_tones=(1, 2, 3), od_periods=1)
     raise ValueError(f"form must be ci, short or full, got {name!r}")
 
 
@@ -423,26 +434,26 @@ def eff_input(spec: Spec) -> float:
 def records(spec: Spec, form: Form, bench: str, c: Corner) -> list[tuple[Record, float]]:
     """(Record, input peak used for the gain) of one bench at one corner."""
     fs = spec.full_scale_v
-    s1 = form.s_1k
+    s1, n1 = form.s_1k, form.n_1k
     if bench == "thd1k":
-        return [(Record("thd1k", 250, s1, [(1, FS_THD * fs)]), FS_THD * fs)]
+        return [(Record("thd1k", n1, s1, [(1, FS_THD * fs)]), FS_THD * fs)]
     if bench == "thd6k":
         n, k, s = form.thd6k
         return [(Record("thd6k", n, s, [(k, FS_THD * fs)]), FS_THD * fs)]
     if bench == "efficiency":
         v = eff_input(spec)
         # half a signal period: segment 0 of a 2-segment record (125 carrier periods)
-        return [(Record("eff", 250, 2, [(1, v)], segs=[0]), v)]
+        return [(Record("eff", n1, 2, [(1, v)], segs=[0]), v)]
     if bench == "output_power":
         vc = clip_input(spec, c)
-        return [(Record(f"p10_{x:g}".replace(".", "p"), 250, s1, [(1, x * vc)]), x * vc)
+        return [(Record(f"p10_{x:g}".replace(".", "p"), n1, s1, [(1, x * vc)]), x * vc)
                 for x in form.p10_points]
     if bench == "psrr1k":
-        return [(Record("psrr1k", 250, s1, [(1, 0.0)], ripple=0.1), 0.0),
-                (Record("psrr1k_dr", 250, s1, [(1, 0.0)], ripple=0.1,
+        return [(Record("psrr1k", n1, s1, [(1, 0.0)], ripple=0.1), 0.0),
+                (Record("psrr1k_dr", n1, s1, [(1, 0.0)], ripple=0.1,
                         r_in_extra=PSRR_DR), 0.0)]
     if bench == "filter":
-        return [(Record("filter", 250, s1, [(k, 0.05 * fs) for k in FILTER_TONES],
+        return [(Record("filter", n1, s1, [(k, 0.05 * fs) for k in form.filter_tones],
                         load="filter"), 0.05 * fs)]
     raise KeyError(bench)
 
@@ -458,7 +469,7 @@ def overdrive_deck(spec: Spec, core: Core, st: CornerState, form: Form) -> tuple
     (amplitude switched at a zero crossing of the sine) for one record of the THD-6k length."""
     n, k, _ = form.thd6k
     f = k / (n * st.tc)
-    t_sw = st.t0 + OVERDRIVE_PERIODS / f
+    t_sw = st.t0 + form.od_periods / f
     rec_len = n * st.tc
     tstop = t_sw + rec_len + 2 * st.tc
     fs = spec.full_scale_v
@@ -495,34 +506,36 @@ def overdrive_analyze(spec: Spec, st: CornerState, res: Result, info: dict,
     spur_f = spur_bins[int(np.argmax(s[spur_bins]))] * df if spur_bins else 0.0
     out = {"thd_after": m["thd"], "thdn_after": m["thdn"], "spur_dbc": 20 * math.log10(
         max(spur, 1e-12)), "spur_f": spur_f, "f": f, "cpu": res.cpu, "wall": res.wall}
-    # recovery: band-limited load voltage vs the 0.85 FS steady state (periodic reference)
-    dt = 1.0 / (2e6)
+    # recovery: the load voltage through a zero-phase 20 kHz low-pass (4th-order Butterworth,
+    # filtfilt) against the 0.85 FS steady state through the same filter; the last 20 µs are
+    # left out (filter edge)
+    from scipy import signal as sps
+    dt = 1.0 / 2e6
     tg = np.arange(t_sw - 1 / f, b_rec, dt)
-    y = fft.band_limited(np.interp(tg, t, vr), dt)
+    bb, aa = sps.butter(4, fft.FMAX, fs=1 / dt)
+    y = sps.filtfilt(bb, aa, np.interp(tg, t, vr))
     fsv = spec.gain * spec.full_scale_v
+    tail = tg <= tg[-1] - 20e-6
     if ref is not None and "vr" in ref:
-        # reference: the steady 0.85 FS record (same tone, phase from t0), periodic in 1/f
         rr = np.asarray(ref["vr"])
         rec_s = ref["record_s"]
-        tr = st.t0 + (np.arange(len(rr)) + 0.5) * rec_s / len(rr)
-        yref = np.interp(((tg - st.t0) % rec_s) + st.t0, tr, rr, period=rec_s)
-        yref = fft.band_limited(yref, dt)
+        tr = (np.arange(len(rr)) + 0.5) * rec_s / len(rr)
+        yref = np.interp((tg - st.t0) % rec_s, tr, rr, period=rec_s)
+        yref = sps.filtfilt(bb, aa, yref)
         err = np.abs(y - yref)
-        bad = np.nonzero((err > 0.01 * fsv) & (tg >= t_sw))[0]
-        t_rec = (tg[bad[-1]] - t_sw) if bad.size else 0.0
-        out["recovery"] = float(max(t_rec, 0.0))
-        out["recovery_ref"] = "0.85 FS steady state from the THD-6k record"
+        bad = np.nonzero((err > 0.01 * fsv) & (tg >= t_sw) & tail)[0]
+        out["recovery"] = float(tg[bad[-1]] - t_sw) if bad.size else 0.0
+        out["recovery_ref"] = "0.85 FS steady state from the THD-6k record (1 % FS, 20 kHz LP)"
+        out["err_after"] = [float(x) for x in err[::20]]
     else:
-        # no reference: recovery = after the switch, the band-limited waveform's per-period
-        # peak settles within 1 % FS of its final period's
         per = 1 / f
         pk = []
         tt_ = t_sw
-        while tt_ + per <= tg[-1]:
+        while tt_ + per <= tg[tail][-1]:
             mm = (tg >= tt_) & (tg < tt_ + per)
             pk.append((tt_, float(np.max(np.abs(y[mm])))))
             tt_ += per
-        final = pk[-1][1]
+        final = pk[-1][1] if pk else float("nan")
         bad = [p for p in pk if abs(p[1] - final) > 0.01 * fsv]
         out["recovery"] = float(bad[-1][0] + per - t_sw) if bad else 0.0
         out["recovery_ref"] = "per-period peak vs the last period's (no THD-6k reference)"
@@ -538,21 +551,53 @@ ALL_BENCHES = ("trim", "idle", "thd1k", "thd6k", "efficiency", "output_power", "
                "overdrive", "filter")
 
 
+def _cached(spec: Spec, name: str, deck: str) -> Result | None:
+    """A finished run of exactly this deck (CHIMED_REUSE_RUNS=1): re-analysis without
+    re-simulation.  The deck text must be identical and the run must have printed MEAS done."""
+    import os
+    import re
+    if os.environ.get("CHIMED_REUSE_RUNS") != "1":
+        return None
+    wd = build_dir(subdir(spec), name)
+    try:
+        if (wd / "deck.cir").read_text() != deck:
+            return None
+        out = (wd / "stdout.txt").read_text(errors="replace")
+        tm = json.loads((wd / "timing.json").read_text())
+    except (OSError, ValueError):
+        return None
+    meas = {k: float(v) for k, v in re.findall(r"^MEAS\s+(\S+)\s*=\s*(\S+)", out, re.M)}
+    if "done" not in meas:
+        return None
+    return Result(name, meas, wd / "ngspice.log", tm["wall"], tm["cpu"], wd)
+
+
 def _run(decks: list[tuple[str, str]], spec: Spec, tag: str) -> dict[str, Result]:
     if not decks:
         return {}
     t0 = time.monotonic()
-    res = run_many(decks, subdir=subdir(spec), expect=() if tag == "trim" else ("npts",),
-                   timeout=6 * 3600)
-    print_timing(tag, res, time.monotonic() - t0)
+    cached = {n: _cached(spec, n, d) for n, d in decks}
+    todo = [(n, d) for n, d in decks if cached[n] is None]
+    res = run_many(todo, subdir=subdir(spec), expect=("done",), timeout=12 * 3600) \
+        if todo else []
+    for r in res:
+        (r.workdir / "timing.json").write_text(json.dumps({"wall": r.wall, "cpu": r.cpu}))
+    res += [r for r in cached.values() if r is not None]
+    print_timing(tag + (f" ({len(decks) - len(todo)} reused)" if len(todo) < len(decks)
+                        else ""), res, time.monotonic() - t0)
     return {r.name: r for r in res}
 
 
 def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
-        core: Core | None = None, only: list[str] | None = None) -> dict:
+        core: Core | None = None, only: list[str] | None = None, extra=None) -> dict:
     """Run the transient system benches of one form; returns and writes the results
-    (build/signoff/<config>/results/system_<form>.json)."""
+    (build/signoff/<config>/results/system_<form>.json).
+
+    extra(states) -> list of (name, deck): further decks (averaged model, pop) that need the
+    trim search and idle results; they run in the same parallel batch as the signal benches and
+    their Results come back in out["extra_results"] (not written to the JSON)."""
     f = make_form(spec, form)
+    _FORM["name"] = form
     core = core or Core(spec)
     benches = [b for b in (benches or ALL_BENCHES) if b in f.corners]
     used: dict[str, Corner] = {}
@@ -594,8 +639,13 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
             for rec, vin in records(spec, f, b, c):
                 decks += record_decks(spec, core, st, rec)
                 plan.append((b, c.name, rec, vin))
+    extra_names = []
+    if extra is not None:
+        ed = extra(states)
+        extra_names = [n for n, _ in ed]
+        decks += ed
     r3 = _run(decks, spec, "signal")
-    timing["signal"] = {n: (r.wall, r.cpu) for n, r in r3.items()}
+    timing["signal"] = {n: (r.wall, r.cpu) for n, r in r3.items() if n not in extra_names}
 
     out: dict = {"config": spec.config, "form": form, "core": core.describe(),
                  "corners": {n: st.as_dict() for n, st in states.items()}, "benches": {}}
@@ -646,6 +696,8 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
     path = results_dir(spec) / f"system_{form}.json"
     path.write_text(json.dumps(out, indent=1, default=float))
     print(f"wrote {path}; {out['wall_total']:.0f} s wall, {out['cpu_total']:.0f} s ngspice CPU")
+    out["extra_results"] = {n: r3[n] for n in extra_names}
+    out["states"] = states
     return out
 
 
@@ -682,7 +734,7 @@ def main(argv=None) -> int:
     from ..spec import load as load_spec
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("config")
-    ap.add_argument("--form", default="ci", choices=("ci", "short", "full"))
+    ap.add_argument("--form", default="ci", choices=("ci", "short", "full", "smoke"))
     ap.add_argument("--bench", action="append", default=None, choices=ALL_BENCHES)
     a = ap.parse_args(argv)
     run(load_spec(a.config), a.form, tuple(a.bench) if a.bench else None)

@@ -78,7 +78,7 @@ def row_values(spec: Spec, rid: str, res: dict) -> tuple[dict, str]:
                 "idle bench: VDDO current averaged over whole carrier periods")
     if rid == "idle_current":
         return ({cn: c["idle"]["i_total"] for cn, c in corners.items() if c.get("idle")},
-                "idle bench: all four supply pins, whole carrier periods after 40 µs")
+                "idle bench: all four supply pins, 6 whole carrier periods after 30 µs")
     if rid == "efficiency":
         return ({cn: v["efficiency"] for cn, v in b.get("efficiency", {}).items()},
                 "P_load/P_supply (all supply pins) over half a 1 kHz period at ~50 mW")
@@ -409,53 +409,50 @@ def results_path(spec: Spec, form: str) -> Path:
     return build_dir(RESULTS, spec.config, "results") / f"signoff_{form}.json"
 
 
-AVG_FORMS = {"ci": ("ci", "tt"), "short": ("ci", "ci"), "full": ("all", "ci")}
-POP_FORMS = {"ci": "tt", "short": "tt", "full": "ci"}
-
-
-def _stage(spec: Spec, form: str, name: str, reuse: bool, fn):
-    """One stage's results, simulated or (reuse) read back from its result file."""
-    p = build_dir(RESULTS, spec.config, "results") / f"{name}_{form}.json"
-    if reuse and p.exists():
-        print(f"[{name}] reusing {p}")
-        return json.loads(p.read_text())
-    out = fn()
-    p.write_text(json.dumps(out, indent=1, default=float))
-    return out
+AVG_FORMS = {"ci": ("ci", "tt"), "short": ("ci", "ci"), "full": ("all", "ci"),
+             "smoke": ("tt", "tt")}
+POP_FORMS = {"ci": "tt", "short": "tt", "full": "ci", "smoke": "none"}
 
 
 def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
-    """Run (or with reuse, read back) the three stages: system transients, averaged model,
-    pop with the co-simulated controller; each stage's results go to its own result file
-    build/signoff/<config>/results/<stage>_<form>.json."""
+    """Run (or with reuse, read back) every bench of the form.  Trim search and idle first;
+    then the signal benches, the averaged model and the pop bench in one parallel batch.
+    Results: build/signoff/<config>/results/signoff_<form>.json (the system benches' own file
+    system_<form>.json beside it)."""
     from ..benches import sys_avg, sys_pop, system
     from ..core import Core
+    path = results_path(spec, form)
+    if reuse and path.exists():
+        print(f"reusing {path}")
+        return json.loads(path.read_text())
     t0 = time.monotonic()
     core = Core(spec)
-    res = _stage(spec, form, "system", reuse, lambda: system.run(spec, form, core=core))
     f = system.make_form(spec, form)
-    states = {}
-    by_name = {x.name: x for x in spec.all_corners + list(spec.ci_corners)}
+    plan = {}
+
+    def extra(states):
+        ci = [c for c in spec.ci_corners if c.name in states]
+        tt = [c for c in ci if c.process == "tt"][:1]
+        loop_c = ci if AVG_FORMS[form][0] in ("ci", "all") else tt
+        psrr_c = ci if AVG_FORMS[form][1] == "ci" else tt
+        n_mc = {"full": spec.mc_full_samples, "smoke": 10}.get(form, spec.mc_ci_samples)
+        d1, plan["avg"] = sys_avg.decks(spec, states, core, loop_c, psrr_c, n_mc,
+                                        system.PSRR_DR, tt[0] if tt else None)
+        plan["pop"] = {"tt": tt, "ci": ci, "none": []}[POP_FORMS[form]]
+        return d1 + sys_pop.decks(spec, core, states, plan["pop"])
+
+    res = system.run(spec, form, core=core, extra=extra)
+    states, by = res.pop("states"), res.pop("extra_results")
     for cn, c in res["corners"].items():
-        st = system.CornerState(by_name[cn])
-        st.trim, st.t0, st.tc, st.fc, st.idle = c["trim"], c["t0"], c["tc"], c["fc"], c["idle"]
-        states[cn] = st
-        c["corner_supply"] = st.corner.supply
-    ci = [c for c in spec.ci_corners if c.name in states]
-    tt = [c for c in ci if c.process == "tt"][:1]
-    loop_c = ci if AVG_FORMS[form][0] in ("ci", "all") else tt
-    psrr_c = ci if AVG_FORMS[form][1] == "ci" else tt
-    n_mc = spec.mc_ci_samples if form != "full" else spec.mc_full_samples
-    res["avg"] = _stage(spec, form, "avg", reuse, lambda: sys_avg.run(
-        spec, states, core, loop_c, psrr_c, n_mc, system.PSRR_DR, tt[0] if tt else None))
-    pop_c = tt if POP_FORMS[form] == "tt" else ci
-    res["pop"] = _stage(spec, form, "pop", reuse, lambda: sys_pop.run(spec, core, states, pop_c))
+        c["corner_supply"] = states[cn].corner.supply
+    res["avg"] = sys_avg.analyze(spec, states, core, plan["avg"], by)
+    res["pop"] = sys_pop.analyze(spec, states, plan["pop"], by)
     res["design_gain"] = core.integ.ratio
     res["wall_all"] = time.monotonic() - t0
     res["cpu_all"] = (res["cpu_total"] + sum(c for _, c in res["avg"]["timing"].values())
                       + sum(v["cpu"] for v in res["pop"].values()))
     res["form_corners"] = {b: [c.name for c in cs] for b, cs in f.corners.items()}
-    results_path(spec, form).write_text(json.dumps(res, indent=1, default=float))
+    path.write_text(json.dumps(res, indent=1, default=float))
     return res
 
 
@@ -619,10 +616,7 @@ def mc_main(spec: Spec, n: int) -> int:
     core = Core(spec)
     tt = [c for c in spec.ci_corners if c.process == "tt"][:1]
     res = system.run(spec, "ci", benches=("trim", "idle"), core=core, only=[tt[0].name])
-    st = system.CornerState(tt[0])
-    c = res["corners"][tt[0].name]
-    st.trim, st.t0, st.tc, st.fc, st.idle = c["trim"], c["t0"], c["tc"], c["fc"], c["idle"]
-    out = sys_avg.run(spec, {tt[0].name: st}, core, [], [], n, 0.0, tt[0])
+    out = sys_avg.run(spec, res["states"], core, [], [], n, 0.0, tt[0])
     s = out["mc"]["psrr_20"]
     row = spec.rows["psrr_20hz"]
     k = sum(1 for x in s if x >= row.limit)
@@ -642,7 +636,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="chimed.signoff.table", description=__doc__.split("\n")[0])
     ap.add_argument("--config", required=True)
     ap.add_argument("--full", action="store_true", help="every bench at every corner")
-    ap.add_argument("--form", choices=("ci", "short", "full"), default=None)
+    ap.add_argument("--form", choices=("ci", "short", "full", "smoke"), default=None)
     ap.add_argument("--reuse", action="store_true",
                     help="re-evaluate the last results of this form without simulating")
     ap.add_argument("--mc", type=int, default=None, metavar="N",

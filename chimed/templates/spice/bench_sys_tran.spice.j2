@@ -92,5 +92,6 @@ let {{ name }} = {{ expr }}
 wrdata data.txt {{ data|join(' ') }}
 let npts = length(time)
 echo "MEAS npts = $&npts"
+echo "MEAS done = 1"
 .endc
 .end

@@ -1,0 +1,142 @@
+"""System benches of the whole driver (CI form: chimed.signoff.table.collect(spec, "ci")).
+
+One run of the CI form for earpiece (trim search + idle at the CI corners, THD 1 kHz at tt in 2
+coherent segments, averaged model: loop gain at the CI corners, PSRR nominal + 40-sample Monte
+Carlo at tt, start-up pop with the co-simulated controller at tt).  Checks against independent
+calculations:
+
+* the core netlist: every cell inside, no ideal element, the documented pins;
+* carrier: the system's F at the chosen code against the trim search's F of that code (two
+  separate circuits: oscillator alone vs inside the core) within 3 %, and inside ±5 %;
+* loop UGF (averaged model, Middlebrook) against the closed form VDD/(2π·V_tri·R_fb·C_int) with
+  the measured triangle, within 15 %; phase margin ≥ 45°;
+* closed-loop gain at 1 kHz (switching transient and averaged model) against the resistor
+  counts s_fb/s_in within 2 %;
+* PSRR with a planted 2 kΩ in series with INP against the closed form (1 + k)/(D·k·ε), ε the
+  resulting ratio error of leg b (through the mute ladder's Thevenin resistance), within 2 dB;
+* filtered load: the averaged model's response against the closed form at 1–10 kHz within 0.5 dB;
+* pop bench: the co-simulated controller loaded the trim code from its pins and un-muted;
+* the rows this form measures (THD 1 kHz at tt, idle current, osc current, carrier, PSRR yield,
+  pop) against their limits;
+* planted fault: a feedback resistor opened in the integrator makes the gain check fail.
+"""
+import math
+
+import pytest
+
+from chimed import spec as spec_mod
+from chimed.benches import sys_avg
+from chimed.cells import check_no_ideal
+from chimed.core import PINS, Core
+from chimed.ngspice import run_many
+from chimed.signoff import table
+
+
+@pytest.fixture(scope="module")
+def s():
+    return spec_mod.load("earpiece")
+
+
+@pytest.fixture(scope="module")
+def res(s):
+    return table.collect(s, "ci")
+
+
+def test_core_netlist(s):
+    core = Core(s)
+    text = core.netlist()
+    check_no_ideal(text, core.name)
+    head = next(l for l in text.splitlines() if l.startswith(f".subckt {core.name} "))
+    assert head.split()[2:] == list(PINS)
+    for sub in ("bias", "core_oscillator", "integrator", "comparator", "leg", "deadtime",
+                "drv_p", "drv_n", "bridge_leg", "ocsense", "mute"):
+        assert f".subckt {sub} " in text, sub
+    # leg a from INN's path (integrator ina = mute outn): OUTA − OUTB = +gain·(INP − INN)
+    xint = next(l for l in text.splitlines() if l.startswith("Xint "))
+    assert xint.split()[1:3] == ["mn", "mp"]
+    assert xint.split()[7] == "tcm"      # vcm from the triangle's centre tap
+
+
+def test_carrier_and_trim(s, res):
+    lo, hi = s.rows["carrier"].limit_si
+    for cn, c in res["corners"].items():
+        f_sys = c["idle"]["fc"]
+        f_trim = c["f_codes"][c["trim"]]
+        assert abs(f_sys / f_trim - 1) < 0.03, cn
+        assert lo <= f_sys <= hi, cn
+        assert c["idle"]["i_vddo"] <= s.rows["osc_current"].limit_si, cn
+        assert c["idle"]["i_total"] <= s.rows["idle_current"].limit_si, cn
+
+
+def test_loop_gain_closed_form(s, res):
+    core = Core(s)
+    p = core.integ.params
+    r_fb = p["r_in"] * core.integ.ratio
+    for cn, lo in res["avg"]["loop"].items():
+        vdd = res["corners"][cn]["corner_supply"]
+        calc = vdd / (2 * math.pi * lo["v_tri_pp"] * r_fb * p["c_int"])
+        assert lo["ugf"] == pytest.approx(calc, rel=0.15), cn
+        assert lo["pm"] >= 45.0, cn
+
+
+def test_gain_against_resistor_counts(s, res):
+    core = Core(s)
+    k = core.integ.params["s_fb"] / core.integ.params["s_in"]
+    for cn, v in res["benches"]["thd1k"].items():
+        assert v["gain"] == pytest.approx(k, rel=0.02), cn
+    for cn, lo in res["avg"]["loop"].items():
+        assert lo["gain_1k_avg"] == pytest.approx(k, rel=0.02), cn
+
+
+def test_planted_psrr_closed_form(s, res):
+    from chimed.benches.system import PSRR_DR
+    core = Core(s)
+    k = core.integ.ratio
+    r_in = core.integ.params["r_in"]
+    r_lad = core.mute.params["r_lad"]
+    # INP node: ΔR from the (AC-grounded) source, the ladder R_lad to CMI: Thevenin ΔR‖R_lad
+    r_th = PSRR_DR * r_lad / (PSRR_DR + r_lad)
+    eps = k / (r_in / (r_in + r_th)) / k - 1         # leg b: R_fb/(R_in + r_th) vs R_fb/R_in
+    calc = 20 * math.log10((1 + k) / (0.5 * k * abs(eps)))
+    for cn, v in res["avg"]["psrr"].items():
+        assert v["psrr_planted_20"] == pytest.approx(calc, abs=2.0), cn
+
+
+def test_filter_closed_form(s, res):
+    for cn, lo in res["avg"]["loop"].items():
+        for f_, m in zip(lo["f"], lo["filter_mag"]):
+            if 1e3 <= f_ <= 10e3:
+                calc = abs(sys_avg.filter_h(f_, s))
+                assert 20 * math.log10(m / calc) == pytest.approx(0.0, abs=0.5), (cn, f_)
+
+
+def test_rows_of_the_ci_form(s, res):
+    rows = {r.row.id: r for r in table.evaluate(s, res)}
+    for rid in ("carrier", "osc_current", "idle_current", "thd", "psrr_20hz", "pop_peak",
+                "pop_energy"):
+        assert rows[rid].passed is True, (rid, rows[rid].values, rows[rid].note)
+
+
+def test_pop_controller(s, res):
+    for cn, v in res["pop"].items():
+        assert v["unmuted"], cn
+        assert v["trim_applied"] == res["corners"][cn]["trim"], cn
+
+
+def test_fault_open_feedback_resistor_fails_gain(s, res):
+    core = Core(s)
+    good = core.integ.netlist()
+    # open the first segment of R_fb (inside the leg network subcircuit, both legs)
+    lines = good.splitlines()
+    i = next(n for n, l in enumerate(lines) if l.startswith("Xrf0_0 "))
+    parts = lines[i].split()
+    parts[1] = "rf_open"
+    lines[i] = " ".join(parts)
+    core.integ.netlist = lambda: "\n".join(lines) + "\n"
+    tt = next(c for c in s.ci_corners if c.process == "tt")
+    idle = res["corners"][tt.name]["idle"]
+    r = run_many([("fault_open_rfb", sys_avg.loop_deck(s, core, tt, idle))],
+                 subdir="signoff/earpiece_faults", expect=("done",))[0]
+    lo = sys_avg.loop_analyze(s, r, idle)
+    k = core.integ.params["s_fb"] / core.integ.params["s_in"]
+    assert abs(lo["gain_1k_avg"] / k - 1) > 0.02
