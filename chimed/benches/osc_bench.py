@@ -49,7 +49,10 @@ C_TRI, C_CLK = 20e-15, 10e-15
 CODES_PER_DECK = 4
 MC_PER_DECK = 5
 MC_CODE = 4  # Monte Carlo: one run per sample at this code (the nominal +4 %)
-STEP, MAXSTEP = 2e-9, 10e-9  # 20 ns let the latch's transitions be mis-resolved (runts)
+# 20 ns max step (and 10 ns at reltol 1e-3 at one of 45 corners) mis-resolved the latch's flip into
+# a runt clk pulse that a 1 ns reference run does not show; 10 ns at reltol 3e-4 is clean and
+# within 0.5 % of F of the reference
+STEP, MAXSTEP, RELTOL = 2e-9, 10e-9, 3e-4
 
 
 # --- waveform analysis ------------------------------------------------------------------------
@@ -145,7 +148,7 @@ def _deck(c: Corner, bias: Bias, osc: Oscillator, runs: list[dict], title: str,
     return render("spice/bench_osc.spice.j2", title=title,
                   header=corner_header(c, mismatch=mc), bias=bias.netlist(), osc=osc.netlist(),
                   t_ramp=T_RAMP, c_tri=C_TRI, c_clk=C_CLK, runs=runs, mc=mc, seed=seed,
-                  step=STEP, maxstep=MAXSTEP)
+                  step=STEP, maxstep=MAXSTEP, reltol=RELTOL)
 
 
 def mc_corner(spec: Spec) -> Corner:

@@ -19,7 +19,7 @@ Vt0 t0 0 0
 * loads (bench elements): the PWM comparators' gates on tri, the controller's input on clk
 Ctri tri 0 {{ c_tri }}
 Cclk clk 0 {{ c_clk }}
-.option method=gear reltol=1e-3
+.option method=gear reltol={{ reltol }}
 .control
 set wr_singlescale
 set wr_vecnames
