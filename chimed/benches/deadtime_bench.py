@@ -140,7 +140,10 @@ NAND(x, dx), the nfet request NOR(x, dx) (both inverted once more for the
 {leg.drv_n.n_stages}-stage, inverting drivers), so each device turns off on the undelayed edge and
 on only after the delay.  **en = 0 → pfet off, nfet on (leg output low)**, the controller's
 safe state "both outputs low".  Code 0 is legal and gives no dead time: its shoot-through is
-shown for information (the bridge bench shows it failing the shoot-through limit).  Bench: one
+shown for information; run as the operating code it fails the shoot-through limit
+(tests/test_cell_bridge.py::test_code0_fails_shoot_through).  Required dead time at each corner =
+half the turning-off gate's edge + half the turning-on gate's edge (10–90 % scaled to the full
+swing), from the same simulation; the chains' skew is in the code-0 row.  Bench: one
 complete leg (dead time + drivers + power devices) in BD idle (the other leg is in phase, so
 the load carries no current), {spec.carrier_hz / 1e3:g} kHz, 50 % duty; dead time measured at
 the power gates at V_DD/2.

@@ -155,6 +155,12 @@ def report(spec: Spec, full: bool = False) -> Path:
     wall = time.monotonic() - t0
     leg = Leg(spec)
     h = hand_defaults(spec)
+    c0 = corners[0].name
+    mine = next(f.value for f in figs if f.name == "driver supply current (1 leg)"
+                and f.corner == c0)
+    hand = next(f.value for f in figs if f.name.endswith("driver supply current (1 leg)")
+                and f.name.startswith("hand chain"))
+    d_i = hand - mine
 
     def widths(drv):
         b = drv.params["beta"]
@@ -165,10 +171,12 @@ Tapered inverter chains (`drv_p`, `drv_n`, pins in chimed/cells/driver.py), L = 
 (taper {leg.drv_p.params['taper']:.1f}); NG chain {widths(leg.drv_n)} (taper
 {leg.drv_n.params['taper']:.1f}).  The hand analysis (chimed/hand/taper.py) chose the minimum
 power-delay chain N = {h['n_stages']}, u = {h['taper']:.2f}, for the combined gate load of a leg; its
-model neglects the short-circuit current and the chains' own junctions.  Measured at the nominal
-corner (rows "hand chain") that chain makes drivers + bridge exceed the drivers_bridge budget (see
-the bridge report), so the cells use **N = {leg.drv_n.n_stages}** with a minimum first stage (taper
-(W_gate/(3·0.42 µm))^(1/N) per chain): less switched chain capacitance, gate edges still a few ns,
+model neglects the short-circuit current and the chains' own junctions.  Measured at
+{corners[0].name} (rows "hand chain") it draws {d_i * 1e6:.2f} µA more per leg than the chains used
+here, {2 * d_i * 1e6:.2f} µA for the bridge — against the bridge report's drivers + bridge margin to
+the {spec.budget_current['drivers_bridge'] * 1e6:g} µA budget — so the cells use
+**N = {leg.drv_n.n_stages}** with a minimum first stage (taper
+(W_gate/(3·0.42 µm))^(1/N) per chain): less switched chain capacitance, gate edges still below 1 ns,
 well inside the dead time (dead-time report).  Same parity as the hand's N: the chains invert and
 the dead-time cell supplies the inverse requests.  Bench: one complete leg in BD idle at
 {spec.carrier_hz / 1e3:g} kHz, dead-time code {bb.DEFAULT_CODE}.
