@@ -111,6 +111,8 @@ class Oscillator(Cell):
             # 1.6 µA (5.6 µA total, over the row); speed is no issue at 250 kHz
             "wn": 0.42, "wp": 0.84, "l": 0.5, "wn_out": 0.84, "wp_out": 1.68,
             "wsw": 0.42, "lsw": 0.5,
+            "l_latch": 0.15,         # the latch at minimum L: fast regeneration (at 0.5 µm a
+            #                          slow flip gave one-step runts on clk at hot corners)
         }
 
     def netlist(self) -> str:

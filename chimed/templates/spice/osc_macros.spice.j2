@@ -3,11 +3,11 @@
 {{ fet('n' ~ n, y, a, 'vss', 'vss', 'n', w1 or wn, l) }}
 {{ fet('p' ~ n, y, a, 'vdd', 'vdd', 'p', w2 or wp, l) }}
 {% endmacro %}
-{% macro nor2(n, a, b, y) %}
-{{ fet('n' ~ n ~ 'a', y, a, 'vss', 'vss', 'n', wn, l) }}
-{{ fet('n' ~ n ~ 'b', y, b, 'vss', 'vss', 'n', wn, l) }}
-{{ fet('p' ~ n ~ 'a', y, a, n ~ '_m', 'vdd', 'p', 2 * wp, l) }}
-{{ fet('p' ~ n ~ 'b', n ~ '_m', b, 'vdd', 'vdd', 'p', 2 * wp, l) }}
+{% macro nor2(n, a, b, y, ll=none) %}
+{{ fet('n' ~ n ~ 'a', y, a, 'vss', 'vss', 'n', wn, ll or l) }}
+{{ fet('n' ~ n ~ 'b', y, b, 'vss', 'vss', 'n', wn, ll or l) }}
+{{ fet('p' ~ n ~ 'a', y, a, n ~ '_m', 'vdd', 'p', 2 * wp, ll or l) }}
+{{ fet('p' ~ n ~ 'b', n ~ '_m', b, 'vdd', 'vdd', 'p', 2 * wp, ll or l) }}
 {% endmacro %}
 {% macro dac(n, out) %}
 * DAC {{ n }}: {{ dac_fixed }} fixed units + binary-weighted 1/2/4 units switched by trim2..0

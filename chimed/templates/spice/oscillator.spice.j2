@@ -44,8 +44,8 @@ Xc tri vss sky130_fd_pr__cap_mim_m3_2 w={{ cw }} l={{ cl }}
 {{ fet('h6', 'ho2', 'vl', 'vss', 'vss', 'n', wnl * n_cmp_2 / n_t, lnl) }}
 {{ m.inv('h7', 'ho2', 'ch') }}
 * --- SR latch (NOR): ch sets dn (ramp down), cl resets it (ramp up)
-{{ m.nor2('q1', 'cl', 'dnb', 'dn') }}
-{{ m.nor2('q2', 'ch', 'dn', 'dnb') }}
+{{ m.nor2('q1', 'cl', 'dnb', 'dn', l_latch) }}
+{{ m.nor2('q2', 'ch', 'dn', 'dnb', l_latch) }}
 * --- clock output: clk = dn buffered (rises at the triangle's top, falls at its bottom)
 {{ m.inv('k1', 'dn', 'clkb') }}
 {{ m.inv('k2', 'clkb', 'clk', wn_out, wp_out) }}
