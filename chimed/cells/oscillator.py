@@ -34,10 +34,19 @@ pA–nA at VDD/3 per device (measured), far too slow to settle.  The loop's inte
 loop's unity-gain frequency.  Pick it up in the integrator/comparator design: triangle from
 ≈ VL to VL + 0.5 V with VL 0.4–0.7 V over corners.
 
-The charge source is DAC 2 (always on, into tri); the discharge is a 2× copy of DAC 1 (through the
-nfet diode nd) switched by dn, so the net discharge is −I_chg.  Comparator H (nfet pair, VH side)
-and comparator L (pfet pair, VL side, its pfets in their own n-well) set/reset a NOR latch; dn
-is buffered to clk.  No ideal element inside.
+The charge source is DAC 2 (always on, into tri); the discharge is a sink_ratio× (1.88) copy of
+DAC 1 (through the nfet diode nd), switched in by dnd = dn delayed by two inverters, so the net
+discharge is ≈ −I_chg (the ratio is a little under 2 to cancel the charge the sink's drain node
+takes from tri at each turn-on, a ~40 mV step at the triangle's top; delaying the switch keeps
+that step from cutting comparator H's set pulse short).  Comparator H (nfet pair, VH side) and
+comparator L (pfet pair, VL side, its pfets in their own n-well) set/reset a NOR latch (L = 0.15
+for fast regeneration); dn is buffered to clk.  Other logic at L = 0.5 µm (leakage at hot ff).
+No ideal element inside.
+
+Sizes were set by simulation (osc_bench): comparator pairs 4/1 µm (pfet) and 2/1 µm (nfet) keep
+the Monte Carlo σ(F) ≈ 3 % (at 1/4 the area it was 6 %); pfet mirror units 1/16 µm and the nd
+mirror 1/16 µm keep the ramp-time ratio's Monte Carlo spread within ±8 %.  The comparator delays
+add ≈ 15–20 % to the period (C is sized for it, ``k_delay``).
 """
 from __future__ import annotations
 
