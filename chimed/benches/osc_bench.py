@@ -49,10 +49,12 @@ C_TRI, C_CLK = 20e-15, 10e-15
 CODES_PER_DECK = 4
 MC_PER_DECK = 5
 MC_CODE = 4  # Monte Carlo: one run per sample at this code (the nominal +4 %)
-# 20 ns max step (and 10 ns at reltol 1e-3 at one of 45 corners) mis-resolved the latch's flip into
-# a runt clk pulse that a 1 ns reference run does not show; 10 ns at reltol 3e-4 is clean and
-# within 0.5 % of F of the reference
+# Large time steps occasionally mis-resolve the latch (a one-step excursion to its metastable point
+# with no input: a runt on clk that a 1 ns run of the same case does not show).  10 ns at reltol
+# 3e-4 is within 0.5 % of F of a 1 ns reference; a run that shows a runt is simulated again at
+# MAXSTEP_FINE and that run is the one reported (verify pass in run()).
 STEP, MAXSTEP, RELTOL = 2e-9, 10e-9, 3e-4
+MAXSTEP_FINE = 1e-9
 
 
 # --- waveform analysis ------------------------------------------------------------------------
@@ -137,10 +139,12 @@ def _load(res, name):
 
 
 # --- decks ------------------------------------------------------------------------------------
-def _run_entry(osc: Oscillator, code: int, vdd: float, file: str, draw: bool = False) -> dict:
+def _run_entry(osc: Oscillator, code: int, vdd: float, file: str, draw: bool = False,
+               maxstep: float = MAXSTEP, skip: bool = False) -> dict:
     f_est = 0.7 * osc.f_design(code)  # pessimistic: delays and a slow corner only lengthen it
     return {"code": code, "v": [vdd * ((code >> k) & 1) for k in range(3)], "file": file,
-            "tstop": T_SETTLE + (N_PER + 2) / f_est, "draw": draw}
+            "tstop": T_SETTLE + (N_PER + 2) / f_est, "draw": draw, "maxstep": maxstep,
+            "skip": skip}
 
 
 def _deck(c: Corner, bias: Bias, osc: Oscillator, runs: list[dict], title: str,
@@ -175,6 +179,42 @@ def build(spec: Spec, corners: list[Corner], osc: Oscillator, bias: Bias, n_mc: 
     return decks
 
 
+def _verify_runts(spec, corners, osc, bias, n_mc, codes_per_deck, tag, res) -> int:
+    """Simulate every run that shows a runt clk pulse again at MAXSTEP_FINE; the fine run's data
+    file replaces the coarse one (same name, in its own deck folder; the result dict entry of the
+    original deck is pointed at it).  Monte Carlo samples are replayed: the same seed and the same
+    sequence of ``mc_source`` draws, only the flagged sample simulated.  Returns the count."""
+    codes = list(range(2 ** spec.trim_bits))
+    redo = []
+    for c in corners:
+        for g in range(0, len(codes), codes_per_deck):
+            name = f"{tag}osc_{c.name}_g{g // codes_per_deck}"
+            for k in codes[g:g + codes_per_deck]:
+                if analyze(_load(res[name], f"c{k}.txt"), c.supply)["runts"] > 0:
+                    runs = [_run_entry(osc, k, c.supply, f"c{k}.txt", maxstep=MAXSTEP_FINE)]
+                    redo.append((name, f"c{k}.txt", f"{name}_fine_c{k}",
+                                 _deck(c, bias, osc, runs, f"fine rerun, corner {c.name}, code {k}")))
+    mcc = mc_corner(spec)
+    for d in range(math.ceil(n_mc / MC_PER_DECK)):
+        name = f"{tag}osc_mc{d}"
+        for s in range(min(MC_PER_DECK, n_mc - d * MC_PER_DECK)):
+            if analyze(_load(res[name], f"s{s}.txt"), mcc.supply)["runts"] > 0:
+                runs = [_run_entry(osc, MC_CODE, mcc.supply, f"s{s}.txt", draw=True,
+                                   maxstep=MAXSTEP_FINE, skip=(i < s)) for i in range(s + 1)]
+                redo.append((name, f"s{s}.txt", f"{name}_fine_s{s}",
+                             _deck(mcc, bias, osc, runs, f"fine rerun, Monte Carlo deck {d} sample {s}",
+                                   mc=True, seed=spec.mc_seed + d)))
+    if not redo:
+        return 0
+    fine = {r.name: r for r in run_many([(n, deck) for _, _, n, deck in redo], subdir=SUBDIR)}
+    for orig, fname, n, _ in redo:
+        # the fine data replaces the coarse file (kept as *.coarse.txt) for every later reader
+        src = res[orig].workdir / fname
+        src.replace(src.with_suffix(".coarse.txt"))
+        src.write_text((fine[n].workdir / fname).read_text())
+    return len(redo)
+
+
 # --- the bench --------------------------------------------------------------------------------
 def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
         osc: Oscillator | None = None, bias: Bias | None = None, tag: str = "",
@@ -191,9 +231,10 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
     decks = build(spec, corners, osc, bias, n_mc, codes_per_deck, tag)
     t0, c0 = time.monotonic(), os.times()
     res = {r.name: r for r in run_many(decks, subdir=SUBDIR)}
-    wall, c1 = time.monotonic() - t0, os.times()
+    n_fine = _verify_runts(spec, corners, osc, bias, n_mc, codes_per_deck, tag, res)
+    wall, c2 = time.monotonic() - t0, os.times()
     # CPU of all ngspice children together (independent of other users' load)
-    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    cpu = (c2.children_user - c0.children_user) + (c2.children_system - c0.children_system)
     cfg = spec.config
     f0 = spec.carrier_hz
     tol = spec.carrier_tol
@@ -321,6 +362,7 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
         ]
     if details is not None:
         details.update({"table": table, "mc": mc_rows, "wall": wall, "cpu": cpu,
+                        "fine_reruns": n_fine,
                         "deck_wall": {n: r.wall for n, r in res.items()},
                         "decks": len(decks), "res": res})
     return figs
@@ -409,6 +451,10 @@ sized for it.  At the triangle's top the switched sink's drain takes a ~40 mV st
 tri; the linearity figure (middle 80 % of each ramp) excludes it, the PWM comparators meet it only
 above ~95 % duty.
 """
+    if det["fine_reruns"]:
+        extra += (f"\n\n{det['fine_reruns']} run(s) showed a runt clk pulse at the {MAXSTEP * 1e9:g} ns "
+                  f"step and were simulated again at {MAXSTEP_FINE * 1e9:g} ns; the figures are "
+                  "from the fine run (a runt there is a real one).")
     timing = {"oscillator bench (wall)": wall,
               "ngspice CPU (all decks)": det["cpu"],
               "estimated wall on 8 cores": det["cpu"] / 8,

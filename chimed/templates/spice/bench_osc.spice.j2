@@ -31,12 +31,14 @@ setseed {{ seed }}
 {% if mc and run.draw %}
 mc_source
 {% endif %}
+{% if not run.skip %}
 alter vt2 dc = {{ run.v[2] }}
 alter vt1 dc = {{ run.v[1] }}
 alter vt0 dc = {{ run.v[0] }}
-tran {{ step }} {{ run.tstop }} 0 {{ maxstep }} uic
+tran {{ step }} {{ run.tstop }} 0 {{ run.maxstep }} uic
 wrdata {{ run.file }} v(tri) v(clk) i(Vddo)
 destroy all
+{% endif %}
 {% endfor %}
 .endc
 .end
