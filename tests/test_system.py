@@ -1,7 +1,8 @@
 """System benches of the whole driver (CI form: chimed.signoff.table.collect(spec, "ci")).
 
-One run of the CI form for earpiece (trim search + idle at the CI corners, THD 1 kHz at tt in 2
-coherent segments, averaged model: loop gain at the CI corners, PSRR nominal + 40-sample Monte
+One run of the CI form for earpiece (trim search + idle at the CI corners, THD at 6 kHz at tt on
+a short coherent record (42 carrier periods, 2 segments; the 1 kHz thd row needs a 1 ms record and
+is measured by ``make signoff``), averaged model: loop gain at the CI corners, PSRR nominal + 40-sample Monte
 Carlo at tt, start-up pop with the co-simulated controller at tt).  Checks against independent
 calculations:
 
@@ -10,14 +11,14 @@ calculations:
   separate circuits: oscillator alone vs inside the core) within 3 %, and inside ±5 %;
 * loop UGF (averaged model, Middlebrook) against the closed form VDD/(2π·V_tri·R_fb·C_int) with
   the measured triangle, within 15 %; phase margin ≥ 45°;
-* closed-loop gain at 1 kHz (switching transient and averaged model) against the resistor
-  counts s_fb/s_in within 2 %;
+* closed-loop gain (switching transient at 6 kHz, averaged model at 1 kHz) against the resistor
+  counts s_fb/s_in within 2 % (the first-order loop takes 0.7 % at 6 kHz);
 * PSRR with a planted 2 kΩ in series with INP against the closed form (1 + k)/(D·k·ε), ε the
   resulting ratio error of leg b (through the mute ladder's Thevenin resistance), within 2 dB;
 * filtered load: the averaged model's response against the closed form at 1–10 kHz within 0.5 dB;
 * pop bench: the co-simulated controller loaded the trim code from its pins and un-muted;
-* the rows this form measures (THD 1 kHz at tt, idle current, osc current, carrier, PSRR yield,
-  pop) against their limits;
+* the rows this form measures (idle current, osc current, carrier, PSRR yield, pop) against
+  their limits; the 6 kHz THD is measured and reported (not a row);
 * planted fault: a feedback resistor opened in the integrator makes the gain check fail.
 """
 import math
@@ -82,8 +83,9 @@ def test_loop_gain_closed_form(s, res):
 def test_gain_against_resistor_counts(s, res):
     core = Core(s)
     k = core.integ.params["s_fb"] / core.integ.params["s_in"]
-    for cn, v in res["benches"]["thd1k"].items():
+    for cn, v in res["benches"]["thd6k"].items():
         assert v["gain"] == pytest.approx(k, rel=0.02), cn
+        assert math.isfinite(v["thd"]) and v["joint_ratio"] < 20, cn
     for cn, lo in res["avg"]["loop"].items():
         assert lo["gain_1k_avg"] == pytest.approx(k, rel=0.02), cn
 
@@ -112,7 +114,7 @@ def test_filter_closed_form(s, res):
 
 def test_rows_of_the_ci_form(s, res):
     rows = {r.row.id: r for r in table.evaluate(s, res)}
-    for rid in ("carrier", "osc_current", "idle_current", "thd", "psrr_20hz", "pop_peak",
+    for rid in ("carrier", "osc_current", "idle_current", "psrr_20hz", "pop_peak",
                 "pop_energy"):
         assert rows[rid].passed is True, (rid, rows[rid].values, rows[rid].note)
 

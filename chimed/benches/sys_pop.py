@@ -32,7 +32,7 @@ from ..ngspice import run_many
 from ..signoff import fft
 from ..spec import Spec
 from .system import (VSUPPLIES, CornerState, avg, clk_edges, load, print_timing, subdir,
-                     tran_deck, DT_CODE)
+                     tran_deck, DT_CODE, TMAX_POP)
 
 T_VDD = 10e-6
 T_RST = 15e-6
@@ -53,7 +53,7 @@ def pop_deck(spec: Spec, core, st: CornerState, so) -> tuple[str, float]:
     saves = ["v(outa)", "v(outb)", "v(clk)", "i(vil)", "v(ben)", "v(mute)", "v(ramp3)",
              "v(ramp0)", "v(trim2)", "v(trim1)", "v(trim0)"] + [f"i({s})" for s in VSUPPLIES]
     deck = tran_deck(spec, core, st, "start-up pop (co-simulated controller)", t_stop,
-                     saves=saves, cosim=cos, vdd_ramp=vr, cmi_ramp=cr)
+                     saves=saves, cosim=cos, vdd_ramp=vr, cmi_ramp=cr, tmax=TMAX_POP)
     return deck, t_stop
 
 

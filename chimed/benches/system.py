@@ -30,6 +30,16 @@ Sequence per corner (three phases; each phase's decks all run at once):
    Each segment is cut between its own clk rising edges nearest t0 and M periods later and
    resampled (exact cell averages) to NFFT/S cells.
 
+Step: the distortion benches and idle/trim run with tmax = 5 ns (``TMAX_SIG``; the measured
+step study is at the constant), because the PWM edges must be resolved to ~1 ns; 50 ns read
+1.27 % THD at 1 kHz where the edges jitter by ±22 ns.  That makes the transistor-level core cost
+≈ 2.4 s of CPU per µs of circuit time.
+
+Forms: ``ci`` (tests): trim + idle at the CI corners, THD at 5.95 kHz on a 42-period record at tt
+(the 1 kHz row needs a 1 ms record, ≈ 40 CPU-minutes: short/full forms only); ``short``
+(``make signoff``): every bench at the CI corners (output power at the lowest-supply corner,
+PSRR-1k validation, overdrive and the filtered load at tt); ``full``: every corner.
+
 Figures (what the rows read):
 * THD / THD+N at 0.85 FS, 1 kHz (N = 250, k = 1) and 6 kHz (N = 125, k = 3): on the voltage
   across the speaker's resistance (R_L × the load current: what becomes sound), harmonics 2…n to
@@ -73,7 +83,15 @@ from .bridge_bench import DEFAULT_CODE
 T_RAMP = 1e-6            # supply ramp from 0 (uic start)
 T_SETTLE = 30e-6         # the loop settles in ~20 µs (measured at tt); records start after this
 N_IDLE = 6               # carrier periods averaged by the idle bench
-TSTEP, TMAX = 1e-9, 50e-9
+TSTEP, TMAX, TRTOL = 1e-9, 50e-9, 7
+# Distortion benches: the PWM edges must be resolved to ~1 ns (1 ns of one leg's pulse is
+# 0.45 mV of a period's mean against 1.5 V).  Measured at tt, 0.85 FS, 1 kHz, 10 carrier periods
+# against tmax = 2 ns: per-period mean of V(OUTA) − V(OUTB) off by 7.8 mV rms at 50 ns (period
+# jitter ±22 ns, THD read 1.27 %), 3.5 mV at 20 ns, 2.5 mV at 10 ns, 1.4 mV at 5 ns (period
+# ±2.8 ns); CPU 66 / 78 / 108 / 167 / 295 s for 50 / 20 / 10 / 5 / 2 ns.  trtol = 1 or
+# reltol = 1e-4 at 50 ns did not help (6.0 / 6.5 mV).  Idle and trim search use 5 ns too.
+TMAX_SIG = 5e-9
+TMAX_POP = 20e-9
 RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
 TRIM_T = 8e-6            # trim search: start-up discarded per code
 TRIM_NPER = 6            # periods measured per code
@@ -203,7 +221,7 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
               amp_pwl=(0, 1), load: str = "speaker", ripple: tuple | None = None,
               r_in_extra: float = 0.0, saves: list[str] | None = None,
               extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
-              cmi_ramp=None) -> str:
+              cmi_ramp=None, tmax: float = TMAX) -> str:
     c = st.corner
     saves = list(saves or ["v(outa)", "v(outb)", "v(clk)", "i(vil)"] +
                  [f"i({s})" for s in VSUPPLIES]) + list(extra_data)
@@ -216,16 +234,19 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
         ripple_phase=ripple[2] if ripple else 0, vdd_ramp=vdd_ramp, cmi_ramp=cmi_ramp,
         t_ramp=T_RAMP, sig=sig, sig_desc=sig_desc, amp_pwl=[f"{x:.9g}" for x in amp_pwl],
         r_in_extra=r_in_extra, load=load, load_desc=ld[load], r_load=spec.load_ohm,
-        l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=RELTOL, abstol=ABSTOL,
-        vntol=VNTOL, saves=saves, tstep=TSTEP, tstop=tstop, tstart=tstart, tmax=TMAX, lets=[],
+        l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=_FORM.get("reltol", RELTOL),
+        abstol=ABSTOL, vntol=VNTOL, trtol=_FORM.get("trtol", TRTOL), saves=saves, tstep=TSTEP, tstop=tstop, tstart=tstart,
+        tmax=_FORM.get("tmax", tmax), lets=[],
         data=saves, vdd=c.supply, **(cosim or {}))
 
 
 def idle_deck(spec: Spec, core: Core, st: CornerState) -> str:
     tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc
+    # same step as the signal benches: the carrier period they are made coherent with is
+    # this run's (the period depends on the step: 2.5 % longer at 2 ns than at 50 ns)
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
-                                 "v(xcore.intb)"])
+                                 "v(xcore.intb)"], tmax=TMAX_SIG)
 
 
 def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
@@ -309,7 +330,8 @@ def record_decks(spec: Spec, core: Core, st: CornerState, rec: Record) -> list[t
         out.append((name, tran_deck(spec, core, st, f"{rec.name} segment {j}/{rec.s}", tstop,
                                     tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
                                     sig_desc=desc, load=rec.load, ripple=ripple,
-                                    r_in_extra=rec.r_in_extra, extra_data=extra)))
+                                    r_in_extra=rec.r_in_extra, extra_data=extra,
+                                    tmax=TMAX_SIG)))
     return out
 
 
@@ -398,7 +420,10 @@ def _worst_power(spec: Spec) -> list[Corner]:
 def make_form(spec: Spec, name: str) -> Form:
     ci, tt = list(spec.ci_corners), _tt(spec)
     if name == "ci":
-        return Form(name, {"trim": ci, "idle": ci, "thd1k": tt}, s_1k=2, p10_points=(),
+        # THD at 6 kHz on a short record (42 carrier periods, one signal period, 5.95 kHz at
+        # 250 kHz): the distortion check that fits CI; the thd row (1 kHz, 1 ms record) is
+        # measured by the short and full forms
+        return Form(name, {"trim": ci, "idle": ci, "thd6k": tt}, s_1k=2, p10_points=(),
                     thd6k=(42, 1, 2))
     if name == "short":
         return Form(name, {"trim": ci, "idle": ci, "thd1k": ci, "thd6k": ci, "efficiency": ci,
@@ -477,7 +502,7 @@ def overdrive_deck(spec: Spec, core: Core, st: CornerState, form: Form) -> tuple
     sig = f"v(amp) * sin({2 * math.pi * f:.12g} * (time - {st.t0:.12g}))"
     deck = tran_deck(spec, core, st, "overdrive 1.2 FS -> 0.85 FS", tstop,
                      tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
-                     sig_desc=f"v(amp) x sin at {f:.6g} Hz", amp_pwl=amp)
+                     sig_desc=f"v(amp) x sin at {f:.6g} Hz", amp_pwl=amp, tmax=TMAX_SIG)
     return deck, {"f": f, "t_sw": t_sw, "n": n, "k": k}
 
 

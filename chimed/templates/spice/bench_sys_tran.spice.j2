@@ -84,7 +84,7 @@ set wr_vecnames
 save {{ saves|join(' ') }}
 * tolerances inside .control (a .option reltol line in the netlist did not take effect here:
 * identical iteration counts for 1e-3 and 1e-2)
-option reltol={{ reltol }} abstol={{ abstol }} vntol={{ vntol }}
+option reltol={{ reltol }} abstol={{ abstol }} vntol={{ vntol }} trtol={{ trtol }}
 tran {{ tstep }} {{ tstop }} {{ tstart }} {{ tmax }} uic
 {% for name, expr in lets %}
 let {{ name }} = {{ expr }}
