@@ -30,7 +30,7 @@ kit: $(STAMP)
 	$(VPY) -m chimed.cli kit --full
 
 test: $(STAMP)
-	$(VPY) -m pytest -q -n $$(nproc) --durations=15 tests
+	$(VPY) -m pytest -q -n $$(nproc) --dist loadfile --durations=30 tests
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ calculations:
 
 * the core netlist: every cell inside, no ideal element, the documented pins;
 * carrier: the system's F at the chosen code against the trim search's F of that code (two
-  separate circuits: oscillator alone vs inside the core) within 3 %, and inside ±5 %;
+  separate circuits: oscillator alone vs inside the core) within half a trim step, and inside ±5 %;
 * loop UGF (averaged model, Middlebrook) against the closed form VDD/(2π·V_tri·R_fb·C_int) with
   the measured triangle, within 15 %; phase margin ≥ 45°;
 * closed-loop gain (switching transient at 6 kHz, averaged model at 1 kHz) against the resistor
@@ -62,8 +62,16 @@ def test_carrier_and_trim(s, res):
     lo, hi = s.rows["carrier"].limit_si
     for cn, c in res["corners"].items():
         f_sys = c["idle"]["fc"]
-        f_trim = c["f_codes"][c["trim"]]
-        assert abs(f_sys / f_trim - 1) < 0.03, cn
+        fc = c["f_codes"]
+        k = c["trim"]
+        f_trim = fc[k]
+        # The trim search runs the oscillator with bench loads (C on tri, bias outputs held by
+        # sources); inside the core the comparators' kick-back and the real bias loads move F by
+        # 2-3 %.  What matters is that the search still picks the right code: its prediction
+        # must be off by less than half the local trim step (then no neighbour code would land
+        # nearer 250 kHz).  The ±5 % window itself is checked on the system's F below.
+        step = min(abs(fc[j] / f_trim - 1) for j in (k - 1, k + 1) if 0 <= j < len(fc))
+        assert abs(f_sys / f_trim - 1) < step / 2, (cn, f_sys, f_trim, step)
         assert lo <= f_sys <= hi, cn
         assert c["idle"]["i_vddo"] <= s.rows["osc_current"].limit_si, cn
         assert c["idle"]["i_total"] <= s.rows["idle_current"].limit_si, cn

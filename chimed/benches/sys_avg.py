@@ -97,12 +97,14 @@ def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict) -> str:
                "desc": "closed loop, differential AC input, speaker load", "load": "speaker"},
               {"name": "f", "kind": "plain", "input": True, "r_in_extra": 0,
                "desc": "closed loop, differential AC input, filtered load", "load": "filter"}]
-    tv = "-(v(oav) - v(obv)) / (v(fav) - v(fbv))"
-    ti = "(i(vsyai) - i(vsybi)) / (i(vsxai) - i(vsxbi))"
-    lets = [("tv_mag", f"abs({tv})"), ("tv_ph", f"cph({tv})"),
-            ("ti_mag", f"abs({ti})"), ("ti_ph", f"cph({ti})"),
-            ("g_mag", "abs(v(oag) - v(obg))"), ("g_ph", "cph(v(oag) - v(obg))"),
-            ("f_mag", "abs(v(laf) - v(lbf))"), ("f_ph", "cph(v(laf) - v(lbf))")]
+    # Numerators and denominators of T_v and T_i are written separately and divided in Python:
+    # with the loop broken (a planted open R_fb) the injected current i_x is zero and a division
+    # inside ngspice would abort the whole deck, taking the gain and filter copies with it.
+    parts = {"tvn": "-(v(oav) - v(obv))", "tvd": "(v(fav) - v(fbv))",
+             "tin": "(i(vsyai) - i(vsybi))", "tid": "(i(vsxai) - i(vsxbi))",
+             "g": "(v(oag) - v(obg))", "f": "(v(laf) - v(lbf))"}
+    lets = [x for k, e in parts.items() for x in ((f"{k}_re", f"real({e})"),
+                                                  (f"{k}_im", f"imag({e})"))]
     return _render(spec, core, c, idle, copies, title="loop gain, gain, filtered load",
                    sweep=True, sweep_lets=lets, ppd=40, f_lo=10.0, f_hi=20e6)
 
@@ -157,14 +159,15 @@ def _margin_from_sweep(f, mag, ph):
 def loop_analyze(spec: Spec, res, idle: dict) -> dict:
     d = {k.lower(): np.asarray(v) for k, v in read_table(res.workdir / "sweep.txt").items()}
     f = d["frequency"]
-    tv = d["tv_mag"] * np.exp(1j * d["tv_ph"])
-    ti = d["ti_mag"] * np.exp(1j * d["ti_ph"])
+    cx = {k: d[f"{k}_re"] + 1j * d[f"{k}_im"] for k in ("tvn", "tvd", "tin", "tid", "g", "f")}
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tv = cx["tvn"] / cx["tvd"]
+        ti = cx["tin"] / cx["tid"]
     t = middlebrook(tv, ti)
     ph = np.unwrap(np.angle(t))
     ugf, pm = _margin_from_sweep(f, np.abs(t), ph)
     ugf_v, pm_v = _margin_from_sweep(f, np.abs(tv), np.unwrap(np.angle(tv)))
-    g = d["g_mag"] * np.exp(1j * d["g_ph"])
-    hf = d["f_mag"] * np.exp(1j * d["f_ph"])
+    g, hf = cx["g"], cx["f"]
     g1k = float(np.interp(3.0, np.log10(f), np.abs(g)))
     t20 = float(np.interp(math.log10(20), np.log10(f), 20 * np.log10(np.abs(t))))
     vtri = idle["tri_max"] - idle["tri_min"]

@@ -1,0 +1,76 @@
+"""Test-session timing table (issue 8: CI prints a timing table per stage at the end).
+
+Every test's setup + call + teardown time is summed per stage (the stage is read from the test
+file's name) on the controlling process, so the table is right under pytest-xdist too.  The
+table gives, per stage, the number of tests, the summed test time (≈ the CPU the stage keeps
+busy, since each test runs its simulations in parallel) and the longest single test, and the
+session's wall time.  It is written to build/ci_timing.json as well.
+"""
+from __future__ import annotations
+
+import json
+import time
+from collections import defaultdict
+from pathlib import Path
+
+STAGES = (
+    ("spec/unit", ("test_spec", "test_frozen_table", "test_ngspice", "test_signoff_tools",
+                   "test_signoff_table")),
+    ("kit + hand analysis", ("test_kit", "test_hand_")),
+    ("cells (schematic benches)", ("test_cell_",)),
+    ("layout (DRC, LVS, checks)", ("test_layout_",)),
+    ("controller (RTL, gates, cosim)", ("test_rtl", "test_cosim")),
+    ("system sign-off (pre-layout)", ("test_system",)),
+    ("post-layout", ("test_postlayout", "test_core_layout")),
+    ("planted faults", ("test_faults",)),
+    ("views", ("test_views",)),
+)
+
+_T0 = time.monotonic()
+_times: dict[str, float] = defaultdict(float)
+_stage_of: dict[str, str] = {}
+
+
+def stage_of(nodeid: str) -> str:
+    f = Path(nodeid.split("::")[0]).stem
+    for name, prefixes in STAGES:
+        if any(f.startswith(p) for p in prefixes):
+            return name
+    return "other"
+
+
+def pytest_runtest_logreport(report):
+    _times[report.nodeid] += getattr(report, "duration", 0.0) or 0.0
+    _stage_of[report.nodeid] = stage_of(report.nodeid)
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _times:
+        return
+    wall = time.monotonic() - _T0
+    agg: dict[str, list] = {}
+    for nid, t in _times.items():
+        a = agg.setdefault(_stage_of[nid], [0, 0.0, 0.0, ""])
+        a[0] += 1
+        a[1] += t
+        if t > a[2]:
+            a[2], a[3] = t, nid
+    tr = terminalreporter
+    tr.write_sep("=", "timing per stage")
+    tr.write_line(f"{'stage':34s} {'tests':>5s} {'sum (s)':>9s} {'longest (s)':>11s}  longest test")
+    order = [s for s, _ in STAGES] + ["other"]
+    for s in order:
+        if s in agg:
+            n, tot, mx, nid = agg[s]
+            tr.write_line(f"{s:34s} {n:5d} {tot:9.0f} {mx:11.0f}  {nid}")
+    tot = sum(a[1] for a in agg.values())
+    tr.write_line(f"{'all':34s} {len(_times):5d} {tot:9.0f}   session wall {wall:.0f} s")
+    try:
+        out = Path(__file__).resolve().parent.parent / "build"
+        out.mkdir(exist_ok=True)
+        (out / "ci_timing.json").write_text(json.dumps(
+            {"wall": wall, "stages": {s: {"tests": a[0], "sum": a[1], "longest": a[2],
+                                          "longest_test": a[3]} for s, a in agg.items()},
+             "tests": _times}, indent=1))
+    except OSError:
+        pass
