@@ -51,6 +51,12 @@ def _cmd_signoff(args) -> int:
     return rc
 
 
+def _cmd_views(args) -> int:
+    from .views.__main__ import main as views_main
+    argv = [x for c in args.config for x in ("--config", c)]
+    return views_main(argv + (["--validate"] if args.validate else []))
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="chimed", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -70,6 +76,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--form", choices=("ci", "short", "full"), default="short")
     p.add_argument("--reuse", action="store_true", help="re-evaluate the last results")
     p.set_defaults(func=_cmd_signoff)
+    p = sub.add_parser("views", help="hand-over views per config: xschem symbol, Verilog-A model")
+    p.add_argument("--config", action="append", default=None)
+    p.add_argument("--validate", action="store_true",
+                   help="validate the model against the transistor-level averaged bench")
+    p.set_defaults(func=_cmd_views)
     args = ap.parse_args(argv)
     if getattr(args, "config", "x") is None:
         args.config = spec_mod.configs()

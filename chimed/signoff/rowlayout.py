@@ -524,6 +524,25 @@ class Cap:
         return []
 
 
+@dataclass
+class Block:
+    """A unit drawn by the cell's own code (e.g. a resistor array with its own links), placed
+    and ringed like any unit.  ``w``: slot width; ``h``: height above the row base (the ring's
+    bottom centre line); ``paint(R, xs, yb)`` draws it at slot start xs, row base yb;
+    ``pins``: (tag, net, x from the slot start, y from the row base) of each terminal: a via2
+    (280 nm, on m2) whose m3 stub the Plan runs straight up to the channel above the row (keep
+    m3 free above it); ``drawn``: the coverage entries of its devices (as Plan.build makes)."""
+    dev: str
+    w: int
+    h: int
+    paint: object
+    pins: list
+    drawn: dict = field(default_factory=dict)
+
+    def terms(self, body: str) -> list:
+        return []
+
+
 def res_chain(devs: list[SDev], seg_per_dev: int, orient: str = "h") -> Res:
     """Series resistors (each one's second net the next one's first, inner nets used by
     nothing else) as one serpentine of seg_per_dev segments per device."""
@@ -685,6 +704,9 @@ class Plan:
                 wslot = u.geo(xs)["w"]
                 slots.append((u, xs, wslot))
                 xs += wslot + SLOT_GAP + isl.gap
+            elif isinstance(u, Block):
+                slots.append((u, xs, u.w))
+                xs += u.w + SLOT_GAP + isl.gap
             elif u.orient == "h":
                 if len(isl.units) != 1:
                     raise ValueError("a horizontal resistor island holds one unit")
@@ -723,6 +745,8 @@ class Plan:
                         yc = max(yc, R_Y0 + len(u.items) * (RW + R_SP) - R_SP + 730)
                     if isinstance(u, Cap):
                         yc = max(yc, u.geo(0)["h"] + 730)
+                    if isinstance(u, Block):
+                        yc = max(yc, u.h + 730)
                     if isinstance(u, Res):
                         if u.orient == "h":
                             yc = max(yc, R_Y0 + len(u.segs) * (RW + R_SP) - R_SP + 730)
@@ -776,6 +800,9 @@ class Plan:
                         terms.append(("c1", u.c1, g["cb"], g["P"] + 300, isl, u))
                         terms.append(("c0", u.c0, g["ct"], g["Q"] + 1300, isl, u))
                         self.m4_keepout.append((xs, xs + wslot, ri))
+                    elif isinstance(u, Block):
+                        for t, net, bx, by in u.pins:
+                            terms.append((t, net, xs + bx, by, isl, u))
                     elif isinstance(u, ResStack):
                         g = u.geo(xs)
                         for r in g["runs"]:
@@ -828,6 +855,10 @@ class Plan:
             else:
                 pg, ptop, pch_top = prev
                 y = max(pch_top - 250, ptop + CH_START + 400)
+                if any(isinstance(u, Cap) for isl_, *_ in geo["islands"] for u in isl_.units):
+                    # a MIM row above a channel: the channel's m4 jumper ends (≤ pch_top − 60)
+                    # 1.34 µm from the MIM (cap2m.11) at R_Y0 above the row base
+                    y = max(y, pch_top + 500)
                 if pg["pbody"] is not None and pg["pbody"] == geo["pbody"]:
                     # same-net n-wells of two pfet-only rows: merged (bridge painted below)
                     ybase.append(g5(y))
@@ -880,6 +911,14 @@ class Plan:
                     elif isinstance(u, Cap):
                         self._cap(R, u, xs, yb)
                         drawn[u.dev] = {"w": u.w / 1000, "l": u.l / 1000, "kind": "c"}
+                    elif isinstance(u, Block):
+                        u.paint(R, xs, yb)
+                        for dn, e in u.drawn.items():
+                            if e.get("kind") == "r":
+                                drawn.setdefault(dn, {"segs": [], "kind": "r"})["segs"] += \
+                                    e["segs"]
+                            else:
+                                drawn[dn] = e
                     elif isinstance(u, ResStack):
                         self._stack(R, u, xs, yb)
                         for dn, l, _, _ in u.items:

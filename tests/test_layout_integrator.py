@@ -1,0 +1,188 @@
+"""Integrator layout: DRC (KLayout full deck + Magic) and LVS (with properties) clean, rings closed,
+coverage empty; the resistor array common-centroid with dummies; planted faults caught.
+
+Independent references, from the rendered (hierarchical) netlist text, each sub-circuit counted
+as often as it is instantiated: Σ W·L of each FET type against the gate area in the GDS (poly ∩
+diff under the implant); Σ l of every resistor (plus the dummies) against the resistor-id layer
+(66/13) area / 1.41 µm; Σ w·l of every MIM capacitor against the cap2m layer (97/44) area.  The
+array's centroids are checked on the resistor bodies' positions measured in the GDS."""
+from __future__ import annotations
+
+import os
+import re
+import time
+
+import pytest
+
+from chimed import spec as spec_mod
+from chimed.cells import integrator_layout as il
+from chimed.cells.integrator import Integrator
+from chimed.paths import build_dir
+from chimed.signoff import rowlayout as rl
+
+SPEC = spec_mod.load("specs/earpiece.yaml")
+
+
+def _wd(tag):
+    return build_dir("layout", "integrator_tests",
+                     f"{tag}_{os.environ.get('PYTEST_XDIST_WORKER', 'w')}")
+
+
+def _region(gds, top, l, d):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    return db.Region(c.begin_shapes_rec(ly.layer(l, d))).merged(), ly.dbu
+
+
+def _hier_sums(text: str, name: str = "integrator", mult: int = 1, acc=None) -> dict:
+    """Σ W·L per FET type, Σ resistor l, Σ MIM w·l and device counts, expanding the sub-circuit
+    instances of the hierarchical netlist (not the layout module's flattening)."""
+    acc = acc if acc is not None else {"n": 0.0, "p": 0.0, "r": 0.0, "c": 0.0, "count": 0}
+    sub = rl.parse_subckt(text, name)
+    for d in sub.devices.values():
+        if d.model.startswith("sky130_fd_pr__"):
+            k = d.kind
+            if k in "np":
+                acc[k] += mult * d.params["w"] * d.params["l"]
+            elif k == "r":
+                acc["r"] += mult * d.params["l"]
+            else:
+                acc["c"] += mult * d.params["w"] * d.params["l"]
+            acc["count"] += mult
+        else:
+            _hier_sums(text, d.model, mult, acc)
+    return acc
+
+
+@pytest.fixture(scope="module")
+def clean():
+    t0 = time.monotonic()
+    res = il.run(SPEC, workdir=_wd("clean"))
+    wall = time.monotonic() - t0
+    print(f"integrator layout sign-off wall {wall:.1f} s {res.times}")
+    return res, wall
+
+
+def test_integrator_layout_clean(clean):
+    res, wall = clean
+    assert res.kdrc.total == 0, res.kdrc.by_rule
+    assert res.mdrc.total == 0, res.mdrc.by_rule
+    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
+    assert "property" not in res.lvs.reason.replace("no property errors", "")
+    assert res.rings.passed, res.rings.failures
+    assert res.coverage == []
+    assert res.array == []
+    assert wall < 60
+
+
+def test_integrator_drawn_sizes(clean):
+    res, _ = clean
+    gds = res.built.gds
+    cell = Integrator(SPEC)
+    want = _hier_sums(cell.netlist())
+    poly, dbu = _region(gds, "integrator", 66, 20)
+    diff, _ = _region(gds, "integrator", 65, 20)
+    for kind, imp in (("n", (93, 44)), ("p", (94, 20))):
+        implant, _ = _region(gds, "integrator", *imp)
+        got = (poly & diff & implant).area() * dbu ** 2
+        assert got == pytest.approx(want[kind], rel=2e-3), kind
+    dums = res.placed.meta["array"]["dummies"]
+    rid, _ = _region(gds, "integrator", 66, 13)
+    l_want = want["r"] + sum(l for _, l in dums)
+    # 5 nm grid: each segment within 2.5 nm of its schematic l
+    n_seg = len(list(rid.each()))
+    assert rid.area() * dbu ** 2 / 1.41 == pytest.approx(l_want, abs=0.0025 * n_seg)
+    cap, _ = _region(gds, "integrator", 97, 44)
+    assert cap.area() * dbu ** 2 == pytest.approx(want["c"], rel=1e-3)
+
+
+def test_integrator_lvs_reference_adds_only_shorted_dummies():
+    """The LVS reference = the flattened netlist + dummy lines, each with all terminals on vss
+    (no effect on any simulation); the flattening keeps every device."""
+    cell = Integrator(SPEC)
+    placed = il.plan(cell)
+    flat = il.flat_netlist(cell.netlist())
+    lvs = il.lvs_netlist(cell, placed)
+    added = [ln for ln in lvs.splitlines() if ln not in flat.splitlines()]
+    assert len(added) == len(placed.meta["array"]["dummies"]) >= 3
+    for ln in added:
+        assert re.fullmatch(r"Xdum\d+ vss vss vss sky130_fd_pr__res_high_po_1p41 l=[0-9.]+", ln), ln
+    assert _hier_sums(flat) == pytest.approx(_hier_sums(cell.netlist()))
+
+
+def test_integrator_array_centroids_in_gds(clean):
+    """Resistor bodies measured in the GDS inside the array: one per slot at the planned x, a
+    dummy at each end, every group's centroid at the array centre (±10 nm)."""
+    res, _ = clean
+    a = res.placed.meta["array"]
+    x0, y0 = a["origin_um"]
+    rid, dbu = _region(res.built.gds, "integrator", 66, 13)
+    w = a["x_um"][-1] + 1.0
+    xs = sorted((p.bbox().center().x * dbu - x0) for p in rid.each()
+                if -0.1 < p.bbox().center().x * dbu - x0 < w)
+    assert len(xs) == len(a["order"])
+    assert xs == pytest.approx(a["x_um"], abs=0.005)
+    assert il.centroid_problems(a["order"], xs, 0.01) == []
+    counts = {g: a["order"].count(g) for g in a["counts"]}
+    assert counts == a["counts"]
+
+
+@pytest.mark.parametrize("fault", ["cc_order", "no_dummy"])
+def test_integrator_fault_array_check(fault):
+    placed = il.plan(Integrator(SPEC), faults=(fault,))
+    probs = il.array_problems(placed)
+    assert probs, fault
+    assert ("dummy" in probs[0]) == (fault == "no_dummy"), probs
+
+
+def test_integrator_fault_missize_fails_lvs():
+    t0 = time.monotonic()
+    res = il.run(SPEC, workdir=_wd("missize"), steps=("lvs",), faults=("missize",))
+    print(f"missize wall {time.monotonic() - t0:.1f} s")
+    assert not res.lvs.passed and "property errors" in res.lvs.reason, res.lvs.reason
+    assert any(c.startswith("ota_m1:") for c in res.coverage)
+
+
+def test_integrator_fault_spacing_fails_klayout_drc():
+    t0 = time.monotonic()
+    res = il.run(SPEC, workdir=_wd("spacing"), steps=("kdrc",), faults=("spacing",))
+    print(f"spacing wall {time.monotonic() - t0:.1f} s")
+    assert res.kdrc.by_rule.get("m1.2", 0) >= 1, res.kdrc.by_rule
+
+
+def _res_rings_problems(gds, top, gap_um=1.0):
+    """Every poly-resistor body (66/13) inside a closed p-tap loop carrying closed licon and
+    mcon rows (contacts grown by gap/2 merge into a loop) and closed li and m1 loops (the same
+    criterion as chimed.signoff.checks.guard_rings applies to FET diffusions)."""
+    import klayout.db as db
+    from chimed.signoff.checks import _holes
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+
+    def reg(l, d, merged=True):
+        r = db.Region(c.begin_shapes_rec(ly.layer(l, d)))
+        return r.merged() if merged else r
+    grow = int(round(gap_um / 2 / ly.dbu))
+    tap = (reg(65, 44) & reg(94, 20)).merged()
+    li = reg(67, 20)
+    req = {"tap": _holes(db, tap),
+           "licon": _holes(db, (reg(66, 44, False) & tap).sized(grow).merged()),
+           "li": _holes(db, li),
+           "mcon": _holes(db, (reg(67, 44, False) & tap & li).sized(grow).merged()),
+           "m1": _holes(db, reg(68, 20))}
+    out, n = [], 0
+    for p in reg(66, 13).each():
+        n += 1
+        bad = [k for k, h in req.items() if db.Region(p).inside(h).is_empty()]
+        if bad:
+            out.append(f"resistor at {p.bbox().center()}: not closed in {bad}")
+    return n, out
+
+
+def test_integrator_resistors_in_closed_rings(clean):
+    res, _ = clean
+    n, probs = _res_rings_problems(res.built.gds, "integrator")
+    assert n > 90 and probs == [], probs[:5]
