@@ -9,7 +9,7 @@ VPY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: run test hand kit setup clean rtl signoff mc
+.PHONY: run test hand kit setup clean rtl signoff mc layout faults views
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,9 +19,20 @@ $(STAMP): pyproject.toml
 
 setup: $(STAMP)
 
-# Main job: sign-off of CONFIG (earpiece by default). Milestone 1: kit data + hand analysis.
+# Main job: sign-off of CONFIG (earpiece by default): kit data + hand analysis (both configs),
+# layout sign-off of every cell, the system sign-off table (short form; FULL=1: every corner),
+# the planted-fault runner, the hand-over views (symbol, Verilog-A model validated, datasheet).
 run: $(STAMP)
-	$(VPY) -m chimed.cli hand --config earpiece --config loud
+	$(VPY) -m chimed.cli run --config $(CONFIG) $(if $(FULL),--full,)
+
+layout: $(STAMP)
+	$(VPY) -m chimed.cli layout --config $(CONFIG)
+
+faults: $(STAMP)
+	$(VPY) -m chimed.signoff.faults --config $(CONFIG)
+
+views: $(STAMP)
+	$(VPY) -m chimed.cli views --config $(CONFIG) --validate
 
 hand: $(STAMP)
 	$(VPY) -m chimed.cli hand --config $(CONFIG)

@@ -125,6 +125,16 @@ $(B)/cosim_noretry/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_noretry
 	cd $(B)/cosim_noretry && ngspice -b $(VLNGGEN) -- -GRETRY_EN=0 $(FAST) $(RTL) > vlnggen.log 2>&1; \
 	  test -s $@ || { tail -20 $(B)/cosim_noretry/vlnggen.log; exit 1; }
 
+# cosim_ramp1    -> $(B)/cosim_ramp1/chimed_ctrl_fast.so    (RAMP_STEP_CYCLES=1: the CI form of
+#                   the start-up pop bench, 15 carrier periods of ramp: a harsher un-mute)
+$(B)/cosim_ramp1:
+	mkdir -p $@
+
+$(B)/cosim_ramp1/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_ramp1
+	rm -rf $(B)/cosim_ramp1/chimed_ctrl_fast_obj_dir $@
+	cd $(B)/cosim_ramp1 && ngspice -b $(VLNGGEN) -- -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
+	  test -s $@ || { tail -20 $(B)/cosim_ramp1/vlnggen.log; exit 1; }
+
 # smoke bench: must report PASS
 cosim-check: $(B)/cosim/chimed_ctrl_fast.so
 	cd $(B)/cosim && ngspice -b $(DECK) > cosim_smoke.log 2>&1; rc=$$?; \

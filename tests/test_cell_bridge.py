@@ -58,17 +58,8 @@ def test_ron_matches_kit(short_form, s):
         assert _fig(short_form, "R_on pfet", c.name).value == pytest.approx(rp, rel=0.1)
 
 
-def test_halved_nfet_fails_ron(s):
-    b = Bridge(s).params
-    leg = Leg(s, bridge={"w_n": b["w_n"] / 2, "nf_n": b["nf_n"] // 2})
-    worst = Corner("ss", s.supply_min, 125.0)
-    figs = bridge_bench.run(s, [worst], leg=leg, tag="t_half_")
-    f = _fig(figs, "R_on nfet + pfet", worst.name)
-    assert f.passed is False
+# the halved power nfet (→ R_on limit) is the planted fault nfet_halved of chimed.signoff.faults
 
 
-def test_code0_fails_shoot_through(s):
-    c = s.ci_corners[0]
-    figs = bridge_bench.run(s, [c], code=0, tag="t_c0_")
-    st = [f for f in figs if f.name.startswith("shoot-through charge")]
-    assert any(f.passed is False for f in st), [(f.name, f.value) for f in st]
+# code 0 (zero dead time) → shoot-through: the planted fault dt_zero_rtl of chimed.signoff.faults
+# drives it from the RTL (tests/test_faults.py)

@@ -61,16 +61,10 @@ def test_bias_layout_clean():
         assert got == pytest.approx(want, rel=2e-3), kind
     rb = sub.devices["rb"].params["l"]
     assert res_length_um(res.built.gds, "bias") == pytest.approx(rb, abs=0.01)
-    assert wall < 60
+    # wall time is reported by the CI timing table (tests/conftest.py), not asserted: it
+    # depends on the machine and its load
+    print(f"layout sign-off wall {wall:.1f} s")
 
 
-def test_bias_fault_missize_fails_lvs():
-    res = bl.run(SPEC, workdir=_wd("missize"), steps=("lvs",), faults=("missize",))
-    assert not res.lvs.passed and "property errors" in res.lvs.reason
-    assert any(c.startswith("m2:") for c in res.coverage)
-
-
-def test_bias_fault_spacing_fails_both_drc():
-    res = bl.run(SPEC, workdir=_wd("spacing"), steps=("kdrc", "mdrc"), faults=("spacing",))
-    assert res.kdrc.by_rule.get("m1.2", 0) >= 1
-    assert res.mdrc.total >= 1
+# planted faults missize (LVS), spacing (m1.2) and spacing_li (li.3) on this cell run in
+# tests/test_faults.py (chimed.signoff.faults).

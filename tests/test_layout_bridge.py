@@ -93,16 +93,11 @@ def test_medium_clean_checks(medium):
     assert len(bus) == 1 and 0.5 < bus[0].utilisation <= 1
 
 
-def test_fault_narrow_strap_fails_current_check():
-    r = bl.run(SPEC, "medium", faults=("narrow_strap",), steps=("current",),
-               workdir=_wd("narrow"))
-    assert not r.current.passed
-    bad = {f.what for f in r.current.failures}
-    assert any(w.startswith("drain bus 0") for w in bad), bad
+# narrow_strap, ring_gap, short and open are planted faults of chimed.signoff.faults
+# (tests/test_faults.py); ring_contacts and spacing stay here.
 
 
-@pytest.mark.parametrize("fault,layers", [("ring_gap", {"tap", "li", "m1"}),
-                                          ("ring_contacts", {"licon row", "mcon row"})])
+@pytest.mark.parametrize("fault,layers", [("ring_contacts", {"licon row", "mcon row"})])
 def test_fault_ring_fails_closure_check(fault, layers):
     r = bl.run(SPEC, "small", faults=(fault,), steps=("rings",), workdir=_wd(fault))
     assert not r.rings.passed
@@ -124,9 +119,7 @@ def test_small_clean_lvs_and_drc():
     assert r.lvs.passed, r.lvs.reason
 
 
-@pytest.mark.parametrize("fault,word", [("missize", "property errors"),
-                                        ("short", "not match"),
-                                        ("open", "")])
+@pytest.mark.parametrize("fault,word", [("missize", "property errors")])
 def test_fault_lvs(fault, word):
     r = bl.run(SPEC, "small", faults=(fault,), steps=("lvs",), workdir=_wd(fault))
     assert not r.lvs.passed

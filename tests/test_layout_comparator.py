@@ -60,7 +60,9 @@ def test_comparator_layout_clean():
                       ("pfet mirror pa", "mpa", "mpax"), ("pfet mirror pb", "mpb", "mxp"),
                       ("ibias mirror", "mb", "m5"), ("ibias mirror", "mbp", "mb")):
         assert _centroid(rows[key], a) == pytest.approx(_centroid(rows[key], b)), key
-    assert wall < 60
+    # wall time is reported by the CI timing table (tests/conftest.py), not asserted: it
+    # depends on the machine and its load
+    print(f"layout sign-off wall {wall:.1f} s")
 
 
 def test_comparator_fault_missize_fails_lvs():

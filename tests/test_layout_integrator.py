@@ -74,7 +74,9 @@ def test_integrator_layout_clean(clean):
     assert res.rings.passed, res.rings.failures
     assert res.coverage == []
     assert res.array == []
-    assert wall < 60
+    # wall time is reported by the CI timing table (tests/conftest.py), not asserted: it
+    # depends on the machine and its load
+    print(f"layout sign-off wall {wall:.1f} s")
 
 
 def test_integrator_drawn_sizes(clean):

@@ -19,7 +19,8 @@ calculations:
 * pop bench: the co-simulated controller loaded the trim code from its pins and un-muted;
 * the rows this form measures (idle current, osc current, carrier, PSRR yield, pop) against
   their limits; the 6 kHz THD is measured and reported (not a row);
-* planted fault: a feedback resistor opened in the integrator makes the gain check fail.
+* planted faults of chimed.signoff.faults that need the system state: a feedback resistor
+  opened (gain check), C_int shorted in the integrator layout (post-layout loop gain).
 """
 import math
 
@@ -30,7 +31,7 @@ from chimed.benches import sys_avg
 from chimed.cells import check_no_ideal
 from chimed.core import PINS, Core
 from chimed.ngspice import run_many
-from chimed.signoff import table
+from chimed.signoff import faults, table
 
 
 @pytest.fixture(scope="module")
@@ -133,20 +134,11 @@ def test_pop_controller(s, res):
         assert v["trim_applied"] == res["corners"][cn]["trim"], cn
 
 
-def test_fault_open_feedback_resistor_fails_gain(s, res):
-    core = Core(s)
-    good = core.integ.netlist()
-    # open the first segment of R_fb (inside the leg network subcircuit, both legs)
-    lines = good.splitlines()
-    i = next(n for n, l in enumerate(lines) if l.startswith("Xrf0_0 "))
-    parts = lines[i].split()
-    parts[1] = "rf_open"
-    lines[i] = " ".join(parts)
-    core.integ.netlist = lambda: "\n".join(lines) + "\n"
-    tt = next(c for c in s.ci_corners if c.process == "tt")
-    idle = res["corners"][tt.name]["idle"]
-    r = run_many([("fault_open_rfb", sys_avg.loop_deck(s, core, tt, idle))],
-                 subdir="signoff/earpiece_faults", expect=("done",))[0]
-    lo = sys_avg.loop_analyze(s, r, idle)
-    k = core.integ.params["s_fb"] / core.integ.params["s_in"]
-    assert abs(lo["gain_1k_avg"] / k - 1) > 0.02
+def test_system_faults_are_caught(s, res):
+    """rfb_open → gain, cap_short → post-layout loop gain: on the
+    same trim/idle state as the benches above (chimed.signoff.faults), run in parallel."""
+    names = [n for n, f in faults.FAULTS.items() if f.system]
+    outs = faults.run_all(faults.Context.from_results(s, res), names)
+    print(faults.table(outs))
+    assert [o.name for o in outs] == names
+    assert all(o.caught for o in outs), [(o.name, o.detail) for o in outs if not o.caught]

@@ -58,13 +58,17 @@ RAMP_STEP_CYCLES, OC_QUAL, RETRY_CYCLES = 4, 3, 20
 
 
 # --- the Verilator builds -----------------------------------------------------------------------
-def so_path(retry: bool = True) -> Path:
+def so_path(retry: bool = True, ramp_step_cycles: int = RAMP_STEP_CYCLES) -> Path:
+    if ramp_step_cycles == 1 and retry:
+        return BUILD / "rtl" / "cosim_ramp1" / "chimed_ctrl_fast.so"
+    if ramp_step_cycles != RAMP_STEP_CYCLES:
+        raise ValueError(f"no controller build with RAMP_STEP_CYCLES={ramp_step_cycles}")
     return BUILD / "rtl" / ("cosim" if retry else "cosim_noretry") / "chimed_ctrl_fast.so"
 
 
-def ensure_so(retry: bool = True) -> Path:
+def ensure_so(retry: bool = True, ramp_step_cycles: int = RAMP_STEP_CYCLES) -> Path:
     """The controller's shared object, built through rtl/Makefile when missing or stale."""
-    so = so_path(retry)
+    so = so_path(retry, ramp_step_cycles)
     p = subprocess.run(["flock", str(RTL_LOCK), "make", "-C", str(RTL), f"B={so.parent.parent}", str(so)],
                        capture_output=True, text=True)
     if p.returncode != 0 or not so.exists():

@@ -76,11 +76,16 @@ def filter_calc(spec: Spec, l_f: float = L_F, c_f: float = C_F) -> dict:
 def _render(spec: Spec, core: Core, c: Corner, idle: dict, copies: list[dict], *,
             title: str, ac_supply: float = 0.0, mc: bool = False, samples: int = 1,
             seed: int = 0, spot=(), spot_meas=(), sweep: bool = False, sweep_lets=(),
-            ppd: int = 20, f_lo: float = 10.0, f_hi: float = 10e6) -> str:
+            ppd: int = 20, f_lo: float = 10.0, f_hi: float = 10e6,
+            integ_text: str | None = None) -> str:
+    """``integ_text``: a substitute for ``core.integ.netlist()`` (e.g. the extracted
+    integrator, chimed.cells.integrator_layout.extracted: same subckt name and pin order);
+    None (default) keeps the schematic."""
     vcm_internal = core.vcm == "vdd2"
+    integ = core.integ.netlist() if integ_text is None else integ_text
     return render("spice/bench_sys_avg.spice.j2", title=title, corner=c.name,
                   header=corner_header(c, mismatch=mc), bias=core.bias.netlist(),
-                  mute=core.mute.netlist(), integ=core.integ.netlist(),
+                  mute=core.mute.netlist(), integ=integ,
                   bias_n=list(BIAS_OUTS_N), bias_p=list(BIAS_OUTS_P),
                   vl=idle["tri_min"], vh=idle["tri_max"], r_on=R_ON, vcm=idle["tcm"],
                   vcm_internal=vcm_internal, ac_supply=ac_supply, copies=copies,
@@ -90,7 +95,8 @@ def _render(spec: Spec, core: Core, c: Corner, idle: dict, copies: list[dict], *
                   ppd=ppd, f_lo=f_lo, f_hi=f_hi)
 
 
-def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict) -> str:
+def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict,
+              integ_text: str | None = None) -> str:
     copies = [{"name": "v", "kind": "vinj", "desc": "voltage injection", "load": "speaker"},
               {"name": "i", "kind": "iinj", "desc": "current injection", "load": "speaker"},
               {"name": "g", "kind": "plain", "input": True, "r_in_extra": 0,
@@ -106,7 +112,8 @@ def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict) -> str:
     lets = [x for k, e in parts.items() for x in ((f"{k}_re", f"real({e})"),
                                                   (f"{k}_im", f"imag({e})"))]
     return _render(spec, core, c, idle, copies, title="loop gain, gain, filtered load",
-                   sweep=True, sweep_lets=lets, ppd=40, f_lo=10.0, f_hi=20e6)
+                   sweep=True, sweep_lets=lets, ppd=40, f_lo=10.0, f_hi=20e6,
+                   integ_text=integ_text)
 
 
 def psrr_copies(r_extra: float = 0.0) -> list[dict]:
@@ -118,19 +125,21 @@ def psrr_copies(r_extra: float = 0.0) -> list[dict]:
     return cp
 
 
-def psrr_deck(spec: Spec, core: Core, c: Corner, idle: dict, r_extra: float) -> str:
+def psrr_deck(spec: Spec, core: Core, c: Corner, idle: dict, r_extra: float,
+              integ_text: str | None = None) -> str:
     meas = [("psrr_n", "-db(v(oan) - v(obn))")]
     if r_extra:
         meas.append(("psrr_d", "-db(v(oad) - v(obd))"))
     return _render(spec, core, c, idle, psrr_copies(r_extra), title="PSRR (nominal)",
-                   ac_supply=1.0, spot=PSRR_SPOT, spot_meas=meas)
+                   ac_supply=1.0, spot=PSRR_SPOT, spot_meas=meas, integ_text=integ_text)
 
 
-def psrr_mc_deck(spec: Spec, core: Core, c: Corner, idle: dict, first: int, count: int) -> str:
+def psrr_mc_deck(spec: Spec, core: Core, c: Corner, idle: dict, first: int, count: int,
+                 integ_text: str | None = None) -> str:
     return _render(spec, core, c, idle, psrr_copies(), title=f"PSRR Monte Carlo, samples "
                    f"{first}..{first + count - 1}", ac_supply=1.0, mc=True, samples=count,
                    seed=spec.mc_seed + first, spot=PSRR_SPOT,
-                   spot_meas=[("psrr_n", "-db(v(oan) - v(obn))")])
+                   spot_meas=[("psrr_n", "-db(v(oan) - v(obn))")], integ_text=integ_text)
 
 
 def middlebrook(tv, ti):

@@ -8,8 +8,9 @@ corner's best code from the trim search); dt from dt_in (default code).
 
 Sequence: all supplies ramp 0 → VDD over T_VDD (CMI follows at VDD/2), rst_n released at T_RST,
 EN raised at T_EN; the controller enables the bridge 3 clk edges later and un-mutes through its
-soft-start ramp (the fast build: 15 codes × 4 cycles = 60 carrier periods, 240 µs; the
-production build takes 15.4 ms, a gentler ramp — the fast one is the harsher test).  No input
+soft-start ramp (the fast build: 15 codes × 4 cycles = 60 carrier periods, 240 µs, in the short
+and full forms; 15 × 1 in the CI form; the production build takes 15.4 ms, a gentler ramp — the
+fast ones are the harsher tests).  No input
 (INP = INN = CMI).  The run ends T_TAIL after mute falls.
 
 Figures: the voltage across the speaker's resistance (R_L × load current) over the whole run,
@@ -37,15 +38,20 @@ from .system import (VSUPPLIES, CornerState, avg, clk_edges, load, print_timing,
 T_VDD = 10e-6
 T_RST = 15e-6
 T_EN = 25e-6
-RAMP_CYCLES = 15 * 4          # chimed_ctrl_fast: RAMP_STEP_CYCLES = 4
+RAMP_STEPS = 15              # chimed_ctrl_fast: ramp codes 1..15, RAMP_STEP_CYCLES each
+# RAMP_STEP_CYCLES per form: 4 (60 carrier periods, 240 µs) in the short and full forms; the CI
+# form runs a build with 1 (15 periods, 60 µs), a harsher un-mute (the same 15 gain steps in a
+# quarter of the time put more of the offset steps' energy into the audio band) on a record
+# 2.5 times shorter.  The production controller takes 15.4 ms.
+RAMP_STEP_BY_FORM = {"ci": 1}
 T_TAIL = 30e-6
 FS_RESAMPLE = 2e6
 N_PAD = 2 ** 16
 
 
-def pop_deck(spec: Spec, core, st: CornerState, so) -> tuple[str, float]:
+def pop_deck(spec: Spec, core, st: CornerState, so, ramp_step_cycles: int = 4) -> tuple[str, float]:
     c = st.corner
-    t_stop = T_EN + (3 + RAMP_CYCLES + 2) * st.tc + T_TAIL
+    t_stop = T_EN + (3 + RAMP_STEPS * ramp_step_cycles + 2) * st.tc + T_TAIL
     vr = [0, 0, T_VDD, "{VDD}"]
     cr = [0, 0, T_VDD, "{VDD/2}"]
     cos = {"so": str(so), "rst_pwl": [0, 0, T_RST, 0, T_RST + 10e-9, "{VDD}"],
@@ -98,10 +104,11 @@ def pop_analyze(spec: Spec, st: CornerState, res) -> dict:
     return out
 
 
-def decks(spec: Spec, core, states: dict, corners) -> list[tuple[str, str]]:
-    from .cosim import ensure_so
-    so = ensure_so(True)
-    return [(f"pop_{c.name}", pop_deck(spec, core, states[c.name], so)[0]) for c in corners]
+def decks(spec: Spec, core, states: dict, corners, form: str = "short") -> list[tuple[str, str]]:
+    from .cosim import RAMP_STEP_CYCLES, ensure_so
+    rs = RAMP_STEP_BY_FORM.get(form, RAMP_STEP_CYCLES)
+    so = ensure_so(True, rs)
+    return [(f"pop_{c.name}", pop_deck(spec, core, states[c.name], so, rs)[0]) for c in corners]
 
 
 def analyze(spec: Spec, states: dict, corners, by: dict) -> dict:

@@ -221,7 +221,7 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
               amp_pwl=(0, 1), load: str = "speaker", ripple: tuple | None = None,
               r_in_extra: float = 0.0, saves: list[str] | None = None,
               extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
-              cmi_ramp=None, tmax: float = TMAX) -> str:
+              cmi_ramp=None, tmax: float = TMAX, dt: int = DT_CODE) -> str:
     c = st.corner
     saves = list(saves or ["v(outa)", "v(outb)", "v(clk)", "i(vil)"] +
                  [f"i({s})" for s in VSUPPLIES]) + list(extra_data)
@@ -229,7 +229,7 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
           "filter": "BTL LC filter 45 uH + 1.5 uF per output, R_L between the filter nodes"}
     return render(
         "spice/bench_sys_tran.spice.j2", title=title, corner=c.name, header=corner_header(c),
-        core=core.netlist(), core_name=core.name, cosim=bool(cosim), trim=st.trim, dt=DT_CODE,
+        core=core.netlist(), core_name=core.name, cosim=bool(cosim), trim=st.trim, dt=dt,
         ripple_amp=ripple[0] if ripple else 0, ripple_f=ripple[1] if ripple else 0,
         ripple_phase=ripple[2] if ripple else 0, vdd_ramp=vdd_ramp, cmi_ramp=cmi_ramp,
         t_ramp=T_RAMP, sig=sig, sig_desc=sig_desc, amp_pwl=[f"{x:.9g}" for x in amp_pwl],
@@ -240,13 +240,13 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
         data=saves, vdd=c.supply, **(cosim or {}))
 
 
-def idle_deck(spec: Spec, core: Core, st: CornerState) -> str:
+def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str:
     tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc
     # same step as the signal benches: the carrier period they are made coherent with is
     # this run's (the period depends on the step: 2.5 % longer at 2 ns than at 50 ns)
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
-                                 "v(xcore.intb)"], tmax=TMAX_SIG)
+                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt)
 
 
 def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
@@ -614,13 +614,16 @@ def _run(decks: list[tuple[str, str]], spec: Spec, tag: str) -> dict[str, Result
 
 
 def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
-        core: Core | None = None, only: list[str] | None = None, extra=None) -> dict:
+        core: Core | None = None, only: list[str] | None = None, extra=None,
+        early=None) -> dict:
     """Run the transient system benches of one form; returns and writes the results
     (build/signoff/<config>/results/system_<form>.json).
 
     extra(states) -> list of (name, deck): further decks (averaged model, pop) that need the
     trim search and idle results; they run in the same parallel batch as the signal benches and
-    their Results come back in out["extra_results"] (not written to the JSON)."""
+    their Results come back in out["extra_results"] (not written to the JSON).
+    early(states) -> list of (name, deck): decks that need only the trim search (the pop bench:
+    trim code and carrier period); they start right after it and run beside the idle bench."""
     f = make_form(spec, form)
     _FORM["name"] = form
     core = core or Core(spec)
@@ -639,7 +642,16 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
               spec, "trim")
     for n, st in states.items():
         trim_analyze(spec, r1[f"trim_{n}"], st)
+        if st.f_codes[st.trim] > 0:   # the idle bench refines these in the core
+            st.fc, st.tc = st.f_codes[st.trim], 1.0 / st.f_codes[st.trim]
     timing["trim"] = {n: (r.wall, r.cpu) for n, r in r1.items()}
+    early_names, early_fut, pool = [], None, None
+    if early is not None:
+        from concurrent.futures import ThreadPoolExecutor
+        ed = early(states)
+        early_names = [n for n, _ in ed]
+        pool = ThreadPoolExecutor(max_workers=1)
+        early_fut = pool.submit(_run, ed, spec, "early")
 
     r2 = _run([(f"idle_{n}", idle_deck(spec, core, st)) for n, st in states.items()],
               spec, "idle")
@@ -670,6 +682,10 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
         extra_names = [n for n, _ in ed]
         decks += ed
     r3 = _run(decks, spec, "signal")
+    if early_fut is not None:
+        r3.update(early_fut.result())
+        pool.shutdown()
+        extra_names += early_names
     timing["signal"] = {n: (r.wall, r.cpu) for n, r in r3.items() if n not in extra_names}
 
     out: dict = {"config": spec.config, "form": form, "core": core.describe(),

@@ -22,7 +22,7 @@ from ..signoff import rowlayout as rl
 from .bias import OUTS_N, OUTS_P, Bias
 
 RB_SEGS = 4
-FAULTS = ("missize", "spacing")
+FAULTS = ("missize", "spacing", "spacing_li")
 
 
 def _cc_rows(units: dict[str, int]) -> tuple[list[str], list[str]]:
@@ -50,7 +50,8 @@ def _cc_rows(units: dict[str, int]) -> tuple[list[str], list[str]]:
 
 def plan(cell: Bias, faults: tuple[str, ...] = ()) -> rl.Placed:
     """Arrangement of the bias cell; ``faults`` (tests): ``missize`` draws one M2 unit 50 %
-    wider, ``spacing`` adds an m1 piece 0.10 µm from a ring (rule 0.14)."""
+    wider, ``spacing`` adds an m1 piece 0.10 µm from a ring (rule 0.14), ``spacing_li``
+    the same piece on li (rule 0.17)."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise KeyError(f"unknown faults {sorted(bad)}")
@@ -98,6 +99,8 @@ def plan(cell: Bias, faults: tuple[str, ...] = ()) -> rl.Placed:
     placed = pl.build()
     if "spacing" in faults:  # 0.10 µm right of the bottom ring's left m1 side
         placed.layout.cells[cell.name].rect("m1", 245, 2000, 445, 3000)
+    if "spacing_li" in faults:  # the same slip on local interconnect (li.3: 0.17 µm)
+        placed.layout.cells[cell.name].rect("li", 245, 2000, 445, 3000)
     placed.meta.update({"rb_segments": RB_SEGS, "rb_head_error": rl.head_error(rb),
                         "array_row": r1})
     return placed

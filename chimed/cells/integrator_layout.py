@@ -31,6 +31,12 @@ by chimed.signoff.rowlayout:
   the second the point image of the first; the CMFB pair ms1/ms2 ABBA; the pfet loads m3/m4
   (unit = the CMFB diode mcd) mirrored about mcd; m6a/m6b ABBA; the reference pfets, mr2 in its
   own n-well (body vcm).
+
+Post-layout: ``extracted(spec, faults, rc, **overrides)`` draws the cell and returns Magic's
+parasitic extraction (chimed.signoff.pex) as ``.subckt integrator`` with the schematic's pin order,
+to replace ``Integrator(spec).netlist()`` in a bench (sys_avg ``integ_text``).  Planted layout
+fault ``cap_short``: one C_int unit of leg a has its top-plate m4 island drawn onto its bottom
+plate (DRC-clean; LVS and the loop-gain check fail: tests/test_postlayout_integrator.py).
 """
 from __future__ import annotations
 
@@ -39,7 +45,7 @@ import re
 from ..signoff import rowlayout as rl
 from .integrator import Integrator
 
-FAULTS = ("missize", "spacing", "cc_order", "no_dummy")
+FAULTS = ("missize", "spacing", "cc_order", "no_dummy", "cap_short")
 RCM_SEG = 23            # segments of each CMFB averaging resistor (≈ the array's height)
 RZ_SEG = 2
 ROW_ORDER = ("res", "fa", "fb", "c0", "c1")   # bottom to top
@@ -420,6 +426,8 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     placed = pl.build()
     if "spacing" in faults:       # m1 0.10 µm right of the bottom row's left ring side
         placed.layout.cells[TOP].rect("m1", 245, 2000, 445, 3000)
+    if "cap_short" in faults:
+        _short_cap(placed.layout.cells[TOP], rows_c, "net_a_ci0")
     placed.meta.update({
         "array": {"order": order, "dummies": arr.dummies, "x_um": arr.centres_um(),
                   "origin_um": [v / 1000 for v in arr.origin],
@@ -431,6 +439,61 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
         "rz_head_error": rl.head_error(rz["a"]), "rcm_head_error": rl.head_error(rcm["a"]),
         "cap_rows": [[c.dev for c in r] for r in rows_c], "n_caps": ncap})
     return placed
+
+
+def _short_cap(top, rows_c: list[list], dev: str) -> None:
+    """Planted fault ``cap_short``: the m4 island under the top-plate tab of MIM ``dev``
+    (which carries the via4 up to the m5 top plate, net c0) drawn 1.1 µm too long, down onto the
+    m4 bottom plate (net c1): one C_int unit's plates joined, a slip of one rectangle.  Every
+    C_int unit of the leg is in parallel, so the leg's summing node vg is tied to its output:
+    that integrator becomes a follower.  The cap is found in the drawn geometry
+    (rowlayout.Plan._cap): the capm2 rectangles of one row share their bottom y, in the row's
+    order (``rows_c``) by x; its via4 (ct ± 590, Q + 10 … Q + 1190, ct inside the capm2's x
+    range) sits over the m4 island (ct ± 600, Q … Q + 1800) 1 µm above the plate (P = Q − 1000)."""
+    caps = [r for r in top.rects if r[0] == "mimcap2"]
+    rows = {}
+    for r in caps:
+        rows.setdefault(r[2], []).append(r)
+    rows = [sorted(v, key=lambda r: r[1]) for _, v in sorted(rows.items())]
+    if [len(r) for r in rows] != [len(r) for r in rows_c]:
+        raise ValueError(f"cap_short: capm2 rows {[len(r) for r in rows]} do not match the "
+                         f"capacitor rows {[len(r) for r in rows_c]}")
+    hit = [m for mr, cr in zip(rows, rows_c) for m, c in zip(mr, cr) if c.dev == dev]
+    if not hit:
+        raise KeyError(f"cap_short: no capacitor {dev}")
+    _, mx0, _, mx1, my1 = hit[0]
+    v4 = [r for r in top.rects if r[0] == "via4" and mx0 < (r[1] + r[3]) / 2 < mx1
+          and r[2] > my1]
+    if not v4:
+        raise ValueError(f"cap_short: no top-plate via4 above {dev}")
+    _, x0, y0, x1, _ = min(v4, key=lambda r: r[2])
+    q = y0 - 10
+    top.rect("m4", x0 - 10, q - 1100, x1 + 10, q + 100)
+
+
+def extracted(spec, faults: tuple[str, ...] = (), rc: bool = False, workdir=None,
+              **overrides) -> str:
+    """The integrator drawn (``plan``/``run``, draw step only: the sign-off checks are
+    ``run``'s business), extracted by Magic with every parasitic capacitance (``rc``: plus the
+    wiring resistance, extresist) through chimed.signoff.pex, returned as SPICE text:
+    ``.subckt integrator`` with the schematic's pin order (Integrator.pins), the kit's devices
+    as X lines of sky130_fd_pr__* (W/L in µm, as the schematic's: the benches' combined library
+    resolves them the same way), so the text can replace ``Integrator(spec).netlist()`` in a
+    bench.  ``overrides`` are the Integrator's (the core renders it with vcm_internal=False:
+    pass the same to draw that variant, without the VDD/2 reference).  The netlist is kept in
+    ``workdir`` (default build/layout/integrator_pex/<variant>/)."""
+    from ..paths import build_dir
+    from ..signoff import pex
+    cell = Integrator(spec, **overrides)
+    if workdir is None:
+        tag = "_".join([spec.config, "int" if cell.params["vcm_internal"] else "ext",
+                        "rc" if rc else "c", *sorted(faults)])
+        workdir = build_dir("layout", "integrator_pex", tag)
+    res = run(spec, workdir=workdir, steps=(), faults=faults, **overrides)
+    px = pex.extract(res.built.gds, TOP, "rc" if rc else "c")
+    text = pex.subckt_with_pins(px.netlist.read_text(), TOP, cell.pins, cell.name)
+    (px.netlist.parent / f"{TOP}_pins.spice").write_text(text)
+    return text
 
 
 def array_problems(placed: rl.Placed, tol_um: float = 0.01) -> list[str]:

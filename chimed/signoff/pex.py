@@ -87,3 +87,27 @@ def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | Non
     if dev == 0:
         raise MagicError(f"parasitic extraction of {top}: no devices in the netlist", run.log)
     return PexResult(out, mode, run.wall, dev, nc, nr, neg, ctot)
+
+
+def subckt_with_pins(text: str, top: str, pins: tuple[str, ...] | list[str],
+                     name: str | None = None) -> str:
+    """The extracted netlist ``text`` with its ``.subckt top …`` header rewritten to list
+    ``pins`` in that order (a schematic's pin order: the extracted subckt can then replace the
+    schematic's text in a bench) and optionally renamed to ``name``.  The header's ports must be
+    exactly the names in ``pins`` (a ValueError names the missing and the extra ones: e.g. a
+    short that merged two pins)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\b((?:[^\n]*)(?:\n\+[^\n]*)*)", text,
+                  re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {top} in the extracted netlist")
+    got = m.group(1).replace("\n+", " ").split()
+    if sorted(got) != sorted(pins):
+        raise ValueError(f".subckt {top}: extracted ports {got} are not the pins {list(pins)} "
+                         f"(missing {sorted(set(pins) - set(got))}, extra "
+                         f"{sorted(set(got) - set(pins))})")
+    new = name or top
+    head = f".subckt {new} {' '.join(pins)}"
+    out = text[:m.start()] + head + text[m.end():]
+    if new != top:
+        out = re.sub(rf"^\.ends\s+{re.escape(top)}\s*$", f".ends {new}", out, flags=re.M | re.I)
+    return out

@@ -438,10 +438,16 @@ def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
         n_mc = {"full": spec.mc_full_samples, "smoke": 10}.get(form, spec.mc_ci_samples)
         d1, plan["avg"] = sys_avg.decks(spec, states, core, loop_c, psrr_c, n_mc,
                                         system.PSRR_DR, tt[0] if tt else None)
-        plan["pop"] = {"tt": tt, "ci": ci, "none": []}[POP_FORMS[form]]
-        return d1 + sys_pop.decks(spec, core, states, plan["pop"])
+        return d1
 
-    res = system.run(spec, form, core=core, extra=extra)
+    def early(states):
+        # the pop bench needs only the trim code and the carrier period: it runs beside idle
+        ci = [c for c in spec.ci_corners if c.name in states]
+        tt = [c for c in ci if c.process == "tt"][:1]
+        plan["pop"] = {"tt": tt, "ci": ci, "none": []}[POP_FORMS[form]]
+        return sys_pop.decks(spec, core, states, plan["pop"], form)
+
+    res = system.run(spec, form, core=core, extra=extra, early=early)
     states, by = res.pop("states"), res.pop("extra_results")
     for cn, c in res["corners"].items():
         c["corner_supply"] = states[cn].corner.supply

@@ -1,6 +1,8 @@
 """Hand-over views of a config (issue 7), written into views/<config>/ (small, committed):
 
 * ``chimed_core_<config>.sym`` — xschem symbol of the core (chimed/views/symbol.py);
+* ``reports/datasheet/<config>.md`` (+ JSON twin, PNGs) — datasheet from the sign-off results
+  (chimed/views/datasheet.py; ``datasheet=False`` skips it);
 * ``chimed_amp_<config>.va`` — Verilog-A averaged model of the amplifier (chimed/views/vamodel.py),
   compiled with OpenVAF into build/views/<config>/ and validated against the transistor-level
   averaged bench when ``validate=True``.
@@ -13,7 +15,8 @@ from __future__ import annotations
 from pathlib import Path
 
 
-def write_all(spec, validate: bool = False, check_symbol: bool = True) -> dict:
+def write_all(spec, validate: bool = False, check_symbol: bool = True,
+              datasheet: bool = True) -> dict:
     """Write both views of `spec`'s config; returns {"symbol": path, "va": path, "osdi": path,
     "symbol_errors": [...], "validation": dict | None}.  The symbol is checked against the
     schematic (xschem netlist) unless check_symbol=False; the model is always compiled, and
@@ -24,6 +27,9 @@ def write_all(spec, validate: bool = False, check_symbol: bool = True) -> dict:
     out: dict = {"symbol": symbol.write(spec.config)}
     out["symbol_errors"] = (symbol.check_against_schematic(spec, schematic=core.netlist())
                             if check_symbol else [])
+    if datasheet:   # reports/datasheet/<config>.md + .json + PNGs (chimed/views/datasheet.py)
+        from . import datasheet as ds
+        out["datasheet"] = ds.write(spec, core=core)
     text = vamodel.render_va(spec, core=core)
     out["va"] = vamodel.write_va(spec, text)
     out["osdi"] = vamodel.compile_va(text, spec.config)

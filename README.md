@@ -9,7 +9,9 @@ over corners and Monte Carlo, and (as the issues land) layout, DRC/LVS/extractio
 ## Two commands on a fresh machine
 
 ```sh
-make run     # the main job: (today) kit characterisation + hand analysis reports for both configs
+make run     # the main job: sign-off of CONFIG (default earpiece): kit + hand analysis, layout
+             # sign-off of every cell, the system sign-off table (short form; FULL=1 every
+             # corner), the planted-fault runner, the hand-over views (symbol, Verilog-A, datasheet)
 make test    # the test suite (what CI runs: .ci/run calls it)
 ```
 
@@ -18,8 +20,23 @@ on first use. The EDA tools (ngspice, Magic, netgen, KLayout, Yosys, Icarus, Ver
 xschem) and the sky130A kit at `$PDK_ROOT` are those of the `chip` machine.
 
 Other targets: `make hand CONFIG=loud`, `make kit` (full-corner kit characterisation),
-`make -C rtl all` (controller: RTL sim, synthesis, gate-level compare, Verilator build).
+`make -C rtl all` (controller: RTL sim, synthesis, gate-level compare, Verilator build),
+`make layout CONFIG=…` (every cell: KLayout + Magic DRC, LVS with properties, ring/current checks,
+reports/layout/), `make signoff CONFIG=… [FORM=ci|short] [FULL=1]` (sign-off table,
+reports/signoff/), `make mc CONFIG=… N=400` (PSRR Monte Carlo yield with its confidence interval),
+`make faults CONFIG=…` (planted-fault runner: exits non-zero if a fault slips through its check),
+`make views CONFIG=…` (views/: xschem symbol, Verilog-A model compiled with OpenVAF and validated).
 
+### The test suite and its time
+`make test` runs pytest with one worker per core and `--dist loadfile`: all tests of a file run
+on one worker, so a file's module fixture (a cell's whole short-form bench, the system benches)
+runs once, and its ngspice decks run in parallel inside it.  At the end pytest prints a timing
+table per stage (spec/unit, kit + hand, cells, layout, controller, system, faults, views) and
+writes it to `build/ci_timing.json`.  The system CI form is the same circuit as the sign-off with
+shorter records: trim + idle at the CI corners, THD at 6 kHz on a 42-period record at tt, the
+averaged model (loop gain at the CI corners, PSRR nominal + 40-sample Monte Carlo at tt) and the
+start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: the short and
+full forms use 60; the production controller 15.4 ms).
 ## Layout of the repository
 
 | path | what |
