@@ -38,11 +38,11 @@ Xint mn mp OUTA OUTB inta intb vcm ibp_int VDD VSS integrator
 Xcmpa inta tri pwma ibp_cmpa VDD VSS comparator
 Xcmpb intb tri pwmb ibp_cmpb VDD VSS comparator
 * --- bridge enable = EN AND BEN
-{{ nand2('en', 'EN', 'BEN', 'benb') }}
-{{ inv('en', 'benb', 'ben') }}
+{{ nand2('en', 'EN', 'BEN', 'ben_n') }}
+{{ inv('en', 'ben_n', 'ben_i') }}
 * --- legs: dead time + tapered drivers (VDDD) + power devices (VDDP)
-Xlega pwma ben DT1 DT0 OUTA pga nga VDDD VDDD VDDP VSS VSS leg
-Xlegb pwmb ben DT1 DT0 OUTB pgb ngb VDDD VDDD VDDP VSS VSS leg
+Xlega pwma ben_i DT1 DT0 OUTA pga nga VDDD VDDD VDDP VSS VSS leg
+Xlegb pwmb ben_i DT1 DT0 OUTB pgb ngb VDDD VDDD VDDP VSS VSS leg
 * --- over-current sense on each leg's power nfet, flags ORed to OC
 Xocsa OUTA nga oca ibn_ocsa VDD VSS ocsense
 Xocsb OUTB ngb ocb ibn_ocsb VDD VSS ocsense
