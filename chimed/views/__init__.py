@@ -5,7 +5,9 @@
   (chimed/views/datasheet.py; ``datasheet=False`` skips it);
 * ``chimed_amp_<config>.va`` — Verilog-A averaged model of the amplifier (chimed/views/vamodel.py),
   compiled with OpenVAF into build/views/<config>/ and validated against the transistor-level
-  averaged bench when ``validate=True``.
+  averaged bench when ``validate=True``;
+* ``chimed_core_<config>.lef`` — LEF of the core drawn by chimed.core_layout, written by Magic and
+  checked against the GDS (chimed/views/lef.py; ``lef=False`` skips it).
 
 ``write_all(spec)`` is what the main command calls (``chimed views --config X``,
 ``python -m chimed.views --config X``).
@@ -16,7 +18,7 @@ from pathlib import Path
 
 
 def write_all(spec, validate: bool = False, check_symbol: bool = True,
-              datasheet: bool = True) -> dict:
+              datasheet: bool = True, lef: bool = True) -> dict:
     """Write both views of `spec`'s config; returns {"symbol": path, "va": path, "osdi": path,
     "symbol_errors": [...], "validation": dict | None}.  The symbol is checked against the
     schematic (xschem netlist) unless check_symbol=False; the model is always compiled, and
@@ -38,12 +40,17 @@ def write_all(spec, validate: bool = False, check_symbol: bool = True,
         res = vamodel.validate(spec, va_text=text, core=core)
         vamodel.write_validation(res)
         out["validation"] = res
+    if lef:         # views/<config>/chimed_core_<config>.lef (chimed/views/lef.py)
+        from . import lef as lef_mod
+        r = lef_mod.write(spec)
+        out["lef"], out["lef_errors"] = r.path, r.errors
     return out
 
 
 def ok(result: dict) -> bool:
     v = result.get("validation")
-    return not result["symbol_errors"] and (v is None or not v["errors"])
+    return (not result["symbol_errors"] and not result.get("lef_errors")
+            and (v is None or not v["errors"]))
 
 
 __all__ = ["write_all", "ok", "Path"]

@@ -6,6 +6,7 @@ Generated per config by `chimed views [--config X] [--validate]` (= `python -m c
 | file | what |
 |---|---|
 | `<config>/chimed_core_<config>.sym` | xschem symbol of the core `chimed_core_<config>` (chimed/views/symbol.py) |
+| `<config>/chimed_core_<config>.lef` | LEF abstract of the core layout (chimed/views/lef.py) |
 | `<config>/chimed_amp_<config>.va` | Verilog-A averaged model of the whole amplifier (chimed/views/vamodel.py, template chimed/templates/va/chimed_amp.va.j2) |
 
 ## Symbol
@@ -25,6 +26,25 @@ instance's nets equal the `.subckt chimed_core_<config>` line of `Core(spec).net
 faults fail: a renamed pin (EN → ENA), OUTA marked as input, INP/INN swapped.
 `symbol.check_against_layout(spec, extracted_netlist_or_pins)` is the comparison with the
 layout's ports, for when the core layout exists.
+
+## LEF
+
+`chimed.views.lef.write(spec)` (a step of `write_all`, `lef=False` skips it) draws the core with
+`chimed.core_layout.plan` + `chimed.signoff.magic.build` (no sign-off steps) into
+build/views/<config>/lef/ and has Magic 8.3 write `lef write FILE -hide -pinonly`: `CLASS BLOCK`,
+`SYMMETRY X Y`, `ORIGIN 0 3` (the core's box starts at y = −3 µm), SIZE = the layout's bounding box
+(earpiece 714.435 × 433.180 µm, loud 789.110 × 433.180 µm), the 24 pins of `chimed.core.PINS` with the
+directions of the symbol (INPUT/OUTPUT/INOUT) and USE POWER (VDD, VDDO, VDDD, VDDP), GROUND (VSS) or
+SIGNAL, each pin its port rectangle only — m3 1 µm deep at the top edge, OUTA/VDDP/VSS m5 2 µm at the
+top edge, OUTB m5 at the bottom edge — and per layer (nwell, li1, met1..met5) one obstruction over the
+layer's extent with the pins cut out (~5.2 kB; the full-detail LEF would be ~1.2 MB). The controller
+reserve is inside the box and obstructed like the rest: a controller placed there must be part of the
+same hard macro (or the LEF redone with the reserve cut out). Checked (tests/test_views_lef.py, both
+configs): a small parser reads the LEF back; SIZE/ORIGIN against the GDS top cell's bounding box
+(KLayout), pin names against PINS, directions and uses, each pin's layer and rectangle against the
+label (datatype 5) and pin shape (datatype 16) in the GDS, pins inside the box and on its boundary,
+OBS on met1..met5, `symbol.check_against_layout` with the GDS labels; planted faults in a copy fail
+(EN renamed ENA, SIZE 1 µm wider, OC on met4, OUTA as INPUT, an empty file).
 
 ## Verilog-A averaged model
 
