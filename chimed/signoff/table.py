@@ -103,8 +103,13 @@ def row_values(spec: Spec, rid: str, res: dict) -> tuple[dict, str]:
                 "averaged model (transistor-level bias, mute, integrator), nominal devices; "
                 "the row is the Monte Carlo yield")
     if rid == "core_area":
-        return {}, ("layout bench: the whole core is not drawn yet (reports/layout holds "
-                    "single blocks); not measured by the system benches")
+        lay = res.get("layout")
+        if not lay:
+            return {}, "layout bench: not run with these results"
+        return ({"layout": lay["core_area_mm2"] * 1e-6},   # SI: m²
+                f"bounding box of the core layout (chimed/core_layout.py plan, "
+                f"{lay['bbox_um'][2] - lay['bbox_um'][0]:.1f} × "
+                f"{lay['bbox_um'][3] - lay['bbox_um'][1]:.1f} µm, controller reserve included)")
     return {}, f"no system bench measures bench '{spec.rows[rid].bench}'"
 
 
@@ -405,6 +410,16 @@ def plots(spec: Spec, res: dict, outdir: Path) -> list[Path]:
 # =============================================================================================
 # running the benches and writing the report
 # =============================================================================================
+def layout_figures(spec: Spec) -> dict:
+    """The core_area row: the bounding box of the whole core as chimed.core_layout places it
+    (the same plan its DRC/LVS sign-off draws; ~12 s)."""
+    from ..core_layout import plan
+    t0 = time.monotonic()
+    p = plan(spec)
+    return {"core_area_mm2": p.area_um2 / 1e6, "bbox_um": list(p.bbox_um),
+            "wall": time.monotonic() - t0}
+
+
 def results_path(spec: Spec, form: str) -> Path:
     return build_dir(RESULTS, spec.config, "results") / f"signoff_{form}.json"
 
@@ -663,6 +678,7 @@ def main(argv=None) -> int:
     spec = load(a.config)
     t0 = time.monotonic()
     res = collect(spec, form, a.reuse)
+    res["layout"] = layout_figures(spec)
     rows = evaluate(spec, res)
     figs = bench_figures(spec, res)
     pl = plots(spec, res, REPORTS / "signoff" / spec.config)
