@@ -71,8 +71,29 @@ def test_peak_current_independent(tmp_path):
     assert checks.peak_current(s, None).p_used_w == pytest.approx(0.100)
 
 
-def test_parse_lyrdb():
-    counts, first = drc.parse_lyrdb(CASES / "three_items.lyrdb")
+# A hand-written KLayout report database (three violations in two rules), written to a
+# temporary file at run time: no .lyrdb is tracked (they are DRC outputs, kept in build/).
+THREE_ITEMS_LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>hand-written: three violations in two rules</description>
+ <categories>
+  <category><name>m1.2</name><description>m1.2 : min. m1 spacing : 0.14um</description></category>
+  <category><name>li.3</name><description>li.3 : min. li spacing</description></category>
+ </categories>
+ <cells><cell><name>TOP</name></cell></cells>
+ <items>
+  <item><tags/><category>'m1.2'</category><cell>TOP</cell><visited>false</visited><multiplicity>1</multiplicity><values><value>edge-pair: (0,0.5;5,0.5)|(5,0.6;0,0.6)</value></values></item>
+  <item><tags/><category>'m1.2'</category><cell>TOP</cell><visited>false</visited><multiplicity>1</multiplicity><values><value>edge-pair: (0,1.5;5,1.5)|(5,1.6;0,1.6)</value></values></item>
+  <item><tags/><category>'li.3'</category><cell>TOP</cell><visited>false</visited><multiplicity>1</multiplicity><values><value>edge-pair: (0,2;1,2)|(1,2.1;0,2.1)</value></values></item>
+ </items>
+</report-database>
+"""
+
+
+def test_parse_lyrdb(tmp_path):
+    f = tmp_path / "three_items.lyrdb"
+    f.write_text(THREE_ITEMS_LYRDB)
+    counts, first = drc.parse_lyrdb(f)
     assert counts == {"m1.2": 2, "li.3": 1}
     assert "m1.2" in first
 
