@@ -135,6 +135,17 @@ $(B)/cosim_ramp1/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_ramp1
 	cd $(B)/cosim_ramp1 && ngspice -b $(VLNGGEN) -- -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
 	  test -s $@ || { tail -20 $(B)/cosim_ramp1/vlnggen.log; exit 1; }
 
+# cosim_noretry_ramp1 -> $(B)/cosim_noretry_ramp1/chimed_ctrl_fast.so (RETRY_EN=0 and
+#                   RAMP_STEP_CYCLES=1: the planted fault of the CI form of the over-current bench,
+#                   which runs on cosim_ramp1: same sequence, 45 fewer switching carrier periods)
+$(B)/cosim_noretry_ramp1:
+	mkdir -p $@
+
+$(B)/cosim_noretry_ramp1/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_noretry_ramp1
+	rm -rf $(B)/cosim_noretry_ramp1/chimed_ctrl_fast_obj_dir $@
+	cd $(B)/cosim_noretry_ramp1 && ngspice -b $(VLNGGEN) -- -GRETRY_EN=0 -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
+	  test -s $@ || { tail -20 $(B)/cosim_noretry_ramp1/vlnggen.log; exit 1; }
+
 # smoke bench: must report PASS
 cosim-check: $(B)/cosim/chimed_ctrl_fast.so
 	cd $(B)/cosim && ngspice -b $(DECK) > cosim_smoke.log 2>&1; rc=$$?; \

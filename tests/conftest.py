@@ -5,13 +5,22 @@ file's name) on the controlling process, so the table is right under pytest-xdis
 table gives, per stage, the number of tests, the summed test time (≈ the CPU the stage keeps
 busy, since each test runs its simulations in parallel) and the longest single test, and the
 session's wall time.  It is written to build/ci_timing.json as well.
+
+CPU: every test's CPU (its process and the children it waited for: ngspice, Magic, KLayout, ...,
+from os.times around setup, call and teardown) is measured on the process that runs it (an xdist
+worker) and sent with its report (user_properties "cpu_s").  The table gives it per stage and the
+estimated wall time of the whole session on a 2-core CI machine: summed CPU / 2 (the best case
+with both cores busy all the time; the CI budget is 60 min).
 """
 from __future__ import annotations
 
 import json
+import os
 import time
 from collections import defaultdict
 from pathlib import Path
+
+import pytest
 
 STAGES = (
     ("spec/unit", ("test_spec", "test_frozen_table", "test_ngspice", "test_signoff_tools",
@@ -28,7 +37,42 @@ STAGES = (
 
 _T0 = time.monotonic()
 _times: dict[str, float] = defaultdict(float)
+_cpu: dict[str, float] = defaultdict(float)
 _stage_of: dict[str, str] = {}
+CI_CORES = 2
+CI_BUDGET_S = 60 * 60
+
+
+def _cpu_now() -> float:
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_setup(item):
+    item._ci_cpu0 = _cpu_now()
+    yield
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_call(item):
+    item._ci_cpu0 = _cpu_now()
+    yield
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_teardown(item, nextitem):
+    item._ci_cpu0 = _cpu_now()
+    yield
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    c0 = getattr(item, "_ci_cpu0", None)
+    if c0 is not None:
+        rep.user_properties.append(("cpu_s", _cpu_now() - c0))
 
 
 def stage_of(nodeid: str) -> str:
@@ -41,6 +85,9 @@ def stage_of(nodeid: str) -> str:
 
 def pytest_runtest_logreport(report):
     _times[report.nodeid] += getattr(report, "duration", 0.0) or 0.0
+    for k, v in getattr(report, "user_properties", ()) or ():
+        if k == "cpu_s":
+            _cpu[report.nodeid] += float(v)
     _stage_of[report.nodeid] = stage_of(report.nodeid)
 
 
@@ -50,28 +97,37 @@ def pytest_terminal_summary(terminalreporter):
     wall = time.monotonic() - _T0
     agg: dict[str, list] = {}
     for nid, t in _times.items():
-        a = agg.setdefault(_stage_of[nid], [0, 0.0, 0.0, ""])
+        a = agg.setdefault(_stage_of[nid], [0, 0.0, 0.0, "", 0.0])
         a[0] += 1
         a[1] += t
+        a[4] += _cpu.get(nid, 0.0)
         if t > a[2]:
             a[2], a[3] = t, nid
     tr = terminalreporter
     tr.write_sep("=", "timing per stage")
-    tr.write_line(f"{'stage':34s} {'tests':>5s} {'sum (s)':>9s} {'longest (s)':>11s}  longest test")
+    tr.write_line(f"{'stage':34s} {'tests':>5s} {'sum (s)':>9s} {'CPU (s)':>9s} "
+                  f"{'longest (s)':>11s}  longest test")
     order = [s for s, _ in STAGES] + ["other"]
     for s in order:
         if s in agg:
-            n, tot, mx, nid = agg[s]
-            tr.write_line(f"{s:34s} {n:5d} {tot:9.0f} {mx:11.0f}  {nid}")
+            n, tot, mx, nid, cpu = agg[s]
+            tr.write_line(f"{s:34s} {n:5d} {tot:9.0f} {cpu:9.0f} {mx:11.0f}  {nid}")
     tot = sum(a[1] for a in agg.values())
-    tr.write_line(f"{'all':34s} {len(_times):5d} {tot:9.0f}   session wall {wall:.0f} s")
+    cpu = sum(a[4] for a in agg.values())
+    est = cpu / CI_CORES
+    tr.write_line(f"{'all':34s} {len(_times):5d} {tot:9.0f} {cpu:9.0f}   session wall {wall:.0f} s")
+    tr.write_line(f"estimated wall on a {CI_CORES}-core CI machine: summed test CPU / {CI_CORES} = "
+                  f"{est:.0f} s ({est / 60:.1f} min; budget {CI_BUDGET_S / 60:.0f} min"
+                  f"{', OVER' if est > CI_BUDGET_S else ''}); this session's wall {wall:.0f} s "
+                  f"({wall / 60:.1f} min)")
     try:
         out = Path(__file__).resolve().parent.parent / "build"
         out.mkdir(exist_ok=True)
         (out / "ci_timing.json").write_text(json.dumps(
-            {"wall": wall, "stages": {s: {"tests": a[0], "sum": a[1], "longest": a[2],
-                                          "longest_test": a[3]} for s, a in agg.items()},
-             "tests": _times}, indent=1))
+            {"wall": wall, "cpu": cpu, f"est_wall_{CI_CORES}core": est,
+             "stages": {s: {"tests": a[0], "sum": a[1], "cpu": a[4], "longest": a[2],
+                            "longest_test": a[3]} for s, a in agg.items()},
+             "tests": _times, "tests_cpu": dict(_cpu)}, indent=1))
     except OSError:
         pass
 

@@ -1,6 +1,10 @@
 """Mixed-signal benches (issue 4): the Verilator-built controller in ngspice (d_cosim) with
 transistor-level cells.  Runs both benches at the CI corners and the over-current bench on the
 RETRY_EN=0 build (planted fault) at tt, all decks in parallel (~5–10 min on a loaded machine).
+The over-current bench runs in its CI form: the controller builds with RAMP_STEP_CYCLES=1
+(rtl/Makefile: cosim_ramp1, cosim_noretry_ramp1), the same circuit and fault/retry sequence with a
+4× shorter final soft start; the soft-start checks use the build's RAMP_STEP_CYCLES, read from the
+-G override of its rule in rtl/Makefile.
 
 The expectations are computed here independently of chimed.benches.cosim: the controller's
 timing parameters are read from rtl/chimed_ctrl_fast.v, the trip window and the carrier window
@@ -31,6 +35,24 @@ def vparam(name):
 
 
 OQ, RC, RS = vparam("OC_QUAL"), vparam("RETRY_CYCLES"), vparam("RAMP_STEP_CYCLES")
+MAKEFILE = (ROOT / "rtl" / "Makefile").read_text()
+
+
+def build_param(build, name, default):
+    """A parameter of one controller build: its -G override in the build's rule of rtl/Makefile,
+    else the wrapper's default."""
+    m = re.search(rf"cd \$\(B\)/{build} && ngspice -b \$\(VLNGGEN\)([^>]*)>", MAKEFILE)
+    assert m, build
+    g = re.search(rf"-G{name}=(\d+)", m.group(1))
+    return int(g.group(1)) if g else default
+
+
+# the over-current bench's CI builds (retry and planted fault): same OC_QUAL and RETRY_CYCLES
+OC_BUILDS = ("cosim_ramp1", "cosim_noretry_ramp1")
+RS_OC = build_param("cosim_ramp1", "RAMP_STEP_CYCLES", RS)
+assert build_param("cosim_noretry_ramp1", "RAMP_STEP_CYCLES", RS) == RS_OC
+assert all(build_param(b, n, d) == d for b in OC_BUILDS for n, d in
+           (("OC_QUAL", OQ), ("RETRY_CYCLES", RC)))
 SPEC = spec_mod.load("earpiece")
 T = 1.0 / SPEC.carrier_hz
 TOL = 0.1e-6
@@ -40,7 +62,8 @@ TT = [c for c in SPEC.ci_corners if c.process == "tt"][0]
 @pytest.fixture(scope="module")
 def det():
     d = {}
-    figs = cosim.run(SPEC, SPEC.ci_corners, neg_corners=[TT], tag="t_", details=d)
+    figs = cosim.run(SPEC, SPEC.ci_corners, neg_corners=[TT], tag="t_", details=d,
+                     oc_rs=RS_OC)
     d["figs"] = figs
     return d
 
@@ -58,8 +81,8 @@ def count_edges(y, level):
 
 
 def test_builds_come_from_the_makefile():
-    for retry in (True, False):
-        so = cosim.ensure_so(retry)
+    for retry, rs in ((True, RS), (False, RS), (True, RS_OC), (False, RS_OC)):
+        so = cosim.ensure_so(retry, rs)
         assert so.exists() and so.stat().st_size > 10000
         # up to date according to make itself (no rebuild needed)
         p = subprocess.run(["make", "-q", "-C", str(ROOT / "rtl"), f"B={so.parent.parent}",
@@ -93,7 +116,7 @@ def test_oc_bench_passes(det, corner):
     assert (ev["fc_before"], ev["fc_after1"], ev["fc_after2"], ev["fc_end"]) == (0, 1, 2, 2)
     # restarts go through the soft start; the last one reaches full gain and stays on
     assert ev["ramp_ok_2"] and ev["ramp_ok_3"]
-    assert abs(ev["ramp_time3"] - 15 * RS * T) <= TOL
+    assert abs(ev["ramp_time3"] - 15 * RS_OC * T) <= TOL
     assert ev["bridge_end"] and ev["ramp_end"] == 15
     # and the bench's own verdict agrees
     bad = [f for f in det["figs"] if f.corner == corner.name and f.passed is False]

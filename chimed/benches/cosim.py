@@ -22,8 +22,9 @@ an "impossible delay" warning, rtl/README.md).
    a reset pulse per segment; after the release the pins are changed to the next code, which the
    controller must ignore (captured at the first clk edge).  F per code from the clk edges.
 
-Short form: spec.ci_corners.  ``python -m chimed.benches.cosim <config>``.
-"""
+Short form: spec.ci_corners.  ``python -m chimed.benches.cosim <config>``.  CI form (the tests):
+``run(..., oc_rs=CI_RAMP_STEP_CYCLES)``, the over-current bench on the RAMP_STEP_CYCLES=1 builds
+(same circuit and sequence, 344 µs instead of 524 µs, about half the CPU)."""
 from __future__ import annotations
 
 import argparse
@@ -55,12 +56,19 @@ RTL_LOCK.parent.mkdir(parents=True, exist_ok=True)
 
 # controller build parameters (rtl/chimed_ctrl_fast.v); the bench's checks are derived from them
 RAMP_STEP_CYCLES, OC_QUAL, RETRY_CYCLES = 4, 3, 20
+# The CI form of the over-current bench runs on the RAMP_STEP_CYCLES=1 builds (rtl/Makefile:
+# cosim_ramp1, cosim_noretry_ramp1): the same circuit and the same fault/retry sequence, every
+# check the same (the soft-start checks scale with RAMP_STEP_CYCLES), 180 µs shorter: the final
+# soft start takes 15 carrier periods instead of 60, and the switching bridge is what costs
+# (≈ 0.7 s CPU per µs switching, ≈ 0.02 s per µs with the bridge off).
+CI_RAMP_STEP_CYCLES = 1
 
 
 # --- the Verilator builds -----------------------------------------------------------------------
 def so_path(retry: bool = True, ramp_step_cycles: int = RAMP_STEP_CYCLES) -> Path:
-    if ramp_step_cycles == 1 and retry:
-        return BUILD / "rtl" / "cosim_ramp1" / "chimed_ctrl_fast.so"
+    if ramp_step_cycles == 1:
+        return BUILD / "rtl" / ("cosim_ramp1" if retry else "cosim_noretry_ramp1") / \
+            "chimed_ctrl_fast.so"
     if ramp_step_cycles != RAMP_STEP_CYCLES:
         raise ValueError(f"no controller build with RAMP_STEP_CYCLES={ramp_step_cycles}")
     return BUILD / "rtl" / ("cosim" if retry else "cosim_noretry") / "chimed_ctrl_fast.so"
@@ -98,7 +106,7 @@ G_SHORT = 2.0          # S: 0.5 Ω across the load when fully in
 TRIM_CODE = 4          # irrelevant here (no oscillator), loaded through the pins
 
 
-def oc_times(spec: Spec) -> dict[str, float]:
+def oc_times(spec: Spec, rs: int = RAMP_STEP_CYCLES) -> dict[str, float]:
     """Bench schedule (from the controller's parameters and the carrier period)."""
     T = 1.0 / spec.carrier_hz
     t_clk0 = T / 2
@@ -108,14 +116,14 @@ def oc_times(spec: Spec) -> dict[str, float]:
     t_off2 = t_off1 + (RETRY_CYCLES + OC_QUAL + 3) * T
     t_remove = t_off2 + RETRY_CYCLES * T / 2
     t_on3 = t_off2 + RETRY_CYCLES * T
-    t_stop = t_on3 + (15 * RAMP_STEP_CYCLES + 5) * T
+    t_stop = t_on3 + (15 * rs + 5) * T
     return {"period": T, "t_clk0": t_clk0, "t_remove": t_remove, "t_stop": t_stop}
 
 
-def oc_deck(spec: Spec, c: Corner, title: str, so: Path) -> str:
+def oc_deck(spec: Spec, c: Corner, title: str, so: Path, rs: int = RAMP_STEP_CYCLES) -> str:
     leg = Leg(spec)
     oc = OcSense(spec)
-    tm = oc_times(spec)
+    tm = oc_times(spec, rs)
     saves = ["v(clk)", "v(oca)", "v(ocb)", "v(oc)", "v(bridge_en)", "v(mute)", "v(fault)",
              "v(fc3)", "v(fc2)", "v(fc1)", "v(fc0)", "v(ramp3)", "v(ramp2)", "v(ramp1)",
              "v(ramp0)", "v(outa)", "v(outb)", "i(vsh)", idn_vec("a"), idn_vec("b")]
@@ -232,9 +240,11 @@ def _code(d, names, tq, vdd):
     return sum(int(_at(d["time"], d[n], tq) > vdd / 2) << k for k, n in enumerate(reversed(names)))
 
 
-def oc_analyze(d: dict[str, np.ndarray], spec: Spec, vdd: float) -> dict:
-    """Events and figures of one over-current run (NaN where an event did not happen)."""
-    tm = oc_times(spec)
+def oc_analyze(d: dict[str, np.ndarray], spec: Spec, vdd: float,
+               rs: int = RAMP_STEP_CYCLES) -> dict:
+    """Events and figures of one over-current run (NaN where an event did not happen);
+    rs: the controller build's RAMP_STEP_CYCLES."""
+    tm = oc_times(spec, rs)
     T = tm["period"]
     t = d["time"]
     h = vdd / 2
@@ -296,7 +306,7 @@ def oc_analyze(d: dict[str, np.ndarray], spec: Spec, vdd: float) -> dict:
     ev["fault_in_off1"] = _at(t, d["v(fault)"], ev["t_off1"] + T / 2) > h \
         if math.isfinite(ev["t_off1"]) else False
     # soft start after each restart: ramp code k held over [t_on + k·RS·T, t_on + (k+1)·RS·T)
-    RS = RAMP_STEP_CYCLES
+    RS = rs
 
     def ramp_ok(t_on, n_steps):
         if not math.isfinite(t_on):
@@ -315,13 +325,14 @@ def oc_analyze(d: dict[str, np.ndarray], spec: Spec, vdd: float) -> dict:
     return ev
 
 
-def oc_figures(ev: dict, spec: Spec, corner: str, tag: str = "") -> list[Figure]:
+def oc_figures(ev: dict, spec: Spec, corner: str, tag: str = "",
+               rs: int = RAMP_STEP_CYCLES) -> list[Figure]:
     T = 1.0 / spec.carrier_hz
     cfg = spec.config
     lo, hi = trip_window(spec)
     oc = OcSense(spec)
     rc = RETRY_CYCLES * T
-    rr = 15 * RAMP_STEP_CYCLES * T
+    rr = 15 * rs * T
     n = lambda s: f"{tag}{s}"
     bad = lambda ok: 0.0 if ok else 1.0
     return [
@@ -368,9 +379,9 @@ def oc_figures(ev: dict, spec: Spec, corner: str, tag: str = "") -> list[Figure]
                bad(ev["ramp_ok_2"]) + bad(ev["ramp_ok_3"]), "", 0.0, "max",
                "restart 2 begins at ramp 0; restart 3 steps 0…14, RAMP_STEP_CYCLES each"),
         Figure(n("restart 3 → full gain (mute falls) ≥"), cfg, corner, ev["ramp_time3"], "s",
-               rr - T_TOL, "min", f"15 × {RAMP_STEP_CYCLES} clk cycles"),
+               rr - T_TOL, "min", f"15 × {rs} clk cycles"),
         Figure(n("restart 3 → full gain (mute falls) ≤"), cfg, corner, ev["ramp_time3"], "s",
-               rr + T_TOL, "max", f"15 × {RAMP_STEP_CYCLES} clk cycles"),
+               rr + T_TOL, "max", f"15 × {rs} clk cycles"),
         Figure(n("bridge on and ramp = 15 at the end: errors"), cfg, corner,
                bad(ev["bridge_end"]) + bad(ev["ramp_end"] == 15), "", 0.0, "max",
                "runs after the short is removed"),
@@ -427,22 +438,26 @@ def count_runts(t, clk, vdd) -> int:
 # the benches
 # =============================================================================================
 def build(spec: Spec, corners: list[Corner], neg_corners: list[Corner] | None = None,
-          oc: bool = True, trim: bool = True, tag: str = "") -> tuple[list, dict]:
-    """(name, deck) pairs of every deck, and what the analysis needs per deck."""
+          oc: bool = True, trim: bool = True, tag: str = "",
+          oc_rs: int = RAMP_STEP_CYCLES) -> tuple[list, dict]:
+    """(name, deck) pairs of every deck, and what the analysis needs per deck.  oc_rs: the
+    RAMP_STEP_CYCLES of the over-current bench's controller builds (CI_RAMP_STEP_CYCLES: the
+    CI form)."""
     decks, meta = [], {}
     if oc:
-        so = ensure_so(True)
+        so = ensure_so(True, oc_rs)
         for c in corners:
             name = f"{tag}oc_{c.name}"
-            decks.append((name, oc_deck(spec, c, "controller RETRY_EN=1", so)))
-            meta[name] = {"kind": "oc", "corner": c, "retry": True}
+            decks.append((name, oc_deck(spec, c, f"controller RETRY_EN=1, RAMP_STEP_CYCLES={oc_rs}",
+                                        so, oc_rs)))
+            meta[name] = {"kind": "oc", "corner": c, "retry": True, "rs": oc_rs}
         if neg_corners:
-            so0 = ensure_so(False)
+            so0 = ensure_so(False, oc_rs)
             for c in neg_corners:
                 name = f"{tag}oc_noretry_{c.name}"
-                decks.append((name, oc_deck(spec, c, "planted fault: controller RETRY_EN=0",
-                                            so0)))
-                meta[name] = {"kind": "oc", "corner": c, "retry": False}
+                decks.append((name, oc_deck(spec, c, "planted fault: controller RETRY_EN=0, "
+                                            f"RAMP_STEP_CYCLES={oc_rs}", so0, oc_rs)))
+                meta[name] = {"kind": "oc", "corner": c, "retry": False, "rs": oc_rs}
     if trim:
         so = ensure_so(True)
         osc, bias = Oscillator(spec), Bias(spec)
@@ -458,12 +473,13 @@ def build(spec: Spec, corners: list[Corner], neg_corners: list[Corner] | None = 
 
 
 def run(spec: Spec, corners: list[Corner] | None = None, neg_corners: list[Corner] | None = None,
-        oc: bool = True, trim: bool = True, tag: str = "", details: dict | None = None
-        ) -> list[Figure]:
+        oc: bool = True, trim: bool = True, tag: str = "", details: dict | None = None,
+        oc_rs: int = RAMP_STEP_CYCLES) -> list[Figure]:
     """Figures of both benches (RETRY_EN=1 build) at `corners`; the planted-fault runs
-    (RETRY_EN=0) at `neg_corners` go into details['neg'] (figures that must fail)."""
+    (RETRY_EN=0) at `neg_corners` go into details['neg'] (figures that must fail).  oc_rs=
+    CI_RAMP_STEP_CYCLES: the CI form of the over-current bench (RAMP_STEP_CYCLES=1 builds)."""
     corners = corners or spec.ci_corners
-    decks, meta = build(spec, corners, neg_corners, oc, trim, tag)
+    decks, meta = build(spec, corners, neg_corners, oc, trim, tag, oc_rs)
     t0, c0 = time.monotonic(), os.times()
     res = {r.name: r for r in run_many(decks, subdir=SUBDIR, expect=("done",))}
     wall, c1 = time.monotonic() - t0, os.times()
@@ -476,12 +492,12 @@ def run(spec: Spec, corners: list[Corner] | None = None, neg_corners: list[Corne
     for name, m in meta.items():
         c, r = m["corner"], res[name]
         if m["kind"] == "oc":
-            ev = oc_analyze(_load(r), spec, c.supply)
+            ev = oc_analyze(_load(r), spec, c.supply, m["rs"])
             events[name] = ev
             if m["retry"]:
-                figs += oc_figures(ev, spec, c.name)
+                figs += oc_figures(ev, spec, c.name, rs=m["rs"])
             else:
-                neg[c.name] = oc_figures(ev, spec, c.name, tag="[RETRY_EN=0] ")
+                neg[c.name] = oc_figures(ev, spec, c.name, tag="[RETRY_EN=0] ", rs=m["rs"])
         else:
             d = _load(r)
             trim_rows.setdefault(c.name, []).extend(trim_analyze(d, m["segs"], c.supply))

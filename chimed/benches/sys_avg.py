@@ -41,6 +41,14 @@ R_ON = 0.5                 # per leg (chimed/hand/ota.py R_ON; the loop gain doe
 L_F, C_F = 45e-6, 1.5e-6   # the filtered-load case (Colli-Menchi 000:2795-2800)
 PSRR_SPOT = (20, 1000)
 MC_PER_DECK = 10
+# Operating point of the loop deck: ngspice's dynamic and true gmin stepping fail on it before
+# source stepping finds the operating point; .option gminsteps=0 goes to source stepping straight
+# away.  Same circuit, same operating point: at tt 128 s → 30 s ngspice CPU with UGF, PM, gain and
+# the filter response identical to every printed digit (measured side by side on this machine).
+# Not on the PSRR decks: their operating point converges without gmin stepping (no CPU saved: MC
+# deck of 10 samples 32 s either way) and PSRR, a difference of two nearly equal outputs, moves
+# by up to 0.2 dB (MC samples) with the slightly different operating point source stepping finds.
+LOOP_GMINSTEPS0 = True
 
 
 def filter_h(f: float, spec: Spec, l_f: float = L_F, c_f: float = C_F) -> complex:
@@ -77,10 +85,11 @@ def _render(spec: Spec, core: Core, c: Corner, idle: dict, copies: list[dict], *
             title: str, ac_supply: float = 0.0, mc: bool = False, samples: int = 1,
             seed: int = 0, spot=(), spot_meas=(), sweep: bool = False, sweep_lets=(),
             ppd: int = 20, f_lo: float = 10.0, f_hi: float = 10e6,
-            integ_text: str | None = None) -> str:
+            integ_text: str | None = None, gminsteps0: bool = False) -> str:
     """``integ_text``: a substitute for ``core.integ.netlist()`` (e.g. the extracted
     integrator, chimed.cells.integrator_layout.extracted: same subckt name and pin order);
-    None (default) keeps the schematic."""
+    None (default) keeps the schematic.  ``gminsteps0``: ``.option gminsteps=0`` (source
+    stepping straight away, see LOOP_GMINSTEPS0)."""
     vcm_internal = core.vcm == "vdd2"
     integ = core.integ.netlist() if integ_text is None else integ_text
     return render("spice/bench_sys_avg.spice.j2", title=title, corner=c.name,
@@ -92,7 +101,7 @@ def _render(spec: Spec, core: Core, c: Corner, idle: dict, copies: list[dict], *
                   l_f=L_F, c_f=C_F, r_load=spec.load_ohm, l_load=spec.load_henry,
                   reltol=1e-4, mc=mc, samples=samples, seed=seed, spot=list(spot),
                   spot_meas=list(spot_meas), sweep=sweep, sweep_lets=list(sweep_lets),
-                  ppd=ppd, f_lo=f_lo, f_hi=f_hi)
+                  ppd=ppd, f_lo=f_lo, f_hi=f_hi, gminsteps0=gminsteps0)
 
 
 def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict,
@@ -113,7 +122,7 @@ def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict,
                                                   (f"{k}_im", f"imag({e})"))]
     return _render(spec, core, c, idle, copies, title="loop gain, gain, filtered load",
                    sweep=True, sweep_lets=lets, ppd=40, f_lo=10.0, f_hi=20e6,
-                   integ_text=integ_text)
+                   integ_text=integ_text, gminsteps0=LOOP_GMINSTEPS0)
 
 
 def psrr_copies(r_extra: float = 0.0) -> list[dict]:

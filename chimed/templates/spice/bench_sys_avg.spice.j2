@@ -86,6 +86,12 @@ Ll{{ cp.name }} lm{{ cp.name }} ob{{ cp.name }} {{ l_load }}
 * (vcm node of this copy is the integrator's own reference)
 {% endif %}
 {% endfor %}
+{% if gminsteps0 %}
+* operating point: straight to source stepping (.option gminsteps=0).  ngspice's dynamic and true
+* gmin stepping fail on this deck before source stepping finds the operating point; skipping
+* them gives the same operating point (loop gain, gain, filter identical) at ~1/4 of the CPU.
+.option gminsteps=0
+{% endif %}
 .control
 option reltol={{ reltol }}
 set wr_singlescale
