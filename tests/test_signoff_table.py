@@ -146,9 +146,38 @@ def test_main_exits_nonzero_on_failure(monkeypatch, tmp_path):
     res = _fake_results(s, thd=(0.0005, 0.002), psrr=[70.0] * 40)
     monkeypatch.setattr(table, "collect", lambda spec, form, reuse=False: res)
     monkeypatch.setattr(table, "REPORTS", tmp_path)
-    assert table.main(["--config", "earpiece", "--form", "ci"]) == 1
+    assert table.main(["--config", "earpiece", "--form", "ci", "--schematic-only"]) == 1
     j = json.loads((tmp_path / "signoff" / "earpiece.json").read_text())
     thd = next(r for r in j["rows"] if r["id"] == "thd")
     assert thd["pass"] is False
     md = (tmp_path / "signoff" / "earpiece.md").read_text()
     assert "What fails and why" in md and "`thd`" in md
+
+
+def test_postlayout_comparison_fails_the_signoff(monkeypatch, tmp_path):
+    """A schematic that passes with an extracted core that does not: main exits non-zero, the
+    report's extracted-versus-schematic table marks the row, and its JSON twin carries it."""
+    s = spec_mod.load("earpiece")
+    good = _fake_results(s, thd=(0.0005, 0.0008), psrr=[70.0] * 40)
+    bad = json.loads(json.dumps(_fake_results(s, idle_tt=61e-6, thd=(0.0005, 0.0008),
+                                              psrr=[70.0] * 40)))
+    bad["extraction"] = {"devices": 880, "caps": 9000, "c_total_f": 3e-11, "negative_caps": 0,
+                         "probes": ["tri"]}
+    cmp = table.pex_comparison(s, good, bad)
+    idle = [c for c in cmp if c["name"] == "idle_current"]
+    assert idle and any(not c["pass"] for c in idle)
+    tt = next(c for c in idle if c["corner"].startswith("tt"))
+    assert tt["extracted"] == pytest.approx(61.0) and tt["delta"] > 0
+    ok = table.pex_comparison(s, good, json.loads(json.dumps(good)))
+    assert ok and all(c["pass"] for c in ok if c["name"] != "core_area")
+    monkeypatch.setattr(table, "collect", lambda spec, form, reuse=False: good)
+    monkeypatch.setattr(table, "collect_postlayout", lambda spec, form, reuse=False: bad)
+    monkeypatch.setattr(table, "layout_figures", lambda spec: {"core_area_mm2": 0.2,
+                                                                "bbox_um": [0, 0, 500, 400]})
+    monkeypatch.setattr(table, "REPORTS", tmp_path)
+    assert table.main(["--config", "earpiece", "--form", "ci"]) == 1
+    md = (tmp_path / "signoff" / "earpiece.md").read_text()
+    assert "Extracted versus schematic" in md and "**FAIL**" in md.split(
+        "Extracted versus schematic")[1]
+    j = json.loads((tmp_path / "signoff" / "earpiece.json").read_text())
+    assert j["postlayout"]["pass"] is False

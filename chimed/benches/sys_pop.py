@@ -45,12 +45,29 @@ RAMP_STEPS = 15              # chimed_ctrl_fast: ramp codes 1..15, RAMP_STEP_CYC
 # 2.5 times shorter.  The production controller takes 15.4 ms.
 RAMP_STEP_BY_FORM = {"ci": 1}
 T_TAIL = 30e-6
+# A pop is an asymmetry: the matched bridge of the schematic pops by nothing (measured: ~5 nV),
+# so the bench plants the 3σ mismatch the cell limits allow, as bench elements: a DC
+# differential input equal to 3 × the integrator's offset-σ limit (referred to the input pins:
+# × (1 + k)/k, k = R_fb/R_in) and 3 × the ratio-σ limit as extra input resistance on INP.
+# With them the step of every enable/un-mute code reaches the speaker as it would on a
+# 3σ part.
+MISMATCH_SIGMAS = 3.0
 FS_RESAMPLE = 2e6
 N_PAD = 2 ** 16
 
 
+def planted_mismatch(spec: Spec, core) -> dict:
+    from ..cells.integrator import offset_sigma_limit, psrr_sigma_limit
+    k = core.integ.ratio
+    vos = MISMATCH_SIGMAS * offset_sigma_limit(spec)
+    return {"vos_in": vos, "vos_pins": vos * (1 + k) / k,
+            "r_in_extra": MISMATCH_SIGMAS * psrr_sigma_limit(spec) * core.integ.params["r_in"],
+            "sigmas": MISMATCH_SIGMAS}
+
+
 def pop_deck(spec: Spec, core, st: CornerState, so, ramp_step_cycles: int = 4) -> tuple[str, float]:
     c = st.corner
+    mm = planted_mismatch(spec, core)
     t_stop = T_EN + (3 + RAMP_STEPS * ramp_step_cycles + 2) * st.tc + T_TAIL
     vr = [0, 0, T_VDD, "{VDD}"]
     cr = [0, 0, T_VDD, "{VDD/2}"]
@@ -58,8 +75,12 @@ def pop_deck(spec: Spec, core, st: CornerState, so, ramp_step_cycles: int = 4) -
            "en_pwl": [0, 0, T_EN, 0, T_EN + 10e-9, "{VDD}"]}
     saves = ["v(outa)", "v(outb)", "v(clk)", "i(vil)", "v(ben)", "v(mute)", "v(ramp3)",
              "v(ramp0)", "v(trim2)", "v(trim1)", "v(trim0)"] + [f"i({s})" for s in VSUPPLIES]
-    deck = tran_deck(spec, core, st, "start-up pop (co-simulated controller)", t_stop,
-                     saves=saves, cosim=cos, vdd_ramp=vr, cmi_ramp=cr, tmax=TMAX_POP)
+    deck = tran_deck(spec, core, st, "start-up pop (co-simulated controller), 3-sigma mismatch",
+                     t_stop, sig=f"{mm['vos_pins']:.6g}",
+                     sig_desc=f"planted DC offset {mm['vos_pins'] * 1e3:.4g} mV (3σ of the "
+                              f"integrator's offset limit, referred to the pins)",
+                     r_in_extra=mm["r_in_extra"], saves=saves, cosim=cos, vdd_ramp=vr,
+                     cmi_ramp=cr, tmax=TMAX_POP)
     return deck, t_stop
 
 
@@ -111,8 +132,12 @@ def decks(spec: Spec, core, states: dict, corners, form: str = "short") -> list[
     return [(f"pop_{c.name}", pop_deck(spec, core, states[c.name], so, rs)[0]) for c in corners]
 
 
-def analyze(spec: Spec, states: dict, corners, by: dict) -> dict:
-    return {c.name: pop_analyze(spec, states[c.name], by[f"pop_{c.name}"]) for c in corners}
+def analyze(spec: Spec, states: dict, corners, by: dict, core=None) -> dict:
+    out = {c.name: pop_analyze(spec, states[c.name], by[f"pop_{c.name}"]) for c in corners}
+    if core is not None:
+        for v in out.values():
+            v["mismatch"] = planted_mismatch(spec, core)
+    return out
 
 
 def run(spec: Spec, core, states: dict, corners) -> dict:
@@ -120,7 +145,7 @@ def run(spec: Spec, core, states: dict, corners) -> dict:
     t0 = time.monotonic()
     res = run_many(d, subdir=subdir(spec), expect=("npts",), timeout=6 * 3600)
     print_timing("pop (cosim)", res, time.monotonic() - t0)
-    return analyze(spec, states, corners, {r.name: r for r in res})
+    return analyze(spec, states, corners, {r.name: r for r in res}, core)
 
 
 __all__ = ["run", "decks", "analyze", "pop_deck", "pop_analyze", "DT_CODE", "math"]

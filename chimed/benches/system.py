@@ -615,7 +615,7 @@ def _run(decks: list[tuple[str, str]], spec: Spec, tag: str) -> dict[str, Result
 
 def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
         core: Core | None = None, only: list[str] | None = None, extra=None,
-        early=None) -> dict:
+        early=None, label: str | None = None) -> dict:
     """Run the transient system benches of one form; returns and writes the results
     (build/signoff/<config>/results/system_<form>.json).
 
@@ -625,7 +625,8 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
     early(states) -> list of (name, deck): decks that need only the trim search (the pop bench:
     trim code and carrier period); they start right after it and run beside the idle bench."""
     f = make_form(spec, form)
-    _FORM["name"] = form
+    label = label or form
+    _FORM["name"] = label
     core = core or Core(spec)
     benches = [b for b in (benches or ALL_BENCHES) if b in f.corners]
     used: dict[str, Corner] = {}
@@ -658,6 +659,28 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
     for n, st in states.items():
         idle_analyze(spec, r2[f"idle_{n}"], st)
     timing["idle"] = {n: (r.wall, r.cpu) for n, r in r2.items()}
+    if getattr(core, "kind", "schematic") != "schematic":
+        # the trim search ran on the schematic oscillator; the controller trims the real one
+        # by counting its clock: re-pick the code from the extracted carrier (the schematic's
+        # code curve scaled by the measured ratio) and run idle again where it changes
+        redo = {}
+        for n, st in states.items():
+            k = st.fc / st.f_codes[st.trim] if st.f_codes[st.trim] > 0 else 1.0
+            err = [abs(fc * k / spec.carrier_hz - 1) if fc > 0 else 9 for fc in st.f_codes]
+            code = int(np.argmin(err))
+            st.idle["trim_first"], st.idle["fc_first"] = st.trim, st.fc
+            if code != st.trim:
+                st.trim = code
+                redo[n] = st
+        if redo:
+            r2b = _run([(f"idle_{n}_retrim", idle_deck(spec, core, st))
+                        for n, st in redo.items()], spec, "idle (re-trimmed)")
+            for n, st in redo.items():
+                first = {k: st.idle[k] for k in ("trim_first", "fc_first")}
+                idle_analyze(spec, r2b[f"idle_{n}_retrim"], st)
+                st.idle.update(first)
+                timing["idle"][n + "_retrim"] = (r2b[f"idle_{n}_retrim"].wall,
+                                                 r2b[f"idle_{n}_retrim"].cpu)
 
     decks, plan, od = [], [], {}
     for b in benches:
@@ -688,7 +711,8 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
         extra_names += early_names
     timing["signal"] = {n: (r.wall, r.cpu) for n, r in r3.items() if n not in extra_names}
 
-    out: dict = {"config": spec.config, "form": form, "core": core.describe(),
+    out: dict = {"config": spec.config, "form": form, "label": label,
+                 "netlist": getattr(core, "kind", "schematic"), "core": core.describe(),
                  "corners": {n: st.as_dict() for n, st in states.items()}, "benches": {}}
     thd6k_data = {}
     for b, cn, rec, vin in plan:
@@ -734,7 +758,7 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
     out["timing"] = timing
     out["wall_total"] = time.monotonic() - t_all
     out["cpu_total"] = sum(c for ph in timing.values() for _, c in ph.values())
-    path = results_dir(spec) / f"system_{form}.json"
+    path = results_dir(spec) / f"system_{label}.json"
     path.write_text(json.dumps(out, indent=1, default=float))
     print(f"wrote {path}; {out['wall_total']:.0f} s wall, {out['cpu_total']:.0f} s ngspice CPU")
     out["extra_results"] = {n: r3[n] for n in extra_names}

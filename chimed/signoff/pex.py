@@ -67,7 +67,9 @@ def flatten_gds(gds: Path, top: str, out: Path) -> Path:
 
 
 def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | None = None,
-            rtol: float = 10, timeout: float = 3600) -> PexResult:
+            rtol: float = 10, timeout: float = 3600, merge: str | None = None) -> PexResult:
+    """merge: None, "conservative" or "aggressive" (Magic's ext2spice merge of parallel
+    devices; the simulation netlist of a large array, not for LVS)."""
     if mode not in ("c", "rc"):
         raise ValueError("mode must be 'c' or 'rc'")
     gds = Path(gds).resolve()
@@ -78,7 +80,7 @@ def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | Non
     out = outdir / f"{top}.spice"
     flat = flatten_gds(gds, top, outdir / f"{top}_flat.gds")
     script = render("magic/extract.tcl.j2", top=top, gds=str(flat), mode=mode, out=out.name,
-                    rtol=rtol)
+                    rtol=rtol, merge=merge)
     run = run_script(script, outdir, f"pex_{mode}", timeout=timeout)
     if not out.exists() or out.stat().st_size == 0:
         raise MagicError(f"parasitic extraction of {top}: no netlist written", run.log)

@@ -260,14 +260,19 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
         for t in v["tones"]:
             d = 20 * math.log10(t["h"] / t["h_calc"])
             figs.append(Figure(f"filtered load |H| at {t['f'] / 1e3:.1f} kHz − closed form",
-                               cfg, cn, d, "dB", 1.0, "max" if d >= 0 else "min",
-                               "within ±1 dB of the closed form (R_on and loop not in it)")
-                        if False else Figure(f"filtered load |H| at {t['f'] / 1e3:.1f} kHz "
-                                             f"− closed form", cfg, cn, abs(d), "dB", 1.0, "max",
-                                             "|measured − closed form| ≤ 1 dB"))
+                               cfg, cn, abs(d), "dB", 1.0, "max",
+                               f"|measured − closed form| ≤ 1 dB (signed: {d:+.3g} dB)"))
     for cn, v in res.get("pop", {}).items():
         figs.append(Figure("pop: unweighted 20 kHz-band peak", cfg, cn, v["peak_20k"] * 1e3,
                            "mV"))
+        mm = v.get("mismatch")
+        if mm:
+            figs.append(Figure("pop bench: planted DC input offset (3σ of the offset limit)",
+                               cfg, cn, mm["vos_in"] * 1e3, "mV", None, "info",
+                               f"applied at the pins as {mm['vos_pins'] * 1e3:.4g} mV"))
+            figs.append(Figure("pop bench: planted R_in mismatch (3σ of the ratio limit)",
+                               cfg, cn, mm["r_in_extra"], "ohm", None, "info",
+                               "in series with INP"))
         figs.append(Figure("pop bench: controller reached RUN (un-muted)", cfg, cn,
                            1.0 if v["unmuted"] else 0.0, "", 1.0, "min",
                            "the co-simulated controller must un-mute"))
@@ -467,7 +472,7 @@ def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
     for cn, c in res["corners"].items():
         c["corner_supply"] = states[cn].corner.supply
     res["avg"] = sys_avg.analyze(spec, states, core, plan["avg"], by)
-    res["pop"] = sys_pop.analyze(spec, states, plan["pop"], by)
+    res["pop"] = sys_pop.analyze(spec, states, plan["pop"], by, core)
     res["design_gain"] = core.integ.ratio
     res["wall_all"] = time.monotonic() - t0
     res["cpu_all"] = (res["cpu_total"] + sum(c for _, c in res["avg"]["timing"].values())
@@ -475,6 +480,104 @@ def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
     res["form_corners"] = {b: [c.name for c in cs] for b, cs in f.corners.items()}
     path.write_text(json.dumps(res, indent=1, default=float))
     return res
+
+
+# --- post-layout: the same benches on the extracted core ---------------------------------------
+# Which system benches run on the extracted core per form.  CI: trim + idle at the CI corners
+# (carrier, oscillator current, idle current after extraction); the extracted core simulates
+# ~5x slower than the schematic (~15 CPU-min per idle run), so the CI form's 6 kHz record on it
+# would alone take ~35 CPU-min: the loop's post-layout figures in CI come from the extracted
+# integrator in the averaged loop (tests/test_postlayout_integrator.py: UGF, PM, gain).  The
+# short and full forms add the signal benches on the extracted core.
+PEX_BENCHES = {"ci": ("trim", "idle"),
+               "short": ("trim", "idle", "thd1k", "thd6k", "efficiency", "output_power"),
+               "full": ("trim", "idle", "thd1k", "thd6k", "efficiency", "output_power",
+                        "overdrive", "filter"),
+               "smoke": ("trim", "idle")}
+# rows and bench figures compared extracted against schematic
+PEX_COMPARE = ("carrier", "osc_current", "idle_current", "efficiency", "output_power", "thd")
+
+
+def collect_postlayout(spec: Spec, form: str, reuse: bool = False) -> dict:
+    """Extract the core (chimed/signoff/postlayout.py: Magic, parasitic C, parallel fingers
+    merged) and run the form's PEX_BENCHES on it; results in signoff_<form>_pex.json."""
+    from ..benches import system
+    from .postlayout import PexCore, extract_core
+    path = results_path(spec, f"{form}_pex")
+    if reuse and path.exists():
+        print(f"reusing {path}")
+        return json.loads(path.read_text())
+    t0 = time.monotonic()
+    net = extract_core(spec)
+    print(f"extracted core: {net.n_devices} devices, {net.n_caps} capacitors "
+          f"({net.c_total_f * 1e12:.2f} pF), {net.wall:.0f} s")
+    core = PexCore(spec, net)
+    res = system.run(spec, form, benches=PEX_BENCHES[form], core=core, label=f"{form}_pex")
+    states = res.pop("states")
+    res.pop("extra_results", None)
+    for cn, c in res["corners"].items():
+        c["corner_supply"] = states[cn].corner.supply
+    res["extraction"] = {"netlist": str(net.path), "devices": net.n_devices, "caps": net.n_caps,
+                         "c_total_f": net.c_total_f, "negative_caps": net.negative_caps,
+                         "wall": net.wall, "probes": sorted(net.probes)}
+    res["form_benches"] = list(PEX_BENCHES[form])
+    res["wall_all"] = time.monotonic() - t0
+    res["cpu_all"] = res["cpu_total"]
+    path.write_text(json.dumps(res, indent=1, default=float))
+    return res
+
+
+def pex_comparison(spec: Spec, sch: dict, pex: dict) -> list[dict]:
+    """Extracted versus schematic: every row of PEX_COMPARE and the THD-6k / gain figures the
+    extracted run measured, per corner: schematic, extracted, delta, and pass (the extracted
+    value meets the row's limit: the block still meets its specification after extraction)."""
+    out = []
+    rows = {r.row.id: r for r in evaluate(spec, pex)}
+    srows = {r.row.id: r for r in evaluate(spec, sch)}
+    for rid in PEX_COMPARE:
+        if rid not in rows:
+            continue
+        row = spec.rows[rid]
+        for cn, v in rows[rid].values.items():
+            sv = srows[rid].values.get(cn) if rid in srows else None
+            ok, margin = row.check(v)
+            out.append({"name": rid, "corner": cn, "unit": row.unit,
+                        "schematic": None if sv is None else sv / row.scale,
+                        "extracted": v / row.scale,
+                        "delta": None if sv is None else (v - sv) / row.scale,
+                        "limit": row.limit, "pass": bool(ok)})
+    b, sb = pex.get("benches", {}), sch.get("benches", {})
+    for cn, v in b.get("thd6k", {}).items():
+        sv = _get(sb, "thd6k", cn)
+        out.append({"name": "THD 6 kHz 0.85 FS", "corner": cn, "unit": "%",
+                    "schematic": None if sv is None else sv["thd"] * 100,
+                    "extracted": v["thd"] * 100,
+                    "delta": None if sv is None else (v["thd"] - sv["thd"]) * 100,
+                    "limit": spec.rows["thd"].limit, "pass": v["thd"] * 100 <=
+                    spec.rows["thd"].limit})
+        g = spec.gain
+        out.append({"name": "gain at 6 kHz (differential, V/V)", "corner": cn, "unit": "V/V",
+                    "schematic": None if sv is None else sv["gain"], "extracted": v["gain"],
+                    "delta": None if sv is None else v["gain"] - sv["gain"],
+                    "limit": f"{g:g} ± 2 %", "pass": abs(v["gain"] / g - 1) <= 0.02})
+    return out
+
+
+def pex_md(cmp: list[dict], pex: dict) -> str:
+    ex = pex.get("extraction", {})
+    lines = [f"Extracted core: {ex.get('devices')} devices (parallel fingers merged), "
+             f"{ex.get('caps')} parasitic capacitors, {ex.get('c_total_f', 0) * 1e12:.2f} pF in "
+             f"all ({ex.get('negative_caps')} negative); probes on {', '.join(ex.get('probes', []))}."
+             f"  Benches: {', '.join(pex.get('form_benches', []))}; the trim code is re-picked "
+             "from the extracted carrier (as the controller's search would) and idle re-run "
+             "where it changes.", "",
+             "| figure | corner | schematic | extracted | delta | unit | limit | pass |",
+             "|---|---|---|---|---|---|---|---|"]
+    for c in cmp:
+        lines.append(f"| {c['name']} | {c['corner']} | {fmt(c['schematic'])} | "
+                     f"{fmt(c['extracted'])} | {fmt(c['delta'])} | {c['unit']} | "
+                     f"{c['limit']} | {'pass' if c['pass'] else '**FAIL**'} |")
+    return "\n".join(lines)
 
 
 def timing_md(res: dict) -> str:
@@ -492,7 +595,8 @@ def timing_md(res: dict) -> str:
 
 
 def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
-           plot_paths: list[Path], form: str) -> Path:
+           plot_paths: list[Path], form: str, pex: dict | None = None,
+           pex_cmp: list[dict] | None = None) -> Path:
     corners = list(res.get("corners", {}))
     path = REPORTS / "signoff" / f"{spec.config}.md"
     failed = [r for r in rows if r.passed is False]
@@ -527,6 +631,14 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
         md += [f"* bench figure `{f.name}` at {f.corner}: {fmt(f.value)} {f.unit} against "
                f"{fmt(f.limit)} ({f.note})" for f in bfail]
     md += ["", "## Bench figures", "", figure_table_short(figs), ""]
+    if pex is not None:
+        pbad = [c for c in pex_cmp or [] if not c["pass"]]
+        md += ["## Extracted versus schematic", "",
+               f"**Post-layout: {'PASS' if not pbad else f'{len(pbad)} figure(s) FAIL'}**", "",
+               pex_md(pex_cmp or [], pex), ""]
+    elif form != "smoke":
+        md += ["## Extracted versus schematic", "", "Not run with these results "
+               "(`--postlayout`).", ""]
     md += ["## Details", "", details_md(spec, res), ""]
     md += ["## Plots", ""]
     for p in plot_paths:
@@ -553,7 +665,19 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
                        "yield_ci": r.yield_ci, "samples": r.samples, "note": r.note}
                       for r in rows],
              "form": form, "timing": {"wall": res.get("wall_all"), "cpu": res.get("cpu_all")}}
-    write_report(path, "\n".join(md), row_figs + figs, corners, extra)
+    pex_figs = []
+    for c in pex_cmp or []:
+        pex_figs.append(Figure(f"extracted: {c['name']}", spec.config, c["corner"],
+                               c["extracted"], c["unit"], None, "info",
+                               f"limit {c['limit']}: {'pass' if c['pass'] else 'FAIL'}; "
+                               f"schematic {fmt(c['schematic'])}, delta {fmt(c['delta'])}"))
+    if pex is not None:
+        extra["postlayout"] = {"comparison": pex_cmp, "extraction": pex.get("extraction"),
+                               "timing": {"wall": pex.get("wall_all"),
+                                          "cpu": pex.get("cpu_all")},
+                               "pass": all(c["pass"] for c in pex_cmp or [])}
+    write_report(path, "\n".join(md), row_figs + figs + pex_figs,
+                 corners + sorted(set((pex or {}).get("corners", {})) - set(corners)), extra)
     return path
 
 
@@ -669,6 +793,9 @@ def main(argv=None) -> int:
     ap.add_argument("--form", choices=("ci", "short", "full", "smoke"), default=None)
     ap.add_argument("--reuse", action="store_true",
                     help="re-evaluate the last results of this form without simulating")
+    ap.add_argument("--schematic-only", action="store_true",
+                    help="skip the post-layout run (by default the form's PEX_BENCHES also "
+                         "run on the extracted core, compared with the schematic)")
     ap.add_argument("--mc", type=int, default=None, metavar="N",
                     help="only the PSRR Monte Carlo with N samples (make mc N=...)")
     a = ap.parse_args(argv)
@@ -682,13 +809,27 @@ def main(argv=None) -> int:
     rows = evaluate(spec, res)
     figs = bench_figures(spec, res)
     pl = plots(spec, res, REPORTS / "signoff" / spec.config)
-    path = report(spec, res, rows, figs, pl, form)
+    pex = pex_cmp = None
+    if not a.schematic_only and form != "smoke":
+        pex = collect_postlayout(spec, form, a.reuse)
+        pex_cmp = pex_comparison(spec, res, pex)
+        # the datasheet's extracted columns read the post-layout results from the same file
+        res["extracted"] = pex
+        results_path(spec, form).write_text(json.dumps(res, indent=1, default=float))
+    path = report(spec, res, rows, figs, pl, form, pex, pex_cmp)
     corners = list(res.get("corners", {}))
     print(f"\nSign-off table — {spec.config} ({form} form)")
     for line in table_lines(spec, rows, corners, md=False):
         print(line)
     bad = [r.row.id for r in rows if r.passed is not True]
     bfail = [f"{f.name}@{f.corner}" for f in figs if f.passed is False]
+    if pex_cmp:
+        print("\nExtracted versus schematic")
+        for c in pex_cmp:
+            print(f"  {c['name']:<36} {c['corner']:<16} schematic {fmt(c['schematic']):>10} "
+                  f"extracted {fmt(c['extracted']):>10} {c['unit']:<4} "
+                  f"{'pass' if c['pass'] else 'FAIL'}")
+        bfail += [f"extracted {c['name']}@{c['corner']}" for c in pex_cmp if not c["pass"]]
     print(f"\nwrote {path}; {time.monotonic() - t0:.0f} s wall, "
           f"{res.get('cpu_all', float('nan')):.0f} s ngspice CPU")
     if bad or bfail:

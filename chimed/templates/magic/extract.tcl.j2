@@ -27,6 +27,11 @@ if {[catch {
 {% endif %}
     ext2spice lvs
     ext2spice cthresh 0
+{% if merge %}
+    # parallel devices with the same four nets (the fingers of an array) as one device each:
+    # the extracted bridge otherwise simulates every finger (7x the schematic's devices)
+    ext2spice merge {{ merge }}
+{% endif %}
 {% if mode == "rc" %}
     ext2spice rthresh 0
     ext2spice extresist on

@@ -47,10 +47,24 @@ full forms use 60; the production controller 15.4 ms).
 | `chimed/hand/` | milestone-1 hand analysis (bridge sizing, tapered driver, BD modulation, OTA spec, PSRR, feed-forward contour, budgets) |
 | `chimed/cells/`, `chimed/templates/spice/` | transistor-level cells (parameters → netlist) |
 | `chimed/benches/` | cell and system benches (ngspice control scripts from templates) |
+| `chimed/signoff/` | DRC, LVS, extraction, layout checks, the sign-off table, post-layout core, planted faults |
+| `chimed/views/` | hand-over views: xschem symbol, LEF, Verilog-A model, datasheet |
 | `rtl/` | the controller (Verilog), its testbench, synthesis and the Verilator build for d_cosim |
 | `reports/` | committed short reports, each with a JSON twin (name, config, corner, value, unit, limit, margin, pass) |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 | `build/` | everything generated (decks, logs, waveforms, GDS, binaries): never committed |
+
+### Post-layout
+`make signoff` (and `make run`) also run the form's system benches on the **extracted core**
+(`chimed/signoff/postlayout.py`; `--schematic-only` skips it): the core layout is flattened with
+probe labels on the internal nets the benches save (triangle, its centre tap, integrator outputs,
+mute outputs, PWM), extracted by Magic with every parasitic capacitance (ground and coupling)
+and parallel fingers merged (`ext2spice merge aggressive`: one finger per device made the
+extracted core ~7× the schematic's device count and ~20× slower), and put in place of the
+schematic core under the same name and pins.  The trim code is re-picked from the extracted
+carrier, as the controller's search would.  The report `reports/signoff/<config>.md` carries an
+extracted-versus-schematic table (schematic, extracted, delta, pass against the row's limit);
+the datasheet's extracted columns read the same results.
 
 Simulations run in parallel, one ngspice thread each, over all cores (`CHIMED_JOBS=N` overrides).
 All simulations use the kit's combined model library (`libs.tech/combined/sky130.lib.spice`),
