@@ -57,21 +57,43 @@ class Comparator(Cell):
     pins = ("inp", "inm", "out", "ibias", "vdd", "vss")
 
     def default_params(self, spec: Spec) -> dict:
+        # Sizing (2026-12-16 rework, build/cmp/ sweeps over tt, ss/fs/sf at 1.62 V −40 °C and
+        # ss 1.62 V 125 °C; MC offset at tt): the delay is set by the summing node x, charged by
+        # k_out·gm·(input ramp)·t, and by the diode nodes' gate capacitance (C/gm), while the
+        # offset (3σ ≤ 25 mV) is set by the pairs' and the mirrors' gate area.  Changes from the
+        # first version (worst 89 ns at fs 1.62 V −40 °C, 34 mV edge offset at sf):
+        #   * bias unit i_unit/8 (m_b 8): tails 6 units = 0.375 µA each (was 0.25) and the pfet
+        #     bias branch 1 unit = 62.5 nA (was 125 nA): the current goes where it buys speed;
+        #   * k_out 2 (was 4): the ×k_out output copies' gates load the diode nodes pbn/nbn and
+        #     their drains load x, and the crowbar through x near the crossing grows with k_out
+        #     (≈ 0.19·k_out·(I_tn + I_tp) averaged over the triangle): k_out 4 → 8 was slower;
+        #   * pairs 4/2 µm (was 8/1: same area, half the drain junction on the diode nodes);
+        #   * pfet diodes 3/0.5 µm (was 2/0.5): the output copy mxp has half its old units at
+        #     k_out 2, so the pb mirror's area is kept for the offset (σ 7.8 mV ≤ 8.3 mV);
+        #     longer pfet diodes (L 0.8) matched as well but cost headroom at 1.62 V (systematic
+        #     offset 30 mV at the cold skewed corners).
+        # Result (full corner set, reports/cells/earpiece/comparator.md): 30–69 ns (limit
+        # 80 ns), spread over the levels ≤ 30 ns, edge offset ≤ 15 mV, MC offset σ 7.9 mV.
+        # Open: the loop's THD analysis asks ≤ 20 ns; this push-pull topology does not get
+        # there inside 2 µA with the offset limit (sweeps: the configs near 30 ns had offset
+        # σ 12–14 mV); and at 125 °C with 1.8–1.98 V the supply current exceeds 2 µA (up to
+        # 2.6 µA at ff: PTAT bias ×1.33 and the pairs' incomplete switching at ±125 mV keep
+        # current in the x crowbar; the first version measured 2.24 µA there too).
         return {
             "i_unit": 0.5e-6,
             # nfet bias unit (1/4 µm) and pfet bias unit; the ibias diode has m_b units, so one
             # unit carries i_unit/m_b
-            "wu_n": 1.0, "l_bias": 4.0, "m_b": 4, "wu_p": 1.0, "l_pbias": 2.0,
+            "wu_n": 1.0, "l_bias": 4.0, "m_b": 8, "wu_p": 1.0, "l_pbias": 2.0,
             "m_pb": 1, "m_pbd": 1,          # pfet bias branch: one unit current
-            "m_tn": 2, "m_tp": 2,           # tails: two units each
+            "m_tn": 6, "m_tp": 6,           # tails: six units each (even: symmetric layout)
             "tail_scale": 1.0,              # width factor of both tail devices (planted faults)
             # input pairs
-            "w_n": 8.0, "nf_n": 2, "w_p": 8.0, "nf_p": 2, "l_in": 1.0,
+            "w_n": 4.0, "nf_n": 2, "w_p": 4.0, "nf_p": 2, "l_in": 2.0,
             # diode loads / mirrors (short, small: node capacitance sets the delay)
             # pfet side short (headroom: the nfet pair's drains sit one pfet V_GS below vdd, and
             # at 1.62 V / −40 °C the pair must still work at a 1.16 V common mode), nfet side
             # long (matching: these mirrors set the offset)
-            "w_dp": 2.0, "l_dp": 0.5, "w_dn": 0.5, "l_dn": 2.0, "k_out": 4,
+            "w_dp": 3.0, "l_dp": 0.5, "w_dn": 0.5, "l_dn": 2.0, "k_out": 2,
             # inverters: minimum size (the first one's gate is part of the node x capacitance)
             "w_i1n": 0.42, "w_i1p": 0.42, "l_i1": 0.15,
             "w_i2n": 0.42, "w_i2p": 0.84, "w_i3n": 0.42, "w_i3p": 0.84, "l_i3": 0.15,

@@ -31,6 +31,7 @@ from . import Cell, CellLimit, check_no_ideal
 from .driver import fet
 
 I_B_NOM = 0.2e-6  # bias current the bias block sinks from ibn (A)
+I_TAIL = 2 * I_B_NOM  # comparator tail while the nfet is on (A): see default_params
 
 
 def i_peak_max(spec: Spec) -> float:
@@ -50,23 +51,48 @@ def trip_window(spec: Spec) -> tuple[float, float]:
     return 1.2 * i, 3.0 * i
 
 
+def stack_units(spec: Spec, w_u: float, i_ref: float, w_power: float) -> int:
+    """Series replica units for a designed trip at the window's geometric middle:
+    I_trip = K·I_ref with K = m·W_n/w_u (series units of the same L)."""
+    lo, hi = trip_window(spec)
+    return max(1, round(math.sqrt(lo * hi) * w_u / (i_ref * w_power)))
+
+
 class OcSense(Cell):
     name = "ocsense"
     template = "spice/ocsense.spice.j2"
     pins = ("out", "ng", "oc", "ibn", "vdd", "vss")
 
+    def __init__(self, spec: Spec, **overrides):
+        super().__init__(spec, **overrides)
+        p = self.params
+        if "m_stack" not in overrides:
+            # the stack follows the reference current actually used (the core renders the cell
+            # with n_ref = 2 at i_b = 0.5 µA: I_ref = 1 µA, not the 0.8 µA of the defaults)
+            p["m_stack"] = stack_units(spec, p["w_u"], p["n_ref"] * p["i_b"], p["w_power"])
+        if "n_tail" not in overrides:
+            # the comparator tail is a current (I_TAIL), whatever unit the bias block delivers
+            p["n_tail"] = max(1, round(I_TAIL / p["i_b"]))
+
     def default_params(self, spec: Spec) -> dict:
         from .bridge import Bridge
         b = Bridge(spec).params
-        lo, hi = trip_window(spec)
-        i_target = math.sqrt(lo * hi)  # geometric middle of the window
-        n_ref, w_u = 4, 0.5
+        # replica unit 1 µm wide (not the 0.5 µm minimum): a 0.5 µm unit's resistance per square
+        # is 11–34 % above the power nfet's 5 µm fingers (narrow-width effect; simulated over
+        # tt/ss/ff and −40…125 °C, build/cmp/rep.py), which put the trip 25–35 % above
+        # K·I_ref; at 1 µm the excess is 3–16 %
+        n_ref, w_u = 4, 1.0
         i_ref = n_ref * I_B_NOM
         # I_trip = K·I_ref with K = m·W_n/w_u (series units of the same L)
-        m = max(1, round(i_target * w_u / (i_ref * b["w_n"])))
+        m = stack_units(spec, w_u, i_ref, b["w_n"])
         return {"w_u": w_u, "m_stack": m, "l": b["l"], "w_power": b["w_n"], "n_ref": n_ref,
-                "n_tail": 1, "w_mir": 1.0, "l_mir": 4.0, "w_in": 4.0, "l_in": 1.0,
-                "w_ld": 1.0, "l_ld": 2.0, "i_b": I_B_NOM}
+                # comparator: at the trip its inputs differ by only I_trip·R_on ≈ 25–50 mV, so
+                # its offset is the trip's spread: input pair 8/2 µm and mirror load 1/4 µm
+                # (4× the pair's and 2× the load's gate area, the load further into strong
+                # inversion: offset σ ≈ 7 % of the trip, was 11 %); tail two units of I_B so
+                # the larger load's gates settle after the reset within a switching edge
+                "n_tail": 2, "w_mir": 1.0, "l_mir": 4.0, "w_in": 8.0, "l_in": 2.0,
+                "w_ld": 1.0, "l_ld": 4.0, "i_b": I_B_NOM}
 
     @property
     def k_ratio(self) -> float:

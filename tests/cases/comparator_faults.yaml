@@ -9,7 +9,7 @@ output_inverter_long:
   fails: "output rise 10–90 % @ 0.9 V"
   n_mc: 0
 tails_too_large:
-  overrides: {m_tn: 8, m_tp: 8}         # 4x the tail currents
+  overrides: {m_tn: 24, m_tp: 24}       # 4x the tail currents
   fails: "supply current @ 0.9 V"
   n_mc: 0
 mirrors_and_pairs_tiny:
