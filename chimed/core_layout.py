@@ -8,16 +8,20 @@ the OC flag) is one more rowlayout cell ``core_glue`` drawn from the core netlis
 Everything is placed by translation in one Magic cell ``chimed_core_<config>`` (drawn by
 chimed/templates/magic/build.tcl.j2 through chimed.signoff.magic).
 
-Floor plan (x right, y up)::
+Floor plan (x right, y up), e.g.::
 
     left region (analog)                 | spines | right region (power)
-    channel L1                           |        | controller reserve (empty)
-    row L1: osc bias cmpa cmpb glue      |  m3    | channel R2
+    channel L1                           |        | (controller reserve, if not left)
+    row L1: bias cmpa cmpb glue ctrl     |  m3    | channel R2
     channel L0                           | columns| row R2: dt_a drv_p_a drv_n_a ocs_a
-    row L0: mute   integrator            |        | channel R1
+    row L0: mute integrator osc          |        | channel R1
                                          |        | bridge (leg a top half, leg b bottom)
                                          |        | channel R0
                                          |        | row R0: dt_b drv_p_b drv_n_b ocs_b
+
+The left rows are not fixed: ``plan`` places and routes every candidate of ARRANGEMENTS with the
+cells' actual sizes and keeps the smallest bounding box; the controller reserve (budget.area.
+controller) is an empty block as tall as its row, or a strip over leg a.
 
 * the bridge sits at the right edge, its m5 columns continue to the core edge: OUTA, VDDP and
   VSS at the top, OUTB at the bottom (m5, the core's pins there); each ocsense cell sits beside
@@ -33,8 +37,9 @@ Floor plan (x right, y up)::
 * VSS: wide m4 tracks; the analog ones (channels L0, L1) joined by a spine that meets the
   power ground at ONE point, by via4 on the bridge's VSS m5 column in channel R1 next to the
   VSS pin; the leg rows' VSS tracks (channels R0, R2) land by via4 on that column beside them
-  and have no spine (no ground loop through the analog tracks).  VDDD and VSS tracks and
-  spines 3 µm (gate-driver edge currents), VDD and VDDO 1.2 µm.
+  and have no spine (no ground loop through the analog tracks).  VDDD and the leg rows' VSS
+  tracks 3 µm (gate-driver edge currents); VDD, VDDO and the analog VSS (no driver current)
+  1.2 µm.
 
 Checks: KLayout full deck and Magic drc(full) on the core GDS, LVS (Magic extraction of the core
 flattened with the child cells' labels removed, netgen against ``Core(spec).netlist()``
@@ -63,18 +68,22 @@ from .signoff.magic import Layout, LCell
 FAULTS = ("open", "short", "narrow_strap", "spacing")
 
 # geometry (nm)
-GAP = 8000            # between cells in a row (deep n-well of the mute: 6.3 µm rules)
-CH_MARGIN = 3000      # cell top (or bottom) to the first / last track of a channel
+GAP = 8000            # between two cells with deep n-well (dnwell spacing 6.3 µm)
+GAP_DNW = 5000        # between a cell with deep n-well and one without (dnwell to n-well 4.5 µm;
+                      # the cells' bounding boxes include their n-well)
+GAP_TIGHT = 4000      # between two cells without deep n-well (n-well spacing 1.27 µm, the
+                      # oscillator tap's lane 1.5 µm left of the oscillator)
+CH_MARGIN = 1500      # cell top (or bottom) to the first / last track of a channel
 TRK_SP = 400          # m4 track spacing
 SIG_W = 400           # signal track (m4) / spine (m3) width
 PWR_W = 1200          # VDD, VDDO track and spine width
 DRV_W = 3000          # VDDD and VSS (gate-driver edge currents) track and spine width
 V4_W = 2000           # a track that lands on an m5 column (via4 1.18 µm + enclosure)
 SPINE_SP = 300        # m3 spine spacing (met3.2 0.3 µm)
-ZONE_GAP = 4000       # spine zone to the cells either side
+ZONE_GAP = 2500       # spine zone to the cells either side
 STUB = 330
 CTRL_W, CTRL_H = 100_000, 100_000   # controller reserve (budget.area.controller 0.010 mm²)
-EDGE_MARGIN = 3000    # core boundary beyond everything
+EDGE_MARGIN = 1500    # core boundary beyond everything
 PWR_NETS = ("VDD", "VDDO", "VDDD", "VSS")
 M5_PINS = ("OUTA", "OUTB", "VDDP", "VSS")
 
@@ -113,6 +122,7 @@ class Inst:
     x: int = 0             # placement offset
     y: int = 0
     up: bool = True        # pins go up into the channel above (False: down)
+    dnw: bool = False      # the cell draws deep n-well
 
     @property
     def w(self) -> int:
@@ -141,6 +151,7 @@ class CorePlan:
     meta: dict
     dummies: list                  # (name, l µm) integrator dummy resistors (on VSS)
     cell_area_um2: dict = field(default_factory=dict)
+    netlist: str = ""              # Core(spec).netlist() rendered when the cells were drawn
 
     @property
     def bbox_um(self):
@@ -155,10 +166,15 @@ def _ports(cell: LCell) -> dict:
     return {n: (t, x0, y0, x1, y1) for n, t, x0, y0, x1, y1 in cell.ports}
 
 
-def cells(core: Core) -> tuple[dict, dict, list]:
+# bias layout variants tried by ``plan`` (bias_layout.plan keyword arguments): the cell's own
+# (folded leaker, 5 rb segments: narrow, one row taller) and the unfolded one (4 segments)
+BIAS_VARIANTS = ({}, {"lk_rows": 1, "rb_segs": 4})
+
+
+def cells(core: Core, bias_kw: dict | None = None) -> tuple[dict, dict, list]:
     """Every cell's layout: {key: (Layout, Placed or BridgePlan)}, plus the dummies."""
     out = {}
-    out["bias"] = bias_layout.plan(core.bias)
+    out["bias"] = bias_layout.plan(core.bias, **(bias_kw or {}))
     # the core's oscillator has the extra port rt<n/2>: drawn with the base pins, tapped here
     osc_pins = core.osc.pins
     core.osc.pins = Oscillator.pins
@@ -221,9 +237,9 @@ class Router:
 
 
 def net_w(net: str) -> int:
+    if net in ("VDDD", "VSS@R0", "VSS@R2"):
+        return DRV_W          # the gate drivers' supply and ground (leg rows)
     net = net.split("@")[0]
-    if net in ("VDDD", "VSS"):
-        return DRV_W
     return PWR_W if net in PWR_NETS else SIG_W
 
 
@@ -238,14 +254,83 @@ def track_w(net: str, v4: bool = False) -> int:
     return max(V4_W, net_w(net)) if v4 else net_w(net)
 
 
-def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
+# Left-region arrangements tried by ``plan`` (row 0, row 1; "ctrl" is the controller reserve,
+# an empty block of CTRL_W x CTRL_H; when it is not in a left row it sits over leg a as a strip
+# of the right region's width and the same area).  The smallest bounding box wins: the plan
+# adapts to the cells' sizes (nothing below depends on fixed coordinates).
+ARRANGEMENTS = (
+    (("mute", "int"), ("osc", "bias", "cmpa", "cmpb", "glue")),
+    (("mute", "int", "ctrl"), ("osc", "bias", "cmpa", "cmpb", "glue")),
+    (("mute", "int", "osc"), ("bias", "cmpa", "cmpb", "glue")),
+    (("mute", "int", "osc"), ("bias", "cmpa", "cmpb", "glue", "ctrl")),
+    (("mute", "int"), ("osc", "bias", "cmpa", "cmpb", "glue", "ctrl")),
+    (("int", "mute"), ("osc", "ctrl", "bias", "cmpa", "cmpb", "glue")),
+    (("osc", "mute", "int"), ("ctrl", "bias", "cmpa", "cmpb", "glue")),
+)
+
+
+def plan(spec, faults: tuple[str, ...] = (), arrangement=None) -> CorePlan:
+    """The core's layout: every arrangement of ARRANGEMENTS (or only ``arrangement``) placed
+    and routed; the one with the smallest bounding box is returned."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise KeyError(f"unknown faults {sorted(bad)}; known {FAULTS}")
     t0 = time.monotonic()
     core = Core(spec)
-    top = core.name
+    netlist = core.netlist()       # the LVS reference, rendered with the cells' layouts
     parts, osc_meta, dummies = cells(core)
+    best = None
+    tried = []
+    variants = []
+    for bkw in BIAS_VARIANTS:
+        p_ = dict(parts)
+        p_["bias"] = bias_layout.plan(core.bias, **bkw)
+        variants.append((bkw, p_))
+    for (bkw, parts), arr in ((v, a) for v in variants
+                              for a in ([arrangement] if arrangement else ARRANGEMENTS)):
+        # the left channels' tracks and the right ones meet in the spine zone (each runs to
+        # its net's spine): where two of them would come closer than m4 spacing, the right
+        # region moves up in 0.5 µm steps
+        for r_pad in range(0, 20001, 500):
+            try:
+                cp = _plan(spec, faults, core, parts, dummies, arr, r_pad)
+                break
+            except _TrackClash:
+                continue
+        else:
+            raise ValueError(f"core plan {arr}: left and right tracks clash in the spine zone")
+        cp.meta["bias_variant"] = bkw
+        tried.append((arr, cp.area_um2 / 1e6, bkw))
+        if best is None or cp.area_um2 < best.area_um2:
+            best = cp
+    best.meta["arrangements_mm2"] = [[list(a[0]), list(a[1]), round(v, 5), b]
+                                     for a, v, b in tried]
+    best.meta["plan_s"] = time.monotonic() - t0
+    best.netlist = netlist
+    return best
+
+
+class _TrackClash(Exception):
+    pass
+
+
+def _zone_clash(tracks: dict) -> bool:
+    """Any m4 track of a left channel (L*) and one of a right channel (R*) that overlap in x
+    and are closer than the m4 spacing (+ margin) in y."""
+    left = [(n, v) for ch, tr in tracks.items() if ch.startswith("L") for n, v in tr.items()]
+    right = [(n, v) for ch, tr in tracks.items() if ch.startswith("R") for n, v in tr.items()]
+    for ln, (ly0, ly1, la, lb) in left:
+        for rn, (ry0, ry1, ra, rb) in right:
+            if ln.split("@")[0] == rn.split("@")[0]:
+                continue
+            if la < rb + 400 and ra < lb + 400 and ly0 < ry1 + 400 and ry0 < ly1 + 400:
+                return True
+    return False
+
+
+def _plan(spec, faults, core, parts, dummies, arr, r_pad: int = 0) -> CorePlan:
+    t0 = time.monotonic()
+    top = core.name
     lay = Layout(top)
     for key, p in parts.items():
         for n, c in p.layout.cells.items():
@@ -258,7 +343,8 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
     def inst(name, key, nets):
         L = parts[key].layout
         c = L.cells[L.top]
-        return Inst(name, L.top, L.bbox(), _ports(c), nets)
+        dnw = any(r[0] == "dnwell" for cc in L.cells.values() for r in cc.rects)
+        return Inst(name, L.top, L.bbox(), _ports(c), nets, dnw=dnw)
 
     V = {"vdd": "VDD", "vss": "VSS"}
     bias = inst("bias", "bias", {**V, **{p: p for p in core.bias.pins[2:]}})
@@ -291,14 +377,29 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
                                        "outa": "OUTA", "outb": "OUTB", "vddp": "VDDP",
                                        "vssp": "VSS"})
     # ---------------- x placement
+    def gap(a, b):
+        return GAP if a.dnw and b.dnw else GAP_DNW if a.dnw or b.dnw else GAP_TIGHT
+
+    def row_w(insts):
+        return sum(i.w for i in insts) + sum(gap(a, b) for a, b in zip(insts, insts[1:]))
+
     def row_x(insts, x0):
         x = x0
-        for i in insts:
+        for k, i in enumerate(insts):
             i.at(x, 0)
-            x += i.w + GAP
-        return x - GAP
-    rowL0 = [mute, integ]
-    rowL1 = [osc, bias, cmpa, cmpb, glue]
+            x += i.w + (gap(i, insts[k + 1]) if k + 1 < len(insts) else 0)
+        return x
+    # the controller reserve (empty: no cell, no pins) when it sits in a left row
+    ctrl_i = Inst("ctrl", None, (0, 0, CTRL_W, CTRL_H), {}, {})
+    by_name = {i.name: i for i in (mute, integ, osc, bias, cmpa, cmpb, glue, ctrl_i)}
+    rowL0 = [by_name[n] for n in arr[0]]
+    rowL1 = [by_name[n] for n in arr[1]]
+    ctrl_left = any(i is ctrl_i for i in rowL0 + rowL1)
+    for r in (rowL0, rowL1):
+        if ctrl_i in r:
+            # as tall as the row's tallest cell, the reserve's area
+            h = max(i.h for i in r if i is not ctrl_i)
+            ctrl_i.bbox = (0, 0, _g(math.ceil(CTRL_W * CTRL_H / h)), h)
     # the osc tap's m3 rises left of the oscillator: leave a lane
     xl = 0
     wl = max(row_x(rowL0, xl), row_x(rowL1, xl + 3000))
@@ -323,7 +424,7 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
         chan_of[i.name] = "R0"
     for i in rowR2:
         chan_of[i.name] = "R2"
-    all_insts = rowL0 + rowL1 + rowR0 + rowR2 + [bridge]
+    all_insts = [i for i in rowL0 + rowL1 if i is not ctrl_i] + rowR0 + rowR2 + [bridge]
     nets_in: dict[str, set] = {}
     for i in all_insts:
         for p, n in i.nets.items():
@@ -340,7 +441,7 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
                     nets_in.setdefault(n, set()).add(ch)
                 continue
             nets_in.setdefault(local(n, chan_of[i.name]), set()).add(chan_of[i.name])
-    nets_in.setdefault("tcm", set()).add("L1")       # the osc tap
+    nets_in.setdefault("tcm", set()).add(chan_of["osc"])       # the osc tap
     spine_nets = sorted((n for n, s in nets_in.items()
                          if len(s) > 1 or (n in PINS and n not in M5_PINS)),
                         key=lambda n: (n not in PWR_NETS, n))
@@ -356,12 +457,12 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
     zone_x1 = x - SPINE_SP
     xr0 = zone_x1 + ZONE_GAP
     # right region x: the bridge at the right of the row cells' width
-    wr_rows = max(sum(i.w for i in r) + GAP * (len(r) - 1) for r in (rowR0, rowR2))
+    wr_rows = max(row_w(r) for r in (rowR0, rowR2))
     x_right = xr0 + max(wr_rows, bridge.w)
     bridge.at(x_right - bridge.w, 0)
     # leg rows: right-aligned under / over the bridge (ocsense at the nfet array side)
     for r in (rowR0, rowR2):
-        row_x(r, x_right - (sum(i.w for i in r) + GAP * (len(r) - 1)))
+        row_x(r, x_right - row_w(r))
     x_core1 = x_right
 
     def add_inst_pins(i: Inst, ch: str):
@@ -384,10 +485,48 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
         # left-edge track assignment
         return assign_tracks(rt, ch, spine_x, nets, dry=True)
 
+    def osc_tap():
+        # the oscillator's centre tap: stack on the head, m4 to the left of the cell, m3 lane up
+        oc = parts["osc"].layout.cells[parts["osc"].layout.top]
+        tx, ty, hx0, hx1 = _osc_tap(oc, core.osc.params["rt_n"], oscillator_layout.RT_SEG)
+        for layer in ("m2", "m3", "m4", "via2", "via3"):
+            clash = _overlaps(oc, layer, (tx - 600, ty - 600, tx + 600, ty + 600))
+            if clash:
+                raise ValueError(f"osc tap: {layer} of the cell in the way {clash[:2]}")
+        lane_x = osc.box[0] - 1500
+        clash = _overlaps(oc, "m4", (osc.bbox[0], ty - 800, tx, ty + 800))
+        if clash:
+            raise ValueError(f"osc tap: m4 of the cell in the way {clash[:2]}")
+        gx, gy = tx + osc.x, ty + osc.y
+        R("via1", gx - 130, gy - 130, gx + 130, gy + 130)
+        R("m2", gx - 200, gy - 200, gx + 200, gy + 200)
+        R("via2", gx - 140, gy - 140, gx + 140, gy + 140)
+        # via3 (and the m4 to the lane) kept 1.34 µm + margin from the cell's MIM caps
+        # (cap2m.11): the m3 pad on the head stretches left to it
+        mims = [r for r in oc.rects if r[0] == "mimcap2" and r[2] < ty + 1800
+                and r[4] > ty - 1800 and r[3] > tx]
+        vx = min([tx] + [r[1] - 1340 - 300 - 200 for r in mims])
+        if vx < osc.bbox[0] + 600:
+            raise ValueError("osc tap: no room for via3 left of the cell's MIM cap")
+        for layer in ("m3", "m4"):
+            clash = _overlaps(oc, layer, (vx - 600, ty - 600, tx + 600, ty + 600))
+            if clash:
+                raise ValueError(f"osc tap: {layer} of the cell in the way {clash[:2]}")
+        vxg = vx + osc.x
+        R("m3", vxg - 260, gy - 260, gx + 260, gy + 260)
+        R("via3", vxg - 160, gy - 160, vxg + 160, gy + 160)
+        R("m4", lane_x - 200, gy - 200, vxg + 200, gy + 200)
+        R("via3", lane_x - 160, gy - 160, lane_x + 160, gy + 160)
+        R("m3", lane_x - STUB // 2, gy - 200, lane_x + STUB // 2, gy + 200)
+        rt.pin(chan_of["osc"], "tcm", lane_x, gy - 200, "m3")
+        return gx, gy
+
     # left region rows
     topL0 = max(i.box[3] for i in rowL0)
     for i in rowL0:
         add_inst_pins(i, "L0")
+    if osc in rowL0:
+        gx, gy = osc_tap()
     hL0 = chan_height("L0")
     rt.ch["L0"]["y0"] = topL0 + CH_MARGIN
     yL1 = rt.ch["L0"]["y0"] + hL0 + CH_MARGIN
@@ -395,34 +534,15 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
         i.at(i.box[0], yL1)
     for i in rowL1:
         add_inst_pins(i, "L1")
-    # the oscillator's centre tap: stack on the head, m4 to the left of the cell, m3 lane up
-    oc = parts["osc"].layout.cells[parts["osc"].layout.top]
-    tx, ty, hx0, hx1 = _osc_tap(oc, core.osc.params["rt_n"], oscillator_layout.RT_SEG)
-    for layer in ("m2", "m3", "m4", "via2", "via3"):
-        clash = _overlaps(oc, layer, (tx - 600, ty - 600, tx + 600, ty + 600))
-        if clash:
-            raise ValueError(f"osc tap: {layer} of the cell in the way {clash[:2]}")
-    lane_x = osc.box[0] - 1500
-    clash = _overlaps(oc, "m4", (osc.bbox[0], ty - 800, tx, ty + 800))
-    if clash:
-        raise ValueError(f"osc tap: m4 of the cell in the way {clash[:2]}")
-    gx, gy = tx + osc.x, ty + osc.y
-    R("via1", gx - 130, gy - 130, gx + 130, gy + 130)
-    R("m2", gx - 200, gy - 200, gx + 200, gy + 200)
-    R("via2", gx - 140, gy - 140, gx + 140, gy + 140)
-    R("m3", gx - 260, gy - 260, gx + 260, gy + 260)
-    R("via3", gx - 160, gy - 160, gx + 160, gy + 160)
-    R("m4", lane_x - 200, gy - 200, gx + 200, gy + 200)
-    R("via3", lane_x - 160, gy - 160, lane_x + 160, gy + 160)
-    R("m3", lane_x - STUB // 2, gy - 200, lane_x + STUB // 2, gy + 200)
-    rt.pin("L1", "tcm", lane_x, gy - 200, "m3")
+    if osc in rowL1:
+        gx, gy = osc_tap()
     topL1 = max(i.box[3] for i in rowL1)
     hL1 = chan_height("L1")
     rt.ch["L1"]["y0"] = topL1 + CH_MARGIN
     topL = rt.ch["L1"]["y0"] + hL1
     # right region
     for i in rowR0:
-        i.at(i.box[0], 0)
+        i.at(i.box[0], r_pad)
         i.up = True
     topR0 = max(i.box[3] for i in rowR0)
     for i in rowR0:
@@ -465,9 +585,15 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
     topR2 = max(i.box[3] for i in rowR2)
     rt.ch["R2"]["y0"] = topR2 + CH_MARGIN
     hR2 = assign_tracks(rt, "R2", spine_x, None, dry=True)
-    ctrl_y0 = rt.ch["R2"]["y0"] + hR2 + CH_MARGIN
-    ctrl = (x_core1 - CTRL_W, ctrl_y0, x_core1, ctrl_y0 + CTRL_H)
-    y_top = max(topL + CH_MARGIN, ctrl[3]) + 2000
+    if ctrl_left:
+        ctrl = ctrl_i.box
+    else:
+        # a strip over leg a, the right region's width, the reserve's area
+        ctrl_w = x_core1 - xr0
+        ctrl_h = _g(math.ceil(CTRL_W * CTRL_H / ctrl_w))
+        ctrl_y0 = rt.ch["R2"]["y0"] + hR2 + CH_MARGIN
+        ctrl = (xr0, ctrl_y0, x_core1, ctrl_y0 + ctrl_h)
+    y_top = max(topL + CH_MARGIN, ctrl[3]) + 1000
     y_bot = -EDGE_MARGIN
     # ---------------- draw instances
     for i in all_insts:
@@ -476,6 +602,8 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
     tracks = {}
     for ch in rt.ch:
         tracks[ch] = assign_tracks(rt, ch, spine_x, None, dry=False)
+    if _zone_clash(tracks):
+        raise _TrackClash()
     spans: dict[str, list[int]] = {}
     for ch, tr in tracks.items():
         for net, (ty0, ty1, a_, b_) in tr.items():
@@ -566,6 +694,8 @@ def plan(spec, faults: tuple[str, ...] = ()) -> CorePlan:
         R("m4", a_ + 1000, ty1 + 100, a_ + 2000, ty1 + 500)
     meta = {"i_pk_a": i_pk, "spines": len(spine_x), "spine_zone_um": (zone_x0 / 1e3, zone_x1 / 1e3),
             "controller_reserve_um": [v / 1000 for v in ctrl],
+            "controller_in_left_row": ctrl_left, "rows_left": [list(arr[0]), list(arr[1])],
+            "right_region_shift_um": r_pad / 1000,
             "tracks": {ch: len({(v[0]) for v in tr.values()}) for ch, tr in tracks.items()},
             "m5_out_width_um": w_out / 1000, "plan_s": time.monotonic() - t0,
             "insts": {i.name: [v / 1000 for v in i.box] for i in all_insts},
@@ -645,13 +775,14 @@ def case_collisions(text: str, top: str) -> dict[str, str]:
     return out
 
 
-def schematic_flat(spec, dummies: list) -> tuple[str, dict]:
+def schematic_flat(spec, dummies: list, text: str | None = None) -> tuple[str, dict]:
     """Core(spec).netlist() flattened (instance paths '_'-joined) plus the integrator's dummy
     resistors (every terminal on VSS: they carry no current).  Internal nets that collide with
     a pin by case only (``case_collisions``) are renamed as the layout draws them (separate
-    nets): returned with the text so that the report states it."""
+    nets): returned with the text so that the report states it.  ``text``: the core netlist
+    the layout was drawn from (CorePlan.netlist; default: rendered now)."""
     core = Core(spec)
-    text = core.netlist()
+    text = text or core.netlist()
     ren = case_collisions(text, core.name)
     flat = integrator_layout.flat_netlist(text, core.name)
     if ren:
@@ -746,7 +877,7 @@ def run(spec, faults: tuple[str, ...] = (), steps: tuple[str, ...] = STEPS,
         outdir.mkdir(parents=True, exist_ok=True)
         flat = flatten_top_labels(res.built.gds, top, outdir / f"{top}_flat.gds")
         res.times["lvs_flatten_s"] = time.monotonic() - t
-        sch, res.renamed = schematic_flat(spec, cp.dummies)
+        sch, res.renamed = schematic_flat(spec, cp.dummies, cp.netlist)
         res.lvs = lvs.run(flat, top, sch, outdir=outdir)
         res.times["lvs_extract_s"] = res.lvs.extract_wall
         res.times["lvs_netgen_s"] = res.lvs.netgen_wall
@@ -927,7 +1058,8 @@ def report(spec, res: CoreResult, cpex: CorePex | None = None, smoke_res: dict |
                "max" if lim else "info", f"{x1 - x0:.1f} x {y1 - y0:.1f} µm; table row core_area"),
         Figure("sum of the cell bounding boxes (no routing, no controller)", cfg, "layout",
                cells_mm2, "mm2", None, "info"),
-        Figure("controller reserve (empty)", cfg, "layout", CTRL_W * CTRL_H / 1e12, "mm2",
+        Figure("controller reserve (empty)", cfg, "layout",
+               (lambda c: (c[2] - c[0]) * (c[3] - c[1]) / 1e6)(m["controller_reserve_um"]), "mm2",
                None, "info", "budget.area.controller"),
         Figure("internal nets renamed in the LVS reference (case collision with a pin)", cfg,
                "layout", len(res.renamed), "", None, "info",
@@ -1024,19 +1156,25 @@ chimed/templates/magic/build.tcl.j2. GDS, extraction and DRC databases: build/la
 
 ## Floor plan
 
-Left: the analog blocks (row 0 mute, integrator; row 1 oscillator, bias, PWM comparators); middle:
-the spine zone ({m['spines']} m3 spines); right: leg b (dead time, drivers, ocsense) under the
-bridge, the bridge, leg a over it, the controller reserve on top (the glue logic in row 1). The integrator
-lies between the mute (its input) and the comparators (its outputs, the row above). Each ocsense
-cell sits at the nfet-array end of its leg's row, one channel from the bridge's nfet array.
+Left: the analog blocks in two rows (row 0: {', '.join(m['rows_left'][0])}; row 1: {', '.join(m['rows_left'][1])}; "ctrl" is
+the controller reserve); middle: the spine zone ({m['spines']} m3 spines); right: leg b (dead time,
+drivers, ocsense) under the bridge, the bridge, leg a over it{'' if m['controller_in_left_row'] else ', the controller reserve on top'}. The
+arrangement is the smallest bounding box of the candidates in chimed.core_layout.ARRANGEMENTS,
+placed and routed with the cells' actual sizes, for each bias layout variant of BIAS_VARIANTS (mm² each:
+{'; '.join(f"{'/'.join(a[0])} | {'/'.join(a[1])} (bias {a[3] or 'default'}) {a[2]:.4f}" for a in m['arrangements_mm2'])}). Drawn: bias
+variant {m['bias_variant'] or 'default'} (bias_layout.plan arguments).
+A cell next to the mute's deep n-well keeps {GAP_DNW / 1000:g} µm, others {GAP_TIGHT / 1000:g} µm. The left and
+right channels' m4 tracks meet in the spine zone; the right region sits {m['right_region_shift_um']:g} µm up so that
+none comes closer than the m4 spacing. Each ocsense cell sits at the nfet-array end of its leg's
+row, one channel from the bridge's nfet array.
 
 | instance | x0 µm | y0 µm | w µm | h µm |
 |---|---|---|---|---|
 {place}
 
-**Controller (not in the core netlist): reserved, empty**, {CTRL_W / 1000:g} × {CTRL_H / 1000:g} µm at
-({ctrl[0]:.1f}, {ctrl[1]:.1f})–({ctrl[2]:.1f}, {ctrl[3]:.1f}) µm; the m5 columns of OUTA, VDDP and VSS cross it
-(controller routing to stay at or below m4 there). The core pins it connects to: inputs from the
+**Controller (not in the core netlist): reserved, empty**, {ctrl[2] - ctrl[0]:.1f} × {ctrl[3] - ctrl[1]:.1f} µm
+(budget.area.controller {CTRL_W * CTRL_H / 1e12:g} mm², shaped to its place) at
+({ctrl[0]:.1f}, {ctrl[1]:.1f})–({ctrl[2]:.1f}, {ctrl[3]:.1f}) µm; {'in left row ' + ('0' if 'ctrl' in m['rows_left'][0] else '1') + ', as tall as the row: nothing of the core is drawn over it' if m['controller_in_left_row'] else 'the m5 columns of OUTA, VDDP and VSS cross it (controller routing to stay at or below m4 there)'}. The core pins it connects to: inputs from the
 controller BEN, MUTE, RAMP3..0, TRIM2..0, DT1, DT0; to the controller CLK, OC; shared EN (all m3
 at the core's top edge; the controller's supply would be VDD, its ground VSS).
 
@@ -1046,7 +1184,8 @@ VDDP, VSS, OUTA (top edge) and OUTB (bottom edge) are pins on m5: the bridge's m
 continued in m5 to the core edge, the OUT extensions {m['m5_out_width_um']:g} µm wide (the tech LEF's m5
 density at I_pk = {m['i_pk_a']:.4g} A with the bridge's 10 % margin), the supply extensions the column
 width. VDD, VDDO, VDDD and VSS are separate nets with their own m4 tracks and m3 spines (VDDD and
-VSS {DRV_W / 1000:g} µm for the gate drivers' edge currents, VDD and VDDO {PWR_W / 1000:g} µm). The analog VSS
+the leg rows' VSS tracks {DRV_W / 1000:g} µm for the gate drivers' edge currents; VDD, VDDO and the
+analog VSS, which carries no driver current, {PWR_W / 1000:g} µm). The analog VSS
 tracks (channels L0, L1) and their spine meet the power ground at one point: via4 on the bridge's
 VSS column in the channel over the bridge, next to the VSS pin; the leg rows' VSS tracks land on
 that column beside each row and have no spine, so no loop current flows in the analog ground.

@@ -37,6 +37,25 @@ def test_netlist(s):
     assert text.count("sky130_fd_pr__res_high_po_1p41") == n_res
 
 
+def test_shared_wells(s):
+    """body_mode shared: per side one p-well body and one n-well body for all gates, each set
+    by a cross-coupled pair between the side's input and cm (min for the p-well, max for the
+    n-well): 4 well nets, no per-gate body switch."""
+    from chimed.signoff import rowlayout as rl
+    sub = rl.parse_subckt(Mute(s).netlist(), "mute")
+    d = sub.devices
+    bodies = {x.nets[3] for x in d.values() if x.kind in "np"} - {"vss", "vdd"}
+    assert bodies == {"bnp", "bnn", "bpp", "bpn"}
+    assert not [n for n in d if n.startswith(("bna", "bnb", "bpa", "bpb"))]
+    for side in "pn":
+        assert d[f"sna{side}"].nets == [f"bn{side}", "cm", f"in{side}", f"bn{side}"]
+        assert d[f"snb{side}"].nets == [f"bn{side}", f"in{side}", "cm", f"bn{side}"]
+        assert d[f"spa{side}"].nets == [f"bp{side}", "cm", f"in{side}", f"bp{side}"]
+        assert d[f"spb{side}"].nets == [f"bp{side}", f"in{side}", "cm", f"bp{side}"]
+        tgs = [x for n, x in d.items() if n.startswith((f"tn{side}", f"tp{side}"))]
+        assert len(tgs) == 32 and {x.nets[3] for x in tgs} == {f"bn{side}", f"bp{side}"}
+
+
 @pytest.fixture(scope="module")
 def short_form(s):
     return mute_bench.run(s, tag="t_")

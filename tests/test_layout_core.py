@@ -73,3 +73,25 @@ def test_narrow_strap_fails_current_check():
     r = cl.run(SPEC, faults=("narrow_strap",), steps=("current",), workdir=_wd("narrow"))
     assert not r.current.passed
     assert any("OUTA" in f.what and "extension" in f.what for f in r.current.failures)
+
+
+def test_floorplan_is_the_smallest_candidate(clean):
+    """The plan adapts to the cells' sizes: of the arrangements placed and routed, the one drawn
+    has the smallest bounding box; the controller reserve keeps its budgeted area."""
+    m = clean.plan.meta
+    areas = [a[2] for a in m["arrangements_mm2"]]
+    assert len(areas) == len(cl.ARRANGEMENTS) * len(cl.BIAS_VARIANTS)
+    assert clean.plan.area_um2 / 1e6 == pytest.approx(min(areas), abs=1e-5)
+    c = m["controller_reserve_um"]
+    assert (c[2] - c[0]) * (c[3] - c[1]) >= cl.CTRL_W * cl.CTRL_H / 1e6 * (1 - 1e-3)
+
+
+def test_zone_clash_detector():
+    """Left and right channel tracks of different nets closer than m4 spacing in the spine zone
+    are caught (the right region then moves up); the same net's tracks may touch."""
+    near = {"L0": {"a": (1000, 1400, 0, 5000)}, "R1": {"b": (1500, 1900, 4000, 9000)}}
+    assert cl._zone_clash(near)
+    same = {"L0": {"VSS": (1000, 1400, 0, 5000)}, "R1": {"VSS": (1500, 1900, 4000, 9000)}}
+    assert not cl._zone_clash(same)
+    apart = {"L0": {"a": (1000, 1400, 0, 5000)}, "R1": {"b": (2200, 2600, 4000, 9000)}}
+    assert not cl._zone_clash(apart)

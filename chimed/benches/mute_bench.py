@@ -121,8 +121,9 @@ input before the integrator's input resistors (R_in = {p['r_load'] / 1e3:g} kΩ 
 chimed/hand/ota.py).  The controller's ramp code is binary, 0 = muted … 15 = full gain
 (rtl/README.md); `mute` forces code 0.  Per side a res_high_po_1p41 ladder of
 {p['r_lad'] / 1e3:g} kΩ from the input to cm, 16 taps, one transmission gate per tap ({p['w_tg_top']:g} µm at
-code 15, {p['w_tg']:g} µm elsewhere; bodies switched to the tap side when on and to the rails when
-off: pfet in its own n-well, nfet in a deep-n-well p-well) from a 4→16 decoder.  **dB-linear steps of {STEP_DB:g} dB** (code 1 =
+code 15, {p['w_tg']:g} µm elsewhere; body_mode {p['body_mode']}: per side all nfets in one deep-n-well
+p-well at min(in, cm), all pfets in one n-well at max(in, cm), each set by a cross-coupled pair,
+so no junction is forward biased) from a 4→16 decoder.  **dB-linear steps of {STEP_DB:g} dB** (code 1 =
 −42 dB, code 0 = cm): loudness is perceived logarithmically, so equal-dB steps fade smoothly,
 where linear steps would end in a −23.5 dB jump to mute.  Taps placed for the loaded gain
 (Thevenin resistance into R_in); segments (l µm / count in parallel, code 1…15): {seg} — each body ≥ its head

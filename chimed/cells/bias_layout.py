@@ -14,14 +14,19 @@ arrangement is decided here:
 * Cascodes (L = lc): mc1/mc2 interleaved ABBA with the four output cascodes around them, and the
   start-up switch ms, in one p-tap ring; the pfet mirror M3/M4 (ABBA, half-width units) with the
   two pfet source outputs at its ends, in one n-well ring.
-* The start-up leaker: lk_n pfets in series in one diffusion (no contact between gates).
+* The start-up leaker: lk_n pfets in series, folded into ``LK_ROWS`` diffusions (no contact
+  between the gates of one diffusion) in rows of their own: unfolded, its 6 × 20 µm gates made
+  the widest row.  RB_SEGS = 5 keeps rb's row within the array rows' width.  ``plan`` takes
+  both as arguments: the core (chimed.core_layout) tries the low unfolded variant too (one row
+  less: its analog row is as tall as the bias).
 """
 from __future__ import annotations
 
 from ..signoff import rowlayout as rl
 from .bias import OUTS_N, OUTS_P, Bias
 
-RB_SEGS = 4
+RB_SEGS = 5
+LK_ROWS = 2     # the start-up leaker's series chain folded into this many rows
 FAULTS = ("missize", "spacing", "spacing_li")
 
 
@@ -48,7 +53,8 @@ def _cc_rows(units: dict[str, int]) -> tuple[list[str], list[str]]:
     return r1, r1[::-1]
 
 
-def plan(cell: Bias, faults: tuple[str, ...] = ()) -> rl.Placed:
+def plan(cell: Bias, faults: tuple[str, ...] = (), lk_rows: int | None = None,
+         rb_segs: int | None = None) -> rl.Placed:
     """Arrangement of the bias cell; ``faults`` (tests): ``missize`` draws one M2 unit 50 %
     wider, ``spacing`` adds an m1 piece 0.10 µm from a ring (rule 0.14), ``spacing_li``
     the same piece on li (rule 0.17)."""
@@ -60,7 +66,9 @@ def plan(cell: Bias, faults: tuple[str, ...] = ()) -> rl.Placed:
     p = cell.params
     nfn = int(p["nfn"])
     # --- rb
-    rb = rl.res_unit(d["rb"], RB_SEGS, orient="h")
+    lk_rows = lk_rows or LK_ROWS
+    rb_segs = rb_segs or RB_SEGS
+    rb = rl.res_unit(d["rb"], rb_segs, orient="h")
     # --- nb-gated array (unit = one finger of wn/nfn)
     names = ["m1", "m2", "mpd"] + [f"on_{o}" for o in p["outs_n"]]
     units = {n: round(d[n].params["w"] / (p["wn"] / nfn)) for n in names}
@@ -89,19 +97,24 @@ def plan(cell: Bias, faults: tuple[str, ...] = ()) -> rl.Placed:
     prow = (rl.fet_units(d[po[0]]) + [pm["m3"][0], pm["m4"][0], pm["m4"][1], pm["m3"][1]]
             + [u for n in po[1:] for u in rl.fet_units(d[n])])
     # --- leaker chain: lk0 (source vdd) ... lk(n-1) (drain st)
-    lk = rl.series_unit([d[f"lk{i}"] for i in range(int(p["lk_n"]))])
+    n_lk = int(p["lk_n"])
+    per = -(-n_lk // lk_rows)
+    lks = [rl.series_unit([d[f"lk{i}"] for i in range(j, min(j + per, n_lk))])
+           for j in range(0, n_lk, per)]
     pl = rl.Plan(cell.name, cell.pins)
     pl.row(rl.Island("r", "vss", [rb]))
     pl.row(rl.Island("n", "vss", row1))
     pl.row(rl.Island("n", "vss", row2))
     pl.row(rl.Island("n", "vss", crow), rl.Island("p", "vdd", prow))
-    pl.row(rl.Island("p", "vdd", [lk]))
+    for lk in lks:
+        pl.row(rl.Island("p", "vdd", [lk]))
     placed = pl.build()
     if "spacing" in faults:  # 0.10 µm right of the bottom ring's left m1 side
         placed.layout.cells[cell.name].rect("m1", 245, 2000, 445, 3000)
     if "spacing_li" in faults:  # the same slip on local interconnect (li.3: 0.17 µm)
         placed.layout.cells[cell.name].rect("li", 245, 2000, 445, 3000)
-    placed.meta.update({"rb_segments": RB_SEGS, "rb_head_error": rl.head_error(rb),
+    placed.meta.update({"rb_segments": rb_segs, "lk_rows": len(lks),
+                        "rb_head_error": rl.head_error(rb),
                         "array_row": r1})
     return placed
 
@@ -124,7 +137,7 @@ pins on m3 at the top edge). Arrangement: rb in {m['rb_segments']} horizontal se
 nb-gated nfets (M1, M2, mpd, four output sinks) as unit fingers in two mirror-image rows, 2-D common
 centroid (row 1: {' '.join(m['array_row'])}; row 2 reversed); cascodes mc1/mc2 ABBA between the output
 cascodes, with ms; the pfet mirror M3/M4 ABBA with the two source outputs at its ends; the start-up
-leaker as one series chain. No dummies at the array ends (stated).
+leaker as {m['lk_rows']} series chains in rows of their own. No dummies at the array ends (stated).
 
 rb's extra heads: the layout has {m['rb_segments']} segments where the schematic has one resistor, i.e.
 {2 * (m['rb_segments'] - 1)} extra heads: +{100 * m['rb_head_error']:.2f} % resistance (Magic's head 194.8 Ω, sheet 319.8 Ω/sq),

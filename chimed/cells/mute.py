@@ -22,13 +22,27 @@ sheet and head resistances' different temperature coefficients.  With the input 
 current is the decoder's leakage (decoder logic at L = 0.25 µm for it).
 
 Transmission gates: the signal sits at cm = V_DD/2, the worst point for a CMOS switch at
-1.62 V and −40 °C (both devices near threshold, body effect adding ~0.2 V).  Each gate's bodies
-are therefore switched (``body_switched``): to its tap-side terminal while it is selected (no
-body effect), to the rails while it is off (no forward-biased junction from the signal, which
-at 125 °C leaked enough to shift the low codes by 0.7 dB when the bodies sat on the tap side).
-The pfet sits in its own n-well, the nfet in an isolated p-well (deep n-well): a layout
-requirement.  With rail-tied bodies the full-form bench measured 0.49 % THD and 3.2 dB code
-error at ss/1.62 V/−40 °C.  The code-15 gate is 400 µm wide (R_on ≪ R_in).
+1.62 V and −40 °C (both devices near threshold, body effect adding ~0.2 V).  With rail-tied
+bodies the full-form bench measured 0.49 % THD and 3.2 dB code error at ss/1.62 V/−40 °C, so the
+bodies follow the signal.  ``body_mode``:
+
+* ``"shared"`` (default): per side ONE isolated p-well (deep n-well) holds all 16 nfets and ONE
+  n-well all 16 pfets.  The p-well sits at min(in, cm), the n-well at max(in, cm), each set by
+  a cross-coupled pair of minimum fets inside the well (sna/snb, spa/spb: gate cm / gate in).
+  Every tap and the output lie between in and cm, so no source/drain junction is ever forward
+  biased (a forward-biased junction of an off gate leaked enough at 125 °C to shift the low
+  codes by 0.7 dB), and the body effect is at most |in − cm| (full scale: 0.225 V) instead of
+  V_DD/2.  4 wells per cell instead of 64, and 8 selector fets instead of 128 body switches.
+* ``"switched"`` (the former design): each gate's bodies switched, to its tap while selected and
+  to the rails while off, every pfet in its own n-well and every nfet in its own isolated p-well
+  (64 wells: most of the former layout's 0.044 mm²).  Kept for comparison; the layout draws
+  ``"shared"`` only.
+
+At the hard corners (ss/sf/fs 1.62 V −40 °C, ss 1.62 V 125 °C, ff 1.98 V 125 °C) the bench
+measured the two modes alike: largest code error 0.348 dB shared against 0.343 dB switched
+(ss/−40 °C), THD at code 15 0.0080 % for both (ss/−40 °C, limit 0.01 %: the 400 µm code-15 gate
+is what holds it; 200 µm gave 0.016 %, so its width stays), mute depth ≥ 97 dB (ss/125 °C).
+The code-15 gate is 400 µm wide (R_on ≪ R_in).
 """
 from __future__ import annotations
 
@@ -128,7 +142,7 @@ class Mute(Cell):
         return {"r_lad": r_lad, "r_load": r_load, "r_sheet": rs, "r_end": re,
                 "segments": design_ladder(r_lad, r_load, rs, re), "shorted": [],
                 "w_tg": 4.0, "w_tg_top": 400.0, "l": 0.15, "l_logic": 0.25,
-                "body_switched": True}
+                "body_mode": "shared", "w_sel": 1.0}
 
     def netlist(self) -> str:
         p = dict(self.params)

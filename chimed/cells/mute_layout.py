@@ -1,18 +1,26 @@
 """Layout of the mute / soft-start attenuator (two res_high_po ladders, 4→16 decoder, one
-transmission gate per tap and side with switched bodies).
+transmission gate per tap and side; body_mode "shared": one isolated p-well and one n-well per
+side).
 
-Drawn from the Mute cell's rendered subcircuit by chimed.signoff.rowlayout:
+Drawn from the Mute cell's rendered subcircuit by chimed.signoff.rowlayout, bottom to top:
 
-* each ladder as resistor stacks (rowlayout.ResStack): the segments stacked in ladder order,
-  alternating orientation (serpentine) so that each tap node is one run of heads on one side,
-  the parallel copies of a segment adjacent with their heads joined; the p-side ladder at the
-  bottom, the n-side ladder at the top, each next to its own switches;
-* every transmission gate's nfet with its body switch bna in its own isolated p-well (the
-  cell's body_switched: body net nb<side><k>), all holes of one side in one deep n-well with an
-  n-tap ladder (rowlayout.IsoGroup); every pfet with its body switch bpa in its own n-well
-  (body pb<side><k>);
-* the code gating, the decoder (NAND4 stacks and parallel pfets in one diffusion each), the
-  inverters and the rail-side body switches bnb/bpb logic-style in one nfet and one pfet row.
+* the p-side ladder as resistor stacks (rowlayout.ResStack: segments in ladder order,
+  serpentine, parallel copies adjacent with joined heads), CHUNKS segments per stack, the
+  stacks in LADDER_ROWS rows (the long top segments in a row of their own: the rows stay as
+  narrow as the switch rows);
+* the p-side nfets (16 gates + the min(in, cm) selector pair) in ONE isolated p-well (body
+  bnp, rowlayout.IsoGroup), then the p-side pfets (16 gates + the max selector) in ONE n-well
+  (body bpp); gate fingers of at most WF_MAX µm, codes in order left to right;
+* the code gating and the decoder logic-style in LOGIC_ROWS nfet/pfet row pairs;
+* the n-side pfets, the n-side isolated nfets, the n-side ladder (mirror image).
+
+The former arrangement (64 separately welled switch islands of body_mode "switched") measured
+0.044 mm²; the cell's budget is 0.004 mm².  What remains is routing: every row has its own m2
+channel and each side's 16 tap nets, 32 select nets and the output cross several channels
+(the channels and the trunk zone take well over half of the bounding box); the devices
+themselves in their closed tap rings (``island_area_um2``, measured on the GDS and reported)
+already exceed the budget, so it would need a hand-abutted layout without rings per island
+and without channel routing.
 """
 from __future__ import annotations
 
@@ -20,8 +28,11 @@ from ..signoff import rowlayout as rl
 from .mute import N_CODES, Mute
 
 CHUNKS = ((1, 3), (4, 8), (9, 12), (13, 15))   # ladder segments per resistor stack
-WF_MAX = 5.0
-SWITCH_ROWS = True    # rail-side body switches in rows of their own, aligned with their wells
+LADDER_ROWS = ((3,), (0, 1, 2))                 # stacks per row (away from the switches first)
+WF_MAX = 7.0
+LOGIC_ROWS = 2
+ARRANGE = "stacked"
+TOP_FIRST = False
 FAULTS = ("missize", "short")
 
 
@@ -44,92 +55,78 @@ def _ladder(sub, side: str) -> list[rl.ResStack]:
     return stacks
 
 
+def _lad_rows(stacks: list) -> list[list]:
+    """The resistor stacks of one ladder as rows (LADDER_ROWS: stack indices per row, the
+    row nearest the switches last)."""
+    return [[rl.Island("r", "vss", [stacks[i]]) for i in row] for row in LADDER_ROWS]
+
+
 def plan(cell: Mute, faults: tuple[str, ...] = ()) -> rl.Placed:
     bad = set(faults) - set(FAULTS)
     if bad:
         raise KeyError(f"unknown faults {sorted(bad)}")
+    if cell.params.get("body_mode") != "shared":
+        raise ValueError("mute layout: drawn for body_mode = 'shared' (one isolated p-well and "
+                         "one n-well per side)")
     sub = rl.parse_subckt(cell.netlist(), cell.name)
     d = sub.devices
-    tg = {}     # (side, k) -> (nfet units, pfet units)
     used = set()
+
+    def units(names, wf_max):
+        used.update(names)
+        return [u for x in names for u in rl.fet_units(d[x], 1, wf_max=wf_max)]
+
+    tg = {}
     for side in ("p", "n"):
-        for k in range(N_CODES):
-            nn = [x for x in (f"tn{side}{k}", f"bna{side}{k}") if x in d]
-            pp = [x for x in (f"tp{side}{k}", f"bpa{side}{k}") if x in d]
-            used.update(nn + pp)
-            tg[(side, k)] = (
-                [u for x in nn for u in rl.fet_units(d[x], 1, wf_max=WF_MAX)],
-                [u for x in pp for u in rl.fet_units(d[x], 1, wf_max=WF_MAX)])
+        # the wide code-15 pair at the left (its out/tap stubs next to the cell edge), the
+        # small gates in code order, the well selectors at the right
+        order = [N_CODES - 1] + list(range(N_CODES - 1)) if TOP_FIRST else list(range(N_CODES))
+        nn = units([f"tn{side}{k}" for k in order], WF_MAX) + units(
+            [f"sna{side}", f"snb{side}"], WF_MAX)
+        pp = units([f"tp{side}{k}" for k in order], WF_MAX) + units(
+            [f"spa{side}", f"spb{side}"], WF_MAX)
+        tg[side] = (nn, pp)
     if "missize" in faults:   # code-3 p-side TG nfet drawn 1.5x wide
-        u = tg[("p", 3)][0][0]
-        tg[("p", 3)][0][0] = rl.Fet(**{**u.__dict__, "wf": rl.g5(u.wf * 1.5)})
-    # rail-side body switches next to their gates' row: bnb<side><k> (body vss) in an nfet
-    # island beside the isolated wells, bpb<side><k> (body vdd) beside the pfet wells
-    sw = {}
-    for side in ("p", "n"):
-        sw[side] = ([rl.fet_units(d[f"bnb{side}{k}"])[0] for k in range(N_CODES)
-                     if f"bnb{side}{k}" in d],
-                    [rl.fet_units(d[f"bpb{side}{k}"])[0] for k in range(N_CODES)
-                     if f"bpb{side}{k}" in d])
-        used.update(u.dev for u in sw[side][0] + sw[side][1])
+        nn = tg["p"][0]
+        i = next(j for j, u in enumerate(nn) if u.dev == "tnp3")
+        nn[i] = rl.Fet(**{**nn[i].__dict__, "wf": rl.g5(nn[i].wf * 1.5)})
     logic = [x for n, x in d.items() if x.kind in "np" and n not in used]
     pl = rl.Plan(cell.name, cell.pins)
 
-    def body(units):
-        return units[0].g and [x for x in d.values() if x.name == units[0].dev][0].nets[3]
-
-    # island pitch of the switch rows: the pfet wells' (n-well spacing); the isolated holes
-    # use the same pitch, so hole k sits under pfet island k (out and tap stubs line up: their
-    # jumpers are straight)
-    w_isl = rl.Plan._slots(rl.Island("p", "x", tg[("p", 1)][1]), 0)[1]
-    pitch = w_isl + 2 * (rl.TAP // 2 + rl.NW_ENC) + rl.NW_SP
-    hole_gap = pitch - w_isl - 2 * rl.ISO_RING
-
-    def iso_row(side):
-        isl = [rl.Island("n", body(tg[(side, k)][0]), tg[(side, k)][0]) for k in range(N_CODES)]
-        pl.row(rl.IsoGroup(isl, nwell="vdd", hole_gap=hole_gap))
-
-    def ptg_row(side):
-        pl.row(*[rl.Island("p", body(tg[(side, k)][1]), tg[(side, k)][1])
-                 for k in range(N_CODES)], x0=rl.ISO_RING)
-
-    def switch_row(side, kind):
-        """The rail-side body switches (bnb: nfet, bpb: pfet), one per code, each under /
-        over its gate's island: its drain (the body net) in the island's body-stub column."""
-        units = sw[side][0 if kind == "n" else 1]
-        u_w = rl.unit_width(units[0], "vss")
-        # body stub of island k at ISO_RING + BODY_X + k·pitch; a unit's drain column is its
-        # second column: slot start + STUB/2 + COL
-        x_slot0 = rl.ISO_RING + rl.BODY_X - rl.STUB // 2 - rl.COL
-        pl.row(rl.Island(kind, "vss" if kind == "n" else "vdd", units,
-                         gap=pitch - u_w - rl.SLOT_GAP), x0=x_slot0 - rl.EDGE)
-
-    lad_p, lad_n = _ladder(sub, "p"), _ladder(sub, "n")
-    pl.row(*[rl.Island("r", "vss", [s]) for s in lad_p])
-    if SWITCH_ROWS:
-        switch_row("p", "n")
-    iso_row("p")
-    ptg_row("p")
-    if SWITCH_ROWS:
-        switch_row("p", "p")
+    lad = {side: _ladder(sub, side) for side in ("p", "n")}
+    if ARRANGE.startswith("sides"):
+        # the two sides next to each other in every row: their nets occupy different x ranges
+        # and share channel tracks
+        if ARRANGE == "sides":
+            pl.row(*[rl.Island("r", "vss", [s_]) for side in ("p", "n") for s_ in lad[side]])
+        else:
+            pl.row(*[rl.Island("r", "vss", [s_]) for s_ in lad["p"]])
+            if ARRANGE == "sides2":
+                pl.row(*[rl.Island("r", "vss", [s_]) for s_ in lad["n"]])
+        pl.row(rl.IsoGroup([rl.Island("n", f"bn{side}", tg[side][0]) for side in ("p", "n")],
+                           nwell="vdd"))
+        pl.row(*[rl.Island("p", f"bp{side}", tg[side][1]) for side in ("p", "n")],
+               x0=rl.ISO_RING)
+        rl.logic_rows(pl, sub, logic, LOGIC_ROWS, gap=rl.COL)
+        if ARRANGE == "sides3":
+            pl.row(*[rl.Island("r", "vss", [s_]) for s_ in lad["n"]])
     else:
-        logic += [x for side in ("p", "n") for u in sw[side][0] + sw[side][1]
-                  for x in [d[u.dev]]]
-    rl.logic_rows(pl, sub, logic, 1, gap=rl.COL)
-    if SWITCH_ROWS:
-        switch_row("n", "p")
-    ptg_row("n")
-    iso_row("n")
-    if SWITCH_ROWS:
-        switch_row("n", "n")
-    pl.row(*[rl.Island("r", "vss", [s]) for s in lad_n])
+        for r in _lad_rows(lad["p"]):
+            pl.row(*r)
+        pl.row(rl.IsoGroup([rl.Island("n", "bnp", tg["p"][0])], nwell="vdd"))
+        pl.row(rl.Island("p", "bpp", tg["p"][1]), x0=rl.ISO_RING)
+        rl.logic_rows(pl, sub, logic, LOGIC_ROWS, gap=rl.COL)
+        pl.row(rl.Island("p", "bpn", tg["n"][1]), x0=rl.ISO_RING)
+        pl.row(rl.IsoGroup([rl.Island("n", "bnn", tg["n"][0])], nwell="vdd"))
+        for r in reversed(_lad_rows(lad["n"])):
+            pl.row(*r)
     placed = pl.build()
     if "short" in faults:   # an m3 bar across the first two pins' trunks at the top edge
         c = placed.layout.cells[cell.name]
         ports = {p[0]: p for p in c.ports}
         a, b = ports[cell.pins[0]], ports[cell.pins[1]]
         c.rect("m3", a[2], a[3] + 200, b[4], a[3] + 700)
-    placed.meta.update({"tg_islands": 2 * 2 * N_CODES})
+    placed.meta.update({"wells": 4})
     return placed
 
 
@@ -141,18 +138,39 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
                         **({"steps": steps} if steps is not None else {}))
 
 
+def island_area_um2(gds, top: str) -> float:
+    """Area of the islands: every closed tap ring (65/44) filled, merged (µm²)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    tap = db.Region(c.begin_shapes_rec(ly.layer(65, 44))).merged()
+    filled = db.Region()
+    for p in tap.each():
+        filled.insert(db.Polygon(list(p.each_point_hull())))
+    return filled.merged().area() * ly.dbu ** 2
+
+
 def report(spec, res) -> tuple:
+    from ..results import Figure
     from ..signoff import cellflow
+    isl = island_area_um2(res.built.gds, res.placed.layout.top) / 1e6
     text = f"""Drawn by chimed/cells/mute_layout.py from the mute cell's subcircuit (chimed/signoff/rowlayout.py:
 devices from poly over diffusion, every island in a closed tap ring, automatic m2/m3 channel
 routing with m4 jumpers, pins on m3 at the top edge). Bottom to top: the p-side ladder (resistor
-stacks in ladder order, serpentine, parallel copies adjacent with joined heads), the p-side
-transmission-gate nfets with their body switches in isolated p-wells (one hole per gate, all in one
-deep n-well with an n-tap ladder), the p-side pfets each in its own n-well, the decoder/gating/rail
-body-switch logic (one nfet row, one pfet row), the n-side pfets, the n-side isolated nfets and the
-n-side ladder. {res.placed.meta['tg_islands']} separately-welled switch islands are what the cell's
-switched bodies (body_switched) require; they set most of the area."""
-    return cellflow.report(res, spec, "Mute attenuator", text, "mute", png_size=(700, 760))
+stacks in ladder order, serpentine, parallel copies adjacent with joined heads; the three long
+top segments in a row of their own), the p-side transmission-gate nfets with their well selector
+in ONE isolated p-well (deep n-well), the p-side pfets with theirs in ONE n-well, the
+decoder/gating logic ({LOGIC_ROWS} nfet/pfet row pairs), the n-side pfets, the n-side isolated nfets and the
+n-side ladder. body_mode "shared" ({res.placed.meta['wells']} wells; the former per-gate switched bodies needed 64
+and measured 0.044 mm²). The islands alone (devices in their closed tap rings) cover {isl:.4f} mm², more
+than the budget ({spec.budget_area['mute'] * 1e6:g} mm²); the row channels and the trunk zone (16 taps, 32 selects and the output
+per side cross several channels) take the rest of the bounding box. Meeting the budget would need a
+hand-abutted layout without a ring per island and without channel routing."""
+    figs = [Figure("mute islands (closed tap rings, filled)", spec.config, "layout", isl, "mm2",
+                   None, "info")]
+    return cellflow.report(res, spec, "Mute attenuator", text, "mute", png_size=(420, 860),
+                           extra_figs=figs)
 
 
 def main(argv=None) -> int:

@@ -25,8 +25,19 @@ X{{ rn }} {{ a }} {{ b }} vss sky130_fd_pr__res_high_po_1p41 l={{ '%.4g' % lr }}
 {{ nor2('g' ~ i, 'rb' ~ i, 'mute', 'g' ~ i) }}
 {{ inv('gb' ~ i, 'g' ~ i, 'gb' ~ i) }}
 {% endfor %}
+{% if body_mode == 'shared' %}
+* shared wells per side: all nfet TGs of a side in one isolated p-well at min(in, cm), all pfet
+* TGs in one n-well at max(in, cm) (the taps and the output lie between in and cm: no junction
+* is forward biased, body effect at most |in - cm|); cross-coupled selectors in the same wells
+{% for side in ('p', 'n') %}
+{{ fet('sna' ~ side, 'bn' ~ side, 'cm', 'in' ~ side, 'bn' ~ side, 'n', w_sel, l) }}
+{{ fet('snb' ~ side, 'bn' ~ side, 'in' ~ side, 'cm', 'bn' ~ side, 'n', w_sel, l) }}
+{{ fet('spa' ~ side, 'bp' ~ side, 'cm', 'in' ~ side, 'bp' ~ side, 'p', w_sel, l) }}
+{{ fet('spb' ~ side, 'bp' ~ side, 'in' ~ side, 'cm', 'bp' ~ side, 'p', w_sel, l) }}
+{% endfor %}
+{% endif %}
 * 4 -> 16 decoder (NAND4 -> selb_k, INV -> sel_k) and one transmission gate per tap and side
-* (body_switched: TG bodies to the tap side when on, to the rails when off — pfet own n-well,
+* (body_mode switched: TG bodies to the tap side when on, to the rails when off — pfet own n-well,
 *  nfet isolated p-well in deep n-well)
 {% for k in range(n_codes) %}
 {% set lits = literals[k] %}
@@ -40,7 +51,9 @@ X{{ rn }} {{ a }} {{ b }} vss sky130_fd_pr__res_high_po_1p41 l={{ '%.4g' % lr }}
 {{ inv('ds' ~ k, 'selb' ~ k, 'sel' ~ k) }}
 {% set w = w_tg_top if k == n_codes - 1 else w_tg %}
 {% for side, tap in (('p', taps_p[k]), ('n', taps_n[k])) %}
-{% if body_switched %}
+{% if body_mode == 'shared' %}
+{% set nbody, pbody = 'bn' ~ side, 'bp' ~ side %}
+{% elif body_mode == 'switched' %}
 * bodies switched: to the tap side while selected (no body effect), to the rails while off;
 * bna/bpa share the switch's well, bnb/bpb sit in the substrate / a v_dd n-well
 {{ fet('bna' ~ side ~ k, 'nb' ~ side ~ k, 'sel' ~ k, tap, 'nb' ~ side ~ k, 'n', 0.42, l) }}
