@@ -80,7 +80,7 @@ def pop_deck(spec: Spec, core, st: CornerState, so, ramp_step_cycles: int = 4) -
                      sig_desc=f"planted DC offset {mm['vos_pins'] * 1e3:.4g} mV (3σ of the "
                               f"integrator's offset limit, referred to the pins)",
                      r_in_extra=mm["r_in_extra"], saves=saves, cosim=cos, vdd_ramp=vr,
-                     cmi_ramp=cr, tmax=TMAX_POP)
+                     cmi_ramp=cr, tmax=TMAX_POP, klu=True)   # KLU: system.py, solver note
     return deck, t_stop
 
 

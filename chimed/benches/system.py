@@ -93,6 +93,12 @@ TSTEP, TMAX, TRTOL = 1e-9, 50e-9, 7
 TMAX_SIG = 5e-9
 TMAX_POP = 20e-9
 RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
+# Matrix solver (tran_deck klu=): KLU on the signal records and the pop deck (measured
+# at tt against SPARSE 1.3, side by side: THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s,
+# THD -2.1 %, gain -0.02 %, pop peak/energy 0.03 %); the idle deck stays on SPARSE: KLU gave
+# 443 -> 311 s CPU and matching figures at tt and ff, but I(VDDP) -3.5 % / I(VDDD) +2.0 % at ss
+# (the per-period idle currents scatter by several % with either solver).  method=trap was
+# faster again but moved I(VDDP) at idle by -37 % (tt): not used.
 TRIM_T = 8e-6            # trim search: start-up discarded per code
 TRIM_NPER = 6            # periods measured per code
 TRIM_TMAX = 5e-9         # 20 ns let the oscillator's latch runt in the cell bench (cosim.py)
@@ -221,7 +227,8 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
               amp_pwl=(0, 1), load: str = "speaker", ripple: tuple | None = None,
               r_in_extra: float = 0.0, saves: list[str] | None = None,
               extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
-              cmi_ramp=None, tmax: float = TMAX, dt: int = DT_CODE) -> str:
+              cmi_ramp=None, tmax: float = TMAX, dt: int = DT_CODE,
+              klu: bool = False) -> str:
     c = st.corner
     saves = list(saves or ["v(outa)", "v(outb)", "v(clk)", "i(vil)"] +
                  [f"i({s})" for s in VSUPPLIES]) + list(extra_data)
@@ -237,16 +244,19 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
         l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=_FORM.get("reltol", RELTOL),
         abstol=ABSTOL, vntol=VNTOL, trtol=_FORM.get("trtol", TRTOL), saves=saves, tstep=TSTEP, tstop=tstop, tstart=tstart,
         tmax=_FORM.get("tmax", tmax), lets=[],
-        data=saves, vdd=c.supply, **(cosim or {}))
+        data=saves, vdd=c.supply, klu=klu, **(cosim or {}))
 
 
 def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str:
     tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc
     # same step as the signal benches: the carrier period they are made coherent with is
     # this run's (the period depends on the step: 2.5 % longer at 2 ns than at 50 ns)
+    # the extracted core (5x the schematic's CPU on SPARSE) runs on KLU; the comparison with
+    # the schematic's idle then carries the solvers' few-% scatter of the per-pin currents
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
-                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt)
+                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt,
+                     klu=getattr(core, "kind", "schematic") != "schematic")
 
 
 def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
@@ -331,7 +341,7 @@ def record_decks(spec: Spec, core: Core, st: CornerState, rec: Record) -> list[t
                                     tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
                                     sig_desc=desc, load=rec.load, ripple=ripple,
                                     r_in_extra=rec.r_in_extra, extra_data=extra,
-                                    tmax=TMAX_SIG)))
+                                    tmax=TMAX_SIG, klu=True)))
     return out
 
 

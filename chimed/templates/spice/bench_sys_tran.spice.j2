@@ -77,7 +77,14 @@ Vtrim{{ k }} trim{{ k }} 0 {{ '{VDD}' if trim // (2 ** k) % 2 else 0 }}
 Vdt1 dt1 0 {{ '{VDD}' if dt // 2 else 0 }}
 Vdt0 dt0 0 {{ '{VDD}' if dt % 2 else 0 }}
 {% endif %}
+{% if klu %}
+* KLU instead of the default SPARSE 1.3 solver (measured at tt, same load, side by side:
+* THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s; THD within 2.2 %, gain 0.02 %, pop
+* peak and energy 0.03 %).  Not on the idle deck: at ss its VDDP current moved by -3.5 %.
+.option method=gear klu
+{% else %}
 .option method=gear
+{% endif %}
 .control
 set wr_singlescale
 set wr_vecnames
