@@ -274,12 +274,19 @@ resistor network ({src['network']}); OTA limits: DC gain ≥ {h['dc_gain_db']:g}
 (7 MHz, where THD equals the ideal OTA's within 0.1 dB) times a margin of 2.  The limit here is the
 knee itself.  A two-stage OTA's second pole (g_m6 over the output load: C_int in series with the
 summing node, the CMFB and the comparator) limits the GBW at which the phase margin stays ≥ 50°;
-at this current (≈ 9.5 µA at tt, ≈ 12 µA at 125 °C with the PTAT bias, budget 16 µA) the design
-reaches ≈ 9–14 MHz over the corners (trials in build/: 7 units of tail and of sink gave
-12–23 MHz but 23–46° of phase margin).  A single-stage folded cascode (the budget's assumption)
-was tried and rejected: its output resistance is shunted by R_in‖R_fb (160 kΩ) through C_int
+at the current in the table (budget 16 µA) the GBW in the table is what the phase margin allows
+(earlier trials with 7 units of tail and of sink gave 12–23 MHz but 23–46° of phase
+margin).  A single-stage folded cascode (the budget's assumption) was tried and rejected: its output resistance is shunted by R_in‖R_fb (160 kΩ) through C_int
 above 80 kHz, so its gain there is only g_m·160 kΩ ≈ 17 dB (measured) and the summing node is
 no virtual ground at the carrier.
+
+**Second stage and CMFB pair (system THD).** In the whole core (BD loop, 0.85 FS) each output
+must sink its R_fb and R_in currents through C_int at the same time near the signal peaks: with
+m_sink 6 the outputs slewed there, the summing nodes lost their virtual ground and the output
+common mode rippled at the carrier; the sinks are now {p['m_sink']} units each.  The core drives vcm
+from the triangle's centre (below VDD/2), where the former CMFB pair (1/8 µm) left its tail in
+triode and the output common mode tens of mV above vcm; the pair is now {p['w_cm']:g}/{p['l_cm']:g} µm (lower V_GS).
+Measurements: build/int_thd/ (this bench measures the CMFB at VDD/2 only).
 
 **Common-mode reference.** vcm is VDD/2 (two diode pfets).  The oscillator's triangle is centred
 at ≈ VL + 0.25 V (0.65–0.95 V, chimed/cells/oscillator.py), not at VDD/2: with a 0.5 V triangle

@@ -151,8 +151,11 @@ class Integrator(Cell):
             "n_par": h["n_par"], "s_in": h["s_in"], "s_fb": h["s_fb"],
             "unit_l": round(h["unit_l"], 3), "n_c": n_c, "c_w": c_w,
             # nfet bias unit (2/4 µm): the ibias diode has m_b units, so a unit carries
-            # i_unit/m_b; tail m_tail units, second-stage sinks m_sink units each, CMFB tail m_cm
-            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 6, "m_sink": 6, "m_cm": 1,
+            # i_unit/m_b; tail m_tail units, second-stage sinks m_sink units each, CMFB tail m_cm.
+            # m_sink 8 (was 6): in the BD loop near the signal peaks an output sinks its R_fb and
+            # R_in currents through C_int at once, more than 3 µA: the class-A sinks slewed, the
+            # summing nodes lost the virtual ground and the output CM rippled (system THD)
+            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 6, "m_sink": 8, "m_cm": 1,
             # width factor of the tail device alone (1; a planted fault mis-sizes it)
             "tail_scale": 1.0,
             # input pair (weak inversion: gm/I high; large area for offset and 1/f noise)
@@ -163,9 +166,14 @@ class Integrator(Cell):
             # second stages
             "w_p2": 20.0, "l_p2": 1.0, "nf_p2": 4,
             # Miller compensation (per side): MIM cc_w², nulling res_high_po_1p41 of rz_l µm
-            "cc_w": 18.0, "rz_l": 200.0,
+            # (160: with the m_sink 8 second stage, rz_l 200 put the loop's unity gain at
+            # ~20 MHz with 26–48° of phase margin over the corners; 160 gives 8–10 MHz, ~70°)
+            "cc_w": 18.0, "rz_l": 160.0,
             # CMFB: averaging resistors (res_high_po_1p41, µm each) with feed-forward MIM, pair
-            "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 1.0, "l_cm": 8.0, "nf_cm": 1,
+            # w_cm/l_cm 8/2 (was 1/8): in the core vcm is the triangle's centre (≈ 0.72–0.75 V
+            # at tt), where the 1/8 pair's V_GS left its tail nfet in triode (tail node ≈ 70 mV)
+            # and the output CM 30 mV above vcm; the wider, shorter pair keeps it in saturation
+            "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 8.0, "l_cm": 2.0, "nf_cm": 1,
             # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss.  vcm_internal =
             # False leaves it out: vcm becomes an input (e.g. the triangle's centre)
             "vcm_internal": True, "w_ref": 1.0, "l_ref": 8.0, "cref_w": 20.0,

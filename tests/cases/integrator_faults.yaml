@@ -22,7 +22,7 @@ cmfb_no_feedforward:
   fails: "phase margin (CMFB loop)"
   n_mc: 0
 sink_too_large:
-  overrides: {m_sink: 14}               # second-stage sinks 14 units instead of 6
+  overrides: {m_sink: 20}               # second-stage sinks 20 units instead of 8
   fails: "supply current (whole cell)"
   n_mc: 0
 sink_too_small:
