@@ -70,18 +70,23 @@ def test_frequency_law_against_drawn_r_and_c(runs):
     sp, osc, r = runs
     p = osc.params
     # kit model card (continuous/models_resistors.spice, models_capacitors.spice)
-    rsh, weff, dl, rhead, tc1, tc2 = 325.0, 1.41 - 0.001, 0.247, 345.8312, 0.514e-3, 1.22e-6
+    rsh, dl, rhead, tc1, tc2 = 325.0, 0.247, 345.8312, 0.514e-3, 1.22e-6
+    w = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41}[p["rt_dev"]]
+    weff = w - 0.001 - 0.0672 * max(0.69 - w, 0)      # the model's effective width
     for c in sp.ci_corners:
         d = c.temperature - 30.0
         r_seg = rsh * (p["rt_l"] + dl) / weff * (1 + tc1 * d + tc2 * d * d) + rhead / (weff + 0.1558)
-        cap = 2e-15 * (p["cw"] + 0.15) * (p["cl"] + 0.15)
+        # the MIM, plus the gate capacitance of the two comparator inputs on tri (Cox of the
+        # 1.8 V devices, 4.1 nm oxide: 8.4 fF/µm²) and the bench's 20 fF load
+        cap = 2e-15 * (p["cw"] + 0.15) * (p["cl"] + 0.15) \
+            + 8.4e-15 * (p["wcl"] * p["lcl"] + p["wch"] * p["lch"]) + osc_bench.C_TRI
         slope_hand = 2 * p["rt_n"] * r_seg * cap * p["n_t"]
         f = _freqs(r["nominal"], c.name)
         x = 1.0 / (9 + np.arange(8))
         k, t_d = np.polyfit(x, 1 / f, 1)
         resid = np.max(np.abs((k * x + t_d) * f - 1))
         assert resid < 0.01, (c.name, resid)
-        # slope from drawn R and C (+ ~5 % of tri-node parasitics and the 20 fF bench load)
+        # slope from drawn R and C (the rest of the tri node's junctions: a few %)
         assert k == pytest.approx(slope_hand, rel=0.12), (c.name, k, slope_hand)
         assert 0 < t_d < 0.25 / 250e3, (c.name, t_d)  # comparator delays: < 25 % of a period
 

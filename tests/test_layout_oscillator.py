@@ -2,7 +2,7 @@
 
 Independent references (from the rendered netlist text, not from the layout code): Σ W·L of each
 FET type against the gate area in the GDS; R_t's total length against the resistor-id layer
-(66/13) area / 1.41 µm; the MIM capacitor's w·l against the capm2 layer (97/44) area; the mirror
+(66/13) area / the resistor's width (res_high_po_0p35: 0.35 µm); the MIM capacitor's w·l against the capm2 layer (97/44) area; the mirror
 array's common centroid: every mirror device's unit-gate centroid at the array's centre."""
 from __future__ import annotations
 
@@ -63,7 +63,8 @@ def test_oscillator_drawn_sizes(clean):
         assert (poly & diff & implant).area() * dbu ** 2 == pytest.approx(want, rel=2e-3)
     rid, _ = _region(gds, "oscillator", 66, 13)
     l_rt = sum(d.params["l"] for d in sub.devices.values() if d.kind == "r")
-    assert rid.area() * dbu ** 2 / 1.41 == pytest.approx(l_rt, abs=0.02)
+    w_rt = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41}[Oscillator(SPEC).params["rt_dev"]]
+    assert rid.area() * dbu ** 2 / w_rt == pytest.approx(l_rt, abs=0.02)
     capm, _ = _region(gds, "oscillator", 97, 44)
     c = [d for d in sub.devices.values() if d.kind == "c"][0]
     assert capm.area() * dbu ** 2 == pytest.approx(c.params["w"] * c.params["l"], rel=1e-3)

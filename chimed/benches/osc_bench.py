@@ -436,18 +436,19 @@ def report(spec: Spec, full: bool = False) -> Path:
 Relaxation oscillator (Colli-Menchi eq. 3.39, /work/shared/references/000_585f3b6e88a0e666.txt:1318-1336):
 a cap_mim_m3_2 of {p['cw']:g} × {p['cl']:g} µm is charged by a pfet DAC (always on) and discharged by a
 {p['sink_ratio']:g}× nfet copy of a second DAC (switched) between VL (V_GS of an nfet diode carrying I_t) and VH = VL + I_t·R_t
-(res_high_po_1p41, {p['rt_n']} × {p['rt_l']:g} µm).  I_t and the DAC currents mirror the same bias input
+(res_high_po_{p['rt_dev']}, {p['rt_n']} × {p['rt_l']:g} µm, drawn under the capacitor).  I_t and the DAC currents mirror the same bias input
 (I_t = {p['n_t']}/{p['n_ref']}·I_b, I_chg = (9 + code)/{p['n_ref']}·I_b), so F = (9 + code)/{p['n_t']}/(2·R_t·C):
 independent of the bias current, of VDD and of the fet corner; R_t's temperature coefficient, the
 comparator delays and mismatch are what the 3-bit trim absorbs.  Triangle amplitude I_t·R_t ≈ 0.5 V
 p-p at 27 °C (fixed, not supply-ratiometric: see chimed/cells/oscillator.py for why), from VL ≈ 0.4–0.55 V.
-Two continuous-time comparators (nfet pair at VH, pfet pair at VL, 0.25 µA tails) and a NOR latch;
+Two continuous-time comparators (nfet pair at VH, pfet pair at VL, {p['n_cmp_t'] / p['n_ref'] * 0.5:g} µA tails at I_b = 0.5 µA, tri on the
+output-side input so that the latch is set by the strong edge of the second stage) and a NOR latch;
 clk rises at the triangle's top.  Bias from the bias cell (ibn_osc); bench loads {C_TRI * 1e15:g} fF
 on tri, {C_CLK * 1e15:g} fF on clk.  Trim code c scales the charging current by 0.72 + 0.08·c.
 Monte Carlo: tt_mm at {spec.supply_nom:g} V/27 °C, one run per sample at code {MC_CODE}; other codes scaled
 with the nominal corner's trim curve (its deviation over the corners is reported).  The comparator
-delays lengthen the period by 15–20 % against the delay-free hand value (below); the capacitor is
-sized for it.  At the triangle's top the switched sink's drain takes a ~40 mV step of charge from
+delays lengthen the period against the delay-free hand value (below); the capacitor is sized so that
+the schematic and the extracted layout (tests/test_postlayout_oscillator.py) straddle the carrier.  At the triangle's top the switched sink's drain takes a ~40 mV step of charge from
 tri; the linearity figure (middle 80 % of each ramp) excludes it, the PWM comparators meet it only
 above ~95 % duty.
 """

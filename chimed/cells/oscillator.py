@@ -34,7 +34,7 @@ pA–nA at VDD/3 per device (measured), far too slow to settle.  The loop's inte
 loop's unity-gain frequency.  Pick it up in the integrator/comparator design: triangle from
 ≈ VL to VL + 0.5 V with VL 0.4–0.7 V over corners.
 
-The charge source is DAC 2 (always on, into tri); the discharge is a sink_ratio× (1.88) copy of
+The charge source is DAC 2 (always on, into tri); the discharge is a sink_ratio× (1.95) copy of
 DAC 1 (through the nfet diode nd), switched in by dnd = dn delayed by two inverters, so the net
 discharge is ≈ −I_chg (the ratio is a little under 2 to cancel the charge the sink's drain node
 takes from tri at each turn-on, a ~40 mV step at the triangle's top; delaying the switch keeps
@@ -43,10 +43,26 @@ comparator L (pfet pair, VL side, its pfets in their own n-well) set/reset a NOR
 for fast regeneration); dn is buffered to clk.  Other logic at L = 0.5 µm (leakage at hot ff).
 No ideal element inside.
 
+Comparators (reworked against the post-layout slowdown, 2026-12): each is a differential pair
+with a current-mirror load and a class-A second stage, tri on the pair's OUTPUT-side input, so
+that the edge that triggers the latch is the strong one (the second-stage fet turned on hard),
+not the one pulled by the stage's small bias current (which is the reset, half a period later);
+tails n_cmp_t = 16 units (0.5 µA), second stages 4 units (0.125 µA); second-stage gates small
+(wc2n/wc2p), every comparator device in one layout row.  Before this the extracted cell ran at a
+10.3 µs period against 3.77 µs for the schematic: the wiring capacitance (~50–150 fF) of the
+first- and second-stage nodes, slewed by 31–125 nA, added ~3 µs per turn.  The threshold branch
+carries I_t = I_b (n_t = 16) through R_t = 1 MΩ (res_high_po_0p35, rt_n = 16 resistors of one
+segment each, drawn under the MIM capacitor): the 0.5 µA it gave up pays for the tails.
+
 Sizes were set by simulation (osc_bench): comparator pairs 4/1 µm (pfet) and 2/1 µm (nfet) keep
-the Monte Carlo σ(F) ≈ 3 % (at 1/4 the area it was 6 %); pfet mirror units 1/16 µm and the nd
-mirror 1/16 µm keep the ramp-time ratio's Monte Carlo spread within ±8 %.  The comparator delays
-add ≈ 15–20 % to the period (C is sized for it, ``k_delay``).
+the Monte Carlo σ(F) small; pfet mirror units 4/4 µm (same gate area as the former 1/16 µm, a
+quarter of the drawn area) and the nd mirror 2/4 µm.  The comparator delays and the layout's
+parasitic capacitance lengthen the period: C is sized (``k_delay``) so that the schematic
+(≈ +17 % at the middle codes, tt; k_delay 0.82) and the extracted cell (≈ −14 %) straddle the
+carrier and both reach it with a trim code at every corner (tests/test_postlayout_oscillator.py).
+Inside the extracted CORE the carrier is slower again (≈ 156 kHz at the schematic's code, tt: the
+core's wiring on tri and over the nA comparator nodes), out of the trim range: a known failure,
+reports/signoff/<config>.md.
 """
 from __future__ import annotations
 
@@ -55,9 +71,21 @@ from ..spec import Spec
 from . import Cell, CellLimit, check_no_ideal
 from .driver import fet
 
-# res_high_po_1p41 of the kit model (continuous/models_resistors.spice): body 325 ohm/sq on the
-# effective width 1.409 um with length l + 0.247 um, plus one head of 345.8 ohm·um/(w + 0.156 um).
-RSH, W_EFF, DL, RHEAD = 325.0, 1.409, 0.247, 345.8312 / (1.409 + 0.1558)
+# res_high_po_<w> of the kit model (continuous/models_resistors.spice): body 325 ohm/sq on the
+# effective width w_eff = w - 0.001 - 0.0672·max(0.69 - w, 0) with length l + 0.247 um, plus one
+# head of 345.8 ohm·um/(w_eff + 0.156 um).  R_t is drawn at 0.35 um (res_high_po_0p35): a quarter
+# of the length of the 1.41 um resistor for the same R, so that R_t fits under the MIM capacitor.
+RT_W = 0.35
+RT_DEV = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
+
+
+def res_weff(w: float = RT_W) -> float:
+    return w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+
+
+RSH, DL = 325.0, 0.247
+W_EFF = res_weff(RT_W)
+RHEAD = 345.8312 / (W_EFF + 0.1558)
 # cap_mim_m3_2: 2 fF/um^2 on (w + 0.15) x (l + 0.15)
 CA, DW = 2e-15, 0.15
 
@@ -87,35 +115,44 @@ class Oscillator(Cell):
         dac_fixed = round((1 + lo) / step)  # 0.72/0.08 = 9 units
         if abs(dac_fixed * step - (1 + lo)) > 1e-9:
             raise ValueError("oscillator: trim range/step must give an integer fixed DAC part")
-        n_ref, n_t = 16, 32
+        n_ref, n_t = 16, 16
         dv = 0.5                     # design ΔV = I_t·R_t at 27 °C
         i_b = 0.5e-6
         i_t = i_b * n_t / n_ref
         r_t = dv / i_t
-        rt_n = 4
+        rt_n = 16                # one resistor per serpentine segment (no extra heads);
+        #                          a multiple of 4: the core taps the centre node rt<n/2>
         i_nom = i_b * (dac_fixed + (2 ** spec.trim_bits - 1) / 2) / n_ref
         # C from F = I/(2 C ΔV), less an allowance for the comparator delays (k_delay) and the
         # parasitic capacitance on tri (c_par): both lower F
-        k_delay, c_par = 0.83, 0.05e-12
+        k_delay, c_par = 0.82, 0.05e-12
         c = k_delay * i_nom / (2 * spec.carrier_hz * dv) - c_par
-        side = cap_side(c)
+        # the MIM capacitor is drawn over R_t (oscillator_layout.RCBlock), as wide as the
+        # mirror array: a fixed length cl, the width from the area
+        cl = 13.0
+        cw = c / CA / (cl + DW) - DW
         return {
             "i_b": i_b, "dv": dv,
             # pfet mirror unit (every pfet current: reference, I_t, DACs, comparator bias)
-            "wpu": 1.0, "lpu": 16.0, "n_ref": n_ref, "n_t": n_t, "dac_fixed": dac_fixed,
+            "wpu": 4.0, "lpu": 4.0, "n_ref": n_ref, "n_t": n_t, "dac_fixed": dac_fixed,
             "dac_scale": 1,          # fingers per DAC unit (planted fault: 4 = mirrors 4x wider)
-            "rt_n": rt_n, "rt_l": round(res_length(r_t / rt_n), 2),
+            "rt_n": rt_n, "rt_l": round(res_length(r_t / rt_n), 2), "rt_dev": RT_DEV[RT_W],
             "wnl": 24.0, "lnl": 1.0, "nfnl": 8,
-            "wnu": 0.5, "lnu": 16.0, "n_nd": 2,
-            # discharge sink = sink_ratio × nd (net −(sink_ratio − 1)·I_chg): slightly below 2 to
-            # cancel the charge the switched sink's drain takes from tri at each turn-on
-            "sink_ratio": 1.88,
-            "cw": round(side, 2), "cl": round(side, 2),
-            # comparators: tail n_cmp_t units (0.25 µA), second stage n_cmp_2 units (0.125 µA);
+            "wnu": 2.0, "lnu": 4.0, "n_nd": 2,
+            # discharge sink = sink_ratio × nd (net −(sink_ratio − 1)·I_chg): a little under 2 to
+            # cancel the charge the switched sink's drain takes from tri at each turn-on; 1.95
+            # centres the ramp-time ratio (1.88 gave rise/fall 0.92 at tt and a Monte Carlo
+            # minimum of 0.79 against the 0.82 limit with the 4/4 µm mirror units)
+            "sink_ratio": 1.95,
+            "cw": round(cw, 2), "cl": cl,
+            # comparators: tail n_cmp_t units (0.5 µA), second stage n_cmp_2 units (0.125 µA);
             # small devices at short L: the delay (≈ sqrt(C·ΔV/(g_m·slope))) sets F's spread
-            "n_cmp_t": 8, "n_cmp_2": 4,
+            "n_cmp_t": 16, "n_cmp_2": 4,
             "wcl": 4.0, "lcl": 1.0, "wcln": 1.0, "lcln": 1.0,
             "wch": 2.0, "lch": 1.0, "wchp": 1.0, "lchp": 1.0,
+            # second stages l5/h5: small gates on the first stages' high-impedance outputs (their
+            # gate capacitance is part of the delay); strong against the n_cmp_2 current anyway
+            "wc2n": 2.0, "wc2p": 2.0, "lc2": 1.0,
             # logic and switches at L = 0.5 µm: at ff/1.98 V/125 °C minimum-length gates leaked
             # 1.6 µA (5.6 µA total, over the row); speed is no issue at 250 kHz
             "wn": 0.42, "wp": 0.84, "l": 0.5, "wn_out": 0.84, "wp_out": 1.68,
