@@ -1137,12 +1137,12 @@ system benches as it stands (a selective R extraction of the power path is still
         pex_text += f"""Smoke run of the C-extracted core (`smoke`: tt, 27 °C, supplies ramped over 1 µs, idle input, bridge
 enabled, trim 100, {smoke_res['wall_s'] / 60:.0f} min for 40 µs): it simulates; the first CLK edge comes at
 {smoke_res['tclk1'] * 1e6:.1f} µs and the first two periods average {(smoke_res['tclk3'] - smoke_res['tclk1']) / 2 * 1e6:.1f} µs, against 4.25 µs and 5.85 µs for
-the schematic core in the same deck (measured once, not in the report's table): the oscillator is
-much slower after extraction. The oscillator cell extracted alone (C only) runs at a 10.3 µs period
-against 3.77 µs for its schematic (3.84 µs extracted without parasitic C), and 4.4 µs with the
-parasitic capacitance of the nodes in its upper rows (above 115 µm of its 150 µm: the logic-style
-rows) removed: wiring capacitance inside the oscillator cell slows it, not the core routing
-(debug runs, not part of this flow).
+the schematic core in the same deck (measured once, not in the report's table).  The oscillator
+cell extracted alone now runs within ~14 % of 250 kHz and trims into the window
+(tests/test_postlayout_oscillator.py); inside the extracted core it is slower again (6.4 µs at
+the schematic's code, tt: tri carries ~380 fF of parasitic C, and the core's routing adds C to the
+oscillator's nA-biased comparator nodes) — the post-layout sign-off
+(reports/signoff/<config>.md, extracted versus schematic) reports it.
 """
     md = f"""# Core layout `{cp.top}` ({cfg})
 
