@@ -95,10 +95,11 @@ TMAX_POP = 20e-9
 RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
 # Matrix solver (tran_deck klu=): KLU on the signal records and the pop deck (measured
 # at tt against SPARSE 1.3, side by side: THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s,
-# THD -2.1 %, gain -0.02 %, pop peak/energy 0.03 %); the idle deck stays on SPARSE: KLU gave
-# 443 -> 311 s CPU and matching figures at tt and ff, but I(VDDP) -3.5 % / I(VDDD) +2.0 % at ss
-# (the per-period idle currents scatter by several % with either solver).  method=trap was
-# faster again but moved I(VDDP) at idle by -37 % (tt): not used.
+# THD -2.1 %, gain -0.02 %, pop peak/energy 0.03 %); the idle deck too (443 -> 311 s CPU,
+# matching figures at tt and ff; I(VDDP) -3.5 % / I(VDDD) +2.0 % at ss, within the per-period
+# scatter of the idle currents, several % with either solver), because the signal records are
+# made coherent with the carrier period it measures (idle_deck).  method=trap was faster again
+# but moved I(VDDP) at idle by -37 % (tt): not used.
 TRIM_T = 8e-6            # trim search: start-up discarded per code
 TRIM_NPER = 6            # periods measured per code
 TRIM_TMAX = 5e-9         # 20 ns let the oscillator's latch runt in the cell bench (cosim.py)
@@ -247,16 +248,25 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
         data=saves, vdd=c.supply, klu=klu, **(cosim or {}))
 
 
+# the extracted core's carrier is not known before its idle run (the trim search runs the
+# schematic oscillator): its idle record is long enough for N_IDLE periods down to 1/1.7 of the
+# schematic's frequency (measured: 0.62 at tt, reports/signoff)
+PEX_IDLE_STRETCH = 1.7
+
+
 def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str:
-    tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc
+    stretch = PEX_IDLE_STRETCH if getattr(core, "kind", "schematic") != "schematic" else 1.0
+    tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc * stretch
     # same step as the signal benches: the carrier period they are made coherent with is
     # this run's (the period depends on the step: 2.5 % longer at 2 ns than at 50 ns)
-    # the extracted core (5x the schematic's CPU on SPARSE) runs on KLU; the comparison with
-    # the schematic's idle then carries the solvers' few-% scatter of the per-pin currents
+    # KLU like the signal records: the carrier period measured here makes their tones
+    # coherent, and it depends on the solver (SPARSE vs KLU: 0.14 % at tt, more in other
+    # circuits); a 0.14 % error leaks ~0.1 % of the fundamental into H2 at 1 kHz, the size of
+    # the THD limit.  (KLU moved the ss idle current of VDDP by 3.5 % against SPARSE: within
+    # the per-period scatter of the idle currents, several % with either solver.)
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
-                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt,
-                     klu=getattr(core, "kind", "schematic") != "schematic")
+                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt, klu=True)
 
 
 def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
@@ -679,7 +689,12 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
             err = [abs(fc * k / spec.carrier_hz - 1) if fc > 0 else 9 for fc in st.f_codes]
             code = int(np.argmin(err))
             st.idle["trim_first"], st.idle["fc_first"] = st.trim, st.fc
-            if code != st.trim:
+            st.idle["trim_best_predicted"] = code
+            st.idle["fc_best_predicted"] = st.f_codes[code] * k
+            lo, hi = spec.rows["carrier"].limit_si if "carrier" in spec.rows else (0, 1e99)
+            # re-run only where the new code can land in the window: otherwise the carrier
+            # row fails whatever the code, on the measured figures of the first run
+            if code != st.trim and lo <= st.f_codes[code] * k <= hi:
                 st.trim = code
                 redo[n] = st
         if redo:

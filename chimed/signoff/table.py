@@ -483,13 +483,13 @@ def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
 
 
 # --- post-layout: the same benches on the extracted core ---------------------------------------
-# Which system benches run on the extracted core per form.  CI: trim + idle at the CI corners
-# (carrier, oscillator current, idle current after extraction); the extracted core simulates
+# Which system benches run on the extracted core per form.  CI: trim + idle at tt (carrier,
+# oscillator current, idle current after extraction); the extracted core simulates
 # ~5x slower than the schematic (~15 CPU-min per idle run), so the CI form's 6 kHz record on it
 # would alone take ~35 CPU-min: the loop's post-layout figures in CI come from the extracted
 # integrator in the averaged loop (tests/test_postlayout_integrator.py: UGF, PM, gain).  The
 # short and full forms add the signal benches on the extracted core.
-PEX_BENCHES = {"ci": ("trim", "idle"),
+PEX_BENCHES = {"ci": ("trim", "idle"),            # at tt only (collect_postlayout)
                "short": ("trim", "idle", "thd1k", "thd6k", "efficiency", "output_power"),
                "full": ("trim", "idle", "thd1k", "thd6k", "efficiency", "output_power",
                         "overdrive", "filter"),
@@ -512,7 +512,11 @@ def collect_postlayout(spec: Spec, form: str, reuse: bool = False) -> dict:
     print(f"extracted core: {net.n_devices} devices, {net.n_caps} capacitors "
           f"({net.c_total_f * 1e12:.2f} pF), {net.wall:.0f} s")
     core = PexCore(spec, net)
-    res = system.run(spec, form, benches=PEX_BENCHES[form], core=core, label=f"{form}_pex")
+    # CI: the extracted core at tt only (one idle run ~15 CPU-min, ~5x the schematic's); the
+    # short and full forms at every corner of their benches
+    only = [c.name for c in spec.ci_corners if c.process == "tt"][:1] if form == "ci" else None
+    res = system.run(spec, form, benches=PEX_BENCHES[form], core=core, label=f"{form}_pex",
+                     only=only)
     states = res.pop("states")
     res.pop("extra_results", None)
     for cn, c in res["corners"].items():

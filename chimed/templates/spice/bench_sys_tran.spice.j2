@@ -80,7 +80,7 @@ Vdt0 dt0 0 {{ '{VDD}' if dt % 2 else 0 }}
 {% if klu %}
 * KLU instead of the default SPARSE 1.3 solver (measured at tt, same load, side by side:
 * THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s; THD within 2.2 %, gain 0.02 %, pop
-* peak and energy 0.03 %).  Not on the idle deck: at ss its VDDP current moved by -3.5 %.
+* peak and energy 0.03 %).  The idle deck uses it too: it sets the records' carrier period.
 .option method=gear klu
 {% else %}
 .option method=gear
