@@ -66,11 +66,12 @@ def test_carrier_and_trim(s, res):
         fc = c["f_codes"]
         k = c["trim"]
         f_trim = fc[k]
-        # The trim search runs the oscillator with bench loads (C on tri, bias outputs held by
-        # sources); inside the core the comparators' kick-back and the real bias loads move F by
-        # 2-3 %.  What matters is that the search still picks the right code: its prediction
-        # must be off by less than half the local trim step (then no neighbour code would land
-        # nearer 250 kHz).  The ±5 % window itself is checked on the system's F below.
+        # The trim search runs the core's bias, oscillator and both PWM comparators on tri
+        # (integrator outputs and the other bias outputs held by sources); inside the whole core
+        # the integrators' ripple, the legs' supply noise and the wiring still move F (measured
+        # +1.5 % at tt).  What matters is that the search still picks the right code: its
+        # prediction must be off by less than half the local trim step (then no neighbour code
+        # would land nearer 250 kHz).  The ±5 % window itself is checked on the system's F below.
         step = min(abs(fc[j] / f_trim - 1) for j in (k - 1, k + 1) if 0 <= j < len(fc))
         assert abs(f_sys / f_trim - 1) < step / 2, (cn, f_sys, f_trim, step)
         assert lo <= f_sys <= hi, cn

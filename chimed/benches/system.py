@@ -103,7 +103,10 @@ RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
 TRIM_T = 8e-6            # trim search: start-up discarded per code
 TRIM_NPER = 6            # periods measured per code
 TRIM_TMAX = 5e-9         # 20 ns let the oscillator's latch runt in the cell bench (cosim.py)
-C_TRI, C_CLK = 20e-15, 10e-15
+# trim search loads: wiring on tri (the PWM comparators themselves are in the deck: with a 20 fF
+# stand-in for them the search picked a code 4-5 % fast, and the core ran below the carrier
+# window at ss and ff), the controller's clk input, the dead-time cells' inputs
+C_TRI, C_CLK, C_PWM = 20e-15, 10e-15, 10e-15
 DT_CODE = DEFAULT_CODE
 NFFT = fft.NFFT
 VSUPPLIES = ("vvdd", "vvddo", "vvddd", "vvddp")
@@ -199,8 +202,9 @@ def trim_deck(spec: Spec, core: Core, c: Corner) -> str:
     tper = 1.0 / (0.7 * spec.carrier_hz)
     return render("spice/bench_sys_trim.spice.j2", corner=c.name, header=corner_header(c),
                   core_name=core.name, bias=core.bias.netlist(), osc=core.osc.netlist(),
-                  bias_n=list(BIAS_OUTS_N), bias_p=list(BIAS_OUTS_P), t_ramp=T_RAMP,
-                  c_tri=C_TRI, c_clk=C_CLK, codes=list(range(2 ** spec.trim_bits)),
+                  cmp=core.cmp.netlist(), bias_n=list(BIAS_OUTS_N), bias_p=list(BIAS_OUTS_P),
+                  t_ramp=T_RAMP, c_tri=C_TRI, c_clk=C_CLK, c_pwm=C_PWM,
+                  codes=list(range(2 ** spec.trim_bits)),
                   vdd=c.supply, reltol=RELTOL, abstol=ABSTOL, vntol=VNTOL, tstep=TSTEP,
                   tstop=TRIM_T + (TRIM_NPER + 1.5) * tper, tmax=TRIM_TMAX)
 

@@ -1,17 +1,22 @@
 * system bench: trim search (the controller's production-test step) — corner {{ corner }}
 * The core's bias cell and oscillator (the same subcircuits as in {{ core_name }}), every trim code
-* run in turn (alter of the trim pins); loads as in the core: two PWM-comparator inputs on tri
-* (bench capacitor {{ c_tri }} F), the controller's input on clk ({{ c_clk }} F).
+* run in turn (alter of the trim pins); loads as in the core: the two PWM comparators of the core
+* (the same subcircuit, biased by the bias cell's cmpa/cmpb outputs) with tri on their inm and the
+* idle integrator level (a copy of the triangle's centre) on their inp, so that their input
+* capacitance and kick-back load tri as in the core; {{ c_tri }} F of wiring on tri, the
+* controller's input on clk ({{ c_clk }} F), the dead-time cells' inputs on the comparator
+* outputs ({{ c_pwm }} F).
 {{ header }}
 {{ bias }}
 {{ osc }}
+{{ cmp }}
 Vdd vdd 0 PWL(0 0 {{ t_ramp }} {VDD})
 Vddo vddo 0 PWL(0 0 {{ t_ramp }} {VDD})
 Xb vdd 0 {% for o in bias_n %}{{ 'ib' if o == 'osc' else 'xn_' ~ o }} {% endfor %}{% for o in bias_p %}xp_{{ o }} {% endfor %}bias
 {% for o in bias_n if o != 'osc' %}
 Vxn_{{ o }} xn_{{ o }} 0 0.9
 {% endfor %}
-{% for o in bias_p %}
+{% for o in bias_p if o not in ('cmpa', 'cmpb') %}
 Vxp_{{ o }} xp_{{ o }} 0 0.55
 {% endfor %}
 Xo vddo 0 ib t2 t1 t0 tri clk tcm core_oscillator
@@ -19,6 +24,11 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 Ctri tri 0 {{ c_tri }}
+Eint vint 0 tcm 0 1
+Xca vint tri pwa xp_cmpa vdd 0 comparator
+Xcb vint tri pwb xp_cmpb vdd 0 comparator
+Cpwa pwa 0 {{ c_pwm }}
+Cpwb pwb 0 {{ c_pwm }}
 Cclk clk 0 {{ c_clk }}
 .option method=gear
 .control
