@@ -147,6 +147,7 @@ class PexCore:
         self.schematic = Core(self.spec)
         self.bias, self.osc = self.schematic.bias, self.schematic.osc
         self.integ, self.leg = self.schematic.integ, self.schematic.leg
+        self.cmp = self.schematic.cmp
 
     @property
     def name(self) -> str:
