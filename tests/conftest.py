@@ -29,7 +29,7 @@ STAGES = (
     ("cells (schematic benches)", ("test_cell_",)),
     ("layout (DRC, LVS, checks)", ("test_layout_",)),
     ("controller (RTL, gates, cosim)", ("test_rtl", "test_cosim")),
-    ("system sign-off (pre-layout)", ("test_system",)),
+    ("system sign-off (pre-layout)", ("test_system", "test_loop_study")),
     ("post-layout", ("test_postlayout", "test_core_layout")),
     ("planted faults", ("test_faults",)),
     ("views", ("test_views",)),

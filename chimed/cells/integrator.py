@@ -177,6 +177,12 @@ class Integrator(Cell):
             # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss.  vcm_internal =
             # False leaves it out: vcm becomes an input (e.g. the triangle's centre)
             "vcm_internal": True, "w_ref": 1.0, "l_ref": 8.0, "cref_w": 20.0,
+            # THD study options (chimed/benches/loop_study.py, reports/studies/): off, and not
+            # drawn (integrator_layout.plan refuses them).  cff_w: a MIM of cff_w² µm² across
+            # each R_fb, against R_fb's distributed substrate capacitance; cmx: cancellation of
+            # the feedback's common mode (inverters + R_x, R_y segments, R_x + R_y = R_fb)
+            "cff_w": 0.0, "cmx": False, "cmx_x": h["s_fb"] // 2,
+            "cmx_y": h["s_fb"] - h["s_fb"] // 2,
         }
 
     # --- derived quantities ---------------------------------------------------------------

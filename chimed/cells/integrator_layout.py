@@ -312,9 +312,13 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     bad = set(faults) - set(FAULTS)
     if bad:
         raise KeyError(f"unknown faults {sorted(bad)}")
+    p = cell.params
+    study = (["cff_w"] if p.get("cff_w", 0) > 0 else []) + (["cmx"] if p.get("cmx") else [])
+    if study:
+        # chimed/benches/loop_study.py options for the THD study, not drawn yet
+        raise NotImplementedError(f"integrator layout: study option(s) {study} are not drawn")
     sub = rl.parse_subckt(flat_netlist(cell.netlist()), TOP)
     d = sub.devices
-    p = cell.params
     # ---- resistor array
     strings = {"A": _net_strings(sub, "a", "ri"), "B": _net_strings(sub, "b", "ri"),
                "C": _net_strings(sub, "a", "rf"), "E": _net_strings(sub, "b", "rf")}

@@ -57,6 +57,11 @@ Xrf{{ k }}_{{ j }} {{ 'fb' if j == 0 else 'f' ~ k ~ '_' ~ j }} {{ 'vg' if j == s
 {% for k in range(n_c) %}
 Xci{{ k }} vg out sky130_fd_pr__cap_mim_m3_2 w={{ c_w }} l={{ c_w }}
 {% endfor %}
+{% if cff_w > 0 %}
+* study option cff_w (chimed/benches/loop_study.py; not drawn): MIM across R_fb against its
+* distributed substrate capacitance
+Xcff fb vg sky130_fd_pr__cap_mim_m3_2 w={{ cff_w }} l={{ cff_w }}
+{% endif %}
 .ends {{ name }}_net
 *
 * {{ name }}_ref  VDD/2: two equal diode-connected pfets in series, each in its own n-well
@@ -83,4 +88,20 @@ Xota vga vgb outa outb cmc ibias vdd vss {{ name }}_ota
 Xcmfb outa outb vcm cmc ibias vdd vss {{ name }}_cmfb
 Xnet_a ina fba vga outa vss {{ name }}_net
 Xnet_b inb fbb vgb outb vss {{ name }}_net
+{% if cmx %}
+* study option cmx (chimed/benches/loop_study.py; not drawn): common-mode cancellation of the
+* feedback.  Inverted copies of both bridge outputs (inverters on vdd from fba/fbb) ...
+{{ fet('mxna', 'fxa', 'fba', 'vss', 'vss', 'n', 0.42, 0.15) }}
+{{ fet('mxpa', 'fxa', 'fba', 'vdd', 'vdd', 'p', 0.84, 0.15) }}
+{{ fet('mxnb', 'fxb', 'fbb', 'vss', 'vss', 'n', 0.42, 0.15) }}
+{{ fet('mxpb', 'fxb', 'fbb', 'vdd', 'vdd', 'p', 0.84, 0.15) }}
+* ... averaged on xcm through R_x each, xcm to both summing nodes through R_y each,
+* R_x + R_y = R_fb: the CM current of R_y cancels R_fb's, the differential is untouched
+{% for t, a, b in (('xa', 'fxa', 'xcm'), ('xb', 'fxb', 'xcm'), ('ya', 'xcm', 'vga'), ('yb', 'xcm', 'vgb')) %}
+{% set n = cmx_x if t[0] == 'x' else cmx_y %}
+{% for j in range(n) %}
+Xr{{ t }}{{ j }} {{ a if j == 0 else t ~ '_' ~ j }} {{ b if j == n - 1 else t ~ '_' ~ (j + 1) }} vss sky130_fd_pr__res_high_po_1p41 l={{ unit_l }}
+{% endfor %}
+{% endfor %}
+{% endif %}
 .ends {{ name }}
