@@ -9,7 +9,7 @@ VPY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: run test hand kit setup clean rtl signoff mc layout faults views
+.PHONY: run test hand kit setup clean rtl signoff mc layout faults views loopstudy
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,6 +33,11 @@ faults: $(STAMP)
 
 views: $(STAMP)
 	$(VPY) -m chimed.cli views --config $(CONFIG) --validate
+
+# Loop distortion study of CONFIG (design aid, chimed/benches/loop_study.py):
+# reports/studies/<config>_loop_thd.md
+loopstudy: $(STAMP)
+	$(VPY) -m chimed.benches.loop_study $(CONFIG) --report
 
 hand: $(STAMP)
 	$(VPY) -m chimed.cli hand --config $(CONFIG)

@@ -8,11 +8,12 @@ tt), all in parallel (~1.5 CPU-minutes):
   differential one is cleaner) and its gain that of R_fb/R_in less the first-order loop's
   roll-off (the system test allows 2 %).  A wrong carrier shape fails it (a sawtooth instead of
   the triangle: 5 % THD, measured when this bench was written);
-* the cell with ideal resistors against the cell as drawn: the finding that the R_fb network's
-  distributed capacitance to the substrate, not the OTA, sets the loop's THD (0.06 % against
-  0.6 %);
-* the behavioural-OTA stand-in: the cell's passive networks with an ideal OTA keep most of the
-  distortion (the OTA is not the cause).
+* the cell with ideal resistors against the cell as drawn: the finding that at 6 kHz the
+  integrator resistors' distributed capacitance to the substrate, not the OTA, sets the loop's
+  THD (0.08 % against 0.6 %; at 1 kHz the feedback's common mode adds a part of similar size,
+  reports/studies/earpiece_loop_thd.md);
+* the behavioural-OTA stand-in: the cell's passive networks with an ideal OTA keep a good part
+  of the distortion (the OTA is not the main cause at 6 kHz).
 """
 import pytest
 

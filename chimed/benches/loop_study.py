@@ -25,16 +25,15 @@ Stand-ins (``Variant``), each an ideal bench element in place of one part:
 * ``cmp_diff``: the comparators see only the integrator's differential output around the
   triangle's centre (its common mode removed);
 * ``overrides``: cell parameters (``{"integrator": {"m_sink": 12}}``), e.g. the integrator's
-  study options cff_w / cffx_w / cmx (chimed/cells/integrator.py).
+  study options cff_w / cmx (chimed/cells/integrator.py).
 
 Measured with it (earpiece, tt, 0.85 FS, triangle 0.454–0.992 V as in the core at tt; THD on
-R_L·i(L), coherent, harmonics to 20 kHz): the cell as it is 0.60 % at 6 kHz and 0.48 % at 1 kHz
-(real legs 0.51 % at 6 kHz; the whole core 0.42 %); the ideal integrator 0.04 %; the real OTA
-with ideal resistors 0.062 %; an ideal OTA with the kit's resistors 0.19 %.  The distortion is
-the R_fb network's distributed capacitance to the substrate (≈ 0.5 pF along 800 kΩ: the
-feedback square reaches the summing node delayed and rounded by ~0.1–0.2 µs, comparable to the
-300 ns pulses at 0.85 FS), not the OTA: a compensating 87 fF across each R_fb (≈ C_p/6, the
-first-order term of the distributed line) gives 0.023 % with the ideal OTA.
+R_L·i(L), coherent, harmonics to 20 kHz; reports/studies/earpiece_loop_thd.md): the cell as it
+is 0.60 % at 6 kHz and 0.48 % at 1 kHz (real legs 0.50 % at 6 kHz; the whole core 0.42 %); the
+ideal integrator 0.03 %.  At 6 kHz the integrator resistors' distributed capacitance to the
+substrate dominates (ideal resistors: 0.08 %); at 1 kHz the feedback's common mode through the
+CMFB (cancelled: 0.17 %) and that capacitance (ideal OTA: 0.11 %) add; both removed, with the
+real OTA, 0.08 %.
 
     python -m chimed.benches.loop_study earpiece [--corner NAME] [--fs 0.85 ...] [--nper 42]
         [--legs ideal|real] [--ideal-int] [--ideal-res] [--beh-ota GBW A0_DB] [--cmp-diff]
@@ -228,6 +227,8 @@ REPORT_VARIANTS = (
      {"overrides": {"integrator": {"cmx": True}}}),
     ("cmp_diff", "the cell, comparators fed the differential output only",
      {"cmp_diff": True}),
+    ("cmx_ideal_res", "the cell + cmx, every integrator resistor ideal",
+     {"ideal_res": True, "overrides": {"integrator": {"cmx": True}}}),
 )
 
 
@@ -264,16 +265,20 @@ def report(spec: Spec, n_pers: tuple[int, ...] = (42, 250)) -> list:
         "row's (a 1 kHz row; the 6 kHz lines are held against it as the CI's added check).",
         "", "| variant | what | f (kHz) | THD (%) | H3 (dBc) | gain | CM p-p (mV) | "
         "pinned periods | CPU (s) |", "|---|---|---|---|---|---|---|---|---|", *rows, "",
-        "**Reading.** The ideal integrator is clean; the real OTA with ideal resistors nearly "
-        "so; an ideal OTA with the kit's resistors keeps most of the distortion: the "
-        "integrator's resistors' distributed capacitance to the substrate (res_high_po's "
-        "poly-to-substrate capacitance, ≈ 0.5 pF along each 800 kΩ R_fb) delays and rounds the "
-        "feedback square by ~0.1–0.2 µs, comparable to the ~300 ns pulses at 0.85 FS, so the "
-        "modulator's transfer bends near full scale.  A capacitor of ≈ C_p/6 across each R_fb "
-        "(the first-order term of the distributed line) cancels it with the ideal OTA; with "
-        "the real OTA it adds a common-mode step at every edge (both legs switch together in "
-        "BD) that the CMFB does not hold: the cure needs the CM cancellation (cmx) beside it, "
-        "and both need drawing (chimed/cells/integrator_layout.py refuses the study options).",
+        "**Reading.** The ideal integrator is clean at both frequencies.  At 6 kHz the "
+        "integrator's resistors dominate: with them ideal (no poly-to-substrate capacitance, "
+        "≈ 0.5 pF distributed along each 800 kΩ R_fb, which delays and rounds the feedback "
+        "square by ~0.1–0.2 µs against ~300 ns pulses at 0.85 FS) the real OTA gives 0.08 %.  "
+        "At 1 kHz (the row) two parts of similar size add: the feedback's common mode (both "
+        "legs switch together in BD: ~1 µA of CM square per side through R_fb into C_int, "
+        "which the CMFB does not hold at the carrier: cancelled (cmx) or kept from the "
+        "comparators (cmp_diff) 0.48 → 0.17 %) and the resistors' substrate capacitance "
+        "(ideal OTA with the kit's resistors 0.11 %; a ≈ C_p/6 MIM across each R_fb cancels it "
+        "with the ideal OTA, 0.027 %).  Both together, with the real OTA (cmx_ideal_res), "
+        "reach the row.  The compensating MIM alone adds a CM step at every edge that needs "
+        "cmx beside it, and its optimum is narrow (MIM and poly capacitance vary apart over "
+        "process): lowering the network's own capacitance is the sturdier lever.  None of the "
+        "study options is drawn (chimed/cells/integrator_layout.py refuses them).",
         "", figure_table(figs)])
     write_report(REPORTS / "studies" / f"{spec.config}_loop_thd.md", md, figs, [corner.name],
                  extra={"triangle_v": list(TRI_TT)})

@@ -25,7 +25,10 @@ Other targets: `make hand CONFIG=loud`, `make kit` (full-corner kit characterisa
 reports/layout/), `make signoff CONFIG=… [FORM=ci|short] [FULL=1]` (sign-off table,
 reports/signoff/), `make mc CONFIG=… N=400` (PSRR Monte Carlo yield with its confidence interval),
 `make faults CONFIG=…` (planted-fault runner: exits non-zero if a fault slips through its check),
-`make views CONFIG=…` (views/: xschem symbol, Verilog-A model compiled with OpenVAF and validated).
+`make views CONFIG=…` (views/: xschem symbol, Verilog-A model compiled with OpenVAF and validated),
+`make loopstudy CONFIG=…` (the loop distortion study: the PWM loop alone with ideal stand-ins one
+block at a time, reports/studies/<config>_loop_thd.md; single runs:
+`python -m chimed.benches.loop_study earpiece --ideal-res --nper 250 …`).
 
 ### The test suite and its time
 `make test` runs pytest with one worker per core and `--dist loadfile`: all tests of a file run
@@ -50,7 +53,7 @@ full forms use 60; the production controller 15.4 ms).
 | `chimed/signoff/` | DRC, LVS, extraction, layout checks, the sign-off table, post-layout core, planted faults |
 | `chimed/views/` | hand-over views: xschem symbol, LEF, Verilog-A model, datasheet |
 | `rtl/` | the controller (Verilog), its testbench, synthesis and the Verilator build for d_cosim |
-| `reports/` | committed short reports, each with a JSON twin (name, config, corner, value, unit, limit, margin, pass) |
+| `reports/` | committed short reports, each with a JSON twin (name, config, corner, value, unit, limit, margin, pass); `reports/studies/`: design studies (not sign-off) |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 | `build/` | everything generated (decks, logs, waveforms, GDS, binaries): never committed |
 
