@@ -130,14 +130,15 @@ def test_rows_of_the_ci_form(s, res):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "KNOWN FAILURE (reports/signoff/earpiece.md, reports/signoff/loud.md): on the 3-sigma part "
-    "the pop bench plants (integrator input offset 3 x its sigma limit, 4.3 mV at the "
-    "integrator for earpiece, 7.2 mV for loud) the bridge's start puts the offset's output step "
-    "(1 + k) x V_os ~ 20 mV on the speaker at once: A-weighted peak 17 mV (earpiece) / 29 mV "
-    "(loud) against 1 mV.  The offset is not muted by the input attenuator; no start-up "
-    "sequence of the loop hides a DC step that fast.  Needs an offset cancellation (a trimmed "
-    "or auto-zeroed integrator offset, or a DC servo settled before bridge_en) or a slow "
-    "enable of the bridge's differential drive.  strict: CI turns red the day it passes."))
+    "KNOWN FAILURE (reports/signoff/earpiece.md, reports/signoff/loud.md): the pop bench's "
+    "3-sigma part carries a DC input of 3x the integrator's offset-sigma limit referred to the "
+    "pins (5.4 mV earpiece, 9.0 mV loud); the output stays quiet through power-up and bridge "
+    "start and steps by gain x offset (22 / 36 mV) as the mute ladder opens: the CI form's "
+    "ramp (15 codes in 15 carrier periods, 60 us) makes it one step, A-weighted peak 17 mV "
+    "(earpiece) / 29 mV (loud) against 1 mV.  The production ramp (15.4 ms) still steps "
+    "~1.5-2.4 mV per code, and a real integrator offset (after the ladder) is not muted at "
+    "all.  Needs an offset cancellation settled before un-mute (trim or DC servo) and a finer "
+    "un-mute ramp.  strict: CI turns red the day it passes."))
 def test_pop_rows_of_the_ci_form(s, res):
     rows = {r.row.id: r for r in table.evaluate(s, res)}
     for rid in ("pop_peak", "pop_energy"):
