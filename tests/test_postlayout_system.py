@@ -46,9 +46,11 @@ def test_osc_current_after_extraction(s, pex):
 
 @pytest.mark.xfail(strict=True, reason=(
     "KNOWN POST-LAYOUT FAILURE (reports/signoff/earpiece.md): idle current of the extracted "
-    "core 102 uA at tt against 60 uA (schematic 44 uA): VDDP 54 uA from the load's ripple at "
-    "the slow extracted carrier (152 kHz: 2.7 mA rms) and 0.42 mA DC from an 8 mV differential "
-    "offset of the integrator outputs after extraction (asymmetric wiring of the two legs).  "
+    "core 116 uA at tt against 60 uA (schematic 45 uA): VDDP 67 uA (schematic ~10) from the "
+    "load's ripple at the slow extracted carrier (166 kHz) and a DC load current: an "
+    "asymmetric parasitic coupling of switching nets into the two summing nodes pumps a net "
+    "charge per edge into one of them (C x VDD x f_c: 10 fF gives ~4.5 nA, 3.6 mV at the "
+    "output through R_fb, 0.45 mA in 8 ohm; the extracted integrator alone is balanced).  "
     "strict: CI turns red the day it passes."))
 def test_idle_current_after_extraction(s, pex):
     r = {r.row.id: r for r in table.evaluate(s, pex)}["idle_current"]
@@ -57,12 +59,15 @@ def test_idle_current_after_extraction(s, pex):
 
 @pytest.mark.xfail(strict=True, reason=(
     "KNOWN POST-LAYOUT FAILURE (reports/signoff/earpiece.md, extracted versus schematic): "
-    "inside the extracted core the carrier runs at ~156 kHz at the schematic's code (period "
-    "6.4 us against 4.0 us; the oscillator cell extracted alone is 12 % slow): the tri net "
-    "carries 381 fF of parasitic C (wiring to both PWM comparators, coupling to pwma/CLK) and "
-    "the core's routing adds C to the oscillator's nA-biased comparator nodes; beyond the "
-    "+28 % trim range.  Needs the oscillator's comparators faster / its nodes shielded in the "
-    "core.  strict: this test turns CI red the day the carrier meets its row."))
+    "inside the extracted core the carrier runs at 166 kHz at the schematic's code 3 (259 kHz "
+    "schematic): the tri net carries 382 fF of wiring C (192 fF inside the oscillator cell, "
+    "the rest the core's routing to both PWM comparators and coupling to inta/pwma/CLK); the "
+    "same 382 fF lumped on the schematic core's tri gives 203 kHz (x0.78), the rest (x0.82) "
+    "is the oscillator's own extracted nodes and the core's coupling into them; beyond the "
+    "+28 % trim range.  Putting the comparators next to the oscillator saves only ~40 fF "
+    "(build/arr): the timing capacitor (1.23 pF) must grow against the wiring, or the "
+    "oscillator be made insensitive to it.  strict: CI turns red the day the carrier meets "
+    "its row."))
 def test_carrier_after_extraction(s, pex):
     r = {r.row.id: r for r in table.evaluate(s, pex)}["carrier"]
     assert r.passed is True, r.values
