@@ -62,3 +62,13 @@ def test_behavioural_ota_replaces_both_subcircuits(s):
     assert "Xm1 " not in out.split(".subckt integrator_cmfb")[0].split(".subckt integrator_ota")[1]
     with pytest.raises(ValueError):
         ls.behavioural_ota("no integrator here", 1e9, 100.0)
+
+
+def test_narrow_resistors_keep_rz_and_the_segment_count(s):
+    text = Core(s, overrides={"integrator": {"cmx": True}}).integ.netlist()
+    n141 = text.count("sky130_fd_pr__res_high_po_1p41 l=")
+    out = ls.narrow_resistors(text, 0.69)
+    assert out.count("sky130_fd_pr__res_high_po_0p69 l=") == n141 - 2     # all but Rz a/b
+    assert "Xrza o1a cza vss sky130_fd_pr__res_high_po_1p41" in out
+    with pytest.raises(ValueError):
+        ls.narrow_resistors(text, 0.5)

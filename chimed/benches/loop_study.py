@@ -71,6 +71,7 @@ class Variant:
     beh_ota: tuple | None = None
     cmp_diff: bool = False
     overrides: dict = field(default_factory=dict)
+    res_w: float | None = None      # R_in/R_fb/R_cm/cmx on a narrower res_high_po, same R
 
 
 def behavioural_ota(text: str, gbw: float, a0_db: float) -> str:
@@ -108,6 +109,29 @@ def ideal_resistors(text: str, corner: Corner) -> str:
     return out
 
 
+RES_DEV = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
+
+
+def narrow_resistors(text: str, w: float) -> str:
+    """Every res_high_po_1p41 of the integrator's networks (R_in, R_fb, the CMFB's averaging
+    resistors, the cmx network; not Rz) on res_high_po of width w with the same body resistance
+    (length scaled by the kit's effective widths): the same R with (w/1.41)² of the area, hence
+    of the distributed capacitance, and 1.41/w times the mismatch σ."""
+    from ..cells.oscillator import res_weff
+    if w not in RES_DEV:
+        raise ValueError(f"narrow_resistors: width {w} not one of {sorted(RES_DEV)}")
+    k = res_weff(w) / res_weff(1.41)
+
+    def rep(m):
+        l2 = (float(m.group(2)) + 0.247) * k - 0.247
+        return f"{m.group(1)}sky130_fd_pr__res_high_po_{RES_DEV[w]} l={l2:.5g}"
+    out, n = re.subn(r"^(X(?!rz)\S+ \S+ \S+ \S+ )sky130_fd_pr__res_high_po_1p41 l=(\S+)", rep,
+                     text, flags=re.M)
+    if not n:
+        raise ValueError("narrow_resistors: no res_high_po_1p41 in the integrator")
+    return out
+
+
 def deck(spec: Spec, corner: Corner, v: Variant, fs: float, n_per: int, k_sig: int,
          tri: tuple[float, float]) -> str:
     core = Core(spec, overrides=v.overrides)
@@ -123,6 +147,8 @@ def deck(spec: Spec, corner: Corner, v: Variant, fs: float, n_per: int, k_sig: i
         integ = behavioural_ota(integ, *v.beh_ota)
     if v.ideal_res:
         integ = ideal_resistors(integ, corner)
+    if v.res_w:
+        integ = narrow_resistors(integ, v.res_w)
     parts = [f"* loop study {v.name}: {spec.config} {corner.name} {fs:g} FS, "
              f"{k_sig} signal period(s) in {n_per} carrier periods",
              corner_header(corner), integ, core.cmp.netlist()]
@@ -229,6 +255,10 @@ REPORT_VARIANTS = (
      {"cmp_diff": True}),
     ("cmx_ideal_res", "the cell + cmx, every integrator resistor ideal",
      {"ideal_res": True, "overrides": {"integrator": {"cmx": True}}}),
+    ("cmx_0p69", "the cell + cmx, networks on res_high_po_0p69 (same R: 1/4 of the "
+     "capacitance, 2× the mismatch σ)", {"res_w": 0.69, "overrides": {"integrator": {"cmx": True}}}),
+    ("cmx_0p35", "the cell + cmx, networks on res_high_po_0p35 (same R: ~1/16 of the "
+     "capacitance, ~4× the mismatch σ)", {"res_w": 0.35, "overrides": {"integrator": {"cmx": True}}}),
 )
 
 
@@ -277,8 +307,12 @@ def report(spec: Spec, n_pers: tuple[int, ...] = (42, 250)) -> list:
         "with the ideal OTA, 0.027 %).  Both together, with the real OTA (cmx_ideal_res), "
         "reach the row.  The compensating MIM alone adds a CM step at every edge that needs "
         "cmx beside it, and its optimum is narrow (MIM and poly capacitance vary apart over "
-        "process): lowering the network's own capacitance is the sturdier lever.  None of the "
-        "study options is drawn (chimed/cells/integrator_layout.py refuses them).",
+        "process): lowering the network's own capacitance is the sturdier lever (cmx_0p69, "
+        "cmx_0p35), at a price in matching: for a given R the distributed delay goes as W² and "
+        "the ratio mismatch σ as 1/W, so 0p69 costs ~6 dB of the PSRR Monte Carlo's margin "
+        "(or the network's impedance comes down instead: delay ∝ R², σ ∝ 1/√R, but C_int and "
+        "the feedback's idle current go up).  None of the study options is drawn "
+        "(chimed/cells/integrator_layout.py refuses them).",
         "", figure_table(figs)])
     write_report(REPORTS / "studies" / f"{spec.config}_loop_thd.md", md, figs, [corner.name],
                  extra={"triangle_v": list(TRI_TT)})

@@ -39,7 +39,12 @@ writes it to `build/ci_timing.json`.  The system CI form is the same circuit as 
 shorter records: trim + idle at the CI corners, THD at 6 kHz on a 42-period record at tt, the
 averaged model (loop gain at the CI corners, PSRR nominal + 40-sample Monte Carlo at tt) and the
 start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: the short and
-full forms use 60; the production controller 15.4 ms).
+full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are strict
+xfails with their measured cause (the pop rows on the 3-sigma part; the extracted core's
+carrier and idle current): the suite turns red the day one of them passes.  Measured from a
+clean clone (2026-12-16, commit 84163cf, on the 8-thread machine shared with other
+simulations): 350 passed, 3 xfailed in 33.6 min; 10 393 s of summed test CPU, i.e. ~87 min
+on a 2-core machine (over the 60-minute target of issue 8).
 ## Layout of the repository
 
 | path | what |
