@@ -37,7 +37,7 @@ real OTA, 0.08 %.
 
     python -m chimed.benches.loop_study earpiece [--corner NAME] [--fs 0.85 ...] [--nper 42]
         [--legs ideal|real] [--ideal-int] [--ideal-res] [--beh-ota GBW A0_DB] [--cmp-diff]
-        [--set integrator.m_sink=12 ...] [--name TAG]
+        [--res-w 0.69] [--set integrator.m_sink=12 ...] [--name TAG] | --report
 """
 from __future__ import annotations
 
@@ -344,6 +344,8 @@ def main(argv=None) -> int:
     ap.add_argument("--ideal-res", action="store_true")
     ap.add_argument("--beh-ota", type=float, nargs=2, default=None, metavar=("GBW", "A0_DB"))
     ap.add_argument("--cmp-diff", action="store_true")
+    ap.add_argument("--res-w", type=float, default=None, choices=sorted(RES_DEV),
+                    help="the integrator's networks on a narrower res_high_po (same R)")
     ap.add_argument("--set", nargs="*", default=[], help="cell.param=value overrides")
     ap.add_argument("--name", default="cell")
     ap.add_argument("--report", action="store_true",
@@ -355,7 +357,8 @@ def main(argv=None) -> int:
         return 0
     corner = next(c for c in spec.ci_corners if a.corner in (None, c.name))
     v = Variant(a.name, a.legs, a.ideal_int, a.ideal_res,
-                tuple(a.beh_ota) if a.beh_ota else None, a.cmp_diff, parse_sets(a.set))
+                tuple(a.beh_ota) if a.beh_ota else None, a.cmp_diff, parse_sets(a.set),
+                a.res_w)
     out = study(spec, [v], corner, a.fs, a.nper, 1, tuple(a.tri))[v.name]
     print(v.name, json.dumps({k: (round(x, 5) if isinstance(x, float) else x)
                               for k, x in out.items()}))
