@@ -47,10 +47,10 @@ def test_osc_current_after_extraction(s, pex):
 @pytest.mark.xfail(strict=True, reason=(
     "KNOWN POST-LAYOUT FAILURE (reports/signoff/earpiece.md): idle current of the extracted "
     "core 116 uA at tt against 60 uA (schematic 45 uA): VDDP 67 uA (schematic ~10) from the "
-    "load's ripple at the slow extracted carrier (166 kHz) and a DC load current: an "
-    "asymmetric parasitic coupling of switching nets into the two summing nodes pumps a net "
-    "charge per edge into one of them (C x VDD x f_c: 10 fF gives ~4.5 nA, 3.6 mV at the "
-    "output through R_fb, 0.45 mA in 8 ohm; the extracted integrator alone is balanced).  "
+    "load's ripple at the slow extracted carrier (166 kHz) and a DC load current, which fits "
+    "(not isolated) an asymmetric coupling of switching nets into the two summing nodes "
+    "(C x VDD x f_c: 10 fF gives ~4.5 nA, 3.6 mV at the output through R_fb, 0.45 mA in "
+    "8 ohm; the extracted integrator alone is balanced).  "
     "strict: CI turns red the day it passes."))
 def test_idle_current_after_extraction(s, pex):
     r = {r.row.id: r for r in table.evaluate(s, pex)}["idle_current"]
