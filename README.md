@@ -42,10 +42,9 @@ start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: t
 full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are strict
 xfails with their measured cause (the pop rows on the 3-sigma part; the extracted core's
 carrier and idle current): the suite turns red the day one of them passes.  Measured from a
-clean clone (2026-12-16, commit 1964c3d, 8-thread machine, two other simulations running):
-351 passed, 3 xfailed in 26.7 min; 8 509 s of summed test CPU, i.e. ~71 min on a 2-core
-machine (over the 60-minute target of issue 8; the CPU figure grows with the machine's load:
-10 393 s for the same suite on a busier machine).
+clean clone (2026-12-16, commits 1964c3d and cb81f5d, 8-thread machine): 351 passed,
+3 xfailed in 26–27 min; 8 500–9 900 s of summed test CPU over the runs (10 400 s on a busier
+machine), i.e. 71–87 min on a 2-core machine: over the 60-minute target of issue 8.
 ## Layout of the repository
 
 | path | what |
