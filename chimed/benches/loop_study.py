@@ -49,6 +49,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..cells.oscillator import RT_DEV as RES_DEV, res_weff   # res_high_po widths → device names
 from ..core import Core
 from ..ngspice import run_many
 from ..signoff import fft
@@ -109,7 +110,6 @@ def ideal_resistors(text: str, corner: Corner) -> str:
     return out
 
 
-RES_DEV = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
 
 
 def narrow_resistors(text: str, w: float) -> str:
@@ -117,7 +117,6 @@ def narrow_resistors(text: str, w: float) -> str:
     resistors, the cmx network; not Rz) on res_high_po of width w with the same body resistance
     (length scaled by the kit's effective widths): the same R with (w/1.41)² of the area, hence
     of the distributed capacitance, and 1.41/w times the mismatch σ."""
-    from ..cells.oscillator import res_weff
     if w not in RES_DEV:
         raise ValueError(f"narrow_resistors: width {w} not one of {sorted(RES_DEV)}")
     k = res_weff(w) / res_weff(1.41)
