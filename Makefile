@@ -9,7 +9,8 @@ VPY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: run test hand kit setup clean rtl signoff mc layout faults views loopstudy
+.PHONY: run test hand kit setup clean rtl signoff mc layout faults views loopstudy unmet \
+	release-check
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,8 +46,21 @@ hand: $(STAMP)
 kit: $(STAMP)
 	$(VPY) -m chimed.cli kit --full
 
+# The test suite, then the list of unmet figures (unmet.yaml) with this run's values beside the
+# recorded best; the list check fails the run when an entry that CI measures was not measured.
 test: $(STAMP)
-	$(VPY) -m pytest -q -n $$(nproc) --dist loadfile --durations=30 tests
+	@rm -f build/unmet_seen.json
+	@rc=0; $(VPY) -m pytest -q -n $$(nproc) --dist loadfile --durations=30 tests || rc=$$?; \
+	$(VPY) -m chimed.unmet --seen build/unmet_seen.json --require-ci-seen || rc=$$((rc | $$?)); \
+	exit $$rc
+
+# The list of unmet figures and items not built (with the last test run's values, if any).
+unmet: $(STAMP)
+	$(VPY) -m chimed.unmet --seen build/unmet_seen.json
+
+# Exits non-zero while any entry of unmet.yaml is not out of reach: no release is cut.
+release-check: $(STAMP)
+	$(VPY) -m chimed.unmet --release-check
 
 clean:
 	rm -rf build

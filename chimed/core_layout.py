@@ -61,7 +61,7 @@ from .cells import (bias_layout, bridge_layout, comparator_layout, deadtime_layo
 from .cells.oscillator import Oscillator
 from .core import PINS, Core
 from .paths import REPORTS, build_dir
-from .signoff import checks, drc, lvs, magic, pex, png
+from .signoff import cellflow, checks, drc, lvs, magic, pex, png
 from .signoff import rowlayout as rl
 from .signoff.magic import Layout, LCell
 
@@ -836,12 +836,8 @@ class CoreResult:
 
     @property
     def clean(self) -> bool:
-        return all(x is None or ok for x, ok in (
-            (self.kdrc, self.kdrc and self.kdrc.total == 0),
-            (self.mdrc, self.mdrc and self.mdrc.total == 0),
-            (self.lvs, self.lvs and self.lvs.passed),
-            (self.rings, self.rings and self.rings.passed),
-            (self.current, self.current and self.current.passed)))
+        """Every sign-off step ran and passed (a step that did not run is not a pass)."""
+        return cellflow.signed_off(self, STEPS)
 
 
 STEPS = ("kdrc", "mdrc", "lvs", "rings", "current")
@@ -1027,6 +1023,36 @@ CONTROLLER_PINS = ("EN", "BEN", "MUTE", "RAMP3", "RAMP2", "RAMP1", "RAMP0", "TRI
                    "TRIM0", "DT1", "DT0", "CLK", "OC")
 
 
+def figures(spec, res: CoreResult) -> list:
+    """The core layout's sign-off figures (the report's table and the gate's input): the five
+    steps (a step that did not run fails), the core_area row, and the area figures (info)."""
+    from .results import Figure
+    cfg = spec.config
+    cp = res.plan
+    m = cp.meta
+    x0, y0, x1, y1 = cp.bbox_um
+    cells_mm2 = sum(cp.cell_area_um2[k] * (2 if k in ("cmp", "dt", "drv_p", "drv_n", "ocs")
+                                           else 1) for k in cp.cell_area_um2) / 1e6
+    figs = cellflow.step_figures(res, cfg, STEPS)
+    if "core_area" in spec.rows:
+        figs.append(spec.rows["core_area"].figure(
+            cfg, "layout", cp.area_um2 * 1e-12,
+            f"bounding box {x1 - x0:.1f} x {y1 - y0:.1f} µm, controller reserve included"))
+    figs += [
+        Figure("core area (bounding box)", cfg, "layout", cp.area_um2 * 1e-6, "mm2", None,
+               "info", f"{x1 - x0:.1f} x {y1 - y0:.1f} µm; the core_area row above"),
+        Figure("sum of the cell bounding boxes (no routing, no controller)", cfg, "layout",
+               cells_mm2, "mm2", None, "info"),
+        Figure("controller reserve (empty)", cfg, "layout",
+               (lambda c: (c[2] - c[0]) * (c[3] - c[1]) / 1e6)(m["controller_reserve_um"]), "mm2",
+               None, "info", "budget.area.controller"),
+        Figure("internal nets renamed in the LVS reference (case collision with a pin)", cfg,
+               "layout", len(res.renamed), "", None, "info",
+               ", ".join(f"{k}->{v}" for k, v in res.renamed.items())),
+    ]
+    return figs
+
+
 def report(spec, res: CoreResult, cpex: CorePex | None = None, smoke_res: dict | None = None,
            outdir=None, rc: CorePex | None = None,
            rc_smoke: dict | None = None) -> tuple[Path, list]:
@@ -1037,34 +1063,11 @@ def report(spec, res: CoreResult, cpex: CorePex | None = None, smoke_res: dict |
     out.mkdir(parents=True, exist_ok=True)
     cp, b = res.plan, res.built
     m = cp.meta
+    cur = res.current
     lim = spec.rows["core_area"].limit if "core_area" in spec.rows else None
-    x0, y0, x1, y1 = cp.bbox_um
     cells_mm2 = sum(cp.cell_area_um2[k] * (2 if k in ("cmp", "dt", "drv_p", "drv_n", "ocs")
                                            else 1) for k in cp.cell_area_um2) / 1e6
-    cur = res.current
-    figs = [
-        Figure("KLayout DRC violations (sky130A_mr.drc, feol+beol+offgrid)", cfg, "layout",
-               res.kdrc.total, "", 0, "max"),
-        Figure("Magic DRC violations (drc(full))", cfg, "layout", res.mdrc.total, "", 0, "max"),
-        Figure("LVS (netgen, flat, W/L and R/C sizes compared)", cfg, "layout",
-               1.0 if res.lvs.passed else 0.0, "pass", 1, "min", res.lvs.reason),
-        Figure("device diffusions inside closed guard rings", cfg, "layout",
-               res.rings.n_enclosed, "", res.rings.n_devices, "min",
-               "tap + licon + li + mcon + m1 loops"),
-        Figure("current density: worst utilisation of the output path", cfg,
-               f"Tj {cur.temp_c:g} °C (LEF)", cur.max_utilisation, "", 1.0, "max",
-               f"{cur.n_items} straps and via arrays at I_pk = {m['i_pk_a']:.4g} A"),
-        Figure("core area (bounding box)", cfg, "layout", cp.area_um2 * 1e-6, "mm2", lim,
-               "max" if lim else "info", f"{x1 - x0:.1f} x {y1 - y0:.1f} µm; table row core_area"),
-        Figure("sum of the cell bounding boxes (no routing, no controller)", cfg, "layout",
-               cells_mm2, "mm2", None, "info"),
-        Figure("controller reserve (empty)", cfg, "layout",
-               (lambda c: (c[2] - c[0]) * (c[3] - c[1]) / 1e6)(m["controller_reserve_um"]), "mm2",
-               None, "info", "budget.area.controller"),
-        Figure("internal nets renamed in the LVS reference (case collision with a pin)", cfg,
-               "layout", len(res.renamed), "", None, "info",
-               ", ".join(f"{k}->{v}" for k, v in res.renamed.items())),
-    ]
+    figs = figures(spec, res)
     if cpex is not None:
         figs += [Figure(f"extraction ({cpex.pex.mode}): parasitic capacitors", cfg, "layout",
                         cpex.pex.n_caps, "", None, "info",
@@ -1213,7 +1216,7 @@ flattened with the child cells' labels removed (their pin names — vdd, in, out
 distinct nets by name), Magic extraction, netgen with the kit's setup against `Core(spec).netlist()`
 flattened plus the integrator's {len(cp.dummies)} dummy resistors (every terminal on VSS, as the
 integrator's own LVS): **{'pass' if res.lvs.passed else 'FAIL'}** — {res.lvs.reason}. Guard rings:
-{res.rings.n_enclosed}/{res.rings.n_devices} device diffusions in closed rings. Nothing is waived.
+{res.rings.n_enclosed}/{res.rings.n_devices} devices (FET diffusions, resistor bodies, MIM capacitors) in closed rings. Nothing is waived.
 {ren}
 {pex_text}
 Area: {cp.area_um2 / 1e6:.4f} mm² against the table's {lim} mm². The cells' own bounding boxes add up to

@@ -14,35 +14,84 @@ from pathlib import Path
 from .paths import ROOT
 
 
+SENSES = ("min", "max", "range", "equal", "info")
+
+
 @dataclass
 class Figure:
+    """One measured or computed figure.  ``sense`` says how ``limit`` applies: "min" (value ≥
+    limit), "max" (value ≤ limit), "range" (limit = (low, high), both ends included), "equal"
+    (|value − limit| ≤ tol), "info" (no limit).  A sense this class does not know, or a limit
+    sense without a limit, is an error here, never a silent "max"."""
     name: str
     config: str
     corner: str
     value: float
     unit: str
-    limit: float | None = None
-    sense: str = "info"  # "min" (value >= limit), "max" (value <= limit), "info"
+    limit: float | tuple[float, float] | None = None
+    sense: str = "info"
     note: str = ""
+    tol: float = 0.0       # equal: allowed |value − limit|
+
+    def __post_init__(self):
+        if self.sense not in SENSES:
+            raise ValueError(f"figure {self.name!r}: sense {self.sense!r} is not one of "
+                             f"{list(SENSES)}")
+        if self.sense == "info":
+            return
+        if self.limit is None:
+            raise ValueError(f"figure {self.name!r}: sense {self.sense!r} needs a limit")
+        if self.sense == "range":
+            lim = tuple(self.limit) if isinstance(self.limit, (list, tuple)) else None
+            if lim is None or len(lim) != 2 or not lim[0] <= lim[1]:
+                raise ValueError(f"figure {self.name!r}: a range limit is (low, high) with "
+                                 f"low ≤ high, got {self.limit!r}")
+            self.limit = (float(lim[0]), float(lim[1]))
+        elif isinstance(self.limit, (list, tuple)):
+            raise ValueError(f"figure {self.name!r}: sense {self.sense!r} takes one number as "
+                             f"its limit, got {self.limit!r}")
+        if self.tol < 0:
+            raise ValueError(f"figure {self.name!r}: tol must be ≥ 0")
 
     @property
     def margin(self) -> float | None:
-        if self.limit is None or self.sense == "info":
+        """Signed distance to the limit in the figure's unit: ≥ 0 passes."""
+        if self.sense == "info":
             return None
-        return self.value - self.limit if self.sense == "min" else self.limit - self.value
+        v = self.value
+        if self.sense == "min":
+            return v - self.limit
+        if self.sense == "max":
+            return self.limit - v
+        if self.sense == "range":
+            lo, hi = self.limit
+            return min(v - lo, hi - v)
+        # equal: a rounding slack of 1e-12 of the stated value, so that a value at the edge of
+        # its tolerance computed in floating point (8.0 × 1.01) still sits on the edge
+        return self.tol - abs(v - self.limit) + 1e-12 * max(abs(self.limit), 1.0)
 
     @property
     def passed(self) -> bool | None:
         m = self.margin
         if m is None:
             return None
-        return bool(math.isfinite(self.value) and m >= 0)
+        return bool(math.isfinite(self.value) and math.isfinite(m) and m >= 0)
 
     def as_dict(self) -> dict:
         d = asdict(self)
+        if isinstance(self.limit, tuple):
+            d["limit"] = list(self.limit)
         d["margin"] = self.margin
         d["pass"] = self.passed
         return d
+
+
+def limit_text(f: Figure) -> str:
+    if f.sense == "info" or f.limit is None:
+        return "—"
+    if f.sense == "range":
+        return f"{fmt(f.limit[0])} … {fmt(f.limit[1])}"
+    return {"min": "≥ ", "max": "≤ ", "equal": "= "}[f.sense] + fmt(f.limit)
 
 
 def commit_id() -> str:
@@ -69,7 +118,7 @@ def figure_table(figs: list[Figure]) -> str:
              "|---|---|---|---|---|---|---|"]
     for f in figs:
         p = {True: "pass", False: "**FAIL**", None: "info"}[f.passed]
-        lim = "—" if f.limit is None else (("≥ " if f.sense == "min" else "≤ ") + fmt(f.limit))
+        lim = limit_text(f)
         lines.append(f"| {f.name} | {f.corner} | {fmt(f.value)} | {f.unit} | {lim} | "
                      f"{fmt(f.margin)} | {p} |")
     return "\n".join(lines)

@@ -55,6 +55,7 @@ BRIEF_ROWS: dict[str, str] = {
     "core_area": "area",
 }
 SENSES = ("min", "max", "range", "equal")
+EQUAL_TOL = 0.01   # an "equal" row holds within 1 % of its stated value
 STATUSES = ("confirmed", "revised", "quantified", "added")
 # quantified: the brief gives a qualitative figure (e.g. "no sustained oscillation"); the row
 # states the number that makes it measurable, with its reason.
@@ -114,9 +115,22 @@ class Row:
         elif self.sense == "range":
             lo, hi = self.limit
             m = min(v - lo, hi - v)
-        else:  # equal: within 1 % of the stated value
-            m = 0.01 * abs(self.limit) - abs(v - self.limit)
+        elif self.sense == "equal":  # within 1 % of the stated value
+            m = EQUAL_TOL * abs(self.limit) - abs(v - self.limit) + 1e-12 * max(abs(self.limit), 1)
+        else:
+            raise ValueError(f"row {self.id}: sense {self.sense!r} is not one of {list(SENSES)}")
         return m >= 0, m
+
+    def figure(self, config: str, corner: str, value_si: float, note: str = "",
+               name: str | None = None):
+        """This row's measurement at one corner as a gated Figure in the row's unit."""
+        from .results import Figure
+        v = value_si / self.scale
+        if self.sense == "equal":
+            return Figure(name or self.id, config, corner, v, self.unit, self.limit, "equal",
+                          note, tol=EQUAL_TOL * abs(self.limit))
+        return Figure(name or self.id, config, corner, v, self.unit, self.limit, self.sense,
+                      note)
 
 
 @dataclass
@@ -388,6 +402,10 @@ def _rows(r: _Reader, node: Any) -> dict[str, Row]:
         if status == "confirmed" and blim is not None and blim != limit:
             raise r.err(f"{path}.status", f"limit {limit} differs from the brief's {blim}: "
                         "status must be 'revised' with a reason")
+        if blim is not None and status in ("confirmed", "revised") and _eases(sense, limit, blim):
+            raise r.err(f"{path}.limit", f"limit {limit} eases the brief's {blim} ({sense}): a "
+                        "limit of the brief's table is never eased, in any configuration "
+                        "(a revision may only tighten it)")
         y = m.get("yield")
         if y is not None:
             y = r.number(y, f"{path}.yield", 0.01, 1.0)
@@ -403,6 +421,19 @@ def _rows(r: _Reader, node: Any) -> dict[str, Row]:
                         reason=reason, bench=r.text(m["bench"], f"{path}.bench"),
                         condition=str(m.get("condition") or ""), yield_min=y, revisions=revs)
     return rows
+
+
+def _eases(sense: str, limit, brief) -> bool:
+    """True when ``limit`` lets through a value that the brief's figure would not."""
+    if sense == "max":
+        return limit > brief
+    if sense == "min":
+        return limit < brief
+    if sense == "range":
+        return limit[0] < brief[0] or limit[1] > brief[1]
+    if sense == "equal":
+        return limit != brief
+    raise ValueError(f"sense {sense!r} is not one of {list(SENSES)}")
 
 
 def _cross_check(r: _Reader, s: Spec) -> None:

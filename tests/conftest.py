@@ -73,6 +73,12 @@ def pytest_runtest_makereport(item, call):
     c0 = getattr(item, "_ci_cpu0", None)
     if c0 is not None:
         rep.user_properties.append(("cpu_s", _cpu_now() - c0))
+    # the figures this phase held against the gate (chimed.unmet), sent with the report so the
+    # controlling process sees every worker's
+    from chimed import unmet
+    seen = unmet.drain_seen()
+    if seen:
+        rep.user_properties.append(("unmet_seen", json.dumps(seen)))
 
 
 def stage_of(nodeid: str) -> str:
@@ -83,12 +89,32 @@ def stage_of(nodeid: str) -> str:
     return "other"
 
 
+_unmet_seen: list[dict] = []
+
+
 def pytest_runtest_logreport(report):
     _times[report.nodeid] += getattr(report, "duration", 0.0) or 0.0
     for k, v in getattr(report, "user_properties", ()) or ():
         if k == "cpu_s":
             _cpu[report.nodeid] += float(v)
+        elif k == "unmet_seen":
+            _unmet_seen.extend(dict(x, test=report.nodeid) for x in json.loads(v))
     _stage_of[report.nodeid] = stage_of(report.nodeid)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """On the controlling process: every gated figure of the run to build/unmet_seen.json,
+    which `make test` prints beside unmet.yaml's recorded best values (python -m chimed.unmet)."""
+    if hasattr(session.config, "workerinput"):
+        return
+    try:
+        out = Path(__file__).resolve().parent.parent / "build"
+        out.mkdir(exist_ok=True)
+        tmp = out / "unmet_seen.json.tmp"
+        tmp.write_text(json.dumps(_unmet_seen, indent=0))
+        tmp.replace(out / "unmet_seen.json")
+    except OSError:
+        pass
 
 
 def pytest_terminal_summary(terminalreporter):

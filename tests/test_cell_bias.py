@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.benches import bias_bench
 from chimed.cells import IdealElementError, check_no_ideal
 from chimed.cells.bias import Bias
@@ -37,10 +38,7 @@ def _figs(figs, name_start, corner=None):
 
 def test_short_bench_passes(runs):
     _, r = runs
-    checked = [f for f in r["nominal"] if f.passed is not None]
-    assert checked, "no figure with a limit"
-    bad = [(f.name, f.corner, f.value, f.limit) for f in checked if not f.passed]
-    assert not bad, bad
+    unmet.assert_met(r["nominal"], "cell:bias", min_checked=10)
 
 
 def test_ptat_law_independent(runs):

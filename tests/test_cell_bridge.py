@@ -5,6 +5,7 @@ import math
 
 import pytest
 
+from chimed import unmet
 from chimed import kit, spec
 from chimed.benches import bridge_bench
 from chimed.cells import IdealElementError, check_no_ideal
@@ -42,8 +43,7 @@ def short_form(s):
 
 
 def test_short_form_passes(short_form, s):
-    bad = [(f.name, f.corner, f.value, f.limit) for f in short_form if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(short_form, "cell:bridge", min_checked=10)
     corners = {f.corner for f in short_form}
     assert corners == {c.name for c in s.ci_corners}
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 import yaml
 
+from chimed import unmet
 from chimed import spec
 from chimed.benches import comparator_bench as cb
 from chimed.cells import check_no_ideal
@@ -39,8 +40,7 @@ def test_netlist_has_no_ideal_element(s):
 
 
 def test_short_form_passes(runs):
-    bad = [(f.name, f.corner, f.value, f.limit) for f in runs["nom_"] if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(runs["nom_"], "cell:comparator", min_checked=10)
 
 
 def test_delays_positive(runs):

@@ -3,6 +3,7 @@ grows with the delay line's tap count (independent: a linear line gives code 3/c
 ratio); too short delay units fail the dead-time limit."""
 import pytest
 
+from chimed import unmet
 from chimed import spec
 from chimed.benches import deadtime_bench
 from chimed.cells import check_no_ideal
@@ -32,8 +33,7 @@ def short_form(s):
 
 
 def test_short_form_passes(short_form):
-    bad = [(f.name, f.corner, f.value, f.limit) for f in short_form if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(short_form, "cell:deadtime", min_checked=10)
 
 
 def test_dead_time_scales_with_taps(short_form, s):

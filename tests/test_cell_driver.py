@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from chimed import unmet
 from chimed import spec
 from chimed.benches import driver_bench
 from chimed.cells import check_no_ideal
@@ -36,8 +37,7 @@ def test_fet_fingers():
 
 def test_short_form_passes(s):
     figs = driver_bench.run(s, tag="t_")
-    bad = [(f.name, f.corner, f.value, f.limit) for f in figs if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(figs, "cell:driver", min_checked=10)
 
 
 def test_small_last_stage_fails(s):

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from chimed import unmet
 from chimed import kit, spec
 from chimed.benches import integrator_bench as ib
 from chimed.cells import check_no_ideal
@@ -53,8 +54,7 @@ def test_netlist_has_no_ideal_element_and_the_network(s):
 
 
 def test_short_form_passes(runs):
-    bad = [(f.name, f.corner, f.value, f.limit) for f in runs["nom_"] if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(runs["nom_"], "cell:integrator", min_checked=10)
 
 
 def test_time_constant_matches_kit_closed_form(runs, s):

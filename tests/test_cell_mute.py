@@ -5,6 +5,7 @@ import math
 
 import pytest
 
+from chimed import unmet
 from chimed import kit, spec
 from chimed.benches import mute_bench
 from chimed.cells import check_no_ideal
@@ -62,8 +63,7 @@ def short_form(s):
 
 
 def test_short_form_passes(short_form):
-    bad = [(f.name, f.corner, f.value, f.limit) for f in short_form if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(short_form, "cell:mute", min_checked=10)
 
 
 def test_attenuation_matches_ladder(short_form, s):

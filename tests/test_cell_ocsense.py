@@ -3,6 +3,7 @@ Monte Carlo) passes; the trip agrees with K·I_ref within the replica's model er
 replica of the wrong ratio puts the trip out of the window."""
 import pytest
 
+from chimed import unmet
 from chimed import spec
 from chimed.benches import ocsense_bench
 from chimed.cells import check_no_ideal
@@ -34,8 +35,7 @@ def short_form(s):
 
 
 def test_short_form_passes(short_form, s):
-    bad = [(f.name, f.corner, f.value, f.limit) for f in short_form if f.passed is False]
-    assert not bad, bad
+    unmet.assert_met(short_form, "cell:ocsense", min_checked=10)
     assert any(f.name == "MC trip current max" for f in short_form)
 
 

@@ -18,6 +18,7 @@ import numpy as np
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.benches import osc_bench
 from chimed.cells import IdealElementError, check_no_ideal
 from chimed.cells.oscillator import Oscillator
@@ -52,10 +53,7 @@ def _freqs(figs, corner):
 
 def test_short_bench_passes(runs):
     _, _, r = runs
-    checked = [x for x in r["nominal"] if x.passed is not None]
-    assert len(checked) > 20
-    bad = [(x.name, x.corner, x.value, x.limit) for x in checked if not x.passed]
-    assert not bad, bad
+    unmet.assert_met(r["nominal"], "cell:oscillator", min_checked=20)
 
 
 def test_every_ci_corner_has_a_code_in_the_carrier_window(runs):

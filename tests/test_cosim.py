@@ -21,6 +21,7 @@ import numpy as np
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.benches import cosim
 from chimed.ngspice import read_table
 
@@ -118,9 +119,10 @@ def test_oc_bench_passes(det, corner):
     assert ev["ramp_ok_2"] and ev["ramp_ok_3"]
     assert abs(ev["ramp_time3"] - 15 * RS_OC * T) <= TOL
     assert ev["bridge_end"] and ev["ramp_end"] == 15
-    # and the bench's own verdict agrees
-    bad = [f for f in det["figs"] if f.corner == corner.name and f.passed is False]
-    assert not bad, [(f.name, f.value) for f in bad]
+    # and the bench's own figures (over-current and trim benches at this corner) pass the
+    # one gate (chimed.unmet)
+    unmet.assert_met([f for f in det["figs"] if f.corner == corner.name], "cell:controller",
+                     min_checked=10)
 
 
 def test_retry_disabled_fails_oc_bench(det):

@@ -14,7 +14,7 @@ SYSTEM = [n for n, f in faults.FAULTS.items() if f.system]
 
 def test_every_issue_fault_is_registered():
     named = {"nfet_halved", "cap_short", "rfb_open", "spacing_m1", "dt_zero_rtl", "ring_gap",
-             "missize", "short", "open", "spacing_li"}
+             "missize", "short", "open", "spacing_li", "res_ring_gap"}
     assert named <= set(faults.FAULTS)
     assert set(SYSTEM) == {"rfb_open", "cap_short"}
 

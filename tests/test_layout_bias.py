@@ -11,6 +11,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import bias_layout as bl
 from chimed.cells.bias import Bias
 from chimed.paths import build_dir
@@ -48,11 +49,9 @@ def test_bias_layout_clean():
     t0 = time.monotonic()
     res = bl.run(SPEC, workdir=_wd("clean"))
     wall = time.monotonic() - t0
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
-    assert res.rings.passed, res.rings.failures
-    assert res.coverage == []
+    # every sign-off figure (DRC counts, LVS, rings, coverage, area) through the one gate
+    _, figs = bl.report(SPEC, res, write=False)
+    unmet.assert_met(figs, "layout:bias", min_checked=6)
     # independent: Σ W·L per type from the schematic text vs gate area in the GDS
     sub = rl.parse_subckt(Bias(SPEC).netlist(), "bias")
     for kind, imp in (("n", (93, 44)), ("p", (94, 20))):

@@ -11,6 +11,7 @@ import os
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import bridge_layout as bl
 from chimed.cells.bridge import Bridge
 from chimed.paths import build_dir
@@ -45,14 +46,15 @@ def test_full_size_signoff_clean():
     """The earpiece bridge as specified: KLayout full deck and Magic drc(full) clean, LVS clean
     with properties, every row in a closed ring, every strap and via array within the LEF."""
     res = bl.run(SPEC, "full", workdir=_wd("full"))
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, res.lvs.reason
-    assert res.rings.passed, res.rings.failures
+    # DRC counts, LVS, rings, current density and the area against budget.area.bridge: the
+    # one gate (chimed.unmet); the extracted R_on needs the full-size R+C extraction (~5 CPU-
+    # min, make layout) and is on unmet.yaml's list of figures CI does not measure
+    _, figs = bl.report(SPEC, res, write=False)
+    unmet.assert_met(figs, "layout:bridge", min_checked=7)
+    assert res.clean
     # 2 legs x n_sub sub-arrays x 2 rows, per device type
     n_sub = res.plan.meta["n_sub"]
     assert res.rings.n_devices == 2 * 2 * (2 * n_sub)
-    assert res.current.passed, [(f.what, f.utilisation) for f in res.current.failures[:5]]
     # the drawn widths are the cell's (both legs)
     p = Bridge(SPEC).params
     wn, ln = _gate_width_um(res.built.gds, "bridge", (93, 44))
@@ -71,8 +73,6 @@ def test_full_size_signoff_clean():
         i = i_pk / n * 1e3
         return max((1 - s3) * i / (w * checks.layer("met2").j_dc), s3 * i / (w * checks.layer("met3").j_dc))
     assert util(n_sub) * 1.1 <= 1 < util(n_sub - 1) * 1.1
-    # area inside the spec's bridge budget
-    assert res.built.area_um2 * 1e-12 <= SPEC.budget_area["bridge"]
 
 
 def p10() -> float:

@@ -12,6 +12,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import comparator_layout as cl
 from chimed.cells.comparator import Comparator
 from chimed.paths import build_dir
@@ -46,11 +47,9 @@ def test_comparator_layout_clean():
     res = cl.run(SPEC, workdir=_wd("clean"))
     wall = time.monotonic() - t0
     print(f"comparator layout sign-off wall {wall:.1f} s {res.times}")
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
-    assert res.rings.passed, res.rings.failures
-    assert res.coverage == []
+    # every sign-off figure (DRC counts, LVS, rings, coverage, area) through the one gate
+    _, figs = cl.report(SPEC, res, write=False)
+    unmet.assert_met(figs, "layout:comparator", min_checked=6)
     sub = rl.parse_subckt(Comparator(SPEC).netlist(), "comparator")
     for kind, imp in (("n", (93, 44)), ("p", (94, 20))):
         want = sum(d.params["w"] * d.params["l"] for d in sub.devices.values() if d.kind == kind)

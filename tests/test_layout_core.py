@@ -15,6 +15,7 @@ import pytest
 
 from chimed import core_layout as cl
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.core import PINS, Core
 from chimed.paths import build_dir
 
@@ -32,11 +33,9 @@ def clean():
 
 def test_clean_core_passes_all_checks(clean):
     r = clean
-    assert r.kdrc.total == 0, r.kdrc.by_rule
-    assert r.mdrc.total == 0, r.mdrc.by_rule
-    assert r.lvs.passed, (r.lvs.reason, r.lvs.details)
-    assert r.rings.passed, r.rings.failures
-    assert r.current.passed and r.current.max_utilisation <= 1.0
+    # DRC counts, LVS, rings, current density and the core_area row: the one gate
+    unmet.assert_met(cl.figures(SPEC, r), "layout:core", min_checked=7)
+    assert r.clean
     # every output-path extension to the pins is among the measured straps
     nets = {w.net for w in r.current.worst}
     assert {"OUTA", "OUTB"} <= nets or any("extension" in w.what for w in r.current.worst)

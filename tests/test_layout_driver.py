@@ -11,6 +11,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import driver_layout as dl
 from chimed.cells.driver import Driver
 from chimed.paths import build_dir
@@ -39,11 +40,9 @@ def test_driver_layout_clean(kind):
     t0 = time.monotonic()
     res = dl.run(SPEC, kind, workdir=_wd(f"clean_{kind}"))
     wall = time.monotonic() - t0
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
-    assert res.rings.passed, res.rings.failures
-    assert res.coverage == []
+    # every sign-off figure (DRC counts, LVS, rings, coverage, area) through the one gate
+    _, figs = dl.report(SPEC, res, write=False)
+    unmet.assert_met(figs, f"layout:{res.top}", min_checked=6)
     top = f"drv_{kind}"
     sub = rl.parse_subckt(Driver(SPEC, kind).netlist(), top)
     for k, imp in (("n", (93, 44)), ("p", (94, 20))):

@@ -15,6 +15,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import integrator_layout as il
 from chimed.cells.integrator import Integrator
 from chimed.paths import build_dir
@@ -67,13 +68,10 @@ def clean():
 
 def test_integrator_layout_clean(clean):
     res, wall = clean
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
+    # every sign-off figure (DRC counts, LVS, rings, coverage, area) through the one gate
+    _, figs = il.report(SPEC, res, write=False)
+    unmet.assert_met(figs, "layout:integrator", min_checked=6)
     assert "property" not in res.lvs.reason.replace("no property errors", "")
-    assert res.rings.passed, res.rings.failures
-    assert res.coverage == []
-    assert res.array == []
     # wall time is reported by the CI timing table (tests/conftest.py), not asserted: it
     # depends on the machine and its load
     print(f"layout sign-off wall {wall:.1f} s")
@@ -154,37 +152,17 @@ def test_integrator_fault_spacing_fails_klayout_drc():
     assert res.kdrc.by_rule.get("m1.2", 0) >= 1, res.kdrc.by_rule
 
 
-def _res_rings_problems(gds, top, gap_um=1.0):
-    """Every poly-resistor body (66/13) inside a closed p-tap loop carrying closed licon and
-    mcon rows (contacts grown by gap/2 merge into a loop) and closed li and m1 loops (the same
-    criterion as chimed.signoff.checks.guard_rings applies to FET diffusions)."""
-    import klayout.db as db
-    from chimed.signoff.checks import _holes
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(top)
-
-    def reg(l, d, merged=True):
-        r = db.Region(c.begin_shapes_rec(ly.layer(l, d)))
-        return r.merged() if merged else r
-    grow = int(round(gap_um / 2 / ly.dbu))
-    tap = (reg(65, 44) & reg(94, 20)).merged()
-    li = reg(67, 20)
-    req = {"tap": _holes(db, tap),
-           "licon": _holes(db, (reg(66, 44, False) & tap).sized(grow).merged()),
-           "li": _holes(db, li),
-           "mcon": _holes(db, (reg(67, 44, False) & tap & li).sized(grow).merged()),
-           "m1": _holes(db, reg(68, 20))}
-    out, n = [], 0
-    for p in reg(66, 13).each():
-        n += 1
-        bad = [k for k, h in req.items() if db.Region(p).inside(h).is_empty()]
-        if bad:
-            out.append(f"resistor at {p.bbox().center()}: not closed in {bad}")
-    return n, out
-
-
-def test_integrator_resistors_in_closed_rings(clean):
+def test_integrator_resistors_and_caps_in_closed_rings(clean):
+    """The sign-off ring check (chimed.signoff.checks.guard_rings) counts every resistor segment
+    and every MIM capacitor the plan drew, and finds each inside a closed p-tap ring (tap,
+    licon row, li, mcon row, m1); the planted fault res_ring_gap (tests/test_faults.py) shows
+    an open ring around them fails it."""
     res, _ = clean
-    n, probs = _res_rings_problems(res.built.gds, "integrator")
-    assert n > 90 and probs == [], probs[:5]
+    drawn = res.placed.drawn.values()
+    n_seg = sum(len(c) for e in drawn if e["kind"] == "r" for c in e["segs"])
+    n_cap = sum(1 for e in drawn if e["kind"] == "c")
+    by = res.rings.by_kind
+    assert n_seg > 90 and n_cap > 0
+    assert tuple(by["resistor"]) == (n_seg, n_seg), res.rings.failures[:5]
+    assert tuple(by["mim cap"]) == (n_cap, n_cap), res.rings.failures[:5]
+    assert res.rings.passed, res.rings.failures[:5]

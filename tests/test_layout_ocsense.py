@@ -10,6 +10,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import ocsense_layout as dl
 from chimed.cells.ocsense import OcSense
 from chimed.paths import build_dir
@@ -38,11 +39,9 @@ def test_ocsense_layout_clean():
     t0 = time.monotonic()
     res = dl.run(SPEC, workdir=_wd("clean"))
     wall = time.monotonic() - t0
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
-    assert res.rings.passed, res.rings.failures
-    assert res.coverage == []
+    # every sign-off figure (DRC counts, LVS, rings, coverage, area) through the one gate
+    _, figs = dl.report(SPEC, res, write=False)
+    unmet.assert_met(figs, "layout:ocsense", min_checked=6)
     sub = rl.parse_subckt(OcSense(SPEC).netlist(), "ocsense")
     for kind, imp in (("n", (93, 44)), ("p", (94, 20))):
         want = sum(d.params["w"] * d.params["l"] for d in sub.devices.values() if d.kind == kind)

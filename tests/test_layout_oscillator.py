@@ -12,6 +12,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.cells import oscillator_layout as ol
 from chimed.cells.oscillator import Oscillator
 from chimed.paths import build_dir
@@ -41,11 +42,9 @@ def clean():
 
 def test_oscillator_layout_clean(clean):
     res, wall = clean
-    assert res.kdrc.total == 0, res.kdrc.by_rule
-    assert res.mdrc.total == 0, res.mdrc.by_rule
-    assert res.lvs.passed, (res.lvs.reason, res.lvs.details)
-    assert res.rings.passed, res.rings.failures
-    assert res.coverage == []
+    # every sign-off figure (DRC counts, LVS, rings, coverage, area) through the one gate
+    _, figs = ol.report(SPEC, res, write=False)
+    unmet.assert_met(figs, "layout:oscillator", min_checked=6)
     # wall time is reported by the CI timing table (tests/conftest.py), not asserted: it
     # depends on the machine and its load
     print(f"layout sign-off wall {wall:.1f} s")

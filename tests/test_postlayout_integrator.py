@@ -36,6 +36,7 @@ import time
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.benches import sys_avg
 from chimed.cells import integrator_layout as il
 from chimed.core import Core
@@ -101,6 +102,22 @@ def loop_failures(lo: dict, k: float) -> list[str]:
     if not abs(lo["gain_1k_avg"] / k - 1) <= GAIN_REL:
         out.append(f"gain at 1 kHz {lo['gain_1k_avg']:.4f} vs s_fb/s_in {k:g} (±{GAIN_REL:.0%})")
     return out
+
+
+def loop_figures(lo: dict, k: float, view: str) -> list:
+    """UGF against the closed form, phase margin and closed-loop gain of the averaged loop with
+    this view's integrator, as gated figures (the limits of loop_failures)."""
+    from chimed.results import Figure
+    c, cfg = _tt().name, SPEC.config
+    tag = f" (averaged loop, {view} integrator)"
+    ugf, calc = lo["ugf"], lo["ugf_calc"]
+    err = abs(ugf / calc - 1) * 100 if math.isfinite(ugf) else float("nan")
+    return [Figure("loop UGF − closed form VDD/(2π V_tri R_fb C_int), |Δ|" + tag, cfg, c, err,
+                   "%", UGF_REL * 100, "max", f"UGF {ugf:.4g} Hz, closed form {calc:.4g} Hz"),
+            Figure("loop phase margin" + tag, cfg, c, lo["pm"], "deg", PM_MIN, "min"),
+            Figure("gain error vs R_fb/R_in at 1 kHz" + tag, cfg, c,
+                   abs(lo["gain_1k_avg"] / k - 1) * 100, "%", GAIN_REL * 100, "max",
+                   f"gain {lo['gain_1k_avg']:.5g}, s_fb/s_in {k:g}")]
 
 
 def _summary(lo: dict) -> dict:
@@ -172,8 +189,10 @@ def test_postlayout_integrator_loop(clean):
               f"{_fmt(r['extracted'], 6):>12s} {d:>9s}")
     print(f"extraction {clean['t_extract']:.1f} s, simulation {clean['t_sim']:.1f} s wall; "
           f"table {path}")
-    assert fails["schematic"] == [], fails["schematic"]
-    assert fails["extracted"] == [], fails["extracted"]
+    # the same three figures with their limits, schematic and extracted integrator, through
+    # the one gate (chimed.unmet)
+    for view, v in lo.items():
+        unmet.assert_met(loop_figures(v, k, view), view, min_checked=3)
 
 
 # The planted fault cap_short (C_int shorted in the layout → loop-gain check fails) runs in the

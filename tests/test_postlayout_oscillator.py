@@ -25,6 +25,7 @@ import numpy as np
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.benches import osc_bench
 from chimed.cells import oscillator_layout as ol
 from chimed.cells.oscillator import Oscillator
@@ -98,4 +99,6 @@ def test_postlayout_carrier_in_row_at_ci_corners(runs):
               f"c{r['extracted']['best_code']} {r['extracted']['f_best_hz'] / 1e3:.1f} kHz, "
               f"mid codes {100 * r['extracted_vs_schematic_mid']:+.1f} %")
     assert not fails, fails
+    # every figure of the extracted cell's bench with a limit: the one gate (chimed.unmet)
+    unmet.assert_met(runs["figs"]["extracted"], "cell:oscillator_pex", min_checked=10)
     assert not bad, bad

@@ -140,3 +140,116 @@ def test_lvs_never_passes_an_unchecked_cell():
     r = lvs.run(b.gds, name, f".subckt {name} a b\n.ends {name}\n")
     assert not r.passed
     assert "Not checked" in r.reason
+
+
+# ---------------------------------------------------------------------------------------------
+# Guard-ring closure (checks.guard_rings) on tiny GDS files drawn here with klayout.db: one
+# device inside one square tap ring (centre lines 0 … 6.12 µm), li and m1 loops, licon and mcon
+# cuts (0.17 µm) on the centre lines at Magic's pitches (licon 0.34 µm, mcon 0.36 µm: 0.17 and
+# 0.19 µm between cuts), checked with the default gap_max: ONE missing cut leaves 0.51 / 0.55 µm
+# and opens its row.
+
+RING_S, CUT = 6.12, 0.17
+PITCH = {"licon": 0.34, "mcon": 0.36}
+GDS_L = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+         "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20),
+         "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44), "cap2m": (97, 44)}
+RING_DEVICES = {  # kind -> (layer, box µm) of the device inside the ring; implant drawn around
+    "nfet": [("diff", (2, 2, 4, 4)), ("nsdm", (1.875, 1.875, 4.125, 4.125))],
+    "resistor": [("poly", (2.3, 1.0, 3.71, 5.0)), ("polyres", (2.3, 1.6, 3.71, 4.4))],
+    "mim cap": [("capm", (2, 2, 4, 4))],
+    "mim cap2": [("cap2m", (2, 2, 4, 4))],
+}
+MID = {"licon": (0.0, 3.06), "mcon": (0.0, 3.24)}    # a cut near the middle of the left side
+
+
+def _ring_cut_centres(cut: str) -> list[tuple[float, float]]:
+    n = round(RING_S / PITCH[cut])
+    c = [round(k * PITCH[cut], 6) for k in range(n + 1)]
+    pts = {(x, y) for x in c for y in (0.0, RING_S)} | {(x, y) for x in (0.0, RING_S) for y in c}
+    return sorted(pts)
+
+
+def _ring_gds(path: Path, device: str, omit=(), m1_loop: bool = True) -> Path:
+    """Cell ``T``: the device of RING_DEVICES[device] in a closed p-tap ring; ``omit``: cuts
+    (layer, centre) left out; ``m1_loop``: False leaves the m1 loop out."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("T")
+
+    def box(name, x0, y0, x1, y1):
+        top.shapes(ly.layer(*GDS_L[name])).insert(db.DBox(x0, y0, x1, y1))
+
+    def loop(name, h):
+        S = RING_S
+        for b in ((-h, -h, S + h, h), (-h, S - h, S + h, S + h), (-h, -h, h, S + h),
+                  (S - h, -h, S + h, S + h)):
+            box(name, *b)
+    loop("tap", 0.25)
+    loop("psdm", 0.375)
+    loop("li", 0.165)
+    if m1_loop:
+        loop("met1", 0.145)
+    for cut in ("licon", "mcon"):
+        for x, y in _ring_cut_centres(cut):
+            if (cut, (x, y)) not in omit:
+                box(cut, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    for name, b in RING_DEVICES[device]:
+        box(name, *b)
+    ly.write(str(path))
+    return path
+
+
+def test_ring_cut_pitch_makes_one_missing_cut_an_open_row():
+    for cut, p in PITCH.items():
+        assert p - CUT <= checks.GAP_MAX_UM < 2 * p - CUT, cut
+        assert MID[cut] in _ring_cut_centres(cut)
+
+
+@pytest.mark.parametrize("device,kind", [("nfet", "nfet"), ("resistor", "resistor"),
+                                         ("mim cap", "mim cap"), ("mim cap2", "mim cap")])
+def test_ring_closed_passes(tmp_path, device, kind):
+    r = checks.guard_rings(_ring_gds(tmp_path / "t.gds", device), "T")
+    assert r.passed, r.failures
+    assert (r.n_devices, r.n_enclosed) == (1, 1)
+    assert tuple(r.by_kind[kind]) == (1, 1)
+    assert all(tuple(c) == (0, 0) for k, c in r.by_kind.items() if k != kind)
+
+
+@pytest.mark.parametrize("device,kind,omit,layer", [
+    ("nfet", "nfet", "licon", "licon row"),
+    ("nfet", "nfet", "mcon", "mcon row"),
+    ("resistor", "resistor", "mcon", "mcon row"),
+    ("resistor", "resistor", "licon", "licon row"),
+    ("mim cap", "mim cap", "mcon", "mcon row"),
+])
+def test_ring_missing_one_cut_fails(tmp_path, device, kind, omit, layer):
+    """One cut left out in the middle of the left side: the ring's row is open."""
+    gds = _ring_gds(tmp_path / "t.gds", device, omit=((omit, MID[omit]),))
+    r = checks.guard_rings(gds, "T")
+    assert not r.passed
+    assert tuple(r.by_kind[kind]) == (1, 0)
+    assert len(r.failures) == 1
+    assert r.failures[0].startswith(kind + " ") and layer in r.failures[0], r.failures
+    # the other rows and loops are closed: only the named one is reported
+    assert r.failures[0].endswith("ring not closed in " + layer), r.failures
+
+
+def test_ring_without_m1_loop_fails_a_mim(tmp_path):
+    r = checks.guard_rings(_ring_gds(tmp_path / "t.gds", "mim cap", m1_loop=False), "T")
+    assert not r.passed
+    assert tuple(r.by_kind["mim cap"]) == (1, 0)
+    assert any(f.startswith("mim cap") and f.endswith("in m1") for f in r.failures), r.failures
+
+
+def test_ring_corners_need_no_contact(tmp_path):
+    """Magic's guard rings leave the corner squares without cuts: every cut within 0.4 µm of a
+    corner removed, the rows still count as closed; a larger gap_max hides a missing cut."""
+    near = tuple((cut, (x, y)) for cut in PITCH for x, y in _ring_cut_centres(cut)
+                 if min(x, RING_S - x) <= 0.4 and min(y, RING_S - y) <= 0.4)
+    assert len(near) >= 8
+    assert checks.guard_rings(_ring_gds(tmp_path / "c.gds", "nfet", omit=near), "T").passed
+    gds = _ring_gds(tmp_path / "m.gds", "resistor", omit=(("licon", MID["licon"]),))
+    assert not checks.guard_rings(gds, "T").passed
+    assert checks.guard_rings(gds, "T", gap_max_um=0.6).passed

@@ -17,9 +17,10 @@ calculations:
   resulting ratio error of leg b (through the mute ladder's Thevenin resistance), within 2 dB;
 * filtered load: the averaged model's response against the closed form at 1–10 kHz within 0.5 dB;
 * pop bench: the co-simulated controller loaded the trim code from its pins and un-muted;
-* the rows this form measures (idle current, osc current, carrier, PSRR yield) against their
-  limits; the pop rows are a known failure on the bench's 3-sigma part (strict xfail, the
-  reason beside it); the 6 kHz THD is measured and reported (not a row);
+* every row this form measures at every corner it ran and every bench figure with a limit
+  (THD at 6 kHz, phase margin, gain error, pop bench, …) through the one gate (chimed.unmet:
+  a miss not on unmet.yaml fails, a listed figure that now passes fails); the corners, Monte
+  Carlo seed and sample count the form ran against the spec's;
 * planted faults of chimed.signoff.faults that need the system state: a feedback resistor
   opened (gain check), C_int shorted in the integrator layout (post-layout loop gain).
 """
@@ -28,6 +29,7 @@ import math
 import pytest
 
 from chimed import spec as spec_mod
+from chimed import unmet
 from chimed.benches import sys_avg
 from chimed.cells import check_no_ideal
 from chimed.core import PINS, Core
@@ -61,7 +63,6 @@ def test_core_netlist(s):
 
 
 def test_carrier_and_trim(s, res):
-    lo, hi = s.rows["carrier"].limit_si
     for cn, c in res["corners"].items():
         f_sys = c["idle"]["fc"]
         fc = c["f_codes"]
@@ -75,9 +76,8 @@ def test_carrier_and_trim(s, res):
         # would land nearer 250 kHz).  The ±5 % window itself is checked on the system's F below.
         step = min(abs(fc[j] / f_trim - 1) for j in (k - 1, k + 1) if 0 <= j < len(fc))
         assert abs(f_sys / f_trim - 1) < step / 2, (cn, f_sys, f_trim, step)
-        assert lo <= f_sys <= hi, cn
-        assert c["idle"]["i_vddo"] <= s.rows["osc_current"].limit_si, cn
-        assert c["idle"]["i_total"] <= s.rows["idle_current"].limit_si, cn
+        # the carrier, oscillator-current and idle-current rows themselves: the one gate
+        # (test_rows_and_bench_figures_of_the_ci_form)
 
 
 def test_loop_gain_closed_form(s, res):
@@ -88,7 +88,7 @@ def test_loop_gain_closed_form(s, res):
         vdd = res["corners"][cn]["corner_supply"]
         calc = vdd / (2 * math.pi * lo["v_tri_pp"] * r_fb * p["c_int"])
         assert lo["ugf"] == pytest.approx(calc, rel=0.15), cn
-        assert lo["pm"] >= 45.0, cn
+        # the phase margin (≥ 45°) is a bench figure: the one gate
 
 
 def test_gain_against_resistor_counts(s, res):
@@ -96,7 +96,7 @@ def test_gain_against_resistor_counts(s, res):
     k = core.integ.params["s_fb"] / core.integ.params["s_in"]
     for cn, v in res["benches"]["thd6k"].items():
         assert v["gain"] == pytest.approx(k, rel=0.02), cn
-        assert math.isfinite(v["thd"]) and v["joint_ratio"] < 20, cn
+        # THD at 6 kHz and the segment-joint check are bench figures: the one gate
     for cn, lo in res["avg"]["loop"].items():
         assert lo["gain_1k_avg"] == pytest.approx(k, rel=0.02), cn
 
@@ -123,26 +123,33 @@ def test_filter_closed_form(s, res):
                 assert 20 * math.log10(m / calc) == pytest.approx(0.0, abs=0.5), (cn, f_)
 
 
-def test_rows_of_the_ci_form(s, res):
-    rows = {r.row.id: r for r in table.evaluate(s, res)}
-    for rid in ("carrier", "osc_current", "idle_current", "psrr_20hz"):
-        assert rows[rid].passed is True, (rid, rows[rid].values, rows[rid].note)
+# the rows the CI form measures (a row that silently stops being measured is a defect too)
+CI_ROWS = {"supply", "load", "carrier", "osc_current", "idle_current", "psrr_20hz",
+           "pop_peak", "pop_energy"}
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "KNOWN FAILURE (reports/signoff/earpiece.md, reports/signoff/loud.md): the pop bench's "
-    "3-sigma part carries a DC input of 3x the integrator's offset-sigma limit referred to the "
-    "pins (5.4 mV earpiece, 9.0 mV loud); the output stays quiet through power-up and bridge "
-    "start and steps by gain x offset (22 / 36 mV) as the mute ladder opens: the CI form's "
-    "ramp (15 codes in 15 carrier periods, 60 us) makes it one step, A-weighted peak 17 mV "
-    "(earpiece) / 29 mV (loud) against 1 mV.  The production ramp (15.4 ms) still steps "
-    "~1.5-2.4 mV per code, and a real integrator offset (after the ladder) is not muted at "
-    "all.  Needs an offset cancellation settled before un-mute (trim or DC servo) and a finer "
-    "un-mute ramp.  strict: CI turns red the day it passes."))
-def test_pop_rows_of_the_ci_form(s, res):
-    rows = {r.row.id: r for r in table.evaluate(s, res)}
-    for rid in ("pop_peak", "pop_energy"):
-        assert rows[rid].passed is True, (rid, rows[rid].values, rows[rid].note)
+def test_rows_and_bench_figures_of_the_ci_form(s, res):
+    """Every row this form measures, at every corner it ran, and every bench figure with a
+    limit (THD at 6 kHz, phase margin, gain error, pop bench, …) through the one gate
+    (chimed.unmet): a miss not on unmet.yaml fails, and so does a listed figure that passes."""
+    rows = table.evaluate(s, res)
+    assert {r.row.id for r in rows if r.passed is not None} == CI_ROWS
+    figs = table.row_figures(s, rows) + table.bench_figures(s, res)
+    unmet.assert_met(figs, "schematic", min_checked=30)
+
+
+def test_the_form_ran_what_the_spec_says(s, res):
+    """Corners, Monte Carlo seed and sample count the CI form used are the spec's."""
+    ci = [c.name for c in s.ci_corners]
+    tt = [c.name for c in s.ci_corners if c.process == "tt"][:1]
+    assert res["form_corners"]["trim"] == ci and res["form_corners"]["idle"] == ci
+    assert list(res["corners"]) == ci
+    assert res["form_corners"]["thd6k"] == tt
+    assert sorted(res["avg"]["loop"]) == sorted(ci)
+    mc = res["avg"]["mc"]
+    assert mc["seed"] == s.mc_seed and len(mc["psrr_20"]) == s.mc_ci_samples
+    assert mc["corner"] == tt[0]
+    assert list(res["pop"]) == tt
 
 
 def test_pop_controller(s, res):

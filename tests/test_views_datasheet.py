@@ -29,11 +29,12 @@ def _write(spec, tmp: Path, plots: bool = False):
 
 
 def _revised_spec(tmp: Path):
-    """earpiece with its idle_current row revised (limit 70 against the brief's 60)."""
+    """earpiece with its output_power row revised (tightened: ≥ 150 mW against the brief's
+    100 mW; a revision never eases a limit of the brief's table, the loader refuses that)."""
     raw = yaml.safe_load((spec_mod.SPECS / "earpiece.yaml").read_text())
     raw = copy.deepcopy(raw)
-    row = raw["table"]["idle_current"]
-    row.update({"limit": 70, "status": "revised",
+    row = raw["table"]["output_power"]
+    row.update({"limit": 150, "status": "revised",
                 "reason": "test fixture: the limit is raised above the brief's figure to check "
                           "that the datasheet shows both side by side"})
     return spec_mod.parse(raw, tmp / "earpiece.yaml")
@@ -64,11 +65,11 @@ def test_every_row_with_its_brief(sheet):
 def test_revised_limit_shows_the_brief(tmp_path):
     spec = _revised_spec(tmp_path)
     md, twin = _write(spec, tmp_path)
-    cells = _row_line(md, "idle_current")
-    assert "≤ 70 (revised; brief: ≤ 60)" in cells
-    f = next(x for x in twin["figures"] if x["row"] == "idle_current" and x["corner"] == "summary"
+    cells = _row_line(md, "output_power")
+    assert "≥ 150 (revised; brief: ≥ 100)" in cells, cells
+    f = next(x for x in twin["figures"] if x["row"] == "output_power" and x["corner"] == "summary"
              and x["column"] == "schematic")
-    assert f["limit"] == 70 and f["brief_limit"] == 60 and f["status"] == "revised"
+    assert f["limit"] == 150 and f["brief_limit"] == 100 and f["status"] == "revised"
     # an unrevised row shows no "brief:" in its limit cell
     assert not any("brief:" in c for c in _row_line(md, "thd"))
 

@@ -127,7 +127,8 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
                         **({"steps": steps} if steps is not None else {}))
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..results import Figure
     from ..signoff import cellflow
     m = res.placed.meta
@@ -146,7 +147,7 @@ so I_unit ≈ {100 * m['rb_head_error']:.2f} % lower than the schematic's (the P
     figs = [Figure("rb resistance added by the extra segment heads", spec.config, "layout",
                    100 * m["rb_head_error"], "%", None, "info",
                    f"{m['rb_segments']} series segments")]
-    return cellflow.report(res, spec, "Bias", text, "bias", extra_figs=figs)
+    return cellflow.report(res, spec, "Bias", text, "bias", extra_figs=figs, write=write)
 
 
 def main(argv=None) -> int:

@@ -41,7 +41,7 @@ from dataclasses import dataclass, field
 
 from ..signoff import checks
 from ..signoff.magic import Layout, LCell
-from .bridge import Bridge
+from .bridge import Bridge, ron_limit_total
 
 FAULTS = ("ring_gap", "ring_contacts", "narrow_strap", "spacing", "short", "open", "missize")
 
@@ -601,6 +601,15 @@ class SignoffResult:
     times: dict = field(default_factory=dict)
     workdir: object = None
 
+    @property
+    def clean(self) -> bool:
+        """Every sign-off step ran and passed (a step that did not run is not a pass)."""
+        from ..signoff import cellflow
+        return cellflow.signed_off(self, STEPS)
+
+
+STEPS = ("kdrc", "mdrc", "lvs", "rings", "current")
+
 
 def run(spec, size: str = "full", faults: tuple[str, ...] = (), steps: tuple[str, ...] = (
         "kdrc", "mdrc", "lvs", "rings", "current"), workdir=None) -> SignoffResult:
@@ -690,32 +699,17 @@ def ron_compare(spec, netlists: dict[str, object], corner: str = "tt", temp: flo
             for n, r in zip(netlists, res)}
 
 
-def report(spec, res: SignoffResult, ron: dict | None = None, pexr: dict | None = None,
-           outdir=None) -> tuple[object, list]:
-    """reports/layout/<config>/bridge.md + .json twin + bridge.png from a full-size run."""
-    from pathlib import Path
-    from ..paths import REPORTS
-    from ..results import Figure, figure_table, fmt, write_report
-    from ..signoff import png
+def figures(spec, res: SignoffResult, ron: dict | None = None) -> list:
+    """Every figure of the bridge's layout sign-off (the report's table and the gate's input):
+    the five steps (a step that did not run fails), the area against budget.area.bridge, and
+    with ``ron`` the extracted R_on against the cell's limit."""
+    from ..results import Figure
+    from ..signoff import cellflow
     cfg = spec.config
-    out = Path(outdir) if outdir else REPORTS / "layout" / cfg
-    out.mkdir(parents=True, exist_ok=True)
-    pl, b = res.plan, res.built
+    b = res.built
     budget = spec.budget_area.get("bridge")
     pk = checks.peak_current(spec, _p10(Bridge(spec)))
-    figs = [
-        Figure("KLayout DRC violations (sky130A_mr.drc, feol+beol+offgrid)", cfg, "layout",
-               res.kdrc.total, "", 0, "max"),
-        Figure("Magic DRC violations (drc(full))", cfg, "layout", res.mdrc.total, "", 0, "max"),
-        Figure("LVS (netgen, W/L compared)", cfg, "layout", 1.0 if res.lvs.passed else 0.0,
-               "pass", 1, "min", res.lvs.reason),
-        Figure("device diffusions inside closed guard rings", cfg, "layout",
-               res.rings.n_enclosed, "", res.rings.n_devices, "min",
-               "tap + licon + li + mcon + m1 loops, contact gaps ≤ "
-               f"{res.rings.gap_max_um:g} µm"),
-        Figure("current density: worst utilisation (straps and via arrays)", cfg,
-               f"Tj {res.current.temp_c:g} °C (LEF)", res.current.max_utilisation, "", 1.0,
-               "max", f"{res.current.n_items} items at I_pk = {pk.value:.4g} A"),
+    figs = cellflow.step_figures(res, cfg, STEPS) + [
         Figure("bridge area", cfg, "layout", b.area_um2 * 1e-6, "mm2",
                budget * 1e6 if budget else None, "max" if budget else "info",
                "bounding box; budget.area.bridge"),
@@ -728,14 +722,31 @@ def report(spec, res: SignoffResult, ron: dict | None = None, pexr: dict | None 
                 figs.append(Figure(f"{nm}, schematic", cfg, "tt 27 °C", sch[k], "ohm"))
                 figs.append(Figure(f"{nm}, extracted (R+C)", cfg, "tt 27 °C", lay[k], "ohm",
                                    None, "info", "extresist netlist of the full layout"))
-            tot_lim = 0.12 * spec.load_ohm
             figs.append(Figure("R_on pfet + nfet, extracted (R+C), tt", cfg, "tt 27 °C",
-                               lay["ron_p"] + lay["ron_n"], "ohm", tot_lim, "max",
+                               lay["ron_p"] + lay["ron_n"], "ohm", ron_limit_total(spec), "max",
                                "nominal only; the cell's limit (Rp+Rn ≤ 12 % R_L) is for the "
                                "worst corner (bridge bench)"))
-    t = res.times
-    for k, v in t.items():
+    for k, v in res.times.items():
         figs.append(Figure(f"runtime {k}", cfg, "-", v, "s"))
+    return figs
+
+
+def report(spec, res: SignoffResult, ron: dict | None = None, pexr: dict | None = None,
+           outdir=None, write: bool = True) -> tuple[object, list]:
+    """reports/layout/<config>/bridge.md + .json twin + bridge.png from a full-size run;
+    ``write=False`` only returns (path, figures)."""
+    from pathlib import Path
+    from ..paths import REPORTS
+    from ..results import figure_table, fmt, write_report
+    from ..signoff import png
+    cfg = spec.config
+    out = Path(outdir) if outdir else REPORTS / "layout" / cfg
+    pl, b = res.plan, res.built
+    pk = checks.peak_current(spec, _p10(Bridge(spec)))
+    figs = figures(spec, res, ron)
+    if not write:
+        return out / "bridge.md", figs
+    out.mkdir(parents=True, exist_ok=True)
     png.render(b.gds, "bridge", out / "bridge.png", 640, 700)
     png.render(b.gds, "bridge", out / "bridge_detail.png", 640, 560,
                box_um=(-6.0, -1.5, 12.0, 13.5))

@@ -111,7 +111,8 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
                         **({"steps": steps} if steps is not None else {}))
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..results import Figure
     from ..signoff import cellflow
     rows = res.placed.meta["rows"]
@@ -132,7 +133,7 @@ the budget pwm_comparators covers both, so the table compares twice this cell's 
     figs = [Figure("two comparators' area (2 × bounding box)", spec.config, "layout",
                    2 * b.area_um2 * 1e-6, "mm2", budget * 1e6 if budget else None,
                    "max" if budget else "info", "budget.area.pwm_comparators")]
-    return cellflow.report(res, spec, "PWM comparator", text, None, extra_figs=figs)
+    return cellflow.report(res, spec, "PWM comparator", text, None, extra_figs=figs, write=write)
 
 
 def main(argv=None) -> int:

@@ -44,7 +44,8 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
                         **({"steps": steps} if steps is not None else {}))
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..signoff import cellflow
     m = res.placed.meta
     text = f"""Drawn by chimed/cells/deadtime_layout.py from the dead-time cell's subcircuit
@@ -53,7 +54,7 @@ automatic m2/m3 channel routing, pins on m3 at the top edge). Logic-style arrang
 stacks and parallel pairs share one diffusion (uncontacted inner nodes), in netlist order, in
 {m['n_rows']} nfet/pfet row pairs. The delay units (L = 2 µm inverters) are single fingers; no matched pair
 in this cell (the two mux paths are equal by construction: same devices, same order)."""
-    return cellflow.report(res, spec, "Dead-time generator", text, "deadtime")
+    return cellflow.report(res, spec, "Dead-time generator", text, "deadtime", write=write, instances=2)
 
 
 def main(argv=None) -> int:

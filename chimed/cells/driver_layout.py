@@ -43,7 +43,8 @@ def run(spec, kind: str = "n", workdir=None, steps=None, faults=(), **overrides)
                         **({"steps": steps} if steps is not None else {}))
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..signoff import cellflow
     f = res.placed.meta["fingers"]
     fingers = ", ".join(f"{k} {n}×{w:g} µm" for k, (n, w) in f.items())
@@ -52,7 +53,7 @@ def report(spec, res) -> tuple:
 automatic m2/m3 channel routing with m4 jumpers, pins on m3 at the top edge). One nfet row and
 one pfet row, the stages in chain order; fingers: {fingers}. The budget row (drivers) covers both
 chains of a leg pair."""
-    return cellflow.report(res, spec, f"Gate driver {res.top}", text, None)
+    return cellflow.report(res, spec, f"Gate driver {res.top}", text, None, write=write)
 
 
 def main(argv=None) -> int:

@@ -37,6 +37,9 @@ parasitic extraction (chimed.signoff.pex) as ``.subckt integrator`` with the sch
 to replace ``Integrator(spec).netlist()`` in a bench (sys_avg ``integ_text``).  Planted layout
 fault ``cap_short``: one C_int unit of leg a has its top-plate m4 island drawn onto its bottom
 plate (DRC-clean; LVS and the loop-gain check fail: tests/test_postlayout_integrator.py).
+Planted fault ``res_ring_gap``: the licon and mcon rows of the left side of the resistor array's
+p-tap ring removed (its tap, li and m1 stay): only that ring is open, and the ring check
+(chimed.signoff.checks.guard_rings) must fail on the array's segments (chimed.signoff.faults).
 """
 from __future__ import annotations
 
@@ -45,7 +48,8 @@ import re
 from ..signoff import rowlayout as rl
 from .integrator import Integrator
 
-FAULTS = ("missize", "spacing", "cc_order", "no_dummy", "cap_short")
+FAULTS = ("missize", "spacing", "cc_order", "no_dummy", "cap_short",
+          "res_ring_gap")
 RCM_SEG = 23            # segments of each CMFB averaging resistor (≈ the array's height)
 RZ_SEG = 2
 ROW_ORDER = ("res", "fa", "fb", "c0", "c1")   # bottom to top
@@ -432,6 +436,8 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
         placed.layout.cells[TOP].rect("m1", 245, 2000, 445, 3000)
     if "cap_short" in faults:
         _short_cap(placed.layout.cells[TOP], rows_c, "net_a_ci0")
+    if "res_ring_gap" in faults:
+        _open_ring_side(placed.layout.cells[TOP], arr.origin[0] - rl.EDGE)
     placed.meta.update({
         "array": {"order": order, "dummies": arr.dummies, "x_um": arr.centres_um(),
                   "origin_um": [v / 1000 for v in arr.origin],
@@ -475,6 +481,19 @@ def _short_cap(top, rows_c: list[list], dev: str) -> None:
     top.rect("m4", x0 - 10, q - 1100, x1 + 10, q + 100)
 
 
+def _open_ring_side(top, xl: int) -> None:
+    """Planted fault ``res_ring_gap``: the contact rows (psc, which Magic cuts into licon, and
+    mcon) of the ring side on centre line x = ``xl`` deleted: the resistor array's p-tap ring
+    (rowlayout.Plan._ring; its left side lies EDGE left of the array's slot start) keeps its
+    tap, li and m1, but its licon and mcon rows are open over that whole side."""
+    side = [r for r in top.rects
+            if r[0] in ("psc", "mcon") and (r[1], r[3]) == (xl - 85, xl + 85)]
+    if sorted(r[0] for r in side) != ["mcon", "psc"]:
+        raise ValueError(f"res_ring_gap: expected one psc and one mcon row at x = {xl} nm, "
+                         f"found {side}")
+    top.rects[:] = [r for r in top.rects if r not in side]
+
+
 def extracted(spec, faults: tuple[str, ...] = (), rc: bool = False, workdir=None,
               **overrides) -> str:
     """The integrator drawn (``plan``/``run``, draw step only: the sign-off checks are
@@ -515,7 +534,8 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
     return res
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..results import Figure
     from ..signoff import cellflow
     m = res.placed.meta
@@ -557,7 +577,7 @@ rows, the second the point image of the first; CMFB pair ABBA; m6a/m6b ABBA; the
             Figure("R_cm resistance added by the extra segment heads", spec.config, "layout",
                    100 * m["rcm_head_error"], "%", None, "info", f"{RCM_SEG} series segments")]
     return cellflow.report(res, spec, "Integrator", text, "integrator", extra_figs=figs,
-                           png_size=(760, 700), extra={"array": a})
+                           png_size=(760, 700), extra={"array": a}, write=write)
 
 
 def main(argv=None) -> int:

@@ -151,7 +151,8 @@ def island_area_um2(gds, top: str) -> float:
     return filled.merged().area() * ly.dbu ** 2
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..results import Figure
     from ..signoff import cellflow
     isl = island_area_um2(res.built.gds, res.placed.layout.top) / 1e6
@@ -170,7 +171,7 @@ hand-abutted layout without a ring per island and without channel routing."""
     figs = [Figure("mute islands (closed tap rings, filled)", spec.config, "layout", isl, "mm2",
                    None, "info")]
     return cellflow.report(res, spec, "Mute attenuator", text, "mute", png_size=(420, 860),
-                           extra_figs=figs)
+                           extra_figs=figs, write=write)
 
 
 def main(argv=None) -> int:

@@ -63,7 +63,8 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
                         **({"steps": steps} if steps is not None else {}))
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..signoff import cellflow
     m = res.placed.meta
     text = f"""Drawn by chimed/cells/ocsense_layout.py from the over-current sense cell's subcircuit
@@ -74,7 +75,7 @@ ring. The bridge layout (chimed/cells/bridge_layout.py) draws no sense FET: the 
 the cell is to be placed beside the bridge's nfet array when the core is assembled (not done
 here). Reference mirror row: {' '.join(m['mirror_row'])} (pr around the diode); comparator input pair
 and nfet mirror ABBA; reset switch, inverters and NOR logic-style."""
-    return cellflow.report(res, spec, "Over-current sense", text, "oc_sense")
+    return cellflow.report(res, spec, "Over-current sense", text, "oc_sense", write=write, instances=2)
 
 
 def main(argv=None) -> int:

@@ -290,7 +290,8 @@ def run(spec, workdir=None, steps=None, faults=(), **overrides):
                         **({"steps": steps} if steps is not None else {}))
 
 
-def report(spec, res) -> tuple:
+def report(spec, res, write: bool = True) -> tuple:
+    """reports/layout/<config>/<cell>.md, JSON twin and PNG; write=False: (path, figures)."""
     from ..results import Figure
     from ..signoff import cellflow
     m = res.placed.meta
@@ -315,7 +316,7 @@ one channel; then the VL diode, the discharge mirror nd/ns interdigitated with i
 it, and the logic (trim inverters, DAC switches, latch, clock buffers)."""
     figs = []
     return cellflow.report(res, spec, "Oscillator", text, "oscillator", extra_figs=figs,
-                           png_size=(700, 700))
+                           png_size=(700, 700), write=write)
 
 
 def main(argv=None) -> int:

@@ -34,8 +34,9 @@ Sign-off (each returns a result with its wall time)
                                                #   no "Property errors were found"), .report
     pex.extract(gds, top, "c" | "rc")          # flattened, cthresh 0 (+ extresist R):
                                                #   .netlist (a .subckt <top> <pins>) for benches
-    checks.guard_rings(gds, top)               # every device diffusion inside closed tap, licon,
-                                               #   li, mcon and m1 loops of the right type
+    checks.guard_rings(gds, top)               # every FET diffusion, resistor body and MIM inside
+                                               #   closed tap, licon, li, mcon and m1 loops of the
+                                               #   right type (one missing contact opens a row)
     checks.current_density(gds, top, items)    # straps / via arrays (items from the generator:
                                                #   corridor, layers, current) measured in the GDS
                                                #   against the tech LEF limits (checks.limits())

@@ -18,6 +18,84 @@ from . import checks, drc, lvs, magic
 from .rowlayout import Placed, Subckt, parse_subckt
 
 STEPS = ("kdrc", "mdrc", "lvs", "rings")
+# every sign-off step a layout flow can run, and what passing it means
+ALL_STEPS = ("kdrc", "mdrc", "lvs", "rings", "current")
+
+
+def step_passed(step: str, result) -> bool:
+    """A step that did not run (result None) has not passed."""
+    if result is None:
+        return False
+    if step in ("kdrc", "mdrc"):
+        return result.total == 0
+    if step in ("lvs", "rings", "current"):
+        return bool(result.passed)
+    raise ValueError(f"unknown sign-off step {step!r}; one of {ALL_STEPS}")
+
+
+def signed_off(res, steps: tuple[str, ...]) -> bool:
+    """Every one of ``steps`` ran on ``res`` and passed."""
+    return all(step_passed(s, getattr(res, s, None)) for s in steps)
+
+
+def step_figures(res, config: str, steps: tuple[str, ...]) -> list:
+    """The gated figures of the sign-off steps (chimed.unmet): DRC counts ≤ 0, LVS = 1, every
+    device in a closed ring, current-density utilisation ≤ 1.  A step that did not run gives
+    its figure as NaN, which fails: a missing step is never a pass."""
+    from ..results import Figure
+    nan = float("nan")
+    out = []
+    for st in steps:
+        r = getattr(res, st, None)
+        if st == "kdrc":
+            out.append(Figure("KLayout DRC violations (sky130A_mr.drc, feol+beol+offgrid)",
+                              config, "layout", nan if r is None else r.total, "", 0, "max",
+                              "" if r is None else f"{dict(r.by_rule)}"))
+        elif st == "mdrc":
+            out.append(Figure("Magic DRC violations (drc(full))", config, "layout",
+                              nan if r is None else r.total, "", 0, "max",
+                              "" if r is None else f"{dict(r.by_rule)}"))
+        elif st == "lvs":
+            out.append(Figure("LVS (netgen, W/L and resistor l compared)", config, "layout",
+                              nan if r is None else (1.0 if r.passed else 0.0), "pass", 1,
+                              "equal", "step did not run" if r is None else r.reason))
+        elif st == "rings":
+            out.append(Figure("devices inside closed guard rings", config, "layout",
+                              nan if r is None else r.n_enclosed, "",
+                              1 if r is None else max(r.n_devices, 1), "min",
+                              "step did not run" if r is None else
+                              "; ".join(r.failures[:3]) or "tap + licon + li + mcon + m1 loops"))
+            out.append(Figure("guard-ring problems", config, "layout",
+                              nan if r is None else len(r.failures), "", 0, "max",
+                              "" if r is None else "; ".join(r.failures[:3])))
+        elif st == "current":
+            out.append(Figure("current density: worst utilisation (straps and via arrays)",
+                              config, "layout", nan if r is None else r.max_utilisation, "", 1.0,
+                              "max", "" if r is None else
+                              "; ".join(f.what for f in r.failures[:3])))
+        else:
+            raise ValueError(f"unknown sign-off step {st!r}; one of {ALL_STEPS}")
+    return out
+
+
+def area_figures(top: str, config: str, area_um2: float, bbox_um, budget_m2: float | None,
+                 budget_key: str | None = None, instances: int = 1) -> list:
+    """The cell's bounding-box area against its block budget (max); a block of several
+    instances (the two dead-time cells, the two over-current senses) is gated as instances ×
+    bounding box.  Info only when the block has no budget."""
+    from ..results import Figure
+    size = f"{bbox_um[2] - bbox_um[0]:.1f} x {bbox_um[3] - bbox_um[1]:.1f} µm"
+    if instances == 1:
+        return [Figure(f"{top} area (bounding box)", config, "layout", area_um2 * 1e-6, "mm2",
+                       budget_m2 * 1e6 if budget_m2 else None, "max" if budget_m2 else "info",
+                       size + (f"; budget.area.{budget_key}" if budget_m2 else ""))]
+    return [Figure(f"{top} area (bounding box)", config, "layout", area_um2 * 1e-6, "mm2",
+                   None, "info", size),
+            Figure(f"{top} block area ({instances} × bounding box)", config, "layout",
+                   instances * area_um2 * 1e-6, "mm2", budget_m2 * 1e6 if budget_m2 else None,
+                   "max" if budget_m2 else "info",
+                   f"{instances} instances in the core" + (f"; budget.area.{budget_key}"
+                                                           if budget_m2 else ""))]
 
 
 @dataclass
@@ -34,10 +112,9 @@ class CellResult:
 
     @property
     def clean(self) -> bool:
-        return ((self.kdrc is None or self.kdrc.total == 0)
-                and (self.mdrc is None or self.mdrc.total == 0)
-                and (self.lvs is None or self.lvs.passed)
-                and (self.rings is None or self.rings.passed) and not self.coverage)
+        """Every sign-off step ran and passed, and every device is drawn (a step that did not
+        run is not a pass)."""
+        return signed_off(self, STEPS) and not self.coverage
 
 
 def coverage(placed: Placed, sub: Subckt, rel: float = 2e-3) -> list[str]:
@@ -98,34 +175,40 @@ def run(placed: Placed, schematic: str, top: str, workdir: Path | str | None = N
     return res
 
 
+def figures(res: CellResult, spec, budget_key: str | None = None,
+            extra_figs: list | None = None, instances: int = 1) -> list:
+    """Every figure of a cell's layout sign-off (the report's table and the gate's input):
+    the steps (a step that did not run fails), drawn-versus-schematic coverage, the area
+    against budget.area.<budget_key>, the cell's own extra figures, the runtimes (info)."""
+    from ..results import Figure
+    cfg = spec.config
+    top, b = res.top, res.built
+    budget = spec.budget_area.get(budget_key) if budget_key else None
+    figs = step_figures(res, cfg, STEPS) + [
+        Figure("schematic devices drawn at their W/L (coverage problems)", cfg, "layout",
+               len(res.coverage), "", 0, "max", "; ".join(res.coverage[:3])),
+    ] + area_figures(top, cfg, b.area_um2, b.bbox_um, budget, budget_key, instances) \
+        + list(extra_figs or [])
+    for k, v in res.times.items():
+        figs.append(Figure(f"runtime {k}", cfg, "-", v, "s"))
+    return figs
+
+
 def report(res: CellResult, spec, title: str, text: str, budget_key: str | None = None,
            outdir: Path | str | None = None, png_size: tuple[int, int] = (640, 640),
-           extra_figs: list | None = None, extra: dict | None = None) -> tuple[Path, list]:
-    from ..results import Figure, figure_table, write_report
+           extra_figs: list | None = None, extra: dict | None = None,
+           write: bool = True, instances: int = 1) -> tuple[Path, list]:
+    """reports/layout/<config>/<top>.md, its JSON twin and PNG; ``write=False`` only returns
+    (path, figures) — what the tests hold against the gate."""
+    from ..results import figure_table, write_report
     from . import png
     cfg = spec.config
     out = Path(outdir) if outdir else REPORTS / "layout" / cfg
-    out.mkdir(parents=True, exist_ok=True)
     top, b = res.top, res.built
-    budget = spec.budget_area.get(budget_key) if budget_key else None
-    figs = [
-        Figure("KLayout DRC violations (sky130A_mr.drc, feol+beol+offgrid)", cfg, "layout",
-               res.kdrc.total, "", 0, "max"),
-        Figure("Magic DRC violations (drc(full))", cfg, "layout", res.mdrc.total, "", 0, "max"),
-        Figure("LVS (netgen, W/L and resistor l compared)", cfg, "layout",
-               1.0 if res.lvs.passed else 0.0, "pass", 1, "min", res.lvs.reason),
-        Figure("device diffusions inside closed guard rings", cfg, "layout",
-               res.rings.n_enclosed, "", res.rings.n_devices, "min",
-               "tap + licon + li + mcon + m1 loops"),
-        Figure("schematic devices drawn at their W/L (coverage problems)", cfg, "layout",
-               len(res.coverage), "", 0, "max", "; ".join(res.coverage[:3])),
-        Figure(f"{top} area (bounding box)", cfg, "layout", b.area_um2 * 1e-6, "mm2",
-               budget * 1e6 if budget else None, "max" if budget else "info",
-               f"{b.bbox_um[2] - b.bbox_um[0]:.1f} x {b.bbox_um[3] - b.bbox_um[1]:.1f} µm"
-               + (f"; budget.area.{budget_key}" if budget else "")),
-    ] + list(extra_figs or [])
-    for k, v in res.times.items():
-        figs.append(Figure(f"runtime {k}", cfg, "-", v, "s"))
+    figs = figures(res, spec, budget_key, extra_figs, instances)
+    if not write:
+        return out / f"{top}.md", figs
+    out.mkdir(parents=True, exist_ok=True)
     png.render(b.gds, top, out / f"{top}.png", *png_size)
     md = f"""# {title} — layout ({cfg})
 

@@ -12,8 +12,9 @@ from __future__ import annotations
 import functools
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from ..paths import PDK
 
@@ -118,7 +119,7 @@ GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
        "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
        "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
        "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44),
-       "psdm": (94, 20)}
+       "psdm": (94, 20), "polyres": (66, 13), "capm": (89, 44), "cap2m": (97, 44)}
 
 
 class _Gds:
@@ -158,62 +159,131 @@ def _holes(db, region):
     return out
 
 
+class KindCount(NamedTuple):
+    """Ring-check count of one device kind: shapes found, and of them inside a closed ring."""
+    n_devices: int
+    n_enclosed: int
+
+
 @dataclass
 class RingResult:
-    n_devices: int          # device diffusion polygons (rows) found
+    n_devices: int          # device shapes found: FET diffusions (rows), resistor bodies, MIMs
     n_enclosed: int         # of them inside a closed ring (tap, contacts, li, mcon, m1)
     failures: list[str]
     gap_max_um: float
+    by_kind: dict[str, KindCount] = field(default_factory=dict)   # kind -> counts (RING_KINDS)
 
     @property
     def passed(self) -> bool:
         return self.n_devices > 0 and self.n_enclosed == self.n_devices and not self.failures
 
 
-def guard_rings(gds: Path | str, top: str, gap_max_um: float = 1.0) -> RingResult:
-    """Every device diffusion (n+ diff: nfet, p+ diff: pfet) must lie inside a closed loop of
-    tap of the opposite implant (p-tap around nfets, n-tap inside the n-well around pfets), and
-    that loop must carry closed rows of licon and mcon (no gap longer than ``gap_max_um``
-    between contacts) and closed li and m1 loops.
+# kind -> (what its shape is, the ring's tap implant): every device shape the ring check counts
+RING_KINDS = {"nfet": ("diffusion", "psdm"), "pfet": ("diffusion", "nsdm"),
+              "resistor": ("body", "psdm"), "mim cap": ("plate", "psdm")}
+MAX_MESSAGES = 20
+# Contact rows: Magic draws licon every 0.34 µm and mcon every 0.36 µm along a ring (0.17 / 0.19 µm
+# between cuts); one missing cut leaves 0.51 / 0.55 µm.  GAP_MAX_UM sits between the two, so a
+# single missing contact fails.  Ring corners: CORNER_UM around each vertex needs no contact.
+GAP_MAX_UM = 0.45
+CORNER_UM = 0.6
 
-    A contact row counts as closed when its cuts, grown by gap_max/2, merge into a loop."""
+
+def guard_rings(gds: Path | str, top: str, gap_max_um: float = GAP_MAX_UM) -> RingResult:
+    """Every device shape must lie inside a closed loop of tap that carries closed rows of
+    licon and mcon (no gap longer than ``gap_max_um`` between contacts) and closed li and m1
+    loops:
+
+    * nfet: each n+ diffusion (diff & nsdm), in a p-tap ring (tap & psdm);
+    * pfet: each p+ diffusion (diff & psdm), in an n-tap ring (tap & nsdm) inside the n-well;
+    * resistor: each poly-resistor body (the resistor-id layer poly.res 66/13 Magic writes
+      under every res_*_po body), in a p-tap ring;
+    * mim cap: each MIM capacitor (capm 89/44 and cap2m 97/44), in a p-tap ring.
+
+    A contact row counts as closed when its cuts (licon on the ring's tap; mcon on the ring's
+    tap and li), grown by gap_max/2, merge into a loop; a shape is inside a loop when it lies in
+    one of the loop's holes.  ``by_kind``: per kind the shapes found and enclosed."""
     g = _Gds(gds, top)
     db = g.db
     diff, tap = g.region("diff"), g.region("tap")
     nsdm, psdm, nwell = g.region("nsdm"), g.region("psdm"), g.region("nwell")
     failures: list[str] = []
-    n_dev = n_ok = 0
     grow = g.um(gap_max_um / 2)
-    for kind, dev_imp, tap_imp in (("nfet", nsdm, psdm), ("pfet", psdm, nsdm)):
-        devs = (diff & dev_imp).merged()
+    li_r, m1_r = g.region("li"), g.region("met1")
+    shared = {"li": _holes(db, li_r), "m1": _holes(db, m1_r)}
+    rings: dict[str, dict] = {}        # tap implant -> required loops (holes), computed once
+
+    def required(tap_imp: str) -> dict:
+        if tap_imp not in rings:
+            ring_tap = (tap & g.region(tap_imp)).merged()
+            # a ring's corners carry no contact (Magic's guard-ring drawing leaves the corner
+            # square of each side's row empty): a square of CORNER_UM around every vertex of the
+            # ring counts as closed, so that gap_max can be set just above the regular cut gap
+            # and a single missing cut on a side opens the row
+            h = g.um(CORNER_UM)
+            corners = db.Region()
+            for poly in ring_tap.each():
+                pts = list(poly.each_point_hull())
+                for k in range(poly.holes()):
+                    pts += list(poly.each_point_hole(k))
+                for pt in pts:
+                    corners.insert(db.Box(pt.x - h, pt.y - h, pt.x + h, pt.y + h))
+            corners = corners & ring_tap
+            licon_c = ((g.region("licon", merged=False) & ring_tap).sized(grow)
+                       + corners).merged()
+            mcon_c = ((g.region("mcon", merged=False) & ring_tap & li_r).sized(grow)
+                      + (corners & li_r)).merged()
+            rings[tap_imp] = {"tap": _holes(db, ring_tap), "licon row": _holes(db, licon_c),
+                              "li": shared["li"], "mcon row": _holes(db, mcon_c),
+                              "m1": shared["m1"], "_tap": ring_tap}
+        return rings[tap_imp]
+
+    shapes = {"nfet": lambda: (diff & nsdm).merged(), "pfet": lambda: (diff & psdm).merged(),
+              "resistor": lambda: g.region("polyres").dup(),
+              "mim cap": lambda: g.region("capm") + g.region("cap2m")}
+    by_kind: dict[str, KindCount] = {}
+    n_msg = 0
+    for kind, (what, tap_imp) in RING_KINDS.items():
+        devs = shapes[kind]()
+        devs.merged_semantics = False       # each layer merged already: keep its shapes as they
+        #                                     are (a capm under a cap2m stays two devices)
         if devs.is_empty():
+            by_kind[kind] = KindCount(0, 0)
             continue
-        ring_tap = (tap & tap_imp).merged()
+        req = required(tap_imp)
         if kind == "pfet":
-            outside = ring_tap - nwell
+            outside = req["_tap"] - nwell
             if not outside.is_empty():
                 failures.append(f"{kind}: n-tap outside the n-well ({outside.count()} pieces)")
-        licon_c = (g.region("licon", merged=False) & ring_tap).sized(grow).merged()
-        li_r = g.region("li")
-        mcon_c = (g.region("mcon", merged=False) & ring_tap & li_r).sized(grow).merged()
-        m1_r = g.region("met1")
-        req = {"tap": _holes(db, ring_tap), "licon row": _holes(db, licon_c),
-               "li": _holes(db, li_r), "mcon row": _holes(db, mcon_c), "m1": _holes(db, m1_r)}
+        # one selection per loop for all shapes at once: the shapes not inside any hole
+        bad: dict[object, list[str]] = {}
+        for k, holes in req.items():
+            if k.startswith("_"):
+                continue
+            for poly in devs.not_inside(holes).each():
+                bad.setdefault(poly, []).append(k)
+        n = n_open = 0
         for poly in devs.each():
-            n_dev += 1
-            d = db.Region(poly)
-            bad = [k for k, holes in req.items() if d.inside(holes).is_empty()]
-            if bad:
+            n += 1
+            layers = bad.get(poly)
+            if not layers:
+                continue
+            n_open += 1
+            if n_msg < MAX_MESSAGES:
+                n_msg += 1
                 b = poly.bbox()
-                if len(failures) < 20:
-                    failures.append(f"{kind} diffusion at ({b.left * g.dbu:.2f}, "
-                                    f"{b.bottom * g.dbu:.2f}) µm: ring not closed in "
-                                    f"{', '.join(bad)}")
-            else:
-                n_ok += 1
+                failures.append(f"{kind} {what} at ({b.left * g.dbu:.2f}, "
+                                f"{b.bottom * g.dbu:.2f}) µm: ring not closed in "
+                                f"{', '.join(layers)}")
+        by_kind[kind] = KindCount(n, n - n_open)
+    n_dev = sum(c.n_devices for c in by_kind.values())
+    n_ok = sum(c.n_enclosed for c in by_kind.values())
+    open_ = n_dev - n_ok
+    if open_ > n_msg:
+        failures.append(f"... {open_ - n_msg} more shapes not in closed rings")
     if n_dev == 0:
-        failures.append("no device diffusion found")
-    return RingResult(n_dev, n_ok, failures, gap_max_um)
+        failures.append("no device found (FET diffusion, resistor body or MIM capacitor)")
+    return RingResult(n_dev, n_ok, failures, gap_max_um, by_kind)
 
 
 @dataclass

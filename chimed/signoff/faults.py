@@ -25,7 +25,9 @@ ring_gap            a guard-ring segment deleted (bridge) → ring-closure check
 
 Generic faults: ``missize`` (a device drawn 50 % wider, bias) → LVS property error; ``short`` and
 ``open`` in the bridge layout → LVS mismatch; ``spacing_li`` (the bias slip on li) → KLayout li.3;
-``narrow_strap`` (a drain bus narrowed) → current-density check.
+``narrow_strap`` (a drain bus narrowed) → current-density check; ``res_ring_gap`` (the licon and
+mcon rows of one side of the integrator's resistor-array p-tap ring removed) → ring-closure
+check (issue 12: rings that guard only resistors and MIM capacitors are checked too).
 
 System-level faults need the corner's trim code and idle state (triangle extremes, time base):
 ``Context`` gets them from a finished system run (tests share test_system's) or runs the trim
@@ -277,6 +279,9 @@ FAULTS: dict[str, Fault] = {f.name: f for f in (
     Fault("narrow_strap", "a drain bus narrowed over 4 µm (bridge layout)",
           "current density on the output path",
           _layout("bridge", "narrow_strap", ("current",), _current, size="medium")),
+    Fault("res_ring_gap",
+          "contacts removed from one side of the resistor array's p-tap ring (integrator layout)",
+          "guard-ring closure", _layout("integrator", "res_ring_gap", ("rings",), _rings)),
 )}
 
 

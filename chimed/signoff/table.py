@@ -30,7 +30,7 @@ import numpy as np
 
 from ..paths import REPORTS, build_dir
 from ..results import Figure, fmt, write_report
-from ..spec import Corner, Row, Spec
+from ..spec import EQUAL_TOL, Corner, Row, Spec
 
 RESULTS = "signoff"
 
@@ -129,9 +129,10 @@ def evaluate(spec: Spec, res: dict) -> list[RowResult]:
                 rr.yield_ci = yield_ci(k, len(s))
                 rr.worst = float(min(s))
                 rr.margin = rr.yield_ - (row.yield_min or 1.0)
-                rr.passed = rr.yield_ >= (row.yield_min or 1.0)
+                rr.passed = yield_passes(k, len(s), row.yield_min or 1.0)
                 rr.extra = {"median": float(np.median(s)), "corner": mc.get("corner"),
-                            "seed": mc.get("seed")}
+                            "seed": mc.get("seed"), "k": k,
+                            "k_min": yield_samples_needed(len(s), row.yield_min or 1.0)}
             out.append(rr)
             continue
         if not vals:
@@ -145,6 +146,38 @@ def evaluate(spec: Spec, res: dict) -> list[RowResult]:
         rr.passed = all(ok for ok, _ in checks.values())
         rr.extra = {"worst_corner": worst_cn}
         out.append(rr)
+    return out
+
+
+def yield_samples_needed(n: int, y_min: float) -> int:
+    """Samples that must pass out of n for a yield of at least y_min (integer arithmetic, so
+    34 of 40 meets 85 % and 33 does not, whatever the float rounding of 0.85·40)."""
+    if not 0 < y_min <= 1:
+        raise ValueError(f"yield limit {y_min!r} must be in (0, 1]")
+    return math.ceil(round(y_min * n, 9))
+
+
+def yield_passes(k: int, n: int, y_min: float) -> bool:
+    return n > 0 and 0 <= k <= n and k >= yield_samples_needed(n, y_min)
+
+
+def row_figures(spec: Spec, rows: list[RowResult]) -> list[Figure]:
+    """Every measured row as gated Figures (chimed.unmet): one per corner, value and limit in
+    the row's unit, named by the row id; the Monte Carlo row as its passing-sample count against
+    the count its yield needs.  A row no bench of these results measured gives no figure."""
+    out: list[Figure] = []
+    for rr in rows:
+        r = rr.row
+        if r.yield_min is not None:
+            if rr.samples:
+                out.append(Figure(f"{r.id} yield: samples ≥ {fmt(r.limit)} {r.unit}", spec.config,
+                                  str(rr.extra.get("corner")), rr.extra["k"], "samples",
+                                  rr.extra["k_min"], "min",
+                                  f"{rr.samples} samples, seed {rr.extra.get('seed')}, yield ≥ "
+                                  f"{r.yield_min * 100:g} %"))
+            continue
+        for cn, v in rr.values.items():
+            out.append(r.figure(spec.config, cn, v, rr.note))
     return out
 
 
@@ -211,6 +244,17 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
     figs: list[Figure] = []
     b = res.get("benches", {})
     design_gain = res.get("design_gain", spec.gain)
+    # the idle bench's current per supply-pin group against the sum of the budgets of the
+    # blocks that pin feeds (the spec's per-block budgets: the datasheet's idle breakdown)
+    from ..views.datasheet import PIN_GROUPS
+    for cn, c in res.get("corners", {}).items():
+        i = c.get("idle") or {}
+        for g, (keys, blocks) in PIN_GROUPS.items():
+            if all(k in i for k in keys) and any(bl in spec.budget_current for bl in blocks):
+                bud = sum(spec.budget_current.get(bl, 0.0) for bl in blocks) * 1e6
+                figs.append(Figure(f"idle current {g}", cfg, cn, sum(i[k] for k in keys) * 1e6,
+                                   "uA", bud, "max", "budget.idle_current: "
+                                   + " + ".join(bl for bl in blocks if bl in spec.budget_current)))
     for cn, v in b.get("thd1k", {}).items():
         figs.append(Figure("THD+N 1 kHz 0.85 FS (20 kHz band)", cfg, cn, v["thdn"] * 100, "%"))
         figs.append(Figure("gain at 1 kHz (bridge output / input)", cfg, cn, v["gain"], "V/V"))
@@ -429,6 +473,14 @@ def results_path(spec: Spec, form: str) -> Path:
     return build_dir(RESULTS, spec.config, "results") / f"signoff_{form}.json"
 
 
+def mc_samples(spec: Spec, form: str) -> int:
+    """Monte Carlo samples of the PSRR row in a form: the spec's full count in the full form,
+    its CI count in the ci and short forms (smoke: 10, a code-path check, not a sign-off)."""
+    if form not in AVG_FORMS:
+        raise ValueError(f"form must be one of {sorted(AVG_FORMS)}, got {form!r}")
+    return {"full": spec.mc_full_samples, "smoke": 10}.get(form, spec.mc_ci_samples)
+
+
 AVG_FORMS = {"ci": ("ci", "tt"), "short": ("ci", "ci"), "full": ("all", "ci"),
              "smoke": ("tt", "tt")}
 POP_FORMS = {"ci": "tt", "short": "tt", "full": "ci", "smoke": "none"}
@@ -455,7 +507,7 @@ def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
         tt = [c for c in ci if c.process == "tt"][:1]
         loop_c = ci if AVG_FORMS[form][0] in ("ci", "all") else tt
         psrr_c = ci if AVG_FORMS[form][1] == "ci" else tt
-        n_mc = {"full": spec.mc_full_samples, "smoke": 10}.get(form, spec.mc_ci_samples)
+        n_mc = mc_samples(spec, form)
         d1, plan["avg"] = sys_avg.decks(spec, states, core, loop_c, psrr_c, n_mc,
                                         system.PSRR_DR, tt[0] if tt else None)
         return d1
@@ -657,13 +709,13 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
            "1 kHz record is 1 ms, ≈ 17 CPU-minutes alone.  Wall times below were taken on a "
            "shared 8-core machine under heavy load from other jobs; the CPU times are the "
            "comparable figure.", "", timing_md(res)]
-    row_figs = []
+    # the gated row figures (row id, the row's unit; the Monte Carlo row as its sample count),
+    # and each row's value per corner in SI units as info (what the Verilog-A view reads)
+    row_figs = row_figures(spec, rows)
     for r in rows:
         for cn, v in r.values.items():
-            lim = r.row.limit_si if not isinstance(r.row.limit_si, tuple) else None
-            sense = r.row.sense if r.row.sense in ("min", "max") else "info"
-            row_figs.append(Figure(f"row {r.row.id}", spec.config, cn, v, "SI", lim, sense,
-                                   r.note))
+            row_figs.append(Figure(f"row {r.row.id}", spec.config, cn, v, "SI", None, "info",
+                                   f"{r.note} (SI units; the gated figure is '{r.row.id}')"))
     extra = {"rows": [{"id": r.row.id, "values": r.values, "worst": r.worst,
                        "margin": r.margin, "pass": r.passed, "yield": r.yield_,
                        "yield_ci": r.yield_ci, "samples": r.samples, "note": r.note}
@@ -671,10 +723,20 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
              "form": form, "timing": {"wall": res.get("wall_all"), "cpu": res.get("cpu_all")}}
     pex_figs = []
     for c in pex_cmp or []:
-        pex_figs.append(Figure(f"extracted: {c['name']}", spec.config, c["corner"],
-                               c["extracted"], c["unit"], None, "info",
-                               f"limit {c['limit']}: {'pass' if c['pass'] else 'FAIL'}; "
-                               f"schematic {fmt(c['schematic'])}, delta {fmt(c['delta'])}"))
+        note = f"schematic {fmt(c['schematic'])}, delta {fmt(c['delta'])}"
+        if c["name"] in spec.rows:          # a row: gated with the row's limit
+            row = spec.rows[c["name"]]
+            pex_figs.append(row.figure(spec.config, c["corner"], c["extracted"] * row.scale,
+                                       note, name=f"extracted: {c['name']}"))
+        elif c["name"].startswith("THD"):
+            pex_figs.append(Figure(f"extracted: {c['name']}", spec.config, c["corner"],
+                                   c["extracted"], c["unit"], spec.rows["thd"].limit, "max",
+                                   note))
+        else:
+            pex_figs.append(Figure(f"extracted: {c['name']}", spec.config, c["corner"],
+                                   c["extracted"], c["unit"], None, "info",
+                                   f"limit {c['limit']}: {'pass' if c['pass'] else 'FAIL'}; "
+                                   + note))
     if pex is not None:
         extra["postlayout"] = {"comparison": pex_cmp, "extraction": pex.get("extraction"),
                                "timing": {"wall": pex.get("wall_all"),

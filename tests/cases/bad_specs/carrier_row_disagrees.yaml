@@ -69,10 +69,10 @@ table:
     brief: "250 kHz, within ±5 % after 3-bit trim at all corners"
     unit: kHz
     sense: range
-    limit: [200, 300]
+    limit: [240, 260]
     brief_limit: [237.5, 262.5]
     status: revised
-    reason: "Widened on purpose to test the cross-check with the carrier section. An 8 % trim step leaves 1 % for trim error inside ±5 %; the 28 % range covers the corner spread of I/C/ΔV found in the hand analysis."
+    reason: "Narrowed on purpose to test the cross-check with the carrier section. An 8 % trim step leaves 1 % for trim error inside ±5 %; the 28 % range covers the corner spread of I/C/ΔV found in the hand analysis."
     bench: oscillator
     condition: "best trim code per corner"
   osc_current:

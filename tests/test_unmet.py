@@ -1,0 +1,246 @@
+"""The list of unmet figures (unmet.yaml) and the gate every figure with a limit goes through
+(chimed.unmet): the loader rejects bad entries naming file, entry and field; the gate fails an
+unlisted miss, a listed figure that now passes, a listed limit that differs from the flow's, an
+entry that says CI does not measure what CI measured; the release check fails while any entry is
+not out of reach; the repository's own list loads and its commits exist."""
+from __future__ import annotations
+
+import copy
+import subprocess
+
+import pytest
+import yaml
+
+from chimed import unmet
+from chimed.paths import ROOT
+from chimed.results import Figure
+
+ENTRY = {
+    "id": "thd6k-tt", "config": "earpiece", "figure": "THD 6 kHz 0.85 FS", "view": "schematic",
+    "corner": "tt_1.80V_27C", "limit": {"sense": "max", "value": 0.1, "unit": "%"},
+    "best": {"value": 0.48, "unit": "%", "commit": "ae36284", "source": "CI run"},
+    "ci": True,
+    "attempts": [{"date": "2026-12-16", "commit": "ae36284", "tried": "loop study",
+                  "result": "0.48 %"}],
+}
+NB = {"id": "eff-ci", "kind": "row", "config": "earpiece", "item": "efficiency not in CI",
+      "note": "short form only", "figure": "efficiency", "view": "schematic"}
+
+
+def make(figures=(ENTRY,), not_built=(NB,)):
+    return unmet.parse({"figures": [copy.deepcopy(f) for f in figures],
+                        "not_built": [copy.deepcopy(n) for n in not_built]}, "test.yaml")
+
+
+def thd(v, lim=0.1, corner="tt_1.80V_27C", name="THD 6 kHz 0.85 FS"):
+    return Figure(name, "earpiece", corner, v, "%", lim, "max")
+
+
+# --- the loader -------------------------------------------------------------------------------
+def _bad(mutate, field, fragment):
+    e = copy.deepcopy(ENTRY)
+    mutate(e)
+    with pytest.raises(unmet.UnmetError) as ei:
+        unmet.parse({"figures": [e], "not_built": []}, "test.yaml")
+    err = ei.value
+    assert err.field == field, str(err)
+    assert "test.yaml" in str(err) and "thd6k-tt" in str(err)
+    assert fragment in str(err), str(err)
+
+
+def test_loader_names_file_entry_and_field():
+    _bad(lambda e: e.pop("corner"), "corner", "missing")
+    _bad(lambda e: e.update(view="layout"), "view", "cell:<name>")
+    _bad(lambda e: e.update(config="nokit"), "config", "not allowed")
+    _bad(lambda e: e["limit"].update(sense="at most"), "limit.sense", "not allowed")
+    _bad(lambda e: e["best"].update(value="high"), "best.value", "number")
+    _bad(lambda e: e["best"].update(value=0.05), "best.value", "meets the limit")
+    _bad(lambda e: e["best"].update(unit="dB"), "best.unit", "does not convert")
+    _bad(lambda e: e["best"].update(commit="HEAD"), "best.commit", "commit id")
+    _bad(lambda e: e.update(attempts=[ENTRY["attempts"][0]] * 4), "attempts", "at most 3")
+    _bad(lambda e: e["attempts"][0].update(date="yesterday"), "attempts[0].date", "date")
+    _bad(lambda e: e.update(out_of_reach=True), "out_of_reach", "3 recorded attempts")
+    _bad(lambda e: e.update(ci="yes"), "ci", "true or false")
+    _bad(lambda e: e.update(colour="red"), "colour", "unknown key")
+
+
+def test_out_of_reach_needs_three_attempts_and_an_analysis():
+    e = copy.deepcopy(ENTRY)
+    e["attempts"] = [ENTRY["attempts"][0]] * 3
+    e["out_of_reach"] = True
+    with pytest.raises(unmet.UnmetError, match="analysis"):
+        unmet.parse({"figures": [e], "not_built": []}, "t.yaml")
+    e["analysis"] = ("The loop's first-order integrator cannot reach this at 6 kHz: the loop "
+                     "gain there is 14 dB and the modulator's own distortion is 0.3 %.")
+    u = unmet.parse({"figures": [e], "not_built": []}, "t.yaml")
+    assert u.figures[0].out_of_reach and u.releasable
+
+
+def test_duplicates_are_rejected():
+    e2 = copy.deepcopy(ENTRY)
+    e2["id"] = "other"
+    with pytest.raises(unmet.UnmetError, match="same figure"):
+        make(figures=(ENTRY, e2))
+    nb = dict(NB, id="thd6k-tt")
+    with pytest.raises(unmet.UnmetError, match="used by another"):
+        make(not_built=(nb,))
+
+
+def test_malformed_file(tmp_path):
+    p = tmp_path / "unmet.yaml"
+    p.write_text("figures: [\n")
+    with pytest.raises(unmet.UnmetError, match="malformed YAML"):
+        unmet.load(p)
+    with pytest.raises(unmet.UnmetError, match="no such file"):
+        unmet.load(tmp_path / "none.yaml")
+
+
+# --- the gate ---------------------------------------------------------------------------------
+def test_unlisted_miss_fails():
+    u = make(figures=())
+    v = unmet.check([thd(0.48)], "schematic", u, record=False, in_ci=True)
+    assert not v.ok and "not on unmet.yaml" in v.problems[0]
+    with pytest.raises(AssertionError, match="not on unmet.yaml"):
+        unmet.assert_met([thd(0.48)], "schematic", unmet=u, in_ci=True)
+
+
+def test_listed_miss_passes_and_is_recorded():
+    u = make()
+    v = unmet.check([thd(0.45)], "schematic", u, record=False, in_ci=True)
+    assert v.ok and len(v.listed_misses) == 1 and v.listed_misses[0][0].id == "thd6k-tt"
+
+
+def test_listed_figure_that_now_passes_fails():
+    u = make()
+    v = unmet.check([thd(0.1)], "schematic", u, record=False, in_ci=True)   # at the limit
+    assert not v.ok and "remove entry thd6k-tt" in v.problems[0]
+
+
+def test_listed_limit_must_equal_the_flows():
+    u = make()
+    v = unmet.check([thd(0.48, lim=0.2)], "schematic", u, record=False, in_ci=True)
+    assert not v.ok and "differs" in " ".join(v.problems)
+
+
+def test_units_convert_between_list_and_flow():
+    e = copy.deepcopy(ENTRY)
+    e.update(figure="supply current", view="cell:comparator", corner="ff_1.98V_125C",
+             limit={"sense": "max", "value": 2.0, "unit": "uA"},
+             best={"value": 2.597, "unit": "uA", "commit": "bcd635a", "source": "full form"})
+    u = make(figures=(e,), not_built=())
+    f = Figure("supply current", "earpiece", "ff_1.98V_125C", 2.5e-6, "A", 2e-6, "max")
+    v = unmet.check([f], "cell:comparator", u, record=False, in_ci=True)
+    assert v.ok, v.problems
+    f2 = Figure("supply current", "earpiece", "ff_1.98V_125C", 2.5e-6, "A", 2.1e-6, "max")
+    assert not unmet.check([f2], "cell:comparator", u, record=False, in_ci=True).ok
+
+
+def test_ci_false_entry_measured_in_ci_fails():
+    e = dict(copy.deepcopy(ENTRY), ci=False)
+    u = make(figures=(e,))
+    assert not unmet.check([thd(0.45)], "schematic", u, record=False, in_ci=True).ok
+    assert unmet.check([thd(0.45)], "schematic", u, record=False, in_ci=False).ok
+
+
+def test_not_built_figure_measured_fails():
+    u = make()
+    f = Figure("efficiency", "earpiece", "tt_1.80V_27C", 92.0, "%", 80.0, "min")
+    v = unmet.check([f], "schematic", u, record=False, in_ci=True)
+    assert not v.ok and "eff-ci" in v.problems[0]
+    # another view or config of the same figure is not covered by that entry
+    assert unmet.check([f], "extracted", u, record=False, in_ci=True).ok
+
+
+def test_a_gate_that_sees_nothing_fails():
+    u = make()
+    info = Figure("runtime", "earpiece", "-", 3.0, "s")
+    with pytest.raises(AssertionError, match="at least 1"):
+        unmet.assert_met([info], "schematic", unmet=u, in_ci=True)
+
+
+def test_nan_is_a_miss():
+    u = make(figures=())
+    assert not unmet.check([thd(float("nan"))], "schematic", u, record=False, in_ci=True).ok
+
+
+def test_seen_record_and_table():
+    u = make()
+    unmet.drain_seen()
+    unmet.check([thd(0.45)], "schematic", u, in_ci=True)
+    seen = unmet.drain_seen()
+    assert seen == [{"config": "earpiece", "figure": "THD 6 kHz 0.85 FS", "view": "schematic",
+                     "corner": "tt_1.80V_27C", "value": 0.45, "unit": "%", "passed": False,
+                     "entry": "thd6k-tt"}]
+    text = unmet.table(u, seen)
+    assert "0.45 %" in text and "0.48 %" in text
+    assert text.splitlines()[-1] == "unmet: 1 figures, 1 not built"
+    assert unmet.unseen_ci_entries(u, []) == u.figures
+    assert unmet.unseen_ci_entries(u, seen) == []
+
+
+def test_release_check_and_cli(tmp_path, capsys):
+    p = tmp_path / "unmet.yaml"
+    p.write_text(yaml.safe_dump({"figures": [ENTRY], "not_built": []}))
+    assert unmet.main(["--file", str(p)]) == 0
+    assert unmet.main(["--file", str(p), "--release-check"]) == 1
+    assert "block a release" in capsys.readouterr().err
+    p.write_text(yaml.safe_dump({"figures": [], "not_built": []}))
+    assert unmet.main(["--file", str(p), "--release-check"]) == 0
+    seen = tmp_path / "seen.json"
+    seen.write_text("[]")
+    p.write_text(yaml.safe_dump({"figures": [ENTRY], "not_built": []}))
+    assert unmet.main(["--file", str(p), "--seen", str(seen), "--require-ci-seen"]) == 1
+    p.write_text("figures: 3\nnot_built: []\n")
+    assert unmet.main(["--file", str(p)]) == 2
+
+
+# --- the repository's list --------------------------------------------------------------------
+def test_the_repository_list_loads_and_names_real_commits():
+    u = unmet.load()
+    assert u.figures or u.not_built
+    commits = {e.best_commit for e in u.figures} | {a.commit for e in u.figures
+                                                    for a in e.attempts}
+    for c in sorted(commits):
+        r = subprocess.run(["git", "cat-file", "-e", f"{c}^{{commit}}"], cwd=ROOT,
+                           capture_output=True)
+        assert r.returncode == 0, f"unmet.yaml names commit {c}, which is not in the history"
+
+
+def test_release_check_fails_today():
+    """The list is not empty (issue 12's done-when: make release-check fails)."""
+    assert not unmet.load().releasable
+    assert subprocess.run(["make", "-s", "release-check"], cwd=ROOT,
+                          capture_output=True).returncode != 0
+
+
+# --- every miss in a committed sign-off report is on the list ---------------------------------
+def report_misses() -> list[tuple[str, str, str, str, str]]:
+    """(config, figure, view, corner, report) of every failing figure of the committed sign-off
+    reports: cells (view cell:<name>), layouts (layout:<top>), the system sign-off (schematic;
+    'extracted: X' → X in view extracted), the controller's co-simulation (cell:controller) and
+    the hand analysis (hand).  The datasheet restates these; design studies are not sign-off."""
+    import json
+    out = []
+    rep = ROOT / "reports"
+    sources = ([(p, f"cell:{p.stem}") for p in sorted(rep.glob("cells/*/*.json"))]
+               + [(p, f"layout:{p.stem}") for p in sorted(rep.glob("layout/*/*.json"))]
+               + [(p, "schematic") for p in sorted(rep.glob("signoff/*.json"))]
+               + [(p, "cell:controller") for p in sorted(rep.glob("cosim/*.json"))]
+               + [(p, "hand") for p in sorted(rep.glob("hand/*.json"))])
+    for p, view in sources:
+        cfg = p.parent.name if p.parent.parent.name in ("cells", "layout") else p.stem
+        for f in json.loads(p.read_text()).get("figures", []):
+            if f.get("pass") is not False:
+                continue
+            name, v = f["name"], view
+            if view == "schematic" and name.startswith("extracted: "):
+                name, v = name[len("extracted: "):], "extracted"
+            out.append((cfg, name, v, f["corner"], str(p.relative_to(ROOT))))
+    return out
+
+
+def test_every_miss_in_a_committed_report_is_listed():
+    u = unmet.load()
+    missing = [m for m in report_misses() if u.lookup(*m[:4]) is None]
+    assert not missing, "failing figures of committed reports that unmet.yaml does not list:\n" \
+        + "\n".join(f"  {m}" for m in missing)

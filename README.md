@@ -19,7 +19,7 @@ Both create `.venv/` with Python 3.11 and install chimed and its dependencies fr
 on first use. The EDA tools (ngspice, Magic, netgen, KLayout, Yosys, Icarus, Verilator, OpenVAF,
 xschem) and the sky130A kit at `$PDK_ROOT` are those of the `chip` machine.
 
-Other targets: `make hand CONFIG=loud`, `make kit` (full-corner kit characterisation),
+Other targets: `make unmet` (the list of unmet figures), `make release-check`, `make hand CONFIG=loud`, `make kit` (full-corner kit characterisation),
 `make -C rtl all` (controller: RTL sim, synthesis, gate-level compare, Verilator build),
 `make layout CONFIG=…` (every cell: KLayout + Magic DRC, LVS with properties, ring/current checks,
 reports/layout/), `make signoff CONFIG=… [FORM=ci|short] [FULL=1]` (sign-off table,
@@ -39,12 +39,33 @@ writes it to `build/ci_timing.json`.  The system CI form is the same circuit as 
 shorter records: trim + idle at the CI corners, THD at 6 kHz on a 42-period record at tt, the
 averaged model (loop gain at the CI corners, PSRR nominal + 40-sample Monte Carlo at tt) and the
 start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: the short and
-full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are strict
-xfails with their measured cause (the pop rows on the 3-sigma part; the extracted core's
-carrier and idle current): the suite turns red the day one of them passes.  Measured from a
+full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are entries
+of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
+passes, or the day a miss appears that the list does not hold.  Measured from a
 clean clone (2026-12-16, commits 1964c3d and cb81f5d, 8-thread machine): 351 passed,
 3 xfailed in 26–27 min; 8 500–9 900 s of summed test CPU over the runs (10 400 s on a busier
 machine), i.e. 71–87 min on a 2-core machine: over the 60-minute target of issue 8.
+## Where the design stands: `unmet.yaml`
+
+`unmet.yaml` at the root is the one list of what is not met yet: every **figure** that misses
+its limit (config, row or figure name, view — `schematic`, `extracted`, `cell:<name>`,
+`layout:<name>`, `hand` — corner, the limit as the flow states it, the best value measured with
+its commit, whether CI measures it, and at most three dated attempts), and every row, bench,
+view, cell, fault or phase-2 item of the brief that chimed does **not build** or does not
+measure in CI.  `chimed/unmet.py` loads and validates it (a bad entry names the file, the entry
+and the field).
+
+Every figure with a limit that a test measures goes through one gate, `chimed.unmet.assert_met`:
+a miss that is not on the list fails CI; a listed figure that now meets its limit fails CI too
+("remove it from unmet.yaml"); a listed limit that differs from the flow's fails; an entry that
+says CI does not measure a figure that CI measured fails.  There is no `xfail` or `skip` in the
+suite.  `make test` (and so CI) ends by printing the list, each figure with this run's value
+beside its recorded best and a count line `unmet: N figures, M not built`; it also fails when an
+entry marked `ci: true` was not measured (a renamed figure cannot leave a stale entry).
+`make unmet` prints the list; `make release-check` exits non-zero while any entry is not
+`out_of_reach` (three recorded attempts and a written analysis).  The record changes only by a
+commit.
+
 ## Layout of the repository
 
 | path | what |
@@ -58,6 +79,7 @@ machine), i.e. 71–87 min on a 2-core machine: over the 60-minute target of iss
 | `chimed/signoff/` | DRC, LVS, extraction, layout checks, the sign-off table, post-layout core, planted faults |
 | `chimed/views/` | hand-over views: xschem symbol, LEF, Verilog-A model, datasheet |
 | `rtl/` | the controller (Verilog), its testbench, synthesis and the Verilator build for d_cosim |
+| `unmet.yaml`, `chimed/unmet.py` | the list of unmet figures and items not built; the gate every figure with a limit passes through |
 | `reports/` | committed short reports, each with a JSON twin (name, config, corner, value, unit, limit, margin, pass); `reports/studies/`: design studies (not sign-off) |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
 | `build/` | everything generated (decks, logs, waveforms, GDS, binaries): never committed |
