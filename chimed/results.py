@@ -94,11 +94,19 @@ def limit_text(f: Figure) -> str:
     return {"min": "≥ ", "max": "≤ ", "equal": "= "}[f.sense] + fmt(f.limit)
 
 
+# What chimed writes itself: a run that regenerates reports rewrites tracked files there, which
+# must not make the next report of the same run read "+dirty"
+GENERATED = ("reports", "views")
+
+
 def commit_id() -> str:
+    """HEAD's short id, with "+dirty" when a tracked source differs from it (changes under the
+    generated folders, GENERATED, do not count: they are this run's own outputs)."""
     try:
         rev = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                "."] + [f":(exclude){g}" for g in GENERATED],
                                cwd=ROOT, capture_output=True, text=True).stdout.strip()
         return rev + ("+dirty" if dirty else "")
     except (subprocess.CalledProcessError, FileNotFoundError):

@@ -244,3 +244,26 @@ def test_every_miss_in_a_committed_report_is_listed():
     missing = [m for m in report_misses() if u.lookup(*m[:4]) is None]
     assert not missing, "failing figures of committed reports that unmet.yaml does not list:\n" \
         + "\n".join(f"  {m}" for m in missing)
+
+
+def test_report_stamp_dirty_only_for_sources(tmp_path, monkeypatch):
+    """A report's commit stamp: '+dirty' when a tracked source differs from HEAD, not when the
+    run itself has rewritten tracked reports (every earlier report read '+dirty' for that)."""
+    from chimed import results
+    env = {"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
+           "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(tmp_path), "PATH": __import__("os").environ["PATH"]}
+
+    def git(*a):
+        subprocess.run(["git", *a], cwd=tmp_path, check=True, capture_output=True, env=env)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "r.md").write_text("old\n")
+    (tmp_path / "src.py").write_text("x = 1\n")
+    git("init", "-q")
+    git("add", "-A")
+    git("commit", "-q", "-m", "c")
+    monkeypatch.setattr(results, "ROOT", tmp_path)
+    assert not results.commit_id().endswith("+dirty")
+    (tmp_path / "reports" / "r.md").write_text("new\n")
+    assert not results.commit_id().endswith("+dirty")
+    (tmp_path / "src.py").write_text("x = 2\n")
+    assert results.commit_id().endswith("+dirty")
