@@ -818,7 +818,7 @@ The hand sizing of the bridge (chimed/hand/bridge.py) does not include this wiri
 widths, or the efficiency budget, need revisiting with it (not changed here).
 """
     write_report(out / "bridge.md", md, figs, ["layout"],
-                 extra={"meta": m, "times_s": t, "ron": ron, "pex": pexr,
+                 extra={"meta": m, "times_s": res.times, "ron": ron, "pex": pexr,
                         "drc_klayout_by_rule": res.kdrc.by_rule,
                         "drc_magic_by_rule": res.mdrc.by_rule, "lvs_reason": res.lvs.reason,
                         "ring_failures": res.rings.failures,
