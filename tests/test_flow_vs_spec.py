@@ -81,3 +81,18 @@ def test_committed_signoff_report_limits_are_the_specs(config):
             r = s.rows[f["name"][11:]]
             lim = tuple(f["limit"]) if isinstance(f["limit"], list) else f["limit"]
             assert lim == r.limit and f["sense"] == r.sense, (p, f)
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_committed_datasheet_limits_are_the_specs(config):
+    """Every row of reports/datasheet/<config>.json carries the spec's limit, sense, unit and the
+    brief's figure beside it."""
+    s = spec_mod.load(config)
+    p = REPORTS / "datasheet" / f"{config}.json"
+    figs = [f for f in json.loads(p.read_text())["figures"] if f.get("row") in s.rows]
+    assert {f["row"] for f in figs} == set(s.rows), p
+    for f in figs:
+        r = s.rows[f["row"]]
+        norm = (lambda x: tuple(x) if isinstance(x, list) else x)
+        assert norm(f["limit"]) == r.limit and f["sense"] == r.sense and f["unit"] == r.unit, f
+        assert norm(f["brief_limit"]) == r.brief_limit and f["status"] == r.status, f

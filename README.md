@@ -42,9 +42,11 @@ start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: t
 full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are entries
 of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
 passes, or the day a miss appears that the list does not hold.  Measured from a
-clean clone (2026-12-16, commits 1964c3d and cb81f5d, 8-thread machine): 351 passed,
-3 xfailed in 26–27 min; 8 500–9 900 s of summed test CPU over the runs (10 400 s on a busier
-machine), i.e. 71–87 min on a 2-core machine: over the 60-minute target of issue 8.
+clean clone (2026-12-17, commit 2517fd5, 8-thread machine, HOME an empty folder): 419 passed
+in 17.4 min, then the list (42 figures, 30 not built); 5 840 s of summed test CPU, i.e. about
+49 min on a 2-core machine by the timing table's estimate (earlier runs on a busier machine
+summed 7 600–10 400 s: the CPU figure grows with the load; the 2-core run itself is issue 13's).
+
 ## Where the design stands: `unmet.yaml`
 
 `unmet.yaml` at the root is the one list of what is not met yet: every **figure** that misses
