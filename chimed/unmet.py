@@ -75,15 +75,14 @@ def unit_factor(unit_from: str, unit_to: str) -> float | None:
     for table in UNITS.values():
         if unit_from in table and unit_to in table:
             return table[unit_from] / table[unit_to]
-    # SI spellings the benches use beside the spec's names
-    alias = {"ohm": "ohm", "Ω": "ohm", "A": "A", "V": "V", "s": "s", "Hz": "Hz", "m2": "m2"}
-    a, b = alias.get(unit_from), alias.get(unit_to)
-    if a and b and a == b:
+    # spellings the benches use beside the spec's: "Ω" for ohm, "m2" for SI area
+    alias = {"Ω": "ohm"}
+    a, b = alias.get(unit_from, unit_from), alias.get(unit_to, unit_to)
+    if a == b:
         return 1.0
-    if unit_from == "m2" and unit_to in UNITS["area"]:
-        return 1.0 / UNITS["area"][unit_to]
-    if unit_to == "m2" and unit_from in UNITS["area"]:
-        return UNITS["area"][unit_from]
+    area = dict(UNITS["area"], m2=1.0)
+    if a in area and b in area:
+        return area[a] / area[b]
     return None
 
 

@@ -267,3 +267,13 @@ def test_report_stamp_dirty_only_for_sources(tmp_path, monkeypatch):
     assert not results.commit_id().endswith("+dirty")
     (tmp_path / "src.py").write_text("x = 2\n")
     assert results.commit_id().endswith("+dirty")
+
+
+def test_no_machine_path_in_code_or_tests():
+    """Code and tests cite a reference by its file name and line and find their folders from
+    the repository; no absolute path of this machine (the committed reports' build paths and the
+    kit's default install folder are the next issue's)."""
+    r = subprocess.run(["git", "grep", "-n", "-E", r"/work/|/root/|/home/|[\"']/tmp/", "--",
+                        "chimed", "tests", "Makefile", ".ci", ":!tests/test_unmet.py"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.stdout == "", r.stdout

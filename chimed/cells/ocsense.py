@@ -8,7 +8,7 @@
         vdd vss  supply
 
 Scheme (stated as the brief asks): the sense FET of Colli-Menchi eq. 3.44
-(/work/shared/references/000_585f3b6e88a0e666.txt:1499–1515) is a *replica* K times weaker than
+(000_585f3b6e88a0e666.txt:1499–1515) is a *replica* K times weaker than
 the power nfet — m_stack nfets of width w_u in series, the power nfet's L, gate on ng — so in
 triode its resistance is K·R_on and tracks the power device over process, supply and
 temperature.  Instead of forcing equal V_DS with an amplifier (bias current the budget has no

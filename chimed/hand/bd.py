@@ -37,7 +37,7 @@ from ..results import Figure
 from . import Section
 from . import ota
 
-REF = "/work/shared/references/"
+REF = ""   # a reference is cited by its file name and line (../shared/references/INDEX.md)
 IDLE_PULSE_BUDGET = 1e-6      # A: supply current allowed per mismatch mechanism (criterion)
 VOS_COMP_ASSUMED = 10e-3      # V: comparator offset assumed (3 sigma) until the comparator cell's MC
 R_ON = ota.R_ON               # ohm per switch (the efficiency row allows 2 R_on ~ 12 % of R_L)

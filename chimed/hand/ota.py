@@ -32,7 +32,7 @@ from ..results import Figure
 from . import Section
 
 TEMPLATE = "spice/hand_loop_bd.spice.j2"
-REF = "/work/shared/references/"
+REF = ""   # a reference is cited by its file name and line (../shared/references/INDEX.md)
 FMAX = 20e3                       # measurement bandwidth (brick wall)
 # --- design choices (reasons in the report text) -----------------------------------------
 R_IN = 200e3                      # per leg, res_high_po_1p41

@@ -190,7 +190,7 @@ def markdown(k: KitData, plots: list[Path]) -> str:
         md += [f"![ron*W vs temperature]({plots[0].name})", ""]
     md += ["For scale: the design example of Colli-Menchi (a 180 nm process) needs a 12 mm PMOS "
            "and a 3 mm NMOS for R_dsON = 0.2 Ω, with 16 pF and 4 pF of gate capacitance "
-           "(/work/shared/references/000_585f3b6e88a0e666.txt:1351); with the sky130 numbers "
+           "(000_585f3b6e88a0e666.txt:1351); with the sky130 numbers "
            f"above 0.2 Ω needs {fmt(k.ron_w('nfet', 0.15, 'tt', 27, 1.8) / 0.2 / 1e3, 3)} mm of "
            f"nfet and {fmt(k.ron_w('pfet', 0.15, 'tt', 27, 1.8) / 0.2 / 1e3, 3)} mm of pfet "
            f"(L = 0.15, tt, 27 °C), with C_gg·1.8 V gate charges of "

@@ -57,5 +57,5 @@ Measured here (pitfalls):
 
 Tools: magic 8.3 (-dnull -noconsole, sky130A.magicrc), netgen 1.5, KLayout 0.30 (binary for
 DRC, Python module ``klayout`` for checks and pictures).  Facts and pitfalls:
-/work/shared/notes/toolflow.md.
+../shared/notes/toolflow.md (beside the repository).
 """
