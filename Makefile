@@ -9,8 +9,8 @@ VPY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: run test hand kit setup clean rtl signoff mc layout faults views loopstudy unmet \
-	release-check
+.PHONY: run test prepare hand kit setup clean rtl signoff mc layout faults views loopstudy \
+	unmet release-check
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,10 +46,17 @@ hand: $(STAMP)
 kit: $(STAMP)
 	$(VPY) -m chimed.cli kit --full
 
+# The inputs that several test workers read (kit characterisation, controller builds, compiled
+# Verilog-A models), made once into build/shared/ before the workers start (chimed/prepare.py).
+prepare: $(STAMP)
+	$(VPY) -m chimed.prepare
+
 # The test suite, then the list of unmet figures (unmet.yaml) with this run's values beside the
 # recorded best; the list check fails the run when an entry that CI measures was not measured.
-test: $(STAMP)
-	@rm -f build/unmet_seen.json
+# Each pytest worker writes only under build/tests/<worker>/ (emptied first); nproc gives the CPUs
+# this process may use (affinity), and one job server holds all workers' tool runs to that count.
+test: $(STAMP) prepare
+	@rm -rf build/tests build/unmet_seen.json
 	@rc=0; $(VPY) -m pytest -q -n $$(nproc) --dist loadfile --durations=30 tests || rc=$$?; \
 	$(VPY) -m chimed.unmet --seen build/unmet_seen.json --require-ci-seen || rc=$$((rc | $$?)); \
 	exit $$rc

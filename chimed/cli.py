@@ -137,10 +137,18 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     if getattr(args, "config", "x") is None:
         args.config = spec_mod.configs()
+    from . import cores
+    from .paths import KitNotFound
     try:
+        if args.cmd != "check":
+            cores.ensure()      # one job server for this run and every process it starts
+            print(f"chimed {args.cmd}: {cores.describe()}", flush=True)
         return args.func(args)
     except spec_mod.SpecError as e:
         print(f"chimed: spec error: {e}", file=sys.stderr)
+        return 2
+    except (KitNotFound, cores.BudgetError) as e:
+        print(f"chimed: {e}", file=sys.stderr)
         return 2
 
 

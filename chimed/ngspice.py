@@ -1,6 +1,7 @@
 """Run ngspice decks in batch, in parallel, one ngspice thread each.
 
-A deck is written into its own folder under build/, with a .spiceinit that selects HSPICE
+A deck is written into its own folder under build/ (the worker's own build folder under
+pytest), with a .spiceinit that selects HSPICE
 compatibility (needed by the sky130 models) and one thread (several jobs at once with many
 threads each run ~20x slower, toolflow.md).  Measurements are printed by the deck's .control
 section as lines ``MEAS name = value``; anything else is the log.  A deck that fails, does not
@@ -9,18 +10,15 @@ a failed simulation is never turned into a number.
 """
 from __future__ import annotations
 
-import fcntl
 import math
 import os
 import re
-import subprocess
-import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .paths import SKY130_LIB, build_dir
+from . import cores
+from .paths import build_dir
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset skywaterpdk\n"
 
@@ -59,45 +57,29 @@ class Result:
 
 def lib_line(section: str) -> str:
     """The .lib line for a process corner section (tt, ss, ff, sf, fs, tt_mm, mc, ...)."""
+    from .paths import SKY130_LIB
     return f".lib {SKY130_LIB} {section}"
 
 
 def run(deck: str, name: str, subdir: str = "sim", expect: tuple[str, ...] = (),
         timeout: float = 1800.0) -> Result:
-    """Write `deck` to build/<subdir>/<name>/deck.cir, run ngspice -b, parse MEAS lines."""
+    """Write `deck` to build/<subdir>/<name>/deck.cir, run ngspice -b in a job slot
+    (chimed.cores), parse MEAS lines.  `timeout` is a hang guard only (see chimed.cores): a run
+    past it is killed and reported as hung, with its log."""
     wd = build_dir(subdir, name)
-    # Two processes (pytest-xdist workers) may run a deck of the same name at once: the folder
-    # lock makes them take turns instead of overwriting each other's deck and log.
-    with open(wd / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        return _run_locked(wd, deck, name, expect, timeout)
-
-
-def _run_locked(wd: Path, deck: str, name: str, expect: tuple[str, ...], timeout: float) -> Result:
     (wd / ".spiceinit").write_text(SPICEINIT)
-    cir = wd / "deck.cir"
-    cir.write_text(deck)
+    (wd / "deck.cir").write_text(deck)
     log = wd / "ngspice.log"
-    t0 = time.monotonic()
-    out_path, err_path = wd / "stdout.txt", wd / "stderr.txt"
-    with open(out_path, "w") as fo, open(err_path, "w") as fe:
-        p = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=wd, stdout=fo, stderr=fe,
-                             env={**os.environ, "OMP_NUM_THREADS": "1"})
-        # wait4 gives this child's own CPU time, even while other jobs run in parallel
-        timer = threading.Timer(timeout, p.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(p.pid, 0)
-        finally:
-            timer.cancel()
-    p.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - t0
-    cpu = usage.ru_utime + usage.ru_stime
-    stdout = out_path.read_text(errors="replace")
-    text = stdout + "\n--- stderr ---\n" + err_path.read_text(errors="replace")
+    try:
+        tr = cores.run(["ngspice", "-b", "deck.cir"], wd, what=f"ngspice on {name}",
+                       hang_after=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except cores.ToolHung as e:
+        log.write_text(f"ngspice on {name}: killed by the hang guard after {timeout:.0f} s\n")
+        raise SimulationError(f"ngspice hung on {name}: killed after {timeout:.0f} s "
+                              f"(the hang guard)", log) from e
+    stdout = tr.stdout
+    text = stdout + "\n--- stderr ---\n" + tr.stderr
     log.write_text(text)
-    if wall >= timeout:
-        raise SimulationError(f"ngspice timed out after {timeout:.0f} s on {name}", log)
     meas: dict[str, float] = {}
     for k, v in _MEAS.findall(stdout):
         try:
@@ -105,24 +87,30 @@ def _run_locked(wd: Path, deck: str, name: str, expect: tuple[str, ...], timeout
         except ValueError:
             meas[k] = math.nan
     bad = _FATAL.search(text)
-    if p.returncode != 0 or bad:
-        why = bad.group(0) if bad else f"exit code {p.returncode}"
+    if tr.returncode != 0 or bad:
+        why = bad.group(0) if bad else f"exit code {tr.returncode}"
         raise SimulationError(f"ngspice failed on {name}: {why}", log)
     missing = [k for k in expect if k not in meas or not math.isfinite(meas[k])]
     if missing:
         raise SimulationError(f"ngspice on {name} gave no valid value for {', '.join(missing)}", log)
-    return Result(name, meas, log, wall, cpu, wd)
+    return Result(name, meas, log, tr.wall, tr.cpu, wd)
 
 
 def jobs() -> int:
-    """How many ngspice jobs to run at once: the machine's cores (CHIMED_JOBS overrides)."""
-    return int(os.environ.get("CHIMED_JOBS", os.cpu_count() or 2))
+    """How many ngspice jobs a pool runs at once: the run's core budget (chimed.cores.budget;
+    CHIMED_JOBS may lower it).  The job slots hold all pools of the run together to it."""
+    return cores.budget()
 
 
 def run_many(decks: list[tuple[str, str]], subdir: str = "sim", expect: tuple[str, ...] = (),
              timeout: float = 1800.0) -> list[Result]:
     """Run several (name, deck) pairs in parallel; errors propagate after all have finished."""
-    with ThreadPoolExecutor(max_workers=jobs()) as ex:
+    names = [n for n, _ in decks]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        raise ValueError(f"run_many: deck names must be unique within {subdir} (each gets its "
+                         f"own folder); repeated: {', '.join(dup)}")
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(decks)))) as ex:
         futs = [ex.submit(run, d, n, subdir, expect, timeout) for n, d in decks]
         out, errs = [], []
         for f in futs:

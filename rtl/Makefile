@@ -12,11 +12,31 @@ TB         := $(RTLDIR)/tb_chimed_ctrl.v
 FAST       := $(RTLDIR)/chimed_ctrl_fast.v
 DECK       := $(RTLDIR)/cosim_smoke.cir
 
-PDK_ROOT   ?= /opt/pdk
-SCLIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIB        := $(SCLIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-CELLV      := $(SCLIB)/verilog/primitives.v $(SCLIB)/verilog/sky130_fd_sc_hd.v
-VLNGGEN    ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
+# The kit: PDK_ROOT comes from the environment (no default).  Only synth, gl and equiv need it
+# (the Liberty and the cells' Verilog); the check sits in the variables their recipes expand, so
+# lint, sim, cosim* and clean run without it, and those three stop with a message that says why.
+SCLIB       = $(call need_kit)/libs.ref/sky130_fd_sc_hd
+LIB         = $(SCLIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLV       = $(SCLIB)/verilog/primitives.v $(SCLIB)/verilog/sky130_fd_sc_hd.v
+need_kit    = $(if $(strip $(PDK_ROOT)),$(if $(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib),$(PDK_ROOT)/sky130A,$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A/libs.ref/sky130_fd_sc_hd/lib: set PDK_ROOT to the folder holding the sky130A kit)),$(error PDK_ROOT is not set: synth, gl and equiv need the sky130A kit; export PDK_ROOT=<the folder holding sky130A>))
+
+# vlnggen (the Verilator build script shipped with ngspice): beside the ngspice on PATH, else the
+# usual install folders.  Only the cosim builds need it.
+NGSPICE_BIN := $(shell command -v ngspice 2>/dev/null)
+ifndef VLNGGEN
+VLNGGEN := $(firstword $(wildcard $(foreach b,$(NGSPICE_BIN) $(realpath $(NGSPICE_BIN)),$(abspath $(dir $(b))../share/ngspice/scripts/vlnggen)) /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
+endif
+need_vlnggen = $(if $(VLNGGEN),$(VLNGGEN),$(error no vlnggen script: none beside ngspice on PATH ($(or $(NGSPICE_BIN),ngspice not found)) nor in /usr/local/share or /usr/share; set VLNGGEN=<path of ngspice's scripts/vlnggen>))
+
+# Every ngspice run here starts in its own run folder with a local .spiceinit written first:
+# ngspice reads ./.spiceinit and then no other (without one it reads ~/.spiceinit, so a file in
+# HOME could change a run).  One thread per run (several runs at once); the rest as chimed's
+# own decks (chimed/ngspice.py SPICEINIT).
+SPICEINIT   := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset skywaterpdk\n
+NGSPICE     := printf '$(SPICEINIT)' > .spiceinit && OMP_NUM_THREADS=1 ngspice
+# Verilator's C++ build in one process: a make of this folder runs in one job slot of chimed's
+# budget (chimed/cores.py), which a parallel g++ build would overrun
+VLBUILD     := --build-jobs 1
 
 # Parameters used by the testbench AND by synthesis (the gate netlist is built with these).
 RS ?= 4
@@ -29,6 +49,9 @@ TBP := -Ptb_chimed_ctrl.RS=$(RS) -Ptb_chimed_ctrl.OQ=$(OQ) -Ptb_chimed_ctrl.RC=$
 PSTAMP := $(B)/params_$(RS)_$(OQ)_$(RC)_$(RE)
 
 export TMPDIR := /tmp
+# Yosys's embedded Python and Verilator's build (python3 verilator_includer) import the user's
+# site folder under HOME (~/.local/lib/python3.*/site-packages, its usercustomize): not here.
+export PYTHONNOUSERSITE := 1
 
 .PHONY: all lint sim synth gl compare equiv cosim cosim-check cosim-neg clean
 all: lint sim synth gl compare equiv cosim cosim-check cosim-neg
@@ -117,12 +140,12 @@ cosim: $(B)/cosim/chimed_ctrl_fast.so
 
 $(B)/cosim/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim
 	rm -rf $(B)/cosim/chimed_ctrl_fast_obj_dir $@
-	cd $(B)/cosim && ngspice -b $(VLNGGEN) $(FAST) $(RTL) > vlnggen.log 2>&1; \
+	cd $(B)/cosim && $(NGSPICE) -b $(call need_vlnggen) -- $(VLBUILD) $(FAST) $(RTL) > vlnggen.log 2>&1; \
 	  test -s $@ || { tail -20 $(B)/cosim/vlnggen.log; exit 1; }
 
 $(B)/cosim_noretry/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_noretry
 	rm -rf $(B)/cosim_noretry/chimed_ctrl_fast_obj_dir $@
-	cd $(B)/cosim_noretry && ngspice -b $(VLNGGEN) -- -GRETRY_EN=0 $(FAST) $(RTL) > vlnggen.log 2>&1; \
+	cd $(B)/cosim_noretry && $(NGSPICE) -b $(call need_vlnggen) -- $(VLBUILD) -GRETRY_EN=0 $(FAST) $(RTL) > vlnggen.log 2>&1; \
 	  test -s $@ || { tail -20 $(B)/cosim_noretry/vlnggen.log; exit 1; }
 
 # cosim_ramp1    -> $(B)/cosim_ramp1/chimed_ctrl_fast.so    (RAMP_STEP_CYCLES=1: the CI form of
@@ -132,7 +155,7 @@ $(B)/cosim_ramp1:
 
 $(B)/cosim_ramp1/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_ramp1
 	rm -rf $(B)/cosim_ramp1/chimed_ctrl_fast_obj_dir $@
-	cd $(B)/cosim_ramp1 && ngspice -b $(VLNGGEN) -- -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
+	cd $(B)/cosim_ramp1 && $(NGSPICE) -b $(call need_vlnggen) -- $(VLBUILD) -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
 	  test -s $@ || { tail -20 $(B)/cosim_ramp1/vlnggen.log; exit 1; }
 
 # cosim_noretry_ramp1 -> $(B)/cosim_noretry_ramp1/chimed_ctrl_fast.so (RETRY_EN=0 and
@@ -143,18 +166,18 @@ $(B)/cosim_noretry_ramp1:
 
 $(B)/cosim_noretry_ramp1/chimed_ctrl_fast.so: $(FAST) $(RTL) | $(B)/cosim_noretry_ramp1
 	rm -rf $(B)/cosim_noretry_ramp1/chimed_ctrl_fast_obj_dir $@
-	cd $(B)/cosim_noretry_ramp1 && ngspice -b $(VLNGGEN) -- -GRETRY_EN=0 -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
+	cd $(B)/cosim_noretry_ramp1 && $(NGSPICE) -b $(call need_vlnggen) -- $(VLBUILD) -GRETRY_EN=0 -GRAMP_STEP_CYCLES=1 $(FAST) $(RTL) > vlnggen.log 2>&1; \
 	  test -s $@ || { tail -20 $(B)/cosim_noretry_ramp1/vlnggen.log; exit 1; }
 
 # smoke bench: must report PASS
 cosim-check: $(B)/cosim/chimed_ctrl_fast.so
-	cd $(B)/cosim && ngspice -b $(DECK) > cosim_smoke.log 2>&1; rc=$$?; \
+	cd $(B)/cosim && $(NGSPICE) -b $(DECK) > cosim_smoke.log 2>&1; rc=$$?; \
 	  grep -E 'CHECK_FAIL|t_on1=|COSIM_CHECK' cosim_smoke.log; \
 	  test $$rc -eq 0 && grep -q 'COSIM_CHECK PASS' cosim_smoke.log
 
 # negative check: the same bench on the RETRY_EN=0 build must report FAIL
 cosim-neg: $(B)/cosim_noretry/chimed_ctrl_fast.so
-	cd $(B)/cosim_noretry && ngspice -b $(DECK) > cosim_smoke.log 2>&1; rc=$$?; \
+	cd $(B)/cosim_noretry && $(NGSPICE) -b $(DECK) > cosim_smoke.log 2>&1; rc=$$?; \
 	  grep -E 'CHECK_FAIL|t_on1=|COSIM_CHECK' cosim_smoke.log; \
 	  if test $$rc -ne 0 && grep -q 'COSIM_CHECK FAIL' cosim_smoke.log; then \
 	    echo "cosim-neg: retry-disabled build fails the retry check, as it must"; \

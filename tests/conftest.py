@@ -11,6 +11,14 @@ from os.times around setup, call and teardown) is measured on the process that r
 worker) and sent with its report (user_properties "cpu_s").  The table gives it per stage and the
 estimated wall time of the whole session on a 2-core CI machine: summed CPU / 2 (the best case
 with both cores busy all the time; the CI budget is 60 min).
+
+Build folders (issue 13): every worker writes only under its own folder, build/tests/<worker>/
+(CHIMED_BUILD, set here before chimed is imported); the inputs that several workers read are made
+once in build/shared/ by chimed.prepare on the controlling process, before the workers start, and
+are read-only for the workers (CHIMED_SHARED_READONLY=1).  Cores: one job server for the whole
+run (chimed.cores: as many slots as the CPUs of os.sched_getaffinity), made here on the
+controlling process and inherited by the workers, so the workers' tool processes together never
+outnumber the cores; the budget is printed in the session header.
 """
 from __future__ import annotations
 
@@ -22,9 +30,39 @@ from pathlib import Path
 
 import pytest
 
+_ROOT = Path(__file__).resolve().parent.parent
+_BASE = Path(os.environ.setdefault("CHIMED_BUILD_BASE",
+                                   os.environ.get("CHIMED_BUILD", str(_ROOT / "build"))))
+os.environ.setdefault("CHIMED_SHARED", str(_BASE / "shared"))
+_WORKER = os.environ.get("PYTEST_XDIST_WORKER")
+os.environ["CHIMED_BUILD"] = str(_BASE / "tests" / (_WORKER or "main"))
+if _WORKER:
+    os.environ["CHIMED_SHARED_READONLY"] = "1"
+
+from chimed import cores  # noqa: E402  (after CHIMED_BUILD: chimed.paths reads it on import)
+
+if not _WORKER:
+    cores.ensure()          # the run's job server; the workers inherit CHIMED_JOBSERVER
+
+
+def pytest_configure(config):
+    """On the controlling process: the shared inputs, before pytest-xdist starts the workers."""
+    if hasattr(config, "workerinput") or config.option.collectonly:
+        return
+    from chimed import prepare
+    prepare.prepare(verbose=False)
+
+
+def pytest_report_header(config):
+    n = getattr(config.option, "numprocesses", None)
+    return [cores.describe(),
+            f"pytest workers: {n if n else 1} (each worker's tool runs wait for a job slot)",
+            f"build folders: {_BASE / 'tests'}/<worker>; shared inputs (read-only): "
+            f"{os.environ['CHIMED_SHARED']}"]
+
 STAGES = (
-    ("spec/unit", ("test_spec", "test_frozen_table", "test_ngspice", "test_signoff_tools",
-                   "test_signoff_table")),
+    ("spec/unit", ("test_spec", "test_frozen_table", "test_ngspice", "test_cores", "test_home",
+                   "test_signoff_tools", "test_signoff_table")),
     ("kit + hand analysis", ("test_kit", "test_hand_")),
     ("cells (schematic benches)", ("test_cell_",)),
     ("layout (DRC, LVS, checks)", ("test_layout_",)),
@@ -108,8 +146,8 @@ def pytest_sessionfinish(session, exitstatus):
     if hasattr(session.config, "workerinput"):
         return
     try:
-        out = Path(__file__).resolve().parent.parent / "build"
-        out.mkdir(exist_ok=True)
+        out = _BASE
+        out.mkdir(parents=True, exist_ok=True)
         tmp = out / "unmet_seen.json.tmp"
         tmp.write_text(json.dumps(_unmet_seen, indent=0))
         tmp.replace(out / "unmet_seen.json")
@@ -147,8 +185,8 @@ def pytest_terminal_summary(terminalreporter):
                   f"{', OVER' if est > CI_BUDGET_S else ''}); this session's wall {wall:.0f} s "
                   f"({wall / 60:.1f} min)")
     try:
-        out = Path(__file__).resolve().parent.parent / "build"
-        out.mkdir(exist_ok=True)
+        out = _BASE
+        out.mkdir(parents=True, exist_ok=True)
         (out / "ci_timing.json").write_text(json.dumps(
             {"wall": wall, "cpu": cpu, f"est_wall_{CI_CORES}core": est,
              "stages": {s: {"tests": a[0], "sum": a[1], "cpu": a[4], "longest": a[2],

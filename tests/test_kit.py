@@ -3,7 +3,7 @@ other drives, Ohm's law), closed-form junction/oxide arithmetic on the sky130 mo
 parameters, and the model card's stated mismatch coefficients.
 
 The short characterisation is shared by the session (and by later sessions through the deck-hash
-cache in build/kit/cache); the independent decks run in parallel in one go (~10 s).
+cache in build/shared/kit/cache); the independent decks run in parallel in one go (~10 s).
 """
 from __future__ import annotations
 

@@ -18,7 +18,9 @@ echo MEAS vb = $&v(b)
 def test_measurement_from_simulation():
     r = ngspice.run(DIVIDER, "divider", subdir="test_ngspice", expect=("vb",))
     assert r["vb"] == pytest.approx(1.8 * 2 / 3, rel=1e-6)  # Ohm's law, by hand
-    assert r.cpu > 0 and r.wall >= r.cpu * 0.2
+    # the deck ran with the local .spiceinit: one thread, HSPICE compatibility
+    init = (r.workdir / ".spiceinit").read_text()
+    assert "set num_threads=1" in init and "set ngbehavior=hsa" in init
 
 
 def test_broken_deck_raises_with_log():
@@ -40,3 +42,18 @@ def test_run_many_parallel():
     res = ngspice.run_many(decks, subdir="test_ngspice", expect=("vb",))
     for i, r in enumerate(res):
         assert r["vb"] == pytest.approx(1.8 * (i + 1) / (i + 2), rel=1e-6)
+
+
+def test_run_many_refuses_repeated_names():
+    """Two decks of one name would share a folder (and overwrite each other's deck and log)."""
+    with pytest.raises(ValueError, match="repeated: div"):
+        ngspice.run_many([("div", DIVIDER), ("div", DIVIDER)], subdir="test_ngspice")
+
+
+def test_hang_guard_reports_hung_with_log():
+    """A deck that would run for hours is killed by the hang guard and reported as hung (with its
+    log), never as a number.  The guard is far below the run here on purpose: 10¹² time points."""
+    deck = DIVIDER.replace("op\n", "tran 1p 1\n")
+    with pytest.raises(ngspice.SimulationError, match="hung") as e:
+        ngspice.run(deck, "endless", subdir="test_ngspice", expect=("vb",), timeout=2)
+    assert e.value.log is not None and e.value.log.exists()

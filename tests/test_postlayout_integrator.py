@@ -14,11 +14,11 @@ unit's m4 island drawn onto its bottom plate: the leg's integrating capacitor sh
 loop-gain check.  The schematic-versus-extracted table goes to
 build/signoff/<config>/postlayout_integrator.json.
 
-Triangle (VL, VH, centre) for the averaged modulator: the system idle bench's values at the tt
-corner when build/signoff/<config>/results/system_ci.json holds them, else the oscillator cell's
-measured extremes at the same corner (reports/cells/<config>/oscillator.json, "triangle minimum"
-/ "triangle maximum", extremes over the trim codes) with the centre their mean.  The closed form
-uses the same V_tri,pp, so the check does not depend on which source was used (recorded).
+Triangle (VL, VH, centre) for the averaged modulator: the oscillator cell's measured extremes at
+the tt corner (reports/cells/<config>/oscillator.json, "triangle minimum" / "triangle maximum",
+extremes over the trim codes) with the centre their mean (chimed.views.vamodel.triangle without a
+build folder) — one input whatever other tests ran before in this worker.  The closed form uses
+the same V_tri,pp, so the checks hold the loop to it whichever triangle is used (recorded).
 
 Convergence: the bench's operating point with the schematic integrator fails ngspice's dynamic and
 true gmin stepping before source stepping finds it (≈140 s CPU on this machine; ≈35 s with source
@@ -41,7 +41,7 @@ from chimed.benches import sys_avg
 from chimed.cells import integrator_layout as il
 from chimed.core import Core
 from chimed.ngspice import run_many
-from chimed.paths import BUILD, REPORTS, build_dir
+from chimed.paths import build_dir
 
 SPEC = spec_mod.load("specs/earpiece.yaml")
 UGF_REL, PM_MIN, GAIN_REL = 0.15, 45.0, 0.02
@@ -52,22 +52,11 @@ def _tt():
 
 
 def idle_tt() -> tuple[dict, str]:
-    c = _tt()
-    sj = BUILD / "signoff" / SPEC.config / "results" / "system_ci.json"
-    if sj.exists():
-        try:
-            idle = json.loads(sj.read_text())["corners"][c.name]["idle"]
-            return ({k: float(idle[k]) for k in ("tri_min", "tri_max", "tcm")},
-                    f"{sj.relative_to(BUILD.parent)} corners.{c.name}.idle")
-        except (KeyError, TypeError, ValueError):
-            pass
-    oj = REPORTS / "cells" / SPEC.config / "oscillator.json"
-    figs = {f["name"]: f["value"] for f in json.loads(oj.read_text())["figures"]
-            if f["corner"] == c.name}
-    lo, hi = float(figs["triangle minimum"]), float(figs["triangle maximum"])
-    return ({"tri_min": lo, "tri_max": hi, "tcm": (lo + hi) / 2},
-            f"{oj.relative_to(REPORTS.parent)} {c.name}: triangle minimum/maximum (extremes over "
-            "the trim codes), centre = their mean")
+    """The triangle at tt as chimed.views.vamodel.triangle gives it without a build folder: the
+    oscillator cell's measured extremes at that corner (the committed cell report), the same
+    input whatever ran before in this worker."""
+    from chimed.views import vamodel
+    return vamodel.triangle(SPEC)
 
 
 def _deck(core, idle, text):

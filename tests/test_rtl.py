@@ -1,27 +1,31 @@
 """Controller RTL checks (issue 4): RTL sim, gate-level sim, trace compare, equivalence,
 d_cosim smoke bench, and negative tests (retry disabled, planted RTL mutations).
 
-Only uses rtl/ and build/. Needs iverilog, yosys, verilator, ngspice and $PDK_ROOT.
+Uses rtl/ and this worker's own build folder (chimed.paths.BUILD/rtl: every make here writes
+there only, the shared controller builds of build/shared/rtl are not touched).  Each make runs in
+one job slot (chimed.cores).  Needs iverilog, yosys, verilator, ngspice and $PDK_ROOT.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from chimed import cores
+from chimed.paths import build_dir
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-# one make in rtl/ at a time: parallel test workers would race on the Verilator build
-RTL_LOCK = ROOT / "build" / ".rtl.lock"
-RTL_LOCK.parent.mkdir(parents=True, exist_ok=True)
-BUILD = ROOT / "build" / "rtl"
+BUILD = build_dir("rtl")
 RESULT_RE = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
-def make(*args, timeout=600):
-    p = subprocess.run(["flock", str(RTL_LOCK), "make", "-C", str(RTL), *args], cwd=ROOT, capture_output=True,
-                       text=True, timeout=timeout)
-    return p.returncode, p.stdout + p.stderr
+def make(*args, hang_after=3600):
+    """make -C rtl ARGS (B= this worker's folder unless ARGS name another); (exit code, log)."""
+    if not any(a.startswith("B=") for a in args):
+        args = (f"B={BUILD}", *args)
+    r = cores.run(["make", "-C", str(RTL), *args], ROOT, what=f"make -C rtl {' '.join(args)}",
+                  hang_after=hang_after)
+    return r.returncode, r.stdout + r.stderr
 
 
 def tb_result(text):

@@ -269,11 +269,25 @@ def test_report_stamp_dirty_only_for_sources(tmp_path, monkeypatch):
     assert results.commit_id().endswith("+dirty")
 
 
-def test_no_machine_path_in_code_or_tests():
-    """Code and tests cite a reference by its file name and line and find their folders from
-    the repository; no absolute path of this machine (the committed reports' build paths and the
-    kit's default install folder are the next issue's)."""
-    r = subprocess.run(["git", "grep", "-n", "-E", r"/work/|/root/|/home/|[\"']/tmp/", "--",
-                        "chimed", "tests", "Makefile", ".ci", ":!tests/test_unmet.py"],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert r.stdout == "", r.stdout
+MACHINE_PATH = r"/work/|/opt/pdk|/root/|/home/|/tmp/|/usr/local/share/pdk|/mnt/"
+
+
+def test_no_machine_path_in_any_tracked_file():
+    """No committed file names a folder of one machine: code and tests cite a reference by its
+    file name and line and find their folders from the repository, the kit from PDK_ROOT; the
+    reports name build/, ./ and $PDK_ROOT (chimed.paths.portable).  Every tracked text file is
+    searched (PNG pictures are binary)."""
+    r = subprocess.run(["git", "grep", "-n", "-I", "-E", MACHINE_PATH, "--", ".",
+                        ":!tests/test_unmet.py"], cwd=ROOT, capture_output=True, text=True)
+    assert r.stdout == "", r.stdout[:3000]
+
+
+def test_machine_path_check_catches_a_planted_path(tmp_path):
+    """The pattern finds a report line naming a build folder of this machine and the kit's
+    install folder (a planted fault), and not the portable forms."""
+    import re
+    pat = re.compile(MACHINE_PATH)
+    assert pat.search('"netlist": "/tmp/regen/build/layout/core/x.spice"')
+    assert pat.search("Models: `.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`")
+    assert not pat.search('"netlist": "build/layout/core/x.spice"')
+    assert not pat.search("Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`")

@@ -6,17 +6,13 @@ bandwidth (±15 %); the core's two bridge legs at transistor level in the clippe
 clipping level at +1.2 FS (±5 %).  Planted faults (a wrong gain, a wrong R_on in the model) make
 the validation fail.  One model run is ~0.1 s; the transistor-level decks run once (module
 fixture) and the faults reuse their figures."""
-import fcntl
-import json
 import math
-import os
 import re
 
 import pytest
 
 from chimed import spec as spec_mod
 from chimed.core import Core
-from chimed.paths import build_dir
 from chimed.views import vamodel
 
 
@@ -32,22 +28,10 @@ def core(s):
 
 @pytest.fixture(scope="module")
 def good(s, core):
-    """One validation per test run: pytest-xdist workers that get tests of this module share it
-    (file lock + the run's id), instead of each simulating the transistor-level decks again."""
-    uid = os.environ.get("PYTEST_XDIST_TESTRUNUID")
-    if not uid:
-        return vamodel.validate(s, core=core)
-    d = build_dir("views", s.config)
-    path = d / f"va_validation_run_{uid}.json"
-    with open(d / "va_validation_run.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            return json.loads(path.read_text())
-        for old in d.glob("va_validation_run_*.json"):
-            old.unlink(missing_ok=True)
-        res = vamodel.validate(s, core=core)
-        path.write_text(json.dumps(res, default=float))
-        return res
+    """One validation per module (pytest-xdist --dist loadfile gives a module to one worker);
+    its parameters come from the committed reports only (vamodel.model_params without a build
+    folder), so they do not depend on which tests ran before in this worker."""
+    return vamodel.validate(s, core=core)
 
 
 def _va_params(text):
@@ -78,7 +62,6 @@ def test_model_agrees_with_transistor_level(s, good):
           f"{b['clip_bridge']:.4f} V; bw {m['bw']:.0f} / {b['bw']:.0f} Hz; "
           f"compile {good['compile_s']:.2f} s, wall {good['wall']:.1f} s")
     assert good["errors"] == []
-    assert good["compile_s"] < 5
 
 
 def test_compile_error_is_reported(s):

@@ -1,8 +1,8 @@
 """Mixed-signal benches: the Verilator-built controller (d_cosim) with transistor-level cells.
 
 The controller is rtl/chimed_ctrl_fast.v (RAMP_STEP_CYCLES=4, OC_QUAL=3, RETRY_CYCLES=20) built by
-``make -C rtl`` into build/rtl/cosim/ (RETRY_EN=1) and build/rtl/cosim_noretry/ (RETRY_EN=0, the
-planted fault); the Makefile rebuilds only when the RTL changes.  Around it: adc_bridge (thresholds
+``make -C rtl`` into build/shared/rtl/cosim/ (RETRY_EN=1) and build/shared/rtl/cosim_noretry/
+(RETRY_EN=0, the planted fault); the Makefile rebuilds only when the RTL changes.  Around it: adc_bridge (thresholds
 0.3/0.7 V_DD, 1 ns) and dac_bridge (0 … V_DD, 1 ns edges); d_cosim output delay 10 ns (1 ns gave
 an "impossible delay" warning, rtl/README.md).
 
@@ -30,7 +30,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import subprocess
 import time
 from pathlib import Path
 
@@ -41,7 +40,8 @@ from ..cells.bridge import Leg
 from ..cells.ocsense import OcSense, trip_window
 from ..cells.oscillator import Oscillator, trim_factor
 from ..ngspice import SimulationError, read_table, run_many
-from ..paths import BUILD, REPORTS, ROOT
+from .. import cores
+from ..paths import REPORTS, ROOT, SHARED, SharedInputMissing, shared_readonly
 from ..render import render
 from ..results import Figure, figure_table, write_report
 from ..spec import Corner, Spec
@@ -50,9 +50,6 @@ from .bridge_bench import DEFAULT_CODE, crossings, idn_vec
 
 SUBDIR = "cosim"
 RTL = ROOT / "rtl"
-# one make in rtl/ at a time: parallel test workers would race on the Verilator build
-RTL_LOCK = ROOT / "build" / ".rtl.lock"
-RTL_LOCK.parent.mkdir(parents=True, exist_ok=True)
 
 # controller build parameters (rtl/chimed_ctrl_fast.v); the bench's checks are derived from them
 RAMP_STEP_CYCLES, OC_QUAL, RETRY_CYCLES = 4, 3, 20
@@ -66,21 +63,38 @@ CI_RAMP_STEP_CYCLES = 1
 
 # --- the Verilator builds -----------------------------------------------------------------------
 def so_path(retry: bool = True, ramp_step_cycles: int = RAMP_STEP_CYCLES) -> Path:
+    """Where a controller build lies: build/shared/rtl/<variant>/ (a shared input, made before
+    test workers start: chimed.prepare)."""
     if ramp_step_cycles == 1:
-        return BUILD / "rtl" / ("cosim_ramp1" if retry else "cosim_noretry_ramp1") / \
+        return SHARED / "rtl" / ("cosim_ramp1" if retry else "cosim_noretry_ramp1") / \
             "chimed_ctrl_fast.so"
     if ramp_step_cycles != RAMP_STEP_CYCLES:
         raise ValueError(f"no controller build with RAMP_STEP_CYCLES={ramp_step_cycles}")
-    return BUILD / "rtl" / ("cosim" if retry else "cosim_noretry") / "chimed_ctrl_fast.so"
+    return SHARED / "rtl" / ("cosim" if retry else "cosim_noretry") / "chimed_ctrl_fast.so"
+
+
+SO_VARIANTS = ((True, RAMP_STEP_CYCLES), (False, RAMP_STEP_CYCLES), (True, 1), (False, 1))
 
 
 def ensure_so(retry: bool = True, ramp_step_cycles: int = RAMP_STEP_CYCLES) -> Path:
-    """The controller's shared object, built through rtl/Makefile when missing or stale."""
+    """The controller's shared object, built through rtl/Makefile when missing or stale.  A test
+    worker (CHIMED_SHARED_READONLY=1) only reads it: chimed.prepare made it before the workers
+    started, and a missing one is an error, not a build racing another worker's."""
     so = so_path(retry, ramp_step_cycles)
-    p = subprocess.run(["flock", str(RTL_LOCK), "make", "-C", str(RTL), f"B={so.parent.parent}", str(so)],
-                       capture_output=True, text=True)
-    if p.returncode != 0 or not so.exists():
-        raise SimulationError(f"make -C rtl {so} failed:\n{(p.stdout + p.stderr)[-3000:]}")
+    if shared_readonly():
+        if not so.exists():
+            raise SharedInputMissing(f"{so}: the controller build is missing; `make prepare` "
+                                     "(python -m chimed.prepare) makes it before the tests")
+        return so
+    so.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        r = cores.run(["make", "-C", str(RTL), f"B={so.parent.parent}", str(so)], RTL,
+                      what=f"make -C rtl {so.name}", hang_after=3600,
+                      log=so.parent / "make.log")
+    except cores.ToolHung as e:
+        raise SimulationError(str(e)) from e
+    if r.returncode != 0 or not so.exists():
+        raise SimulationError(f"make -C rtl {so} failed:\n{(r.stdout + r.stderr)[-3000:]}")
     return so
 
 

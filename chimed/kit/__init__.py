@@ -5,21 +5,22 @@
     data.ron_w("nfet", 0.15, "tt", 27, 1.8)       # ohm*um
     kit.write_report(data)             # reports/kit/kit.md + kit.json + PNGs
 
-Results are cached in build/kit/cache/<hash>.json, the hash taken over every rendered deck (and
-the extraction code's version), so a second call in the same tree is instant and any change of a
-deck, template, size or model path re-simulates.
+Results are cached in build/shared/kit/cache/<hash>.json (chimed.paths.SHARED), the hash taken
+over every rendered deck (and the extraction code's version), so a second call in the same tree is
+instant and any change of a deck, template, size or model path re-simulates.  The cache of the
+short and full forms is made once before test workers start (chimed.prepare); a worker, which may
+not write the shared folder, keeps a characterisation of changed decks in its own build folder.
 """
 from __future__ import annotations
 
 import hashlib
-import fcntl
 import json
 import os
 import time
 from pathlib import Path
 
 from .. import ngspice
-from ..paths import build_dir
+from ..paths import build_dir, shared_dir, shared_readonly
 from . import decks
 from .data import KitData, norm_dev
 from .decks import fet_geometry
@@ -40,33 +41,31 @@ def cache_key(deck_list: list[tuple[str, str, dict]]) -> str:
     return h.hexdigest()[:20]
 
 
-def _cache_path(key: str) -> Path:
-    return build_dir(SUBDIR, "cache") / f"{key}.json"
+def _cache_paths(key: str) -> list[Path]:
+    """Where a characterisation may be found: the shared cache, then this process's own."""
+    return [shared_dir(SUBDIR, "cache") / f"{key}.json", build_dir(SUBDIR, "cache") / f"{key}.json"]
 
 
 def characterize(full: bool = False) -> KitData:
     """Run (or load from cache) the kit characterisation; see the module docstring."""
-    from . import extract
-
     deck_list = decks.build(full)
     key = cache_key(deck_list)
-    cp = _cache_path(key)
-    # one characterisation at a time per build tree (parallel test workers share the cache)
-    with open(cp.parent / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        return _characterize_locked(full, deck_list, key, cp)
+    shared, own = _cache_paths(key)
+    for cp in (shared, own):
+        if cp.exists():
+            try:
+                kd = KitData.from_dict(json.loads(cp.read_text()))
+                kd.meta["cached"] = True
+                return kd
+            except (ValueError, KeyError):
+                pass  # a corrupt cache file is simply recomputed
+    # written atomically (tmp + rename): two processes that miss at once only both simulate
+    return _characterize(full, deck_list, key, own if shared_readonly() else shared)
 
 
-def _characterize_locked(full, deck_list, key, cp) -> KitData:
+def _characterize(full, deck_list, key, cp) -> KitData:
     from . import extract
 
-    if cp.exists():
-        try:
-            kd = KitData.from_dict(json.loads(cp.read_text()))
-            kd.meta["cached"] = True
-            return kd
-        except (ValueError, KeyError):
-            pass  # a corrupt cache file is simply recomputed
     t0, c0 = time.monotonic(), os.times()
     results = ngspice.run_many([(n, d) for n, d, _ in deck_list], subdir=SUBDIR)
     wall, c1 = time.monotonic() - t0, os.times()

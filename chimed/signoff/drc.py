@@ -9,12 +9,11 @@ clean.  The density deck (met_min_ca_density.lydrc) is for a finished tile and i
 from __future__ import annotations
 
 import os
-import subprocess
-import time
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import cores
 from ..paths import PDK
 
 DECK = PDK / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
@@ -62,18 +61,25 @@ def run(gds: Path | str, top: str, outdir: Path | str | None = None,
     log = outdir / f"{top}.drc.log"
     if report.exists():
         report.unlink()
-    thr = threads or max(1, min(4, (os.cpu_count() or 2) // 2))
+    # KLayout's DRC runs `thr` threads: it takes one job slot and up to 3 more that are free
+    # (chimed.cores), and runs as many threads as slots it holds (or `threads`, if given)
     cmd = ["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-           "-rd", f"thr={thr}"]
-    t0 = time.monotonic()
+           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+    # KLayout scans ~/.klayout (salt, macros, tech, libraries) and runs the Python user site's
+    # usercustomize at start-up even in batch: a HOME of the run's own, no user site
+    home = outdir / ".klayout_home"
+    home.mkdir(exist_ok=True)
+    env = {**os.environ, "HOME": str(home), "KLAYOUT_HOME": str(home / ".klayout"),
+           "PYTHONNOUSERSITE": "1"}
+    env.pop("KLAYOUT_PATH", None)
     try:
-        r = subprocess.run(cmd, cwd=outdir, capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        raise DrcError(f"klayout DRC of {top}: timed out after {timeout:.0f} s") from e
-    wall = time.monotonic() - t0
-    log.write_text(" ".join(cmd) + "\n" + r.stdout + "\n--- stderr ---\n" + r.stderr)
+        r = cores.run(cmd, outdir, what=f"klayout DRC of {top}", hang_after=timeout, log=log,
+                      env=env,
+                      extra_slots=0 if threads else 3,
+                      slots_cb=lambda n: ["-rd", f"thr={threads or n}"])
+    except cores.ToolHung as e:
+        raise DrcError(str(e)) from e
+    wall = r.wall
     if r.returncode != 0 or not report.exists():
         tail = "\n".join((r.stdout + r.stderr).splitlines()[-30:])
         raise DrcError(f"klayout DRC of {top} failed (exit {r.returncode}); log {log}\n{tail}")

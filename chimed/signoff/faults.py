@@ -40,12 +40,12 @@ import copy
 import json
 import math
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from typing import Callable
 
+from .. import cores
 from ..paths import ROOT, build_dir
 from ..spec import Corner, Spec
 
@@ -157,10 +157,13 @@ module probe;
   end
 endmodule
 """)
-    subprocess.run(["iverilog", "-g2012", "-o", "probe.vvp", "ctrl.v", "probe.v"], cwd=wd,
-                   check=True, capture_output=True, text=True)
-    p = subprocess.run(["vvp", "-n", "probe.vvp"], cwd=wd, check=True, capture_output=True,
-                       text=True)
+    for cmd in (["iverilog", "-g2012", "-o", "probe.vvp", "ctrl.v", "probe.v"],
+                ["vvp", "-n", "probe.vvp"]):
+        p = cores.run(cmd, wd, what=f"controller probe: {cmd[0]}", hang_after=600,
+                      log=wd / f"{cmd[0]}.log")
+        if p.returncode != 0:
+            raise RuntimeError(f"controller probe: {' '.join(cmd)} failed (exit {p.returncode}) "
+                               f"in {wd}:\n{p.stdout}\n{p.stderr}")
     m = re.search(r"^DT (\d+)", p.stdout, re.M)
     if not m:
         raise RuntimeError(f"controller probe printed no DT line:\n{p.stdout}\n{p.stderr}")
@@ -309,6 +312,7 @@ def run_all(ctx: Context, names=None) -> list[Outcome]:
     names = list(names or FAULTS)
     if any(FAULTS[n].system for n in names):
         ctx.state()                 # once, before the parallel part
+    cores.ensure()                  # the forks share this run's job slots (chimed.cores)
     n = max(1, min(4, len(names)))
     with ProcessPoolExecutor(max_workers=n, mp_context=mp.get_context("fork")) as ex:
         return list(ex.map(_run_named, [(ctx, x) for x in names]))

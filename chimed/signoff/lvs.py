@@ -15,11 +15,11 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cores
 from ..paths import PDK
 from ..render import render
 from .magic import MagicError, run_script
@@ -79,14 +79,12 @@ def compare(layout_spice: Path, top: str, schematic_spice: Path, sch_top: str | 
     cmd = ["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
            f"{Path(schematic_spice).resolve()} {sch_top or top}", str(SETUP), str(report),
            "-json"]
-    t0 = time.monotonic()
     try:
-        r = subprocess.run(cmd, cwd=outdir, capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        raise LvsError(f"netgen LVS of {top}: timed out after {timeout:.0f} s") from e
-    wall = time.monotonic() - t0
-    (outdir / f"{top}.netgen.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+        r = cores.run(cmd, outdir, what=f"netgen LVS of {top}", hang_after=timeout,
+                      log=outdir / f"{top}.netgen.log")
+    except cores.ToolHung as e:
+        raise LvsError(str(e)) from e
+    wall = r.wall
     if not report.exists():
         raise LvsError(f"netgen LVS of {top}: no report (exit {r.returncode})\n"
                        + "\n".join((r.stdout + r.stderr).splitlines()[-30:]))

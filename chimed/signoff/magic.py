@@ -13,11 +13,10 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cores
 from ..paths import PDK, build_dir
 from ..render import render
 
@@ -153,19 +152,16 @@ def run_script(script: str, workdir: Path, name: str = "run", timeout: float = 3
     tcl = workdir / f"{name}.tcl"
     tcl.write_text(script)
     log = workdir / f"{name}.log"
-    t0 = time.monotonic()
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", str(PDK.parent))
     env.setdefault("PDK", PDK.name)
     try:
-        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
-                           cwd=workdir, capture_output=True, text=True, timeout=timeout,
-                           env=env, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        log.write_text((e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes)
-                       else str(e.stdout or ""))
-        raise MagicError(f"magic {name}: timed out after {timeout:.0f} s", log) from e
-    wall = time.monotonic() - t0
+        r = cores.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
+                      workdir, what=f"magic {name}", hang_after=timeout, env=env)
+    except cores.ToolHung as e:
+        log.write_text(f"magic {name}: killed by the hang guard after {timeout:.0f} s\n")
+        raise MagicError(str(e), log) from e
+    wall = r.wall
     text = r.stdout + "\n--- stderr ---\n" + r.stderr
     log.write_text(text)
     if ERR in text:

@@ -24,6 +24,7 @@ def write_all(spec, validate: bool = False, check_symbol: bool = True,
     schematic (xschem netlist) unless check_symbol=False; the model is always compiled, and
     validated against the transistor-level bench when validate=True."""
     from ..core import Core
+    from ..paths import BUILD
     from . import symbol, vamodel
     core = Core(spec)
     out: dict = {"symbol": symbol.write(spec.config)}
@@ -32,12 +33,12 @@ def write_all(spec, validate: bool = False, check_symbol: bool = True,
     if datasheet:   # reports/datasheet/<config>.md + .json + PNGs (chimed/views/datasheet.py)
         from . import datasheet as ds
         out["datasheet"] = ds.write(spec, core=core)
-    text = vamodel.render_va(spec, core=core)
+    text = vamodel.render_va(spec, core=core, build=BUILD)
     out["va"] = vamodel.write_va(spec, text)
     out["osdi"] = vamodel.compile_va(text, spec.config)
     out["validation"] = None
     if validate:
-        res = vamodel.validate(spec, va_text=text, core=core)
+        res = vamodel.validate(spec, va_text=text, core=core, build=BUILD)
         vamodel.write_validation(res)
         out["validation"] = res
     if lef:         # views/<config>/chimed_core_<config>.lef (chimed/views/lef.py)

@@ -26,11 +26,12 @@ Checks (tests/test_views_symbol.py):
 """
 from __future__ import annotations
 
+import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import cores, paths
 from ..core import CONTROL_INPUTS, PINS, core_name
 from ..paths import ROOT, build_dir
 
@@ -223,8 +224,41 @@ class XschemError(RuntimeError):
     pass
 
 
+def xschemrc() -> Path:
+    """The kit's xschemrc, the rc file every xschem run names (``--rcfile``): without it xschem
+    reads ./xschemrc or ~/.xschem/xschemrc, so a file in HOME could change a netlist.  Looked up
+    when needed (chimed.paths: PDK_ROOT unset stops with KitNotFound)."""
+    return paths.pdk() / "libs.tech" / "xschem" / "xschemrc"
+
+
+def xschem_command(sch: Path, net: Path, log: Path) -> list[str]:
+    """xschem batch netlisting of `sch` into `net` (SPICE), its messages in `log`.
+
+    ``--rcfile`` names the kit's xschemrc (else ~/.xschem/xschemrc or ./xschemrc is read);
+    ``set undo_type memory`` keeps runs started together from clashing on disk undo files
+    (toolflow.md: ten or more in one second, some exit 1)."""
+    return [XSCHEM, "-n", "-s", "-q", "-x", "-l", str(log),
+            "--rcfile", str(xschemrc()), "--tcl", "set undo_type memory",
+            "--netlist_path", str(net.parent), "--netlist_filename", net.name, str(sch)]
+
+
+def xschem_env(workdir: Path) -> dict[str, str]:
+    """The environment of an xschem run: HOME is a folder of the run's own.
+
+    xschem makes ~/.xschem at start-up when it is missing and copies its system xschemrc into
+    it, even with --rcfile; runs started together with no ~/.xschem race on that copy (some
+    exit 1 with no netlist), and the kit's xschemrc puts ~/.xschem/xschem_library on the symbol
+    path.  A HOME under the run's work folder removes both: nothing of the user's HOME is read
+    and nothing is written there.  PDK_ROOT and PDK are the kit chimed uses (the kit's
+    xschemrc reads them)."""
+    home = workdir / ".xschem_home"
+    home.mkdir(parents=True, exist_ok=True)
+    kit = paths.pdk()
+    return {**os.environ, "HOME": str(home), "PDK_ROOT": str(kit.parent), "PDK": kit.name}
+
+
 def netlist_instance(sym: Path, workdir: Path, expected_dir: dict[str, str] | None = None,
-                     timeout: float = 60.0) -> tuple[list[str], str]:
+                     timeout: float = 600.0) -> tuple[list[str], str]:
     """Netlist a test schematic instantiating `sym` with xschem in batch; returns (the nets of
     the instance line in order, the netlist text).  Raises XschemError when xschem reports an
     error (its exit status: e.g. an undriven node) or writes no instance line."""
@@ -237,9 +271,13 @@ def netlist_instance(sym: Path, workdir: Path, expected_dir: dict[str, str] | No
     net = workdir / "tb_symbol.spice"
     net.unlink(missing_ok=True)
     log = workdir / "xschem.log"
-    r = subprocess.run([XSCHEM, "-n", "-s", "-q", "-x", "-l", str(log), "--netlist_path",
-                        str(workdir), "--netlist_filename", net.name, str(sch)],
-                       capture_output=True, text=True, timeout=timeout, cwd=workdir)
+    if not xschemrc().is_file():
+        raise XschemError(f"no xschem rc file {xschemrc()} in the kit")
+    try:
+        r = cores.run(xschem_command(sch, net, log), workdir, what="xschem netlist",
+                      hang_after=timeout, env=xschem_env(workdir))
+    except cores.ToolHung as e:
+        raise XschemError(str(e)) from e
     text = net.read_text() if net.exists() else ""
     logtext = log.read_text(errors="replace") if log.exists() else ""
     if r.returncode != 0:

@@ -37,17 +37,19 @@ from __future__ import annotations
 
 import json
 import math
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..core import Core
-from ..paths import BUILD, REPORTS, ROOT, build_dir
+from .. import cores
+from ..paths import REPORTS, ROOT, build_dir, shared_dir, shared_readonly
 from ..render import render
 from ..spec import Corner, Spec
 
 OPENVAF = "openvaf"
+# compile_va(text, config, SHARED_TAG) outside a test worker writes the shared copy (chimed.prepare)
+SHARED_TAG = "shared"
 VIEWS = ROOT / "views"
 FS_CLIP = 1.2               # input for the clipping check, in full scales (system.FS_OVER)
 TOL = {"gain_1k": 0.02, "psrr_db": 3.0, "clip": 0.05, "bw": 0.15}
@@ -79,9 +81,14 @@ def tt_corner(spec: Spec) -> Corner:
 # --------------------------------------------------------------------------------------------
 # parameter sources
 # --------------------------------------------------------------------------------------------
-def signoff_results(spec: Spec) -> tuple[dict | None, Path | None]:
-    """The newest sign-off results of the config (chimed.signoff.table.collect), if any."""
-    d = BUILD / "signoff" / spec.config / "results"
+def signoff_results(spec: Spec, build: Path | None = None) -> tuple[dict | None, Path | None]:
+    """The newest sign-off results of the config (chimed.signoff.table.collect) in the build
+    folder `build`, if any.  Without `build` none are read: the parameters then come from the
+    committed reports only, so that a test's model does not depend on which test ran before it
+    in the same worker (the views command passes its build folder)."""
+    if build is None:
+        return None, None
+    d = Path(build) / "signoff" / spec.config / "results"
     files = sorted(d.glob("signoff_*.json"), key=lambda p: p.stat().st_mtime, reverse=True) \
         if d.is_dir() else []
     for f in files:
@@ -130,11 +137,12 @@ def _hand(spec: Spec) -> dict:
         return {}
 
 
-def triangle(spec: Spec, core: Core | None = None) -> tuple[dict, str]:
+def triangle(spec: Spec, core: Core | None = None,
+             build: Path | None = None) -> tuple[dict, str]:
     """{tri_min, tri_max, tcm} of the carrier at tt and its source: the sign-off idle bench
     (the oscillator inside the core), else the oscillator cell report, else the hand analysis's
     v_tri_pp around the cell's V_L (as a last resort)."""
-    res, path = signoff_results(spec)
+    res, path = signoff_results(spec, build)
     cn = tt_corner(spec).name
     if res:
         idle = res.get("corners", {}).get(cn, {}).get("idle", {})
@@ -162,7 +170,7 @@ def triangle(spec: Spec, core: Core | None = None) -> tuple[dict, str]:
             f"(no triangle measurement found)")
 
 
-def model_params(spec: Spec, core: Core | None = None) -> list[Param]:
+def model_params(spec: Spec, core: Core | None = None, build: Path | None = None) -> list[Param]:
     """Every parameter of the model with its value (SI) and source."""
     core = core or Core(spec)
     cn = tt_corner(spec).name
@@ -186,7 +194,7 @@ def model_params(spec: Spec, core: Core | None = None) -> list[Param]:
                Param("a0", 10 ** (h["dc_gain_db"] / 20), "V/V", hsrc.get("dc_gain_db", "hand")))
     out.append(Param("gbw", gbw[0], "Hz", gbw[1]) if gbw else
                Param("gbw", h["gbw_hz"], "Hz", hsrc.get("gbw_hz", "hand")))
-    tri, tsrc = triangle(spec, core)
+    tri, tsrc = triangle(spec, core, build)
     out.append(Param("v_tri_pp", tri["tri_max"] - tri["tri_min"], "V", tsrc))
     out.append(Param("tcm", tri["tcm"], "V", tsrc))
     # bridge R_on per device (tt): the bridge cell report (measured), else the hand analysis
@@ -204,16 +212,16 @@ def model_params(spec: Spec, core: Core | None = None) -> list[Param]:
                 raise KeyError(f"{spec.config}: no R_on (bridge report or hand analysis)")
             out.append(Param(f"r_on_{dev}", r, "ohm",
                              f"reports/hand/{spec.config}.json bd.r_on_assumed"))
-    out += idle_params(spec)
+    out += idle_params(spec, build)
     return out
 
 
-def idle_params(spec: Spec) -> list[Param]:
+def idle_params(spec: Spec, build: Path | None = None) -> list[Param]:
     """Idle current of each supply pin at tt: the sign-off idle bench per pin; else the block
     breakdown (hand budget + bridge cell report) per pin, scaled to the measured idle-current
     row of reports/signoff/<config>.json when it is there."""
     cn = tt_corner(spec).name
-    res, path = signoff_results(spec)
+    res, path = signoff_results(spec, build)
     pins = ("vdd", "vddo", "vddd", "vddp")
     if res:
         idle = res.get("corners", {}).get(cn, {}).get("idle", {})
@@ -265,11 +273,11 @@ def idle_params(spec: Spec) -> list[Param]:
 # rendering, compiling
 # --------------------------------------------------------------------------------------------
 def render_va(spec: Spec, params: list[Param] | None = None, core: Core | None = None,
-              override: dict | None = None) -> str:
+              override: dict | None = None, build: Path | None = None) -> str:
     """The model's Verilog-A text.  override {name: value} replaces parameters (planted faults)
     and says so in the source column."""
     core = core or Core(spec)
-    params = list(params if params is not None else model_params(spec, core))
+    params = list(params if params is not None else model_params(spec, core, build))
     for k, v in (override or {}).items():
         i = next(i for i, p in enumerate(params) if p.name == k)
         params[i] = Param(k, v, params[i].unit, "OVERRIDE (planted)")
@@ -289,27 +297,36 @@ class CompileError(RuntimeError):
 
 
 def compile_va(text: str, config: str, tag: str = "") -> Path:
-    """Compile a model text with OpenVAF into build/views/<config>/va[_tag]/; returns the .osdi
-    path.  The file is named after a hash of the text and moved into place atomically, so that
-    parallel test workers never load a half-written binary (and an unchanged text is not
-    compiled again)."""
+    """Compile a model text with OpenVAF; returns the .osdi path.  The file is named after a hash
+    of the text: one compiled before the test workers started (chimed.prepare, in
+    build/shared/views/<config>/va/) is used as it is; else it is compiled into this process's
+    build/views/<config>/va[_tag]/ (an unchanged text is not compiled again), written under a
+    temporary name and moved into place."""
     import hashlib
     import os
-    d = build_dir("views", config, "va" + (f"_{tag}" if tag else ""))
     h = hashlib.sha256(text.encode()).hexdigest()[:12]
-    osdi = d / f"{module_name(config)}_{h}.osdi"
+    stem = f"{module_name(config)}_{h}"
+    shared = shared_dir("views", config, "va") / f"{stem}.osdi"
+    if shared.exists():
+        return shared
+    d = shared.parent if tag == SHARED_TAG and not shared_readonly() else \
+        build_dir("views", config, "va" + (f"_{tag}" if tag else ""))
+    osdi = d / f"{stem}.osdi"
     if osdi.exists():
         return osdi
-    src = d / f"{module_name(config)}_{h}.{os.getpid()}.va"
-    tmp = d / f"{module_name(config)}_{h}.{os.getpid()}.osdi"
+    src = d / f"{stem}.{os.getpid()}.va"
+    tmp = d / f"{stem}.{os.getpid()}.osdi"
     src.write_text(text)
     try:
-        r = subprocess.run([OPENVAF, str(src), "-o", str(tmp)], capture_output=True, text=True,
-                           timeout=120)
+        try:
+            r = cores.run([OPENVAF, str(src), "-o", str(tmp)], d, what=f"openvaf {src.name}",
+                          hang_after=600, log=d / f"{stem}.openvaf.log")
+        except cores.ToolHung as e:
+            raise CompileError(str(e)) from e
         if r.returncode != 0 or not tmp.exists():
             raise CompileError(f"openvaf failed on {src}:\n{r.stdout}\n{r.stderr}")
         os.replace(tmp, osdi)
-        os.replace(src, d / f"{module_name(config)}_{h}.va")
+        os.replace(src, d / f"{stem}.va")
     finally:
         src.unlink(missing_ok=True)
         tmp.unlink(missing_ok=True)
@@ -422,20 +439,20 @@ def _run_all(decks: list[tuple[str, str]], spec: Spec, expect: tuple[str, ...]) 
 
 
 def validate(spec: Spec, va_text: str | None = None, core: Core | None = None,
-             tag: str = "", bench: dict | None = None) -> dict:
+             tag: str = "", bench: dict | None = None, build: Path | None = None) -> dict:
     """Compile and run the model and (unless `bench`, a previous result's "bench" entry, is given)
     the transistor-level averaged bench at tt; returns figures of both, the closed forms and the
     list of failed checks (``errors``: empty = the model agrees)."""
     from ..benches.system import PSRR_DR
     t0 = time.monotonic()
     core = core or Core(spec)
-    params = model_params(spec, core)
+    params = model_params(spec, core, build)
     text = va_text if va_text is not None else render_va(spec, params, core)
     tc = time.monotonic()
     osdi = compile_va(text, spec.config, tag)
     t_compile = time.monotonic() - tc
     c = tt_corner(spec)
-    tri, tsrc = triangle(spec, core)
+    tri, tsrc = triangle(spec, core, build)
     vin_clip = FS_CLIP * spec.full_scale_v
     decks = [(f"va_model{('_' + tag) if tag else ''}",
               model_deck(spec, osdi, c, PSRR_DR, vin_clip))]

@@ -17,7 +17,15 @@ make test    # the test suite (what CI runs: .ci/run calls it)
 
 Both create `.venv/` with Python 3.11 and install chimed and its dependencies from `pyproject.toml`
 on first use. The EDA tools (ngspice, Magic, netgen, KLayout, Yosys, Icarus, Verilator, OpenVAF,
-xschem) and the sky130A kit at `$PDK_ROOT` are those of the `chip` machine.
+xschem) and the sky130A kit are those of the `chip` machine; `PDK_ROOT` comes from the
+environment (there is no default: a command that needs the kit stops with a message naming
+`PDK_ROOT` when it is unset or holds no `sky130A/`).  `.ci/run` installs the Debian packages it
+uses that an image may lack (`python3-venv`, `util-linux`, ...), checks that every tool is on
+PATH and that `$PDK_ROOT/sky130A` is there (naming what is missing), prints the CPU budget and
+runs `make test`.  Nothing reads `HOME`: xschem runs with `--rcfile` (the kit's xschemrc) and a
+HOME of its own, every ngspice run (chimed's and `rtl/Makefile`'s) with a local `.spiceinit`,
+Magic with `-rcfile`, KLayout with a HOME of its own and no Python user site;
+`tests/test_home.py` runs a tool smoke set with HOME empty and with a poisoned HOME.
 
 Other targets: `make unmet` (the list of unmet figures), `make release-check`, `make hand CONFIG=loud`, `make kit` (full-corner kit characterisation),
 `make -C rtl all` (controller: RTL sim, synthesis, gate-level compare, Verilator build),
@@ -31,9 +39,24 @@ block at a time, reports/studies/<config>_loop_thd.md; single runs:
 `python -m chimed.benches.loop_study earpiece --ideal-res --nper 250 …`).
 
 ### The test suite and its time
-`make test` runs pytest with one worker per core and `--dist loadfile`: all tests of a file run
-on one worker, so a file's module fixture (a cell's whole short-form bench, the system benches)
-runs once, and its ngspice decks run in parallel inside it.  At the end pytest prints a timing
+`make test` first makes the inputs that several workers read (`make prepare`, chimed/prepare.py:
+the kit characterisation, the controller's four Verilator builds, the compiled Verilog-A models,
+into `build/shared/`), then runs pytest with one worker per CPU and `--dist loadfile`: all tests
+of a file run on one worker, so a file's module fixture (a cell's whole short-form bench, the
+system benches) runs once, and its ngspice decks run in parallel inside it.  Each worker writes
+only under its own folder, `build/tests/<worker>/` (emptied at the start of `make test`); the
+shared inputs are read-only for the workers, and no test reads what another test may or may not
+have written.
+
+**One budget of cores** (chimed/cores.py): the CPUs the process may use
+(`os.sched_getaffinity`; `taskset` narrows it, `CHIMED_JOBS=N` may only lower it).  Every tool
+process (ngspice, Magic, KLayout, netgen, xschem, OpenVAF, the rtl `make`s) runs in a job slot of
+one job server for the whole run (a named pipe holding one token per CPU, as GNU make's): the
+pytest workers, their thread pools and the planted-fault runner's forks together never run more
+tools than CPUs.  ngspice runs one thread each.  The budget is printed at the start of the run
+(the pytest header; `chimed` commands print it too).  No test passes or fails on a time: a tool
+has a hang guard far above its run, which reports it as hung with its log; `tests/test_cores.py`
+shows the slot logic by counts.  At the end pytest prints a timing
 table per stage (spec/unit, kit + hand, cells, layout, controller, system, faults, views) and
 writes it to `build/ci_timing.json`.  The system CI form is the same circuit as the sign-off with
 shorter records: trim + idle at the CI corners, THD at 6 kHz on a 42-period record at tt, the
@@ -98,6 +121,7 @@ carrier, as the controller's search would.  The report `reports/signoff/<config>
 extracted-versus-schematic table (schematic, extracted, delta, pass against the row's limit);
 the datasheet's extracted columns read the same results.
 
-Simulations run in parallel, one ngspice thread each, over all cores (`CHIMED_JOBS=N` overrides).
+Simulations run in parallel, one ngspice thread each, in the job slots of the run's core budget
+(chimed/cores.py; `CHIMED_JOBS=N` lowers it).
 All simulations use the kit's combined model library (`libs.tech/combined/sky130.lib.spice`),
 which loads ~3.5× faster than `libs.tech/ngspice`; currents differ by a few per cent between them.
