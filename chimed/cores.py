@@ -236,15 +236,19 @@ class ToolRun:
 
 def run(cmd: list[str], cwd: Path, *, what: str, hang_after: float, log: Path | None = None,
         env: dict | None = None, extra_slots: int = 0, stdin_text: str | None = None,
-        slots_cb=None) -> ToolRun:
+        slots_cb=None, keep_output: bool = False) -> ToolRun:
     """Run `cmd` in `cwd` inside a job slot; stdout/stderr captured (and written to `log` when
     given).  Kills it and raises ToolHung after `hang_after` seconds (a hang guard, see the
     module docstring).  `extra_slots`: slots beyond the first to take if free (the number held
-    is passed to slots_cb(n) -> list of extra arguments, e.g. a thread count)."""
+    is passed to slots_cb(n) -> list of extra arguments, e.g. a thread count).  keep_output:
+    the raw streams stay in cwd as stdout.txt and stderr.txt."""
     import time
     cwd = Path(cwd)
-    out_p = cwd / f".{os.getpid()}_{threading.get_ident()}.out"
-    err_p = cwd / f".{os.getpid()}_{threading.get_ident()}.err"
+    if keep_output:
+        out_p, err_p = cwd / "stdout.txt", cwd / "stderr.txt"
+    else:
+        out_p = cwd / f".{os.getpid()}_{threading.get_ident()}.out"
+        err_p = cwd / f".{os.getpid()}_{threading.get_ident()}.err"
     with slot(extra_slots) as n:
         full = list(cmd) + (list(slots_cb(n)) if slots_cb else [])
         t0 = time.monotonic()
@@ -274,8 +278,9 @@ def run(cmd: list[str], cwd: Path, *, what: str, hang_after: float, log: Path | 
         wall = time.monotonic() - t0
     stdout = out_p.read_text(errors="replace")
     stderr = err_p.read_text(errors="replace")
-    out_p.unlink(missing_ok=True)
-    err_p.unlink(missing_ok=True)
+    if not keep_output:
+        out_p.unlink(missing_ok=True)
+        err_p.unlink(missing_ok=True)
     if log is not None:
         Path(log).write_text(" ".join(map(str, full)) + "\n" + stdout + "\n--- stderr ---\n"
                              + stderr)

@@ -72,9 +72,13 @@ def run(deck: str, name: str, subdir: str = "sim", expect: tuple[str, ...] = (),
     log = wd / "ngspice.log"
     try:
         tr = cores.run(["ngspice", "-b", "deck.cir"], wd, what=f"ngspice on {name}",
-                       hang_after=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                       hang_after=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"},
+                       keep_output=True)
     except cores.ToolHung as e:
-        log.write_text(f"ngspice on {name}: killed by the hang guard after {timeout:.0f} s\n")
+        partial = (wd / "stdout.txt").read_text(errors="replace") \
+            if (wd / "stdout.txt").exists() else ""
+        log.write_text(f"ngspice on {name}: killed by the hang guard after {timeout:.0f} s; "
+                       f"its output until then:\n{partial}")
         raise SimulationError(f"ngspice hung on {name}: killed after {timeout:.0f} s "
                               f"(the hang guard)", log) from e
     stdout = tr.stdout

@@ -53,12 +53,20 @@ def pytest_configure(config):
     prepare.prepare(verbose=False)
 
 
-def pytest_report_header(config):
-    n = getattr(config.option, "numprocesses", None)
-    return [cores.describe(),
-            f"pytest workers: {n if n else 1} (each worker's tool runs wait for a job slot)",
-            f"build folders: {_BASE / 'tests'}/<worker>; shared inputs (read-only): "
-            f"{os.environ['CHIMED_SHARED']}"]
+def pytest_sessionstart(session):
+    """The core budget, printed at the start of the run (also under -q)."""
+    if hasattr(session.config, "workerinput"):
+        return
+    n = getattr(session.config.option, "numprocesses", None)
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is None:
+        return
+    for line in (cores.describe(),
+                 f"pytest workers: {n if n else 1} (their tool runs share the job slots)",
+                 f"build folders: {_BASE / 'tests'}/<worker>; shared inputs (read-only): "
+                 f"{os.environ['CHIMED_SHARED']}"):
+        tr.write_line(line)
+
 
 STAGES = (
     ("spec/unit", ("test_spec", "test_frozen_table", "test_ngspice", "test_cores", "test_home",

@@ -42,7 +42,8 @@ MAKEFILE = (ROOT / "rtl" / "Makefile").read_text()
 def build_param(build, name, default):
     """A parameter of one controller build: its -G override in the build's rule of rtl/Makefile,
     else the wrapper's default."""
-    m = re.search(rf"cd \$\(B\)/{build} && ngspice -b \$\(VLNGGEN\)([^>]*)>", MAKEFILE)
+    m = re.search(rf"cd \$\(B\)/{build} && \$\(NGSPICE\) -b \$\(call need_vlnggen\)([^>]*)>",
+                  MAKEFILE)
     assert m, build
     g = re.search(rf"-G{name}=(\d+)", m.group(1))
     return int(g.group(1)) if g else default
