@@ -38,6 +38,10 @@ _WORKER = os.environ.get("PYTEST_XDIST_WORKER")
 os.environ["CHIMED_BUILD"] = str(_BASE / "tests" / (_WORKER or "main"))
 if _WORKER:
     os.environ["CHIMED_SHARED_READONLY"] = "1"
+# the workers' own arithmetic (NumPy's BLAS) in one thread each: the job slots count the tools,
+# a BLAS pool of one thread per CPU in every worker would sit outside the budget
+for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
 
 from chimed import cores  # noqa: E402  (after CHIMED_BUILD: chimed.paths reads it on import)
 
