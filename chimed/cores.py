@@ -83,7 +83,6 @@ _fd_pid: int | None = None
 _owned: Path | None = None      # the folder of a pipe this process made (removed at exit)
 _local = threading.local()
 _held = 0                       # slots held by this process now (all threads)
-_held_max = 0                   # ... and at most, since start_counting()
 
 
 def _is_fifo(p: str) -> bool:
@@ -154,10 +153,9 @@ def _give(tok: bytes) -> None:
 
 
 def _count(d: int) -> None:
-    global _held, _held_max
+    global _held
     with _lock:
         _held += d
-        _held_max = max(_held_max, _held)
 
 
 @contextmanager
@@ -200,16 +198,10 @@ def give_back(tok: bytes) -> None:
     _give(tok)
 
 
-def held() -> tuple[int, int]:
-    """(slots held by this process now, the most held at once since start_counting())."""
+def held() -> int:
+    """Slots held by this process now (all threads)."""
     with _lock:
-        return _held, _held_max
-
-
-def start_counting() -> None:
-    global _held_max
-    with _lock:
-        _held_max = _held
+        return _held
 
 
 def describe() -> str:
@@ -235,8 +227,8 @@ class ToolRun:
 
 
 def run(cmd: list[str], cwd: Path, *, what: str, hang_after: float, log: Path | None = None,
-        env: dict | None = None, extra_slots: int = 0, stdin_text: str | None = None,
-        slots_cb=None, keep_output: bool = False) -> ToolRun:
+        env: dict | None = None, extra_slots: int = 0, slots_cb=None,
+        keep_output: bool = False) -> ToolRun:
     """Run `cmd` in `cwd` inside a job slot; stdout/stderr captured (and written to `log` when
     given).  Kills it and raises ToolHung after `hang_after` seconds (a hang guard, see the
     module docstring).  `extra_slots`: slots beyond the first to take if free (the number held
@@ -246,41 +238,40 @@ def run(cmd: list[str], cwd: Path, *, what: str, hang_after: float, log: Path | 
     cwd = Path(cwd)
     if keep_output:
         out_p, err_p = cwd / "stdout.txt", cwd / "stderr.txt"
-    else:
-        out_p = cwd / f".{os.getpid()}_{threading.get_ident()}.out"
-        err_p = cwd / f".{os.getpid()}_{threading.get_ident()}.err"
-    with slot(extra_slots) as n:
-        full = list(cmd) + (list(slots_cb(n)) if slots_cb else [])
-        t0 = time.monotonic()
-        with open(out_p, "w") as fo, open(err_p, "w") as fe:
-            p = subprocess.Popen(full, cwd=cwd, stdout=fo, stderr=fe,
-                                 stdin=subprocess.PIPE if stdin_text is not None
-                                 else subprocess.DEVNULL,
-                                 env=env if env is not None else dict(os.environ))
-            if stdin_text is not None:
-                try:
-                    p.stdin.write(stdin_text.encode())
-                    p.stdin.close()
-                except BrokenPipeError:
-                    pass
-            hung = threading.Event()
+    else:       # captured in temporary files (not in cwd, which may be the repository)
+        fd_o, o = tempfile.mkstemp(prefix="chimed-tool-", suffix=".out")
+        fd_e, e = tempfile.mkstemp(prefix="chimed-tool-", suffix=".err")
+        os.close(fd_o)
+        os.close(fd_e)
+        out_p, err_p = Path(o), Path(e)
+    hung = threading.Event()
+    try:
+        with slot(extra_slots) as n:
+            full = list(cmd) + (list(slots_cb(n)) if slots_cb else [])
+            t0 = time.monotonic()
+            with open(out_p, "w") as fo, open(err_p, "w") as fe:
+                p = subprocess.Popen(full, cwd=cwd, stdout=fo, stderr=fe,
+                                     stdin=subprocess.DEVNULL,
+                                     env=env if env is not None else dict(os.environ))
 
-            def _kill():
-                hung.set()
-                p.kill()
-            timer = threading.Timer(hang_after, _kill)
-            timer.start()
-            try:
-                _, status, usage = os.wait4(p.pid, 0)
-            finally:
-                timer.cancel()
-        p.returncode = os.waitstatus_to_exitcode(status)
-        wall = time.monotonic() - t0
-    stdout = out_p.read_text(errors="replace")
-    stderr = err_p.read_text(errors="replace")
-    if not keep_output:
-        out_p.unlink(missing_ok=True)
-        err_p.unlink(missing_ok=True)
+                def _kill():
+                    hung.set()
+                    p.kill()
+                timer = threading.Timer(hang_after, _kill)
+                timer.start()
+                try:
+                    # wait4: this child's own CPU, whatever else runs meanwhile
+                    _, status, usage = os.wait4(p.pid, 0)
+                finally:
+                    timer.cancel()
+            p.returncode = os.waitstatus_to_exitcode(status)
+            wall = time.monotonic() - t0
+        stdout = out_p.read_text(errors="replace")
+        stderr = err_p.read_text(errors="replace")
+    finally:
+        if not keep_output:
+            out_p.unlink(missing_ok=True)
+            err_p.unlink(missing_ok=True)
     if log is not None:
         Path(log).write_text(" ".join(map(str, full)) + "\n" + stdout + "\n--- stderr ---\n"
                              + stderr)

@@ -70,7 +70,7 @@ def test_n_slots_then_none_then_one_given_back():
         t = cores.try_slot()
         assert t is not None                     # the one given back
         assert cores.try_slot() is None
-        print("held", cores.held()[0])
+        print("held", cores.held())
         """)
     assert r.returncode == 0, r.stderr
     assert r.stdout.split() == ["held", "3"]
