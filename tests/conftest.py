@@ -192,10 +192,14 @@ def pytest_terminal_summary(terminalreporter):
     cpu = sum(a[4] for a in agg.values())
     est = cpu / CI_CORES
     tr.write_line(f"{'all':34s} {len(_times):5d} {tot:9.0f} {cpu:9.0f}   session wall {wall:.0f} s")
+    from chimed import cores as _cores
     tr.write_line(f"estimated wall on a {CI_CORES}-core CI machine: summed test CPU / {CI_CORES} = "
                   f"{est:.0f} s ({est / 60:.1f} min; budget {CI_BUDGET_S / 60:.0f} min"
                   f"{', OVER' if est > CI_BUDGET_S else ''}); this session's wall {wall:.0f} s "
                   f"({wall / 60:.1f} min)")
+    tr.write_line(f"(CPU summed with {_cores.budget()} tool(s) at once: a simulation takes more CPU "
+                  f"the more run beside it, so on many cores the estimate reads high; the measure "
+                  f"is a run pinned to {CI_CORES} cores, taskset -c 0,1 bash .ci/run)")
     try:
         out = _BASE
         out.mkdir(parents=True, exist_ok=True)

@@ -54,7 +54,7 @@ process (ngspice, Magic, KLayout, netgen, xschem, OpenVAF, the rtl `make`s) runs
 one job server for the whole run (a named pipe holding one token per CPU, as GNU make's): the
 pytest workers, their thread pools and the planted-fault runner's forks together never run more
 tools than CPUs.  ngspice runs one thread each.  The budget is printed at the start of the run
-(the pytest header; `chimed` commands print it too).  No test passes or fails on a time: a tool
+(first lines of the pytest run; `chimed` commands print it too).  No test passes or fails on a time: a tool
 has a hang guard far above its run, which reports it as hung with its log; `tests/test_cores.py`
 shows the slot logic by counts.  At the end pytest prints a timing
 table per stage (spec/unit, kit + hand, cells, layout, controller, system, faults, views) and
@@ -64,11 +64,32 @@ averaged model (loop gain at the CI corners, PSRR nominal + 40-sample Monte Carl
 start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: the short and
 full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are entries
 of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
-passes, or the day a miss appears that the list does not hold.  Measured from a
-clean clone (2026-12-17, commit 2517fd5, 8-thread machine, HOME an empty folder): 419 passed
-in 17.4 min, then the list (42 figures, 30 not built); 5 840 s of summed test CPU, i.e. about
-49 min on a 2-core machine by the timing table's estimate (earlier runs on a busier machine
-summed 7 600–10 400 s: the CPU figure grows with the load; the 2-core run itself is issue 13's).
+passes, or the day a miss appears that the list does not hold.
+
+**CI time, measured from a clean clone** (`git clone . /tmp/x && cd /tmp/x && HOME=<empty folder>
+taskset -c 0,1 bash .ci/run`, 2026-12-17, commit 1210bb5): **55.6 min on 2 cores** (brief's
+budget 60), all green: venv and `make prepare` 1.5 min (kit 60 s), then 452 passed in 54.0 min
+with 6 217 s of test CPU (96 % of two cores busy), then the list (42 figures, 30 not built).  An
+earlier pinned run of the same tests (commit adb28e1) took 53.6 min with 5 680 s of CPU: the
+shared machine moves the CPU figure by ~10 %.  The same commit with all 8 cores (HOME empty):
+452 passed, 28.3 min in all; its summed test CPU is 7 414 s, 19 % more than pinned (eight
+simulations at once each take more CPU), so the 2-core estimate printed by such a run reads
+high — the pinned run is the measure.
+Per stage, pinned to 2 cores (summed test time includes waiting for a job slot):
+
+| stage | tests | sum (s) | CPU (s) | longest test (s) |
+|---|---|---|---|---|
+| spec/unit (incl. job slots, HOME) | 101 | 59 | 41 | 13 `test_signoff_tools::test_lvs_never_passes_an_unchecked_cell` |
+| kit + hand analysis | 98 | 36 | 50 | 17 `test_hand_bd::test_closed_loop_matches_predictions` |
+| cells (schematic benches) | 62 | 1 964 | 1 446 | 1 112 `test_cell_oscillator::test_short_bench_passes` |
+| layout (DRC, LVS, checks) | 44 | 771 | 363 | 220 `test_layout_integrator::test_integrator_fault_missize_fails_lvs` |
+| controller (RTL, gates, cosim) | 14 | 558 | 999 | 511 `test_cosim::test_oc_bench_passes` |
+| system sign-off (pre-layout) | 15 | 1 208 | 1 780 | 1 119 `test_system::test_carrier_and_trim` |
+| post-layout | 6 | 1 424 | 1 447 | 815 `test_postlayout_system::test_extraction_is_the_core` |
+| planted faults | 13 | 98 | 41 | 26 `test_faults::test_fault_is_caught[dt_zero_rtl]` |
+| views | 42 | 84 | 49 | 32 `test_views_lef::test_committed_lef_is_generated[loud]` |
+| other (unmet list, flow vs spec) | 57 | 1 | 1 | 0 |
+| **all** | 452 | 6 205 | 6 217 | session wall 3 245 s |
 
 ## Where the design stands: `unmet.yaml`
 
