@@ -2,9 +2,9 @@
 
 The controller is rtl/chimed_ctrl_fast.v (RAMP_STEP_CYCLES=4, OC_QUAL=3, RETRY_CYCLES=20) built by
 ``make -C rtl`` into build/shared/rtl/cosim/ (RETRY_EN=1) and build/shared/rtl/cosim_noretry/
-(RETRY_EN=0, the planted fault); the Makefile rebuilds only when the RTL changes.  Around it: adc_bridge (thresholds
-0.3/0.7 V_DD, 1 ns) and dac_bridge (0 … V_DD, 1 ns edges); d_cosim output delay 10 ns (1 ns gave
-an "impossible delay" warning, rtl/README.md).
+(RETRY_EN=0, the planted fault); the Makefile rebuilds only when the RTL changes.  Around it:
+adc_bridge (thresholds 0.3/0.7 V_DD, 1 ns) and dac_bridge (0 … V_DD, 1 ns edges); d_cosim output
+delay 10 ns (1 ns gave an "impossible delay" warning, rtl/README.md).
 
 1. Over-current bench (``bench_cosim_oc.spice.j2``).  Both legs of the H-bridge (each: dead-time
    cell + pfet/nfet tapered drivers + power devices, cells.bridge.Leg) with the 8 Ω + 33 µH load,

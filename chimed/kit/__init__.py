@@ -7,9 +7,9 @@
 
 Results are cached in build/shared/kit/cache/<hash>.json (chimed.paths.SHARED), the hash taken
 over every rendered deck (and the extraction code's version), so a second call in the same tree is
-instant and any change of a deck, template, size or model path re-simulates.  The cache of the
-short and full forms is made once before test workers start (chimed.prepare); a worker, which may
-not write the shared folder, keeps a characterisation of changed decks in its own build folder.
+instant and any change of a deck, template, size or model path re-simulates.  The short form's
+cache is made once before test workers start (chimed.prepare); a worker, which may not write the
+shared folder, keeps a characterisation of changed decks in its own build folder.
 """
 from __future__ import annotations
 

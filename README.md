@@ -66,8 +66,8 @@ full forms use 60; the production controller 15.4 ms).  Rows that fail honestly 
 of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
 passes, or the day a miss appears that the list does not hold.
 
-**CI time, measured from a clean clone** (`git clone . /tmp/x && cd /tmp/x && HOME=<empty folder>
-taskset -c 0,1 bash .ci/run`, 2026-12-17, commit 1210bb5): **55.6 min on 2 cores** (brief's
+**CI time, measured from a clean clone** (`git clone . <folder> && cd <folder> && HOME=<empty
+folder> taskset -c 0,1 bash .ci/run`, 2026-12-17, commit 1210bb5): **55.6 min on 2 cores** (brief's
 budget 60), all green: venv and `make prepare` 1.5 min (kit 60 s), then 452 passed in 54.0 min
 with 6 217 s of test CPU (96 % of two cores busy), then the list (42 figures, 30 not built).  An
 earlier pinned run of the same tests (commit adb28e1) took 53.6 min with 5 680 s of CPU: the
