@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
 .PHONY: run test prepare hand kit setup clean rtl signoff mc layout faults views loopstudy \
-	unmet release-check
+	unmet release-check bench solverstudy
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +39,16 @@ views: $(STAMP)
 # reports/studies/<config>_loop_thd.md
 loopstudy: $(STAMP)
 	$(VPY) -m chimed.benches.loop_study $(CONFIG) --report
+
+# Simulation cost of the whole core (chimed/benches/simcost.py; not a test): CPU-s per µs of
+# circuit time, schematic and extracted, idle and 0.85 FS, three runs each → reports/bench.md
+bench: $(STAMP) prepare
+	$(VPY) -m chimed.benches.simcost $(CONFIG)
+
+# Solver settings chosen by measurement (chimed/benches/solver_study.py): the CI form's figures
+# under each candidate against a tight reference → reports/studies/<config>_solver_settings.md
+solverstudy: $(STAMP) prepare
+	$(VPY) -m chimed.benches.solver_study $(CONFIG)
 
 hand: $(STAMP)
 	$(VPY) -m chimed.cli hand --config $(CONFIG)

@@ -31,6 +31,13 @@ _FATAL = re.compile(
 )
 
 
+# A pause the deck asked for (``stop when …`` then ``resume``: chimed/benches/simcost.py) prints
+# these lines; it is not a failure (the run resumes and must still print what it was expected to).
+# A pause that no `resume` of the deck ends is one (the run stopped part-way).
+_PAUSE = re.compile(r"^\d+ : condition met: stop\b[^\n]*\n+doAnalyses: pause requested\s*\n+"
+                    r"(?:tran )?simulation interrupted[^\n]*$", re.M)
+
+
 class SimulationError(RuntimeError):
     def __init__(self, message: str, log: Path | None = None):
         self.log = log
@@ -90,7 +97,9 @@ def run(deck: str, name: str, subdir: str = "sim", expect: tuple[str, ...] = (),
             meas[k] = float(v)
         except ValueError:
             meas[k] = math.nan
-    bad = _FATAL.search(text)
+    # a pause counts as asked for only where the deck resumes it: at most one per `resume`
+    resumes = len(re.findall(r"^\s*resume\b", deck, re.M | re.I))
+    bad = _FATAL.search(_PAUSE.sub("", text, count=resumes) if resumes else text)
     if tr.returncode != 0 or bad:
         why = bad.group(0) if bad else f"exit code {tr.returncode}"
         raise SimulationError(f"ngspice failed on {name}: {why}", log)

@@ -162,6 +162,11 @@ class Spec:
     design: dict[str, Any]
     rows: dict[str, Row]
     raw: dict
+    # simulation cost budget of the whole core (make bench): CPU-s per µs of circuit time of the
+    # schematic core at 0.85 FS, and the extracted core's cost over the schematic's (None: the
+    # spec states none, and the bench says so instead of judging)
+    sim_cost_max: float | None = None
+    sim_extracted_ratio_max: float | None = None
 
     @property
     def all_corners(self) -> list[Corner]:
@@ -248,11 +253,12 @@ def load(path: str | Path) -> Spec:
 
 TOP_KEYS = {"config", "description", "supply", "carrier", "load", "trim", "amplifier",
             "corners", "monte_carlo", "budget", "design", "table"}
+OPTIONAL_TOP_KEYS = {"simulation"}
 
 
 def parse(raw: Any, file: Path) -> Spec:
     r = _Reader(file)
-    top = r.mapping(raw, "", TOP_KEYS)
+    top = r.mapping(raw, "", TOP_KEYS, OPTIONAL_TOP_KEYS)
     config = r.text(top["config"], "config")
     if config != Path(file).stem and Path(file).parent == SPECS:
         raise r.err("config", f"{config!r} must equal the file name stem {Path(file).stem!r}")
@@ -338,6 +344,17 @@ def parse(raw: Any, file: Path) -> Spec:
     if not isinstance(design, dict):
         raise r.err("design", "must be a mapping of design choices")
 
+    sim_cost = sim_ratio = None
+    if top.get("simulation") is not None:
+        sm = r.mapping(top["simulation"], "simulation", {"cost_max", "extracted_ratio_max",
+                                                          "unit"})
+        if sm["unit"] != "CPU-s/us":
+            raise r.err("simulation.unit", f"must be 'CPU-s/us' (CPU seconds per µs of circuit "
+                        f"time), got {sm['unit']!r}")
+        sim_cost = r.number(sm["cost_max"], "simulation.cost_max", 0.001, 1000.0)
+        sim_ratio = r.number(sm["extracted_ratio_max"], "simulation.extracted_ratio_max",
+                             1.0, 1000.0)
+
     rows = _rows(r, top["table"])
     spec = Spec(file=Path(file), config=config, description=desc, supply_nom=sup["nominal"],
                 supply_min=sup["min"], supply_max=sup["max"], carrier_hz=car["frequency"],
@@ -346,7 +363,8 @@ def parse(raw: Any, file: Path) -> Spec:
                 trim_step=step, gain=gain, full_scale_v=fs, process=list(procs),
                 supplies=supplies, temperatures=temps, ci_corners=ci, mc_seed=seed,
                 mc_ci_samples=n_ci, mc_full_samples=n_full, budget_current=bcur,
-                budget_area=barea, design=design, rows=rows, raw=raw)
+                budget_area=barea, design=design, rows=rows, raw=raw,
+                sim_cost_max=sim_cost, sim_extracted_ratio_max=sim_ratio)
     _cross_check(r, spec)
     return spec
 

@@ -74,6 +74,7 @@ def pytest_sessionstart(session):
 
 STAGES = (
     ("spec/unit", ("test_spec", "test_frozen_table", "test_ngspice", "test_cores", "test_home",
+                   "test_simcost",
                    "test_signoff_tools", "test_signoff_table")),
     ("kit + hand analysis", ("test_kit", "test_hand_")),
     ("cells (schematic benches)", ("test_cell_",)),

@@ -57,3 +57,36 @@ def test_hang_guard_reports_hung_with_log():
     with pytest.raises(ngspice.SimulationError, match="hung") as e:
         ngspice.run(deck, "endless", subdir="test_ngspice", expect=("vb",), timeout=2)
     assert e.value.log is not None and e.value.log.exists()
+
+
+PAUSED = """* RC with a pause the deck asks for
+V1 a 0 PULSE(0 1 0 1n 1n 1u 2u)
+R1 a b 1k
+C1 b 0 1n
+.control
+stop when time > 5u
+tran 10n 10u
+echo MEAS paused_at = 1
+delete all
+resume
+let tend = time[length(time) - 1]
+echo MEAS tend = $&tend
+echo MEAS done = 1
+.endc
+.end
+"""
+
+
+def test_a_pause_the_deck_asks_for_is_not_a_failure():
+    """`stop when` + `resume` (the simulation-cost bench) prints 'simulation interrupted': that
+    pause is not a failure, and the resumed run reaches its end."""
+    r = ngspice.run(PAUSED, "paused", subdir="test_ngspice", expect=("done", "tend"))
+    assert r["tend"] == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_an_interrupted_run_that_never_resumes_fails():
+    """The same pause without `resume`: the run stops at 5 µs; ngspice still carries on with
+    the control script, so only the interruption tells: it fails the run."""
+    deck = PAUSED.replace("resume\n", "")
+    with pytest.raises(ngspice.SimulationError, match="simulation interrupted"):
+        ngspice.run(deck, "paused_no_resume", subdir="test_ngspice", expect=("done", "tend"))

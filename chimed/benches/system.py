@@ -116,6 +116,21 @@ P_EFF = 50e-3            # efficiency row: 50 mW
 
 
 _FORM = {"name": "ci"}    # the form being run: each form simulates in its own build folder
+# Solver settings a run may override in _FORM (chimed/benches/simcost.py measures candidates
+# against a tight reference; the defaults above are the ones it kept): integration method,
+# matrix solver ("klu" or "sparse"), reltol, trtol and the step limit of the transistor-level
+# transients (every bench's own tmax when absent).
+SOLVER_KEYS = ("method", "solver", "reltol", "trtol", "tmax")
+
+
+def solver_option(klu: bool) -> str:
+    """The deck's `.option` line: the method and matrix solver, _FORM's when it sets them."""
+    method = _FORM.get("method", "gear")
+    solver = _FORM.get("solver", "klu" if klu else "sparse")
+    if method not in ("gear", "trap") or solver not in ("klu", "sparse"):
+        raise ValueError(f"solver settings: method must be gear or trap and solver klu or "
+                         f"sparse, got {method!r} / {solver!r}")
+    return f".option method={method}" + (" klu" if solver == "klu" else "")
 
 
 def subdir(spec: Spec) -> str:
@@ -205,8 +220,9 @@ def trim_deck(spec: Spec, core: Core, c: Corner) -> str:
                   cmp=core.cmp.netlist(), bias_n=list(BIAS_OUTS_N), bias_p=list(BIAS_OUTS_P),
                   t_ramp=T_RAMP, c_tri=C_TRI, c_clk=C_CLK, c_pwm=C_PWM,
                   codes=list(range(2 ** spec.trim_bits)),
-                  vdd=c.supply, reltol=RELTOL, abstol=ABSTOL, vntol=VNTOL, tstep=TSTEP,
-                  tstop=TRIM_T + (TRIM_NPER + 1.5) * tper, tmax=TRIM_TMAX)
+                  vdd=c.supply, reltol=_FORM.get("reltol", RELTOL), abstol=ABSTOL,
+                  vntol=VNTOL, tstep=TSTEP, tstop=TRIM_T + (TRIM_NPER + 1.5) * tper,
+                  tmax=_FORM.get("tmax", TRIM_TMAX), option=solver_option(False))
 
 
 def trim_analyze(spec: Spec, res: Result, st: CornerState) -> None:
@@ -233,7 +249,10 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
               r_in_extra: float = 0.0, saves: list[str] | None = None,
               extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
               cmi_ramp=None, tmax: float = TMAX, dt: int = DT_CODE,
-              klu: bool = False) -> str:
+              klu: bool = False, cost_from: float | None = None) -> str:
+    """One transient deck of the whole core.  ``cost_from``: the simulated time from which the
+    run's cost is measured (chimed/benches/simcost.py): the run pauses there, prints ngspice's
+    statistics (``rusage all``), resumes and prints them again at the end."""
     c = st.corner
     saves = list(saves or ["v(outa)", "v(outb)", "v(clk)", "i(vil)"] +
                  [f"i({s})" for s in VSUPPLIES]) + list(extra_data)
@@ -249,7 +268,8 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
         l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=_FORM.get("reltol", RELTOL),
         abstol=ABSTOL, vntol=VNTOL, trtol=_FORM.get("trtol", TRTOL), saves=saves, tstep=TSTEP, tstop=tstop, tstart=tstart,
         tmax=_FORM.get("tmax", tmax), lets=[],
-        data=saves, vdd=c.supply, klu=klu, **(cosim or {}))
+        data=saves, vdd=c.supply, option=solver_option(klu), klu=klu, cost_from=cost_from,
+        **(cosim or {}))
 
 
 # the extracted core's carrier is not known before its idle run (the trim search runs the

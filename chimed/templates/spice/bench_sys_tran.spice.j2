@@ -81,10 +81,8 @@ Vdt0 dt0 0 {{ '{VDD}' if dt % 2 else 0 }}
 * KLU instead of the default SPARSE 1.3 solver (measured at tt, same load, side by side:
 * THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s; THD within 2.2 %, gain 0.02 %, pop
 * peak and energy 0.03 %).  The idle deck uses it too: it sets the records' carrier period.
-.option method=gear klu
-{% else %}
-.option method=gear
 {% endif %}
+{{ option }}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -92,7 +90,19 @@ save {{ saves|join(' ') }}
 * tolerances inside .control (a .option reltol line in the netlist did not take effect here:
 * identical iteration counts for 1e-3 and 1e-2)
 option reltol={{ reltol }} abstol={{ abstol }} vntol={{ vntol }} trtol={{ trtol }}
+{% if cost_from %}
+* cost measurement: pause at {{ cost_from }} s, ngspice's statistics there and at the end
+stop when time > {{ cost_from }}
+{% endif %}
 tran {{ tstep }} {{ tstop }} {{ tstart }} {{ tmax }} uic
+{% if cost_from %}
+echo "COST mark = start"
+rusage all
+delete all
+resume
+echo "COST mark = end"
+rusage all
+{% endif %}
 {% for name, expr in lets %}
 let {{ name }} = {{ expr }}
 {% endfor %}

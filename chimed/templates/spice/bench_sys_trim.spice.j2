@@ -30,7 +30,7 @@ Xcb vint tri pwb xp_cmpb vdd 0 comparator
 Cpwa pwa 0 {{ c_pwm }}
 Cpwb pwb 0 {{ c_pwm }}
 Cclk clk 0 {{ c_clk }}
-.option method=gear
+{{ option }}
 .control
 option reltol={{ reltol }} abstol={{ abstol }} vntol={{ vntol }}
 set wr_singlescale

@@ -1,0 +1,220 @@
+"""Solver settings chosen by measurement: the CI form's transient figures under each candidate
+setting against a reference run with tight settings (``make solverstudy``).
+
+For every candidate (``CANDIDATES``: integration method, matrix solver, reltol, trtol, step
+limit) the CI form's own benches run at tt 1.8 V 27 °C on the schematic core
+(chimed/benches/system.py: trim search, idle, the 6 kHz THD record; the averaged model's PSRR,
+whose modulator takes the triangle's extremes and centre from that idle run), and each figure is
+compared with the reference's:
+
+* carrier frequency, idle current (all four supply pins) and the oscillator's current: |Δ| < 1 %;
+* PSRR at 20 Hz of the averaged model with the planted input-resistor mismatch (the figure the
+  row's Monte Carlo reads; the matched nominal is at the numerical floor): |Δ| < 1 % of the
+  ripple gain, i.e. < 0.086 dB;
+* THD at 6 kHz, 0.85 FS: |Δ| < 0.5 dB.
+
+A candidate is kept when every figure holds; the cheapest kept one (CPU per µs of circuit time
+of its idle run and its THD segments) is what the system benches should use.  ``gminsteps`` and
+the other operating-point aids are not candidates: every system transient starts from ``uic``
+(no operating point is solved).
+
+Each candidate runs in its own process (the settings live in the module-level system._FORM);
+all share the run's job slots (chimed.cores).  The report: reports/studies/solver_settings.md
+with its JSON twin.
+
+``python -m chimed.benches.solver_study <config> [--only NAME ...]``
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from ..paths import REPORTS, build_dir, portable
+from ..results import commit_id
+from ..spec import Spec
+
+# name → system._FORM overrides (absent keys: the CI form's settings, system.py)
+CANDIDATES: dict[str, dict] = {
+    "reference": {"reltol": 1e-4, "tmax": 1e-9},
+    "ci": {},
+    "tmax10n": {"tmax": 10e-9},
+    "tmax20n": {"tmax": 20e-9},
+    "reltol3m": {"reltol": 3e-3},
+    "reltol10m": {"reltol": 1e-2},
+    "trtol1": {"trtol": 1},
+    "trap": {"method": "trap"},
+    "sparse": {"solver": "sparse"},
+    "tmax10n_reltol3m": {"tmax": 10e-9, "reltol": 3e-3},
+    "tmax20n_trtol1": {"tmax": 20e-9, "trtol": 1},
+}
+REFERENCE = "reference"
+TOL_REL = 0.01           # carrier, idle current, oscillator current, PSRR (as a ripple gain)
+TOL_THD_DB = 0.5
+
+
+def run_one(spec: Spec, name: str) -> dict:
+    """One candidate's figures (in this process: it sets system._FORM)."""
+    from ..core import Core
+    from ..ngspice import run_many
+    from . import sys_avg, system
+    if name not in CANDIDATES:
+        raise KeyError(f"unknown candidate {name!r}: {sorted(CANDIDATES)}")
+    system._FORM.clear()
+    system._FORM.update({"name": f"solver_{name}", **CANDIDATES[name]})
+    tt = [c for c in spec.ci_corners if c.process == "tt"][0]
+    core = Core(spec)
+    t0 = time.monotonic()
+    out = system.run(spec, "ci", benches=("trim", "idle", "thd6k"), core=core, only=[tt.name],
+                     label=f"solver_{name}")
+    st = out["states"][tt.name]
+    decks, plan = sys_avg.decks(spec, {tt.name: st}, core, [], [tt], 0, system.PSRR_DR)
+    res = {r.name: r for r in run_many(decks, subdir=f"study/solver/{name}",
+                                       expect=("done",))}
+    avg = sys_avg.analyze(spec, {tt.name: st}, core, plan, res)
+    idle = st.idle
+    thd = out["benches"]["thd6k"][tt.name]
+    n_thd, _, s_thd = system.make_form(spec, "ci").thd6k
+    tstop_idle = system.T_SETTLE + (system.N_IDLE + 1.5) * st.tc
+    tstop_seg = st.t0 + n_thd // s_thd * st.tc * 1.03
+    return {
+        "name": name, "settings": CANDIDATES[name], "corner": tt.name,
+        "carrier": idle["fc"], "idle_current": idle["i_total"], "osc_current": idle["i_vddo"],
+        "thd6k": thd["thd"], "psrr20_planted": avg["psrr"][tt.name]["psrr_planted_20"],
+        "psrr20_nominal": avg["psrr"][tt.name]["psrr_20"],
+        "trim": st.trim, "tri_min": idle["tri_min"], "tri_max": idle["tri_max"],
+        "cost_idle": idle["cpu"] / (tstop_idle * 1e6),
+        "cost_thd": thd["cpu"] / (s_thd * tstop_seg * 1e6),
+        "cpu": out["cpu_total"], "wall": time.monotonic() - t0,
+    }
+
+
+def compare(ref: dict, c: dict) -> dict:
+    """Each figure's deviation from the reference and the candidate's verdict."""
+    dev = {}
+    for k in ("carrier", "idle_current", "osc_current"):
+        dev[k] = (c[k] - ref[k]) / ref[k]
+    # PSRR in dB: the ripple gain's relative change is 10^(-Δ/20) − 1
+    dev["psrr20_planted"] = 10 ** (-(c["psrr20_planted"] - ref["psrr20_planted"]) / 20) - 1
+    dev["thd6k_db"] = 20 * math.log10(c["thd6k"] / ref["thd6k"])
+    ok = {k: abs(v) < TOL_REL for k, v in dev.items() if k != "thd6k_db"}
+    ok["thd6k_db"] = abs(dev["thd6k_db"]) < TOL_THD_DB
+    return {"dev": dev, "ok": ok, "kept": all(ok.values())}
+
+
+def choose(results: dict) -> str | None:
+    """The cheapest kept candidate (THD segments' cost, the bulk of every signal bench)."""
+    if REFERENCE not in results:
+        raise ValueError("no reference run: nothing can be judged")
+    kept = [n for n, r in results.items() if n != REFERENCE
+            and compare(results[REFERENCE], r)["kept"]]
+    return min(kept, key=lambda n: results[n]["cost_thd"]) if kept else None
+
+
+def _settings_text(s: dict) -> str:
+    if not s:
+        return "CI form's (gear, KLU, reltol 1e-3, trtol 7, tmax 5 ns)"
+    parts = []
+    for k, v in s.items():
+        parts.append(f"{k} {v * 1e9:g} ns" if k == "tmax" else f"{k} {v:g}"
+                     if isinstance(v, float) else f"{k} {v}")
+    return ", ".join(parts)
+
+
+def report(spec: Spec, results: dict, command: str, path: Path | None = None) -> Path:
+    ref = results[REFERENCE]
+    best = choose(results)
+    lines = [f"# Solver settings of the system benches — {spec.config}", "",
+             f"`{command}` (chimed/benches/solver_study.py): the CI form's transient figures at "
+             f"{ref['corner']} on the schematic core under each candidate setting, against the "
+             f"reference ({_settings_text(ref['settings'])}).  Kept: every figure within 1 % "
+             "(PSRR: 1 % of the ripple gain, 0.086 dB) and THD within 0.5 dB.  Cost: CPU-s of "
+             "ngspice per µs of circuit time, whole runs (start-up included), the idle run and "
+             "the 6 kHz THD segments; the runs of all candidates shared the machine at once, so "
+             "compare costs within this table.",
+             "",
+             "| candidate | settings | carrier (kHz) | idle (µA) | osc (µA) | THD 6 kHz (%) | "
+             "PSRR 20 Hz planted (dB) | Δ carrier | Δ idle | Δ osc | Δ PSRR gain | Δ THD (dB) "
+             "| cost idle | cost THD | kept |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for n, r in results.items():
+        cmp_ = compare(ref, r) if n != REFERENCE else None
+        d = cmp_["dev"] if cmp_ else {}
+
+        def pc(k):
+            if not cmp_:
+                return "—"
+            txt = f"{d[k] * 100:+.2f} %"
+            return txt if cmp_["ok"][k] else f"**{txt}**"
+        dth = "—" if not cmp_ else (f"{d['thd6k_db']:+.2f}" if cmp_["ok"]["thd6k_db"]
+                                    else f"**{d['thd6k_db']:+.2f}**")
+        kept = "reference" if not cmp_ else ("yes" if cmp_["kept"] else "no")
+        lines.append(
+            f"| {n} | {_settings_text(r['settings'])} | {r['carrier'] / 1e3:.3f} | "
+            f"{r['idle_current'] * 1e6:.2f} | {r['osc_current'] * 1e6:.3f} | "
+            f"{r['thd6k'] * 100:.4f} | {r['psrr20_planted']:.2f} | {pc('carrier')} | "
+            f"{pc('idle_current')} | {pc('osc_current')} | {pc('psrr20_planted')} | {dth} | "
+            f"{r['cost_idle']:.2f} | {r['cost_thd']:.2f} | {kept} |")
+    lines += ["", f"Cheapest kept candidate: **{best or 'none'}**"
+              + (f" ({_settings_text(results[best]['settings'])})" if best else "") + "."]
+    path = Path(path) if path else REPORTS / "studies" / f"{spec.config}_solver_settings.md"
+    commit = commit_id()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(portable(f"<!-- generated by chimed; commit {commit}; command: {command} -->\n"
+                             + "\n".join(lines) + f"\n\n---\nGenerated by chimed at commit "
+                             f"`{commit}` with `{command}`.\n"))
+    twin = {"commit": commit, "command": command, "reference": REFERENCE, "chosen": best,
+            "tolerances": {"relative": TOL_REL, "thd_db": TOL_THD_DB},
+            "candidates": {n: {**r, **({"compare": compare(ref, r)} if n != REFERENCE else {})}
+                           for n, r in results.items()}}
+    path.with_suffix(".json").write_text(portable(json.dumps(twin, indent=1, default=float))
+                                         + "\n")
+    return path
+
+
+def main(argv=None) -> int:
+    from .. import cores
+    from .. import spec as spec_mod
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("config", nargs="?", default="earpiece")
+    ap.add_argument("--only", nargs="+", default=None, choices=sorted(CANDIDATES))
+    ap.add_argument("--one", default=None, help=argparse.SUPPRESS)
+    ap.add_argument("--json", type=Path, default=None, help=argparse.SUPPRESS)
+    ap.add_argument("--out", type=Path, default=None)
+    a = ap.parse_args(argv)
+    spec = spec_mod.load(a.config)
+    if a.one:
+        r = run_one(spec, a.one)
+        a.json.write_text(json.dumps(r, indent=1, default=float))
+        return 0
+    cores.ensure()
+    names = a.only or list(CANDIDATES)
+    if REFERENCE not in names:
+        names = [REFERENCE] + names
+    d = build_dir("study", "solver")
+    procs = {}
+    for n in names:
+        js = d / f"{n}.json"
+        if js.exists() and os.environ.get("CHIMED_REUSE_RUNS") == "1":
+            continue
+        procs[n] = subprocess.Popen([sys.executable, "-m", "chimed.benches.solver_study",
+                                     a.config, "--one", n, "--json", str(js)],
+                                    stdout=open(d / f"{n}.out", "w"), stderr=subprocess.STDOUT)
+    failed = [n for n, p in procs.items() if p.wait() != 0]
+    if failed:
+        raise SystemExit(f"solver study: candidate(s) {failed} failed: see {d}/<name>.out")
+    results = {n: json.loads((d / f"{n}.json").read_text()) for n in names}
+    cmd = "python -m chimed.benches.solver_study " + " ".join(argv if argv is not None
+                                                               else sys.argv[1:])
+    p = report(spec, results, cmd.strip(), a.out)
+    print(p.read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
