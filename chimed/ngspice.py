@@ -69,12 +69,18 @@ def lib_line(section: str) -> str:
 
 
 def run(deck: str, name: str, subdir: str = "sim", expect: tuple[str, ...] = (),
-        timeout: float = 1800.0) -> Result:
+        timeout: float = 1800.0, files: dict[str, str] | None = None) -> Result:
     """Write `deck` to build/<subdir>/<name>/deck.cir, run ngspice -b in a job slot
     (chimed.cores), parse MEAS lines.  `timeout` is a hang guard only (see chimed.cores): a run
-    past it is killed and reported as hung, with its log."""
+    past it is killed and reported as hung, with its log.  `files`: further files the deck
+    reads (name → text), written beside it."""
     wd = build_dir(subdir, name)
     (wd / ".spiceinit").write_text(SPICEINIT)
+    for fn, text in (files or {}).items():
+        if "/" in fn or fn in ("deck.cir", ".spiceinit"):
+            raise ValueError(f"ngspice.run: extra file name {fn!r} must be a plain name other "
+                             f"than deck.cir and .spiceinit")
+        (wd / fn).write_text(text)
     (wd / "deck.cir").write_text(deck)
     log = wd / "ngspice.log"
     try:
@@ -116,7 +122,7 @@ def jobs() -> int:
 
 
 def run_many(decks: list[tuple[str, str]], subdir: str = "sim", expect: tuple[str, ...] = (),
-             timeout: float = 1800.0) -> list[Result]:
+             timeout: float = 1800.0, files: dict[str, str] | None = None) -> list[Result]:
     """Run several (name, deck) pairs in parallel; errors propagate after all have finished."""
     names = [n for n, _ in decks]
     dup = sorted({n for n in names if names.count(n) > 1})
@@ -124,7 +130,7 @@ def run_many(decks: list[tuple[str, str]], subdir: str = "sim", expect: tuple[st
         raise ValueError(f"run_many: deck names must be unique within {subdir} (each gets its "
                          f"own folder); repeated: {', '.join(dup)}")
     with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(decks)))) as ex:
-        futs = [ex.submit(run, d, n, subdir, expect, timeout) for n, d in decks]
+        futs = [ex.submit(run, d, n, subdir, expect, timeout, files) for n, d in decks]
         out, errs = [], []
         for f in futs:
             try:

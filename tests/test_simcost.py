@@ -39,7 +39,8 @@ def standin_run(s):
     st.tc, st.t0 = 4e-6, system.T_SETTLE
     periods = 1
     text = simcost.deck(s, StandIn(), st, "fs085", periods)
-    r = ngspice.run(text, "standin_fs085", subdir="test_simcost", expect=("done", "npts"))
+    r = ngspice.run(text, "standin_fs085", subdir="test_simcost", expect=("done", "npts"),
+                    files=simcost.FILES)
     window = periods * st.tc
     return r, window, system.T_SETTLE + window
 
@@ -58,6 +59,22 @@ def test_real_deck_pauses_and_resumes(standin_run):
     # independent: the window's accepted points are the points the deck wrote from tstart
     assert abs(w["npts"] - w["accepted"]) <= 0.02 * w["accepted"] + 3
     assert w["equations"] > 0 and w["cost"] >= 0
+    # the CPU the deck read at the end is the OS's count for the process, less the writes after
+    assert w["cpu_end"] <= w["cpu_run"] + 0.05
+    assert w["cpu_end"] >= 0.95 * w["cpu_run"] - 2
+
+
+def test_cpu_files_missing_or_garbled_are_refused(standin_run, tmp_path):
+    r = standin_run[0]
+    assert simcost.read_cpu(r.workdir, "end") >= simcost.read_cpu(r.workdir, "start")
+    with pytest.raises(simcost.CostParseError, match="not written"):
+        simcost.read_cpu(tmp_path, "start")
+    (tmp_path / "cpu_start.txt").write_text("awk: syntax error\n")
+    with pytest.raises(simcost.CostParseError, match="not a number"):
+        simcost.read_cpu(tmp_path, "start")
+    (tmp_path / "cpu_start.txt").write_text("-1\n")
+    with pytest.raises(simcost.CostParseError, match="not a number"):
+        simcost.read_cpu(tmp_path, "start")
 
 
 def test_listing_counts_the_core_only(standin_run):
@@ -112,18 +129,22 @@ def test_parse_refuses_a_missing_or_garbled_section(standin_run):
 def test_window_that_did_not_advance_is_refused():
     st = {k: 1.0 for k in simcost.STATS.values()}
     with pytest.raises(simcost.CostParseError, match="make no sense"):
-        simcost.window_cost(st, dict(st), 4e-6)
+        simcost.window_cost(st, dict(st), 4e-6, (1.0, 2.0))
     with pytest.raises(ValueError, match="window length"):
-        simcost.window_cost(st, {**st, "accepted": 2.0}, 0.0)
+        simcost.window_cost(st, {**st, "accepted": 2.0}, 0.0, (1.0, 2.0))
+    with pytest.raises(simcost.CostParseError, match="below its start"):
+        simcost.window_cost(st, {**st, "accepted": 2.0}, 4e-6, (2.0, 1.0))
 
 
 def test_window_cost_arithmetic():
-    """Cost = Δ analysis time / window in µs (8 s over 4 µs = 2 CPU-s per µs, not 0.5)."""
+    """Cost = Δ CPU / window in µs (8 s over 4 µs = 2 CPU-s per µs, not 0.5); the wall
+    time (ngspice's analysis time) is kept apart and does not enter the cost."""
     a = {k: 0.0 for k in simcost.STATS.values()}
     a.update(tran_s=10.0, accepted=1000.0, iterations=3000.0, rejected=10.0)
-    b = dict(a, tran_s=18.0, accepted=1800.0, iterations=5400.0, rejected=30.0)
-    w = simcost.window_cost(a, b, 4e-6)
+    b = dict(a, tran_s=30.0, accepted=1800.0, iterations=5400.0, rejected=30.0)
+    w = simcost.window_cost(a, b, 4e-6, (100.0, 108.0))
     assert w["cost"] == pytest.approx(2.0)
+    assert w["wall_window"] == pytest.approx(20.0)
     assert w["iter_per_point"] == pytest.approx(3.0)
     assert w["rejected"] == 20.0
     assert w["mean_step_ns"] == pytest.approx(5.0)
@@ -182,11 +203,13 @@ def test_one_point_disagreeing_fails_the_cross_checks(s):
 
 
 def test_cross_checks_catch_a_cpu_or_point_mismatch():
-    good = {"tran_s_run": 100.0, "cpu_run": 104.0, "npts": 1000, "accepted": 1001}
+    good = {"cpu_end": 103.0, "cpu_run": 104.0, "cpu_window": 20.0, "wall_window": 25.0,
+            "npts": 1000, "accepted": 1001}
     assert simcost.cross_checks(good) == []
-    assert simcost.cross_checks({**good, "tran_s_run": 120.0})          # above the OS's count
-    assert simcost.cross_checks({**good, "tran_s_run": 40.0})           # far below it
-    assert simcost.cross_checks({**good, "npts": 1040})                 # 4 % off
+    assert simcost.cross_checks({**good, "cpu_end": 104.2})            # above the OS's count
+    assert simcost.cross_checks({**good, "cpu_end": 52.0})             # half of it
+    assert simcost.cross_checks({**good, "cpu_window": 26.5})          # more CPU than wall
+    assert simcost.cross_checks({**good, "npts": 1040})                # 4 % off
 
 
 def test_settings_parse_and_refuse():

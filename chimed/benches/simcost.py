@@ -14,10 +14,12 @@ tt 1.8 V 27 °C, one ngspice thread, with the CI form's solver settings (chimed/
   loop to settle, then a window of ``periods`` carrier periods; ngspice pauses at the window's
   start (``stop when``), prints its statistics (``rusage all``), resumes and prints them again at
   the end, so the window's cost is the difference: start-up transients do not count;
-* **cost** = Δ(transient analysis time) / window length, in CPU-s per µs; the whole run's CPU
-  (the OS's count for the ngspice process, chimed.cores) over the whole simulated time is given
-  beside it, and the two are cross-checked (ngspice's own analysis time can never exceed the
-  process's CPU);
+* **cost** = the ngspice process's CPU seconds (user + system, read from /proc by ``CPU_SH``,
+  which the deck runs at the window's start and end) over the window's µs.  ngspice's own
+  "analysis time" is a wall-clock time in this build (measured: 295 s against 210 s of CPU on a
+  loaded machine), so it is kept as the window's wall time only.  The whole run's CPU as the OS
+  counts it for the process (chimed.cores) over the whole simulated time is given beside it, and
+  the CPU read at the end is cross-checked against that count;
 * time-step statistics of the window: accepted and rejected time points, Newton iterations per
   accepted point, mean step; the window's accepted points are cross-checked against the points
   the deck wrote from the window's start (``npts``);
@@ -63,6 +65,34 @@ class CostParseError(SimulationError):
     """A run's statistics could not be read: a cost that cannot be read is no cost."""
 
 
+# Run by the deck (`shell sh cpu.sh start|end`): the CPU seconds, user + system, of the ngspice
+# process that runs it, into cpu_<mark>.txt.  ngspice's `$` substitution leaves no way to name
+# the parent's pid on the command line itself, hence the file.
+CPU_SH = """# CPU seconds (user + system) of the ngspice process that runs this script -> cpu_$1.txt
+p=$PPID
+while [ "$p" -gt 1 ] && [ "$(cat /proc/$p/comm)" != ngspice ]; do
+  p=$(cut -d' ' -f4 /proc/$p/stat)
+done
+awk -v t="$(getconf CLK_TCK)" '{print ($14 + $15) / t}' /proc/$p/stat > "cpu_$1.txt"
+"""
+FILES = {"cpu.sh": CPU_SH}
+
+
+def read_cpu(workdir: Path, mark: str) -> float:
+    f = Path(workdir) / f"cpu_{mark}.txt"
+    if not f.exists():
+        raise CostParseError(f"{f}: not written (the deck's `shell sh cpu.sh {mark}` did not "
+                             f"run)")
+    txt = f.read_text().strip()
+    try:
+        v = float(txt)
+    except ValueError:
+        raise CostParseError(f"{f}: {txt!r} is not a number of CPU seconds")
+    if not (math.isfinite(v) and v >= 0):
+        raise CostParseError(f"{f}: {txt!r} is not a number of CPU seconds")
+    return v
+
+
 # --- ngspice statistics ------------------------------------------------------------------------
 # `rusage all` lines read (name as ngspice prints it → key)
 STATS = {
@@ -106,16 +136,21 @@ def parse_cost_log(text: str, where: str = "ngspice output") -> tuple[dict, dict
         parse_stats(text[j:], f"{where} (end)")
 
 
-def window_cost(start: dict, end: dict, window_s: float) -> dict:
-    """Cost and step statistics of the window between the two statistics blocks."""
+def window_cost(start: dict, end: dict, window_s: float, cpu: tuple[float, float]) -> dict:
+    """Cost and step statistics of the window between the two statistics blocks; `cpu`: the
+    process's CPU seconds at the window's start and end."""
     if not window_s > 0:
         raise ValueError(f"window length must be > 0 s, got {window_s!r}")
+    if not cpu[1] >= cpu[0]:
+        raise CostParseError(f"CPU at the window's end ({cpu[1]} s) below its start ({cpu[0]} s)")
     d = {k: end[k] - start[k] for k in ("tran_s", "accepted", "rejected", "iterations",
                                        "load_s", "factor_s", "solve_s")}
     if d["accepted"] <= 0 or d["tran_s"] < 0:
         raise CostParseError(f"window statistics make no sense: {d} (did the run resume?)")
     us = window_s * 1e6
-    return {"cost": d["tran_s"] / us, "cpu_window": d["tran_s"], "window_us": us,
+    cpu_w = cpu[1] - cpu[0]
+    return {"cost": cpu_w / us, "cpu_window": cpu_w, "wall_window": d["tran_s"],
+            "window_us": us, "cpu_end": cpu[1],
             "accepted": d["accepted"], "rejected": d["rejected"],
             "iter_per_point": d["iterations"] / d["accepted"],
             "mean_step_ns": window_s / d["accepted"] * 1e9,
@@ -229,12 +264,12 @@ def deck(spec: Spec, core, st: system.CornerState, op: str, periods: int) -> str
 def analyze_run(r: Result, window_s: float, tstop: float) -> dict:
     out_text = r.log.read_text(errors="replace")
     start, end = parse_cost_log(out_text, str(r.log))
-    w = window_cost(start, end, window_s)
+    w = window_cost(start, end, window_s, (read_cpu(r.workdir, "start"),
+                                           read_cpu(r.workdir, "end")))
     if "npts" not in r.meas:
         raise CostParseError(f"{r.name}: the deck printed no point count (npts)", r.log)
     w["npts"] = r.meas["npts"]
     w["cpu_run"] = r.cpu
-    w["tran_s_run"] = end["tran_s"]
     w["cost_run"] = r.cpu / (tstop * 1e6)
     lst = r.workdir / "listing.txt"
     if not lst.exists():
@@ -246,18 +281,19 @@ def analyze_run(r: Result, window_s: float, tstop: float) -> dict:
 def cross_checks(w: dict) -> list[str]:
     """Independent checks of one run's figures; a list of what disagrees (empty: consistent).
 
-    * ngspice's transient analysis time (its CPU clock) against the process's CPU as the OS
-      counts it: it cannot exceed it, and loading the models and the netlist takes a few
-      seconds at most, so it is more than half of it on any run of a minute or more;
+    * the process's CPU read from /proc at the window's end against the OS's count for the
+      whole process when it ended (chimed.cores): only writing the data and the statistics
+      come after the read, so it is at most that count and within 5 % + 2 s of it;
+    * the window's CPU against its wall time (one thread cannot use more CPU than wall time);
     * the window's accepted time points against the points the deck wrote from the window's
       start (wrdata writes every accepted point after tstart): within 2 % + 3 points."""
     bad = []
-    if w["tran_s_run"] > w["cpu_run"] * 1.02 + 0.5:
-        bad.append(f"ngspice's analysis time {w['tran_s_run']:.1f} s exceeds the process CPU "
-                   f"{w['cpu_run']:.1f} s")
-    if w["cpu_run"] > 60 and w["tran_s_run"] < 0.5 * w["cpu_run"]:
-        bad.append(f"ngspice's analysis time {w['tran_s_run']:.1f} s is under half the process "
-                   f"CPU {w['cpu_run']:.1f} s")
+    if w["cpu_end"] > w["cpu_run"] + 0.05 or w["cpu_end"] < 0.95 * w["cpu_run"] - 2:
+        bad.append(f"CPU read at the window's end {w['cpu_end']:.1f} s against the OS's "
+                   f"{w['cpu_run']:.1f} s for the whole process")
+    if w["cpu_window"] > 1.02 * w["wall_window"] + 0.5:
+        bad.append(f"window CPU {w['cpu_window']:.1f} s exceeds its wall time "
+                   f"{w['wall_window']:.1f} s")
     if abs(w["npts"] - w["accepted"]) > 0.02 * w["accepted"] + 3:
         bad.append(f"window: {w['accepted']:.0f} accepted points but {w['npts']:.0f} written")
     return bad
@@ -294,7 +330,7 @@ def run(spec: Spec, views=VIEWS, ops=OPS, repeats: int = REPEATS, periods: int =
                     decks.append((name, deck(spec, core, st, op, periods)))
                     meta[name] = (v, op)
         res = run_many(decks, subdir=f"{SUBDIR}/{spec.config}", expect=("done", "npts"),
-                       timeout=6 * 3600)
+                       timeout=6 * 3600, files=FILES)
         window_s = periods * st.tc
         tstop = system.T_SETTLE + window_s
         points: dict[tuple, Point] = {}
@@ -328,7 +364,7 @@ def solver_settings() -> dict:
 
 
 def summarize(p: Point) -> dict:
-    keys = ("cost", "cost_run", "cpu_window", "accepted", "rejected", "iter_per_point",
+    keys = ("cost", "cost_run", "cpu_window", "wall_window", "accepted", "rejected", "iter_per_point",
             "mean_step_ns", "load_frac", "factor_solve_frac")
     s = {k: spread([w[k] for w in p.runs]) for k in keys}
     first = p.runs[0]
@@ -380,7 +416,8 @@ def report_md(spec: Spec, out: dict, command: str) -> str:
     lines = [
         f"# Simulation cost of the whole core — {spec.config}",
         "",
-        f"`{command}` (chimed/benches/simcost.py): CPU seconds of one ngspice thread per µs "
+        f"`{command}` (chimed/benches/simcost.py): CPU seconds (user + system, from /proc) of "
+        f"one ngspice thread per µs "
         f"of circuit time, at {out['corner']} (trim code {out['trim']}, carrier "
         f"{out['carrier_hz'] / 1e3:.1f} kHz of the schematic's trim search), measured over a "
         f"window of {out['periods']} carrier periods ({out['window_us']:.1f} µs) after "
@@ -423,8 +460,9 @@ def report_md(spec: Spec, out: dict, command: str) -> str:
     else:
         lines.append(f"- extracted over schematic at 0.85 FS: {er['status']}")
     cc = v["cross_checks"]
-    lines.append(f"- cross-checks (ngspice's analysis time against the process CPU; accepted "
-                 f"points against the points written): {cc['status']}"
+    lines.append(f"- cross-checks (CPU read by the deck against the OS's count; window CPU "
+                 f"against its wall time; accepted points against the points written): "
+                 f"{cc['status']}"
                  + ("".join(f"\n  - {d}" for d in cc["disagree"]) if cc["disagree"] else ""))
     lines += ["", f"Wall time of the bench: {out['wall']:.0f} s."]
     return "\n".join(lines)

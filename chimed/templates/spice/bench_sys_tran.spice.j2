@@ -96,10 +96,14 @@ stop when time > {{ cost_from }}
 {% endif %}
 tran {{ tstep }} {{ tstop }} {{ tstart }} {{ tmax }} uic
 {% if cost_from %}
+* (cpu.sh, written beside the deck by chimed/benches/simcost.py: this process's CPU seconds;
+* ngspice's own analysis times are wall-clock times)
+shell sh cpu.sh start
 echo "COST mark = start"
 rusage all
 delete all
 resume
+shell sh cpu.sh end
 echo "COST mark = end"
 rusage all
 {% endif %}
