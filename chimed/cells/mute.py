@@ -47,7 +47,8 @@ The code-15 gate is 400 µm wide (R_on ≪ R_in).
 from __future__ import annotations
 
 import math
-from fractions import Fraction
+
+import numpy as np
 
 from ..render import render
 from ..spec import Spec
@@ -57,6 +58,20 @@ from .driver import fet
 STEP_DB = 3.0
 N_CODES = 16
 RES_W = 1.41
+N_TAPS = 4                      # taps per stage (2-level binary tree)
+COARSE_DB = 4 * STEP_DB         # stage A tap spacing (RAMP3 RAMP2)
+# R_on·W (Ω·µm) of one transmission gate (nfet + pfet of equal W, L 0.15, bodies as in
+# body_mode "shared") at tt / 27 °C, averaged over the DC bench's signal range (cm ± the
+# full-scale half amplitude, both sides): the nominal switch resistance the taps are solved
+# with.  Measured (ngspice, combined models): 1.5–7.9 kΩ·µm at tt/27 °C; up to 114 kΩ·µm at
+# ss/1.62 V/−40 °C near cm + 0.11 V (both devices near threshold).
+R_ON_W = 3.6e3
+R_LAD_B = 100e3   # stage B ladder (Ω)
+L_MAX = 60.0      # longest drawn resistor piece (µm): longer segments are split in series
+W_A = 24.0        # stage A tree gates (µm, nfet and pfet each)
+W_B = 24.0        # stage B tree gates
+W_BY = 400.0      # bypass gate (code 15)
+W_SH = 4.0        # shunt gate (muted)
 
 
 def r_in_integrator() -> float:
@@ -72,59 +87,119 @@ def target_gain(code: int) -> float:
     return 0.0 if code == 0 else 10 ** (-STEP_DB * (N_CODES - 1 - code) / 20)
 
 
-def tap_fractions(r_lad: float, r_load: float) -> list[float]:
-    """Tap positions a_k (0 = cm … 1 = input) so that the loaded gain is the target:
-    g = a·R_L/(R_L + R_lad·a(1−a))  →  g·R_lad·a² + (R_L − g·R_lad)·a − g·R_L = 0."""
+def code_taps(code: int) -> tuple[int, int]:
+    """(stage A tap, stage B tap) of a code, 0 = the stage's top (its input) … 3: stage A tap
+    i = 3 − (RAMP3 RAMP2), stage B tap j = 3 − (RAMP1 RAMP0)."""
+    return N_TAPS - 1 - (code >> 2), N_TAPS - 1 - (code & 3)
+
+
+def fractions(seg_r: list[float]) -> list[float]:
+    """Tap fractions (0 = top … 3) of a ladder given its segment resistances, cm first."""
+    tot = sum(seg_r)
+    return [sum(seg_r[:N_TAPS - i]) / tot for i in range(N_TAPS)]
+
+
+def cascade_gain(ra: list[float], rb: list[float], i: int, j: int, r_load: float,
+                 r_sa: float, r_sb: float) -> float:
+    """Loaded gain (output current × r_load / input voltage) of the path stage A tap i →
+    stage B tap j, closed form: stage A's tap as a Thevenin source (α·v, R_A·α(1−α)) through
+    the series resistance r_sa (stage A's two tree gates) into stage B's ladder, whose tap j
+    drives r_load through r_sb (stage B's two tree gates).  ra, rb: segment resistances, cm
+    first."""
+    tot_a, tot_b = sum(ra), sum(rb)
+    alpha = fractions(ra)[i]
+    beta = fractions(rb)[j]
+    r_s = tot_a * alpha * (1 - alpha) + r_sa
+    r_up, r_dn, r_o = tot_b * (1 - beta), tot_b * beta, r_sb + r_load
+    r_p = r_dn * r_o / (r_dn + r_o)
+    z = r_up + r_p
+    v_top = alpha * z / (z + r_s)
+    return v_top * r_p / (r_up + r_p) / r_o * r_load
+
+
+def network_gains(ra: list[float], rb: list[float], r_load: float, r_sa: float, r_sb: float,
+                  r_by: float) -> list[float]:
+    """Gain of every code: 0 at code 0 (shunt), the bypass gate alone at code 15 (the tree
+    path beside it is neglected), the cascade otherwise."""
     out = [0.0]
-    for k in range(1, N_CODES):
-        g = target_gain(k)
-        if k == N_CODES - 1:
-            out.append(1.0)
-            continue
-        b = r_load - g * r_lad
-        a = (-b + math.sqrt(b * b + 4 * g * g * r_lad * r_load)) / (2 * g * r_lad)
-        out.append(a)
+    for k in range(1, N_CODES - 1):
+        out.append(cascade_gain(ra, rb, *code_taps(k), r_load, r_sa, r_sb))
+    out.append(r_load / (r_load + r_by))
     return out
 
 
-def segment_geometry(r: float, r_sheet: float, r_end: float, grid: float = 0.01
-                     ) -> tuple[float, int]:
-    """(length µm, count in parallel) of one res_high_po_1p41 segment of resistance r.
+def solve_ladders(r_a: float, r_b: float, r_load: float, r_sa: float, r_sb: float
+                  ) -> tuple[list[float], list[float]]:
+    """Segment resistances (cm first) of both ladders so that codes 1–14 hit −3·(15−k) dB in
+    the loaded network (least squares on the dB errors over the six tap fractions)."""
+    from scipy.optimize import least_squares
 
-    mult (parallel segments) keeps the body at least as large as the head resistance, so that
+    def segs(x):
+        fa = [1.0] + list(np.exp(-np.cumsum(np.exp(x[:3]))))     # decreasing fractions
+        fb = [1.0] + list(np.exp(-np.cumsum(np.exp(x[3:]))))
+        ra = [r_a * (fa[N_TAPS - 1 - m] - (fa[N_TAPS - m] if m else 0.0))
+              for m in range(N_TAPS)]
+        rb = [r_b * (fb[N_TAPS - 1 - m] - (fb[N_TAPS - m] if m else 0.0))
+              for m in range(N_TAPS)]
+        return ra, rb
+
+    def err(x):
+        ra, rb = segs(x)
+        return [20 * math.log10(cascade_gain(ra, rb, *code_taps(k), r_load, r_sa, r_sb)
+                                / target_gain(k)) for k in range(1, N_CODES - 1)]
+
+    step_a = math.log(10 ** (COARSE_DB / 20))
+    step_b = math.log(10 ** (STEP_DB / 20))
+    x0 = [math.log(step_a)] * 3 + [math.log(step_b)] * 3
+    sol = least_squares(err, x0, xtol=1e-12, ftol=1e-12)
+    # then minimax: the limit is on the largest error
+    from scipy.optimize import minimize
+    mm = minimize(lambda x: max(abs(e) for e in err(x)), sol.x, method="Nelder-Mead",
+                  options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 20000})
+    return segs(mm.x if mm.fun < max(abs(e) for e in err(sol.x)) else sol.x)
+
+
+def segment_geometry(r: float, r_sheet: float, r_end: float, grid: float = 0.01,
+                     l_max: float = L_MAX) -> tuple[float, int, int]:
+    """(length µm, count in parallel, count in series) of one res_high_po_1p41 ladder segment
+    of resistance r: equal pieces, each with its own two heads.
+
+    mult (parallel pieces) keeps the body at least as large as the head resistance, so that
     every segment is body-dominated: the sheet and head resistances drift differently with
     temperature (kit: sheet +9 %, head +2 % from −40 to 125 °C), and the ladder's ratios — the
-    attenuation — only stay put when all segments have similar body/head shares."""
+    attenuation — only stay put when all segments have similar body/head shares.  A segment
+    longer than l_max is split into equal pieces in series (the ladders then fold into rows as
+    narrow as the switch rows)."""
     mult = max(1, math.ceil(2 * r_end / r))
-    l = (r * mult - r_end) * RES_W / r_sheet
-    return round(round(max(l, grid) / grid) * grid, 6), mult
+    nser = 1
+    if mult == 1:
+        nser = max(1, math.ceil((r - r_end) * RES_W / r_sheet / l_max - 1e-9))
+    l = (r * mult / nser - r_end) * RES_W / r_sheet
+    return round(round(max(l, grid) / grid) * grid, 6), mult, nser
 
 
-def design_ladder(r_lad: float, r_load: float, r_sheet: float, r_end: float
-                  ) -> list[tuple[float, int]]:
-    a = tap_fractions(r_lad, r_load)
-    return [segment_geometry(r_lad * (a[k] - a[k - 1]), r_sheet, r_end)
-            for k in range(1, N_CODES)]
+def segment_r(seg: tuple[float, int, int], r_sheet: float, r_end: float) -> float:
+    l, m, s = seg
+    return s * (r_sheet * l / RES_W + r_end) / m
 
 
-def segment_r(seg: tuple[float, int], r_sheet: float, r_end: float) -> float:
-    l, m = seg
-    return (r_sheet * l / RES_W + r_end) / m
+def design_ladders(p: dict) -> tuple[list, list]:
+    """Drawn segments (l µm, count in parallel), cm first, of stage A and stage B."""
+    ra, rb = solve_ladders(p["r_lad"], p["r_lad_b"], p["r_load"], 2 * R_ON_W / p["w_a"],
+                           2 * R_ON_W / p["w_b"])
+    return ([segment_geometry(r, p["r_sheet"], p["r_end"]) for r in ra],
+            [segment_geometry(r, p["r_sheet"], p["r_end"]) for r in rb])
 
 
-def loaded_gains(segments: list[tuple[float, int]], r_sheet: float, r_end: float,
-                 r_load: float, shorted=()) -> list[float]:
-    """Gain per code from the drawn ladder (closed form, TG resistance neglected)."""
-    r = [0.0 if k in shorted else segment_r(sg, r_sheet, r_end)
-         for k, sg in enumerate(segments, 1)]
-    tot = sum(r)
-    out = [0.0]
-    for k in range(1, N_CODES):
-        lo = sum(r[:k])
-        a = lo / tot
-        rth = lo * (tot - lo) / tot
-        out.append(a * r_load / (r_load + rth))
-    return out
+def loaded_gains(p: dict, r_sheet: float, r_end: float) -> list[float]:
+    """Gain per code from the drawn ladders at the given sheet / head resistance (closed form,
+    nominal gate resistances R_ON_W / W); a shorted segment counts 0 Ω."""
+    ra = [0.0 if f"a{m + 1}" in p["shorted"] else segment_r(s, r_sheet, r_end)
+          for m, s in enumerate(p["segments_a"])]
+    rb = [0.0 if f"b{m + 1}" in p["shorted"] else segment_r(s, r_sheet, r_end)
+          for m, s in enumerate(p["segments_b"])]
+    return network_gains(ra, rb, p["r_load"], 2 * R_ON_W / p["w_a"], 2 * R_ON_W / p["w_b"],
+                         R_ON_W / p["w_by"])
 
 
 class Mute(Cell):
@@ -136,46 +211,52 @@ class Mute(Cell):
     def default_params(self, spec: Spec) -> dict:
         from .. import kit
         k = kit.characterize()
-        r_lad = 40e3
-        r_load = r_in_integrator()
-        rs, re = k.res_sheet(), k.res_end()
-        return {"r_lad": r_lad, "r_load": r_load, "r_sheet": rs, "r_end": re,
-                "segments": design_ladder(r_lad, r_load, rs, re), "shorted": [],
-                "w_tg": 4.0, "w_tg_top": 400.0, "l": 0.15, "l_logic": 0.25,
-                "body_mode": "shared", "w_sel": 1.0}
+        p = {"r_lad": 40e3, "r_lad_b": R_LAD_B, "r_load": r_in_integrator(),
+             "r_sheet": k.res_sheet(), "r_end": k.res_end(), "shorted": [],
+             "w_a": W_A, "w_b": W_B, "w_by": W_BY, "w_sh": W_SH, "l": 0.15, "l_logic": 0.25,
+             "body_mode": "shared", "w_sel": 1.0}
+        p["segments_a"], p["segments_b"] = design_ladders(p)
+        return p
 
     def netlist(self) -> str:
         p = dict(self.params)
-        # ladder: tap nodes t0 = cm … t15 = input; a shorted segment merges its two nodes
+        if p["body_mode"] != "shared":
+            raise ValueError("mute: body_mode 'shared' only (one isolated p-well and one n-well "
+                             "per side, see the module docstring)")
         segs = []
+        p["taps_a"], p["taps_b"] = {}, {}
         for side in ("p", "n"):
-            nodes = ["cm"]
-            for k in range(1, N_CODES):
-                top = f"in{side}" if k == N_CODES - 1 else f"t{side}{k}"
-                if k in p["shorted"]:
-                    if k == N_CODES - 1:
-                        raise ValueError("the top segment cannot be shorted by renaming nodes; "
-                                         "short a lower one")
-                    nodes.append(nodes[-1])
-                    continue
-                l, mult = p["segments"][k - 1]
-                # parallel segments as separate instances: the kit subcircuit's `mult`
-                # parameter does not divide the resistance in ngspice (measured: l = 1.56 µm
-                # gives 637 Ω with mult = 1 and with mult = 2)
-                for j in range(mult):
-                    segs.append((f"r{side}{k}_{j}", top, nodes[-1], l))
-                nodes.append(top)
-            p[f"taps_{side}"] = nodes
+            for st, top, inner in (("a", f"in{side}", f"a{side}"), ("b", f"f{side}0", f"f{side}")):
+                # nodes cm first: cm, tap 3, tap 2, tap 1, top
+                names = ["cm"] + [f"{inner}{i}" for i in range(N_TAPS - 1, 0, -1)] + [top]
+                nodes = ["cm"]
+                for m in range(1, N_TAPS + 1):
+                    if f"{st}{m}" in p["shorted"]:
+                        if m == N_TAPS:
+                            raise ValueError("a ladder's top segment cannot be shorted by "
+                                             "renaming nodes; short a lower one")
+                        nodes.append(nodes[-1])
+                        continue
+                    l, mult, nser = p[f"segments_{st}"][m - 1]
+                    # parallel pieces as separate instances: the kit subcircuit's `mult`
+                    # parameter does not divide the resistance in ngspice (measured: l = 1.56
+                    # µm gives 637 Ω with mult = 1 and with mult = 2); series pieces through
+                    # inner nodes <tap>_1, <tap>_2 …
+                    inner = [nodes[-1]] + [f"{names[m]}_{q}" for q in range(1, nser)] + [names[m]]
+                    for q in range(nser):
+                        for j in range(mult):
+                            segs.append((f"r{st}{side}{m}_{q * mult + j}", inner[q + 1],
+                                         inner[q], l))
+                    nodes.append(names[m])
+                p[f"taps_{st}"][side] = nodes[::-1][:N_TAPS]
         text = render(self.template, name=self.name, pins=self.pins, fet=fet,
-                      resistors=segs, n_codes=N_CODES,
-                      literals=[[("g" if (k >> i) & 1 else "gb") + str(i) for i in range(4)]
-                                for k in range(N_CODES)], **p)
+                      resistors=segs, **p)
         check_no_ideal(text, self.name)
         return text
 
     def design_gains(self) -> list[float]:
         p = self.params
-        return loaded_gains(p["segments"], p["r_sheet"], p["r_end"], p["r_load"], p["shorted"])
+        return loaded_gains(p, p["r_sheet"], p["r_end"])
 
     def limits(self) -> list[CellLimit]:
         s = self.spec
