@@ -25,40 +25,36 @@ and without channel routing.
 from __future__ import annotations
 
 from ..signoff import rowlayout as rl
-from .mute import N_CODES, Mute
+from .mute import N_TAPS, Mute
 
-CHUNKS = ((1, 3), (4, 8), (9, 12), (13, 15))   # ladder segments per resistor stack
-LADDER_ROWS = ((3,), (0, 1, 2))                 # stacks per row (away from the switches first)
-WF_MAX = 7.0
+LADDER_ROWS = (("b",), ("a",))   # ladder stacks per row (away from the switches first)
+WF_MAX = 7.0                     # gate finger width (µm)
 LOGIC_ROWS = 2
-ARRANGE = "stacked"
-TOP_FIRST = False
 FAULTS = ("missize", "short")
 
 
-def _ladder(sub, side: str) -> list[rl.ResStack]:
+def _chain(sub, st: str, side: str) -> list[tuple[str, int, str, str]]:
+    """ResStack items of one ladder (stage st, side), cm first: every piece between its two
+    nodes, parallel copies adjacent, serpentine (each node on one side)."""
     d = sub.devices
-    taps = ["cm"] + [f"t{side}{k}" for k in range(1, N_CODES - 1)] + [f"in{side}"]
-    stacks = []
-    for k0, k1 in CHUNKS:
-        items = []
-        for k in range(k0, k1 + 1):
-            segs = sorted(n for n in d if n.startswith(f"r{side}{k}_"))
-            for n in segs:
-                x = d[n]
-                hi, lo = x.nets[0], x.nets[1]
-                if {hi, lo} != {taps[k], taps[k - 1]}:
-                    raise ValueError(f"{n}: not between {taps[k - 1]} and {taps[k]}")
-                left, right = (taps[k - 1], taps[k]) if k % 2 else (taps[k], taps[k - 1])
-                items.append((n, rl.g5(x.params["l"] * 1000), left, right))
-        stacks.append(rl.ResStack(items))
-    return stacks
-
-
-def _lad_rows(stacks: list) -> list[list]:
-    """The resistor stacks of one ladder as rows (LADDER_ROWS: stack indices per row, the
-    row nearest the switches last)."""
-    return [[rl.Island("r", "vss", [stacks[i]]) for i in row] for row in LADDER_ROWS]
+    names = sorted((n for n in d if n.startswith(f"r{st}{side}")),
+                   key=lambda n: (int(n[3:].split("_")[0]), int(n.split("_")[1])))
+    items, node, step = [], "cm", 0
+    while names:
+        here = [n for n in names if node in d[n].nets[:2]]
+        if not here:
+            raise ValueError(f"ladder {st}{side}: broken at {node}")
+        nxt = {x for n in here for x in d[n].nets[:2]} - {node}
+        if len(nxt) != 1:
+            raise ValueError(f"ladder {st}{side}: {here} do not all lead from {node} to one node")
+        top = nxt.pop()
+        step += 1
+        for n in here:
+            left, right = (node, top) if step % 2 else (top, node)
+            items.append((n, rl.g5(d[n].params["l"] * 1000), left, right))
+            names.remove(n)
+        node = top
+    return items
 
 
 def plan(cell: Mute, faults: tuple[str, ...] = ()) -> rl.Placed:
@@ -76,50 +72,37 @@ def plan(cell: Mute, faults: tuple[str, ...] = ()) -> rl.Placed:
         used.update(names)
         return [u for x in names for u in rl.fet_units(d[x], 1, wf_max=wf_max)]
 
+    # per side: the bypass at the left, the shunt, the stage A tree, the stage B tree (tap
+    # gates next to the ones that share their output), the well selectors at the right
+    order = ["by", "sh", "a0", "a1", "ah", "a2", "a3", "al", "b0", "b1", "bh", "b2", "b3", "bl"]
     tg = {}
     for side in ("p", "n"):
-        # the wide code-15 pair at the left (its out/tap stubs next to the cell edge), the
-        # small gates in code order, the well selectors at the right
-        order = [N_CODES - 1] + list(range(N_CODES - 1)) if TOP_FIRST else list(range(N_CODES))
-        nn = units([f"tn{side}{k}" for k in order], WF_MAX) + units(
+        nn = units([f"tn{side}_{k}" for k in order], WF_MAX) + units(
             [f"sna{side}", f"snb{side}"], WF_MAX)
-        pp = units([f"tp{side}{k}" for k in order], WF_MAX) + units(
+        pp = units([f"tp{side}_{k}" for k in order], WF_MAX) + units(
             [f"spa{side}", f"spb{side}"], WF_MAX)
         tg[side] = (nn, pp)
-    if "missize" in faults:   # code-3 p-side TG nfet drawn 1.5x wide
+    if "missize" in faults:   # a p-side stage A tree nfet drawn 1.5x wide
         nn = tg["p"][0]
-        i = next(j for j, u in enumerate(nn) if u.dev == "tnp3")
+        i = next(j for j, u in enumerate(nn) if u.dev == "tnp_a3")
         nn[i] = rl.Fet(**{**nn[i].__dict__, "wf": rl.g5(nn[i].wf * 1.5)})
     logic = [x for n, x in d.items() if x.kind in "np" and n not in used]
     pl = rl.Plan(cell.name, cell.pins)
 
-    lad = {side: _ladder(sub, side) for side in ("p", "n")}
-    if ARRANGE.startswith("sides"):
-        # the two sides next to each other in every row: their nets occupy different x ranges
-        # and share channel tracks
-        if ARRANGE == "sides":
-            pl.row(*[rl.Island("r", "vss", [s_]) for side in ("p", "n") for s_ in lad[side]])
-        else:
-            pl.row(*[rl.Island("r", "vss", [s_]) for s_ in lad["p"]])
-            if ARRANGE == "sides2":
-                pl.row(*[rl.Island("r", "vss", [s_]) for s_ in lad["n"]])
-        pl.row(rl.IsoGroup([rl.Island("n", f"bn{side}", tg[side][0]) for side in ("p", "n")],
-                           nwell="vdd"))
-        pl.row(*[rl.Island("p", f"bp{side}", tg[side][1]) for side in ("p", "n")],
-               x0=rl.ISO_RING)
-        rl.logic_rows(pl, sub, logic, LOGIC_ROWS, gap=rl.COL)
-        if ARRANGE == "sides3":
-            pl.row(*[rl.Island("r", "vss", [s_]) for s_ in lad["n"]])
-    else:
-        for r in _lad_rows(lad["p"]):
-            pl.row(*r)
-        pl.row(rl.IsoGroup([rl.Island("n", "bnp", tg["p"][0])], nwell="vdd"))
-        pl.row(rl.Island("p", "bpp", tg["p"][1]), x0=rl.ISO_RING)
-        rl.logic_rows(pl, sub, logic, LOGIC_ROWS, gap=rl.COL)
-        pl.row(rl.Island("p", "bpn", tg["n"][1]), x0=rl.ISO_RING)
-        pl.row(rl.IsoGroup([rl.Island("n", "bnn", tg["n"][0])], nwell="vdd"))
-        for r in reversed(_lad_rows(lad["n"])):
-            pl.row(*r)
+    lad = {(st, side): rl.ResStack(_chain(sub, st, side)) for st in "ab" for side in "pn"}
+
+    def lad_rows(side):
+        return [[rl.Island("r", "vss", [lad[(st, side)]]) for st in row] for row in LADDER_ROWS]
+
+    for r in lad_rows("p"):
+        pl.row(*r)
+    pl.row(rl.IsoGroup([rl.Island("n", "bnp", tg["p"][0])], nwell="vdd"))
+    pl.row(rl.Island("p", "bpp", tg["p"][1]), x0=rl.ISO_RING)
+    rl.logic_rows(pl, sub, logic, LOGIC_ROWS, gap=rl.COL)
+    pl.row(rl.Island("p", "bpn", tg["n"][1]), x0=rl.ISO_RING)
+    pl.row(rl.IsoGroup([rl.Island("n", "bnn", tg["n"][0])], nwell="vdd"))
+    for r in reversed(lad_rows("n")):
+        pl.row(*r)
     placed = pl.build()
     if "short" in faults:   # an m3 bar across the first two pins' trunks at the top edge
         c = placed.layout.cells[cell.name]
