@@ -114,22 +114,30 @@ def report(spec: Spec, full: bool = False) -> Path:
     wall = time.monotonic() - t0
     cell = Mute(spec)
     p = cell.params
-    seg = ", ".join(f"{l:g}/{m}" for l, m in p["segments"])
+
+    def segs(st):
+        return ", ".join(f"{l:g}/{m}/{n}" for l, m, n in p[f"segments_{st}"])
+    n_fet = sum(1 for ln in cell.netlist().splitlines() if ln.startswith("X") and "fet_01v8" in ln)
+    n_res = sum(1 for ln in cell.netlist().splitlines() if ln.startswith("X") and "res_" in ln)
     intro = f"""
 Soft-start / mute attenuator (`mute`, pins and reasons in chimed/cells/mute.py) in the audio
 input before the integrator's input resistors (R_in = {p['r_load'] / 1e3:g} kΩ per side,
 chimed/hand/ota.py).  The controller's ramp code is binary, 0 = muted … 15 = full gain
-(rtl/README.md); `mute` forces code 0.  Per side a res_high_po_1p41 ladder of
-{p['r_lad'] / 1e3:g} kΩ from the input to cm, 16 taps, one transmission gate per tap ({p['w_tg_top']:g} µm at
-code 15, {p['w_tg']:g} µm elsewhere; body_mode {p['body_mode']}: per side all nfets in one deep-n-well
-p-well at min(in, cm), all pfets in one n-well at max(in, cm), each set by a cross-coupled pair,
-so no junction is forward biased) from a 4→16 decoder.  **dB-linear steps of {STEP_DB:g} dB** (code 1 =
-−42 dB, code 0 = cm): loudness is perceived logarithmically, so equal-dB steps fade smoothly,
-where linear steps would end in a −23.5 dB jump to mute.  Taps placed for the loaded gain
-(Thevenin resistance into R_in); segments (l µm / count in parallel, code 1…15): {seg} — each body ≥ its head
-resistance so the ratios hold over temperature (sheet and head drift differently).  The
-ladder loads the input with {p['r_lad'] / 1e3:g} kΩ per side.  With no signal no current flows: the
-supply current is the decoder's leakage.
+(rtl/README.md); `mute` forces code 0.  Per side a two-stage cascade of res_high_po_1p41
+ladders with binary-tree selection by the code bits (no decoder): stage A (coarse, from the
+input, {p['r_lad'] / 1e3:g} kΩ) taps ≈ 0/−12/−24/−36 dB by RAMP3 RAMP2, its tree output feeds stage B
+(fine, {p['r_lad_b'] / 1e3:g} kΩ) taps ≈ 0/−3/−6/−9 dB by RAMP1 RAMP0 into R_in; tree gates {p['w_a']:g} / {p['w_b']:g} µm;
+a {p['w_by']:g} µm bypass gate in → out at code 15 (not muted: the full-gain signal passes one
+switch), a {p['w_sh']:g} µm shunt out → cm when muted or at code 0 (the tree's output level then
+off).  body_mode {p['body_mode']}: per side all nfets in one deep-n-well p-well at min(in, cm), all pfets
+in one n-well at max(in, cm), each set by a cross-coupled pair, so no junction is forward
+biased.  {n_fet} FETs and {n_res} resistor pieces (the former 16-tap ladder with a 4→16 decoder: 264 + 52).
+**dB-linear steps of {STEP_DB:g} dB** (code 1 = −42 dB, code 0 = muted).  Taps solved for the loaded
+network (stage A's Thevenin source through its gates into stage B, stage B's tap through its
+gates into R_in, nominal gate resistance; minimax over codes 1–14); segments (l µm / count in
+parallel / count in series), cm first: A {segs('a')}; B {segs('b')} — each body ≥ its head
+resistance so the ratios hold over temperature.  With no signal no current flows: the supply
+current is the logic's leakage.
 """
     return write_cell_report("mute", spec.config, intro, figs, [c.name for c in corners],
                              timing={"mute bench (wall)": wall})

@@ -10,39 +10,71 @@
                     during the ramp; code 0 is muted too)
         vdd vss     supply of the decoder and the transmission gates
 
-Per side a resistor ladder of res_high_po_1p41 from the input (top, code 15) to cm (bottom,
-code 0 = mute) with 16 taps; one transmission gate per tap to the output, selected by a 4→16
-decoder of the code (forced to 0 by `mute`).  Steps are **dB-linear**, 3 dB per code (code k:
-−3·(15−k) dB, code 1 = −42 dB, code 0 = cm): loudness is perceived logarithmically, so equal dB
-steps make a smooth fade; linear steps would be inaudibly fine at the top and leave a −23.5 dB
-jump to mute at the bottom.  The taps are placed for the loaded gain (Thevenin resistance of
-the tap into R_in), each segment is one resistor (mult in parallel where it is short) whose body is
-at least its head resistance, so that the ratios — hence the attenuation — move little with the
-sheet and head resistances' different temperature coefficients.  With the input at cm (no signal) no current flows: the cell's idle
-current is the decoder's leakage (decoder logic at L = 0.25 µm for it).
+Per side a **two-stage cascade with binary-tree selection driven directly by the code bits**
+(no decoder): stage A (coarse, from the input) is a 40 kΩ res_high_po_1p41 ladder with taps at
+≈ 0 / −12 / −24 / −36 dB, selected by a 2-level tree of transmission gates (RAMP2 at the taps,
+RAMP3 next: 3 two-way muxes, 6 gates); its output feeds stage B (fine), a 100 kΩ ladder with
+taps at ≈ 0 / −3 / −6 / −9 dB, selected by RAMP0 and then by sh / sl (RAMP1 and its complement,
+both off when muted) into R_in.  A wide bypass gate in → out carries code 15 (code 15 AND NOT
+mute; the tree's output level is then off, so the full-gain signal passes ONE switch and no
+nonlinear tree path hangs on the output), a shunt gate out → cm is on when muted or at code 0
+(the tree's output level is then off too: ≥ 60 dB off-isolation).  Steps are **dB-linear**,
+3 dB per code (code k: −3·(15−k) dB, code 1 = −42 dB, code 0 = muted): loudness is perceived
+logarithmically, so equal dB steps make a smooth fade.  114 FETs (56 in the gates, 8 well
+selectors, 50 logic) and 8 ladder segments per side (drawn as 15 pieces of ≤ L_MAX µm in series:
+the ladders then fold into rows as narrow as the switch rows) instead of 264 FETs and 52
+resistors: the core loses ~150 of its ~850 device instances.
+
+Tap positions are solved numerically for the loaded network (``solve_ladders``: stage A's tap
+as a Thevenin source through two gates into stage B's ladder, whose tap drives R_in through two
+more; nominal gate resistance R_ON_W / W; least squares, then minimax over codes 1–14):
+the two stages do not separate exactly — stage B's input impedance depends on its tap (R_in
+hangs across more of it at the top tap), so a stage A tap sees a code-dependent load — and the
+best compromise leaves ±0.11 dB at tt (independent of R_B to first order: it scales with stage
+A's Thevenin resistance over R_in).  ``cascade_gain`` is the closed form; the cell test checks
+it against a separate nodal analysis and against the simulation.
+
+Choices, by measurement (DC bench at full scale, the hard corners ss/sf/fs 1.62 V −40 °C, ss
+1.62 V 125 °C, ff 1.98 V 125 °C):
+
+* Gate resistance is what limits the steps: R_on·W of a gate at the signal's cm ± 0.225 V is
+  1.5–7.9 kΩ·µm at tt/27 °C but up to 114 kΩ·µm at ss/1.62 V/−40 °C (near cm + 0.11 V both
+  devices sit at threshold).  Stage A's gates work into stage B's ladder (67–95 kΩ), stage B's
+  into R_in: tree gates of 16 µm gave a worst code error of 0.45 dB (sf/−40 °C, code 14), 24 µm
+  0.26 dB, 32 µm 0.25 dB (the fit residual dominates): 24 µm.
+* Stage B's ladder: 100 kΩ so that it loads stage A little (the input sees 40 kΩ ∥ 100 kΩ ∥
+  R_in ≈ 25 kΩ at code 15 — the former design 40 kΩ ∥ R_in = 33 kΩ —, ≈ 38–40 kΩ at codes
+  0–11).  res_xhigh_po (2 kΩ/□, 6× less area) was tried and dropped: its model's body resistor
+  is a behavioural expression whose temperature coefficient ngspice does not apply (measured:
+  the same resistance from −40 to 125 °C, while the model card says −2.5e-3/K), and with it the
+  DC operating point at ss/1.62 V/125 °C, code 9, converged to a non-physical solution (a node
+  at 170 V, the code 28 dB off).
+* Bypass 400 µm: the THD at code 15 is the bypass gate's R_on modulation against R_in: 0.0082 %
+  at ss/1.62 V/−40 °C with 400 µm (limit 0.01 %; the former design's 200 µm gave 0.016 %).
+  With the tree's output level left on at code 15 beside the bypass, THD was 0.016 % at 400 µm:
+  the nonlinear tree path loads the output, so sh is also off at code 15.
+* Shunt 4 µm: with the tree's output level off, the output's only paths are off gates; the
+  shunt holds it at cm even with no virtual ground behind R_in (integrator off): mute depth
+  ≥ 96 dB (ss/1.62 V/125 °C).
+
+The taps are placed for the loaded gain; each segment is a res_high_po_1p41 whose body is at
+least its head resistance (``segment_geometry``), so that the ratios move little with the sheet
+and head resistances' different temperature coefficients.  With the input at cm (no signal) no
+current flows: the idle current is the logic's leakage (L = 0.25 µm).  Noise at code 15: the
+signal passes the bypass gate only (R_on ≈ 9 Ω at tt, ≤ 290 Ω at ss/−40 °C) and the ladders
+hang on the (ideal or low-impedance) source side: the network adds at most 290 Ω / 200 kΩ, i.e.
++0.006 dB, to R_in's own thermal noise (+0.0002 dB at tt).
 
 Transmission gates: the signal sits at cm = V_DD/2, the worst point for a CMOS switch at
-1.62 V and −40 °C (both devices near threshold, body effect adding ~0.2 V).  With rail-tied
-bodies the full-form bench measured 0.49 % THD and 3.2 dB code error at ss/1.62 V/−40 °C, so the
-bodies follow the signal.  ``body_mode``:
-
-* ``"shared"`` (default): per side ONE isolated p-well (deep n-well) holds all 16 nfets and ONE
-  n-well all 16 pfets.  The p-well sits at min(in, cm), the n-well at max(in, cm), each set by
-  a cross-coupled pair of minimum fets inside the well (sna/snb, spa/spb: gate cm / gate in).
-  Every tap and the output lie between in and cm, so no source/drain junction is ever forward
-  biased (a forward-biased junction of an off gate leaked enough at 125 °C to shift the low
-  codes by 0.7 dB), and the body effect is at most |in − cm| (full scale: 0.225 V) instead of
-  V_DD/2.  4 wells per cell instead of 64, and 8 selector fets instead of 128 body switches.
-* ``"switched"`` (the former design): each gate's bodies switched, to its tap while selected and
-  to the rails while off, every pfet in its own n-well and every nfet in its own isolated p-well
-  (64 wells: most of the former layout's 0.044 mm²).  Kept for comparison; the layout draws
-  ``"shared"`` only.
-
-At the hard corners (ss/sf/fs 1.62 V −40 °C, ss 1.62 V 125 °C, ff 1.98 V 125 °C) the bench
-measured the two modes alike: largest code error 0.348 dB shared against 0.343 dB switched
-(ss/−40 °C), THD at code 15 0.0080 % for both (ss/−40 °C, limit 0.01 %: the 400 µm code-15 gate
-is what holds it; 200 µm gave 0.016 %, so its width stays), mute depth ≥ 97 dB (ss/125 °C).
-The code-15 gate is 400 µm wide (R_on ≪ R_in).
+1.62 V and −40 °C (both devices near threshold, body effect adding ~0.2 V), so the bodies
+follow the signal.  ``body_mode`` ``"shared"`` (the only one): per side ONE isolated p-well (deep
+n-well) holds all nfets of the side and ONE n-well all its pfets.  The p-well sits at min(in, cm),
+the n-well at max(in, cm), each set by a cross-coupled pair of minimum fets inside the well
+(sna/snb, spa/spb: gate cm / gate in).  Every node of a side (taps, tree nodes, output) lies
+between in and cm, so no source/drain junction is ever forward biased, and the body effect is
+at most |in − cm| (full scale: 0.225 V).  The former design's per-gate switched bodies (64
+wells) measured alike at the hard corners (0.348 dB against 0.343 dB largest code error) and
+were dropped with the decoder.
 """
 from __future__ import annotations
 

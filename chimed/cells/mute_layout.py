@@ -1,35 +1,35 @@
-"""Layout of the mute / soft-start attenuator (two res_high_po ladders, 4→16 decoder, one
-transmission gate per tap and side; body_mode "shared": one isolated p-well and one n-well per
-side).
+"""Layout of the mute / soft-start attenuator (per side two res_high_po ladders, the coarse and
+fine selection trees, bypass and shunt gates; body_mode "shared": one isolated p-well and one
+n-well per side; the code logic in the middle).
 
 Drawn from the Mute cell's rendered subcircuit by chimed.signoff.rowlayout, bottom to top:
 
-* the p-side ladder as resistor stacks (rowlayout.ResStack: segments in ladder order,
-  serpentine, parallel copies adjacent with joined heads), CHUNKS segments per stack, the
-  stacks in LADDER_ROWS rows (the long top segments in a row of their own: the rows stay as
-  narrow as the switch rows);
-* the p-side nfets (16 gates + the min(in, cm) selector pair) in ONE isolated p-well (body
-  bnp, rowlayout.IsoGroup), then the p-side pfets (16 gates + the max selector) in ONE n-well
-  (body bpp); gate fingers of at most WF_MAX µm, codes in order left to right;
-* the code gating and the decoder logic-style in LOGIC_ROWS nfet/pfet row pairs;
-* the n-side pfets, the n-side isolated nfets, the n-side ladder (mirror image).
+* the p-side ladders as resistor stacks (rowlayout.ResStack: pieces in ladder order, cm first,
+  serpentine, series pieces of one segment adjacent), one stack per row (LADDER_ROWS: stage B,
+  then stage A next to the switches);
+* the p-side nfets (bypass, shunt, the stage A and stage B tree gates, the min(in, cm) selector
+  pair) in ONE isolated p-well (body bnp, rowlayout.IsoGroup), then the p-side pfets in ONE
+  n-well (body bpp); gate fingers of at most WF_MAX µm;
+* the code logic in LOGIC_ROWS nfet/pfet row pairs;
+* the n-side pfets, the n-side isolated nfets, the n-side ladders (mirror image).
 
-The former arrangement (64 separately welled switch islands of body_mode "switched") measured
-0.044 mm²; the cell's budget is 0.004 mm².  What remains is routing: every row has its own m2
-channel and each side's 16 tap nets, 32 select nets and the output cross several channels
-(the channels and the trunk zone take well over half of the bounding box); the devices
-themselves in their closed tap rings (``island_area_um2``, measured on the GDS and reported)
-already exceed the budget, so it would need a hand-abutted layout without rings per island
-and without channel routing.
+The former 16-tap design (264 FETs, 52 resistors) measured 0.021 mm²; this one 0.0138 mm² (the
+islands alone, devices in their closed tap rings, 0.0071 mm²) against a budget of 0.004 mm²:
+what fills it is the 2 × 140 kΩ of res_high_po_1p41 (~1.2 mm of 1.41 µm resistor, ~0.0026 mm²
+with its heads) and ~2.8 mm of gate width (the 400 µm bypass gates for THD at ss/−40 °C, the
+24 µm tree gates for the code error at the cold corners), plus the row channels.  Reaching the
+budget would need narrower resistors (res_high_po_0p35: a quarter of the area per kΩ) and
+low-Vt gates (R_on·W about 10× lower at ss/1.62 V/−40 °C: gates 10× narrower), neither of
+which rowlayout draws today.
 """
 from __future__ import annotations
 
 from ..signoff import rowlayout as rl
-from .mute import N_TAPS, Mute
+from .mute import Mute
 
 LADDER_ROWS = (("b",), ("a",))   # ladder stacks per row (away from the switches first)
 WF_MAX = 7.0                     # gate finger width (µm)
-LOGIC_ROWS = 2
+LOGIC_ROWS = 1
 FAULTS = ("missize", "short")
 
 
@@ -141,16 +141,17 @@ def report(spec, res, write: bool = True) -> tuple:
     isl = island_area_um2(res.built.gds, res.placed.layout.top) / 1e6
     text = f"""Drawn by chimed/cells/mute_layout.py from the mute cell's subcircuit (chimed/signoff/rowlayout.py:
 devices from poly over diffusion, every island in a closed tap ring, automatic m2/m3 channel
-routing with m4 jumpers, pins on m3 at the top edge). Bottom to top: the p-side ladder (resistor
-stacks in ladder order, serpentine, parallel copies adjacent with joined heads; the three long
-top segments in a row of their own), the p-side transmission-gate nfets with their well selector
-in ONE isolated p-well (deep n-well), the p-side pfets with theirs in ONE n-well, the
-decoder/gating logic ({LOGIC_ROWS} nfet/pfet row pairs), the n-side pfets, the n-side isolated nfets and the
-n-side ladder. body_mode "shared" ({res.placed.meta['wells']} wells; the former per-gate switched bodies needed 64
-and measured 0.044 mm²). The islands alone (devices in their closed tap rings) cover {isl:.4f} mm², more
-than the budget ({spec.budget_area['mute'] * 1e6:g} mm²); the row channels and the trunk zone (16 taps, 32 selects and the output
-per side cross several channels) take the rest of the bounding box. Meeting the budget would need a
-hand-abutted layout without a ring per island and without channel routing."""
+routing with m4 jumpers, pins on m3 at the top edge). Bottom to top: the p-side ladders (stage B,
+then stage A; resistor stacks in ladder order, serpentine, series pieces adjacent), the p-side
+transmission-gate nfets (bypass, shunt, both selection trees) with their well selector in ONE
+isolated p-well (deep n-well), the p-side pfets with theirs in ONE n-well, the code logic
+({LOGIC_ROWS} nfet/pfet row pair), the n-side pfets, the n-side isolated nfets and the n-side ladders.
+body_mode "shared" ({res.placed.meta['wells']} wells). The islands alone (devices in their closed tap rings) cover {isl:.4f} mm²,
+more than the budget ({spec.budget_area['mute'] * 1e6:g} mm²): 2 × 140 kΩ of res_high_po_1p41 and the wide gates (400 µm
+bypass for THD at ss/−40 °C, 24 µm tree gates for the code error at the cold corners); the row
+channels and the trunk zone take the rest of the bounding box. The former 16-tap design with its
+4→16 decoder measured 0.021 mm². Meeting the budget would need narrower resistors
+(res_high_po_0p35) and low-Vt gates, which rowlayout does not draw today."""
     figs = [Figure("mute islands (closed tap rings, filled)", spec.config, "layout", isl, "mm2",
                    None, "info")]
     return cellflow.report(res, spec, "Mute attenuator", text, "mute", png_size=(420, 860),
