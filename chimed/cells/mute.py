@@ -290,6 +290,17 @@ class Mute(Cell):
         p = self.params
         return loaded_gains(p, p["r_sheet"], p["r_end"])
 
+    def input_shunt(self) -> float:
+        """Resistance from one input pin to cm through the ladders at code 15 (the path
+        through the bypass into R_in not included): stage A's ladder beside stage B's, which
+        stage A's tree, resting on its top tap, connects to the input through its two gates.
+        The averaged model (chimed/views/vamodel.py) loads the input with it."""
+        p = self.params
+        ra = sum(segment_r(sg, p["r_sheet"], p["r_end"]) for sg in p["segments_a"])
+        rb = sum(segment_r(sg, p["r_sheet"], p["r_end"]) for sg in p["segments_b"]) \
+            + 2 * R_ON_W / p["w_a"]
+        return ra * rb / (ra + rb)
+
     def limits(self) -> list[CellLimit]:
         s = self.spec
         return [

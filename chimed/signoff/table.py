@@ -702,13 +702,10 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
     cpu = res.get("cpu_all", float("nan"))
     md += ["", "## Timing (this run; ngspice CPU per run from wait4)", "",
            f"Total ngspice CPU {cpu:.0f} s; on a 2-core CI machine (one ngspice thread per core, "
-           f"no other load) this form needs at least {cpu / 2 / 60:.1f} min of wall time.  The "
-           "whole core at transistor level (≈ 840 FETs, ≈ 5000 equations; the mute cell's 384 "
-           "FETs and the two 63-FET over-current replica stacks are 2/3 of it) simulates at "
-           "≈ 1 s of CPU per µs of circuit time (tmax 50 ns, gear, reltol 1e-3): a coherent "
-           "1 kHz record is 1 ms, ≈ 17 CPU-minutes alone.  Wall times below were taken on a "
-           "shared 8-core machine under heavy load from other jobs; the CPU times are the "
-           "comparable figure.", "", timing_md(res)]
+           f"no other load) this form needs at least {cpu / 2 / 60:.1f} min of wall time.  What "
+           "one µs of circuit time of the whole core costs, with its device, node and equation "
+           "counts, is measured by `make bench` (reports/bench.md).  Wall times below depend "
+           "on the load of a shared machine; the CPU times are the comparable figure.", "", timing_md(res)]
     # the gated row figures (row id, the row's unit; the Monte Carlo row as its sample count),
     # and each row's value per corner in SI units as info (what the Verilog-A view reads)
     row_figs = row_figures(spec, rows)

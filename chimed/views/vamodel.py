@@ -5,7 +5,7 @@
 
 The model (chimed/templates/va/chimed_amp.va.j2, pins VDD VDDO VDDD VDDP VSS INP INN CMI OUTA
 OUTB EN — the core's names) is the same structure as the averaged bench chimed/benches/sys_avg.py
-with every block reduced to its parameters: mute ladder R_lad at code 15, R_in/R_fb/C_int around
+with every block reduced to its parameters: mute ladders' input load at code 15, R_in/R_fb/C_int around
 a fully differential OTA of DC gain a0 and bandwidth gbw, per leg the average VDDP·d behind
 R_on(d) (d from the integrator output against the triangle VL…VH), clipping at d = 0/1, the
 idle current of each supply pin.  Every parameter comes from the design source, in this order
@@ -180,8 +180,9 @@ def model_params(spec: Spec, core: Core | None = None, build: Path | None = None
               f"integrator segments s_fb/s_in = {ip['s_fb']}/{ip['s_in']} (Core(spec).integ)"),
         Param("r_in", ip["r_in"], "ohm", "integrator r_in (Core(spec).integ, per leg)"),
         Param("c_int", ip["c_int"], "F", "integrator c_int (Core(spec).integ)"),
-        Param("r_lad", core.mute.params["r_lad"], "ohm",
-              "mute ladder R_lad (Core(spec).mute), INP/INN to CMI at code 15"),
+        Param("r_lad", core.mute.input_shunt(), "ohm",
+              "mute ladders at code 15, INP/INN to CMI (Core(spec).mute.input_shunt(): stage "
+              "A beside stage B)"),
     ]
     from ..cells.integrator import Integrator, hand_values
     h, hsrc = hand_values(spec)
