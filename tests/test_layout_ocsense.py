@@ -52,19 +52,35 @@ def test_ocsense_layout_clean():
 
 
 def test_ocsense_replica_is_one_series_diffusion():
-    """The replica stack (every r<k> device) is drawn as one diffusion: the extracted layout
-    holds as many nfets of the power L under one merged diffusion polygon as the schematic."""
+    """The replica (every r<k> device: one long nfet, or a few in series) is drawn as one
+    diffusion: in the GDS, exactly as many nfet gates of the replica's drawn W × L as the
+    schematic has replica devices, all over one merged diffusion polygon that holds no other
+    gate."""
     import klayout.db as db
     res = dl.run(SPEC, workdir=_wd("stack"), steps=())
     sub = rl.parse_subckt(OcSense(SPEC).netlist(), "ocsense")
-    n = sum(1 for k in sub.devices if k.startswith("r") and k[1:].isdigit())
+    reps = [d for k, d in sub.devices.items() if k.startswith("r") and k[1:].isdigit()]
+    w, l = reps[0].params["w"], reps[0].params["l"]
     ly = db.Layout()
     ly.read(str(res.built.gds))
     c = ly.cell("ocsense")
-    diff = db.Region(c.begin_shapes_rec(ly.layer(65, 20))).merged()
-    poly = db.Region(c.begin_shapes_rec(ly.layer(66, 20))).merged()
-    counts = [(poly & db.Region(p)).count() for p in diff.each()]
-    assert n in counts
+
+    def reg(a, b):
+        return db.Region(c.begin_shapes_rec(ly.layer(a, b))).merged()
+    diff, poly, nsdm = reg(65, 20), reg(66, 20), reg(93, 44)
+    gates = (diff & poly & nsdm).merged()
+    um = ly.dbu
+
+    def is_rep(g):
+        b = g.bbox()
+        dims = sorted((b.width() * um, b.height() * um))
+        return g.area() == b.area() and dims == pytest.approx(sorted((w, l)), abs=0.006)
+    rep_gates = [g for g in gates.each() if is_rep(g)]
+    assert len(rep_gates) == len(reps), (len(rep_gates), len(reps))
+    owners = [p for p in diff.each() if any(db.Region(p).interacting(db.Region(g)).count()
+                                            for g in rep_gates)]
+    assert len(owners) == 1
+    assert (gates & db.Region(owners[0])).count() == len(reps)
 
 
 def test_ocsense_fault_missize_fails_lvs():

@@ -14,7 +14,13 @@ pushes the load current into OUT; the bias current I_B is an ideal sink on ibn.
 * switching: the gates switch as in BD idle (50 %, 5 ns dead time) with the largest normal
   peak current flowing: `oc` must stay low; with no load current the cell's mean supply current.
 
-``python -m chimed.benches.ocsense_bench <config> [--full]``
+Replica characterisation (the measured kit data the cell's K comes from, and its tracking over
+the corners): ``replica_table`` and ``tracking`` (template spice/ocsense_replica.spice.j2), single
+devices with their gates at the supply and one swept drain voltage.
+
+``python -m chimed.benches.ocsense_bench <config> [--full]``;
+``python -m chimed.benches.ocsense_bench --table`` prints the replica table the cell holds;
+``python -m chimed.benches.ocsense_bench <config> --tracking [--full]`` prints the tracking table.
 """
 from __future__ import annotations
 
@@ -34,6 +40,45 @@ from . import corner_header
 
 SUBDIR = "cells/ocsense"
 MC_PER_DECK = 10
+# power nfet of the replica decks: 100 µm of the bridge's 5 µm fingers at its L (R_on·W does not
+# depend on the finger count)
+W_P, NF_P = 100.0, 20
+
+
+def _replica_deck(c: Corner, mode: str, stacks: list[tuple[int, float, float]], l_p: float,
+                  v_hi: float = 0.3, **kw) -> str:
+    from ..cells.driver import fet
+    return render("spice/ocsense_replica.spice.j2", mode=mode, corner=c.name,
+                  header=corner_header(c), fet=fet, w_p=W_P, nf_p=NF_P, l_p=l_p, stacks=stacks,
+                  v_lo=0.0, v_hi=v_hi, v_step=0.001, **kw)
+
+
+def replica_table(w_r: float, ls: tuple[float, ...], vs: tuple[float, ...], l_p: float = 0.15,
+                  corner: Corner | None = None) -> tuple[list[float], list[list[float]]]:
+    """Measured at one corner (tt, 1.8 V, 27 °C by default): the power nfet's R_on·W (Ω·µm) at
+    each drain voltage of vs, and the resistance (Ω) of one nfet W = w_r, L = each of ls, at each
+    drain voltage: (rho_p[v], r[l][v])."""
+    c = corner or Corner("tt", 1.8, 27.0)
+    deck = _replica_deck(c, "table", [(1, w_r, l) for l in ls], l_p, vs=vs)
+    r = run_many([(f"rep_table_{c.name}", deck)], subdir=SUBDIR)[0]
+    rho = [v / r[f"ip_{j}"] * W_P for j, v in enumerate(vs)]
+    res = [[v / r[f"ir_{i}_{j}"] for j, v in enumerate(vs)] for i in range(len(ls))]
+    return rho, res
+
+
+def tracking(spec: Spec, corners: list[Corner], cell: OcSense | None = None,
+             i_ref: float | None = None, tag: str = "") -> dict[str, float]:
+    """Trip current per corner of an ideal comparator with an ideal reference current: the
+    replica (the cell's stack) carries I_ref at V*, the power nfet (the bridge's W) carries
+    I_trip at V*.  The replica's tracking of the power device, nothing else."""
+    cell = cell or OcSense(spec)
+    p = cell.params
+    i_ref = i_ref if i_ref is not None else p["n_ref"] * p["i_b"]
+    st = [(p["m_stack"], p["w_u"], p["l_u"])]
+    decks = [(f"{tag}rep_trk_{c.name}", _replica_deck(c, "track", st, p["l"], i_ref=i_ref))
+             for c in corners]
+    res = {r.name: r for r in run_many(decks, subdir=SUBDIR)}
+    return {c.name: res[f"{tag}rep_trk_{c.name}"]["ip_0"] * p["w_power"] / W_P for c in corners}
 
 
 def _deck(spec: Spec, c: Corner, cell: OcSense, mode: str, mismatch: bool = False, **kw) -> str:
@@ -117,15 +162,17 @@ def report(spec: Spec, full: bool = False) -> Path:
     intro = f"""
 Over-current sense of a leg's power nfet (`ocsense`, pins and scheme in chimed/cells/ocsense.py).
 Sense FET per Colli-Menchi eq. 3.44 (000_585f3b6e88a0e666.txt:1499–1515), here a replica
-K = {p['m_stack']} × {p['w_power']:g}/{p['w_u']:g} = {cell.k_ratio:.3g} times weaker than the power nfet
-({p['m_stack']} nfets of {p['w_u']:g} µm in series at the power device's L = {p['l']:g} µm, gate on the
-power gate).  It carries I_ref = {p['n_ref']} × I_B = {p['n_ref'] * p['i_b'] * 1e6:.2g} µA; a pfet-input
-comparator flags V(OUT) > V(rep) ⇔ I > K·I_ref = {cell.i_trip_design:.3f} A (design).  Trip window
-{lo:.3f}–{hi:.3f} A: above 1.2 × the largest normal peak V_DD,max/R_L = {i_peak_max(spec):.3f} A (≥ the
-P10 % peak), below 3 × it (power nfet still in triode, output metal sized for it).  The trip
-spread of the bias current I_B (the bias block's) adds to the figures below, which use an ideal
-I_B = {p['i_b'] * 1e6:.2g} µA.  Only the low-side current is sensed; the two legs' flags are ORed at
-the top level.
+K = {cell.k_ratio:.4g} times weaker than the power nfet ({p['m_stack']} nfet(s) W = {p['w_u']:g} µm,
+L = {p['l_u']:g} µm in series, gate on the power gate; K = R_replica/R_on at the trip voltage from the
+measured table in chimed/cells/ocsense.py, the power nfet {p['w_power']:g} µm at L = {p['l']:g} µm).  It
+carries I_ref = {p['n_ref']} × I_B = {p['n_ref'] * p['i_b'] * 1e6:.2g} µA; a pfet-input comparator flags
+V(OUT) > V(rep) ⇔ I > K·I_ref = {cell.i_trip_design:.3f} A (design).  Trip window {lo:.3f}–{hi:.3f} A:
+above 1.2 × the largest normal peak V_DD,max/R_L = {i_peak_max(spec):.3f} A (≥ the P10 % peak), below
+3 × it (power nfet still in triode, output metal sized for it).  The design trip sits at the
+window's geometric middle divided by the middle of the measured corner span (replica tracking ×
+the bias block's I_B, table and error budget in chimed/cells/ocsense.py); the figures below use
+an ideal I_B = {p['i_b'] * 1e6:.2g} µA, so the bias block's spread (×0.80…×1.245 over the corners) adds
+to them.  Only the low-side current is sensed; the two legs' flags are ORed at the top level.
 """
     return write_cell_report("ocsense", spec.config, intro, figs, [c.name for c in corners],
                              timing={"ocsense bench (wall)": wall})
@@ -136,8 +183,27 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("config", nargs="*", default=["earpiece"])
     ap.add_argument("--full", action="store_true")
+    ap.add_argument("--table", action="store_true",
+                    help="print the replica table the cell holds (tt, 1.8 V, 27 °C)")
+    ap.add_argument("--tracking", action="store_true",
+                    help="print the replica's tracking (ideal comparator) over the corners")
     a = ap.parse_args(argv)
+    if a.table:
+        from ..cells import ocsense as ocm
+        rho, r = replica_table(ocm.W_REP, ocm.TABLE_L, ocm.TABLE_V)
+        print("RHO_P =", tuple(round(x, 1) for x in rho))
+        for l, row in zip(ocm.TABLE_L, r):
+            print(f"    ({', '.join(f'{x / 1e3:.3f}' for x in row)}),  # L = {l:g}")
+        return 0
     for c in a.config:
+        if a.tracking:
+            s = spec_mod.load(c)
+            cs = s.all_corners if a.full else s.ci_corners
+            t = tracking(s, cs)
+            nom = OcSense(s).i_trip_design
+            for k, v in t.items():
+                print(f"{c} {k}: {v:.4f} A  ({v / nom:.3f} of K·I_ref = {nom:.4f} A)")
+            continue
         print(f"wrote {report(spec_mod.load(c), a.full)}")
     return 0
 

@@ -2,8 +2,9 @@
 
 Drawn from the OcSense cell's rendered subcircuit by chimed.signoff.rowlayout:
 
-* the replica: m_stack nfets in series in ONE diffusion (gates at the power nfet's L, no
-  contact between them), in its own p-tap guard ring — the sense device.  It is drawn here, in
+* the replica: m_stack nfets (normally one: a minimum-width nfet of long L, sized from the
+  measured table in chimed/cells/ocsense.py) in series in ONE diffusion (no contact between the
+  gates), in its own p-tap guard ring — the sense device.  It is drawn here, in
   this cell (chimed/cells/bridge_layout.py does not draw a sense FET); at the core's assembly
   the cell goes beside the bridge's nfet array so that the replica sits next to the device it
   copies (stated: not done here);
@@ -30,7 +31,7 @@ def plan(cell: OcSense, faults: tuple[str, ...] = ()) -> rl.Placed:
     # the chain from vss upwards: r(last) has source vss ... r0 has drain rep
     chain = [d[n] for n in reversed(stack)]
     rep = rl.series_unit(chain)
-    if "missize" in faults:   # replica drawn at L + 20 %
+    if "missize" in faults:   # replica drawn at its L + 20 %
         rep = rl.Fet(**{**rep.__dict__, "l": rl.g5(rep.l * 1.2)})
     # reference mirror, unit = the diode's width
     wu = d["pb"].params["w"]
@@ -51,7 +52,8 @@ def plan(cell: OcSense, faults: tuple[str, ...] = ()) -> rl.Placed:
     pl.row(rl.Island("n", "vss", [rep]), rl.Island("n", "vss", pair_n + rn))
     pl.row(rl.Island("p", "vdd", mrow + pair_p + rp))
     placed = pl.build()
-    placed.meta.update({"replica_gates": len(stack), "mirror_row": [u.dev for u in mrow]})
+    placed.meta.update({"replica_gates": len(stack), "replica_w": d[stack[0]].params["w"],
+                        "replica_l": d[stack[0]].params["l"], "mirror_row": [u.dev for u in mrow]})
     return placed
 
 
@@ -70,7 +72,8 @@ def report(spec, res, write: bool = True) -> tuple:
     text = f"""Drawn by chimed/cells/ocsense_layout.py from the over-current sense cell's subcircuit
 (chimed/signoff/rowlayout.py: devices from poly over diffusion, every island in a closed tap ring,
 automatic m2/m3 channel routing with m4 jumpers, pins on m3 at the top edge). The replica — {m['replica_gates']}
-nfets in series at the power nfet's L — is one diffusion with {m['replica_gates']} gates in its own p-tap guard
+nfet(s) W = {m['replica_w']:g} µm, L = {m['replica_l']:g} µm in series (sized from measured kit data,
+chimed/cells/ocsense.py) — is one diffusion with {m['replica_gates']} gate(s) in its own p-tap guard
 ring. The bridge layout (chimed/cells/bridge_layout.py) draws no sense FET: the replica is here, and
 the cell is to be placed beside the bridge's nfet array when the core is assembled (not done
 here). Reference mirror row: {' '.join(m['mirror_row'])} (pr around the diode); comparator input pair

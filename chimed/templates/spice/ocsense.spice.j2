@@ -4,10 +4,10 @@
 {% endmacro %}
 * {{ name }}: over-current sense of one leg's power nfet (replica scheme, eq. 3.44 with the
 * sense resistor replaced by a reference current):
-*   replica: {{ m_stack }} nfets W={{ w_u }} L={{ l }} in series, gate = the power gate ng (same L,
-*            same gate drive): K = {{ m_stack }} x {{ w_power }}/{{ w_u }} = {{ '%.4g' % k_ratio }} times
-*            the power nfet's resistance, carrying I_ref = {{ n_ref }} x I_B (pfet mirror of the bias
-*            current I_B the bias block sinks from pin ibn)
+*   replica: {{ m_stack }} nfet(s) W={{ w_u }} L={{ l_u }} in series, gate = the power gate ng (same
+*            gate drive): K = {{ '%.4g' % k_ratio }} times the power nfet's resistance (W={{ w_power }}
+*            L={{ l }}; measured table, chimed/cells/ocsense.py), carrying I_ref = {{ n_ref }} x I_B (pfet
+*            mirror of the bias current I_B the bias block sinks from pin ibn)
 *   comparator: pfet pair (out vs rep), nfet mirror load, output reset low while ng is low
 *   oc = NOR(inverted comparator, NOT ng): high when V(out) > V(rep), i.e. I_nfet > K x I_ref,
 *        while the power nfet is on
@@ -16,11 +16,11 @@
 {{ fet('pb', 'ibn', 'ibn', 'vdd', 'vdd', 'p', w_mir, l_mir) }}
 {{ fet('pr', 'rep', 'ibn', 'vdd', 'vdd', 'p', w_mir * n_ref, l_mir, nf=n_ref) }}
 {{ fet('pt', 'tail', 'ibn', 'vdd', 'vdd', 'p', w_mir * n_tail, l_mir, nf=n_tail) }}
-* replica stack
+* replica
 {% for k in range(m_stack) %}
 {% set d = 'rep' if k == 0 else 'r' ~ k %}
 {% set s = 'vss' if loop.last else 'r' ~ (k + 1) %}
-{{ fet('r' ~ k, d, 'ng', s, 'vss', 'n', w_u, l) }}
+{{ fet('r' ~ k, d, 'ng', s, 'vss', 'n', w_u, l_u) }}
 {% endfor %}
 * comparator
 {{ fet('i1', 'ca', 'out', 'tail', 'vdd', 'p', w_in, l_in) }}
