@@ -46,7 +46,7 @@ W_P, NF_P = 100.0, 20
 
 
 def _replica_deck(c: Corner, mode: str, stacks: list[tuple[int, float, float]], l_p: float,
-                  v_hi: float = 0.3, **kw) -> str:
+                  v_hi: float = 0.32, **kw) -> str:
     from ..cells.driver import fet
     return render("spice/ocsense_replica.spice.j2", mode=mode, corner=c.name,
                   header=corner_header(c), fet=fet, w_p=W_P, nf_p=NF_P, l_p=l_p, stacks=stacks,
