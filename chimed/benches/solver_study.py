@@ -41,17 +41,15 @@ from ..spec import Spec
 
 # name → system._FORM overrides (absent keys: the CI form's settings, system.py)
 CANDIDATES: dict[str, dict] = {
-    "reference": {"reltol": 1e-4, "tmax": 1e-9},
+    # tight: a tenth of the CI form's reltol and the step limit the PWM-edge study of
+    # chimed/benches/system.py took as its reference (2 ns)
+    "reference": {"reltol": 1e-4, "tmax": 2e-9},
     "ci": {},
+    "reltol3m": {"reltol": 3e-3},
     "tmax10n": {"tmax": 10e-9},
     "tmax20n": {"tmax": 20e-9},
-    "reltol3m": {"reltol": 3e-3},
-    "reltol10m": {"reltol": 1e-2},
-    "trtol1": {"trtol": 1},
     "trap": {"method": "trap"},
     "sparse": {"solver": "sparse"},
-    "tmax10n_reltol3m": {"tmax": 10e-9, "reltol": 3e-3},
-    "tmax20n_trtol1": {"tmax": 20e-9, "trtol": 1},
 }
 REFERENCE = "reference"
 TOL_REL = 0.01           # carrier, idle current, oscillator current, PSRR (as a ripple gain)
