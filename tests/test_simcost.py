@@ -208,7 +208,7 @@ def test_cross_checks_catch_a_cpu_or_point_mismatch():
     assert simcost.cross_checks(good) == []
     assert simcost.cross_checks({**good, "cpu_end": 104.2})            # above the OS's count
     assert simcost.cross_checks({**good, "cpu_end": 52.0})             # half of it
-    assert simcost.cross_checks({**good, "cpu_window": 26.5})          # more CPU than wall
+    assert simcost.cross_checks({**good, "cpu_window": 26.5})          # above its clock time
     assert simcost.cross_checks({**good, "npts": 1040})                # 4 % off
 
 

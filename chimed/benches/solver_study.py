@@ -18,8 +18,8 @@ of its idle run and its THD segments) is what the system benches should use.  ``
 the other operating-point aids are not candidates: every system transient starts from ``uic``
 (no operating point is solved).
 
-Each candidate runs in its own process (the settings live in the module-level system._FORM);
-all share the run's job slots (chimed.cores).  The report: reports/studies/solver_settings.md
+Each candidate runs in its own forked process (the settings live in the module-level
+system._FORM); all share the run's job slots (chimed.cores).  The report: reports/studies/solver_settings.md
 with its JSON twin.
 
 ``python -m chimed.benches.solver_study <config> [--only NAME ...]``
@@ -30,7 +30,6 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -175,37 +174,49 @@ def report(spec: Spec, results: dict, command: str, path: Path | None = None) ->
     return path
 
 
+def _one_to_file(config: str, name: str, out: str) -> None:
+    """A forked worker: one candidate, its output in <out>.out, its figures in <out>."""
+    from .. import spec as spec_mod
+    log = open(Path(out).with_suffix(".out"), "w")
+    sys.stdout = sys.stderr = log
+    r = run_one(spec_mod.load(config), name)
+    Path(out).write_text(json.dumps(r, indent=1, default=float))
+    log.close()
+
+
 def main(argv=None) -> int:
+    import multiprocessing as mp
+    from concurrent.futures import ProcessPoolExecutor
+
     from .. import cores
     from .. import spec as spec_mod
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("config", nargs="?", default="earpiece")
     ap.add_argument("--only", nargs="+", default=None, choices=sorted(CANDIDATES))
-    ap.add_argument("--one", default=None, help=argparse.SUPPRESS)
-    ap.add_argument("--json", type=Path, default=None, help=argparse.SUPPRESS)
     ap.add_argument("--out", type=Path, default=None)
     a = ap.parse_args(argv)
     spec = spec_mod.load(a.config)
-    if a.one:
-        r = run_one(spec, a.one)
-        a.json.write_text(json.dumps(r, indent=1, default=float))
-        return 0
-    cores.ensure()
     names = a.only or list(CANDIDATES)
     if REFERENCE not in names:
         names = [REFERENCE] + names
     d = build_dir("study", "solver")
-    procs = {}
-    for n in names:
-        js = d / f"{n}.json"
-        if js.exists() and os.environ.get("CHIMED_REUSE_RUNS") == "1":
-            continue
-        procs[n] = subprocess.Popen([sys.executable, "-m", "chimed.benches.solver_study",
-                                     a.config, "--one", n, "--json", str(js)],
-                                    stdout=open(d / f"{n}.out", "w"), stderr=subprocess.STDOUT)
-    failed = [n for n, p in procs.items() if p.wait() != 0]
+    todo = [n for n in names if not ((d / f"{n}.json").exists()
+                                     and os.environ.get("CHIMED_REUSE_RUNS") == "1")]
+    # one forked process per candidate (the settings live in the module-level system._FORM);
+    # their tool runs share this run's job slots (chimed.cores), as the fault runner's forks do
+    cores.ensure()
+    failed = []
+    if todo:
+        with ProcessPoolExecutor(max_workers=len(todo), mp_context=mp.get_context("fork")) as ex:
+            futs = {n: ex.submit(_one_to_file, a.config, n, str(d / f"{n}.json")) for n in todo}
+            for n, f in futs.items():
+                try:
+                    f.result()
+                except Exception as e:  # noqa: BLE001 - every candidate's failure is reported
+                    failed.append(f"{n}: {e}")
     if failed:
-        raise SystemExit(f"solver study: candidate(s) {failed} failed: see {d}/<name>.out")
+        raise SystemExit("solver study: candidate(s) failed (see " + str(d) + "/<name>.out):\n  "
+                         + "\n  ".join(failed))
     results = {n: json.loads((d / f"{n}.json").read_text()) for n in names}
     cmd = "python -m chimed.benches.solver_study " + " ".join(argv if argv is not None
                                                                else sys.argv[1:])
