@@ -186,6 +186,22 @@ def test_attenuation_matches_network(short_form, s):
         assert got == pytest.approx(want[code], abs=0.1), code
 
 
+def test_input_load_matches_the_ladders(short_form, s):
+    """The source's load at full gain, simulated (INP's current at code 15), against the
+    ladders' closed form (Mute.input_shunt, the averaged model's r_lad) beside R_in through the
+    bypass: within 3 % at every CI corner (sheet resistance moves both alike)."""
+    m = Mute(s)
+    k = kit.characterize()
+    for c in s.ci_corners:
+        scale = k.res_sheet(c.process, c.temperature) / m.params["r_sheet"]
+        want_shunt = m.input_shunt() * scale
+        r_path = m.params["r_load"] + R_ON_W / m.params["w_by"]
+        want = 1 / (1 / want_shunt + 1 / r_path)
+        got = next(f for f in short_form if f.name == "input resistance per side at code 15"
+                   and f.corner == c.name).value
+        assert got == pytest.approx(want, rel=0.03), c.name
+
+
 def test_shorted_resistor_fails(s):
     cell = Mute(s, shorted=["a2"])
     c = s.ci_corners[0]

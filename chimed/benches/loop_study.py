@@ -2,10 +2,11 @@
 transistor level, fed by an ideal triangle and ideal bias currents, for fast design iterations on
 THD, with ideal stand-ins for one block at a time to find where the distortion comes from.
 
-The whole core costs ≈ 2.4 s of CPU per µs at the step the distortion needs; two thirds of it are
-the mute ladder and the over-current replicas, which do not shape the loop's distortion at full
-gain.  This bench keeps what does (the integrator with its networks, both comparators, both legs
-with dead time, drivers and power devices, the speaker load R_L + L) and replaces the rest by
+The whole core's cost per µs of circuit time at the step the distortion needs is measured by
+`make bench` (reports/bench.md); the mute attenuator, the oscillator and the over-current sense
+do not shape the loop's distortion at full gain.  This bench keeps what does (the integrator
+with its networks, both comparators, both legs with dead time, drivers and power devices, the
+speaker load R_L + L) and replaces the rest by
 bench elements: an ideal triangle between ``tri[0]`` and ``tri[1]`` at exactly the carrier with
 its centre on the integrator's vcm, ideal unit bias currents (0.5 µA sourced into the integrator's
 and each comparator's ibias), the input straight onto the integrator's inputs (the mute ladder at

@@ -96,6 +96,13 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
         for k in range(1, N_CODES):
             figs.append(Figure(f"attenuation code {k}", cfg, c.name, att[k], "dB",
                                note=f"target {STEP_DB * (N_CODES - 1 - k):g} dB"))
+        # the load the attenuator puts on the source at full gain: INP's current at code 15
+        # (the ladders beside the bypass into R_in; Mute.input_shunt is the ladders' part)
+        iin = r.meas.get(f"iin_c{N_CODES - 1}_m0", math.nan)
+        if not (math.isfinite(iin) and iin > 0):
+            raise SimulationError(f"no input current at code {N_CODES - 1}", r.log)
+        figs.append(Figure("input resistance per side at code 15", cfg, c.name, v_fs / iin,
+                           "ohm", note="INP to cm, R_in included"))
         isup = max(v for k, v in r.meas.items() if k.startswith("isup_"))
         figs.append(Figure("supply current (largest over codes)", cfg, c.name, isup, "A",
                            lim["idle_current"].limit, "max", lim["idle_current"].reason))

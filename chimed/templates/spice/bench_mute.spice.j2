@@ -31,7 +31,9 @@ alter vmu = {{ vdd if mu else 0 }}
 op
 let idiff = i(vgp) - i(vgn)
 let isup = -i(vdd)
+let iin = -i(vip)
 echo "MEAS i_c{{ code }}_m{{ mu }} = $&idiff"
+echo "MEAS iin_c{{ code }}_m{{ mu }} = $&iin"
 echo "MEAS isup_c{{ code }}_m{{ mu }} = $&isup"
 {% endfor %}
 {% else %}
