@@ -7,8 +7,9 @@ how much of the table CI can prove on every landing (a coherent 1 kHz record is 
 What is measured, per view (``schematic``: ``Core(spec)``; ``extracted``: the core layout
 extracted with every parasitic C, chimed/signoff/postlayout.py) and operating point (``idle``: no
 input; ``fs085``: 0.85 FS differential sine of one period per 42 carrier periods, ≈ 6 kHz), at
-tt 1.8 V 27 °C, one ngspice thread, with the CI form's solver settings (chimed/benches/system.py
-``solver_option``, ``TMAX_SIG``, ``RELTOL``, ``TRTOL``; ``--set`` overrides them):
+tt 1.8 V 27 °C, one ngspice thread, with the signal benches' solver settings
+(chimed/benches/system.py ``solver_option``, ``TMAX_SIG``, ``RELTOL_SIG``, ``TRTOL``; ``--set``
+overrides them):
 
 * the deck is the system benches' own (``system.tran_deck``): power-up, ``T_SETTLE`` for the
   loop to settle, then a window of ``periods`` carrier periods; ngspice pauses at the window's
@@ -256,7 +257,7 @@ def deck(spec: Spec, core, st: system.CornerState, op: str, periods: int) -> str
         raise ValueError(f"operating point must be one of {OPS}, got {op!r}")
     text = system.tran_deck(spec, core, st, f"simulation cost, {op}", tstop, tstart=t_a,
                             sig=sig, sig_desc=desc, tmax=system.TMAX_SIG, klu=True,
-                            cost_from=t_a)
+                            cost_from=t_a, reltol=system.RELTOL_SIG)
     # ngspice's expanded listing (devices and nodes), before the analysis
     return text.replace(".control\n", ".control\nlisting e > listing.txt\n", 1)
 
@@ -358,7 +359,7 @@ def solver_settings() -> dict:
     """The settings the decks ran with (the CI form's unless overridden in system._FORM)."""
     f = system._FORM
     return {"method": f.get("method", "gear"), "solver": f.get("solver", "klu"),
-            "reltol": f.get("reltol", system.RELTOL), "trtol": f.get("trtol", system.TRTOL),
+            "reltol": f.get("reltol", system.RELTOL_SIG), "trtol": f.get("trtol", system.TRTOL),
             "tmax": f.get("tmax", system.TMAX_SIG), "abstol": system.ABSTOL,
             "vntol": system.VNTOL}
 

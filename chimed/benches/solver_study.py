@@ -44,7 +44,8 @@ CANDIDATES: dict[str, dict] = {
     # chimed/benches/system.py took as its reference (2 ns)
     "reference": {"reltol": 1e-4, "tmax": 2e-9},
     "ci": {},
-    "reltol3m": {"reltol": 3e-3},
+    # the signal benches' reltol before this study chose 3e-3 (system.RELTOL_SIG)
+    "reltol1m": {"reltol": 1e-3},
     "tmax10n": {"tmax": 10e-9},
     "tmax20n": {"tmax": 20e-9},
     "trap": {"method": "trap"},
@@ -115,7 +116,9 @@ def choose(results: dict) -> str | None:
 
 def _settings_text(s: dict) -> str:
     if not s:
-        return "CI form's (gear, KLU, reltol 1e-3, trtol 7, tmax 5 ns)"
+        from . import system
+        return (f"the signal benches' own (gear, KLU, reltol {system.RELTOL_SIG:g}, trtol "
+                f"{system.TRTOL:g}, tmax {system.TMAX_SIG * 1e9:g} ns)")
     parts = []
     for k, v in s.items():
         parts.append(f"{k} {v * 1e9:g} ns" if k == "tmax" else f"{k} {v:g}"

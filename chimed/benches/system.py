@@ -93,6 +93,13 @@ TSTEP, TMAX, TRTOL = 1e-9, 50e-9, 7
 TMAX_SIG = 5e-9
 TMAX_POP = 20e-9
 RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
+# reltol of the benches the solver study measured (trim search, idle, the signal records and the
+# overdrive run): 3e-3 moved every CI-form figure at tt by < 0.4 % (THD by 0.11 dB) against a
+# reltol 1e-4 / tmax 2 ns reference, at 0.54x the THD segments' CPU of 1e-3
+# (reports/studies/earpiece_solver_settings.md, make solverstudy).  The co-simulated pop bench
+# keeps RELTOL: not studied, and its controller counts clk edges (a 1 ns clk runt at 20 ns and
+# reltol 1e-3 is noted in cosim.py).
+RELTOL_SIG = 3e-3
 # Matrix solver (tran_deck klu=): KLU on the signal records and the pop deck (measured
 # at tt against SPARSE 1.3, side by side: THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s,
 # THD -2.1 %, gain -0.02 %, pop peak/energy 0.03 %); the idle deck too (443 -> 311 s CPU,
@@ -220,7 +227,7 @@ def trim_deck(spec: Spec, core: Core, c: Corner) -> str:
                   cmp=core.cmp.netlist(), bias_n=list(BIAS_OUTS_N), bias_p=list(BIAS_OUTS_P),
                   t_ramp=T_RAMP, c_tri=C_TRI, c_clk=C_CLK, c_pwm=C_PWM,
                   codes=list(range(2 ** spec.trim_bits)),
-                  vdd=c.supply, reltol=_FORM.get("reltol", RELTOL), abstol=ABSTOL,
+                  vdd=c.supply, reltol=_FORM.get("reltol", RELTOL_SIG), abstol=ABSTOL,
                   vntol=VNTOL, tstep=TSTEP, tstop=TRIM_T + (TRIM_NPER + 1.5) * tper,
                   tmax=_FORM.get("tmax", TRIM_TMAX), option=solver_option(False))
 
@@ -249,7 +256,8 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
               r_in_extra: float = 0.0, saves: list[str] | None = None,
               extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
               cmi_ramp=None, tmax: float = TMAX, dt: int = DT_CODE,
-              klu: bool = False, cost_from: float | None = None) -> str:
+              klu: bool = False, cost_from: float | None = None,
+              reltol: float = RELTOL) -> str:
     """One transient deck of the whole core.  ``cost_from``: the simulated time from which the
     run's cost is measured (chimed/benches/simcost.py): the run pauses there, prints ngspice's
     statistics (``rusage all``), resumes and prints them again at the end."""
@@ -265,7 +273,7 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
         ripple_phase=ripple[2] if ripple else 0, vdd_ramp=vdd_ramp, cmi_ramp=cmi_ramp,
         t_ramp=T_RAMP, sig=sig, sig_desc=sig_desc, amp_pwl=[f"{x:.9g}" for x in amp_pwl],
         r_in_extra=r_in_extra, load=load, load_desc=ld[load], r_load=spec.load_ohm,
-        l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=_FORM.get("reltol", RELTOL),
+        l_load=spec.load_henry, l_f=45e-6, c_f=1.5e-6, reltol=_FORM.get("reltol", reltol),
         abstol=ABSTOL, vntol=VNTOL, trtol=_FORM.get("trtol", TRTOL), saves=saves, tstep=TSTEP, tstop=tstop, tstart=tstart,
         tmax=_FORM.get("tmax", tmax), lets=[],
         data=saves, vdd=c.supply, option=solver_option(klu), klu=klu, cost_from=cost_from,
@@ -290,7 +298,8 @@ def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str
     # the per-period scatter of the idle currents, several % with either solver.)
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
-                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt, klu=True)
+                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt, klu=True,
+                     reltol=RELTOL_SIG)
 
 
 def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
@@ -375,7 +384,7 @@ def record_decks(spec: Spec, core: Core, st: CornerState, rec: Record) -> list[t
                                     tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
                                     sig_desc=desc, load=rec.load, ripple=ripple,
                                     r_in_extra=rec.r_in_extra, extra_data=extra,
-                                    tmax=TMAX_SIG, klu=True)))
+                                    tmax=TMAX_SIG, klu=True, reltol=RELTOL_SIG)))
     return out
 
 
@@ -546,7 +555,8 @@ def overdrive_deck(spec: Spec, core: Core, st: CornerState, form: Form) -> tuple
     sig = f"v(amp) * sin({2 * math.pi * f:.12g} * (time - {st.t0:.12g}))"
     deck = tran_deck(spec, core, st, "overdrive 1.2 FS -> 0.85 FS", tstop,
                      tstart=max(st.t0 - 0.5 * st.tc, 0.0), sig=sig,
-                     sig_desc=f"v(amp) x sin at {f:.6g} Hz", amp_pwl=amp, tmax=TMAX_SIG)
+                     sig_desc=f"v(amp) x sin at {f:.6g} Hz", amp_pwl=amp, tmax=TMAX_SIG,
+                     reltol=RELTOL_SIG)
     return deck, {"f": f, "t_sw": t_sw, "n": n, "k": k}
 
 
