@@ -32,8 +32,9 @@ Sequence per corner (three phases; each phase's decks all run at once):
 
 Step: the distortion benches and idle/trim run with tmax = 5 ns (``TMAX_SIG``; the measured
 step study is at the constant), because the PWM edges must be resolved to ~1 ns; 50 ns read
-1.27 % THD at 1 kHz where the edges jitter by ±22 ns.  That makes the transistor-level core cost
-≈ 2.4 s of CPU per µs of circuit time.
+1.27 % THD at 1 kHz where the edges jitter by ±22 ns; reltol 3e-3 (``RELTOL_SIG``), chosen by the
+solver study (chimed/benches/solver_study.py).  What one µs of the whole core then costs is
+measured by ``make bench`` (chimed/benches/simcost.py, reports/bench.md).
 
 Forms: ``ci`` (tests): trim + idle at the CI corners, THD at 5.95 kHz on a 42-period record at tt
 (the 1 kHz row needs a 1 ms record, ≈ 40 CPU-minutes: short/full forms only); ``short``

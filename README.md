@@ -146,3 +146,41 @@ Simulations run in parallel, one ngspice thread each, in the job slots of the ru
 (chimed/cores.py; `CHIMED_JOBS=N` lowers it).
 All simulations use the kit's combined model library (`libs.tech/combined/sky130.lib.spice`),
 which loads ~3.5× faster than `libs.tech/ngspice`; currents differ by a few per cent between them.
+
+### Simulation cost and solver settings
+Every system figure is a transient of the whole core at transistor level, so what one µs of
+circuit time costs decides how much of the table CI can prove.  `make bench` (chimed/benches/
+simcost.py, not a test) measures it: CPU seconds of one ngspice thread per µs, for the schematic
+and the extracted core, idle and at 0.85 FS, at tt, over a window of 5 carrier periods after
+the start-up (the deck pauses there with `stop when`, reads its own CPU from /proc and ngspice's
+statistics, and resumes: ngspice's "analysis time" is a wall-clock time in this build), three
+runs each (min / median / max), with equations, non-zeroes, devices by kind, nodes, accepted and
+rejected time points and Newton iterations per point; the figures are cross-checked (CPU read by
+the deck against the OS's count, accepted points against the points written) and judged against
+the spec's `simulation` budget (≤ 0.3 CPU-s per µs at 0.85 FS; extracted ≤ 2× the schematic).
+`make solverstudy` (chimed/benches/solver_study.py) runs the CI form's figures (carrier, idle
+current, oscillator current, THD at 6 kHz, PSRR of the averaged model) under each candidate
+setting against a tight reference (reltol 1e-4, tmax 2 ns) and keeps a setting only when every
+figure moves by < 1 % and THD by < 0.5 dB.
+
+Measured (`make bench` at 2c25f37, reports/bench.md; the study at 4a7079b,
+reports/studies/earpiece_solver_settings.md):
+
+| | MOSFETs | equations | CPU-s per µs at 0.85 FS (idle) |
+|---|---|---|---|
+| core before (e65ab56's mute and over-current cells), reltol 3e-3 | 854 | 5 136 | 2.20 (2.66) |
+| leaner mute (cascade, 114 FETs) and one-device replicas, reltol 1e-3 | 456 | 2 813 | 2.51 (2.02) |
+| the same, reltol 3e-3 (the setting the study kept) | 456 | 2 813 | **1.29** (1.18) |
+| extracted core, reltol 3e-3 | 456 | 2 916 | 2.73 (2.74): 2.11× |
+
+The first row ran beside the third (the old cells checked out over HEAD in a separate work tree,
+`python -m chimed.benches.simcost earpiece --views schematic`); the second is a separate run on a
+busier machine.  The study kept reltol 3e-3 (every figure within 0.4 %, THD within 0.11 dB of the
+reference, the 6 kHz segments at 0.54× the CPU of 1e-3) and tmax 10 ns (carrier +0.6 %, dearer);
+it rejected tmax 20 ns (carrier +1.2 %, idle −2.1 %, THD +2.1 dB) and trap (idle −1.2 %, THD
++0.7 dB); the former setting, reltol 1e-3, missed the reference's THD by 0.57 dB.  The signal
+benches now run at reltol 3e-3 (`system.RELTOL_SIG`); the co-simulated pop bench keeps 1e-3.
+Both budgets are still missed (unmet.yaml, with the analysis): the step stays at the 5 ns limit
+the PWM edges need (~210 accepted points per µs, ~2.9 Newton iterations each, 71 % of the time
+in evaluating 456 BSIM4 devices); 0.3 CPU-s per µs needs about four times fewer device
+evaluations per µs.
