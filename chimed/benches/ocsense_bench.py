@@ -161,7 +161,7 @@ def report(spec: Spec, full: bool = False) -> Path:
     lo, hi = cell.limits()[0].limit, cell.limits()[1].limit
     intro = f"""
 Over-current sense of a leg's power nfet (`ocsense`, pins and scheme in chimed/cells/ocsense.py).
-Sense FET per Colli-Menchi eq. 3.44 (000_585f3b6e88a0e666.txt:1499–1515), here a replica
+Sense FET per Colli-Menchi 2015, §3.3.5, eq. 3.44, here a replica
 K = {cell.k_ratio:.4g} times weaker than the power nfet ({p['m_stack']} nfet(s) W = {p['w_u']:g} µm,
 L = {p['l_u']:g} µm in series, gate on the power gate; K = R_replica/R_on at the trip voltage from the
 measured table in chimed/cells/ocsense.py, the power nfet {p['w_power']:g} µm at L = {p['l']:g} µm).  It

@@ -7,8 +7,7 @@
         ibn  bias: the bias block sinks I_B (nominal I_B_NOM) from this pin (a pfet diode here)
         vdd vss  supply
 
-Scheme (stated as the brief asks): the sense FET of Colli-Menchi eq. 3.44
-(000_585f3b6e88a0e666.txt:1499–1515) is a *replica* K times weaker than
+Scheme: the sense FET of Colli-Menchi 2015, §3.3.5, eq. 3.44 is a *replica* K times weaker than
 the power nfet — one minimum-width nfet (W_REP = 0.42 µm) of long L (or m_stack of them in series),
 gate on ng — so in triode its resistance is K·R_on and follows the power device over process,
 supply and temperature (within the tracking measured below).  Instead of forcing equal V_DS with
