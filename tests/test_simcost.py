@@ -249,6 +249,25 @@ def test_study_keeps_within_and_drops_just_past():
     assert not solver_study.compare(REF, _cand(thd6k=0.004 * 10 ** (-0.51 / 20)))["kept"]
 
 
+def test_study_one_other_corner_just_past_drops_a_candidate():
+    """Carrier and idle at every CI corner: one corner's idle 1.01 % off (either side) while
+    every other figure holds drops the candidate; 0.99 % keeps it; a corner the candidate did
+    not run drops it too."""
+    ref = {**REF, "corners": {"ss": {"carrier": 256e3, "idle_current": 59e-6,
+                                     "osc_current": 3.5e-6},
+                              "ff": {"carrier": 252e3, "idle_current": 42e-6,
+                                     "osc_current": 2.2e-6}}}
+
+    def cand(ss_idle):
+        return {**REF, "corners": {"ss": {**ref["corners"]["ss"], "idle_current": ss_idle},
+                                   "ff": dict(ref["corners"]["ff"])}}
+    assert solver_study.compare(ref, cand(59e-6 * 1.0099))["kept"]
+    assert not solver_study.compare(ref, cand(59e-6 * 1.0101))["kept"]
+    assert not solver_study.compare(ref, cand(59e-6 * 0.9899))["kept"]
+    missing = {**REF, "corners": {"ff": dict(ref["corners"]["ff"])}}
+    assert not solver_study.compare(ref, missing)["kept"]
+
+
 @pytest.mark.parametrize("order", [("cheap", "dear"), ("dear", "cheap")])
 def test_study_chooses_the_cheapest_kept_in_any_order(order):
     c = {"cheap": _cand(cost_thd=1.0), "dear": _cand(cost_thd=2.0),

@@ -2,12 +2,13 @@
 setting against a reference run with tight settings (``make solverstudy``).
 
 For every candidate (``CANDIDATES``: integration method, matrix solver, reltol, trtol, step
-limit) the CI form's own benches run at tt 1.8 V 27 °C on the schematic core
-(chimed/benches/system.py: trim search, idle, the 6 kHz THD record; the averaged model's PSRR,
-whose modulator takes the triangle's extremes and centre from that idle run), and each figure is
-compared with the reference's:
+limit) the CI form's own benches run on the schematic core (chimed/benches/system.py): the
+trim search and idle at every CI corner, the 6 kHz THD record at tt 1.8 V 27 °C, and the
+averaged model's PSRR at tt, whose modulator takes the triangle's extremes and centre from that
+idle run; each figure is compared with the reference's:
 
-* carrier frequency, idle current (all four supply pins) and the oscillator's current: |Δ| < 1 %;
+* carrier frequency, idle current (all four supply pins) and the oscillator's current, at every
+  CI corner: |Δ| < 1 %;
 * PSRR at 20 Hz of the averaged model with the planted input-resistor mismatch (the figure the
   row's Monte Carlo reads; the matched nominal is at the numerical floor): |Δ| < 1 % of the
   ripple gain, i.e. < 0.086 dB;
@@ -19,8 +20,8 @@ the other operating-point aids are not candidates: every system transient starts
 (no operating point is solved).
 
 Each candidate runs in its own forked process (the settings live in the module-level
-system._FORM); all share the run's job slots (chimed.cores).  The report: reports/studies/solver_settings.md
-with its JSON twin.
+system._FORM); all share the run's job slots (chimed.cores).  The report:
+reports/studies/<config>_solver_settings.md with its JSON twin.
 
 ``python -m chimed.benches.solver_study <config> [--only NAME ...]``
 """
@@ -68,7 +69,8 @@ def run_one(spec: Spec, name: str) -> dict:
     tt = [c for c in spec.ci_corners if c.process == "tt"][0]
     core = Core(spec)
     t0 = time.monotonic()
-    out = system.run(spec, "ci", benches=("trim", "idle", "thd6k"), core=core, only=[tt.name],
+    # trim and idle at every CI corner (the carrier and idle rows), THD at tt (the CI form's)
+    out = system.run(spec, "ci", benches=("trim", "idle", "thd6k"), core=core,
                      label=f"solver_{name}")
     st = out["states"][tt.name]
     decks, plan = sys_avg.decks(spec, {tt.name: st}, core, [], [tt], 0, system.PSRR_DR)
@@ -89,6 +91,9 @@ def run_one(spec: Spec, name: str) -> dict:
         "cost_idle": idle["cpu"] / (tstop_idle * 1e6),
         "cost_thd": thd["cpu"] / (s_thd * tstop_seg * 1e6),
         "cpu": out["cpu_total"], "wall": time.monotonic() - t0,
+        "corners": {cn: {"carrier": s_.idle["fc"], "idle_current": s_.idle["i_total"],
+                         "osc_current": s_.idle["i_vddo"]}
+                    for cn, s_ in out["states"].items() if cn != tt.name},
     }
 
 
@@ -100,6 +105,11 @@ def compare(ref: dict, c: dict) -> dict:
     # PSRR in dB: the ripple gain's relative change is 10^(-Δ/20) − 1
     dev["psrr20_planted"] = 10 ** (-(c["psrr20_planted"] - ref["psrr20_planted"]) / 20) - 1
     dev["thd6k_db"] = 20 * math.log10(c["thd6k"] / ref["thd6k"])
+    # the other CI corners' carrier, idle and oscillator current (key "figure@corner")
+    for cn, fr in ref.get("corners", {}).items():
+        fc = c.get("corners", {}).get(cn)
+        for k in ("carrier", "idle_current", "osc_current"):
+            dev[f"{k}@{cn}"] = (fc[k] - fr[k]) / fr[k] if fc else math.inf
     ok = {k: abs(v) < TOL_REL for k, v in dev.items() if k != "thd6k_db"}
     ok["thd6k_db"] = abs(dev["thd6k_db"]) < TOL_THD_DB
     return {"dev": dev, "ok": ok, "kept": all(ok.values())}
@@ -160,6 +170,30 @@ def report(spec: Spec, results: dict, command: str, path: Path | None = None) ->
             f"{r['thd6k'] * 100:.4f} | {r['psrr20_planted']:.2f} | {pc('carrier')} | "
             f"{pc('idle_current')} | {pc('osc_current')} | {pc('psrr20_planted')} | {dth} | "
             f"{r['cost_idle']:.2f} | {r['cost_thd']:.2f} | {kept} |")
+    others = sorted(ref.get("corners", {}))
+    if others:
+        lines += ["", "Other CI corners (trim search and idle; a candidate is kept only where "
+                  "these hold too):", "",
+                  "| candidate | " + " | ".join(f"carrier / idle at {cn}" for cn in others) + " |",
+                  "|---|" + "---|" * len(others)]
+        for n, r in results.items():
+            cmp_ = compare(ref, r) if n != REFERENCE else None
+            cells = []
+            for cn in others:
+                v = r.get("corners", {}).get(cn)
+                if v is None:
+                    cells.append("not run")
+                    continue
+                txt = f"{v['carrier'] / 1e3:.3f} kHz / {v['idle_current'] * 1e6:.2f} µA"
+                if cmp_:
+                    parts = []
+                    for k, lab in (("carrier", "Δf"), ("idle_current", "ΔI")):
+                        d = cmp_["dev"][f"{k}@{cn}"]
+                        t = f"{lab} {d * 100:+.2f} %"
+                        parts.append(t if cmp_["ok"][f"{k}@{cn}"] else f"**{t}**")
+                    txt += " (" + ", ".join(parts) + ")"
+                cells.append(txt)
+            lines.append(f"| {n} | " + " | ".join(cells) + " |")
     lines += ["", f"Cheapest kept candidate: **{best or 'none'}**"
               + (f" ({_settings_text(results[best]['settings'])})" if best else "") + "."]
     path = Path(path) if path else REPORTS / "studies" / f"{spec.config}_solver_settings.md"
