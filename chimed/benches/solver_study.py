@@ -45,10 +45,11 @@ CANDIDATES: dict[str, dict] = {
     # chimed/benches/system.py took as its reference (2 ns)
     "reference": {"reltol": 1e-4, "tmax": 2e-9},
     "ci": {},
-    # the signal benches' reltol before this study chose 3e-3 (system.RELTOL_SIG)
-    "reltol1m": {"reltol": 1e-3},
+    "reltol2m": {"reltol": 2e-3},
+    "reltol3m": {"reltol": 3e-3},
     "tmax10n": {"tmax": 10e-9},
     "tmax20n": {"tmax": 20e-9},
+    "tmax10n_reltol3m": {"tmax": 10e-9, "reltol": 3e-3},
     "trap": {"method": "trap"},
     "sparse": {"solver": "sparse"},
 }

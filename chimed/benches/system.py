@@ -32,7 +32,7 @@ Sequence per corner (three phases; each phase's decks all run at once):
 
 Step: the distortion benches and idle/trim run with tmax = 5 ns (``TMAX_SIG``; the measured
 step study is at the constant), because the PWM edges must be resolved to ~1 ns; 50 ns read
-1.27 % THD at 1 kHz where the edges jitter by ±22 ns; reltol 3e-3 (``RELTOL_SIG``), chosen by the
+1.27 % THD at 1 kHz where the edges jitter by ±22 ns; reltol 1e-3 (``RELTOL_SIG``), kept by the
 solver study (chimed/benches/solver_study.py).  What one µs of the whole core then costs is
 measured by ``make bench`` (chimed/benches/simcost.py, reports/bench.md).
 
@@ -94,13 +94,16 @@ TSTEP, TMAX, TRTOL = 1e-9, 50e-9, 7
 TMAX_SIG = 5e-9
 TMAX_POP = 20e-9
 RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
-# reltol of the benches the solver study measured (trim search, idle, the signal records and the
-# overdrive run): 3e-3 moved every CI-form figure at tt by < 0.4 % (THD by 0.11 dB) against a
-# reltol 1e-4 / tmax 2 ns reference, at 0.54x the THD segments' CPU of 1e-3
-# (reports/studies/earpiece_solver_settings.md, make solverstudy).  The co-simulated pop bench
-# keeps RELTOL: not studied, and its controller counts clk edges (a 1 ns clk runt at 20 ns and
-# reltol 1e-3 is noted in cosim.py).
-RELTOL_SIG = 3e-3
+# reltol of the benches the solver study measures (trim search, idle, the signal records and the
+# overdrive run; make solverstudy, reports/studies/<config>_solver_settings.md).  Against a
+# reltol 1e-4 / tmax 2 ns reference: 3e-3 held every figure at tt within 0.4 % (THD 0.11 dB) at
+# 0.54x the THD segments' CPU, but moved the idle current at ss 1.62 V 125 °C by +1.2 % (60.1
+# against 59.4 µA, across the row's 60 µA limit); 1e-3 holds carrier and idle within 0.7 % at
+# every CI corner and reads THD 0.57 dB above the reference.  No candidate held everything; 1e-3
+# stays, since a false verdict on a row at its limit costs more than 0.57 dB on a THD that misses
+# its limit fourfold.  Idle and records must share it: the records are made coherent with the
+# carrier period the idle run measures.
+RELTOL_SIG = RELTOL
 # Matrix solver (tran_deck klu=): KLU on the signal records and the pop deck (measured
 # at tt against SPARSE 1.3, side by side: THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s,
 # THD -2.1 %, gain -0.02 %, pop peak/energy 0.03 %); the idle deck too (443 -> 311 s CPU,
