@@ -141,8 +141,9 @@ def report(spec: Spec, results: dict, command: str, path: Path | None = None) ->
     ref = results[REFERENCE]
     best = choose(results)
     lines = [f"# Solver settings of the system benches — {spec.config}", "",
-             f"`{command}` (chimed/benches/solver_study.py): the CI form's transient figures at "
-             f"{ref['corner']} on the schematic core under each candidate setting, against the "
+             f"`{command}` (chimed/benches/solver_study.py): the CI form's transient figures on "
+             f"the schematic core (THD and PSRR at {ref['corner']}; carrier and idle at every CI "
+             "corner, the second table) under each candidate setting, against the "
              f"reference ({_settings_text(ref['settings'])}).  Kept: every figure within 1 % "
              "(PSRR: 1 % of the ripple gain, 0.086 dB) and THD within 0.5 dB.  Cost: CPU-s of "
              "ngspice per µs of circuit time, whole runs (start-up included), the idle run and "
