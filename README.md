@@ -158,29 +158,30 @@ runs each (min / median / max), with equations, non-zeroes, devices by kind, nod
 rejected time points and Newton iterations per point; the figures are cross-checked (CPU read by
 the deck against the OS's count, accepted points against the points written) and judged against
 the spec's `simulation` budget (≤ 0.3 CPU-s per µs at 0.85 FS; extracted ≤ 2× the schematic).
-`make solverstudy` (chimed/benches/solver_study.py) runs the CI form's figures (carrier, idle
-current, oscillator current, THD at 6 kHz, PSRR of the averaged model) under each candidate
-setting against a tight reference (reltol 1e-4, tmax 2 ns) and keeps a setting only when every
-figure moves by < 1 % and THD by < 0.5 dB.
+`make solverstudy` (chimed/benches/solver_study.py) runs the CI form's figures (carrier, idle and
+oscillator current at every CI corner; THD at 6 kHz and the averaged model's PSRR at tt) under
+each candidate setting against a tight reference (reltol 1e-4, tmax 2 ns) and keeps a setting
+only when every figure moves by < 1 % and THD by < 0.5 dB.
 
-Measured (`make bench` at 2c25f37, reports/bench.md; the study at 4a7079b,
-reports/studies/earpiece_solver_settings.md):
+Measured (`make bench`, reports/bench.md, stamped cdf1867 — "+dirty" for an unmet.yaml edit made
+during the run; the study: reports/studies/earpiece_solver_settings.md at 0e6c321):
 
-| | MOSFETs | equations | CPU-s per µs at 0.85 FS (idle) |
+| core, reltol | MOSFETs | equations | CPU-s per µs at 0.85 FS, median (idle) |
 |---|---|---|---|
-| core before (e65ab56's mute and over-current cells), reltol 3e-3 | 854 | 5 136 | 2.20 (2.66) |
-| leaner mute (cascade, 114 FETs) and one-device replicas, reltol 1e-3 | 456 | 2 813 | 2.51 (2.02) |
-| the same, reltol 3e-3 (the setting the study kept) | 456 | 2 813 | **1.29** (1.18) |
-| extracted core, reltol 3e-3 | 456 | 2 916 | 2.73 (2.74): 2.11× |
+| before: e65ab56's mute (264 FETs) and over-current cells (2 × 125-FET replicas), 1e-3 | 854 | 5 136 | 5.52 (4.86) |
+| now: mute cascade (114 FETs), one-device replicas, 1e-3 (the signal benches' setting) | 456 | 2 813 | **2.83** (2.20) |
+| now, extracted, 1e-3 | 456 | 2 916 | 5.80 (6.11): **2.05×** the schematic |
+| before / now at reltol 3e-3 (not kept, below) | 854 / 456 | | 2.20 / 1.29 |
 
-The first row ran beside the third (the old cells checked out over HEAD in a separate work tree,
-`python -m chimed.benches.simcost earpiece --views schematic`); the second is a separate run on a
-busier machine.  The study kept reltol 3e-3 (every figure within 0.4 %, THD within 0.11 dB of the
-reference, the 6 kHz segments at 0.54× the CPU of 1e-3) and tmax 10 ns (carrier +0.6 %, dearer);
-it rejected tmax 20 ns (carrier +1.2 %, idle −2.1 %, THD +2.1 dB) and trap (idle −1.2 %, THD
-+0.7 dB); the former setting, reltol 1e-3, missed the reference's THD by 0.57 dB.  The signal
-benches now run at reltol 3e-3 (`system.RELTOL_SIG`); the co-simulated pop bench keeps 1e-3.
-Both budgets are still missed (unmet.yaml, with the analysis): the step stays at the 5 ns limit
-the PWM edges need (~210 accepted points per µs, ~2.9 Newton iterations each, 71 % of the time
-in evaluating 456 BSIM4 devices); 0.3 CPU-s per µs needs about four times fewer device
-evaluations per µs.
+"Before" is the old cells checked out over this tree in a separate work tree and benched beside
+"now" on the same loaded machine (`python -m chimed.benches.simcost earpiece --views schematic`);
+compare within a row pair, not across runs.  The solver study kept no candidate: reltol 3e-3
+halved the cost and held every figure at tt, but moved the idle current at ss 1.62 V 125 °C by
++1.2 % (60.1 against the reference's 59.4 µA — across the row's 60 µA limit); 2e-3 moved idle
+by −1.3 % (tt) and −2.7 % (ff); tmax 10 and 20 ns and trap moved idle or carrier by more than
+1 %; the present 1e-3 holds carrier and idle within 0.7 % at every CI corner and reads THD
+0.57 dB above the reference (a THD that misses its limit fourfold), so it stays
+(`system.RELTOL_SIG`).  Both budgets are still missed (unmet.yaml, with the analysis): the step
+stays near the 5 ns limit the PWM edges need (~280 accepted points per µs, ~3.8 Newton
+iterations each, 74 % of the time in evaluating 456 BSIM4 devices); 0.3 CPU-s per µs needs about
+nine times fewer device evaluations per µs, which no solver setting gives.
