@@ -67,29 +67,32 @@ of `unmet.yaml` (above) with their measured values: the suite turns red the day 
 passes, or the day a miss appears that the list does not hold.
 
 **CI time, measured from a clean clone** (`git clone . <folder> && cd <folder> && HOME=<empty
-folder> taskset -c 0,1 bash .ci/run`, 2026-12-17, commit 1210bb5): **55.6 min on 2 cores** (brief's
-budget 60), all green: venv and `make prepare` 1.5 min (kit 60 s), then 452 passed in 54.0 min
-with 6 217 s of test CPU (96 % of two cores busy), then the list (42 figures, 30 not built).  An
-earlier pinned run of the same tests (commit adb28e1) took 53.6 min with 5 680 s of CPU: the
-shared machine moves the CPU figure by ~10 %.  The same commit with all 8 cores (HOME empty):
-452 passed, 28.3 min in all; its summed test CPU is 7 414 s, 19 % more than pinned (eight
-simulations at once each take more CPU), so the 2-core estimate printed by such a run reads
-high — the pinned run is the measure.
-Per stage, pinned to 2 cores (summed test time includes waiting for a job slot):
+folder> taskset -c 0,1 bash .ci/run`, 2026-12-17, commit ab810cc): **65.4 min on 2 cores, over
+the 60 min budget**, all green (481 passed in 62.2 min, the list printed: 47 figures, 30 not
+built), 6 903 s of test CPU.  That run was not alone: a second clean clone ran `.ci/run` on the
+other six cores (`taskset -c 2-7`, 481 passed, 30.8 min) during its first half, which raises
+each simulation's CPU (measured at 1210bb5: 19 % more test CPU with eight at once); and the last ~5 min had one worker
+idle while `test_postlayout_oscillator` ran alone at the tail (test CPU / 2 = 57.5 min against
+62.2 min of pytest wall).  `test_postlayout_oscillator` has since been moved into LONG_FIRST
+(tests/conftest.py) so that it starts early; neither change has been measured by a pinned run
+on an otherwise idle machine yet.  The earlier pinned measurement, before the leaner mute and
+over-current cells and with 452 tests (commit 1210bb5, machine otherwise idle): 55.6 min, 6 217 s
+of test CPU.
+Per stage, pinned to 2 cores at ab810cc (summed test time includes waiting for a job slot):
 
 | stage | tests | sum (s) | CPU (s) | longest test (s) |
 |---|---|---|---|---|
-| spec/unit (incl. job slots, HOME) | 101 | 59 | 41 | 13 `test_signoff_tools::test_lvs_never_passes_an_unchecked_cell` |
-| kit + hand analysis | 98 | 36 | 50 | 17 `test_hand_bd::test_closed_loop_matches_predictions` |
-| cells (schematic benches) | 62 | 1 964 | 1 446 | 1 112 `test_cell_oscillator::test_short_bench_passes` |
-| layout (DRC, LVS, checks) | 44 | 771 | 363 | 220 `test_layout_integrator::test_integrator_fault_missize_fails_lvs` |
-| controller (RTL, gates, cosim) | 14 | 558 | 999 | 511 `test_cosim::test_oc_bench_passes` |
-| system sign-off (pre-layout) | 15 | 1 208 | 1 780 | 1 119 `test_system::test_carrier_and_trim` |
-| post-layout | 6 | 1 424 | 1 447 | 815 `test_postlayout_system::test_extraction_is_the_core` |
-| planted faults | 13 | 98 | 41 | 26 `test_faults::test_fault_is_caught[dt_zero_rtl]` |
-| views | 42 | 84 | 49 | 32 `test_views_lef::test_committed_lef_is_generated[loud]` |
-| other (unmet list, flow vs spec) | 57 | 1 | 1 | 0 |
-| **all** | 452 | 6 205 | 6 217 | session wall 3 245 s |
+| spec/unit (incl. job slots, HOME, simcost) | 127 | 176 | 87 | 33 `test_signoff_table::test_main_exits_nonzero_on_failure` |
+| kit + hand analysis | 98 | 79 | 89 | 34 `test_hand_bd::test_closed_loop_matches_predictions` |
+| cells (schematic benches) | 65 | 2 326 | 2 047 | 1 174 `test_cell_oscillator::test_short_bench_passes` |
+| layout (DRC, LVS, checks) | 44 | 645 | 580 | 146 `test_layout_core::test_clean_core_passes_all_checks` |
+| controller (RTL, gates, cosim) | 14 | 476 | 714 | 409 `test_cosim::test_oc_bench_passes[tt_1.80V_27C]` |
+| system sign-off (pre-layout) | 15 | 1 322 | 1 658 | 1 227 `test_system::test_carrier_and_trim` |
+| post-layout | 6 | 1 096 | 1 560 | 564 `test_postlayout_system::test_extraction_is_the_core` |
+| planted faults | 13 | 197 | 78 | 36 `test_faults::test_fault_is_caught[dt_zero_rtl]` |
+| views | 42 | 142 | 87 | 59 `test_views_lef::test_committed_lef_is_generated[loud]` |
+| other (unmet list, flow vs spec) | 57 | 4 | 2 | 1 |
+| **all** | 481 | 6 462 | 6 903 | session wall 3 746 s |
 
 ## Where the design stands: `unmet.yaml`
 
