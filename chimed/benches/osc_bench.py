@@ -433,7 +433,7 @@ def report(spec: Spec, full: bool = False) -> Path:
              f"\n\nHand values without comparator delays, F = (9 + code)/n_t/(2·R_t·C) from the "
              f"drawn R_t and C: {hand} kHz.  Trim mapping (charging current): {mapping}.")
     intro = f"""
-Relaxation oscillator (Colli-Menchi eq. 3.39, 000_585f3b6e88a0e666.txt:1318-1336):
+Relaxation oscillator (Colli-Menchi 2015, §3.3.2, eq. 3.39):
 a cap_mim_m3_2 of {p['cw']:g} × {p['cl']:g} µm is charged by a pfet DAC (always on) and discharged by a
 {p['sink_ratio']:g}× nfet copy of a second DAC (switched) between VL (V_GS of an nfet diode carrying I_t) and VH = VL + I_t·R_t
 (res_high_po_{p['rt_dev']}, {p['rt_n']} × {p['rt_l']:g} µm, drawn under the capacitor).  I_t and the DAC currents mirror the same bias input

@@ -18,7 +18,7 @@ networks on res_high_po_1p41, C_int on cap_mim_m3_2, a VDD/2 common-mode referen
 
 Architecture: one fully differential OTA (two-stage Miller, nfet input pair, pfet loads driven by a
 CMFB that averages the outputs through two res_high_po_1p41 and compares with vcm in one nfet
-pair, pfet common-source second stages, nulling Rz) — the lead's choice in
+pair, pfet common-source second stages, nulling Rz) — the topology chosen in
 chimed/hand/psrr.py (TOPOLOGY = "fd": the supply ripple enters as common mode, so the resistor
 network needs 0.012 mm² instead of 0.19 mm² for the PSRR yield).  Against two single-ended
 integrators it also saves one input stage of current, and its differential offset and noise are

@@ -10,7 +10,7 @@
         clk          square clock, full swing, 50 % duty: rises at the triangle's top (start of
                      the falling ramp), falls at its bottom
 
-Operation (Colli-Menchi eq. 3.39, 000_585f3b6e88a0e666.txt:1318-1336):
+Operation (Colli-Menchi 2015, §3.3.2, eq. 3.39):
 a MIM capacitor C is charged by I_chg and discharged by I_chg between VL and VH, so
 F = I_chg / (2·C·ΔV).  Here the thresholds are made from the same reference as the charging
 current: a pfet mirror drives I_t = (n_t/n_ref)·I_b through a res_high_po resistor R_t into a

@@ -1,6 +1,6 @@
 """H-bridge sizing for the filterless BTL three-level (BD) output stage.
 
-Loss model (Colli-Menchi eq. 3.1–3.5, 000_585f3b6e88a0e666.txt:728–768), stated once here and
+Loss model (Colli-Menchi 2015, §3.1.2, eq. 3.1–3.5), stated once here and
 used by analyze(), the trade curve and the tests:
 
 * conduction  P_CL  = I_rms² · (R_n + R_p),  R_x = ron_w,x / W_x  (eq. 3.3).  In BD the load

@@ -71,7 +71,7 @@ def prob_mc_passes(p: float, n: int, yield_min: float) -> float:
 #   se_tracking two single-ended integrators whose inputs are biased from the same VCM node as
 #               their references (or a ripple-free VCM): c = 0, no ratio-mismatch conversion
 TOPOLOGIES = ("fd", "se_half_vdd", "se_tracking")
-TOPOLOGY = "fd"  # one fully differential integrator with CMFB: the supply enters as common mode (lead's choice: 0.012 mm² of resistor for 99 % yield, against 0.19 mm² single-ended)
+TOPOLOGY = "fd"  # one fully differential integrator with CMFB: the supply enters as common mode (chosen for area: 0.012 mm² of resistor for 99 % yield, against 0.19 mm² single-ended)
 SE_C = {"se_half_vdd": 0.5, "se_tracking": 0.0}
 
 

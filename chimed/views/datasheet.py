@@ -836,8 +836,8 @@ def build(spec: Spec, res: dict | None, form: str | None, results_path: Path | N
            + f" min and max over those corners, typ at {typ} (\"not measured\" when that corner did"
            " not run the bench).  Schematic: transistor-level core; extracted: post-layout "
            f"(results key `{EXTRACTED_KEY}`).  The PSRR row gives min / median / max of its "
-           "Monte Carlo samples and passes on the yield.  Where the spec revised the brief's "
-           "limit, the brief's figure stands beside it.", "",
+           "Monte Carlo samples and passes on the yield.  Where the spec revised a figure of "
+           "the brief, the brief's figure stands beside it.", "",
            f"**{npass} pass, {nfail} fail, {nnm} not measured** (schematic).", "",
            *char_table(chars), ""]
     notes = []
