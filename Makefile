@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
 .PHONY: run test prepare hand kit setup clean rtl signoff mc layout faults views loopstudy \
-	unmet release-check bench solverstudy
+	unmet release-check bench solverstudy idletable
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -49,6 +49,12 @@ bench: $(STAMP) prepare
 # under each candidate against a tight reference → reports/studies/<config>_solver_settings.md
 solverstudy: $(STAMP) prepare
 	$(VPY) -m chimed.benches.solver_study $(CONFIG)
+
+# Idle current at all 45 corners of both configs, per supply pin and per block
+# (chimed/benches/idle_corners.py) → reports/signoff/<config>_idle.md; the spec's CI corner list
+# must hold the worst one (tests/test_idle_corners.py)
+idletable: $(STAMP) prepare
+	$(VPY) -m chimed.benches.idle_corners --config earpiece --config loud
 
 hand: $(STAMP)
 	$(VPY) -m chimed.cli hand --config $(CONFIG)

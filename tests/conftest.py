@@ -80,7 +80,7 @@ STAGES = (
     ("cells (schematic benches)", ("test_cell_",)),
     ("layout (DRC, LVS, checks)", ("test_layout_",)),
     ("controller (RTL, gates, cosim)", ("test_rtl", "test_cosim")),
-    ("system sign-off (pre-layout)", ("test_system", "test_loop_study")),
+    ("system sign-off (pre-layout)", ("test_system", "test_loop_study", "test_idle_")),
     ("post-layout", ("test_postlayout", "test_core_layout")),
     ("planted faults", ("test_faults",)),
     ("views", ("test_views",)),

@@ -14,17 +14,22 @@ CASE = Path(__file__).parent / "cases" / "hand_fake_kit.json"
 
 
 class FakeKit:
-    """ron = table[process]·1.62/vgs (so the worst corner ss/1.62 V gives the table value)."""
+    """ron = table[process]·1.62/vgs·L/0.15 (so the worst corner ss/1.62 V at L = 0.15 gives the
+    table value); qg ∝ L; leakage from the table at 125 °C and 1.98 V (see the JSON)."""
 
-    def __init__(self, d, ron_scale=1.0):
-        self.d, self.s = d, ron_scale
+    def __init__(self, d, ron_scale=1.0, leak_scale=1.0):
+        self.d, self.s, self.ls = d, ron_scale, leak_scale
         self.cap_density = d["cap_density"]
 
     def ron_w(self, dev, l, process, temp, vgs):
-        return self.s * self.d["ron"][dev][process] * 1.62 / vgs
+        return self.s * self.d["ron"][dev][process] * 1.62 / vgs * l / 0.15
 
     def qg_w(self, dev, l, process, temp):
-        return self.d["qg"][dev]
+        return self.d["qg"][dev] * l / 0.15
+
+    def leak_w(self, dev, l, process, temp, vds):
+        base = self.d["leak"][dev][f"{l:g}"] * self.d["leak_process"][process]
+        return self.ls * base * (1.0 if temp >= 100 else 1e-3) * vds / 1.98
 
     def cgg_w(self, dev, l, process, temp):
         return self.d["cgg"][dev]
@@ -155,3 +160,58 @@ def test_infeasible_is_reported(data, ear, tmp_path):
     assert not sec.derived["feasible"]
     assert "cannot be met" in sec.text
     assert any(f.passed is False for f in sec.figures)
+
+
+# --- leakage ------------------------------------------------------------------------------
+def driver_widths_indep(w_load):
+    """The driver cell's drawn chain, written separately: 3 stages from a 0.42 µm first nfet,
+    pfet 2x, taper u = (w_load / (3 · 0.42))^(1/3), stage k nfet = w_load / u^(4-k) / 3."""
+    u = (w_load / (3 * 0.42)) ** (1 / 3)
+    return [(max(w_load / u ** (4 - k) / 3, 0.42), 2 * max(w_load / u ** (4 - k) / 3, 0.42))
+            for k in (1, 2, 3)]
+
+
+def test_idle_with_leakage_independent(kit, data, ear):
+    """Charge of both legs + ½·2 legs·(leak_n W_n + leak_p W_p) + the chains' leakage, at the
+    leakiest corner of the fake kit (ff, 1.98 V, 125 °C: leak_process ff = 1)."""
+    wn, wp, kdrv = 2000.0, 4000.0, 1.3
+    c = spec_mod.Corner("ff", 1.98, 125.0)
+    cd = bridge.corner_data(kit, c, 0.15, 0.15)
+    got = bridge.idle_parts(cd, wn, wp, kdrv, 250e3)
+    qn, qp, cn, cp = 4.5e-15, 4.0e-15, 0.8e-15, 1.0e-15
+    charge = 2 * ((qn * wn + qp * wp) * (1.98 / 1.8) * kdrv + (cn * wn + cp * wp) * 1.98) * 250e3
+    ln, lp = 4e-10, 1.3e-7
+    drv = sum(ln * a + lp * b for w in (wn, wp) for a, b in driver_widths_indep(w))
+    assert got["charge"] == pytest.approx(charge, rel=1e-9)
+    assert got["leak_bridge"] == pytest.approx(ln * wn + lp * wp, rel=1e-9)
+    assert got["leak_drivers"] == pytest.approx(drv, rel=1e-9)
+    assert got["total"] == pytest.approx(charge + ln * wn + lp * wp + drv, rel=1e-9)
+
+
+def test_worst_idle_corner_in_both_orders(kit, ear):
+    """The greatest idle current, whatever the order of the corners (min for max fails)."""
+    cds = [bridge.corner_data(kit, c, 0.15, 0.15) for c in ear.all_corners]
+    a = bridge.worst_idle(cds, 2000.0, 4000.0, 1.3, 250e3)
+    b = bridge.worst_idle(cds[::-1], 2000.0, 4000.0, 1.3, 250e3)
+    assert a[0] == b[0] == spec_mod.Corner("ff", 1.98, 125.0)
+    least = min(bridge.idle_parts(cd, 2000.0, 4000.0, 1.3, 250e3)["total"] for cd in cds)
+    assert a[1]["total"] > 10 * least
+
+
+def test_length_choice_follows_the_leakage(data, ear):
+    """Without leakage the shortest length wins (least R_on and charge per µm); with the fake
+    kit's L = 0.15 leakage (130 nA/µm for the pfet) a longer one, and the drawn bridge's idle
+    at its worst corner is reported above its budget."""
+    quiet = FakeKit(data, leak_scale=0.0)
+    drawn, _ = bridge.size(ear, quiet)
+    assert bridge.leakage_trade(ear, quiet, drawn)["choice"]["l_um"] == 0.15
+    leaky = FakeKit(data)
+    drawn, _ = bridge.size(ear, leaky)
+    tr = bridge.leakage_trade(ear, leaky, drawn)
+    assert tr["choice"]["l_um"] > 0.15 and tr["choice"]["feasible"]
+    assert tr["drawn"]["idle_corner"] == "ff_1.98V_125C"
+    assert tr["drawn"]["idle"]["total"] > ear.budget_current["drivers_bridge"]
+    ch = tr["choice"]
+    assert ch["idle"]["total"] <= ear.budget_current["drivers_bridge"]
+    assert ch["p10"] >= ear.row("output_power").limit_si
+    assert ch["eta50"] >= ear.row("efficiency").limit_si

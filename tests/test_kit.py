@@ -202,3 +202,51 @@ def test_cache_resimulates_when_deck_changes(data, monkeypatch):
     with pytest.raises(Ran):
         kit.characterize()      # edited template: new hash, simulates again
     assert calls and all("* template edited" in d for d in calls[0])
+
+
+# --- off-state leakage -------------------------------------------------------------------
+# (process, temperature, pfet L, pfet |V_DS|, nfet L, nfet V_DS): the leakiest pfet of the kit
+# (ff, 125 degC, L = 0.15, 1.98 V), a longer pfet at fs, and a cold point where it is tiny
+LEAK_POINTS = [("ff", 125.0, 0.15, 1.98, 0.15, 1.98), ("fs", 125.0, 0.18, 1.8, 0.25, 1.62),
+               ("sf", 27.0, 0.25, 1.62, 0.18, 1.8)]
+
+
+@pytest.fixture(scope="session")
+def leak_checks():
+    tmpl = (CASES / "kit_leak_check.cir.j2").read_text()
+    decks = [(f"leak_{p}_{t:g}", render_string(tmpl, lib=ngspice.lib_line(p), process=p,
+                                               temp=f"{t:g}", lp=lp, vp=vp, ln=ln, vn=vn))
+             for p, t, lp, vp, ln, vn in LEAK_POINTS]
+    res = ngspice.run_many(decks, subdir="kit_test", expect=("ip", "in"))
+    return [r.meas for r in res]
+
+
+@pytest.mark.parametrize("k", range(len(LEAK_POINTS)))
+def test_leakage_single_device_operating_point(data, leak_checks, k):
+    """leak_w at a grid point against an op of a device of twice the width: a factor of 2, a
+    sign, a swapped device or a swapped V_DS/L axis cannot pass (the values span decades)."""
+    p, t, lp, vp, ln, vn = LEAK_POINTS[k]
+    m = leak_checks[k]
+    assert data.leak_w("pfet", lp, p, t, vp) == pytest.approx(m["ip"], rel=0.03)
+    assert data.leak_w("nfet", ln, p, t, vn) == pytest.approx(m["in"], rel=0.03)
+
+
+def test_leakage_falls_with_length_and_rises_with_heat(data):
+    for p in ("tt", "ss", "ff", "sf", "fs"):
+        for dev in ("nfet", "pfet"):
+            hot = [data.leak_w(dev, l, p, 125.0, 1.98) for l in kdecks.SW_L]
+            assert hot[0] > hot[1] > hot[2], (p, dev, hot)
+            assert data.leak_w(dev, 0.15, p, 125.0, 1.98) > data.leak_w(dev, 0.15, p, 27.0, 1.98)
+    # the issue's measured point: the ff pfet at L = 0.15, 125 degC, 1.98 V leaks ~134 nA/um
+    assert data.leak_w("pfet", 0.15, "ff", 125.0, 1.98) == pytest.approx(134e-9, rel=0.05)
+
+
+def test_leakage_interpolates_the_logarithm(data):
+    a = data.leak_w("pfet", 0.15, "ff", 125.0, 1.98)
+    b = data.leak_w("pfet", 0.18, "ff", 125.0, 1.98)
+    mid = data.leak_w("pfet", 0.165, "ff", 125.0, 1.98)
+    assert mid == pytest.approx(math.sqrt(a * b), rel=1e-9)
+    with pytest.raises(ValueError):
+        data.leak_w("pfet", 0.3, "ff", 125.0, 1.98)
+    with pytest.raises(ValueError):
+        data.leak_w("pfet", 0.15, "ff", 125.0, 2.2)

@@ -77,7 +77,7 @@ from ..paths import build_dir
 from ..render import render
 from ..signoff import fft
 from ..spec import Corner, Spec
-from . import corner_header
+from . import corner_header, idle_split
 from .bridge_bench import DEFAULT_CODE
 
 # --- simulation settings ---------------------------------------------------------------------
@@ -261,10 +261,12 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
               extra_data: list[str] = (), cosim: dict | None = None, vdd_ramp=None,
               cmi_ramp=None, tmax: float = TMAX, dt: int = DT_CODE,
               klu: bool = False, cost_from: float | None = None,
-              reltol: float = RELTOL) -> str:
+              reltol: float = RELTOL, core_text: str | None = None) -> str:
     """One transient deck of the whole core.  ``cost_from``: the simulated time from which the
     run's cost is measured (chimed/benches/simcost.py): the run pauses there, prints ngspice's
-    statistics (``rusage all``), resumes and prints them again at the end."""
+    statistics (``rusage all``), resumes and prints them again at the end.  ``core_text``: a
+    bench copy of the core's netlist to use instead of core.netlist() (the idle bench's copy
+    with an ammeter on every block's supply, chimed/benches/idle_split.py)."""
     c = st.corner
     saves = list(saves or ["v(outa)", "v(outb)", "v(clk)", "i(vil)"] +
                  [f"i({s})" for s in VSUPPLIES]) + list(extra_data)
@@ -272,7 +274,8 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
           "filter": "BTL LC filter 45 uH + 1.5 uF per output, R_L between the filter nodes"}
     return render(
         "spice/bench_sys_tran.spice.j2", title=title, corner=c.name, header=corner_header(c),
-        core=core.netlist(), core_name=core.name, cosim=bool(cosim), trim=st.trim, dt=dt,
+        core=core_text or core.netlist(), core_name=core.name, cosim=bool(cosim), trim=st.trim,
+        dt=dt,
         ripple_amp=ripple[0] if ripple else 0, ripple_f=ripple[1] if ripple else 0,
         ripple_phase=ripple[2] if ripple else 0, vdd_ramp=vdd_ramp, cmi_ramp=cmi_ramp,
         t_ramp=T_RAMP, sig=sig, sig_desc=sig_desc, amp_pwl=[f"{x:.9g}" for x in amp_pwl],
@@ -300,13 +303,22 @@ def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str
     # circuits); a 0.14 % error leaks ~0.1 % of the fundamental into H2 at 1 kHz, the size of
     # the THD limit.  (KLU moved the ss idle current of VDDP by 3.5 % against SPARSE: within
     # the per-period scatter of the idle currents, several % with either solver.)
+    text, taps = idle_taps(core)
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
-                                 "v(xcore.intb)"], tmax=TMAX_SIG, dt=dt, klu=True,
-                     reltol=RELTOL_SIG)
+                                 "v(xcore.intb)"] + [tp["vector"] for tp in taps],
+                     tmax=TMAX_SIG, dt=dt, klu=True, reltol=RELTOL_SIG, core_text=text)
 
 
-def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
+def idle_taps(core: Core) -> tuple[str | None, list[dict]]:
+    """The schematic core with an ammeter on every block's supply connection, and the taps
+    (chimed/benches/idle_split.py); the extracted core is flat and keeps only its pin currents."""
+    if getattr(core, "kind", "schematic") != "schematic":
+        return None, []
+    return idle_split.tap(core.netlist(), core.name, f"PWL(0 0 {T_RAMP:g} {{VDD}})")
+
+
+def idle_analyze(spec: Spec, res: Result, st: CornerState, taps: list[dict] = ()) -> dict:
     d = load(res)
     t, vdd = d["time"], st.corner.supply
     r = clk_edges(t, d["v(clk)"], vdd)
@@ -316,6 +328,15 @@ def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
                               f"(oscillator not running?)", res.log)
     a, b = r[0], r[N_IDLE]
     cur = {s: -avg(t, d[f"i({s})"], a, b) for s in VSUPPLIES}
+    sp = None
+    if taps:
+        # the tapped copy: each block on its own source; a pin's current is its taps' sum
+        sp = idle_split.split(taps, t, d, a, b, avg)
+        try:
+            idle_split.check_untapped({s[1:].upper(): v for s, v in cur.items()}, sp["pins"])
+        except ValueError as e:
+            raise SimulationError(f"{res.name}: {e}", res.log) from None
+        cur = {s: v + sp["pins"].get(s[1:].upper(), 0.0) for s, v in cur.items()}
     m = (t >= a) & (t <= b)
     il = d["i(vil)"]
     out = {"i_total": sum(cur.values()), **{f"i_{s[1:]}": v for s, v in cur.items()},
@@ -327,6 +348,8 @@ def idle_analyze(spec: Spec, res: Result, st: CornerState) -> dict:
            "int_diff": avg(t, d["v(xcore.inta)"] - d["v(xcore.intb)"], a, b),
            "i_load_rms": math.sqrt(max(avg(t, il * il, a, b), 0.0)),
            "i_load_dc": avg(t, il, a, b), "wall": res.wall, "cpu": res.cpu}
+    if sp:
+        out["blocks"], out["taps"] = sp["blocks"], sp["taps"]
     st.t0, st.tc, st.fc, st.idle = out["t0"], out["tc"], out["fc"], out
     return out
 
@@ -714,8 +737,9 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
 
     r2 = _run([(f"idle_{n}", idle_deck(spec, core, st)) for n, st in states.items()],
               spec, "idle")
+    taps = idle_taps(core)[1]
     for n, st in states.items():
-        idle_analyze(spec, r2[f"idle_{n}"], st)
+        idle_analyze(spec, r2[f"idle_{n}"], st, taps)
     timing["idle"] = {n: (r.wall, r.cpu) for n, r in r2.items()}
     if getattr(core, "kind", "schematic") != "schematic":
         # the trim search ran on the schematic oscillator; the controller trims the real one
@@ -740,7 +764,7 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
                         for n, st in redo.items()], spec, "idle (re-trimmed)")
             for n, st in redo.items():
                 first = {k: st.idle[k] for k in ("trim_first", "fc_first")}
-                idle_analyze(spec, r2b[f"idle_{n}_retrim"], st)
+                idle_analyze(spec, r2b[f"idle_{n}_retrim"], st, taps)
                 st.idle.update(first)
                 timing["idle"][n + "_retrim"] = (r2b[f"idle_{n}_retrim"].wall,
                                                  r2b[f"idle_{n}_retrim"].cpu)

@@ -34,7 +34,6 @@ from ..results import Figure
 from ..spec import Corner, Spec
 from . import Section
 
-REF = "000_585f3b6e88a0e666.txt"
 NFET, PFET = "nfet_01v8", "pfet_01v8"
 QG_VREF = 1.8  # the kit's qg_w is the charge for a 0 -> 1.8 V gate swing
 FINGER_UM = 5.0  # finger width of the bridge switches
@@ -163,8 +162,8 @@ def _k_drv(kit, spec, d_nom: PerUm, wn: float, wp: float) -> float:
     return taper.design(kit, spec, c_l)["overhead"]
 
 
-def context(spec: Spec, kit) -> dict:
-    l_um = float(spec.design.get("bridge_l_um", 0.15))
+def context(spec: Spec, kit, l_um: float | None = None) -> dict:
+    l_um = float(spec.design.get("bridge_l_um", 0.15)) if l_um is None else float(l_um)
     wc, nc = worst_corner(spec), nominal_corner(spec)
     i_rest = sum(v for k, v in spec.budget_current.items() if k != "drivers_bridge")
     p_target = spec.row("output_power").limit_si
@@ -260,6 +259,185 @@ def point_for_p10(ctx: dict, k: float, k_drv: float, p10: float) -> dict | None:
     return {"wn_um": wn, "wp_um": k * wn, "i_idle_uA": e["i_idle"] * 1e6,
             "p10_mW": e["p10"] * 1e3, "eta50_pct": e["eta50"] * 100,
             "r_sum_worst_ohm": e["r_sum_worst"]}
+
+
+# --- idle current with leakage, at every corner ---------------------------------------------
+# Lengths the kit measures leakage at; the trade is made among them (leak_w interpolates log I
+# in between, but a drawn length between grid points gains nothing the table does not show).
+TRADE_L = (0.15, 0.18, 0.25)
+
+
+def driver_widths(w_load: float) -> list[tuple[float, float]]:
+    """(nfet, pfet) width of each stage of the gate-driver chain that drives a power gate of
+    width w_load, as the driver cell draws it (chimed/cells/driver.py: STAGES stages from a
+    minimum first stage, pfet beta times the nfet)."""
+    from ..cells import driver as drv
+    from .taper import BETA
+    u = drv.taper_for(w_load, drv.STAGES, BETA)
+    return [(wn, BETA * wn) for wn in drv.stage_widths(w_load, drv.STAGES, u, BETA)]
+
+
+@dataclass
+class CornerData:
+    """Per-µm data of one corner at the bridge length and at the drivers' length."""
+    corner: Corner
+    d: PerUm
+    leak_n: float       # A/µm, off, |V_DS| = the corner's supply
+    leak_p: float
+    drv_leak_n: float   # the same at the drivers' length
+    drv_leak_p: float
+
+
+def corner_data(kit, corner: Corner, l_um: float, l_drv: float) -> CornerData:
+    p, t, v = corner.process, corner.temperature, corner.supply
+    return CornerData(corner, per_um(kit, corner, l_um),
+                      kit.leak_w(NFET, l_um, p, t, v), kit.leak_w(PFET, l_um, p, t, v),
+                      kit.leak_w(NFET, l_drv, p, t, v), kit.leak_w(PFET, l_drv, p, t, v))
+
+
+def idle_parts(cd: CornerData, wn: float, wp: float, k_drv: float, f: float) -> dict:
+    """Idle current of bridge + driver chains at one corner (A), by cause.
+
+    Charge: both legs switch in phase at 50 % duty, gate (with the chain's overhead k_drv) and
+    junction charge once per carrier cycle.  Leakage: at every instant one device of each leg
+    is off with the supply across it, the nfet half of the time and the pfet the other half:
+    2 legs × ½(leak_n·W_n + leak_p·W_p).  The driver chains leak the same way, stage by stage
+    (every inverter has one device off), two chains per leg."""
+    v = cd.corner.supply
+    charge = charge_per_cycle(cd.d, wn, wp, v, k_drv) * f
+    leak_bridge = cd.leak_n * wn + cd.leak_p * wp
+    leak_drv = 0.0
+    for w_load in (wn, wp):
+        for a, b in driver_widths(w_load):
+            leak_drv += cd.drv_leak_n * a + cd.drv_leak_p * b
+    return {"charge": charge, "leak_bridge": leak_bridge, "leak_drivers": leak_drv,
+            "total": charge + leak_bridge + leak_drv}
+
+
+def worst_idle(cds: list[CornerData], wn: float, wp: float, k_drv: float, f: float
+               ) -> tuple[Corner, dict]:
+    parts = [(cd.corner, idle_parts(cd, wn, wp, k_drv, f)) for cd in cds]
+    return max(parts, key=lambda cp: cp[1]["total"])
+
+
+def size_with_leakage(spec: Spec, kit, l_um: float, l_drv: float | None = None,
+                      k_drv: float | None = None) -> dict:
+    """Bridge of length l_um sized against all three limits at their worst corners: P10 and
+    η50 at the worst power corner (worst_corner), the idle budget of drivers + bridge at the
+    corner of the spec's full set where the idle current (charge + leakage) is highest.  W_p =
+    k·W_n with the loss-optimal k; inside the window the size with the largest smallest
+    relative margin (as size()); the drivers at l_drv (default: the bridge's length)."""
+    l_drv = l_um if l_drv is None else l_drv
+    ctx = context(spec, kit, l_um)
+    dw, f = ctx["dw"], ctx["f"]
+    k_drv = k_drv if k_drv is not None else size(spec, kit)[0].k_drv
+    k = optimum_ratio(dw, ctx["wc"].supply, k_drv)
+    cds = [corner_data(kit, c, l_um, l_drv) for c in spec.all_corners]
+    budget = ctx["i_budget"]
+
+    def figs(w):
+        e = evaluate(ctx, w, k * w, k_drv)
+        wc, parts = worst_idle(cds, w, k * w, k_drv, f)
+        return e, wc, parts
+
+    def margins(w):
+        e, _, parts = figs(w)
+        return (e["eta50"] / ctx["eta_target"] - 1, e["p10"] / ctx["p_target"] - 1,
+                (budget - parts["total"]) / max(budget, 1e-12))
+
+    grid = np.geomspace(50, 60000, 500)
+    m = np.array([margins(w) for w in grid])
+    ok = np.all(m >= 0, axis=1)
+    best = int(np.argmax(m.min(axis=1)))
+    # the largest bridge the idle budget allows at its worst corner (idle grows with W)
+    inside = np.nonzero(m[:, 2] >= 0)[0]
+    w_max = float(grid[inside[-1]]) if inside.size else math.nan
+    wn = max(1, round(float(grid[best]) / FINGER_UM)) * FINGER_UM
+    wp = max(1, round(k * wn / FINGER_UM)) * FINGER_UM
+    e, wic, parts = figs(wn)
+    out = {"l_um": l_um, "l_drv_um": l_drv, "k": k, "k_drv": k_drv, "wn": wn, "wp": wp,
+           "feasible": bool(ok.any()), "window_um": ([float(grid[ok][0]), float(grid[ok][-1])]
+                                                     if ok.any() else None),
+           "min_margin": float(min(margins(wn))), "eta50": e["eta50"], "p10": e["p10"],
+           "r_sum_worst": e["r_sum_worst"], "idle_corner": wic.name, "idle": parts,
+           "budget": budget, "w_max_idle_um": w_max,
+           "drivers_last": {kind: list(driver_widths(w)[-1]) for kind, w in
+                            (("nfet gate", wn), ("pfet gate", wp))}}
+    if math.isfinite(w_max):
+        em = evaluate(ctx, w_max, k * w_max, k_drv)
+        out["at_w_max"] = {"wn": w_max, "wp": k * w_max, "p10": em["p10"], "eta50": em["eta50"]}
+    return out
+
+
+def leakage_trade(spec: Spec, kit, drawn: Sizing) -> dict:
+    """The drawn bridge at its worst idle corner, and the sizing at each length of TRADE_L;
+    the choice is the length with the largest smallest margin (feasible first)."""
+    ctx = context(spec, kit)
+    cds = [corner_data(kit, c, ctx["l_um"], 0.15) for c in spec.all_corners]
+    wic, parts = worst_idle(cds, drawn.wn, drawn.wp, drawn.k_drv, ctx["f"])
+    nom = idle_parts(corner_data(kit, ctx["nc"], ctx["l_um"], 0.15), drawn.wn, drawn.wp,
+                     drawn.k_drv, ctx["f"])
+    options = [size_with_leakage(spec, kit, l, k_drv=drawn.k_drv) for l in TRADE_L]
+    choice = max(options, key=lambda o: (o["feasible"], o["min_margin"]))
+    return {"drawn": {"l_um": ctx["l_um"], "wn": drawn.wn, "wp": drawn.wp,
+                      "idle_corner": wic.name, "idle": parts, "idle_nominal": nom},
+            "options": options, "choice": choice}
+
+
+def leakage_md(spec: Spec, tr: dict) -> str:
+    d, ch = tr["drawn"], tr["choice"]
+    ua = lambda x: f"{x * 1e6:.1f}"  # noqa: E731
+    rows = ["| L [µm] | k = W_p/W_n | W_n [µm] | W_p [µm] | worst idle corner | charge [µA] | "
+            "bridge leakage [µA] | driver leakage [µA] | idle, drivers + bridge [µA] | "
+            "η at 50 mW [%] | P10 [mW] | smallest margin | window of W_n [µm] |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for o in tr["options"]:
+        i = o["idle"]
+        win = ("—" if o["window_um"] is None else
+               f"{o['window_um'][0]:.0f}…{o['window_um'][1]:.0f}")
+        rows.append(f"| {o['l_um']:g} | {o['k']:.2f} | {o['wn']:.0f} | {o['wp']:.0f} | "
+                    f"{o['idle_corner']} | {ua(i['charge'])} | {ua(i['leak_bridge'])} | "
+                    f"{ua(i['leak_drivers'])} | {ua(i['total'])} | {o['eta50'] * 100:.1f} | "
+                    f"{o['p10'] * 1e3:.1f} | {o['min_margin'] * 100:+.1f} % | {win} |")
+    lines = [f"**Leakage and the channel length.** The kit's off-state leakage (kit report, "
+             "off-state leakage) adds a term the nominal sizing above does not see: at every "
+             "instant one switch of each leg is off with the supply across it. The drawn bridge "
+             f"(L = {d['l_um']:g} µm, W_n {d['wn']:.0f} µm, W_p {d['wp']:.0f} µm, drivers at "
+             "L = 0.15 µm) draws, drivers included, "
+             f"{ua(d['idle_nominal']['total'])} µA at {tr_nominal(spec)} but "
+             f"**{ua(d['idle']['total'])} µA at {d['idle_corner']}**, its worst corner of the "
+             f"full set ({ua(d['idle']['charge'])} µA charge, {ua(d['idle']['leak_bridge'])} µA "
+             f"bridge leakage, {ua(d['idle']['leak_drivers'])} µA driver leakage), against the "
+             f"{ua(tr['options'][0]['budget'])} µA budget of drivers and bridge.", "",
+             "Sized again at each measured length with all three limits at their own worst "
+             "corners (P10 and η at the worst power corner, idle, charge and leakage, at the "
+             "corner of the full set where it is highest, the driver chains at the bridge's "
+             "length), W_n inside the window with the largest smallest margin:", "",
+             *rows, "",
+             f"**Choice: L = {ch['l_um']:g} µm, W_n = {ch['wn']:.0f} µm "
+             f"({round(ch['wn'] / FINGER_UM)} × {FINGER_UM:g} µm), W_p = {ch['wp']:.0f} µm "
+             f"({round(ch['wp'] / FINGER_UM)} × {FINGER_UM:g} µm)**, driver chains at "
+             f"L = {ch['l_drv_um']:g} µm with last stages (nfet/pfet W, µm) "
+             + ", ".join(f"{k} {w[0]:.0f}/{w[1]:.0f}" for k, w in ch["drivers_last"].items())
+             + f": idle {ua(ch['idle']['total'])} µA at {ch['idle_corner']}, "
+             f"η = {ch['eta50'] * 100:.1f} % and P10 = {ch['p10'] * 1e3:.1f} mW at the worst "
+             f"power corner" + ("." if ch["feasible"] else
+                                " — **no size meets all three limits at this length**.")]
+    if "at_w_max" in ch:
+        a = ch["at_w_max"]
+        lines += ["", f"The largest bridge the {ua(ch['budget'])} µA budget allows at "
+                  f"L = {ch['l_um']:g} µm (worst idle corner) is W_n ≈ {a['wn']:.0f} µm, "
+                  f"W_p ≈ {a['wp']:.0f} µm: P10 = {a['p10'] * 1e3:.1f} mW against the "
+                  f"{spec.row('output_power').limit:g} mW limit "
+                  + ("(reachable)." if a["p10"] >= spec.row("output_power").limit_si else
+                     "(**not reachable inside the budget**).")]
+    lines += ["", "The drawn design still uses the nominal sizing above; redrawing the bridge "
+              "and the driver chains at the chosen length is the idle-by-design issue's work."]
+    return "\n".join(lines)
+
+
+def tr_nominal(spec: Spec) -> str:
+    return nominal_corner(spec).name
 
 
 # --- plots -----------------------------------------------------------------------------
@@ -363,6 +541,26 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
         Figure("bridge+driver idle current, worst corner", cfg, worst_idle,
                idle[worst_idle] * 1e6, "uA", note="charge ∝ V_DD; budget checked at nominal"),
     ]
+    tr = leakage_trade(spec, kit, sz)
+    ch, dr = tr["choice"], tr["drawn"]
+    figs += [
+        Figure("drawn bridge+driver idle current with leakage, worst corner", cfg,
+               dr["idle_corner"], dr["idle"]["total"] * 1e6, "uA", ctx["i_budget"] * 1e6, "max",
+               "charge + off-state leakage of bridge and driver chains (kit leak_w)"),
+        Figure("chosen bridge length (with leakage)", cfg, "—", ch["l_um"], "um"),
+        Figure("chosen bridge W_n (with leakage)", cfg, "—", ch["wn"], "um"),
+        Figure("chosen bridge W_p (with leakage)", cfg, "—", ch["wp"], "um"),
+        Figure("chosen bridge+driver idle current, worst corner", cfg, ch["idle_corner"],
+               ch["idle"]["total"] * 1e6, "uA", ctx["i_budget"] * 1e6, "max"),
+        Figure("chosen bridge efficiency at 50 mW (hand)", cfg, wc.name, ch["eta50"] * 100, "%",
+               ctx["eta_target"] * 100, "min"),
+        Figure("chosen bridge P_out at 10 % THD+N (hand)", cfg, wc.name, ch["p10"] * 1e3, "mW",
+               ctx["p_target"] * 1e3, "min"),
+    ]
+    if "at_w_max" in ch:
+        figs.append(Figure("largest bridge inside the idle budget: P_out at 10 % THD+N", cfg,
+                           wc.name, ch["at_w_max"]["p10"] * 1e3, "mW", ctx["p_target"] * 1e3,
+                           "min", f"W_n {ch['at_w_max']['wn']:.0f} µm at L {ch['l_um']:g} µm"))
     p10_at = {t: point_for_p10(ctx, sz.k, sz.k_drv, t * 1e-3) for t in (100, 150, 175, 200)}
     p10_at = {t: c for t, c in p10_at.items() if c is not None}
     p10_inf = ctx["thd"]["factor_total"] * p_clip(wc.supply, ctx["rl"], 0.0)
@@ -385,7 +583,7 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
     text = f"""
 Filterless BTL bridge with BD (three-level) modulation into {spec.load_ohm:g} Ω at
 {spec.carrier_hz / 1e3:g} kHz, switches at L = {ctx['l_um']:g} µm. Losses follow Colli-Menchi
-eq. 3.1–3.5 ({REF}:728–768): conduction I_rms²·(R_n + R_p) (in BD the load current sees one
+2015, §3.1.2, eq. 3.1–3.5: conduction I_rms²·(R_n + R_p) (in BD the load current sees one
 pfet and one nfet, or two of a kind in the zero states), gate charge Q_g·V_DD·f per leg from the
 kit's qg_w (0→1.8 V, Miller included, scaled ∝ V_DD) times the tapered driver's overhead
 k_drv = {sz.k_drv:.3f} (taper.py), junction charge C_j·V_DD²·f per leg, and the idle current of
@@ -413,6 +611,8 @@ modulator near full scale are not in this estimate.
 
 Trade curve for choosing `loud`'s targets (worst corner for P10 and η, nominal for idle, same k):
 {trade_lines}. The full curve is in `derived['tradeoff']`.
+
+{leakage_md(spec, tr)}
 """
     derived = {
         "w_nfet_um": sz.wn, "w_pfet_um": sz.wp, "l_um": ctx["l_um"], "ratio_p_n": sz.k,
@@ -423,7 +623,7 @@ Trade curve for choosing `loud`'s targets (worst corner for P10 and η, nominal 
         "p10_w": ev["p10"], "thd_factor": thd["factor_total"], "feasible": sz.feasible,
         "window_um": list(sz.window), "limits": {k: (list(v) if isinstance(v, tuple) else v)
                                                  for k, v in sz.limits.items()},
-        "worst_corner": wc.name, "tradeoff": curve,
+        "worst_corner": wc.name, "tradeoff": curve, "leakage_trade": tr,
     }
     plots = _plots(spec, ctx, sz, curve, outdir)
     return Section("bridge", "Output bridge sizing", text, figs, plots, derived)

@@ -19,7 +19,6 @@ from ..results import Figure
 from ..spec import Spec
 from . import Section
 
-REF = "000_585f3b6e88a0e666.txt"
 LIB = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 RES_PARAMS = PDK / "libs.tech" / "combined" / "continuous" / "parameters_res_nom.spice"
 
@@ -36,12 +35,12 @@ PARAMS = {
     # integrator C_int closes the loop around it (feedback factor ≈ 1 at the crossover), so its
     # unity-gain frequency is gm/C_L,eff with C_L,eff the output node's own load: comparator
     # input, MIM bottom-plate share (~5 % of C_int) and wiring, ≈ 1.2 pF. A two-stage Miller OTA
-    # (C_c > 0.22·C_L, 000:1273) would need a second stage burning ~2× the tail current.
+    # (C_c > 0.22·C_L, Colli-Menchi 2015, §3.3.1) would need a second stage burning ~2× the tail current.
     # gm/I_D of the input pair in weak/moderate inversion (large pair, also for offset); CMFB share.
     "ota_cc": 1.2e-12, "cc_ratio": 0.0, "gm_id": 22.0, "ota_second_stage": 0.0, "ota_cmfb": 0.25, "n_ota": 1,
     "ota_vmax": 0.9, "ota_vdsat": 0.1,
-    # loop passives when ota.py does not provide them: R_in for noise as in 000:1278,
-    # integrator UGF = F_SW/10 (000:1232)
+    # loop passives when ota.py does not provide them: R_in for noise as in Colli-Menchi 2015, §3.3.1,
+    # integrator UGF = F_SW/10 (Colli-Menchi 2015, §3.3.1)
     "r_in_ohm": 400e3, "ugf_ratio": 0.1,
     # bias: core branches, start-up, one reference leg per biased block
     "bias_core_branches": 2, "bias_iref": 0.5e-6, "bias_startup": 0.1e-6,
@@ -159,7 +158,7 @@ def block_currents(spec: Spec, kit, bridge_i: float, p: dict = PARAMS, ota: dict
     i_ladder = vdd / p["osc_ladder_ohm"]
     cur["oscillator"] = i_ramp + 2 * i_cmp_osc + i_ladder
     how["oscillator"] = (f"ramp 2·C·ΔV·f = 2·{p['osc_c'] * 1e12:g} pF·{p['osc_dv']:g} V·"
-                         f"{f / 1e3:g} kHz = {i_ramp * 1e6:.2f} µA (eq. 3.39, {REF}:1318–1336) + "
+                         f"{f / 1e3:g} kHz = {i_ramp * 1e6:.2f} µA (Colli-Menchi 2015, §3.3.2, eq. 3.39) + "
                          f"2 comparators {i_cmp_osc * 1e6:.2f} µA (t_d {t_osc * 1e9:.0f} ns) + "
                          f"threshold ladder {i_ladder * 1e6:.2f} µA")
     # bias
@@ -367,7 +366,7 @@ def analyze(spec: Spec, kit, outdir: Path | None = None, params: dict | None = N
     int_note = (f"Integrator: I = {k_int:.3f}·2π·GBW·C_c; the {spec.budget_current['integrator'] * 1e6:g} µA "
                 f"budget allows GBW·C_c ≤ {gbw_cc_max * 1e6:.2f} MHz·pF, i.e. C_c ≤ "
                 f"{gbw_cc_max / ota['gbw'] * 1e12:.2f} pF at GBW {ota['gbw'] / 1e6:.2f} MHz "
-                f"(here C_c = {ota['cc'] * 1e12:.2f} pF = max(2 pF, 0.22·C_int), {REF}:1273), "
+                f"(here C_c = {ota['cc'] * 1e12:.2f} pF = max(2 pF, 0.22·C_int), Colli-Menchi 2015, §3.3.1), "
                 f"or GBW ≤ {gbw_cc_max / ota['cc'] / 1e6:.2f} MHz at this C_c.")
     rows_i = "\n".join(f"| {k} | {cur[k] * 1e6:.2f} | "
                        f"{spec.budget_current.get(k, float('nan')) * 1e6:.2f} | "

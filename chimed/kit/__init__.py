@@ -1,7 +1,7 @@
 """Kit data, measured: sky130 device figures obtained with ngspice sweeps (combined models).
 
     from chimed import kit
-    data = kit.characterize()          # short form: tt/ss/ff x -40/27/125 degC (+ ll/hh for R, C)
+    data = kit.characterize()          # short form: tt/ss/ff/sf/fs x -40/27/125 degC (+ ll/hh for R, C)
     data.ron_w("nfet", 0.15, "tt", 27, 1.8)       # ohm*um
     kit.write_report(data)             # reports/kit/kit.md + kit.json + PNGs
 
@@ -28,7 +28,7 @@ from .decks import fet_geometry
 __all__ = ["KitData", "characterize", "write_report", "fet_geometry", "norm_dev", "cache_key"]
 
 # bump when extract.py changes how numbers are derived from the same deck output
-EXTRACT_VERSION = "2"
+EXTRACT_VERSION = "3"
 SUBDIR = "kit"
 
 

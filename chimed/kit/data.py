@@ -67,6 +67,7 @@ def _interp(table: dict, key_fixed: tuple, axes: list[tuple[str, float]]) -> flo
 class KitData:
     """Measured kit figures (SI units; widths and lengths in um)."""
     ron: dict = field(default_factory=dict)     # (dev, l, process, temp, vgs) -> ohm*um
+    leak: dict = field(default_factory=dict)    # (dev, l, process, temp, vds) -> A/um, off
     qg: dict = field(default_factory=dict)      # (dev, l, process, temp) -> C/um, 0->1.8 V, Miller
     cgg: dict = field(default_factory=dict)     # (dev, l, process, temp) -> F/um, Q/1.8 V at Vds=0
     cj: dict = field(default_factory=dict)      # (dev, process, temp) -> F/um drain junction
@@ -92,6 +93,15 @@ class KitData:
     def ron_w(self, dev: str, l: float, process: str, temp: float, vgs: float) -> float:
         """On-resistance x total width [ohm*um], |Vds| = 50 mV, |Vgs| = vgs."""
         return self._lookup(self.ron, norm_dev(dev), l, process, temp, vgs=vgs)
+
+    def leak_w(self, dev: str, l: float, process: str, temp: float, vds: float) -> float:
+        """Off-state leakage per um of total width [A/um]: V_GS = 0, |V_DS| = vds (the supply
+        across an off switch); subthreshold, junction and gate-induced drain leakage together.
+        Leakage changes by orders of magnitude between grid points (134 to 0.7 nA/um from
+        L = 0.15 to 0.18 um for the ff pfet at 125 degC), so its logarithm is interpolated
+        (linear in L, temperature and V_DS), not the value."""
+        logs = {k: math.log(max(v, 1e-30)) for k, v in self.leak.items()}
+        return math.exp(self._lookup(logs, norm_dev(dev), l, process, temp, vgs=vds))
 
     def _lookup(self, table, dev, l, process, temp, vgs=None):
         # process is an exact key; l, temp (and vgs) are interpolated
@@ -196,7 +206,7 @@ class KitData:
                       key=lambda c: (["tt", "ss", "ff", "sf", "fs"].index(c[0])
                                      if c[0] in ("tt", "ss", "ff", "sf", "fs") else 9, c[1]))
 
-    _TABLES = ("ron", "qg", "cgg", "cj", "cdoff", "cj_nogeo", "vth_t", "vth_cc", "kp_t", "rsh", "rend",
+    _TABLES = ("ron", "leak", "qg", "cgg", "cj", "cdoff", "cj_nogeo", "vth_t", "vth_cc", "kp_t", "rsh", "rend",
                "rfit_err", "cden", "cper")
     _SCALARS = ("res_A", "res_A_body", "res_A_head", "cap_A")
 

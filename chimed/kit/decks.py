@@ -54,6 +54,8 @@ DEVS = ("nfet", "pfet")
 SW_W, SW_NF = 100.0, 20          # switch-like device: 20 fingers of 5 um
 SW_L = (0.15, 0.18, 0.25)
 VDS_RON = 0.05                   # |Vds| for on-resistance (deep triode)
+# Off-state leakage: the switch devices again (same W, nf, layout junctions), gate at the source
+# rail, |Vds| = each supply corner of the plan's vgs list (the whole supply across an off switch)
 RLOAD = 10000.0                  # drain load of the Miller gate-charge test (>> ron of 100 um)
 VT_W, VT_NF = 10.0, 2            # bias-type device for Vth and the current factor
 VT_L = (0.5, 1.0)
@@ -65,7 +67,9 @@ CAP_SIZES = ((10.0, 10.0), (20.0, 20.0), (40.0, 40.0), (5.0, 80.0))
 T_EDGE = (100e-12, 600e-12)      # gate / drain ramp: 0.5 ns edge
 TSTEP, TSTOP = 2e-12, 4e-9
 
-SHORT = {"processes": ("tt", "ss", "ff"), "temps": (-40.0, 27.0, 125.0),
+# Every process corner of the spec (sf/fs included: the off-state leakage of a fast pfet beside a
+# slow nfet decides the idle current at 125 degC), at the spec's three temperatures.
+SHORT = {"processes": ("tt", "ss", "ff", "sf", "fs"), "temps": (-40.0, 27.0, 125.0),
          "vgs": (1.62, 1.8, 1.98), "res_processes": ("ll", "hh"),
          "mc_decks": 4, "mc_samples": 25, "mc_copies": 8}
 FULL = {"processes": ("tt", "ss", "ff", "sf", "fs"), "temps": (-40.0, 0.0, 27.0, 85.0, 125.0),

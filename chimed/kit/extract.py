@@ -47,6 +47,7 @@ def corner(r: Result, info: dict, kd: KitData, vgs: tuple[float, ...]) -> None:
         for n, d in enumerate(D.switch_devices()):
             for m, vg in enumerate(vgs):
                 kd.ron[(d.dev, d.l, proc, t, float(vg))] = _m(r, f"ron_{n}_{m}")
+                kd.leak[(d.dev, d.l, proc, t, float(vg))] = _m(r, f"leak_{n}_{m}")
             # the drain must have switched fully (to within 2 % of the swing) for Qg to be the
             # full-edge Miller charge
             vda = _m(r, f"vda_{n}")

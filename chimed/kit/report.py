@@ -22,6 +22,8 @@ def figures(k: KitData) -> list[Figure]:
         Figure(name, "kit", corner, float(value), unit, None, "info", note))
     for (dev, l, p, t, v), x in sorted(k.ron.items()):
         add(f"ron_w {dev} L={l:g} Vgs={v:g}", _c(p, t), x, "ohm*um")
+    for (dev, l, p, t, v), x in sorted(k.leak.items()):
+        add(f"leak_w {dev} L={l:g} Vds={v:g} (off, Vgs=0)", _c(p, t), x * 1e9, "nA/um")
     for (dev, l, p, t), x in sorted(k.qg.items()):
         add(f"qg_w {dev} L={l:g} (0->1.8 V, Miller)", _c(p, t), x, "C/um")
     for (dev, l, p, t), x in sorted(k.cgg.items()):
@@ -190,13 +192,15 @@ def markdown(k: KitData, plots: list[Path]) -> str:
         md += [f"![ron*W vs temperature]({plots[0].name})", ""]
     md += ["For scale: the design example of Colli-Menchi (a 180 nm process) needs a 12 mm PMOS "
            "and a 3 mm NMOS for R_dsON = 0.2 Ω, with 16 pF and 4 pF of gate capacitance "
-           "(000_585f3b6e88a0e666.txt:1351); with the sky130 numbers "
+           "(Colli-Menchi 2015, §3.3.3, Fig. 3.47); with the sky130 numbers "
            f"above 0.2 Ω needs {fmt(k.ron_w('nfet', 0.15, 'tt', 27, 1.8) / 0.2 / 1e3, 3)} mm of "
            f"nfet and {fmt(k.ron_w('pfet', 0.15, 'tt', 27, 1.8) / 0.2 / 1e3, 3)} mm of pfet "
            f"(L = 0.15, tt, 27 °C), with C_gg·1.8 V gate charges of "
            f"{fmt(k.cgg_w('nfet', 0.15, 'tt', 27) * k.ron_w('nfet', 0.15, 'tt', 27, 1.8) / 0.2 * 1e12, 3)} pF and "
            f"{fmt(k.cgg_w('pfet', 0.15, 'tt', 27) * k.ron_w('pfet', 0.15, 'tt', 27, 1.8) / 0.2 * 1e12, 3)} pF "
            "equivalent.", ""]
+
+    md += _leak_md(k, procs, temps, vgs)
 
     md += ["## Gate charge with Miller charge, and plain C_gg", "",
            "Q_g (`qg_w`, C/µm) is measured on the device used as a switch: an ideal voltage "
@@ -332,6 +336,49 @@ def markdown(k: KitData, plots: list[Path]) -> str:
            "* The MIM capacitor model has no voltage or temperature coefficient and the resistor "
            "has no voltage coefficient (commented out in the model); tc1 = 0.514e-3/K.", ""]
     return "\n".join(md)
+
+
+def _leak_md(k: KitData, procs: list[str], temps: list[float], vds: list[float]) -> list[str]:
+    """Off-state leakage per width against L, at every process and temperature, the highest
+    supply across the device; the other supplies in a second table at 125 degC."""
+    if not k.leak:
+        return []
+    md = ["## Off-state leakage", "",
+          f"The switch devices of the on-resistance table (W = {D.SW_W:g} µm in nf = {D.SW_NF}, "
+          "layout junctions) turned off: gate at the source rail (V_GS = 0), the whole supply "
+          "across the device (nfet: drain at V_DS, source, gate and bulk at 0; pfet: source, "
+          "gate and n-well at V_DS, drain at 0), V_DS swept over "
+          f"{', '.join(f'{v:g}' for v in vds)} V. `leak_w` is the drain current per µm of total "
+          "width: subthreshold, drain-junction and gate-induced drain leakage together — what "
+          "an off switch draws from the supply. It interpolates the logarithm of the leakage "
+          "in L, temperature and V_DS. In a class-D leg one of the two power devices is off at "
+          "every instant with the supply across it, so a bridge of W_n + W_p leaks about "
+          "leak_n·W_n + leak_p·W_p on average over the two legs at 50 % duty.", ""]
+    vmax = vds[-1]
+    rows = []
+    for dev in ("nfet", "pfet"):
+        for l in D.SW_L:
+            for p in procs:
+                rows.append([dev, f"{l:g}", p] + [k.leak_w(dev, l, p, t, vmax) * 1e9
+                                                  for t in temps])
+    md += [_tab(["device", "L [µm]", "process"] + [f"{t:g} °C" for t in temps], rows), "",
+           f"Leakage [nA/µm] at |V_DS| = {vmax:g} V, V_GS = 0.", ""]
+    hot = temps[-1]
+    rows = []
+    for dev in ("nfet", "pfet"):
+        for l in D.SW_L:
+            worst = max(procs, key=lambda p: k.leak_w(dev, l, p, hot, vmax))
+            rows.append([dev, f"{l:g}", worst] + [k.leak_w(dev, l, worst, hot, v) * 1e9
+                                                  for v in vds]
+                        + [k.ron_w(dev, l, worst, hot, vmax)])
+    md += [_tab(["device", "L [µm]", f"leakiest process at {hot:g} °C"]
+                + [f"{v:g} V [nA/µm]" for v in vds] + [f"ron·W at V_GS {vmax:g} V [Ω·µm]"],
+                rows), "",
+           "The trade a switch makes with its length: a longer channel costs on-resistance "
+           "(last column, same corner) and gate charge (next section) but removes the "
+           "short-channel leakage, which at L = 0.15 µm and 125 °C dominates a bridge's idle "
+           "current.", ""]
+    return md
 
 
 def _order_note(k: KitData) -> str:

@@ -65,6 +65,22 @@ vjb{{ loop.index0 }} jb{{ loop.index0 }} vdd 0
 xj{{ loop.index0 }} jd{{ loop.index0 }} vdd vdd jb{{ loop.index0 }} sky130_fd_pr__pfet_01v8 w={{ d.w }} l={{ d.l }} nf={{ d.nf }} {{ d.geo }}
 {% endif %}
 {% endfor %}
+
+* --- 4b. off-state leakage: the switch devices with the gate at the source rail and the whole
+*         supply across them (|Vds| = vleak, swept over the supply corners).  nfet: drain at
+*         vleak, gate/source/bulk at 0; pfet: source/bulk/gate at vleak, drain at 0.  The drain
+*         current (through a 0 V source) holds subthreshold, junction and gate-induced drain
+*         leakage: what an off switch draws from the supply.
+vleak lk 0 {{ vgs[0] }}
+{% for d in sw %}
+{% if d.dev == "nfet" %}
+vlk{{ loop.index0 }} lk lkd{{ loop.index0 }} 0
+xlk{{ loop.index0 }} lkd{{ loop.index0 }} 0 0 0 sky130_fd_pr__nfet_01v8 w={{ d.w }} l={{ d.l }} nf={{ d.nf }} {{ d.geo }}
+{% else %}
+vlk{{ loop.index0 }} lkd{{ loop.index0 }} 0 0
+xlk{{ loop.index0 }} lkd{{ loop.index0 }} lk lk lk sky130_fd_pr__pfet_01v8 w={{ d.w }} l={{ d.l }} nf={{ d.nf }} {{ d.geo }}
+{% endif %}
+{% endfor %}
 {% endif %}
 
 * --- 5. res_high_po_1p41: R vs L at {{ vres }} V
@@ -93,6 +109,20 @@ let rw = {{ vds_ron }}/abs(i(vr{{ loop.index0 }}))*{{ d.w }}
 {% for v in vgs %}
 let rx = rw[{{ loop.index0 }}]
 echo "MEAS ron_{{ i }}_{{ loop.index0 }} = $&rx"
+{% endfor %}
+{% endfor %}
+
+dc vleak {{ vgs[0] }} {{ vgs[-1] + 1e-6 }} {{ vgs_step }}
+let nv = length(v(lk))
+if nv <> {{ vgs | length }}
+  echo "kit: fatal error on line dc vleak: got $&nv points"
+end
+{% for d in sw %}
+let lw = abs(i(vlk{{ loop.index0 }}))/{{ d.w }}
+{% set i = loop.index0 %}
+{% for v in vgs %}
+let lx = lw[{{ loop.index0 }}]
+echo "MEAS leak_{{ i }}_{{ loop.index0 }} = $&lx"
 {% endfor %}
 {% endfor %}
 

@@ -1,0 +1,94 @@
+"""The full-corner idle table (chimed/benches/idle_corners.py, make idletable) against the spec's
+CI corner list, and the table's own judgement on planted data.
+
+The committed table (reports/signoff/<config>_idle.json) is read only to hold the spec's CI list
+against it: its worst corner must be a CI corner, so that CI runs the corner that decides the
+idle row.  Every other case here is planted data (no simulation).
+"""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from chimed import spec as spec_mod
+from chimed.benches import idle_corners as ic
+from chimed.paths import REPORTS
+
+
+@pytest.mark.parametrize("config", spec_mod.configs())
+def test_ci_list_holds_the_worst_idle_corner(config):
+    sp = spec_mod.load(config)
+    twin = json.loads((REPORTS / "signoff" / f"{config}_idle.json").read_text())
+    assert ic.check_ci(sp, twin) == []
+
+
+def _twin(sp, values: dict[str, float] | None = None, base: float = 40.0) -> dict:
+    vals = {c.name: base for c in sp.all_corners}
+    vals.update(values or {})
+    return {"config": sp.config, "corners": {cn: {"total_uA": v} for cn, v in vals.items()}}
+
+
+@pytest.fixture(scope="module")
+def ear():
+    return spec_mod.load("earpiece")
+
+
+def test_planted_worst_outside_the_ci_list_fails(ear):
+    not_ci = next(c.name for c in ear.all_corners if c not in ear.ci_corners)
+    ci = ear.ci_corners[-1].name
+    # one corner a hair above all others decides: outside the CI list it fails, inside it passes
+    assert any("not among the spec's CI corners" in p
+               for p in ic.check_ci(ear, _twin(ear, {not_ci: 40.001})))
+    assert ic.check_ci(ear, _twin(ear, {ci: 40.001})) == []
+    # the same two corners, the other one ahead: the verdict follows the greater (min for max)
+    assert ic.check_ci(ear, _twin(ear, {ci: 40.002, not_ci: 40.001})) == []
+    assert ic.check_ci(ear, _twin(ear, {ci: 40.001, not_ci: 40.002})) != []
+
+
+def test_worst_in_both_orders():
+    assert ic.worst({"a": 1.0, "b": 2.0}) == "b"
+    assert ic.worst({"b": 2.0, "a": 1.0}) == "b"
+    assert ic.worst({"a": 2.0, "b": 1.0}) == "a"
+
+
+@pytest.mark.parametrize("bad", [{}, {"a": None}, {"a": float("nan"), "b": 1.0}])
+def test_worst_refuses_what_it_cannot_judge(bad):
+    with pytest.raises(ValueError):
+        ic.worst(bad)
+
+
+def test_missing_or_garbled_table_fails(ear):
+    tw = _twin(ear)
+    cn = ear.all_corners[5].name
+    assert ic.check_ci(ear, {}) != []                                # no corners section
+    assert ic.check_ci(ear, {"config": "earpiece", "corners": "x"}) != []  # unparsed
+    bad = json.loads(json.dumps(tw))
+    bad["corners"][cn]["total_uA"] = "n/a"
+    assert ic.check_ci(ear, bad) != []
+    short = json.loads(json.dumps(tw))
+    del short["corners"][cn]                                          # one corner missing
+    assert any(cn in p for p in ic.check_ci(ear, short))
+    nan = json.loads(json.dumps(tw))
+    nan["corners"][cn]["total_uA"] = float("nan")
+    assert ic.check_ci(ear, nan) != []
+    other = dict(tw, config="loud")
+    assert ic.check_ci(ear, other) != []
+
+
+def test_markdown_names_the_single_corner_over_the_limit(ear):
+    """One corner just past the limit among 45 under it is the only one listed over; one just
+    under it is not."""
+    limit = 60e-6
+    names = [c.name for c in ear.all_corners]
+
+    def data(over_at: str, v: float):
+        cs = {cn: {"trim": 3, "fc": 250e3, "tcm": 0.9, "i_total": 40e-6, "i_vdd": 20e-6,
+                   "i_vddo": 2e-6, "i_vddd": 10e-6, "i_vddp": 8e-6, "blocks": {}} for cn in names}
+        cs[over_at]["i_total"] = v
+        return {"corners": cs}
+
+    _, tw = ic.markdown(ear, data(names[7], 60.001e-6), limit)
+    assert tw["over"] == [names[7]] and tw["worst"] == names[7]
+    _, tw = ic.markdown(ear, data(names[7], 59.999e-6), limit)
+    assert tw["over"] == [] and tw["worst"] == names[7]
