@@ -217,7 +217,8 @@ def pytest_terminal_summary(terminalreporter):
 # collection order, so a long file collected last (the system benches) would start only when a
 # worker frees up and stretch the whole run.  Measured longest first (CI timing table).
 LONG_FIRST = ("test_system", "test_postlayout_system", "test_cosim", "test_layout_bridge", "test_layout_core",
-              "test_cell_oscillator", "test_postlayout_oscillator", "test_cell_integrator",
+              "test_cell_oscillator", "test_postlayout_oscillator", "test_idle_corners",
+              "test_cell_integrator",
               "test_cell_comparator",
               "test_cell_mute", "test_faults", "test_cell_ocsense", "test_cell_deadtime")
 

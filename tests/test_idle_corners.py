@@ -92,3 +92,38 @@ def test_markdown_names_the_single_corner_over_the_limit(ear):
     assert tw["over"] == [names[7]] and tw["worst"] == names[7]
     _, tw = ic.markdown(ear, data(names[7], 59.999e-6), limit)
     assert tw["over"] == [] and tw["worst"] == names[7]
+
+
+def test_loud_worst_idle_corner_runs_in_ci():
+    """CI runs the corner that decides each config's idle row.  earpiece's CI corners all run in
+    the CI form of its sign-off (tests/test_system.py); loud's system benches are not in CI
+    (unmet.yaml: loud-system-not-in-ci), so its worst idle corner of the committed table runs
+    here: the trim search and the idle bench, the row held against its limit through the one
+    gate (a miss is printed in the unmet list, a miss not on it fails)."""
+    from chimed import unmet
+    from chimed.benches import system
+    sp = spec_mod.load("loud")
+    twin = json.loads((REPORTS / "signoff" / "loud_idle.json").read_text())
+    w = twin["worst"]
+    assert w in [c.name for c in sp.ci_corners]
+    res = system.run(sp, "ci", benches=("trim", "idle"), only=[w], label="ci_idle_worst")
+    i = res["corners"][w]["idle"]
+    assert sum(i["blocks"].values()) == pytest.approx(i["i_total"], rel=1e-3)
+    row = sp.rows["idle_current"]
+    fig = row.figure(sp.config, w, i["i_total"], "idle bench at the worst idle corner")
+    unmet.assert_met([fig], "schematic", min_checked=1)
+
+
+@pytest.mark.parametrize("config", spec_mod.configs())
+def test_worst_corner_bridge_and_drivers_against_the_hand_analysis(config):
+    """The committed table's bridge and driver currents at the worst idle corner against an
+    independent calculation: the hand analysis's charge and off-state leakage of the drawn
+    bridge and driver chains from the kit (chimed/hand/bridge.py), within 25 % (a factor of 2,
+    a swapped supply or a missing leakage term fails)."""
+    sp = spec_mod.load(config)
+    twin = json.loads((REPORTS / "signoff" / f"{config}_idle.json").read_text())
+    corner = next(c for c in sp.all_corners if c.name == twin["worst"])
+    est = ic.bridge_driver_estimates(sp, corner)
+    got = twin["worst_blocks_uA"]
+    for b in ("bridge", "drivers"):
+        assert got[b] == pytest.approx(est[b] * 1e6, rel=0.25), b

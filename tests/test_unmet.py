@@ -224,7 +224,8 @@ def report_misses() -> list[tuple[str, str, str, str, str]]:
     rep = ROOT / "reports"
     sources = ([(p, f"cell:{p.stem}") for p in sorted(rep.glob("cells/*/*.json"))]
                + [(p, f"layout:{p.stem}") for p in sorted(rep.glob("layout/*/*.json"))]
-               + [(p, "schematic") for p in sorted(rep.glob("signoff/*.json"))]
+               + [(p, "schematic") for p in sorted(rep.glob("signoff/*.json"))
+                  if not p.stem.endswith("_idle")]
                + [(p, "cell:controller") for p in sorted(rep.glob("cosim/*.json"))]
                + [(p, "hand") for p in sorted(rep.glob("hand/*.json"))])
     for p, view in sources:
@@ -236,6 +237,12 @@ def report_misses() -> list[tuple[str, str, str, str, str]]:
             if view == "schematic" and name.startswith("extracted: "):
                 name, v = name[len("extracted: "):], "extracted"
             out.append((cfg, name, v, f["corner"], str(p.relative_to(ROOT))))
+    # the full-corner idle tables (make idletable): every corner above the idle row's limit
+    for p in sorted(rep.glob("signoff/*_idle.json")):
+        tw = json.loads(p.read_text())
+        for cn in tw["over"]:
+            out.append((tw["config"], "idle_current", "schematic", cn,
+                        str(p.relative_to(ROOT))))
     return out
 
 

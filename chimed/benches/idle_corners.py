@@ -20,6 +20,7 @@ reports/signoff/<config>_idle.md and its JSON twin (one report per config).  Sch
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -33,13 +34,39 @@ LABEL = "idle_corners"     # build folder of the runs (one per form label)
 PINS = ("i_vdd", "i_vddo", "i_vddd", "i_vddp")
 
 
+# Why a block draws more than the hand analysis estimates (chimed/hand/budget.py at nominal);
+# the report names every block more than 20 % above it and gives the reason written here, or
+# says that none is written yet.
+REASONS = {
+    "pwm_comparators": "the estimate is the slewing current that meets the delay target at "
+                       "nominal; the drawn comparators (8-unit bias split, k_out 2) draw "
+                       "2.05–2.6 µA each at 125 °C, over their cell limit of 2 µA (unmet.yaml: "
+                       "the comparator cell's supply-current entries)",
+    "oc_sense": "the estimate counts a 0.5 µA threshold reference and the comparator; the replica "
+                "nfet as the core renders it carries 1.27 µA per leg (unmet.yaml: the "
+                "over-current sense entry) and the core renders the cell with n_ref = 2, which "
+                "doubles its comparator tail (chimed/core.py)",
+    "bridge": "off-state leakage of the power pfets at L = 0.15 µm (kit report, off-state "
+              "leakage), which the hand analysis's leakage term predicts (the hand column "
+              "includes it)",
+    "drivers": "off-state leakage of the driver chains' last stages at L = 0.15 µm",
+}
+
+
 def report_path(spec: Spec) -> Path:
     return REPORTS / "signoff" / f"{spec.config}_idle.md"
 
 
-def run(spec: Spec) -> dict:
-    """Trim search and idle at every corner of the full set; results per corner (A, Hz)."""
-    res = system.run(spec, "full", benches=("trim", "idle"), label=LABEL)
+def run(spec: Spec, reuse: bool = False) -> dict:
+    """Trim search and idle at every corner of the full set; results per corner (A, Hz).
+    ``reuse``: read the last run's results (build/signoff/<config>/results/) instead."""
+    path = system.results_dir(spec) / f"system_{LABEL}.json"
+    if reuse:
+        if not path.exists():
+            raise FileNotFoundError(f"idle_corners: --reuse, but {path} does not exist")
+        res = json.loads(path.read_text())
+    else:
+        res = system.run(spec, "full", benches=("trim", "idle"), label=LABEL)
     out = {}
     for cn, c in res["corners"].items():
         i = c.get("idle") or {}
@@ -88,24 +115,29 @@ def check_ci(spec: Spec, twin: dict) -> list[str]:
     return out
 
 
-def hand_estimates(spec: Spec, corner: Corner) -> dict[str, float]:
-    """The hand analysis's estimate per block (A): chimed/hand/budget.py's first-order
-    equations (nominal), the drivers' and bridge's charge and leakage at ``corner``
-    (chimed/hand/bridge.py, the drawn size)."""
+def bridge_driver_estimates(spec: Spec, corner: Corner) -> dict[str, float]:
+    """The hand analysis's drivers and bridge at ``corner`` (A), the drawn size
+    (chimed/hand/bridge.py): gate charge (with the chains' own) and the chains' leakage flow
+    through the drivers' supply; junction charge and the bridge's leakage through the bridge's."""
     from .. import kit
-    from ..hand import bridge, budget
+    from ..hand import bridge
     k = kit.characterize()
     sz, ctx = bridge.size(spec, k)
-    cur, _ = budget.block_currents(spec, k, 0.0)
     cd = bridge.corner_data(k, corner, ctx["l_um"], 0.15)
     parts = bridge.idle_parts(cd, sz.wn, sz.wp, sz.k_drv, spec.carrier_hz)
+    junction = 2 * (cd.d.cj_n * sz.wn + cd.d.cj_p * sz.wp) * corner.supply * spec.carrier_hz
+    return {"drivers": parts["charge"] - junction + parts["leak_drivers"],
+            "bridge": junction + parts["leak_bridge"]}
+
+
+def hand_estimates(spec: Spec, corner: Corner) -> dict[str, float]:
+    """The hand analysis's estimate per block (A): chimed/hand/budget.py's first-order
+    equations (nominal) and bridge_driver_estimates at ``corner``."""
+    from .. import kit
+    from ..hand import budget
+    cur, _ = budget.block_currents(spec, kit.characterize(), 0.0)
     cur.pop("drivers_bridge", None)
-    # gate charge (with the chains' own) and the chains' leakage flow through the drivers'
-    # supply; junction charge and the bridge's leakage through the bridge's
-    gate = bridge.charge_per_cycle(cd.d, sz.wn, sz.wp, corner.supply, sz.k_drv) \
-        - 2 * (cd.d.cj_n * sz.wn + cd.d.cj_p * sz.wp) * corner.supply
-    cur["drivers"] = gate * spec.carrier_hz + parts["leak_drivers"]
-    cur["bridge"] = parts["charge"] - gate * spec.carrier_hz + parts["leak_bridge"]
+    cur.update(bridge_driver_estimates(spec, corner))
     return cur
 
 
@@ -171,9 +203,13 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
         integ = Core(spec).integ
         r_fb = integ.params["r_in"] * integ.ratio
         i_fb = idle_split.feedback_estimate(r_fb, corner.supply, cs[w]["tcm"])
+        why = [f"**{b}**: {REASONS.get(b, 'no reason written yet (not analysed)')}."
+               for b in above]
         md += ["", f"Sum of the blocks {fmt(sum(blocks.values()) * 1e6, 4)} µA against the pins' "
                f"{fmt(tot[w] * 1e6, 4)} µA. Blocks more than 20 % (and 0.2 µA) above their hand "
-               f"estimate: {', '.join(above) if above else 'none'}. The bridge's figure holds "
+               f"estimate: {', '.join(above) if above else 'none'}."]
+        md += (["", "Why:", ""] + [f"* {x}" for x in why]) if why else []
+        md += ["", "The bridge's figure holds "
                f"the integrator's feedback current, which the bridge supply delivers through the "
                f"outputs: ≈ {fmt(i_fb * 1e6, 3)} µA here (2 × ½ × (V_DD − V_CM)/R_fb, R_fb "
                f"{r_fb / 1e3:.0f} kΩ, V_CM {cs[w]['tcm']:.3f} V the measured triangle centre; "
@@ -191,11 +227,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m chimed.benches.idle_corners",
                                  description=__doc__.split("\n")[0])
     ap.add_argument("--config", action="append", required=True)
+    ap.add_argument("--reuse", action="store_true",
+                    help="rewrite the report from the last run's results (no simulation)")
     a = ap.parse_args(argv)
     rc = 0
     for cfg in a.config:
         spec = spec_mod.load(cfg)
-        data = run(spec)
+        data = run(spec, reuse=a.reuse)
         limit = spec.row("idle_current").limit_si
         md, twin = markdown(spec, data, limit)
         twin["cpu_s"] = data.get("cpu_total")

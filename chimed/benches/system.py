@@ -19,7 +19,9 @@ Sequence per corner (three phases; each phase's decks all run at once):
    edges (idle_current row; VDDO alone is the osc_current row; F between those edges is the
    carrier row).  It also fixes the time origin t0 (the first clk rising edge after T_SETTLE)
    and the period Tc that make the signal benches coherent with the carrier, and the triangle's
-   extremes and centre (the averaged model's modulator).
+   extremes and centre (the averaged model's modulator).  On the schematic core every block's
+   supply connection has a source of its own (chimed/benches/idle_split.py), so the run also
+   gives the current per block; chimed/benches/idle_corners.py runs it at every corner.
 3. **signal benches**, coherent with BOTH the signal and the carrier: a record is N carrier
    periods long and holds k signal periods, f = k/(N·Tc) (so "1 kHz" is fc/250, within the
    carrier's ±5 %).  A record is simulated as S segments of M = N/S carrier periods, each its

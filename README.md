@@ -150,6 +150,28 @@ Simulations run in parallel, one ngspice thread each, in the job slots of the ru
 All simulations use the kit's combined model library (`libs.tech/combined/sky130.lib.spice`),
 which loads ~3.5× faster than `libs.tech/ngspice`; currents differ by a few per cent between them.
 
+### Idle current at every corner
+The idle row (≤ 60 µA, switching included) holds at every corner of the spec's full set, so
+`make idletable` (chimed/benches/idle_corners.py) runs the sign-off's own trim search and idle
+bench at all 45 corners of both configs and writes `reports/signoff/<config>_idle.md` (JSON
+twin beside it): total and per supply pin at each corner, sorted from the worst, and where the
+current goes at the worst corner, block by block, against the spec's block budget and the hand
+analysis's estimate.  The idle bench gives every block's supply connection a source of its own
+(chimed/benches/idle_split.py, a bench copy of the core; the product netlist is unchanged), so
+the per-block figures add up to the pin currents; why the outputs are not tapped is written
+there.  The worst corner of the table must be one of the spec's CI corners
+(tests/test_idle_corners.py), so both specs' CI lists now hold ff 1.98 V 125 °C; CI runs it in
+earpiece's CI form and, for loud (whose system benches are otherwise not in CI), as the trim
+search and idle bench at that one corner.  Every corner above the limit is an entry of
+`unmet.yaml` with its value.
+
+What decides the row is the off-state leakage of the power and driver pfets at L = 0.15 µm:
+the kit characterisation measures it per width against L at all five processes
+(reports/kit/kit.md, off-state leakage: 133 nA/µm for the pfet at ff, 125 °C, 1.98 V and
+L = 0.15 µm, 0.71 at 0.18, 0.007 at 0.25), and the bridge's hand analysis (reports/hand/
+<config>.md, bridge section) adds it to the idle current at the worst corner of the full set
+and makes the trade over L.
+
 ### Simulation cost and solver settings
 Every system figure is a transient of the whole core at transistor level, so what one µs of
 circuit time costs decides how much of the table CI can prove.  `make bench` (chimed/benches/
