@@ -1,4 +1,5 @@
-"""bridge.py against independent calculations on a fake kit with known per-µm numbers."""
+"""bridge.py against independent calculations on a fake kit with known per-µm numbers; on the
+kit's own characterisation, every bridge figure with a limit through the unmet gate."""
 import json
 import math
 from pathlib import Path
@@ -215,3 +216,20 @@ def test_length_choice_follows_the_leakage(data, ear):
     assert ch["idle"]["total"] <= ear.budget_current["drivers_bridge"]
     assert ch["p10"] >= ear.row("output_power").limit_si
     assert ch["eta50"] >= ear.row("efficiency").limit_si
+
+
+@pytest.mark.parametrize("config", spec_mod.configs())
+def test_bridge_figures_on_the_kit_through_the_gate(config):
+    """The bridge hand analysis on the kit characterisation CI prepares (the short form: every
+    process, both extreme temperatures and supplies): every figure with a limit — the drawn
+    bridge's idle with leakage at its worst corner, the chosen size's idle, efficiency and
+    P_out at 10 % THD+N, loud's largest bridge inside its budget — goes through the one gate,
+    so a miss not on unmet.yaml fails, and a listed one that now passes fails."""
+    from chimed import kit, unmet
+    sp = spec_mod.load(config)
+    figs = [f for f in bridge.analyze(sp, kit.characterize()).figures if f.sense != "info"]
+    names = {f.name for f in figs}
+    assert {"drawn bridge+driver idle current with leakage, worst corner",
+            "chosen bridge+driver idle current, worst corner",
+            "chosen bridge P_out at 10 % THD+N (hand)"} <= names, names
+    unmet.assert_met(figs, "hand", min_checked=len(figs))

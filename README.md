@@ -165,6 +165,23 @@ earpiece's CI form and, for loud (whose system benches are otherwise not in CI),
 search and idle bench at that one corner.  Every corner above the limit is an entry of
 `unmet.yaml` with its value.
 
+The committed tables (commit 8cc9d98, `python -m chimed.benches.idle_corners --config loud
+--config earpiece` with 7 tool processes; 6 115 s of ngspice CPU for earpiece, 6 175 s for
+loud, 16 min of wall each):
+
+| config | worst corner | idle there | corners above 60 µA | CI corners above 60 µA |
+|---|---|---|---|---|
+| earpiece | ff 1.98 V 125 °C | 1 143.6 µA (VDDP 1 029.9, VDDD 85.6) | 15 of 45 | ff 1.98 V 125 °C |
+| loud | ff 1.98 V 125 °C | 1 454.6 µA (VDDP 1 324.3, VDDD 102.1) | 17 of 45 | ff 1.98 V 125 °C, ss 1.62 V 125 °C (68.0 µA) |
+
+Every 125 °C corner misses in both configs except earpiece's ss 1.62 V (58.9 µA); at 27 °C
+earpiece misses at ff 1.98 V (65.3 µA), loud at ff 1.98 V and 1.80 V (76.8, 64.8 µA).  At the
+worst corner the bridge (1 030 µA earpiece, 1 324 µA loud) and the driver chains (85, 102 µA)
+agree with the hand analysis's leakage and charge within 5 % (1 077 / 85.7 µA, 1 385 / 105 µA;
+tests/test_idle_corners.py holds them within 25 %); the PWM comparators (4.7 µA against 0.9)
+and the over-current sense (3.0 against 1.4) are the blocks above their estimate, with the
+reasons the report writes.  The redesign the hand analysis chose (L = 0.18 µm) is issue 17.
+
 What decides the row is the off-state leakage of the power and driver pfets at L = 0.15 µm:
 the kit characterisation measures it per width against L at all five processes
 (reports/kit/kit.md, off-state leakage: 133 nA/µm for the pfet at ff, 125 °C, 1.98 V and
