@@ -67,32 +67,28 @@ of `unmet.yaml` (above) with their measured values: the suite turns red the day 
 passes, or the day a miss appears that the list does not hold.
 
 **CI time, measured from a clean clone** (`git clone . <folder> && cd <folder> && HOME=<empty
-folder> taskset -c 0,1 bash .ci/run`, 2026-12-17, commit ab810cc): **65.4 min on 2 cores, over
-the 60 min budget**, all green (481 passed in 62.2 min, the list printed: 47 figures, 30 not
-built), 6 903 s of test CPU.  That run was not alone: a second clean clone ran `.ci/run` on the
-other six cores (`taskset -c 2-7`, 481 passed, 30.8 min) during its first half, which raises
-each simulation's CPU (measured at 1210bb5: 19 % more test CPU with eight at once); and the last ~5 min had one worker
-idle while `test_postlayout_oscillator` ran alone at the tail (test CPU / 2 = 57.5 min against
-62.2 min of pytest wall).  `test_postlayout_oscillator` has since been moved into LONG_FIRST
-(tests/conftest.py) so that it starts early; neither change has been measured by a pinned run
-on an otherwise idle machine yet.  The earlier pinned measurement, before the leaner mute and
-over-current cells and with 452 tests (commit 1210bb5, machine otherwise idle): 55.6 min, 6 217 s
-of test CPU.
-Per stage, pinned to 2 cores at ab810cc (summed test time includes waiting for a job slot):
+folder> taskset -c 0,1 bash .ci/run`, 2026-12-17, commit 17f3077, machine otherwise idle):
+**54.3 min on 2 cores** from the first line to the last, all green (513 passed in 51.3 min, the
+list printed: 82 figures, 30 not built), 6 109 s of test CPU.  That commit's CI corners are four
+(ff 1.98 V 125 °C, the worst idle corner, added by the idle issue) and the kit's short form holds
+all five processes; the earlier pinned run (ab810cc, three CI corners) took 65.4 min and 6 903 s
+of test CPU beside a second run on the other six cores (eight simulations at once raised the
+test CPU by 19 % when measured at 1210bb5).
+Per stage, pinned to 2 cores at 17f3077 (summed test time includes waiting for a job slot):
 
 | stage | tests | sum (s) | CPU (s) | longest test (s) |
 |---|---|---|---|---|
-| spec/unit (incl. job slots, HOME, simcost) | 127 | 176 | 87 | 33 `test_signoff_table::test_main_exits_nonzero_on_failure` |
-| kit + hand analysis | 98 | 79 | 89 | 34 `test_hand_bd::test_closed_loop_matches_predictions` |
-| cells (schematic benches) | 65 | 2 326 | 2 047 | 1 174 `test_cell_oscillator::test_short_bench_passes` |
-| layout (DRC, LVS, checks) | 44 | 645 | 580 | 146 `test_layout_core::test_clean_core_passes_all_checks` |
-| controller (RTL, gates, cosim) | 14 | 476 | 714 | 409 `test_cosim::test_oc_bench_passes[tt_1.80V_27C]` |
-| system sign-off (pre-layout) | 15 | 1 322 | 1 658 | 1 227 `test_system::test_carrier_and_trim` |
-| post-layout | 6 | 1 096 | 1 560 | 564 `test_postlayout_system::test_extraction_is_the_core` |
-| planted faults | 13 | 197 | 78 | 36 `test_faults::test_fault_is_caught[dt_zero_rtl]` |
-| views | 42 | 142 | 87 | 59 `test_views_lef::test_committed_lef_is_generated[loud]` |
-| other (unmet list, flow vs spec) | 57 | 4 | 2 | 1 |
-| **all** | 481 | 6 462 | 6 903 | session wall 3 746 s |
+| spec/unit (incl. job slots, HOME, simcost) | 127 | 129 | 62 | 18 `test_home::test_klayout_drc_ignores_home` |
+| kit + hand analysis | 108 | 77 | 98 | 31 `test_hand_bd::test_closed_loop_matches_predictions` |
+| cells (schematic benches) | 65 | 1 300 | 1 789 | 428 `test_cell_oscillator::test_short_bench_passes` |
+| layout (DRC, LVS, checks) | 44 | 663 | 414 | 120 `test_layout_bridge::test_full_size_signoff_clean` |
+| controller (RTL, gates, cosim) | 16 | 990 | 736 | 939 `test_cosim::test_oc_bench_passes[tt_1.80V_27C]` |
+| system sign-off (pre-layout, incl. the idle tables' tests) | 35 | 1 492 | 1 625 | 1 106 `test_system::test_carrier_and_trim` |
+| post-layout | 6 | 1 177 | 1 269 | 599 `test_postlayout_oscillator::test_extracted_oscillator_subckt` |
+| planted faults | 13 | 190 | 65 | 52 `test_faults::test_fault_is_caught[dt_zero_rtl]` |
+| views | 42 | 101 | 50 | 38 `test_views_lef::test_committed_lef_is_generated[earpiece]` |
+| other (unmet list, flow vs spec) | 57 | 2 | 2 | 1 |
+| **all** | 513 | 6 121 | 6 109 | session wall 3 084 s |
 
 ## Where the design stands: `unmet.yaml`
 
