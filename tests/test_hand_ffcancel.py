@@ -53,4 +53,4 @@ def test_gain_equal_and_required():
 def test_analyze_section():
     sec = ff.analyze(spec_mod.load("earpiece"), None)
     assert all(p.exists() for p in sec.plots)
-    assert "000_585f3b6e88a0e666.txt:1795" in sec.text
+    assert "eq. 4.27 (Colli-Menchi 2015, §4.4)" in sec.text

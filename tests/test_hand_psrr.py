@@ -176,4 +176,4 @@ def test_analyze_section():
         assert key in d
     assert d["psrr_yield"] >= 0.95
     assert all(p.exists() for p in sec.plots)
-    assert "001_486895c77564297b.txt:702" in sec.text
+    assert "(Fan 2023, §4.4)" in sec.text

@@ -37,7 +37,6 @@ from ..results import Figure
 from . import Section
 from . import ota
 
-REF = ""   # a reference is cited by its file name and line (../shared/references/INDEX.md)
 IDLE_PULSE_BUDGET = 1e-6      # A: supply current allowed per mismatch mechanism (criterion)
 VOS_COMP_ASSUMED = 10e-3      # V: comparator offset assumed (3 sigma) until the comparator cell's MC
 R_ON = ota.R_ON               # ohm per switch (the efficiency row allows 2 R_on ~ 12 % of R_L)
@@ -447,7 +446,7 @@ the load current always flows through two of them, so R_tot = R_L + 2·R_on = {r
 
 **Idle with matched legs.** Both comparators see the same triangle and, at zero input, the same
 integrator level, so both bridge legs switch together and V_diff is zero (three-level switching,
-{REF}000_585f3b6e88a0e666.txt:1400-1416): numpy model {idle0['vrms']:.1e} V rms; ngspice loop
+Colli-Menchi 2015, §3.3.3, Fig. 3.50–3.51): numpy model {idle0['vrms']:.1e} V rms; ngspice loop
 with the speaker load {cl['idle_matched']['vrms']:.1e} V rms, load current
 {cl['idle_matched']['il_rms'] * 1e9:.2g} nA rms. The common mode swings rail to rail at fc on both
 outputs together; the load sees none of it, but every pF from an output to ground is charged by it:

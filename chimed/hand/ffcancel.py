@@ -23,9 +23,9 @@ from ..paths import REPORTS
 from ..results import Figure, fmt
 from . import Section
 
-REF0 = "000_585f3b6e88a0e666.txt"
-GFF_DISS = 0.25  # D/G_M = 0.5/2 (000:1826)
-R6_R7_DISS = 1.0  # R7 = R6 (000:1775)
+CM = "Colli-Menchi 2015"   # ../shared/references/INDEX.md
+GFF_DISS = 0.25  # D/G_M = 0.5/2 (Colli-Menchi 2015, §4.4.2, Table 4.1)
+R6_R7_DISS = 1.0  # R7 = R6 (Colli-Menchi 2015, §4.3.2)
 
 
 def alpha_427(alpha1, a_gain, gff: float = GFF_DISS, r6_r7: float = R6_R7_DISS):
@@ -96,9 +96,9 @@ def analyze(spec, kit=None, gff: float = GFF_DISS, r6_r7: float = R6_R7_DISS) ->
                                                               ceil_002 - 1)}
     exact_vs_approx = float(psrr_imp_db(2e-4, 60.0, gff, r6_r7, exact=True)
                             - psrr_imp_db(2e-4, 60.0, gff, r6_r7))
-    # the dissertation's own design points (000:1817, 000:1826-1828)
-    pts = [(1e-2, 70.0, 40.0, "000:1826"), (0.10, 50.0, 20.0, "000:1826"),
-           (2e-2, 50.0, 30.0, "000:1826"), (2e-2, 54.0, 34.0, "000:1817")]
+    # the dissertation's own design points (Colli-Menchi 2015, §4.4.1 and §4.4.2, Table 4.1)
+    pts = [(1e-2, 70.0, 40.0, "§4.4.2, Table 4.1"), (0.10, 50.0, 20.0, "§4.4.2, Table 4.1"),
+           (2e-2, 50.0, 30.0, "§4.4.2, Table 4.1"), (2e-2, 54.0, 34.0, "§4.4.1")]
     pts_v = [(m, a, c, r, float(psrr_imp_db(m, a, gff, r6_r7))) for m, a, c, r in pts]
 
     plots = [_plot(out, gff, r6_r7)]
@@ -119,34 +119,34 @@ def analyze(spec, kit=None, gff: float = GFF_DISS, r6_r7: float = R6_R7_DISS) ->
         Figure("ff_gain_for_ceiling_minus_1db_0p02pct", c, "eq. 4.28 worst sign",
                req[ceil_002 - 1], "dB"),
     ] + [Figure(f"ff_table41_{m * 100:g}pct_{a:g}db", c, "eq. 4.28 worst sign", v, "dB",
-                note=f"dissertation quotes ≈ {cl:g} dB ({REF0.split('_')[0]}:{r.split(':')[1]})")
+                note=f"dissertation quotes ≈ {cl:g} dB ({CM}, {r})")
          for m, a, cl, r, v in pts_v]
 
-    tbl = "\n".join(f"| {fmt(m * 100, 3)} % | {a:g} dB | ≈ {cl:g} dB ({REF0}:{r.split(':')[1]}) | "
+    tbl = "\n".join(f"| {fmt(m * 100, 3)} % | {a:g} dB | ≈ {cl:g} dB ({CM}, {r}) | "
                     f"{fmt(v, 3)} dB |" for m, a, cl, r, v in pts_v)
     text = f"""\
 **Model.** The FFPSNC path injects the supply ripple at the modulator input with
-G_FF = D/G_M (eq. 4.7, {REF0}:1620), so the residual is D·α/LG with α its relative error
-(eq. 4.8–4.9, {REF0}:1633–1637).  Built as −R5/R6 around amplifier A2 (eq. 4.24), α has a
+G_FF = D/G_M (eq. 4.7, {CM}, §4.3), so the residual is D·α/LG with α its relative error
+(eq. 4.8–4.9, {CM}, §4.3.1).  Built as −R5/R6 around amplifier A2 (eq. 4.24), α has a
 resistor-mismatch part α1 and a finite-gain part 1/(A_o,2·β_FF), β_FF from eq. 4.25
-({REF0}:1787); eq. 4.27 ({REF0}:1795) expands G_FF,a to first order in 1/A_o,2 and eq. 4.28
-({REF0}:1799) gives the improvement −20·log|α|.  Writing eq. 4.27 out,
+({CM}, §4.4); eq. 4.27 ({CM}, §4.4) expands G_FF,a to first order in 1/A_o,2 and eq. 4.28
+({CM}, §4.4) gives the improvement −20·log|α|.  Writing eq. 4.27 out,
 α = α1 − (1 + α1)·[1 + G_FF(1 + α1)(1 + R6/R7)]/A_o,2, i.e. α1 − (1 + α1)/(A_o,2·β_FF): with
-the dissertation's G_FF = {gff:g} and R7 = R6 ({REF0}:1775, 1826), 1/β_FF = {beta_inv:g}.  The
+the dissertation's G_FF = {gff:g} and R7 = R6 ({CM}, §4.3.2 and §4.4.2, Table 4.1), 1/β_FF = {beta_inv:g}.  The
 two terms have opposite signs for α1 > 0 and cancel along a ridge A_o,2 = 1/(α1·β_FF); the contour
 below (mismatch 0.001–1 %, A_o,2 40–120 dB) is drawn for the sign that adds (the one a design
 can count on).  Eq. 4.26 unapproximated differs from 4.27 by {fmt(exact_vs_approx, 2)} dB at
 0.02 %/60 dB, so the first-order form is adequate here.
 
-**Claim (a)** ({REF0}:1808): "the resistor mismatch (α1) is the dominant error parameter … when
+**Claim (a)** ({CM}, §4.4.1, Fig. 4.13): "the resistor mismatch (α1) is the dominant error parameter … when
 the DC open-loop gain A_o,2 is higher than 60 dB."  The two terms are equal at
 A_o,2 = 20·log((1 − α1)·(1/β_FF)/α1): {fmt(ge_1, 3)} dB for 1 %, {fmt(ge_01, 3)} dB for 0.1 %,
 {fmt(ge_002, 3)} dB for 0.02 %.  At 60 dB the gain term equals a mismatch of
 {fmt(m_at60 * 100, 3)} %, so the statement holds for mismatch above ≈ {fmt(m_at60 * 100, 2)} % (the
-dissertation's own 2 % design, {REF0}:1817, is deep in that region) and not for better-matched
+dissertation's own 2 % design, {CM}, §4.4.1, is deep in that region) and not for better-matched
 resistors: at 0.02 % the gain term still dominates up to {fmt(ge_002, 3)} dB.
 
-**Claim (b)** ({REF0}:1808): "if the resistor mismatch is less than 0.02 %, then A_o,2 needs to be
+**Claim (b)** ({CM}, §4.4.1): "if the resistor mismatch is less than 0.02 %, then A_o,2 needs to be
 higher than 80 dB or it will become the limiting factor."  The equal-term gain at 0.02 % is
 {fmt(ge_002, 3)} dB, so "≈ 80 dB" is where the gain stops being the larger error — consistent
 with the claim read that way.  In terms of a PSRR target it depends on the target: 0.02 % alone
@@ -164,7 +164,7 @@ match; it marks the crossover.
 {tbl}
 
 For chimed: the technique is for single-ended bridges; the dissertation itself judges it
-"not very feasible for BTL implementations" ({REF0}:1624) because each leg would need its own
+"not very feasible for BTL implementations" ({CM}, §4.3) because each leg would need its own
 matched path.  Our BTL PSRR is set by the feedback-network ratio mismatch (psrr.py); this
 section is a reference comparison, not a design input.
 """

@@ -32,7 +32,6 @@ from ..results import Figure
 from . import Section
 
 TEMPLATE = "spice/hand_loop_bd.spice.j2"
-REF = ""   # a reference is cited by its file name and line (../shared/references/INDEX.md)
 FMAX = 20e3                       # measurement bandwidth (brick wall)
 # --- design choices (reasons in the report text) -----------------------------------------
 R_IN = 200e3                      # per leg, res_high_po_1p41
@@ -330,10 +329,11 @@ def analyze(spec, kit=None) -> Section:
 (±vin/2 around VCM), R_fb = gain·R_in = {des['r_fb'] / 1e3:.0f} kΩ from the switched output leg
 (filterless: the bridge output itself is fed back), C_int = {des['c_int'] * 1e12:.1f} pF; each
 integrator output is compared with the one triangle of {des['v_tri_pp']:.2f} V pp, and since the
-legs carry opposite signals the bridge switches in three levels (BD; {REF}000_585f3b6e88a0e666.txt:1400-1416).
+legs carry opposite signals the bridge switches in three levels (BD; Colli-Menchi 2015, §3.3.3,
+Fig. 3.50–3.51).
 Per leg the loop gain is VDD/(V_tri,pp·s·R_fb·C_int), so the loop's unity-gain frequency is
-{des['ugf_hz'] / 1e3:.1f} kHz = fc/{spec.carrier_hz / des['ugf_hz']:.1f} (Colli-Menchi picks fc/10,
-000_585f3b6e88a0e666.txt:1198; fc/5 keeps {_db(des['ugf_hz'] / 1e3):.0f} dB of loop gain at 1 kHz).
+{des['ugf_hz'] / 1e3:.1f} kHz = fc/{spec.carrier_hz / des['ugf_hz']:.1f} (Colli-Menchi 2015, §3.3.1, picks
+fc/10; fc/5 keeps {_db(des['ugf_hz'] / 1e3):.0f} dB of loop gain at 1 kHz).
 C_int is set by that UGF; the ripple check is the slope condition: the integrator's worst-case slope
 ({des['s_int_worst'] / 1e6:.3f} V/µs, a leg at the rail plus full-scale input current) is
 {des['slope_ratio_worst']:.2f} of the triangle's ({des['s_tri'] / 1e6:.2f} V/µs), so each carrier edge
@@ -342,10 +342,10 @@ gives exactly one crossing; the idle ripple is {des['ripple_pp_idle'] * 1e3:.0f}
 resistors' noise at the output is {des['vn_out_rms'] * 1e6:.0f} µV rms in 20 kHz (4kT·R_in·(1+R_in/R_fb)
 per leg, ×√2, ×gain: {_db(fs_out / des['vn_out_rms']):.0f} dB below the {fs_out:.2f} V rms full-scale output),
 the feedback resistors draw {des['i_rfb_idle'] * 1e6:.2f} µA from the supply at idle (falls as 1/R), and a
-larger R would shrink C_int further below the OTA's own load; 000_585f3b6e88a0e666.txt:1257-1266
-(Table 3.5) is the procedure.{area}
+larger R would shrink C_int further below the OTA's own load; Colli-Menchi 2015, §3.3.1,
+Table 3.5 is the procedure.{area}
 
-**Method** (Fan, 001_486895c77564297b.txt:477-496): the OTA is an "ideal OTA" with DC gain A0 and one
+**Method** (Fan 2023, §3.4.1): the OTA is an "ideal OTA" with DC gain A0 and one
 pole (VCVS + RC + unity buffer clamped to the rails), the comparators are tanh B-sources
 (gain {K_CMP:g}/V), the bridge legs ideal sources with R_on = {R_ON:g} Ω each. The load is the
 speaker, {rl:g} Ω in series with {lh * 1e6:g} µH (spec `load.inductance`); THD is taken on the voltage

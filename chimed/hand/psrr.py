@@ -21,8 +21,8 @@ from ..results import Figure, fmt
 from . import Section
 
 W_UM = 1.41  # sky130_fd_pr__res_high_po_1p41 drawn width
-REF0 = "000_585f3b6e88a0e666.txt"
-REF1 = "001_486895c77564297b.txt"
+CM = "Colli-Menchi 2015"   # ../shared/references/INDEX.md
+FAN = "Fan 2023"   # ../shared/references/INDEX.md
 
 
 # --- statistics ------------------------------------------------------------------------------
@@ -329,9 +329,9 @@ def analyze(spec, kit, r_in: float | None = None, topology: str = TOPOLOGY,
                    f"{next(r[2] for r in topo_rows if r[0] == 'fd')} unit(s).\n")
     text = f"""\
 **Where the ripple goes.** In the single-ended model a supply ripple v_n reaches the output as
-D·v_n/(1 + LG) (eq. 4.1, {REF0}:1568); in the BTL model it cancels except for the difference of
-the two loops, D·δ/LG (eq. 4.4–4.6, {REF0}:1591–1603), δ being set by the matching of the two
-feedback networks ({REF0}:1612).  At 20 Hz that term is small: the integrator's loop gain is
+D·v_n/(1 + LG) (eq. 4.1, {CM}, §4.2.1); in the BTL model it cancels except for the difference of
+the two loops, D·δ/LG (eq. 4.4–4.6, {CM}, §4.2.2), δ being set by the matching of the two
+feedback networks ({CM}, §4.2.2).  At 20 Hz that term is small: the integrator's loop gain is
 UGF/f = {fmt(ugf / 1e3, 3)} kHz/20 Hz, capped by the OTA DC gain (taken {a0_db:g} dB), so
 LG(20 Hz) ≈ {fmt(lg20_db, 3)} dB and even δ = {path_delta:g} leaves −20·log D + 20·log LG −
 20·log δ = {fmt(psrr_loop, 3)} dB.  What limits a bridge at 20 Hz is ripple that enters *at the
@@ -345,7 +345,7 @@ k_i = R_fb,i/R_in,i and ε = (k₁ − k₂)/k:
 * **fd** — one fully differential integrator (Fan's): the differential loop does not regulate the
   output common mode, each leg averages D·VDD, so v_cm = D·v_n; x₁ = x₂ = v_cm/(1 + k̄) and
   v_od = x(k₁ − k₂): PSRR = (1 + k)/(D·k·|ε|).  For D = ½ and ε = ΔR_in/R_in this is
-  PSRR_ΔRin = (R_in/ΔR_in)·(2A + 2)/A ({REF1}:702).
+  PSRR_ΔRin = (R_in/ΔR_in)·(2A + 2)/A ({FAN}, §4.4).
 * **se_half_vdd** — two single-ended integrators (as chimed/hand/ota.py models them), each
   referenced to VCM = VDD/2 from a divider (x_i = v_n/2) with the inputs AC-grounded to a
   ripple-free node (v_in,i = 0): v_o,i = (v_n/2)(1 + k_i), PSRR = 2/(k·|ε|), (1 + k) = {fmt(20 * math.log10(1 + gain), 3)} dB
@@ -355,7 +355,7 @@ k_i = R_fb,i/R_in,i and ε = (k₁ − k₂)/k:
 
 In all cases ε is the mismatch of the *ratios*: both legs' R_fb count as much as their R_in,
 σ_ε² = 2(σ_Rin² + σ_Rfb²), where Fan's formula names only R_in; and A = k = {gain:g} is not "much
-larger than 1" ({REF1}:704), so fd's (1 + A)/A is worth {fmt(20 * math.log10((1 + gain) / gain), 3)} dB.
+larger than 1" ({FAN}, §4.4), so fd's (1 + A)/A is worth {fmt(20 * math.log10((1 + gain) / gain), 3)} dB.
 Sized here for **{topology}** (module constant TOPOLOGY, conservative until the bias block fixes
 how VCM and the input bias are made).
 
@@ -388,7 +388,7 @@ it shows ≥ {ymin:.0%} with probability {fmt(p40 * 100, 3)} % ({fmt(p_full * 10
 |---|---|---|---|---|---|
 {trows}
 
-Fan's 8 parallel units ({REF1}:704) would give here σ_ε = {fmt(network(kit, 8, r_in, gain).sigma_eps * 100, 3)} %;
+Fan's 8 parallel units ({FAN}, §4.4) would give here σ_ε = {fmt(network(kit, 8, r_in, gain).sigma_eps * 100, 3)} %;
 spec.design.input_units = {spec.design.get('input_units')}.
 """
     return Section(key="psrr", title="PSRR at 20 Hz: feedback-network mismatch", text=text,

@@ -27,7 +27,7 @@ from ..results import Figure
 from ..spec import Spec
 from . import Section
 
-REF = "000_585f3b6e88a0e666.txt"
+CM = "Colli-Menchi 2015"   # ../shared/references/INDEX.md
 BETA = 2.0  # pfet/nfet width ratio of every stage
 WN1_UM = 1.0  # first stage nfet width
 L_UM = 0.15
@@ -177,9 +177,9 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
     widths = ", ".join(f"{a:.1f}/{b:.1f}" for a, b in d["stage_widths_um"])
     text = f"""
 Each bridge leg's gates (C_L = Q_g/1.8 V of its nfet + pfet = {c_l * 1e12:.2f} pF at
-{nc.replace('_', ' ')}) are driven by a tapered inverter chain (Colli-Menchi {REF}:1340–1398;
-the built driver had N = 4, u = 11, {REF}:2795–2800; Choi & Lee's minimum power-delay product,
-[86] at {REF}:2476). The first stage is an nfet {WN1_UM:g} µm / pfet {BETA * WN1_UM:g} µm inverter at
+{nc.replace('_', ' ')}) are driven by a tapered inverter chain ({CM}, §3.3.3, Tables 3.7 and 3.8;
+the built driver had N = 4, u = 11, {CM}, Appendix B.2; Choi & Lee's minimum power-delay product,
+{CM}, reference [86]). The first stage is an nfet {WN1_UM:g} µm / pfet {BETA * WN1_UM:g} µm inverter at
 L = {L_UM} µm: C_in = {d['c_in'] * 1e15:.2f} fF, self-loading γ = C_j/C_gg = {d['gamma']:.2f}, so the
 fan-out is F = {d['fanout']:.0f}. Model: stage delay 0.69·R_u·C_in·(γ + u) with
 R_u = ½(ron_n + ron_p/β) from the kit (τ = {d['tau'] * 1e12:.1f} ps, triode R_on: the absolute delay
