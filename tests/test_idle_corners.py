@@ -127,3 +127,12 @@ def test_worst_corner_bridge_and_drivers_against_the_hand_analysis(config):
     got = twin["worst_blocks_uA"]
     for b in ("bridge", "drivers"):
         assert got[b] == pytest.approx(est[b] * 1e6, rel=0.25), b
+
+
+def test_reuse_without_a_last_run_fails(ear, tmp_path, monkeypatch):
+    """--reuse reads the last run's results; with none there it raises, naming the file (never
+    an empty table)."""
+    from chimed.benches import system
+    monkeypatch.setattr(system, "results_dir", lambda spec: tmp_path)
+    with pytest.raises(FileNotFoundError, match="system_idle_corners.json"):
+        ic.run(ear, reuse=True)

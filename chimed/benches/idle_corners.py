@@ -186,7 +186,6 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
                "| block | measured µA | hand µA | budget µA | above the hand estimate |",
                "|---|---|---|---|---|"]
         above = []
-        shared = spec.budget_current.get("drivers_bridge")
         for b in sorted(blocks, key=lambda b: -blocks[b]):
             bk = idle_split.BUDGET_OF.get(b)
             bud = spec.budget_current.get(bk) if bk else None
@@ -194,11 +193,12 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
             hi = e is not None and blocks[b] > 1.2 * e + 0.2e-6
             if hi:
                 above.append(b)
+            bud_txt = "—" if bud is None else fmt(bud * 1e6, 4)
+            if bud is not None and bk == "drivers_bridge":   # one budget for both blocks
+                bud_txt += f" (shared with {'bridge' if b == 'drivers' else 'drivers'})"
             md.append(f"| {b} | {fmt(blocks[b] * 1e6, 4)} | "
-                      f"{'—' if e is None else fmt(e * 1e6, 4)} | "
-                      f"{'—' if bud is None else fmt(bud * 1e6, 4)}"
-                      f"{' (shared with ' + ('bridge' if b == 'drivers' else 'drivers') + ')' if bk == 'drivers_bridge' and shared else ''}"
-                      f" | {'**yes**' if hi else 'no'} |")
+                      f"{'—' if e is None else fmt(e * 1e6, 4)} | {bud_txt} | "
+                      f"{'**yes**' if hi else 'no'} |")
         from ..core import Core
         integ = Core(spec).integ
         r_fb = integ.params["r_in"] * integ.ratio
