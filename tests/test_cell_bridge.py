@@ -33,8 +33,15 @@ def test_netlist_fingers_and_no_ideal(s):
 
 
 def test_ron_limit_closed_form(s):
-    # P_CL/P_o = (Rn+Rp)/R_L ≤ 12 %
-    assert ron_limit_total(s) == pytest.approx(0.12 * 8.0)
+    """Written out for earpiece (η ≥ 80 % at 50 mW, idle ≤ 60 µA, P10 ≥ 100 mW, 1.62 V, 8 Ω):
+    efficiency allows 8·(1/0.8 − 1 − 1.62·60 µA/50 mW) = 1.9844 Ω; P10 allows
+    1.62·8/√(16·0.1/1.2877) − 8 ≈ 3.62 Ω; the smaller decides.  loud's 180 mW: P10 decides."""
+    assert ron_limit_total(s) == pytest.approx(8 * (0.25 - 1.62 * 60e-6 / 0.05), rel=1e-9)
+    loud = spec.load("loud")
+    kt = 1.2877
+    assert ron_limit_total(loud) == pytest.approx(1.62 * 8 / math.sqrt(16 * 0.18 / kt) - 8,
+                                                  rel=2e-3)
+    assert ron_limit_total(loud) < ron_limit_total(s)
 
 
 @pytest.fixture(scope="module")

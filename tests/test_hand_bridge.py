@@ -54,10 +54,11 @@ def ear():
     return spec_mod.load("earpiece")
 
 
-def loss_indep(w, k, d, vdd, f, p, rl, kdrv):
-    """Written separately: switch loss of both legs at output power p (ron_w worst = table)."""
-    rn, rp = d["ron"]["nfet_01v8"]["ss"], d["ron"]["pfet_01v8"]["ss"]
-    qn, qp = d["qg"]["nfet_01v8"], d["qg"]["pfet_01v8"]
+def loss_indep(w, k, d, vdd, f, p, rl, kdrv, l=0.15):
+    """Written separately: switch loss of both legs at output power p (ron_w worst = table at
+    L = 0.15; ron and qg ∝ L)."""
+    rn, rp = d["ron"]["nfet_01v8"]["ss"] * l / 0.15, d["ron"]["pfet_01v8"]["ss"] * l / 0.15
+    qn, qp = d["qg"]["nfet_01v8"] * l / 0.15, d["qg"]["pfet_01v8"] * l / 0.15
     cn, cp = d["cj"]["nfet_01v8"], d["cj"]["pfet_01v8"]
     i2 = p / rl
     cond = i2 * (rn / w + rp / (k * w))
@@ -123,23 +124,24 @@ def test_p_clip_closed_form():
 def test_chosen_size_meets_limits_independently(kit, data, ear, tmp_path):
     sec = bridge.analyze(ear, kit, outdir=tmp_path)
     dv = sec.derived
-    wn, wp, kdrv = dv["w_nfet_um"], dv["w_pfet_um"], dv["k_drv"]
+    wn, wp, kdrv, l = dv["w_nfet_um"], dv["w_pfet_um"], dv["k_drv"], dv["l_um"]
+    sl = l / 0.15
     assert dv["feasible"]
     # efficiency at 50 mW, worst corner, rest of chip from the budget
     i_rest = sum(v for k, v in ear.budget_current.items() if k != "drivers_bridge")
-    loss = loss_indep(wn, wp / wn, data, 1.62, 250e3, 0.05, 8.0, kdrv) + 1.62 * i_rest
+    loss = loss_indep(wn, wp / wn, data, 1.62, 250e3, 0.05, 8.0, kdrv, l) + 1.62 * i_rest
     eta = 0.05 / (0.05 + loss)
     assert eta == pytest.approx(dv["eta_50mW"], rel=1e-9)
     assert eta >= 0.80
-    r = 1000 / wn + 2500 / wp
+    r = (1000 / wn + 2500 / wp) * sl
     assert dv["ron_n_worst"] + dv["ron_p_worst"] == pytest.approx(r)
     p10 = dv["thd_factor"] * (1.62 * 8 / (8 + r)) ** 2 / 16
     assert p10 >= 0.100 and p10 == pytest.approx(dv["p10_w"])
     # idle current at tt/1.8 V: ron irrelevant, charge per cycle of both legs
-    q = 2 * ((4.5e-15 * wn + 4.0e-15 * wp) * kdrv + (0.8e-15 * wn + 1.0e-15 * wp) * 1.8)
+    q = 2 * ((4.5e-15 * wn + 4.0e-15 * wp) * sl * kdrv + (0.8e-15 * wn + 1.0e-15 * wp) * 1.8)
     assert q * 250e3 == pytest.approx(dv["i_bridge_idle"], rel=1e-9)
     assert dv["i_bridge_idle"] <= ear.budget_current["drivers_bridge"]
-    assert dv["c_gate_total"] == pytest.approx((4.5e-15 * wn + 4.0e-15 * wp) / 1.8)
+    assert dv["c_gate_total"] == pytest.approx((4.5e-15 * wn + 4.0e-15 * wp) * sl / 1.8)
     assert dv["nf_nfet"] * dv["finger_w_um"] == pytest.approx(wn)
     # figures carry the limits
     f = {x.name: x for x in sec.figures}
@@ -201,35 +203,78 @@ def test_worst_idle_corner_in_both_orders(kit, ear):
 
 def test_length_choice_follows_the_leakage(data, ear):
     """Without leakage the shortest length wins (least R_on and charge per µm); with the fake
-    kit's L = 0.15 leakage (130 nA/µm for the pfet) a longer one, and the drawn bridge's idle
-    at its worst corner is reported above its budget."""
+    kit's L = 0.15 leakage (130 nA/µm for the pfet) a longer one, and the 0.15 µm option's idle
+    at its worst corner, ff 1.98 V 125 °C, is over the budget."""
     quiet = FakeKit(data, leak_scale=0.0)
-    drawn, _ = bridge.size(ear, quiet)
-    assert bridge.leakage_trade(ear, quiet, drawn)["choice"]["l_um"] == 0.15
+    assert bridge.leakage_trade(ear, quiet)["choice"]["l_um"] == 0.15
     leaky = FakeKit(data)
-    drawn, _ = bridge.size(ear, leaky)
-    tr = bridge.leakage_trade(ear, leaky, drawn)
+    tr = bridge.leakage_trade(ear, leaky)
     assert tr["choice"]["l_um"] > 0.15 and tr["choice"]["feasible"]
-    assert tr["drawn"]["idle_corner"] == "ff_1.98V_125C"
-    assert tr["drawn"]["idle"]["total"] > ear.budget_current["drivers_bridge"]
+    short = next(o for o in tr["options"] if o["l_um"] == 0.15)
+    assert not short["feasible"]
+    budget = ear.budget_current["drivers_bridge"]
     ch = tr["choice"]
-    assert ch["idle"]["total"] <= ear.budget_current["drivers_bridge"]
+    assert ch["idle"]["total"] <= budget
     assert ch["p10"] >= ear.row("output_power").limit_si
     assert ch["eta50"] >= ear.row("efficiency").limit_si
+    # the drawn bridge is the option at the spec's length
+    assert tr["drawn"]["l_um"] == ear.design["bridge_l_um"]
+
+
+def test_drawn_size_idle_with_leakage_independent(data, ear, tmp_path):
+    """The drawn size's idle at its worst corner, written out from the fake kit's tables (the
+    driver chains at the bridge's length), is within the budget and is the corner's maximum."""
+    kit = FakeKit(data)
+    dv = bridge.analyze(ear, kit, outdir=tmp_path).derived
+    wn, wp, kdrv, l = dv["w_nfet_um"], dv["w_pfet_um"], dv["k_drv"], dv["l_um"]
+    assert l == ear.design["bridge_l_um"]
+
+    def idle(c):
+        q = 2 * ((4.5e-15 * wn + 4.0e-15 * wp) * l / 0.15 * (c.supply / 1.8) * kdrv
+                 + (0.8e-15 * wn + 1.0e-15 * wp) * c.supply) * 250e3
+        ln = kit.leak_w("nfet_01v8", l, c.process, c.temperature, c.supply)
+        lp = kit.leak_w("pfet_01v8", l, c.process, c.temperature, c.supply)
+        drv = sum(ln * a + lp * b for w in (wn, wp) for a, b in driver_widths_indep(w))
+        return q + ln * wn + lp * wp + drv
+    vals = {c.name: idle(c) for c in ear.all_corners}
+    w = max(vals, key=vals.get)
+    assert dv["idle_corner"] == w
+    assert dv["i_bridge_idle_worst"] == pytest.approx(vals[w], rel=1e-9)
+    assert vals[w] <= ear.budget_current["drivers_bridge"]
+    assert dv["feasible"]
+
+
+def test_infeasible_holds_the_idle_budget(data):
+    """With no window (loud's 180 mW out of reach inside its idle budget on the fake kit) the
+    drawn size is the largest inside the idle budget: idle and η held, P10 missed; two fingers
+    more would break the budget."""
+    ear = spec_mod.load("loud")
+    kit = FakeKit(data)
+    sz, ctx = bridge.size(ear, kit)
+    assert not sz.feasible
+    e = bridge.evaluate(ctx, sz.wn, sz.wp, sz.k_drv)
+    budget = ear.budget_current["drivers_bridge"]
+    assert e["i_idle_worst"] <= budget
+    assert e["eta50"] >= ear.row("efficiency").limit_si
+    assert e["p10"] < ear.row("output_power").limit_si
+    more = bridge.evaluate(ctx, sz.wn + 2 * bridge.FINGER_UM, sz.k * (sz.wn + 2 * bridge.FINGER_UM),
+                           sz.k_drv)
+    assert more["i_idle_worst"] > budget * 0.995
 
 
 @pytest.mark.parametrize("config", spec_mod.configs())
 def test_bridge_figures_on_the_kit_through_the_gate(config):
     """The bridge hand analysis on the kit characterisation CI prepares (the short form: every
     process, both extreme temperatures and supplies): every figure with a limit — the drawn
-    bridge's idle with leakage at its worst corner, the chosen size's idle, efficiency and
-    P_out at 10 % THD+N, loud's largest bridge inside its budget — goes through the one gate,
+    bridge's idle with leakage at its worst corner, its efficiency and P_out at 10 % THD+N, the
+    spec's length against the hand's choice, loud's largest bridge inside its budget — goes
+    through the one gate,
     so a miss not on unmet.yaml fails, and a listed one that now passes fails."""
     from chimed import kit, unmet
     sp = spec_mod.load(config)
     figs = [f for f in bridge.analyze(sp, kit.characterize()).figures if f.sense != "info"]
     names = {f.name for f in figs}
-    assert {"drawn bridge+driver idle current with leakage, worst corner",
-            "chosen bridge+driver idle current, worst corner",
-            "chosen bridge P_out at 10 % THD+N (hand)"} <= names, names
+    assert {"bridge+driver idle current with leakage, worst corner",
+            "P_out at 10 % THD+N (hand)", "efficiency at 50 mW (hand)",
+            "bridge length: the spec's against the hand analysis's choice"} <= names, names
     unmet.assert_met(figs, "hand", min_checked=len(figs))

@@ -123,7 +123,7 @@ def bridge_driver_estimates(spec: Spec, corner: Corner) -> dict[str, float]:
     from ..hand import bridge
     k = kit.characterize()
     sz, ctx = bridge.size(spec, k)
-    cd = bridge.corner_data(k, corner, ctx["l_um"], 0.15)
+    cd = bridge.corner_data(k, corner, ctx["l_um"], ctx["l_um"])  # chains at the bridge length
     parts = bridge.idle_parts(cd, sz.wn, sz.wp, sz.k_drv, spec.carrier_hz)
     junction = 2 * (cd.d.cj_n * sz.wn + cd.d.cj_p * sz.wp) * corner.supply * spec.carrier_hz
     return {"drivers": parts["charge"] - junction + parts["leak_drivers"],

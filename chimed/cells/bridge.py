@@ -85,9 +85,21 @@ def hand_defaults(spec: Spec) -> dict:
 
 
 def ron_limit_total(spec: Spec) -> float:
-    """Rp + Rn at the worst corner: conduction loss at 50 mW ≤ 12 % of the output (the
-    efficiency row's reason; chimed/hand/bridge.py's model P_CL/P_o = (R_n + R_p)/R_L)."""
-    return 0.12 * spec.load_ohm
+    """Rp + Rn at the worst corner: the largest on-resistance both rows of the table allow.
+
+    Efficiency ≥ η at 50 mW: P_CL/P_o = (R_n + R_p)/R_L (chimed/hand/bridge.py's model), and
+    the whole chip's quiescent power at the idle row's limit, V_DD,min·I_idle, comes out of the
+    same loss: R ≤ R_L·(1/η − 1 − V_DD,min·I_idle/50 mW).  Output power: P10 = k_THD·P_clip
+    with P_clip = (V_DD,min·R_L/(R_L + R))²/(2 R_L) (bridge.p_clip, k_THD from
+    bridge.thd_power_factor): R ≤ V_DD,min·R_L/√(2 R_L·P10/k_THD) − R_L.  The smaller of the two."""
+    from ..hand import bridge as hb
+    rl, v = spec.load_ohm, spec.supply_min
+    eta = spec.row("efficiency").limit_si
+    i_idle = spec.row("idle_current").limit_si
+    r_eta = rl * (1 / eta - 1 - v * i_idle / hb.P_EFF_W)
+    kt = hb.thd_power_factor()["factor_total"]
+    r_p10 = v * rl / math.sqrt(2 * rl * spec.row("output_power").limit_si / kt) - rl
+    return min(r_eta, r_p10)
 
 
 class Bridge(Cell):
@@ -114,9 +126,10 @@ class Bridge(Cell):
         budget = s.budget_current["drivers_bridge"]
         return [
             CellLimit("ron_total", "max", ron_limit_total(s), "ohm",
-                      "Rp+Rn: conduction loss ≤ 12 % of the output at 50 mW (efficiency row's "
-                      "reason; P_CL/P_o = (Rn+Rp)/R_L as in chimed/hand/bridge.py, "
-                      f"R_L = {s.load_ohm:g} Ω)"),
+                      "Rp+Rn at the worst corner: the smaller of what the efficiency row (the "
+                      "conduction loss and the chip's quiescent power at the idle limit within "
+                      "1/η − 1 of 50 mW) and the output-power row (clipping at V_DD,min, "
+                      "10 % THD+N) allow (chimed/cells/bridge.py: ron_limit_total)"),
             CellLimit("idle_current", "max", budget, "A",
                       "budget.idle_current.drivers_bridge (both legs switching in phase at the "
                       "carrier, 50 % duty, drivers and power devices)"),

@@ -409,10 +409,10 @@ class BridgePlan:
     meta: dict
 
 
-def n_sub_for(i_pk: float, w_f_um: float) -> int:
+def n_sub_for(i_pk: float, w_f_um: float, l_nm: int) -> int:
     """Smallest sub-array count whose drain bus (two rows, m2 + m3) carries its share of I_pk
     within the LEF current density with the sizing margin."""
-    a = ArraySpec("n", 1000, _g(w_f_um * 1000), 150, 1)
+    a = ArraySpec("n", 1000, _g(w_f_um * 1000), l_nm, 1)
     d0, d1 = a.dbus
     wd = (d1 - d0) / 1000
     for n in range(1, 500):
@@ -443,7 +443,7 @@ def plan(bridge: Bridge, i_pk: float | None = None, n_sub: int | None = None,
             raise ValueError(f"finger width {wf} µm is off the 5 nm grid")
     l_nm = _g(prm["l"] * 1000)
     if n_sub is None:
-        n_sub = max(n_sub_for(i_pk, wn_f), n_sub_for(i_pk, wp_f))
+        n_sub = max(n_sub_for(i_pk, wn_f, l_nm), n_sub_for(i_pk, wp_f, l_nm))
     ap = ArraySpec("p", prm["nf_p"], _g(wp_f * 1000), l_nm, n_sub)
     an = ArraySpec("n", prm["nf_n"], _g(wn_f * 1000), l_nm, n_sub)
     if ap.height != an.height:
@@ -575,9 +575,10 @@ def variant(spec, size: str = "full") -> tuple[Bridge, float, int | None]:
     prm = full.params
     wn_f, wp_f = prm["w_n"] / prm["nf_n"], prm["w_p"] / prm["nf_p"]
     if size == "medium":
-        n_sub = max(n_sub_for(i_pk, wn_f), n_sub_for(i_pk, wp_f))
-        rn = ArraySpec("n", prm["nf_n"], _g(wn_f * 1000), 150, n_sub).rows
-        rp = ArraySpec("p", prm["nf_p"], _g(wp_f * 1000), 150, n_sub).rows
+        l_nm = _g(prm["l"] * 1000)
+        n_sub = max(n_sub_for(i_pk, wn_f, l_nm), n_sub_for(i_pk, wp_f, l_nm))
+        rn = ArraySpec("n", prm["nf_n"], _g(wn_f * 1000), l_nm, n_sub).rows
+        rp = ArraySpec("p", prm["nf_p"], _g(wp_f * 1000), l_nm, n_sub).rows
         nfn, nfp = rn[0] + rn[1], rp[0] + rp[1]
     elif size == "small":
         nfn, nfp = 4, 8

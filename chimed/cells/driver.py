@@ -10,7 +10,8 @@ Subcircuit ``drv_p`` / ``drv_n`` (one per power device of a leg):
         vdd, vss  driver supply
 
 Stage k (1 … N, N drives the gate) is an inverter with nfet width wn_k and pfet width
-beta·wn_k, all at L = 0.15 µm: the input width of stage k is u^(N-k+1) times smaller than the
+beta·wn_k, all at the bridge's length (0.18 µm: at 0.15 µm the chains' off devices leak tens
+of µA at ff, 1.98 V, 125 °C; chimed/hand/bridge.py chooses the length for both): the input width of stage k is u^(N-k+1) times smaller than the
 load's gate width (taper u).  Sizes come from the hand analysis (chimed/hand/taper.py) when it
 is there, else from the fallback in bridge.hand_defaults.
 
@@ -101,7 +102,7 @@ class Driver(Cell):
         # hand's N, so the dead-time cell's output polarity is unchanged.
         n = STAGES
         u = taper_for(w_load, n, beta)
-        return {"wn": stage_widths(w_load, n, u, beta), "beta": beta, "l": 0.15,
+        return {"wn": stage_widths(w_load, n, u, beta), "beta": beta, "l": float(h["l_um"]),
                 "w_load": float(w_load), "taper": u, "hand_n_stages": int(h["n_stages"]),
                 "hand_taper": float(h["taper"])}
 

@@ -154,6 +154,8 @@ class Sizing:
     feasible: bool
     window: tuple[float, float]
     limits: dict
+    idle_corner: str = ""   # the corner of the full set where drivers + bridge idle most
+    idle: dict | None = None  # idle_parts() there (A)
 
 
 def _k_drv(kit, spec, d_nom: PerUm, wn: float, wp: float) -> float:
@@ -163,6 +165,9 @@ def _k_drv(kit, spec, d_nom: PerUm, wn: float, wp: float) -> float:
 
 
 def context(spec: Spec, kit, l_um: float | None = None) -> dict:
+    """Kit data and limits of one sizing at the bridge length l_um (default: the spec's
+    design.bridge_l_um); the driver chains are drawn at the bridge's length (chimed/cells/
+    driver.py), so their leakage is taken there too."""
     l_um = float(spec.design.get("bridge_l_um", 0.15)) if l_um is None else float(l_um)
     wc, nc = worst_corner(spec), nominal_corner(spec)
     i_rest = sum(v for k, v in spec.budget_current.items() if k != "drivers_bridge")
@@ -171,69 +176,106 @@ def context(spec: Spec, kit, l_um: float | None = None) -> dict:
     return {"l_um": l_um, "wc": wc, "nc": nc, "dw": per_um(kit, wc, l_um),
             "dn": per_um(kit, nc, l_um), "i_rest": i_rest, "p_target": p_target,
             "eta_target": eta_target, "i_budget": spec.budget_current.get("drivers_bridge", 0.0),
-            "f": spec.carrier_hz, "rl": spec.load_ohm, "thd": thd_power_factor()}
+            "f": spec.carrier_hz, "rl": spec.load_ohm, "thd": thd_power_factor(),
+            "cds": [corner_data(kit, c, l_um, l_um) for c in spec.all_corners]}
 
 
 def evaluate(ctx: dict, wn: float, wp: float, k_drv: float) -> dict:
-    """All figures of one bridge size."""
+    """All figures of one bridge size: η at 50 mW, R_n + R_p and P10 at the worst power corner,
+    the charge-only idle at nominal (i_idle) and the idle with leakage at the corner of the full
+    set where it is highest (i_idle_worst, idle_corner)."""
     dw, dn, wc, nc = ctx["dw"], ctx["dn"], ctx["wc"], ctx["nc"]
     f, rl = ctx["f"], ctx["rl"]
     lw = losses(dw, wn, wp, wc.supply, f, P_EFF_W, rl, k_drv, ctx["i_rest"])
     r_sum = dw.ron_n / wn + dw.ron_p / wp
     pc = p_clip(wc.supply, rl, r_sum)
     i_idle = charge_per_cycle(dn, wn, wp, nc.supply, k_drv) * f
+    wic, parts = worst_idle(ctx["cds"], wn, wp, k_drv, f)
     return {"eta50": lw["eta"], "losses50": lw, "r_sum_worst": r_sum, "p_clip": pc,
-            "p10": ctx["thd"]["factor_total"] * pc, "i_idle": i_idle}
+            "p10": ctx["thd"]["factor_total"] * pc, "i_idle": i_idle,
+            "i_idle_worst": parts["total"], "idle_corner": wic.name, "idle_parts": parts}
 
 
-def size(spec: Spec, kit, ctx: dict | None = None) -> tuple[Sizing, dict]:
-    """Choose k = W_p/W_n (minimum loss) and W_n inside the window the limits allow."""
-    ctx = ctx or context(spec, kit)
-    dw, dn, wc, nc = ctx["dw"], ctx["dn"], ctx["wc"], ctx["nc"]
-    f, rl = ctx["f"], ctx["rl"]
+def _largest_within(fn, limit: float, lo: float = 1.0, hi: float = 1e6) -> float:
+    """Largest W (µm) with fn(W) ≤ limit for fn increasing in W (bisection in log W); 0 when
+    even lo exceeds it, hi when nothing up to hi does."""
+    if fn(lo) > limit:
+        return 0.0
+    if fn(hi) <= limit:
+        return hi
+    a, b = math.log(lo), math.log(hi)
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        a, b = (m, b) if fn(math.exp(m)) <= limit else (a, m)
+    return math.exp(a)
+
+
+def size(spec: Spec, kit, ctx: dict | None = None, l_um: float | None = None
+         ) -> tuple[Sizing, dict]:
+    """Choose k = W_p/W_n (minimum loss) and W_n against the three limits, each at its own worst
+    corner: P10 and η at 50 mW at the worst power corner (worst_corner), the drivers + bridge
+    idle budget (gate and junction charge, off-state leakage of the bridge and of its driver
+    chains) at the corner of the spec's full set where that idle is highest.
+
+    Inside the window the size with the largest smallest relative margin.  Without a window
+    the idle budget and η hold and P10 takes the miss: the largest bridge inside the budget
+    (the idle row holds in every configuration; a missed output power stays on the unmet list),
+    or, when even η cannot be met inside it, the largest smallest margin."""
+    ctx = ctx or context(spec, kit, l_um)
+    dw, wc = ctx["dw"], ctx["wc"]
+    f, rl, budget = ctx["f"], ctx["rl"], ctx["i_budget"]
     k_drv = 1.2  # first guess; replaced by taper.design() on the chosen size
     for _ in range(6):
         k = optimum_ratio(dw, wc.supply, k_drv)
         w_opt = optimum_wn(dw, k, wc.supply, f, P_EFF_W, rl, k_drv)
-        # window: P10 at the worst corner (lower bound on W), idle current (upper bound),
-        # efficiency at 50 mW (a band around w_opt)
+        # window: P10 at the worst corner (lower bound on W), idle current at its worst corner
+        # (upper bound), efficiency at 50 mW (a band around w_opt)
         kt = ctx["thd"]["factor_total"]
         # p10 = kt * (V R/(R + r))^2/(2R)  >= P  ->  r <= V R / sqrt(2 R P / kt) - R
         r_max = wc.supply * rl / math.sqrt(2 * rl * ctx["p_target"] / kt) - rl
         w_lo_p = (dw.ron_n + dw.ron_p / k) / r_max if r_max > 0 else math.inf
-        q_per_wn = charge_per_cycle(dn, 1.0, k, nc.supply, k_drv)
-        w_hi_i = ctx["i_budget"] / (q_per_wn * f) if q_per_wn > 0 else math.inf
+        w_hi_i = _largest_within(
+            lambda w, k=k, k_drv=k_drv: worst_idle(ctx["cds"], w, k * w, k_drv, f)[1]["total"],
+            budget)
         a, b = ab_coeffs(dw, k, wc.supply, f, P_EFF_W, rl, k_drv)
-        budget = P_EFF_W * (1 / ctx["eta_target"] - 1) - wc.supply * ctx["i_rest"]
-        disc = budget ** 2 - 4 * a * b
-        if budget > 0 and disc >= 0:
-            w_lo_e = (budget - math.sqrt(disc)) / (2 * b)
-            w_hi_e = (budget + math.sqrt(disc)) / (2 * b)
+        eta_budget = P_EFF_W * (1 / ctx["eta_target"] - 1) - wc.supply * ctx["i_rest"]
+        disc = eta_budget ** 2 - 4 * a * b
+        if eta_budget > 0 and disc >= 0:
+            w_lo_e = (eta_budget - math.sqrt(disc)) / (2 * b)
+            w_hi_e = (eta_budget + math.sqrt(disc)) / (2 * b)
         else:
             w_lo_e, w_hi_e = math.inf, -math.inf
         lo, hi = max(w_lo_p, w_lo_e), min(w_hi_e, w_hi_i)
         feasible = lo <= hi
 
-        def worst_margin(w, k=k, k_drv=k_drv):
+        def margins(w, k=k, k_drv=k_drv):
             e = evaluate(ctx, w, k * w, k_drv)
-            return min(e["eta50"] / ctx["eta_target"] - 1, e["p10"] / ctx["p_target"] - 1,
-                       (ctx["i_budget"] - e["i_idle"]) / max(ctx["i_budget"], 1e-12))
-        # Inside the window (or, if there is none, anywhere) take the size with the largest
-        # smallest relative margin: idle current, P10 and efficiency all keep headroom.
-        grid = np.geomspace(lo, hi, 400) if feasible else np.geomspace(50, 50000, 800)
-        wn = float(grid[int(np.argmax([worst_margin(w) for w in grid]))])
-        # round to whole fingers
-        wn = max(1, round(wn / FINGER_UM)) * FINGER_UM
-        wp = max(1, round(k * wn / FINGER_UM)) * FINGER_UM
-        new = _k_drv(kit, spec, dn, wn, wp)
+            return (e["eta50"] / ctx["eta_target"] - 1, e["p10"] / ctx["p_target"] - 1,
+                    (budget - e["i_idle_worst"]) / max(budget, 1e-12))
+        if feasible:
+            grid = np.geomspace(lo, hi, 400)
+            wn = float(grid[int(np.argmax([min(margins(w)) for w in grid]))])
+            rnd = round
+        elif w_lo_e <= min(w_hi_e, w_hi_i):
+            wn, rnd = min(w_hi_e, w_hi_i), math.floor  # idle and η held, P10 as large as they allow
+        else:
+            grid = np.geomspace(50, 60000, 800)
+            wn = float(grid[int(np.argmax([min(margins(w)) for w in grid]))])
+            rnd = round
+        # whole fingers (rounded down when the size sits on the budget's edge)
+        wn = max(1, rnd(wn / FINGER_UM)) * FINGER_UM
+        wp = max(1, rnd(k * wn / FINGER_UM)) * FINGER_UM
+        new = _k_drv(kit, spec, ctx["dn"], wn, wp)
         if abs(new - k_drv) < 1e-4:
             k_drv = new
             break
         k_drv = new
+    e = evaluate(ctx, wn, wp, k_drv)
     lim = {"w_opt_um": w_opt, "w_min_p10_um": w_lo_p, "w_max_idle_um": w_hi_i,
            "w_eta_band_um": (w_lo_e, w_hi_e), "r_sum_max_p10": r_max,
-           "min_relative_margin": worst_margin(wn)}
-    return Sizing(wn, wp, k, k_drv, feasible, (lo, hi), lim), ctx
+           "min_relative_margin": min(margins(wn))}
+    return Sizing(wn, wp, k, k_drv, feasible, (lo, hi), lim, e["idle_corner"],
+                  e["idle_parts"]), ctx
 
 
 def tradeoff(ctx: dict, k: float, k_drv: float, n: int = 40) -> list[dict]:
@@ -242,6 +284,7 @@ def tradeoff(ctx: dict, k: float, k_drv: float, n: int = 40) -> list[dict]:
     for wn in np.geomspace(200, 20000, n):
         e = evaluate(ctx, wn, k * wn, k_drv)
         out.append({"wn_um": float(wn), "wp_um": float(k * wn), "i_idle_uA": e["i_idle"] * 1e6,
+                    "i_idle_worst_uA": e["i_idle_worst"] * 1e6,
                     "p10_mW": e["p10"] * 1e3, "eta50_pct": e["eta50"] * 100,
                     "r_sum_worst_ohm": e["r_sum_worst"]})
     return out
@@ -257,6 +300,7 @@ def point_for_p10(ctx: dict, k: float, k_drv: float, p10: float) -> dict | None:
     wn = math.exp(brentq(g, lo, hi, xtol=1e-9))
     e = evaluate(ctx, wn, k * wn, k_drv)
     return {"wn_um": wn, "wp_um": k * wn, "i_idle_uA": e["i_idle"] * 1e6,
+            "i_idle_worst_uA": e["i_idle_worst"] * 1e6, "idle_corner": e["idle_corner"],
             "p10_mW": e["p10"] * 1e3, "eta50_pct": e["eta50"] * 100,
             "r_sum_worst_ohm": e["r_sum_worst"]}
 
@@ -320,72 +364,40 @@ def worst_idle(cds: list[CornerData], wn: float, wp: float, k_drv: float, f: flo
     return max(parts, key=lambda cp: cp[1]["total"])
 
 
-def size_with_leakage(spec: Spec, kit, l_um: float, l_drv: float | None = None,
-                      k_drv: float | None = None) -> dict:
-    """Bridge of length l_um sized against all three limits at their worst corners: P10 and
-    η50 at the worst power corner (worst_corner), the idle budget of drivers + bridge at the
-    corner of the spec's full set where the idle current (charge + leakage) is highest.  W_p =
-    k·W_n with the loss-optimal k; inside the window the size with the largest smallest
-    relative margin (as size()); the drivers at l_drv (default: the bridge's length)."""
-    l_drv = l_um if l_drv is None else l_drv
-    ctx = context(spec, kit, l_um)
-    dw, f = ctx["dw"], ctx["f"]
-    k_drv = k_drv if k_drv is not None else size(spec, kit)[0].k_drv
-    k = optimum_ratio(dw, ctx["wc"].supply, k_drv)
-    cds = [corner_data(kit, c, l_um, l_drv) for c in spec.all_corners]
-    budget = ctx["i_budget"]
-
-    def figs(w):
-        e = evaluate(ctx, w, k * w, k_drv)
-        wc, parts = worst_idle(cds, w, k * w, k_drv, f)
-        return e, wc, parts
-
-    def margins(w):
-        e, _, parts = figs(w)
-        return (e["eta50"] / ctx["eta_target"] - 1, e["p10"] / ctx["p_target"] - 1,
-                (budget - parts["total"]) / max(budget, 1e-12))
-
-    grid = np.geomspace(50, 60000, 500)
-    m = np.array([margins(w) for w in grid])
-    ok = np.all(m >= 0, axis=1)
-    best = int(np.argmax(m.min(axis=1)))
-    # the largest bridge the idle budget allows at its worst corner (idle grows with W)
-    inside = np.nonzero(m[:, 2] >= 0)[0]
-    w_max = float(grid[inside[-1]]) if inside.size else math.nan
-    wn = max(1, round(float(grid[best]) / FINGER_UM)) * FINGER_UM
-    wp = max(1, round(k * wn / FINGER_UM)) * FINGER_UM
-    e, wic, parts = figs(wn)
-    out = {"l_um": l_um, "l_drv_um": l_drv, "k": k, "k_drv": k_drv, "wn": wn, "wp": wp,
-           "feasible": bool(ok.any()), "window_um": ([float(grid[ok][0]), float(grid[ok][-1])]
-                                                     if ok.any() else None),
-           "min_margin": float(min(margins(wn))), "eta50": e["eta50"], "p10": e["p10"],
-           "r_sum_worst": e["r_sum_worst"], "idle_corner": wic.name, "idle": parts,
-           "budget": budget, "w_max_idle_um": w_max,
+def option(spec: Spec, kit, l_um: float) -> dict:
+    """The sizing of size() at bridge length l_um, as one row of the length trade."""
+    sz, ctx = size(spec, kit, l_um=l_um)
+    e = evaluate(ctx, sz.wn, sz.wp, sz.k_drv)
+    w_max = sz.limits["w_max_idle_um"]
+    out = {"l_um": l_um, "l_drv_um": l_um, "k": sz.k, "k_drv": sz.k_drv, "wn": sz.wn,
+           "wp": sz.wp, "feasible": sz.feasible,
+           "window_um": list(sz.window) if sz.feasible else None,
+           "min_margin": float(sz.limits["min_relative_margin"]), "eta50": e["eta50"],
+           "p10": e["p10"], "r_sum_worst": e["r_sum_worst"], "idle_corner": sz.idle_corner,
+           "idle": sz.idle, "budget": ctx["i_budget"], "w_max_idle_um": w_max,
            "drivers_last": {kind: list(driver_widths(w)[-1]) for kind, w in
-                            (("nfet gate", wn), ("pfet gate", wp))}}
-    if math.isfinite(w_max):
-        em = evaluate(ctx, w_max, k * w_max, k_drv)
-        out["at_w_max"] = {"wn": w_max, "wp": k * w_max, "p10": em["p10"], "eta50": em["eta50"]}
+                            (("nfet gate", sz.wn), ("pfet gate", sz.wp))}}
+    if 0 < w_max < 1e6:
+        em = evaluate(ctx, w_max, sz.k * w_max, sz.k_drv)
+        out["at_w_max"] = {"wn": w_max, "wp": sz.k * w_max, "p10": em["p10"],
+                           "eta50": em["eta50"]}
     return out
 
 
-def leakage_trade(spec: Spec, kit, drawn: Sizing) -> dict:
-    """The drawn bridge at its worst idle corner, and the sizing at each length of TRADE_L;
-    the choice is the length with the largest smallest margin (feasible first)."""
-    ctx = context(spec, kit)
-    cds = [corner_data(kit, c, ctx["l_um"], 0.15) for c in spec.all_corners]
-    wic, parts = worst_idle(cds, drawn.wn, drawn.wp, drawn.k_drv, ctx["f"])
-    nom = idle_parts(corner_data(kit, ctx["nc"], ctx["l_um"], 0.15), drawn.wn, drawn.wp,
-                     drawn.k_drv, ctx["f"])
-    options = [size_with_leakage(spec, kit, l, k_drv=drawn.k_drv) for l in TRADE_L]
+def leakage_trade(spec: Spec, kit) -> dict:
+    """The sizing at each length of TRADE_L; the choice is the length with the largest smallest
+    margin (feasible first).  The drawn bridge is the sizing at the spec's design.bridge_l_um."""
+    l_spec = float(spec.design.get("bridge_l_um", 0.15))
+    options = [option(spec, kit, l) for l in TRADE_L]
     choice = max(options, key=lambda o: (o["feasible"], o["min_margin"]))
-    return {"drawn": {"l_um": ctx["l_um"], "wn": drawn.wn, "wp": drawn.wp,
-                      "idle_corner": wic.name, "idle": parts, "idle_nominal": nom},
-            "options": options, "choice": choice}
+    drawn = next((o for o in options if abs(o["l_um"] - l_spec) < 1e-9), None)
+    drawn = drawn or option(spec, kit, l_spec)
+    return {"options": options, "choice": choice, "drawn": drawn,
+            "spec_length_is_choice": abs(choice["l_um"] - l_spec) < 1e-9}
 
 
 def leakage_md(spec: Spec, tr: dict) -> str:
-    d, ch = tr["drawn"], tr["choice"]
+    ch, dr = tr["choice"], tr["drawn"]
     ua = lambda x: f"{x * 1e6:.1f}"  # noqa: E731
     rows = ["| L [µm] | k = W_p/W_n | W_n [µm] | W_p [µm] | worst idle corner | charge [µA] | "
             "bridge leakage [µA] | driver leakage [µA] | idle, drivers + bridge [µA] | "
@@ -399,45 +411,26 @@ def leakage_md(spec: Spec, tr: dict) -> str:
                     f"{o['idle_corner']} | {ua(i['charge'])} | {ua(i['leak_bridge'])} | "
                     f"{ua(i['leak_drivers'])} | {ua(i['total'])} | {o['eta50'] * 100:.1f} | "
                     f"{o['p10'] * 1e3:.1f} | {o['min_margin'] * 100:+.1f} % | {win} |")
-    lines = [f"**Leakage and the channel length.** The kit's off-state leakage (kit report, "
-             "off-state leakage) adds a term the nominal sizing above does not see: at every "
-             "instant one switch of each leg is off with the supply across it. The drawn bridge "
-             f"(L = {d['l_um']:g} µm, W_n {d['wn']:.0f} µm, W_p {d['wp']:.0f} µm, drivers at "
-             "L = 0.15 µm) draws, drivers included, "
-             f"{ua(d['idle_nominal']['total'])} µA at {tr_nominal(spec)} but "
-             f"**{ua(d['idle']['total'])} µA at {d['idle_corner']}**, its worst corner of the "
-             f"full set ({ua(d['idle']['charge'])} µA charge, {ua(d['idle']['leak_bridge'])} µA "
-             f"bridge leakage, {ua(d['idle']['leak_drivers'])} µA driver leakage), against the "
-             f"{ua(tr['options'][0]['budget'])} µA budget of drivers and bridge.", "",
-             "Sized again at each measured length with all three limits at their own worst "
-             "corners (P10 and η at the worst power corner, idle, charge and leakage, at the "
-             "corner of the full set where it is highest, the driver chains at the bridge's "
-             "length), W_n inside the window with the largest smallest margin:", "",
-             *rows, "",
-             f"**Choice: L = {ch['l_um']:g} µm, W_n = {ch['wn']:.0f} µm "
-             f"({round(ch['wn'] / FINGER_UM)} × {FINGER_UM:g} µm), W_p = {ch['wp']:.0f} µm "
-             f"({round(ch['wp'] / FINGER_UM)} × {FINGER_UM:g} µm)**, driver chains at "
-             f"L = {ch['l_drv_um']:g} µm with last stages (nfet/pfet W, µm) "
-             + ", ".join(f"{k} {w[0]:.0f}/{w[1]:.0f}" for k, w in ch["drivers_last"].items())
-             + f": idle {ua(ch['idle']['total'])} µA at {ch['idle_corner']}, "
-             f"η = {ch['eta50'] * 100:.1f} % and P10 = {ch['p10'] * 1e3:.1f} mW at the worst "
-             f"power corner" + ("." if ch["feasible"] else
-                                " — **no size meets all three limits at this length**.")]
-    if "at_w_max" in ch:
-        a = ch["at_w_max"]
-        lines += ["", f"The largest bridge the {ua(ch['budget'])} µA budget allows at "
-                  f"L = {ch['l_um']:g} µm (worst idle corner) is W_n ≈ {a['wn']:.0f} µm, "
-                  f"W_p ≈ {a['wp']:.0f} µm: P10 = {a['p10'] * 1e3:.1f} mW against the "
-                  f"{spec.row('output_power').limit:g} mW limit "
-                  + ("(reachable)." if a["p10"] >= spec.row("output_power").limit_si else
-                     "(**not reachable inside the budget**).")]
-    lines += ["", "The drawn design still uses the nominal sizing above; redrawing the bridge "
-              "and the driver chains at the chosen length is the idle-by-design issue's work."]
+    same = tr["spec_length_is_choice"]
+    lines = ["**The channel length.** Leakage makes the length a design choice: at L = 0.15 µm "
+             "the kit's pfet leaks over a hundred nA per µm at ff, 1.98 V, 125 °C (kit report, "
+             "off-state leakage), which a bridge of millimetres of width turns into "
+             "milliamperes. The sizing above, repeated at each length the kit measures leakage "
+             "at (the driver chains at the bridge's length, each limit at its own worst corner):",
+             "", *rows, "",
+             f"The length with the largest smallest margin (a length that meets all three "
+             f"first) is **L = {ch['l_um']:g} µm**; the spec draws L = {dr['l_um']:g} µm"
+             + (" (design.bridge_l_um), the same." if same else
+                f" (design.bridge_l_um), **not the hand analysis's choice**.")]
+    if not dr["feasible"] and "at_w_max" in dr:
+        a = dr["at_w_max"]
+        lines += ["", f"At L = {dr['l_um']:g} µm no size meets all three limits: the idle "
+                  f"budget ({ua(dr['budget'])} µA at the worst idle corner) allows at most "
+                  f"W_n ≈ {a['wn']:.0f} µm, where P10 = {a['p10'] * 1e3:.1f} mW against the "
+                  f"{spec.row('output_power').limit:g} mW limit. The idle row holds in every "
+                  "configuration, so the drawn bridge is the largest inside the budget (rounded "
+                  "down to whole fingers) and the output-power row takes the miss (unmet.yaml)."]
     return "\n".join(lines)
-
-
-def tr_nominal(spec: Spec) -> str:
-    return nominal_corner(spec).name
 
 
 # --- plots -----------------------------------------------------------------------------
@@ -483,11 +476,11 @@ def _plots(spec, ctx, sz: Sizing, curve: list[dict], outdir: Path) -> list[Path]
     fig.tight_layout(); fig.savefig(p); plt.close(fig); paths.append(p)
 
     fig, ax = plt.subplots(figsize=(7.5, 5), dpi=80)
-    sc = ax.scatter([c["p10_mW"] for c in curve], [c["i_idle_uA"] for c in curve],
+    sc = ax.scatter([c["p10_mW"] for c in curve], [c["i_idle_worst_uA"] for c in curve],
                     c=[c["eta50_pct"] for c in curve], cmap="viridis", s=18)
     fig.colorbar(sc, label="efficiency at 50 mW, worst corner [%]")
     ax.set_xlabel("P_out at 10 % THD+N, worst corner [mW]")
-    ax.set_ylabel("bridge + driver idle current, nominal [µA]")
+    ax.set_ylabel("bridge + driver idle current, worst corner [µA]")
     ax.plot([sz_p10(ctx, sz)], [ctx_idle(ctx, sz)], "rx", ms=10, label="chosen")
     ax.grid(True, alpha=0.3); ax.legend(fontsize=8)
     ax.set_title(f"{spec.config}: idle current vs output power (W_n 200 µm…20 mm)")
@@ -501,7 +494,7 @@ def sz_p10(ctx, sz):
 
 
 def ctx_idle(ctx, sz):
-    return evaluate(ctx, sz.wn, sz.wp, sz.k_drv)["i_idle"] * 1e6
+    return evaluate(ctx, sz.wn, sz.wp, sz.k_drv)["i_idle_worst"] * 1e6
 
 
 # --- the section -----------------------------------------------------------------------
@@ -515,18 +508,20 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
     for c in corners:
         d = per_um(kit, c, ctx["l_um"])
         ron[c.name] = {"ron_n": d.ron_n / sz.wn, "ron_p": d.ron_p / sz.wp}
-    # idle current at every CI corner (charge scales with V_DD, so highest supply is worst)
+    # idle current of drivers + bridge at every CI corner: charge and leakage
     idle = {}
     for c in corners:
-        d = per_um(kit, c, ctx["l_um"])
-        idle[c.name] = charge_per_cycle(d, sz.wn, sz.wp, c.supply, sz.k_drv) * ctx["f"]
-    worst_idle = max(idle, key=idle.get)
+        cd = corner_data(kit, c, ctx["l_um"], ctx["l_um"])
+        idle[c.name] = idle_parts(cd, sz.wn, sz.wp, sz.k_drv, ctx["f"])["total"]
     c_gate_leg = (ctx["dn"].qg_n * sz.wn + ctx["dn"].qg_p * sz.wp) / QG_VREF
     curve = tradeoff(ctx, sz.k, sz.k_drv)
     thd = ctx["thd"]
     lw = ev["losses50"]
     nf_n = round(sz.wn / FINGER_UM)
     nf_p = round(sz.wp / FINGER_UM)
+    ip, budget = sz.idle, ctx["i_budget"]
+    tr = leakage_trade(spec, kit)
+    ch = tr["choice"]
     figs = [
         Figure("bridge W_n", cfg, "—", sz.wn, "um", note=f"{nf_n} fingers × {FINGER_UM:g} µm"),
         Figure("bridge W_p", cfg, "—", sz.wp, "um", note=f"{nf_p} fingers × {FINGER_UM:g} µm"),
@@ -537,70 +532,73 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
                ctx["p_target"] * 1e3, "min",
                f"{thd['factor_total']:.3f} × P_clip, P_clip = {ev['p_clip'] * 1e3:.1f} mW"),
         Figure("bridge+driver idle current", cfg, nc.name, ev["i_idle"] * 1e6, "uA",
-               ctx["i_budget"] * 1e6, "max", "budget_current.drivers_bridge"),
-        Figure("bridge+driver idle current, worst corner", cfg, worst_idle,
-               idle[worst_idle] * 1e6, "uA", note="charge ∝ V_DD; budget checked at nominal"),
+               budget * 1e6, "max", "gate and junction charge only; budget_current.drivers_bridge"),
+        Figure("bridge+driver idle current with leakage, worst corner", cfg, sz.idle_corner,
+               ip["total"] * 1e6, "uA", budget * 1e6, "max",
+               "charge + off-state leakage of bridge and driver chains (kit leak_w), the corner "
+               "of the full set where it is highest"),
+        Figure("bridge length: the spec's against the hand analysis's choice", cfg, "—",
+               ctx["l_um"], "um", ch["l_um"], "equal",
+               "design.bridge_l_um against the length with the largest smallest margin"),
     ]
-    tr = leakage_trade(spec, kit, sz)
-    ch, dr = tr["choice"], tr["drawn"]
-    figs += [
-        Figure("drawn bridge+driver idle current with leakage, worst corner", cfg,
-               dr["idle_corner"], dr["idle"]["total"] * 1e6, "uA", ctx["i_budget"] * 1e6, "max",
-               "charge + off-state leakage of bridge and driver chains (kit leak_w)"),
-        Figure("chosen bridge length (with leakage)", cfg, "—", ch["l_um"], "um"),
-        Figure("chosen bridge W_n (with leakage)", cfg, "—", ch["wn"], "um"),
-        Figure("chosen bridge W_p (with leakage)", cfg, "—", ch["wp"], "um"),
-        Figure("chosen bridge+driver idle current, worst corner", cfg, ch["idle_corner"],
-               ch["idle"]["total"] * 1e6, "uA", ctx["i_budget"] * 1e6, "max"),
-        Figure("chosen bridge efficiency at 50 mW (hand)", cfg, wc.name, ch["eta50"] * 100, "%",
-               ctx["eta_target"] * 100, "min"),
-        Figure("chosen bridge P_out at 10 % THD+N (hand)", cfg, wc.name, ch["p10"] * 1e3, "mW",
-               ctx["p_target"] * 1e3, "min"),
-    ]
-    if "at_w_max" in ch:
+    if not sz.feasible and "at_w_max" in tr["drawn"]:
         figs.append(Figure("largest bridge inside the idle budget: P_out at 10 % THD+N", cfg,
-                           wc.name, ch["at_w_max"]["p10"] * 1e3, "mW", ctx["p_target"] * 1e3,
-                           "min", f"W_n {ch['at_w_max']['wn']:.0f} µm at L {ch['l_um']:g} µm"))
+                           wc.name, tr["drawn"]["at_w_max"]["p10"] * 1e3, "mW",
+                           ctx["p_target"] * 1e3, "min",
+                           f"W_n {tr['drawn']['at_w_max']['wn']:.0f} µm at L {ctx['l_um']:g} µm"))
     p10_at = {t: point_for_p10(ctx, sz.k, sz.k_drv, t * 1e-3) for t in (100, 150, 175, 200)}
     p10_at = {t: c for t, c in p10_at.items() if c is not None}
     p10_inf = ctx["thd"]["factor_total"] * p_clip(wc.supply, ctx["rl"], 0.0)
     trade_lines = "; ".join(f"P10 ≥ {t} mW needs W_n ≈ {c['wn_um']:.0f} µm, "
-                            f"I_idle ≈ {c['i_idle_uA']:.1f} µA, η50 ≈ {c['eta50_pct']:.1f} %"
+                            f"I_idle ≈ {c['i_idle_worst_uA']:.1f} µA at {c['idle_corner']}, "
+                            f"η50 ≈ {c['eta50_pct']:.1f} %"
                             for t, c in p10_at.items())
     trade_lines += (f"; the ceiling (R_on → 0) is {p10_inf * 1e3:.0f} mW at "
                     f"{wc.supply:g} V")
-    feas = ("All three limits can be met together: the window of W_n is "
-            f"{sz.window[0]:.0f}…{sz.window[1]:.0f} µm (P10, idle and η bounds); the chosen size "
-            "maximises the smallest relative margin of the three "
-            f"({sz.limits['min_relative_margin'] * 100:.1f} %) rather than sitting on the idle "
-            "budget's edge." if sz.feasible else
-            "**The three limits cannot be met together** with this loss model: "
-            f"P10 ≥ {ctx['p_target'] * 1e3:.0f} mW needs W_n ≥ {sz.limits['w_min_p10_um']:.0f} µm, "
-            f"the idle budget allows W_n ≤ {sz.limits['w_max_idle_um']:.0f} µm, and η ≥ "
-            f"{ctx['eta_target'] * 100:.0f} % needs W_n in {sz.limits['w_eta_band_um'][0]:.0f}…"
-            f"{sz.limits['w_eta_band_um'][1]:.0f} µm; the chosen size maximises the smallest "
-            "relative margin.")
+    lim = sz.limits
+    if sz.feasible:
+        feas = ("All three limits can be met together: the window of W_n is "
+                f"{sz.window[0]:.0f}…{sz.window[1]:.0f} µm (P10, idle and η bounds); the chosen "
+                "size maximises the smallest relative margin of the three "
+                f"({lim['min_relative_margin'] * 100:.1f} %) rather than sitting on the idle "
+                "budget's edge.")
+    else:
+        feas = ("**The three limits cannot be met together** with this loss model: "
+                f"P10 ≥ {ctx['p_target'] * 1e3:.0f} mW needs W_n ≥ {lim['w_min_p10_um']:.0f} µm, "
+                f"the idle budget allows W_n ≤ {lim['w_max_idle_um']:.0f} µm, and η ≥ "
+                f"{ctx['eta_target'] * 100:.0f} % needs W_n in {lim['w_eta_band_um'][0]:.0f}…"
+                f"{lim['w_eta_band_um'][1]:.0f} µm. The idle row holds in every configuration: "
+                "the chosen size is the largest inside the idle budget and the η band, and the "
+                "output power takes the miss.")
     text = f"""
 Filterless BTL bridge with BD (three-level) modulation into {spec.load_ohm:g} Ω at
-{spec.carrier_hz / 1e3:g} kHz, switches at L = {ctx['l_um']:g} µm. Losses follow Colli-Menchi
+{spec.carrier_hz / 1e3:g} kHz, switches at L = {ctx['l_um']:g} µm (design.bridge_l_um; the
+length is chosen below). Losses follow Colli-Menchi
 2015, §3.1.2, eq. 3.1–3.5: conduction I_rms²·(R_n + R_p) (in BD the load current sees one
 pfet and one nfet, or two of a kind in the zero states), gate charge Q_g·V_DD·f per leg from the
 kit's qg_w (0→1.8 V, Miller included, scaled ∝ V_DD) times the tapered driver's overhead
 k_drv = {sz.k_drv:.3f} (taper.py), junction charge C_j·V_DD²·f per leg, and the idle current of
 every other block ({ctx['i_rest'] * 1e6:.1f} µA from the budget) as P_Q. Body-diode loss (eq. 3.5) is
 ≈ 0.2 mW at 5 ns dead time and is not optimised. R_on is taken at the worst corner for
-efficiency and output power, {wc}; idle current at {nc}.
+efficiency and output power, {wc}. The idle current of drivers and bridge is taken at the
+corner of the spec's full set where it is highest: gate and junction charge (both legs switch
+in phase at 50 % duty, no load current), the bridge's off-state leakage (at every instant one
+switch of each leg is off with the supply across it, the nfet half the time and the pfet the
+other half) and that of its driver chains, drawn at the bridge's length (one device of every
+inverter off), from the kit's leak_w.
 
 With W_p = k·W_n the switch loss is A/W_n + B·W_n; the ratio minimising it is
 k = √(ron_p·b_n / (ron_n·b_p)) = {sz.k:.2f} (b = charge per µm), between equal R_on
 ({ctx['dw'].ron_p / ctx['dw'].ron_n:.2f}) and equal capacitance; the loss optimum at 50 mW is
-W_n* = √(A/B) = {sz.limits['w_opt_um']:.0f} µm. {feas}
+W_n* = √(A/B) = {lim['w_opt_um']:.0f} µm, far above what the idle budget allows. {feas}
 Chosen: W_n = {sz.wn:.0f} µm ({nf_n} × {FINGER_UM:g} µm fingers), W_p = {sz.wp:.0f} µm
 ({nf_p} × {FINGER_UM:g} µm); at {wc} R_n + R_p = {ev['r_sum_worst']:.3f} Ω, losses at 50 mW:
 conduction {lw['p_cl'] * 1e3:.2f} mW, gate {lw['p_gate'] * 1e3:.3f} mW, junction
 {lw['p_junc'] * 1e3:.3f} mW, rest of chip {lw['p_q'] * 1e3:.3f} mW → η = {ev['eta50'] * 100:.1f} %.
-Idle current of bridge + drivers (both legs switch in phase at 50 % duty, no load current):
-{ev['i_idle'] * 1e6:.1f} µA at {nc} ({idle[worst_idle] * 1e6:.1f} µA at {worst_idle.replace('_', ' ')}).
+Idle current of bridge + drivers: {ev['i_idle'] * 1e6:.1f} µA of charge at {nc}; at
+{sz.idle_corner}, its worst corner, **{ip['total'] * 1e6:.1f} µA** ({ip['charge'] * 1e6:.1f} µA
+charge, {ip['leak_bridge'] * 1e6:.1f} µA bridge leakage, {ip['leak_drivers'] * 1e6:.1f} µA driver
+leakage) against the {budget * 1e6:g} µA budget of drivers and bridge.
 
 Maximum output power: the bridge clips at a peak of V_DD·R_L/(R_L + R_n + R_p), P_clip =
 {ev['p_clip'] * 1e3:.1f} mW at {wc}. A hard-clipped sine reaches 10 % THD at a drive of
@@ -609,8 +607,8 @@ Maximum output power: the bridge clips at a peak of V_DD·R_L/(R_L + R_n + R_p),
 rule; so P(10 % THD+N) ≈ {ev['p10'] * 1e3:.1f} mW. Dead-time and minimum-pulse effects of the
 modulator near full scale are not in this estimate.
 
-Trade curve for choosing `loud`'s targets (worst corner for P10 and η, nominal for idle, same k):
-{trade_lines}. The full curve is in `derived['tradeoff']`.
+Trade curve for choosing `loud`'s targets (worst corner for P10 and η, idle with leakage at its
+worst corner, same k and length): {trade_lines}. The full curve is in `derived['tradeoff']`.
 
 {leakage_md(spec, tr)}
 """
@@ -619,6 +617,7 @@ Trade curve for choosing `loud`'s targets (worst corner for P10 and η, nominal 
         "finger_w_um": FINGER_UM, "nf_nfet": nf_n, "nf_pfet": nf_p,
         "ron": ron, "ron_n_worst": ron[wc.name]["ron_n"], "ron_p_worst": ron[wc.name]["ron_p"],
         "c_gate_total": c_gate_leg, "k_drv": sz.k_drv, "i_bridge_idle": ev["i_idle"],
+        "i_bridge_idle_worst": ip["total"], "idle_corner": sz.idle_corner, "idle_parts": ip,
         "i_bridge_idle_corners": idle, "eta_50mW": ev["eta50"], "p_clip_w": ev["p_clip"],
         "p10_w": ev["p10"], "thd_factor": thd["factor_total"], "feasible": sz.feasible,
         "window_um": list(sz.window), "limits": {k: (list(v) if isinstance(v, tuple) else v)
