@@ -94,24 +94,31 @@ def test_markdown_names_the_single_corner_over_the_limit(ear):
     assert tw["over"] == [] and tw["worst"] == names[7]
 
 
-def test_loud_worst_idle_corner_runs_in_ci():
-    """CI runs the corner that decides each config's idle row.  earpiece's CI corners all run in
-    the CI form of its sign-off (tests/test_system.py); loud's system benches are not in CI
-    (unmet.yaml: loud-system-not-in-ci), so its worst idle corner of the committed table runs
-    here: the trim search and the idle bench, the row held against its limit through the one
-    gate (a miss is printed in the unmet list, a miss not on it fails)."""
+def test_loud_idle_at_every_ci_corner():
+    """CI runs the idle bench at every CI corner of both configs, the worst leakage corner among
+    them.  earpiece's run in the CI form of its sign-off (tests/test_system.py); loud's system
+    benches are not in CI (unmet.yaml: loud-system-not-in-ci), so its trim search and idle bench
+    run here at the spec's CI corners: the row, each supply pin's group against its blocks'
+    budgets and all pins against the sum of the budgets, through the one gate (a miss is printed
+    in the unmet list, a miss not on it fails)."""
     from chimed import unmet
     from chimed.benches import system
+    from chimed.signoff import table
     sp = spec_mod.load("loud")
     twin = json.loads((REPORTS / "signoff" / "loud_idle.json").read_text())
-    w = twin["worst"]
-    assert w in [c.name for c in sp.ci_corners]
-    res = system.run(sp, "ci", benches=("trim", "idle"), only=[w], label="ci_idle_worst")
-    i = res["corners"][w]["idle"]
-    assert sum(i["blocks"].values()) == pytest.approx(i["i_total"], rel=1e-3)
+    ci = [c.name for c in sp.ci_corners]
+    assert twin["worst"] in ci
+    res = system.run(sp, "ci", benches=("trim", "idle"), label="ci_idle")
+    assert list(res["corners"]) == ci
     row = sp.rows["idle_current"]
-    fig = row.figure(sp.config, w, i["i_total"], "idle bench at the worst idle corner")
-    unmet.assert_met([fig], "schematic", min_checked=1)
+    figs = []
+    for cn in ci:
+        i = res["corners"][cn]["idle"]
+        assert sum(i["blocks"].values()) == pytest.approx(i["i_total"], rel=1e-3)
+        figs.append(row.figure(sp.config, cn, i["i_total"], "idle bench at a CI corner"))
+    figs += [f for f in table.bench_figures(sp, res) if f.name.startswith("idle current")]
+    assert {f.name for f in figs} >= {"idle_current", "idle current, all pins"}
+    unmet.assert_met(figs, "schematic", min_checked=len(ci) * 5)
 
 
 @pytest.mark.parametrize("config", spec_mod.configs())

@@ -181,3 +181,26 @@ def test_postlayout_comparison_fails_the_signoff(monkeypatch, tmp_path):
         "Extracted versus schematic")[1]
     j = json.loads((tmp_path / "signoff" / "earpiece.json").read_text())
     assert j["postlayout"]["pass"] is False
+
+
+@pytest.mark.parametrize("config", spec_mod.configs())
+@pytest.mark.parametrize("side", [-1, 1])
+def test_idle_all_pins_against_the_budget_sum_one_corner(config, side):
+    """"idle current, all pins" judges every corner against the sum of the spec's block budgets
+    (earpiece 54 µA, loud 60 µA): one corner planted 0.1 µA above it fails alone, the same 0.1 µA
+    below passes, whichever position the corner holds."""
+    s = spec_mod.load(config)
+    lim = sum(s.budget_current.values())
+    names = [c.name for c in s.ci_corners]
+    for k in range(len(names)):
+        corners = {}
+        for j, cn in enumerate(names):
+            tot = lim + side * 0.1e-6 if j == k else 0.8 * lim
+            corners[cn] = {"idle": {"i_total": tot, "i_vdd": 0.0, "i_vddo": 0.0,
+                                    "i_vddd": 0.0, "i_vddp": 0.0}}
+        figs = [f for f in table.bench_figures(s, {"corners": corners})
+                if f.name == "idle current, all pins"]
+        assert [f.corner for f in figs] == names
+        assert all(f.limit == pytest.approx(lim * 1e6) for f in figs)
+        failed = [f.corner for f in figs if not f.passed]
+        assert failed == ([names[k]] if side > 0 else [])

@@ -7,8 +7,10 @@ switch in phase at the carrier with 50 % duty — the BD modulator's idle patter
 * ``bench_br_ron``: DC operating point with leg a high and leg b low through the load:
   R_p = (V_DD − V_outa)/I, R_n = V_outb/I (the real load current, the real gate drive).
 * ``bench_br_tran``: two carrier periods; the second is measured.  Average current of the
-  driver supply and of the power supply (drivers + bridge: the drivers_bridge budget, checked
-  at the nominal corner where the hand analysis sets it; other corners are information) and of
+  driver supply and of the power supply (drivers + bridge: the drivers_bridge budget, judged
+  here at the nominal corner; the hand analysis sizes against it at the worst corner of the
+  full set, charge and leakage, and the core's idle bench judges it at every corner it runs,
+  chimed/signoff/table.py bench figures; here other corners are information) and of
   the dead-time supply; 10–90 % rise/fall of OUTA; shoot-through charge per edge of leg a, the
   charge both channels conduct *forward* at the same time (pfet V_DD→OUT while V_out < V_DD and
   nfet OUT→0 while V_out > 0) with neither gate at its off rail: ∫ min(I_d,n, I_d,p) dt over
@@ -208,9 +210,9 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False, cod
                    note="output-node and junction charge"),
             Figure("I drivers + bridge (2 legs)", cfg, c.name, i_db, "A",
                    *((lim["idle_current"].limit, "max", lim["idle_current"].reason
-                      + " — at the nominal corner, where the budget is set "
-                      "(chimed/hand/bridge.py)") if c == nominal else
-                     (None, "info", "other corners: information (supply and leakage)"))),
+                      + " — judged here at the nominal corner") if c == nominal else
+                     (None, "info", "other corners: information here; the core's idle bench "
+                      "judges drivers and bridge at every corner it runs"))),
             Figure("I dead-time cells (2 legs)", cfg, c.name, tr["i_dt"], "A",
                    spec.budget_current["deadtime"], "max", "budget.idle_current.deadtime"),
         ]

@@ -166,7 +166,7 @@ def report(spec: Spec, full: bool = False) -> Path:
         b = drv.params["beta"]
         return ", ".join(f"{w:.3g}/{w * b:.3g}" for w in drv.params["wn"])
     intro = f"""
-Tapered inverter chains (`drv_p`, `drv_n`, pins in chimed/cells/driver.py), L = 0.15 µm, pfet
+Tapered inverter chains (`drv_p`, `drv_n`, pins in chimed/cells/driver.py), L = {leg.drv_p.params['l']:g} µm (the bridge's), pfet
 β = {leg.drv_p.params['beta']:g}× the nfet.  Stage widths nfet/pfet [µm]: PG chain {widths(leg.drv_p)}
 (taper {leg.drv_p.params['taper']:.1f}); NG chain {widths(leg.drv_n)} (taper
 {leg.drv_n.params['taper']:.1f}).  The hand analysis (chimed/hand/taper.py) chose the minimum

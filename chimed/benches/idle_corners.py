@@ -46,10 +46,10 @@ REASONS = {
                 "nfet as the core renders it carries 1.27 µA per leg (unmet.yaml: the "
                 "over-current sense entry) and the core renders the cell with n_ref = 2, which "
                 "doubles its comparator tail (chimed/core.py)",
-    "bridge": "off-state leakage of the power pfets at L = 0.15 µm (kit report, off-state "
-              "leakage), which the hand analysis's leakage term predicts (the hand column "
-              "includes it)",
-    "drivers": "off-state leakage of the driver chains' last stages at L = 0.15 µm",
+    "bridge": "off-state leakage of the power devices at their drawn length (kit report, "
+              "off-state leakage), which the hand analysis's leakage term predicts (the hand "
+              "column includes it)",
+    "drivers": "off-state leakage of the driver chains' last stages at their drawn length",
 }
 
 
@@ -147,6 +147,8 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
     w = worst(tot)
     order = sorted(cs, key=lambda cn: -tot[cn])
     over = [cn for cn in order if tot[cn] > limit]
+    budget_sum = sum(spec.budget_current.values())
+    over_budget = [cn for cn in order if tot[cn] > budget_sum]
     ci = [c.name for c in spec.ci_corners]
     md = [f"# Idle current at every corner: {spec.config}", "",
           f"Schematic core `chimed_core_{spec.config}`, no input, enabled, speaker load; at each "
@@ -155,7 +157,9 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
           f"{system.N_IDLE} whole carrier periods after {system.T_SETTLE * 1e6:g} µs. Limit: the "
           f"idle row, ≤ {limit * 1e6:g} µA at every corner.", "",
           f"**Worst corner: {w}, {tot[w] * 1e6:.1f} µA**; {len(over)} of {len(cs)} corners above "
-          f"the limit. The spec's CI corners: {', '.join(ci)} — the worst corner is "
+          f"the limit, {len(over_budget)} above the sum of the spec's block budgets "
+          f"({budget_sum * 1e6:.1f} µA: the row less the margin the allocation holds back). The "
+          f"spec's CI corners: {', '.join(ci)} — the worst corner is "
           + ("among them." if w in ci else "**not** among them."), "",
           "| corner | trim | carrier kHz | total µA | VDD µA | VDDO µA | VDDD µA | VDDP µA | pass |",
           "|---|---|---|---|---|---|---|---|---|"]
@@ -166,7 +170,8 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
                   + " | ".join(fmt(c[p] * 1e6, 4) for p in PINS)
                   + f" | {'pass' if tot[cn] <= limit else '**FAIL**'} |")
     twin = {"config": spec.config, "limit_uA": limit * 1e6, "worst": w,
-            "worst_uA": tot[w] * 1e6, "over": over, "ci_corners": ci,
+            "worst_uA": tot[w] * 1e6, "over": over, "budget_sum_uA": budget_sum * 1e6,
+            "over_budget_sum": over_budget, "ci_corners": ci,
             "corners": {cn: {"trim": c["trim"], "fc_hz": c["fc"],
                              "total_uA": c["i_total"] * 1e6,
                              **{p[2:] + "_uA": c[p] * 1e6 for p in PINS},

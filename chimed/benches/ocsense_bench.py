@@ -19,7 +19,8 @@ the corners): ``replica_table`` and ``tracking`` (template spice/ocsense_replica
 devices with their gates at the supply and one swept drain voltage.
 
 ``python -m chimed.benches.ocsense_bench <config> [--full]``;
-``python -m chimed.benches.ocsense_bench --table`` prints the replica table the cell holds;
+``python -m chimed.benches.ocsense_bench [<config> ...] --table`` prints the replica table the cell
+holds (the power device at the lengths it holds and at each configuration's bridge L and finger);
 ``python -m chimed.benches.ocsense_bench <config> --tracking [--full]`` prints the tracking table.
 """
 from __future__ import annotations
@@ -40,28 +41,32 @@ from . import corner_header
 
 SUBDIR = "cells/ocsense"
 MC_PER_DECK = 10
-# power nfet of the replica decks: 100 µm of the bridge's 5 µm fingers at its L (R_on·W does not
-# depend on the finger count)
-W_P, NF_P = 100.0, 20
+# power nfet of the replica decks: NF_P of the bridge's fingers at its L (R_on·W does not depend
+# on the finger count; it does on the finger's width: at L = 0.18 µm 3.5 µm fingers give 2 % more
+# than 5 µm ones)
+NF_P = 20
 
 
 def _replica_deck(c: Corner, mode: str, stacks: list[tuple[int, float, float]], l_p: float,
-                  v_hi: float = 0.32, **kw) -> str:
+                  w_f: float, v_hi: float = 0.32, **kw) -> str:
     from ..cells.driver import fet
     return render("spice/ocsense_replica.spice.j2", mode=mode, corner=c.name,
-                  header=corner_header(c), fet=fet, w_p=W_P, nf_p=NF_P, l_p=l_p, stacks=stacks,
-                  v_lo=0.0, v_hi=v_hi, v_step=0.001, **kw)
+                  header=corner_header(c), fet=fet, w_p=NF_P * w_f, nf_p=NF_P, l_p=l_p,
+                  stacks=stacks, v_lo=0.0, v_hi=v_hi, v_step=0.001, **kw)
 
 
 def replica_table(w_r: float, ls: tuple[float, ...], vs: tuple[float, ...], l_p: float = 0.15,
-                  corner: Corner | None = None) -> tuple[list[float], list[list[float]]]:
+                  corner: Corner | None = None, m: int = 1, w_f: float = 5.0
+                  ) -> tuple[list[float], list[list[float]]]:
     """Measured at one corner (tt, 1.8 V, 27 °C by default): the power nfet's R_on·W (Ω·µm) at
-    each drain voltage of vs, and the resistance (Ω) of one nfet W = w_r, L = each of ls, at each
-    drain voltage: (rho_p[v], r[l][v])."""
+    L = l_p, fingers w_f wide, at each drain voltage of vs, and the resistance (Ω) of m nfets in
+    series, each W = w_r, L = each of ls, at each drain voltage across the stack:
+    (rho_p[v], r[l][v])."""
     c = corner or Corner("tt", 1.8, 27.0)
-    deck = _replica_deck(c, "table", [(1, w_r, l) for l in ls], l_p, vs=vs)
-    r = run_many([(f"rep_table_{c.name}", deck)], subdir=SUBDIR)[0]
-    rho = [v / r[f"ip_{j}"] * W_P for j, v in enumerate(vs)]
+    deck = _replica_deck(c, "table", [(m, w_r, l) for l in ls], l_p, w_f, vs=vs)
+    name = f"rep_table_{c.name}_lp{l_p:g}_wf{w_f:g}_m{m}"
+    r = run_many([(name, deck)], subdir=SUBDIR)[0]
+    rho = [v / r[f"ip_{j}"] * NF_P * w_f for j, v in enumerate(vs)]
     res = [[v / r[f"ir_{i}_{j}"] for j, v in enumerate(vs)] for i in range(len(ls))]
     return rho, res
 
@@ -69,16 +74,19 @@ def replica_table(w_r: float, ls: tuple[float, ...], vs: tuple[float, ...], l_p:
 def tracking(spec: Spec, corners: list[Corner], cell: OcSense | None = None,
              i_ref: float | None = None, tag: str = "") -> dict[str, float]:
     """Trip current per corner of an ideal comparator with an ideal reference current: the
-    replica (the cell's stack) carries I_ref at V*, the power nfet (the bridge's W) carries
-    I_trip at V*.  The replica's tracking of the power device, nothing else."""
+    replica (the cell's stack) carries I_ref at V*, the power nfet (the bridge's W, L and finger)
+    carries I_trip at V*.  The replica's tracking of the power device, nothing else.  The drain
+    is swept to 0.8 V: at the hot, low-supply corners V* is well above its nominal value."""
     cell = cell or OcSense(spec)
     p = cell.params
     i_ref = i_ref if i_ref is not None else p["n_ref"] * p["i_b"]
     st = [(p["m_stack"], p["w_u"], p["l_u"])]
-    decks = [(f"{tag}rep_trk_{c.name}", _replica_deck(c, "track", st, p["l"], i_ref=i_ref))
+    decks = [(f"{tag}rep_trk_{c.name}", _replica_deck(c, "track", st, p["l"], p["w_finger"],
+                                                      v_hi=0.8, i_ref=i_ref))
              for c in corners]
     res = {r.name: r for r in run_many(decks, subdir=SUBDIR)}
-    return {c.name: res[f"{tag}rep_trk_{c.name}"]["ip_0"] * p["w_power"] / W_P for c in corners}
+    w_p = NF_P * p["w_finger"]
+    return {c.name: res[f"{tag}rep_trk_{c.name}"]["ip_0"] * p["w_power"] / w_p for c in corners}
 
 
 def _deck(spec: Spec, c: Corner, cell: OcSense, mode: str, mismatch: bool = False, **kw) -> str:
@@ -184,16 +192,32 @@ def main(argv=None) -> int:
     ap.add_argument("config", nargs="*", default=["earpiece"])
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--table", action="store_true",
-                    help="print the replica table the cell holds (tt, 1.8 V, 27 °C)")
+                    help="print the replica table the cell holds (tt, 1.8 V, 27 °C), the power "
+                         "device at the lengths it holds and at the bridge's of each config")
     ap.add_argument("--tracking", action="store_true",
                     help="print the replica's tracking (ideal comparator) over the corners")
     a = ap.parse_args(argv)
     if a.table:
         from ..cells import ocsense as ocm
-        rho, r = replica_table(ocm.W_REP, ocm.TABLE_L, ocm.TABLE_V)
-        print("RHO_P =", tuple(round(x, 1) for x in rho))
-        for l, row in zip(ocm.TABLE_L, r):
-            print(f"    ({', '.join(f'{x / 1e3:.3f}' for x in row)}),  # L = {l:g}")
+        # the power device at each length the table holds (with the finger it was measured
+        # with) and at the bridge's length and finger of each configuration given
+        power = dict(ocm.RHO_P_FINGER)
+        for c in a.config:
+            b = Bridge(spec_mod.load(c)).params
+            power[round(b["l"], 4)] = round(b["w_n"] / b["nf_n"], 3)
+        print("RHO_P = {")
+        for l_p, w_f in sorted(power.items()):
+            rho, _ = replica_table(ocm.W_REP, ocm.TABLE_L[:1], ocm.TABLE_V, l_p=l_p, w_f=w_f)
+            print(f"    {l_p:g}: {tuple(round(x, 1) for x in rho)},  # fingers {w_f:g} µm")
+        print("}")
+        print("R_REP = {")
+        for m in sorted(ocm.R_REP):
+            print(f"    {m}: (")
+            _, r = replica_table(ocm.W_REP, ocm.TABLE_L, ocm.TABLE_V, m=m)
+            for l, row in zip(ocm.TABLE_L, r):
+                print(f"        ({', '.join(f'{x / 1e3:.3f}' for x in row)}),  # L = {l:g}")
+            print("    ),")
+        print("}")
         return 0
     for c in a.config:
         if a.tracking:

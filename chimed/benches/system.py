@@ -525,8 +525,20 @@ def make_form(spec: Spec, name: str) -> Form:
     raise ValueError(f"form must be ci, short or full, got {name!r}")
 
 
-def clip_input(spec: Spec, c: Corner, r_on: float = 0.5) -> float:
-    """Differential input peak at which the bridge reaches its rails: VDD·R/(R + 2 R_on)/gain."""
+def clip_input(spec: Spec, c: Corner, r_on: float | None = None) -> float:
+    """Differential input peak at which the bridge reaches its rails: VDD·R/(R + 2 R_on)/gain.
+
+    r_on: one switch's on-resistance at c; by default the drawn bridge's at that corner from
+    the kit (the mean of its nfet's and pfet's, chimed/hand/bridge.py per_um), so that the
+    output-power sweep's points (multiples of this input) straddle 10 % THD+N whatever the
+    bridge's width and corner."""
+    if r_on is None:
+        from .. import kit
+        from ..cells.bridge import Bridge
+        from ..hand import bridge as hb
+        b = Bridge(spec).params
+        d = hb.per_um(kit.characterize(), c, b["l"])
+        r_on = 0.5 * (d.ron_n / b["w_n"] + d.ron_p / b["w_p"])
     return c.supply * spec.load_ohm / (spec.load_ohm + 2 * r_on) / spec.gain
 
 

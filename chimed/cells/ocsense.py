@@ -25,61 +25,76 @@ Replica sizing (issue 14, item 3).  The replica used to be 125 nfets of 1 µm ×
 (the power device's L, K = m·W_n/w_u): 2 × 124 of the core's device instances.  What the trip needs
 was measured instead (all numbers ngspice, combined models):
 
-1. K for a replica whose L differs from the power device's is not m·W_n/W·L/0.15: a 0.15 µm
-   channel has series resistance and velocity saturation that a 10 µm one has not.  K is read
-   from a measured table (TABLE_V, RHO_P, TABLE_L, R_REP below; ocsense_bench.replica_table, tt,
-   1.8 V, 27 °C, gates at 1.8 V): the power nfet's R_on·W (5 µm fingers) and one W_REP nfet's R
-   per L, each vs V_DS.  K = R_replica(V*)/R_on(V*) at V* = I_ref·R_replica, the voltage where the
-   comparator compares them (``replica_k``); the replica's L is interpolated in the table for
-   K·I_ref = trip_target (``replica_design``; R is linear in L to 0.1 %: ≈ 9.9 kΩ/µm at 0.1 V).
-   The replica-only deck (ocsense_bench.tracking, an ideal comparator) reproduces K·I_ref within
+1. K for a replica whose L differs from the power device's is not m·W_n/W·L/L_power: a 0.15 or
+   0.18 µm channel has series resistance and velocity saturation that a 10 µm one has not.  K is
+   read from a measured table (TABLE_V, RHO_P, TABLE_L, R_REP below; ocsense_bench.replica_table,
+   tt, 1.8 V, 27 °C, gates at 1.8 V): the power nfet's R_on·W per power-device L (0.15 µm with
+   5 µm fingers, the earlier bridge; 0.18 µm with the bridge's 3.5 µm fingers, 2 % above 5 µm
+   ones at that L), and the R of one W_REP nfet and of two in series per L, each vs V_DS (across
+   the stack).  rho_power takes the power device's L (the bridge's) and refuses a length the table
+   does not hold; the cell refuses a bridge finger other than the one its row was measured with.
+   K = R_replica(V*)/R_on(V*) at V* = I_ref·R_replica, the voltage where the comparator compares
+   them (``replica_k``); the replica's L is interpolated in the table for K·I_ref = trip_target
+   (``replica_design``; R is linear in L to 0.1 %: ≈ 9.9 kΩ/µm at 0.1 V).  A stack is measured as
+   a stack: its upper nfet's source is not at ground (body effect, less gate drive), so two in
+   series are 1–7 % above twice one nfet at half the voltage (0.06–0.30 V across the stack, 4 %
+   at 0.19 V); scaling one nfet put the trip of a two-nfet replica 4 % above K·I_ref.  The
+   replica-only deck (ocsense_bench.tracking, an ideal comparator) reproduces K·I_ref within
    0.1 % at tt (tests/test_cell_ocsense.py measures it again, and the table itself).
-2. Tracking: trip of an ideal comparator with an ideal I_ref, relative to tt/1.8 V/27 °C, over the
-   45 corners (ocsense_bench.tracking; earpiece as the core renders it, I_ref = 1 µA, L = 9.8 µm,
-   V* = 99 mV); in brackets × the bias block's I_B at that corner (reports/cells/earpiece/bias.md,
-   "I ibn_ocs": 0.40 µA at −40 °C, 0.49 µA at 27 °C, 0.61 µA at 125 °C, ×0.80…×1.245):
+2. Tracking, measured with the 0.18 µm power nfet (3.5 µm fingers): trip of an ideal comparator
+   with an ideal I_ref, relative to tt/1.8 V/27 °C, over the 45 corners (ocsense_bench.tracking;
+   earpiece as the core renders it, I_ref = 1 µA, L = 18.5 µm, V* = 196 mV); in brackets × the
+   bias block's I_B at that corner (reports/cells/earpiece/bias.md, "I ibn_ocs": 0.40 µA at
+   −40 °C, 0.49 µA at 27 °C, 0.61 µA at 125 °C, ×0.80…×1.245):
 
    | corner  | −40 °C        | 27 °C         | 125 °C        |
    |---------|---------------|---------------|---------------|
-   | tt 1.62 | 0.969 (0.78)  | 1.019 (1.01)  | 1.130 (1.39)  |
-   | tt 1.80 | 0.936 (0.77)  | 1.000 (1.00)  | 1.122 (1.38)  |
-   | tt 1.98 | 0.892 (0.74)  | 0.970 (0.97)  | 1.103 (1.36)  |
-   | ss 1.62 | 0.945 (0.77)  | 1.054 (1.05)  | 1.178 (1.46)  |
-   | ss 1.80 | 0.935 (0.78)  | 1.049 (1.06)  | 1.180 (1.47)  |
-   | ss 1.98 | 0.919 (0.77)  | 1.036 (1.05)  | 1.169 (1.46)  |
-   | ff 1.62 | 0.925 (0.74)  | 1.036 (1.02)  | 0.910 (1.11)  |
-   | ff 1.80 | 0.923 (0.75)  | 0.981 (0.97)  | 0.896 (1.09)  |
-   | ff 1.98 | 0.914 (0.75)  | 0.908 (0.90)  | 0.871 (1.06)  |
-   | sf 1.62 | 0.961 (0.77)  | 1.015 (1.00)  | 1.129 (1.38)  |
-   | sf 1.80 | 0.929 (0.76)  | 0.995 (0.99)  | 1.120 (1.37)  |
-   | sf 1.98 | 0.887 (0.73)  | 0.966 (0.96)  | 1.100 (1.35)  |
-   | fs 1.62 | 0.977 (0.79)  | 1.023 (1.02)  | 1.130 (1.39)  |
-   | fs 1.80 | 0.942 (0.79)  | 1.004 (1.01)  | 1.124 (1.39)  |
-   | fs 1.98 | 0.898 (0.75)  | 0.974 (0.98)  | 1.105 (1.37)  |
+   | tt 1.62 | 0.931 (0.75)  | 0.989 (0.98)  | 1.045 (1.28)  |
+   | tt 1.80 | 0.932 (0.77)  | 1.000 (1.00)  | 1.066 (1.31)  |
+   | tt 1.98 | 0.926 (0.77)  | 0.999 (1.00)  | 1.069 (1.32)  |
+   | ss 1.62 | 0.979 (0.80)  | 1.042 (1.04)  | 1.096 (1.36)  |
+   | ss 1.80 | 0.983 (0.82)  | 1.058 (1.07)  | 1.130 (1.40)  |
+   | ss 1.98 | 0.977 (0.82)  | 1.058 (1.07)  | 1.137 (1.42)  |
+   | ff 1.62 | 0.901 (0.72)  | 0.949 (0.93)  | 0.997 (1.21)  |
+   | ff 1.80 | 0.900 (0.74)  | 0.956 (0.94)  | 1.011 (1.23)  |
+   | ff 1.98 | 0.893 (0.73)  | 0.954 (0.94)  | 1.011 (1.23)  |
+   | sf 1.62 | 0.927 (0.74)  | 0.989 (0.97)  | 1.050 (1.28)  |
+   | sf 1.80 | 0.925 (0.76)  | 0.996 (0.99)  | 1.066 (1.30)  |
+   | sf 1.98 | 0.916 (0.76)  | 0.992 (0.99)  | 1.067 (1.31)  |
+   | fs 1.62 | 0.934 (0.76)  | 0.988 (0.98)  | 1.037 (1.28)  |
+   | fs 1.80 | 0.940 (0.78)  | 1.004 (1.01)  | 1.065 (1.32)  |
+   | fs 1.98 | 0.936 (0.78)  | 1.005 (1.01)  | 1.071 (1.32)  |
 
-   Span: 0.871…1.180 alone, 0.733…1.466 with I_B (earpiece at I_ref 0.8 µA, L 12.2: the same to
-   0.002; loud, L 7.5: 0.866…1.188 and 0.732…1.474).  Other replicas, same measurement (min…max
-   alone / with I_B): the old 125 × 1/0.15: 0.782…1.088 / 0.821…1.327; 42 × 0.42/0.15:
-   0.719…1.198 / 0.801…1.396; 60 × 1/0.25: 0.828…1.084 / 0.788…1.325; 18 × 0.42/0.5, 45 × 1/0.5,
-   23 × 1/1, 8 × 0.42/1.25, 2–4 × 0.42/2.5–5, 2 × 1/12, 1 × 0.5/12, 1 × 1/20: 0.83–0.89 …
-   1.13–1.21 / 0.70–0.75 … 1.34–1.48.  From L ≈ 0.5 µm on the replica is a long-channel device
-   whose resistance rises with temperature faster than the 0.15 µm power device's (+12 % at
-   125 °C), in the same direction as the bias block's PTAT-like I_B: splitting it into more units
-   does not help, only L ≤ 0.25 µm units track better — at 60–125 devices.
-3. Error budget of the trip over the window (0.297–0.742 A, a ratio of 2.50):
-   * process/supply/temperature (replica tracking × I_B, same corner): 0.732…1.474 (ratio 2.01);
-     the nominal trip is put at the window's geometric middle / √(0.732·1.474) (trip_target:
-     0.452 A), so the worst corners sit at 0.331 A and 0.666 A, 11.4 % inside either limit;
+   Span: 0.893…1.137 alone, 0.721…1.415 with I_B (loud as the core renders it, L 13.6 µm,
+   V* = 140 mV: 0.886…1.141 and 0.720…1.418; earpiece at the cell's default I_ref 0.8 µA, two
+   nfets of 11.6 µm: 0.894…1.131 and 0.721…1.408).  With the 0.15 µm power nfet (5 µm fingers)
+   the same replica scheme spanned 0.871…1.180 alone and 0.732…1.474 with I_B.  Other replicas,
+   measured with the 0.15 µm power nfet at V* ≈ 0.1 V (min…max alone / with I_B): the old 125 ×
+   1/0.15: 0.782…1.088 / 0.821…1.327; 42 × 0.42/0.15: 0.719…1.198 / 0.801…1.396; 60 × 1/0.25:
+   0.828…1.084 / 0.788…1.325; 18 × 0.42/0.5, 45 × 1/0.5, 23 × 1/1, 8 × 0.42/1.25, 2–4 ×
+   0.42/2.5–5, 2 × 1/12, 1 × 0.5/12, 1 × 1/20: 0.83–0.89 … 1.13–1.21 / 0.70–0.75 … 1.34–1.48.
+   From L ≈ 0.5 µm on the replica is a long-channel device whose resistance rises with
+   temperature faster than the short power device's (against the 0.15 µm one +12 % at 125 °C,
+   against the 0.18 µm one +7 %, tt 1.8 V), in the same direction as the bias block's PTAT-like
+   I_B: splitting it into more units does not help, only L ≤ 0.25 µm units tracked better — at
+   60–125 devices.
+3. Error budget of the trip over the window (0.297–0.742 A, a ratio of 2.50), the 0.18 µm power
+   nfet:
+   * process/supply/temperature (replica tracking × I_B, same corner): 0.720…1.418 (ratio 1.97);
+     the nominal trip is put at the window's geometric middle / √(0.720·1.418) (trip_target:
+     0.465 A), so the worst corners sit at 0.335 A and 0.659 A, 12.7 % inside either limit;
    * replica mismatch (tt_mm, 40 samples, one 0.42 × 10 µm nfet at 0.1 V): σ = 0.33 % of R
      (the old 125-unit stack: 0.17 %) — negligible;
-   * comparator offset and the pr/pb mirror (the rest of the Monte Carlo): σ ≈ 5–6 % of the trip
-     (bench MC, 40 samples, reports/cells/*/ocsense.md; the old cell gave 3.7 % and 5.1 % with
-     other random draws of the same comparator);
-   * the bench itself uses an ideal I_B: its corners show the tracking alone (≥ 25 % margin).
-   At the two extreme corners (sf/1.98 V/−40 °C, ss/1.8 V/125 °C) the 11.4 % left is ≈ 2σ of the
-   comparator's offset; at every other corner and at nominal more.  The old 125-unit stack left
-   ≈ 3σ there: one device instead of 125 costs that margin (stated; 60 × 1/0.25 would restore
-   most of it at 60 devices).
+   * comparator offset and the pr/pb mirror (the rest of the Monte Carlo): σ ≈ 3.6–4.0 % of the
+     trip (bench MC, 400 samples, reports/cells/*/ocsense.md: earpiece 3.6 %, loud 4.0 %; with
+     the 0.15 µm power nfet, V* ≈ 0.1 V against ≈ 0.19 V and 0.14 V now, the same runs gave
+     4.8 % and 5.7 %; the old cell 3.7 % and 5.1 % with other random draws of the same
+     comparator);
+   * the bench itself uses an ideal I_B: its corners show the tracking alone (≥ 35 % margin).
+   At the two extreme corners (ff/1.62 V/−40 °C, and ss/1.98 V/125 °C for earpiece,
+   ss/1.8 V/125 °C for loud) the 12.7 % left is ≈ 3σ of the comparator's offset; at every other
+   corner and at nominal more.  With the 0.15 µm power nfet the same single replica left 11.4 %
+   there, ≈ 2σ, and the old 125-unit stack ≈ 3σ.
 """
 from __future__ import annotations
 
@@ -117,24 +132,41 @@ def trip_window(spec: Spec) -> tuple[float, float]:
 # combined models, gates at 1.8 V; `python -m chimed.benches.ocsense_bench --table`) -------------
 W_REP = 0.42                                   # replica width (µm): one minimum-width nfet
 TABLE_V = (0.02, 0.06, 0.10, 0.14, 0.18, 0.24, 0.30)   # drain voltage (V)
-RHO_P = (769.5, 792.9, 817.4, 843.3, 870.7, 915.3, 966.1)  # power R_on·W (Ω·µm), 5 µm fingers
+RHO_P = {                # power nfet R_on·W (Ω·µm) per TABLE_V; key: its L (µm)
+    0.15: (769.5, 792.9, 817.4, 843.3, 870.7, 915.3, 966.1),
+    0.18: (912.9, 941.8, 972.0, 1003.8, 1037.2, 1091.1, 1151.0),
+}
+RHO_P_FINGER = {0.15: 5.0, 0.18: 3.5}   # the finger width (µm) each row was measured with
 TABLE_L = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0)   # replica L (µm); 20: the model's top
-R_REP = (                                      # resistance (kΩ) of one nfet W_REP × L, per TABLE_V
-    (10.466, 10.673, 10.888, 11.111, 11.343, 11.707, 12.094),        # L = 1
-    (19.915, 20.333, 20.769, 21.222, 21.694, 22.441, 23.239),        # L = 2
-    (39.998, 40.796, 41.623, 42.482, 43.376, 44.783, 46.280),        # L = 4
-    (59.200, 60.364, 61.573, 62.829, 64.135, 66.194, 68.384),        # L = 6
-    (78.368, 79.899, 81.488, 83.139, 84.856, 87.566, 90.448),        # L = 8
-    (97.504, 99.396, 101.362, 103.406, 105.530, 108.883, 112.449),   # L = 10
-    (116.657, 118.914, 121.257, 123.693, 126.227, 130.224, 134.476),  # L = 12
-    (154.992, 157.977, 161.078, 164.301, 167.654, 172.944, 178.572),  # L = 16
-    (193.345, 197.061, 200.920, 204.932, 209.105, 215.690, 222.697),  # L = 20
-)
+R_REP = {        # resistance (kΩ) of m nfets W_REP × L in series, per TABLE_L row and TABLE_V
+    1: (         # (the voltage across the stack); key: m.  One nfet:
+        (10.466, 10.673, 10.888, 11.111, 11.343, 11.707, 12.094),        # L = 1
+        (19.915, 20.333, 20.769, 21.222, 21.694, 22.441, 23.239),        # L = 2
+        (39.998, 40.796, 41.623, 42.482, 43.376, 44.783, 46.280),        # L = 4
+        (59.200, 60.364, 61.573, 62.829, 64.135, 66.194, 68.384),        # L = 6
+        (78.368, 79.899, 81.488, 83.139, 84.856, 87.566, 90.448),        # L = 8
+        (97.504, 99.396, 101.362, 103.406, 105.530, 108.883, 112.449),   # L = 10
+        (116.657, 118.914, 121.257, 123.693, 126.227, 130.224, 134.476),  # L = 12
+        (154.992, 157.977, 161.078, 164.301, 167.654, 172.944, 178.572),  # L = 16
+        (193.345, 197.061, 200.920, 204.932, 209.105, 215.690, 222.697),  # L = 20
+    ),
+    2: (         # two in series, measured as a stack (the upper nfet's source is not at ground)
+        (20.915, 21.297, 21.694, 22.108, 22.540, 23.223, 23.954),        # L = 1
+        (39.794, 40.555, 41.348, 42.175, 43.037, 44.402, 45.862),        # L = 2
+        (79.952, 81.456, 83.021, 84.650, 86.347, 89.029, 91.889),        # L = 4
+        (118.338, 120.542, 122.836, 125.224, 127.712, 131.648, 135.847),  # L = 6
+        (156.658, 159.560, 162.580, 165.725, 169.003, 174.187, 179.721),  # L = 8
+        (194.909, 198.497, 202.231, 206.120, 210.173, 216.585, 223.429),  # L = 10
+        (233.195, 237.471, 241.920, 246.555, 251.385, 259.027, 267.184),  # L = 12
+        (309.824, 315.477, 321.359, 327.488, 333.875, 343.979, 354.768),  # L = 16
+        (386.490, 393.523, 400.840, 408.462, 416.408, 428.980, 442.402),  # L = 20
+    ),
+}
 # Where the nominal trip is put: the measured trip factor over the 45 corners (replica tracking ×
 # the bias block's I_B, module docstring) spans TRACK_LO..TRACK_HI of its tt/1.8 V/27 °C value;
 # the nominal trip is the window's geometric middle divided by that span's geometric middle, so
 # that the corners sit symmetrically (in ratio) inside the window
-TRACK_LO, TRACK_HI = 0.732, 1.474
+TRACK_LO, TRACK_HI = 0.720, 1.418
 
 
 def _interp(xs, ys, x, what):
@@ -144,31 +176,53 @@ def _interp(xs, ys, x, what):
     return float(np.interp(x, xs, ys))
 
 
-def rho_power(v: float) -> float:
-    """Power nfet R_on·W (Ω·µm) at drain voltage v (measured, TABLE_V)."""
-    return _interp(TABLE_V, RHO_P, v, "V_DS")
+def rho_power(v: float, l_power: float) -> float:
+    """Power nfet R_on·W (Ω·µm) at drain voltage v (measured, TABLE_V) for the power device of
+    length l_power (µm): only the lengths RHO_P was measured at; another length is an error (its
+    row has to be measured: ``python -m chimed.benches.ocsense_bench --table``)."""
+    for l_m, row in RHO_P.items():
+        if abs(l_power - l_m) < 1e-6:
+            return _interp(TABLE_V, row, v, "V_DS")
+    raise ValueError(f"ocsense replica: power nfet L = {l_power:g} µm is not in the measured "
+                     f"table (RHO_P holds L = {', '.join(f'{l:g}' for l in RHO_P)} µm); measure "
+                     f"its row with ocsense_bench.replica_table(..., l_p={l_power:g})")
 
 
-def r_replica_unit(l: float, v: float) -> float:
-    """Resistance (Ω) of one replica nfet W_REP × l at drain voltage v (measured table,
-    bilinear: R is linear in L to 0.1 % over 4–20 µm)."""
-    col = [_interp(TABLE_V, row, v, "V_DS") for row in R_REP]
+def _stack_rows(m: int):
+    if m not in R_REP:
+        raise ValueError(f"ocsense replica: a stack of {m} nfets is not in the measured table "
+                         f"(R_REP holds stacks of {', '.join(str(k) for k in R_REP)})")
+    return R_REP[m]
+
+
+def r_replica(m: int, l: float, v: float) -> float:
+    """Resistance (Ω) of the replica, m nfets W_REP × l in series, at voltage v across the stack
+    (measured table, bilinear: R is linear in L to 0.1 % over 4–20 µm).  Stacks are measured as
+    stacks, not scaled from one nfet: the upper nfet's source sits at a fraction of v (body effect,
+    less gate drive), two in series are 1–7 % above twice one nfet at half the voltage."""
+    col = [_interp(TABLE_V, row, v, "V_DS") for row in _stack_rows(m)]
     return 1e3 * _interp(TABLE_L, col, l, "replica L")
 
 
-def replica_k(m: int, l: float, i_ref: float, w_power: float) -> tuple[float, float]:
+def r_replica_unit(l: float, v: float) -> float:
+    """Resistance (Ω) of one replica nfet W_REP × l at drain voltage v (measured table)."""
+    return r_replica(1, l, v)
+
+
+def replica_k(m: int, l: float, i_ref: float, w_power: float, l_power: float
+              ) -> tuple[float, float]:
     """(K, V*): the replica of m series nfets W_REP × l carries i_ref at V*; K = R_replica/R_on of
-    the power nfet of width w_power, both at V* (the comparator compares them at equal voltage),
-    from the measured table.  K is not m·W_n/W_REP·l/0.15: the long replica and the 0.15 µm
-    power device differ per square (series resistance, velocity saturation), so it is read from
-    kit data, not scaled."""
+    the power nfet of width w_power and length l_power, both at V* (the comparator compares them
+    at equal voltage), from the measured table.  K is not m·W_n/W_REP·l/l_power: the long replica
+    and the short power device differ per square (series resistance, velocity saturation), so it
+    is read from kit data, not scaled."""
     v = 0.1
     for _ in range(30):
-        v_new = i_ref * m * r_replica_unit(l, v / m)
+        v_new = i_ref * r_replica(m, l, v)
         if abs(v_new - v) < 1e-9:
             break
         v = v_new
-    return m * r_replica_unit(l, v / m) * w_power / rho_power(v), v
+    return r_replica(m, l, v) * w_power / rho_power(v, l_power), v
 
 
 def trip_target(spec: Spec) -> float:
@@ -177,22 +231,27 @@ def trip_target(spec: Spec) -> float:
     return math.sqrt(lo * hi) / math.sqrt(TRACK_LO * TRACK_HI)
 
 
-def replica_design(spec: Spec, i_ref: float, w_power: float, m: int | None = None
-                   ) -> tuple[int, float]:
-    """(m, L): the fewest series nfets W_REP (one unless L would pass the table's 20 µm) and
-    their L (5 nm grid) for K·I_ref = trip_target."""
+def replica_design(spec: Spec, i_ref: float, w_power: float, l_power: float,
+                   m: int | None = None) -> tuple[int, float]:
+    """(m, L): the fewest series nfets W_REP (one unless L would pass the table's 20 µm; the
+    stacks the table holds) and their L (5 nm grid) for K·I_ref = trip_target, the power nfet
+    w_power × l_power."""
     i_t = trip_target(spec)
     v = 0.1
     for _ in range(30):   # V* of the power device carrying i_t
-        v_new = i_t * rho_power(v) / w_power
+        v_new = i_t * rho_power(v, l_power) / w_power
         if abs(v_new - v) < 1e-9:
             break
         v = v_new
     r_need = v / i_ref
     if m is None:
-        m = max(1, math.ceil(r_need / r_replica_unit(TABLE_L[-1], v)))
-    col = [1e3 * _interp(TABLE_V, row, v / m, "V_DS") for row in R_REP]
-    l = _interp(col, TABLE_L, r_need / m, "replica R")
+        fit = [k for k in sorted(R_REP) if r_replica(k, TABLE_L[-1], v) >= r_need]
+        if not fit:
+            raise ValueError(f"ocsense replica: {r_need / 1e3:.4g} kΩ at {v:.3g} V is more than "
+                             f"the longest measured stack ({max(R_REP)} × {TABLE_L[-1]:g} µm)")
+        m = fit[0]
+    col = [1e3 * _interp(TABLE_V, row, v, "V_DS") for row in _stack_rows(m)]
+    l = _interp(col, TABLE_L, r_need, "replica R")
     return m, round(round(l / 0.005) * 0.005, 3)
 
 
@@ -207,9 +266,14 @@ class OcSense(Cell):
         if "l_u" not in overrides:
             # the replica follows the reference current actually used (the core renders the cell
             # with n_ref = 2 at i_b = 0.5 µA: I_ref = 1 µA, not the 0.8 µA of the defaults)
-            m, p["l_u"] = replica_design(spec, p["n_ref"] * p["i_b"], p["w_power"],
+            m, p["l_u"] = replica_design(spec, p["n_ref"] * p["i_b"], p["w_power"], p["l"],
                                          p["m_stack"] if "m_stack" in overrides else None)
             p["m_stack"] = m
+        l_m = next((l for l in RHO_P_FINGER if abs(l - p["l"]) < 1e-6), None)
+        if l_m is not None and abs(p["w_finger"] - RHO_P_FINGER[l_m]) > 0.01:
+            raise ValueError(f"ocsense: the power nfet's R_on·W at L = {l_m:g} µm is measured "
+                             f"with {RHO_P_FINGER[l_m]:g} µm fingers, the bridge has "
+                             f"{p['w_finger']:.3g} µm (measure the row again)")
         if p["w_u"] != W_REP:
             raise ValueError(f"ocsense: the replica table is measured at W = {W_REP} µm, "
                              f"not {p['w_u']}")
@@ -223,9 +287,9 @@ class OcSense(Cell):
         # replica: one nfet W_REP × l_u (l_u from the measured table for K·I_ref = trip_target,
         # set in __init__ from the reference current actually used); m_stack series units
         n_ref = 4
-        m, l_u = replica_design(spec, n_ref * I_B_NOM, b["w_n"])
+        m, l_u = replica_design(spec, n_ref * I_B_NOM, b["w_n"], b["l"])
         return {"w_u": W_REP, "l_u": l_u, "m_stack": m, "l": b["l"], "w_power": b["w_n"],
-                "n_ref": n_ref,
+                "w_finger": b["w_n"] / b["nf_n"], "n_ref": n_ref,
                 # comparator: at the trip its inputs differ by only I_trip·R_on ≈ 25–50 mV, so
                 # its offset is the trip's spread: input pair 8/2 µm and mirror load 1/4 µm
                 # (4× the pair's and 2× the load's gate area, the load further into strong
@@ -238,7 +302,8 @@ class OcSense(Cell):
     def k_ratio(self) -> float:
         """R_replica / R_on of the power nfet at the trip voltage (measured table)."""
         p = self.params
-        return replica_k(p["m_stack"], p["l_u"], p["n_ref"] * p["i_b"], p["w_power"])[0]
+        return replica_k(p["m_stack"], p["l_u"], p["n_ref"] * p["i_b"], p["w_power"],
+                         p["l"])[0]
 
     @property
     def i_trip_design(self) -> float:

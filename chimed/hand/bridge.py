@@ -546,11 +546,6 @@ def analyze(spec: Spec, kit, outdir: Path | None = None) -> Section:
                ctx["l_um"], "um", ch["l_um"], "equal",
                "design.bridge_l_um against the length with the largest smallest margin"),
     ]
-    if not sz.feasible and "at_w_max" in tr["drawn"]:
-        figs.append(Figure("largest bridge inside the idle budget: P_out at 10 % THD+N", cfg,
-                           wc.name, tr["drawn"]["at_w_max"]["p10"] * 1e3, "mW",
-                           ctx["p_target"] * 1e3, "min",
-                           f"W_n {tr['drawn']['at_w_max']['wn']:.0f} µm at L {ctx['l_um']:g} µm"))
     p10_at = {t: point_for_p10(ctx, sz.k, sz.k_drv, t * 1e-3) for t in (100, 150, 175, 200)}
     p10_at = {t: c for t, c in p10_at.items() if c is not None}
     p10_inf = ctx["thd"]["factor_total"] * p_clip(wc.supply, ctx["rl"], 0.0)

@@ -255,6 +255,13 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
                 figs.append(Figure(f"idle current {g}", cfg, cn, sum(i[k] for k in keys) * 1e6,
                                    "uA", bud, "max", "budget.idle_current: "
                                    + " + ".join(bl for bl in blocks if bl in spec.budget_current)))
+        if "i_total" in i and spec.budget_current:
+            # all pins against the sum of every block's budget: the row less what the
+            # allocation holds back (earpiece 54 of 60 µA), so a core that meets the row only
+            # by eating that margin shows here
+            figs.append(Figure("idle current, all pins", cfg, cn, i["i_total"] * 1e6, "uA",
+                               sum(spec.budget_current.values()) * 1e6, "max",
+                               "the sum of the spec's per-block budgets (budget.idle_current)"))
     for cn, v in b.get("thd1k", {}).items():
         figs.append(Figure("THD+N 1 kHz 0.85 FS (20 kHz band)", cfg, cn, v["thdn"] * 100, "%"))
         figs.append(Figure("gain at 1 kHz (bridge output / input)", cfg, cn, v["gain"], "V/V"))
