@@ -167,6 +167,14 @@ class Spec:
     # spec states none, and the bench says so instead of judging)
     sim_cost_max: float | None = None
     sim_extracted_ratio_max: float | None = None
+    # corners the idle bench (trim search + idle) runs in CI beside ci_corners: the corner of the
+    # full set where the idle current is highest, when the cell benches' CI corners miss it
+    ci_idle_extra: list[Corner] = field(default_factory=list)
+
+    @property
+    def ci_idle_corners(self) -> list[Corner]:
+        """The corners CI runs the idle bench at: the CI corners, then corners.ci_idle."""
+        return list(self.ci_corners) + [c for c in self.ci_idle_extra if c not in self.ci_corners]
 
     @property
     def all_corners(self) -> list[Corner]:
@@ -305,7 +313,8 @@ def parse(raw: Any, file: Path) -> Spec:
         raise r.err("amplifier", f"gain × full_scale = {gain * fs:g} V exceeds the BTL swing "
                     f"2·supply.max = {2 * sup['max']:g} V")
 
-    co = r.mapping(top["corners"], "corners", {"process", "supply", "temperature", "ci"})
+    co = r.mapping(top["corners"], "corners", {"process", "supply", "temperature", "ci"},
+                   {"ci_idle"})
     procs = co["process"]
     if not isinstance(procs, list) or not procs:
         raise r.err("corners.process", f"must be a list from {list(PROCESS_CORNERS)}")
@@ -323,6 +332,19 @@ def parse(raw: Any, file: Path) -> Spec:
                          r.number(cm_["temperature"], f"corners.ci[{i}].temperature", -55, 150)))
     if len(ci) < 3 or not any(c.process == "tt" for c in ci):
         raise r.err("corners.ci", "needs tt and at least two extreme corners")
+    ci_idle = []
+    for i, c in enumerate(_list(r, co["ci_idle"], "corners.ci_idle") if "ci_idle" in co else []):
+        path = f"corners.ci_idle[{i}]"
+        cm_ = r.mapping(c, path, {"process", "supply", "temperature"})
+        cor = Corner(r.text(cm_["process"], f"{path}.process", tuple(procs)),
+                     r.number(cm_["supply"], f"{path}.supply", sup["min"], sup["max"]),
+                     r.number(cm_["temperature"], f"{path}.temperature", -55, 150))
+        if cor.supply not in supplies or cor.temperature not in temps:
+            raise r.err(path, f"{cor.name} is not a corner of the full set (supplies "
+                        f"{supplies}, temperatures {temps})")
+        if cor in ci or cor in ci_idle:
+            raise r.err(path, f"{cor.name} is already a CI corner")
+        ci_idle.append(cor)
 
     mc = r.mapping(top["monte_carlo"], "monte_carlo", {"seed", "ci_samples", "full_samples"})
     seed = int(r.number(mc["seed"], "monte_carlo.seed", 1, 2 ** 31 - 1, integer=True))
@@ -364,7 +386,8 @@ def parse(raw: Any, file: Path) -> Spec:
                 supplies=supplies, temperatures=temps, ci_corners=ci, mc_seed=seed,
                 mc_ci_samples=n_ci, mc_full_samples=n_full, budget_current=bcur,
                 budget_area=barea, design=design, rows=rows, raw=raw,
-                sim_cost_max=sim_cost, sim_extracted_ratio_max=sim_ratio)
+                sim_cost_max=sim_cost, sim_extracted_ratio_max=sim_ratio,
+                ci_idle_extra=ci_idle)
     _cross_check(r, spec)
     return spec
 

@@ -34,11 +34,15 @@ def ear():
     return spec_mod.load("earpiece")
 
 
-def test_planted_worst_outside_the_ci_list_fails(ear):
-    not_ci = next(c.name for c in ear.all_corners if c not in ear.ci_corners)
-    ci = ear.ci_corners[-1].name
+@pytest.mark.parametrize("which", ["ci", "ci_idle"])
+def test_planted_worst_outside_the_ci_list_fails(ear, which):
+    """The worst corner must be one CI runs the idle bench at: a CI corner or a corners.ci_idle
+    one (each kind planted in turn)."""
+    assert ear.ci_idle_extra, "the spec names no corners.ci_idle corner to plant"
+    not_ci = next(c.name for c in ear.all_corners if c not in ear.ci_idle_corners)
+    ci = (ear.ci_corners[-1] if which == "ci" else ear.ci_idle_extra[0]).name
     # one corner a hair above all others decides: outside the CI list it fails, inside it passes
-    assert any("not among the spec's CI corners" in p
+    assert any("not among the corners CI runs the idle bench at" in p
                for p in ic.check_ci(ear, _twin(ear, {not_ci: 40.001})))
     assert ic.check_ci(ear, _twin(ear, {ci: 40.001})) == []
     # the same two corners, the other one ahead: the verdict follows the greater (min for max)
@@ -98,15 +102,16 @@ def test_loud_idle_at_every_ci_corner():
     """CI runs the idle bench at every CI corner of both configs, the worst leakage corner among
     them.  earpiece's run in the CI form of its sign-off (tests/test_system.py); loud's system
     benches are not in CI (unmet.yaml: loud-system-not-in-ci), so its trim search and idle bench
-    run here at the spec's CI corners: the row, each supply pin's group against its blocks'
-    budgets and all pins against the sum of the budgets, through the one gate (a miss is printed
-    in the unmet list, a miss not on it fails)."""
+    run here at the corners CI runs the idle bench at (corners.ci and corners.ci_idle): the
+    row, each supply pin's group against its blocks' budgets and all pins against the sum of the
+    budgets, through the one gate (a miss is printed in the unmet list, a miss not on it
+    fails)."""
     from chimed import unmet
     from chimed.benches import system
     from chimed.signoff import table
     sp = spec_mod.load("loud")
     twin = json.loads((REPORTS / "signoff" / "loud_idle.json").read_text())
-    ci = [c.name for c in sp.ci_corners]
+    ci = [c.name for c in sp.ci_idle_corners]
     assert twin["worst"] in ci
     res = system.run(sp, "ci", benches=("trim", "idle"), label="ci_idle")
     assert list(res["corners"]) == ci

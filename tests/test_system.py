@@ -141,9 +141,11 @@ def test_rows_and_bench_figures_of_the_ci_form(s, res):
 def test_the_form_ran_what_the_spec_says(s, res):
     """Corners, Monte Carlo seed and sample count the CI form used are the spec's."""
     ci = [c.name for c in s.ci_corners]
+    ci_idle = [c.name for c in s.ci_idle_corners]
+    assert ci_idle[:len(ci)] == ci and len(ci_idle) > len(ci)   # corners.ci_idle: fs 1.98 V 125 °C
     tt = [c.name for c in s.ci_corners if c.process == "tt"][:1]
-    assert res["form_corners"]["trim"] == ci and res["form_corners"]["idle"] == ci
-    assert list(res["corners"]) == ci
+    assert res["form_corners"]["trim"] == ci_idle and res["form_corners"]["idle"] == ci_idle
+    assert list(res["corners"]) == ci_idle
     assert res["form_corners"]["thd6k"] == tt
     assert sorted(res["avg"]["loop"]) == sorted(ci)
     mc = res["avg"]["mc"]

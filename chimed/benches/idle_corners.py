@@ -109,9 +109,10 @@ def check_ci(spec: Spec, twin: dict) -> list[str]:
         w = worst(vals)
     except ValueError as e:
         return out + [str(e)]
-    if w not in {c.name for c in spec.ci_corners}:
-        out.append(f"the worst idle corner {w} ({vals[w]:.1f} µA) is not among the spec's CI "
-                   f"corners ({', '.join(c.name for c in spec.ci_corners)})")
+    if w not in {c.name for c in spec.ci_idle_corners}:
+        out.append(f"the worst idle corner {w} ({vals[w]:.1f} µA) is not among the corners CI "
+                   f"runs the idle bench at ({', '.join(c.name for c in spec.ci_idle_corners)}: "
+                   "corners.ci and corners.ci_idle)")
     return out
 
 
@@ -149,7 +150,7 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
     over = [cn for cn in order if tot[cn] > limit]
     budget_sum = sum(spec.budget_current.values())
     over_budget = [cn for cn in order if tot[cn] > budget_sum]
-    ci = [c.name for c in spec.ci_corners]
+    ci = [c.name for c in spec.ci_idle_corners]
     md = [f"# Idle current at every corner: {spec.config}", "",
           f"Schematic core `chimed_core_{spec.config}`, no input, enabled, speaker load; at each "
           f"of the {len(cs)} corners of the spec's full set the trim search picks the best code "
@@ -159,7 +160,8 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
           f"**Worst corner: {w}, {tot[w] * 1e6:.1f} µA**; {len(over)} of {len(cs)} corners above "
           f"the limit, {len(over_budget)} above the sum of the spec's block budgets "
           f"({budget_sum * 1e6:.1f} µA: the row less the margin the allocation holds back). The "
-          f"spec's CI corners: {', '.join(ci)} — the worst corner is "
+          f"corners CI runs the idle bench at (corners.ci and corners.ci_idle): {', '.join(ci)} — "
+          "the worst corner is "
           + ("among them." if w in ci else "**not** among them."), "",
           "| corner | trim | carrier kHz | total µA | VDD µA | VDDO µA | VDDD µA | VDDP µA | pass |",
           "|---|---|---|---|---|---|---|---|---|"]

@@ -501,14 +501,16 @@ def _worst_power(spec: Spec) -> list[Corner]:
 
 def make_form(spec: Spec, name: str) -> Form:
     ci, tt = list(spec.ci_corners), _tt(spec)
+    ci_idle = spec.ci_idle_corners   # the CI corners and the worst idle corner (corners.ci_idle)
     if name == "ci":
         # THD at 6 kHz on a short record (42 carrier periods, one signal period, 5.95 kHz at
         # 250 kHz): the distortion check that fits CI; the thd row (1 kHz, 1 ms record) is
         # measured by the short and full forms
-        return Form(name, {"trim": ci, "idle": ci, "thd6k": tt}, s_1k=2, p10_points=(),
+        return Form(name, {"trim": ci_idle, "idle": ci_idle, "thd6k": tt}, s_1k=2, p10_points=(),
                     thd6k=(42, 1, 2))
     if name == "short":
-        return Form(name, {"trim": ci, "idle": ci, "thd1k": ci, "thd6k": ci, "efficiency": ci,
+        return Form(name, {"trim": ci_idle, "idle": ci_idle, "thd1k": ci, "thd6k": ci,
+                           "efficiency": ci,
                            "output_power": _worst_power(spec), "psrr1k": tt, "overdrive": tt,
                            "filter": tt}, s_1k=5, p10_points=(1.15, 1.4), thd6k=(125, 3, 5))
     if name == "full":
