@@ -29,6 +29,12 @@ class FakeKit:
     def cj_w(self, dev, process, temp):
         return self.d["cj"][dev]
 
+    def leak_w(self, dev, l, process, temp, vds):
+        """Off-state leakage from the case's table at 125 °C and 1.98 V, 1e-3 of it colder,
+        ∝ V_DS (as tests/test_hand_bridge.py's fake kit): the bridge is sized with it."""
+        base = self.d["leak"][dev][f"{l:g}"] * self.d["leak_process"][process]
+        return base * (1.0 if temp >= 100 else 1e-3) * vds / 1.98
+
 
 @pytest.fixture(scope="module")
 def kit():

@@ -45,8 +45,11 @@ PARAMS = {
     # bias: core branches, start-up, one reference leg per biased block
     "bias_core_branches": 2, "bias_iref": 0.5e-6, "bias_startup": 0.1e-6,
     "bias_outputs": 6, "bias_out_current": 0.25e-6,
-    # dead time: current-starved delay elements (static bias legs) + logic switched capacitance
-    "dt_bias_legs": 4, "dt_bias_leg_current": 0.25e-6, "dt_switched_c": 0.32e-12,
+    # dead time: the drawn cell (chimed/cells/deadtime.py) is a delay line of long-channel
+    # inverters with no bias current, so only its switched capacitance (both legs' lines and
+    # gates) counts; the current-starved delay legs first assumed here (4 × 0.25 µA) were not
+    # built
+    "dt_bias_legs": 0, "dt_bias_leg_current": 0.25e-6, "dt_switched_c": 0.32e-12,
     # mute: a static pull-down reference only
     "mute_current": 0.1e-6,
     # controller (rtl/chimed_ctrl.v, clocked by the carrier): cell counts, switched energy
