@@ -84,6 +84,12 @@ def hand_defaults(spec: Spec) -> dict:
     return dict(_hand(spec.config, str(spec.file)))
 
 
+# Source/drain stripe between two gates of the power devices as the layout draws it (µm; wider
+# than the contacted minimum for the m1 current density, chimed/cells/bridge_layout.py SD): the
+# netlist's AD/AS/PD/PS, and so the junction charge and leakage, follow it.
+SD_UM = 0.34
+
+
 def ron_limit_total(spec: Spec) -> float:
     """Rp + Rn at the worst corner: the largest on-resistance both rows of the table allow.
 
@@ -117,7 +123,7 @@ class Bridge(Cell):
 
     def netlist(self) -> str:
         text = render(self.template, name=self.name, pins=self.pins, leg_pins=self.leg_pins,
-                      fet=fet, **self.params)
+                      fet=functools.partial(fet, sd=SD_UM), **self.params)
         check_no_ideal(text, self.name)
         return text
 

@@ -10,7 +10,7 @@ Floor plan (x to the right, leg A above leg B; both legs the same way round)::
   pfets).  The rings of a column of sub-arrays form a ladder: each rung is shared by two
   neighbours and every sub-array sits in its own closed loop.  Ring: tap + licon rows + li +
   mcon rows + m1, tied to the source through via1/m2/via2 to the source strap on each rung.
-* A row: F fingers of W × L (W = finger width from the cell: w / nf), pitch L + 0.29 µm, source
+* A row: F fingers of W × L (W = finger width from the cell: w / nf), pitch L + 0.34 µm, source
   and drain stripes alternating (licon + li + mcon + m1 on every stripe).  The gate fingers join a
   poly bar on the source side, strapped by li and m1 (polycont + mcon along the bar) and taken
   out at the row's source end through via1 to an m2 line to the gate column.
@@ -41,12 +41,18 @@ from dataclasses import dataclass, field
 
 from ..signoff import checks
 from ..signoff.magic import Layout, LCell
-from .bridge import Bridge, ron_limit_total
+from .bridge import SD_UM, Bridge, ron_limit_total
 
 FAULTS = ("ring_gap", "ring_contacts", "narrow_strap", "spacing", "short", "open", "missize")
 
 # geometry (nm)
-SD = 290          # source/drain stripe (licon 170 + 2 x 60)
+# source/drain stripe between two gates: wider than the contacted minimum (licon 170 + 2 x 60)
+# so that each stripe's m1 (M1_HALF each side of its centre, 0.14 µm from its neighbours) carries
+# the two fingers' share of the peak load current within the tech LEF's met1 density (at the
+# minimum stripe the m1 is 0.28 µm wide: 1.26 x the limit at earpiece's W_n of 2500 µm in 5 µm
+# fingers).  One figure with the bridge cell's netlist (AD/AS/PD/PS): chimed/cells/bridge.py SD_UM.
+SD = round(SD_UM * 1000)
+M1_HALF = 190     # stripe m1: 0.38 µm
 TAP = 500         # ring tap width
 GAP_BAR = 400     # ring tap edge to poly bar
 BAR = 350         # poly bar height
@@ -210,7 +216,7 @@ def _row(p: Pen, a: ArraySpec, f: int, y: int, flip: bool):
         y0, y1 = Y(80, w - 80)
         p.r("mcon", cx - 85, y0, cx + 85, y1)
         y0, y1 = Y(20, w - 20)
-        p.r("m1", cx - 140, y0, cx + 140, y1)
+        p.r("m1", cx - M1_HALF, y0, cx + M1_HALF, y1)
         if k % 2 == 0:  # source: via1 into the source bus
             y0, y1 = Y(60, s - 60)
         else:           # drain: via1 into the drain bus
@@ -234,8 +240,8 @@ def _stripe_items(p: Pen, a: ArraySpec, f: int, y: int, net_d: str, net_s: str,
         drain = k % 2 == 1
         net = net_d if drain else net_s
         y0, y1 = (y + 20, y + w - 20)
-        p.strap(f"{'drain' if drain else 'source'} stripe m1", net, ["met1"], cx - 140, y0,
-                cx + 140, y1, "y", 2 * i_finger)
+        p.strap(f"{'drain' if drain else 'source'} stripe m1", net, ["met1"], cx - M1_HALF, y0,
+                cx + M1_HALF, y1, "y", 2 * i_finger)
         p.via("stripe mcon", net, "mcon", cx - 130, y0, cx + 130, y1, 2 * i_finger)
         p.via("stripe via1", net, "via1", cx - 130, y0, cx + 130, y1, 2 * i_finger)
 
@@ -348,7 +354,7 @@ def array(layout: Layout, a: ArraySpec, name: str, x_dend: int, x_sup0: int, mir
     if "spacing" in faults:  # an m1 piece 0.10 µm from the first stripe (rule: 0.14)
         cx = SD // 2
         y = a.ya + a.w_f // 2
-        p.r("m1", cx + 130 + 100, y, cx + 130 + 100 + 140, y + 500)
+        p.r("m1", cx + M1_HALF + 100, y, cx + M1_HALF + 100 + 140, y + 500)
     if "narrow_strap" in faults:
         _notch(layout, p, a, a.xend_max // 2)
     return p

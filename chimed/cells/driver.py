@@ -34,8 +34,10 @@ FINGER_MAX_UM = 5.0  # toolflow.md: a very wide single finger fails to load; use
 
 
 def fet(name: str, d: str, g: str, s: str, b: str, kind: str, w: float, l: float,
-        finger_max: float = FINGER_MAX_UM, nf: int | None = None) -> str:
-    """One instance line of sky130_fd_pr__{n,p}fet_01v8; w is the TOTAL width in µm."""
+        finger_max: float = FINGER_MAX_UM, nf: int | None = None,
+        sd: float = SD_STRIPE_UM) -> str:
+    """One instance line of sky130_fd_pr__{n,p}fet_01v8; w is the TOTAL width in µm; sd the
+    source/drain stripe length between two gates as drawn (µm)."""
     if kind not in ("n", "p"):
         raise ValueError(f"fet {name}: kind must be 'n' or 'p', got {kind!r}")
     if w < 0.42 - 1e-9 or l < 0.15 - 1e-9:
@@ -47,8 +49,8 @@ def fet(name: str, d: str, g: str, s: str, b: str, kind: str, w: float, l: float
         raise ValueError(f"fet {name}: finger width {wf:.3g} µm below 0.42 µm (W={w}, nf={nf})")
     n_d = nf // 2 + nf % 2  # drain stripes (shared between two fingers inside)
     n_s = nf // 2 + 1 if nf > 1 else 1
-    ad, as_ = n_d * wf * SD_STRIPE_UM, n_s * wf * SD_STRIPE_UM
-    pd, ps = n_d * 2 * (wf + SD_STRIPE_UM), n_s * 2 * (wf + SD_STRIPE_UM)
+    ad, as_ = n_d * wf * sd, n_s * wf * sd
+    pd, ps = n_d * 2 * (wf + sd), n_s * 2 * (wf + sd)
     return (f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind}fet_01v8 w={w:.6g} l={l:.6g} nf={nf} "
             f"ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g}")
 

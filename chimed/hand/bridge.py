@@ -36,12 +36,12 @@ from . import Section
 
 NFET, PFET = "nfet_01v8", "pfet_01v8"
 QG_VREF = 1.8  # the kit's qg_w is the charge for a 0 -> 1.8 V gate swing
-# Finger width of the bridge switches.  Each m1 source/drain stripe (0.28 µm wide between two
-# contacted gates) carries two fingers' share of the peak load current: with 5 µm fingers and
-# earpiece's W_n ≈ 2500 µm that is 0.99 mA against the 0.78 mA the tech LEF allows (2.8 mA/µm
-# of met1, Tj 90 °C; reports/layout/<config>/bridge.md, current density); 3.5 µm fingers make it
-# 0.69 mA (loud, wider, 0.55 mA).
-FINGER_UM = 3.5
+# Finger width of the bridge switches: the pfet model's off-state leakage per µm at L = 0.18 µm is
+# lowest near 5 µm fingers (ngspice op at ff and fs, 1.98 V, 125 °C: 0.71 / 0.84 nA/µm at 5 µm,
+# 1.61 / 1.34 at 3.5 µm, 1.11 / 1.10 at 4 µm — the model's width bins), which is also the width
+# the kit characterises; the m1 stripes' current density is met by a wider source/drain stripe
+# (chimed/cells/bridge_layout.py, SD).
+FINGER_UM = 5.0
 P_EFF_W = 50e-3  # efficiency is specified at 50 mW
 THD_LIMIT = 0.10
 
