@@ -28,11 +28,12 @@ was measured instead (all numbers ngspice, combined models):
 1. K for a replica whose L differs from the power device's is not m·W_n/W·L/L_power: a 0.15 or
    0.18 µm channel has series resistance and velocity saturation that a 10 µm one has not.  K is
    read from a measured table (TABLE_V, RHO_P, TABLE_L, R_REP below; ocsense_bench.replica_table,
-   tt, 1.8 V, 27 °C, gates at 1.8 V): the power nfet's R_on·W per power-device L (0.15 µm with
-   5 µm fingers, the earlier bridge; 0.18 µm with the bridge's 3.5 µm fingers, 2 % above 5 µm
-   ones at that L), and the R of one W_REP nfet and of two in series per L, each vs V_DS (across
-   the stack).  rho_power takes the power device's L (the bridge's) and refuses a length the table
-   does not hold; the cell refuses a bridge finger other than the one its row was measured with.
+   tt, 1.8 V, 27 °C, gates at 1.8 V): the power nfet's R_on·W per power-device L (0.15 µm, the
+   earlier bridge, and 0.18 µm, the bridge's, both with 5 µm fingers; 3.5 µm fingers, which the
+   bridge had for a while, give 2 % more at 0.18 µm — that row is no longer held), and the R of
+   one W_REP nfet and of two in series per L, each vs V_DS (across the stack).  rho_power takes
+   the power device's L (the bridge's) and refuses a length the table does not hold; the cell
+   refuses a bridge finger other than the one its row was measured with.
    K = R_replica(V*)/R_on(V*) at V* = I_ref·R_replica, the voltage where the comparator compares
    them (``replica_k``); the replica's L is interpolated in the table for K·I_ref = trip_target
    (``replica_design``; R is linear in L to 0.1 %: ≈ 9.9 kΩ/µm at 0.1 V).  A stack is measured as
@@ -41,60 +42,61 @@ was measured instead (all numbers ngspice, combined models):
    at 0.19 V); scaling one nfet put the trip of a two-nfet replica 4 % above K·I_ref.  The
    replica-only deck (ocsense_bench.tracking, an ideal comparator) reproduces K·I_ref within
    0.1 % at tt (tests/test_cell_ocsense.py measures it again, and the table itself).
-2. Tracking, measured with the 0.18 µm power nfet (3.5 µm fingers): trip of an ideal comparator
+2. Tracking, measured with the 0.18 µm power nfet (5 µm fingers): trip of an ideal comparator
    with an ideal I_ref, relative to tt/1.8 V/27 °C, over the 45 corners (ocsense_bench.tracking;
-   earpiece as the core renders it, I_ref = 1 µA, L = 18.5 µm, V* = 196 mV); in brackets × the
+   earpiece as the core renders it, I_ref = 1 µA, L = 18.04 µm, V* = 190 mV); in brackets × the
    bias block's I_B at that corner (reports/cells/earpiece/bias.md, "I ibn_ocs": 0.40 µA at
    −40 °C, 0.49 µA at 27 °C, 0.61 µA at 125 °C, ×0.80…×1.245):
 
    | corner  | −40 °C        | 27 °C         | 125 °C        |
    |---------|---------------|---------------|---------------|
-   | tt 1.62 | 0.931 (0.75)  | 0.989 (0.98)  | 1.045 (1.28)  |
-   | tt 1.80 | 0.932 (0.77)  | 1.000 (1.00)  | 1.066 (1.31)  |
-   | tt 1.98 | 0.926 (0.77)  | 0.999 (1.00)  | 1.069 (1.32)  |
-   | ss 1.62 | 0.979 (0.80)  | 1.042 (1.04)  | 1.096 (1.36)  |
-   | ss 1.80 | 0.983 (0.82)  | 1.058 (1.07)  | 1.130 (1.40)  |
-   | ss 1.98 | 0.977 (0.82)  | 1.058 (1.07)  | 1.137 (1.42)  |
-   | ff 1.62 | 0.901 (0.72)  | 0.949 (0.93)  | 0.997 (1.21)  |
-   | ff 1.80 | 0.900 (0.74)  | 0.956 (0.94)  | 1.011 (1.23)  |
-   | ff 1.98 | 0.893 (0.73)  | 0.954 (0.94)  | 1.011 (1.23)  |
-   | sf 1.62 | 0.927 (0.74)  | 0.989 (0.97)  | 1.050 (1.28)  |
-   | sf 1.80 | 0.925 (0.76)  | 0.996 (0.99)  | 1.066 (1.30)  |
-   | sf 1.98 | 0.916 (0.76)  | 0.992 (0.99)  | 1.067 (1.31)  |
-   | fs 1.62 | 0.934 (0.76)  | 0.988 (0.98)  | 1.037 (1.28)  |
-   | fs 1.80 | 0.940 (0.78)  | 1.004 (1.01)  | 1.065 (1.32)  |
-   | fs 1.98 | 0.936 (0.78)  | 1.005 (1.01)  | 1.071 (1.32)  |
+   | tt 1.62 | 0.953 (0.77)  | 0.986 (0.98)  | 1.019 (1.25)  |
+   | tt 1.80 | 0.957 (0.79)  | 1.000 (1.00)  | 1.041 (1.28)  |
+   | tt 1.98 | 0.955 (0.79)  | 1.004 (1.01)  | 1.049 (1.29)  |
+   | ss 1.62 | 0.999 (0.81)  | 1.041 (1.04)  | 1.080 (1.34)  |
+   | ss 1.80 | 1.007 (0.84)  | 1.060 (1.07)  | 1.110 (1.38)  |
+   | ss 1.98 | 1.006 (0.85)  | 1.065 (1.08)  | 1.120 (1.39)  |
+   | ff 1.62 | 0.924 (0.74)  | 0.944 (0.92)  | 0.964 (1.17)  |
+   | ff 1.80 | 0.925 (0.76)  | 0.954 (0.94)  | 0.980 (1.19)  |
+   | ff 1.98 | 0.922 (0.76)  | 0.957 (0.95)  | 0.987 (1.20)  |
+   | sf 1.62 | 0.946 (0.76)  | 0.983 (0.97)  | 1.020 (1.25)  |
+   | sf 1.80 | 0.947 (0.78)  | 0.994 (0.99)  | 1.038 (1.27)  |
+   | sf 1.98 | 0.943 (0.78)  | 0.996 (0.99)  | 1.044 (1.28)  |
+   | fs 1.62 | 0.958 (0.78)  | 0.988 (0.98)  | 1.017 (1.25)  |
+   | fs 1.80 | 0.967 (0.81)  | 1.006 (1.01)  | 1.044 (1.29)  |
+   | fs 1.98 | 0.967 (0.81)  | 1.012 (1.02)  | 1.053 (1.30)  |
 
-   Span: 0.893…1.137 alone, 0.721…1.415 with I_B (loud as the core renders it, L 13.6 µm,
-   V* = 140 mV: 0.886…1.141 and 0.720…1.418; earpiece at the cell's default I_ref 0.8 µA, two
-   nfets of 11.6 µm: 0.894…1.131 and 0.721…1.408).  With the 0.15 µm power nfet (5 µm fingers)
-   the same replica scheme spanned 0.871…1.180 alone and 0.732…1.474 with I_B.  Other replicas,
-   measured with the 0.15 µm power nfet at V* ≈ 0.1 V (min…max alone / with I_B): the old 125 ×
-   1/0.15: 0.782…1.088 / 0.821…1.327; 42 × 0.42/0.15: 0.719…1.198 / 0.801…1.396; 60 × 1/0.25:
-   0.828…1.084 / 0.788…1.325; 18 × 0.42/0.5, 45 × 1/0.5, 23 × 1/1, 8 × 0.42/1.25, 2–4 ×
-   0.42/2.5–5, 2 × 1/12, 1 × 0.5/12, 1 × 1/20: 0.83–0.89 … 1.13–1.21 / 0.70–0.75 … 1.34–1.48.
-   From L ≈ 0.5 µm on the replica is a long-channel device whose resistance rises with
-   temperature faster than the short power device's (against the 0.15 µm one +12 % at 125 °C,
-   against the 0.18 µm one +7 %, tt 1.8 V), in the same direction as the bias block's PTAT-like
-   I_B: splitting it into more units does not help, only L ≤ 0.25 µm units tracked better — at
-   60–125 devices.
+   Span: 0.922…1.120 alone, 0.7395…1.394 with I_B (loud as the core renders it, L 13.215 µm,
+   V* = 136 mV: 0.915…1.120 and 0.7395…1.394; earpiece at the cell's default I_ref 0.8 µA, two
+   nfets of 11.255 µm: 0.923…1.115 and 0.7396…1.388).  With 3.5 µm fingers at 0.18 µm the same
+   replica had spanned 0.886…1.141 alone and 0.720…1.418 with I_B (loud), with the 0.15 µm
+   power nfet 0.871…1.180 and 0.732…1.474.  Other replicas, measured with the 0.15 µm power nfet
+   at V* ≈ 0.1 V (min…max alone / with I_B): the old 125 × 1/0.15: 0.782…1.088 / 0.821…1.327;
+   42 × 0.42/0.15: 0.719…1.198 / 0.801…1.396; 60 × 1/0.25: 0.828…1.084 / 0.788…1.325;
+   18 × 0.42/0.5, 45 × 1/0.5, 23 × 1/1, 8 × 0.42/1.25, 2–4 × 0.42/2.5–5, 2 × 1/12, 1 × 0.5/12,
+   1 × 1/20: 0.83–0.89 … 1.13–1.21 / 0.70–0.75 … 1.34–1.48.  From L ≈ 0.5 µm on the replica is a
+   long-channel device whose resistance rises with temperature faster than the short power
+   device's (against the 0.15 µm one +12 % at 125 °C, against the 0.18 µm one with 3.5 µm fingers
+   +7 %, tt 1.8 V), in the same direction as the bias block's PTAT-like I_B: splitting it into
+   more units does not help, only L ≤ 0.25 µm units tracked better — at 60–125 devices.
 3. Error budget of the trip over the window (0.297–0.742 A, a ratio of 2.50), the 0.18 µm power
-   nfet:
-   * process/supply/temperature (replica tracking × I_B, same corner): 0.720…1.418 (ratio 1.97);
-     the nominal trip is put at the window's geometric middle / √(0.720·1.418) (trip_target:
-     0.465 A), so the worst corners sit at 0.335 A and 0.659 A, 12.7 % inside either limit;
+   nfet with 5 µm fingers:
+   * process/supply/temperature (replica tracking × I_B, same corner): 0.739…1.395 (the span
+     above, 0.7395…1.3944, rounded outward; ratio 1.89); the nominal trip is put at the window's
+     geometric middle / √(0.739·1.395) (trip_target: 0.4625 A), so the worst corners sit at
+     0.342 A and 0.645 A, 15.1 % inside either limit;
    * replica mismatch (tt_mm, 40 samples, one 0.42 × 10 µm nfet at 0.1 V): σ = 0.33 % of R
      (the old 125-unit stack: 0.17 %) — negligible;
    * comparator offset and the pr/pb mirror (the rest of the Monte Carlo): σ ≈ 3.6–4.0 % of the
-     trip (bench MC, 400 samples, reports/cells/*/ocsense.md: earpiece 3.6 %, loud 4.0 %; with
-     the 0.15 µm power nfet, V* ≈ 0.1 V against ≈ 0.19 V and 0.14 V now, the same runs gave
-     4.8 % and 5.7 %; the old cell 3.7 % and 5.1 % with other random draws of the same
-     comparator);
-   * the bench itself uses an ideal I_B: its corners show the tracking alone (≥ 35 % margin).
-   At the two extreme corners (ff/1.62 V/−40 °C, and ss/1.98 V/125 °C for earpiece,
-   ss/1.8 V/125 °C for loud) the 12.7 % left is ≈ 3σ of the comparator's offset; at every other
-   corner and at nominal more.  With the 0.15 µm power nfet the same single replica left 11.4 %
-   there, ≈ 2σ, and the old 125-unit stack ≈ 3σ.
+     trip (bench MC, 400 samples, tt/1.8 V/27 °C, ocsense_bench.run with the 5 µm-finger bridge:
+     earpiece 3.6 %, loud 4.0 %, the same as with 3.5 µm fingers; with the 0.15 µm power nfet,
+     V* ≈ 0.1 V against ≈ 0.19 V and 0.14 V now, the same runs gave 4.8 % and 5.7 %; the old
+     cell 3.7 % and 5.1 % with other random draws of the same comparator);
+   * the bench itself uses an ideal I_B: its corners show the tracking alone (≥ 42 % margin).
+   At the two extreme corners (ff/1.62 V/−40 °C and ss/1.98 V/125 °C, both configurations) the
+   15.1 % left is ≈ 4σ of the comparator's offset (earpiece 4.2σ, loud 3.8σ); at every other
+   corner and at nominal more.  With 3.5 µm fingers the replica left 12.7 % there, ≈ 3σ; with
+   the 0.15 µm power nfet 11.4 %, ≈ 2σ, and the old 125-unit stack ≈ 3σ.
 """
 from __future__ import annotations
 
@@ -134,9 +136,9 @@ W_REP = 0.42                                   # replica width (µm): one minimu
 TABLE_V = (0.02, 0.06, 0.10, 0.14, 0.18, 0.24, 0.30)   # drain voltage (V)
 RHO_P = {                # power nfet R_on·W (Ω·µm) per TABLE_V; key: its L (µm)
     0.15: (769.5, 792.9, 817.4, 843.3, 870.7, 915.3, 966.1),
-    0.18: (912.9, 941.8, 972.0, 1003.8, 1037.2, 1091.1, 1151.0),
+    0.18: (892.8, 921.6, 951.9, 983.6, 1017.0, 1070.7, 1130.7),
 }
-RHO_P_FINGER = {0.15: 5.0, 0.18: 3.5}   # the finger width (µm) each row was measured with
+RHO_P_FINGER = {0.15: 5.0, 0.18: 5.0}   # the finger width (µm) each row was measured with
 TABLE_L = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0)   # replica L (µm); 20: the model's top
 R_REP = {        # resistance (kΩ) of m nfets W_REP × L in series, per TABLE_L row and TABLE_V
     1: (         # (the voltage across the stack); key: m.  One nfet:
@@ -166,7 +168,7 @@ R_REP = {        # resistance (kΩ) of m nfets W_REP × L in series, per TABLE_L
 # the bias block's I_B, module docstring) spans TRACK_LO..TRACK_HI of its tt/1.8 V/27 °C value;
 # the nominal trip is the window's geometric middle divided by that span's geometric middle, so
 # that the corners sit symmetrically (in ratio) inside the window
-TRACK_LO, TRACK_HI = 0.720, 1.418
+TRACK_LO, TRACK_HI = 0.739, 1.395
 
 
 def _interp(xs, ys, x, what):
