@@ -129,16 +129,25 @@ def test_loud_idle_at_every_ci_corner():
 @pytest.mark.parametrize("config", spec_mod.configs())
 def test_worst_corner_bridge_and_drivers_against_the_hand_analysis(config):
     """The committed table's bridge and driver currents at the worst idle corner against an
-    independent calculation: the hand analysis's charge and off-state leakage of the drawn
-    bridge and driver chains from the kit (chimed/hand/bridge.py), within 25 % (a factor of 2,
-    a swapped supply or a missing leakage term fails)."""
+    independent calculation: the hand analysis's gate and junction charge and off-state leakage
+    of the drawn bridge and driver chains from the kit (chimed/hand/bridge.py).  Their sum, less
+    the integrator's feedback current the bridge supply also carries (computed from R_fb and the
+    measured common mode), within 10 %: a factor of 2, a swapped supply (charge ∝ V_DD²) or a
+    missing leakage term (20 % of it at the worst corner) fails.  Each block within a factor of
+    1.6: the hand model puts the gate charge with its Miller part on the drivers' supply, where
+    the circuit delivers the drain side of it and the output's swing from the bridge supply, so
+    the split between the two moves by ~30 % while the sum holds."""
     sp = spec_mod.load(config)
     twin = json.loads((REPORTS / "signoff" / f"{config}_idle.json").read_text())
     corner = next(c for c in sp.all_corners if c.name == twin["worst"])
-    est = ic.bridge_driver_estimates(sp, corner)
+    est = {b: v * 1e6 for b, v in ic.bridge_driver_estimates(sp, corner).items()}
     got = twin["worst_blocks_uA"]
+    fb = twin["worst_feedback_estimate_uA"]
+    assert 0 < fb < 0.2 * got["bridge"]
+    assert got["bridge"] + got["drivers"] - fb == pytest.approx(est["bridge"] + est["drivers"],
+                                                                rel=0.10)
     for b in ("bridge", "drivers"):
-        assert got[b] == pytest.approx(est[b] * 1e6, rel=0.25), b
+        assert 1 / 1.6 < got[b] / est[b] < 1.6, b
 
 
 def test_reuse_without_a_last_run_fails(ear, tmp_path, monkeypatch):

@@ -46,10 +46,16 @@ REASONS = {
                 "nfet as the core renders it carries 1.27 µA per leg (unmet.yaml: the "
                 "over-current sense entry) and the core renders the cell with n_ref = 2, which "
                 "doubles its comparator tail (chimed/core.py)",
-    "bridge": "off-state leakage of the power devices at their drawn length (kit report, "
-              "off-state leakage), which the hand analysis's leakage term predicts (the hand "
-              "column includes it)",
+    "bridge": "the hand analysis puts the gate charge with its Miller part (the kit's qg_w) on "
+              "the drivers' supply; the circuit delivers the drain side of it and the output "
+              "node's swing from the bridge supply, so charge moves from the drivers' figure to "
+              "the bridge's while their sum stays with the estimate (tests/test_idle_corners.py "
+              "holds the sum within 10 %); the bridge supply also carries the integrator's "
+              "feedback current (below)",
     "drivers": "off-state leakage of the driver chains' last stages at their drawn length",
+    "integrator": "the estimate is at tt 27 °C, where the drawn integrator stays within it (this "
+                  "table's tt rows); its tails are copies of the bias block's currents, which "
+                  "rise by about a quarter at 125 °C (reports/cells/<config>/bias.md)",
 }
 
 
