@@ -21,14 +21,19 @@ CONFIGS = spec_mod.configs()
 def test_forms_run_the_spec_corners(config):
     s = spec_mod.load(config)
     ci = [c.name for c in s.ci_corners]
+    # the idle bench (and the trim search it needs) also at corners.ci_idle, written out here
+    extra = [f"{c['process']}_{c['supply']:.2f}V_{c['temperature']:g}C".replace("-", "m")
+             for c in s.raw["corners"].get("ci_idle", [])]
+    ci_idle = ci + [e for e in extra if e not in ci]
     tt = [c.name for c in s.ci_corners if c.process == "tt"][:1]
     allc = [c.name for c in s.all_corners]
     f = system.make_form(s, "ci")
     names = {b: [c.name for c in cs] for b, cs in f.corners.items()}
-    assert names["trim"] == ci and names["idle"] == ci and names["thd6k"] == tt
+    assert names["trim"] == ci_idle and names["idle"] == ci_idle and names["thd6k"] == tt
     f = system.make_form(s, "short")
     names = {b: [c.name for c in cs] for b, cs in f.corners.items()}
-    for b in ("trim", "idle", "thd1k", "thd6k", "efficiency"):
+    assert names["trim"] == ci_idle and names["idle"] == ci_idle
+    for b in ("thd1k", "thd6k", "efficiency"):
         assert names[b] == ci, b
     f = system.make_form(s, "full")
     names = {b: [c.name for c in cs] for b, cs in f.corners.items()}
