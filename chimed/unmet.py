@@ -290,7 +290,12 @@ def parse(raw: Any, file: Path | str = UNMET) -> Unmet:
             raise r.err(ename, "limit.unit", "must be a string (\"\" for a count or ratio)")
         limit = Limit(sense, lval, lm["unit"])
         bm = r.mapping(m["best"], ename, "best", {"value", "unit", "commit", "source"})
-        best = r.number(bm["value"], ename, "best.value")
+        # a figure the bench could not measure (the event never happened) has NaN as its best:
+        # `.nan` in YAML, nothing else that is not a finite number
+        if isinstance(bm["value"], float) and math.isnan(bm["value"]):
+            best = math.nan
+        else:
+            best = r.number(bm["value"], ename, "best.value")
         if not isinstance(bm["unit"], str):
             raise r.err(ename, "best.unit", "must be a string")
         if unit_factor(bm["unit"], limit.unit) is None:

@@ -94,10 +94,22 @@ def test_builds_come_from_the_makefile():
 
 @pytest.mark.parametrize("corner", SPEC.ci_corners, ids=lambda c: c.name)
 def test_oc_bench_passes(det, corner):
+    """The over-current bench's figures at this corner through the one gate (chimed.unmet), then
+    the raw waveform read apart from the bench's analysis.  Where the short never trips the sense
+    (a listed miss: at ss 1.62 V 125 °C the L = 0.18 µm bridge drives only ~0.5 A into the
+    bench's 0.5 Ω short, below the trip there), the waveform must show exactly that: one start,
+    no trip, the short's current below the trip window's top all along."""
     name = f"t_oc_{corner.name}"
     ev = det["events"][name]
     v = corner.supply
     d = raw(det, name)
+    unmet.assert_met([f for f in det["figs"] if f.corner == corner.name], "cell:controller",
+                     min_checked=10)
+    if not math.isfinite(ev["t_flag1"]):
+        assert count_edges(d["v(bridge_en)"], v / 2) == (1, 0)
+        assert np.max(d["v(oc)"]) < v / 2
+        assert np.max(np.abs(d["i(vsh)"])) < 3.0 * SPEC.supply_max / SPEC.load_ohm
+        return
     # edge counts from the raw waveform: 3 starts, 2 trips
     assert count_edges(d["v(bridge_en)"], v / 2) == (3, 2)
     # trip current inside the window 1.2 … 3 × V_DD,max / R_L
@@ -120,10 +132,6 @@ def test_oc_bench_passes(det, corner):
     assert ev["ramp_ok_2"] and ev["ramp_ok_3"]
     assert abs(ev["ramp_time3"] - 15 * RS_OC * T) <= TOL
     assert ev["bridge_end"] and ev["ramp_end"] == 15
-    # and the bench's own figures (over-current and trim benches at this corner) pass the
-    # one gate (chimed.unmet)
-    unmet.assert_met([f for f in det["figs"] if f.corner == corner.name], "cell:controller",
-                     min_checked=10)
 
 
 def test_retry_disabled_fails_oc_bench(det):

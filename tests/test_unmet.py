@@ -300,3 +300,17 @@ def test_machine_path_check_catches_a_planted_path(tmp_path):
     assert pat.search(f"Models: `.lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice`")
     assert not pat.search('"netlist": "build/layout/core/x.spice"')
     assert not pat.search("Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`")
+
+
+def test_best_may_be_nan_but_nothing_else_unmeasurable():
+    """A figure whose event never happened (no trip, no edge) has NaN as its best and is still
+    a miss; infinity or text is refused, naming the field."""
+    e = copy.deepcopy(ENTRY)
+    e["best"]["value"] = float("nan")
+    u = unmet.parse({"figures": [e], "not_built": []}, "test.yaml")
+    assert u.lookup("earpiece", "THD 6 kHz 0.85 FS", "schematic", "tt_1.80V_27C") is not None
+    unmet.assert_met([thd(float("nan"))], "schematic", unmet=u)   # a NaN measurement: listed
+    with pytest.raises(AssertionError):
+        unmet.assert_met([thd(0.05)], "schematic", unmet=u)          # now met: remove the entry
+    _bad(lambda x: x["best"].__setitem__("value", float("inf")), "best.value", "finite")
+    _bad(lambda x: x["best"].__setitem__("value", "nan"), "best.value", "finite")

@@ -150,40 +150,68 @@ which loads ~3.5× faster than `libs.tech/ngspice`; currents differ by a few per
 The idle row (≤ 60 µA, switching included) holds at every corner of the spec's full set, so
 `make idletable` (chimed/benches/idle_corners.py) runs the sign-off's own trim search and idle
 bench at all 45 corners of both configs and writes `reports/signoff/<config>_idle.md` (JSON
-twin beside it): total and per supply pin at each corner, sorted from the worst, and where the
-current goes at the worst corner, block by block, against the spec's block budget and the hand
-analysis's estimate.  The idle bench gives every block's supply connection a source of its own
+twin beside it): total and per supply pin at each corner, sorted from the worst, the corners
+above the row and above the sum of the spec's block budgets, and where the current goes at the
+worst corner, block by block, against the spec's block budget and the hand analysis's estimate.
+The idle bench gives every block's supply connection a source of its own
 (chimed/benches/idle_split.py, a bench copy of the core; the product netlist is unchanged), so
 the per-block figures add up to the pin currents; why the outputs are not tapped is written
-there.  The worst corner of the table must be one of the spec's CI corners
-(tests/test_idle_corners.py), so both specs' CI lists now hold ff 1.98 V 125 °C; CI runs it in
-earpiece's CI form and, for loud (whose system benches are otherwise not in CI), as the trim
-search and idle bench at that one corner.  Every corner above the limit is an entry of
-`unmet.yaml` with its value.
+there.  The worst corner of the table must be one of the corners CI runs the idle bench at
+(tests/test_idle_corners.py): the spec's CI corners and `corners.ci_idle`, the corner of the
+full set where the idle is highest (fs 1.98 V 125 °C), which only the idle bench (with its trim
+search) runs at.  CI runs them in earpiece's CI form and, for loud (whose other system benches
+are not in CI), as the trim search and idle bench at all five; every corner is judged against
+the row and, as "idle current, all pins", against the sum of the block budgets.
 
-The committed tables (commit 8cc9d98, `python -m chimed.benches.idle_corners --config loud
---config earpiece` with 7 tool processes; 6 115 s of ngspice CPU for earpiece, 6 175 s for
-loud, 16 min of wall each):
+**The design.** What decided the row was the off-state leakage of the power and driver pfets at
+L = 0.15 µm (the kit report's off-state leakage section: 133 nA/µm for the pfet at ff, 125 °C,
+1.98 V; 0.71 at 0.18 µm): 1 143.6 µA (earpiece) and 1 454.6 µA (loud) at ff 1.98 V 125 °C with
+the earlier bridge (commit 8cc9d98).  The bridge's hand analysis (reports/hand/<config>.md,
+bridge section) now sizes the bridge against all three limits at their own worst corners —
+efficiency at 50 mW and P10 at ss 1.62 V 125 °C, the drivers' and bridge's idle (gate and
+junction charge and the off-state leakage of bridge and driver chains) at the worst corner of
+the full set — and makes the trade over the channel length: **L = 0.18 µm** for the power devices
+and their driver chains (`design.bridge_l_um`), earpiece W_n/W_p 2 500/5 305 µm, loud
+3 340/7 080 µm, in 5 µm fingers (the pfet model leaks 1.6–2.3× more per µm in 3.5 µm fingers,
+its width bins; the m1 current density is met by a 0.34 µm source/drain stripe).  The block
+budgets were re-allocated with their reasons in the specs: the dead-time cells draw 0.25 µA of
+their 2 µA, so deadtime is 0.5 µA; earpiece's blocks sum to 54 µA (10 % of the row held back for
+what the estimates miss), loud's drivers and bridge take the 1.5 µA and the sum is 60 µA.  loud's
+180 mW at 10 % THD+N is out of reach inside that budget (reports/hand/loud.md: 180 mW needs W_n
+≈ 5 860 µm and ≈ 51 µA of drivers and bridge at the worst corner, while the other blocks draw
+28.6 µA of the 60 there): loud's bridge is the largest inside its budget and the output-power row
+is on `unmet.yaml` with three attempts.
 
-| config | worst corner | idle there | corners above 60 µA | CI corners above 60 µA |
-|---|---|---|---|---|
-| earpiece | ff 1.98 V 125 °C | 1 143.6 µA (VDDP 1 029.9, VDDD 85.6) | 15 of 45 | ff 1.98 V 125 °C |
-| loud | ff 1.98 V 125 °C | 1 454.6 µA (VDDP 1 324.3, VDDD 102.1) | 17 of 45 | ff 1.98 V 125 °C, ss 1.62 V 125 °C (68.0 µA) |
+The committed tables (simulated at commit 8060740, `python -m chimed.benches.idle_corners
+--config X` with 2 tool processes each; 5 114 s of ngspice CPU for earpiece, 5 100 s for loud;
+rendered again with `--reuse` at 4178f64 for the reasons' text):
 
-Every 125 °C corner misses in both configs except earpiece's ss 1.62 V (58.9 µA); at 27 °C
-earpiece misses at ff 1.98 V (65.3 µA), loud at ff 1.98 V and 1.80 V (76.8, 64.8 µA).  At the
-worst corner the bridge (1 030 µA earpiece, 1 324 µA loud) and the driver chains (85, 102 µA)
-agree with the hand analysis's leakage and charge within 5 % (1 077 / 85.7 µA, 1 385 / 105 µA;
-tests/test_idle_corners.py holds them within 25 %); the PWM comparators (4.7 µA against 0.9)
-and the over-current sense (3.0 against 1.4) are the blocks above their estimate, with the
-reasons the report writes.  The redesign the hand analysis chose (L = 0.18 µm) is issue 17.
+| config | worst corner | idle there | corners above 60 µA | corners above the budgets' sum | the CI form at its five corners |
+|---|---|---|---|---|---|
+| earpiece | fs 1.98 V 125 °C | 51.7 µA (VDD 24.7, VDDO 3.6, VDDD 12.9, VDDP 10.5) | 0 of 45 | 0 (sum 54 µA) | 39.1 / 42.3 / 36.3 / 51.3 / 51.7 µA |
+| loud | fs 1.98 V 125 °C | 58.8 µA (VDD 24.7, VDDO 3.6, VDDD 17.0, VDDP 13.5) | 0 of 45 | 0 (sum 60 µA) | 44.0 / 47.2 / 41.4 / 58.3 / 58.8 µA |
 
-What decides the row is the off-state leakage of the power and driver pfets at L = 0.15 µm:
-the kit characterisation measures it per width against L at all five processes
-(reports/kit/kit.md, off-state leakage: 133 nA/µm for the pfet at ff, 125 °C, 1.98 V and
-L = 0.15 µm, 0.71 at 0.18, 0.007 at 0.25), and the bridge's hand analysis (reports/hand/
-<config>.md, bridge section) adds it to the idle current at the worst corner of the full set
-and makes the trade over L.
+(the CI form: `python -m chimed.signoff.table --config X --form ci` at 8060740, corners tt
+1.80 V 27 °C, ss 1.62 V 125 °C, ff 1.98 V −40 °C, ff 1.98 V 125 °C, fs 1.98 V 125 °C).  At the
+worst corner the drivers and bridge together, less the integrator's feedback current the bridge
+supply carries, are within 2 % of the hand analysis (earpiece 21.6 against 22.0 µA, loud 28.6
+against 29.0 µA; tests/test_idle_corners.py holds the sum within 10 %).  What still misses at
+the pin groups: loud's VDDD + VDDP at ff and fs 1.98 V 125 °C (30.1 and 30.4 µA against its
+29.5 µA budget of deadtime and drivers_bridge, the row held), on the list.  The smaller bridge
+also limits a short: the co-simulation's over-current bench puts 0.5 Ω across the load, and at
+ss 1.62 V 125 °C the L = 0.18 µm bridge drives only 0.507 A into it, below the sense's trip
+there, so that corner's over-current figures are on the list (tests/test_cosim.py checks that the
+waveform shows exactly that).  The extracted core's idle is issue 22's (the power path after
+extraction).
+
+**Efficiency and output power after the redesign** (the short form's efficiency and output-power
+benches at the worst power corner, ss 1.62 V 125 °C, schematic; commit 8060740, the system
+benches' `run(spec, "short", benches=("efficiency", "output_power"), only=["ss_1.62V_125C"])`):
+earpiece 82.7 % at 50 mW (≥ 80 %) and 144.0 mW at 10 % THD+N (≥ 100 mW; THD+N 8.2 % at
+138.3 mW, 14.7 % at 155.8 mW); loud 86.4 % and **158.4 mW** against its 180 mW (THD+N 8.0 % at 151.3 mW, 14.5 % at
+170.7 mW; the hand analysis gave 160.8 mW for this bridge).  The output-power sweep's points are now placed
+from the drawn bridge's on-resistance at the corner (chimed/benches/system.py `clip_input`).
+These are not in CI (`unmet.yaml`: the efficiency and output-power rows' not-built entries).
 
 ### Simulation cost and solver settings
 Every system figure is a transient of the whole core at transistor level, so what one µs of
