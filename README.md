@@ -67,28 +67,27 @@ of `unmet.yaml` (above) with their measured values: the suite turns red the day 
 passes, or the day a miss appears that the list does not hold.
 
 **CI time, measured from a clean clone** (`git clone . <folder> && cd <folder> && HOME=<empty
-folder> taskset -c 0,1 bash .ci/run`, 2026-12-17, commit 17f3077, machine otherwise idle):
-**54.3 min on 2 cores** from the first line to the last, all green (513 passed in 51.3 min, the
-list printed: 82 figures, 30 not built), 6 109 s of test CPU.  That commit's CI corners are four
-(ff 1.98 V 125 °C, the worst idle corner, added by the idle issue) and the kit's short form holds
-all five processes; the earlier pinned run (ab810cc, three CI corners) took 65.4 min and 6 903 s
-of test CPU beside a second run on the other six cores (eight simulations at once raised the
-test CPU by 19 % when measured at 1210bb5).
-Per stage, pinned to 2 cores at 17f3077 (summed test time includes waiting for a job slot):
+folder> taskset -c 0,1 bash .ci/run`, 2026-12-18, commit d9e9561, machine otherwise idle):
+**47.6 min on 2 cores** from the first line to the last, all green (525 passed in 45.2 min, the
+list printed: 62 figures, 30 not built), 5 387 s of test CPU.  That commit runs the idle bench at
+five corners (the four CI corners and `corners.ci_idle`, fs 1.98 V 125 °C) in earpiece's CI form
+and in loud's idle test; the earlier pinned runs: 17f3077 (four CI corners, the idle bench of loud
+at one) 54.3 min, ab810cc (three CI corners, beside a second run on the other six cores) 65.4 min.
+Per stage, pinned to 2 cores at d9e9561 (summed test time includes waiting for a job slot):
 
 | stage | tests | sum (s) | CPU (s) | longest test (s) |
 |---|---|---|---|---|
-| spec/unit (incl. job slots, HOME, simcost) | 127 | 129 | 62 | 18 `test_home::test_klayout_drc_ignores_home` |
-| kit + hand analysis | 108 | 77 | 98 | 31 `test_hand_bd::test_closed_loop_matches_predictions` |
-| cells (schematic benches) | 65 | 1 300 | 1 789 | 428 `test_cell_oscillator::test_short_bench_passes` |
-| layout (DRC, LVS, checks) | 44 | 663 | 414 | 120 `test_layout_bridge::test_full_size_signoff_clean` |
-| controller (RTL, gates, cosim) | 16 | 990 | 736 | 939 `test_cosim::test_oc_bench_passes[tt_1.80V_27C]` |
-| system sign-off (pre-layout, incl. the idle tables' tests) | 35 | 1 492 | 1 625 | 1 106 `test_system::test_carrier_and_trim` |
-| post-layout | 6 | 1 177 | 1 269 | 599 `test_postlayout_oscillator::test_extracted_oscillator_subckt` |
-| planted faults | 13 | 190 | 65 | 52 `test_faults::test_fault_is_caught[dt_zero_rtl]` |
-| views | 42 | 101 | 50 | 38 `test_views_lef::test_committed_lef_is_generated[earpiece]` |
-| other (unmet list, flow vs spec) | 57 | 2 | 2 | 1 |
-| **all** | 513 | 6 121 | 6 109 | session wall 3 084 s |
+| spec/unit (incl. job slots, HOME, simcost) | 133 | 108 | 62 | 28 `test_signoff_table::test_main_exits_nonzero_on_failure` |
+| kit + hand analysis | 110 | 89 | 100 | 23 `test_hand_bd::test_closed_loop_matches_predictions` |
+| cells (schematic benches) | 66 | 1 461 | 1 605 | 436 `test_cell_oscillator::test_short_bench_passes` |
+| layout (DRC, LVS, checks) | 44 | 599 | 313 | 104 `test_layout_bias::test_bias_layout_clean` |
+| controller (RTL, gates, cosim) | 16 | 714 | 614 | 668 `test_cosim::test_oc_bench_passes[tt_1.80V_27C]` |
+| system sign-off (pre-layout, incl. the idle tables' tests) | 37 | 1 416 | 1 690 | 909 `test_system::test_carrier_and_trim` |
+| post-layout | 6 | 742 | 907 | 445 `test_postlayout_oscillator::test_extracted_oscillator_subckt` |
+| planted faults | 13 | 170 | 52 | 59 `test_faults::test_runner_fails_when_a_fault_slips` |
+| views | 42 | 76 | 39 | 24 `test_views_lef::test_committed_lef_is_generated[loud]` |
+| other (unmet list, flow vs spec) | 58 | 9 | 5 | 7 |
+| **all** | 525 | 5 385 | 5 387 | session wall 2 723 s |
 
 ## Where the design stands: `unmet.yaml`
 
