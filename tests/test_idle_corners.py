@@ -157,3 +157,27 @@ def test_reuse_without_a_last_run_fails(ear, tmp_path, monkeypatch):
     monkeypatch.setattr(system, "results_dir", lambda spec: tmp_path)
     with pytest.raises(FileNotFoundError, match="system_idle_corners.json"):
         ic.run(ear, reuse=True)
+
+
+@pytest.mark.parametrize("reuse", [False, True])
+def test_report_names_the_command_it_ran(ear, monkeypatch, reuse):
+    """The report's command line says --reuse when the table was re-rendered from an earlier
+    run's results, and not otherwise (the run and the table planted: no simulation)."""
+    asked = {}
+
+    def fake_run(spec, reuse=False):
+        asked["reuse"] = reuse
+        return {"corners": {}, "cpu_total": 1.0}
+    monkeypatch.setattr(ic, "run", fake_run)
+    monkeypatch.setattr(ic, "markdown", lambda spec, data, limit: (
+        "table", {"worst": "tt_1.80V_27C", "worst_uA": 40.0, "over": []}))
+    seen = {}
+
+    def fake_write(path, md, cmd, twin):
+        seen["cmd"] = cmd
+        return path
+    monkeypatch.setattr(ic, "write_command_report", fake_write)
+    assert ic.main(["--config", "earpiece"] + (["--reuse"] if reuse else [])) == 0
+    assert asked["reuse"] == reuse
+    assert seen["cmd"].endswith(" --reuse") == reuse
+    assert "--config earpiece" in seen["cmd"]

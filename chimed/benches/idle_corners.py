@@ -250,8 +250,10 @@ def main(argv=None) -> int:
         limit = spec.row("idle_current").limit_si
         md, twin = markdown(spec, data, limit)
         twin["cpu_s"] = data.get("cpu_total")
-        p = write_command_report(report_path(spec), md,
-                                 f"python -m chimed.benches.idle_corners --config {cfg}", twin)
+        # the report names what was run: a --reuse report re-renders an earlier run's results
+        cmd = f"python -m chimed.benches.idle_corners --config {cfg}" + (
+            " --reuse" if a.reuse else "")
+        p = write_command_report(report_path(spec), md, cmd, twin)
         print(f"{cfg}: worst {twin['worst']} {twin['worst_uA']:.1f} µA; {p}")
         rc |= 1 if twin["over"] else 0
     return rc
