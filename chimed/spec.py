@@ -170,6 +170,10 @@ class Spec:
     # corners the idle bench (trim search + idle) runs in CI beside ci_corners: the corner of the
     # full set where the idle current is highest, when the cell benches' CI corners miss it
     ci_idle_extra: list[Corner] = field(default_factory=list)
+    # limits of the integrator's common-mode (CMFB) loop (stability.cm_loop; chimed/benches/
+    # cmloop.py): phase_margin_min [deg], gain_margin_min [dB], step_settle_max [s],
+    # idle_cm_pp_max [V]; None: the spec states none and the bench refuses to judge
+    cm_loop: dict[str, float] | None = None
 
     @property
     def ci_idle_corners(self) -> list[Corner]:
@@ -261,7 +265,7 @@ def load(path: str | Path) -> Spec:
 
 TOP_KEYS = {"config", "description", "supply", "carrier", "load", "trim", "amplifier",
             "corners", "monte_carlo", "budget", "design", "table"}
-OPTIONAL_TOP_KEYS = {"simulation"}
+OPTIONAL_TOP_KEYS = {"simulation", "stability"}
 
 
 def parse(raw: Any, file: Path) -> Spec:
@@ -377,6 +381,8 @@ def parse(raw: Any, file: Path) -> Spec:
         sim_ratio = r.number(sm["extracted_ratio_max"], "simulation.extracted_ratio_max",
                              1.0, 1000.0)
 
+    cm_loop = _cm_loop(r, top["stability"]) if top.get("stability") is not None else None
+
     rows = _rows(r, top["table"])
     spec = Spec(file=Path(file), config=config, description=desc, supply_nom=sup["nominal"],
                 supply_min=sup["min"], supply_max=sup["max"], carrier_hz=car["frequency"],
@@ -387,9 +393,27 @@ def parse(raw: Any, file: Path) -> Spec:
                 mc_ci_samples=n_ci, mc_full_samples=n_full, budget_current=bcur,
                 budget_area=barea, design=design, rows=rows, raw=raw,
                 sim_cost_max=sim_cost, sim_extracted_ratio_max=sim_ratio,
-                ci_idle_extra=ci_idle)
+                ci_idle_extra=ci_idle, cm_loop=cm_loop)
     _cross_check(r, spec)
     return spec
+
+
+CM_LOOP_FIELDS = {  # field: (low, high, unit, SI factor)
+    "phase_margin_min": (30.0, 90.0, "deg", 1.0),
+    "gain_margin_min": (3.0, 40.0, "dB", 1.0),
+    "step_settle_max": (0.05, 100.0, "us", 1e-6),
+    "idle_cm_pp_max": (1.0, 900.0, "mV", 1e-3),
+}
+
+
+def _cm_loop(r: _Reader, node: Any) -> dict[str, float]:
+    st = r.mapping(node, "stability", {"cm_loop"})
+    cm = r.mapping(st["cm_loop"], "stability.cm_loop", set(CM_LOOP_FIELDS) | {"unit"})
+    want = {k: v[2] for k, v in CM_LOOP_FIELDS.items()}
+    if cm["unit"] != want:
+        raise r.err("stability.cm_loop.unit", f"must be {want}, got {cm['unit']!r}")
+    return {k: r.number(cm[k], f"stability.cm_loop.{k}", lo, hi) * f
+            for k, (lo, hi, _, f) in CM_LOOP_FIELDS.items()}
 
 
 def _list(r: _Reader, node: Any, path: str) -> list:

@@ -81,6 +81,9 @@ def _res_with(**corner_values):
     """A minimal results dict whose idle bench gives the named values at one corner."""
     idle = {"fc": 250e3, "i_vddo": 3e-6, "i_total": 45e-6}
     idle.update(corner_values)
+    # a steady record (chimed/benches/system.py idle_steady): otherwise its averages are no figure
+    idle["steady"] = {"ok": True, "reasons": [], "window_spread": 0.0,
+                      "windows": [idle["i_total"]] * 2, "clean_periods": 6, "periods": 6}
     return {"corners": {"tt_1.80V_27C": {"corner_supply": 1.8, "idle": idle}}, "benches": {}}
 
 

@@ -86,16 +86,37 @@ def test_markdown_names_the_single_corner_over_the_limit(ear):
     limit = 60e-6
     names = [c.name for c in ear.all_corners]
 
-    def data(over_at: str, v: float):
-        cs = {cn: {"trim": 3, "fc": 250e3, "tcm": 0.9, "i_total": 40e-6, "i_vdd": 20e-6,
-                   "i_vddo": 2e-6, "i_vddd": 10e-6, "i_vddp": 8e-6, "blocks": {}} for cn in names}
-        cs[over_at]["i_total"] = v
-        return {"corners": cs}
-
-    _, tw = ic.markdown(ear, data(names[7], 60.001e-6), limit)
+    _, tw = ic.markdown(ear, _data(names, names[7], 60.001e-6), limit)
     assert tw["over"] == [names[7]] and tw["worst"] == names[7]
-    _, tw = ic.markdown(ear, data(names[7], 59.999e-6), limit)
-    assert tw["over"] == [] and tw["worst"] == names[7]
+    _, tw = ic.markdown(ear, _data(names, names[7], 59.999e-6), limit)
+    assert tw["over"] == [] and tw["worst"] == names[7] and tw["not_steady"] == {}
+
+
+def _data(names: list[str], over_at: str, v: float) -> dict:
+    cs = {cn: {"trim": 3, "fc": 250e3, "tcm": 0.9, "i_total": 40e-6, "i_vdd": 20e-6,
+               "i_vddo": 2e-6, "i_vddd": 10e-6, "i_vddp": 8e-6, "blocks": {},
+               "not_steady": ""} for cn in names}
+    cs[over_at]["i_total"] = v
+    return {"corners": cs}
+
+
+@pytest.mark.parametrize("why", ["outa crossed VDD/2 2 time(s) up", None])
+def test_markdown_fails_a_corner_whose_record_is_not_steady(ear, why):
+    """A corner under the limit whose idle record is not a steady state (or holds no check:
+    a record from before it) fails with its reason; the others pass."""
+    names = [c.name for c in ear.all_corners]
+    d = _data(names, names[3], 30e-6)
+    if why is None:
+        del d["corners"][names[3]]["not_steady"]
+    else:
+        d["corners"][names[3]]["not_steady"] = why
+    md, tw = ic.markdown(ear, d, 60e-6)
+    assert list(tw["not_steady"]) == [names[3]] and tw["over"] == []
+    reason = why or "no steady-state check"
+    assert reason in tw["not_steady"][names[3]] and reason in md
+    line = next(ln for ln in md.splitlines() if ln.startswith(f"| {names[3]}"))
+    assert "**FAIL** (not a steady state)" in line
+    assert sum("**FAIL**" in ln for ln in md.splitlines() if ln.startswith("| ")) == 1
 
 
 def test_loud_idle_at_every_ci_corner():
@@ -116,14 +137,18 @@ def test_loud_idle_at_every_ci_corner():
     res = system.run(sp, "ci", benches=("trim", "idle"), label="ci_idle")
     assert list(res["corners"]) == ci
     row = sp.rows["idle_current"]
-    figs = []
     for cn in ci:
         i = res["corners"][cn]["idle"]
         assert sum(i["blocks"].values()) == pytest.approx(i["i_total"], rel=1e-3)
-        figs.append(row.figure(sp.config, cn, i["i_total"], "idle bench at a CI corner"))
-    figs += [f for f in table.bench_figures(sp, res) if f.name.startswith("idle current")]
-    assert {f.name for f in figs} >= {"idle_current", "idle current, all pins"}
-    unmet.assert_met(figs, "schematic", min_checked=len(ci) * 5)
+    # the row as the sign-off reads it: no value where the record is not a steady state
+    vals, note = table.row_values(sp, "idle_current", res)
+    figs = [row.figure(sp.config, cn, v, note) for cn, v in vals.items()]
+    figs += [f for f in table.bench_figures(sp, res)
+             if f.name.startswith(("idle current", "idle record:"))]
+    assert {f.name for f in figs} >= {"idle_current", "idle current, all pins",
+                                      "idle record: carrier periods with one edge each way "
+                                      "per leg"}
+    unmet.assert_met(figs, "schematic", min_checked=len(ci) * 7)
 
 
 @pytest.mark.parametrize("config", spec_mod.configs())
@@ -170,7 +195,7 @@ def test_report_names_the_command_it_ran(ear, monkeypatch, reuse):
         return {"corners": {}, "cpu_total": 1.0}
     monkeypatch.setattr(ic, "run", fake_run)
     monkeypatch.setattr(ic, "markdown", lambda spec, data, limit: (
-        "table", {"worst": "tt_1.80V_27C", "worst_uA": 40.0, "over": []}))
+        "table", {"worst": "tt_1.80V_27C", "worst_uA": 40.0, "over": [], "not_steady": {}}))
     seen = {}
 
     def fake_write(path, md, cmd, twin):

@@ -95,6 +95,13 @@ def test_p10_interpolation_power_law():
     assert math.isnan(system.p10_interp(sweep[:1])["p10"])
 
 
+def _steady(i_total: float) -> dict:
+    """A steady idle record's check (chimed/benches/system.py idle_steady): both halves at the
+    mean, one edge each way per leg in each of the 6 periods."""
+    return {"ok": True, "reasons": [], "window_spread": 0.0, "windows": [i_total, i_total],
+            "clean_periods": 6, "periods": 6}
+
+
 def _fake_results(s, idle_tt=42e-6, thd=(0.0005, 0.0008), psrr=None):
     cs = {"tt_1.80V_27C": 1.8, "ss_1.62V_125C": 1.62}
     res = {"corners": {}, "benches": {"thd1k": {}}, "avg": {"psrr": {}, "mc": {}},
@@ -106,6 +113,8 @@ def _fake_results(s, idle_tt=42e-6, thd=(0.0005, 0.0008), psrr=None):
                                        "tri_max": 1.0, "tcm": 0.75, "int_cm": 0.76,
                                        "i_load_rms": 0.0,
                                        "i_total": idle_tt if cn.startswith("tt") else 50e-6}}
+        i = res["corners"][cn]["idle"]
+        i["steady"] = _steady(i["i_total"])
         res["benches"]["thd1k"][cn] = {"thd": th, "thdn": th * 1.1, "gain": 4.0, "f0": 1e3,
                                        "fund_vr": 1.5, "harm_vr": [1e-4] * 19, "thd_vd": th,
                                        "spectrum": [1e-6] * 100, "df": 1e3,
@@ -197,7 +206,7 @@ def test_idle_all_pins_against_the_budget_sum_one_corner(config, side):
         for j, cn in enumerate(names):
             tot = lim + side * 0.1e-6 if j == k else 0.8 * lim
             corners[cn] = {"idle": {"i_total": tot, "i_vdd": 0.0, "i_vddo": 0.0,
-                                    "i_vddd": 0.0, "i_vddp": 0.0}}
+                                    "i_vddd": 0.0, "i_vddp": 0.0, "steady": _steady(tot)}}
         figs = [f for f in table.bench_figures(s, {"corners": corners})
                 if f.name == "idle current, all pins"]
         assert [f.corner for f in figs] == names

@@ -146,3 +146,25 @@ def test_pinout_idle_area_plots(sheet):
         else:
             assert "not measured" in pl["status"]
     assert (tmp / "earpiece" / "block_diagram.png").exists()
+
+
+def test_idle_record_not_steady_fails_the_breakdown(tmp_path):
+    """An idle record that is not a steady state (chimed/benches/system.py idle_steady) at one
+    corner: the idle row and that corner's breakdown figures fail with the reason, never a pass
+    on its average."""
+    spec = spec_mod.load("earpiece")
+    res = json.loads((CASES / "signoff_fixture.json").read_text())
+    why = "outa crossed VDD/2 2 time(s) up and 2 down in carrier period 3 of 6"
+    res["corners"]["ss_1.62V_125C"]["idle"]["steady"].update(ok=False, reasons=[why])
+    p = ds.write(spec, res, "ci", CASES / "signoff_fixture.json", outdir=tmp_path,
+                 layout_dir=CASES / "layout", netlist=(CASES / "core_netlist.spice").read_text(),
+                 plots=False)
+    md, twin = p.read_text(), json.loads(p.with_suffix(".json").read_text())
+    assert _row_line(md, "idle_current")[-1].startswith("**FAIL**")
+    assert f"not a steady state at ss_1.62V_125C ({why})" in md
+    figs = [f for f in twin["figures"] if f.get("group") == "idle breakdown"
+            and f["corner"] == "ss_1.62V_125C"]
+    assert figs and all(f["pass"] is False and why in f["note"] for f in figs)
+    tt = [f for f in twin["figures"] if f.get("group") == "idle breakdown"
+          and f["corner"] == "tt_1.80V_27C"]
+    assert tt and all(f["pass"] is True for f in tt)

@@ -79,7 +79,7 @@ def run(spec: Spec, reuse: bool = False) -> dict:
         out[cn] = {"trim": c.get("trim"), "fc": i.get("fc"), "tcm": i.get("tcm"),
                    **{k: i.get(k) for k in ("i_total", *PINS)},
                    "blocks": i.get("blocks", {}), "taps": i.get("taps", {}),
-                   "cpu": i.get("cpu")}
+                   "not_steady": system.idle_not_steady(i), "cpu": i.get("cpu")}
     return {"corners": out, "cpu_total": res.get("cpu_total")}
 
 
@@ -156,6 +156,11 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
     over = [cn for cn in order if tot[cn] > limit]
     budget_sum = sum(spec.budget_current.values())
     over_budget = [cn for cn in order if tot[cn] > budget_sum]
+    # a corner whose record is not a steady state fails whatever its average
+    # (system.idle_steady); so does a corner without the check
+    unsteady = {cn: cs[cn].get("not_steady", "the idle record holds no steady-state check")
+                for cn in order}
+    unsteady = {cn: why for cn, why in unsteady.items() if why}
     ci = [c.name for c in spec.ci_idle_corners]
     md = [f"# Idle current at every corner: {spec.config}", "",
           f"Schematic core `chimed_core_{spec.config}`, no input, enabled, speaker load; at each "
@@ -169,6 +174,8 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
           f"corners CI runs the idle bench at (corners.ci and corners.ci_idle): {', '.join(ci)} — "
           "the worst corner is "
           + ("among them." if w in ci else "**not** among them."), "",
+          "Corners whose record is not a steady state (their average is no figure): "
+          + ("; ".join(f"**{cn}**: {why}" for cn, why in unsteady.items()) or "none") + ".", "",
           "| corner | trim | carrier kHz | total µA | VDD µA | VDDO µA | VDDD µA | VDDP µA | pass |",
           "|---|---|---|---|---|---|---|---|---|"]
     for cn in order:
@@ -176,9 +183,11 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
         md.append(f"| {cn}{' (CI)' if cn in ci else ''} | {c['trim']} | "
                   f"{fmt(c['fc'] / 1e3, 4)} | {fmt(tot[cn] * 1e6, 4)} | "
                   + " | ".join(fmt(c[p] * 1e6, 4) for p in PINS)
-                  + f" | {'pass' if tot[cn] <= limit else '**FAIL**'} |")
+                  + f" | {'pass' if tot[cn] <= limit and cn not in unsteady else '**FAIL**'}"
+                  + (" (not a steady state)" if cn in unsteady else "") + " |")
     twin = {"config": spec.config, "limit_uA": limit * 1e6, "worst": w,
-            "worst_uA": tot[w] * 1e6, "over": over, "budget_sum_uA": budget_sum * 1e6,
+            "worst_uA": tot[w] * 1e6, "over": over, "not_steady": unsteady,
+            "budget_sum_uA": budget_sum * 1e6,
             "over_budget_sum": over_budget, "ci_corners": ci,
             "corners": {cn: {"trim": c["trim"], "fc_hz": c["fc"],
                              "total_uA": c["i_total"] * 1e6,
@@ -255,7 +264,7 @@ def main(argv=None) -> int:
             " --reuse" if a.reuse else "")
         p = write_command_report(report_path(spec), md, cmd, twin)
         print(f"{cfg}: worst {twin['worst']} {twin['worst_uA']:.1f} µA; {p}")
-        rc |= 1 if twin["over"] else 0
+        rc |= 1 if twin["over"] or twin["not_steady"] else 0
     return rc
 
 

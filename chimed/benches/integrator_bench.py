@@ -13,6 +13,9 @@ Decks (all run at once through run_many, one ngspice thread each):
   current, offsets, R_fb/R_in per leg from KCL at the summing node, the output swing (DC sweep,
   the range where the incremental gain stays ≥ 90 % of its mid value) and the time constant
   R_fb·C_int from the -3 dB frequency of in → out.
+* the common-mode loop (chimed/benches/cmloop.py) per corner: the cell as the core draws it (vcm
+  an input) broken at the CMFB's sense gates by Middlebrook's double injection, at both ends of the
+  vcm range, and a step of vcm for the settling of the outputs' common mode.
 * ``bench_int_mc``: tt_mm, spec.mc_ci_samples (full: mc_full_samples) samples split over several
   decks; sample i is drawn with ``setseed mc_seed+i`` + ``mc_source``, so the split does not change
   the numbers.
@@ -37,7 +40,7 @@ from ..paths import REPORTS
 from ..render import render
 from ..results import Figure
 from ..spec import Corner, Spec
-from . import corner_header
+from . import cmloop, corner_header
 
 SUBDIR = "cells/integrator"
 C_LOAD = 20e-15            # comparator input (two gates of the PWM comparator's input pair + wire)
@@ -65,6 +68,8 @@ def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: s
         out.append((f"{tag}dc_{c.name}", render(
             "spice/bench_int_dc.spice.j2", header=corner_header(c), dv=DV_RATIO,
             sweep_lo=SWEEP[0], sweep_hi=SWEEP[1], sweep_step=SWEEP[2], **base)))
+        cm_cell = core_variant(spec, cell)
+        out += cmloop.cell_decks(spec, c, cm_cell.netlist(), cm_cell, "schematic", tag)
     tt = Corner("tt", spec.supply_nom, 27.0)
     base = _common(spec, cell, tt)
     for first in range(0, n_mc, MC_PER_DECK):
@@ -73,6 +78,11 @@ def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: s
             "spice/bench_int_mc.spice.j2", header=corner_header(tt, mismatch=True),
             section="tt_mm", seed=spec.mc_seed, first=first, count=cnt, dv=DV_RATIO, **base)))
     return out
+
+
+def core_variant(spec: Spec, cell: Integrator) -> Integrator:
+    """The cell with vcm an input, as the core renders it (its CM loop is the core's)."""
+    return Integrator(spec, **{**cell.params, "vcm_internal": False})
 
 
 def swing(res, ratio: float) -> tuple[float, float, float]:
@@ -157,7 +167,7 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
 
     for c in corners:
         lp, dc = by[f"{tag}loop_{c.name}"], by[f"{tag}dc_{c.name}"]
-        _need(lp, ("a_dc_db", "gbw", "fc", "ph_c", "fc_cm", "ph_cm", "vn_in"), "loop")
+        _need(lp, ("a_dc_db", "gbw", "fc", "ph_c", "vn_in"), "loop")
         _need(dc, ("idd", "vos", "cm_err", "vcm", "ratio_a", "ratio_b", "f3db"), "dc")
         lo, hi, cm_exc = swing(dc, k)
         s_lo, s_hi = cell.swing_limits(c.supply)
@@ -170,9 +180,6 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
             F("loop-gain unity frequency", c.name, lp["fc"], "Hz"),
             F("phase margin (differential loop)", c.name, phase_margin(lp["ph_c"]), "deg",
               "phase_margin"),
-            F("CMFB loop unity frequency", c.name, lp["fc_cm"], "Hz"),
-            F("phase margin (CMFB loop)", c.name, phase_margin(lp["ph_cm"]), "deg",
-              "cm_phase_margin"),
             F("supply current (whole cell)", c.name, dc["idd"], "A", "current"),
             F("output swing low", c.name, lo, "V", "swing_low", limit=s_lo),
             F("output swing high", c.name, hi, "V", "swing_high", limit=s_hi),
@@ -186,6 +193,9 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
               "noise"),
             F("vcm/VDD − 1/2, magnitude", c.name, abs(dc["vcm"] / c.supply - 0.5), "V/V", "vcm_error"),
         ]
+        cm = cmloop.analyze_cell(by[f"{tag}cm_ac_schematic_{c.name}"],
+                                 by[f"{tag}cm_step_schematic_{c.name}"])
+        figs += cmloop.cm_figures(spec, core_variant(spec, cell), c.name, cm, "schematic")
     if n_mc:
         mcs = [r for n, r in by.items() if n.startswith(f"{tag}mc_")]
         vals: dict[str, list[float]] = {}
@@ -238,9 +248,7 @@ def bode_plot(spec: Spec, corners: list[Corner], tag: str = "") -> Path | None:
         d = read_table(f)
         fr = np.asarray(d["c0"])
         ax[0].semilogx(fr, d["c5"], label=f"T {c.name}")
-        ax[0].semilogx(fr, d["c9"], ":", label=f"T_cm {c.name}")
         ax[1].semilogx(fr, d["c7"], label=f"T {c.name}")
-        ax[1].semilogx(fr, d["c11"], ":", label=f"T_cm {c.name}")
     ax[0].set_ylabel("dB")
     ax[0].axhline(0, c="k", lw=0.5)
     ax[0].legend(fontsize=6)
@@ -296,7 +304,13 @@ provide it (top-level decision).
 
 Benches (chimed/benches/integrator_bench.py): loop broken at the OTA's inverting inputs (gates)
 with a 1 GH / 1 F DC-bias pair, fb AC-grounded; A = OTA gain with the networks as its load, T =
-differential loop gain, T_cm = CMFB loop gain (broken at the load gates).  DC figures from the
+differential loop gain.  The CMFB loop (chimed/benches/cmloop.py): the cell as the core draws
+it (vcm an input, at {cmloop.VCM_RANGE[0]:g} and {cmloop.VCM_RANGE[1]:g} V, the ends of the
+triangle-centre range) broken at the CMFB pair's sense gates by Middlebrook's double injection
+(the loop stays closed and loaded; the former break at the load gates left the CMFB diode
+without their capacitance and read 62° where the loop has 19°), its unity-gain frequency, phase
+and gain margin against the spec's stability.cm_loop, and the outputs' common mode after a 10 mV
+step of vcm (settling to ±5 %, overshoot).  DC figures from the
 complete cell with fb tied to out.  Monte Carlo: tt_mm, `setseed {spec.mc_seed}+i` +
 `mc_source` per sample.  Bias current from an ideal source at the bias cell's PTAT value at each
 corner temperature; output load {C_LOAD * 1e15:g} fF per side.

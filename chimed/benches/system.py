@@ -21,7 +21,10 @@ Sequence per corner (three phases; each phase's decks all run at once):
    and the period Tc that make the signal benches coherent with the carrier, and the triangle's
    extremes and centre (the averaged model's modulator).  On the schematic core every block's
    supply connection has a source of its own (chimed/benches/idle_split.py), so the run also
-   gives the current per block; chimed/benches/idle_corners.py runs it at every corner.
+   gives the current per block; chimed/benches/idle_corners.py runs it at every corner.  The
+   averages are a figure only if the record is a steady state (``idle_steady``: the two halves
+   of the record agree, each leg switches once each way per carrier period); the sign-off
+   table fails the idle figures of a record that is not.
 3. **signal benches**, coherent with BOTH the signal and the carrier: a record is N carrier
    periods long and holds k signal periods, f = k/(N·Tc) (so "1 kHz" is fc/250, within the
    carrier's ±5 %).  A record is simulated as S segments of M = N/S carrier periods, each its
@@ -320,6 +323,102 @@ def idle_taps(core: Core) -> tuple[str | None, list[dict]]:
     return idle_split.tap(core.netlist(), core.name, f"PWL(0 0 {T_RAMP:g} {{VDD}})")
 
 
+# --- the idle record must be a steady state ----------------------------------------------------
+# An average over N_IDLE periods is the idle current only if the record repeats itself: on the
+# extracted core the integrator's common mode oscillated, each leg switched several extra times
+# per period and the average moved between 64 and 141 µA from one window to the next (issue 34).
+# IDLE_SPREAD_MAX: the allowed |w1 - w2| / mean of the mean total supply current (all four pins)
+# over the record's first and second halves (N_IDLE/2 periods each).  The schematic core at the
+# CI idle corners (decks of commit c65bedc, CHIMED_JOBS=3 python -c "from chimed import spec; from
+# chimed.benches import system; system.run(spec.load('earpiece'), 'ci', benches=('trim',
+# 'idle'))"): halves 0.21 / 0.018 / 0.045 / 0.027 / 0.15 % apart at tt 1.80 V 27 °C / ss 1.62 V
+# 125 °C / ff 1.98 V -40 °C / ff 1.98 V 125 °C / fs 1.98 V 125 °C, single periods within
+# 0.55 / 1.16 / 1.12 / 0.24 / 0.47 % (max - min over the mean); each leg crossed VDD/2 once
+# each way in every period, rising 0.22-0.25 and falling 0.77 of a period after the clk edge
+# (far from the period boundaries the edges are counted between).  loud at the same corners
+# (same commit, pytest tests/test_idle_corners.py::test_loud_idle_at_every_ci_corner): halves
+# at most 0.35 % apart (ff 1.98 V -40 °C), single periods within 1.2 %, every period clean.
+# 2 % is six to ten times the largest halves' spread and above the largest single-period
+# scatter, so scatter of that size cannot cross it; 64 against 141 µA is a spread of 75 %.
+IDLE_SPREAD_MAX = 0.02
+LEGS = ("outa", "outb")
+
+
+def _vector(d: dict, name: str) -> np.ndarray:
+    if name not in d:
+        raise ValueError(f"the idle record has no {name} (saved: {', '.join(sorted(d))})")
+    return np.asarray(d[name], dtype=float)
+
+
+def idle_total_current(d: dict, taps: list[dict] = ()) -> np.ndarray:
+    """Current all four supply pins deliver at each saved point (A): the pins' own sources and,
+    in the tapped schematic copy, every block's source (the pin totals idle_analyze averages)."""
+    names = [f"i({s})" for s in VSUPPLIES] + [tp["vector"] for tp in taps]
+    return -sum(_vector(d, n) for n in names)
+
+
+def leg_edges(t: np.ndarray, v: np.ndarray, vdd: float, edges: np.ndarray) -> dict:
+    """Crossings of VDD/2 by one leg's output, rising and falling, counted in each carrier
+    period [edges[k], edges[k + 1])."""
+    out = {}
+    for key, rising in (("rising", True), ("falling", False)):
+        x = crossings(t, v, vdd / 2, rising)
+        out[key] = [int(np.count_nonzero((x >= lo) & (x < hi)))
+                    for lo, hi in zip(edges[:-1], edges[1:])]
+    return out
+
+
+def idle_steady(t: np.ndarray, d: dict, edges, vdd: float, i_tot: np.ndarray) -> dict:
+    """Whether the idle record between the clk rising edges ``edges`` (N + 1 of them) is a
+    steady state: the mean total supply current ``i_tot`` of the first and second N/2 periods
+    within IDLE_SPREAD_MAX of each other, and each leg (v(outa), v(outb)) crossing VDD/2 once
+    up and once down in every period (BD modulation at idle).  Returns ok, the reasons it is
+    not, the window spread and means, the edge counts per leg and period, the number of clean
+    periods, the mean current per period and the peak-to-peak of the integrator outputs' common
+    mode over the record.  Raises ValueError when it cannot judge (fewer than 2 periods, a
+    vector missing, a record that does not cover the periods)."""
+    edges = np.asarray(edges, dtype=float)
+    n = edges.size - 1
+    if n < 2:
+        raise ValueError(f"the idle record has {max(n, 0)} carrier period(s) between clk edges; "
+                         "the steady-state check needs at least 2")
+    if t[0] > edges[0] or t[-1] < edges[-1]:
+        raise ValueError("the idle record does not cover its carrier periods")
+    i_per = [avg(t, i_tot, lo, hi) for lo, hi in zip(edges[:-1], edges[1:])]
+    h = n // 2
+    w = (avg(t, i_tot, edges[0], edges[h]), avg(t, i_tot, edges[h], edges[2 * h]))
+    mean = 0.5 * (w[0] + w[1])
+    spread = abs(w[0] - w[1]) / mean if mean > 0 else math.inf
+    reasons = []
+    if not spread <= IDLE_SPREAD_MAX:
+        reasons.append(f"the mean total supply current of periods 1-{h} ({w[0] * 1e6:.2f} µA) "
+                       f"and {h + 1}-{2 * h} ({w[1] * 1e6:.2f} µA) differ by {spread * 100:.2f} "
+                       f"% (allowed {IDLE_SPREAD_MAX * 100:g} %)")
+    legs = {leg: leg_edges(t, _vector(d, f"v({leg})"), vdd, edges) for leg in LEGS}
+    clean = [True] * n
+    for leg, e in legs.items():
+        for k, (nr, nf) in enumerate(zip(e["rising"], e["falling"])):
+            if (nr, nf) != (1, 1):
+                clean[k] = False
+                reasons.append(f"{leg} crossed VDD/2 {nr} time(s) up and {nf} down in carrier "
+                               f"period {k + 1} of {n} ({edges[k] * 1e6:.3f}-"
+                               f"{edges[k + 1] * 1e6:.3f} µs): once each way expected")
+    cm = 0.5 * (_vector(d, "v(xcore.inta)") + _vector(d, "v(xcore.intb)"))
+    m = (t >= edges[0]) & (t <= edges[-1])
+    return {"ok": not reasons, "reasons": reasons, "window_spread": spread, "windows": list(w),
+            "spread_max": IDLE_SPREAD_MAX, "edges": legs, "clean_periods": sum(clean),
+            "periods": n, "i_periods": i_per, "int_cm_pp": float(np.ptp(cm[m]))}
+
+
+def idle_not_steady(idle: dict) -> str:
+    """Why an idle result (idle_analyze's dict) is not a steady state, "" when it is; a result
+    that holds no steady-state check is not judged steady (no check is no pass)."""
+    st = idle.get("steady")
+    if not st:
+        return "the idle record holds no steady-state check"
+    return "" if st.get("ok") is True else "; ".join(st.get("reasons") or ["not a steady state"])
+
+
 def idle_analyze(spec: Spec, res: Result, st: CornerState, taps: list[dict] = ()) -> dict:
     d = load(res)
     t, vdd = d["time"], st.corner.supply
@@ -352,6 +451,12 @@ def idle_analyze(spec: Spec, res: Result, st: CornerState, taps: list[dict] = ()
            "i_load_dc": avg(t, il, a, b), "wall": res.wall, "cpu": res.cpu}
     if sp:
         out["blocks"], out["taps"] = sp["blocks"], sp["taps"]
+    try:
+        steady = idle_steady(t, d, r[:N_IDLE + 1], vdd, idle_total_current(d, taps))
+    except ValueError as e:
+        raise SimulationError(f"{res.name}: {e}", res.log) from None
+    out["i_periods"], out["int_cm_pp"] = steady.pop("i_periods"), steady.pop("int_cm_pp")
+    out["steady"] = steady
     st.t0, st.tc, st.fc, st.idle = out["t0"], out["tc"], out["fc"], out
     return out
 

@@ -252,8 +252,7 @@ class Integrator(Cell):
             CellLimit("phase_margin", "min", 50.0, "deg",
                       "differential loop of the integrator (loop broken at the OTA inputs): "
                       "45° plus 5° for layout parasitics, no ringing on the carrier's edges"),
-            CellLimit("cm_phase_margin", "min", 45.0, "deg",
-                      "CMFB loop (broken at the load gates): stable common mode"),
+            *cm_limits(s),
             CellLimit("current", "max", s.budget_current["integrator"], "A",
                       "budget.idle_current.integrator (whole cell: OTA, CMFB, reference), "
                       "bias current at the bias cell's PTAT value of the corner"),
@@ -285,6 +284,20 @@ class Integrator(Cell):
             CellLimit("ratio_mean", "max", 0.002, "",
                       "|mean R_fb/R_in / gain − 1| ≤ 0.2 %: the closed-loop gain"),
         ]
+
+
+def cm_limits(spec: Spec) -> list[CellLimit]:
+    """The CMFB loop's limits from the spec (stability.cm_loop; chimed/benches/cmloop.py)."""
+    cm = spec.cm_loop
+    if cm is None:
+        raise ValueError(f"{spec.file}: no stability.cm_loop: the CM loop's limits are the "
+                         f"spec's (phase_margin_min, gain_margin_min, step_settle_max, "
+                         f"idle_cm_pp_max)")
+    why = "stability.cm_loop in the spec (reasons there); Middlebrook probe at the sense gates"
+    return [CellLimit("cm_phase_margin", "min", cm["phase_margin_min"], "deg", why),
+            CellLimit("cm_gain_margin", "min", cm["gain_margin_min"], "dB", why),
+            CellLimit("cm_settle", "max", cm["step_settle_max"], "s",
+                      why + "; to ±5 % of the change after a 10 mV step of vcm")]
 
 
 def offset_sigma_limit(spec: Spec) -> float:

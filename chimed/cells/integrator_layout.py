@@ -372,9 +372,10 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     # the point image of row 1 (mt at mb's image)
     seq = []
     half = {n: mcount[n] // 2 for n in mir_names}
-    if any(mcount[n] % 2 for n in mir_names) or len(pool["bias_mb"]) != 1 \
-            or len(pool["cmfb_mt"]) != 1:
-        raise ValueError(f"nb mirror: even unit counts and one unit mb/mt expected {mcount}")
+    n_mt = len(pool["cmfb_mt"])
+    if any(mcount[n] % 2 for n in mir_names) or len(pool["bias_mb"]) != 1 or n_mt < 1:
+        raise ValueError(f"nb mirror: even unit counts, one unit mb and at least one unit mt "
+                         f"expected {mcount}")
     while any(half.values()):
         for n in mir_names:
             if half[n]:
@@ -383,19 +384,24 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     mid = len(seq) // 2 + 1
     r1 = seq[:mid] + ["bias_mb"] + seq[mid:]
     r2 = list(reversed(r1))
-    r2[r2.index("bias_mb")] = "cmfb_mt"
+    i_mb = r2.index("bias_mb")
+    r2[i_mb:i_mb + 1] = ["cmfb_mt"] * n_mt     # mt's units side by side at mb's image
     mrow1 = [pool[n].pop() for n in r1]
     mrow2 = [pool[n].pop() for n in r2]
     ms = [_units(d["cmfb_ms1"], 2), _units(d["cmfb_ms2"], 2)]
     ms_row = [ms[0][0], ms[1][0], ms[1][1], ms[0][1]]
-    # pfet loads: m3/m4 units (= mcd) mirrored about mcd; mcr at the end
+    # pfet loads: m3/m4 units (= mcd) mirrored about mcd; mcr at the end.  An even count per load
+    # mirrors each load onto itself (ABBA… | …ABBA); an odd count cannot (each side would need
+    # half a unit of each), so the right side is the left's mirror image with m3 and m4 swapped
+    # (ABA | BAB): each load has its units on both sides of mcd, centroids one pitch apart
     nl = int(d["ota_m3"].params["nf"])
     l3, l4 = _units(d["ota_m3"], nl), _units(d["ota_m4"], nl)
     left = []
     for k in range(nl):
-        left.append(l3.pop() if k % 4 in (0, 3) else l4.pop())
+        left.append(l3.pop() if (k % 4 in (0, 3) if nl % 2 == 0 else k % 2 == 0) else l4.pop())
     mapr = {"ota_m3": l3, "ota_m4": l4}
-    right = [mapr[u.dev].pop() for u in reversed(left)]
+    swap = {"ota_m3": l4, "ota_m4": l3}
+    right = [(mapr if nl % 2 == 0 else swap)[u.dev].pop() for u in reversed(left)]
     loads = _units(d["cmfb_mcr"], 1) + left + _units(d["cmfb_mcd"], 1) + right
     m6 = [_units(d["ota_m6a"], 2, nf=int(d["ota_m6a"].params["nf"]) // 2),
           _units(d["ota_m6b"], 2, nf=int(d["ota_m6b"].params["nf"]) // 2)]

@@ -113,3 +113,23 @@ def subckt_with_pins(text: str, top: str, pins: tuple[str, ...] | list[str],
     if new != top:
         out = re.sub(rf"^\.ends\s+{re.escape(top)}\s*$", f".ends {new}", out, flags=re.M | re.I)
     return out
+
+
+def short_nets(text: str, nets: tuple[str, ...] | list[str]) -> tuple[str, int]:
+    """An R+C extraction with the parasitic resistor networks of ``nets`` (the supplies) shorted:
+    every fragment ``net.tN`` or ``net.nN`` renamed to ``net`` and the resistors between two fragments of the
+    same net dropped.  Returns (text, resistors dropped).  For benches of µA-level cells whose
+    supply grid carries no current worth a drop (the integrator's 61 000 vss resistors make an AC
+    sweep of it take minutes and a transient hours), not for the power path."""
+    frag = re.compile(r"^(%s)\.[tn]\d+$" % "|".join(re.escape(n) for n in nets))
+    out, dropped = [], 0
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][:1] in "XxRrCc" and not ln.startswith(("*", "+")):
+            tok = [frag.sub(r"\1", t) for t in tok]
+            if tok[0][:1] in "Rr" and len(tok) >= 4 and tok[1] == tok[2] and tok[1] in nets:
+                dropped += 1
+                continue
+            ln = " ".join(tok)
+        out.append(ln)
+    return "\n".join(out) + "\n", dropped

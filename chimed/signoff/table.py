@@ -60,6 +60,23 @@ def _get(d: dict, *keys, default=None):
     return d
 
 
+def idle_not_steady(corners: dict) -> dict[str, str]:
+    """Corner -> why its idle record is not a steady state (chimed/benches/system.py
+    idle_steady); a record without the check is not judged steady either."""
+    from ..benches.system import idle_not_steady as why
+    return {cn: why(c["idle"]) for cn, c in corners.items() if c.get("idle") and why(c["idle"])}
+
+
+def idle_values(corners: dict, key: str, note: str) -> tuple[dict, str]:
+    """One average of the idle record per corner, NaN (a failed measurement) where the record
+    is not a steady state, and the note with the reason: such an average is no figure."""
+    bad = idle_not_steady(corners)
+    vals = {cn: math.nan if cn in bad else c["idle"][key]
+            for cn, c in corners.items() if c.get("idle")}
+    return vals, note + "".join(f"; {cn}: FAILED, the idle record is not a steady state "
+                                f"({why})" for cn, why in bad.items())
+
+
 def row_values(spec: Spec, rid: str, res: dict) -> tuple[dict, str]:
     """Measured SI value per corner of one row, and a note on where it comes from."""
     corners = res.get("corners", {})
@@ -74,11 +91,11 @@ def row_values(spec: Spec, rid: str, res: dict) -> tuple[dict, str]:
         return ({cn: c["idle"]["fc"] for cn, c in corners.items() if c.get("idle")},
                 "idle bench: F between clk rising edges, trim = best code of the trim search")
     if rid == "osc_current":
-        return ({cn: c["idle"]["i_vddo"] for cn, c in corners.items() if c.get("idle")},
-                "idle bench: VDDO current averaged over whole carrier periods")
+        return idle_values(corners, "i_vddo",
+                           "idle bench: VDDO current averaged over whole carrier periods")
     if rid == "idle_current":
-        return ({cn: c["idle"]["i_total"] for cn, c in corners.items() if c.get("idle")},
-                "idle bench: all four supply pins, 6 whole carrier periods after 30 µs")
+        return idle_values(corners, "i_total",
+                           "idle bench: all four supply pins, 6 whole carrier periods after 30 µs")
     if rid == "efficiency":
         return ({cn: v["efficiency"] for cn, v in b.get("efficiency", {}).items()},
                 "P_load/P_supply (all supply pins) over half a 1 kHz period at ~50 mW")
@@ -247,21 +264,30 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
     # the idle bench's current per supply-pin group against the sum of the budgets of the
     # blocks that pin feeds (the spec's per-block budgets: the datasheet's idle breakdown)
     from ..views.datasheet import PIN_GROUPS
+    not_steady = idle_not_steady(res.get("corners", {}))
     for cn, c in res.get("corners", {}).items():
         i = c.get("idle") or {}
+        # an average over a record that is not a steady state is no figure: NaN fails it
+        bad = not_steady.get(cn)
+        why = f"; FAILED, the idle record is not a steady state ({bad})" if bad else ""
         for g, (keys, blocks) in PIN_GROUPS.items():
             if all(k in i for k in keys) and any(bl in spec.budget_current for bl in blocks):
                 bud = sum(spec.budget_current.get(bl, 0.0) for bl in blocks) * 1e6
-                figs.append(Figure(f"idle current {g}", cfg, cn, sum(i[k] for k in keys) * 1e6,
-                                   "uA", bud, "max", "budget.idle_current: "
-                                   + " + ".join(bl for bl in blocks if bl in spec.budget_current)))
+                v = math.nan if bad else sum(i[k] for k in keys) * 1e6
+                figs.append(Figure(f"idle current {g}", cfg, cn, v, "uA", bud, "max",
+                                   "budget.idle_current: " + " + ".join(
+                                       bl for bl in blocks if bl in spec.budget_current) + why))
         if "i_total" in i and spec.budget_current:
             # all pins against the sum of every block's budget: the row less what the
             # allocation holds back (earpiece 54 of 60 µA), so a core that meets the row only
             # by eating that margin shows here
-            figs.append(Figure("idle current, all pins", cfg, cn, i["i_total"] * 1e6, "uA",
+            figs.append(Figure("idle current, all pins", cfg, cn,
+                               math.nan if bad else i["i_total"] * 1e6, "uA",
                                sum(spec.budget_current.values()) * 1e6, "max",
-                               "the sum of the spec's per-block budgets (budget.idle_current)"))
+                               "the sum of the spec's per-block budgets (budget.idle_current)"
+                               + why))
+        if i:
+            figs += steady_figures(cfg, cn, i, spec.cm_loop and spec.cm_loop["idle_cm_pp_max"])
     for cn, v in b.get("thd1k", {}).items():
         figs.append(Figure("THD+N 1 kHz 0.85 FS (20 kHz band)", cfg, cn, v["thdn"] * 100, "%"))
         figs.append(Figure("gain at 1 kHz (bridge output / input)", cfg, cn, v["gain"], "V/V"))
@@ -333,6 +359,37 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
                                "carrier row, cross-check with the trim applied by the "
                                "co-simulated controller"))
     return figs
+
+
+def steady_figures(cfg: str, cn: str, i: dict, cm_max: float | None = None) -> list[Figure]:
+    """The idle record's steady-state check (system.idle_steady) as gated figures: the two
+    halves' mean currents agree, and every carrier period has one edge each way per leg.  A
+    record without the check gives NaN (fails): no check is no pass.  ``cm_max``: the spec's
+    stability.cm_loop.idle_cm_pp_max [V], the limit of the integrator outputs' common-mode
+    p-p (None: reported only)."""
+    from ..benches.system import IDLE_SPREAD_MAX, N_IDLE
+    st = i.get("steady") or {}
+    spread = st.get("window_spread", math.nan) * 100
+    w = st.get("windows")
+    reasons = "; ".join(st.get("reasons") or []) or ("no steady-state check in the record"
+                                                      if not st else "")
+    cm = i.get("int_cm_pp")
+    return [
+        Figure("idle record: current of its two halves, |w1 − w2| / mean", cfg, cn, spread, "%",
+               IDLE_SPREAD_MAX * 100, "max",
+               "mean total supply current of the first and second half of the record"
+               + (f": {w[0] * 1e6:.2f} / {w[1] * 1e6:.2f} µA" if w else "")
+               + (f"; {reasons}" if reasons else "")),
+        Figure("idle record: carrier periods with one edge each way per leg", cfg, cn,
+               st.get("clean_periods", math.nan), "periods", st.get("periods", N_IDLE), "min",
+               "v(outa) and v(outb) cross VDD/2 once up and once down per period (BD at idle)"
+               + (f"; {reasons}" if reasons else "")),
+        Figure("idle record: integrator common mode peak-to-peak", cfg, cn,
+               math.nan if cm is None else cm * 1e3, "mV",
+               None if cm_max is None else cm_max * 1e3, "info" if cm_max is None else "max",
+               "(v(inta) + v(intb))/2 over the record's carrier periods; limit "
+               "stability.cm_loop.idle_cm_pp_max (the comparators cross once per ramp)"),
+    ]
 
 
 # =============================================================================================
@@ -608,7 +665,9 @@ def pex_comparison(spec: Spec, sch: dict, pex: dict) -> list[dict]:
                         "schematic": None if sv is None else sv / row.scale,
                         "extracted": v / row.scale,
                         "delta": None if sv is None else (v - sv) / row.scale,
-                        "limit": row.limit, "pass": bool(ok)})
+                        "limit": row.limit, "pass": bool(ok),
+                        # why a value is missing (an idle record that is not a steady state)
+                        "note": "" if math.isfinite(v) else rows[rid].note})
     b, sb = pex.get("benches", {}), sch.get("benches", {})
     for cn, v in b.get("thd6k", {}).items():
         sv = _get(sb, "thd6k", cn)
@@ -727,7 +786,8 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
              "form": form, "timing": {"wall": res.get("wall_all"), "cpu": res.get("cpu_all")}}
     pex_figs = []
     for c in pex_cmp or []:
-        note = f"schematic {fmt(c['schematic'])}, delta {fmt(c['delta'])}"
+        note = f"schematic {fmt(c['schematic'])}, delta {fmt(c['delta'])}" + (
+            f"; {c['note']}" if c.get("note") else "")
         if c["name"] in spec.rows:          # a row: gated with the row's limit
             row = spec.rows[c["name"]]
             pex_figs.append(row.figure(spec.config, c["corner"], c["extracted"] * row.scale,
@@ -741,6 +801,13 @@ def report(spec: Spec, res: dict, rows: list[RowResult], figs: list[Figure],
                                    c["extracted"], c["unit"], None, "info",
                                    f"limit {c['limit']}: {'pass' if c['pass'] else 'FAIL'}; "
                                    + note))
+    for cn, c in (pex or {}).get("corners", {}).items():
+        # the extracted idle record's steady-state check: its averages are no figure without it
+        if c.get("idle"):
+            for f in steady_figures(spec.config, cn, c["idle"],
+                                    spec.cm_loop and spec.cm_loop["idle_cm_pp_max"]):
+                f.name = f"extracted: {f.name}"
+                pex_figs.append(f)
     if pex is not None:
         extra["postlayout"] = {"comparison": pex_cmp, "extraction": pex.get("extraction"),
                                "timing": {"wall": pex.get("wall_all"),
@@ -777,6 +844,19 @@ def why(spec: Spec, r: RowResult, res: dict) -> str:
     return base + ("; " + hints[r.row.id] if r.row.id in hints else "")
 
 
+def steady_text(i: dict) -> str:
+    """The idle record's steady-state check in words (Details)."""
+    st = i.get("steady")
+    if not st:
+        return "**no steady-state check in the record**"
+    per = ", ".join(f"{x * 1e6:.2f}" for x in i.get("i_periods", []))
+    head = "steady state" if st["ok"] else "**not a steady state**: " + "; ".join(st["reasons"])
+    return (f"{head} (total per carrier period {per} µA; halves differ by "
+            f"{st['window_spread'] * 100:.2f} %; {st['clean_periods']} of {st['periods']} "
+            f"periods with one edge each way per leg; integrator CM "
+            f"{i.get('int_cm_pp', math.nan) * 1e3:.1f} mV p-p)")
+
+
 def details_md(spec: Spec, res: dict) -> str:
     out = []
     for cn, c in res.get("corners", {}).items():
@@ -790,7 +870,7 @@ def details_md(spec: Spec, res: dict) -> str:
                    f"{i['i_vddp'] * 1e6:.2f} µA (total {i['i_total'] * 1e6:.2f} µA); triangle "
                    f"{i['tri_min']:.3f}…{i['tri_max']:.3f} V, centre tap {i['tcm']:.3f} V, "
                    f"integrator CM {i['int_cm']:.3f} V; idle load current rms "
-                   f"{i['i_load_rms'] * 1e6:.3g} µA")
+                   f"{i['i_load_rms'] * 1e6:.3g} µA; " + steady_text(i))
     b = res.get("benches", {})
     for cn, v in b.get("thd1k", {}).items():
         h = ", ".join(f"H{k + 2} {20 * math.log10(max(x, 1e-12) / v['fund_vr']):.1f}"

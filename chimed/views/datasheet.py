@@ -440,20 +440,31 @@ def conditions(spec: Spec) -> list[dict]:
 # =============================================================================================
 # idle current and area
 # =============================================================================================
+def _worst(vals: dict) -> tuple[float | None, str | None]:
+    """The greatest value and its corner; a failed one (NaN) is the worst."""
+    if not vals:
+        return None, None
+    cn = next((c for c, v in vals.items() if not math.isfinite(v)), None) or max(vals, key=vals.get)
+    return vals[cn], cn
+
+
 def idle_breakdown(spec: Spec, res: dict | None) -> dict:
+    from ..signoff.table import idle_not_steady
     corners = {cn: c["idle"] for cn, c in (res or {}).get("corners", {}).items() if c.get("idle")}
+    # an average over a record that is not a steady state is no figure (system.idle_steady)
+    bad = idle_not_steady((res or {}).get("corners", {}))
     typ = typ_corner(spec)
     budget = spec.budget_current
     assigned = {b for _, bl in PIN_GROUPS.values() for b in bl}
     groups = []
     for g, (keys, blocks) in PIN_GROUPS.items():
         bud = sum(budget.get(b, 0.0) for b in blocks) * 1e6
-        meas = {cn: sum(i[k] for k in keys) * 1e6 for cn, i in corners.items()
-                if all(k in i for k in keys)}
+        meas = {cn: math.nan if cn in bad else sum(i[k] for k in keys) * 1e6
+                for cn, i in corners.items() if all(k in i for k in keys)}
+        mx, mx_cn = _worst(meas)
         groups.append({"pins": g, "blocks": [b for b in blocks if b in budget],
                        "budget_uA": bud, "values_uA": meas,
-                       "typ_uA": meas.get(typ), "max_uA": max(meas.values()) if meas else None,
-                       "max_corner": max(meas, key=meas.get) if meas else None})
+                       "typ_uA": meas.get(typ), "max_uA": mx, "max_corner": mx_cn})
     other = [b for b in budget if b not in assigned]
     return {"typ": typ, "groups": groups, "off_core": [
         {"block": b, "budget_uA": budget[b] * 1e6,
@@ -462,7 +473,9 @@ def idle_breakdown(spec: Spec, res: dict | None) -> dict:
          if b in OFF_CORE_BLOCKS else "no supply pin assigned to this block in PIN_GROUPS"}
         for b in other],
         "total_budget_uA": sum(budget.values()) * 1e6,
-        "total_uA": {cn: i["i_total"] * 1e6 for cn, i in corners.items() if "i_total" in i},
+        "total_uA": {cn: math.nan if cn in bad else i["i_total"] * 1e6
+                     for cn, i in corners.items() if "i_total" in i},
+        "not_steady": bad,
         "limit_uA": spec.rows["idle_current"].limit_si * 1e6,
         "blocks_uA": {b: v * 1e6 for b, v in budget.items()}}
 
@@ -908,7 +921,7 @@ def build(spec: Spec, res: dict | None, form: str | None, results_path: Path | N
     for g in idle["groups"]:
         mx = g["max_uA"]
         m = None if mx is None else g["budget_uA"] - mx
-        ok = None if mx is None else m >= 0
+        ok = None if mx is None else bool(m >= 0)
         md.append(f"| {g['pins']} | {', '.join(g['blocks'])} | {fmt(g['budget_uA'])} | "
                   f"{vtext(g['typ_uA'])} | "
                   f"{vtext(mx)}{'' if mx is None else ' (' + g['max_corner'] + ')'} | "
@@ -918,6 +931,8 @@ def build(spec: Spec, res: dict | None, form: str | None, results_path: Path | N
                             "value": _num(v), "unit": "uA", "limit": g["budget_uA"],
                             "sense": "max", "margin": None if v is None else g["budget_uA"] - v,
                             "pass": None if v is None else bool(v <= g["budget_uA"]),
+                            **({"note": "the idle record is not a steady state: "
+                                + idle["not_steady"][cn]} if cn in idle["not_steady"] else {}),
                             "group": "idle breakdown"})
     for o in idle["off_core"]:
         md.append(f"| — | {o['block']} | {fmt(o['budget_uA'])} | {NM} | {NM} | — | {NM} |")
@@ -926,13 +941,17 @@ def build(spec: Spec, res: dict | None, form: str | None, results_path: Path | N
                         "margin": None, "pass": None, "status": NM, "note": o["why"],
                         "group": "idle breakdown"})
     tot = idle["total_uA"]
-    tot_ok = None if not tot else max(tot.values()) <= idle["limit_uA"]
+    tot_max = _worst(tot)[0]
+    tot_ok = None if tot_max is None else bool(tot_max <= idle["limit_uA"])
     md.append(f"| **all pins** | (budget total) | {fmt(idle['total_budget_uA'])} | "
-              f"{vtext(tot.get(typ))} | {vtext(max(tot.values()) if tot else None)} | "
-              f"{vtext(idle['limit_uA'] - max(tot.values()) if tot else None)} (to the "
+              f"{vtext(tot.get(typ))} | {vtext(tot_max)} | "
+              f"{vtext(None if tot_max is None else idle['limit_uA'] - tot_max)} (to the "
               f"idle_current limit {fmt(idle['limit_uA'])}) | "
               f"{({True: 'yes', False: '**no**', None: NM})[tot_ok]} |")
     md += [""]
+    if idle["not_steady"]:
+        md += ["Failed: the idle record is not a steady state at "
+               + "; ".join(f"{cn} ({why})" for cn, why in idle["not_steady"].items()), ""]
     for o in idle["off_core"]:
         md.append(f"* {o['block']}: not measured — {o['why']}.")
     if plots:

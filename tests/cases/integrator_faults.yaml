@@ -19,7 +19,7 @@ miller_cap_small:
   n_mc: 0
 cmfb_no_feedforward:
   overrides: {ccm_w: 0}                 # CMFB feed-forward caps left out
-  fails: "phase margin (CMFB loop)"
+  fails: ["CMFB loop phase margin (Middlebrook), vcm 0.6 V, schematic", "CMFB loop phase margin (Middlebrook), vcm 1 V, schematic"]
   n_mc: 0
 sink_too_large:
   overrides: {m_sink: 20}               # second-stage sinks 20 units instead of 8

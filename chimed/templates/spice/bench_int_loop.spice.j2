@@ -6,7 +6,8 @@
 *   nodes reach the gates through Lbrk (DC only), +-1/2 V AC reaches the gates through Cinj.
 *   A = -(v(outa)-v(outb))/(v(gia)-v(gib)) is the OTA gain with the networks as its load,
 *   T = -(v(vga)-v(vgb))/(v(gia)-v(gib)) the integrator's loop gain.
-* Copy 2 - common-mode loop: broken between the CMFB's output cmc and the OTA's load gates.
+* (The common-mode loop has a bench of its own, with a probe that keeps the loop's loading:
+* chimed/benches/cmloop.py.)
 * Copy 3 - unbroken, differential noise source at the inputs: noise at outa-outb referred to it.
 * Bench elements (ideal): supplies, bias current (bias-cell PTAT law at this temperature),
 * input buffers copying vcm, the break/DC-bias L and C, the comparator-input loads Cl.
@@ -39,20 +40,6 @@ Cfba1 fba1 0 1
 Cfbb1 fbb1 0 1
 Cla1 outa1 0 {{ c_load }}
 Clb1 outb1 0 {{ c_load }}
-* copy 2
-Xota2 vga2 vgb2 outa2 outb2 cmcg nb vdd 0 {{ cell }}_ota
-Xcmfb2 outa2 outb2 vcm cmcs nb vdd 0 {{ cell }}_cmfb
-Xneta2 cm fba2 vga2 outa2 0 {{ cell }}_net
-Xnetb2 cm fbb2 vgb2 outb2 0 {{ cell }}_net
-Lbrkc cmcs cmcg 1e9
-Cinjc cmcg injc 1
-Vinjc injc 0 dc 0 ac 1
-Lfba2 outa2 fba2 1e9
-Lfbb2 outb2 fbb2 1e9
-Cfba2 fba2 0 1
-Cfbb2 fbb2 0 1
-Cla2 outa2 0 {{ c_load }}
-Clb2 outb2 0 {{ c_load }}
 * copy 3
 Vn dn 0 dc 0 ac 0
 Bina ina3 0 V = v(cm) + 0.5 * v(dn)
@@ -76,28 +63,19 @@ echo "MEAS vcm = $&vr"
 ac dec {{ ppd }} 1 1e9
 let a = -(v(outa1) - v(outb1)) / (v(gia) - v(gib))
 let t = -(v(vga1) - v(vgb1)) / (v(gia) - v(gib))
-let tc = -v(cmcs) / v(cmcg)
 let adb = db(a)
 let tdb = db(t)
-let tcdb = db(tc)
 let aph = 180/pi*cph(a)
 let tph = 180/pi*cph(t)
-let tcph = 180/pi*cph(tc)
 meas ac a_dc find adb at=1
 meas ac gbw when adb=0 fall=1
 meas ac fc when tdb=0 fall=1
 meas ac ph_c find tph when tdb=0 fall=1
-meas ac tc_dc find tcdb at=1
-meas ac fcm when tcdb=0 fall=1
-meas ac ph_cm find tcph when tcdb=0 fall=1
 echo "MEAS a_dc_db = $&a_dc"
 echo "MEAS gbw = $&gbw"
 echo "MEAS fc = $&fc"
 echo "MEAS ph_c = $&ph_c"
-echo "MEAS tcm_dc_db = $&tc_dc"
-echo "MEAS fc_cm = $&fcm"
-echo "MEAS ph_cm = $&ph_cm"
-wrdata bode.txt adb aph tdb tph tcdb tcph
+wrdata bode.txt adb aph tdb tph
 noise v(outa3, outb3) Vn dec 20 {{ f_lo }} {{ f_hi }}
 setplot noise2
 let vnin = inoise_total

@@ -1,0 +1,351 @@
+"""The integrator's common-mode (CMFB) loop: loop gain by Middlebrook's double injection, on the
+cell alone and inside the averaged core, on the schematic and on the R+C-extracted integrator.
+
+Why a probe and not a break.  The cell bench used to break the CMFB loop between the CMFB's output
+cmc and the OTA's load gates with a 1 GH / 1 F pair: the side that drives cmc (the CMFB diode mcd)
+then no longer carries the load gates' capacitance, so the pole at cmc sat several times too high
+and the bench read 62° where the loop has 19° (tt, earpiece, the design before issue 34).  Here the
+loop stays closed at DC and at AC; a series voltage source and a shunt current source at one point
+give T_v and T_i, and T = (T_v·T_i − 1)/(T_v + T_i + 2) is the loop gain with the real loading on
+both sides (checked against the closed form of a one-pole loop with a loaded break point in
+tests/test_cmloop.py).
+
+Where the loop is broken.  At the gate(s) of the CMFB's sense device ms1, whose gate is the
+averaged outputs cms: ``break_sense_gate`` finds the CMFB pair in any netlist of the cell — the
+schematic (flattened) or Magic's extraction, where the pair is drawn as unit fingers and the nets
+are fragments ``a_x_y.tN`` — as the nfets of length l_cm whose source net is shared with an nfet
+of length l_cm gated by vcm, the vcm-gated ones being ms2, the others ms1.  Their widths must add
+up to w_cm on each side, or the break refuses (a netlist it cannot read is an error, never a
+guess).  It moves ms1's gates onto a new port ``cmsg``; ``cmsd`` is the net that drove them.
+
+Figures (limits in the spec's ``stability.cm_loop``): unity-gain frequency, phase margin (180° +
+∠T at |T| = 1), gain margin (−|T| in dB where ∠T crosses −180°; +inf when it never does below the
+sweep's top) at each corner and at both ends of the vcm range the core can present (the triangle's
+centre, chimed/cells/oscillator.py), and from a transient of the same cell: the output common
+mode's overshoot after a small step of vcm and its residual ringing at the end of the record.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..cells.bias import ptat_expected
+from ..cells.integrator import Integrator
+from ..ngspice import SimulationError, read_table, run_many
+from ..render import render
+from ..results import Figure
+from ..spec import Corner, Spec
+from . import corner_header
+from .sys_avg import middlebrook
+
+SUBDIR = "cells/integrator_cm"
+BROKEN = "integrator_cmbrk"
+C_LOAD = 20e-15               # comparator input per output (as chimed/benches/integrator_bench.py)
+# vcm in the core is the oscillator's triangle centre, VL + ΔV/2 with VL a diode V_GS: 0.65–0.95 V
+# over the corners (chimed/cells/oscillator.py); the CM loop is judged at both ends of a range that
+# holds it with 50 mV to spare on each side.
+VCM_RANGE = (0.6, 1.0)
+F_LO, F_HI, PPD = 1e3, 1e9, 40
+STEP_V, T_STEP, T_STOP = 0.01, 10e-6, 30e-6    # CM step: 10 mV on vcm at 10 µs, record to 30 µs
+RING_WINDOW = 5e-6                              # residual ringing read over the last 5 µs
+SETTLE_BAND = 0.05                              # settled: within ±5 % of the step's change
+
+
+@dataclass
+class Devline:
+    idx: int
+    tokens: list[str]
+
+    @property
+    def params(self) -> dict[str, float]:
+        out = {}
+        for t in self.tokens:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                try:
+                    out[k.lower()] = float(v)
+                except ValueError:
+                    pass
+        return out
+
+    @property
+    def nodes(self) -> list[str]:
+        return [t for t in self.tokens[1:] if "=" not in t][:-1]
+
+    @property
+    def model(self) -> str:
+        return [t for t in self.tokens[1:] if "=" not in t][-1]
+
+
+def _base(net: str) -> str:
+    """Magic's R+C extraction splits a net into fragments a_x_y.t0, a_x_y.t1, …: the net itself."""
+    return re.sub(r"\.[tn]\d+$", "", net)
+
+
+def _joined(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def break_sense_gate(text: str, cell: Integrator, top: str = "integrator") -> str:
+    """``text`` (the integrator's schematic netlist, hierarchical or flat, or its extraction) as
+    one flat ``.subckt integrator_cmbrk <pins> cmsd cmsg`` with the gates of the CMFB's sense
+    device ms1 on cmsg.  Raises ValueError naming what it did not find."""
+    from ..cells.integrator_layout import flat_netlist
+    if re.search(rf"^\.subckt\s+{re.escape(top)}_cmfb\b", text, re.M | re.I):
+        text = flat_netlist(text, top)
+    lines = _joined(text)
+    head = [i for i, ln in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(top)}\s", ln,
+                                                         re.I)]
+    if len(head) != 1:
+        raise ValueError(f"CM-loop break: {len(head)} '.subckt {top}' lines in the netlist")
+    ends = next((i for i in range(head[0] + 1, len(lines))
+                 if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if ends is None:
+        raise ValueError(f"CM-loop break: no .ends after .subckt {top}")
+    pins = lines[head[0]].split()[2:]
+    if list(pins) != list(cell.pins):
+        raise ValueError(f"CM-loop break: .subckt {top} pins {pins}, expected {list(cell.pins)}")
+    p = cell.params
+    devs = [Devline(i, lines[i].split()) for i in range(head[0] + 1, ends)
+            if re.match(r"[xX]\S*\s", lines[i]) and "nfet_01v8" in lines[i]]
+    pair = [d for d in devs if abs(d.params.get("l", -1) - p["l_cm"]) < 1e-6]
+    ref = [d for d in pair if _base(d.nodes[1]) == "vcm"]
+    tails = {_base(d.nodes[2]) for d in ref}
+    sense = [d for d in pair if _base(d.nodes[1]) != "vcm" and _base(d.nodes[2]) in tails]
+
+    def width(ds):
+        return sum(d.params.get("w", 0.0) * d.params.get("m", 1.0) for d in ds)
+    if not ref or not sense or len(tails) != 1:
+        raise ValueError(f"CM-loop break: CMFB pair not found (nfets of l={p['l_cm']:g}: "
+                         f"{len(pair)}, gated by vcm: {len(ref)}, sense side: {len(sense)}, "
+                         f"tail nets: {sorted(tails)})")
+    for side, ds in (("vcm side (ms2)", ref), ("sense side (ms1)", sense)):
+        if abs(width(ds) - p["w_cm"]) > 1e-3 * p["w_cm"]:
+            raise ValueError(f"CM-loop break: the CMFB pair's {side} adds up to W = "
+                             f"{width(ds):g} µm, the cell's w_cm is {p['w_cm']:g} µm")
+    drive = sense[0].nodes[1]
+    for d in sense:
+        if _base(d.nodes[1]) != _base(drive):
+            raise ValueError(f"CM-loop break: the sense fingers' gates are on different nets "
+                             f"({drive}, {d.nodes[1]})")
+    out = list(lines)
+    for d in sense:
+        tok = list(d.tokens)
+        gi = tok.index(d.nodes[1], 1)
+        tok[gi] = "cmsg"
+        out[d.idx] = " ".join(tok)
+    # cmsd is the net that drove the gates, brought out through a 0 V tie (bench copy only)
+    out[head[0]] = (f".subckt {BROKEN} {' '.join(pins)} cmsd cmsg\n"
+                    f"Vcmsd_tie cmsd {drive} 0")
+    out[ends] = f".ends {BROKEN}"
+    return "\n".join(out) + "\n"
+
+
+def cm_figures(spec: Spec, cell: Integrator, corner: str, cm: dict, view: str) -> list[Figure]:
+    """Figures of the CM loop bench at one corner (cmloop.analyze_cell's result), each vcm level
+    its own figure, judged against the spec's stability.cm_loop through the cell's limits."""
+    lim = {l.name: l for l in cell.limits()}
+    out = []
+    for lev, v in zip(("lo", "hi"), VCM_RANGE):
+        m = cm[lev]
+        at = f", vcm {v:g} V, {view}"
+        rows = [("CMFB loop unity frequency (Middlebrook)", None, m["ugf"], "Hz"),
+                ("CMFB loop phase margin (Middlebrook)", "cm_phase_margin", m["pm"], "deg"),
+                ("CMFB loop gain margin (Middlebrook)", "cm_gain_margin", m["gm"], "dB")]
+        if "settle" in m:
+            rows += [("CM settling after a 10 mV vcm step", "cm_settle", m["settle"], "s"),
+                     ("CM overshoot after a 10 mV vcm step", None, m["overshoot"], "")]
+        for name, key, val, unit in rows:
+            if key is None:
+                out.append(Figure(name + at, spec.config, corner, val, unit))
+            else:
+                L = lim[key]
+                out.append(Figure(name + at, spec.config, corner, val, unit, L.limit, L.sense,
+                                  L.reason))
+    return out
+
+
+def cell_decks(spec: Spec, corner: Corner, netlist: str, cell: Integrator, view: str,
+               tag: str = "", step: bool = True) -> list[tuple[str, str]]:
+    """The AC probe deck (the cell broken at ms1's gates) and, with ``step``, the CM-step
+    transient deck (the cell as it is) of one corner; ``netlist`` is the cell's schematic or
+    extracted text."""
+    levels = [(k, v) for k, v in zip(("lo", "hi"), VCM_RANGE)]
+    common = dict(cell=cell.name, view=view, corner=corner.name, header=corner_header(corner),
+                  broken=BROKEN, levels=levels,
+                  i_bias=ptat_expected(cell.params["i_unit"], corner.temperature),
+                  c_load=C_LOAD, ppd=PPD, f_lo=F_LO, f_hi=F_HI, step=STEP_V, t_step=T_STEP,
+                  t_stop=T_STOP, t_print=2e-9, t_max=2e-9)
+    out = [(f"{tag}cm_ac_{view}_{corner.name}",
+            render("spice/bench_int_cm.spice.j2", mode="ac",
+                   netlist=break_sense_gate(netlist, cell), **common))]
+    if step:
+        out.append((f"{tag}cm_step_{view}_{corner.name}",
+                    render("spice/bench_int_cm.spice.j2", mode="step", netlist=netlist,
+                           **common)))
+    return out
+
+
+def margins(f, t) -> dict:
+    """Unity-gain frequency, phase margin and gain margin of the complex loop gain t(f).
+    Phase: unwrapped from the lowest frequency, where a stable negative-feedback loop has
+    ∠T ≈ 0 (folded into (−180°, 180°] there).  Gain margin: −|T|dB at the first frequency where
+    ∠T reaches −180° (+inf if it does not within the sweep; negative when that is below the
+    unity crossing, an unstable loop)."""
+    f = np.asarray(f, float)
+    t = np.asarray(t, complex)
+    mag_db = 20 * np.log10(np.abs(t))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * round(ph[0] / 360.0)
+    out = {"t_dc_db": float(mag_db[0]), "ugf": math.nan, "pm": math.nan, "gm": math.nan,
+           "f180": math.nan}
+    idx = np.nonzero((mag_db[:-1] > 0) & (mag_db[1:] <= 0))[0]
+    if idx.size == 0:
+        return out
+    i = int(idx[0])
+    u = mag_db[i] / (mag_db[i] - mag_db[i + 1])
+    lf = math.log10(f[i]) + u * (math.log10(f[i + 1]) - math.log10(f[i]))
+    out["ugf"] = 10 ** lf
+    out["pm"] = 180.0 + float(ph[i] + u * (ph[i + 1] - ph[i]))
+    j = np.nonzero((ph[:-1] > -180.0) & (ph[1:] <= -180.0))[0]
+    if j.size == 0:
+        out["gm"] = math.inf
+        return out
+    k = int(j[0])
+    w = (ph[k] + 180.0) / (ph[k] - ph[k + 1])
+    out["f180"] = 10 ** (math.log10(f[k]) + w * (math.log10(f[k + 1]) - math.log10(f[k])))
+    out["gm"] = -float(mag_db[k] + w * (mag_db[k + 1] - mag_db[k]))
+    return out
+
+
+def step_figures(t, cm, step: float = STEP_V, t_step: float = T_STEP,
+                 window: float = RING_WINDOW, band: float = SETTLE_BAND) -> dict:
+    """The output common mode after a step of vcm at ``t_step``: its change dv (the settled value
+    is the mean over the last ``window`` of the record), the overshoot (fraction of dv), the
+    settling time (after the step, the last instant it is outside ±band·dv of the settled value)
+    and the residual p-p over the last window (a loop still ringing there shows it as p-p and as a
+    settling time that reaches the record's end)."""
+    t = np.asarray(t, float)
+    cm = np.asarray(cm, float)
+    pre = cm[(t > t_step - 2e-6) & (t < t_step)]
+    end = cm[t >= t[-1] - window]
+    if pre.size < 10 or end.size < 10:
+        raise ValueError("CM step record too short for its windows")
+    v0, v1 = float(np.mean(pre)), float(np.mean(end))
+    dv = v1 - v0
+    out = {"dv": dv, "ring_pp": float(np.ptp(end)), "pre_pp": float(np.ptp(pre)),
+           "overshoot": math.nan, "settle": math.nan}
+    if abs(dv) < 0.2 * step:
+        return out        # the CM did not follow the reference: no step response to judge
+    m = t >= t_step
+    ta, dev = t[m], (cm[m] - v1) / dv
+    out["overshoot"] = max(float(np.max(dev)), 0.0)
+    outside = np.nonzero(np.abs(dev) > band)[0]
+    out["settle"] = float(ta[outside[-1]] - t_step) if outside.size else 0.0
+    return out
+
+
+def analyze_cell(ac, step=None) -> dict[str, dict]:
+    """{level: {ugf, pm, gm, f180, t_dc_db[, overshoot, settle, ring_pp, dv, pre_pp]}} of one
+    corner's AC result and, where it ran, its step result."""
+    d = {k.lower(): np.asarray(v) for k, v in read_table(ac.workdir / "cm_ac.txt").items()}
+    s = ({k.lower(): np.asarray(v) for k, v in read_table(step.workdir / "cm_step.txt").items()}
+         if step is not None else None)
+    out = {}
+    for k in ("lo", "hi"):
+        if f"tvn{k}_re" not in d:
+            raise SimulationError(f"CM loop bench: no AC data for vcm level {k}", ac.log)
+        if s is not None and f"cm{k}" not in s:
+            raise SimulationError(f"CM loop bench: no step data for vcm level {k}", step.log)
+        cx = {n: d[f"{n}{k}_re"] + 1j * d[f"{n}{k}_im"] for n in ("tvn", "tvd", "tin", "tid")}
+        with np.errstate(divide="ignore", invalid="ignore"):
+            t = middlebrook(cx["tvn"] / cx["tvd"], cx["tin"] / cx["tid"])
+        if not np.all(np.isfinite(t)):
+            raise SimulationError("CM loop bench: loop gain not finite (probe not in the loop?)",
+                                  ac.log)
+        m = margins(d["frequency"], t)
+        if s is not None:
+            m.update(step_figures(s["time"], s[f"cm{k}"]))
+        out[k] = m
+    return out
+
+
+def extracted_netlist(spec: Spec, cell: Integrator) -> str:
+    """The integrator as the core draws it (``cell``: vcm an input), R+C-extracted by Magic
+    (chimed/cells/integrator_layout.py ``extracted``), with the supplies' resistor networks
+    shorted (chimed/signoff/pex.py ``short_nets``: 66 000 of its 69 000 resistors; the cell draws
+    ≈ 12 µA, a few mV at most across them)."""
+    from ..cells import integrator_layout
+    from ..signoff import pex
+    base = Integrator(spec, vcm_internal=False)
+    over = {k: v for k, v in cell.params.items() if base.params.get(k) != v}
+    text = integrator_layout.extracted(spec, rc=True, **over)
+    return pex.short_nets(text, ("vss", "vdd"))[0]
+
+
+def run(spec: Spec, corners: list[Corner], view: str = "schematic",
+        cell: Integrator | None = None, step_corners: list[Corner] | None = None,
+        netlist: str | None = None) -> list[Figure]:
+    """The CM loop bench of the core's integrator at ``corners`` (the step transient at
+    ``step_corners``, default all of them) on the schematic or the extracted cell."""
+    cell = cell or Integrator(spec, vcm_internal=False)
+    if netlist is None:
+        netlist = cell.netlist() if view == "schematic" else extracted_netlist(spec, cell)
+    steps = {c.name for c in (corners if step_corners is None else step_corners)}
+    decks = []
+    for c in corners:
+        decks += cell_decks(spec, c, netlist, cell, view, step=c.name in steps)
+    by = {r.name: r for r in run_many(decks, subdir=SUBDIR, expect=("done",))}
+    figs = []
+    for c in corners:
+        cm = analyze_cell(by[f"cm_ac_{view}_{c.name}"], by.get(f"cm_step_{view}_{c.name}"))
+        figs += cm_figures(spec, cell, c.name, cm, view)
+    return figs
+
+
+def main(argv=None) -> int:
+    """python -m chimed.benches.cmloop CONFIG [--view schematic|extracted] [--full]
+    [--set name=value ...]: the CM loop figures of the core's integrator (``--set``: a cell
+    parameter override, e.g. a design trial ``--set m_cm=2``; numbers are read as numbers)."""
+    import argparse
+    from .. import spec as spec_mod
+    from ..results import limit_text
+    ap = argparse.ArgumentParser(prog="python -m chimed.benches.cmloop")
+    ap.add_argument("config")
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
+    ap.add_argument("--full", action="store_true", help="every corner (default: the CI corners)")
+    ap.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    a = ap.parse_args(argv)
+    spec = spec_mod.load(a.config)
+    over = {}
+    for kv in a.set:
+        k, _, v = kv.partition("=")
+        if k not in Integrator(spec).params or not v:
+            raise SystemExit(f"--set {kv!r}: NAME must be a parameter of the integrator "
+                             f"({', '.join(sorted(Integrator(spec).params))})")
+        try:
+            over[k] = int(v) if v.lstrip("-").isdigit() else float(v)
+        except ValueError:
+            over[k] = v
+    cell = Integrator(spec, **{**over, "vcm_internal": False})
+    corners = spec.all_corners if a.full else spec.ci_corners
+    figs = run(spec, corners, a.view, cell)
+    bad = 0
+    for f in figs:
+        ok = {True: "pass", False: "FAIL", None: "info"}[f.passed]
+        bad += f.passed is False
+        print(f"{f.corner:16s} {f.name:62s} {f.value:11.4g} {f.unit:4s} {limit_text(f):>10s} {ok}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

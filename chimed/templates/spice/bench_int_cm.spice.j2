@@ -1,0 +1,87 @@
+* bench {{ cell }}: common-mode (CMFB) loop, {{ mode }}, {{ view }} ({{ corner }})
+* The integrator's CMFB loop is broken at the gate(s) of its sense device (the CMFB pair's side
+* on the averaged outputs, cms): the netlist below is the cell with those gates moved onto the
+* extra port cmsg, cmsd being the net that drove them (chimed/benches/cmloop.py break_sense_gate).
+* Everything else of the loop stays connected, with its real loading on both sides of the break.
+* mode 'ac': two copies at each vcm level, identical but for the probe:
+*   v: series voltage source cmsd -> cmsg, AC 1 V        T_v = -v(cmsd)/v(cmsg)
+*   i: shunt current source into cmsd, AC 1 A, a 0 V source between cmsd and cmsg carrying the
+*      share that flows into the gates                   T_i = i_y/i_x
+* T = (T_v·T_i − 1)/(T_v + T_i + 2) (chimed/benches/sys_avg.py middlebrook).
+* Cell conditions as the core gives them: inputs at CMI = VDD/2 (bench source), fb tied to out
+* through an inductor (DC: the loop's operating point) and AC-grounded through a capacitor (the
+* bridge's low impedance), vcm an ideal source (the oscillator's triangle centre in the core, at
+* each level of its range), bias current from an ideal source at the bias cell's PTAT value,
+* comparator-input load on each output.
+* mode 'step' (a deck of its own, the cell unbroken, fb tied to out through 1 ohm: a transient
+* with the AC copies' 1 GH / 1 F fails at its first steps): one copy per vcm level; vcm steps by {{ step|eng(3) }} V at {{ t_step|eng(3) }} s; the outputs'
+* common mode (v(outa)+v(outb))/2 is written for the overshoot and decay of the CM loop.
+{{ header }}
+{{ netlist }}
+Vdd vdd 0 {VDD}
+Vcmi cmi 0 {VDD/2}
+{% for k, v in levels %}
+* ---- vcm level {{ k }}: {{ v|eng(4) }} V
+Vcm{{ k }} vcm{{ k }} 0 {{ v }}
+{% for cp in (('s',) if mode == 'step' else ('v', 'i')) %}
+Iib{{ cp }}{{ k }} vdd ib{{ cp }}{{ k }} {{ i_bias }}
+{% if cp == 's' %}
+Vst{{ k }} vcms{{ k }} vcm{{ k }} dc 0 pulse(0 {{ step }} {{ t_step }} 1n 1n 1 2)
+{% set vc = 'vcms' ~ k %}
+{% else %}
+{% set vc = 'vcm' ~ k %}
+{% endif %}
+{% if mode == 'step' %}
+Xi{{ cp }}{{ k }} cmi cmi fa{{ cp }}{{ k }} fb{{ cp }}{{ k }} oa{{ cp }}{{ k }} ob{{ cp }}{{ k }} {{ vc }} ib{{ cp }}{{ k }} vdd 0 integrator
+{% else %}
+Xi{{ cp }}{{ k }} cmi cmi fa{{ cp }}{{ k }} fb{{ cp }}{{ k }} oa{{ cp }}{{ k }} ob{{ cp }}{{ k }} {{ vc }} ib{{ cp }}{{ k }} vdd 0 sd{{ cp }}{{ k }} sg{{ cp }}{{ k }} {{ broken }}
+{% endif %}
+{% if mode == 'step' %}
+Rfa{{ cp }}{{ k }} oa{{ cp }}{{ k }} fa{{ cp }}{{ k }} 1
+Rfb{{ cp }}{{ k }} ob{{ cp }}{{ k }} fb{{ cp }}{{ k }} 1
+{% else %}
+Lfa{{ cp }}{{ k }} oa{{ cp }}{{ k }} fa{{ cp }}{{ k }} 1e9
+Lfb{{ cp }}{{ k }} ob{{ cp }}{{ k }} fb{{ cp }}{{ k }} 1e9
+Cfa{{ cp }}{{ k }} fa{{ cp }}{{ k }} 0 1
+Cfb{{ cp }}{{ k }} fb{{ cp }}{{ k }} 0 1
+{% endif %}
+Cla{{ cp }}{{ k }} oa{{ cp }}{{ k }} 0 {{ c_load }}
+Clb{{ cp }}{{ k }} ob{{ cp }}{{ k }} 0 {{ c_load }}
+{% endfor %}
+{% if mode != 'step' %}
+Vzv{{ k }} sgv{{ k }} sdv{{ k }} dc 0 ac 1
+Vxi{{ k }} sgi{{ k }} sdi{{ k }} dc 0
+Izi{{ k }} 0 sdi{{ k }} dc 0 ac 1
+{% endif %}
+{% endfor %}
+.control
+option reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+{% if mode == 'step' %}
+tran {{ t_print }} {{ t_stop }} 0 {{ t_max }}
+{% for k, v in levels %}
+let cm{{ k }} = (v(oas{{ k }}) + v(obs{{ k }})) / 2
+{% endfor %}
+wrdata cm_step.txt {% for k, v in levels %}cm{{ k }} {% endfor %}
+
+{% else %}
+ac dec {{ ppd }} {{ f_lo }} {{ f_hi }}
+{% for k, v in levels %}
+let tvn{{ k }}_re = real(-v(sdv{{ k }}))
+let tvn{{ k }}_im = imag(-v(sdv{{ k }}))
+let tvd{{ k }}_re = real(v(sgv{{ k }}))
+let tvd{{ k }}_im = imag(v(sgv{{ k }}))
+* i_x: into the gates (forward side) = i(Vxi) flows sgi -> sdi inside the source, so -i(Vxi);
+* i_y: into the driving net = 1 - i_x
+let tin{{ k }}_re = real(1 + i(vxi{{ k }}))
+let tin{{ k }}_im = imag(1 + i(vxi{{ k }}))
+let tid{{ k }}_re = real(-i(vxi{{ k }}))
+let tid{{ k }}_im = imag(-i(vxi{{ k }}))
+{% endfor %}
+wrdata cm_ac.txt {% for k, v in levels %}tvn{{ k }}_re tvn{{ k }}_im tvd{{ k }}_re tvd{{ k }}_im tin{{ k }}_re tin{{ k }}_im tid{{ k }}_re tid{{ k }}_im {% endfor %}
+
+{% endif %}
+echo "MEAS done = 1"
+.endc
+.end

@@ -1,0 +1,254 @@
+"""The integrator's common-mode loop bench (chimed/benches/cmloop.py).
+
+* the probe's arithmetic (sign conventions of the two injections, Middlebrook's formula) against
+  the closed form of a one-pole loop with a loaded break point, simulated by ngspice in the same
+  source arrangement as the bench (tests/cases/middlebrook_loaded_break.cir); voltage injection
+  alone is off there, so the check can tell the two apart;
+* margins() against the closed form of a three-pole loop (UGF, phase and gain margin found by
+  bisection on the analytic T), a stable and an unstable one, and a loop that never reaches
+  0 dB;
+* step_figures() on a second-order step with its closed-form overshoot and settling, and on a
+  record that keeps ringing;
+* the break: exactly the sense gates move, on the schematic and on an extraction-like netlist
+  with fragment names; a netlist it cannot read is refused;
+* the figures: each limit of the spec's stability.cm_loop just past and just inside;
+* the extracted integrator (R+C) at the CI corners: the loop figures through the unmet gate.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chimed import spec as spec_mod
+from chimed import unmet
+from chimed.benches import cmloop
+from chimed.benches.sys_avg import middlebrook
+from chimed.cells.integrator import Integrator
+from chimed.ngspice import read_table, run
+from chimed.signoff import pex
+
+CASES = Path(__file__).parent / "cases"
+SPEC = spec_mod.load("earpiece")
+
+
+def _cell():
+    return Integrator(SPEC, vcm_internal=False)
+
+
+# --- the probe --------------------------------------------------------------------------------
+def test_probe_matches_closed_form_of_a_loaded_break():
+    r = run((CASES / "middlebrook_loaded_break.cir").read_text(), "middlebrook_toy",
+            subdir="tests/cmloop")
+    d = {k.lower(): np.asarray(v) for k, v in read_table(r.workdir / "probe.txt").items()}
+    cx = {n: d[f"{n}_re"] + 1j * d[f"{n}_im"] for n in ("tvn", "tvd", "tin", "tid")}
+    tv = cx["tvn"] / cx["tvd"]
+    t = middlebrook(tv, cx["tin"] / cx["tid"])
+    s = 2j * math.pi * d["frequency"]
+    zl = 100e3 / (1 + s * 100e3 * 1e-9)
+    calc = 10 * zl / (10e3 + zl)
+    assert np.max(np.abs(t / calc - 1)) < 1e-6
+    # the load matters here: voltage injection alone is 10 % off at DC and more above the pole
+    assert np.max(np.abs(tv / calc - 1)) > 0.09
+
+
+# --- margins ----------------------------------------------------------------------------------
+def _three_pole(a0, poles):
+    def t(f):
+        s = 2j * math.pi * np.asarray(f, float)
+        out = a0 * np.ones_like(s)
+        for p in poles:
+            out = out / (1 + s / (2 * math.pi * p))
+        return out
+    return t
+
+
+def _bisect(fun, lo, hi):
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if fun(lo) * fun(mid) <= 0:
+            hi = mid
+        else:
+            lo = mid
+    return math.sqrt(lo * hi)
+
+
+@pytest.mark.parametrize("a0,poles", [(1e4, (1e3, 3e6, 2e7)), (1e4, (1e3, 3e5, 1e6))],
+                         ids=["stable", "unstable"])
+def test_margins_against_closed_form(a0, poles):
+    t = _three_pole(a0, poles)
+    ugf = _bisect(lambda f: abs(t(f)) - 1, 1e3, 1e9)
+    ph_u = math.degrees(-sum(math.atan(ugf / p) for p in poles))
+    f180 = _bisect(lambda f: -sum(math.atan(f / p) for p in poles) + math.pi, 1e3, 1e10)
+    gm = -20 * math.log10(abs(t(f180)))
+    f = np.logspace(1, 9, 8 * 40 + 1)
+    m = cmloop.margins(f, t(f))
+    assert m["ugf"] == pytest.approx(ugf, rel=0.01)
+    assert m["pm"] == pytest.approx(180 + ph_u, abs=0.5)
+    assert m["gm"] == pytest.approx(gm, abs=0.2)
+    assert m["f180"] == pytest.approx(f180, rel=0.01)
+    # the unstable loop's margins are negative (its −180° lies below its unity gain)
+    assert (m["pm"] < 0 and m["gm"] < 0) == (poles[1] < 1e6)
+
+
+def test_margins_without_unity_crossing_are_nan_and_fail():
+    f = np.logspace(1, 9, 321)
+    m = cmloop.margins(f, _three_pole(0.5, (1e3, 1e6, 1e7))(f))
+    assert math.isnan(m["ugf"]) and math.isnan(m["pm"])
+    figs = cmloop.cm_figures(SPEC, _cell(), "tt_1.80V_27C",
+                             {k: {**m, "gm": math.nan} for k in ("lo", "hi")}, "schematic")
+    judged = [x for x in figs if x.sense != "info"]
+    assert judged and all(x.passed is False for x in judged)
+
+
+# --- step -------------------------------------------------------------------------------------
+def _second_order(zeta, fn, t, t0, v0, dv):
+    wn = 2 * math.pi * fn
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    x = np.clip(t - t0, 0, None)
+    y = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2)
+                                      * np.sin(wd * x))
+    return v0 + dv * np.where(t >= t0, y, 0.0)
+
+
+def test_step_figures_against_second_order():
+    t = np.linspace(0, cmloop.T_STOP, 60001)
+    zeta, fn = 0.3, 2e6
+    cm = _second_order(zeta, fn, t, cmloop.T_STEP, 0.75, 0.01)
+    s = cmloop.step_figures(t, cm)
+    over = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert s["overshoot"] == pytest.approx(over, rel=0.01)
+    assert s["dv"] == pytest.approx(0.01, rel=1e-3)
+    # the last instant outside ±5 %: on the envelope exp(−ζωn t)/√(1−ζ²) = 0.05, within a
+    # half period of the ringing
+    env = -math.log(0.05 * math.sqrt(1 - zeta ** 2)) / (zeta * 2 * math.pi * fn)
+    half = 0.5 / (fn * math.sqrt(1 - zeta ** 2))
+    assert env - half <= s["settle"] <= env + 1e-9
+    assert s["ring_pp"] < 1e-6
+
+
+def test_step_that_keeps_ringing_does_not_settle():
+    t = np.linspace(0, cmloop.T_STOP, 30001)
+    cm = 0.75 + 0.01 * (t > cmloop.T_STEP) + 0.3 * np.sin(2 * math.pi * 670e3 * t)
+    s = cmloop.step_figures(t, cm)
+    assert s["ring_pp"] > 0.5
+    assert math.isnan(s["settle"]) or s["settle"] > cmloop.T_STOP - cmloop.T_STEP - 1e-6
+
+
+def test_step_record_too_short_is_an_error():
+    t = np.linspace(0, 11e-6, 50)
+    with pytest.raises(ValueError, match="too short"):
+        cmloop.step_figures(t, np.zeros_like(t))
+
+
+# --- the break --------------------------------------------------------------------------------
+def _gates(text, name="integrator_cmbrk"):
+    body = text[text.index(f".subckt {name}"):]
+    return [ln for ln in body.splitlines() if ln.startswith("X") and " cmsg " in f" {ln} "]
+
+
+def test_break_moves_only_the_sense_gate_schematic():
+    cell = _cell()
+    text = cmloop.break_sense_gate(cell.netlist(), cell)
+    head = re.search(r"^\.subckt integrator_cmbrk (.*)$", text, re.M).group(1).split()
+    assert head == list(cell.pins) + ["cmsd", "cmsg"]
+    g = _gates(text)
+    assert len(g) == 1 and g[0].split()[0] == "Xcmfb_ms1"
+    assert re.search(r"^Vcmsd_tie cmsd cmfb_cms 0$", text, re.M)
+    # ms2 still on vcm, the averaging network still on cms
+    assert re.search(r"^Xcmfb_ms2 \S+ vcm ", text, re.M)
+    assert len(re.findall(r"^Xcmfb_rcm[ab] out[ab] cmfb_cms ", text, re.M)) == 2
+
+
+EXTRACTED_LIKE = """* a stand-in for Magic's R+C output: the pair as two unit fingers per side, fragment names
+.subckt integrator ina inb fba fbb outa outb vcm ibias vdd vss
+X1 a_10_20.t0 vcm.t0 a_5_5.t1 vss.t3 sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=2
+X2 a_30_40.t1 a_7_7.t4 a_5_5.t4 vss.t9 sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=2
+X3 a_30_40.t0 a_7_7.t5 a_5_5.t3 vss.n9 sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=2
+X4 a_10_20.t2 vcm.t1 a_5_5.t0 vss.t4 sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=2
+X5 a_5_5.t2 ibias vss.t1 vss.t2 sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=4
+R1 a_7_7.t4 a_7_7.t5 12.5
+R2 vss.t1 vss.n9 3.0
+C1 a_7_7.t4 outa 1f
+.ends
+"""
+
+
+def test_break_on_extraction_fragments():
+    cell = _cell()
+    text = cmloop.break_sense_gate(EXTRACTED_LIKE, cell)
+    g = _gates(text)
+    assert sorted(ln.split()[0] for ln in g) == ["X2", "X3"]
+    assert re.search(r"^Vcmsd_tie cmsd a_7_7\.t4 0$", text, re.M)
+    assert re.search(r"^R1 a_7_7\.t4 a_7_7\.t5 ", text, re.M)   # the driving net is untouched
+
+
+@pytest.mark.parametrize("garble,match", [
+    (("X3 a_30_40.t0 a_7_7.t5", "X3 a_30_40.t0 a_8_8.t5"), "different nets"),
+    (("w=4 l=2\nX4", "w=3 l=2\nX4"), "adds up to W"),
+    (("vcm.t0", "a_9_9.t0"), "adds up to W"),
+    (("l=2", "l=3"), "not found"),
+    ((".subckt integrator ", ".subckt other "), "subckt integrator"),
+    (("\n.ends", "\n"), "subckt integrator|no .ends"),
+], ids=["sense_gates_split", "finger_missized", "ref_side_lost", "no_pair", "no_subckt",
+        "no_ends"])
+def test_break_refuses_a_netlist_it_cannot_read(garble, match):
+    old, new = garble
+    bad = EXTRACTED_LIKE.replace(old, new)
+    assert bad != EXTRACTED_LIKE
+    with pytest.raises(ValueError, match=match):
+        cmloop.break_sense_gate(bad, _cell())
+
+
+def test_short_nets_keeps_signal_resistors():
+    text, n = pex.short_nets(EXTRACTED_LIKE, ("vss", "vdd"))
+    assert n == 1                                    # R2, vss to vss
+    assert "R1 a_7_7.t4 a_7_7.t5 12.5" in text
+    assert "vss.t" not in text and "vss.n" not in text
+    assert "X5 a_5_5.t2 ibias vss vss " in text
+
+
+# --- the figures' limits ----------------------------------------------------------------------
+@pytest.mark.parametrize("key,field,good,bad", [
+    ("pm", "phase_margin_min", 60.01, 59.99), ("gm", "gain_margin_min", 10.01, 9.99),
+    ("settle", "step_settle_max", 1.99e-6, 2.01e-6)])
+@pytest.mark.parametrize("level", ["lo", "hi"])
+def test_each_limit_just_past_and_inside(key, field, good, bad, level):
+    ok = {"ugf": 1e6, "pm": 80.0, "gm": 20.0, "f180": 1e7, "t_dc_db": 60.0, "settle": 1e-7,
+          "overshoot": 0.1, "ring_pp": 0.0, "dv": 0.01, "pre_pp": 0.0}
+    assert SPEC.cm_loop[field] == pytest.approx(good if key != "settle" else 2e-6, rel=0.01)
+
+    def figs(v):
+        cm = {"lo": dict(ok), "hi": dict(ok)}
+        cm[level][key] = v
+        return [f for f in cmloop.cm_figures(SPEC, _cell(), "tt_1.80V_27C", cm, "schematic")
+                if f.sense != "info"]
+    assert all(f.passed for f in figs(good))
+    failing = [f for f in figs(bad) if not f.passed]
+    assert len(failing) == 1 and f"vcm {dict(zip(('lo', 'hi'), cmloop.VCM_RANGE))[level]:g} V" \
+        in failing[0].name
+
+
+def test_cell_limits_are_the_specs():
+    lim = {l.name: l for l in _cell().limits()}
+    assert lim["cm_phase_margin"].limit == SPEC.cm_loop["phase_margin_min"] == 60
+    assert lim["cm_gain_margin"].limit == SPEC.cm_loop["gain_margin_min"] == 10
+    assert lim["cm_settle"].limit == pytest.approx(2e-6)
+    assert (lim["cm_phase_margin"].sense, lim["cm_gain_margin"].sense,
+            lim["cm_settle"].sense) == ("min", "min", "max")
+
+
+# --- the extracted integrator at the CI corners -----------------------------------------------
+def test_extracted_cell_cm_loop_at_the_ci_corners():
+    """R+C extraction of the integrator as the core draws it; the AC probe at every CI corner,
+    the step at tt (its transient on the extracted cell costs ~90 s of CPU per corner)."""
+    tt = [c for c in SPEC.ci_corners if c.process == "tt"]
+    figs = cmloop.run(SPEC, SPEC.ci_corners, "extracted", step_corners=tt)
+    pms = [f for f in figs if f.name.startswith("CMFB loop phase margin")]
+    assert len(pms) == 2 * len(SPEC.ci_corners)
+    for f in figs:
+        print(f"{f.corner:16s} {f.name:62s} {f.value:.4g} {f.unit}")
+    unmet.assert_met(figs, "cell:integrator", min_checked=3 * 2 * len(SPEC.ci_corners) + 2)

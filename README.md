@@ -160,7 +160,12 @@ there.  The worst corner of the table must be one of the corners CI runs the idl
 full set where the idle is highest (fs 1.98 V 125 °C), which only the idle bench (with its trim
 search) runs at.  CI runs them in earpiece's CI form and, for loud (whose other system benches
 are not in CI), as the trim search and idle bench at all five; every corner is judged against
-the row and, as "idle current, all pins", against the sum of the block budgets.
+the row and, as "idle current, all pins", against the sum of the block budgets.  An average is a
+figure only if its record is a steady state (chimed/benches/system.py `idle_steady`: the mean
+total current of the record's two halves within `IDLE_SPREAD_MAX`, 2 %, of each other, and each
+leg crossing VDD/2 once each way in every carrier period; the schematic spread and the run behind
+the limit are in the comment there): a record that is not fails the idle figures of its corner
+with the reason (the rows read FAILED), and the figures "idle record: …" say which test it failed.
 
 **The design.** What decided the row was the off-state leakage of the power and driver pfets at
 L = 0.15 µm (the kit report's off-state leakage section: 133 nA/µm for the pfet at ff, 125 °C,
