@@ -43,6 +43,7 @@ p-tap ring removed (its tap, li and m1 stay): only that ring is open, and the ri
 """
 from __future__ import annotations
 
+import hashlib
 import re
 
 from ..signoff import rowlayout as rl
@@ -515,8 +516,12 @@ def extracted(spec, faults: tuple[str, ...] = (), rc: bool = False, workdir=None
     from ..signoff import pex
     cell = Integrator(spec, **overrides)
     if workdir is None:
+        # a variant with other parameters (a design trial) draws into a folder of its own
+        trial = {k: v for k, v in overrides.items() if k != "vcm_internal"}
         tag = "_".join([spec.config, "int" if cell.params["vcm_internal"] else "ext",
-                        "rc" if rc else "c", *sorted(faults)])
+                        "rc" if rc else "c", *sorted(faults),
+                        *([hashlib.sha1(repr(sorted(trial.items())).encode()).hexdigest()[:8]]
+                          if trial else [])])
         workdir = build_dir("layout", "integrator_pex", tag)
     res = run(spec, workdir=workdir, steps=(), faults=faults, **overrides)
     px = pex.extract(res.built.gds, TOP, "rc" if rc else "c")
