@@ -26,6 +26,7 @@ mode's overshoot after a small step of vcm and its residual ringing at the end o
 """
 from __future__ import annotations
 
+import hashlib
 import math
 import re
 from dataclasses import dataclass
@@ -301,13 +302,18 @@ def run(spec: Spec, corners: list[Corner], view: str = "schematic",
     if netlist is None:
         netlist = cell.netlist() if view == "schematic" else extracted_netlist(spec, cell)
     steps = {c.name for c in (corners if step_corners is None else step_corners)}
+    # a design trial (parameters other than the core's) runs in decks of its own names
+    base = Integrator(spec, vcm_internal=False).params
+    trial = sorted((k, v) for k, v in cell.params.items() if base.get(k) != v)
+    tag = (hashlib.sha1(repr(trial).encode()).hexdigest()[:8] + "_") if trial else ""
     decks = []
     for c in corners:
-        decks += cell_decks(spec, c, netlist, cell, view, step=c.name in steps)
+        decks += cell_decks(spec, c, netlist, cell, view, tag, step=c.name in steps)
     by = {r.name: r for r in run_many(decks, subdir=SUBDIR, expect=("done",))}
     figs = []
     for c in corners:
-        cm = analyze_cell(by[f"cm_ac_{view}_{c.name}"], by.get(f"cm_step_{view}_{c.name}"))
+        cm = analyze_cell(by[f"{tag}cm_ac_{view}_{c.name}"],
+                          by.get(f"{tag}cm_step_{view}_{c.name}"))
         figs += cm_figures(spec, cell, c.name, cm, view)
     return figs
 
