@@ -251,4 +251,5 @@ def test_extracted_cell_cm_loop_at_the_ci_corners():
     assert len(pms) == 2 * len(SPEC.ci_corners)
     for f in figs:
         print(f"{f.corner:16s} {f.name:62s} {f.value:.4g} {f.unit}")
-    unmet.assert_met(figs, "cell:integrator", min_checked=3 * 2 * len(SPEC.ci_corners) + 2)
+    # phase and gain margin at both vcm levels of every CI corner, the settling at tt
+    unmet.assert_met(figs, "cell:integrator", min_checked=2 * 2 * len(SPEC.ci_corners) + 2)

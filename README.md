@@ -217,6 +217,34 @@ earpiece 82.7 % at 50 mW (≥ 80 %) and 144.0 mW at 10 % THD+N (≥ 100 mW; THD+
 from the drawn bridge's on-resistance at the corner (chimed/benches/system.py `clip_input`).
 These are not in CI (`unmet.yaml`: the efficiency and output-power rows' not-built entries).
 
+### The integrator's common-mode loop
+The fully differential integrator holds its outputs' common mode with a CMFB loop (averaging
+resistors with feed-forward caps, one nfet pair against vcm, a pfet diode that biases the first
+stage's loads).  `chimed/benches/cmloop.py` measures that loop with the loop closed: it breaks it
+at the gates of the CMFB pair's sense side by Middlebrook's double injection (a series voltage and
+a shunt current probe, T = (T_v·T_i − 1)/(T_v + T_i + 2)), on the cell as the core draws it (vcm
+an input, at 0.6 and 1.0 V, the ends of the triangle-centre range), and a 10 mV step of vcm gives
+the common mode's settling.  The limits are the spec's `stability.cm_loop` (phase margin ≥ 60°,
+gain margin ≥ 10 dB, settling ≤ 2 µs, and (inta + intb)/2 at idle ≤ 100 mV p-p in the core's idle
+bench), with their reasons there.  It runs in the integrator's cell bench (schematic, every corner
+the bench runs) and on the R+C-extracted cell (`python -m chimed.benches.cmloop CONFIG --view
+extracted [--full] [--set name=value]`; CI: tests/test_cmloop.py at the CI corners, the step at tt).
+The earlier bench broke the loop between the CMFB diode and the load gates, so the diode no longer
+carried their capacitance: it read 62° where the loop has 19°.
+
+Measured at commit cf6e29d (earpiece, the drawn design; CI form of the cell bench and
+`python -m chimed.benches.cmloop earpiece --view extracted`): the schematic cell has 18–23° of
+phase margin and 13–15 dB of gain margin at the CI corners; the R+C-extracted cell has −8 to −14°
+and −4 to −6 dB: it oscillates, 0.6–0.7 V p-p at ~0.7 MHz, as the extracted core does (its idle
+record: 594 mV p-p of integrator common mode, no carrier period with one edge each way per leg,
+halves of the record 43 % apart).  The idle bench now refuses such a record (chimed/benches/
+system.py `idle_steady`: the two halves' mean currents within 2 %, one rising and one falling edge
+per leg in every carrier period; the schematic core at the CI corners: halves within 0.35 %,
+single periods within 1.2 %, every period clean, 61–66 mV p-p of integrator common mode), so the
+extracted core's idle entries of `unmet.yaml` carry no value.  The redesign (issue 34, item 2) is
+not drawn yet: the levers measured on the extracted cell and their figures are the attempts of
+`unmet.yaml`'s extracted phase-margin entries.
+
 ### Simulation cost and solver settings
 Every system figure is a transient of the whole core at transistor level, so what one µs of
 circuit time costs decides how much of the table CI can prove.  `make bench` (chimed/benches/
