@@ -32,8 +32,15 @@ def runs(s):
     tt = Corner("tt", s.supply_nom, 27.0)
     jobs = [("nom_", Integrator(s), s.ci_corners, s.mc_ci_samples)]
     for name, case in CASES.items():
-        jobs.append((f"f_{name}_", Integrator(s, **case["overrides"]), [tt], case["n_mc"]))
+        # the CM loop's decks only where the fault is meant to fail a CM figure
+        cm = any(f.startswith("CMFB") or f.startswith("CM ") for f in _fails(case))
+        jobs.append((f"f_{name}_", Integrator(s, **case["overrides"]), [tt], case["n_mc"], cm))
     return ib.run_set(s, jobs)
+
+
+def _fails(case) -> list[str]:
+    f = case["fails"]
+    return [f] if isinstance(f, str) else list(f)
 
 
 def _fig(figs, name, corner=None):
@@ -108,8 +115,7 @@ def test_ratio_spread_near_psrr_model(runs, s):
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_planted_fault_fails(runs, name):
-    fails = CASES[name]["fails"]
-    fails = [fails] if isinstance(fails, str) else fails
+    fails = _fails(CASES[name])
     figs = runs[f"f_{name}_"]
     for fname in fails:
         hits = [f for f in figs if f.name == fname]

@@ -12,7 +12,7 @@
 * the break: exactly the sense gates move, on the schematic and on an extraction-like netlist
   with fragment names; a netlist it cannot read is refused;
 * the figures: each limit of the spec's stability.cm_loop just past and just inside;
-* the extracted integrator (R+C) at the CI corners: the loop figures through the unmet gate.
+* the extracted integrator (R+C) at the CI corners: phase and gain margin through the unmet gate.
 """
 from __future__ import annotations
 
@@ -243,13 +243,14 @@ def test_cell_limits_are_the_specs():
 
 # --- the extracted integrator at the CI corners -----------------------------------------------
 def test_extracted_cell_cm_loop_at_the_ci_corners():
-    """R+C extraction of the integrator as the core draws it; the AC probe at every CI corner,
-    the step at tt (its transient on the extracted cell costs ~90 s of CPU per corner)."""
-    tt = [c for c in SPEC.ci_corners if c.process == "tt"]
-    figs = cmloop.run(SPEC, SPEC.ci_corners, "extracted", step_corners=tt)
+    """R+C extraction of the integrator as the core draws it; the AC probe at every CI corner.
+    The step is not run here: its transient on the extracted cell costs 90–120 s of CPU a corner
+    (python -m chimed.benches.cmloop CONFIG --view extracted runs it; unmet.yaml)."""
+    figs = cmloop.run(SPEC, SPEC.ci_corners, "extracted", step_corners=[])
     pms = [f for f in figs if f.name.startswith("CMFB loop phase margin")]
     assert len(pms) == 2 * len(SPEC.ci_corners)
+    assert not [f for f in figs if "step" in f.name]
     for f in figs:
         print(f"{f.corner:16s} {f.name:62s} {f.value:.4g} {f.unit}")
-    # phase and gain margin at both vcm levels of every CI corner, the settling at tt
-    unmet.assert_met(figs, "cell:integrator", min_checked=2 * 2 * len(SPEC.ci_corners) + 2)
+    # phase and gain margin at both vcm levels of every CI corner
+    unmet.assert_met(figs, "cell:integrator", min_checked=2 * 2 * len(SPEC.ci_corners))

@@ -57,8 +57,10 @@ def _common(spec: Spec, cell: Integrator, c: Corner) -> dict:
                 ratio=cell.ratio, vdd=c.supply, vcm_internal=cell.params["vcm_internal"])
 
 
-def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: str = ""
-          ) -> list[tuple[str, str]]:
+def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: str = "",
+          cm: bool = True) -> list[tuple[str, str]]:
+    """The bench's decks; ``cm``: with the CM loop's (a planted fault that is not about the CM
+    loop leaves them out: they are its own bench's, chimed/benches/cmloop.py)."""
     out = []
     for c in corners:
         base = _common(spec, cell, c)
@@ -68,8 +70,9 @@ def decks(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, tag: s
         out.append((f"{tag}dc_{c.name}", render(
             "spice/bench_int_dc.spice.j2", header=corner_header(c), dv=DV_RATIO,
             sweep_lo=SWEEP[0], sweep_hi=SWEEP[1], sweep_step=SWEEP[2], **base)))
-        cm_cell = core_variant(spec, cell)
-        out += cmloop.cell_decks(spec, c, cm_cell.netlist(), cm_cell, "schematic", tag)
+        if cm:
+            cm_cell = core_variant(spec, cell)
+            out += cmloop.cell_decks(spec, c, cm_cell.netlist(), cm_cell, "schematic", tag)
     tt = Corner("tt", spec.supply_nom, 27.0)
     base = _common(spec, cell, tt)
     for first in range(0, n_mc, MC_PER_DECK):
@@ -137,21 +140,24 @@ def run(spec: Spec, corners: list[Corner] | None = None, full: bool = False,
 
 
 def run_set(spec: Spec, jobs: list, timing: dict | None = None) -> dict[str, list[Figure]]:
-    """Several (tag, cell, corners, n_mc) bench sets in ONE run_many (all decks in parallel):
-    {tag: figures}.  Used by run() and by the tests' planted faults."""
+    """Several (tag, cell, corners, n_mc[, cm]) bench sets in ONE run_many (all decks in
+    parallel): {tag: figures}.  ``cm`` (default True): with the CM loop's decks.  Used by run()
+    and by the tests' planted faults."""
     t0 = time.monotonic()
+    jobs = [tuple(j) + (True,) * (5 - len(j)) for j in jobs]
     all_decks = []
-    for tag, cell, corners, n_mc in jobs:
-        all_decks += decks(spec, cell, corners, n_mc, tag)
+    for tag, cell, corners, n_mc, cm in jobs:
+        all_decks += decks(spec, cell, corners, n_mc, tag, cm)
     res = run_many(all_decks, subdir=SUBDIR)
     if timing is not None:
         timing["integrator benches (wall)"] = time.monotonic() - t0
     by = {r.name: r for r in res}
-    return {tag: evaluate(spec, cell, corners, n_mc, by, tag) for tag, cell, corners, n_mc in jobs}
+    return {tag: evaluate(spec, cell, corners, n_mc, by, tag, cm)
+            for tag, cell, corners, n_mc, cm in jobs}
 
 
 def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by: dict,
-             tag: str = "") -> list[Figure]:
+             tag: str = "", cm: bool = True) -> list[Figure]:
     lim = {l.name: l for l in cell.limits()}
     cfg = spec.config
     k = cell.ratio
@@ -193,9 +199,10 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
               "noise"),
             F("vcm/VDD − 1/2, magnitude", c.name, abs(dc["vcm"] / c.supply - 0.5), "V/V", "vcm_error"),
         ]
-        cm = cmloop.analyze_cell(by[f"{tag}cm_ac_schematic_{c.name}"],
-                                 by[f"{tag}cm_step_schematic_{c.name}"])
-        figs += cmloop.cm_figures(spec, core_variant(spec, cell), c.name, cm, "schematic")
+        if cm:
+            loop = cmloop.analyze_cell(by[f"{tag}cm_ac_schematic_{c.name}"],
+                                       by[f"{tag}cm_step_schematic_{c.name}"])
+            figs += cmloop.cm_figures(spec, core_variant(spec, cell), c.name, loop, "schematic")
     if n_mc:
         mcs = [r for n, r in by.items() if n.startswith(f"{tag}mc_")]
         vals: dict[str, list[float]] = {}

@@ -228,7 +228,7 @@ the common mode's settling.  The limits are the spec's `stability.cm_loop` (phas
 gain margin ≥ 10 dB, settling ≤ 2 µs, and (inta + intb)/2 at idle ≤ 100 mV p-p in the core's idle
 bench), with their reasons there.  It runs in the integrator's cell bench (schematic, every corner
 the bench runs) and on the R+C-extracted cell (`python -m chimed.benches.cmloop CONFIG --view
-extracted [--full] [--set name=value]`; CI: tests/test_cmloop.py at the CI corners, the step at tt).
+extracted [--full] [--set name=value]`; CI: tests/test_cmloop.py, the AC probe at the CI corners; the extracted step is not in CI).
 The earlier bench broke the loop between the CMFB diode and the load gates, so the diode no longer
 carried their capacitance: it read 62° where the loop has 19°.
 
