@@ -144,6 +144,25 @@ def test_step_record_too_short_is_an_error():
         cmloop.step_figures(t, np.zeros_like(t))
 
 
+@pytest.mark.parametrize("level", ["lo", "hi"])
+@pytest.mark.parametrize("off,ok", [(0.0499, True), (-0.0499, True), (0.0501, False),
+                                    (-0.0501, False), (None, False)],
+                         ids=["above_inside", "below_inside", "above_past", "below_past",
+                              "missing"])
+def test_margins_read_only_with_the_loop_closed(level, off, ok):
+    meas = {f"ocm_{k}": v + 0.001 for k, v in zip(("lo", "hi"), cmloop.VCM_RANGE)}
+    v = dict(zip(("lo", "hi"), cmloop.VCM_RANGE))[level]
+    if off is None:
+        del meas[f"ocm_{level}"]
+    else:
+        meas[f"ocm_{level}"] = v + off
+    if ok:
+        cmloop.loop_closed(meas)
+    else:
+        with pytest.raises(ValueError, match=f"vcm {v:g} V"):
+            cmloop.loop_closed(meas)
+
+
 # --- the break --------------------------------------------------------------------------------
 def _gates(text, name="integrator_cmbrk"):
     body = text[text.index(f".subckt {name}"):]

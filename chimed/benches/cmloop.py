@@ -53,6 +53,10 @@ F_LO, F_HI, PPD = 1e3, 1e9, 40
 STEP_V, T_STEP, T_STOP = 0.01, 10e-6, 30e-6    # CM step: 10 mV on vcm at 10 µs, record to 30 µs
 RING_WINDOW = 5e-6                              # residual ringing read over the last 5 µs
 SETTLE_BAND = 0.05                              # settled: within ±5 % of the step's change
+# The margins are read only when the loop is closed at its operating point: the outputs' common
+# mode within OCM_TOL of vcm.  Measured (commit 6e4354e, the AC decks at the CI corners, both
+# levels, schematic and R+C-extracted): within 15 mV (0.6 V: 4–15 mV above, 1.0 V: < 1.1 mV).
+OCM_TOL = 0.05
 
 
 @dataclass
@@ -255,9 +259,24 @@ def step_figures(t, cm, step: float = STEP_V, t_step: float = T_STEP,
     return out
 
 
+def loop_closed(meas: dict, levels=VCM_RANGE) -> None:
+    """Raise ValueError unless the AC deck's operating point has the outputs' common mode within
+    OCM_TOL of vcm at each level (the CMFB holding it: the state the margins describe)."""
+    for k, v in zip(("lo", "hi"), levels):
+        ocm = meas.get(f"ocm_{k}", math.nan)
+        if not abs(ocm - v) <= OCM_TOL:
+            raise ValueError(f"CM loop bench: at vcm {v:g} V the outputs' common mode sits at "
+                             f"{ocm:.4g} V, not within {OCM_TOL * 1e3:g} mV of vcm: the loop is "
+                             f"not closed at its operating point, its margins are not read")
+
+
 def analyze_cell(ac, step=None) -> dict[str, dict]:
     """{level: {ugf, pm, gm, f180, t_dc_db[, overshoot, settle, ring_pp, dv, pre_pp]}} of one
     corner's AC result and, where it ran, its step result."""
+    try:
+        loop_closed(ac.meas)
+    except ValueError as e:
+        raise SimulationError(str(e), ac.log) from None
     d = {k.lower(): np.asarray(v) for k, v in read_table(ac.workdir / "cm_ac.txt").items()}
     s = ({k.lower(): np.asarray(v) for k, v in read_table(step.workdir / "cm_step.txt").items()}
          if step is not None else None)

@@ -66,6 +66,13 @@ let cm{{ k }} = (v(oas{{ k }}) + v(obs{{ k }})) / 2
 wrdata cm_step.txt {% for k, v in levels %}cm{{ k }} {% endfor %}
 
 {% else %}
+* the state the margins assume: the loop closed at its operating point (outputs' common mode at
+* vcm), read before the sweep
+op
+{% for k, v in levels %}
+let ocm{{ k }} = (v(oav{{ k }}) + v(obv{{ k }})) / 2
+echo "MEAS ocm_{{ k }} = $&ocm{{ k }}"
+{% endfor %}
 ac dec {{ ppd }} {{ f_lo }} {{ f_hi }}
 {% for k, v in levels %}
 let tvn{{ k }}_re = real(-v(sdv{{ k }}))
