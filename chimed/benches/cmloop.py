@@ -308,7 +308,9 @@ def extracted_netlist(spec: Spec, cell: Integrator) -> str:
     from ..signoff import pex
     base = Integrator(spec, vcm_internal=False)
     over = {k: v for k, v in cell.params.items() if base.params.get(k) != v}
-    text = integrator_layout.extracted(spec, rc=True, **over)
+    # vcm_internal named: extracted() draws the cell's default (the VDD/2 reference inside)
+    # unless told, and the core's variant has none
+    text = integrator_layout.extracted(spec, rc=True, **{**over, "vcm_internal": False})
     return pex.short_nets(text, ("vss", "vdd"))[0]
 
 

@@ -66,13 +66,6 @@ let cm{{ k }} = (v(oas{{ k }}) + v(obs{{ k }})) / 2
 wrdata cm_step.txt {% for k, v in levels %}cm{{ k }} {% endfor %}
 
 {% else %}
-* the state the margins assume: the loop closed at its operating point (outputs' common mode at
-* vcm), read before the sweep
-op
-{% for k, v in levels %}
-let ocm{{ k }} = (v(oav{{ k }}) + v(obv{{ k }})) / 2
-echo "MEAS ocm_{{ k }} = $&ocm{{ k }}"
-{% endfor %}
 ac dec {{ ppd }} {{ f_lo }} {{ f_hi }}
 {% for k, v in levels %}
 let tvn{{ k }}_re = real(-v(sdv{{ k }}))
@@ -87,6 +80,16 @@ let tid{{ k }}_re = real(-i(vxi{{ k }}))
 let tid{{ k }}_im = imag(-i(vxi{{ k }}))
 {% endfor %}
 wrdata cm_ac.txt {% for k, v in levels %}tvn{{ k }}_re tvn{{ k }}_im tvd{{ k }}_re tvd{{ k }}_im tin{{ k }}_re tin{{ k }}_im tid{{ k }}_re tid{{ k }}_im {% endfor %}
+
+* the state the margins assume: the loop closed at its operating point (the outputs' common mode
+* at vcm).  The operating point again, after the sweep: it starts from the sweep's own solution
+* (run first, on some extracted variants it failed to converge from scratch where the sweep's
+* converged)
+op
+{% for k, v in levels %}
+let ocm{{ k }} = (v(oav{{ k }}) + v(obv{{ k }})) / 2
+echo "MEAS ocm_{{ k }} = $&ocm{{ k }}"
+{% endfor %}
 
 {% endif %}
 echo "MEAS done = 1"
