@@ -66,6 +66,11 @@ full forms use 60; the production controller 15.4 ms).  Rows that fail honestly 
 of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
 passes, or the day a miss appears that the list does not hold.
 
+**CI time at 6e4354e** (the CM loop bench and the idle steady-state check added; same command,
+2026-12-18, with other simulations running on the machine's six other cores): **55.7 min on 2
+cores** from the first line to the last, all green (585 passed in 52.8 min), 6 230 s of test CPU;
+the stage table below is d9e9561's.
+
 **CI time, measured from a clean clone** (`git clone . <folder> && cd <folder> && HOME=<empty
 folder> taskset -c 0,1 bash .ci/run`, 2026-12-18, commit d9e9561, machine otherwise idle):
 **47.6 min on 2 cores** from the first line to the last, all green (525 passed in 45.2 min, the
@@ -232,10 +237,11 @@ extracted [--full] [--set name=value]`; CI: tests/test_cmloop.py, the AC probe a
 The earlier bench broke the loop between the CMFB diode and the load gates, so the diode no longer
 carried their capacitance: it read 62° where the loop has 19°.
 
-Measured at commit cf6e29d (earpiece, the drawn design; CI form of the cell bench and
-`python -m chimed.benches.cmloop earpiece --view extracted`): the schematic cell has 18–23° of
-phase margin and 13–15 dB of gain margin at the CI corners; the R+C-extracted cell has −8 to −14°
-and −4 to −6 dB: it oscillates, 0.6–0.7 V p-p at ~0.7 MHz, as the extracted core does (its idle
+Measured on earpiece's drawn design (the schematic cell: CI form of the cell bench at commit
+cf6e29d; the extracted cell: `python -m chimed.benches.cmloop earpiece --view extracted` at
+fe983bf): the schematic cell has 18–23° of phase margin and 13–15 dB of gain margin at the CI
+corners; the R+C-extracted cell has −7.3 to −13.1° and −3.4 to −5.9 dB: it oscillates, 0.6–0.7 V
+p-p at ~0.7 MHz in the step transient, as the extracted core does (its idle
 record: 594 mV p-p of integrator common mode, no carrier period with one edge each way per leg,
 halves of the record 43 % apart).  The idle bench now refuses such a record (chimed/benches/
 system.py `idle_steady`: the two halves' mean currents within 2 %, one rising and one falling edge
