@@ -78,11 +78,8 @@ class Devline:
 
     @property
     def nodes(self) -> list[str]:
+        """Terminals (the positional tokens between the name and the model)."""
         return [t for t in self.tokens[1:] if "=" not in t][:-1]
-
-    @property
-    def model(self) -> str:
-        return [t for t in self.tokens[1:] if "=" not in t][-1]
 
 
 def _base(net: str) -> str:
