@@ -151,6 +151,7 @@ def test_step_record_too_short_is_an_error():
                               "missing"])
 def test_margins_read_only_with_the_loop_closed(level, off, ok):
     meas = {f"ocm_{k}": v + 0.001 for k, v in zip(("lo", "hi"), cmloop.VCM_RANGE)}
+    meas.update({f"dfb_{k}": 1e-9 for k in ("lo", "hi")})
     v = dict(zip(("lo", "hi"), cmloop.VCM_RANGE))[level]
     if off is None:
         del meas[f"ocm_{level}"]
@@ -161,6 +162,39 @@ def test_margins_read_only_with_the_loop_closed(level, off, ok):
     else:
         with pytest.raises(ValueError, match=f"vcm {v:g} V"):
             cmloop.loop_closed(meas)
+
+
+@pytest.mark.parametrize("level", ["lo", "hi"])
+@pytest.mark.parametrize("dfb,ok", [(0.999e-3, True), (1.001e-3, False), (None, False)],
+                         ids=["inside", "past", "missing"])
+def test_margins_read_only_at_a_dc_solution(level, dfb, ok):
+    """The fb nodes (tied to the outputs by the AC copies' inductors) within DFB_TOL of the
+    outputs, else the operating point is no DC solution (ngspice's transient-op fallback)."""
+    meas = {f"ocm_{k}": v for k, v in zip(("lo", "hi"), cmloop.VCM_RANGE)}
+    meas.update({f"dfb_{k}": 1e-9 for k in ("lo", "hi")})
+    if dfb is None:
+        del meas[f"dfb_{level}"]
+    else:
+        meas[f"dfb_{level}"] = dfb
+    v = dict(zip(("lo", "hi"), cmloop.VCM_RANGE))[level]
+    if ok:
+        cmloop.loop_closed(meas)
+    else:
+        with pytest.raises(ValueError, match=f"vcm {v:g} V.*not a DC solution"):
+            cmloop.loop_closed(meas)
+
+
+def test_margins_refuse_a_loop_gain_of_the_wrong_sign():
+    """A loop gain whose phase at the sweep's bottom is +93° (measured on a deck whose operating
+    point was no DC solution) has no margins; 44.6° there still reads, 45.4° does not (limit 45°)."""
+    f = np.logspace(3, 9, 241)
+    good = _three_pole(1e4, (1e2, 1e6, 1e7))(f)
+    with pytest.raises(ValueError, match="not a negative-feedback loop"):
+        cmloop.margins(f, good * np.exp(1j * math.radians(183)))
+    with pytest.raises(ValueError, match="not a negative-feedback loop"):
+        cmloop.margins(f, good * np.exp(1j * math.radians(129.7)))
+    m = cmloop.margins(f, good * np.exp(1j * math.radians(129.0)))
+    assert math.isfinite(m["pm"])
 
 
 # --- the break --------------------------------------------------------------------------------

@@ -8,10 +8,10 @@ tt), all in parallel (~1.5 CPU-minutes):
   differential one is cleaner) and its gain that of R_fb/R_in less the first-order loop's
   roll-off (the system test allows 2 %).  A wrong carrier shape fails it (a sawtooth instead of
   the triangle: 5 % THD, measured when this bench was written);
-* the cell with ideal resistors against the cell as drawn: the finding that at 6 kHz the
-  integrator resistors' distributed capacitance to the substrate, not the OTA, sets the loop's
-  THD (0.08 % against 0.6 %; at 1 kHz the feedback's common mode adds a part of similar size,
-  reports/studies/earpiece_loop_thd.md);
+* the cell with ideal resistors against the cell as drawn: before issue 34's CMFB the finding was
+  that at 6 kHz the integrator resistors' distributed capacitance to the substrate, not the OTA,
+  set the loop's THD (0.08 % against 0.6 %, reports/studies/earpiece_loop_thd.md); since, the
+  feedback's common mode through the CMFB shares it (0.41 % against 0.75 %);
 * the behavioural-OTA stand-in: the cell's passive networks with an ideal OTA keep a good part
   of the distortion (the OTA is not the main cause at 6 kHz).
 """
@@ -49,8 +49,14 @@ def test_every_variant_has_the_loop_gain(s, res):
 
 
 def test_resistor_substrate_capacitance_sets_the_thd(res):
+    """Since issue 34's CMFB (its gain from the sense pair to the loads 6 -> 2) the cell with ideal
+    resistors is no longer clean: 0.41 % against the cell's 0.75 % at 6 kHz (it was 0.08 % against
+    0.6 %, and this test asked for a factor 4): the feedback's CM square, held less at the
+    carrier, now shares the distortion with the resistors' substrate capacitance.  Asked: the
+    resistors still add most of a factor 2 (1.5), the rest is not the reference loop's."""
     cell, ideal_r = res["cell"]["thd"], res["cell_ideal_r"]["thd"]
-    assert cell > 4 * ideal_r, (cell, ideal_r)
+    assert cell > 1.5 * ideal_r, (cell, ideal_r)
+    assert ideal_r > 3 * res["ref"]["thd"], (ideal_r, res["ref"]["thd"])
     # the ideal OTA does not remove it: most of the cell's distortion stays
     assert res["ideal_ota"]["thd"] > 0.25 * cell, (res["ideal_ota"]["thd"], cell)
     assert res["ideal_ota"]["thd"] > 3 * res["ref"]["thd"]

@@ -30,6 +30,7 @@ import hashlib
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -57,6 +58,11 @@ SETTLE_BAND = 0.05                              # settled: within ±5 % of the s
 # mode within OCM_TOL of vcm.  Measured (commit 6e4354e, the AC decks at the CI corners, both
 # levels, schematic and R+C-extracted): within 15 mV (0.6 V: 4–15 mV above, 1.0 V: < 1.1 mV).
 OCM_TOL = 0.05
+# ... and only at a DC solution: each fb node within DFB_TOL of its output (they are tied by the
+# AC copies' 1 GH inductors).  ngspice's transient-op fallback, taken when Newton, gmin and source
+# stepping fail, left them 0.59 V apart on an R+C-extracted variant (ss 1.62 V 125 °C) while the
+# outputs' common mode sat at vcm; a DC solution has them within µV.
+DFB_TOL = 1e-3
 
 
 @dataclass
@@ -177,24 +183,72 @@ def cm_figures(spec: Spec, cell: Integrator, corner: str, cm: dict, view: str) -
 
 
 def cell_decks(spec: Spec, corner: Corner, netlist: str, cell: Integrator, view: str,
-               tag: str = "", step: bool = True) -> list[tuple[str, str]]:
+               tag: str = "", step: bool = True, mode: str = "ac",
+               nodesets: list[str] | None = None) -> list[tuple[str, str]]:
     """The AC probe deck (the cell broken at ms1's gates) and, with ``step``, the CM-step
     transient deck (the cell as it is) of one corner; ``netlist`` is the cell's schematic or
-    extracted text."""
+    extracted text.  ``mode="op"``: instead of the AC deck, its circuit's operating point alone,
+    every node voltage written (``seed_nodesets`` turns them into ``nodesets`` for the AC deck)."""
     levels = [(k, v) for k, v in zip(("lo", "hi"), VCM_RANGE)]
     common = dict(cell=cell.name, view=view, corner=corner.name, header=corner_header(corner),
                   broken=BROKEN, levels=levels,
                   i_bias=ptat_expected(cell.params["i_unit"], corner.temperature),
                   c_load=C_LOAD, ppd=PPD, f_lo=F_LO, f_hi=F_HI, step=STEP_V, t_step=T_STEP,
                   t_stop=T_STOP, t_print=2e-9, t_max=2e-9)
-    out = [(f"{tag}cm_ac_{view}_{corner.name}",
-            render("spice/bench_int_cm.spice.j2", mode="ac",
+    out = [(f"{tag}cm_{mode}_{view}_{corner.name}",
+            render("spice/bench_int_cm.spice.j2", mode=mode, nodesets=nodesets or [],
                    netlist=break_sense_gate(netlist, cell), **common))]
-    if step:
+    if step and mode == "ac":
         out.append((f"{tag}cm_step_{view}_{corner.name}",
                     render("spice/bench_int_cm.spice.j2", mode="step", netlist=netlist,
-                           **common)))
+                           nodesets=[], **common)))
     return out
+
+
+def seed_nodesets(op, netlist: str) -> list[str]:
+    """``.nodeset`` lines for every node of the AC deck of the R+C-extracted ``netlist``, from the
+    operating point ``op`` of the same deck on that netlist with every net's wiring resistance
+    shorted (``op_nodes.txt``, ngspice's ``print all``): each fragment ``net.tN``/``net.nN`` of a
+    copy's net gets that net's voltage (the wiring's drops at µA are µV).  Checked first: a DC
+    solution (no transient-op fallback, the fb nodes on the outputs).  Why: seeded only at the
+    outputs, the AC deck of the R+C netlist failed Newton, gmin and source stepping at one CI
+    corner or another from one extraction to the next (ngspice then takes a transient op: no DC
+    solution); the shorted netlist's operating point converged at every corner tried."""
+    transient_op(op)
+    for k in ("lo", "hi"):
+        dfb = op.meas.get(f"dfb_{k}", math.nan)
+        if not abs(dfb) <= DFB_TOL:
+            raise SimulationError(f"CM loop bench, op pass: the fb nodes sit {dfb * 1e3:.4g} mV "
+                                  f"off the outputs at vcm level {k}: no DC solution", op.log)
+    path = op.workdir / "op_nodes.txt"
+    volts = {}
+    for ln in (path.read_text().splitlines() if path.exists() else []):
+        m = re.match(r"^\s*([^\s=()#]+)\s*=\s*([-+0-9.eE]+)\s*$", ln)
+        if m and not m.group(1).endswith("#branch"):
+            volts[m.group(1).lower()] = m.group(2)
+    if len(volts) < 10:
+        raise SimulationError(f"CM loop bench, op pass: {len(volts)} node voltages in {path}",
+                              op.log)
+    frags = sorted({t.lower() for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
+                                                   netlist)})
+    lines = [f".nodeset v({n})={v}" for n, v in sorted(volts.items())]
+    copies = sorted({n.split(".", 1)[0] for n in volts if "." in n})
+    for cp in copies:
+        for fr in frags:
+            v = volts.get(f"{cp}.{_base(fr)}")
+            if v is not None:
+                lines.append(f".nodeset v({cp}.{fr})={v}")
+    return lines
+
+
+def transient_op(res) -> None:
+    """Raise unless ngspice solved the deck's operating point as a DC problem: its fallback, a
+    transient op, leaves a state that is no DC solution (measured: the fb nodes 0.6–2 V off the
+    outputs), and an AC sweep around it read a loop gain of the wrong sign."""
+    text = Path(res.log).read_text(errors="replace") if Path(res.log).exists() else ""
+    if "Transient op started" in text:
+        raise SimulationError("CM loop bench: ngspice fell back to a transient op (Newton, gmin "
+                              "and source stepping failed): no DC solution to read", res.log)
 
 
 def margins(f, t) -> dict:
@@ -208,6 +262,13 @@ def margins(f, t) -> dict:
     mag_db = 20 * np.log10(np.abs(t))
     ph = np.degrees(np.unwrap(np.angle(t)))
     ph -= 360.0 * round(ph[0] / 360.0)
+    # negative feedback: at the sweep's lowest frequency ∠T lies near 0° (a flat loop gain) or
+    # below it, down to −180° (two poles under the sweep); a loop gain of the other sign (+180°
+    # from there: measured +93° on a deck whose operating point was no DC solution) has no
+    # margins to read
+    if not -180.0 < ph[0] <= 45.0:
+        raise ValueError(f"loop gain at {f[0]:g} Hz has phase {ph[0]:.1f}°: not a negative-"
+                         f"feedback loop there (expected between −180° and 45°)")
     out = {"t_dc_db": float(mag_db[0]), "ugf": math.nan, "pm": math.nan, "gm": math.nan,
            "f180": math.nan}
     idx = np.nonzero((mag_db[:-1] > 0) & (mag_db[1:] <= 0))[0]
@@ -265,11 +326,17 @@ def loop_closed(meas: dict, levels=VCM_RANGE) -> None:
             raise ValueError(f"CM loop bench: at vcm {v:g} V the outputs' common mode sits at "
                              f"{ocm:.4g} V, not within {OCM_TOL * 1e3:g} mV of vcm: the loop is "
                              f"not closed at its operating point, its margins are not read")
+        dfb = meas.get(f"dfb_{k}", math.nan)
+        if not abs(dfb) <= DFB_TOL:
+            raise ValueError(f"CM loop bench: at vcm {v:g} V the fb nodes sit {dfb * 1e3:.4g} mV "
+                             f"off the outputs: the operating point is not a DC solution "
+                             f"(ngspice's transient op?), its margins are not read")
 
 
 def analyze_cell(ac, step=None) -> dict[str, dict]:
     """{level: {ugf, pm, gm, f180, t_dc_db[, overshoot, settle, ring_pp, dv, pre_pp]}} of one
     corner's AC result and, where it ran, its step result."""
+    transient_op(ac)
     try:
         loop_closed(ac.meas)
     except ValueError as e:
@@ -289,7 +356,10 @@ def analyze_cell(ac, step=None) -> dict[str, dict]:
         if not np.all(np.isfinite(t)):
             raise SimulationError("CM loop bench: loop gain not finite (probe not in the loop?)",
                                   ac.log)
-        m = margins(d["frequency"], t)
+        try:
+            m = margins(d["frequency"], t)
+        except ValueError as e:
+            raise SimulationError(f"CM loop bench, vcm level {k}: {e}", ac.log) from None
         if s is not None:
             m.update(step_figures(s["time"], s[f"cm{k}"]))
         out[k] = m
@@ -324,9 +394,21 @@ def run(spec: Spec, corners: list[Corner], view: str = "schematic",
     base = Integrator(spec, vcm_internal=False).params
     trial = sorted((k, v) for k, v in cell.params.items() if base.get(k) != v)
     tag = (hashlib.sha1(repr(trial).encode()).hexdigest()[:8] + "_") if trial else ""
+    seeds = {c.name: None for c in corners}
+    if view != "schematic":
+        # the extracted cell: an operating-point pass first, its node voltages seed the AC decks
+        from ..signoff import pex
+        nets = sorted({_base(t) for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
+                                                    netlist)})
+        shorted = pex.short_nets(netlist, nets)[0]
+        ops = [d for c in corners for d in cell_decks(spec, c, shorted, cell, view, tag,
+                                                      step=False, mode="op")]
+        res = run_many(ops, subdir=SUBDIR, expect=("done",))
+        seeds = {c.name: seed_nodesets(r, netlist) for c, r in zip(corners, res)}
     decks = []
     for c in corners:
-        decks += cell_decks(spec, c, netlist, cell, view, tag, step=c.name in steps)
+        decks += cell_decks(spec, c, netlist, cell, view, tag, step=c.name in steps,
+                            nodesets=seeds[c.name])
     by = {r.name: r for r in run_many(decks, subdir=SUBDIR, expect=("done",))}
     figs = []
     for c in corners:

@@ -173,19 +173,26 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
 
     for c in corners:
         lp, dc = by[f"{tag}loop_{c.name}"], by[f"{tag}dc_{c.name}"]
-        _need(lp, ("a_dc_db", "gbw", "fc", "ph_c", "vn_in"), "loop")
+        _need(lp, ("a_dc_db", "vn_in"), "loop")
+        # gbw, fc and ph_c are crossings of 0 dB: an OTA whose outputs sit on a rail (a planted
+        # fault beyond the CMFB's range: its a_dc_db reads −150 dB) has none; those figures then
+        # carry no value and fail, with that reason
+        nan = float("nan")
+        cross = {k: lp.meas.get(k, nan) for k in ("gbw", "fc", "ph_c")}
+        why = ("" if all(math.isfinite(v) for v in cross.values()) else
+               f"no 0 dB crossing (DC gain {lp['a_dc_db']:.3g} dB): not measured")
         _need(dc, ("idd", "vos", "cm_err", "vcm", "ratio_a", "ratio_b", "f3db"), "dc")
         lo, hi, cm_exc = swing(dc, k)
         s_lo, s_hi = cell.swing_limits(c.supply)
         tau_in = 1.0 / (2 * math.pi * dc["f3db"]) / dc["ratio_a"]
         figs += [
             F("OTA DC gain (differential)", c.name, lp["a_dc_db"], "dB", "dc_gain"),
-            F("OTA GBW (integrator load)", c.name, lp["gbw"], "Hz", "gbw",
-              note=(f"hand spec with its ×2 margin: {hv['gbw_spec_hz'] / 1e6:g} MHz"
-                    if "gbw_spec_hz" in hv else "")),
-            F("loop-gain unity frequency", c.name, lp["fc"], "Hz"),
-            F("phase margin (differential loop)", c.name, phase_margin(lp["ph_c"]), "deg",
-              "phase_margin"),
+            F("OTA GBW (integrator load)", c.name, cross["gbw"], "Hz", "gbw",
+              note=why or (f"hand spec with its ×2 margin: {hv['gbw_spec_hz'] / 1e6:g} MHz"
+                           if "gbw_spec_hz" in hv else "")),
+            F("loop-gain unity frequency", c.name, cross["fc"], "Hz", note=why),
+            F("phase margin (differential loop)", c.name, phase_margin(cross["ph_c"]), "deg",
+              "phase_margin", note=why),
             F("supply current (whole cell)", c.name, dc["idd"], "A", "current"),
             F("output swing low", c.name, lo, "V", "swing_low", limit=s_lo),
             F("output swing high", c.name, hi, "V", "swing_high", limit=s_hi),

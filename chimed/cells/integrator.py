@@ -155,14 +155,19 @@ class Integrator(Cell):
             # m_sink 8 (was 6): in the BD loop near the signal peaks an output sinks its R_fb and
             # R_in currents through C_int at once, more than 3 µA: the class-A sinks slewed, the
             # summing nodes lost the virtual ground and the output CM rippled (system THD)
-            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 6, "m_sink": 8, "m_cm": 1,
+            # m_cd: units into the CMFB diode mcd beside ms1's current (see the CMFB below)
+            "wu_n": 2.0, "l_bias": 4.0, "m_b": 1, "m_tail": 6, "m_sink": 8, "m_cm": 1, "m_cd": 1,
             # width factor of the tail device alone (1; a planted fault mis-sizes it)
             "tail_scale": 1.0,
             # input pair (weak inversion: gm/I high; large area for offset and 1/f noise)
             "w_in": 48.0, "l_in": 4.0, "nf_in": 12,
-            # pfet loads M3/M4: fingers of the CMFB diode mcd (w_cd x l_ld), m_tail/m_cm of them,
-            # so that they carry exactly half the tail when the CMFB pair is balanced
-            "l_ld": 4.0, "w_cd": 1.0,
+            # pfet loads M3/M4: fingers of w_cd x l_ld, as the nf_cd fingers of the CMFB diode mcd,
+            # so many that they carry half the tail when the CMFB pair is balanced
+            # (load_fingers).  0.7/2.8 µm (was 1/4, the same W/L): the fingers' gates and wiring
+            # are the capacitance of cmc, the CMFB's inner node; half the area raises its pole
+            # and, at the same current density, the loads' part of the offset grows by √2
+            # (σ 0.88 → 1.2 mV against the limit 1.66 mV; the report's MC figures)
+            "l_ld": 2.8, "w_cd": 0.7, "nf_cd": 3,
             # second stages
             "w_p2": 20.0, "l_p2": 1.0, "nf_p2": 4,
             # Miller compensation (per side): MIM cc_w², nulling res_high_po_1p41 of rz_l µm
@@ -172,8 +177,12 @@ class Integrator(Cell):
             # CMFB: averaging resistors (res_high_po_1p41, µm each) with feed-forward MIM, pair
             # w_cm/l_cm 8/2 (was 1/8): in the core vcm is the triangle's centre (≈ 0.72–0.75 V
             # at tt), where the 1/8 pair's V_GS left its tail nfet in triode (tail node ≈ 70 mV)
-            # and the output CM 30 mV above vcm; the wider, shorter pair keeps it in saturation
-            "rcm_l": 2200.0, "ccm_w": 10.0, "w_cm": 8.0, "l_cm": 2.0, "nf_cm": 1,
+            # and the output CM 30 mV above vcm; the wider, shorter pair keeps it in saturation.
+            # rcm_l 1100 / ccm_w 17 (were 2200 / 10): the pole of cms (R_cm/2 with the pair's gate
+            # and the resistors' own capacitance) sat inside the CM loop's band; ccm loads each
+            # output differentially (the OTA's GBW fell to 6.6 MHz at ccm 20, limit 7 MHz),
+            # halving R_cm costs only DC gain (74 dB against 51).  Issue 34's trials: README
+            "rcm_l": 1100.0, "ccm_w": 17.0, "w_cm": 8.0, "l_cm": 2.0, "nf_cm": 1,
             # VDD/2 reference: two diode pfets, decoupling MIM to vdd and vss.  vcm_internal =
             # False leaves it out: vcm becomes an input (e.g. the triangle's centre)
             "vcm_internal": True, "w_ref": 1.0, "l_ref": 8.0, "cref_w": 20.0,
@@ -192,21 +201,24 @@ class Integrator(Cell):
 
     @property
     def currents(self) -> dict[str, float]:
-        """Design branch currents at the unit current (tt): tail, each second stage, CMFB."""
+        """Design branch currents at the unit current (tt): tail, each second stage, CMFB (its
+        pair's tail and mcs's fixed share of the diode)."""
         p = self.params
         iu = p["i_unit"] / p["m_b"]
         return {"tail": iu * p["m_tail"], "stage2": iu * p["m_sink"],
-                "cmfb": iu * p["m_cm"]}
+                "cmfb": iu * (p["m_cm"] + p["m_cd"])}
 
     def load_fingers(self) -> int:
-        """Fingers (each a copy of the CMFB diode, which carries half the CMFB tail at balance)
-        of each pfet load: (I_tail/2)/(I_cmfb/2) = m_tail/m_cm."""
+        """Fingers of each pfet load, each a copy of one of the nf_cd fingers of the CMFB diode
+        mcd.  At balance mcd carries half the CMFB tail (ms1) and mcs's m_cd units, a load half
+        the input tail: nf_cd·(m_tail/2)/(m_cm/2 + m_cd) fingers, which must be whole."""
         p = self.params
-        q, r = divmod(p["m_tail"], p["m_cm"])
-        if r or q < 1:
-            raise ValueError(f"integrator: m_tail={p['m_tail']} must be a multiple of "
-                             f"m_cm={p['m_cm']} (the loads mirror the CMFB diode)")
-        return q
+        q = p["nf_cd"] * (p["m_tail"] / 2) / (p["m_cm"] / 2 + p["m_cd"])
+        if abs(q - round(q)) > 1e-9 or round(q) < 1 or p["m_cd"] < 1:
+            raise ValueError(f"integrator: load fingers nf_cd·(m_tail/2)/(m_cm/2 + m_cd) = {q:g} "
+                             f"(nf_cd={p['nf_cd']}, m_tail={p['m_tail']}, m_cm={p['m_cm']}, "
+                             f"m_cd={p['m_cd']}) must be whole, with m_cd ≥ 1")
+        return round(q)
 
     def netlist(self) -> str:
         p = dict(self.params)

@@ -27,10 +27,11 @@ by chimed.signoff.rowlayout:
   extra heads are reported (rowlayout.head_error).
 * MIM capacitors (cap_mim_m3_2, m4/m5): C_int of leg a and b alternating, then Cc, C_cm, C_ref.
 * OTA input pair m1/m2 as 24 one-finger units in two rows, ABBA ABBA ABBA / BAAB BAAB BAAB
-  (2-D common centroid); the nb-gated mirror (m7a, m5, m7b, mt, mb) as unit fingers in two rows,
-  the second the point image of the first; the CMFB pair ms1/ms2 ABBA; the pfet loads m3/m4
-  (unit = the CMFB diode mcd) mirrored about mcd; m6a/m6b ABBA; the reference pfets, mr2 in its
-  own n-well (body vcm).
+  (2-D common centroid); the nb-gated mirror (m7a, m5, m7b, mb; mt and the CMFB diode's fixed
+  share mcs at mb's image) as unit fingers in two rows, the second the point image of the first;
+  the CMFB pair ms1/ms2 ABBA; the pfet loads m3/m4 (unit = one finger of the CMFB diode mcd)
+  mirrored about mcd's fingers; m6a/m6b ABBA; the reference pfets, mr2 in its own n-well
+  (body vcm).
 
 Post-layout: ``extracted(spec, faults, rc, **overrides)`` draws the cell and returns Magic's
 parasitic extraction (chimed.signoff.pex) as ``.subckt integrator`` with the schematic's pin order,
@@ -369,6 +370,7 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     pool = {n: _units(d[n], mcount[n]) for n in mir_names}
     pool["bias_mb"] = _units(d["bias_mb"], round(d["bias_mb"].params["w"] / wu))
     pool["cmfb_mt"] = _units(d["cmfb_mt"], round(d["cmfb_mt"].params["w"] / wu))
+    pool["cmfb_mcs"] = _units(d["cmfb_mcs"], round(d["cmfb_mcs"].params["w"] / wu))
     # row 1: the three big devices interleaved, half their units each, mb in the middle; row 2:
     # the point image of row 1 (mt at mb's image)
     seq = []
@@ -386,12 +388,13 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     r1 = seq[:mid] + ["bias_mb"] + seq[mid:]
     r2 = list(reversed(r1))
     i_mb = r2.index("bias_mb")
-    r2[i_mb:i_mb + 1] = ["cmfb_mt"] * n_mt     # mt's units side by side at mb's image
+    # mt's units side by side at mb's image, then the units of mcs (the CMFB diode's fixed share)
+    r2[i_mb:i_mb + 1] = ["cmfb_mt"] * n_mt + ["cmfb_mcs"] * len(pool["cmfb_mcs"])
     mrow1 = [pool[n].pop() for n in r1]
     mrow2 = [pool[n].pop() for n in r2]
     ms = [_units(d["cmfb_ms1"], 2), _units(d["cmfb_ms2"], 2)]
     ms_row = [ms[0][0], ms[1][0], ms[1][1], ms[0][1]]
-    # pfet loads: m3/m4 units (= mcd) mirrored about mcd; mcr at the end.  An even count per load
+    # pfet loads: m3/m4 units (= one finger of mcd) mirrored about mcd's fingers; mcr at the end.  An even count per load
     # mirrors each load onto itself (ABBA… | …ABBA); an odd count cannot (each side would need
     # half a unit of each), so the right side is the left's mirror image with m3 and m4 swapped
     # (ABA | BAB): each load has its units on both sides of mcd, centroids one pitch apart
@@ -403,13 +406,15 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     mapr = {"ota_m3": l3, "ota_m4": l4}
     swap = {"ota_m3": l4, "ota_m4": l3}
     right = [(mapr if nl % 2 == 0 else swap)[u.dev].pop() for u in reversed(left)]
-    loads = _units(d["cmfb_mcr"], 1) + left + _units(d["cmfb_mcd"], 1) + right
+    loads = (_units(d["cmfb_mcr"], 1) + left
+             + _units(d["cmfb_mcd"], int(d["cmfb_mcd"].params["nf"])) + right)
     m6 = [_units(d["ota_m6a"], 2, nf=int(d["ota_m6a"].params["nf"]) // 2),
           _units(d["ota_m6b"], 2, nf=int(d["ota_m6b"].params["nf"]) // 2)]
     m6_row = [m6[0][0], m6[1][0], m6[1][1], m6[0][1]]
     refs = [x for x in ("ref_mr1", "ref_mr2") if x in d]
     done = {"ota_m1", "ota_m2", "ota_m3", "ota_m4", "ota_m5", "ota_m6a", "ota_m6b", "ota_m7a",
-            "ota_m7b", "bias_mb", "cmfb_mt", "cmfb_ms1", "cmfb_ms2", "cmfb_mcd", "cmfb_mcr"} \
+            "ota_m7b", "bias_mb", "cmfb_mt", "cmfb_mcs", "cmfb_ms1", "cmfb_ms2", "cmfb_mcd",
+            "cmfb_mcr"} \
         | set(refs)
     left_over = [n for n, x in d.items() if x.kind in "np" and n not in done]
     if left_over:

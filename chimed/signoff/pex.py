@@ -6,7 +6,16 @@
   to ground and coupling;
 * ``mode="rc"``: flattened, plus the resistance of the wiring by Magic's extresist flow
   (``ext2sim labels on; ext2sim; extresist tolerance N; extresist all; ext2spice extresist on;
-  rthresh 0``): the power path's straps and vias become resistor networks.
+  rthresh 0``): the power path's straps and vias become resistor networks.  **Coupling
+  capacitances come from the C extraction** (``restore_coupling``): extresist adds each coupling
+  capacitance between two nets to BOTH nets as a capacitance to the substrate, and ext2spice
+  still writes the couplings between named nets as well (Magic issue #550, resis/ResReadExt.c;
+  measured on the integrator, commit of issue 34: o1a carried 213 fF to vss in the R+C netlist
+  against 20 fF to vss plus 213 fF of couplings in the C netlist, outa–outb's 82 fF came out
+  twice).  The same Magic run writes both netlists; the R+C netlist keeps its resistors and
+  devices, and its capacitances are replaced by the C netlist's: each net's capacitance to the
+  substrate spread over its fragments in the proportion extresist gave them, each coupling
+  between the two nets' largest fragments.
 
 The netlist is a ``.subckt <top> <pins>`` with the kit's device subcircuits (X lines, W/L in
 µm for the combined library's scale=1u), written to build/layout/<top>/pex_<mode>/<top>.spice.
@@ -78,13 +87,27 @@ def extract(gds: Path | str, top: str, mode: str = "c", outdir: Path | str | Non
     for f in list(outdir.glob("*.ext")) + list(outdir.glob("*.sim")) + list(outdir.glob("*.res*")):
         f.unlink(missing_ok=True)
     out = outdir / f"{top}.spice"
+    out_c = outdir / f"{top}_c.spice"
+    for f in (out, out_c):
+        f.unlink(missing_ok=True)
     flat = flatten_gds(gds, top, outdir / f"{top}_flat.gds")
     script = render("magic/extract.tcl.j2", top=top, gds=str(flat), mode=mode, out=out.name,
-                    rtol=rtol, merge=merge)
+                    out_c=out_c.name, rtol=rtol, merge=merge)
     run = run_script(script, outdir, f"pex_{mode}", timeout=timeout)
     if not out.exists() or out.stat().st_size == 0:
         raise MagicError(f"parasitic extraction of {top}: no netlist written", run.log)
     text = out.read_text()
+    if mode == "rc":
+        if not out_c.exists() or out_c.stat().st_size == 0:
+            raise MagicError(f"parasitic extraction of {top}: no C netlist beside the R+C one "
+                             f"(the coupling capacitances come from it)", run.log)
+        out.with_name(f"{top}_extresist.spice").write_text(text)
+        try:
+            ext = (outdir / f"{top}.ext").read_text() if (outdir / f"{top}.ext").exists() else ""
+            text = restore_coupling(text, out_c.read_text(), substrate_net(ext))
+        except ValueError as e:
+            raise MagicError(f"parasitic extraction of {top}: {e}", run.log) from None
+        out.write_text(text)
     dev, nc, nr, neg, ctot = _stats(text)
     if dev == 0:
         raise MagicError(f"parasitic extraction of {top}: no devices in the netlist", run.log)
@@ -133,3 +156,108 @@ def short_nets(text: str, nets: tuple[str, ...] | list[str]) -> tuple[str, int]:
             ln = " ".join(tok)
         out.append(ln)
     return "\n".join(out) + "\n", dropped
+
+
+_UNIT = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def _cap_lines(text: str) -> list[tuple[str, str, float]]:
+    """(node, node, farad) of every capacitor line; a line it cannot read is an error."""
+    out = []
+    for ln in text.splitlines():
+        if not ln or ln[0] not in "Cc":
+            continue
+        tok = ln.split()
+        m = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)", tok[3]) if len(tok) >= 4 else None
+        if m is None:
+            raise ValueError(f"capacitor line not read: {ln!r}")
+        out.append((tok[1], tok[2], float(m.group(1)) * _UNIT[m.group(2).lower()]))
+    return out
+
+
+def _base(node: str) -> str:
+    """The net of an extraction node: ``net.t3``/``net.n12`` (extresist fragments) and ``net#``
+    (an unlabelled net in ext2spice) are ``net``."""
+    return re.sub(r"(\.[tn]\d+|#)$", "", node)
+
+
+def substrate_net(ext: str) -> str:
+    """The net Magic's .ext file names as the substrate (``substrate "vss" …``)."""
+    m = re.search(r'^substrate\s+"([^"]+)"', ext, re.M)
+    if m is None:
+        raise ValueError("no substrate line in the .ext file")
+    return _base(m.group(1))
+
+
+def restore_coupling(rc: str, c: str, ground: str) -> str:
+    """The R+C netlist ``rc`` with its capacitors replaced by those of the C netlist ``c`` of the
+    same layout (see the module's text); ``ground`` is the substrate net (``substrate_net``).
+    Raises ValueError when a net of ``c`` is not in ``rc``, or ``c`` holds no capacitance or
+    none to ``ground``."""
+    caps_c = _cap_lines(c)
+    if not caps_c:
+        raise ValueError("the C netlist holds no capacitance")
+    gnd = ground
+    if not any(gnd in (_base(a), _base(b)) for a, b, _ in caps_c):
+        raise ValueError(f"no capacitance to the substrate net {gnd!r} in the C netlist")
+    # fragments of each net in the R+C netlist, weighted by the capacitance extresist gave them
+    weight: dict[str, dict[str, float]] = {}
+    nodes: set[str] = set()
+    keep = []
+    for ln in rc.splitlines():
+        tok = ln.split()
+        if tok and ln[0] in "Cc":
+            continue
+        keep.append(ln)
+        if tok and ln[0] in "XxRrMm":
+            nodes.update(t for t in tok[1:] if "=" not in t)
+        elif tok and tok[0].lower() == ".subckt":
+            nodes.update(tok[2:])
+    for a, b, v in _cap_lines(rc):
+        nodes.update((a, b))
+        # the weights from the capacitances to the substrate only (the couplings between named
+        # nets that ext2spice keeps say nothing of where along the net they sit)
+        if (_base(a) == gnd) != (_base(b) == gnd):
+            n = b if _base(a) == gnd else a
+            weight.setdefault(_base(n), {}).setdefault(n, 0.0)
+            weight[_base(n)][n] += max(v, 0.0)
+    by_net: dict[str, list[str]] = {}
+    for n in nodes:
+        by_net.setdefault(_base(n), []).append(n)
+    gnd_node = gnd if gnd in nodes else min(by_net.get(gnd, [gnd]))
+
+    def spread(net: str) -> list[tuple[str, float]]:
+        w = weight.get(net, {})
+        tot = sum(w.values())
+        if tot > 0:
+            return [(n, v / tot) for n, v in sorted(w.items()) if v > 0]
+        if net in nodes:
+            return [(net, 1.0)]
+        if net in by_net:
+            return [(min(by_net[net]), 1.0)]
+        raise ValueError(f"net {net!r} of the C netlist is not in the R+C netlist")
+
+    def largest(net: str) -> str:
+        return max(spread(net), key=lambda nv: (nv[1], nv[0]))[0]
+    to_gnd: dict[str, float] = {}
+    pairs: dict[tuple[str, str], float] = {}
+    for a, b, v in caps_c:
+        na, nb = _base(a), _base(b)
+        if na == nb:
+            continue
+        if gnd in (na, nb):
+            n = nb if na == gnd else na
+            to_gnd[n] = to_gnd.get(n, 0.0) + v
+        else:
+            k = tuple(sorted((na, nb)))
+            pairs[k] = pairs.get(k, 0.0) + v
+    lines, k = [], 0
+    for net in sorted(to_gnd):
+        for node, f in spread(net):
+            lines.append(f"Cg{k} {node} {gnd_node} {to_gnd[net] * f:.6g}")
+            k += 1
+    for (na, nb), v in sorted(pairs.items()):
+        lines.append(f"Cc{k} {largest(na)} {largest(nb)} {v:.6g}")
+        k += 1
+    ends = max(i for i, ln in enumerate(keep) if ln.strip().lower().startswith(".ends"))
+    return "\n".join(keep[:ends] + lines + keep[ends:]) + "\n"

@@ -37,6 +37,12 @@ if {[catch {
     ext2spice extresist on
 {% endif %}
     ext2spice -o {{ out }}
+{% if mode == "rc" %}
+    # the same extraction without extresist: its coupling capacitances, which extresist turns
+    # into two capacitances to the substrate (chimed/signoff/pex.py restore_coupling)
+    ext2spice extresist off
+    ext2spice -o {{ out_c }}
+{% endif %}
 {% endif %}
 } err]} {
     puts "CHIMED_ERROR: $err"

@@ -13,11 +13,20 @@
 * bridge's low impedance), vcm an ideal source (the oscillator's triangle centre in the core, at
 * each level of its range), bias current from an ideal source at the bias cell's PTAT value,
 * comparator-input load on each output.
+* mode 'op': the AC copies' circuit, its operating point only, every node voltage written (the
+* AC deck of an R+C-extracted cell is then seeded with them).
 * mode 'step' (a deck of its own, the cell unbroken, fb tied to out through 1 ohm: a transient
 * with the AC copies' 1 GH / 1 F fails at its first steps): one copy per vcm level; vcm steps by {{ step|eng(3) }} V at {{ t_step|eng(3) }} s; the outputs'
 * common mode (v(outa)+v(outb))/2 is written for the overshoot and decay of the CM loop.
 {{ header }}
 {{ netlist }}
+{% if nodesets %}
+* every node at the operating point of this deck's op pass (mode 'op', the same circuit): the
+* AC analysis's own operating point starts there (chimed/benches/cmloop.py cell_decks)
+{% for ln in nodesets %}
+{{ ln }}
+{% endfor %}
+{% endif %}
 Vdd vdd 0 {VDD}
 Vcmi cmi 0 {VDD/2}
 {% for k, v in levels %}
@@ -48,17 +57,39 @@ Cfb{{ cp }}{{ k }} fb{{ cp }}{{ k }} 0 1
 Cla{{ cp }}{{ k }} oa{{ cp }}{{ k }} 0 {{ c_load }}
 Clb{{ cp }}{{ k }} ob{{ cp }}{{ k }} 0 {{ c_load }}
 {% endfor %}
+* the operating point's first guess: the outputs and the averaged outputs at vcm (the state the
+* loop holds; ngspice's own start, all nodes at 0, has settled on a rail in R+C-extracted and
+* some schematic variants, or not converged).  A nodeset only seeds the first iteration.
+{% if not nodesets %}
+.nodeset {% for cp in (('s',) if mode == 'step' else ('v', 'i')) %}v(oa{{ cp }}{{ k }})={{ v }} v(ob{{ cp }}{{ k }})={{ v }} {% if mode != 'step' %}v(sd{{ cp }}{{ k }})={{ v }} {% endif %}{% endfor %}
+{% endif %}
+
 {% if mode != 'step' %}
 Vzv{{ k }} sgv{{ k }} sdv{{ k }} dc 0 ac 1
 Vxi{{ k }} sgi{{ k }} sdi{{ k }} dc 0
 Izi{{ k }} 0 sdi{{ k }} dc 0 ac 1
 {% endif %}
 {% endfor %}
+* Newton's iteration limit for the operating point 1000 (ngspice's 100), and the AC decks at
+* ngspice's default reltol: with reltol 1e-4 or 100 iterations, R+C-extracted variants failed
+* gmin and source stepping and took ngspice's transient op, whose fb nodes sat far from the
+* outputs: no DC solution, and the sweep around it read a loop gain of the wrong sign
+.option itl1=1000
 .control
+{% if mode == 'step' %}
+* the 10 mV step's settling is read to ±0.5 mV: a tighter tolerance for the transient
 option reltol=1e-4
+{% endif %}
 set wr_singlescale
 set wr_vecnames
-{% if mode == 'step' %}
+{% if mode == 'op' %}
+op
+print all > op_nodes.txt
+{% for k, v in levels %}
+let dfb{{ k }} = abs(v(fav{{ k }}) - v(oav{{ k }})) + abs(v(fbv{{ k }}) - v(obv{{ k }}))
+echo "MEAS dfb_{{ k }} = $&dfb{{ k }}"
+{% endfor %}
+{% elif mode == 'step' %}
 tran {{ t_print }} {{ t_stop }} 0 {{ t_max }}
 {% for k, v in levels %}
 let cm{{ k }} = (v(oas{{ k }}) + v(obs{{ k }})) / 2
@@ -89,6 +120,9 @@ op
 {% for k, v in levels %}
 let ocm{{ k }} = (v(oav{{ k }}) + v(obv{{ k }})) / 2
 echo "MEAS ocm_{{ k }} = $&ocm{{ k }}"
+* a DC solution has the fb nodes on the outputs (the inductors are shorts at DC)
+let dfb{{ k }} = abs(v(fav{{ k }}) - v(oav{{ k }})) + abs(v(fbv{{ k }}) - v(obv{{ k }}))
+echo "MEAS dfb_{{ k }} = $&dfb{{ k }}"
 {% endfor %}
 
 {% endif %}

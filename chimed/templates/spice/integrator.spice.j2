@@ -22,9 +22,12 @@ Xcc{{ s }} cz{{ s }} out{{ s }} sky130_fd_pr__cap_mim_m3_2 w={{ cc_w }} l={{ cc_
 *
 * {{ name }}_cmfb  common-mode feedback: two equal res_high_po_1p41 ({{ rcm_l }} µm each) average
 *   outa and outb into cms (linear for any differential swing); one nfet pair compares cms with
-*   vcm; the current of the cms side flows in the pfet diode mcd whose gate cmc biases the OTA's
-*   loads M3/M4 ({{ nf_ld }} fingers of it, same L); the vcm side's diode mcr keeps the pair's
-*   drains symmetric.
+*   vcm; the current of the cms side flows in the pfet diode mcd ({{ nf_cd }} fingers) whose gate cmc
+*   biases the OTA's loads M3/M4 ({{ nf_ld }} fingers of mcd's finger each, same L); the vcm side's
+*   diode mcr keeps the pair's drains symmetric.  mcs ({{ m_cd }} unit of the nb mirror) feeds mcd a
+*   fixed current beside ms1's: the CMFB's gain from ms1's current to the loads' (their current
+*   over mcd's) drops from 6 to 2 and mcd's gm, which sets the pole at cmc, triples
+*   (chimed/cells/integrator.py, the CM-loop figures in its report).
 .subckt {{ name }}_cmfb outa outb vcm cmc nb vdd vss
 Xrcma outa cms vss sky130_fd_pr__res_high_po_1p41 l={{ rcm_l }}
 Xrcmb outb cms vss sky130_fd_pr__res_high_po_1p41 l={{ rcm_l }}
@@ -37,8 +40,9 @@ Xccmb outb cms sky130_fd_pr__cap_mim_m3_2 w={{ ccm_w }} l={{ ccm_w }}
 {{ fet('mt', 'tc', 'nb', 'vss', 'vss', 'n', wu_n * m_cm, l_bias, nf=m_cm) }}
 {{ fet('ms1', 'cmc', 'cms', 'tc', 'vss', 'n', w_cm, l_cm, nf=nf_cm) }}
 {{ fet('ms2', 'dr', 'vcm', 'tc', 'vss', 'n', w_cm, l_cm, nf=nf_cm) }}
-{{ fet('mcd', 'cmc', 'cmc', 'vdd', 'vdd', 'p', w_cd, l_ld, nf=1) }}
+{{ fet('mcd', 'cmc', 'cmc', 'vdd', 'vdd', 'p', w_cd * nf_cd, l_ld, nf=nf_cd) }}
 {{ fet('mcr', 'dr', 'dr', 'vdd', 'vdd', 'p', w_cd, l_ld, nf=1) }}
+{{ fet('mcs', 'cmc', 'nb', 'vss', 'vss', 'n', wu_n * m_cd, l_bias, nf=m_cd) }}
 .ends {{ name }}_cmfb
 *
 * {{ name }}_net  passive network of one leg (segments: res_high_po_1p41 of l={{ unit_l }} µm):

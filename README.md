@@ -237,19 +237,42 @@ extracted [--full] [--set name=value]`; CI: tests/test_cmloop.py, the AC probe a
 The earlier bench broke the loop between the CMFB diode and the load gates, so the diode no longer
 carried their capacitance: it read 62° where the loop has 19°.
 
-Measured on earpiece's drawn design (the schematic cell: CI form of the cell bench at commit
-cf6e29d; the extracted cell: `python -m chimed.benches.cmloop earpiece --view extracted` at
-fe983bf): the schematic cell has 18–23° of phase margin and 13–15 dB of gain margin at the CI
-corners; the R+C-extracted cell has −7.3 to −13.1° and −3.4 to −5.9 dB: it oscillates, 0.6–0.7 V
-p-p at ~0.7 MHz in the step transient, as the extracted core does (its idle
-record: 594 mV p-p of integrator common mode, no carrier period with one edge each way per leg,
-halves of the record 43 % apart).  The idle bench now refuses such a record (chimed/benches/
-system.py `idle_steady`: the two halves' mean currents within 2 %, one rising and one falling edge
-per leg in every carrier period; the schematic core at the CI corners: halves within 0.35 %,
-single periods within 1.2 %, every period clean, 61–66 mV p-p of integrator common mode), so the
-extracted core's idle entries of `unmet.yaml` carry no value.  The redesign (issue 34, item 2) is
-not drawn yet: the levers measured on the extracted cell and their figures are the attempts of
-`unmet.yaml`'s extracted phase-margin entries.
+**The redesign (issue 34).** Before it, the schematic cell had 18–23° of CM phase margin at the CI
+corners and the R+C-extracted cell −7 to −13° (it oscillated, 0.6–0.7 V p-p at ~0.7 MHz, as the
+extracted core's integrator common mode did: 594 mV p-p, no clean carrier period).  The loop's
+gain from the sense pair's current to the loads' was 6 (the CMFB diode carried 0.25 µA against
+1.5 µA per load), and the pole at the diode's node (its gm over the loads' gates and wiring) sat
+inside the loop's band.  Now:
+
+* a unit of the nb mirror (`mcs`, +0.5 µA at tt) feeds the CMFB diode beside the sense pair: the
+  gain drops to 2 and the diode's gm triples;
+* the loads are 0.7/2.8 µm fingers (were 1/4, same W/L): half the gate area on that node (offset σ
+  0.88 → 1.19 mV, against earpiece's 1.66 mV limit);
+* the averaging resistors 2200 → 1100 µm and their feed-forward caps 10² → 17² µm² (the cms pole;
+  larger caps load the outputs differentially and took the OTA's GBW under its 7 MHz limit).
+
+Measured (the CM bench at the CI corners, commands as above; the extracted cell with the coupling
+capacitances restored, below): schematic 72–75° and ≥ 21 dB, settling 0.5–0.7 µs; R+C-extracted
+60.4–64.2° and 21.7–23.1 dB, settling 0.75–0.88 µs.  The extracted core at tt
+(tests/test_postlayout_system.py): one edge each way per leg in every carrier period, halves of the
+record 0.05 % apart, 98 mV p-p of integrator common mode (limit 100 mV), idle 32.7 µA.  Costs:
++0.5 µA at tt; THD at 6 kHz in the CI form 0.48 → 0.56 % (the CM loop's gain at the carrier is
+lower; `unmet.yaml`); the extracted margin at ss 1.62 V 125 °C, vcm 0.6 V is 0.4° above its limit.
+Levers tried and not kept, each on the cell at the CI corners (C-only extraction, scratch runs):
+two shunt units (+1 µA: 64.5–69.3°, over loud's idle row), a fractional sense side (lower unity
+gain, but a larger diode node: 54.5–59.5°), first-stage loads on a fixed bias with the CMFB
+injecting into the first stage's outputs (too little range: the outputs latched at a rail), loads
+of 0.5/2 µm (offset σ 1.66 mV, at earpiece's limit) and of 0.5/4 µm (55.6–60.1°).
+
+**R+C extraction keeps the couplings** (chimed/signoff/pex.py `restore_coupling`).  Magic's
+extresist adds every coupling capacitance to both nets as capacitance to the substrate and
+ext2spice still writes the couplings between named nets (Magic issue #550): on the integrator the
+R+C netlist held 5.56 pF against the C netlist's 3.44 pF, with no coupling on any unnamed net.  The
+R+C netlist now takes its capacitances from the C netlist of the same Magic run.  The CM bench of
+the extracted cell first solves the operating point with the wiring resistance shorted and seeds
+the AC decks with it: seeded only at the outputs, ngspice fell back to a transient op at one CI
+corner or another (no DC solution, and a loop gain of the wrong sign); the bench now refuses such
+a deck (the fb nodes off the outputs, or a transient op in the log, or ∠T above 45° at 1 kHz).
 
 ### Simulation cost and solver settings
 Every system figure is a transient of the whole core at transistor level, so what one µs of
