@@ -181,10 +181,18 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
         cross = {k: lp.meas.get(k, nan) for k in ("gbw", "fc", "ph_c")}
         why = ("" if all(math.isfinite(v) for v in cross.values()) else
                f"no 0 dB crossing (DC gain {lp['a_dc_db']:.3g} dB): not measured")
-        _need(dc, ("idd", "vos", "cm_err", "vcm", "ratio_a", "ratio_b", "f3db"), "dc")
-        lo, hi, cm_exc = swing(dc, k)
+        _need(dc, ("idd", "vos", "cm_err", "vcm", "ratio_a", "ratio_b"), "dc")
+        # likewise the integrator's corner (f3db) and the swing need an OTA off its rails: without
+        # them the time-constant and swing figures carry no value and fail
+        try:
+            lo, hi, cm_exc = swing(dc, k)
+        except SimulationError as e:
+            lo = hi = cm_exc = nan
+            why = why or f"swing not measured ({str(e).splitlines()[0]})"
         s_lo, s_hi = cell.swing_limits(c.supply)
-        tau_in = 1.0 / (2 * math.pi * dc["f3db"]) / dc["ratio_a"]
+        f3db = dc.meas.get("f3db", nan)
+        tau_in = (1.0 / (2 * math.pi * f3db) / dc["ratio_a"] if math.isfinite(f3db) and f3db > 0
+                  else nan)
         figs += [
             F("OTA DC gain (differential)", c.name, lp["a_dc_db"], "dB", "dc_gain"),
             F("OTA GBW (integrator load)", c.name, cross["gbw"], "Hz", "gbw",
@@ -194,11 +202,11 @@ def evaluate(spec: Spec, cell: Integrator, corners: list[Corner], n_mc: int, by:
             F("phase margin (differential loop)", c.name, phase_margin(cross["ph_c"]), "deg",
               "phase_margin", note=why),
             F("supply current (whole cell)", c.name, dc["idd"], "A", "current"),
-            F("output swing low", c.name, lo, "V", "swing_low", limit=s_lo),
-            F("output swing high", c.name, hi, "V", "swing_high", limit=s_hi),
+            F("output swing low", c.name, lo, "V", "swing_low", limit=s_lo, note=why),
+            F("output swing high", c.name, hi, "V", "swing_high", limit=s_hi, note=why),
             F("common-mode excursion over the swing", c.name, cm_exc, "V"),
-            F("R_in·C_int (upper)", c.name, tau_in, "s", "tau_max"),
-            F("R_in·C_int (lower)", c.name, tau_in, "s", "tau_min"),
+            F("R_in·C_int (upper)", c.name, tau_in, "s", "tau_max", note=why),
+            F("R_in·C_int (lower)", c.name, tau_in, "s", "tau_min", note=why),
             F("R_fb/R_in leg a", c.name, dc["ratio_a"], "V/V"),
             F("output common mode − vcm", c.name, dc["cm_err"], "V"),
             F("offset (differential, input-referred)", c.name, dc["vos"], "V"),
