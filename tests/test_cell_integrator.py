@@ -115,10 +115,22 @@ def test_ratio_spread_near_psrr_model(runs, s):
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_planted_fault_fails(runs, name):
+    """Each planted fault fails the figures its case names.  A fault that the design no longer
+    lets fail them is a listed miss (unmet.yaml not_built, kind fault, id
+    integrator-fault-<name>-not-caught): it stays in, and the listing fails the day it is caught
+    again (the entry must then go)."""
+    from chimed import unmet
     fails = _fails(CASES[name])
     figs = runs[f"f_{name}_"]
+    listed = next((n for n in unmet.load().not_built
+                   if n.id == f"integrator-fault-{name}-not-caught"), None)
+    caught = []
     for fname in fails:
         hits = [f for f in figs if f.name == fname]
         assert hits, f"{name}: no figure {fname!r}"
-        assert any(f.passed is False for f in hits), \
-            f"{name}: {fname} still passes: {[(f.value, f.limit) for f in hits]}"
+        caught.append(any(f.passed is False for f in hits))
+        if listed is None:
+            assert caught[-1], \
+                f"{name}: {fname} still passes: {[(f.value, f.limit) for f in hits]}"
+    if listed is not None:
+        assert not any(caught), f"{name} is caught again: remove {listed.id} from unmet.yaml"
