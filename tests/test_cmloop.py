@@ -12,7 +12,11 @@
 * the break: exactly the sense gates move, on the schematic and on an extraction-like netlist
   with fragment names; a netlist it cannot read is refused;
 * the figures: each limit of the spec's stability.cm_loop just past and just inside;
-* the extracted integrator (R+C) at the CI corners: phase and gain margin through the unmet gate.
+* the extracted integrator (R+C) at the CI corners: phase and gain margin through the unmet gate;
+* the probe inside the averaged core (the bridge's common mode returning through R_fb) at tt,
+  schematic and R+C-extracted, against the cell bench at the two vcm levels around the corner's
+  triangle centre; its state checks (common mode off vcm, an output outside the triangle) just
+  past their limits, and a deck without its sweep.
 """
 from __future__ import annotations
 
@@ -295,11 +299,22 @@ def test_cell_limits_are_the_specs():
 
 
 # --- the extracted integrator at the CI corners -----------------------------------------------
-def test_extracted_cell_cm_loop_at_the_ci_corners():
+@pytest.fixture(scope="module")
+def extracted():
+    """The integrator as the core draws it, R+C-extracted (supplies' networks shorted)."""
+    return cmloop.extracted_netlist(SPEC, _cell())
+
+
+@pytest.fixture(scope="module")
+def extracted_cell_figs(extracted):
+    return cmloop.run(SPEC, SPEC.ci_corners, "extracted", step_corners=[], netlist=extracted)
+
+
+def test_extracted_cell_cm_loop_at_the_ci_corners(extracted_cell_figs):
     """R+C extraction of the integrator as the core draws it; the AC probe at every CI corner.
     The step is not run here: its transient on the extracted cell costs 90–120 s of CPU a corner
     (python -m chimed.benches.cmloop CONFIG --view extracted runs it; unmet.yaml)."""
-    figs = cmloop.run(SPEC, SPEC.ci_corners, "extracted", step_corners=[])
+    figs = extracted_cell_figs
     pms = [f for f in figs if f.name.startswith("CMFB loop phase margin")]
     assert len(pms) == 2 * len(SPEC.ci_corners)
     assert not [f for f in figs if "step" in f.name]
@@ -307,3 +322,147 @@ def test_extracted_cell_cm_loop_at_the_ci_corners():
         print(f"{f.corner:16s} {f.name:62s} {f.value:.4g} {f.unit}")
     # phase and gain margin at both vcm levels of every CI corner
     unmet.assert_met(figs, "cell:integrator", min_checked=2 * 2 * len(SPEC.ci_corners))
+
+
+# --- the probe inside the averaged core -------------------------------------------------------
+def _tt():
+    return next(c for c in SPEC.ci_corners if c.process == "tt")
+
+
+def _triangle_tt():
+    # the oscillator cell's measured extremes at tt (chimed.views.vamodel.triangle without a
+    # build folder: the same input whatever ran before in this worker)
+    from chimed.views import vamodel
+    return vamodel.triangle(SPEC)[0]
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_avgcore_cm_loop_at_tt_against_the_cell(view, extracted, extracted_cell_figs):
+    """The CMFB loop inside the averaged core at tt (vcm the triangle's centre, 0.72 V) and the
+    cell bench on the same netlist at vcm 0.6 and 1.0 V: the bridge's common-mode path through
+    R_fb moves the loop little (measured at tt: schematic 1.16 MHz / 71.2° / 25.7 dB against the
+    cell's 1.10–1.16 MHz / 72.5–73.4° / 24.6–26.7 dB).  The averaged core's UGF lies within
+    ±25 % and its phase margin within 6° of the cell's span: a factor of 2 in the loop gain, a
+    swapped injection or a probe outside the loop falls outside.  Its margins go through the
+    gate."""
+    from chimed.core import Core
+    core = Core(SPEC)
+    net = core.integ.netlist() if view == "schematic" else extracted
+    idle = _triangle_tt()
+    avg = cmloop.run_avgcore(SPEC, core, {_tt(): idle}, view, netlist=net)
+    cell = ([f for f in extracted_cell_figs if f.corner == _tt().name] if view == "extracted"
+            else cmloop.run(SPEC, [_tt()], view, step_corners=[], netlist=net))
+    assert len(cell) == 6
+    for f in avg + cell:
+        print(f"{f.corner:16s} {f.name:72s} {f.value:.4g} {f.unit}")
+    a = {f.name.split(" (")[0]: f.value for f in avg}
+    c = {}
+    for f in cell:
+        c.setdefault(f.name.split(" (")[0], []).append(f.value)
+    assert 0.6 <= idle["tcm"] <= 1.0
+    lo, hi = min(c["CMFB loop unity frequency"]), max(c["CMFB loop unity frequency"])
+    assert 0.75 * lo <= a["CMFB loop unity frequency"] <= 1.25 * hi
+    lo, hi = min(c["CMFB loop phase margin"]), max(c["CMFB loop phase margin"])
+    assert lo - 6 <= a["CMFB loop phase margin"] <= hi + 6
+    unmet.assert_met(avg, "cell:integrator", min_checked=2)
+
+
+IDLE_TRI = {"tri_min": 0.45, "tri_max": 1.0, "tcm": 0.72}
+
+
+def _state(**kw):
+    m = {f"{q}_{c}": IDLE_TRI["tcm"] for q in ("ocm", "inta", "intb") for c in ("v", "i")}
+    m.update(kw)
+    return m
+
+
+@pytest.mark.parametrize("key,good,bad", [
+    ("ocm_v", 0.72 + 0.0499, 0.72 + 0.0501), ("ocm_i", 0.72 - 0.0499, 0.72 - 0.0501),
+    ("inta_v", 0.4501, 0.4499), ("intb_i", 0.9999, 1.0001)])
+def test_avgcore_state_just_inside_and_past(key, good, bad):
+    """One item of the state off, the rest in place: the common mode OCM_TOL (50 mV) from vcm on
+    either side in either copy, an output at either end of the triangle."""
+    cmloop.avgcore_state(_state(**{key: good}), IDLE_TRI)
+    with pytest.raises(ValueError, match="not closed|clamped"):
+        cmloop.avgcore_state(_state(**{key: bad}), IDLE_TRI)
+    with pytest.raises(ValueError):
+        cmloop.avgcore_state({k: v for k, v in _state().items() if k != key}, IDLE_TRI)
+
+
+def test_avgcore_deck_without_its_sweep_fails(tmp_path):
+    from chimed.ngspice import Result, SimulationError
+    log = tmp_path / "ngspice.log"
+    log.write_text("MEAS done = 1\n")
+    r = Result("cm_avg_x", _state(), log, 0.0, 0.0, tmp_path)
+    with pytest.raises(SimulationError, match="no sweep.txt"):
+        cmloop.analyze_avgcore(r, IDLE_TRI)
+    (tmp_path / "sweep.txt").write_text("frequency tvn_re\n1e3 1\n")
+    with pytest.raises(SimulationError, match="lacks"):
+        cmloop.analyze_avgcore(r, IDLE_TRI)
+    log.write_text("Note: Transient op started\nMEAS done = 1\n")
+    with pytest.raises(SimulationError, match="transient op"):
+        cmloop.analyze_avgcore(r, IDLE_TRI)
+
+
+def test_avgcore_figure_without_value_fails():
+    """A deck that gave no margins (sys_avg.analyze records the reason) is judged: it fails."""
+    from chimed.signoff import table
+    res = {"avg": {"cm": {"tt_1.80V_27C": {"ugf": math.nan, "pm": math.nan, "gm": math.nan,
+                                            "error": "no DC solution", "vcm": 0.72}}}}
+    figs = [f for f in table.bench_figures(SPEC, res) if "averaged core" in f.name]
+    judged = [f for f in figs if f.sense != "info"]
+    assert len(judged) == 2 and all(f.passed is False for f in judged)
+    assert all("no DC solution" in f.note for f in figs)
+
+
+# --- planted fault: the CMFB's compensation removed from the drawn layout -----------------------
+def test_planted_cmfb_caps_removed_fails_the_extracted_phase_margin():
+    """tests/faults/integrator_cmfb_caps_removed.py (a deliberate test bug) deletes the CMFB's
+    two feed-forward capacitors from a copy of the drawn integrator; the copy is R+C-extracted as
+    cmloop.extracted_netlist extracts the clean cell, and the CM loop bench runs on it at tt.
+    The phase margin must fail at both vcm levels (measured at the CI corners: 51.3–54.5° against
+    60°; the clean extraction: 60.4–64.2°, test_extracted_cell_cm_loop_at_the_ci_corners).
+    The schematic cell without the caps keeps 64–66° (unmet.yaml lists the parameter fault
+    cmfb_no_feedforward as not caught there)."""
+    from chimed.cells import integrator_layout as il
+    from chimed.paths import build_dir
+    from planted import FAULTS, run_edit_script
+    cell = _cell()
+    wd = build_dir("faults", "integrator_cmfb_caps_removed")   # the worker's own build folder
+    drawn = il.run(SPEC, workdir=wd / "draw", steps=(), vcm_internal=False).built.gds
+    bad = run_edit_script(FAULTS / "integrator_cmfb_caps_removed.py", drawn,
+                          wd / "integrator.gds")
+    px = pex.extract(bad, il.TOP, "rc", wd / "pex")
+    text = pex.subckt_with_pins(px.netlist.read_text(), il.TOP, cell.pins, cell.name)
+    text = pex.short_nets(text, ("vss", "vdd"))[0]
+    n_mim = len(re.findall(r"sky130_fd_pr__cap_mim_m3_2", text))
+    assert n_mim == len(re.findall(r"sky130_fd_pr__cap_mim_m3_2",
+                                   il.flat_netlist(cell.netlist()))) - 2
+    figs = cmloop.run(SPEC, [_tt()], "extracted", cell, step_corners=[], netlist=text)
+    pms = [f for f in figs if f.name.startswith("CMFB loop phase margin")]
+    for f in pms:
+        print(f"{f.corner:16s} {f.name:62s} {f.value:.4g} {f.unit}")
+    assert len(pms) == 2 and all(f.passed is False for f in pms)
+
+
+def test_loud_cm_loop_decks_are_earpieces():
+    """loud's integrator is earpiece's design: the CM loop bench's decks (the cell as the core
+    draws it, both vcm levels, AC probe and step) render to the same text at every CI corner of
+    both specs, with the same limits, so the runs of this file (earpiece, schematic and
+    extracted cell) are loud's runs too; the averaged core differs (triangle, bridge) and runs
+    in loud's system form only (not in CI, unmet.yaml).
+    The day the two cells differ this fails, and loud needs runs of its own."""
+    loud = spec_mod.load("loud")
+    assert [c.name for c in loud.ci_corners] == [c.name for c in SPEC.ci_corners]
+    assert loud.cm_loop == SPEC.cm_loop
+    a, b = _cell(), Integrator(loud, vcm_internal=False)
+    # the drawn cell (chimed/cells/integrator_layout.py plan) is a function of these two alone:
+    # the extracted view is the same too
+    assert a.netlist() == b.netlist() and a.params == b.params
+    la = {l.name: (l.limit, l.sense) for l in a.limits() if l.name.startswith("cm_")}
+    lb = {l.name: (l.limit, l.sense) for l in b.limits() if l.name.startswith("cm_")}
+    assert la == lb and len(la) >= 3
+    for ca, cb in zip(SPEC.ci_corners, loud.ci_corners):
+        da = cmloop.cell_decks(SPEC, ca, a.netlist(), a, "schematic")
+        db = cmloop.cell_decks(loud, cb, b.netlist(), b, "schematic")
+        assert da == db

@@ -52,3 +52,54 @@ def test_rows_after_extraction(s, pex):
     assert set(pex["corners"]) == set(tt)
     figs = table.row_figures(s, rows) + table.bench_figures(s, pex)
     unmet.assert_met(figs, "extracted", min_checked=len(PEX_CI_ROWS))
+
+
+# --- planted fault: inta coupled to a switching net in the extracted core -----------------------
+def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
+    """tests/faults/core_inta_coupled_100f.patch (a deliberate test bug) adds 100 fF from the
+    integrator output inta to the PWM comparator output pwmb in a copy of the extracted core's
+    netlist; the idle bench runs on it at tt with the trim state of the clean run (the same code,
+    carrier period and settling time).  The idle check (the idle row with the record's
+    steady-state terms, as test_rows_after_extraction judges the clean copy, which passes) must
+    fail.  Measured at b5b1b57 + this change: the common mode rings 178.8 mV p-p against the
+    100 mV limit (clean 97.98 mV), the idle current stays 32.8 µA (clean 32.7 µA)."""
+    import dataclasses
+    from pathlib import Path
+
+    from chimed.benches import system
+    from chimed.ngspice import run_many
+    from chimed.paths import build_dir
+    from chimed.signoff.postlayout import CorePexNetlist, PexCore
+    from planted import FAULTS, apply_patch, fresh_copy
+    tt = next(c for c in s.ci_corners if c.process == "tt")
+    clean = pex["corners"][tt.name]
+    src = Path(pex["extraction"]["netlist"])
+    bad = apply_patch(FAULTS / "core_inta_coupled_100f.patch",
+                      fresh_copy(src, build_dir("faults", "core_inta_coupled_100f")))
+    lines = bad.read_text().splitlines()
+    at = next(i for i, ln in enumerate(lines) if ln.startswith("Cfault_inta_pwmb "))
+    assert lines[at - 3].startswith(".subckt chimed_core_earpiece "), \
+        "the patch's lines did not land right after the core's .subckt line"
+    net = CorePexNetlist(bad, Core(s).name, {}, pex["extraction"]["devices"],
+                         pex["extraction"]["caps"] + 1, pex["extraction"]["c_total_f"] + 100e-15,
+                         pex["extraction"]["negative_caps"], 0.0)
+    core = PexCore(s, net)
+    st = system.CornerState(corner=tt, trim=clean["trim"], t0=clean["t0"], tc=clean["tc"],
+                            fc=clean["fc"])
+    r = run_many([("idle_fault_inta_pwmb", system.idle_deck(s, core, st))],
+                 subdir="faults/core_inta_coupled_100f", expect=("done",))[0]
+    system.idle_analyze(s, r, st, [])
+    fres = {"corners": {tt.name: {"idle": st.idle, "corner_supply": tt.supply,
+                                  "trim": st.trim, "fc": st.fc, "tc": st.tc, "t0": st.t0}},
+            "benches": {}}
+    rows = [r_ for r_ in table.evaluate(s, fres) if r_.row.id == "idle_current"]
+    figs = [f for f in table.bench_figures(s, fres) if f.corner == tt.name
+            and (f.name.startswith("idle") or f.name.startswith("idle record"))]
+    for f in figs:
+        print(f"{f.name:64s} {f.value:.4g} {f.unit} {'pass' if f.passed else 'FAIL'}")
+    print(f"idle_current row: {rows[0].values} passed={rows[0].passed}")
+    assert rows and figs and any(f.name.startswith("idle record: integrator common mode")
+                                 for f in figs)
+    failing = [f.name for f in figs if f.passed is False] + \
+        [r_.row.id for r_ in rows if r_.passed is not True]
+    assert failing, "the idle check passed the core with inta coupled to pwmb"

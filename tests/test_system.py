@@ -148,6 +148,12 @@ def test_the_form_ran_what_the_spec_says(s, res):
     assert list(res["corners"]) == ci_idle
     assert res["form_corners"]["thd6k"] == tt
     assert sorted(res["avg"]["loop"]) == sorted(ci)
+    # the integrator's CMFB loop in the averaged core at the same corners, its margins gated
+    # through test_rows_and_bench_figures_of_the_ci_form
+    assert sorted(res["avg"]["cm"]) == sorted(ci)
+    cm_figs = [f for f in table.bench_figures(s, res) if "averaged core" in f.name
+               and f.sense != "info"]
+    assert len(cm_figs) == 2 * len(ci)
     mc = res["avg"]["mc"]
     assert mc["seed"] == s.mc_seed and len(mc["psrr_20"]) == s.mc_ci_samples
     assert mc["corner"] == tt[0]

@@ -18,6 +18,15 @@ of length l_cm gated by vcm, the vcm-gated ones being ms2, the others ms1.  Thei
 up to w_cm on each side, or the break refuses (a netlist it cannot read is an error, never a
 guess).  It moves ms1's gates onto a new port ``cmsg``; ``cmsd`` is the net that drove them.
 
+Inside the averaged core (``avgcore_deck``, ``run_avgcore``): the same break and probe with the
+integrator in chimed/benches/sys_avg.py's averaged core (bias and mute cells at transistor level,
+the comparators and bridge legs averaged, the speaker load), where the bridge's common mode
+follows (inta + intb)/2 and returns through R_fb: at the corner's triangle centre as vcm.  The
+system CI form runs it with the schematic integrator at the CI corners (sys_avg), the full form at
+every corner; tests/test_cmloop.py with the R+C-extracted one at tt.  Before its margins are read
+the deck must be at a DC solution (no transient-op fallback) with the outputs' common mode at vcm
+and both outputs inside the triangle (``avgcore_state``).
+
 Figures (limits in the spec's ``stability.cm_loop``): unity-gain frequency, phase margin (180° +
 ∠T at |T| = 1), gain margin (−|T| in dB where ∠T crosses −180°; +inf when it never does below the
 sweep's top) at each corner and at both ends of the vcm range the core can present (the triangle's
@@ -205,7 +214,7 @@ def cell_decks(spec: Spec, corner: Corner, netlist: str, cell: Integrator, view:
     return out
 
 
-def seed_nodesets(op, netlist: str) -> list[str]:
+def seed_nodesets(op, netlist: str, fb_levels=("lo", "hi")) -> list[str]:
     """``.nodeset`` lines for every node of the AC deck of the R+C-extracted ``netlist``, from the
     operating point ``op`` of the same deck on that netlist with every net's wiring resistance
     shorted (``op_nodes.txt``, ngspice's ``print all``): each fragment ``net.tN``/``net.nN`` of a
@@ -215,7 +224,7 @@ def seed_nodesets(op, netlist: str) -> list[str]:
     corner or another from one extraction to the next (ngspice then takes a transient op: no DC
     solution); the shorted netlist's operating point converged at every corner tried."""
     transient_op(op)
-    for k in ("lo", "hi"):
+    for k in fb_levels:
         dfb = op.meas.get(f"dfb_{k}", math.nan)
         if not abs(dfb) <= DFB_TOL:
             raise SimulationError(f"CM loop bench, op pass: the fb nodes sit {dfb * 1e3:.4g} mV "
@@ -232,7 +241,9 @@ def seed_nodesets(op, netlist: str) -> list[str]:
     frags = sorted({t.lower() for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
                                                    netlist)})
     lines = [f".nodeset v({n})={v}" for n, v in sorted(volts.items())]
-    copies = sorted({n.split(".", 1)[0] for n in volts if "." in n})
+    # every instance path that holds nets of the netlist: "xivlo" in the cell deck,
+    # "xcv.xint" in the averaged core's
+    copies = sorted({n.rsplit(".", 1)[0] for n in volts if "." in n})
     for cp in copies:
         for fr in frags:
             v = volts.get(f"{cp}.{_base(fr)}")
@@ -451,6 +462,147 @@ def main(argv=None) -> int:
         bad += f.passed is False
         print(f"{f.corner:16s} {f.name:62s} {f.value:11.4g} {f.unit:4s} {limit_text(f):>10s} {ok}")
     return 1 if bad else 0
+
+
+# --- the CM loop inside the averaged core -----------------------------------------------------
+# The cell bench AC-grounds the fb nodes (the bridge's low impedance).  In the core the bridge
+# follows the integrator's outputs: the averaged legs (chimed/benches/sys_avg.py) give the
+# bridge's common mode V(vddp)·((inta + intb)/2 − VL)/(VH − VL), which R_fb returns to both
+# summing nodes.  This bench probes the CMFB loop (broken at ms1's gates as above) inside that
+# averaged core: the bias and mute cells at transistor level, the integrator schematic or
+# R+C-extracted, the speaker load, vcm the corner's triangle centre and the triangle's extremes
+# from the corner's idle state.
+AVG_COPIES = ({"name": "v", "kind": "cmv", "load": "speaker",
+               "desc": "CM probe, series voltage injection at ms1's gates"},
+              {"name": "i", "kind": "cmi", "load": "speaker",
+               "desc": "CM probe, shunt current injection at ms1's gates"})
+AVG_SWEEP = {"tvn": "-v(sdv)", "tvd": "v(sgv)", "tin": "1 + i(vxii)", "tid": "-i(vxii)"}
+
+
+def avgcore_deck(spec: Spec, core, corner: Corner, idle: dict, netlist: str, view: str,
+                 mode: str = "ac", nodesets: list[str] | None = None) -> str:
+    """The averaged core's CM-probe deck at one corner (``mode`` "ac": the sweep, then the
+    operating point's state; "op": the operating point alone, every node written, for
+    ``seed_nodesets``).  ``netlist``: the core's integrator, schematic or extracted; ``idle``:
+    the corner's triangle {tri_min, tri_max, tcm}."""
+    from .sys_avg import _render
+    lets = [x for k, e in AVG_SWEEP.items() for x in ((f"{k}_re", f"real({e})"),
+                                                      (f"{k}_im", f"imag({e})"))]
+    meas = [(f"{q}_{cp['name']}", e.format(c=cp["name"])) for cp in AVG_COPIES
+            for q, e in (("ocm", "(v(xc{c}.inta) + v(xc{c}.intb)) / 2"),
+                         ("inta", "v(xc{c}.inta)"), ("intb", "v(xc{c}.intb)"))]
+    if not nodesets:
+        # the state the loop holds as the first guess (as the cell deck's): the outputs and the
+        # sensed common mode at vcm, the bridge at its duty there
+        vb = corner.supply * (idle["tcm"] - idle["tri_min"]) / (idle["tri_max"] - idle["tri_min"])
+        nodesets = [".nodeset " + " ".join(
+            f"v({n})={v:.6g}" for cp in AVG_COPIES for n, v in (
+                (f"xc{cp['name']}.inta", idle["tcm"]), (f"xc{cp['name']}.intb", idle["tcm"]),
+                (f"sd{cp['name']}", idle["tcm"]), (f"oa{cp['name']}", vb),
+                (f"ob{cp['name']}", vb)))]
+    return _render(spec, core, corner, idle, [dict(c) for c in AVG_COPIES],
+                   title=f"CMFB loop inside the averaged core, {view} integrator, {mode}",
+                   sweep=mode == "ac", sweep_lets=lets, ppd=PPD, f_lo=F_LO, f_hi=F_HI,
+                   integ_text=break_sense_gate(netlist, core.integ), gminsteps0=False,
+                   cm_probe=BROKEN, nodesets=nodesets or [], op_only=mode == "op",
+                   op_meas=meas)
+
+
+def avgcore_state(meas: dict, idle: dict) -> None:
+    """Raise ValueError unless both probe copies sit where the CM figures describe the loop: the
+    outputs' common mode within OCM_TOL of vcm (the triangle's centre) and each output inside
+    the triangle (the averaged bridge not clamped: the modulator's loop closed)."""
+    for cp in AVG_COPIES:
+        c = cp["name"]
+        ocm = meas.get(f"ocm_{c}", math.nan)
+        if not abs(ocm - idle["tcm"]) <= OCM_TOL:
+            raise ValueError(f"averaged-core CM probe, copy {c}: the outputs' common mode sits at "
+                             f"{ocm:.4g} V, not within {OCM_TOL * 1e3:g} mV of vcm "
+                             f"{idle['tcm']:.4g} V: the CMFB loop is not closed, its margins "
+                             f"are not read")
+        for o in ("inta", "intb"):
+            v = meas.get(f"{o}_{c}", math.nan)
+            if not idle["tri_min"] < v < idle["tri_max"]:
+                raise ValueError(f"averaged-core CM probe, copy {c}: {o} at {v:.4g} V, outside "
+                                 f"the triangle ({idle['tri_min']:.4g}–{idle['tri_max']:.4g} V): "
+                                 f"the averaged bridge is clamped, the loop not closed")
+
+
+def analyze_avgcore(res, idle: dict) -> dict:
+    """{ugf, pm, gm, f180, t_dc_db} of one averaged-core CM-probe deck."""
+    transient_op(res)
+    try:
+        avgcore_state(res.meas, idle)
+    except ValueError as e:
+        raise SimulationError(str(e), res.log) from None
+    path = res.workdir / "sweep.txt"
+    if not path.exists():
+        raise SimulationError(f"averaged-core CM probe: no {path.name}", res.log)
+    d = {k.lower(): np.asarray(v) for k, v in read_table(path).items()}
+    missing = [f"{k}_{p}" for k in AVG_SWEEP for p in ("re", "im") if f"{k}_{p}" not in d]
+    if missing or "frequency" not in d:
+        raise SimulationError(f"averaged-core CM probe: {path.name} lacks "
+                              f"{', '.join(missing) or 'frequency'}", res.log)
+    cx = {k: d[f"{k}_re"] + 1j * d[f"{k}_im"] for k in AVG_SWEEP}
+    with np.errstate(divide="ignore", invalid="ignore"):
+        t = middlebrook(cx["tvn"] / cx["tvd"], cx["tin"] / cx["tid"])
+    if not np.all(np.isfinite(t)):
+        raise SimulationError("averaged-core CM probe: loop gain not finite", res.log)
+    try:
+        return margins(d["frequency"], t)
+    except ValueError as e:
+        raise SimulationError(f"averaged-core CM probe: {e}", res.log) from None
+
+
+def avgcore_figures(spec: Spec, cell: Integrator, corner: str, m: dict, view: str,
+                    vcm: float) -> list[Figure]:
+    """UGF (info), phase and gain margin of the CMFB loop inside the averaged core, judged
+    against the spec's stability.cm_loop through the cell's limits."""
+    lim = {l.name: l for l in cell.limits()}
+    at = f" (Middlebrook, averaged core), {view}"
+    where = f"vcm {vcm:.4g} V (the corner's triangle centre)"
+    out = [Figure("CMFB loop unity frequency" + at, spec.config, corner, m["ugf"], "Hz",
+                  note=where)]
+    for name, key, val, unit in (("CMFB loop phase margin", "cm_phase_margin", m["pm"], "deg"),
+                                 ("CMFB loop gain margin", "cm_gain_margin", m["gm"], "dB")):
+        L = lim[key]
+        out.append(Figure(name + at, spec.config, corner, val, unit, L.limit, L.sense,
+                          f"{L.reason}; {where}"))
+    return out
+
+
+def run_avgcore(spec: Spec, core, idles: dict, view: str = "schematic",
+                netlist: str | None = None, tag: str = "") -> list[Figure]:
+    """The averaged-core CM probe at each corner of ``idles`` ({Corner: triangle dict}) with the
+    core's integrator, schematic or R+C-extracted (``netlist``, default: drawn and extracted
+    here); the extracted one's AC decks are seeded from an op pass on its wiring-shorted copy."""
+    cell = core.integ
+    if netlist is None:
+        netlist = cell.netlist() if view == "schematic" else extracted_netlist(spec, cell)
+    seeds = {c.name: None for c in idles}
+    if view != "schematic":
+        from ..signoff import pex
+        nets = sorted({_base(t) for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
+                                                    netlist)})
+        shorted = pex.short_nets(netlist, nets)[0]
+        ops = [(f"{tag}cm_avg_op_{view}_{c.name}",
+                avgcore_deck(spec, core, c, i, shorted, view, mode="op"))
+               for c, i in idles.items()]
+        res = run_many(ops, subdir=SUBDIR, expect=("done",))
+        for (c, i), r in zip(idles.items(), res):
+            try:
+                avgcore_state(r.meas, i)
+            except ValueError as e:
+                raise SimulationError(f"op pass: {e}", r.log) from None
+            seeds[c.name] = seed_nodesets(r, netlist, fb_levels=())
+    decks = [(f"{tag}cm_avg_ac_{view}_{c.name}",
+              avgcore_deck(spec, core, c, i, netlist, view, nodesets=seeds[c.name]))
+             for c, i in idles.items()]
+    res = run_many(decks, subdir=SUBDIR, expect=("done",))
+    figs = []
+    for (c, i), r in zip(idles.items(), res):
+        figs += avgcore_figures(spec, cell, c.name, analyze_avgcore(r, i), view, i["tcm"])
+    return figs
 
 
 if __name__ == "__main__":

@@ -14,6 +14,10 @@ DC source here: VL and VH come from current-source/diode references that do not 
   The source side is the bridge (R_on ≈ 0.5 Ω), the load side R_fb = 800 kΩ, so T_v alone is
   already within ~1e-6 of T.  UGF and phase margin at each corner; the closed form is
   UGF = VDD/(2π·V_tri,pp·R_fb·C_int) (chimed/hand/ota.py loop_design).
+* **CMFB loop** of the integrator in the same averaged core, at each loop corner (a deck of its
+  own, chimed/benches/cmloop.py avgcore_deck): broken at the gates of the CMFB's sense device,
+  Middlebrook's probe there; the bridge's common mode follows the outputs' and returns through
+  R_fb, which the cell bench (fb AC-grounded) leaves out.  Limits: the spec's stability.cm_loop.
 * **PSRR** at 20 Hz and 1 kHz: AC 1 V on VDD and VDDP, inputs at CMI (AC-grounded), PSRR =
   1/|V(OUTA) − V(OUTB)|.  Monte Carlo (device and resistor mismatch, ``tt_mm``, fixed seed,
   spec.mc_ci_samples in CI): the PSRR_20Hz row's yield with its Clopper–Pearson interval.  This
@@ -85,11 +89,15 @@ def _render(spec: Spec, core: Core, c: Corner, idle: dict, copies: list[dict], *
             title: str, ac_supply: float = 0.0, mc: bool = False, samples: int = 1,
             seed: int = 0, spot=(), spot_meas=(), sweep: bool = False, sweep_lets=(),
             ppd: int = 20, f_lo: float = 10.0, f_hi: float = 10e6,
-            integ_text: str | None = None, gminsteps0: bool = False) -> str:
+            integ_text: str | None = None, gminsteps0: bool = False, cm_probe: str = "",
+            nodesets=(), op_only: bool = False, op_meas=()) -> str:
     """``integ_text``: a substitute for ``core.integ.netlist()`` (e.g. the extracted
     integrator, chimed.cells.integrator_layout.extracted: same subckt name and pin order);
     None (default) keeps the schematic.  ``gminsteps0``: ``.option gminsteps=0`` (source
-    stepping straight away, see LOOP_GMINSTEPS0)."""
+    stepping straight away, see LOOP_GMINSTEPS0).  ``cm_probe``: the name of the integrator's
+    subckt with its CMFB loop broken (``integ_text`` then holds it; chimed/benches/cmloop.py
+    avgcore_deck), with ``nodesets`` (lines), ``op_only`` (the operating point alone, every node
+    written) and ``op_meas`` ((name, expression) read at the operating point)."""
     vcm_internal = core.vcm == "vdd2"
     integ = core.integ.netlist() if integ_text is None else integ_text
     return render("spice/bench_sys_avg.spice.j2", title=title, corner=c.name,
@@ -101,7 +109,9 @@ def _render(spec: Spec, core: Core, c: Corner, idle: dict, copies: list[dict], *
                   l_f=L_F, c_f=C_F, r_load=spec.load_ohm, l_load=spec.load_henry,
                   reltol=1e-4, mc=mc, samples=samples, seed=seed, spot=list(spot),
                   spot_meas=list(spot_meas), sweep=sweep, sweep_lets=list(sweep_lets),
-                  ppd=ppd, f_lo=f_lo, f_hi=f_hi, gminsteps0=gminsteps0)
+                  ppd=ppd, f_lo=f_lo, f_hi=f_hi, gminsteps0=gminsteps0,
+                  cm_probe=bool(cm_probe), broken=cm_probe, nodesets=list(nodesets),
+                  op_only=op_only, op_meas=list(op_meas))
 
 
 def loop_deck(spec: Spec, core: Core, c: Corner, idle: dict,
@@ -211,8 +221,12 @@ def decks(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
                      "psrr": [c.name for c in corners_psrr], "mc": {}, "r_extra": r_extra,
                      "mc_corner": mc_corner.name if mc_corner is not None else None,
                      "mc_samples": mc_samples}
+    from .cmloop import avgcore_deck
     for c in corners_loop:
         out.append((f"avg_loop_{c.name}", loop_deck(spec, core, c, states[c.name].idle)))
+        # the integrator's CMFB loop inside the same averaged core (chimed/benches/cmloop.py)
+        out.append((f"avg_cm_{c.name}", avgcore_deck(spec, core, c, states[c.name].idle,
+                                                     core.integ.netlist(), "schematic")))
     for c in corners_psrr:
         out.append((f"avg_psrr_{c.name}", psrr_deck(spec, core, c, states[c.name].idle,
                                                      r_extra)))
@@ -228,15 +242,24 @@ def decks(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
 
 def analyze(spec: Spec, states: dict, core: Core, plan: dict, by: dict) -> dict:
     """Figures from the finished runs (by: run name -> Result)."""
-    names = [f"avg_loop_{c}" for c in plan["loop"]] + [f"avg_psrr_{c}" for c in plan["psrr"]] \
-        + list(plan["mc"])
-    out: dict = {"loop": {}, "psrr": {}, "mc": {},
+    from .cmloop import analyze_avgcore
+    names = [f"avg_loop_{c}" for c in plan["loop"]] + [f"avg_cm_{c}" for c in plan["loop"]] \
+        + [f"avg_psrr_{c}" for c in plan["psrr"]] + list(plan["mc"])
+    out: dict = {"loop": {}, "cm": {}, "psrr": {}, "mc": {},
                  "timing": {n: (by[n].wall, by[n].cpu) for n in names}}
     for cn in plan["loop"]:
         c = states[cn].corner
         lo = loop_analyze(spec, by[f"avg_loop_{cn}"], states[cn].idle)
         lo["ugf_calc"] = ugf_closed_form(spec, core, c.supply, lo["v_tri_pp"])
         out["loop"][cn] = lo
+        # the CMFB loop's margins; a deck whose state is not the one they describe (no DC
+        # solution, the loop not closed) gives no figure and the reason (judged: fails)
+        idle = states[cn].idle
+        try:
+            cm = analyze_avgcore(by[f"avg_cm_{cn}"], idle)
+        except SimulationError as e:
+            cm = {"ugf": math.nan, "pm": math.nan, "gm": math.nan, "error": str(e)}
+        out["cm"][cn] = {**cm, "vcm": idle["tcm"]}
     for cn in plan["psrr"]:
         r = by[f"avg_psrr_{cn}"]
         e = {f"psrr_{f}": r.meas[f"psrr_n_{f}_0"] for f in PSRR_SPOT}

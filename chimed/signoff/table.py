@@ -327,6 +327,17 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
                            v["ugf_calc"] / 1e3, "kHz"))
         figs.append(Figure("loop phase margin", cfg, cn, v["pm"], "deg", 45.0, "min",
                            "differential loop of the averaged model: ≥ 45°"))
+    cm_avg = _get(res, "avg", "cm", default={})
+    if cm_avg:
+        from ..benches.cmloop import avgcore_figures
+        from ..cells.integrator import Integrator
+        cell = Integrator(spec, vcm_internal=False)
+        for cn, v in cm_avg.items():
+            fs = avgcore_figures(spec, cell, cn, v, "schematic", v["vcm"])
+            if v.get("error"):
+                for f in fs:
+                    f.note = f"no value: {v['error']}"
+            figs += fs
     for cn, v in _get(res, "avg", "psrr", default={}).items():
         figs.append(Figure("PSRR 1 kHz (averaged, nominal)", cfg, cn, v["psrr_1000"], "dB"))
     for cn, v in b.get("overdrive", {}).items():
@@ -569,7 +580,10 @@ def collect(spec: Spec, form: str, reuse: bool = False) -> dict:
     def extra(states):
         ci = [c for c in spec.ci_corners if c.name in states]
         tt = [c for c in ci if c.process == "tt"][:1]
-        loop_c = ci if AVG_FORMS[form][0] in ("ci", "all") else tt
+        # "all": every corner the form's trim and idle ran at (the full form: all 45), the
+        # differential loop and the CMFB loop of the averaged core (chimed/benches/cmloop.py)
+        every = [c for c in spec.all_corners if c.name in states]
+        loop_c = {"all": every, "ci": ci}.get(AVG_FORMS[form][0], tt)
         psrr_c = ci if AVG_FORMS[form][1] == "ci" else tt
         n_mc = mc_samples(spec, form)
         d1, plan["avg"] = sys_avg.decks(spec, states, core, loop_c, psrr_c, n_mc,

@@ -4,11 +4,17 @@
 *   leg x = V(vddp)·clamp((V(int_x) − VL)/(VH − VL), 0, 1) behind R_on per leg,
 * VL = {{ vl|eng(5) }} V, VH = {{ vh|eng(5) }} V (the triangle's measured extremes at this corner, idle
 * bench), R_on = {{ r_on }} ohm; comparator delay and dead time are not modelled (≈ 1° at the UGF).
+{% if cm_probe %}
+* CM probe (chimed/benches/cmloop.py avgcore_deck): the integrator is {{ broken }}, the cell with the
+* gates of its CMFB sense device ms1 moved onto the port sg (sd: the net that drove them), so the
+* CMFB loop runs through the averaged bridge and R_fb as in the core: the bridge's common mode
+* follows (inta + intb)/2 with gain V(vddp)/(VH − VL) and returns through R_fb to the summing nodes.
+{% endif %}
 {{ header }}
 {{ bias }}
 {{ mute }}
 {{ integ }}
-.subckt avgcore vdd vddp inp inn cmi oa ob fa fb vcm
+.subckt avgcore vdd vddp inp inn cmi oa ob fa fb vcm{{ " sd sg" if cm_probe else "" }}
 * bias: the integrator's source output; the other outputs into ideal terminations (bench)
 Xbias vdd 0 {% for o in bias_n %}xn_{{ o }} {% endfor %}{% for o in bias_p %}{{ 'ibi' if o == 'int' else 'xp_' ~ o }} {% endfor %}bias
 {% for o in bias_n %}
@@ -19,8 +25,8 @@ Vxp_{{ o }} xp_{{ o }} 0 0.55
 {% endfor %}
 Vrmp vr1 0 {VDD}
 Xmute inp inn mp mn cmi vr1 vr1 vr1 vr1 0 vdd 0 mute
-{% if vcm_internal %}
-Xint mn mp fa fb inta intb vcm ibi vdd 0 integrator
+{% if cm_probe %}
+Xint mn mp fa fb inta intb vcm ibi vdd 0 sd sg {{ broken }}
 {% else %}
 Xint mn mp fa fb inta intb vcm ibi vdd 0 integrator
 {% endif %}
@@ -40,7 +46,15 @@ Vvcm vcm 0 {{ vcm }}
 {% for cp in copies %}
 * ---- copy {{ cp.name }}: {{ cp.desc }}
 {% set vc = ('vcm_' ~ cp.name) if vcm_internal else 'vcm' %}
-{% if cp.kind == 'vinj' %}
+{% if cp.kind in ('cmv', 'cmi') %}
+Xc{{ cp.name }} vdd vddp cmi cmi cmi oa{{ cp.name }} ob{{ cp.name }} oa{{ cp.name }} ob{{ cp.name }} {{ vc }} sd{{ cp.name }} sg{{ cp.name }} avgcore
+{% if cp.kind == 'cmv' %}
+Vzv{{ cp.name }} sg{{ cp.name }} sd{{ cp.name }} dc 0 ac 1
+{% else %}
+Vxi{{ cp.name }} sg{{ cp.name }} sd{{ cp.name }} dc 0
+Izi{{ cp.name }} 0 sd{{ cp.name }} dc 0 ac 1
+{% endif %}
+{% elif cp.kind == 'vinj' %}
 Xc{{ cp.name }} vdd vddp cmi cmi cmi oa{{ cp.name }} ob{{ cp.name }} fa{{ cp.name }} fb{{ cp.name }} {{ vc }} avgcore
 Vza{{ cp.name }} fa{{ cp.name }} oa{{ cp.name }} DC 0 AC 0.5
 Vzb{{ cp.name }} fb{{ cp.name }} ob{{ cp.name }} DC 0 AC 0.5 180
@@ -86,6 +100,13 @@ Ll{{ cp.name }} lm{{ cp.name }} ob{{ cp.name }} {{ l_load }}
 * (vcm node of this copy is the integrator's own reference)
 {% endif %}
 {% endfor %}
+{% if nodesets %}
+* every node at the operating point of this deck's op pass (the same circuit with the extracted
+* integrator's wiring shorted; chimed/benches/cmloop.py seed_nodesets)
+{% for ln in nodesets %}
+{{ ln }}
+{% endfor %}
+{% endif %}
 {% if gminsteps0 %}
 * operating point: straight to source stepping (.option gminsteps=0).  ngspice's dynamic and true
 * gmin stepping fail on this deck before source stepping finds the operating point; skipping
@@ -112,12 +133,26 @@ echo "MEAS {{ name }}_{{ f|int }}_{{ i }} = $&m_"
 destroy all
 {% endfor %}
 {% endfor %}
+{% if op_only %}
+op
+print all > op_nodes.txt
+{% endif %}
 {% if sweep %}
 ac dec {{ ppd }} {{ f_lo }} {{ f_hi }}
 {% for name, expr in sweep_lets %}
 let {{ name }} = {{ expr }}
 {% endfor %}
 wrdata sweep.txt {{ sweep_lets|map(attribute=0)|join(' ') }}
+{% endif %}
+{% if op_meas %}
+* the state the figures assume, read at the operating point (after the sweep, from its solution)
+{% if not op_only %}
+op
+{% endif %}
+{% for name, expr in op_meas %}
+let m_ = {{ expr }}
+echo "MEAS {{ name }} = $&m_"
+{% endfor %}
 {% endif %}
 echo "MEAS done = 1"
 .endc

@@ -237,6 +237,36 @@ extracted [--full] [--set name=value]`; CI: tests/test_cmloop.py, the AC probe a
 The earlier bench broke the loop between the CMFB diode and the load gates, so the diode no longer
 carried their capacitance: it read 62° where the loop has 19°.
 
+**Inside the averaged core.**  The cell bench AC-grounds the feedback inputs.  In the core the
+bridge follows the integrator: its common mode is V(VDDP)·((inta + intb)/2 − V_L)/(V_H − V_L)
+and returns through R_fb to both summing nodes.  `cmloop.avgcore_deck` therefore puts the same
+break and probe into the averaged core of `chimed/benches/sys_avg.py`: bias and mute cells at
+transistor level, the averaged legs, the speaker load, and vcm at the corner's triangle centre.
+Before it reads the margins, the deck must be at a DC solution with the common mode at vcm and
+both outputs inside the triangle.  Where it runs:
+* the system forms, with the schematic integrator at every loop corner (CI: the CI corners,
+  tests/test_system.py; full form: every corner);
+* tests/test_cmloop.py, with the R+C-extracted integrator at tt, beside the cell bench on the same
+  netlist.
+
+Measured at tt on b5b1b57 + this change (`python -m pytest tests/test_cmloop.py -k avgcore`):
+
+| integrator | UGF | PM | GM |
+|---|---|---|---|
+| schematic, averaged core | 1.16 MHz | 71.2° | 25.7 dB |
+| schematic, cell at vcm 0.6 / 1.0 V | 1.10 / 1.16 MHz | 72.5 / 73.4° | 26.7 / 24.6 dB |
+| R+C-extracted, averaged core | 0.90 MHz | 61.7° | 23.3 dB |
+| R+C-extracted, cell at vcm 0.6 / 1.0 V | 0.89 / 0.93 MHz | 61.1 / 62.5° | 22.9 / 21.8 dB |
+
+The bridge's path changes the loop little.  Planted patches (tests/faults/, each a deliberate test
+bug applied to a copy by the test named):
+* `integrator_cmfb_caps_removed.py` deletes the CMFB's feed-forward capacitors from the drawn
+  cell. The extracted cell's CM phase margin then fails: 51.3–54.5° at the CI corners;
+  tests/test_cmloop.py runs it at tt.
+* `core_inta_coupled_100f.patch` couples inta to pwmb by 100 fF in the extracted core's netlist.
+  The idle check at tt then fails: the integrator's common mode rings 178.8 mV p-p against the
+  100 mV limit (clean 98 mV), while the idle current stays 32.8 µA (tests/test_postlayout_system.py).
+
 **The redesign (issue 34).** Before it, the schematic cell had 18–23° of CM phase margin at the CI
 corners and the R+C-extracted cell −7 to −13° (it oscillated, 0.6–0.7 V p-p at ~0.7 MHz, as the
 extracted core's integrator common mode did: 594 mV p-p, no clean carrier period).  The loop's
