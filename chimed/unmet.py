@@ -542,6 +542,22 @@ def table(u: Unmet, seen_list: list[dict] | None = None) -> str:
     return "\n".join(out)
 
 
+def shown(seen_list: list[dict], pattern: str) -> str:
+    """The figures of this run whose name matches ``pattern`` (a regular expression), each with
+    its config, view, corner, value and verdict; a pattern that matches none says so (a figure
+    CI should print that no test measured is no silent blank)."""
+    rx = re.compile(pattern)
+    rows = sorted((s for s in seen_list if rx.search(s["figure"])),
+                  key=lambda s: (s["config"], s["figure"], s["view"], s["corner"]))
+    out = [f"figures of this run matching /{pattern}/: {len(rows)}"]
+    for s in rows:
+        val = "no value" if s["value"] is None else f"{fmt(s['value'])} {s['unit']}"
+        verdict = {True: "pass", False: "FAIL", None: "info"}.get(s["passed"], str(s["passed"]))
+        out.append(f"  {s['config']:9s} {s['view']:16s} {s['corner']:16s} {s['figure'][:78]:78s} "
+                   f"{val:>14s}  {verdict}")
+    return "\n".join(out)
+
+
 def unseen_ci_entries(u: Unmet, seen_list: list[dict]) -> list[FigureEntry]:
     keys = {(s["config"], s["figure"], s["view"], s["corner"]) for s in seen_list}
     return [e for e in u.figures if e.ci and e.key not in keys]
@@ -555,6 +571,8 @@ def main(argv=None) -> int:
                     help="figures a run measured (build/unmet_seen.json from make test)")
     ap.add_argument("--require-ci-seen", action="store_true",
                     help="fail when an entry marked ci: true was not measured by the run")
+    ap.add_argument("--show", action="append", default=[], metavar="REGEX",
+                    help="also print this run's figures whose name matches REGEX (with --seen)")
     ap.add_argument("--release-check", action="store_true",
                     help="exit 1 while any entry is not out_of_reach")
     a = ap.parse_args(argv)
@@ -574,6 +592,12 @@ def main(argv=None) -> int:
     print("=" * 30 + " unmet figures and items not built (unmet.yaml) " + "=" * 30)
     print(table(u, seen_list))
     rc = 0
+    for pat in a.show:
+        text = shown(seen_list, pat)
+        print(text)
+        if text.startswith(f"figures of this run matching /{pat}/: 0") and a.require_ci_seen:
+            print(f"unmet: --show {pat!r}: this run measured no such figure", file=sys.stderr)
+            rc |= 1
     if a.require_ci_seen:
         miss = unseen_ci_entries(u, seen_list)
         for e in miss:

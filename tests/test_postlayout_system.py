@@ -61,7 +61,7 @@ def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
     netlist; the idle bench runs on it at tt with the trim state of the clean run (the same code,
     carrier period and settling time).  The idle check (the idle row with the record's
     steady-state terms, as test_rows_after_extraction judges the clean copy, which passes) must
-    fail.  Measured at b5b1b57 + this change: the common mode rings 178.8 mV p-p against the
+    fail.  Measured at 632d6b1 (this test): the common mode rings 178.3 mV p-p against the
     100 mV limit (clean 97.98 mV), the idle current stays 32.8 µA (clean 32.7 µA)."""
     import dataclasses
     from pathlib import Path

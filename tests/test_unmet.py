@@ -314,3 +314,29 @@ def test_best_may_be_nan_but_nothing_else_unmeasurable():
         unmet.assert_met([thd(0.05)], "schematic", unmet=u)          # now met: remove the entry
     _bad(lambda x: x["best"].__setitem__("value", float("inf")), "best.value", "finite")
     _bad(lambda x: x["best"].__setitem__("value", "nan"), "best.value", "finite")
+
+
+def test_show_prints_matching_figures_with_their_verdicts(tmp_path, capsys):
+    """make test prints the CM-loop margins of the run (--show): each matching figure with its
+    value and verdict; with --require-ci-seen a pattern that matches nothing fails the run."""
+    import json
+    seen = [{"config": "earpiece", "figure": "CMFB loop phase margin (Middlebrook), vcm 0.6 V, "
+             "extracted", "view": "cell:integrator", "corner": "tt_1.80V_27C", "value": 59.9,
+             "unit": "deg", "passed": False, "entry": None},
+            {"config": "earpiece", "figure": "CMFB loop gain margin (Middlebrook), vcm 0.6 V, "
+             "extracted", "view": "cell:integrator", "corner": "tt_1.80V_27C", "value": None,
+             "unit": "dB", "passed": False, "entry": None},
+            {"config": "earpiece", "figure": "loop phase margin", "view": "schematic",
+             "corner": "tt_1.80V_27C", "value": 91.5, "unit": "deg", "passed": True,
+             "entry": None}]
+    text = unmet.shown(seen, r"^CMFB loop (phase|gain) margin")
+    lines = text.splitlines()
+    assert lines[0].endswith(": 2") and len(lines) == 3
+    assert "59.9 deg" in text and "FAIL" in text and "no value" in text
+    assert "loop phase margin " not in text.replace("CMFB loop phase margin", "")
+    path = tmp_path / "seen.json"
+    path.write_text(json.dumps(seen))
+    assert unmet.main(["--seen", str(path), "--show", "^nothing here"]) == 0
+    assert unmet.main(["--seen", str(path), "--show", "^nothing here",
+                       "--require-ci-seen"]) == 1
+    assert "measured no such figure" in capsys.readouterr().err

@@ -60,11 +60,15 @@ shows the slot logic by counts.  At the end pytest prints a timing
 table per stage (spec/unit, kit + hand, cells, layout, controller, system, faults, views) and
 writes it to `build/ci_timing.json`.  The system CI form is the same circuit as the sign-off with
 shorter records: trim + idle at the CI corners, THD at 6 kHz on a 42-period record at tt, the
-averaged model (loop gain at the CI corners, PSRR nominal + 40-sample Monte Carlo at tt) and the
+averaged model (the differential loop gain and the integrator's CMFB loop at the CI corners,
+PSRR nominal + 40-sample Monte Carlo at tt) and the
 start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: the short and
 full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are entries
 of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
 passes, or the day a miss appears that the list does not hold.
+After the list, `make test` prints every CMFB-loop phase and gain margin the run measured (the
+cell and the averaged core, schematic and extracted, per corner, with its verdict; `python -m
+chimed.unmet --seen build/unmet_seen.json --show REGEX` prints any other figure the same way).
 
 **CI time at 6e4354e** (the CM loop bench and the idle steady-state check added; same command,
 2026-12-18, with other simulations running on the machine's six other cores): **55.7 min on 2
@@ -264,7 +268,7 @@ bug applied to a copy by the test named):
   cell. The extracted cell's CM phase margin then fails: 51.3–54.5° at the CI corners;
   tests/test_cmloop.py runs it at tt.
 * `core_inta_coupled_100f.patch` couples inta to pwmb by 100 fF in the extracted core's netlist.
-  The idle check at tt then fails: the integrator's common mode rings 178.8 mV p-p against the
+  The idle check at tt then fails: the integrator's common mode rings 178.3 mV p-p against the
   100 mV limit (clean 98 mV), while the idle current stays 32.8 µA (tests/test_postlayout_system.py).
 
 **The redesign (issue 34).** Before it, the schematic cell had 18–23° of CM phase margin at the CI
