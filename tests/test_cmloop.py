@@ -466,3 +466,41 @@ def test_loud_cm_loop_decks_are_earpieces():
         da = cmloop.cell_decks(SPEC, ca, a.netlist(), a, "schematic")
         db = cmloop.cell_decks(loud, cb, b.netlist(), b, "schematic")
         assert da == db
+
+
+def test_triangles_from_a_system_run(tmp_path):
+    """The averaged core's triangle per corner comes from a system run's results; a missing file,
+    corner or value, or a centre outside the extremes, is an error naming it."""
+    import json
+    tt, ss = SPEC.ci_corners[0], SPEC.ci_corners[1]
+    good = {"tri_min": 0.45, "tri_max": 1.0, "tcm": 0.72}
+    path = tmp_path / "r.json"
+    path.write_text(json.dumps({"corners": {tt.name: {"idle": good}}}))
+    assert cmloop.triangles(path, [tt]) == {tt: good}
+    with pytest.raises(ValueError, match=ss.name):
+        cmloop.triangles(path, [tt, ss])
+    with pytest.raises(ValueError, match="no system results"):
+        cmloop.triangles(tmp_path / "none.json", [tt])
+    for k, v in (("tcm", None), ("tri_max", float("nan")), ("tcm", 1.01), ("tcm", 0.44)):
+        path.write_text(json.dumps({"corners": {tt.name: {"idle": {**good, k: v}}}}))
+        with pytest.raises(ValueError, match=tt.name):
+            cmloop.triangles(path, [tt])
+
+
+def test_avgcore_one_corner_without_a_closed_loop_fails_alone():
+    """Two corners in one run: tt with its measured triangle, ss with a triangle planted above
+    the outputs (V_L 0.80 V over a 0.72 V centre: the averaged bridge sits clamped, the state
+    check refuses it).  ss gives figures without a value that fail, with the reason; tt's pass."""
+    from chimed.core import Core
+    tt, ss = _tt(), next(c for c in SPEC.ci_corners if c.process == "ss")
+    good = _triangle_tt()
+    bad = {"tri_min": good["tcm"] + 0.08, "tri_max": good["tcm"] + 0.6, "tcm": good["tcm"]}
+    figs = cmloop.run_avgcore(SPEC, Core(SPEC), {tt: good, ss: bad}, "schematic",
+                              tag="planted_clamp_")
+    judged = {(f.corner, f.name.split(" (")[0]): f for f in figs if f.sense != "info"}
+    assert len(judged) == 4
+    for name in ("CMFB loop phase margin", "CMFB loop gain margin"):
+        assert judged[(tt.name, name)].passed is True
+        f = judged[(ss.name, name)]
+        assert f.passed is False and math.isnan(f.value)
+        assert "outside the triangle" in f.note

@@ -431,8 +431,12 @@ def run(spec: Spec, corners: list[Corner], view: str = "schematic",
 
 def main(argv=None) -> int:
     """python -m chimed.benches.cmloop CONFIG [--view schematic|extracted] [--full]
-    [--set name=value ...]: the CM loop figures of the core's integrator (``--set``: a cell
-    parameter override, e.g. a design trial ``--set m_cm=2``; numbers are read as numbers)."""
+    [--set name=value ...] [--avgcore [--triangles RESULTS.json]]: the CM loop figures of the
+    core's integrator (``--set``: a cell parameter override, e.g. a design trial ``--set m_cm=2``;
+    numbers are read as numbers).  ``--avgcore``: the probe inside the averaged core instead of
+    the cell, at each corner's triangle as a system run measured it (``--triangles``: a system
+    results file; by default the full-corner idle table's, ``make idletable``, for --full, else
+    the CI form's); a corner the file does not hold is an error, never a guessed triangle."""
     import argparse
     from .. import spec as spec_mod
     from ..results import limit_text
@@ -441,6 +445,10 @@ def main(argv=None) -> int:
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     ap.add_argument("--full", action="store_true", help="every corner (default: the CI corners)")
     ap.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    ap.add_argument("--avgcore", action="store_true",
+                    help="the probe inside the averaged core (the core's integrator)")
+    ap.add_argument("--triangles", default=None, metavar="RESULTS.json",
+                    help="a system run's results with each corner's idle triangle")
     a = ap.parse_args(argv)
     spec = spec_mod.load(a.config)
     over = {}
@@ -455,7 +463,17 @@ def main(argv=None) -> int:
             over[k] = v
     cell = Integrator(spec, **{**over, "vcm_internal": False})
     corners = spec.all_corners if a.full else spec.ci_corners
-    figs = run(spec, corners, a.view, cell)
+    if a.avgcore:
+        if over:
+            raise SystemExit("--avgcore runs the core's integrator: no --set")
+        from ..core import Core
+        from ..paths import build_dir
+        path = Path(a.triangles) if a.triangles else build_dir(
+            "signoff", spec.config, "results") / ("system_idle_corners.json" if a.full
+                                                  else "signoff_ci.json")
+        figs = run_avgcore(spec, Core(spec), triangles(path, corners), a.view)
+    else:
+        figs = run(spec, corners, a.view, cell)
     bad = 0
     for f in figs:
         ok = {True: "pass", False: "FAIL", None: "info"}[f.passed]
@@ -571,6 +589,34 @@ def avgcore_figures(spec: Spec, cell: Integrator, corner: str, m: dict, view: st
     return out
 
 
+def reason(e: SimulationError) -> str:
+    """One line for a figure's note: the error's first line and its log."""
+    first = str(e).splitlines()[0] if str(e) else type(e).__name__
+    return first + (f" (log: {e.log})" if getattr(e, "log", None) else "")
+
+
+def triangles(path: Path, corners: list[Corner]) -> dict:
+    """{Corner: {tri_min, tri_max, tcm}} from a system run's results file (the idle bench of each
+    corner); a missing file, corner or value raises ValueError naming it."""
+    import json
+    try:
+        res = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise ValueError(f"{path}: no system results to read the triangles from ({e})") from None
+    out = {}
+    for c in corners:
+        idle = (res.get("corners", {}).get(c.name) or {}).get("idle") or {}
+        vals = {k: idle.get(k) for k in ("tri_min", "tri_max", "tcm")}
+        bad = [k for k, v in vals.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
+        if bad:
+            raise ValueError(f"{path}: corner {c.name}: no idle {', '.join(bad)}")
+        if not vals["tri_min"] < vals["tcm"] < vals["tri_max"]:
+            raise ValueError(f"{path}: corner {c.name}: triangle centre {vals['tcm']:g} V not "
+                             f"between its extremes {vals['tri_min']:g} and {vals['tri_max']:g} V")
+        out[c] = {k: float(v) for k, v in vals.items()}
+    return out
+
+
 def run_avgcore(spec: Spec, core, idles: dict, view: str = "schematic",
                 netlist: str | None = None, tag: str = "") -> list[Figure]:
     """The averaged-core CM probe at each corner of ``idles`` ({Corner: triangle dict}) with the
@@ -580,6 +626,7 @@ def run_avgcore(spec: Spec, core, idles: dict, view: str = "schematic",
     if netlist is None:
         netlist = cell.netlist() if view == "schematic" else extracted_netlist(spec, cell)
     seeds = {c.name: None for c in idles}
+    errors: dict[str, str] = {}
     if view != "schematic":
         from ..signoff import pex
         nets = sorted({_base(t) for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
@@ -592,16 +639,29 @@ def run_avgcore(spec: Spec, core, idles: dict, view: str = "schematic",
         for (c, i), r in zip(idles.items(), res):
             try:
                 avgcore_state(r.meas, i)
-            except ValueError as e:
-                raise SimulationError(f"op pass: {e}", r.log) from None
-            seeds[c.name] = seed_nodesets(r, netlist, fb_levels=())
+                seeds[c.name] = seed_nodesets(r, netlist, fb_levels=())
+            except (ValueError, SimulationError) as e:
+                errors[c.name] = f"op pass: {e}"
+    todo = [(c, i) for c, i in idles.items() if c.name not in errors]
     decks = [(f"{tag}cm_avg_ac_{view}_{c.name}",
               avgcore_deck(spec, core, c, i, netlist, view, nodesets=seeds[c.name]))
-             for c, i in idles.items()]
-    res = run_many(decks, subdir=SUBDIR, expect=("done",))
+             for c, i in todo]
+    by = {c.name: r for (c, _), r in zip(todo, run_many(decks, subdir=SUBDIR,
+                                                          expect=("done",)))}
     figs = []
-    for (c, i), r in zip(idles.items(), res):
-        figs += avgcore_figures(spec, cell, c.name, analyze_avgcore(r, i), view, i["tcm"])
+    for c, i in idles.items():
+        # a deck that gives no margins (no DC solution, the loop not closed) is a figure without
+        # a value and with its reason: it fails, and the other corners are still read
+        try:
+            if c.name in errors:
+                raise SimulationError(errors[c.name])
+            m, why = analyze_avgcore(by[c.name], i), ""
+        except SimulationError as e:
+            m, why = {"ugf": math.nan, "pm": math.nan, "gm": math.nan}, reason(e)
+        fs = avgcore_figures(spec, cell, c.name, m, view, i["tcm"])
+        for f in fs:
+            f.note = f"no value: {why}" if why else f.note
+        figs += fs
     return figs
 
 

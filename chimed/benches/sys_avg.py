@@ -242,7 +242,7 @@ def decks(spec: Spec, states: dict, core: Core, corners_loop: list[Corner],
 
 def analyze(spec: Spec, states: dict, core: Core, plan: dict, by: dict) -> dict:
     """Figures from the finished runs (by: run name -> Result)."""
-    from .cmloop import analyze_avgcore
+    from .cmloop import analyze_avgcore, reason
     names = [f"avg_loop_{c}" for c in plan["loop"]] + [f"avg_cm_{c}" for c in plan["loop"]] \
         + [f"avg_psrr_{c}" for c in plan["psrr"]] + list(plan["mc"])
     out: dict = {"loop": {}, "cm": {}, "psrr": {}, "mc": {},
@@ -258,7 +258,7 @@ def analyze(spec: Spec, states: dict, core: Core, plan: dict, by: dict) -> dict:
         try:
             cm = analyze_avgcore(by[f"avg_cm_{cn}"], idle)
         except SimulationError as e:
-            cm = {"ugf": math.nan, "pm": math.nan, "gm": math.nan, "error": str(e)}
+            cm = {"ugf": math.nan, "pm": math.nan, "gm": math.nan, "error": reason(e)}
         out["cm"][cn] = {**cm, "vcm": idle["tcm"]}
     for cn in plan["psrr"]:
         r = by[f"avg_psrr_{cn}"]

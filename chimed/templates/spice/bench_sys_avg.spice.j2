@@ -145,8 +145,12 @@ let {{ name }} = {{ expr }}
 wrdata sweep.txt {{ sweep_lets|map(attribute=0)|join(' ') }}
 {% endif %}
 {% if op_meas %}
-* the state the figures assume, read at the operating point (after the sweep, from its solution)
+* the state the figures assume, read at the operating point.  After the sweep the circuit is reset
+* first: ngspice's second operating point in one session starts elsewhere than its first, and at
+* ss 1.80 V -40 °C it failed gmin and source stepping and fell back to a transient op (measured;
+* after reset it converges as the sweep's did, by source stepping, to the same solution)
 {% if not op_only %}
+reset
 op
 {% endif %}
 {% for name, expr in op_meas %}

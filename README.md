@@ -195,22 +195,24 @@ what the estimates miss), loud's drivers and bridge take the 1.5 µA and the sum
 28.6 µA of the 60 there): loud's bridge is the largest inside its budget and the output-power row
 is on `unmet.yaml` with three attempts.
 
-The committed tables (simulated at commit 8060740, `python -m chimed.benches.idle_corners
---config X` with 2 tool processes each; 5 114 s of ngspice CPU for earpiece, 5 100 s for loud;
-rendered again with `--reuse` at 4178f64 for the reasons' text):
+The committed tables were simulated again with issue 34's CMFB (`python -m
+chimed.benches.idle_corners --config earpiece --config loud`, started at b5b1b57 with 4 tool
+processes; 11 011 s of ngspice CPU for earpiece and 10 454 s for loud, beside other simulations;
+the reports' headers name the trees they were written from, whose circuits and idle bench are
+b5b1b57's).  The five corners are the idle table's own runs at the CI corners:
 
-| config | worst corner | idle there | corners above 60 µA | corners above the budgets' sum | the CI form at its five corners |
+| config | worst corner | idle there | corners above 60 µA | corners above the budgets' sum | at tt / ss 1.62 V 125 °C / ff −40 °C / ff 125 °C / fs 125 °C |
 |---|---|---|---|---|---|
-| earpiece | fs 1.98 V 125 °C | 51.7 µA (VDD 24.7, VDDO 3.6, VDDD 12.9, VDDP 10.5) | 0 of 45 | 0 (sum 54 µA) | 39.1 / 42.3 / 36.3 / 51.3 / 51.7 µA |
-| loud | fs 1.98 V 125 °C | 58.8 µA (VDD 24.7, VDDO 3.6, VDDD 17.0, VDDP 13.5) | 0 of 45 | 0 (sum 60 µA) | 44.0 / 47.2 / 41.4 / 58.3 / 58.8 µA |
+| earpiece | fs 1.98 V 125 °C | 52.4 µA (VDD 25.3, VDDO 3.6, VDDD 12.7, VDDP 10.7) | 0 of 45 | 0 (sum 54 µA) | 39.5 / 43.0 / 36.6 / 52.1 / 52.4 µA |
+| loud | fs 1.98 V 125 °C | 59.4 µA (VDD 25.3, VDDO 3.6, VDDD 16.7, VDDP 13.8) | 0 of 45 | 0 (sum 60 µA) | 44.4 / 47.9 / 41.7 / 59.0 / 59.4 µA |
 
-(the CI form: `python -m chimed.signoff.table --config X --form ci` at 8060740, corners tt
-1.80 V 27 °C, ss 1.62 V 125 °C, ff 1.98 V −40 °C, ff 1.98 V 125 °C, fs 1.98 V 125 °C).  At the
-worst corner the drivers and bridge together, less the integrator's feedback current the bridge
-supply carries, are within 2 % of the hand analysis (earpiece 21.6 against 22.0 µA, loud 28.6
-against 29.0 µA; tests/test_idle_corners.py holds the sum within 10 %).  What still misses at
-the pin groups: loud's VDDD + VDDP at ff and fs 1.98 V 125 °C (30.1 and 30.4 µA against its
-29.5 µA budget of deadtime and drivers_bridge, the row held), on the list.  The smaller bridge
+(the same at 8060740, before the CMFB's +0.5 µA: earpiece 51.7, loud 58.8 µA at fs 1.98 V
+125 °C.)  At 8060740 the worst corner's drivers and bridge together, less the integrator's
+feedback current the bridge supply carries, were within 2 % of the hand analysis (earpiece 21.6
+against 22.0 µA, loud 28.6 against 29.0 µA; tests/test_idle_corners.py holds the sum within
+10 %); not read again from the new tables.  What still misses at the pin groups: loud's VDDD +
+VDDP at ff and fs 1.98 V 125 °C (30.2 and 30.4 µA in the new table against its 29.5 µA budget
+of deadtime and drivers_bridge, the row held), on the list.  The smaller bridge
 also limits a short: the co-simulation's over-current bench puts 0.5 Ω across the load, and at
 ss 1.62 V 125 °C the L = 0.18 µm bridge drives only 0.507 A into it, below the sense's trip
 there, so that corner's over-current figures are on the list (tests/test_cosim.py checks that the
@@ -252,6 +254,9 @@ both outputs inside the triangle.  Where it runs:
   tests/test_system.py; full form: every corner);
 * tests/test_cmloop.py, with the R+C-extracted integrator at tt, beside the cell bench on the same
   netlist.
+* by hand at any corner a system run measured: `python -m chimed.benches.cmloop CONFIG --avgcore
+  [--view extracted] [--full]`.  The triangles come from the CI form's results, or with `--full`
+  from the idle table's (`make idletable`).
 
 Measured at tt on b5b1b57 + this change (`python -m pytest tests/test_cmloop.py -k avgcore`):
 
@@ -262,7 +267,12 @@ Measured at tt on b5b1b57 + this change (`python -m pytest tests/test_cmloop.py 
 | R+C-extracted, averaged core | 0.90 MHz | 61.7° | 23.3 dB |
 | R+C-extracted, cell at vcm 0.6 / 1.0 V | 0.89 / 0.93 MHz | 61.1 / 62.5° | 22.9 / 21.8 dB |
 
-The bridge's path changes the loop little.  Planted patches (tests/faults/, each a deliberate test
+The bridge's path changes the loop little.  At all 45 corners, with each corner's triangle from
+the idle table (`python -m chimed.benches.cmloop earpiece --avgcore --full`, 82054cb + the
+reset below), the schematic integrator in the averaged core keeps 68.3–74.4° and 24.7–26.9 dB
+(worst sf 1.62 V −40 °C).  Its AC deck reads the state with a second operating point after the
+sweep, and ngspice fell back to a transient op there at ss 1.80 V −40 °C; the deck now resets the
+circuit first, and that op then converges by source stepping, as the sweep's did.  Planted patches (tests/faults/, each a deliberate test
 bug applied to a copy by the test named):
 * `integrator_cmfb_caps_removed.py` deletes the CMFB's feed-forward capacitors from the drawn
   cell. The extracted cell's CM phase margin then fails: 51.3–54.5° at the CI corners;
