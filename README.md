@@ -270,7 +270,9 @@ Measured at tt on b5b1b57 + this change (`python -m pytest tests/test_cmloop.py 
 The bridge's path changes the loop little.  At all 45 corners, with each corner's triangle from
 the idle table (`python -m chimed.benches.cmloop earpiece --avgcore --full`, 82054cb + the
 reset below), the schematic integrator in the averaged core keeps 68.3–74.4° and 24.7–26.9 dB
-(worst sf 1.62 V −40 °C).  Its AC deck reads the state with a second operating point after the
+(worst sf 1.62 V −40 °C).  With the R+C-extracted integrator (`--view extracted`, 61969b9):
+59.7–63.8° and 23.0–23.8 dB. Two corners fall 0.3° short of the 60° limit: fs and ss at 1.62 V
+−40 °C (59.67° and 59.75°). Both are on `unmet.yaml`.  Its AC deck reads the state with a second operating point after the
 sweep, and ngspice fell back to a transient op there at ss 1.80 V −40 °C; the deck now resets the
 circuit first, and that op then converges by source stepping, as the sweep's did.  Planted patches (tests/faults/, each a deliberate test
 bug applied to a copy by the test named):
