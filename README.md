@@ -70,6 +70,13 @@ After the list, `make test` prints every CMFB-loop phase and gain margin the run
 cell and the averaged core, schematic and extracted, per corner, with its verdict; `python -m
 chimed.unmet --seen build/unmet_seen.json --show REGEX` prints any other figure the same way).
 
+**CI time at 0041b78, over its budget** (a clean clone, `HOME=<empty folder> taskset -c 0,1
+bash .ci/run`, 2026-12-18, nothing else running on the machine): green, but **86.4 min on 2
+cores** from the first line to the last (628 passed in 83.2 min, 9 935 s of test CPU; per stage:
+system 3 214 s, cells 2 367 s, post-layout 1 993 s, controller 1 030 s).  The hour is not held;
+`unmet.yaml` lists it (ci-time-over-60-min).  The earlier measurements below are kept for
+comparison.
+
 **CI time at 6e4354e** (the CM loop bench and the idle steady-state check added; same command,
 2026-12-18, with other simulations running on the machine's six other cores): **55.7 min on 2
 cores** from the first line to the last, all green (585 passed in 52.8 min), 6 230 s of test CPU;
@@ -258,7 +265,7 @@ both outputs inside the triangle.  Where it runs:
   [--view extracted] [--full]`.  The triangles come from the CI form's results, or with `--full`
   from the idle table's (`make idletable`).
 
-Measured at tt on b5b1b57 + this change (`python -m pytest tests/test_cmloop.py -k avgcore`):
+Measured at tt (`python -m pytest tests/test_cmloop.py`, on the tree committed as 632d6b1):
 
 | integrator | UGF | PM | GM |
 |---|---|---|---|
@@ -268,14 +275,19 @@ Measured at tt on b5b1b57 + this change (`python -m pytest tests/test_cmloop.py 
 | R+C-extracted, cell at vcm 0.6 / 1.0 V | 0.89 / 0.93 MHz | 61.1 / 62.5° | 22.9 / 21.8 dB |
 
 The bridge's path changes the loop little.  At all 45 corners, with each corner's triangle from
-the idle table (`python -m chimed.benches.cmloop earpiece --avgcore --full`, 82054cb + the
-reset below), the schematic integrator in the averaged core keeps 68.3–74.4° and 24.7–26.9 dB
-(worst sf 1.62 V −40 °C).  With the R+C-extracted integrator (`--view extracted`, 61969b9):
-59.7–63.8° and 23.0–23.8 dB. Two corners fall 0.3° short of the 60° limit: fs and ss at 1.62 V
-−40 °C (59.67° and 59.75°). Both are on `unmet.yaml`.  Its AC deck reads the state with a second operating point after the
-sweep, and ngspice fell back to a transient op there at ss 1.80 V −40 °C; the deck now resets the
-circuit first, and that op then converges by source stepping, as the sweep's did.  Planted patches (tests/faults/, each a deliberate test
-bug applied to a copy by the test named):
+the idle table (`python -m chimed.benches.cmloop earpiece --avgcore --full [--view extracted]`,
+on the tree committed as 61969b9):
+* schematic integrator in the averaged core: 68.3–74.4° and 24.7–26.9 dB (worst sf 1.62 V
+  −40 °C);
+* R+C-extracted integrator: 59.7–63.8° and 23.0–23.8 dB. Two corners fall 0.3° short of the 60°
+  limit: fs and ss at 1.62 V −40 °C (59.67° and 59.75°). Both are on `unmet.yaml`.
+
+The averaged-core deck reads its state with a second operating point after the sweep.  At
+ss 1.80 V −40 °C that op fell back to a transient op, so the deck now resets the circuit first;
+the op then converges by source stepping, as the sweep's did.
+
+Planted patches (tests/faults/, each a deliberate test bug applied to a copy by the test
+named):
 * `integrator_cmfb_caps_removed.py` deletes the CMFB's feed-forward capacitors from the drawn
   cell. The extracted cell's CM phase margin then fails: 51.3–54.5° at the CI corners;
   tests/test_cmloop.py runs it at tt.
