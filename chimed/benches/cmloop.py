@@ -573,19 +573,20 @@ def analyze_avgcore(res, idle: dict) -> dict:
 
 
 def avgcore_figures(spec: Spec, cell: Integrator, corner: str, m: dict, view: str,
-                    vcm: float) -> list[Figure]:
+                    vcm: float, why: str = "") -> list[Figure]:
     """UGF (info), phase and gain margin of the CMFB loop inside the averaged core, judged
-    against the spec's stability.cm_loop through the cell's limits."""
+    against the spec's stability.cm_loop through the cell's limits.  ``why``: the reason a deck
+    gave no margins (its figures then carry no value and that note, and fail)."""
     lim = {l.name: l for l in cell.limits()}
     at = f" (Middlebrook, averaged core), {view}"
     where = f"vcm {vcm:.4g} V (the corner's triangle centre)"
     out = [Figure("CMFB loop unity frequency" + at, spec.config, corner, m["ugf"], "Hz",
-                  note=where)]
+                  note=f"no value: {why}" if why else where)]
     for name, key, val, unit in (("CMFB loop phase margin", "cm_phase_margin", m["pm"], "deg"),
                                  ("CMFB loop gain margin", "cm_gain_margin", m["gm"], "dB")):
         L = lim[key]
         out.append(Figure(name + at, spec.config, corner, val, unit, L.limit, L.sense,
-                          f"{L.reason}; {where}"))
+                          f"no value: {why}" if why else f"{L.reason}; {where}"))
     return out
 
 
@@ -658,10 +659,7 @@ def run_avgcore(spec: Spec, core, idles: dict, view: str = "schematic",
             m, why = analyze_avgcore(by[c.name], i), ""
         except SimulationError as e:
             m, why = {"ugf": math.nan, "pm": math.nan, "gm": math.nan}, reason(e)
-        fs = avgcore_figures(spec, cell, c.name, m, view, i["tcm"])
-        for f in fs:
-            f.note = f"no value: {why}" if why else f.note
-        figs += fs
+        figs += avgcore_figures(spec, cell, c.name, m, view, i["tcm"], why)
     return figs
 
 

@@ -333,11 +333,7 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
         from ..cells.integrator import Integrator
         cell = Integrator(spec, vcm_internal=False)
         for cn, v in cm_avg.items():
-            fs = avgcore_figures(spec, cell, cn, v, "schematic", v["vcm"])
-            if v.get("error"):
-                for f in fs:
-                    f.note = f"no value: {v['error']}"
-            figs += fs
+            figs += avgcore_figures(spec, cell, cn, v, "schematic", v["vcm"], v.get("error", ""))
     for cn, v in _get(res, "avg", "psrr", default={}).items():
         figs.append(Figure("PSRR 1 kHz (averaged, nominal)", cfg, cn, v["psrr_1000"], "dB"))
     for cn, v in b.get("overdrive", {}).items():
