@@ -70,14 +70,16 @@ prepare: $(STAMP)
 # The test suite, then the list of unmet figures (unmet.yaml) with this run's values beside the
 # recorded best; the list check fails the run when an entry that CI measures was not measured.
 # Then the integrator's CM-loop margins this run measured (cell and averaged core, schematic and
-# extracted), each with its verdict (issue 34: CI prints them).
+# extracted), each with its verdict, and what backs them: T's sign at DC and the closed loop's
+# least-damped pole (issue 34: CI prints them).
 # Each pytest worker writes only under build/tests/<worker>/ (emptied first); nproc gives the CPUs
 # this process may use (affinity), and one job server holds all workers' tool runs to that count.
 test: $(STAMP) prepare
 	@rm -rf build/tests build/unmet_seen.json
 	@rc=0; $(VPY) -m pytest -q -n $$(nproc) --dist loadfile --durations=30 tests || rc=$$?; \
 	$(VPY) -m chimed.unmet --seen build/unmet_seen.json --require-ci-seen \
-	  --show '^CMFB loop (phase|gain) margin' || rc=$$((rc | $$?)); \
+	  --show '^CMFB (loop (phase|gain|gain-reduction) margin|loop gain at DC|closed-loop least damping)' \
+	  || rc=$$((rc | $$?)); \
 	exit $$rc
 
 # The list of unmet figures and items not built (with the last test run's values, if any).

@@ -148,57 +148,166 @@ def test_step_record_too_short_is_an_error():
         cmloop.step_figures(t, np.zeros_like(t))
 
 
+def _closed_meas(off=0.0):
+    """A state with both probe copies closed at both levels (ocm at vcm + off, fb on the
+    outputs)."""
+    meas = {}
+    for k, v in zip(("lo", "hi"), cmloop.VCM_RANGE):
+        for cp in ("", "i"):
+            meas[f"ocm{cp}_{k}"] = v + off
+            meas[f"dfb{cp}_{k}"] = 1e-9
+    return meas
+
+
+@pytest.mark.parametrize("copy", ["", "i"], ids=["voltage_copy", "current_copy"])
 @pytest.mark.parametrize("level", ["lo", "hi"])
 @pytest.mark.parametrize("off,ok", [(0.0499, True), (-0.0499, True), (0.0501, False),
                                     (-0.0501, False), (None, False)],
                          ids=["above_inside", "below_inside", "above_past", "below_past",
                               "missing"])
-def test_margins_read_only_with_the_loop_closed(level, off, ok):
-    meas = {f"ocm_{k}": v + 0.001 for k, v in zip(("lo", "hi"), cmloop.VCM_RANGE)}
-    meas.update({f"dfb_{k}": 1e-9 for k in ("lo", "hi")})
+def test_margins_read_only_with_the_loop_closed(copy, level, off, ok):
+    """Each copy, each level alone just inside or just past the 50 mV window (the other three
+    1 mV off vcm), or missing."""
+    meas = _closed_meas(0.001)
     v = dict(zip(("lo", "hi"), cmloop.VCM_RANGE))[level]
     if off is None:
-        del meas[f"ocm_{level}"]
+        del meas[f"ocm{copy}_{level}"]
     else:
-        meas[f"ocm_{level}"] = v + off
+        meas[f"ocm{copy}_{level}"] = v + off
     if ok:
         cmloop.loop_closed(meas)
     else:
-        with pytest.raises(ValueError, match=f"vcm {v:g} V"):
+        what = "voltage" if copy == "" else "current"
+        with pytest.raises(ValueError, match=f"vcm {v:g} V.*{what}-injection copy"):
             cmloop.loop_closed(meas)
 
 
+@pytest.mark.parametrize("copy", ["", "i"], ids=["voltage_copy", "current_copy"])
 @pytest.mark.parametrize("level", ["lo", "hi"])
 @pytest.mark.parametrize("dfb,ok", [(0.999e-3, True), (1.001e-3, False), (None, False)],
                          ids=["inside", "past", "missing"])
-def test_margins_read_only_at_a_dc_solution(level, dfb, ok):
+def test_margins_read_only_at_a_dc_solution(copy, level, dfb, ok):
     """The fb nodes (tied to the outputs by the AC copies' inductors) within DFB_TOL of the
-    outputs, else the operating point is no DC solution (ngspice's transient-op fallback)."""
-    meas = {f"ocm_{k}": v for k, v in zip(("lo", "hi"), cmloop.VCM_RANGE)}
-    meas.update({f"dfb_{k}": 1e-9 for k in ("lo", "hi")})
+    outputs in both copies, else the operating point is no DC solution (ngspice's transient-op
+    fallback)."""
+    meas = _closed_meas()
     if dfb is None:
-        del meas[f"dfb_{level}"]
+        del meas[f"dfb{copy}_{level}"]
     else:
-        meas[f"dfb_{level}"] = dfb
+        meas[f"dfb{copy}_{level}"] = dfb
     v = dict(zip(("lo", "hi"), cmloop.VCM_RANGE))[level]
     if ok:
         cmloop.loop_closed(meas)
     else:
-        with pytest.raises(ValueError, match=f"vcm {v:g} V.*not a DC solution"):
+        with pytest.raises(ValueError, match=f"vcm {v:g} V.*copy.*not a DC solution"):
             cmloop.loop_closed(meas)
 
 
-def test_margins_refuse_a_loop_gain_of_the_wrong_sign():
+def test_margins_refuse_a_loop_gain_of_neither_sign():
     """A loop gain whose phase at the sweep's bottom is +93° (measured on a deck whose operating
-    point was no DC solution) has no margins; 44.6° there still reads, 45.4° does not (limit 45°)."""
+    point was no DC solution) has no margins; at DC ∠T must lie within 10° of 0° or of ±180°:
+    9.9° and 170.1° still read (the second as a loop of negative gain), 10.1° and 169.9° do not."""
+    f = np.logspace(-1, 9, 401)
+    good = _three_pole(1e4, (1e3, 1e6, 1e7))(f)      # −0.06° at the first decade's top
+    for deg, ok in ((93, False), (9.9, True), (-9.9, True), (10.1, False), (-10.1, False),
+                    (170.1, True), (-170.1, True), (169.9, False), (-169.9, False)):
+        t = good * np.exp(1j * math.radians(deg))
+        if ok:
+            m = cmloop.margins(f, t)
+            assert math.isfinite(m["pm"]) and (m["t_dc"] > 0) == (abs(deg) < 90)
+        else:
+            with pytest.raises(ValueError, match="neither a negative-feedback loop"):
+                cmloop.margins(f, t)
+
+
+def test_margins_refuse_a_sweep_that_does_not_start_at_dc():
+    """T must be flat over the sweep's first decade (0.5 dB, 10°), else its sign at DC is not
+    known: the cell's first pole at ~25 Hz seen from 1 kHz (∠T −89°) is refused; a first decade
+    that moves 0.49 dB reads, 0.51 dB does not (phase held at 0°: the magnitude term alone)."""
     f = np.logspace(3, 9, 241)
-    good = _three_pole(1e4, (1e2, 1e6, 1e7))(f)
-    with pytest.raises(ValueError, match="not a negative-feedback loop"):
-        cmloop.margins(f, good * np.exp(1j * math.radians(183)))
-    with pytest.raises(ValueError, match="not a negative-feedback loop"):
-        cmloop.margins(f, good * np.exp(1j * math.radians(129.7)))
-    m = cmloop.margins(f, good * np.exp(1j * math.radians(129.0)))
-    assert math.isfinite(m["pm"])
+    with pytest.raises(ValueError, match="neither"):
+        cmloop.margins(f, _three_pole(1e4, (25, 1e6, 1e7))(f))
+    f = np.logspace(-1, 9, 401)
+    t = _three_pole(1e4, (1e2, 1e6, 1e7))(f)
+    ramp = np.clip(np.log10(f / f[0]), 0, 1)        # 0 → 1 over the first decade, then held
+    for db, ok in ((0.49, True), (0.51, False)):
+        tt = t * 10 ** (-db * ramp / 20) / np.exp(1j * np.angle(t)) * np.exp(
+            1j * np.where(f <= 10 * f[0], 0.0, np.angle(t)))
+        if ok:
+            assert math.isfinite(cmloop.margins(f, tt)["ugf"])
+        else:
+            with pytest.raises(ValueError, match="not flat"):
+                cmloop.margins(f, tt)
+    ph = np.where(f <= 10 * f[0], np.radians(9.0) * ramp, np.angle(t))
+    cmloop.margins(f, np.abs(t) * np.exp(1j * ph))            # 9° inside the first decade
+    with pytest.raises(ValueError, match="not flat"):
+        ph = np.where(f <= 10 * f[0], np.radians(11.0) * ramp, np.angle(t))
+        cmloop.margins(f, np.abs(t) * np.exp(1j * ph))
+
+
+def _cond_stable(k, f_rhp, f1, f2):
+    """T = −k / ((1 − s/ω_r)(1 + s/ω_1)(1 + s/ω_2)): negative at DC, one right-half-plane pole
+    (the averaged core's CM loop broken at the sense gates, cm-loop-measured.md: −77 at tt, an
+    RHP pole near 21 kHz)."""
+    def t(f):
+        s = 2j * math.pi * np.asarray(f, float)
+        return -k / ((1 - s / (2 * math.pi * f_rhp)) * (1 + s / (2 * math.pi * f1))
+                     * (1 + s / (2 * math.pi * f2)))
+    return t
+
+
+def test_margins_of_a_loop_of_negative_gain_at_dc():
+    """Against the closed form: phase unwrapped from −180° at DC; phase margin at the unity
+    crossing; the gain-reduction margin is |T(0)| (the loop gain may fall 77× before the closed
+    loop's pole crosses into the right half-plane at DC); no −180° crossing above: gain margin
+    +inf.  The closed loop's poles (np.roots of the characteristic polynomial) are all in the
+    left half-plane, and the fit finds them."""
+    k, fr, f1, f2 = 77.0, 21e3, 2e6, 20e6
+    t = _cond_stable(k, fr, f1, f2)
+    f = np.logspace(-1, 9, 401)
+    m = cmloop.loop_figures(f, t(f))
+    ugf = _bisect(lambda x: abs(t(x)) - 1, 1e4, 1e9)
+    ph = math.degrees(-math.pi + math.atan(ugf / fr) - math.atan(ugf / f1) - math.atan(ugf / f2))
+    assert m["t_dc"] == pytest.approx(-k, rel=1e-6)
+    assert m["ugf"] == pytest.approx(ugf, rel=0.01)
+    assert m["pm"] == pytest.approx(180 + ph, abs=0.5)
+    assert m["gm_low"] == pytest.approx(20 * math.log10(k), abs=0.01)
+    # above the unity crossing the two LHP poles take ∠T back through −180°
+    f180 = _bisect(lambda x: math.atan(x / fr) - math.atan(x / f1) - math.atan(x / f2), ugf,
+                   1e10)
+    assert m["gm"] == pytest.approx(-20 * math.log10(abs(t(f180))), abs=0.05)
+    w = [2 * math.pi * x for x in (fr, f1, f2)]
+    # (1 − s/ω_r)(1 + s/ω_1)(1 + s/ω_2) − k
+    den = np.polynomial.polynomial.polymul(np.polynomial.polynomial.polymul(
+        [1, -1 / w[0]], [1, 1 / w[1]]), [1, 1 / w[2]])
+    roots = np.roots(np.polynomial.polynomial.polysub(den, [k])[::-1])
+    assert all(r.real < 0 for r in roots)
+    exact = sorted((abs(r) / (2 * math.pi), -r.real / abs(r)) for r in roots if r.imag >= 0)
+    got = m["cl"]["poles"]
+    assert m["cl"]["stable"] and len(got) == len(exact)
+    for (fe, ze), (fg, zg) in zip(exact, got):
+        assert fg == pytest.approx(fe, rel=1e-3) and zg == pytest.approx(ze, abs=1e-3)
+    assert cmloop.backing(m) == ""
+
+
+@pytest.mark.parametrize("first_smaller", [True, False])
+def test_gain_reduction_margin_is_the_least_of_its_crossings(first_smaller):
+    """Two −180° points below the unity crossing (the phase dips under −180° and comes back),
+    |T| 20 dB at one and 30 dB at the other, in both orders: the margin is the 20 dB one, never
+    the larger (a min/max swap fails one of the two orders)."""
+    f = np.logspace(-1, 9, 401)
+    lf = np.log10(f)
+    m_a, m_b = (20, 30) if first_smaller else (30, 20)
+    # |T| (not a physical loop: the arithmetic alone): 60 dB to 100 Hz, m_a at 10 kHz, m_b at
+    # 100 kHz, unity at 1 MHz; ∠T: 0° at DC, down through −180° at 10 kHz, back up through it at
+    # 100 kHz, −120° at the unity crossing
+    mag = np.interp(lf, [-1, 2, 4, 5, 6, 9], [60, 60, m_a, m_b, 0, -30])
+    ph = np.interp(lf, [-1, 1, 3.7, 4, 4.2, 4.8, 5, 5.3, 6, 9],
+                   [0, 0, -170, -180, -185, -185, -180, -170, -120, -200])
+    t = 10 ** (mag / 20) * np.exp(1j * np.radians(ph))
+    m = cmloop.margins(f, t)
+    assert m["pm"] == pytest.approx(60, abs=0.5)
+    assert m["gm_low"] == pytest.approx(20, abs=0.3)
 
 
 # --- the break --------------------------------------------------------------------------------
@@ -211,10 +320,13 @@ def test_break_moves_only_the_sense_gate_schematic():
     cell = _cell()
     text = cmloop.break_sense_gate(cell.netlist(), cell)
     head = re.search(r"^\.subckt integrator_cmbrk (.*)$", text, re.M).group(1).split()
-    assert head == list(cell.pins) + ["cmsd", "cmsg"]
+    assert head == list(cell.pins) + ["cmsd", "cmsg", "cmtail"]
     g = _gates(text)
     assert len(g) == 1 and g[0].split()[0] == "Xcmfb_ms1"
     assert re.search(r"^Vcmsd_tie cmsd cmfb_cms 0$", text, re.M)
+    # the tail brought out is the pair's common source, mt's drain
+    assert re.search(r"^Vcmtail_tie cmtail cmfb_tc 0$", text, re.M)
+    assert re.search(r"^Xcmfb_mt cmfb_tc ", text, re.M)
     # ms2 still on vcm, the averaging network still on cms
     assert re.search(r"^Xcmfb_ms2 \S+ vcm ", text, re.M)
     assert len(re.findall(r"^Xcmfb_rcm[ab] out[ab] cmfb_cms ", text, re.M)) == 2
@@ -269,13 +381,20 @@ def test_short_nets_keeps_signal_resistors():
 
 
 # --- the figures' limits ----------------------------------------------------------------------
+STABLE_CL = {"poles": [(8e4, 1.0), (1.1e6, 0.74), (3e6, 1.0)], "stable": True, "zeta_min": 0.74,
+             "f_zeta_min": 1.1e6, "order": 6, "err": 5e-5}
+OK_LOOP = {"ugf": 1e6, "pm": 80.0, "gm": 20.0, "gm_low": math.inf, "f180": 1e7, "t_dc": 1e3,
+           "t_dc_db": 60.0, "cl": STABLE_CL, "vtc": 0.3}
+
+
 @pytest.mark.parametrize("key,field,good,bad", [
     ("pm", "phase_margin_min", 60.01, 59.99), ("gm", "gain_margin_min", 10.01, 9.99),
+    ("gm_low", "gain_margin_min", 10.01, 9.99),
     ("settle", "step_settle_max", 1.99e-6, 2.01e-6)])
 @pytest.mark.parametrize("level", ["lo", "hi"])
 def test_each_limit_just_past_and_inside(key, field, good, bad, level):
-    ok = {"ugf": 1e6, "pm": 80.0, "gm": 20.0, "f180": 1e7, "t_dc_db": 60.0, "settle": 1e-7,
-          "overshoot": 0.1, "ring_pp": 0.0, "dv": 0.01, "pre_pp": 0.0}
+    ok = {**OK_LOOP, "settle": 1e-7, "overshoot": 0.1, "ring_pp": 0.0, "dv": 0.01,
+          "pre_pp": 0.0}
     assert SPEC.cm_loop[field] == pytest.approx(good if key != "settle" else 2e-6, rel=0.01)
 
     def figs(v):
@@ -287,6 +406,41 @@ def test_each_limit_just_past_and_inside(key, field, good, bad, level):
     failing = [f for f in figs(bad) if not f.passed]
     assert len(failing) == 1 and f"vcm {dict(zip(('lo', 'hi'), cmloop.VCM_RANGE))[level]:g} V" \
         in failing[0].name
+
+
+@pytest.mark.parametrize("level", ["lo", "hi"])
+@pytest.mark.parametrize("zeta,ok", [(1e-3, True), (-1e-3, False)], ids=["inside", "past"])
+def test_margins_fail_when_one_closed_loop_pole_is_unstable(level, zeta, ok):
+    """Three closed-loop poles, one of them (the 4.3 MHz pair) just inside or just past the
+    imaginary axis, at one level: there all three margins (which read as passing values at the
+    break) carry no value and fail, naming the pole; the other level passes."""
+    cl = {**STABLE_CL, "poles": [(8e4, 1.0), (1.1e6, 0.74), (4.3e6, zeta)],
+          "stable": zeta > 0, "zeta_min": zeta, "f_zeta_min": 4.3e6}
+    cm = {"lo": dict(OK_LOOP), "hi": dict(OK_LOOP)}
+    cm[level]["cl"] = cl
+    figs = [f for f in cmloop.cm_figures(SPEC, _cell(), "tt_1.80V_27C", cm, "schematic")
+            if f.sense != "info"]
+    v = f"vcm {dict(zip(('lo', 'hi'), cmloop.VCM_RANGE))[level]:g} V"
+    bad = [f for f in figs if not f.passed]
+    if ok:
+        assert not bad
+    else:
+        assert len(bad) == 3 and all(v in f.name and math.isnan(f.value) for f in bad)
+        assert all("4.3 MHz" in f.note and "right half-plane" in f.note for f in bad)
+
+
+@pytest.mark.parametrize("cl", [None, "fit failed"], ids=["no_fit", "fit_error"])
+def test_margins_without_closed_loop_poles_fail(cl):
+    """No fit in the result, or a fit that did not reach its tolerance: not backed, all three
+    margins fail at that level."""
+    m = {k: v for k, v in OK_LOOP.items() if k != "cl"}
+    if cl:
+        m["cl_error"] = cl
+    figs = [f for f in cmloop.cm_figures(SPEC, _cell(), "tt_1.80V_27C",
+                                         {"lo": m, "hi": dict(OK_LOOP)}, "schematic")
+            if f.sense != "info"]
+    bad = [f for f in figs if not f.passed]
+    assert len(bad) == 3 and all("vcm 0.6 V" in f.name and "not backed" in f.note for f in bad)
 
 
 def test_cell_limits_are_the_specs():
@@ -324,6 +478,58 @@ def test_extracted_cell_cm_loop_at_the_ci_corners(extracted_cell_figs):
     unmet.assert_met(figs, "cell:integrator", min_checked=2 * 2 * len(SPEC.ci_corners))
 
 
+# --- the closed-loop poles against the loop's own time response ---------------------------------
+def _pencil_poles(t, y, t0, dt=5e-9, t_end=None, res_max=2e-7):
+    """Poles of the record y(t) after t0 as a sum of damped exponentials, by the matrix pencil
+    (Y. Hua and T. K. Sarkar, IEEE Trans. ASSP 38(5), 1990) on samples every dt: the lowest
+    order whose exponentials leave an rms residual below res_max (V).  Returns [(f_n, ζ, |a|)]
+    with one entry per real pole or pair."""
+    tu = np.arange(t0 + 4 * dt, (t_end or t[-1]) - dt, dt)
+    y = np.interp(tu, t, y)
+    n = len(y)
+    L = n // 2
+    Y = np.array([y[i:i + L + 1] for i in range(n - L)])
+    vh = np.linalg.svd(Y, full_matrices=False)[2]
+    for m in range(2, 12):
+        v = vh[:m].conj().T
+        z = np.linalg.eigvals(np.linalg.pinv(v[:-1]) @ v[1:]).astype(complex)
+        p = np.log(z) / dt
+        A = np.exp(np.outer(np.arange(n) * dt, p))
+        a = np.linalg.lstsq(A, y, rcond=None)[0]
+        if np.sqrt(np.mean(np.abs(A @ a - y) ** 2)) < res_max:
+            return [(abs(q) / (2 * math.pi), -q.real / abs(q), abs(x))
+                    for q, x in zip(p, a) if q.imag >= 0 and abs(q) > 0]
+    raise AssertionError("matrix pencil: no order up to 11 fits the kick's record")
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_closed_loop_poles_against_the_kick_transient(view, extracted, extracted_cell_figs):
+    """The same broken circuit as the AC deck, in the time domain: a 1 mV step in the loop's
+    series source at tt, the outputs' common mode fitted by the matrix pencil (an independent
+    calculation: time domain, another method).  Its complex pair, at both vcm levels, matches the
+    least-damped pole the AC deck's fit of 1/(1 + T) reports within 5 % in frequency and 0.03 in
+    ζ (measured on the schematic at tt: 1.142/1.179 MHz ζ 0.889/0.903 against 1.163/1.195 MHz
+    ζ 0.882/0.900): a factor of 2, a pole from the wrong sign of T, a mixed-up level fall outside."""
+    tt = _tt()
+    net = _cell().netlist() if view == "schematic" else extracted
+    figs = ([f for f in extracted_cell_figs if f.corner == tt.name] if view == "extracted"
+            else cmloop.run(SPEC, [tt], view, step_corners=[], netlist=net))
+    rec = cmloop.kick_records(SPEC, [tt], view, netlist=net)[tt.name]
+    for lev, v in zip(("lo", "hi"), cmloop.VCM_RANGE):
+        ac = next(f for f in figs if f.name.startswith("CMFB closed-loop least damping")
+                  and f"vcm {v:g} V" in f.name)
+        f_ac = float(re.search(rf"([0-9.]+) MHz ζ {ac.value:.3f}", ac.note).group(1)) * 1e6
+        pairs = [(fn, z, a) for fn, z, a in _pencil_poles(rec["time"], rec[lev],
+                                                          cmloop.T_KICK)
+                 if abs(z) < 0.999]
+        assert pairs, f"vcm {v:g} V: the kick's record holds no complex pair"
+        fn, z, _ = max(pairs, key=lambda q: q[2])
+        print(f"{view} vcm {v:g} V: kick {fn / 1e6:.4g} MHz ζ {z:.3f}; "
+              f"AC fit {f_ac / 1e6:.4g} MHz ζ {ac.value:.3f}")
+        assert fn == pytest.approx(f_ac, rel=0.05)
+        assert z == pytest.approx(ac.value, abs=0.03)
+
+
 # --- the probe inside the averaged core -------------------------------------------------------
 def _tt():
     return next(c for c in SPEC.ci_corners if c.process == "tt")
@@ -352,7 +558,7 @@ def test_avgcore_cm_loop_at_tt_against_the_cell(view, extracted, extracted_cell_
     avg = cmloop.run_avgcore(SPEC, core, {_tt(): idle}, view, netlist=net)
     cell = ([f for f in extracted_cell_figs if f.corner == _tt().name] if view == "extracted"
             else cmloop.run(SPEC, [_tt()], view, step_corners=[], netlist=net))
-    assert len(cell) == 6
+    assert len(cell) == 14
     for f in avg + cell:
         print(f"{f.corner:16s} {f.name:72s} {f.value:.4g} {f.unit}")
     a = {f.name.split(" (")[0]: f.value for f in avg}
@@ -364,7 +570,17 @@ def test_avgcore_cm_loop_at_tt_against_the_cell(view, extracted, extracted_cell_
     assert 0.75 * lo <= a["CMFB loop unity frequency"] <= 1.25 * hi
     lo, hi = min(c["CMFB loop phase margin"]), max(c["CMFB loop phase margin"])
     assert lo - 6 <= a["CMFB loop phase margin"] <= hi + 6
-    unmet.assert_met(avg, "cell:integrator", min_checked=2)
+    # what backs them: the cell (fb AC-grounded) is a negative-feedback loop at DC; inside the
+    # core the bridge's common mode returns through R_fb and T is negative at DC (measured −77
+    # at tt, cm-loop-measured.md), its gain-reduction margin |T(0)| in dB; the closed loops'
+    # least-damped poles are the same pair within ±25 % in frequency and 0.1 in ζ
+    assert all(v > 1e3 for v in c["CMFB loop gain at DC"])
+    t0 = a["CMFB loop gain at DC"]
+    assert t0 < -1
+    assert a["CMFB loop gain-reduction margin"] == pytest.approx(20 * math.log10(-t0), abs=0.01)
+    zc = c["CMFB closed-loop least damping"]
+    assert min(zc) - 0.1 <= a["CMFB closed-loop least damping"] <= max(zc) + 0.1
+    unmet.assert_met(avg, "cell:integrator", min_checked=3)
 
 
 IDLE_TRI = {"tri_min": 0.45, "tri_max": 1.0, "tcm": 0.72}
@@ -411,7 +627,7 @@ def test_avgcore_figure_without_value_fails():
                                             "error": "no DC solution", "vcm": 0.72}}}}
     figs = [f for f in table.bench_figures(SPEC, res) if "averaged core" in f.name]
     judged = [f for f in figs if f.sense != "info"]
-    assert len(judged) == 2 and all(f.passed is False for f in judged)
+    assert len(judged) == 3 and all(f.passed is False for f in judged)
     assert all("no DC solution" in f.note for f in figs)
 
 
@@ -498,8 +714,9 @@ def test_avgcore_one_corner_without_a_closed_loop_fails_alone():
     figs = cmloop.run_avgcore(SPEC, Core(SPEC), {tt: good, ss: bad}, "schematic",
                               tag="planted_clamp_")
     judged = {(f.corner, f.name.split(" (")[0]): f for f in figs if f.sense != "info"}
-    assert len(judged) == 4
-    for name in ("CMFB loop phase margin", "CMFB loop gain margin"):
+    assert len(judged) == 6
+    for name in ("CMFB loop phase margin", "CMFB loop gain margin",
+                 "CMFB loop gain-reduction margin"):
         assert judged[(tt.name, name)].passed is True
         f = judged[(ss.name, name)]
         assert f.passed is False and math.isnan(f.value)

@@ -28,10 +28,22 @@ the deck must be at a DC solution (no transient-op fallback) with the outputs' c
 and both outputs inside the triangle (``avgcore_state``).
 
 Figures (limits in the spec's ``stability.cm_loop``): unity-gain frequency, phase margin (180° +
-∠T at |T| = 1), gain margin (−|T| in dB where ∠T crosses −180°; +inf when it never does below the
-sweep's top) at each corner and at both ends of the vcm range the core can present (the triangle's
-centre, chimed/cells/oscillator.py), and from a transient of the same cell: the output common
-mode's overshoot after a small step of vcm and its residual ringing at the end of the record.
+∠T at |T| = 1), gain margin (−|T| in dB where ∠T crosses −180° above the unity crossing; +inf
+when it never does below the sweep's top) and gain-reduction margin (the least |T| at a −180°
+point below the unity crossing, DC itself where T < 0 there) at each corner and at both ends of
+the vcm range the core can present (the triangle's centre, chimed/cells/oscillator.py), and from
+a transient of the same cell: the output common mode's overshoot after a small step of vcm and its
+residual ringing at the end of the record.
+
+What backs a margin read at this one break (the loop also closes through R_fb and the bridge in
+the core, and through couplings after extraction; the break at the CMFB output cmc reads 4–5°
+less after extraction, cm-loop-measured.md): the sweep starts at DC (0.1 Hz) and T's sign there
+is reported (``margins`` refuses a sweep that is not flat at its bottom, or a T of neither sign);
+the closed loop's poles are fitted to the same sweep (chimed/benches/loopfit.py) and reported with
+their least damping, and a margin whose closed loop has a pole on or right of the imaginary axis,
+or whose poles could not be fitted, carries no value and fails (``backing``).  Both probe copies'
+operating points are checked (``loop_closed``), and the CMFB tail's node (mt's V_DS) is reported
+beside them.
 """
 from __future__ import annotations
 
@@ -50,6 +62,7 @@ from ..render import render
 from ..results import Figure
 from ..spec import Corner, Spec
 from . import corner_header
+from .loopfit import closed_loop_poles
 from .sys_avg import middlebrook
 
 SUBDIR = "cells/integrator_cm"
@@ -59,9 +72,17 @@ C_LOAD = 20e-15               # comparator input per output (as chimed/benches/i
 # over the corners (chimed/cells/oscillator.py); the CM loop is judged at both ends of a range that
 # holds it with 50 mV to spare on each side.
 VCM_RANGE = (0.6, 1.0)
-F_LO, F_HI, PPD = 1e3, 1e9, 40
+# The sweep starts at DC (0.1 Hz: the loop's first pole lies at ~25 Hz on the schematic cell,
+# tt; at 1 kHz ∠T is already −89°, where a loop of negative gain at DC cannot be told from one
+# with two poles below the sweep) and ends far above the unity crossing (~1 MHz).
+F_LO, F_HI, PPD = 0.1, 1e9, 40
+DC_FLAT_DB, DC_FLAT_DEG = 0.5, 10.0
+K_B_Q = 8.617333e-5                      # k/q, V/K     # "at DC": T flat over the sweep's first decade
+# Closed-loop poles (chimed/benches/loopfit.py) are judged a decade inside the sweep at each end.
+CL_BAND = (10 * F_LO, F_HI / 10)
 STEP_V, T_STEP, T_STOP = 0.01, 10e-6, 30e-6    # CM step: 10 mV on vcm at 10 µs, record to 30 µs
 RING_WINDOW = 5e-6                              # residual ringing read over the last 5 µs
+KICK_V, T_KICK, T_KICK_STOP = 1e-3, 1e-6, 5e-6  # kick: 1 mV in the loop at 1 µs, record to 5 µs
 SETTLE_BAND = 0.05                              # settled: within ±5 % of the step's change
 # The margins are read only when the loop is closed at its operating point: the outputs' common
 # mode within OCM_TOL of vcm.  Measured (commit 6e4354e, the AC decks at the CI corners, both
@@ -114,8 +135,8 @@ def _joined(text: str) -> list[str]:
 
 def break_sense_gate(text: str, cell: Integrator, top: str = "integrator") -> str:
     """``text`` (the integrator's schematic netlist, hierarchical or flat, or its extraction) as
-    one flat ``.subckt integrator_cmbrk <pins> cmsd cmsg`` with the gates of the CMFB's sense
-    device ms1 on cmsg.  Raises ValueError naming what it did not find."""
+    one flat ``.subckt integrator_cmbrk <pins> cmsd cmsg cmtail`` with the gates of the CMFB's
+    sense device ms1 on cmsg (cmtail: the pair's tail node, brought out for the state check).  Raises ValueError naming what it did not find."""
     from ..cells.integrator_layout import flat_netlist
     if re.search(rf"^\.subckt\s+{re.escape(top)}_cmfb\b", text, re.M | re.I):
         text = flat_netlist(text, top)
@@ -155,16 +176,72 @@ def break_sense_gate(text: str, cell: Integrator, top: str = "integrator") -> st
             raise ValueError(f"CM-loop break: the sense fingers' gates are on different nets "
                              f"({drive}, {d.nodes[1]})")
     out = list(lines)
+    tail = ref[0].nodes[2]
     for d in sense:
         tok = list(d.tokens)
         gi = tok.index(d.nodes[1], 1)
         tok[gi] = "cmsg"
         out[d.idx] = " ".join(tok)
-    # cmsd is the net that drove the gates, brought out through a 0 V tie (bench copy only)
-    out[head[0]] = (f".subckt {BROKEN} {' '.join(pins)} cmsd cmsg\n"
-                    f"Vcmsd_tie cmsd {drive} 0")
+    # cmsd is the net that drove the gates, brought out through a 0 V tie (bench copy only);
+    # cmtail, the CMFB pair's tail (the drain of its current source mt), likewise: the state
+    # check reads mt's V_DS there
+    out[head[0]] = (f".subckt {BROKEN} {' '.join(pins)} cmsd cmsg cmtail\n"
+                    f"Vcmsd_tie cmsd {drive} 0\nVcmtail_tie cmtail {tail} 0")
     out[ends] = f".ends {BROKEN}"
     return "\n".join(out) + "\n"
+
+
+def corner_temp(corner: str) -> float:
+    """The temperature (°C) in a corner name such as ss_1.62V_m40C."""
+    m = re.search(r"_(m?)(\d+(?:\.\d+)?)C$", corner)
+    if not m:
+        raise ValueError(f"corner name {corner!r} holds no temperature")
+    return -float(m.group(2)) if m.group(1) else float(m.group(2))
+
+
+def margin_figures(spec: Spec, cell: Integrator, corner: str, m: dict, tail: str, where: str,
+                   why: str = "") -> list[Figure]:
+    """The loop figures of one loop_figures() result ``m``, each named base + ``tail``: unity
+    frequency, T at DC and the closed loop's least damping (info); phase margin, gain margin and
+    gain-reduction margin, judged against the spec's stability.cm_loop through the cell's limits
+    (the gain-reduction margin against the gain margin's limit: the loop gain may fall as far as
+    it may grow).  The three margins carry no value, with the reason, when ``why`` says the deck
+    gave none or when the closed-loop poles do not back them (``backing``): they then fail."""
+    lim = {l.name: l for l in cell.limits()}
+    bad = why or backing(m)
+    note = f"no value: {bad}" if bad else f"{where}; {pole_text(m)}"
+    cl = m.get("cl") if isinstance(m.get("cl"), dict) else {}
+    sign = ("" if not math.isfinite(m.get("t_dc", math.nan)) else
+            "negative feedback at DC" if m["t_dc"] > 0 else
+            "T < 0 at DC: the loop broken here holds a right-half-plane pole; the closed loop is "
+            "stable only while the gain stays above the gain-reduction margin")
+    out = [Figure("CMFB loop unity frequency" + tail, spec.config, corner, m.get("ugf", math.nan),
+                  "Hz", note=f"no value: {why}" if why else where),
+           Figure("CMFB loop gain at DC" + tail, spec.config, corner, m.get("t_dc", math.nan),
+                  "V/V", note=f"no value: {why}" if why else sign),
+           Figure("CMFB closed-loop least damping" + tail, spec.config, corner,
+                  cl.get("zeta_min", math.nan), "", note=f"no value: {why}" if why
+                  else pole_text(m)),
+           Figure("CMFB tail V_DS (mt)" + tail, spec.config, corner, m.get("vtc", math.nan), "V",
+                  note=f"no value: {why}" if why else
+                  f"the CMFB pair's tail node at the operating point; 4·kT/q here "
+                  f"{4 * K_B_Q * (corner_temp(corner) + 273.15) * 1e3:.0f} mV (below it mt "
+                  f"leaves saturation and the CMFB's gain falls, cm-loop-measured.md)")]
+    for name, key, k in (("CMFB loop phase margin", "cm_phase_margin", "pm"),
+                         ("CMFB loop gain margin", "cm_gain_margin", "gm"),
+                         ("CMFB loop gain-reduction margin", "cm_gain_margin", "gm_low")):
+        L = lim[key]
+        if k == "gm_low" and not bad and m.get(k) == math.inf:
+            # no −180° point below the unity crossing (T > 0 at DC): no gain reduction turns
+            # the loop unstable, there is nothing to judge
+            out.append(Figure(name + tail, spec.config, corner, math.inf, L.unit,
+                              note="no −180° point below the unity crossing: the loop gain may "
+                                   "fall without limit"))
+            continue
+        out.append(Figure(name + tail, spec.config, corner,
+                          math.nan if bad else m.get(k, math.nan), L.unit, L.limit, L.sense,
+                          note if bad else f"{L.reason}; {note}"))
+    return out
 
 
 def cm_figures(spec: Spec, cell: Integrator, corner: str, cm: dict, view: str) -> list[Figure]:
@@ -174,20 +251,15 @@ def cm_figures(spec: Spec, cell: Integrator, corner: str, cm: dict, view: str) -
     out = []
     for lev, v in zip(("lo", "hi"), VCM_RANGE):
         m = cm[lev]
+        out += margin_figures(spec, cell, corner, m, f" (Middlebrook), vcm {v:g} V, {view}",
+                              f"vcm {v:g} V")
         at = f", vcm {v:g} V, {view}"
-        rows = [("CMFB loop unity frequency (Middlebrook)", None, m["ugf"], "Hz"),
-                ("CMFB loop phase margin (Middlebrook)", "cm_phase_margin", m["pm"], "deg"),
-                ("CMFB loop gain margin (Middlebrook)", "cm_gain_margin", m["gm"], "dB")]
         if "settle" in m:
-            rows += [("CM settling after a 10 mV vcm step", "cm_settle", m["settle"], "s"),
-                     ("CM overshoot after a 10 mV vcm step", None, m["overshoot"], "")]
-        for name, key, val, unit in rows:
-            if key is None:
-                out.append(Figure(name + at, spec.config, corner, val, unit))
-            else:
-                L = lim[key]
-                out.append(Figure(name + at, spec.config, corner, val, unit, L.limit, L.sense,
-                                  L.reason))
+            L = lim["cm_settle"]
+            out += [Figure("CM settling after a 10 mV vcm step" + at, spec.config, corner,
+                           m["settle"], "s", L.limit, L.sense, L.reason),
+                    Figure("CM overshoot after a 10 mV vcm step" + at, spec.config, corner,
+                           m["overshoot"], "")]
     return out
 
 
@@ -197,7 +269,10 @@ def cell_decks(spec: Spec, corner: Corner, netlist: str, cell: Integrator, view:
     """The AC probe deck (the cell broken at ms1's gates) and, with ``step``, the CM-step
     transient deck (the cell as it is) of one corner; ``netlist`` is the cell's schematic or
     extracted text.  ``mode="op"``: instead of the AC deck, its circuit's operating point alone,
-    every node voltage written (``seed_nodesets`` turns them into ``nodesets`` for the AC deck)."""
+    every node voltage written (``seed_nodesets`` turns them into ``nodesets`` for the AC deck).
+    ``mode="kick"``: the AC deck's circuit (voltage-injection copy) in the time domain, a step of
+    KICK_V in its series source at T_KICK, the outputs' common mode written (cm_kick.txt): the
+    closed loop's response, an independent look at the poles the AC deck's fit reports."""
     levels = [(k, v) for k, v in zip(("lo", "hi"), VCM_RANGE)]
     common = dict(cell=cell.name, view=view, corner=corner.name, header=corner_header(corner),
                   broken=BROKEN, levels=levels,
@@ -206,7 +281,8 @@ def cell_decks(spec: Spec, corner: Corner, netlist: str, cell: Integrator, view:
                   t_stop=T_STOP, t_print=2e-9, t_max=2e-9)
     out = [(f"{tag}cm_{mode}_{view}_{corner.name}",
             render("spice/bench_int_cm.spice.j2", mode=mode, nodesets=nodesets or [],
-                   netlist=break_sense_gate(netlist, cell), **common))]
+                   netlist=break_sense_gate(netlist, cell), kick=KICK_V, t_kick=T_KICK,
+                   t_kick_stop=T_KICK_STOP, **common))]
     if step and mode == "ac":
         out.append((f"{tag}cm_step_{view}_{corner.name}",
                     render("spice/bench_int_cm.spice.j2", mode="step", netlist=netlist,
@@ -263,25 +339,48 @@ def transient_op(res) -> None:
 
 
 def margins(f, t) -> dict:
-    """Unity-gain frequency, phase margin and gain margin of the complex loop gain t(f).
-    Phase: unwrapped from the lowest frequency, where a stable negative-feedback loop has
-    ∠T ≈ 0 (folded into (−180°, 180°] there).  Gain margin: −|T|dB at the first frequency where
-    ∠T reaches −180° (+inf if it does not within the sweep; negative when that is below the
-    unity crossing, an unstable loop)."""
+    """Unity-gain frequency, phase margin, gain margin and gain-reduction margin of the complex
+    loop gain t(f), and T at DC (its sign says which kind of loop the margins describe).
+
+    T at DC: the sweep must start where T is flat (within DC_FLAT_DB over its first decade and
+    DC_FLAT_DEG of the real axis): there ∠T ≈ 0° is a negative-feedback loop (T_dc > 0), ∠T ≈
+    ±180° a loop whose gain is negative at DC (T_dc < 0: inside the averaged core the bridge's
+    common mode returns through R_fb as positive feedback around the OTA, and the loop broken at
+    the sense gates then holds one right-half-plane pole: stable only while its gain stays large
+    enough, measured in cm-loop-measured.md).  Anything else is refused: a sweep that does not
+    reach DC, or a loop gain of neither sign (+93° was measured on a deck whose operating point was
+    no DC solution).
+    Phase: unwrapped from DC, where it is 0° (T_dc > 0) or −180° (T_dc < 0).  Phase margin:
+    180° + ∠T at the first unity crossing.  Gain margin: −|T|dB at the first −180° crossing
+    above the unity crossing (+inf if none in the sweep); with a negative phase margin, at the
+    last one below it (negative: an unstable loop).  Gain-reduction margin: the least |T|dB at a
+    −180° point below the unity crossing where |T| > 1 — DC itself when T_dc < 0 — the factor by
+    which the loop gain may fall before the loop turns unstable (+inf when there is none)."""
     f = np.asarray(f, float)
     t = np.asarray(t, complex)
     mag_db = 20 * np.log10(np.abs(t))
+    first = f <= 10 * f[0]
+    if np.count_nonzero(first) < 2:
+        raise ValueError(f"the sweep's first decade from {f[0]:g} Hz holds fewer than 2 points")
+    ph_raw = np.degrees(np.angle(t))
+    ph0 = float(ph_raw[0])
+    if abs(ph0) <= DC_FLAT_DEG:
+        sign, ref = 1, 0.0
+    elif abs(ph0) >= 180.0 - DC_FLAT_DEG:
+        sign, ref = -1, -180.0
+    else:
+        raise ValueError(f"loop gain at {f[0]:g} Hz has phase {ph0:.1f}°: neither a negative-"
+                         f"feedback loop (0°) nor a loop of negative gain (±180°) at DC "
+                         f"(expected within {DC_FLAT_DEG:g}° of the real axis)")
     ph = np.degrees(np.unwrap(np.angle(t)))
-    ph -= 360.0 * round(ph[0] / 360.0)
-    # negative feedback: at the sweep's lowest frequency ∠T lies near 0° (a flat loop gain) or
-    # below it, down to −180° (two poles under the sweep); a loop gain of the other sign (+180°
-    # from there: measured +93° on a deck whose operating point was no DC solution) has no
-    # margins to read
-    if not -180.0 < ph[0] <= 45.0:
-        raise ValueError(f"loop gain at {f[0]:g} Hz has phase {ph[0]:.1f}°: not a negative-"
-                         f"feedback loop there (expected between −180° and 45°)")
-    out = {"t_dc_db": float(mag_db[0]), "ugf": math.nan, "pm": math.nan, "gm": math.nan,
-           "f180": math.nan}
+    ph -= 360.0 * round((ph[0] - ref) / 360.0)
+    if np.ptp(mag_db[first]) > DC_FLAT_DB or np.max(np.abs(ph[first] - ref)) > DC_FLAT_DEG:
+        raise ValueError(f"loop gain not flat over the sweep's first decade ({f[0]:g}–"
+                         f"{10 * f[0]:g} Hz: {np.ptp(mag_db[first]):.2f} dB, ∠T "
+                         f"{np.min(ph[first]):.1f}…{np.max(ph[first]):.1f}°): the sweep does not "
+                         f"start at DC, T's sign there is not known")
+    out = {"t_dc": sign * float(np.abs(t[0])), "t_dc_db": float(mag_db[0]), "ugf": math.nan,
+           "pm": math.nan, "gm": math.nan, "gm_low": math.nan, "f180": math.nan}
     idx = np.nonzero((mag_db[:-1] > 0) & (mag_db[1:] <= 0))[0]
     if idx.size == 0:
         return out
@@ -290,15 +389,60 @@ def margins(f, t) -> dict:
     lf = math.log10(f[i]) + u * (math.log10(f[i + 1]) - math.log10(f[i]))
     out["ugf"] = 10 ** lf
     out["pm"] = 180.0 + float(ph[i] + u * (ph[i + 1] - ph[i]))
-    j = np.nonzero((ph[:-1] > -180.0) & (ph[1:] <= -180.0))[0]
-    if j.size == 0:
+    # every crossing of −180° (either way), interpolated in log f: (f, |T|dB)
+    cross = []
+    d = ph + 180.0
+    for k in np.nonzero(((d[:-1] > 0) & (d[1:] <= 0)) | ((d[:-1] <= 0) & (d[1:] > 0)))[0]:
+        w = d[k] / (d[k] - d[k + 1])
+        cross.append((10 ** (math.log10(f[k]) + w * (math.log10(f[k + 1]) - math.log10(f[k]))),
+                      float(mag_db[k] + w * (mag_db[k + 1] - mag_db[k]))))
+    below = [c for c in cross if c[0] < out["ugf"]]
+    above = [c for c in cross if c[0] >= out["ugf"]]
+    pick = (above[0] if above else None) if out["pm"] >= 0 else (below[-1] if below else None)
+    if pick is None:
         out["gm"] = math.inf
-        return out
-    k = int(j[0])
-    w = (ph[k] + 180.0) / (ph[k] - ph[k + 1])
-    out["f180"] = 10 ** (math.log10(f[k]) + w * (math.log10(f[k + 1]) - math.log10(f[k])))
-    out["gm"] = -float(mag_db[k] + w * (mag_db[k + 1] - mag_db[k]))
+    else:
+        out["f180"], out["gm"] = pick[0], -pick[1]
+    low = [db for fc, db in below if db > 0] + ([out["t_dc_db"]] if sign < 0 else [])
+    if out["pm"] >= 0:
+        out["gm_low"] = min(low) if low else math.inf
     return out
+
+
+def loop_figures(f, t) -> dict:
+    """margins() of t(f) and the poles of the closed loop 1/(1 + T) fitted to the same sweep
+    (chimed/benches/loopfit.py), which back them: {…margins, cl: {poles, stable, zeta_min,
+    f_zeta_min, order, err} or cl_error: why the poles are not known}."""
+    m = margins(f, t)
+    try:
+        m["cl"] = closed_loop_poles(f, t, CL_BAND)
+    except ValueError as e:
+        m["cl_error"] = str(e)
+    return m
+
+
+def backing(m: dict) -> str:
+    """'' when the closed-loop poles back the margins of ``m`` (a loop_figures() result): the
+    fit was made and no pole of its band lies on or right of the imaginary axis; else the reason
+    the margins are not read."""
+    cl = m.get("cl")
+    if not isinstance(cl, dict):
+        return ("not backed by closed-loop poles: "
+                + (m.get("cl_error") or "no fit of 1/(1 + T) in this result"))
+    if not cl.get("stable"):
+        bad = [(fn, z) for fn, z in cl.get("poles", []) if not z > 0]
+        where = ", ".join(f"{fn / 1e6:.4g} MHz ζ {z:.3g}" for fn, z in bad) or "?"
+        return f"the closed loop has a pole in the right half-plane ({where}): no margin"
+    return ""
+
+
+def pole_text(m: dict) -> str:
+    """The closed-loop poles of a loop_figures() result, for a figure's note."""
+    cl = m.get("cl")
+    if not isinstance(cl, dict):
+        return "closed-loop poles not known: " + (m.get("cl_error") or "no fit")
+    return ("closed-loop poles (fit of 1/(1+T), order " + str(cl["order"]) + "): "
+            + ", ".join(f"{fn / 1e6:.4g} MHz ζ {z:.3f}" for fn, z in cl["poles"]))
 
 
 def step_figures(t, cm, step: float = STEP_V, t_step: float = T_STEP,
@@ -329,23 +473,29 @@ def step_figures(t, cm, step: float = STEP_V, t_step: float = T_STEP,
 
 
 def loop_closed(meas: dict, levels=VCM_RANGE) -> None:
-    """Raise ValueError unless the AC deck's operating point has the outputs' common mode within
-    OCM_TOL of vcm at each level (the CMFB holding it: the state the margins describe)."""
+    """Raise ValueError unless the AC deck's operating point, in both probe copies (the voltage-
+    and the current-injection copy: T is made of both), has the outputs' common mode within
+    OCM_TOL of vcm at each level (the CMFB holding it: the state the margins describe) and the fb
+    nodes within DFB_TOL of the outputs (a DC solution)."""
     for k, v in zip(("lo", "hi"), levels):
-        ocm = meas.get(f"ocm_{k}", math.nan)
-        if not abs(ocm - v) <= OCM_TOL:
-            raise ValueError(f"CM loop bench: at vcm {v:g} V the outputs' common mode sits at "
-                             f"{ocm:.4g} V, not within {OCM_TOL * 1e3:g} mV of vcm: the loop is "
-                             f"not closed at its operating point, its margins are not read")
-        dfb = meas.get(f"dfb_{k}", math.nan)
-        if not abs(dfb) <= DFB_TOL:
-            raise ValueError(f"CM loop bench: at vcm {v:g} V the fb nodes sit {dfb * 1e3:.4g} mV "
-                             f"off the outputs: the operating point is not a DC solution "
-                             f"(ngspice's transient op?), its margins are not read")
+        for cp, copy in (("", "voltage-injection"), ("i", "current-injection")):
+            ocm = meas.get(f"ocm{cp}_{k}", math.nan)
+            if not abs(ocm - v) <= OCM_TOL:
+                raise ValueError(f"CM loop bench: at vcm {v:g} V the outputs' common mode of the "
+                                 f"{copy} copy sits at {ocm:.4g} V, not within "
+                                 f"{OCM_TOL * 1e3:g} mV of vcm: the loop is not closed at its "
+                                 f"operating point, its margins are not read")
+            dfb = meas.get(f"dfb{cp}_{k}", math.nan)
+            if not abs(dfb) <= DFB_TOL:
+                raise ValueError(f"CM loop bench: at vcm {v:g} V the fb nodes of the {copy} copy "
+                                 f"sit {dfb * 1e3:.4g} mV off the outputs: the operating point "
+                                 f"is not a DC solution (ngspice's transient op?), its margins "
+                                 f"are not read")
 
 
 def analyze_cell(ac, step=None) -> dict[str, dict]:
-    """{level: {ugf, pm, gm, f180, t_dc_db[, overshoot, settle, ring_pp, dv, pre_pp]}} of one
+    """{level: {ugf, pm, gm, gm_low, f180, t_dc, t_dc_db, cl[, overshoot, settle, ring_pp, dv,
+    pre_pp]}} of one
     corner's AC result and, where it ran, its step result."""
     transient_op(ac)
     try:
@@ -368,11 +518,12 @@ def analyze_cell(ac, step=None) -> dict[str, dict]:
             raise SimulationError("CM loop bench: loop gain not finite (probe not in the loop?)",
                                   ac.log)
         try:
-            m = margins(d["frequency"], t)
+            m = loop_figures(d["frequency"], t)
         except ValueError as e:
             raise SimulationError(f"CM loop bench, vcm level {k}: {e}", ac.log) from None
         if s is not None:
             m.update(step_figures(s["time"], s[f"cm{k}"]))
+        m["vtc"] = min(ac.meas.get(f"vtc_{k}", math.nan), ac.meas.get(f"vtci_{k}", math.nan))
         out[k] = m
     return out
 
@@ -392,6 +543,48 @@ def extracted_netlist(spec: Spec, cell: Integrator) -> str:
     return pex.short_nets(text, ("vss", "vdd"))[0]
 
 
+def cell_seeds(spec: Spec, corners: list[Corner], netlist: str, cell: Integrator, view: str,
+               tag: str = "") -> dict:
+    """{corner name: nodeset lines or None}: for the extracted cell an operating-point pass on
+    its wiring-shorted copy first, whose node voltages seed the decks (``seed_nodesets``); the
+    schematic needs none."""
+    if view == "schematic":
+        return {c.name: None for c in corners}
+    from ..signoff import pex
+    nets = sorted({_base(t) for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
+                                                netlist)})
+    shorted = pex.short_nets(netlist, nets)[0]
+    ops = [d for c in corners for d in cell_decks(spec, c, shorted, cell, view, tag,
+                                                  step=False, mode="op")]
+    res = run_many(ops, subdir=SUBDIR, expect=("done",))
+    return {c.name: seed_nodesets(r, netlist) for c, r in zip(corners, res)}
+
+
+def kick_records(spec: Spec, corners: list[Corner], view: str = "schematic",
+                 netlist: str | None = None) -> dict:
+    """{corner name: {"time": t, "lo": cm, "hi": cm}}: the kick deck (the AC deck's circuit in the
+    time domain, a KICK_V step in the loop at T_KICK) at each corner, the outputs' common mode at
+    both vcm levels; the closed loop's response, to set beside the poles the AC deck's fit
+    reports (tests/test_cmloop.py)."""
+    cell = Integrator(spec, vcm_internal=False)
+    if netlist is None:
+        netlist = cell.netlist() if view == "schematic" else extracted_netlist(spec, cell)
+    seeds = cell_seeds(spec, corners, netlist, cell, view)
+    decks = [d for c in corners for d in cell_decks(spec, c, netlist, cell, view, step=False,
+                                                   mode="kick", nodesets=seeds[c.name])]
+    out = {}
+    for c, r in zip(corners, run_many(decks, subdir=SUBDIR, expect=("done",))):
+        transient_op(r)
+        path = r.workdir / "cm_kick.txt"
+        if not path.exists():
+            raise SimulationError(f"CM kick: no {path.name}", r.log)
+        d = {k.lower(): np.asarray(v) for k, v in read_table(path).items()}
+        if not {"time", "cmlo", "cmhi"} <= set(d):
+            raise SimulationError(f"CM kick: {path.name} lacks time, cmlo or cmhi", r.log)
+        out[c.name] = {"time": d["time"], "lo": d["cmlo"], "hi": d["cmhi"]}
+    return out
+
+
 def run(spec: Spec, corners: list[Corner], view: str = "schematic",
         cell: Integrator | None = None, step_corners: list[Corner] | None = None,
         netlist: str | None = None) -> list[Figure]:
@@ -405,17 +598,7 @@ def run(spec: Spec, corners: list[Corner], view: str = "schematic",
     base = Integrator(spec, vcm_internal=False).params
     trial = sorted((k, v) for k, v in cell.params.items() if base.get(k) != v)
     tag = (hashlib.sha1(repr(trial).encode()).hexdigest()[:8] + "_") if trial else ""
-    seeds = {c.name: None for c in corners}
-    if view != "schematic":
-        # the extracted cell: an operating-point pass first, its node voltages seed the AC decks
-        from ..signoff import pex
-        nets = sorted({_base(t) for t in re.findall(r"(?<![^\s])(\S+\.[tn]\d+)(?![^\s])",
-                                                    netlist)})
-        shorted = pex.short_nets(netlist, nets)[0]
-        ops = [d for c in corners for d in cell_decks(spec, c, shorted, cell, view, tag,
-                                                      step=False, mode="op")]
-        res = run_many(ops, subdir=SUBDIR, expect=("done",))
-        seeds = {c.name: seed_nodesets(r, netlist) for c, r in zip(corners, res)}
+    seeds = cell_seeds(spec, corners, netlist, cell, view, tag)
     decks = []
     for c in corners:
         decks += cell_decks(spec, c, netlist, cell, view, tag, step=c.name in steps,
@@ -508,7 +691,8 @@ def avgcore_deck(spec: Spec, core, corner: Corner, idle: dict, netlist: str, vie
                                                       (f"{k}_im", f"imag({e})"))]
     meas = [(f"{q}_{cp['name']}", e.format(c=cp["name"])) for cp in AVG_COPIES
             for q, e in (("ocm", "(v(xc{c}.inta) + v(xc{c}.intb)) / 2"),
-                         ("inta", "v(xc{c}.inta)"), ("intb", "v(xc{c}.intb)"))]
+                         ("inta", "v(xc{c}.inta)"), ("intb", "v(xc{c}.intb)"),
+                         ("vtc", "v(xc{c}.cmtail)"))]
     if not nodesets:
         # the state the loop holds as the first guess (as the cell deck's): the outputs and the
         # sensed common mode at vcm, the bridge at its duty there
@@ -547,7 +731,7 @@ def avgcore_state(meas: dict, idle: dict) -> None:
 
 
 def analyze_avgcore(res, idle: dict) -> dict:
-    """{ugf, pm, gm, f180, t_dc_db} of one averaged-core CM-probe deck."""
+    """{ugf, pm, gm, gm_low, f180, t_dc, t_dc_db, cl} of one averaged-core CM-probe deck."""
     transient_op(res)
     try:
         avgcore_state(res.meas, idle)
@@ -567,27 +751,20 @@ def analyze_avgcore(res, idle: dict) -> dict:
     if not np.all(np.isfinite(t)):
         raise SimulationError("averaged-core CM probe: loop gain not finite", res.log)
     try:
-        return margins(d["frequency"], t)
+        m = loop_figures(d["frequency"], t)
     except ValueError as e:
         raise SimulationError(f"averaged-core CM probe: {e}", res.log) from None
+    m["vtc"] = min(res.meas.get(f"vtc_{cp['name']}", math.nan) for cp in AVG_COPIES)
+    return m
 
 
 def avgcore_figures(spec: Spec, cell: Integrator, corner: str, m: dict, view: str,
                     vcm: float, why: str = "") -> list[Figure]:
-    """UGF (info), phase and gain margin of the CMFB loop inside the averaged core, judged
-    against the spec's stability.cm_loop through the cell's limits.  ``why``: the reason a deck
-    gave no margins (its figures then carry no value and that note, and fail)."""
-    lim = {l.name: l for l in cell.limits()}
-    at = f" (Middlebrook, averaged core), {view}"
-    where = f"vcm {vcm:.4g} V (the corner's triangle centre)"
-    out = [Figure("CMFB loop unity frequency" + at, spec.config, corner, m["ugf"], "Hz",
-                  note=f"no value: {why}" if why else where)]
-    for name, key, val, unit in (("CMFB loop phase margin", "cm_phase_margin", m["pm"], "deg"),
-                                 ("CMFB loop gain margin", "cm_gain_margin", m["gm"], "dB")):
-        L = lim[key]
-        out.append(Figure(name + at, spec.config, corner, val, unit, L.limit, L.sense,
-                          f"no value: {why}" if why else f"{L.reason}; {where}"))
-    return out
+    """The CMFB loop's figures inside the averaged core (margin_figures), judged against the
+    spec's stability.cm_loop through the cell's limits.  ``why``: the reason a deck gave no
+    margins (its figures then carry no value and that note, and fail)."""
+    return margin_figures(spec, cell, corner, m, f" (Middlebrook, averaged core), {view}",
+                          f"vcm {vcm:.4g} V (the corner's triangle centre)", why)
 
 
 def reason(e: SimulationError) -> str:

@@ -18,6 +18,13 @@
 * mode 'step' (a deck of its own, the cell unbroken, fb tied to out through 1 ohm: a transient
 * with the AC copies' 1 GH / 1 F fails at its first steps): one copy per vcm level; vcm steps by {{ step|eng(3) }} V at {{ t_step|eng(3) }} s; the outputs'
 * common mode (v(outa)+v(outb))/2 is written for the overshoot and decay of the CM loop.
+* mode 'kick': the voltage-injection copy alone at each level, the same broken circuit as the AC
+* deck, in the time domain: its series source steps by {{ kick|default(0)|eng(3) }} V at {{ t_kick|default(0)|eng(3) }} s
+* and the outputs' common mode is written (the closed loop's own response: its poles, read by
+* tests/test_cmloop.py, are the ones the AC deck's fit of 1/(1+T) reports).  The fb nodes are
+* held by buffers of the outputs through a 1e6 s RC: at DC on the outputs, as the AC deck's
+* inductors hold them, and fixed over the record as its 1 F capacitors hold them at AC (ngspice's
+* transient failed at its first steps with the 1 GH / 1 F pair).
 {{ header }}
 {{ netlist }}
 {% if nodesets %}
@@ -32,7 +39,8 @@ Vcmi cmi 0 {VDD/2}
 {% for k, v in levels %}
 * ---- vcm level {{ k }}: {{ v|eng(4) }} V
 Vcm{{ k }} vcm{{ k }} 0 {{ v }}
-{% for cp in (('s',) if mode == 'step' else ('v', 'i')) %}
+{% set copies = ('s',) if mode == 'step' else ('v',) if mode == 'kick' else ('v', 'i') %}
+{% for cp in copies %}
 Iib{{ cp }}{{ k }} vdd ib{{ cp }}{{ k }} {{ i_bias }}
 {% if cp == 's' %}
 Vst{{ k }} vcms{{ k }} vcm{{ k }} dc 0 pulse(0 {{ step }} {{ t_step }} 1n 1n 1 2)
@@ -43,11 +51,17 @@ Vst{{ k }} vcms{{ k }} vcm{{ k }} dc 0 pulse(0 {{ step }} {{ t_step }} 1n 1n 1 2
 {% if mode == 'step' %}
 Xi{{ cp }}{{ k }} cmi cmi fa{{ cp }}{{ k }} fb{{ cp }}{{ k }} oa{{ cp }}{{ k }} ob{{ cp }}{{ k }} {{ vc }} ib{{ cp }}{{ k }} vdd 0 integrator
 {% else %}
-Xi{{ cp }}{{ k }} cmi cmi fa{{ cp }}{{ k }} fb{{ cp }}{{ k }} oa{{ cp }}{{ k }} ob{{ cp }}{{ k }} {{ vc }} ib{{ cp }}{{ k }} vdd 0 sd{{ cp }}{{ k }} sg{{ cp }}{{ k }} {{ broken }}
+Xi{{ cp }}{{ k }} cmi cmi fa{{ cp }}{{ k }} fb{{ cp }}{{ k }} oa{{ cp }}{{ k }} ob{{ cp }}{{ k }} {{ vc }} ib{{ cp }}{{ k }} vdd 0 sd{{ cp }}{{ k }} sg{{ cp }}{{ k }} tc{{ cp }}{{ k }} {{ broken }}
 {% endif %}
 {% if mode == 'step' %}
 Rfa{{ cp }}{{ k }} oa{{ cp }}{{ k }} fa{{ cp }}{{ k }} 1
 Rfb{{ cp }}{{ k }} ob{{ cp }}{{ k }} fb{{ cp }}{{ k }} 1
+{% elif mode == 'kick' %}
+{% for o in ('a', 'b') %}
+Rh{{ o }}{{ cp }}{{ k }} o{{ o }}{{ cp }}{{ k }} h{{ o }}{{ cp }}{{ k }} 1e6
+Ch{{ o }}{{ cp }}{{ k }} h{{ o }}{{ cp }}{{ k }} 0 1
+Eh{{ o }}{{ cp }}{{ k }} f{{ o }}{{ cp }}{{ k }} 0 h{{ o }}{{ cp }}{{ k }} 0 1
+{% endfor %}
 {% else %}
 Lfa{{ cp }}{{ k }} oa{{ cp }}{{ k }} fa{{ cp }}{{ k }} 1e9
 Lfb{{ cp }}{{ k }} ob{{ cp }}{{ k }} fb{{ cp }}{{ k }} 1e9
@@ -61,10 +75,12 @@ Clb{{ cp }}{{ k }} ob{{ cp }}{{ k }} 0 {{ c_load }}
 * loop holds; ngspice's own start, all nodes at 0, has settled on a rail in R+C-extracted and
 * some schematic variants, or not converged).  A nodeset only seeds the first iteration.
 {% if not nodesets %}
-.nodeset {% for cp in (('s',) if mode == 'step' else ('v', 'i')) %}v(oa{{ cp }}{{ k }})={{ v }} v(ob{{ cp }}{{ k }})={{ v }} {% if mode != 'step' %}v(sd{{ cp }}{{ k }})={{ v }} {% endif %}{% endfor %}
+.nodeset {% for cp in copies %}v(oa{{ cp }}{{ k }})={{ v }} v(ob{{ cp }}{{ k }})={{ v }} {% if mode != 'step' %}v(sd{{ cp }}{{ k }})={{ v }} {% endif %}{% endfor %}
 {% endif %}
 
-{% if mode != 'step' %}
+{% if mode == 'kick' %}
+Vzv{{ k }} sgv{{ k }} sdv{{ k }} dc 0 pwl(0 0 {{ t_kick }} 0 {{ t_kick + 1e-9 }} {{ kick }})
+{% elif mode != 'step' %}
 Vzv{{ k }} sgv{{ k }} sdv{{ k }} dc 0 ac 1
 Vxi{{ k }} sgi{{ k }} sdi{{ k }} dc 0
 Izi{{ k }} 0 sdi{{ k }} dc 0 ac 1
@@ -76,7 +92,7 @@ Izi{{ k }} 0 sdi{{ k }} dc 0 ac 1
 * outputs: no DC solution, and the sweep around it read a loop gain of the wrong sign
 .option itl1=1000
 .control
-{% if mode == 'step' %}
+{% if mode in ('step', 'kick') %}
 * the 10 mV step's settling is read to ±0.5 mV: a tighter tolerance for the transient
 option reltol=1e-4
 {% endif %}
@@ -89,6 +105,13 @@ print all > op_nodes.txt
 let dfb{{ k }} = abs(v(fav{{ k }}) - v(oav{{ k }})) + abs(v(fbv{{ k }}) - v(obv{{ k }}))
 echo "MEAS dfb_{{ k }} = $&dfb{{ k }}"
 {% endfor %}
+{% elif mode == 'kick' %}
+tran {{ t_print }} {{ t_kick_stop }} 0 {{ t_max }}
+{% for k, v in levels %}
+let cm{{ k }} = (v(oav{{ k }}) + v(obv{{ k }})) / 2
+{% endfor %}
+wrdata cm_kick.txt {% for k, v in levels %}cm{{ k }} {% endfor %}
+
 {% elif mode == 'step' %}
 tran {{ t_print }} {{ t_stop }} 0 {{ t_max }}
 {% for k, v in levels %}
@@ -117,12 +140,17 @@ wrdata cm_ac.txt {% for k, v in levels %}tvn{{ k }}_re tvn{{ k }}_im tvd{{ k }}_
 * (run first, on some extracted variants it failed to converge from scratch where the sweep's
 * converged)
 op
+* Both copies feed T (the voltage-injection copy T_v, the current-injection copy T_i): both are
+* checked.  vtc: the CMFB tail's node, mt's V_DS (reported; chimed/benches/cmloop.py)
 {% for k, v in levels %}
-let ocm{{ k }} = (v(oav{{ k }}) + v(obv{{ k }})) / 2
-echo "MEAS ocm_{{ k }} = $&ocm{{ k }}"
+{% for cp in ('v', 'i') %}
+let ocm{{ cp }}{{ k }} = (v(oa{{ cp }}{{ k }}) + v(ob{{ cp }}{{ k }})) / 2
+echo "MEAS ocm{{ '' if cp == 'v' else 'i' }}_{{ k }} = $&ocm{{ cp }}{{ k }}"
 * a DC solution has the fb nodes on the outputs (the inductors are shorts at DC)
-let dfb{{ k }} = abs(v(fav{{ k }}) - v(oav{{ k }})) + abs(v(fbv{{ k }}) - v(obv{{ k }}))
-echo "MEAS dfb_{{ k }} = $&dfb{{ k }}"
+let dfb{{ cp }}{{ k }} = abs(v(fa{{ cp }}{{ k }}) - v(oa{{ cp }}{{ k }})) + abs(v(fb{{ cp }}{{ k }}) - v(ob{{ cp }}{{ k }}))
+echo "MEAS dfb{{ '' if cp == 'v' else 'i' }}_{{ k }} = $&dfb{{ cp }}{{ k }}"
+echo "MEAS vtc{{ '' if cp == 'v' else 'i' }}_{{ k }} = $&v(tc{{ cp }}{{ k }})"
+{% endfor %}
 {% endfor %}
 
 {% endif %}

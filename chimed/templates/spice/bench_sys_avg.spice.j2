@@ -26,7 +26,7 @@ Vxp_{{ o }} xp_{{ o }} 0 0.55
 Vrmp vr1 0 {VDD}
 Xmute inp inn mp mn cmi vr1 vr1 vr1 vr1 0 vdd 0 mute
 {% if cm_probe %}
-Xint mn mp fa fb inta intb vcm ibi vdd 0 sd sg {{ broken }}
+Xint mn mp fa fb inta intb vcm ibi vdd 0 sd sg cmtail {{ broken }}
 {% else %}
 Xint mn mp fa fb inta intb vcm ibi vdd 0 integrator
 {% endif %}
