@@ -66,7 +66,8 @@ start-up pop with the co-simulated controller at tt (a 15-period un-mute ramp: t
 full forms use 60; the production controller 15.4 ms).  Rows that fail honestly are entries
 of `unmet.yaml` (above) with their measured values: the suite turns red the day one of them
 passes, or the day a miss appears that the list does not hold.
-After the list, `make test` prints every CMFB-loop phase and gain margin the run measured (the
+After the list, `make test` prints every CMFB-loop phase, gain and gain-reduction margin the run
+measured, with T's value at DC and the closed loop's least damping that back them (the
 cell and the averaged core, schematic and extracted, per corner, with its verdict; `python -m
 chimed.unmet --seen build/unmet_seen.json --show REGEX` prints any other figure the same way).
 
@@ -282,6 +283,32 @@ on the tree committed as 61969b9):
 * R+C-extracted integrator: 59.7–63.8° and 23.0–23.8 dB. Two corners fall 0.3° short of the 60°
   limit: fs and ss at 1.62 V −40 °C (59.67° and 59.75°). Both are on `unmet.yaml`.
 
+**What backs a margin read at one break.**  The loop also closes through R_fb and the bridge in
+the core, and through couplings after extraction (at the CMFB output cmc the extracted core reads
+4–5° less than at the sense gates, shared notes).  So each margin is read beside
+* T's sign at DC: the sweep starts at 0.1 Hz (the cell's first pole lies near 25 Hz; at 1 kHz ∠T
+  is already −89°, where a negative T cannot be told from two poles below the sweep) and must be
+  flat over its first decade.  The cell is a negative-feedback loop at DC (T(0) ≈ +6.4e4 at tt).
+  Inside the averaged core T(0) is negative: the bridge's common mode returns through R_fb as a
+  positive loop around the OTA, and the loop broken at the sense gates holds a right-half-plane
+  pole; the closed loop is stable only while its gain stays large enough.  That lower bound is
+  the **gain-reduction margin** (the least |T| at a −180° point below the unity crossing, |T(0)|
+  here: 37.8 dB at tt, schematic), judged against the same 10 dB;
+* the closed loop's poles, fitted to the same sweep as 1/(1 + T) (`chimed/benches/loopfit.py`,
+  relaxed vector fitting, the lowest order within 1e-4): a margin whose closed loop has a pole on
+  or right of the imaginary axis, or whose poles could not be fitted, carries no value and fails.
+  The least damping is printed (`CMFB closed-loop least damping`).  At tt: schematic cell 1.16 /
+  1.19 MHz ζ 0.88 / 0.90 (vcm 0.6 / 1.0 V), R+C-extracted cell 1.05 / 1.11 MHz ζ 0.74 / 0.78,
+  schematic averaged core 1.27 MHz ζ 0.89.  Checked against the loop's own time response: the
+  AC deck's circuit with a 1 mV step in its series source, its common mode fitted by the matrix
+  pencil, gives 1.167 / 1.206 MHz ζ 0.871 / 0.883 (schematic) and 1.039 / 1.085 MHz ζ 0.746 /
+  0.764 (extracted) (tests/test_cmloop.py -k kick at a084201); tests/test_loopfit.py holds the fit
+  against the exact poles of loops whose characteristic polynomial is known;
+* both probe copies' operating points (the voltage- and the current-injection copy both feed T),
+  and the CMFB tail's node, mt's V_DS, reported beside them (at vcm 0.6 V on the schematic: 57 mV
+  at ff 1.98 V −40 °C, 89 mV at tt, below 4·kT/q: the CMFB pair's tail leaves saturation at the
+  bottom of the vcm range; reported, not judged, `unmet.yaml`).
+
 The averaged-core deck reads its state with a second operating point after the sweep.  At
 ss 1.80 V −40 °C that op fell back to a transient op, so the deck now resets the circuit first;
 the op then converges by source stepping, as the sweep's did.
@@ -330,7 +357,8 @@ R+C netlist now takes its capacitances from the C netlist of the same Magic run.
 the extracted cell first solves the operating point with the wiring resistance shorted and seeds
 the AC decks with it: seeded only at the outputs, ngspice fell back to a transient op at one CI
 corner or another (no DC solution, and a loop gain of the wrong sign); the bench now refuses such
-a deck (the fb nodes off the outputs, or a transient op in the log, or ∠T above 45° at 1 kHz).
+a deck (the fb nodes off the outputs in either probe copy, or a transient op in the log, or a T
+of neither sign at DC: ∠T more than 10° off the real axis at 0.1 Hz).
 
 ### Simulation cost and solver settings
 Every system figure is a transient of the whole core at transistor level, so what one µs of
