@@ -89,8 +89,13 @@ Izi{{ k }} 0 sdi{{ k }} dc 0 ac 1
 * Newton's iteration limit for the operating point 1000 (ngspice's 100), and the AC decks at
 * ngspice's default reltol: with reltol 1e-4 or 100 iterations, R+C-extracted variants failed
 * gmin and source stepping and took ngspice's transient op, whose fb nodes sat far from the
-* outputs: no DC solution, and the sweep around it read a loop gain of the wrong sign
-.option itl1=1000
+* outputs: no DC solution, and the sweep around it read a loop gain of the wrong sign.
+* itl2 500 (ngspice's 50): the iterations allowed at each gmin (and source) step.  With 50, the
+* op pass of the R+C-extracted cell (its wiring shorted) failed gmin and source stepping at
+* tt and ss 1.62 V -40 C and took the transient op; with 500 it reached a DC solution at all 45
+* corners of earpiece (issue 34).  srcsteps (itl6) 500 alone, or spice3 gmin stepping
+* (gminsteps 100), still failed there.
+.option itl1=1000 itl2=500
 .control
 {% if mode in ('step', 'kick') %}
 * the 10 mV step's settling is read to ±0.5 mV: a tighter tolerance for the transient
