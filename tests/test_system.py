@@ -153,7 +153,8 @@ def test_the_form_ran_what_the_spec_says(s, res):
     assert sorted(res["avg"]["cm"]) == sorted(ci)
     cm_figs = [f for f in table.bench_figures(s, res) if "averaged core" in f.name
                and f.sense != "info"]
-    assert len(cm_figs) == 2 * len(ci)
+    # phase, gain and gain-reduction margin (T < 0 at DC inside the averaged core: judged)
+    assert len(cm_figs) == 3 * len(ci)
     mc = res["avg"]["mc"]
     assert mc["seed"] == s.mc_seed and len(mc["psrr_20"]) == s.mc_ci_samples
     assert mc["corner"] == tt[0]
