@@ -12,6 +12,7 @@ from types import SimpleNamespace
 import pytest
 
 from chimed import spec as spec_mod
+from chimed.benches import system
 from chimed.results import Figure
 from chimed.signoff import cellflow, checks, drc, lvs, table
 
@@ -84,6 +85,8 @@ def _res_with(**corner_values):
     # a steady record (chimed/benches/system.py idle_steady): otherwise its averages are no figure
     idle["steady"] = {"ok": True, "reasons": [], "window_spread": 0.0,
                       "windows": [idle["i_total"]] * 2, "clean_periods": 6, "periods": 6}
+    # run at the reference solver setting (system.idle_not_reference): otherwise no figure
+    idle["reltol"] = system.RELTOL_REF
     return {"corners": {"tt_1.80V_27C": {"corner_supply": 1.8, "idle": idle}}, "benches": {}}
 
 

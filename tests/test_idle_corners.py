@@ -115,7 +115,7 @@ def test_markdown_fails_a_corner_whose_record_is_not_steady(ear, why):
     reason = why or "no steady-state check"
     assert reason in tw["not_steady"][names[3]] and reason in md
     line = next(ln for ln in md.splitlines() if ln.startswith(f"| {names[3]}"))
-    assert "**FAIL** (not a steady state)" in line
+    assert "**FAIL** (no figure)" in line
     assert sum("**FAIL**" in ln for ln in md.splitlines() if ln.startswith("| ")) == 1
 
 

@@ -35,12 +35,14 @@ def _square(t, start, stop):
     return np.where((t >= start) & (t < stop), VDD, 0.0)
 
 
-def record(n: int = N, scale=None, glitch=None, missing=None) -> dict:
+def record(n: int = N, scale=None, glitch=None, missing=None, tc: float = TC) -> dict:
     """A synthetic idle record (keys as system.load gives them) with n whole carrier periods
     after T_CLK0.  scale[k]: factor on every supply current in period k; glitch = (leg, k): a
     20 ns pulse of the opposite level in that leg's low phase of period k (one extra rising and
     one extra falling edge); missing = (leg, k): the leg stays high from its rise in period k to
-    its fall in period k + 1 (one falling edge of period k missing, one rising of k + 1)."""
+    its fall in period k + 1 (one falling edge of period k missing, one rising of k + 1).
+    tc: the carrier period (TC unless given; the first clk edge then 0.3 tc after T_SETTLE)."""
+    TC, T_CLK0 = tc, system.T_SETTLE + 0.3 * tc      # noqa: N806 (this record's own)
     t = np.round(np.arange(0.0, T_CLK0 + (n + 0.6) * TC, DT) / DT) * DT
     d = {"time": t}
     k_all = np.floor((t - T_CLK0) / TC)
@@ -174,12 +176,22 @@ def test_too_few_periods_is_an_error(n):
 
 
 # --- idle_analyze on a written record ------------------------------------------------------------
-def _result(tmp_path, d: dict) -> Result:
+def _result(tmp_path, d: dict, deck: str | None = None) -> Result:
+    """The record written as a run's output; ``deck``: the deck.cir beside it (by default the
+    control line of the system benches' template at the reference reltol; None writes none)."""
     names = list(d)
     np.savetxt(tmp_path / "data.txt", np.column_stack([d[k] for k in names]),
                header=" ".join(names), comments="")
     (tmp_path / "ngspice.log").write_text("")
+    if deck is not None:
+        (tmp_path / "deck.cir").write_text(deck)
     return Result("idle_synthetic", {"done": 1.0}, tmp_path / "ngspice.log", 0.0, 0.0, tmp_path)
+
+
+def _deck(reltol) -> str:
+    return (".option method=gear klu\n.control\n* a .option reltol line in the netlist did not "
+            f"take effect\noption reltol={reltol} abstol=1e-10 vntol=1e-05 trtol=7\n"
+            "tran 1e-09 5e-05 0 5e-09 uic\n.endc\n")
 
 
 @pytest.fixture(scope="module")
@@ -187,9 +199,9 @@ def spec():
     return spec_mod.load("earpiece")
 
 
-def _analyze(spec, tmp_path, d):
+def _analyze(spec, tmp_path, d, deck: str | None = _deck(system.RELTOL_REF)):
     st = system.CornerState(Corner("tt", VDD, 27.0))
-    return system.idle_analyze(spec, _result(tmp_path, d), st)
+    return system.idle_analyze(spec, _result(tmp_path, d, deck), st)
 
 
 def test_idle_analyze_keeps_the_check(spec, tmp_path):
@@ -222,7 +234,7 @@ def _res(idle: dict) -> dict:
 
 def _idle(st: dict | None) -> dict:
     i = {"fc": 250e3, "i_vddo": 3e-6, "i_vdd": 20e-6, "i_vddd": 10e-6, "i_vddp": 9e-6,
-         "i_total": 42e-6, "int_cm_pp": 0.04}
+         "i_total": 42e-6, "int_cm_pp": 0.04, "reltol": system.RELTOL_REF}
     if st is not None:
         i["steady"] = st
     return i
@@ -290,7 +302,7 @@ def test_total_current_adds_the_block_taps():
         system.idle_total_current(d, taps)
 
 
-@pytest.mark.parametrize("pp,ok", [(0.0999, True), (0.1001, False), (None, False)],
+@pytest.mark.parametrize("pp,ok", [(0.09999, True), (0.10001, False), (None, False)],
                          ids=["inside", "just_past", "missing"])
 def test_integrator_cm_pp_against_the_specs_limit(spec, pp, ok):
     """The integrator outputs' common-mode p-p at idle is held to stability.cm_loop.idle_cm_pp_max
@@ -298,7 +310,8 @@ def test_integrator_cm_pp_against_the_specs_limit(spec, pp, ok):
     from chimed.signoff.table import steady_figures
     assert spec.cm_loop["idle_cm_pp_max"] == pytest.approx(0.1)
     i = {"steady": {"ok": True, "window_spread": 0.0, "windows": [1e-6, 1e-6],
-                    "clean_periods": N, "periods": N, "reasons": []}}
+                    "clean_periods": N, "periods": N, "reasons": []},
+         "reltol": system.RELTOL_REF}
     if pp is not None:
         i["int_cm_pp"] = pp
     f = next(f for f in steady_figures("earpiece", "tt_1.80V_27C", i,
@@ -306,3 +319,145 @@ def test_integrator_cm_pp_against_the_specs_limit(spec, pp, ok):
              if "common mode" in f.name)
     assert f.sense == "max" and f.limit == pytest.approx(100.0) and f.unit == "mV"
     assert bool(f.passed) is ok
+
+
+# --- the verdict holds at the reference solver setting (issue 34) -------------------------------
+# The idle record's figures are judged only when the record ran at reltol RELTOL_REF or tighter:
+# the extracted earpiece core's CM p-p read 98.90 mV at reltol 1e-3 and 101.68 mV at 1e-4 (the
+# same bench, 837cf34), a verdict that flips with the solver tolerance.
+def test_the_reference_is_the_rules():
+    """The verdict setting is the project's reference (reltol 1e-4), and the idle record, the
+    one the verdicts read, runs at it by default; the signal records keep their own."""
+    assert system.RELTOL_REF == 1e-4
+    assert system.RELTOL_IDLE <= system.RELTOL_REF
+    assert system.RELTOL_SIG > system.RELTOL_REF
+
+
+@pytest.mark.parametrize("text,want", [
+    (_deck("0.0001"), 1e-4), (_deck("1e-3"), 1e-3), (_deck("1e-05"), 1e-5),
+    (_deck("abc"), None), (_deck("nan"), None), (_deck("-1e-4"), None),
+    (_deck("1e-4") + "option reltol=1e-3\n", None),       # two settings: which one ran?
+    (".control\noption abstol=1e-10\ntran 1n 1u\n.endc\n", None),
+    ("* option reltol=1e-4 (a comment)\n.control\ntran 1n 1u\n.endc\n", None),
+    (None, None)], ids=["ref", "1e-3", "tighter", "garbled", "nan", "negative", "two",
+                        "no_reltol", "comment_only", "no_deck"])
+def test_deck_reltol_reads_the_deck_that_ran(tmp_path, text, want):
+    r = _result(tmp_path, record(n=2), text)
+    got = system.deck_reltol(r)
+    assert got == (pytest.approx(want, rel=1e-12) if want is not None else None)
+
+
+def test_idle_analyze_records_the_reltol_it_ran_at(spec, tmp_path):
+    out = _analyze(spec, tmp_path, record())
+    assert out["reltol"] == pytest.approx(system.RELTOL_REF, rel=1e-12)
+    assert system.idle_not_reference(out) == "" and system.idle_no_figure(out) == ""
+
+
+def _ref_figs(spec, reltol, pp=0.04, drop=False):
+    st = steady(record())
+    st.pop("i_periods"), st.pop("int_cm_pp")
+    i = _idle(st)
+    i["int_cm_pp"] = pp
+    if drop:
+        del i["reltol"]
+    else:
+        i["reltol"] = reltol
+    return _figs(spec, i)
+
+
+_SETTINGS = [(1e-4, True), (1e-5, True), (1e-4 * (1 + 1e-4), False), (1e-3, False),
+             (None, False), ("1e-4", False), (math.nan, False), (0.0, False), (-1e-4, False),
+             (True, False), ("drop", False)]
+_SET_IDS = ["reference", "tighter", "just_past", "ci_1e-3", "none", "string", "nan", "zero",
+            "negative", "bool", "missing"]
+
+
+@pytest.mark.parametrize("reltol,ok", _SETTINGS, ids=_SET_IDS)
+def test_idle_verdicts_need_the_reference_setting(spec, reltol, ok):
+    """A steady record with every figure inside its limit: at the reference reltol (or tighter)
+    every idle figure passes; just past it (1e-4 × (1 + 1e-4)), at the CI's former 1e-3, or with
+    the setting missing or garbled, every figure that reads the record gets no value (NaN:
+    FAILED) and says why: the rows (idle current, oscillator current, carrier), the pin-group
+    figures and the three steady-state figures, the CM p-p among them."""
+    rows, figs = _ref_figs(spec, reltol, drop=reltol == "drop")
+    idle_figs = [f for n, f in figs.items() if n.startswith(("idle current", "idle record:"))]
+    assert len(idle_figs) >= 4
+    cm = figs["idle record: integrator common mode peak-to-peak"]
+    assert cm.sense == "max" and cm.limit == pytest.approx(100.0)
+    for rid in ("idle_current", "osc_current", "carrier"):
+        r = rows[rid]
+        assert r.passed is ok, rid
+        if not ok:
+            assert math.isnan(r.values["tt_1.80V_27C"]) and "reltol" in r.note
+    for f in idle_figs:
+        assert f.passed is ok, f.name
+        if not ok:
+            assert math.isnan(f.value) and "reltol" in f.note, f.name
+
+
+@pytest.mark.parametrize("pp,ok", [(0.09999, True), (0.10001, False)], ids=["inside", "just_past"])
+@pytest.mark.parametrize("reltol", [1e-4, 1e-3], ids=["reference", "ci_1e-3"])
+def test_cm_pp_judged_only_at_the_reference(spec, pp, reltol, ok):
+    """Both limits together: the CM p-p just inside 100 mV passes only from a record at the
+    reference; just past it fails at either setting."""
+    _, figs = _ref_figs(spec, reltol, pp=pp)
+    f = figs["idle record: integrator common mode peak-to-peak"]
+    assert f.passed is (ok and reltol <= system.RELTOL_REF)
+    if reltol <= system.RELTOL_REF:
+        assert f.value == pytest.approx(pp * 1e3, rel=1e-12)
+
+
+def test_a_record_without_its_deck_gives_no_figure(spec, tmp_path):
+    """idle_analyze on a run whose deck is gone: no reltol, and the table fails its figures."""
+    out = _analyze(spec, tmp_path, record(), deck=None)
+    assert out["reltol"] is None and "does not say" in system.idle_not_reference(out)
+    rows, figs = _figs(spec, out)
+    assert rows["idle_current"].passed is False and rows["carrier"].passed is False
+    assert figs["idle record: integrator common mode peak-to-peak"].passed is False
+
+
+def test_idle_phase_times_the_signal_records_at_their_own_setting(spec, tmp_path, monkeypatch):
+    """system.idle_phase: every corner's verdict record runs at the reference (its deck sets
+    reltol RELTOL_IDLE, its figures are st.idle), and only the corners of a signal bench get a
+    second record at RELTOL_SIG whose carrier period and t0 time the signal records (st.tc,
+    st.t0) and that no verdict reads.  The runs are stood in for by synthetic records (no
+    simulation) with a different carrier period per setting, so each figure shows which run it
+    came from."""
+    from chimed.core import Core
+    core = Core(spec)
+    cs = list(spec.ci_idle_corners)[:2]
+    states = {c.name: system.CornerState(c, trim=3, tc=TC, fc=1 / TC) for c in cs}
+    tc_ref, tc_sig = TC, TC * 1.003          # the carrier moves ~0.2-0.4 % between the settings
+    decks = {}
+
+    def fake_run(dk, spec_, tag):
+        out = {}
+        for name, deck in dk:
+            wd = tmp_path / name
+            wd.mkdir()
+            decks[name] = deck
+            d = record(tc=tc_sig if name.endswith("_sigtiming") else tc_ref)
+            out[name] = _result(wd, d, deck)
+            out[name].name = name
+        return out
+
+    monkeypatch.setattr(system, "_run", fake_run)
+    sig = {cs[0].name}
+    tm = system.idle_phase(spec, core, states, sig, [], "", "idle")
+    assert sorted(tm) == sorted([f"idle_{c.name}" for c in cs] + [f"idle_{cs[0].name}_sigtiming"])
+    for c in cs:
+        assert f"option reltol={system.RELTOL_IDLE}" in decks[f"idle_{c.name}"]
+        st = states[c.name]
+        assert st.idle["reltol"] == pytest.approx(system.RELTOL_REF, rel=1e-12)
+        assert st.idle["fc"] == pytest.approx(1 / tc_ref, rel=1e-6)
+        assert system.idle_no_figure(st.idle) == ""
+    assert f"option reltol={system.RELTOL_SIG}" in decks[f"idle_{cs[0].name}_sigtiming"]
+    timed, plain = states[cs[0].name], states[cs[1].name]
+    assert timed.tc == pytest.approx(tc_sig, rel=1e-6) and timed.fc == pytest.approx(1 / tc_sig)
+    assert timed.t0 == pytest.approx(system.T_SETTLE + 0.3 * tc_sig, abs=DT)
+    t = timed.idle["signal_timing"]
+    assert t["reltol"] == pytest.approx(system.RELTOL_SIG) and t["tc"] == pytest.approx(tc_sig)
+    assert plain.tc == pytest.approx(tc_ref, rel=1e-6) and "signal_timing" not in plain.idle
+    # the verdicts read the reference record only: its carrier, not the timing run's
+    rows, _ = _figs(spec, timed.idle)
+    assert rows["carrier"].values["tt_1.80V_27C"] == pytest.approx(1 / tc_ref, rel=1e-6)

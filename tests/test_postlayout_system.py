@@ -3,7 +3,9 @@
 The core layout is drawn, flattened with probe labels on the internal nets the benches observe,
 extracted with Magic (parasitic C, parallel fingers merged) and simulated in place of the
 schematic core: trim search + idle at tt (the trim code re-picked from the extracted carrier
-where it moved; the short and full forms run every CI corner).  The rows these benches measure (carrier, oscillator current, idle
+where it moved; the short and full forms run every CI corner).  The idle record runs at the
+reference solver setting (reltol chimed.benches.system.RELTOL_REF = 1e-4): every figure read
+from it (carrier, currents, steady state, the integrator's CM p-p) is judged there.  The rows these benches measure (carrier, oscillator current, idle
 current) are held against their limits through the one gate (chimed.unmet); the misses are on
 unmet.yaml with their measured causes.  The loop's post-layout figures (UGF,
 PM, gain) in CI: tests/test_postlayout_integrator.py; the signal benches on the extracted core:
@@ -59,10 +61,12 @@ def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
     """tests/faults/core_inta_coupled_100f.patch (a deliberate test bug) adds 100 fF from the
     integrator output inta to the PWM comparator output pwmb in a copy of the extracted core's
     netlist; the idle bench runs on it at tt with the trim state of the clean run (the same code,
-    carrier period and settling time).  The idle check (the idle row with the record's
-    steady-state terms, as test_rows_after_extraction judges the clean copy, which passes) must
-    fail.  Measured at 632d6b1 (this test): the common mode rings 178.3 mV p-p against the
-    100 mV limit (clean 97.98 mV), the idle current stays 32.8 µA (clean 32.7 µA)."""
+    carrier period and settling time), at the reference solver setting like the clean run.  The
+    idle check (the idle row with the record's steady-state terms and the CM p-p) must fail on a
+    figure that the clean copy passes: a figure the clean core already fails cannot tell the
+    fault from the design.  Measured at 632d6b1 (at reltol 1e-3, before the verdict moved to
+    the reference): the common mode rings 178.3 mV p-p against the 100 mV limit (clean 97.98
+    mV), the idle current stays 32.8 µA (clean 32.7 µA)."""
     import dataclasses
     from pathlib import Path
 
@@ -100,6 +104,16 @@ def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
     print(f"idle_current row: {rows[0].values} passed={rows[0].passed}")
     assert rows and figs and any(f.name.startswith("idle record: integrator common mode")
                                  for f in figs)
+    assert system.idle_not_reference(st.idle) == "", "the faulted record is no verdict"
     failing = [f.name for f in figs if f.passed is False] + \
         [r_.row.id for r_ in rows if r_.passed is not True]
     assert failing, "the idle check passed the core with inta coupled to pwmb"
+    # the clean copy's verdicts on the same figures (test_rows_after_extraction's record)
+    cres = {"corners": {tt.name: pex["corners"][tt.name]}, "benches": {}}
+    c_fail = {f.name for f in table.bench_figures(s, cres) if f.corner == tt.name
+              and f.passed is False} | {r_.row.id for r_ in table.evaluate(s, cres)
+                                        if r_.row.id == "idle_current" and r_.passed is not True}
+    new = [n for n in failing if n not in c_fail]
+    print(f"failing with the fault: {failing}; failing clean: {sorted(c_fail)}")
+    assert new, ("the fault fails only figures the clean extracted core fails too "
+                 f"({', '.join(failing)}): the idle check does not tell it from the design")

@@ -115,6 +115,7 @@ def _fake_results(s, idle_tt=42e-6, thd=(0.0005, 0.0008), psrr=None):
                                        "i_total": idle_tt if cn.startswith("tt") else 50e-6}}
         i = res["corners"][cn]["idle"]
         i["steady"] = _steady(i["i_total"])
+        i["reltol"] = system.RELTOL_REF      # the reference setting: otherwise no figure
         res["benches"]["thd1k"][cn] = {"thd": th, "thdn": th * 1.1, "gain": 4.0, "f0": 1e3,
                                        "fund_vr": 1.5, "harm_vr": [1e-4] * 19, "thd_vd": th,
                                        "spectrum": [1e-6] * 100, "df": 1e3,
@@ -206,7 +207,8 @@ def test_idle_all_pins_against_the_budget_sum_one_corner(config, side):
         for j, cn in enumerate(names):
             tot = lim + side * 0.1e-6 if j == k else 0.8 * lim
             corners[cn] = {"idle": {"i_total": tot, "i_vdd": 0.0, "i_vddo": 0.0,
-                                    "i_vddd": 0.0, "i_vddp": 0.0, "steady": _steady(tot)}}
+                                    "i_vddd": 0.0, "i_vddp": 0.0, "steady": _steady(tot),
+                                    "reltol": system.RELTOL_REF}}
         figs = [f for f in table.bench_figures(s, {"corners": corners})
                 if f.name == "idle current, all pins"]
         assert [f.corner for f in figs] == names

@@ -161,7 +161,7 @@ def test_idle_record_not_steady_fails_the_breakdown(tmp_path):
                  plots=False)
     md, twin = p.read_text(), json.loads(p.with_suffix(".json").read_text())
     assert _row_line(md, "idle_current")[-1].startswith("**FAIL**")
-    assert f"not a steady state at ss_1.62V_125C ({why})" in md
+    assert f"gives no figure at ss_1.62V_125C (not a steady state: {why})" in md
     figs = [f for f in twin["figures"] if f.get("group") == "idle breakdown"
             and f["corner"] == "ss_1.62V_125C"]
     assert figs and all(f["pass"] is False and why in f["note"] for f in figs)

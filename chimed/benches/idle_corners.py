@@ -79,7 +79,7 @@ def run(spec: Spec, reuse: bool = False) -> dict:
         out[cn] = {"trim": c.get("trim"), "fc": i.get("fc"), "tcm": i.get("tcm"),
                    **{k: i.get(k) for k in ("i_total", *PINS)},
                    "blocks": i.get("blocks", {}), "taps": i.get("taps", {}),
-                   "not_steady": system.idle_not_steady(i), "cpu": i.get("cpu")}
+                   "not_steady": system.idle_no_figure(i), "cpu": i.get("cpu")}
     return {"corners": out, "cpu_total": res.get("cpu_total")}
 
 
@@ -156,8 +156,9 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
     over = [cn for cn in order if tot[cn] > limit]
     budget_sum = sum(spec.budget_current.values())
     over_budget = [cn for cn in order if tot[cn] > budget_sum]
-    # a corner whose record is not a steady state fails whatever its average
-    # (system.idle_steady); so does a corner without the check
+    # a corner whose record gives no figure (not a steady state, system.idle_steady, or not
+    # run at the reference solver setting, system.idle_not_reference) fails whatever its
+    # average; so does a corner without the check
     unsteady = {cn: cs[cn].get("not_steady", "the idle record holds no steady-state check")
                 for cn in order}
     unsteady = {cn: why for cn, why in unsteady.items() if why}
@@ -174,7 +175,8 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
           f"corners CI runs the idle bench at (corners.ci and corners.ci_idle): {', '.join(ci)} — "
           "the worst corner is "
           + ("among them." if w in ci else "**not** among them."), "",
-          "Corners whose record is not a steady state (their average is no figure): "
+          "Corners whose record gives no figure (not a steady state, or not run at the "
+          f"reference solver setting, reltol ≤ {system.RELTOL_REF:g}): "
           + ("; ".join(f"**{cn}**: {why}" for cn, why in unsteady.items()) or "none") + ".", "",
           "| corner | trim | carrier kHz | total µA | VDD µA | VDDO µA | VDDD µA | VDDP µA | pass |",
           "|---|---|---|---|---|---|---|---|---|"]
@@ -184,7 +186,7 @@ def markdown(spec: Spec, data: dict, limit: float) -> tuple[str, dict]:
                   f"{fmt(c['fc'] / 1e3, 4)} | {fmt(tot[cn] * 1e6, 4)} | "
                   + " | ".join(fmt(c[p] * 1e6, 4) for p in PINS)
                   + f" | {'pass' if tot[cn] <= limit and cn not in unsteady else '**FAIL**'}"
-                  + (" (not a steady state)" if cn in unsteady else "") + " |")
+                  + (" (no figure)" if cn in unsteady else "") + " |")
     twin = {"config": spec.config, "limit_uA": limit * 1e6, "worst": w,
             "worst_uA": tot[w] * 1e6, "over": over, "not_steady": unsteady,
             "budget_sum_uA": budget_sum * 1e6,

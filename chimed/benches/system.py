@@ -24,7 +24,13 @@ Sequence per corner (three phases; each phase's decks all run at once):
    gives the current per block; chimed/benches/idle_corners.py runs it at every corner.  The
    averages are a figure only if the record is a steady state (``idle_steady``: the two halves
    of the record agree, each leg switches once each way per carrier period); the sign-off
-   table fails the idle figures of a record that is not.
+   table fails the idle figures of a record that is not.  The idle record runs at the reference
+   solver setting (reltol ``RELTOL_REF`` = 1e-4, ``RELTOL_IDLE``): every figure read from it is
+   a verdict, and the table fails the figures of a record that did not run there
+   (``idle_not_reference``, reading the deck that ran).  Where a signal bench runs at a corner,
+   a second idle run at the records' setting (``RELTOL_SIG``) gives their t0 and carrier period
+   (``idle_phase``; the carrier moves by a few 0.1 % between the two settings); no verdict reads
+   that run.
 3. **signal benches**, coherent with BOTH the signal and the carrier: a record is N carrier
    periods long and holds k signal periods, f = k/(N·Tc) (so "1 kHz" is fc/250, within the
    carrier's ±5 %).  A record is simulated as S segments of M = N/S carrier periods, each its
@@ -37,8 +43,9 @@ Sequence per corner (three phases; each phase's decks all run at once):
 
 Step: the distortion benches and idle/trim run with tmax = 5 ns (``TMAX_SIG``; the measured
 step study is at the constant), because the PWM edges must be resolved to ~1 ns; 50 ns read
-1.27 % THD at 1 kHz where the edges jitter by ±22 ns; reltol 1e-3 (``RELTOL_SIG``), kept by the
-solver study (chimed/benches/solver_study.py).  What one µs of the whole core then costs is
+1.27 % THD at 1 kHz where the edges jitter by ±22 ns; reltol 1e-3 (``RELTOL_SIG``) for the signal
+records and the trim search, kept by the solver study (chimed/benches/solver_study.py); the idle
+record at the reference 1e-4 (above).  What one µs of the whole core then costs is
 measured by ``make bench`` (chimed/benches/simcost.py, reports/bench.md).
 
 Forms: ``ci`` (tests): trim + idle at the CI corners, THD at 5.95 kHz on a 42-period record at tt
@@ -106,9 +113,31 @@ RELTOL, ABSTOL, VNTOL = 1e-3, 1e-10, 1e-5
 # against 59.4 µA, across the row's 60 µA limit); 1e-3 holds carrier and idle within 0.7 % at
 # every CI corner and reads THD 0.57 dB above the reference.  No candidate held everything; 1e-3
 # stays, since a false verdict on a row at its limit costs more than 0.57 dB on a THD that misses
-# its limit fourfold.  Idle and records must share it: the records are made coherent with the
-# carrier period the idle run measures.
+# its limit fourfold.  The records are made coherent with the carrier period of an idle run at
+# this same setting (idle_phase: "signal_timing"); the idle verdicts run at RELTOL_REF (below).
 RELTOL_SIG = RELTOL
+# The reference solver setting: a verdict must hold at reltol 1e-4 (a pass that flips with the
+# solver tolerance is no pass).  The idle record is the one every idle verdict reads (idle current,
+# per-pin groups, oscillator current, carrier, its steady-state check and the integrator CM p-p
+# against stability.cm_loop.idle_cm_pp_max), so it runs at the reference (RELTOL_IDLE).  Measured
+# with this bench's idle deck at 837cf34, trim code of the CI flow, reltol 1e-3 -> 1e-4 (issue 34):
+# * extracted earpiece core (postlayout.extract_core) at tt: CM p-p 98.90 -> 101.68 mV (its p-p
+#   is set by < 100 ns spikes at each bridge edge: the 1e-3 pass flips), idle 32.74 -> 32.81 µA,
+#   carrier 164.80 -> 164.38 kHz; 408 -> 654 s ngspice CPU (1.60x);
+# * schematic earpiece core at the 5 CI idle corners: CM p-p 43.2-62.5 -> 43.4-62.8 mV (|Δ| <=
+#   0.3 mV), idle |Δ| <= 0.8 %, carrier |Δ| <= 0.23 %, the halves' spread 0.10-0.50 % -> <= 0.02 %;
+#   966 -> 1798 s CPU in all (1.43-2.47x per corner, 1.86x summed).
+# A guard band instead would be a constant measured once: it is 0.3 mV on the schematic and
+# 2.8 mV after extraction, so it belongs to a view and a layout and would go stale unseen; the
+# idle row has read either side of its limit with the setting before (the solver study at
+# ss 1.62 V 125 °C: 60.1 µA at reltol 3e-3 against 59.4 at the reference, limit 60).  One rule:
+# the idle verdicts at the reference, in every view.
+# The signal records stay at RELTOL_SIG and must be coherent with a carrier measured at their
+# own setting (the carrier moves by up to 0.4 % between 1e-3 and 1e-4): where a signal bench
+# runs, a second idle run at RELTOL_SIG gives their t0 and period only (idle_phase,
+# "signal_timing"); no verdict reads it.
+RELTOL_REF = 1e-4
+RELTOL_IDLE = RELTOL_REF
 # Matrix solver (tran_deck klu=): KLU on the signal records and the pop deck (measured
 # at tt against SPARSE 1.3, side by side: THD-6k segment 1056 -> 669 s CPU, pop 1501 -> 946 s,
 # THD -2.1 %, gain -0.02 %, pop peak/energy 0.03 %); the idle deck too (443 -> 311 s CPU,
@@ -298,7 +327,10 @@ def tran_deck(spec: Spec, core: Core, st: CornerState, title: str, tstop: float,
 PEX_IDLE_STRETCH = 1.7
 
 
-def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str:
+def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE,
+              reltol: float = RELTOL_IDLE) -> str:
+    """The idle record: at RELTOL_IDLE (the reference) for the verdicts that read it; at
+    RELTOL_SIG where it only times the signal records (run())."""
     stretch = PEX_IDLE_STRETCH if getattr(core, "kind", "schematic") != "schematic" else 1.0
     tstop = T_SETTLE + (N_IDLE + 1.5) * st.tc * stretch
     # same step as the signal benches: the carrier period they are made coherent with is
@@ -312,7 +344,7 @@ def idle_deck(spec: Spec, core: Core, st: CornerState, dt: int = DT_CODE) -> str
     return tran_deck(spec, core, st, "idle current (no input, enabled)", tstop,
                      extra_data=["v(xcore.tri)", "v(xcore.tcm)", "v(xcore.inta)",
                                  "v(xcore.intb)"] + [tp["vector"] for tp in taps],
-                     tmax=TMAX_SIG, dt=dt, klu=True, reltol=RELTOL_SIG, core_text=text)
+                     tmax=TMAX_SIG, dt=dt, klu=True, reltol=reltol, core_text=text)
 
 
 def idle_taps(core: Core) -> tuple[str | None, list[dict]]:
@@ -410,6 +442,47 @@ def idle_steady(t: np.ndarray, d: dict, edges, vdd: float, i_tot: np.ndarray) ->
             "periods": n, "i_periods": i_per, "int_cm_pp": float(np.ptp(cm[m]))}
 
 
+def deck_reltol(res: Result) -> float | None:
+    """The reltol the run's deck set (its ``option reltol=`` line, as ngspice ran it); None when
+    the deck is missing or does not set exactly one finite value."""
+    import re
+    try:
+        text = (res.workdir / "deck.cir").read_text(errors="replace")
+    except OSError:
+        return None
+    vals = set(re.findall(r"^\s*\.?option\b[^\n]*?\breltol\s*=\s*(\S+)", text, re.M | re.I))
+    if len(vals) != 1:
+        return None
+    try:
+        v = float(vals.pop())
+    except ValueError:
+        return None
+    return v if math.isfinite(v) and v > 0 else None
+
+
+def idle_not_reference(idle: dict) -> str:
+    """Why an idle result did not run at the reference solver setting (reltol at most
+    RELTOL_REF), "" when it did.  A result that does not say its reltol, or says something that
+    is not a positive number, is not at the reference (no setting is no pass)."""
+    r = idle.get("reltol")
+    if isinstance(r, bool) or not isinstance(r, (int, float)) or not math.isfinite(r) or r <= 0:
+        return (f"the idle record does not say at which reltol it ran (reltol: {r!r}); a "
+                f"verdict needs the reference reltol {RELTOL_REF:g}")
+    if r > RELTOL_REF:
+        return (f"the idle record ran at reltol {r:g}; a verdict needs the reference reltol "
+                f"{RELTOL_REF:g} or tighter")
+    return ""
+
+
+def idle_no_figure(idle: dict) -> str:
+    """Why the averages and checks of an idle result are no figure, "" when they are: not run at
+    the reference solver setting (idle_not_reference), or not a steady state (idle_not_steady)."""
+    ns = idle_not_steady(idle)
+    if ns and idle.get("steady"):
+        ns = "not a steady state: " + ns
+    return "; ".join(w for w in (idle_not_reference(idle), ns) if w)
+
+
 def idle_not_steady(idle: dict) -> str:
     """Why an idle result (idle_analyze's dict) is not a steady state, "" when it is; a result
     that holds no steady-state check is not judged steady (no check is no pass)."""
@@ -448,7 +521,8 @@ def idle_analyze(spec: Spec, res: Result, st: CornerState, taps: list[dict] = ()
            "int_cm": 0.5 * (avg(t, d["v(xcore.inta)"], a, b) + avg(t, d["v(xcore.intb)"], a, b)),
            "int_diff": avg(t, d["v(xcore.inta)"] - d["v(xcore.intb)"], a, b),
            "i_load_rms": math.sqrt(max(avg(t, il * il, a, b), 0.0)),
-           "i_load_dc": avg(t, il, a, b), "wall": res.wall, "cpu": res.cpu}
+           "i_load_dc": avg(t, il, a, b), "wall": res.wall, "cpu": res.cpu,
+           "reltol": deck_reltol(res)}
     if sp:
         out["blocks"], out["taps"] = sp["blocks"], sp["taps"]
     try:
@@ -799,6 +873,35 @@ def _cached(spec: Spec, name: str, deck: str) -> Result | None:
     return Result(name, meas, wd / "ngspice.log", tm["wall"], tm["cpu"], wd)
 
 
+def idle_phase(spec: Spec, core: Core, states: dict, sig_corners, taps: list[dict],
+               suffix: str, tag: str) -> dict[str, tuple]:
+    """The idle runs of the corners ``states``, all in one parallel batch: at every corner the
+    verdict record at RELTOL_IDLE (its figures go to st.idle, which the rows and checks read),
+    and at the corners of ``sig_corners`` a second record at RELTOL_SIG that only times the
+    signal records: st.t0, st.tc and st.fc are then its own, and st.idle["signal_timing"] says
+    what it measured (no verdict reads it).  Returns {run name: (wall, cpu)}."""
+    decks = [(f"idle_{n}{suffix}", idle_deck(spec, core, st)) for n, st in states.items()]
+    sig = [n for n in states if n in sig_corners]
+    decks += [(f"idle_{n}{suffix}_sigtiming", idle_deck(spec, core, states[n],
+                                                        reltol=RELTOL_SIG)) for n in sig]
+    res = _run(decks, spec, tag)
+    for n, st in states.items():
+        idle_analyze(spec, res[f"idle_{n}{suffix}"], st, taps)
+    for n in sig:
+        st = states[n]
+        ref = st.idle
+        tm = CornerState(st.corner, trim=st.trim, t0=st.t0, tc=st.tc, fc=st.fc)
+        i = idle_analyze(spec, res[f"idle_{n}{suffix}_sigtiming"], tm, taps)
+        st.t0, st.tc, st.fc, st.idle = tm.t0, tm.tc, tm.fc, ref
+        st.idle["signal_timing"] = {
+            "reltol": i["reltol"], "t0": i["t0"], "tc": i["tc"], "fc": i["fc"],
+            "i_total": i["i_total"], "int_cm_pp": i["int_cm_pp"],
+            "steady": i["steady"]["ok"], "cpu": i["cpu"], "wall": i["wall"],
+            "note": "idle run at the signal records' setting: their t0 and carrier period "
+                    "only; no verdict reads it"}
+    return {n: (r.wall, r.cpu) for n, r in res.items()}
+
+
 def _run(decks: list[tuple[str, str]], spec: Spec, tag: str) -> dict[str, Result]:
     if not decks:
         return {}
@@ -856,22 +959,24 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
         pool = ThreadPoolExecutor(max_workers=1)
         early_fut = pool.submit(_run, ed, spec, "early")
 
-    r2 = _run([(f"idle_{n}", idle_deck(spec, core, st)) for n, st in states.items()],
-              spec, "idle")
+    # the corners a signal record or the overdrive run uses: their t0 and carrier period come
+    # from an idle run at the records' own setting (signal_timing)
+    sig_corners = {c.name for b in benches if b not in ("trim", "idle")
+                   for c in f.corners.get(b, []) if c.name in states}
     taps = idle_taps(core)[1]
-    for n, st in states.items():
-        idle_analyze(spec, r2[f"idle_{n}"], st, taps)
-    timing["idle"] = {n: (r.wall, r.cpu) for n, r in r2.items()}
+    timing["idle"] = idle_phase(spec, core, states, sig_corners, taps, "", "idle")
     if getattr(core, "kind", "schematic") != "schematic":
         # the trim search ran on the schematic oscillator; the controller trims the real one
         # by counting its clock: re-pick the code from the extracted carrier (the schematic's
         # code curve scaled by the measured ratio) and run idle again where it changes
         redo = {}
         for n, st in states.items():
-            k = st.fc / st.f_codes[st.trim] if st.f_codes[st.trim] > 0 else 1.0
+            # the carrier of the verdict record (st.fc may be the signal-timing run's)
+            fc_idle = st.idle["fc"]
+            k = fc_idle / st.f_codes[st.trim] if st.f_codes[st.trim] > 0 else 1.0
             err = [abs(fc * k / spec.carrier_hz - 1) if fc > 0 else 9 for fc in st.f_codes]
             code = int(np.argmin(err))
-            st.idle["trim_first"], st.idle["fc_first"] = st.trim, st.fc
+            st.idle["trim_first"], st.idle["fc_first"] = st.trim, fc_idle
             st.idle["trim_best_predicted"] = code
             st.idle["fc_best_predicted"] = st.f_codes[code] * k
             lo, hi = spec.rows["carrier"].limit_si if "carrier" in spec.rows else (0, 1e99)
@@ -881,14 +986,12 @@ def run(spec: Spec, form: str = "ci", benches: tuple[str, ...] | None = None,
                 st.trim = code
                 redo[n] = st
         if redo:
-            r2b = _run([(f"idle_{n}_retrim", idle_deck(spec, core, st))
-                        for n, st in redo.items()], spec, "idle (re-trimmed)")
+            first = {n: {k: st.idle[k] for k in ("trim_first", "fc_first")}
+                     for n, st in redo.items()}
+            timing["idle"].update(idle_phase(spec, core, redo, sig_corners, taps, "_retrim",
+                                             "idle (re-trimmed)"))
             for n, st in redo.items():
-                first = {k: st.idle[k] for k in ("trim_first", "fc_first")}
-                idle_analyze(spec, r2b[f"idle_{n}_retrim"], st, taps)
-                st.idle.update(first)
-                timing["idle"][n + "_retrim"] = (r2b[f"idle_{n}_retrim"].wall,
-                                                 r2b[f"idle_{n}_retrim"].cpu)
+                st.idle.update(first[n])
 
     decks, plan, od = [], [], {}
     for b in benches:

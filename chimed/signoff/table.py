@@ -60,20 +60,29 @@ def _get(d: dict, *keys, default=None):
     return d
 
 
-def idle_not_steady(corners: dict) -> dict[str, str]:
-    """Corner -> why its idle record is not a steady state (chimed/benches/system.py
-    idle_steady); a record without the check is not judged steady either."""
-    from ..benches.system import idle_not_steady as why
+def idle_no_figure(corners: dict) -> dict[str, str]:
+    """Corner -> why its idle record gives no figure (chimed/benches/system.py idle_no_figure):
+    it did not run at the reference solver setting (reltol at most system.RELTOL_REF), or it is
+    not a steady state (idle_steady); a record without the check or without its reltol gives
+    none either."""
+    from ..benches.system import idle_no_figure as why
+    return {cn: why(c["idle"]) for cn, c in corners.items() if c.get("idle") and why(c["idle"])}
+
+
+def idle_not_reference(corners: dict) -> dict[str, str]:
+    """Corner -> why its idle record did not run at the reference solver setting."""
+    from ..benches.system import idle_not_reference as why
     return {cn: why(c["idle"]) for cn, c in corners.items() if c.get("idle") and why(c["idle"])}
 
 
 def idle_values(corners: dict, key: str, note: str) -> tuple[dict, str]:
     """One average of the idle record per corner, NaN (a failed measurement) where the record
-    is not a steady state, and the note with the reason: such an average is no figure."""
-    bad = idle_not_steady(corners)
+    gives no figure (not at the reference setting, not a steady state), and the note with the
+    reason."""
+    bad = idle_no_figure(corners)
     vals = {cn: math.nan if cn in bad else c["idle"][key]
             for cn, c in corners.items() if c.get("idle")}
-    return vals, note + "".join(f"; {cn}: FAILED, the idle record is not a steady state "
+    return vals, note + "".join(f"; {cn}: FAILED, the idle record gives no figure "
                                 f"({why})" for cn, why in bad.items())
 
 
@@ -88,8 +97,13 @@ def row_values(spec: Spec, rid: str, res: dict) -> tuple[dict, str]:
         return ({cn: spec.load_ohm for cn in corners}, "the load of every system bench (R_L in "
                 f"series with {spec.load_henry * 1e6:g} µH, or behind the 45 µH/1.5 µF filter)")
     if rid == "carrier":
-        return ({cn: c["idle"]["fc"] for cn, c in corners.items() if c.get("idle")},
-                "idle bench: F between clk rising edges, trim = best code of the trim search")
+        # the clock's own figure stands in a record that is not a steady state, but not in one
+        # that did not run at the reference solver setting
+        bad = idle_not_reference(corners)
+        return ({cn: math.nan if cn in bad else c["idle"]["fc"]
+                 for cn, c in corners.items() if c.get("idle")},
+                "idle bench: F between clk rising edges, trim = best code of the trim search"
+                + "".join(f"; {cn}: FAILED, {why}" for cn, why in bad.items()))
     if rid == "osc_current":
         return idle_values(corners, "i_vddo",
                            "idle bench: VDDO current averaged over whole carrier periods")
@@ -264,12 +278,13 @@ def bench_figures(spec: Spec, res: dict) -> list[Figure]:
     # the idle bench's current per supply-pin group against the sum of the budgets of the
     # blocks that pin feeds (the spec's per-block budgets: the datasheet's idle breakdown)
     from ..views.datasheet import PIN_GROUPS
-    not_steady = idle_not_steady(res.get("corners", {}))
+    no_figure = idle_no_figure(res.get("corners", {}))
     for cn, c in res.get("corners", {}).items():
         i = c.get("idle") or {}
-        # an average over a record that is not a steady state is no figure: NaN fails it
-        bad = not_steady.get(cn)
-        why = f"; FAILED, the idle record is not a steady state ({bad})" if bad else ""
+        # an average over a record that is not a steady state, or that did not run at the
+        # reference solver setting, is no figure: NaN fails it
+        bad = no_figure.get(cn)
+        why = f"; FAILED, the idle record gives no figure ({bad})" if bad else ""
         for g, (keys, blocks) in PIN_GROUPS.items():
             if all(k in i for k in keys) and any(bl in spec.budget_current for bl in blocks):
                 bud = sum(spec.budget_current.get(bl, 0.0) for bl in blocks) * 1e6
@@ -373,14 +388,19 @@ def steady_figures(cfg: str, cn: str, i: dict, cm_max: float | None = None) -> l
     halves' mean currents agree, and every carrier period has one edge each way per leg.  A
     record without the check gives NaN (fails): no check is no pass.  ``cm_max``: the spec's
     stability.cm_loop.idle_cm_pp_max [V], the limit of the integrator outputs' common-mode
-    p-p (None: reported only)."""
-    from ..benches.system import IDLE_SPREAD_MAX, N_IDLE
+    p-p (None: reported only).  A record that did not run at the reference solver setting
+    (system.idle_not_reference: reltol at most RELTOL_REF, read from the deck that ran) gives
+    NaN in all three: a verdict must hold at the reference (the CM p-p of the extracted core
+    moved from 98.9 to 101.7 mV between reltol 1e-3 and 1e-4)."""
+    from ..benches.system import IDLE_SPREAD_MAX, N_IDLE, idle_not_reference
     st = i.get("steady") or {}
-    spread = st.get("window_spread", math.nan) * 100
+    off = idle_not_reference(i)
+    spread = math.nan if off else st.get("window_spread", math.nan) * 100
     w = st.get("windows")
-    reasons = "; ".join(st.get("reasons") or []) or ("no steady-state check in the record"
-                                                      if not st else "")
+    reasons = "; ".join(([f"FAILED, {off}"] if off else []) + (st.get("reasons") or [])) or (
+        "no steady-state check in the record" if not st else "")
     cm = i.get("int_cm_pp")
+    cm = math.nan if cm is None or off else cm * 1e3
     return [
         Figure("idle record: current of its two halves, |w1 − w2| / mean", cfg, cn, spread, "%",
                IDLE_SPREAD_MAX * 100, "max",
@@ -388,14 +408,15 @@ def steady_figures(cfg: str, cn: str, i: dict, cm_max: float | None = None) -> l
                + (f": {w[0] * 1e6:.2f} / {w[1] * 1e6:.2f} µA" if w else "")
                + (f"; {reasons}" if reasons else "")),
         Figure("idle record: carrier periods with one edge each way per leg", cfg, cn,
-               st.get("clean_periods", math.nan), "periods", st.get("periods", N_IDLE), "min",
+               math.nan if off else st.get("clean_periods", math.nan), "periods",
+               st.get("periods", N_IDLE), "min",
                "v(outa) and v(outb) cross VDD/2 once up and once down per period (BD at idle)"
                + (f"; {reasons}" if reasons else "")),
-        Figure("idle record: integrator common mode peak-to-peak", cfg, cn,
-               math.nan if cm is None else cm * 1e3, "mV",
+        Figure("idle record: integrator common mode peak-to-peak", cfg, cn, cm, "mV",
                None if cm_max is None else cm_max * 1e3, "info" if cm_max is None else "max",
                "(v(inta) + v(intb))/2 over the record's carrier periods; limit "
-               "stability.cm_loop.idle_cm_pp_max (the comparators cross once per ramp)"),
+               "stability.cm_loop.idle_cm_pp_max (the comparators cross once per ramp); "
+               + (f"FAILED, {off}" if off else f"reltol {i.get('reltol'):g} (the reference)")),
     ]
 
 
@@ -856,15 +877,19 @@ def why(spec: Spec, r: RowResult, res: dict) -> str:
 
 def steady_text(i: dict) -> str:
     """The idle record's steady-state check in words (Details)."""
+    from ..benches.system import idle_not_reference
     st = i.get("steady")
     if not st:
         return "**no steady-state check in the record**"
+    off = idle_not_reference(i)
     per = ", ".join(f"{x * 1e6:.2f}" for x in i.get("i_periods", []))
     head = "steady state" if st["ok"] else "**not a steady state**: " + "; ".join(st["reasons"])
     return (f"{head} (total per carrier period {per} µA; halves differ by "
             f"{st['window_spread'] * 100:.2f} %; {st['clean_periods']} of {st['periods']} "
             f"periods with one edge each way per leg; integrator CM "
-            f"{i.get('int_cm_pp', math.nan) * 1e3:.1f} mV p-p)")
+            f"{i.get('int_cm_pp', math.nan) * 1e3:.1f} mV p-p; "
+            + (f"**no figure: {off}**" if off else f"reltol {i['reltol']:g}, the reference")
+            + ")")
 
 
 def details_md(spec: Spec, res: dict) -> str:

@@ -449,10 +449,11 @@ def _worst(vals: dict) -> tuple[float | None, str | None]:
 
 
 def idle_breakdown(spec: Spec, res: dict | None) -> dict:
-    from ..signoff.table import idle_not_steady
+    from ..signoff.table import idle_no_figure
     corners = {cn: c["idle"] for cn, c in (res or {}).get("corners", {}).items() if c.get("idle")}
-    # an average over a record that is not a steady state is no figure (system.idle_steady)
-    bad = idle_not_steady((res or {}).get("corners", {}))
+    # an average over a record that is not a steady state (system.idle_steady), or that did not
+    # run at the reference solver setting, is no figure (system.idle_no_figure)
+    bad = idle_no_figure((res or {}).get("corners", {}))
     typ = typ_corner(spec)
     budget = spec.budget_current
     assigned = {b for _, bl in PIN_GROUPS.values() for b in bl}
@@ -931,7 +932,7 @@ def build(spec: Spec, res: dict | None, form: str | None, results_path: Path | N
                             "value": _num(v), "unit": "uA", "limit": g["budget_uA"],
                             "sense": "max", "margin": None if v is None else g["budget_uA"] - v,
                             "pass": None if v is None else bool(v <= g["budget_uA"]),
-                            **({"note": "the idle record is not a steady state: "
+                            **({"note": "the idle record gives no figure: "
                                 + idle["not_steady"][cn]} if cn in idle["not_steady"] else {}),
                             "group": "idle breakdown"})
     for o in idle["off_core"]:
@@ -950,7 +951,7 @@ def build(spec: Spec, res: dict | None, form: str | None, results_path: Path | N
               f"{({True: 'yes', False: '**no**', None: NM})[tot_ok]} |")
     md += [""]
     if idle["not_steady"]:
-        md += ["Failed: the idle record is not a steady state at "
+        md += ["Failed: the idle record gives no figure at "
                + "; ".join(f"{cn} ({why})" for cn, why in idle["not_steady"].items()), ""]
     for o in idle["off_core"]:
         md.append(f"* {o['block']}: not measured — {o['why']}.")
