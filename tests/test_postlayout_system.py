@@ -57,6 +57,9 @@ def test_rows_after_extraction(s, pex):
 
 
 # --- planted fault: inta coupled to a switching net in the extracted core -----------------------
+FAULT_NOT_CAUGHT = "fault-core-inta-coupled-100f-not-caught"
+
+
 def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
     """tests/faults/core_inta_coupled_100f.patch (a deliberate test bug) adds 100 fF from the
     integrator output inta to the PWM comparator output pwmb in a copy of the extracted core's
@@ -64,7 +67,10 @@ def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
     carrier period and settling time), at the reference solver setting like the clean run.  The
     idle check (the idle row with the record's steady-state terms and the CM p-p) must fail on a
     figure that the clean copy passes: a figure the clean core already fails cannot tell the
-    fault from the design.  Measured at 632d6b1 (at reltol 1e-3, before the verdict moved to
+    fault from the design.  While the design does not let the fault fail such a figure, that is
+    a listed miss (unmet.yaml not_built, kind fault, id FAULT_NOT_CAUGHT, as
+    tests/test_cell_integrator.py does it): the test then holds that it is still not caught, and
+    fails the day it is caught again (the entry must then go).  Measured at 632d6b1 (at reltol 1e-3, before the verdict moved to
     the reference): the common mode rings 178.3 mV p-p against the 100 mV limit (clean 97.98
     mV), the idle current stays 32.8 µA (clean 32.7 µA)."""
     import dataclasses
@@ -115,5 +121,11 @@ def test_planted_inta_coupling_fails_the_extracted_idle_check(s, pex):
                                         if r_.row.id == "idle_current" and r_.passed is not True}
     new = [n for n in failing if n not in c_fail]
     print(f"failing with the fault: {failing}; failing clean: {sorted(c_fail)}")
-    assert new, ("the fault fails only figures the clean extracted core fails too "
-                 f"({', '.join(failing)}): the idle check does not tell it from the design")
+    listed = next((n for n in unmet.load().not_built if n.id == FAULT_NOT_CAUGHT), None)
+    if listed is not None:
+        assert not new, (f"the fault fails {new}, which the clean extracted core passes: it is "
+                         f"caught again, remove {listed.id} from unmet.yaml")
+    else:
+        assert new, ("the fault fails only figures the clean extracted core fails too "
+                     f"({', '.join(failing)}): the idle check does not tell it from the design "
+                     f"(a listed miss would be unmet.yaml not_built id {FAULT_NOT_CAUGHT})")
