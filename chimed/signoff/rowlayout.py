@@ -159,6 +159,10 @@ class Fet:
     nf: int = 1
     series: list[str] | None = None   # a series chain: nf gates (devices ``series``, s end
                                       # first) in one diffusion, no contact between them
+    spread: bool = False   # terminal columns spread evenly over the slot (``fet_cols``) and
+                           # the D bar only from the D stripes to the d column: the gate's stub
+                           # then runs far from the drain's and does not cross the D bar
+                           # (default off: columns at the stub pitch from the slot's left)
 
     @property
     def pitch(self) -> int:
@@ -184,6 +188,17 @@ class Fet:
         if self.s != body:
             t.append(("s", self.s))
         return t
+
+
+def fet_cols(u: Fet, body: str, xs: int, wslot: int) -> list[int]:
+    """Stub column (x centre) of each terminal of Fet ``u`` in its slot (xs, wslot): at the
+    stub pitch from the slot's left, or with ``u.spread`` evenly over the slot and its gap to
+    the next slot (the next slot's first column one step on, at least the stub pitch)."""
+    nt = len(u.terms(body))
+    step = COL
+    if u.spread and nt > 1:
+        step = max(COL, g5((wslot + SLOT_GAP) / nt))
+    return [xs + STUB // 2 + k * step for k in range(nt)]
 
 
 @dataclass
@@ -674,6 +689,14 @@ class Plan:
         self.rows: list[list] = []
         self.m4_keepout: list[tuple[int, int, int]] = []   # (x0, x1, row) no m4 jumper
         self.row_x0: dict[int, int] = {}
+        # quiet neighbours (default none: the plain left-edge tracks): {net: (below, above)}
+        # puts, in every channel the net has a track in, ``below`` on the lowest track, the net
+        # on the next and ``above`` on the one after, the two neighbours' tracks stretched over
+        # the net's whole track (``_quiet_tracks``); the other nets take the tracks left-edge
+        self.quiet: dict[str, tuple[str, str]] = {}
+        # with ``quiet``: pairs of nets never put on adjacent tracks where their intervals
+        # overlap (e.g. a stage's input and output, which the quiet net used to separate)
+        self.apart: set[frozenset[str]] = set()
 
     def row(self, *elements, x0: int = 0) -> None:
         """A row of islands / isolated groups, left to right, starting at x0."""
@@ -791,8 +814,9 @@ class Plan:
                             y = {"g": Y_BAR + G_V2, "d": yD + 25, "s": yS + 25}[t]
                             terms.append((t, net, cx, y, isl, u))
                     elif isinstance(u, Fet):
+                        cols = fet_cols(u, isl.body, xs, wslot)
                         for k, (t, net) in enumerate(u.terms(isl.body)):
-                            cx = xs + STUB // 2 + k * COL
+                            cx = cols[k]
                             y = {"g": Y_BAR + G_V2, "d": yD + 25, "s": yS + 25}[t]
                             terms.append((t, net, cx, y, isl, u))
                     elif isinstance(u, Cap):
@@ -985,6 +1009,12 @@ class Plan:
         meta = {"rows": len(self.rows), "trunks": len(trunk_nets), "jumpers": len(jumpers),
                 "tracks": [t[1] for t in ch_tracks],
                 "row_width_um": [g["w"] / 1000 for g in rows_geo]}
+        if self.quiet:
+            # the tracks of every channel, bottom up: [[(net, x0 µm, x1 µm), ...], ...] per
+            # channel (only with the quiet option: a cell's checks of its track order)
+            meta["channels"] = [[sorted((n, a_ / 1000, b_ / 1000) for n, (k_, a_, b_)
+                                        in assign.items() if k_ == k) for k in range(nt)]
+                                for assign, nt in ch_tracks]
         for e in drawn.values():
             if isinstance(e.get("l"), set):
                 e["l"] = sorted(e["l"])
@@ -1139,6 +1169,9 @@ class Plan:
                     b_ = max(b_, trunk_x[n])
                 iv.append((a_ - 185, b_ + 185, n))
             iv.sort()
+            if any(n in self.quiet for _, _, n in iv):
+                tracks.append(self._quiet_tracks(iv, ri))
+                continue
             ends: list[int] = []
             assign = {}
             for a_, b_, n in iv:
@@ -1153,6 +1186,55 @@ class Plan:
             tracks.append((assign, len(ends)))
         return {"jumpers": jumpers, "tracks": tracks, "fallback": fallback, "tspan": tspan,
                 "trunk_x": trunk_x}
+
+    def _quiet_tracks(self, iv: list[tuple[int, int, str]], ri: int) -> tuple[dict, int]:
+        """Tracks of one channel (``iv``: (start, end, net), sorted) with the ``quiet``
+        neighbours: for each quiet net present, its ``below`` net, itself and its ``above`` net
+        on three new tracks in that order, bottom up, the two neighbours' intervals stretched
+        over the net's (the quiet net's side edges then face only those two nets' m2; its
+        stubs cross only the tracks under it); every other net on the lowest track where it
+        keeps 140 nm from each interval already there and no net it is ``apart`` from on a
+        track next to it over an overlapping range.  A neighbour must have a track of its own in
+        the channel (a terminal there) and may flank only one quiet net."""
+        by = {n: (a_, b_) for a_, b_, n in iv}
+        occ: list[list[tuple[int, int]]] = []
+        assign: dict[str, tuple[int, int, int]] = {}
+        for n, (lo, hi) in self.quiet.items():
+            if n not in by:
+                continue
+            for q in (lo, hi):
+                if q not in by:
+                    raise ValueError(f"channel above row {ri}: quiet neighbour {q} of {n} "
+                                     f"has no terminal in it")
+                if q in assign:
+                    raise ValueError(f"channel above row {ri}: {q} flanks two quiet nets")
+            a_, b_ = by[n]
+            for q in (lo, n, hi):
+                qa, qb = by[q]
+                if q != n:
+                    qa, qb = min(qa, a_), max(qb, b_)
+                assign[q] = (len(occ), qa, qb)
+                occ.append([(qa, qb)])
+
+        def clash(n, a_, b_, k):
+            # a net ``apart`` from n on track k - 1 or k + 1 over an overlapping x range
+            return any(frozenset((n, m)) in self.apart and abs(km - k) == 1
+                       and a_ < mb and ma < b_ for m, (km, ma, mb) in assign.items())
+        for a_, b_, n in iv:
+            if n in assign:
+                continue
+            for k in range(len(occ) + 2):
+                if k == len(occ):
+                    occ.append([])
+                lst = occ[k]
+                if (all(a_ >= e + 140 or b_ + 140 <= s for s, e in lst)
+                        and not clash(n, a_, b_, k)):
+                    lst.append((a_, b_))
+                    assign[n] = (k, a_, b_)
+                    break
+        while occ and not occ[-1]:
+            occ.pop()
+        return assign, len(occ)
 
     @staticmethod
     def _iso(R, grp: IsoGroup, rungs: list[int], geo: dict, yb: int) -> None:
@@ -1312,7 +1394,16 @@ class Plan:
             else:
                 R("m1", cx - 140, yd0 + 20, cx + 140, yS + BUSH)
                 R("via1", cx - 130, yS + 35, cx + 130, yS + 295)
-        R("m2", xs, yD, xs + wslot, yD + BUSH)
+        cols = fet_cols(u, isl.body, xs, wslot)
+        if u.spread:
+            # the bar over the via1s of the D stripes (±165) and the d column's via2, which
+            # needs 85 nm of m2 beyond it on one axis (via2.5): ±230 across the bar
+            xd = [(dx0 + sx, 165) for sx, drain in u.stripes() if drain]
+            xd += [(c, 230) for c, (t, _) in zip(cols, u.terms(isl.body)) if t == "d"]
+            R("m2", max(xs, min(x - e for x, e in xd)), yD,
+              min(xs + wslot, max(x + e for x, e in xd)), yD + BUSH)
+        else:
+            R("m2", xs, yD, xs + wslot, yD + BUSH)
         if s_body:  # the S bar up to the ring (m2, via1 row on the ring's top side): the m1
             # ring stays a closed loop apart from the stripes
             R("m2", xs, yS, xs + wslot, yc + 130)
@@ -1321,7 +1412,7 @@ class Plan:
             R("m2", xs, yS, xs + wslot, yS + BUSH)
         # terminal vias: gate (via1 on the strap + m2 pad + via2), d/s (via2 on the bar)
         for k, (t, net) in enumerate(u.terms(isl.body)):
-            cx = xs + STUB // 2 + k * COL
+            cx = cols[k]
             if t == "g":
                 R("via1", cx - 130, yb + Y_BAR + 45, cx + 130, yb + Y_BAR + BAR - 45)
                 R("m2", cx - 165, yb + Y_BAR + 30, cx + 165, yb + Y_BAR + G_V2 + 330)
