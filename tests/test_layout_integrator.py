@@ -166,3 +166,37 @@ def test_integrator_resistors_and_caps_in_closed_rings(clean):
     assert tuple(by["resistor"]) == (n_seg, n_seg), res.rings.failures[:5]
     assert tuple(by["mim cap"]) == (n_cap, n_cap), res.rings.failures[:5]
     assert res.rings.passed, res.rings.failures[:5]
+
+
+def test_integrator_bias_line_between_quiet_tracks():
+    """Issue 34: in every channel the bias line nb (ibias) runs in, its track lies between a vss
+    track and a vdd track that each cover its whole x range, and no APART pair (o1a/o1b, cmc,
+    vcm against the outputs, o1 against the outputs) shares a common x range on adjacent
+    tracks; the nb mirror's gate and drain stubs stand ≥ 2 stub pitches apart."""
+    placed = il.plan(Integrator(SPEC))
+    chans = placed.meta["channels"]
+    seen = 0
+    for tracks in chans:
+        k = [i for i, t in enumerate(tracks) if any(n == "ibias" for n, _, _ in t)]
+        if not k:
+            continue
+        seen += 1
+        k = k[0]
+        _, a, b = next(x for x in tracks[k] if x[0] == "ibias")
+        for kk, q in ((k - 1, "vss"), (k + 1, "vdd")):
+            assert 0 <= kk < len(tracks)
+            assert any(n == q and x0 <= a and x1 >= b for n, x0, x1 in tracks[kk]), (kk, q)
+        for lo, hi in zip(tracks, tracks[1:]):
+            for n1, a1, b1 in lo:
+                for n2, a2, b2 in hi:
+                    assert (frozenset((n1, n2)) not in il.APART or b1 <= a2 or b2 <= a1), \
+                        (n1, n2, a1, b1, a2, b2)
+    assert seen == 2      # the channels above the two FET rows
+    # one m7a unit as the plan draws it (the mirror's units: one finger of wu_n each)
+    sub = rl.parse_subckt(il.flat_netlist(Integrator(SPEC).netlist()), "integrator")
+    d = sub.devices["ota_m7a"]
+    u = rl.fet_units(d, round(d.params["w"] / Integrator(SPEC).params["wu_n"]))[0]
+    u.spread = il.SPREAD_NB
+    wslot = rl.unit_width(u, "vss")
+    cols = rl.fet_cols(u, "vss", 0, wslot)
+    assert len(cols) == 2 and cols[1] - cols[0] >= 2 * rl.COL

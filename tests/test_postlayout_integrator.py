@@ -147,6 +147,17 @@ def test_extracted_integrator_subckt(clean):
     assert re.search(r"^C\S+ ", text, re.M), "no parasitic capacitance extracted"
 
 
+def test_bias_line_coupling_to_outputs(clean):
+    """Issue 34: the bias line nb couples to outa, outb and the first-stage outputs o1a/o1b by
+    at most NB_COUPLING_MAX in sum (the extraction of this module's fixture; 72.6 fF before the
+    integrator's routing rules, 10.9 fF after)."""
+    c = il.bias_coupling(clean["text"])
+    tot = sum(c.values())
+    print("nb coupling (fF): " + ", ".join(f"{k} {v * 1e15:.2f}" for k, v in c.items())
+          + f"; sum {tot * 1e15:.2f} (max {il.NB_COUPLING_MAX * 1e15:g})")
+    assert tot <= il.NB_COUPLING_MAX
+
+
 def test_postlayout_integrator_loop(clean):
     core, lo = clean["core"], clean["loop"]
     k = core.integ.params["s_fb"] / core.integ.params["s_in"]

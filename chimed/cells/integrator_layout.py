@@ -32,6 +32,12 @@ by chimed.signoff.rowlayout:
   the CMFB pair ms1/ms2 ABBA; the pfet loads m3/m4 (unit = one finger of the CMFB diode mcd)
   mirrored about mcd's fingers; m6a/m6b ABBA; the reference pfets, mr2 in its own n-well
   (body vcm).
+* **Routing** by rowlayout's channel router, with three rules of this cell (QUIET, APART,
+  SPREAD_NB below; issue 34): the bias line nb on its own track between vss and vdd in each
+  channel, o1a/o1b, cmc and vcm never on a track next to an output's (nor o1 next to an output)
+  over a common range, and the nb mirror's gate and drain stubs spread apart.  Measured by the
+  R+C extraction (``bias_coupling``): nb to outa/outb/o1a/o1b 14.5/33.2/8.4/16.5 fF before,
+  tests/test_postlayout_integrator.py holds their sum under NB_COUPLING_MAX.
 
 Post-layout: ``extracted(spec, faults, rc, **overrides)`` draws the cell and returns Magic's
 parasitic extraction (chimed.signoff.pex) as ``.subckt integrator`` with the schematic's pin order,
@@ -60,6 +66,28 @@ DUMMY_END = 1           # dummy segments at each end of the array
 P_R = rl.RW + rl.R_SP   # array pitch (nm)
 TRK_Y = (60, 500, 940, 1380, 1820)   # m2 tracks in a head band (from the head's bottom)
 TOP = "integrator"
+# Routing against the CM loop's bypass (issue 34).  The bias line nb (pin ibias: the gates of m5,
+# m7a/b, mt and mcs, whose drains are the CMFB's tail and output cmc) must not pick up the
+# outputs' common mode beside the sense gates.  Plain left-edge tracks ran it beside outb over
+# 217 µm and beside o1b, outa and o1a: 33.2, 16.5, 14.5 and 8.4 fF (R+C extraction at 837cf34).
+# QUIET: nb between vss and vdd in every channel it runs in (rowlayout.Plan.quiet);
+QUIET = {"ibias": ("vss", "vdd")}
+# APART: in those channels, no track next to another over a common x range for the second
+# stages' inputs o1a/o1b and the outputs (nb used to lie between o1b and outb and between o1a and
+# outa: side by side they add 15–17 fF across the Miller caps), nor for cmc and the CMFB's
+# reference vcm (in the core the middle of the oscillator's threshold string, not a stiff node)
+# and any of o1a/o1b/outa/outb;
+APART = ({frozenset((o, q)) for o in ("ota_o1a", "ota_o1b") for q in ("outa", "outb")}
+         | {frozenset((s, q)) for s in ("cmc", "vcm")
+            for q in ("ota_o1a", "ota_o1b", "outa", "outb")})
+# SPREAD_NB: the nb-gated mirror's units (one finger, L 4 µm: a slot 4.8 µm wide for two stub
+# columns) with their gate and drain columns spread over the slot (rowlayout.Fet.spread): at the
+# stub pitch, m7a's/m7b's nb and output stubs ran 0.31 µm apart up to the channel.
+SPREAD_NB = True
+# The sum of nb's couplings to outa, outb, o1a and o1b in the extraction may not exceed this
+# (``bias_coupling``; tests/test_postlayout_integrator.py): 72.6 fF with plain left-edge tracks
+# (837cf34), 10.9 fF with the three rules above (R+C extraction, core variant vcm_internal=False)
+NB_COUPLING_MAX = 20e-15
 
 
 # --- netlist ---------------------------------------------------------------------------------
@@ -392,6 +420,8 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     r2[i_mb:i_mb + 1] = ["cmfb_mt"] * n_mt + ["cmfb_mcs"] * len(pool["cmfb_mcs"])
     mrow1 = [pool[n].pop() for n in r1]
     mrow2 = [pool[n].pop() for n in r2]
+    for u in mrow1 + mrow2:       # the nb gate's stub far from the drain's (SPREAD_NB)
+        u.spread = SPREAD_NB
     ms = [_units(d["cmfb_ms1"], 2), _units(d["cmfb_ms2"], 2)]
     ms_row = [ms[0][0], ms[1][0], ms[1][1], ms[0][1]]
     # pfet loads: m3/m4 units (= one finger of mcd) mirrored about mcd's fingers; mcr at the end.  An even count per load
@@ -436,6 +466,8 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
             "c0": [rl.Island("r", "vss", rows_c[0], gap=CAP_GAP)],
             "c1": [rl.Island("r", "vss", rows_c[1], gap=CAP_GAP)]}
     pl = rl.Plan(TOP, cell.pins)
+    pl.quiet = dict(QUIET)
+    pl.apart = set(APART)
     for key in ROW_ORDER:
         pl.row(*rows[key])
         if key.startswith("c"):
@@ -533,6 +565,35 @@ def extracted(spec, faults: tuple[str, ...] = (), rc: bool = False, workdir=None
     text = pex.subckt_with_pins(px.netlist.read_text(), TOP, cell.pins, cell.name)
     (px.netlist.parent / f"{TOP}_pins.spice").write_text(text)
     return text
+
+
+def bias_coupling(text: str) -> dict[str, float]:
+    """Coupling capacitance (F) of the bias line (net ibias) to outa, outb, o1a and o1b in a
+    Magic extraction of the cell (C or R+C: fragments ``net.tN`` count as their net).  Magic
+    leaves the internal nets unnamed: o1a/o1b are the gate nets of the pfets between vdd and
+    outa/outb (the second stages m6a/m6b); a netlist where they are not one net each is an
+    error."""
+    from ..signoff import pex
+    o1: dict[str, set[str]] = {"o1a": set(), "o1b": set()}
+    for ln in text.splitlines():
+        if not ln[:1] in "Xx" or "pfet_01v8" not in ln:
+            continue
+        pos = [t for t in ln.split()[1:] if "=" not in t]
+        d, g, s_ = (pex._base(n) for n in pos[:3])
+        for out in ("outa", "outb"):
+            if {d, s_} == {out, "vdd"}:
+                o1["o1" + out[-1]].add(g)
+    if any(len(v) != 1 for v in o1.values()):
+        raise ValueError(f"bias_coupling: the second stages' gate nets are not one net each: {o1}")
+    name = {next(iter(v)): k for k, v in o1.items()}
+    out = {k: 0.0 for k in ("outa", "outb", "o1a", "o1b")}
+    for a, b, v in pex._cap_lines(text):
+        a, b = (name.get(pex._base(n), pex._base(n)) for n in (a, b))
+        if "ibias" in (a, b):
+            other = b if a == "ibias" else a
+            if other in out:
+                out[other] += v
+    return out
 
 
 def array_problems(placed: rl.Placed, tol_um: float = 0.01) -> list[str]:
