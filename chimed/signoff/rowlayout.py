@@ -697,6 +697,9 @@ class Plan:
         # with ``quiet``: pairs of nets never put on adjacent tracks where their intervals
         # overlap (e.g. a stage's input and output, which the quiet net used to separate)
         self.apart: set[frozenset[str]] = set()
+        # with ``quiet``: nets given their tracks right after the quiet stacks, in this order,
+        # before the rest (e.g. another sensitive net, to sit on a quiet neighbour's far side)
+        self.first: list[str] = []
 
     def row(self, *elements, x0: int = 0) -> None:
         """A row of islands / isolated groups, left to right, starting at x0."""
@@ -1192,7 +1195,8 @@ class Plan:
         neighbours: for each quiet net present, its ``below`` net, itself and its ``above`` net
         on three new tracks in that order, bottom up, the two neighbours' intervals stretched
         over the net's (the quiet net's side edges then face only those two nets' m2; its
-        stubs cross only the tracks under it); every other net on the lowest track where it
+        stubs cross only the tracks under it); then the ``first`` nets and every other net,
+        in that order, on the lowest track where it
         keeps 140 nm from each interval already there and no net it is ``apart`` from on a
         track next to it over an overlapping range.  A neighbour must have a track of its own in
         the channel (a terminal there) and may flank only one quiet net."""
@@ -1220,7 +1224,8 @@ class Plan:
             # a net ``apart`` from n on track k - 1 or k + 1 over an overlapping x range
             return any(frozenset((n, m)) in self.apart and abs(km - k) == 1
                        and a_ < mb and ma < b_ for m, (km, ma, mb) in assign.items())
-        for a_, b_, n in iv:
+        pri = {n: i for i, n in enumerate(self.first)}
+        for a_, b_, n in sorted(iv, key=lambda t: (pri.get(t[2], len(pri)), t)):
             if n in assign:
                 continue
             for k in range(len(occ) + 2):
