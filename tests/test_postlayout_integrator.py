@@ -147,15 +147,19 @@ def test_extracted_integrator_subckt(clean):
     assert re.search(r"^C\S+ ", text, re.M), "no parasitic capacitance extracted"
 
 
-def test_bias_line_coupling_to_outputs(clean):
-    """Issue 34: the bias line nb couples to outa, outb and the first-stage outputs o1a/o1b by
-    at most NB_COUPLING_MAX in sum (the extraction of this module's fixture; 72.6 fF before the
-    integrator's routing rules, 10.9 fF after)."""
-    c = il.bias_coupling(clean["text"])
-    tot = sum(c.values())
-    print("nb coupling (fF): " + ", ".join(f"{k} {v * 1e15:.2f}" for k, v in c.items())
-          + f"; sum {tot * 1e15:.2f} (max {il.NB_COUPLING_MAX * 1e15:g})")
-    assert tot <= il.NB_COUPLING_MAX
+def test_bias_and_cmfb_lines_coupling_to_outputs(clean):
+    """Issue 34: the bias line nb and the CMFB's output cmc couple to outa, outb and the
+    first-stage outputs o1a/o1b by at most NB_COUPLING_MAX and CMC_COUPLING_MAX in sum (the
+    extraction of this module's fixture): a path for the outputs' common mode around the CMFB's
+    sense gates.  Measured: nb 72.6 fF, cmc 17.7 fF at 837cf34; 11.6 and 6.3 fF after the
+    integrator's routing rules."""
+    c = il.bypass_coupling(clean["text"])
+    for net, lim in (("ibias", il.NB_COUPLING_MAX), ("cmc", il.CMC_COUPLING_MAX)):
+        tot = sum(c[net].values())
+        print(f"{net} coupling (fF): " + ", ".join(f"{k} {v * 1e15:.2f}"
+                                                   for k, v in c[net].items())
+              + f"; sum {tot * 1e15:.2f} (max {lim * 1e15:g})")
+        assert tot <= lim, net
 
 
 def test_postlayout_integrator_loop(clean):

@@ -32,12 +32,14 @@ by chimed.signoff.rowlayout:
   the CMFB pair ms1/ms2 ABBA; the pfet loads m3/m4 (unit = one finger of the CMFB diode mcd)
   mirrored about mcd's fingers; m6a/m6b ABBA; the reference pfets, mr2 in its own n-well
   (body vcm).
-* **Routing** by rowlayout's channel router, with three rules of this cell (QUIET, APART,
-  SPREAD_NB below; issue 34): the bias line nb on its own track between vss and vdd in each
-  channel, o1a/o1b, cmc and vcm never on a track next to an output's (nor o1 next to an output)
-  over a common range, and the nb mirror's gate and drain stubs spread apart.  Measured by the
-  R+C extraction (``bias_coupling``): nb to outa/outb/o1a/o1b 14.5/33.2/8.4/16.5 fF before,
-  tests/test_postlayout_integrator.py holds their sum under NB_COUPLING_MAX.
+* **Routing** by rowlayout's channel router, with rules of this cell against the CM loop's
+  bypass of its sense gates (QUIET, APART, FIRST, SPREAD_NB, SPREAD_LOADS below; issue 34): the
+  bias line nb on its own track between vss and vdd in each channel, cmc next after it; o1a/o1b,
+  cmc and vcm never on a track next to an output's (nor cmc next to cms) over a common range;
+  the gate and drain stubs of the nb mirror's units and of the pfet loads spread over their
+  slots.  Measured by the R+C extraction (``bypass_coupling``), nb to outa/outb/o1a/o1b
+  14.5/33.2/8.4/16.5 fF before, 4.4/5.0/1.6/0.6 after; cmc to them 5.6/2.4/4.4/5.3 before,
+  0.3/0.4/2.9/2.7 after.  tests/test_postlayout_integrator.py holds both sums.
 
 Post-layout: ``extracted(spec, faults, rc, **overrides)`` draws the cell and returns Magic's
 parasitic extraction (chimed.signoff.pex) as ``.subckt integrator`` with the schematic's pin order,
@@ -76,18 +78,27 @@ QUIET = {"ibias": ("vss", "vdd")}
 # stages' inputs o1a/o1b and the outputs (nb used to lie between o1b and outb and between o1a and
 # outa: side by side they add 15–17 fF across the Miller caps), nor for cmc and the CMFB's
 # reference vcm (in the core the middle of the oscillator's threshold string, not a stiff node)
-# and any of o1a/o1b/outa/outb;
+# and any of o1a/o1b/outa/outb, nor for cmc and the sensed common mode cms (the same bypass);
 APART = ({frozenset((o, q)) for o in ("ota_o1a", "ota_o1b") for q in ("outa", "outb")}
          | {frozenset((s, q)) for s in ("cmc", "vcm")
-            for q in ("ota_o1a", "ota_o1b", "outa", "outb")})
+            for q in ("ota_o1a", "ota_o1b", "outa", "outb")}
+         | {frozenset(("cmc", "cmfb_cms"))})
+# FIRST: cmc takes its track right after nb's stack, on vdd's far side: its stubs (the loads'
+# gates) then cross no output track;
+FIRST = ["cmc"]
 # SPREAD_NB: the nb-gated mirror's units (one finger, L 4 µm: a slot 4.8 µm wide for two stub
 # columns) with their gate and drain columns spread over the slot (rowlayout.Fet.spread): at the
 # stub pitch, m7a's/m7b's nb and output stubs ran 0.31 µm apart up to the channel.
 SPREAD_NB = True
-# The sum of nb's couplings to outa, outb, o1a and o1b in the extraction may not exceed this
-# (``bias_coupling``; tests/test_postlayout_integrator.py): 72.6 fF with plain left-edge tracks
-# (837cf34), 10.9 fF with the three rules above (R+C extraction, core variant vcm_internal=False)
+# SPREAD_LOADS: the same for the pfet loads m3/m4 and the CMFB diodes mcd/mcr (one finger, L 2.8
+# µm, slot 3.6 µm): the loads' cmc gate stubs ran 0.31 µm from their o1a/o1b drain stubs.
+SPREAD_LOADS = True
+# The sums of nb's and of cmc's couplings to outa, outb, o1a and o1b in the extraction may not
+# exceed these (``bypass_coupling``; tests/test_postlayout_integrator.py).  Measured (R+C
+# extraction, core variant vcm_internal=False): nb 72.6 fF, cmc 17.7 fF with plain left-edge
+# tracks (837cf34); nb 11.6 fF, cmc 6.3 fF with the rules above.
 NB_COUPLING_MAX = 20e-15
+CMC_COUPLING_MAX = 12e-15
 
 
 # --- netlist ---------------------------------------------------------------------------------
@@ -438,6 +449,8 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     right = [(mapr if nl % 2 == 0 else swap)[u.dev].pop() for u in reversed(left)]
     loads = (_units(d["cmfb_mcr"], 1) + left
              + _units(d["cmfb_mcd"], int(d["cmfb_mcd"].params["nf"])) + right)
+    for u in loads:               # cmc's gate stubs far from the loads' o1 drains (SPREAD_LOADS)
+        u.spread = SPREAD_LOADS
     m6 = [_units(d["ota_m6a"], 2, nf=int(d["ota_m6a"].params["nf"]) // 2),
           _units(d["ota_m6b"], 2, nf=int(d["ota_m6b"].params["nf"]) // 2)]
     m6_row = [m6[0][0], m6[1][0], m6[1][1], m6[0][1]]
@@ -468,6 +481,7 @@ def plan(cell: Integrator, faults: tuple[str, ...] = ()) -> rl.Placed:
     pl = rl.Plan(TOP, cell.pins)
     pl.quiet = dict(QUIET)
     pl.apart = set(APART)
+    pl.first = list(FIRST)
     for key in ROW_ORDER:
         pl.row(*rows[key])
         if key.startswith("c"):
@@ -567,32 +581,39 @@ def extracted(spec, faults: tuple[str, ...] = (), rc: bool = False, workdir=None
     return text
 
 
-def bias_coupling(text: str) -> dict[str, float]:
-    """Coupling capacitance (F) of the bias line (net ibias) to outa, outb, o1a and o1b in a
-    Magic extraction of the cell (C or R+C: fragments ``net.tN`` count as their net).  Magic
-    leaves the internal nets unnamed: o1a/o1b are the gate nets of the pfets between vdd and
-    outa/outb (the second stages m6a/m6b); a netlist where they are not one net each is an
-    error."""
+def bypass_coupling(text: str) -> dict[str, dict[str, float]]:
+    """Coupling capacitance (F) of the bias line (net ibias) and of the CMFB's output cmc to
+    outa, outb, o1a and o1b in a Magic extraction of the cell (C or R+C: fragments ``net.tN``
+    count as their net): {"ibias": {...}, "cmc": {...}}.  Magic leaves the internal nets
+    unnamed: o1a/o1b are the gate nets of the pfets between vdd and outa/outb (the second
+    stages m6a/m6b), cmc the gate-drain net of the widest pfet diode (mcd, against mcr); a
+    netlist where they are not found once each is an error."""
     from ..signoff import pex
     o1: dict[str, set[str]] = {"o1a": set(), "o1b": set()}
+    diodes: dict[str, float] = {}
     for ln in text.splitlines():
         if not ln[:1] in "Xx" or "pfet_01v8" not in ln:
             continue
-        pos = [t for t in ln.split()[1:] if "=" not in t]
+        tok = ln.split()[1:]
+        pos = [t for t in tok if "=" not in t]
         d, g, s_ = (pex._base(n) for n in pos[:3])
         for out in ("outa", "outb"):
             if {d, s_} == {out, "vdd"}:
                 o1["o1" + out[-1]].add(g)
-    if any(len(v) != 1 for v in o1.values()):
-        raise ValueError(f"bias_coupling: the second stages' gate nets are not one net each: {o1}")
+        if g in (d, s_) and "vdd" in (d, s_):
+            w = next((float(t[2:]) for t in tok if t.lower().startswith("w=")), 0.0)
+            diodes[g] = diodes.get(g, 0.0) + w
+    if any(len(v) != 1 for v in o1.values()) or len(diodes) < 2:
+        raise ValueError(f"bypass_coupling: second-stage gate nets {o1}, pfet diodes "
+                         f"{sorted(diodes)}: not the integrator's")
     name = {next(iter(v)): k for k, v in o1.items()}
-    out = {k: 0.0 for k in ("outa", "outb", "o1a", "o1b")}
+    name[max(diodes, key=diodes.get)] = "cmc"
+    out = {v: {k: 0.0 for k in ("outa", "outb", "o1a", "o1b")} for v in ("ibias", "cmc")}
     for a, b, v in pex._cap_lines(text):
         a, b = (name.get(pex._base(n), pex._base(n)) for n in (a, b))
-        if "ibias" in (a, b):
-            other = b if a == "ibias" else a
-            if other in out:
-                out[other] += v
+        for x, y in ((a, b), (b, a)):
+            if x in out and y in out[x]:
+                out[x][y] += v
     return out
 
 
