@@ -280,8 +280,26 @@ the idle table (`python -m chimed.benches.cmloop earpiece --avgcore --full [--vi
 on the tree committed as 61969b9):
 * schematic integrator in the averaged core: 68.3–74.4° and 24.7–26.9 dB (worst sf 1.62 V
   −40 °C);
-* R+C-extracted integrator: 59.7–63.8° and 23.0–23.8 dB. Two corners fall 0.3° short of the 60°
-  limit: fs and ss at 1.62 V −40 °C (59.67° and 59.75°). Both are on `unmet.yaml`.
+* R+C-extracted integrator: 59.7–63.8° and 23.0–23.8 dB. Two corners fell 0.3° short of the 60°
+  limit: fs and ss at 1.62 V −40 °C (59.67° and 59.75°), before the re-routing below.
+
+**Re-routed for the CM loop (issue 34).**  After extraction the bias line nb (the gates of mt, mcs
+and the sinks: its current sources drive the CMFB's tail and its output cmc) ran beside outb over
+217 µm and beside o1b, outa and o1a: 33.2, 16.5, 14.5 and 8.4 fF, a path for the outputs' common
+mode to cmc that bypasses the sense gates (shared notes: it lowered the closed loop's damping
+from 0.795 to 0.742).  The integrator's routing now keeps nb on its own track between vss and vdd
+in every channel, gives cmc the track after nb's stack, keeps o1a/o1b, cmc and vcm off the
+outputs' neighbour tracks and spreads the nb mirror's and the loads' stubs
+(`integrator_layout.QUIET`, `APART`, `FIRST`, `SPREAD_*`; default-off options of
+`chimed/signoff/rowlayout.py`, so no other cell's layout changed).  The schematic is unchanged.
+R+C extraction, fF (837cf34 → 850e4e4): nb to outa/outb/o1a/o1b 72.6 → 11.6 in all, cmc to them
+17.7 → 6.3 (tests/test_postlayout_integrator.py holds nb ≤ 20 fF and cmc ≤ 12 fF).  The price:
+cms–outb 23.7 → 41.0 fF and o1–out 11.2/3.1 → 15.1/9.4 fF (beside 0.58 pF of C_cm and 0.65 pF
+of C_c), and the bounding box +0.21 % (0.06323 mm², a listed miss before and after).  CM phase
+margin, R+C-extracted (the runs of 850e4e4's message, sense-gate break, the margin code before
+a084201): averaged core tt 61.71 → 63.56°, fs 1.62 V −40 °C 59.67 → 61.41°, ss 1.62 V −40 °C
+59.75 → 61.52° (23.4–23.5 dB); cell at the CI corners 60.4–63.7° → 62.3–66.0°.  The averaged core
+was not run again at the other 42 corners.
 
 **What backs a margin read at one break.**  The loop also closes through R_fb and the bridge in
 the core, and through couplings after extraction (at the CMFB output cmc the extracted core reads
@@ -340,7 +358,10 @@ Measured (the CM bench at the CI corners, commands as above; the extracted cell 
 capacitances restored, below): schematic 72–75° and ≥ 21 dB, settling 0.5–0.7 µs; R+C-extracted
 60.4–64.2° and 21.7–23.1 dB, settling 0.75–0.88 µs.  The extracted core at tt
 (tests/test_postlayout_system.py): one edge each way per leg in every carrier period, halves of the
-record 0.05 % apart, 98 mV p-p of integrator common mode (limit 100 mV), idle 32.7 µA.  Costs:
+record 0.05 % apart, 98 mV p-p of integrator common mode (limit 100 mV), idle 32.7 µA.  That p-p
+was read at reltol 1e-3; at the reference setting (reltol 1e-4, where every idle verdict is now
+read: `system.RELTOL_IDLE`) the same deck reads 101.68 mV, a listed miss (edge feedthrough
+spikes shorter than 100 ns at each bridge edge, not loop ringing).  Costs:
 +0.5 µA at tt; THD at 6 kHz in the CI form 0.48 → 0.56 % (the CM loop's gain at the carrier is
 lower; `unmet.yaml`); the extracted margin at ss 1.62 V 125 °C, vcm 0.6 V is 0.4° above its limit.
 Levers tried and not kept, each on the cell at the CI corners (C-only extraction, scratch runs):
