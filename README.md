@@ -298,7 +298,7 @@ cms–outb 23.7 → 41.0 fF and o1–out 11.2/3.1 → 15.1/9.4 fF (beside 0.58 p
 of C_c), and the bounding box +0.21 % (0.06323 mm², a listed miss before and after).  CM phase
 margin, R+C-extracted (the runs of 850e4e4's message, sense-gate break, the margin code before
 a084201): averaged core tt 61.71 → 63.56°, fs 1.62 V −40 °C 59.67 → 61.41°, ss 1.62 V −40 °C
-59.75 → 61.52° (23.4–23.5 dB); cell at the CI corners 60.4–63.7° → 62.3–66.0°.  The averaged core
+59.75 → 61.52° (23.4–23.5 dB); cell at the CI corners 60.4–64.2° → 62.3–66.0°.  The averaged core
 was not run again at the other 42 corners.
 
 **What backs a margin read at one break.**  The loop also closes through R_fb and the bridge in
