@@ -76,8 +76,8 @@ VCM_RANGE = (0.6, 1.0)
 # tt; at 1 kHz ∠T is already −89°, where a loop of negative gain at DC cannot be told from one
 # with two poles below the sweep) and ends far above the unity crossing (~1 MHz).
 F_LO, F_HI, PPD = 0.1, 1e9, 40
-DC_FLAT_DB, DC_FLAT_DEG = 0.5, 10.0
-K_B_Q = 8.617333e-5                      # k/q, V/K     # "at DC": T flat over the sweep's first decade
+DC_FLAT_DB, DC_FLAT_DEG = 0.5, 10.0     # "at DC": T flat over the sweep's first decade
+K_B_Q = 8.617333e-5                      # k/q, V/K
 # Closed-loop poles (chimed/benches/loopfit.py) are judged a decade inside the sweep at each end.
 CL_BAND = (10 * F_LO, F_HI / 10)
 STEP_V, T_STEP, T_STOP = 0.01, 10e-6, 30e-6    # CM step: 10 mV on vcm at 10 µs, record to 30 µs
@@ -191,14 +191,6 @@ def break_sense_gate(text: str, cell: Integrator, top: str = "integrator") -> st
     return "\n".join(out) + "\n"
 
 
-def corner_temp(corner: str) -> float:
-    """The temperature (°C) in a corner name such as ss_1.62V_m40C."""
-    m = re.search(r"_(m?)(\d+(?:\.\d+)?)C$", corner)
-    if not m:
-        raise ValueError(f"corner name {corner!r} holds no temperature")
-    return -float(m.group(2)) if m.group(1) else float(m.group(2))
-
-
 def margin_figures(spec: Spec, cell: Integrator, corner: str, m: dict, tail: str, where: str,
                    why: str = "") -> list[Figure]:
     """The loop figures of one loop_figures() result ``m``, each named base + ``tail``: unity
@@ -208,6 +200,7 @@ def margin_figures(spec: Spec, cell: Integrator, corner: str, m: dict, tail: str
     it may grow).  The three margins carry no value, with the reason, when ``why`` says the deck
     gave none or when the closed-loop poles do not back them (``backing``): they then fail."""
     lim = {l.name: l for l in cell.limits()}
+    temps = {c.name: c.temperature for c in spec.all_corners}
     bad = why or backing(m)
     note = f"no value: {bad}" if bad else f"{where}; {pole_text(m)}"
     cl = m.get("cl") if isinstance(m.get("cl"), dict) else {}
@@ -225,7 +218,7 @@ def margin_figures(spec: Spec, cell: Integrator, corner: str, m: dict, tail: str
            Figure("CMFB tail V_DS (mt)" + tail, spec.config, corner, m.get("vtc", math.nan), "V",
                   note=f"no value: {why}" if why else
                   f"the CMFB pair's tail node at the operating point; 4·kT/q here "
-                  f"{4 * K_B_Q * (corner_temp(corner) + 273.15) * 1e3:.0f} mV (below it mt "
+                  f"{4 * K_B_Q * (temps[corner] + 273.15) * 1e3:.0f} mV (below it mt "
                   f"leaves saturation and the CMFB's gain falls, cm-loop-measured.md)")]
     for name, key, k in (("CMFB loop phase margin", "cm_phase_margin", "pm"),
                          ("CMFB loop gain margin", "cm_gain_margin", "gm"),
